@@ -1,0 +1,98 @@
+// d_cosim entry points for the Verilated pll_ctrl_cosim wrapper
+//
+// The shim that ngspice ships with vlnggen shifts an int to reach each port bit, so it
+// cannot carry vectors wider than 32 bits. This one reads and writes the two wide
+// vectors word by word. d_cosim input i drives cosim_in[i] and output i reports
+// cosim_out[i], least significant bit first.
+
+#include <cstdint>
+#include <memory>
+#include <type_traits>
+
+#include "verilated.h"
+#include "Vpll_ctrl_cosim.h"
+
+#include "ngspice/cmtypes.h"
+#include "ngspice/cosim.h"
+
+namespace {
+
+constexpr unsigned kInputBits = 36;
+constexpr unsigned kOutputBits = 80;
+
+static_assert(std::is_same<std::decay_t<decltype(Vpll_ctrl_cosim::cosim_in)>, QData>::value,
+              "cosim_in width changed");
+static_assert(std::is_same<std::decay_t<decltype(Vpll_ctrl_cosim::cosim_out)>, VlWide<3>>::value,
+              "cosim_out width changed");
+
+struct Instance {
+  std::unique_ptr<VerilatedContext> context;
+  std::unique_ptr<Vpll_ctrl_cosim> top;
+  unsigned char previous[kOutputBits] = {};
+};
+
+bool output_bit(const VlWide<3>& vector, unsigned index) {
+  return (vector[index / 32] >> (index % 32)) & 1u;
+}
+
+void accept_input(co_info* info, unsigned index, Digital_t* value) {
+  auto* instance = static_cast<Instance*>(info->handle);
+  if (index >= kInputBits || value->state == UNKNOWN)
+    return;
+
+  // two-state model, unknown inputs keep the last value
+  const QData mask = QData{1} << index;
+  if (value->state == ONE)
+    instance->top->cosim_in |= mask;
+  else
+    instance->top->cosim_in &= ~mask;
+}
+
+void step(co_info* info) {
+  auto* instance = static_cast<Instance*>(info->handle);
+  instance->top->eval();
+
+  // report changed outputs
+  Digital_t value = {ZERO, STRONG};
+  for (unsigned index = 0; index < kOutputBits; ++index) {
+    const unsigned char bit = output_bit(instance->top->cosim_out, index) ? 1 : 0;
+    if (bit != instance->previous[index]) {
+      instance->previous[index] = bit;
+      value.state = bit ? ONE : ZERO;
+      (*info->out_fn)(info, index, &value);
+    }
+  }
+}
+
+void cleanup(co_info* info) {
+  auto* instance = static_cast<Instance*>(info->handle);
+  if (instance) {
+    instance->top->final();
+    delete instance;
+  }
+  info->handle = nullptr;
+}
+
+}  // namespace
+
+extern "C" void Cosim_setup(co_info* info) {
+  auto* instance = new Instance;
+  instance->context = std::make_unique<VerilatedContext>();
+  instance->top = std::make_unique<Vpll_ctrl_cosim>(instance->context.get());
+
+  // Start with every input high, so that a low RST_N at time zero arrives as a falling
+  // edge. Verilated flops with an asynchronous reset only respond to the edge.
+  instance->top->cosim_in = (QData{1} << kInputBits) - 1;
+  instance->top->eval();
+
+  info->handle = instance;
+  info->step = step;
+  info->in_fn = accept_input;
+  info->cleanup = cleanup;
+  info->in_count = kInputBits;
+  info->out_count = kOutputBits;
+  info->inout_count = 0;
+
+  // Verilator only evaluates on an input change
+  info->method = After_input;
+}

@@ -1,0 +1,38 @@
+SISTEL core with fixed codes: output frequency for the loop's preset
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include tune_params.spice
+
+* supply and fixed inputs; REF held low, divider running so the DCO sees its loads
+Vdd VDD 0 {vdd}
+Vref REF 0 0
+Vdco_en DCO_EN 0 pwl(0 0 100p 0 120p {vdd})
+Vbuf_en BUF_EN 0 {vdd}
+Vdiv_m DIV_M 0 {vdd}
+Vdiv_s0 DIV_S0 0 0
+Vdiv_s1 DIV_S1 0 0
+Vdiv_rst DIV_RST 0 pwl(0 {vdd} 300p {vdd} 320p 0)
+.include code_sources.spice
+
+Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN
++ BAND0 BAND1 BAND2 BAND3 BAND4
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
++ FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23 FINE24 FINE25 FINE26 FINE27 FINE28 FINE29 FINE30
++ FINE31 FINE32 FINE33 FINE34 FINE35 FINE36 FINE37 FINE38 FINE39 FINE40 FINE41 FINE42 FINE43 FINE44 FINE45
++ FINE46 FINE47 FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54 FINE55 FINE56 FINE57 FINE58 FINE59 FINE60
++ FINE61 FINE62 FINE63
++ PROP0 PROP1 PROP2 PROP3 PROP4 DIV_M DIV_S0 DIV_S1 DIV_RST pll_core
+
+.option method=trap
+.csparam vhalf={vdd/2}
+.control
+save v(ph0)
+tran 5p 7n 0 2p
+meas tran tune_t0 when v(ph0)=$&vhalf rise=10
+meas tran tune_t1 when v(ph0)=$&vhalf rise=26
+let tune_f_ghz = 16 / (tune_t1 - tune_t0) / 1e9
+print tune_f_ghz
+quit
+.endc
+.end

@@ -1,0 +1,11 @@
+* Phase detector: zero-blind-zone PFD and arbiter
+.subckt detector VDD VSS REF FB LATE mis=0 cw_det=0.15f
+
+Xpfd VDD VSS REF FB UP DN pfd mis={mis} cw={cw_det}
+Xarbiter VDD VSS UP DN LATE arbiter mis={mis} cw={cw_det}
+
+* wire loads between the blocks
+Cup UP VSS {1f*cap_scale}
+Cdn DN VSS {1f*cap_scale}
+
+.ends detector

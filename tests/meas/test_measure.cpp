@@ -1,0 +1,296 @@
+// Unit tests of the loop-run measurements on signals with known answers
+#include "../../tools/loopmeas/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <string>
+#include <vector>
+
+using namespace loopmeas;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void expect(bool condition, const std::string& what)
+{
+    if (condition) {
+        ++passed;
+    } else {
+        ++failed;
+        std::printf("FAIL %s\n", what.c_str());
+    }
+}
+
+void expect_near(double value, double want, double tolerance, const std::string& what)
+{
+    bool ok = std::fabs(value - want) <= tolerance;
+    if (!ok)
+        std::printf("     %s: got %.9g, want %.9g +- %.3g\n", what.c_str(), value, want, tolerance);
+    expect(ok, what);
+}
+
+void expect_throw(const std::function<void()>& action, const std::string& what)
+{
+    bool threw = false;
+    try {
+        action();
+    } catch (const MeasureError&) {
+        threw = true;
+    }
+    expect(threw, what);
+}
+
+constexpr double vdd = 0.7;
+constexpr double tref = 4e-9;
+constexpr double ramp = 20e-12;
+constexpr double step = 1e-12;
+
+// A clock with linear edges of 20 ps, centred on the given crossing times
+std::vector<double> clock_wave(const std::vector<double>& time, const std::vector<double>& rises,
+                               double high_time)
+{
+    std::vector<double> value(time.size(), 0.0);
+    for (double rise : rises) {
+        double fall = rise + high_time;
+        for (size_t i = 0; i < time.size(); ++i) {
+            double t = time[i];
+            double up = std::clamp((t - rise) / ramp + 0.5, 0.0, 1.0);
+            double down = std::clamp((t - fall) / ramp + 0.5, 0.0, 1.0);
+            value[i] += vdd * (up - down);
+        }
+    }
+    return value;
+}
+
+struct Run {
+    std::vector<double> ref_rises;
+    std::vector<double> fb_rises;
+    std::vector<double> out_rises;
+    double ref_high = tref / 2;
+    double fb_high = 1e-9;
+    std::vector<double> current;
+};
+
+// 40 reference cycles, REF first rising at 1 ns; the window holds cycles 8 to 39
+constexpr int cycles = 40;
+
+Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modulation = 0.0)
+{
+    Run run;
+    for (int k = 0; k < cycles; ++k) {
+        double ref = 1e-9 + k * tref;
+        run.ref_rises.push_back(ref);
+        run.fb_rises.push_back(ref + errors[k]);
+    }
+    double period = tref / ratio;
+    for (double t = 1e-9 - 3 * period; t < 1e-9 + (cycles + 0.4) * tref; t += period)
+        run.out_rises.push_back(t + modulation * std::sin(2 * M_PI * t / tref));
+    return run;
+}
+
+Table make_table(const Run& run)
+{
+    Table table;
+    table.names = {"time", "ref", "fb", "out", "isupply"};
+    std::vector<double> time;
+    double stop = 1e-9 + (cycles - 1) * tref + 2e-9;
+    for (double t = 0; t <= stop; t += step)
+        time.push_back(t);
+    table.columns.push_back(time);
+
+    std::vector<double> out_value(time.size(), 0.0);
+    table.columns.push_back(clock_wave(time, run.ref_rises, run.ref_high));
+    table.columns.push_back(clock_wave(time, run.fb_rises, run.fb_high));
+    // the output as a sum of narrow pulses is slow to build, so draw it edge by edge
+    {
+        size_t e = 0;
+        const auto& edges = run.out_rises;
+        for (size_t i = 0; i < time.size(); ++i) {
+            while (e + 1 < edges.size() && edges[e + 1] - ramp / 2 <= time[i])
+                ++e;
+            double t = time[i];
+            double since = t - edges[e];
+            double period = e + 1 < edges.size() ? edges[e + 1] - edges[e] : edges[e] - edges[e - 1];
+            double up = std::clamp(since / ramp + 0.5, 0.0, 1.0);
+            double down = std::clamp((since - period / 2) / ramp + 0.5, 0.0, 1.0);
+            out_value[i] = t < edges.front() - ramp / 2 ? 0.0 : vdd * (up - down);
+        }
+    }
+    table.columns.push_back(out_value);
+
+    if (run.current.empty())
+        table.columns.push_back(std::vector<double>(time.size(), -1e-3));
+    else
+        table.columns.push_back(run.current);
+    return table;
+}
+
+Settings settings()
+{
+    Settings s;
+    s.vdd = vdd;
+    return s;
+}
+
+std::vector<double> small_errors()
+{
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k)
+        errors.push_back(3e-12 * std::sin(0.7 * k));
+    return errors;
+}
+
+void test_known_answer()
+{
+    auto errors = small_errors();
+    errors[30] = 7.3e-12;
+    auto figures = measure(make_table(base_run(errors)), settings());
+    expect_near(figures.lock_error_ps, 7.3, 0.01, "known answer: lock error 7.3 ps");
+    expect_near(figures.lock_ratio, 16.0, 1e-4, "known answer: ratio 16");
+    expect_near(figures.power_mw, 0.7, 1e-6, "known answer: 1 mA at 0.7 V is 0.7 mW");
+    expect(figures.cycles.size() == cycles, "known answer: one error per REF edge");
+}
+
+void test_sign()
+{
+    std::vector<double> lag(cycles, 5e-12), lead(cycles, -5e-12);
+    auto late = measure(make_table(base_run(lag)), settings());
+    auto early = measure(make_table(base_run(lead)), settings());
+    expect_near(late.cycles.back().error, 5e-12, 1e-14, "FB lagging gives a positive error");
+    expect_near(early.cycles.back().error, -5e-12, 1e-14, "FB leading gives a negative error");
+    expect_near(early.lock_error_ps, 5.0, 0.01, "a leading error counts by its size");
+}
+
+void test_rising_edges_only()
+{
+    // unequal high times: falling edges would give errors near -200 ps
+    auto run = base_run(std::vector<double>(cycles, 5e-12));
+    run.ref_high = 1.2e-9;
+    run.fb_high = 1.0e-9;
+    auto figures = measure(make_table(run), settings());
+    expect_near(figures.lock_error_ps, 5.0, 0.01, "rising edges are compared, not falling ones");
+}
+
+void test_worst_in_both_orders()
+{
+    auto first = small_errors();
+    first[8] = 9e-12;
+    first[39] = 2e-12;
+    auto last = small_errors();
+    last[8] = 2e-12;
+    last[39] = 9e-12;
+    auto negative = small_errors();
+    negative[20] = -9e-12;
+    negative[21] = 4e-12;
+    auto before = small_errors();
+    before[7] = 50e-12;  // one cycle before the window
+
+    expect_near(measure(make_table(base_run(first)), settings()).lock_error_ps, 9.0, 0.01,
+                "worst error first in the window");
+    expect_near(measure(make_table(base_run(last)), settings()).lock_error_ps, 9.0, 0.01,
+                "worst error last in the window");
+    expect_near(measure(make_table(base_run(negative)), settings()).lock_error_ps, 9.0, 0.01,
+                "worst error negative");
+    expect(measure(make_table(base_run(before)), settings()).lock_error_ps < 3.01,
+           "an error before the window is not counted");
+}
+
+void test_ratio()
+{
+    auto figures = measure(make_table(base_run(small_errors(), 15.5)), settings());
+    expect_near(figures.lock_ratio, 15.5, 1e-4, "ratio 15.5");
+    auto fast = measure(make_table(base_run(small_errors(), 16.8)), settings());
+    expect_near(fast.lock_ratio, 16.8, 1e-4, "ratio 16.8");
+}
+
+void test_power_window()
+{
+    auto run = base_run(small_errors());
+    Table table = make_table(run);
+    double start = run.ref_rises[cycles - 33];
+    auto& current = table.columns[4];
+    for (size_t i = 0; i < current.size(); ++i)
+        current[i] = table.columns[0][i] < start - 1e-10 ? -5e-3 : -2e-3;
+    expect_near(measure(table, settings()).power_mw, 1.4, 1e-4, "power over the window only");
+}
+
+void test_spur()
+{
+    // 0.5 ps of sinusoidal edge deviation at f_ref: beta = 2 pi 0.5 ps / 250 ps, sideband beta / 2
+    double want = 20 * std::log10(M_PI * 0.5e-12 / (tref / 16));
+    auto figures = measure(make_table(base_run(small_errors(), 16.0, 0.5e-12)), settings());
+    expect_near(figures.spur_dbc, want, 0.3, "spur of a known modulation");
+    auto clean = measure(make_table(base_run(small_errors())), settings());
+    expect(clean.spur_dbc < -90, "no spur without modulation");
+}
+
+void test_bad_input()
+{
+    expect_throw([] { read_table("/nonexistent/loop.txt"); }, "a missing file fails");
+    expect_throw([] { parse_table(""); }, "an empty file fails");
+    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1\n2e-12 x\n"); }, "a garbled number fails");
+    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1 0.2\n2e-12 0.3\n"); },
+                 "a row with too many values fails");
+    expect_throw([] { parse_table("time ref\n0 0\n1e-12 nan\n2e-12 0.3\n"); }, "a NaN fails");
+    expect_throw([] { parse_table("time ref\n0 0\n2e-12 0.1\n1e-12 0.3\n"); }, "time running backwards fails");
+
+    Table table = make_table(base_run(small_errors()));
+    Settings wrong = settings();
+    wrong.fb = "fbx";
+    expect_throw([&] { measure(table, wrong); }, "a missing column fails");
+    Settings no_vdd = settings();
+    no_vdd.vdd = 0;
+    expect_throw([&] { measure(table, no_vdd); }, "a missing supply voltage fails");
+    Settings long_window = settings();
+    long_window.window = 60;
+    expect_throw([&] { measure(table, long_window); }, "too few REF cycles fails");
+
+    Settings beyond = settings();
+    beyond.until = table.columns[0].back() + 1e-9;
+    expect_throw([&] { measure(table, beyond); }, "a run that stopped early fails");
+    Settings reached = settings();
+    reached.until = table.columns[0].back();
+    expect_near(measure(table, reached).lock_ratio, 16.0, 1e-4, "a run that reached its end is measured");
+
+    Table flat = table;
+    std::fill(flat.columns[2].begin(), flat.columns[2].end(), 0.0);
+    expect_throw([&] { measure(flat, settings()); }, "FB without edges fails");
+
+    Table reversed = table;
+    for (auto& i : reversed.columns[4])
+        i = -i;
+    expect_throw([&] { measure(reversed, settings()); }, "a supply current of the wrong sign fails");
+}
+
+void test_command(const char* binary)
+{
+    std::string missing = std::string(binary) + " /nonexistent/loop.txt --vdd 0.7 2>/dev/null";
+    expect(std::system(missing.c_str()) != 0, "the command fails on a missing file");
+    std::string no_vdd = std::string(binary) + " tests/cases/loopmeas_short.txt 2>/dev/null";
+    expect(std::system(no_vdd.c_str()) != 0, "the command fails without --vdd");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    test_known_answer();
+    test_sign();
+    test_rising_edges_only();
+    test_worst_in_both_orders();
+    test_ratio();
+    test_power_window();
+    test_spur();
+    test_bad_input();
+    if (argc > 1)
+        test_command(argv[1]);
+    else
+        expect(false, "the path of the loopmeas command is given");
+    std::printf("loopmeas: %d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,240 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <fstream>
+#include <sstream>
+
+namespace loopmeas {
+
+const std::vector<double>& Table::column(const std::string& name) const
+{
+    for (size_t i = 0; i < names.size(); ++i)
+        if (names[i] == name)
+            return columns[i];
+    throw MeasureError("no column named '" + name + "'");
+}
+
+Table parse_table(const std::string& text)
+{
+    std::istringstream lines(text);
+    std::string line;
+    Table table;
+
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string word;
+        while (words >> word)
+            table.names.push_back(word);
+        if (!table.names.empty())
+            break;
+    }
+    if (table.names.size() < 2)
+        throw MeasureError("no header line with a scale and at least one vector");
+    table.columns.resize(table.names.size());
+
+    size_t row = 1;
+    while (std::getline(lines, line)) {
+        ++row;
+        std::istringstream words(line);
+        std::string word;
+        std::vector<double> values;
+        while (words >> word) {
+            char* end = nullptr;
+            double value = std::strtod(word.c_str(), &end);
+            if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+                throw MeasureError("row " + std::to_string(row) + ": '" + word + "' is not a number");
+            values.push_back(value);
+        }
+        if (values.empty())
+            continue;
+        if (values.size() != table.names.size())
+            throw MeasureError("row " + std::to_string(row) + " has " + std::to_string(values.size()) +
+                               " values for " + std::to_string(table.names.size()) + " columns");
+        for (size_t i = 0; i < values.size(); ++i)
+            table.columns[i].push_back(values[i]);
+    }
+    if (table.columns[0].size() < 3)
+        throw MeasureError("fewer than 3 rows of data");
+
+    const auto& time = table.columns[0];
+    for (size_t i = 1; i < time.size(); ++i)
+        if (time[i] < time[i - 1])
+            throw MeasureError("time runs backwards at row " + std::to_string(i + 2));
+    return table;
+}
+
+Table read_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError("cannot read " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return parse_table(text.str());
+}
+
+std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
+                                 double threshold)
+{
+    std::vector<double> edges;
+    for (size_t i = 1; i < value.size(); ++i) {
+        if (value[i - 1] < threshold && value[i] >= threshold) {
+            double share = (threshold - value[i - 1]) / (value[i] - value[i - 1]);
+            edges.push_back(time[i - 1] + share * (time[i] - time[i - 1]));
+        }
+    }
+    return edges;
+}
+
+std::vector<CycleError> phase_errors(const std::vector<double>& ref_edges,
+                                     const std::vector<double>& fb_edges)
+{
+    if (fb_edges.empty())
+        throw MeasureError("FB has no rising edge");
+    std::vector<CycleError> cycles;
+    for (double ref : ref_edges) {
+        auto after = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref);
+        double best = 0.0;
+        bool found = false;
+        if (after != fb_edges.end()) {
+            best = *after - ref;
+            found = true;
+        }
+        if (after != fb_edges.begin()) {
+            double before = *(after - 1) - ref;
+            if (!found || std::fabs(before) < std::fabs(best))
+                best = before;
+        }
+        cycles.push_back({ref, best});
+    }
+    return cycles;
+}
+
+double worst_error(const std::vector<CycleError>& cycles, int window)
+{
+    if (window < 1 || cycles.size() < static_cast<size_t>(window))
+        throw MeasureError("fewer than " + std::to_string(window) + " reference cycles");
+    double worst = 0.0;
+    for (size_t i = cycles.size() - window; i < cycles.size(); ++i)
+        worst = std::max(worst, std::fabs(cycles[i].error));
+    return worst;
+}
+
+double frequency_ratio(const std::vector<double>& out_edges, double start, double stop, int ref_cycles)
+{
+    auto first = std::lower_bound(out_edges.begin(), out_edges.end(), start);
+    auto last = std::upper_bound(out_edges.begin(), out_edges.end(), stop);
+    if (first == out_edges.begin() || last == out_edges.end() || last == out_edges.begin())
+        throw MeasureError("the output has no edge on one side of the window");
+    --last;
+    if (last < first)
+        throw MeasureError("the output has no edge inside the window");
+
+    double whole = static_cast<double>(last - first);
+    double head = (*first - start) / (*first - *(first - 1));
+    double tail = (stop - *last) / (*(last + 1) - *last);
+    return (whole + head + tail) / ref_cycles;
+}
+
+double mean_power(const std::vector<double>& time, const std::vector<double>& current, double vdd,
+                  double start, double stop)
+{
+    if (!(stop > start) || start < time.front() || stop > time.back())
+        throw MeasureError("the power window lies outside the run");
+    auto at = [&](double t) {
+        size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        if (i == 0)
+            return current.front();
+        if (i >= time.size())
+            return current.back();
+        double span = time[i] - time[i - 1];
+        double share = span > 0 ? (t - time[i - 1]) / span : 0.0;
+        return current[i - 1] + share * (current[i] - current[i - 1]);
+    };
+
+    double charge = 0.0;
+    double t0 = start;
+    double i0 = at(start);
+    for (size_t i = 0; i < time.size(); ++i) {
+        if (time[i] <= start)
+            continue;
+        if (time[i] >= stop)
+            break;
+        charge += 0.5 * (i0 + current[i]) * (time[i] - t0);
+        t0 = time[i];
+        i0 = current[i];
+    }
+    charge += 0.5 * (i0 + at(stop)) * (stop - t0);
+
+    // ngspice gives a source's current into its positive terminal, so a supply draws negative current
+    double power = -vdd * charge / (stop - start);
+    if (!(power > 0))
+        throw MeasureError("the supply delivers no power: check the current's column and sign");
+    return power;
+}
+
+double spur_dbc(const std::vector<double>& out_edges, double start, double stop, double f_mod)
+{
+    std::vector<double> edges;
+    for (double t : out_edges)
+        if (t >= start && t <= stop)
+            edges.push_back(t);
+    if (edges.size() < 8)
+        throw MeasureError("too few output edges for the spur");
+
+    // least-squares line through the edge times, then the residual's component at f_mod
+    const double n = static_cast<double>(edges.size());
+    double sum_j = 0, sum_t = 0, sum_jj = 0, sum_jt = 0;
+    for (size_t j = 0; j < edges.size(); ++j) {
+        sum_j += j;
+        sum_t += edges[j];
+        sum_jj += double(j) * j;
+        sum_jt += j * edges[j];
+    }
+    double period = (n * sum_jt - sum_j * sum_t) / (n * sum_jj - sum_j * sum_j);
+    double offset = (sum_t - period * sum_j) / n;
+
+    std::complex<double> sum = 0;
+    for (size_t j = 0; j < edges.size(); ++j) {
+        double residual = edges[j] - (offset + period * j);
+        sum += residual * std::polar(1.0, -2 * M_PI * f_mod * edges[j]);
+    }
+    double amplitude = 2 * std::abs(sum) / n;
+    double beta = 2 * M_PI * amplitude / period;
+    if (beta <= 0)
+        return -300.0;
+    return std::max(-300.0, 20 * std::log10(beta / 2));
+}
+
+Figures measure(const Table& table, const Settings& settings)
+{
+    if (!(settings.vdd > 0))
+        throw MeasureError("the supply voltage must be given");
+    const auto& time = table.columns[0];
+    if (time.back() < settings.until * (1 - 1e-9))
+        throw MeasureError("the run stopped at " + std::to_string(time.back() * 1e9) + " ns, short of " +
+                           std::to_string(settings.until * 1e9) + " ns");
+    double threshold = settings.vdd / 2;
+
+    auto ref_edges = rising_edges(time, table.column(settings.ref), threshold);
+    auto fb_edges = rising_edges(time, table.column(settings.fb), threshold);
+    auto out_edges = rising_edges(time, table.column(settings.out), threshold);
+    if (ref_edges.size() < static_cast<size_t>(settings.window) + 1)
+        throw MeasureError("REF has " + std::to_string(ref_edges.size()) + " rising edges, fewer than " +
+                           std::to_string(settings.window + 1));
+
+    Figures figures;
+    figures.cycles = phase_errors(ref_edges, fb_edges);
+    figures.lock_error_ps = worst_error(figures.cycles, settings.window) * 1e12;
+
+    double stop = ref_edges.back();
+    double start = ref_edges[ref_edges.size() - 1 - settings.window];
+    figures.lock_ratio = frequency_ratio(out_edges, start, stop, settings.window);
+    figures.power_mw = mean_power(time, table.column(settings.supply), settings.vdd, start, stop) * 1e3;
+    figures.spur_dbc = spur_dbc(out_edges, start, stop, settings.window / (stop - start));
+    return figures;
+}
+
+}  // namespace loopmeas

@@ -1,0 +1,72 @@
+// Loop-run measurements: phase error at the detector, frequency ratio, supply power, reference spur
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace loopmeas {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
+struct Table {
+    std::vector<std::string> names;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+};
+
+Table read_table(const std::string& path);
+Table parse_table(const std::string& text);
+
+// Rising crossings of a threshold, linearly interpolated
+std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
+                                 double threshold);
+
+struct CycleError {
+    double ref_time;
+    double error;  // t(FB) - t(REF): positive when FB lags
+};
+
+// Each REF edge paired with the nearest FB edge
+std::vector<CycleError> phase_errors(const std::vector<double>& ref_edges,
+                                     const std::vector<double>& fb_edges);
+
+struct Figures {
+    double lock_error_ps;
+    double lock_ratio;
+    double power_mw;
+    double spur_dbc;
+    std::vector<CycleError> cycles;
+};
+
+struct Settings {
+    std::string ref = "ref";
+    std::string fb = "fb";
+    std::string out = "out";
+    std::string supply = "isupply";
+    double vdd = 0.0;
+    int window = 32;
+    double until = 0.0;  // the run must reach this time
+};
+
+// Largest |error| over the last `window` cycles
+double worst_error(const std::vector<CycleError>& cycles, int window);
+
+// Output cycles per reference cycle between two REF edges
+double frequency_ratio(const std::vector<double>& out_edges, double start, double stop, int ref_cycles);
+
+// Mean of -vdd * i over [start, stop], trapezoidal
+double mean_power(const std::vector<double>& time, const std::vector<double>& current, double vdd,
+                  double start, double stop);
+
+// Sideband of a sinusoidal edge-time deviation at f_mod, in dBc
+double spur_dbc(const std::vector<double>& out_edges, double start, double stop, double f_mod);
+
+Figures measure(const Table& table, const Settings& settings);
+
+}  // namespace loopmeas
