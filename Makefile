@@ -4,7 +4,7 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 
-.PHONY: all tools test loop check pending clean
+.PHONY: all tools test loop check plots clean
 
 all: tools rtl
 
@@ -38,3 +38,8 @@ check: test
 
 clean:
 	rm -rf $(BUILD)
+
+# plots from the last loop run at tt; the PNG files are committed
+LOOP_TT := $(BUILD)/signoff/sistel.sim.loop/spec/loop/tt
+plots:
+	gnuplot -e "csv='$(LOOP_TT)/phase_error.csv'; out='doc/plots/lock_tt.png'" doc/plots/lock.gp

@@ -1,0 +1,11 @@
+# Lock transient of the loop bench at tt: phase error at the detector inputs per reference cycle
+# Usage: gnuplot -e "csv='PHASE_ERROR_CSV'; out='PNG'" doc/plots/lock.gp
+set datafile separator ","
+set terminal pngcairo size 640,360 font "sans,9"
+set output out
+set xlabel "reference cycle"
+set ylabel "phase error, FB - REF (ps)"
+set grid
+set key off
+set title "Loop bench, tt, N = 16, transistors: lock from 200 ps"
+plot csv using 1:3 every ::1 with linespoints pointtype 7 pointsize 0.4 linewidth 1.2

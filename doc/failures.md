@@ -13,6 +13,16 @@ each section.
 | Behavioural DCO failed to parse | `pi` is not defined inside a subcircuit's `.param` | Numeric constants |
 | Corners miss the range: band 0 gives 4.04 GHz at ss (at least 4.75 needed), band 31 gives 4.05 GHz at ff (at most 2.85 needed) | The ring is current-starved through a header that mirrors a replica, so f follows the replica's current, -33 % at ss and +56 % at ff against tt | Open. The bias must cancel most of the process and temperature spread, or the table must widen to about 3.9 to 1 |
 
+## Divider
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Operating point failed at ff, -40 C | TSPC nodes float while the clock is static, and leakage is tiny when cold | Benches holding the divider set `.option rshunt=1e9` (1e10 works, 1e11 fails) |
+| "Timestep too small" at ff with a 2 ps maximum step | Step control on the CKDCO edges | The divider bench takes a 1 ps maximum step |
+| The retimer's complementary output glitched to 0.353 V at ss, above half supply | The TSPC output stage raced its middle node at the clock edge | Stage-2 NMOS at 3 fins and stage-3 NMOS at 1 fin; the FB bump is now 7 mV and the FB delay went from 14 to 19 ps |
+| Behavioural divider's FB stuck high | An internal digital node named fb was the port FB, since ngspice names ignore case | Digital nodes renamed to *_state |
+| Behavioural divider's FB 9 ps early | The model did not load the tap inverter | A fitted 0.5 fF input capacitor |
+
 ## Detector
 
 | Failure | Cause | Fix |
