@@ -168,7 +168,8 @@ ngspice_run "$root/benches/loop.sp" probe.log
 fb_first=$(awk '/^fb_first *=/ {print $3}' probe.log)
 [ -n "$fb_first" ] || { echo "loop: FB never rose in the probe run (see probe.log)" >&2; exit 1; }
 
-t_ref0=$(awk -v f="$fb_first" -v p="$phase_ps" 'BEGIN {printf "%.6e", f - p * 1e-12}')
+# REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
+t_ref0=$(awk -v f="$fb_first" -v p="$phase_ps" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
 t_stop=$(awk -v r="$t_ref0" -v c="$cycles" -v t="$tref" 'BEGIN {printf "%.6e", r + (c + 0.5) * t}')
 loop_params 1 "$t_ref0" "$t_stop" > loop_params.spice
 

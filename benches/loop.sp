@@ -39,6 +39,8 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN
 * trap with at least 50 steps a DCO cycle. The run starts from zero node voltages (uic), because
 * the operating point does not converge with the logic's outputs still undefined at time zero.
 .option method=trap
+* TSPC nodes float while a clock is static and barely leak when cold, so every node gets a 1 Gohm shunt
+.option rshunt=1e9
 .csparam vhalf={vdd/2}
 .csparam t_stop={t_stop}
 .csparam t_release={t_release}

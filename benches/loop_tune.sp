@@ -25,12 +25,15 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN
 + PROP0 PROP1 PROP2 PROP3 PROP4 DIV_M DIV_S0 DIV_S1 DIV_RST pll_core
 
 .option method=trap
+* TSPC nodes float while a clock is static and barely leak when cold, so every node gets a 1 Gohm shunt
+.option rshunt=1e9
 .csparam vhalf={vdd/2}
 .control
 save v(ph0)
-tran 5p 7n 0 2p
-meas tran tune_t0 when v(ph0)=$&vhalf rise=10
-meas tran tune_t1 when v(ph0)=$&vhalf rise=26
+* Same maximum step as the loop run: trap's step moves the oscillator's f by about 0.1 % at 5 ps.
+tran 5p 11n 0 5p
+meas tran tune_t0 when v(ph0)=$&vhalf rise=8
+meas tran tune_t1 when v(ph0)=$&vhalf rise=24
 let tune_f_ghz = 16 / (tune_t1 - tune_t0) / 1e9
 print tune_f_ghz
 quit
