@@ -3,6 +3,7 @@
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all tools test loop check plots clean
 
@@ -26,9 +27,10 @@ include mk/rtl.mk
 test: tools rtl rtl-test
 	$(BUILD)/tools/test_measure $(BUILD)/tools/loopmeas
 
-# closed loop on transistors at the typical corner
+# the whole lock run on transistors at the typical corner, about 35 CPU minutes; CI's sign-off runs
+# the two shorter runs that stand in for it
 loop: all
-	signoff sim signoff/sistel.toml loop --corner tt
+	LOOP_RUN=transistor signoff sim signoff/sistel.toml loop --corner tt
 
 # the whole sign-off, then what is still open
 check: test
@@ -39,7 +41,28 @@ check: test
 clean:
 	rm -rf $(BUILD)
 
-# plots from the last loop run at tt; the PNG files are committed
+# plots; the PNG files are committed. The lock plot takes the last loop run at tt (make loop).
 LOOP_TT := $(BUILD)/signoff/sistel.sim.loop/spec/loop/tt
-plots:
-	gnuplot -e "csv='$(LOOP_TT)/phase_error.csv'; out='doc/plots/lock_tt.png'" doc/plots/lock.gp
+TUNING := $(BUILD)/tuning
+TUNING_FINE := 0 32 64
+
+plots: doc/plots/lock_tt.png doc/plots/tuning_tt.png
+
+doc/plots/lock_tt.png: $(LOOP_TT)/phase_error.csv doc/plots/lock.gp
+	gnuplot -e "csv='$<'; out='$@'" doc/plots/lock.gp
+
+doc/plots/tuning_tt.png: $(TUNING)/tuning.txt doc/plots/tuning.gp
+	gnuplot -e "data='$<'; out='$@'" doc/plots/tuning.gp
+
+# every band at three fine codes, one ngspice run for each fine code
+$(TUNING)/tuning.txt: $(foreach f,$(TUNING_FINE),$(TUNING)/fine_$(f).log)
+	grep -h '^code ' $^ | sort -n -k3 -k2 > $@
+
+$(TUNING)/fine_%.log: benches/dco_tune.sp $(wildcard circuits/*.sp)
+	@mkdir -p $(@D)
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi' > $(@D)/.spiceinit
+	sed -e 's|^\.include \.\./circuits/|.include $(CURDIR)/circuits/|' \
+	    -e 's|^compose codes values .*|compose codes values $(foreach b,$(shell seq 0 31),$(b) $* 16)|' \
+	    benches/dco_tune.sp > $(@D)/fine_$*.sp
+	cd $(@D) && ngspice -b fine_$*.sp > fine_$*.log 2>&1
+	grep -q '^end of run' $@

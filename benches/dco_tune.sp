@@ -4,12 +4,12 @@
 .temp 25
 .param vdd=0.7
 .param cap_scale=1.0
-.include /work/main/circuits/dco_ring.sp
-.include /work/main/circuits/band_bank.sp
-.include /work/main/circuits/fine_bank.sp
-.include /work/main/circuits/prop_bank.sp
-.include /work/main/circuits/dco.sp
-.include /work/main/circuits/output_buffer.sp
+.include ../circuits/dco_ring.sp
+.include ../circuits/band_bank.sp
+.include ../circuits/fine_bank.sp
+.include ../circuits/prop_bank.sp
+.include ../circuits/dco.sp
+.include ../circuits/output_buffer.sp
 
 * codes and run length
 * The stop time covers 24 cycles of a rough period estimate, so the count of cycles sets the run.

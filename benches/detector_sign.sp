@@ -4,9 +4,9 @@
 .temp 25
 .param vdd=0.7
 .param cap_scale=1.0
-.include /work/main/circuits/pfd.sp
-.include /work/main/circuits/arbiter.sp
-.include /work/main/circuits/detector.sp
+.include ../circuits/pfd.sp
+.include ../circuits/arbiter.sp
+.include ../circuits/detector.sp
 
 * At -40 C the off devices leave the dynamic nodes of the PFD almost unconnected and the
 * operating point fails to converge. A 10 Gohm shunt on every node fixes that and moves a

@@ -36,17 +36,17 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN
 + FINE61 FINE62 FINE63
 + PROP0 PROP1 PROP2 PROP3 PROP4 DIV_M DIV_S0 DIV_S1 DIV_RST pll_core
 
-* trap with at least 50 steps a DCO cycle. The run starts from zero node voltages (uic), because
-* the operating point does not converge with the logic's outputs still undefined at time zero.
+* trap with at least 50 steps a DCO cycle (max_step). The run starts from zero node voltages (uic),
+* because the operating point does not converge with the logic's outputs still undefined at time zero.
 .option method=trap
 * TSPC nodes float while a clock is static and barely leak when cold, so every node gets a 1 Gohm shunt
 .option rshunt=1e9
 .csparam vhalf={vdd/2}
-.csparam t_stop={t_stop}
 .csparam t_release={t_release}
+.tran 5p {t_stop} 0 {max_step} uic
 .control
 save v(ref) v(xcore.fb) v(ph0) v(prop0) v(prop1) v(prop2) v(prop3) v(prop4) i(vdd)
-tran 5p $&t_stop 0 5p uic
+run
 meas tran fb_first when v(xcore.fb)=$&vhalf rise=1 from=$&t_release
 let ref = v(ref)
 let fb = v(xcore.fb)
@@ -58,6 +58,7 @@ set wr_vecnames
 wrdata loop.txt ref fb ph0 isupply prop
 let t_end = time[length(time) - 1]
 print t_end
+rusage time
 quit
 .endc
 .end

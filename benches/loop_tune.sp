@@ -28,10 +28,12 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN
 * TSPC nodes float while a clock is static and barely leak when cold, so every node gets a 1 Gohm shunt
 .option rshunt=1e9
 .csparam vhalf={vdd/2}
+* Same maximum step and start as the loop run: trap's step moves the oscillator's f by about 0.1 % at
+* 5 ps, and the start from zero node voltages avoids an operating point that fails when cold.
+.tran 5p 11n 0 {max_step} uic
 .control
 save v(ph0)
-* Same maximum step as the loop run: trap's step moves the oscillator's f by about 0.1 % at 5 ps.
-tran 5p 11n 0 5p
+run
 meas tran tune_t0 when v(ph0)=$&vhalf rise=8
 meas tran tune_t1 when v(ph0)=$&vhalf rise=24
 let tune_f_ghz = 16 / (tune_t1 - tune_t0) / 1e9

@@ -23,9 +23,10 @@ exists in the project yet.
      - blocker
      - Proportional and integral steps are boosted together, halved at each sign change, capped at 256,
        and the proportional excess goes to the fine word.
-     - Loop bench lock run (200 ps, 150 cycles, acquisition gear); RTL loop harness; later the model's
-       relock rows and the logic bench's wake case.
-     - lock run and harness: yes. Model and logic bench: no
+     - Loop bench: settling run from 200 ps (150 cycles, acquisition gear) in CI, whole transistor lock run
+       by make loop; RTL loop harness; later the model's relock rows and the logic bench's wake case.
+     - loop runs and harness: yes (the harness misses 155 cycles from 2 ns, a listed miss). Model and
+       logic bench: no
    * - 2
      - The DCO range has no corner margin: 28 to 42 ps stage delay gives 4.46 to 2.98 GHz, and 31 steps of
        2.5 to 3.8 % cannot span 1.5 to 1.
@@ -90,8 +91,10 @@ exists in the project yet.
        minutes, and the fallback has no step.
      - serious
      - A separate 100-cycle step run started in lock, and a lock run of 150 cycles with the fixed gear.
-     - Loop bench lock run (this) and step run (with the model).
-     - lock run: yes. Step run: no
+     - Loop bench: the whole lock run takes about 33 CPU minutes at tt, so CI runs the plan's two runs in
+       its place (settling run with the behavioural DCO and divider fitted at the corner, ten transistor
+       cycles started in lock); make loop runs the whole lock run. The step run comes with the model.
+     - lock runs: yes. Step run: no
    * - 11
      - Quadrature misses under per-device mismatch: about 3.5 ps at the worst of 20 seeds.
      - serious
@@ -103,7 +106,8 @@ exists in the project yet.
      - serious
      - CPU minutes budgeted per bench, seconds per reference cycle measured in the first loop, long
        sweeps as recorded make targets.
-     - Loop bench prints the CPU seconds per reference cycle, recorded in the README.
+     - Loop bench prints the CPU seconds per reference cycle of each run, recorded in the README with
+       the device count and each bench's CPU minutes.
      - yes
    * - 13
      - The plan said lock is declared in tracking, though tracking is entered on lock.

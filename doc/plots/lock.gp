@@ -1,7 +1,7 @@
 # Lock transient of the loop bench at tt: phase error at the detector inputs per reference cycle
 # Usage: gnuplot -e "csv='PHASE_ERROR_CSV'; out='PNG'" doc/plots/lock.gp
 set datafile separator ","
-set terminal pngcairo size 640,360 font "sans,9"
+set terminal pngcairo size 640,360 font "sans,9" noenhanced
 set output out
 set xlabel "reference cycle"
 set ylabel "phase error, FB - REF (ps)"

@@ -74,6 +74,7 @@ struct Run {
     double ref_high = tref / 2;
     double fb_high = 1e-9;
     std::vector<double> current;
+    std::vector<int> codes;  // proportional code after each cycle's decision
 };
 
 // 40 reference cycles, REF first rising at 1 ns; the window holds cycles 8 to 39
@@ -88,7 +89,8 @@ Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modu
         run.fb_rises.push_back(ref + errors[k]);
     }
     double period = tref / ratio;
-    for (double t = 1e-9 - 3 * period; t < 1e-9 + (cycles + 0.4) * tref; t += period)
+    // output edges a quarter period off the REF edges, as the DCO's are off FB's
+    for (double t = 1e-9 - 2.75 * period; t < 1e-9 + (cycles + 0.4) * tref; t += period)
         run.out_rises.push_back(t + modulation * std::sin(2 * M_PI * t / tref));
     return run;
 }
@@ -96,7 +98,7 @@ Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modu
 Table make_table(const Run& run)
 {
     Table table;
-    table.names = {"time", "ref", "fb", "out", "isupply"};
+    table.names = {"time", "ref", "fb", "out", "isupply", "prop"};
     std::vector<double> time;
     double stop = 1e-9 + (cycles - 1) * tref + 2e-9;
     for (double t = 0; t <= stop; t += step)
@@ -127,6 +129,17 @@ Table make_table(const Run& run)
         table.columns.push_back(std::vector<double>(time.size(), -1e-3));
     else
         table.columns.push_back(run.current);
+
+    // cycle k's code lands 0.3 ns before FB edge k + 1 and holds until the next one lands
+    std::vector<double> prop(time.size(), 16 * vdd);
+    for (size_t k = 0; k < run.codes.size() && k + 1 < run.fb_rises.size(); ++k) {
+        double from = run.fb_rises[k + 1] - 0.3e-9;
+        double to = k + 2 < run.fb_rises.size() ? run.fb_rises[k + 2] - 0.3e-9 : time.back() + 1;
+        for (size_t i = 0; i < time.size(); ++i)
+            if (time[i] >= from && time[i] < to)
+                prop[i] = run.codes[k] * vdd;
+    }
+    table.columns.push_back(prop);
     return table;
 }
 
@@ -267,6 +280,76 @@ void test_bad_input()
     expect_throw([&] { measure(reversed, settings()); }, "a supply current of the wrong sign fails");
 }
 
+std::vector<double> alternating(double size)
+{
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k)
+        errors.push_back(k % 2 ? -size : size);
+    return errors;
+}
+
+std::vector<int> right_codes(const std::vector<double>& errors)
+{
+    std::vector<int> codes;
+    for (double e : errors)
+        codes.push_back(e > 0 ? 8 : 24);
+    return codes;
+}
+
+CheckSettings check_settings()
+{
+    CheckSettings s;
+    s.ratio = 16;
+    return s;
+}
+
+void test_check()
+{
+    auto errors = alternating(3e-12);
+    auto run = base_run(errors);
+    run.codes = right_codes(errors);
+    auto good = check(make_table(run), settings(), check_settings());
+    expect(good.count_errors == 0, "check: 16 output cycles between FB edges");
+    expect(good.sign_errors == 0, "check: right corrections give no sign error");
+    expect(good.judged == cycles - 1, "check: every cycle with a later FB edge is judged");
+
+    auto swapped = run;
+    for (auto& code : swapped.codes)
+        code = 32 - code;
+    auto wrong = check(make_table(swapped), settings(), check_settings());
+    expect(wrong.sign_errors == wrong.judged && wrong.judged > 0, "check: swapped corrections are all wrong");
+
+    auto one = run;
+    one.codes[20] = 32 - one.codes[20];
+    expect(check(make_table(one), settings(), check_settings()).sign_errors == 1, "check: one wrong correction");
+
+    CheckSettings fifteen = check_settings();
+    fifteen.ratio = 15;
+    expect(check(make_table(run), settings(), fifteen).count_errors == cycles - 1,
+           "check: a wrong count is caught on every cycle");
+
+    auto first = run;
+    first.codes[0] = 16;
+    CheckSettings skip_first = check_settings();
+    skip_first.skip = 1;
+    expect(check(make_table(first), settings(), check_settings()).sign_errors == 1,
+           "check: a first comparison left unanswered counts");
+    auto skipped = check(make_table(first), settings(), skip_first);
+    expect(skipped.sign_errors == 0 && skipped.judged == cycles - 2, "check: skipped comparisons are not judged");
+
+    auto small = base_run(alternating(0.5e-12));
+    small.codes = right_codes(alternating(0.5e-12));
+    expect(check(make_table(small), settings(), check_settings()).judged == 0,
+           "check: errors under 1 ps are not judged");
+
+    Table table = make_table(run);
+    table.names[5] = "propx";
+    expect_throw([&] { check(table, settings(), check_settings()); }, "check: a missing prop column fails");
+    CheckSettings no_ratio = check_settings();
+    no_ratio.ratio = 0;
+    expect_throw([&] { check(make_table(run), settings(), no_ratio); }, "check: a missing ratio fails");
+}
+
 void test_command(const char* binary)
 {
     std::string missing = std::string(binary) + " /nonexistent/loop.txt --vdd 0.7 2>/dev/null";
@@ -287,6 +370,7 @@ int main(int argc, char** argv)
     test_power_window();
     test_spur();
     test_bad_input();
+    test_check();
     if (argc > 1)
         test_command(argv[1]);
     else

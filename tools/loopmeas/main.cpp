@@ -11,7 +11,8 @@ namespace {
 int usage()
 {
     std::cerr << "usage: loopmeas TABLE --vdd V [--ref NAME] [--fb NAME] [--out NAME] [--supply NAME]\n"
-                 "                [--window CYCLES] [--until SECONDS] [--csv FILE]\n";
+                 "                [--window CYCLES] [--until SECONDS] [--csv FILE]\n"
+                 "                [--check N [--skip CYCLES]]\n";
     return 2;
 }
 
@@ -20,6 +21,7 @@ int usage()
 int main(int argc, char** argv)
 {
     loopmeas::Settings settings;
+    loopmeas::CheckSettings check_settings;
     std::string table_path, csv_path;
 
     for (int i = 1; i < argc; ++i) {
@@ -44,6 +46,10 @@ int main(int argc, char** argv)
                 settings.window = std::stoi(value());
             else if (arg == "--until")
                 settings.until = std::stod(value());
+            else if (arg == "--check")
+                check_settings.ratio = std::stoi(value());
+            else if (arg == "--skip")
+                check_settings.skip = std::stoi(value());
             else if (arg == "--csv")
                 csv_path = value();
             else if (arg.rfind("--", 0) == 0)
@@ -76,6 +82,12 @@ int main(int argc, char** argv)
         std::printf("lock_ratio = %.6f\n", figures.lock_ratio);
         std::printf("power_mw = %.4f\n", figures.power_mw);
         std::printf("spur_dbc = %.2f\n", figures.spur_dbc);
+        if (check_settings.ratio > 0) {
+            auto result = loopmeas::check(table, settings, check_settings);
+            std::printf("count_errors = %d\n", result.count_errors);
+            std::printf("sign_errors = %d\n", result.sign_errors);
+            std::printf("judged_cycles = %d\n", result.judged);
+        }
     } catch (const std::exception& error) {
         std::cerr << "loopmeas: " << error.what() << "\n";
         return 1;

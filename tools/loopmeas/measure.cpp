@@ -237,4 +237,53 @@ Figures measure(const Table& table, const Settings& settings)
     return figures;
 }
 
+Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings)
+{
+    if (!(settings.vdd > 0))
+        throw MeasureError("the supply voltage must be given");
+    if (check_settings.ratio < 1)
+        throw MeasureError("the division ratio must be given");
+    const auto& time = table.columns[0];
+    double threshold = settings.vdd / 2;
+
+    auto ref_edges = rising_edges(time, table.column(settings.ref), threshold);
+    auto fb_edges = rising_edges(time, table.column(settings.fb), threshold);
+    auto out_edges = rising_edges(time, table.column(settings.out), threshold);
+    const auto& prop = table.column(check_settings.prop);
+    if (fb_edges.size() < 3)
+        throw MeasureError("FB has fewer than 3 rising edges");
+
+    Check result;
+    for (size_t k = 0; k + 1 < fb_edges.size(); ++k) {
+        auto first = std::lower_bound(out_edges.begin(), out_edges.end(), fb_edges[k]);
+        auto next = std::lower_bound(out_edges.begin(), out_edges.end(), fb_edges[k + 1]);
+        if (next - first != check_settings.ratio)
+            ++result.count_errors;
+    }
+
+    auto code_at = [&](double t) {
+        size_t i = std::lower_bound(time.begin(), time.end(), t) - time.begin();
+        if (i >= time.size())
+            throw MeasureError("the run ends before a proportional code can be read");
+        return static_cast<int>(std::lround(prop[i] / settings.vdd));
+    };
+    auto cycles = phase_errors(ref_edges, fb_edges);
+    for (size_t k = static_cast<size_t>(std::max(check_settings.skip, 0)); k < cycles.size(); ++k) {
+        const auto& cycle = cycles[k];
+        if (std::fabs(cycle.error) < check_settings.min_error)
+            continue;
+        double fb = cycle.ref_time + cycle.error;
+        auto next = std::upper_bound(fb_edges.begin(), fb_edges.end(), fb + 1e-12);
+        if (next == fb_edges.end() || *next + check_settings.settle > time.back())
+            continue;
+        int code = code_at(*next + check_settings.settle);
+        // FB late asks for a faster DCO, so a code below idle
+        bool right = cycle.error > 0 ? code < check_settings.idle : code > check_settings.idle;
+        ++result.judged;
+        if (!right)
+            ++result.sign_errors;
+    }
+    return result;
+}
+
 }  // namespace loopmeas

@@ -69,4 +69,23 @@ double spur_dbc(const std::vector<double>& out_edges, double start, double stop,
 
 Figures measure(const Table& table, const Settings& settings);
 
+// A short run started in lock: the count of output cycles between FB edges, and whether each
+// decision moved the proportional code the right way
+struct Check {
+    int count_errors = 0;
+    int sign_errors = 0;
+    int judged = 0;
+};
+
+struct CheckSettings {
+    int ratio = 0;                  // output cycles expected between FB edges
+    int idle = 16;                  // proportional code with no decision
+    int skip = 0;                   // first comparisons not judged
+    double min_error = 1e-12;       // smaller phase errors are not judged
+    double settle = 1e-9;           // prop is read this long after the next FB edge
+    std::string prop = "prop";      // sum of 2^i v(PROPi), in volts
+};
+
+Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings);
+
 }  // namespace loopmeas

@@ -30,7 +30,36 @@ ngspice it runs Verilated inside d_cosim.
 Every figure below names the run that made it and says whether it comes from transistors or from the
 model. Figures of rows that are not built yet are listed in `signoff/pending`.
 
-RESULTS_TABLE
+The loop locks at N = 16 at tt and ss. At ff the DCO cannot reach 4.0 GHz, which is the first
+open item of the corners. The whole lock run on transistors takes about 33 CPU minutes a corner, over the
+30 that CI allows it, so the sign-off's loop bench runs the two shorter runs of the plan in its place:
+a settling run from a 200 ps phase error with the behavioural DCO and divider fitted to the core at that
+corner (detector on transistors, logic Verilated), and ten reference cycles with every block on
+transistors, started in lock, which must show a count of 16 DCO cycles between FB edges and a
+correction of the right sign after every comparison. `make loop` runs the whole lock run on
+transistors at tt.
+
+| Figure | tt | ss | ff | Run | Source |
+|---|---|---|---|---|---|
+| Largest phase error at the detector inputs, last 32 of 150 cycles | 2.39 ps | 9.04 ps | not run | loop bench settling run (`make check`) | behavioural DCO and divider, transistor detector |
+| Output over reference frequency, same window | 15.99986 | 16.00170 | not run | loop bench settling run | behavioural DCO and divider, transistor detector |
+| Wrong counts, wrong corrections (cycles judged) | 0, 0 (8) | 0, 0 (8) | not run | loop bench check run, 10 cycles from 5 ps | transistors |
+| Supply power of the core | 0.617 mW | 0.475 mW | not run | loop bench check run | transistors |
+| Reference spur (stretch) | -66.5 dBc | -65.8 dBc | not run | loop bench check run, 8 cycles | transistors |
+| Largest phase error, last 32 of 150 cycles | LOOP_ERROR | 6.91 ps | | whole lock run (`make loop` at tt; at ss an earlier sign-off run of the same bench, measured from its table) | transistors |
+| Output over reference frequency | LOOP_RATIO | 15.99951 | | whole lock run | transistors |
+| Fine code that gives 4.0 GHz | 24.3 in band 12 | 14.5 in band 0 | 78 in band 31, beyond the 64-unit bank | loop bench tuning runs | transistors |
+| Lock from 200 ps and 2 fine LSB, last 32 of 150 cycles | 4.80 ps | | | RTL loop harness (`make test`) | model: Verilated logic around an ideal phase model |
+
+The logic's power is not in these figures; it will come from the flow's power report. The DCO range
+at tt is 6.24 GHz (band 0, fine 0) to 2.55 GHz (band 31, fine 64), with the fine bank at 0.075 % of f
+per unit and the proportional bank at 7.48 ppm per unit near 4 GHz (dco_tune bench at tt,
+transistors; the band sweep is `make plots`). The block benches in benches/ (dco_tune, divider_counts,
+detector_sign) are design benches that CI does not run yet; their rows stand in `signoff/pending`.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+![DCO tuning curves at tt](doc/plots/tuning_tt.png)
 
 ## Commands
 
@@ -51,7 +80,19 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 ## Run time
 
-RUN_TIME
+Measured on this machine (8 cores), with one thread for each ngspice run. The core holds 434
+transistors and 549 ideal capacitors (dco 207, four output buffers 44, divider 115, detector 68).
+
+| Run | CPU | Per reference cycle |
+|---|---|---|
+| Loop bench, tt (tuning, settling run, check run) | 13.6 min | settling 2.8 s, check 10.6 s with the start-up |
+| Loop bench, ss | 12.9 min | settling 2.7 s, check 8.7 s |
+| Loop bench, ff (stops after the tuning runs) | 6.3 min | |
+| Whole lock run on transistors, tt (`make loop`) | LOOP_MINUTES | LOOP_CYCLE_S |
+| Unit tests and the RTL loop harness | under 1 min | |
+| DCO tuning sweep for the plot (`make plots`, three runs side by side) | about 17 min each | |
+
+The three corners of the loop bench run side by side, so CI's sign-off takes about 15 minutes.
 
 ## Layout of the repository
 

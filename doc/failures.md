@@ -48,3 +48,8 @@ each section.
 | Failure | Cause | Fix |
 |---|---|---|
 | The loop deck's operating point failed ("timestep too small") | The logic's bridged outputs are still undefined at time zero, so every bank and control line sits at half supply and the ring and dynamic nodes have no consistent solution | The run starts from zero node voltages (`uic`) with the ring enabled 100 ps in, so every block starts from a defined state |
+| The preset fine code sat about 1.2 LSB further from lock than intended, so the loop started 3 LSB off | The tuning runs took a 2 ps maximum step and the loop run 5 ps, and trap's step shortens an oscillator's cycle less at the smaller step: the same codes gave 3.9976 GHz in the tuning deck and 3.9941 GHz in the loop deck | The tuning runs take the loop's 5 ps step and start the same way; the two decks now agree within 33 ppm |
+| The behavioural loop run was rejected as stopped 0.1 ps short of its end | The stop time reached `tran` through a control-section substitution that keeps six digits | The stop time is a parameter of a `.tran` line, so the run ends exactly where the measurement expects |
+| At ff the tuning run aborted ("timestep too small" at the DCO's starved supply node) | A 5 ps maximum step is too coarse for the ring's edges when fast and cold | The loop bench takes a 2 ps maximum step at ff, 5 ps elsewhere |
+| The transistor check run counted one wrong correction in nine at tt and ss | The first comparison after reset goes unanswered, because the logic leaves reset on its second CKD4 edge, after the first terminal count; every later correction was right | The check skips the first comparison. Wake alignment, with the sequencer, must land the first comparison after the logic is running |
+| The whole lock run on transistors takes about 33 CPU minutes at tt (13 s a reference cycle), over the 30 that CI allows it | 434 BSIM-CMG devices at about 4 iterations of 2 ms for each 4 ps time point; the sparse and KLU solvers differ little | The loop bench runs the plan's two shorter runs in its place; `make loop` keeps the whole run |
