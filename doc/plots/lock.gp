@@ -7,5 +7,6 @@ set xlabel "reference cycle"
 set ylabel "phase error, FB - REF (ps)"
 set grid
 set key off
-set title "Loop bench, tt, N = 16, transistors: lock from 200 ps"
+set title "Whole lock run on transistors (make loop), tt, N = 16, from 200 ps"
+set xrange [0:150]
 plot csv using 1:3 every ::1 with linespoints pointtype 7 pointsize 0.4 linewidth 1.2

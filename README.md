@@ -30,14 +30,14 @@ ngspice it runs Verilated inside d_cosim.
 Every figure below names the run that made it and says whether it comes from transistors or from the
 model. Figures of rows that are not built yet are listed in `signoff/pending`.
 
-The loop locks at N = 16 at tt and ss. At ff the DCO cannot reach 4.0 GHz, which is the first
-open item of the corners. The whole lock run on transistors takes about 33 CPU minutes a corner, over the
-30 that CI allows it, so the sign-off's loop bench runs the two shorter runs of the plan in its place:
-a settling run from a 200 ps phase error with the behavioural DCO and divider fitted to the core at that
-corner (detector on transistors, logic Verilated), and ten reference cycles with every block on
-transistors, started in lock, which must show a count of 16 DCO cycles between FB edges and a
-correction of the right sign after every comparison. `make loop` runs the whole lock run on
-transistors at tt.
+The loop locks at N = 16 at tt and ss. At ff the DCO cannot reach 4.0 GHz, which is the first open
+item of the corners. The whole lock run on transistors takes 29 to 33 CPU minutes at tt, and 33 with
+its tuning runs, over the 30 that CI allows it. The sign-off's loop bench therefore runs the two
+shorter runs of the plan in its place. The settling run starts from a 200 ps phase error with the
+behavioural DCO and divider fitted to the core at that corner (detector on transistors, logic
+Verilated). The check run takes ten reference cycles with every block on transistors, started in
+lock, and must show a count of 16 DCO cycles between FB edges and a correction of the right sign after
+every comparison. `make loop` runs the whole lock run on transistors at tt.
 
 | Figure | tt | ss | ff | Run | Source |
 |---|---|---|---|---|---|
@@ -46,8 +46,8 @@ transistors at tt.
 | Wrong counts, wrong corrections (cycles judged) | 0, 0 (8) | 0, 0 (8) | not run | loop bench check run, 10 cycles from 5 ps | transistors |
 | Supply power of the core | 0.617 mW | 0.475 mW | not run | loop bench check run | transistors |
 | Reference spur (stretch) | -66.5 dBc | -65.8 dBc | not run | loop bench check run, 8 cycles | transistors |
-| Largest phase error, last 32 of 150 cycles | LOOP_ERROR | 6.91 ps | | whole lock run (`make loop` at tt; at ss an earlier sign-off run of the same bench, measured from its table) | transistors |
-| Output over reference frequency | LOOP_RATIO | 15.99951 | | whole lock run | transistors |
+| Largest phase error, last 32 of 150 cycles | 3.32 ps | 6.91 ps | | whole lock run (`make loop` at tt; at ss an earlier sign-off run of the same bench, measured from its table) | transistors |
+| Output over reference frequency | 16.00045 | 15.99951 | | whole lock run | transistors |
 | Fine code that gives 4.0 GHz | 24.3 in band 12 | 14.5 in band 0 | 78 in band 31, beyond the 64-unit bank | loop bench tuning runs | transistors |
 | Lock from 200 ps and 2 fine LSB, last 32 of 150 cycles | 4.80 ps | | | RTL loop harness (`make test`) | model: Verilated logic around an ideal phase model |
 
@@ -67,6 +67,9 @@ detector_sign) are design benches that CI does not run yet; their rows stand in 
 make loop      # closed loop on transistors at the typical corner, prints its figures
 make check     # unit tests, then the whole sign-off, then the open items
 ```
+
+`make loop` runs the whole lock run through `signoff sim` and prints every row of the loop bench. It
+exits non-zero while the step run, and so the row model_agreement, is not built.
 
 `make check` is the test command that CI runs (`.ci/run`), after installing what it uses.
 
@@ -88,7 +91,7 @@ transistors and 549 ideal capacitors (dco 207, four output buffers 44, divider 1
 | Loop bench, tt (tuning, settling run, check run) | 13.6 min | settling 2.8 s, check 10.6 s with the start-up |
 | Loop bench, ss | 12.9 min | settling 2.7 s, check 8.7 s |
 | Loop bench, ff (stops after the tuning runs) | 6.3 min | |
-| Whole lock run on transistors, tt (`make loop`) | LOOP_MINUTES | LOOP_CYCLE_S |
+| Whole lock run on transistors, tt (`make loop`, with its tuning and probe runs) | 32.8 min | 11.4 s (lock run alone 28.6 min); 13.1 s in an earlier run with more jobs on the machine |
 | Unit tests and the RTL loop harness | under 1 min | |
 | DCO tuning sweep for the plot (`make plots`, three runs side by side) | about 17 min each | |
 
