@@ -95,7 +95,8 @@ transistors and 549 ideal capacitors (dco 207, four output buffers 44, divider 1
 | Unit tests and the RTL loop harness | under 1 min | |
 | DCO tuning sweep for the plot (`make plots`, three runs side by side) | about 17 min each | |
 
-The three corners of the loop bench run side by side, so CI's sign-off takes about 15 minutes.
+The three corners of the loop bench run side by side, so CI's sign-off took 12 and 17 minutes in two
+runs on a clean clone.
 
 ## Layout of the repository
 
