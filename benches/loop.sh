@@ -10,8 +10,8 @@ netlist=${SIGNOFF_NETLIST:?}
 
 # run settings
 # The whole lock run on transistors takes over 30 CPU minutes a corner, so by default the plan's two
-# runs stand in for it: a settling run with the behavioural DCO and divider fitted at this corner,
-# and ten transistor reference cycles started in lock. LOOP_RUN=transistor runs the whole lock run.
+# runs stand in for it: a settling run with the behavioural DCO fitted at this corner and the
+# behavioural divider (delays fitted at tt), and ten transistor reference cycles started in lock. LOOP_RUN=transistor runs the whole lock run.
 mode=${LOOP_RUN:-fallback}
 ratio=${LOOP_N:-16}
 cycles=${LOOP_CYCLES:-150}
@@ -234,7 +234,10 @@ if [ "$mode" = transistor ]; then
 fi
 
 # DCO stand-in fitted at this corner: period in ps linear in band and fine, through the band's own
-# points and the nearest other band measured; the prop weight keeps its typical value
+# points and the nearest other band measured; the prop weight keeps the model's typical value
+wp=$(awk 'match($0, /wp=[0-9.e+-]+/) {print substr($0, RSTART + 3, RLENGTH - 3); exit}' \
+    "$root/benches/models/dco_behav.sp")
+[ -n "$wp" ] || { echo "loop: no prop weight wp in dco_behav" >&2; exit 1; }
 period() { awk -v f="$1" 'BEGIN {printf "%.6f", 1000 / f}'; }
 neighbour=""
 for key in "${!tuned[@]}"; do
@@ -249,12 +252,13 @@ p20=$(period "${tuned[transistor,$band,20]}")
 p44=$(period "${tuned[transistor,$band,44]}")
 p32=$(period "${tuned[transistor,$band,32]}")
 pn=$(period "${tuned[transistor,$neighbour,32]}")
-dco_params=$(awk -v p20="$p20" -v p44="$p44" -v p32="$p32" -v pn="$pn" -v b="$band" -v n="$neighbour" '
+dco_params=$(awk -v p20="$p20" -v p44="$p44" -v p32="$p32" -v pn="$pn" -v b="$band" -v n="$neighbour" \
+    -v wp="$wp" '
     BEGIN {
-        wp = 0.00188; wf = (p44 - p20) / 24; wb = (pn - p32) / (n - b)
+        wf = (p44 - p20) / 24; wb = (pn - p32) / (n - b)
         t0 = p32 - wb * b - wf * 32 - wp * 16
-        printf "t0=%.5f wb0=%.5f wb1=%.5f wb2=%.5f wb3=%.5f wb4=%.5f wf=%.6f wp=%.6f curve=0",
-            t0, wb, 2 * wb, 4 * wb, 8 * wb, 16 * wb, wf, wp
+        printf "t0=%.5f wb0=%.5f wb1=%.5f wb2=%.5f wb3=%.5f wb4=%.5f wf=%.6f curve=0",
+            t0, wb, 2 * wb, 4 * wb, 8 * wb, 16 * wb, wf
     }')
 write_levels "$dco_params" > levels_behavioural.spice
 echo "loop: behavioural DCO at this corner: $dco_params" >&2
@@ -276,7 +280,7 @@ count_errors=$(figure check count_errors)
 sign_errors=$(figure check sign_errors)
 judged=$(figure check judged_cycles)
 
-echo "# lock_error_ps, lock_ratio: settling run, behavioural DCO and divider fitted at this corner" >&2
+echo "# lock_error_ps, lock_ratio: settling run, behavioural DCO fitted at this corner and divider" >&2
 echo "# power_mw, spur_dbc, check_*: $check_cycles transistor cycles started $check_phase_ps ps from lock" >&2
 echo "lock_error_ps = $(figure settling lock_error_ps)"
 echo "lock_ratio = $(figure settling lock_ratio)"

@@ -208,7 +208,13 @@ double spur_dbc(const std::vector<double>& out_edges, double start, double stop,
     return std::max(-300.0, 20 * std::log10(beta / 2));
 }
 
-Figures measure(const Table& table, const Settings& settings)
+namespace {
+
+struct Edges {
+    std::vector<double> ref, fb, out;
+};
+
+Edges edges_of(const Table& table, const Settings& settings)
 {
     if (!(settings.vdd > 0))
         throw MeasureError("the supply voltage must be given");
@@ -217,10 +223,17 @@ Figures measure(const Table& table, const Settings& settings)
         throw MeasureError("the run stopped at " + std::to_string(time.back() * 1e9) + " ns, short of " +
                            std::to_string(settings.until * 1e9) + " ns");
     double threshold = settings.vdd / 2;
+    return {rising_edges(time, table.column(settings.ref), threshold),
+            rising_edges(time, table.column(settings.fb), threshold),
+            rising_edges(time, table.column(settings.out), threshold)};
+}
 
-    auto ref_edges = rising_edges(time, table.column(settings.ref), threshold);
-    auto fb_edges = rising_edges(time, table.column(settings.fb), threshold);
-    auto out_edges = rising_edges(time, table.column(settings.out), threshold);
+}  // namespace
+
+Figures measure(const Table& table, const Settings& settings)
+{
+    const auto& time = table.columns[0];
+    auto [ref_edges, fb_edges, out_edges] = edges_of(table, settings);
     if (ref_edges.size() < static_cast<size_t>(settings.window) + 1)
         throw MeasureError("REF has " + std::to_string(ref_edges.size()) + " rising edges, fewer than " +
                            std::to_string(settings.window + 1));
@@ -239,16 +252,10 @@ Figures measure(const Table& table, const Settings& settings)
 
 Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings)
 {
-    if (!(settings.vdd > 0))
-        throw MeasureError("the supply voltage must be given");
     if (check_settings.ratio < 1)
         throw MeasureError("the division ratio must be given");
     const auto& time = table.columns[0];
-    double threshold = settings.vdd / 2;
-
-    auto ref_edges = rising_edges(time, table.column(settings.ref), threshold);
-    auto fb_edges = rising_edges(time, table.column(settings.fb), threshold);
-    auto out_edges = rising_edges(time, table.column(settings.out), threshold);
+    auto [ref_edges, fb_edges, out_edges] = edges_of(table, settings);
     const auto& prop = table.column(check_settings.prop);
     if (fb_edges.size() < 3)
         throw MeasureError("FB has fewer than 3 rising edges");

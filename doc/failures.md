@@ -1,7 +1,9 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. The newest are at the end of
-each section.
+each section. The figures come from transistor runs of each block's own bench (dco_tune, divider_counts,
+detector_sign) or of the loop bench, at tt unless a corner is named. The boost rule's figures in the logic
+section come from the RTL loop harness, a model of the loop around the Verilated logic.
 
 ## DCO and output buffers
 
@@ -52,4 +54,4 @@ each section.
 | The behavioural loop run was rejected as stopped 0.1 ps short of its end | The stop time reached `tran` through a control-section substitution that keeps six digits | The stop time is a parameter of a `.tran` line, so the run ends exactly where the measurement expects |
 | At ff the tuning run aborted ("timestep too small" at the DCO's starved supply node) | A 5 ps maximum step is too coarse for the ring's edges when fast and cold | The loop bench takes a 2 ps maximum step at ff, 5 ps elsewhere |
 | The transistor check run counted one wrong correction in nine at tt and ss | The first comparison after reset goes unanswered, because the logic leaves reset on its second CKD4 edge, after the first terminal count; every later correction was right | The check skips the first comparison. Wake alignment, with the sequencer, must land the first comparison after the logic is running |
-| The whole lock run on transistors takes about 33 CPU minutes at tt (13 s a reference cycle), over the 30 that CI allows it | 434 BSIM-CMG devices at about 4 iterations of 2 ms for each 4 ps time point; the sparse and KLU solvers differ little | The loop bench runs the plan's two shorter runs in its place; `make loop` keeps the whole run |
+| The whole lock run on transistors takes 29 to 33 CPU minutes at tt (11.4 to 13.1 s a reference cycle over two runs), over the 30 that CI allows it | 434 BSIM-CMG devices at about 4 iterations of 2 ms for each 4 ps time point; the sparse and KLU solvers differ little | The loop bench runs the plan's two shorter runs in its place; `make loop` keeps the whole run |
