@@ -1,5 +1,5 @@
 * Coarse band bank, binary weighted on all eight ring nodes
-.subckt band_bank VDD VSS R0 R1 R2 R3 R4 R5 R6 R7 BAND0 BAND1 BAND2 BAND3 BAND4 mis=0
+.subckt band_bank VDD VSS R0 R1 R2 R3 R4 R5 R6 R7 BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 mis=0
 
 * bit 0
 Cb0_0 R0 B0_0 {0.741f*cap_scale}

@@ -1,5 +1,5 @@
 * Feedback divider, prescaler with swallow counter and DCO retimer
-.subckt divider VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST CKD4 DIV_TC FB mis=0
+.subckt divider VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3 CKD4 DIV_TC FB mis=0
 
 * From reset, the first FB rising edge follows the (6 + S0)th CKDCO rising edge after
 * DIV_RST falls, and every later one comes N edges after the one before.

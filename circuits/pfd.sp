@@ -1,5 +1,5 @@
 * Zero-blind-zone dynamic tri-state phase-frequency detector
-.subckt pfd VDD VSS REF FB UP DN mis=0 cw=0.15f
+.subckt pfd VDD VSS REF FB PFD_RST UP DN mis=0 cw=0.15f
 
 * REF receiver and delay taps
 Nrefrp REFB REF VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: 20 ps source edge squared up in one stage

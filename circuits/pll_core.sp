@@ -1,17 +1,18 @@
 * SISTEL core: DCO, output buffers, divider and detector
 .subckt pll_core
-+ VDD VSS REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN BAND0 BAND1 BAND2 BAND3 BAND4
++ VDD VSS REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST
++ BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14
 + FINE15 FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23 FINE24 FINE25 FINE26 FINE27 FINE28
 + FINE29 FINE30 FINE31 FINE32 FINE33 FINE34 FINE35 FINE36 FINE37 FINE38 FINE39 FINE40 FINE41 FINE42
 + FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54 FINE55 FINE56
 + FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63 PROP0 PROP1 PROP2 PROP3 PROP4 DIV_M DIV_S0
-+ DIV_S1 DIV_RST
++ DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3
 + mis=0 cw_det=0.15f
 
 * oscillator
 Xdco
-+ VDD VSS DCO_EN BAND0 BAND1 BAND2 BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
++ VDD VSS DCO_EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
 + FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 FINE16 FINE17 FINE18 FINE19 FINE20 FINE21
 + FINE22 FINE23 FINE24 FINE25 FINE26 FINE27 FINE28 FINE29 FINE30 FINE31 FINE32 FINE33 FINE34 FINE35
 + FINE36 FINE37 FINE38 FINE39 FINE40 FINE41 FINE42 FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49
@@ -26,10 +27,10 @@ Xbuf180 VDD VSS TAP180 BUF_EN PH180 output_buffer mis={mis}
 Xbuf270 VDD VSS TAP270 BUF_EN PH270 output_buffer mis={mis}
 
 * feedback divider and retimer
-Xdiv VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST CKD4 DIV_TC FB divider mis={mis}
+Xdiv VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3 CKD4 DIV_TC FB divider mis={mis}
 
 * detector and arbiter
-Xdet VDD VSS REF FB LATE detector mis={mis} cw_det={cw_det}
+Xdet VDD VSS REF FB PFD_RST LATE detector mis={mis} cw_det={cw_det}
 
 * wires between blocks
 Cw_REF REF VSS {1f*cap_scale}
@@ -42,11 +43,13 @@ Cw_CKD4 CKD4 VSS {1f*cap_scale}
 Cw_DIV_TC DIV_TC VSS {1f*cap_scale}
 Cw_DCO_EN DCO_EN VSS {1f*cap_scale}
 Cw_BUF_EN BUF_EN VSS {1f*cap_scale}
+Cw_PFD_RST PFD_RST VSS {1f*cap_scale}
 Cw_BAND0 BAND0 VSS {1f*cap_scale}
 Cw_BAND1 BAND1 VSS {1f*cap_scale}
 Cw_BAND2 BAND2 VSS {1f*cap_scale}
 Cw_BAND3 BAND3 VSS {1f*cap_scale}
 Cw_BAND4 BAND4 VSS {1f*cap_scale}
+Cw_BAND5 BAND5 VSS {1f*cap_scale}
 Cw_FINE0 FINE0 VSS {1f*cap_scale}
 Cw_FINE1 FINE1 VSS {1f*cap_scale}
 Cw_FINE2 FINE2 VSS {1f*cap_scale}
@@ -120,6 +123,10 @@ Cw_DIV_M DIV_M VSS {1f*cap_scale}
 Cw_DIV_S0 DIV_S0 VSS {1f*cap_scale}
 Cw_DIV_S1 DIV_S1 VSS {1f*cap_scale}
 Cw_DIV_RST DIV_RST VSS {1f*cap_scale}
+Cw_DIV_P0 DIV_P0 VSS {1f*cap_scale}
+Cw_DIV_P1 DIV_P1 VSS {1f*cap_scale}
+Cw_DIV_P2 DIV_P2 VSS {1f*cap_scale}
+Cw_DIV_P3 DIV_P3 VSS {1f*cap_scale}
 Cw_TAP0 TAP0 VSS {1f*cap_scale}
 Cw_TAP90 TAP90 VSS {1f*cap_scale}
 Cw_TAP180 TAP180 VSS {1f*cap_scale}
