@@ -34,15 +34,19 @@ void expect_near(double value, double want, double tolerance, const std::string&
     expect(ok, what);
 }
 
-void expect_throw(const std::function<void()>& action, const std::string& what)
+// The error must be the expected one, named by a part of its message
+void expect_throw(const std::function<void()>& action, const std::string& message, const std::string& what)
 {
-    bool threw = false;
+    std::string got = "no error";
     try {
         action();
-    } catch (const MeasureError&) {
-        threw = true;
+    } catch (const MeasureError& error) {
+        got = error.what();
     }
-    expect(threw, what);
+    bool ok = got.find(message) != std::string::npos;
+    if (!ok)
+        std::printf("     %s: got '%s', want '%s'\n", what.c_str(), got.c_str(), message.c_str());
+    expect(ok, what);
 }
 
 constexpr double vdd = 0.7;
@@ -74,7 +78,7 @@ struct Run {
     double ref_high = tref / 2;
     double fb_high = 1e-9;
     std::vector<double> current;
-    std::vector<int> codes;  // proportional code after each cycle's decision
+    std::vector<double> responses_ppm;  // period change after each cycle's decision, against idle
 };
 
 // 40 reference cycles, REF first rising at 1 ns; the window holds cycles 8 to 39
@@ -95,10 +99,32 @@ Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modu
     return run;
 }
 
+// Cycle k's decision lands 0.3 ns before FB edge k + 1 and holds until the next one lands; the
+// output period follows it
+void apply_responses(Run& run, const std::vector<double>& responses_ppm)
+{
+    run.responses_ppm = responses_ppm;
+    double period = run.out_rises[1] - run.out_rises[0];
+    auto change_at = [&](double t) {
+        double ppm = 0;
+        for (size_t k = 0; k < responses_ppm.size() && k + 1 < run.fb_rises.size(); ++k)
+            if (t >= run.fb_rises[k + 1] - 0.3e-9)
+                ppm = responses_ppm[k];
+        return ppm;
+    };
+    double t = run.out_rises.front();
+    double stop = run.out_rises.back();
+    run.out_rises.clear();
+    while (t < stop) {
+        run.out_rises.push_back(t);
+        t += period * (1 + change_at(t) * 1e-6);
+    }
+}
+
 Table make_table(const Run& run)
 {
     Table table;
-    table.names = {"time", "ref", "fb", "out", "isupply", "prop"};
+    table.names = {"time", "ref", "fb", "out", "isupply"};
     std::vector<double> time;
     double stop = 1e-9 + (cycles - 1) * tref + 2e-9;
     for (double t = 0; t <= stop; t += step)
@@ -130,16 +156,6 @@ Table make_table(const Run& run)
     else
         table.columns.push_back(run.current);
 
-    // cycle k's code lands 0.3 ns before FB edge k + 1 and holds until the next one lands
-    std::vector<double> prop(time.size(), 16 * vdd);
-    for (size_t k = 0; k < run.codes.size() && k + 1 < run.fb_rises.size(); ++k) {
-        double from = run.fb_rises[k + 1] - 0.3e-9;
-        double to = k + 2 < run.fb_rises.size() ? run.fb_rises[k + 2] - 0.3e-9 : time.back() + 1;
-        for (size_t i = 0; i < time.size(); ++i)
-            if (time[i] >= from && time[i] < to)
-                prop[i] = run.codes[k] * vdd;
-    }
-    table.columns.push_back(prop);
     return table;
 }
 
@@ -244,40 +260,40 @@ void test_spur()
 
 void test_bad_input()
 {
-    expect_throw([] { read_table("/nonexistent/loop.txt"); }, "a missing file fails");
-    expect_throw([] { parse_table(""); }, "an empty file fails");
-    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1\n2e-12 x\n"); }, "a garbled number fails");
-    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1 0.2\n2e-12 0.3\n"); },
+    expect_throw([] { read_table("/nonexistent/loop.txt"); }, "cannot read", "a missing file fails");
+    expect_throw([] { parse_table(""); }, "no header line", "an empty file fails");
+    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1\n2e-12 x\n"); }, "is not a number", "a garbled number fails");
+    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1 0.2\n2e-12 0.3\n"); }, "values for 2 columns",
                  "a row with too many values fails");
-    expect_throw([] { parse_table("time ref\n0 0\n1e-12 nan\n2e-12 0.3\n"); }, "a NaN fails");
-    expect_throw([] { parse_table("time ref\n0 0\n2e-12 0.1\n1e-12 0.3\n"); }, "time running backwards fails");
+    expect_throw([] { parse_table("time ref\n0 0\n1e-12 nan\n2e-12 0.3\n"); }, "is not a number", "a NaN fails");
+    expect_throw([] { parse_table("time ref\n0 0\n2e-12 0.1\n1e-12 0.3\n"); }, "time runs backwards", "time running backwards fails");
 
     Table table = make_table(base_run(small_errors()));
     Settings wrong = settings();
     wrong.fb = "fbx";
-    expect_throw([&] { measure(table, wrong); }, "a missing column fails");
+    expect_throw([&] { measure(table, wrong); }, "no column named 'fbx'", "a missing column fails");
     Settings no_vdd = settings();
     no_vdd.vdd = 0;
-    expect_throw([&] { measure(table, no_vdd); }, "a missing supply voltage fails");
+    expect_throw([&] { measure(table, no_vdd); }, "supply voltage must be given", "a missing supply voltage fails");
     Settings long_window = settings();
     long_window.window = 60;
-    expect_throw([&] { measure(table, long_window); }, "too few REF cycles fails");
+    expect_throw([&] { measure(table, long_window); }, "fewer than 61", "too few REF cycles fails");
 
     Settings beyond = settings();
     beyond.until = table.columns[0].back() + 1e-9;
-    expect_throw([&] { measure(table, beyond); }, "a run that stopped early fails");
+    expect_throw([&] { measure(table, beyond); }, "short of", "a run that stopped early fails");
     Settings reached = settings();
     reached.until = table.columns[0].back();
     expect_near(measure(table, reached).lock_ratio, 16.0, 1e-4, "a run that reached its end is measured");
 
     Table flat = table;
     std::fill(flat.columns[2].begin(), flat.columns[2].end(), 0.0);
-    expect_throw([&] { measure(flat, settings()); }, "FB without edges fails");
+    expect_throw([&] { measure(flat, settings()); }, "FB has no rising edge", "FB without edges fails");
 
     Table reversed = table;
     for (auto& i : reversed.columns[4])
         i = -i;
-    expect_throw([&] { measure(reversed, settings()); }, "a supply current of the wrong sign fails");
+    expect_throw([&] { measure(reversed, settings()); }, "delivers no power", "a supply current of the wrong sign fails");
 }
 
 std::vector<double> alternating(double size)
@@ -288,12 +304,13 @@ std::vector<double> alternating(double size)
     return errors;
 }
 
-std::vector<int> right_codes(const std::vector<double>& errors)
+// 60 ppm, the acquisition gear's proportional step, the right way for each error
+std::vector<double> right_responses(const std::vector<double>& errors)
 {
-    std::vector<int> codes;
+    std::vector<double> responses;
     for (double e : errors)
-        codes.push_back(e > 0 ? 8 : 24);
-    return codes;
+        responses.push_back(e > 0 ? -60.0 : 60.0);
+    return responses;
 }
 
 CheckSettings check_settings()
@@ -303,59 +320,102 @@ CheckSettings check_settings()
     return s;
 }
 
+void test_mean_period()
+{
+    std::vector<double> edges;
+    for (int j = 0; j < 20; ++j)
+        edges.push_back(1e-9 + j * 250e-12 + (j % 2 ? 1e-15 : -1e-15));
+    expect_near(mean_period(edges, 0.9e-9, 5.1e-9), 250e-12, 0.01e-15, "mean period of a known clock");
+    expect_throw([&] { mean_period(edges, 1e-9, 1.5e-9); }, "fewer than 4 output edges",
+                 "a mean period over too few edges fails");
+}
+
 void test_check()
 {
     auto errors = alternating(3e-12);
     auto run = base_run(errors);
-    run.codes = right_codes(errors);
+    apply_responses(run, right_responses(errors));
     auto good = check(make_table(run), settings(), check_settings());
     expect(good.count_errors == 0, "check: 16 output cycles between FB edges");
-    expect(good.sign_errors == 0, "check: right corrections give no sign error");
-    expect(good.judged == cycles - 1, "check: every cycle with a later FB edge is judged");
+    expect(good.sign_errors == 0, "check: right responses give no sign error");
+    expect(good.judged >= cycles - 2, "check: every cycle with a later FB edge and its read window is judged");
+    expect_near(good.smallest_change_ppm, 60, 2, "check: the period change is read to 2 ppm");
 
-    auto swapped = run;
-    for (auto& code : swapped.codes)
-        code = 32 - code;
-    auto wrong = check(make_table(swapped), settings(), check_settings());
-    expect(wrong.sign_errors == wrong.judged && wrong.judged > 0, "check: swapped corrections are all wrong");
+    // one sign held throughout, as when the run starts far from zero, early and late
+    for (double size : {5e-12, -5e-12}) {
+        std::vector<double> held(cycles, size);
+        auto steady = base_run(held);
+        apply_responses(steady, right_responses(held));
+        auto result = check(make_table(steady), settings(), check_settings());
+            expect(result.sign_errors == 0 && result.judged >= cycles - 2,
+               size > 0 ? "check: a late run with right responses passes" : "check: an early run with right responses passes");
+        auto reversed = base_run(held);
+        auto wrong = right_responses(held);
+        for (auto& r : wrong)
+            r = -r;
+        apply_responses(reversed, wrong);
+        auto turned = check(make_table(reversed), settings(), check_settings());
+        expect(turned.judged >= cycles - 2 && turned.sign_errors == turned.judged,
+               size > 0 ? "check: a reversed bank fails every late decision" : "check: a reversed bank fails every early decision");
+    }
 
-    auto one = run;
-    one.codes[20] = 32 - one.codes[20];
-    expect(check(make_table(one), settings(), check_settings()).sign_errors == 1, "check: one wrong correction");
+    // LATE stuck at 1 speeds the DCO up whatever the error
+    std::vector<double> early(cycles, -5e-12);
+    auto stuck = base_run(early);
+    apply_responses(stuck, std::vector<double>(cycles, -60.0));
+    auto stuck_result = check(make_table(stuck), settings(), check_settings());
+    expect(stuck_result.judged >= cycles - 2 && stuck_result.sign_errors == stuck_result.judged,
+           "check: LATE stuck at 1 fails in an early run");
+
+    auto none = base_run(errors);
+    apply_responses(none, std::vector<double>(cycles, 0.0));
+    auto none_result = check(make_table(none), settings(), check_settings());
+    expect(none_result.judged >= cycles - 2 && none_result.sign_errors == none_result.judged,
+           "check: no response at all fails every decision");
+
+    auto one = base_run(errors);
+    auto responses = right_responses(errors);
+    responses[20] = -responses[20];
+    apply_responses(one, responses);
+    expect(check(make_table(one), settings(), check_settings()).sign_errors == 1, "check: one wrong response");
 
     CheckSettings fifteen = check_settings();
     fifteen.ratio = 15;
     expect(check(make_table(run), settings(), fifteen).count_errors == cycles - 1,
            "check: a wrong count is caught on every cycle");
 
-    auto first = run;
-    first.codes[0] = 16;
+    auto first = base_run(errors);
+    auto unanswered = right_responses(errors);
+    unanswered[0] = 0;
+    apply_responses(first, unanswered);
     CheckSettings skip_first = check_settings();
     skip_first.skip = 1;
     expect(check(make_table(first), settings(), check_settings()).sign_errors == 1,
            "check: a first comparison left unanswered counts");
     auto skipped = check(make_table(first), settings(), skip_first);
-    expect(skipped.sign_errors == 0 && skipped.judged == cycles - 2, "check: skipped comparisons are not judged");
+    expect(skipped.sign_errors == 0 && skipped.judged == good.judged - 1, "check: skipped comparisons are not judged");
 
     auto small = base_run(alternating(0.5e-12));
-    small.codes = right_codes(alternating(0.5e-12));
+    apply_responses(small, right_responses(alternating(0.5e-12)));
     expect(check(make_table(small), settings(), check_settings()).judged == 0,
            "check: errors under 1 ps are not judged");
 
-    Table table = make_table(run);
-    table.names[5] = "propx";
-    expect_throw([&] { check(table, settings(), check_settings()); }, "check: a missing prop column fails");
     CheckSettings no_ratio = check_settings();
     no_ratio.ratio = 0;
-    expect_throw([&] { check(make_table(run), settings(), no_ratio); }, "check: a missing ratio fails");
+    expect_throw([&] { check(make_table(run), settings(), no_ratio); }, "division ratio must be given",
+                 "check: a missing ratio fails");
+    CheckSettings no_window = check_settings();
+    no_window.window = 1.5;
+    expect_throw([&] { check(make_table(run), settings(), no_window); }, "read window",
+                 "check: a read window beyond a cycle fails");
 }
 
 void test_command(const char* binary)
 {
     std::string missing = std::string(binary) + " /nonexistent/loop.txt --vdd 0.7 2>/dev/null";
     expect(std::system(missing.c_str()) != 0, "the command fails on a missing file");
-    std::string no_vdd = std::string(binary) + " tests/cases/loopmeas_short.txt 2>/dev/null";
-    expect(std::system(no_vdd.c_str()) != 0, "the command fails without --vdd");
+    std::string no_vdd = std::string(binary) + " tests/cases/loopmeas_short.txt 2>&1 | grep -q 'supply voltage must be given'";
+    expect(std::system(no_vdd.c_str()) == 0, "the command fails without --vdd, for that reason");
 }
 
 }  // namespace
@@ -370,6 +430,7 @@ int main(int argc, char** argv)
     test_power_window();
     test_spur();
     test_bad_input();
+    test_mean_period();
     test_check();
     if (argc > 1)
         test_command(argv[1]);

@@ -12,7 +12,7 @@ int usage()
 {
     std::cerr << "usage: loopmeas TABLE --vdd V [--ref NAME] [--fb NAME] [--out NAME] [--supply NAME]\n"
                  "                [--window CYCLES] [--until SECONDS] [--csv FILE]\n"
-                 "                [--check N [--skip CYCLES]]\n";
+                 "                [--check N [--skip CYCLES] [--min-change-ppm PPM]]\n";
     return 2;
 }
 
@@ -50,6 +50,8 @@ int main(int argc, char** argv)
                 check_settings.ratio = std::stoi(value());
             else if (arg == "--skip")
                 check_settings.skip = std::stoi(value());
+            else if (arg == "--min-change-ppm")
+                check_settings.min_change_ppm = std::stod(value());
             else if (arg == "--csv")
                 csv_path = value();
             else if (arg.rfind("--", 0) == 0)
@@ -87,6 +89,7 @@ int main(int argc, char** argv)
             std::printf("count_errors = %d\n", result.count_errors);
             std::printf("sign_errors = %d\n", result.sign_errors);
             std::printf("judged_cycles = %d\n", result.judged);
+            std::printf("smallest_change_ppm = %.2f\n", result.smallest_change_ppm);
         }
     } catch (const std::exception& error) {
         std::cerr << "loopmeas: " << error.what() << "\n";

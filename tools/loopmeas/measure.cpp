@@ -250,15 +250,39 @@ Figures measure(const Table& table, const Settings& settings)
     return figures;
 }
 
+double mean_period(const std::vector<double>& out_edges, double start, double stop)
+{
+    auto first = std::lower_bound(out_edges.begin(), out_edges.end(), start);
+    auto last = std::upper_bound(out_edges.begin(), out_edges.end(), stop);
+    const double n = static_cast<double>(last - first);
+    if (n < 4)
+        throw MeasureError("fewer than 4 output edges between " + std::to_string(start * 1e9) + " and " +
+                           std::to_string(stop * 1e9) + " ns");
+    // centred sums, since the edge times share a large offset
+    double mean_j = (n - 1) / 2, mean_t = 0;
+    for (auto edge = first; edge != last; ++edge)
+        mean_t += *edge / n;
+    double sum_jt = 0, sum_jj = 0;
+    for (auto edge = first; edge != last; ++edge) {
+        double j = static_cast<double>(edge - first) - mean_j;
+        sum_jt += j * (*edge - mean_t);
+        sum_jj += j * j;
+    }
+    return sum_jt / sum_jj;
+}
+
 Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings)
 {
     if (check_settings.ratio < 1)
         throw MeasureError("the division ratio must be given");
+    if (!(check_settings.window > 0 && check_settings.window < 1))
+        throw MeasureError("the read window must be a share of a reference cycle between 0 and 1");
     const auto& time = table.columns[0];
     auto [ref_edges, fb_edges, out_edges] = edges_of(table, settings);
-    const auto& prop = table.column(check_settings.prop);
     if (fb_edges.size() < 3)
         throw MeasureError("FB has fewer than 3 rising edges");
+    if (ref_edges.size() < 2)
+        throw MeasureError("REF has fewer than 2 rising edges");
 
     Check result;
     for (size_t k = 0; k + 1 < fb_edges.size(); ++k) {
@@ -268,24 +292,30 @@ Check check(const Table& table, const Settings& settings, const CheckSettings& c
             ++result.count_errors;
     }
 
-    auto code_at = [&](double t) {
-        size_t i = std::lower_bound(time.begin(), time.end(), t) - time.begin();
-        if (i >= time.size())
-            throw MeasureError("the run ends before a proportional code can be read");
-        return static_cast<int>(std::lround(prop[i] / settings.vdd));
-    };
+    // The logic applies a decision shortly before the next FB edge and the following one shortly
+    // before the FB edge after that, so the first part of each FB cycle runs on one decision. The
+    // first FB cycle runs before any decision and gives the idle period.
+    double tref = (ref_edges.back() - ref_edges.front()) / (ref_edges.size() - 1);
+    double span = check_settings.window * tref;
+    double idle = mean_period(out_edges, fb_edges.front(), fb_edges.front() + span);
+
     auto cycles = phase_errors(ref_edges, fb_edges);
+    bool first_judged = true;
     for (size_t k = static_cast<size_t>(std::max(check_settings.skip, 0)); k < cycles.size(); ++k) {
         const auto& cycle = cycles[k];
         if (std::fabs(cycle.error) < check_settings.min_error)
             continue;
         double fb = cycle.ref_time + cycle.error;
         auto next = std::upper_bound(fb_edges.begin(), fb_edges.end(), fb + 1e-12);
-        if (next == fb_edges.end() || *next + check_settings.settle > time.back())
+        if (next == fb_edges.end() || *next + span > time.back())
             continue;
-        int code = code_at(*next + check_settings.settle);
-        // FB late asks for a faster DCO, so a code below idle
-        bool right = cycle.error > 0 ? code < check_settings.idle : code > check_settings.idle;
+        double change_ppm = (mean_period(out_edges, *next, *next + span) / idle - 1) * 1e6;
+        // FB late asks for a faster DCO, so a shorter period
+        bool right = cycle.error > 0 ? change_ppm <= -check_settings.min_change_ppm
+                                     : change_ppm >= check_settings.min_change_ppm;
+        if (first_judged || std::fabs(change_ppm) < result.smallest_change_ppm)
+            result.smallest_change_ppm = std::fabs(change_ppm);
+        first_judged = false;
         ++result.judged;
         if (!right)
             ++result.sign_errors;

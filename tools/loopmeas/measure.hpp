@@ -69,22 +69,25 @@ double spur_dbc(const std::vector<double>& out_edges, double start, double stop,
 
 Figures measure(const Table& table, const Settings& settings);
 
-// A short run started in lock: the count of output cycles between FB edges, and whether each
-// decision moved the proportional code the right way
+// A short run started in lock: the count of output cycles between FB edges, and whether the DCO's
+// period moved the right way after each decision
 struct Check {
     int count_errors = 0;
     int sign_errors = 0;
     int judged = 0;
+    double smallest_change_ppm = 0.0;  // smallest period change of a judged decision, either sign
 };
 
 struct CheckSettings {
     int ratio = 0;                  // output cycles expected between FB edges
-    int idle = 16;                  // proportional code with no decision
     int skip = 0;                   // first comparisons not judged
     double min_error = 1e-12;       // smaller phase errors are not judged
-    double settle = 1e-9;           // prop is read this long after the next FB edge
-    std::string prop = "prop";      // sum of 2^i v(PROPi), in volts
+    double window = 0.5;            // share of a reference cycle, after the next FB edge, that is read
+    double min_change_ppm = 10.0;   // a smaller change of the period is no response
 };
+
+// Output period from a least-squares line through the rising edges inside [start, stop]
+double mean_period(const std::vector<double>& out_edges, double start, double stop);
 
 Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings);
 
