@@ -27,10 +27,11 @@ include mk/rtl.mk
 test: tools rtl rtl-test
 	$(BUILD)/tools/test_measure $(BUILD)/tools/loopmeas
 
-# the whole lock run on transistors at the typical corner, about 35 CPU minutes; CI's sign-off runs
-# the two shorter runs that stand in for it
+# the whole lock run on transistors at the typical corner, with its progress every 15 s
+LOOP_TT := $(BUILD)/signoff/sistel.sim.loop/spec/loop/tt
 loop: all
-	LOOP_RUN=transistor signoff sim signoff/sistel.toml loop --corner tt
+	@mkdir -p $(BUILD)
+	LOOP_RUN=transistor bash tools/loop_progress.sh $(LOOP_TT) $(BUILD)/loop_tt.out signoff sim signoff/sistel.toml loop --corner tt
 
 # the whole sign-off, then what is still open
 check: test
@@ -42,7 +43,6 @@ clean:
 	rm -rf $(BUILD)
 
 # plots; the PNG files are committed. The lock plot takes the last loop run at tt (make loop).
-LOOP_TT := $(BUILD)/signoff/sistel.sim.loop/spec/loop/tt
 TUNING := $(BUILD)/tuning
 TUNING_FINE := 0 32 64
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Loop bench: preset codes measured on the core at this corner, then the closed-loop runs
+# Loop bench: tuning runs on the core at this corner, then the closed-loop runs
 set -euo pipefail
 
 root=$(pwd)
@@ -7,12 +7,21 @@ dir=${SIGNOFF_DIR:?run this bench through signoff}
 vdd=${SIGNOFF_VDD:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
+corner=${SIGNOFF_CORNER:-}
 
-# run settings
-# The whole lock run on transistors takes over 30 CPU minutes a corner, so by default the plan's two
-# runs stand in for it: a settling run with the behavioural DCO fitted at this corner and the
-# behavioural divider (delays fitted at tt), and ten transistor reference cycles started in lock. LOOP_RUN=transistor runs the whole lock run.
-mode=${LOOP_RUN:-fallback}
+# run choice
+# The whole lock run on transistors runs where it stays under the 30 CPU minutes a corner that CI
+# allows it (measured times in the README). Elsewhere two shorter runs stand in for it: a settling run
+# with the behavioural DCO and divider fitted at this corner, and ten transistor reference cycles
+# started in lock, once 5 ps early and once 5 ps late. LOOP_RUN=transistor or fallback overrides.
+case "${LOOP_RUN:-}" in
+    "") case "$corner" in
+            tt) mode=transistor ;;
+            *) mode=fallback ;;
+        esac ;;
+    fallback|transistor) mode=$LOOP_RUN ;;
+    *) echo "loop: LOOP_RUN must be fallback or transistor, not $LOOP_RUN" >&2; exit 1 ;;
+esac
 ratio=${LOOP_N:-16}
 cycles=${LOOP_CYCLES:-150}
 check_cycles=${LOOP_CHECK_CYCLES:-10}
@@ -22,20 +31,15 @@ fine_offset=${LOOP_FINE_OFFSET:-1.5}
 tref=4e-9
 t_release=2e-9
 # 50 steps a 4 GHz cycle; at ff the ring's fast edges abort a 5 ps step (timestep too small)
-case "${SIGNOFF_CORNER:-}" in
+case "$corner" in
     ff) max_step=2p ;;
     *) max_step=5p ;;
 esac
 
-loopmeas=$root/build/tools/loopmeas
-cosim=$root/build/rtl/pll_ctrl_cosim.sp
-for file in "$loopmeas" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
-    [ -f "$file" ] || { echo "loop: $file is missing; run make first" >&2; exit 1; }
+integer() { [[ "$1" =~ ^-?[0-9]+$ ]]; }
+for value in "$ratio" "$cycles" "$check_cycles"; do
+    integer "$value" || { echo "loop: '$value' is not a whole number" >&2; exit 1; }
 done
-case "$mode" in
-    fallback|transistor) ;;
-    *) echo "loop: LOOP_RUN must be fallback or transistor, not $mode" >&2; exit 1 ;;
-esac
 if [ "$ratio" -lt 12 ] || [ "$ratio" -gt 18 ]; then
     echo "loop: N = $ratio is outside 12 to 18" >&2
     exit 1
@@ -43,14 +47,28 @@ fi
 div_m=$(( ratio >= 16 ? 1 : 0 ))
 div_s=$(( ratio - (div_m ? 16 : 12) ))
 
+loopmeas=$root/build/tools/loopmeas
+cosim=$root/build/rtl/pll_ctrl_cosim.sp
+for file in "$loopmeas" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
+    [ -f "$file" ] || { echo "loop: $file is missing; run make first" >&2; exit 1; }
+done
+
 cd "$dir"
-cat > .spiceinit <<EOF
+: > progress.log
+progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
+progress "loop bench at ${corner:-?}, $mode runs"
+
+# The lock run leaves ngspice's progress lines (Reference value) in its log, for make loop to show.
+spiceinit() {
+    cat <<EOF
 set num_threads=1
 set ng_nomodcheck
-set norefvalue
 set numdgt=10
 osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
 EOF
+    [ "${1:-}" = progress ] || echo "set norefvalue"
+}
+spiceinit > .spiceinit
 [ "$header" -ef header.spice ] || cp "$header" header.spice
 [ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
 {
@@ -68,25 +86,23 @@ ports_of() {
     ' "$1"
 }
 write_levels() {
-    local dco_params=$1 level ports
+    local dco_params=$1 divider_params=$2 level ports params
     for level in dco divider detector pll_core; do
         if [ -n "$dco_params" ] && { [ "$level" = dco ] || [ "$level" = divider ]; }; then
             ports=$(ports_of "$root/circuits/$level.sp" "$level")
             [ -n "$ports" ] || { echo "loop: no ports found for $level" >&2; exit 1; }
+            params=$dco_params
+            [ "$level" = divider ] && params=$divider_params
             echo ".include $root/benches/models/${level}_behav.sp"
             echo ".subckt $level $ports mis=0"
-            if [ "$level" = dco ]; then
-                echo "Xstand_in $ports ${level}_behav $dco_params"
-            else
-                echo "Xstand_in $ports ${level}_behav"
-            fi
+            echo "Xstand_in $ports ${level}_behav $params"
             echo ".ends $level"
         else
             echo ".include $root/circuits/$level.sp"
         fi
     done
 }
-write_levels "" > levels_transistor.spice
+write_levels "" "" > levels_transistor.spice
 
 ngspice_run() {
     local deck=$1 log=$2
@@ -97,13 +113,21 @@ ngspice_run() {
         exit 1
     fi
 }
+value_of() {
+    local found
+    found=$(awk -v name="$2" '$1 == name && $2 == "=" {print $3}' "$1" | tail -n 1)
+    [ -n "$found" ] || { echo "loop: no $2 in $dir/$1" >&2; exit 1; }
+    echo "$found"
+}
 
 # bank code sources for the tuning runs
 level() { if [ "$1" -ne 0 ]; then echo "{vdd}"; else echo 0; fi; }
 code_sources() {
     local band=$1 fine=$2 prop=$3 bit
-    for bit in 0 1 2 3 4; do
+    for bit in 0 1 2 3 4 5; do
         echo "Vband$bit BAND$bit 0 $(level $(( (band >> bit) & 1 )))"
+    done
+    for bit in 0 1 2 3 4; do
         echo "Vprop$bit PROP$bit 0 $(level $(( (prop >> bit) & 1 )))"
     done
     for bit in $(seq 0 63); do
@@ -111,23 +135,23 @@ code_sources() {
     done
 }
 
-# f in GHz of a level set at a band and fine code, prop idle; sets f_at (no subshell, so a failure
-# stops the bench)
+# f in GHz of a level set at a band, fine and prop code; sets f_at and tune_log (no subshell, so a
+# failure stops the bench)
 declare -A tuned
 frequency() {
-    local level_set=$1 band=$2 fine=$3 key="$1,$2,$3"
+    local level_set=$1 band=$2 fine=$3 prop=${4:-16}
+    local key="$level_set,$band,$fine,$prop"
+    tune_log="tune_${level_set}_${band}_${fine}_${prop}.log"
     if [ -z "${tuned[$key]:-}" ]; then
         cp "levels_$level_set.spice" levels.spice
-        code_sources "$band" "$fine" 16 > code_sources.spice
+        code_sources "$band" "$fine" "$prop" > code_sources.spice
         {
-            echo "* $level_set, band $band, fine $fine, prop 16"
+            echo "* $level_set, band $band, fine $fine, prop $prop"
             echo ".param max_step=$max_step"
         } > tune_params.spice
-        ngspice_run "$root/benches/loop_tune.sp" "tune_${level_set}_${band}_${fine}.log"
-        local f
-        f=$(awk '/^tune_f_ghz *=/ {print $3}' "tune_${level_set}_${band}_${fine}.log")
-        [ -n "$f" ] || { echo "loop: no frequency at band $band, fine $fine (see tune_${level_set}_${band}_${fine}.log)" >&2; exit 1; }
-        tuned[$key]=$f
+        ngspice_run "$root/benches/loop_tune.sp" "$tune_log"
+        tuned[$key]=$(value_of "$tune_log" tune_f_ghz)
+        progress "tuning run: $level_set, band $band, fine $fine, prop $prop: ${tuned[$key]} GHz"
     fi
     f_at=${tuned[$key]}
 }
@@ -149,9 +173,10 @@ word_of() { awk -v c="$1" 'BEGIN {printf "%d", c * 65536 + 0.5}'; }
 
 # preset band on transistors: nearest to the target with the fine bank at mid-scale; f falls as the
 # band rises
+highest_band=63
 above() { awk -v f="$1" -v t="$target" 'BEGIN {exit !(f >= t)}'; }
 low=0
-high=31
+high=$highest_band
 while [ "$low" -lt "$high" ]; do
     mid=$(( (low + high + 1) / 2 ))
     frequency transistor "$mid" 32
@@ -160,7 +185,7 @@ done
 band=$low
 frequency transistor "$band" 32
 f_band=$f_at
-if [ "$band" -lt 31 ] && above "$f_band"; then
+if [ "$band" -lt "$highest_band" ] && above "$f_band"; then
     frequency transistor $(( band + 1 )) 32
     nearer=$(awk -v a="$f_band" -v b="$f_at" -v t="$target" 'BEGIN {print (t - b < a - t) ? 1 : 0}')
     [ "$nearer" = 1 ] && band=$(( band + 1 ))
@@ -174,7 +199,7 @@ loop_params() {
 * generated by benches/loop.sh
 .param ref_on=$ref_on t_ref0=$t_ref0 t_stop=$t_stop t_release=$t_release max_step=$max_step
 EOF
-    for bit in 0 1 2 3 4; do
+    for bit in 0 1 2 3 4 5; do
         echo "Vpre_band$bit PRE_BAND$bit 0 $(level $(( (band >> bit) & 1 )))"
     done
     for bit in $(seq 0 21); do
@@ -184,7 +209,7 @@ EOF
     echo "Vpre_div_s0 PRE_DIV_S0 0 $(level $(( div_s & 1 )))"
     echo "Vpre_div_s1 PRE_DIV_S1 0 $(level $(( (div_s >> 1) & 1 )))"
     echo "Vpre_track PRE_TRACK 0 0"
-    echo "* ring enabled shortly after the start, so it leaves its stopped state"
+    echo "* preset mode, ring enabled shortly after the start so it leaves its stopped state"
     echo "Vpre_enable PRE_ENABLE 0 pwl(0 0 100p 0 120p {vdd})"
 }
 
@@ -196,27 +221,30 @@ loop_run() {
     t_probe=$(awk -v r="$t_release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 2e-9 + 3 * n * 0.25e-9 + 2e-9}')
     loop_params 0 1e-9 "$t_probe" "$word" > loop_params.spice
     ngspice_run "$root/benches/loop.sp" "probe_$name.log"
-    fb_first=$(awk '/^fb_first *=/ {print $3}' "probe_$name.log")
-    [ -n "$fb_first" ] || { echo "loop: FB never rose in the probe run (see probe_$name.log)" >&2; exit 1; }
+    fb_first=$(value_of "probe_$name.log" fb_first)
 
     # REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
     t_ref0=$(awk -v f="$fb_first" -v p="$phase" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
     t_stop=$(awk -v r="$t_ref0" -v c="$count" -v t="$tref" 'BEGIN {printf "%.6e", r + (c + 0.5) * t}')
     loop_params 1 "$t_ref0" "$t_stop" "$word" > loop_params.spice
     cp loop_params.spice "params_$name.spice"
+    progress "$name run started: $count reference cycles to $t_stop s, progress in $dir/$name.log"
+    spiceinit progress > .spiceinit
     ngspice_run "$root/benches/loop.sp" "$name.log"
+    spiceinit > .spiceinit
     mv loop.txt "$name.txt"
     run_stop=$t_stop
     cpu=$(awk '/^Total analysis time/ {print $NF}' "$name.log")
     [ -n "$cpu" ] || { echo "loop: $name.log has no analysis time" >&2; exit 1; }
     run_cpu=$(awk -v c="$cpu" -v n="$count" 'BEGIN {printf "%.2f", c / (n + 0.5)}')
+    progress "$name run done, $run_cpu CPU seconds a reference cycle"
 }
 
 measure() {
     "$loopmeas" "$1.txt" --vdd "$vdd" --ref ref --fb fb --out ph0 --supply isupply --until "$run_stop" \
         --csv "phase_error_$1.csv" "${@:2}" > "figures_$1.txt"
 }
-figure() { awk -v name="$2" '$1 == name {print $3}' "figures_$1.txt"; }
+figure() { value_of "figures_$1.txt" "$2"; }
 
 echo "preset_band = $band"
 echo "tuned_fine = $transistor_fine"
@@ -230,38 +258,58 @@ if [ "$mode" = transistor ]; then
     cat figures_lock.txt
     echo "preset_fine = $preset"
     echo "cpu_s_per_ref_cycle = $run_cpu"
+    progress "done"
     exit 0
 fi
 
-# DCO stand-in fitted at this corner: period in ps linear in band and fine, through the band's own
-# points and the nearest other band measured; the prop weight keeps the model's typical value
-wp=$(awk 'match($0, /wp=[0-9.e+-]+/) {print substr($0, RSTART + 3, RLENGTH - 3); exit}' \
-    "$root/benches/models/dco_behav.sp")
-[ -n "$wp" ] || { echo "loop: no prop weight wp in dco_behav" >&2; exit 1; }
+# DCO stand-in fitted at this corner: period in ps linear in band, fine and prop, through the band's
+# own points, the nearest other band measured, and the prop bank's two ends
 period() { awk -v f="$1" 'BEGIN {printf "%.6f", 1000 / f}'; }
 neighbour=""
 for key in "${!tuned[@]}"; do
-    IFS=, read -r level_set other fine <<< "$key"
-    [ "$level_set" = transistor ] && [ "$fine" = 32 ] && [ "$other" != "$band" ] || continue
+    IFS=, read -r level_set other fine prop <<< "$key"
+    [ "$level_set" = transistor ] && [ "$fine" = 32 ] && [ "$prop" = 16 ] && [ "$other" != "$band" ] || continue
     if [ -z "$neighbour" ] || [ $(( (other - band) ** 2 )) -lt $(( (neighbour - band) ** 2 )) ]; then
         neighbour=$other
     fi
 done
 [ -n "$neighbour" ] || { echo "loop: no second band was measured for the fit" >&2; exit 1; }
-p20=$(period "${tuned[transistor,$band,20]}")
-p44=$(period "${tuned[transistor,$band,44]}")
-p32=$(period "${tuned[transistor,$band,32]}")
-pn=$(period "${tuned[transistor,$neighbour,32]}")
+frequency transistor "$band" 32 16
+p32=$(period "$f_at")
+delay_log=$tune_log
+frequency transistor "$band" 32 0
+p_prop0=$(period "$f_at")
+frequency transistor "$band" 32 31
+p_prop31=$(period "$f_at")
+p20=$(period "${tuned[transistor,$band,20,16]}")
+p44=$(period "${tuned[transistor,$band,44,16]}")
+pn=$(period "${tuned[transistor,$neighbour,32,16]}")
 dco_params=$(awk -v p20="$p20" -v p44="$p44" -v p32="$p32" -v pn="$pn" -v b="$band" -v n="$neighbour" \
-    -v wp="$wp" '
+    -v a="$p_prop0" -v z="$p_prop31" '
     BEGIN {
-        wf = (p44 - p20) / 24; wb = (pn - p32) / (n - b)
+        wf = (p44 - p20) / 24; wb = (pn - p32) / (n - b); wp = (z - a) / 31
         t0 = p32 - wb * b - wf * 32 - wp * 16
-        printf "t0=%.5f wb0=%.5f wb1=%.5f wb2=%.5f wb3=%.5f wb4=%.5f wf=%.6f curve=0",
-            t0, wb, 2 * wb, 4 * wb, 8 * wb, 16 * wb, wf
+        printf "t0=%.5f wb0=%.5f wb1=%.5f wb2=%.5f wb3=%.5f wb4=%.5f wb5=%.5f wf=%.6f wp=%.7f curve=0",
+            t0, wb, 2 * wb, 4 * wb, 8 * wb, 16 * wb, 32 * wb, wf, wp
     }')
-write_levels "$dco_params" > levels_behavioural.spice
-echo "loop: behavioural DCO at this corner: $dco_params" >&2
+prop_lsb_ppm=$(awk -v a="$p_prop0" -v z="$p_prop31" -v p="$p32" 'BEGIN {printf "%.3f", (z - a) / 31 / p * 1e6}')
+awk -v v="$prop_lsb_ppm" 'BEGIN {exit !(v > 0)}' || {
+    echo "loop: the prop bank does not lower f as its code rises ($prop_lsb_ppm ppm per LSB)" >&2
+    exit 1
+}
+
+# divider stand-in with the delays measured at this corner
+divider_params=""
+for name in fb_rise_delay fb_fall_delay ckd4_delay tc_delay; do
+    delay=$(value_of "$delay_log" "${name}_ps")
+    awk -v d="$delay" 'BEGIN {exit !(d > 0 && d < 250)}' || {
+        echo "loop: $name of $delay ps in $delay_log is not a divider delay" >&2
+        exit 1
+    }
+    divider_params="$divider_params $name=${delay}p"
+done
+write_levels "$dco_params" "${divider_params# }" > levels_behavioural.spice
+progress "stand-ins at this corner: $dco_params;$divider_params"
 
 # settling run: behavioural DCO and divider, transistor detector, Verilated logic
 fine_for_target behavioural "$band"
@@ -271,30 +319,56 @@ settling_cpu=$run_cpu
 measure settling
 cp phase_error_settling.csv phase_error.csv
 
-# check run: every block on transistors, started in lock with FB a few ps late
-loop_run check transistor "$(word_of "$transistor_fine")" "$check_phase_ps" "$check_cycles"
-# The logic leaves reset on its second CKD4 edge, after the first terminal count, so the first
-# comparison goes unanswered and is not judged.
-measure check --window $(( check_cycles - 2 )) --check "$ratio" --skip 1
-count_errors=$(figure check count_errors)
-sign_errors=$(figure check sign_errors)
-judged=$(figure check judged_cycles)
+# Check runs: every block on transistors, started in lock, FB a few ps late and then early. Each
+# decision is judged by the DCO's period, so the delta-sigma modulator must not dither the fine code
+# during these runs. The word starts on a whole fine code plus just enough fraction that the
+# acquisition gear's integral steps (2^-9 LSB each, unboosted within the run) keep it inside that
+# code, and the fraction it accumulates stays below one carry.
+check_code=$(awk -v c="$transistor_fine" 'BEGIN {printf "%d", c + 0.5}')
+check_word() {
+    if [ "$1" = late ]; then
+        echo $(( check_code * 65536 + (check_cycles + 1) * 128 ))
+    else
+        echo $(( check_code * 65536 ))
+    fi
+}
+count_errors=0
+sign_errors=0
+judged=0
+smallest=""
+for side in late early; do
+    phase=$check_phase_ps
+    [ "$side" = early ] && phase=$(awk -v p="$check_phase_ps" 'BEGIN {print -p}')
+    loop_run "check_$side" transistor "$(check_word "$side")" "$phase" "$check_cycles"
+    measure "check_$side" --window $(( check_cycles - 2 )) --check "$ratio"
+    for name in count_errors sign_errors judged_cycles; do
+        integer "$(figure "check_$side" "$name")" || { echo "loop: $name of check_$side is not a whole number" >&2; exit 1; }
+    done
+    count_errors=$(( count_errors + $(figure "check_$side" count_errors) ))
+    sign_errors=$(( sign_errors + $(figure "check_$side" sign_errors) ))
+    judged=$(( judged + $(figure "check_$side" judged_cycles) ))
+    change=$(figure "check_$side" smallest_change_ppm)
+    smallest=$(awk -v a="${smallest:-$change}" -v b="$change" 'BEGIN {print (b < a) ? b : a}')
+done
 
-echo "# lock_error_ps, lock_ratio: settling run, behavioural DCO fitted at this corner and divider" >&2
-echo "# power_mw, spur_dbc, check_*: $check_cycles transistor cycles started $check_phase_ps ps from lock" >&2
+echo "# lock_error_ps, lock_ratio: settling run, behavioural DCO and divider fitted at this corner" >&2
+echo "# power_mw, spur_dbc: check run started $check_phase_ps ps late; check_*: both check runs, each decision judged by the DCO's period" >&2
 echo "lock_error_ps = $(figure settling lock_error_ps)"
 echo "lock_ratio = $(figure settling lock_ratio)"
-echo "power_mw = $(figure check power_mw)"
-echo "spur_dbc = $(figure check spur_dbc)"
+echo "power_mw = $(figure check_late power_mw)"
+echo "spur_dbc = $(figure check_late spur_dbc)"
 echo "check_count_errors = $count_errors"
 echo "check_sign_errors = $sign_errors"
 echo "check_judged_cycles = $judged"
+echo "check_smallest_change_ppm = $smallest"
+echo "prop_lsb_ppm = $prop_lsb_ppm"
 echo "settling_preset_fine = $settling_preset"
 echo "settling_cpu_s_per_ref_cycle = $settling_cpu"
 echo "cpu_s_per_ref_cycle = $run_cpu"
+progress "done"
 
 # the stand-in holds only if the transistors count right and correct the right way
-if [ "$count_errors" -ne 0 ] || [ "$sign_errors" -ne 0 ] || [ "$judged" -lt $(( check_cycles / 2 )) ]; then
-    echo "loop: the transistor check run fails: $count_errors wrong counts, $sign_errors wrong corrections in $judged judged cycles" >&2
+if [ "$count_errors" -ne 0 ] || [ "$sign_errors" -ne 0 ] || [ "$judged" -lt "$check_cycles" ]; then
+    echo "loop: the transistor check runs fail: $count_errors wrong counts, $sign_errors wrong responses in $judged judged decisions" >&2
     exit 1
 fi

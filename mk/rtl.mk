@@ -15,7 +15,9 @@ RTL_JOBS ?= 2
 NGSPICE_COSIM_INCLUDE ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src)
 VERILATOR_ROOT_DIR := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 
-RTL_CORE := $(addprefix $(RTL_ROOT)/rtl/,reset_sync.sv late_sampler.sv loop_filter.sv delta_sigma.sv pll_ctrl.sv)
+RTL_CORE := $(addprefix $(RTL_ROOT)/rtl/,reset_sync.sv level_sync.sv late_sampler.sv loop_filter.sv \
+  delta_sigma.sv lock_monitor.sv gain_cal.sv band_control.sv edge_counter.sv ctrl_regs.sv \
+  sequencer.sv pll_ctrl.sv)
 RTL_COSIM := $(RTL_CORE) $(RTL_ROOT)/rtl/pll_ctrl_cosim.sv
 
 RTL_COSIM_LIB := $(RTL_BUILD)/pll_ctrl_cosim.so
@@ -25,7 +27,7 @@ RTL_HARNESS := $(RTL_BUILD)/loop_harness
 # d_cosim output delay, the clock-to-output time of the logic
 RTL_COSIM_DELAY ?= 20p
 
-.PHONY: rtl rtl-lint rtl-cosim rtl-harness rtl-test rtl-smoke rtl-clean
+.PHONY: rtl rtl-lint rtl-cosim rtl-harness rtl-test rtl-smoke rtl-reset rtl-clean
 
 rtl: rtl-lint rtl-cosim rtl-harness
 
@@ -68,16 +70,28 @@ $(RTL_HARNESS): $(RTL_CORE) $(RTL_ROOT)/tests/rtl/loop_harness.cpp
 	  $(RTL_CORE) $(RTL_ROOT)/tests/rtl/loop_harness.cpp
 	cp $(RTL_BUILD)/harness_obj/loop_harness $@
 
-rtl-test: $(RTL_HARNESS)
+rtl-test: $(RTL_HARNESS) rtl-smoke rtl-reset
 	$(RTL_HARNESS) --misses $(RTL_ROOT)/tests/rtl/listed_misses.txt
 
-# ngspice smoke run, in its own folder with a one-thread init file
+# ngspice smoke runs, preset mode and sequencer start, in their own folder with a one-thread
+# init file. Each run is its own ngspice process, because two d_cosim instances of this
+# library in one run crash ngspice.
+RTL_SMOKE_DECKS := cosim_smoke cosim_sequencer
+
 rtl-smoke: rtl-cosim
 	@mkdir -p $(RTL_BUILD)/smoke
 	@printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' > $(RTL_BUILD)/smoke/.spiceinit
-	cd $(RTL_BUILD)/smoke && $(NGSPICE) -b $(RTL_ROOT)/benches/logic/cosim_smoke.sp > cosim_smoke.log 2>&1; \
-	  status=$$?; cat cosim_smoke.log | grep -E '^(smoke|check)' ; \
-	  test $$status -eq 0 && grep -q '^smoke: PASS' cosim_smoke.log
+	@set -e; cd $(RTL_BUILD)/smoke; for deck in $(RTL_SMOKE_DECKS); do \
+	  status=0; $(NGSPICE) -b $(RTL_ROOT)/benches/logic/$$deck.sp > $$deck.log 2>&1 || status=$$?; \
+	  echo "$$deck:"; grep -E '^(smoke|check)' $$deck.log || true; \
+	  if grep -i -E '^(error|.*fatal)|error:' $$deck.log; then echo "rtl-smoke: ngspice reported an error in $$deck"; exit 1; fi; \
+	  if [ $$status -ne 0 ] || ! grep -q '^smoke: PASS' $$deck.log; then echo "rtl-smoke: $$deck failed"; exit 1; fi; \
+	done
+
+# Icarus reset test, the logic bench's figure. It must also fail when its testbench is missing.
+rtl-reset:
+	bash $(RTL_ROOT)/benches/logic/reset_test.sh
+	! SIGNOFF_DIR=$(RTL_BUILD)/reset_missing RESET_TB=/dev/null bash $(RTL_ROOT)/benches/logic/reset_test.sh 2> /dev/null
 
 rtl-clean:
 	rm -rf $(RTL_BUILD)

@@ -1,7 +1,7 @@
 // First-order delta-sigma modulator from the integral word to the thermometer fine bank.
-// The word plus the proportional offset is saturated to the bank's range, its fraction
-// is accumulated each clk_ckd4 cycle, and the carry adds one unit to the integer part,
-// so the mean code equals the word. Code c sets fine[c-1:0], from 0 to 64 units.
+// The fractions of the word and of the proportional offset are accumulated each clk_ckd4
+// cycle, and the carries add to the sum of the integer parts, so the mean code equals the
+// word plus the offset. Code c sets fine[c-1:0], clipped to 0 to 64 units.
 
 module delta_sigma #(
   parameter int WORD_BITS = 22,
@@ -16,35 +16,28 @@ module delta_sigma #(
   output logic [63:0]                   fine
 );
 
-  localparam int INT_BITS = WORD_BITS - FRAC_BITS;
-  localparam int SUM_BITS = OFFSET_BITS + 1;
+  localparam int CODE_BITS = OFFSET_BITS - FRAC_BITS + 2;
 
-  logic signed [SUM_BITS-1:0] sum;
-  logic [WORD_BITS-1:0]       level;
-  logic [FRAC_BITS-1:0]       accumulator;
-  logic [FRAC_BITS:0]         accumulator_next;
-  logic [INT_BITS:0]          code;
-  logic [63:0]                thermometer;
+  logic [FRAC_BITS-1:0]        accumulator;
+  logic [FRAC_BITS+1:0]        fraction_sum;
+  logic [1:0]                  carry;
+  logic signed [CODE_BITS-1:0] whole;
+  logic signed [CODE_BITS-1:0] code;
+  logic [63:0]                 thermometer;
 
-  // word plus offset, saturated
-  always_comb begin
-    sum = $signed({{(SUM_BITS - WORD_BITS){1'b0}}, word}) + $signed({offset[OFFSET_BITS-1], offset});
-    if (sum < 0)
-      level = '0;
-    else if (sum > $signed(SUM_BITS'({WORD_BITS{1'b1}})))
-      level = '1;
-    else
-      level = sum[WORD_BITS-1:0];
-  end
+  // The integer and fraction parts are summed apart, so no adder spans the whole word
+  // ahead of the accumulator.
+  assign fraction_sum = (FRAC_BITS + 2)'(accumulator) + (FRAC_BITS + 2)'(word[FRAC_BITS-1:0]) +
+                        (FRAC_BITS + 2)'(offset[FRAC_BITS-1:0]);
+  assign carry = load ? 2'd0 : fraction_sum[FRAC_BITS+1:FRAC_BITS];
+  assign whole = $signed(CODE_BITS'(word[WORD_BITS-1:FRAC_BITS])) +
+                 CODE_BITS'($signed(offset[OFFSET_BITS-1:FRAC_BITS]));
+  assign code = whole + $signed(CODE_BITS'(carry));
 
-  // accumulate the fraction
-  assign accumulator_next = {1'b0, accumulator} + {1'b0, level[FRAC_BITS-1:0]};
-  assign code = {1'b0, level[WORD_BITS-1:FRAC_BITS]} + (INT_BITS + 1)'(load ? 1'b0 : accumulator_next[FRAC_BITS]);
-
-  // thermometer decode
+  // clipped thermometer decode
   always_comb begin
     for (int i = 0; i < 64; i++)
-      thermometer[i] = (code > (INT_BITS + 1)'(i));
+      thermometer[i] = (code > $signed(CODE_BITS'(i)));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -55,7 +48,7 @@ module delta_sigma #(
       accumulator <= '0;
       fine        <= thermometer;
     end else begin
-      accumulator <= accumulator_next[FRAC_BITS-1:0];
+      accumulator <= fraction_sum[FRAC_BITS-1:0];
       fine        <= thermometer;
     end
   end

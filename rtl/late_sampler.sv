@@ -4,10 +4,13 @@
 // clk_ckd4 periods after div_tc was launched (about 1.7 ns after FB at N = 16). decide is
 // high while the second flop holds that sample, so the filter applies it on the following
 // edge. For M = 3 the sample falls two thirds into the cycle, still ahead of the next FB.
+// While enable is low the count is parked, so a count stopped with the clock in standby
+// cannot fire on a stale LATE after wake.
 
 module late_sampler (
   input  logic clk,
   input  logic rst_n,
+  input  logic enable,
   input  logic div_tc,
   input  logic late,
   output logic decide,
@@ -37,11 +40,13 @@ module late_sampler (
       count <= 2'd3;
     else if (div_tc)
       count <= 2'd0;
+    else if (!enable)
+      count <= 2'd3;
     else if (count != 2'd3)
       count <= count + 2'd1;
   end
 
-  assign decide   = (count == SAMPLE_COUNT);
+  assign decide   = enable && (count == SAMPLE_COUNT);
   assign decision = late_sync;
 
 endmodule

@@ -1,10 +1,9 @@
-// Bang-bang proportional-integral filter with an acquisition and a tracking gear.
-// Each decision steps the proportional bank about its idle code and adds to the
-// integral word, both against the sign of LATE (a late feedback edge lowers the codes,
-// which speeds the DCO up). In acquisition both steps are boosted together: the boost
-// doubles for every 4 equal decisions beyond 8, up to 256 times, and halves at each sign
-// change. The part of a proportional step beyond the bank's range is handed to the fine
-// word as an offset, scaled by the ratio of the two banks' LSBs.
+// Bang-bang PI filter with an acquisition and a tracking gear. Each decision steps the prop
+// bank about its idle code and the integral word against the sign of LATE, so a late
+// feedback edge speeds the DCO up. In acquisition both steps are boosted together (doubled
+// on the 12th equal decision and every 4th after, up to 256 times, halved at each sign
+// change), and the part of a prop step beyond the bank's range goes to the fine word as an
+// offset. Band hops and re-centring shift the word by the band step.
 
 module loop_filter #(
   parameter int WORD_BITS = 22,
@@ -12,9 +11,12 @@ module loop_filter #(
 ) (
   input  logic                          clk,
   input  logic                          rst_n,
-  input  logic                          load,
+  input  logic                          restore,
   input  logic [WORD_BITS-1:0]          word_init,
-  input  logic                          enable,
+  input  logic                          restart,
+  input  logic                          adjust,
+  input  logic                          adjust_up,
+  input  logic [WORD_BITS-1:0]          band_step,
   input  logic                          track,
   input  logic [3:0]                    beta,
   input  logic [15:0]                   prop_ratio,
@@ -22,6 +24,8 @@ module loop_filter #(
   input  logic                          late,
   output logic [4:0]                    prop,
   output logic [WORD_BITS-1:0]          word,
+  output logic [WORD_BITS-1:0]          word_now,
+  output logic [3:0]                    boost,
   output logic signed [OFFSET_BITS-1:0] offset
 );
 
@@ -37,8 +41,11 @@ module loop_filter #(
 
   localparam logic [WORD_BITS-1:0] WORD_MAX = '1;
 
-  // boost as a left shift, 0 to 8
-  logic [3:0] boost;
+  // Restore makes the initial word the current one, so the first edge after reset can
+  // already act on a decision.
+  assign word_now = restore ? word_init : word;
+
+  // equal decisions so far, boost as a shift
   logic [3:0] run;
   logic       last_late;
 
@@ -111,18 +118,33 @@ module loop_filter #(
   always_comb begin
     integral_step = (WORD_BITS + 1)'(track ? TRACK_INTEGRAL : ACQ_INTEGRAL) << boost_next;
     if (late) begin
-      word_next = {1'b0, word} - integral_step;
+      word_next = {1'b0, word_now} - integral_step;
       if (word_next[WORD_BITS])
         word_next = '0;
     end else begin
-      word_next = {1'b0, word} + integral_step;
+      word_next = {1'b0, word_now} + integral_step;
       if (word_next[WORD_BITS])
         word_next = {1'b0, WORD_MAX};
     end
   end
 
-  // Offsets beyond the word's full range are clipped, which the delta-sigma sum
-  // saturates anyway.
+  // band step shift, saturating
+  logic [WORD_BITS:0] word_adjusted;
+
+  always_comb begin
+    if (adjust_up) begin
+      word_adjusted = {1'b0, word_now} + {1'b0, band_step};
+      if (word_adjusted[WORD_BITS])
+        word_adjusted = {1'b0, WORD_MAX};
+    end else begin
+      word_adjusted = {1'b0, word_now} - {1'b0, band_step};
+      if (word_adjusted[WORD_BITS])
+        word_adjusted = '0;
+    end
+  end
+
+  // Offsets beyond the word's full range are clipped, which the fine bank's own clipping
+  // hides anyway.
   localparam logic [27:0] OFFSET_CLIP = 28'(1) << (OFFSET_BITS - 2);
   logic [OFFSET_BITS-1:0] offset_magnitude;
 
@@ -137,14 +159,15 @@ module loop_filter #(
       boost     <= '0;
       run       <= '0;
       last_late <= 1'b0;
-    end else if (load || !enable) begin
+    end else if (restart) begin
       prop      <= PROP_IDLE;
+      word      <= word_now;
       offset    <= '0;
       boost     <= '0;
       run       <= '0;
       last_late <= 1'b0;
-      if (load)
-        word <= word_init;
+    end else if (adjust) begin
+      word      <= word_adjusted[WORD_BITS-1:0];
     end else if (decide) begin
       prop      <= prop_next;
       word      <= word_next[WORD_BITS-1:0];
@@ -152,6 +175,8 @@ module loop_filter #(
       boost     <= boost_next;
       run       <= run_next;
       last_late <= late;
+    end else begin
+      word      <= word_now;
     end
   end
 

@@ -1,91 +1,282 @@
-// PLL control logic. The loop part runs on clk_ckd4: LATE is sampled once per reference
-// cycle, the proportional-integral filter updates the prop bank and the integral word,
-// and a delta-sigma modulator dithers the word onto the fine bank. Band, divider ratio,
-// initial word, gear and enable are preset inputs for now, loaded while reset is active.
-//
-// The codes must be valid before clk_ckd4 runs, because the prescaler only starts once
-// DIV_RST is released. So the outputs follow the presets combinationally while the
-// synchronised reset is active, and the registers load the same presets on the two
-// clk_ckd4 edges that release it, which keeps the switch-over free of code changes.
+// PLL control logic. The sequencer, band search, register block and standby controller run
+// on clk_ref. The loop runs on clk_ckd4: it samples LATE once per reference cycle, drives
+// the prop bank and the integral word through the PI filter with its gears and gain
+// calibration, and dithers the word onto the fine bank. Only slow levels and handshakes
+// cross between the domains, each through a synchroniser.
 
 module pll_ctrl #(
-  parameter logic [3:0]  BETA_DEFAULT = 4'd4,
+  parameter logic [3:0]  WAKE_PRESET_DEFAULT = 4'd0,
   // prop LSB over fine LSB (7.5 ppm / 0.08 %) in Q0.16
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614
 ) (
+  input  logic        clk_ref,
   input  logic        clk_ckd4,
   input  logic        rst_n,
   input  logic        div_tc,
   input  logic        late,
+  input  logic        standby,
 
-  input  logic [4:0]  preset_band,
-  input  logic        preset_div_m,
-  input  logic [1:0]  preset_div_s,
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+
+  input  logic        preset_enable,
+  input  logic [5:0]  preset_band,
   input  logic [21:0] preset_word,
   input  logic        preset_track,
-  input  logic        preset_enable,
+  input  logic        preset_div_m,
+  input  logic [1:0]  preset_div_s,
 
-  output logic [4:0]  band,
-  output logic [4:0]  prop,
+  output logic [5:0]  band,
   output logic [63:0] fine,
+  output logic [4:0]  prop,
+  output logic        dco_en,
+  output logic        buf_en,
+  output logic        pfd_rst,
   output logic        div_m,
   output logic [1:0]  div_s,
   output logic        div_rst,
-  output logic        dco_en,
-  output logic        buf_en
+  output logic [3:0]  div_p,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail
 );
 
   localparam int WORD_BITS = 22;
   localparam int FRAC_BITS = 16;
   localparam int OFFSET_BITS = 24;
+  localparam logic [WORD_BITS-1:0] WORD_MID = WORD_BITS'(32) << FRAC_BITS;
 
-  logic rst_sync_n;
-  logic load;
+  // clk_ref domain
+  logic rst_ref_n;
 
-  reset_sync u_reset_sync (
-    .clk        (clk_ckd4),
+  reset_sync u_ref_reset (
+    .clk        (clk_ref),
     .rst_n      (rst_n),
-    .rst_sync_n (rst_sync_n)
+    .rst_sync_n (rst_ref_n)
   );
 
-  assign load = !rst_sync_n;
+  // levels from the clk_ckd4 domain and the pin
+  logic standby_ref;
+  logic count_ack;
+  logic count_ack_ref;
+  logic band_ack;
+  logic band_ack_ref;
+  logic freeze_ack;
+  logic freeze_ack_ref;
+  logic research_req;
+  logic research_ref;
+  logic tracking;
+  logic tracking_ref;
+  logic lock_ref;
+  logic lol_ref;
 
-  // preset hold
-  logic [4:0] band_q;
-  logic       div_m_q;
-  logic [1:0] div_s_q;
-  logic       track_q;
-  logic       enable_q;
+  level_sync u_standby_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(standby), .q(standby_ref)
+  );
+  level_sync u_count_ack_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(count_ack), .q(count_ack_ref)
+  );
+  level_sync u_band_ack_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(band_ack), .q(band_ack_ref)
+  );
+  level_sync u_freeze_ack_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(freeze_ack), .q(freeze_ack_ref)
+  );
+  level_sync u_research_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(research_req), .q(research_ref)
+  );
+  level_sync u_tracking_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(tracking), .q(tracking_ref)
+  );
+  level_sync u_lock_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(lock), .q(lock_ref)
+  );
+  level_sync u_lol_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(lol), .q(lol_ref)
+  );
 
-  // These flops leave reset straight from the pin. That is safe because clk_ckd4 only
-  // starts after DIV_RST falls, and load holds their inputs for two more edges.
+  // registers
+  logic [4:0]  ratio;
+  logic [3:0]  beta_init;
+  logic [8:0]  cal_target;
+  logic [8:0]  handover_limit;
+  logic [2:0]  boost_limit;
+  logic [8:0]  lol_limit;
+  logic [2:0]  lol_windows;
+  logic [15:0] band_step;
+  logic [15:0] drift_room;
+  logic [15:0] overshoot_room;
+  logic        cal_enable;
+  logic [15:0] status;
+  logic [9:0]  last_count;
+
+  ctrl_regs #(
+    .WAKE_PRESET_DEFAULT (WAKE_PRESET_DEFAULT)
+  ) u_regs (
+    .clk            (clk_ref),
+    .rst_n          (rst_ref_n),
+    .addr           (reg_addr),
+    .wdata          (reg_wdata),
+    .we             (reg_we),
+    .rdata          (reg_rdata),
+    .status         (status),
+    .last_count     (last_count),
+    .ratio          (ratio),
+    .beta           (beta_init),
+    .cal_target     (cal_target),
+    .handover_limit (handover_limit),
+    .boost_limit    (boost_limit),
+    .lol_limit      (lol_limit),
+    .lol_windows    (lol_windows),
+    .band_step      (band_step),
+    .drift_room     (drift_room),
+    .overshoot_room (overshoot_room),
+    .wake_preset    (div_p),
+    .cal_enable     (cal_enable)
+  );
+
+  // sequencer
+  logic       seq_dco_en;
+  logic       seq_buf_en;
+  logic       seq_div_rst;
+  logic       seq_pfd_rst;
+  logic       seq_search;
+  logic       seq_freeze;
+  logic       count_gate;
+  logic       band_load;
+  logic [5:0] band_target;
+  logic       seq_div_m;
+  logic [1:0] seq_div_s;
+  logic [3:0] state_code;
+  logic [9:0] band_count;
+  logic [5:0] band_current;
+
+  sequencer u_sequencer (
+    .clk         (clk_ref),
+    .rst_n       (rst_ref_n),
+    .enable      (!preset_enable),
+    .standby     (standby_ref),
+    .count_ack   (count_ack_ref),
+    .band_ack    (band_ack_ref),
+    .freeze_ack  (freeze_ack_ref),
+    .research    (research_ref),
+    .count       (band_count),
+    .loop_band   (band_current),
+    .ratio       (ratio),
+    .dco_en      (seq_dco_en),
+    .buf_en      (seq_buf_en),
+    .div_rst     (seq_div_rst),
+    .pfd_rst     (seq_pfd_rst),
+    .search      (seq_search),
+    .freeze      (seq_freeze),
+    .count_gate  (count_gate),
+    .band_load   (band_load),
+    .band_target (band_target),
+    .div_m       (seq_div_m),
+    .div_s       (seq_div_s),
+    .cal_fail    (cal_fail),
+    .state_code  (state_code),
+    .last_count  (last_count)
+  );
+
+  assign status = {band_target, state_code, 1'b0, tracking_ref, cal_fail, lol_ref, lock_ref,
+                   standby_ref};
+
+  // PFD_RST moves on the falling REF edge. On wake that releases the detector after the
+  // last REF edge before the first comparison, so the comparison starts from idle.
+  logic pfd_rst_q;
+
+  always_ff @(negedge clk_ref or negedge rst_ref_n) begin
+    if (!rst_ref_n)
+      pfd_rst_q <= 1'b1;
+    else
+      pfd_rst_q <= seq_pfd_rst;
+  end
+
+  // pins
+  assign dco_en  = preset_enable || seq_dco_en;
+  assign buf_en  = preset_enable || seq_buf_en;
+  assign pfd_rst = !preset_enable && pfd_rst_q;
+  assign div_m   = preset_enable ? preset_div_m : seq_div_m;
+  assign div_s   = preset_enable ? preset_div_s : seq_div_s;
+
+  // In preset mode the divider leaves reset on the pin's release edge, which the bench
+  // aligns to REF.
+  assign div_rst = preset_enable ? !rst_n : seq_div_rst;
+
+  // clk_ckd4 domain
+
+  // This domain leaves reset straight from rst_n, which is still a synchronous release
+  // because DIV_RST holds the prescaler, and so clk_ckd4, whenever rst_n rises. Until the
+  // first edge the outputs show the initial codes, and that edge takes them as its state.
+  logic seeded;
+
+  always_ff @(posedge clk_ckd4 or negedge rst_n) begin
+    if (!rst_n)
+      seeded <= 1'b0;
+    else
+      seeded <= 1'b1;
+  end
+
+  // levels from the clk_ref domain
+  logic search_sync;
+  logic freeze_sync;
+  logic gate_sync;
+  logic load_sync;
+  logic cal_fail_sync;
+
+  level_sync #(.RESET_VALUE(1'b1)) u_search_sync (
+    .clk(clk_ckd4), .rst_n(rst_n), .d(seq_search), .q(search_sync)
+  );
+  level_sync u_freeze_sync   (.clk(clk_ckd4), .rst_n(rst_n), .d(seq_freeze), .q(freeze_sync));
+  level_sync u_gate_sync     (.clk(clk_ckd4), .rst_n(rst_n), .d(count_gate), .q(gate_sync));
+  level_sync u_load_sync     (.clk(clk_ckd4), .rst_n(rst_n), .d(band_load),  .q(load_sync));
+  level_sync u_cal_fail_sync (.clk(clk_ckd4), .rst_n(rst_n), .d(cal_fail),   .q(cal_fail_sync));
+
+  logic searching;
+  logic frozen;
+  logic running;
+  logic restore;
+  logic band_load_edge;
+
+  assign searching = !preset_enable && search_sync;
+  assign frozen    = !preset_enable && freeze_sync;
+  assign running   = !searching && !frozen && !research_req;
+  assign restore   = !seeded || searching;
+
+  always_ff @(posedge clk_ckd4 or negedge rst_n) begin
+    if (!rst_n)
+      band_ack <= 1'b0;
+    else
+      band_ack <= load_sync;
+  end
+
+  assign band_load_edge = load_sync && !band_ack;
+
+  // quasi-static settings in word units
+  logic [WORD_BITS-1:0] step_word;
+  logic [WORD_BITS-1:0] room_word;
+
   always_ff @(posedge clk_ckd4 or negedge rst_n) begin
     if (!rst_n) begin
-      band_q   <= '0;
-      div_m_q  <= 1'b0;
-      div_s_q  <= '0;
-      track_q  <= 1'b0;
-      enable_q <= 1'b0;
-    end else if (load) begin
-      band_q   <= preset_band;
-      div_m_q  <= preset_div_m;
-      div_s_q  <= preset_div_s;
-      track_q  <= preset_track;
-      enable_q <= preset_enable;
+      step_word <= '0;
+      room_word <= '0;
+    end else begin
+      step_word <= WORD_BITS'(band_step) << 8;
+      room_word <= WORD_BITS'(17'(drift_room) + 17'(overshoot_room)) << 8;
     end
   end
 
-  logic enable_now;
-
-  assign enable_now = load ? preset_enable : enable_q;
-  assign band       = load ? preset_band : band_q;
-  assign div_m      = load ? preset_div_m : div_m_q;
-  assign div_s      = load ? preset_div_s : div_s_q;
-  assign dco_en     = enable_now;
-  assign buf_en     = enable_now;
-
-  // The divider leaves reset on the pin's release edge, which the bench aligns to REF.
-  assign div_rst    = !rst_n || !enable_now;
+  // band search count
+  edge_counter u_edge_counter (
+    .clk   (clk_ckd4),
+    .rst_n (rst_n),
+    .gate  (gate_sync),
+    .count (band_count),
+    .ack   (count_ack)
+  );
 
   // decision once per reference cycle
   logic decide;
@@ -93,16 +284,89 @@ module pll_ctrl #(
 
   late_sampler u_late_sampler (
     .clk      (clk_ckd4),
-    .rst_n    (rst_sync_n),
+    .rst_n    (rst_n),
+    .enable   (running),
     .div_tc   (div_tc),
     .late     (late),
     .decide   (decide),
     .decision (decision)
   );
 
+  // gears and lock
+  logic [3:0] boost;
+  logic       track;
+
+  lock_monitor u_lock_monitor (
+    .clk            (clk_ckd4),
+    .rst_n          (rst_n),
+    .clear          (searching || frozen),
+    .decide         (decide),
+    .decision       (decision),
+    .boost          (boost),
+    .boost_limit    (boost_limit),
+    .handover_limit (handover_limit),
+    .lol_limit      (lol_limit),
+    .lol_windows    (lol_windows),
+    .tracking       (tracking),
+    .lock           (lock),
+    .lol            (lol)
+  );
+
+  assign track = preset_enable ? preset_track : tracking;
+
+  logic [3:0] beta;
+
+  gain_cal u_gain_cal (
+    .clk       (clk_ckd4),
+    .rst_n     (rst_n),
+    .load      (preset_enable || searching || !cal_enable),
+    .beta_init (beta_init),
+    .enable    (tracking && !frozen),
+    .decide    (decide),
+    .decision  (decision),
+    .target    (cal_target),
+    .beta      (beta)
+  );
+
+  // band
+  logic [WORD_BITS-1:0] word;
+  logic [WORD_BITS-1:0] word_now;
+  logic                 adjust;
+  logic                 adjust_up;
+  logic                 freeze_entry;
+
+  band_control #(
+    .WORD_BITS (WORD_BITS),
+    .FRAC_BITS (FRAC_BITS)
+  ) u_band_control (
+    .clk          (clk_ckd4),
+    .rst_n        (rst_n),
+    .restore      (!seeded),
+    .band_init    (preset_enable ? preset_band : band_target),
+    .load         (band_load_edge && searching),
+    .band_target  (band_target),
+    .running      (running),
+    .hops_allowed (!preset_enable),
+    .decide       (decide),
+    .freeze       (frozen),
+    .search       (searching),
+    .cal_fail     (cal_fail_sync),
+    .word         (word),
+    .room         (room_word),
+    .band         (band),
+    .band_current (band_current),
+    .adjust       (adjust),
+    .adjust_up    (adjust_up),
+    .freeze_entry (freeze_entry),
+    .freeze_ack   (freeze_ack),
+    .research_req (research_req)
+  );
+
   // filter
-  logic [WORD_BITS-1:0]          word;
   logic signed [OFFSET_BITS-1:0] offset;
+  logic [WORD_BITS-1:0]          word_init;
+
+  assign word_init = preset_enable ? preset_word : WORD_MID;
 
   loop_filter #(
     .WORD_BITS   (WORD_BITS),
@@ -110,41 +374,46 @@ module pll_ctrl #(
   ) u_loop_filter (
     .clk        (clk_ckd4),
     .rst_n      (rst_n),
-    .load       (load),
-    .word_init  (preset_word),
-    .enable     (enable_q),
-    .track      (track_q),
-    .beta       (BETA_DEFAULT),
+    .restore    (restore),
+    .word_init  (word_init),
+    .restart    (searching || freeze_entry),
+    .adjust     (adjust),
+    .adjust_up  (adjust_up),
+    .band_step  (step_word),
+    .track      (track),
+    .beta       (beta),
     .prop_ratio (PROP_RATIO_DEFAULT),
     .decide     (decide),
     .late       (decision),
     .prop       (prop),
     .word       (word),
+    .word_now   (word_now),
+    .boost      (boost),
     .offset     (offset)
   );
 
   // fine bank
   logic [63:0] fine_q;
-  logic [63:0] fine_preset;
+  logic [63:0] fine_init;
 
   delta_sigma #(
     .WORD_BITS   (WORD_BITS),
     .FRAC_BITS   (FRAC_BITS),
     .OFFSET_BITS (OFFSET_BITS)
   ) u_delta_sigma (
-    .clk    (clk_ckd4),
-    .rst_n  (rst_n),
-    .load   (load),
-    .word   (load ? preset_word : word),
-    .offset (offset),
-    .fine   (fine_q)
+    .clk       (clk_ckd4),
+    .rst_n     (rst_n),
+    .load      (!seeded),
+    .word      (word_now),
+    .offset    (offset),
+    .fine      (fine_q)
   );
 
   always_comb begin
     for (int i = 0; i < 64; i++)
-      fine_preset[i] = (preset_word[WORD_BITS-1:FRAC_BITS] > 6'(i));
+      fine_init[i] = (word_init[WORD_BITS-1:FRAC_BITS] > 6'(i));
   end
 
-  assign fine = load ? fine_preset : fine_q;
+  assign fine = seeded ? fine_q : fine_init;
 
 endmodule

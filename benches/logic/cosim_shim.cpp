@@ -17,8 +17,9 @@
 
 namespace {
 
-constexpr unsigned kInputBits = 36;
-constexpr unsigned kOutputBits = 80;
+constexpr unsigned kInputBits = 39;
+constexpr unsigned kOutputBits = 89;
+constexpr unsigned kRefBit = 4;
 
 static_assert(std::is_same<std::decay_t<decltype(Vpll_ctrl_cosim::cosim_in)>, QData>::value,
               "cosim_in width changed");
@@ -81,9 +82,15 @@ extern "C" void Cosim_setup(co_info* info) {
   instance->top = std::make_unique<Vpll_ctrl_cosim>(instance->context.get());
 
   // Start with every input high, so that a low RST_N at time zero arrives as a falling
-  // edge. Verilated flops with an asynchronous reset only respond to the edge.
-  instance->top->cosim_in = (QData{1} << kInputBits) - 1;
-  instance->top->eval();
+  // edge. Verilated flops with an asynchronous reset only respond to the edge. REF is
+  // clocked twice first, so that the REF domain's synchronised reset also sees one.
+  const QData all_high = (QData{1} << kInputBits) - 1;
+  for (int i = 0; i < 2; ++i) {
+    instance->top->cosim_in = all_high & ~(QData{1} << kRefBit);
+    instance->top->eval();
+    instance->top->cosim_in = all_high;
+    instance->top->eval();
+  }
 
   info->handle = instance;
   info->step = step;

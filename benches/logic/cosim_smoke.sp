@@ -9,8 +9,10 @@
 * Presets are band 16, M = 4, S = 0, integral word 32.0, acquisition gear, enabled.
 * RST_N rises at 5 ns and CKD4 starts at 6 ns with a 1 ns period. DIV_TC is launched
 * 50 ps after every fourth CKD4 edge. LATE is high until 150 ns, low until 280 ns, and
-* then alternates every reference cycle.
+* then alternates every reference cycle. REF runs at 250 MHz and STANDBY is low.
 Vrst_n RST_N 0 PWL(0 0 5n 0 5.01n {vdd})
+Vref REF 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)
+Vstandby STANDBY 0 0
 Vckd4 CKD4 0 PULSE(0 {vdd} 6n 10p 10p 490p 1n)
 Vdiv_tc DIV_TC 0 PULSE(0 {vdd} 6.05n 10p 10p 990p 4n)
 Vlate LATE 0 PWL(0 {vdd} 150n {vdd} 150.01n 0 280n 0 280.01n {vdd} 284n {vdd} 284.01n 0
@@ -24,6 +26,7 @@ Vpre_band1 PRE_BAND1 0 0
 Vpre_band2 PRE_BAND2 0 0
 Vpre_band3 PRE_BAND3 0 0
 Vpre_band4 PRE_BAND4 0 {vdd}
+Vpre_band5 PRE_BAND5 0 0
 Vpre_div_m PRE_DIV_M 0 {vdd}
 Vpre_div_s0 PRE_DIV_S0 0 0
 Vpre_div_s1 PRE_DIV_S1 0 0
@@ -52,17 +55,17 @@ Vpre_word21 PRE_WORD21 0 {vdd}
 Vpre_track PRE_TRACK 0 0
 Vpre_enable PRE_ENABLE 0 {vdd}
 
-Xctrl CKD4 DIV_TC LATE RST_N PRE_BAND0 PRE_BAND1 PRE_BAND2 PRE_BAND3 PRE_BAND4 PRE_DIV_M PRE_DIV_S0
-+ PRE_DIV_S1 PRE_WORD0 PRE_WORD1 PRE_WORD2 PRE_WORD3 PRE_WORD4 PRE_WORD5 PRE_WORD6 PRE_WORD7
-+ PRE_WORD8 PRE_WORD9 PRE_WORD10 PRE_WORD11 PRE_WORD12 PRE_WORD13 PRE_WORD14 PRE_WORD15 PRE_WORD16
-+ PRE_WORD17 PRE_WORD18 PRE_WORD19 PRE_WORD20 PRE_WORD21 PRE_TRACK PRE_ENABLE BAND0 BAND1 BAND2
-+ BAND3 BAND4 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12
-+ FINE13 FINE14 FINE15 FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23 FINE24 FINE25 FINE26
-+ FINE27 FINE28 FINE29 FINE30 FINE31 FINE32 FINE33 FINE34 FINE35 FINE36 FINE37 FINE38 FINE39 FINE40
-+ FINE41 FINE42 FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54
-+ FINE55 FINE56 FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63 PROP0 PROP1 PROP2 PROP3 PROP4
-+ DIV_M DIV_S0 DIV_S1 DIV_RST DCO_EN BUF_EN
-+ pll_ctrl
+Xctrl CKD4 DIV_TC LATE RST_N REF STANDBY PRE_BAND0 PRE_BAND1 PRE_BAND2 PRE_BAND3 PRE_BAND4 PRE_BAND5
++ PRE_DIV_M PRE_DIV_S0 PRE_DIV_S1 PRE_WORD0 PRE_WORD1 PRE_WORD2 PRE_WORD3 PRE_WORD4 PRE_WORD5
++ PRE_WORD6 PRE_WORD7 PRE_WORD8 PRE_WORD9 PRE_WORD10 PRE_WORD11 PRE_WORD12 PRE_WORD13 PRE_WORD14
++ PRE_WORD15 PRE_WORD16 PRE_WORD17 PRE_WORD18 PRE_WORD19 PRE_WORD20 PRE_WORD21 PRE_TRACK PRE_ENABLE
++ BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9
++ FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23
++ FINE24 FINE25 FINE26 FINE27 FINE28 FINE29 FINE30 FINE31 FINE32 FINE33 FINE34 FINE35 FINE36 FINE37
++ FINE38 FINE39 FINE40 FINE41 FINE42 FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49 FINE50 FINE51
++ FINE52 FINE53 FINE54 FINE55 FINE56 FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63 PROP0 PROP1
++ PROP2 PROP3 PROP4 DIV_M DIV_S0 DIV_S1 DIV_RST DCO_EN BUF_EN PFD_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3
++ LOCK LOL CAL_FAIL pll_ctrl
 
 * codes as voltages for the checks
 Bfine fine_code 0 V={(v(FINE0)+v(FINE1)+v(FINE2)+v(FINE3)+v(FINE4)+v(FINE5)+v(FINE6)+v(FINE7)+
@@ -74,7 +77,8 @@ Bfine fine_code 0 V={(v(FINE0)+v(FINE1)+v(FINE2)+v(FINE3)+v(FINE4)+v(FINE5)+v(FI
 + v(FINE53)+v(FINE54)+v(FINE55)+v(FINE56)+v(FINE57)+v(FINE58)+v(FINE59)+v(FINE60)+v(FINE61)+
 + v(FINE62)+v(FINE63))/vdd}
 Bprop prop_code 0 V={(v(PROP0)+2*v(PROP1)+4*v(PROP2)+8*v(PROP3)+16*v(PROP4))/vdd}
-Bband band_code 0 V={(v(BAND0)+2*v(BAND1)+4*v(BAND2)+8*v(BAND3)+16*v(BAND4))/vdd}
+Bband band_code 0 V={(v(BAND0)+2*v(BAND1)+4*v(BAND2)+8*v(BAND3)+16*v(BAND4)+32*v(BAND5))/vdd}
+Bflags flag_code 0 V={(v(PFD_RST)+v(DIV_P0)+v(DIV_P1)+v(DIV_P2)+v(DIV_P3)+v(LOCK)+v(LOL)+v(CAL_FAIL))/vdd}
 
 .control
 tran 5p 360n
@@ -84,6 +88,8 @@ meas tran band_reset find v(band_code) at=3n
 meas tran div_rst_reset find v(DIV_RST) at=3n
 meas tran div_rst_run find v(DIV_RST) at=5.5n
 meas tran dco_en_run find v(DCO_EN) at=5.5n
+meas tran flags_reset find v(flag_code) at=3n
+meas tran flags_run find v(flag_code) at=358n
 meas tran prop_late find v(prop_code) at=148n
 meas tran fine_late find v(fine_code) at=148n
 meas tran prop_early find v(prop_code) at=278n
@@ -100,6 +106,10 @@ if abs(fine_reset - 32) > 0.1 | abs(prop_reset - 16) > 0.1 | abs(band_reset - 16
 end
 if div_rst_reset < 0.6 | div_rst_run > 0.1 | dco_en_run < 0.6
   echo "check divider reset and enable: FAIL"
+  let failures = failures + 1
+end
+if flags_reset > 0.1 | flags_run > 0.1
+  echo "check detector reset, wake preset and status low: FAIL"
   let failures = failures + 1
 end
 if prop_late > 0.1 | fine_late > 31

@@ -1,16 +1,16 @@
-* Behavioural DCO: period fitted to the transistor dco at tt, bank pins read as 0/VDD levels
-.subckt dco_behav VDD VSS DCO_EN BAND0 BAND1 BAND2 BAND3 BAND4
+* Behavioural DCO: period from band, fine and prop weights that the loop bench fits at its corner
+.subckt dco_behav VDD VSS DCO_EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15 FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23 FINE24 FINE25 FINE26 FINE27 FINE28 FINE29 FINE30 FINE31
 + FINE32 FINE33 FINE34 FINE35 FINE36 FINE37 FINE38 FINE39 FINE40 FINE41 FINE42 FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54 FINE55 FINE56 FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63
 + PROP0 PROP1 PROP2 PROP3 PROP4 TAP0 TAP90 TAP180 TAP270 CKDCO
-+ t0=159.999 wb0=7.0085 wb1=14.0889 wb2=28.2662 wb3=56.4646 wb4=113.0191
++ t0=159.999 wb0=7.0085 wb1=14.0889 wb2=28.2662 wb3=56.4646 wb4=113.0191 wb5=226.04
 + wf=0.18618 wp=0.001880 curve=3.837e-05
 + edge=15p start=225 mis=0
 
 * Period in ps is t0 plus the weighted bank load plus curve times its square (load in ps).
 * Weights are ps per bit at band, per unit at fine and per LSB at prop.
 Bload LOAD VSS V = (wb0*v(BAND0,VSS) + wb1*v(BAND1,VSS) + wb2*v(BAND2,VSS) + wb3*v(BAND3,VSS)
-+ + wb4*v(BAND4,VSS) + wp*(v(PROP0,VSS) + 2*v(PROP1,VSS) + 4*v(PROP2,VSS) + 8*v(PROP3,VSS) + 16*v(PROP4,VSS))
++ + wb4*v(BAND4,VSS) + wb5*v(BAND5,VSS) + wp*(v(PROP0,VSS) + 2*v(PROP1,VSS) + 4*v(PROP2,VSS) + 8*v(PROP3,VSS) + 16*v(PROP4,VSS))
 + + wf*(v(FINE0,VSS) + v(FINE1,VSS) + v(FINE2,VSS) + v(FINE3,VSS) + v(FINE4,VSS) + v(FINE5,VSS) + v(FINE6,VSS) + v(FINE7,VSS))
 + + wf*(v(FINE8,VSS) + v(FINE9,VSS) + v(FINE10,VSS) + v(FINE11,VSS) + v(FINE12,VSS) + v(FINE13,VSS) + v(FINE14,VSS) + v(FINE15,VSS))
 + + wf*(v(FINE16,VSS) + v(FINE17,VSS) + v(FINE18,VSS) + v(FINE19,VSS) + v(FINE20,VSS) + v(FINE21,VSS) + v(FINE22,VSS) + v(FINE23,VSS))

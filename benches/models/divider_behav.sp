@@ -1,12 +1,14 @@
 * Behavioural feedback divider for loop runs without the transistor divider
-.subckt divider_behav VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST CKD4 DIV_TC FB mis=0
+.subckt divider_behav VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3 CKD4 DIV_TC FB mis=0
 + fb_rise_delay=19.3p fb_fall_delay=16.7p ckd4_delay=37.3p tc_delay=62.9p rise_time=15.6p fall_time=10p
 + input_cap=0.5f
 
 * The state machine is the one in the transistor cells: prescaler flops a, b, c on the DCO
 * clock, counter flops q0, q1 and the terminal count on the CKD4 falling edge, and the retimer.
-* Each delay is measured from the CKDCO rising edge at half supply to the output at half supply,
-* and the fitted values hold at tt only. VDD feeds no device here, so the model draws no current.
+* Each delay is measured from the CKDCO rising edge at half supply to the output at half supply.
+* The defaults were fitted at tt, and the loop bench passes the delays it measures at its corner.
+* VDD feeds no device here, so the model draws no current. The wake preset DIV_P is not modelled:
+* the loop runs keep it at 0 and place REF from a probe run of the same level set.
 
 * Clock input load
 Cinput CKDCO VSS {input_cap*cap_scale}

@@ -325,8 +325,9 @@ void test_mean_period()
     std::vector<double> edges;
     for (int j = 0; j < 20; ++j)
         edges.push_back(1e-9 + j * 250e-12 + (j % 2 ? 1e-15 : -1e-15));
-    expect_near(mean_period(edges, 0.9e-9, 5.1e-9), 250e-12, 0.01e-15, "mean period of a known clock");
-    expect_throw([&] { mean_period(edges, 1e-9, 1.5e-9); }, "fewer than 4 output edges",
+    expect_near(mean_period(edges, 0.9e-9, 16), 250e-12, 0.01e-15, "mean period of a known clock");
+    expect_near(mean_period(edges, 1.1e-9, 5), 250e-12 - 0.4e-15, 0.01e-15, "mean period from the first edge after the start");
+    expect_throw([&] { mean_period(edges, 1e-9, 19); }, "fewer than 19 output periods",
                  "a mean period over too few edges fails");
 }
 
@@ -338,8 +339,10 @@ void test_check()
     auto good = check(make_table(run), settings(), check_settings());
     expect(good.count_errors == 0, "check: 16 output cycles between FB edges");
     expect(good.sign_errors == 0, "check: right responses give no sign error");
-    expect(good.judged >= cycles - 2, "check: every cycle with a later FB edge and its read window is judged");
-    expect_near(good.smallest_change_ppm, 60, 2, "check: the period change is read to 2 ppm");
+    expect(good.judged >= cycles - 2, "check: every cycle with a whole FB cycle after it is judged");
+    // Each FB cycle read holds 3.7 ns of its decision and 0.3 ns of the next, the opposite one here,
+    // and the idle cycle holds 0.3 ns of the first decision, so 60 ppm reads as 48.75 ppm.
+    expect_near(good.smallest_change_ppm, 48.75, 1, "check: the period change is read to 1 ppm");
 
     // one sign held throughout, as when the run starts far from zero, early and late
     for (double size : {5e-12, -5e-12}) {
@@ -404,10 +407,6 @@ void test_check()
     no_ratio.ratio = 0;
     expect_throw([&] { check(make_table(run), settings(), no_ratio); }, "division ratio must be given",
                  "check: a missing ratio fails");
-    CheckSettings no_window = check_settings();
-    no_window.window = 1.5;
-    expect_throw([&] { check(make_table(run), settings(), no_window); }, "read window",
-                 "check: a read window beyond a cycle fails");
 }
 
 void test_command(const char* binary)

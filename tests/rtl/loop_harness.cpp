@@ -1,11 +1,13 @@
-// pll_ctrl loop logic closed around an ideal phase model
+// pll_ctrl closed around an ideal DCO, divider and detector
 
 #include <algorithm>
 #include <cmath>
+#include <cstdarg>
 #include <cstdint>
 #include <cstdio>
-#include <memory>
+#include <cstdlib>
 #include <fstream>
+#include <memory>
 #include <set>
 #include <string>
 #include <vector>
@@ -16,20 +18,33 @@
 
 namespace {
 
-// loop model at N = 16, M = 4, S = 0
-constexpr double kRefPeriod = 4000.0;      // ps
-constexpr double kDcoCenter = 4.0e-3;      // cycles per ps, 4 GHz
-constexpr double kFineGain = 8.0e-4;       // per fine LSB
-constexpr double kPropGain = 7.5e-6;       // per prop LSB
-constexpr double kLockCode = 29.6;         // fine code at f0 with prop idle
-constexpr double kRetimerDelay = 250.0;    // ps from the launching CKD4 edge to FB
-constexpr double kArbiterDelay = 100.0;    // ps from the later input edge to LATE
-constexpr double kWalk = 0.5;              // ps rms per reference cycle
-constexpr double kLockWindow = 10.0;       // ps
-constexpr int kDcoPerCkd4 = 4;
-constexpr int kCkd4PerRef = 4;
+// DCO model: geometric band and fine steps, 64/3.5 fine LSB a band, 4 GHz at band 32 and
+// fine 29.6 with prop idle. A positive temperature change slows the DCO.
+constexpr double kRefPeriod = 4000.0;   // ps
+constexpr double kFineStep = 8.0e-4;    // per fine LSB
+constexpr double kPropGain = 7.5e-6;    // per prop LSB
+constexpr double kBandLsb = 64.0 / 3.5; // fine LSB per band
+constexpr double kLockCode = 29.6;      // fine code at 4 GHz in band 32
+constexpr double kDrift = 8.8e-4;       // per C, the slow corner's figure
+constexpr double kArbiterDelay = 100.0; // ps from the later input edge to LATE
+constexpr double kWalk = 0.5;           // ps rms per reference cycle
+constexpr double kLockWindow = 10.0;    // ps
 
 constexpr uint32_t kFracOne = 1u << 16;
+
+// register map
+constexpr int kRegRatio = 0x0;
+constexpr int kRegBandStep = 0x5;
+constexpr int kRegStatus = 0xA;
+
+// sequencer states
+constexpr int kStateStart = 1;
+constexpr int kStateSet = 3;
+constexpr int kStateCount = 7;
+constexpr int kStateLoop = 12;
+constexpr int kStateFreeze = 13;
+constexpr int kStateStandby = 14;
+constexpr int kStateWake = 15;
 
 int passed = 0;
 int failed = 0;
@@ -97,27 +112,63 @@ class Noise {
   bool spare_valid_ = false;
 };
 
+// cycles per ps
+double dco_frequency(int band, double fine, int prop, double scale, double temperature,
+                     double band_lsb = kBandLsb) {
+  double f32 = 4.0e-3 * std::pow(1.0 + kFineStep, kLockCode - 32.0);
+  return scale * f32 * std::pow(1.0 + kFineStep, band_lsb * (32 - band) + 32.0 - fine) *
+         (1.0 - kPropGain * (prop - 16)) * (1.0 - kDrift * temperature);
+}
+
+// band and fine word that put the DCO on N x 250 MHz
+void lock_codes(int ratio, double scale, int& band, double& word, double band_lsb = kBandLsb) {
+  double target = ratio / kRefPeriod;
+  double best = 1e9;
+  for (int b = 0; b < 64; ++b) {
+    double fine = 32.0 + std::log(dco_frequency(b, 32.0, 16, scale, 0.0, band_lsb) / target) /
+                             std::log(1.0 + kFineStep);
+    if (std::fabs(fine - 32.0) < best) {
+      best = std::fabs(fine - 32.0);
+      band = b;
+      word = fine;
+    }
+  }
+}
+
 class Logic {
  public:
   Logic() : context_(new VerilatedContext), top_(new Vpll_ctrl(context_.get())) {}
   ~Logic() { top_->final(); }
 
   Vpll_ctrl& top() { return *top_; }
+  const Vpll_ctrl& top() const { return *top_; }
 
-  void preset(double word, bool track, bool enable) {
-    top_->preset_band = 16;
+  void preset(int band, double word, bool track, bool enable) {
+    top_->preset_band = band;
     top_->preset_div_m = 1;
     top_->preset_div_s = 0;
     top_->preset_word = static_cast<uint32_t>(std::lround(word * kFracOne));
     top_->preset_track = track;
     top_->preset_enable = enable;
     top_->clk_ckd4 = 0;
+    top_->clk_ref = 0;
     top_->div_tc = 0;
     top_->late = 0;
+    top_->standby = 0;
+    top_->reg_we = 0;
+    top_->reg_addr = 0;
+    top_->reg_wdata = 0;
 
-    // Verilated flops reset on the falling edge only, so RST_N starts high.
+    // Verilated flops reset on the falling edge only, so RST_N starts high, and clk_ref
+    // runs twice first so that the clk_ref domain's synchronised reset also falls.
     top_->rst_n = 1;
     top_->eval();
+    for (int i = 0; i < 2; ++i) {
+      top_->clk_ref = 1;
+      top_->eval();
+      top_->clk_ref = 0;
+      top_->eval();
+    }
     top_->rst_n = 0;
     top_->eval();
   }
@@ -142,16 +193,19 @@ class Logic {
   // One reference cycle as the logic sees it, from the edge that samples div_tc to the
   // edge that applies this cycle's decision.
   void reference_cycle(bool late) {
-    for (int i = 0; i < kCkd4PerRef; ++i)
+    for (int i = 0; i < 4; ++i)
       edge(i == 0, late);
   }
 
   uint64_t fine() const { return top_->fine; }
   int fine_code() const { return __builtin_popcountll(top_->fine); }
   int prop() const { return top_->prop; }
-  double word() const { return static_cast<double>(top_->rootp->pll_ctrl__DOT__word) / kFracOne; }
+  double word() const { return static_cast<double>(word_raw()) / kFracOne; }
   uint32_t word_raw() const { return top_->rootp->pll_ctrl__DOT__word; }
-  int boost() const { return top_->rootp->pll_ctrl__DOT__u_loop_filter__DOT__boost; }
+  int boost() const { return top_->rootp->pll_ctrl__DOT__boost; }
+  int beta() const { return top_->rootp->pll_ctrl__DOT__beta; }
+  int state() const { return top_->rootp->pll_ctrl__DOT__u_sequencer__DOT__state; }
+  bool tracking() const { return top_->rootp->pll_ctrl__DOT__tracking; }
   int32_t offset() const {
     uint32_t raw = top_->rootp->pll_ctrl__DOT__offset & 0xffffffu;
     return (raw & 0x800000u) ? static_cast<int32_t>(raw) - 0x1000000 : static_cast<int32_t>(raw);
@@ -164,14 +218,334 @@ class Logic {
   long thermometer_errors_ = 0;
 };
 
-// directed checks
+// Event-driven loop: REF edges, CKD4 edges from the DCO through the 4/5 prescaler and the
+// swallow counter, FB one DCO period after the terminal count, and a detector that
+// compares REF and FB unless PFD_RST holds it idle.
+struct Comparison {
+  long cycle;
+  double phase; // ps, FB after REF is positive
+  bool late;
+};
+
+class Loop {
+ public:
+  struct Options {
+    bool preset = false;
+    int ratio = 16;
+    double scale = 1.0;
+    double phase = 0.0;     // first FB after its REF edge in preset mode, ps
+    double word_offset = 0; // preset fine offset from the lock code, LSB
+    uint64_t seed = 1;
+    bool track = false;
+    double band_lsb = kBandLsb; // the DCO's own band step, fine LSB
+  };
+
+  explicit Loop(const Options& options) : options_(options), noise_(options.seed) {
+    Vpll_ctrl& top = logic_.top();
+    if (options.preset) {
+      int band = 32;
+      double word = kLockCode;
+      lock_codes(options.ratio, options.scale, band, word, options.band_lsb);
+      logic_.preset(band, word + options.word_offset, options.track, true);
+      top.preset_div_m = options.ratio >= 16;
+      top.preset_div_s = options.ratio >= 16 ? options.ratio - 16 : options.ratio - 12;
+      top.eval();
+    } else {
+      logic_.preset(32, 32.0, false, false);
+    }
+    ref_next_ = 1000.0;
+    ref_high_ = false;
+  }
+
+  Logic& logic() { return logic_; }
+  Vpll_ctrl& top() { return logic_.top(); }
+
+  // Releases rst_n on a REF rising edge. In preset mode the divider starts there.
+  void release() {
+    run_until(ref_next_rise() - 1.0);
+    double t = ref_next_rise();
+    run_until(t);
+    logic_.release();
+    if (options_.preset) {
+      // the bench starts the detector idle at the release
+      up_ = dn_ = false;
+      double f = frequency();
+      start_divider(t, kRefPeriod + options_.phase - options_.ratio / f);
+    }
+  }
+
+  void write_register(int address, int value) {
+    pending_write_ = true;
+    write_address_ = address;
+    write_value_ = value;
+    while (pending_write_)
+      step();
+  }
+
+  int read_register(int address) {
+    top().reg_addr = address;
+    top().eval();
+    return top().reg_rdata;
+  }
+
+  void run_until(double t) {
+    while (next_event() <= t)
+      step();
+    now_ = std::max(now_, t);
+  }
+
+  void run_cycles(long cycles) { run_until(now_ + cycles * kRefPeriod); }
+
+  // runs whole reference cycles until the predicate holds, or the limit
+  template <typename Predicate>
+  bool run_until_true(long limit, Predicate predicate) {
+    for (long k = 0; k < limit; ++k) {
+      if (predicate())
+        return true;
+      run_cycles(1);
+    }
+    return predicate();
+  }
+
+  void set_temperature(double temperature) { temperature_ = temperature; }
+  double temperature() const { return temperature_; }
+  void set_wake_shift(double shift) { wake_shift_ = shift; }
+  void set_standby(bool standby) {
+    top().standby = standby;
+    top().eval();
+  }
+
+  double frequency() const {
+    const Vpll_ctrl& top = logic_.top();
+    return dco_frequency(top.band, __builtin_popcountll(top.fine), top.prop, options_.scale,
+                         temperature_, options_.band_lsb);
+  }
+
+  const std::vector<Comparison>& comparisons() const { return comparisons_; }
+  long ref_cycles() const { return ref_cycles_; }
+  long research_count() const { return research_count_; }
+  long band_moves() const { return band_moves_; }
+  long thermometer_errors() const { return logic_.thermometer_errors(); }
+  double now() const { return now_; }
+
+  // worst |phase| over the last count comparisons
+  double tail(size_t count) const {
+    double worst = 0.0;
+    size_t first = comparisons_.size() > count ? comparisons_.size() - count : 0;
+    for (size_t k = first; k < comparisons_.size(); ++k)
+      worst = std::max(worst, std::fabs(comparisons_[k].phase));
+    return comparisons_.size() >= count ? worst : 1e9;
+  }
+
+  // first comparison index from which every phase stays within the window
+  size_t settled_from(size_t first) const {
+    size_t settled = comparisons_.size();
+    for (size_t k = comparisons_.size(); k > first; --k) {
+      if (std::fabs(comparisons_[k - 1].phase) > kLockWindow)
+        break;
+      settled = k - 1;
+    }
+    return settled;
+  }
+
+ private:
+  double ref_next_rise() const { return ref_high_ ? ref_next_ + kRefPeriod / 2 : ref_next_; }
+
+  double next_event() const {
+    double t = ref_next_;
+    if (ckd4_running_)
+      t = std::min(t, ckd4_next_);
+    if (fb_pending_)
+      t = std::min(t, fb_time_);
+    return t;
+  }
+
+  void step() {
+    double t = next_event();
+    now_ = t;
+    if (fb_pending_ && fb_time_ == t) {
+      fb_pending_ = false;
+      detector_fb(t);
+    } else if (ckd4_running_ && ckd4_next_ == t) {
+      ckd4_edge(t);
+    } else {
+      ref_edge(t);
+    }
+  }
+
+  void ref_edge(double t) {
+    Vpll_ctrl& top = logic_.top();
+    ref_high_ = !ref_high_;
+    ref_next_ = t + kRefPeriod / 2;
+    if (ref_high_) {
+      ++ref_cycles_;
+      if (!top.pfd_rst)
+        detector_ref(t);
+      if (pending_write_) {
+        top.reg_addr = write_address_;
+        top.reg_wdata = write_value_;
+        top.reg_we = 1;
+      }
+      bool div_rst_before = top.div_rst;
+      int state_before = logic_.state();
+      top.clk_ref = 1;
+      top.eval();
+      if (pending_write_) {
+        top.reg_we = 0;
+        top.eval();
+        pending_write_ = false;
+      }
+      if (state_before == kStateLoop && logic_.state() == kStateSet)
+        ++research_count_;
+      if (!div_rst_before && top.div_rst)
+        ckd4_running_ = false;
+      if (div_rst_before && !top.div_rst && top.dco_en) {
+        double start = 0.0;
+        if (wake_shift_valid_) {
+          // The wake preset absorbs the start-up latency at the frequency held at entry.
+          start = kRefPeriod + wake_shift_ - options_.ratio / held_frequency_;
+        }
+        start_divider(t, start);
+      }
+      if (top.div_rst && !div_rst_before) {
+        held_frequency_ = frequency();
+        wake_shift_valid_ = true;
+      }
+    } else {
+      top.clk_ref = 0;
+      top.eval();
+      if (top.pfd_rst)
+        up_ = dn_ = false;
+    }
+  }
+
+  void start_divider(double t, double start) {
+    double period = 1.0 / frequency();
+    int m = logic_.top().div_m ? 4 : 3;
+    int s = logic_.top().div_s;
+    // a virtual terminal count one DCO period before the ring starts
+    div_tc_ = false;
+    ckd4_running_ = true;
+    ckd4_next_ = t + start - period + (s > 0 ? 5 : 4) * period;
+    index_ = 1 % m;
+  }
+
+  void ckd4_edge(double t) {
+    Vpll_ctrl& top = logic_.top();
+    if (late_pending_ && late_ready_ <= t) {
+      late_ = late_next_;
+      late_pending_ = false;
+    }
+    int band_before = top.band;
+    logic_.edge(div_tc_, late_);
+    if (top.band != band_before && !top.div_rst)
+      ++band_moves_;
+    if (!ckd4_running_)
+      return;
+
+    int m = top.div_m ? 4 : 3;
+    int s = top.div_s;
+    double period = 1.0 / frequency();
+    bool terminal = (index_ == 0);
+    div_tc_ = terminal;
+    if (terminal) {
+      fb_pending_ = true;
+      fb_time_ = t + period;
+    }
+    int dco_cycles = (index_ < s) ? 5 : 4;
+    ckd4_next_ = t + dco_cycles * period;
+    if (terminal)
+      ckd4_next_ += kWalk * noise_.gaussian();
+    index_ = (index_ + 1) % m;
+  }
+
+  void detector_ref(double t) {
+    if (dn_) {
+      complete(fb_arrival_ - t, false, t);
+    } else {
+      up_ = true;
+      ref_arrival_ = t;
+    }
+  }
+
+  void detector_fb(double t) {
+    if (logic_.top().pfd_rst)
+      return;
+    if (up_) {
+      complete(t - ref_arrival_, true, t);
+    } else {
+      dn_ = true;
+      fb_arrival_ = t;
+    }
+  }
+
+  void complete(double phase, bool late, double t) {
+    up_ = dn_ = false;
+    late_next_ = late;
+    late_ready_ = t + kArbiterDelay;
+    late_pending_ = true;
+    comparisons_.push_back({ref_cycles_, phase, late});
+  }
+
+  Options options_;
+  Logic logic_;
+  Noise noise_;
+
+  double now_ = 0.0;
+  double ref_next_ = 0.0;
+  bool ref_high_ = false;
+  long ref_cycles_ = 0;
+
+  bool ckd4_running_ = false;
+  double ckd4_next_ = 0.0;
+  int index_ = 0;
+  bool div_tc_ = false;
+  bool fb_pending_ = false;
+  double fb_time_ = 0.0;
+
+  bool up_ = false;
+  bool dn_ = false;
+  double ref_arrival_ = 0.0;
+  double fb_arrival_ = 0.0;
+  bool late_ = false;
+  bool late_next_ = false;
+  bool late_pending_ = false;
+  double late_ready_ = 0.0;
+
+  double temperature_ = 0.0;
+  double wake_shift_ = 0.0;
+  bool wake_shift_valid_ = false;
+  double held_frequency_ = 0.0;
+
+  bool pending_write_ = false;
+  int write_address_ = 0;
+  int write_value_ = 0;
+
+  long research_count_ = 0;
+  long band_moves_ = 0;
+  std::vector<Comparison> comparisons_;
+};
+
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+
+std::string format(const char* pattern, ...) {
+  char text[400];
+  va_list args;
+  va_start(args, pattern);
+  std::vsnprintf(text, sizeof text, pattern, args);
+  va_end(args);
+  return text;
+}
+
+// directed checks in preset mode
 
 void check_reset() {
   Logic logic;
-  logic.preset(37.25, false, true);
+  logic.preset(16, 37.25, false, true);
   Vpll_ctrl& top = logic.top();
   bool ok = top.band == 16 && top.div_m == 1 && top.div_s == 0 && top.prop == 16 &&
-            logic.fine_code() == 37 && top.div_rst == 1 && top.dco_en == 1 && top.buf_en == 1;
+            logic.fine_code() == 37 && top.div_rst == 1 && top.dco_en == 1 && top.buf_en == 1 &&
+            top.pfd_rst == 0;
   logic.release();
   ok = ok && top.div_rst == 0 && logic.fine_code() == 37;
   for (int i = 0; i < 3; ++i)
@@ -181,17 +555,21 @@ void check_reset() {
   report(ok, "reset", "presets reach the outputs before and after the first clk_ckd4 edges");
 
   Logic off;
-  off.preset(20.0, false, false);
+  off.preset(16, 20.0, false, false);
   Vpll_ctrl& idle = off.top();
+  bool held = idle.dco_en == 0 && idle.buf_en == 0 && idle.div_rst == 1 && idle.pfd_rst == 1 &&
+              idle.band == 32 && __builtin_popcountll(idle.fine) == 32 && idle.prop == 16;
   off.release();
-  bool disabled = idle.dco_en == 0 && idle.buf_en == 0 && idle.div_rst == 1;
-  report(disabled, "disable", "preset_enable low keeps DCO_EN, BUF_EN low and DIV_RST high");
+  held = held && idle.dco_en == 0 && idle.buf_en == 0 && idle.div_rst == 1 && idle.pfd_rst == 1;
+  report(held, "disable",
+         "preset_enable low keeps DCO_EN, BUF_EN low and DIV_RST, PFD_RST high until clk_ref runs, "
+         "with band 32 and fine 32");
 }
 
 void check_delta_sigma() {
   Logic logic;
   const double word = 29.6;
-  logic.preset(word, false, true);
+  logic.preset(16, word, false, true);
   logic.release();
   long sum = 0;
   const int edges = 1 << 14;
@@ -202,14 +580,13 @@ void check_delta_sigma() {
   // without div_tc no decision is taken, so the word stays put
   double mean = static_cast<double>(sum) / edges;
   double expected = std::lround(word * kFracOne) / static_cast<double>(kFracOne);
-  char detail[160];
-  std::snprintf(detail, sizeof detail, "mean fine code %.5f for word %.5f over %d edges", mean,
-                expected, edges);
-  report(std::fabs(mean - expected) < 2.0 / edges, "delta_sigma_mean", detail);
-  report(logic.thermometer_errors() == 0, "thermometer", "fine[63:0] is a thermometer code on every edge");
+  report(std::fabs(mean - expected) < 2.0 / edges, "delta_sigma_mean",
+         format("mean fine code %.5f for word %.5f over %d edges", mean, expected, edges));
+  report(logic.thermometer_errors() == 0, "thermometer",
+         "fine[63:0] is a thermometer code on every edge");
 
   Logic top_end;
-  top_end.preset(63.999, false, true);
+  top_end.preset(16, 63.999, false, true);
   top_end.release();
   int highest = 0;
   for (int i = 0; i < 4096; ++i) {
@@ -219,12 +596,32 @@ void check_delta_sigma() {
   report(highest == 64, "fine_full_scale", "a word just below 64 reaches code 64");
 }
 
+void check_first_decision() {
+  // div_tc on the very first edge after release: its decision must land on the fourth edge
+  for (bool late : {true, false}) {
+    Logic logic;
+    logic.preset(16, 32.0, false, true);
+    logic.release();
+    logic.edge(true, late);
+    logic.edge(false, late);
+    logic.edge(false, late);
+    int before = logic.prop();
+    logic.edge(false, late);
+    int after = logic.prop();
+    int expected = late ? 8 : 24;
+    report(before == 16 && after == expected,
+           std::string("first_decision_") + (late ? "late" : "early"),
+           format("prop %d before and %d after the first decision, %d expected", before, after,
+                  expected));
+  }
+}
+
 void check_boost() {
   Logic logic;
-  logic.preset(32.0, false, true);
+  logic.preset(16, 32.0, false, true);
   logic.release();
 
-  // div_tc falls on the edges that release the reset, so the first cycle has no decision
+  // the first cycle's early decision is acted on and leaves the boost at 1
   logic.reference_cycle(false);
   std::vector<uint32_t> words{logic.word_raw()};
   std::vector<int> props;
@@ -236,36 +633,35 @@ void check_boost() {
   auto integral_step = [&](int decision) {
     return static_cast<int>(words[decision - 1]) - static_cast<int>(words[decision]);
   };
-  char detail[200];
-  std::snprintf(detail, sizeof detail,
-                "prop %d after 1 late decision, %d after 11, %d after 12; integral steps %d, %d, %d "
-                "(x 2^-16)",
-                props[0], props[10], props[11], integral_step(1), integral_step(11), integral_step(12));
-  report(props[0] == 8 && props[10] == 8 && props[11] == 0 && integral_step(1) == 128 &&
+  bool first = words[0] == 32u * kFracOne + 128;
+  report(first && props[0] == 8 && props[10] == 8 && props[11] == 0 && integral_step(1) == 128 &&
              integral_step(11) == 128 && integral_step(12) == 256 && integral_step(16) == 512,
-         "boost_doubles", detail);
+         "boost_doubles",
+         format("first word %+d, prop %d after 1 late decision, %d after 11, %d after 12; "
+                "integral steps %d, %d, %d (x 2^-16)",
+                static_cast<int>(words[0]) - static_cast<int>(32u * kFracOne), props[0], props[10],
+                props[11], integral_step(1), integral_step(11), integral_step(12)));
 
   // 2048 - 16 prop LSB of excess at 614 x 2^-16 fine LSB each
-  std::snprintf(detail, sizeof detail, "boost 2^%d after 45 late decisions, fine offset %d",
-                logic.boost(), logic.offset());
   report(logic.boost() == 8 && integral_step(45) == (128 << 8) &&
              logic.offset() == -(614 * 2048 - 614 * 16),
-         "boost_cap_and_excess", detail);
+         "boost_cap_and_excess",
+         format("boost 2^%d after 45 late decisions, fine offset %d", logic.boost(),
+                logic.offset()));
 
   uint32_t before = logic.word_raw();
   logic.reference_cycle(false);
   int step_back = static_cast<int>(logic.word_raw()) - static_cast<int>(before);
-  std::snprintf(detail, sizeof detail,
-                "boost 2^%d after one early decision, integral step %d, prop %d, offset %d",
-                logic.boost(), step_back, logic.prop(), logic.offset());
   report(logic.boost() == 7 && step_back == (128 << 7) && logic.prop() == 31 &&
              logic.offset() == 614 * 1024 - 614 * 15,
-         "boost_halves", detail);
+         "boost_halves",
+         format("boost 2^%d after one early decision, integral step %d, prop %d, offset %d",
+                logic.boost(), step_back, logic.prop(), logic.offset()));
 }
 
 void check_tracking() {
   Logic logic;
-  logic.preset(32.0, true, true);
+  logic.preset(16, 32.0, true, true);
   logic.release();
   logic.reference_cycle(false);
   uint32_t start = logic.word_raw();
@@ -277,104 +673,47 @@ void check_tracking() {
   int boost = logic.boost();
   logic.reference_cycle(false);
   int prop_early = logic.prop();
-  char detail[160];
-  std::snprintf(detail, sizeof detail,
-                "prop %d late and %d early, 41 late decisions moved the word by %d, boost 2^%d",
-                prop_late, prop_early, total, boost);
   report(prop_late == 12 && prop_early == 20 && total == 41 * 16 && boost == 0, "tracking_gear",
-         detail);
+         format("prop %d late and %d early, 41 late decisions moved the word by %d, boost 2^%d",
+                prop_late, prop_early, total, boost));
 }
 
-// closed loop
+// closed loop from presets
 
 struct Start {
   std::string name;
-  double phase;      // ps, FB after REF is positive
+  double phase;      // ps
   double word_error; // fine LSB from the lock code, positive is slow
   int cycles;
 };
 
-struct Trace {
-  std::vector<double> phase;
-  long thermometer_errors = 0;
-};
-
-Trace run_loop(const Start& start, uint64_t seed) {
-  Logic logic;
-  Noise noise(seed);
-  logic.preset(kLockCode + start.word_error, false, true);
-  logic.release();
-
-  Trace trace;
-  double edge_time = 300.0;
-  double ref_first = 0.0;
-  bool late = false;
-  double late_ready = 0.0;
-  bool late_pending = false;
-  bool late_next = false;
-
-  const long edges = static_cast<long>(start.cycles) * kCkd4PerRef;
-  for (long j = 0; j < edges; ++j) {
-    // feedback edge launched by this CKD4 edge
-    if (j % kCkd4PerRef == 0) {
-      long k = j / kCkd4PerRef;
-      double fb = edge_time + kRetimerDelay;
-      if (k == 0)
-        ref_first = fb - start.phase;
-      double ref = ref_first + k * kRefPeriod;
-      trace.phase.push_back(fb - ref);
-      late_next = fb > ref;
-      late_ready = std::max(fb, ref) + kArbiterDelay;
-      late_pending = true;
-    }
-
-    // arbiter output as seen at this edge
-    if (late_pending && late_ready <= edge_time) {
-      late = late_next;
-      late_pending = false;
-    }
-
-    bool div_tc = j % kCkd4PerRef == 1;
-    logic.edge(div_tc, late);
-
-    // codes hold until the next edge
-    double f = kDcoCenter * (1.0 - kFineGain * (logic.fine_code() - kLockCode) -
-                             kPropGain * (logic.prop() - 16));
-    edge_time += kDcoPerCkd4 / f;
-    if ((j + 1) % kCkd4PerRef == 0)
-      edge_time += kWalk * noise.gaussian();
-  }
-  trace.thermometer_errors = logic.thermometer_errors();
-  return trace;
-}
-
-int settling_cycle(const std::vector<double>& phase) {
-  int settled = static_cast<int>(phase.size());
-  for (int k = static_cast<int>(phase.size()) - 1; k >= 0; --k) {
-    if (std::fabs(phase[k]) > kLockWindow)
-      break;
-    settled = k;
-  }
-  return settled;
+std::unique_ptr<Loop> run_preset(const Start& start, uint64_t seed) {
+  Loop::Options options;
+  options.preset = true;
+  options.phase = start.phase;
+  options.word_offset = start.word_error;
+  options.seed = seed;
+  auto loop = std::make_unique<Loop>(options);
+  loop->release();
+  loop->run_until_true(start.cycles + 10, [&] {
+    return loop->comparisons().size() >= static_cast<size_t>(start.cycles);
+  });
+  return loop;
 }
 
 void check_lock() {
   Start start{"lock", 200.0, 2.0, 150};
-  Trace trace = run_loop(start, 1);
-  double worst = 0.0;
-  for (size_t k = trace.phase.size() - 32; k < trace.phase.size(); ++k)
-    worst = std::max(worst, std::fabs(trace.phase[k]));
-  char detail[200];
-  std::snprintf(detail, sizeof detail,
-                "200 ps, word +2 LSB, acquisition: worst |phase| %.2f ps over cycles 118 to 149, "
-                "settled at cycle %d",
-                worst, settling_cycle(trace.phase));
-  report(worst <= kLockWindow && trace.thermometer_errors == 0, "lock_150_cycles", detail);
+  auto loop = run_preset(start, 1);
+  double worst = loop->tail(32);
+  report(worst <= kLockWindow && loop->thermometer_errors() == 0, "lock_150_cycles",
+         format("200 ps, word +2 LSB, acquisition: worst |phase| %.2f ps over cycles 118 to 149, "
+                "settled at cycle %zu",
+                worst, loop->settled_from(0)));
 }
 
 void check_settling() {
   // the plan's recurrence settles within 155 cycles up to 2 ns and 1 % (12.5 fine LSB)
-  const int limit = 155;
+  const size_t limit = 155;
   const std::vector<Start> starts = {
       {"+200 ps, +2 LSB", 200.0, 2.0, 400},      {"-200 ps, -2 LSB", -200.0, -2.0, 400},
       {"+200 ps, -2 LSB", 200.0, -2.0, 400},     {"-200 ps, +2 LSB", -200.0, 2.0, 400},
@@ -386,22 +725,15 @@ void check_settling() {
   std::vector<std::string> rows;
   uint64_t seed = 100;
   for (const Start& start : starts) {
-    Trace trace = run_loop(start, seed++);
-    int settled = settling_cycle(trace.phase);
+    auto loop = run_preset(start, seed++);
+    size_t settled = loop->settled_from(0);
     double peak = 0.0;
-    for (double p : trace.phase)
-      peak = std::max(peak, std::fabs(p));
-    double tail = 0.0;
-    for (size_t k = trace.phase.size() - 32; k < trace.phase.size(); ++k)
-      tail = std::max(tail, std::fabs(trace.phase[k]));
-    char row[160];
-    std::snprintf(row, sizeof row, "%-16s %10d %11.1f ps %11.2f ps", start.name.c_str(), settled,
-                  peak, tail);
-    rows.push_back(row);
-    char detail[160];
-    std::snprintf(detail, sizeof detail, "settled at cycle %d of %d, limit %d", settled,
-                  start.cycles, limit);
-    report(settled <= limit, "settle " + start.name, detail);
+    for (const Comparison& c : loop->comparisons())
+      peak = std::max(peak, std::fabs(c.phase));
+    rows.push_back(format("%-16s %10zu %11.1f ps %11.2f ps", start.name.c_str(), settled, peak,
+                          loop->tail(32)));
+    report(settled <= limit, "settle " + start.name,
+           format("settled at cycle %zu of %d, limit %zu", settled, start.cycles, limit));
   }
 
   std::printf("\n%-16s %10s %14s %14s\n", "start", "settled", "peak |phase|", "last 32 peak");
@@ -410,16 +742,384 @@ void check_settling() {
   std::printf("\n");
 }
 
+void check_custom(const Loop::Options& custom) {
+  Loop::Options options = custom;
+  options.preset = true;
+  Loop loop(options);
+  loop.release();
+  loop.run_until_true(610, [&] { return loop.comparisons().size() >= 600; });
+  size_t settled = loop.settled_from(0);
+  report(settled <= 400 && loop.tail(32) <= kLockWindow, "custom",
+         format("N = %d, %.0f ps, word %+.2f LSB, seed %llu: settled at cycle %zu, last 32 peak "
+                "%.2f ps",
+                options.ratio, options.phase, options.word_offset,
+                static_cast<unsigned long long>(options.seed), settled, loop.tail(32)));
+}
+
+// sequencer runs
+
+Loop::Options sequencer_options(int ratio, double scale = 1.0, uint64_t seed = 7) {
+  Loop::Options options;
+  options.ratio = ratio;
+  options.scale = scale;
+  options.seed = seed;
+  return options;
+}
+
+void start_sequencer(Loop& loop, int ratio) {
+  loop.release();
+  // the clk_ref domain leaves reset on its second edge
+  loop.run_cycles(3);
+  if (ratio != 16)
+    loop.write_register(kRegRatio, ratio);
+}
+
+bool wait_lock(Loop& loop, long limit) {
+  return loop.run_until_true(limit, [&] { return loop.top().lock != 0; });
+}
+
+void check_cold_start() {
+  for (int ratio : {12, 16, 18}) {
+    Loop loop(sequencer_options(ratio));
+    start_sequencer(loop, ratio);
+    bool closed = loop.run_until_true(2000, [&] { return loop.logic().state() == kStateLoop; });
+    long search_cycles = loop.ref_cycles();
+
+    // the detector is idle through the search, so the first comparison is the loop's first
+    while (loop.comparisons().empty() && loop.now() < 1e7)
+      loop.run_until(loop.now() + 50.0);
+    double give_up = loop.now() + 3 * kRefPeriod;
+    while (loop.top().prop == 16 && loop.now() < give_up)
+      loop.run_until(loop.now() + 50.0);
+    bool first_acted = !loop.comparisons().empty() &&
+                       (loop.comparisons()[0].late ? loop.top().prop < 16 : loop.top().prop > 16);
+    int band = loop.top().band;
+    int ideal_band = 0;
+    double ideal_word = 0.0;
+    lock_codes(ratio, 1.0, ideal_band, ideal_word);
+    bool locked = wait_lock(loop, 5000);
+    long lock_cycles = loop.ref_cycles();
+    loop.run_cycles(64);
+    report(closed && first_acted && locked && loop.top().cal_fail == 0 &&
+               std::abs(band - ideal_band) <= 1 &&
+               loop.tail(32) <= kLockWindow && loop.top().div_s == ratio - 4 * (ratio >= 16 ? 4 : 3),
+           format("cold_start N=%d", ratio),
+           format("band %d (nearest %d) after %ld cycles, first comparison acted on %d, lock at "
+                  "cycle %ld, last 32 peak %.2f ps, cal_fail %d",
+                  band, ideal_band, search_cycles, first_acted, lock_cycles, loop.tail(32),
+                  loop.top().cal_fail));
+  }
+}
+
+// Temperature ramp in lock, degrees over cycles. The tracking gear's integral step slews
+// 0.2 ppm a cycle at most, so the ramps here, though far faster than a die heats, stay
+// well below that.
+void ramp(Loop& loop, double degrees, long cycles, bool& lost) {
+  double start = loop.temperature();
+  for (long k = 0; k < cycles; ++k) {
+    loop.set_temperature(start + degrees * (k + 1) / cycles);
+    loop.run_cycles(1);
+    if (!loop.top().lock || loop.top().lol)
+      lost = true;
+  }
+}
+
+void check_drift() {
+  {
+    Loop loop(sequencer_options(16));
+    start_sequencer(loop, 16);
+    bool locked = wait_lock(loop, 6000);
+    bool lost = false;
+    int band = loop.top().band;
+    ramp(loop, 10.0, 1000000, lost);
+    report(locked && !lost && loop.research_count() == 0, "temperature_ramp_10C",
+           format("locked %d, lock dropped %d, band %d to %d, word %.2f, re-searches %ld", locked,
+                  lost, band, loop.top().band, loop.logic().word(), loop.research_count()));
+  }
+  for (double degrees : {40.0, -40.0}) {
+    Loop loop(sequencer_options(12));
+    start_sequencer(loop, 12);
+    bool locked = wait_lock(loop, 6000);
+    long moves = loop.band_moves();
+    int band = loop.top().band;
+    bool lost = false;
+    ramp(loop, degrees, 800000, lost);
+    loop.run_cycles(600);
+    long hops = loop.band_moves() - moves;
+    report(locked && hops >= 1 && loop.research_count() == 0 && loop.top().lock &&
+               loop.top().cal_fail == 0,
+           format("drift_hop %+.0fC", degrees),
+           format("band %d to %d in %ld hops, re-searches %ld, lock dropped %d, lock at end %d", band,
+                  loop.top().band, hops, loop.research_count(), lost, loop.top().lock));
+  }
+}
+
+// standby, codes and flags held
+
+struct Snapshot {
+  int band;
+  uint32_t word;
+  uint64_t fine;
+  int lol;
+  int cal_fail;
+  bool operator==(const Snapshot& other) const {
+    return band == other.band && word == other.word && fine == other.fine && lol == other.lol &&
+           cal_fail == other.cal_fail;
+  }
+};
+
+Snapshot snapshot(Loop& loop) {
+  return {loop.top().band, loop.logic().word_raw(), loop.top().fine, loop.top().lol,
+          loop.top().cal_fail};
+}
+
+bool powered_down(Loop& loop) {
+  const Vpll_ctrl& top = loop.top();
+  return !top.dco_en && !top.buf_en && top.div_rst && top.pfd_rst;
+}
+
+void check_standby_states() {
+  struct Case {
+    std::string name;
+    int state;
+    long hold;
+    bool locked_first;
+  };
+  const std::vector<Case> cases = {
+      {"start", kStateStart, 2000, false},  {"search", kStateSet, 2000, false},
+      {"count", kStateCount, 2000, false},  {"acquisition", kStateLoop, 2000, false},
+      {"lock", kStateLoop, 10000, true},    {"freeze", kStateFreeze, 2000, true},
+      {"wake", kStateWake, 2000, true},
+  };
+  for (const Case& c : cases) {
+    Loop loop(sequencer_options(16));
+    start_sequencer(loop, 16);
+    bool reached = true;
+    if (c.locked_first)
+      reached = wait_lock(loop, 6000);
+    if (c.state == kStateFreeze || c.state == kStateWake) {
+      // a short standby first, so the state of interest comes around
+      loop.set_standby(true);
+      reached = reached && loop.run_until_true(200, [&] {
+        return loop.logic().state() == (c.state == kStateFreeze ? kStateFreeze : kStateStandby);
+      });
+      if (c.state == kStateWake) {
+        loop.run_cycles(20);
+        loop.set_standby(false);
+        reached = reached && loop.run_until_true(50, [&] { return loop.logic().state() == kStateWake; });
+        loop.set_standby(true);
+      }
+    } else {
+      reached = reached && loop.run_until_true(3000, [&] { return loop.logic().state() == c.state; });
+      loop.set_standby(true);
+    }
+    bool entered = loop.run_until_true(1500, [&] {
+      return loop.logic().state() == kStateStandby && powered_down(loop);
+    });
+    Snapshot held = snapshot(loop);
+    bool steady = true;
+    for (long k = 0; k < c.hold; k += 50) {
+      loop.run_cycles(50);
+      steady = steady && snapshot(loop) == held && powered_down(loop);
+    }
+    loop.set_standby(false);
+    bool relocked = wait_lock(loop, 6000);
+    report(reached && entered && steady && relocked && loop.top().cal_fail == 0 &&
+               loop.research_count() == 0,
+           "standby from " + c.name,
+           format("reached %d, powered down %d, codes and flags held over %ld cycles %d, relocked "
+                  "%d, cal_fail %d, re-searches %ld",
+                  reached, entered, c.hold, steady, relocked, loop.top().cal_fail,
+                  loop.research_count()));
+  }
+}
+
+// wake with the first FB early or late, after 10 C of drift in standby
+void check_wake() {
+  for (int ratio : {12, 16, 18}) {
+    // half a DCO period, the wake preset's resolution
+    double half = kRefPeriod / ratio / 2.0;
+    for (double shift : {-half, half}) {
+      for (double degrees : {10.0, -10.0}) {
+        Loop loop(sequencer_options(ratio, 1.0, 11));
+        start_sequencer(loop, ratio);
+        bool locked = wait_lock(loop, 6000);
+        loop.run_cycles(300);
+        loop.set_wake_shift(shift);
+        loop.set_standby(true);
+        loop.run_until_true(100, [&] { return loop.logic().state() == kStateStandby; });
+        loop.run_cycles(500);
+        loop.set_temperature(degrees);
+        size_t before = loop.comparisons().size();
+        loop.set_standby(false);
+        loop.run_until_true(100, [&] { return loop.comparisons().size() > before; });
+        const Comparison first = loop.comparisons()[before];
+        // at N = 12 the decision lands just after the next comparison
+        double give_up = loop.now() + 3 * kRefPeriod;
+        while (loop.top().prop == 16 && loop.now() < give_up)
+          loop.run_until(loop.now() + 50.0);
+        int prop_after = loop.top().prop;
+        bool sign_ok = first.late == (first.phase > 0);
+        bool acted = first.late ? prop_after < 16 : prop_after > 16;
+        loop.run_cycles(400);
+        size_t settled = loop.settled_from(before) - before;
+        bool relocked = wait_lock(loop, 4000);
+        report(locked && sign_ok && acted && settled <= 200 && relocked,
+               format("wake N=%d %s %+.0fC", ratio, shift < 0 ? "early" : "late", degrees),
+               format("first phase %.1f ps, LATE %d, prop %d after it, settled in %zu cycles, "
+                      "relocked %d",
+                      first.phase, first.late, prop_after, settled, relocked));
+      }
+    }
+  }
+}
+
+// a 1 % frequency step in lock is more than the tracking gear can follow
+void check_loss_of_lock() {
+  Loop loop(sequencer_options(16, 1.0, 31));
+  start_sequencer(loop, 16);
+  bool locked = wait_lock(loop, 6000);
+  loop.set_temperature(1.0 / (kDrift * 100.0));
+  long start = loop.ref_cycles();
+  bool lost = loop.run_until_true(3000, [&] { return loop.top().lol != 0; });
+  long detected = loop.ref_cycles() - start;
+  bool acquiring = !loop.logic().tracking();
+  bool relocked = wait_lock(loop, 6000);
+  report(locked && lost && acquiring && relocked && loop.top().lol == 0 && loop.research_count() == 0,
+         "loss_of_lock",
+         format("lol %d cycles after a 1 %% step, back in acquisition %d, relocked %d, re-searches %ld",
+                detected, acquiring, relocked, loop.research_count()));
+}
+
+// gain calibration from a low and a high beta
+void check_gain_cal() {
+  for (int beta : {1, 12}) {
+    Loop loop(sequencer_options(16, 1.0, 41));
+    loop.release();
+    loop.run_cycles(3);
+    loop.write_register(0x1, beta);
+    bool locked = wait_lock(loop, 6000);
+    int start = loop.logic().beta();
+    loop.run_cycles(200000);
+    int end = loop.logic().beta();
+    bool converged = end >= 3 && end <= 6;
+    report(locked && converged, format("gain_cal from beta %d", beta),
+           format("beta %d at lock, %d after 200000 cycles", start, end));
+  }
+}
+
+// Bands 70 fine LSB apart leave a gap the fine bank cannot cover, so a hop overshoots,
+// the word runs to the other end and hops back. Re-searches that find nothing new must set
+// cal_fail rather than start the cycle over.
+void check_hop_back() {
+  Loop::Options options = sequencer_options(16, 1.0, 51);
+  options.band_lsb = 70.0;
+  Loop loop(options);
+  start_sequencer(loop, 16);
+  bool locked = wait_lock(loop, 6000);
+  int band = loop.top().band;
+  long moves = loop.band_moves();
+  bool lost = false;
+  ramp(loop, 30.0, 400000, lost);
+  long searches = loop.research_count();
+  loop.run_cycles(20000);
+  report(locked && searches >= 1 && searches <= 3 && loop.research_count() == searches &&
+             loop.top().cal_fail && loop.band_moves() > moves,
+         "hop_back",
+         format("band %d to %d, band moves %ld, re-searches %ld, none after cal_fail %d", band,
+                loop.top().band, loop.band_moves() - moves, searches, loop.top().cal_fail));
+}
+
+// standby entry with little room on one side of the fine word
+void check_recentre() {
+  for (double degrees : {1.0, -1.0}) {
+    Loop loop(sequencer_options(16, 1.0, 21));
+    start_sequencer(loop, 16);
+    bool locked = wait_lock(loop, 6000);
+    // drift until the word has 12 LSB left on one side
+    double goal = degrees > 0 ? 12.0 : 52.0;
+    bool lost = false;
+    double word = loop.logic().word();
+    double need = (word - goal) / (kDrift / kFineStep);
+    ramp(loop, need, 200000, lost);
+    loop.run_cycles(300);
+    int band = loop.top().band;
+    uint32_t raw = loop.logic().word_raw();
+    loop.set_standby(true);
+    loop.run_until_true(100, [&] { return loop.logic().state() == kStateStandby; });
+    int band_held = loop.top().band;
+    long shift = static_cast<long>(loop.logic().word_raw()) - static_cast<long>(raw);
+    long expected = static_cast<long>(loop.read_register(kRegBandStep)) << 8;
+    int direction = degrees > 0 ? -1 : 1;
+    loop.run_cycles(100);
+    loop.set_standby(false);
+    bool relocked = wait_lock(loop, 6000);
+    // a few decisions still land between the snapshot and the freeze
+    bool shifted = std::labs(shift + direction * expected) < kFracOne / 10;
+    report(locked && band_held == band + direction && shifted && relocked,
+           format("recentre %s", degrees > 0 ? "low" : "high"),
+           format("word %.2f LSB at entry, band %d to %d, word shifted %+.3f LSB (band step %.3f), "
+                  "relocked %d",
+                  raw / static_cast<double>(kFracOne), band, band_held,
+                  shift / static_cast<double>(kFracOne), expected / static_cast<double>(kFracOne),
+                  relocked));
+  }
+}
+
+// targets the DCO cannot reach
+void check_unreachable() {
+  {
+    // the highest band falls 15 % short of 4.5 GHz
+    double scale = 0.85 * 4.5e-3 / dco_frequency(0, 8.0, 16, 1.0, 0.0);
+    Loop loop(sequencer_options(18, scale));
+    start_sequencer(loop, 18);
+    loop.run_until_true(2000, [&] { return loop.logic().state() == kStateLoop; });
+    loop.run_cycles(3000);
+    report(loop.top().cal_fail && loop.top().band == 0 && loop.research_count() == 0,
+           "unreachable_search",
+           format("cal_fail %d, band %d, status 0x%04x, re-searches %ld", loop.top().cal_fail,
+                  loop.top().band, loop.read_register(kRegStatus), loop.research_count()));
+  }
+  {
+    // band 0 reaches N = 18 only with little fine room, then the DCO slows past it
+    double scale = 4.5e-3 / dco_frequency(0, 24.0, 16, 1.0, 0.0);
+    Loop loop(sequencer_options(18, scale));
+    start_sequencer(loop, 18);
+    bool locked = wait_lock(loop, 6000);
+    int searched = loop.top().band;
+    bool lost = false;
+    ramp(loop, 40.0, 400000, lost);
+    loop.run_cycles(3000);
+    report(locked && searched == 0 && loop.top().cal_fail && loop.research_count() == 1,
+           "unreachable_drift",
+           format("locked %d in band %d, cal_fail %d after %ld re-search, band %d", locked,
+                  searched, loop.top().cal_fail, loop.research_count(), loop.top().band));
+  }
+}
+
 void dump_trace(const char* path) {
   Start start{"lock", 200.0, 2.0, 150};
-  Trace trace = run_loop(start, 1);
+  auto loop = run_preset(start, 1);
   FILE* file = std::fopen(path, "w");
   if (!file)
     return;
   std::fprintf(file, "cycle phase_ps\n");
-  for (size_t k = 0; k < trace.phase.size(); ++k)
-    std::fprintf(file, "%zu %.3f\n", k, trace.phase[k]);
+  for (size_t k = 0; k < loop->comparisons().size(); ++k)
+    std::fprintf(file, "%zu %.3f\n", k, loop->comparisons()[k].phase);
   std::fclose(file);
+}
+
+bool parse_option(int argc, char** argv, int& i, const char* name, double& value) {
+  if (std::string(argv[i]) != name || i + 1 >= argc)
+    return false;
+  char* end = nullptr;
+  value = std::strtod(argv[i + 1], &end);
+  if (end == argv[i + 1] || *end != '\0') {
+    std::printf("loop_harness: %s needs a number, got '%s'\n", name, argv[i + 1]);
+    std::exit(1);
+  }
+  ++i;
+  return true;
 }
 
 }  // namespace
@@ -428,27 +1128,69 @@ int main(int argc, char** argv) {
   Verilated::commandArgs(argc, argv);
 
   const char* misses = nullptr;
-  for (int i = 1; i + 1 < argc; ++i)
-    if (std::string(argv[i]) == "--misses")
-      misses = argv[i + 1];
+  const char* trace = nullptr;
+  bool custom = false;
+  Loop::Options options;
+  options.phase = 200.0;
+  options.word_offset = 2.0;
+  for (int i = 1; i < argc; ++i) {
+    double value = 0.0;
+    std::string arg = argv[i];
+    if (arg == "--misses" && i + 1 < argc) {
+      misses = argv[++i];
+    } else if (arg == "--trace" && i + 1 < argc) {
+      trace = argv[++i];
+    } else if (parse_option(argc, argv, i, "--ratio", value)) {
+      options.ratio = static_cast<int>(value);
+      custom = true;
+    } else if (parse_option(argc, argv, i, "--phase", value)) {
+      options.phase = value;
+      custom = true;
+    } else if (parse_option(argc, argv, i, "--offset", value)) {
+      options.word_offset = value;
+      custom = true;
+    } else if (parse_option(argc, argv, i, "--seed", value)) {
+      options.seed = static_cast<uint64_t>(value);
+      custom = true;
+    } else {
+      std::printf("loop_harness: unknown option '%s'\n", argv[i]);
+      return 1;
+    }
+  }
   if (!misses || !read_misses(misses)) {
     std::printf("loop_harness: the list of known misses (--misses FILE) is missing or unreadable\n");
     return 1;
   }
-
-  check_reset();
-  check_delta_sigma();
-  check_boost();
-  check_tracking();
-  check_lock();
-  check_settling();
-
-  for (int i = 1; i < argc; ++i) {
-    if (std::string(argv[i]) == "--trace" && i + 1 < argc)
-      dump_trace(argv[i + 1]);
+  if (options.ratio < 12 || options.ratio > 18) {
+    std::printf("loop_harness: --ratio must be 12 to 18\n");
+    return 1;
   }
 
+  if (custom) {
+    check_custom(options);
+  } else {
+    check_reset();
+    check_delta_sigma();
+    check_first_decision();
+    check_boost();
+    check_tracking();
+    check_lock();
+    check_settling();
+    check_cold_start();
+    check_drift();
+    check_standby_states();
+    check_wake();
+    check_recentre();
+    check_loss_of_lock();
+    check_hop_back();
+    check_gain_cal();
+    check_unreachable();
+  }
+
+  if (trace)
+    dump_trace(trace);
+
   std::printf("listed misses: %d (%s)\n", missed, misses);
-  std::printf("loop_harness: %d passed, %d failed\n", passed, failed);
+  std::printf("%d passed, %d failed\n", passed, failed);
   return failed == 0 ? 0 : 1;
 }

@@ -250,34 +250,19 @@ Figures measure(const Table& table, const Settings& settings)
     return figures;
 }
 
-double mean_period(const std::vector<double>& out_edges, double start, double stop)
+double mean_period(const std::vector<double>& out_edges, double start, int count)
 {
     auto first = std::lower_bound(out_edges.begin(), out_edges.end(), start);
-    auto last = std::upper_bound(out_edges.begin(), out_edges.end(), stop);
-    const double n = static_cast<double>(last - first);
-    if (n < 4)
-        throw MeasureError("fewer than 4 output edges between " + std::to_string(start * 1e9) + " and " +
-                           std::to_string(stop * 1e9) + " ns");
-    // centred sums, since the edge times share a large offset
-    double mean_j = (n - 1) / 2, mean_t = 0;
-    for (auto edge = first; edge != last; ++edge)
-        mean_t += *edge / n;
-    double sum_jt = 0, sum_jj = 0;
-    for (auto edge = first; edge != last; ++edge) {
-        double j = static_cast<double>(edge - first) - mean_j;
-        sum_jt += j * (*edge - mean_t);
-        sum_jj += j * j;
-    }
-    return sum_jt / sum_jj;
+    if (count < 1 || out_edges.end() - first <= count)
+        throw MeasureError("fewer than " + std::to_string(count) + " output periods after " +
+                           std::to_string(start * 1e9) + " ns");
+    return (*(first + count) - *first) / count;
 }
 
 Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings)
 {
     if (check_settings.ratio < 1)
         throw MeasureError("the division ratio must be given");
-    if (!(check_settings.window > 0 && check_settings.window < 1))
-        throw MeasureError("the read window must be a share of a reference cycle between 0 and 1");
-    const auto& time = table.columns[0];
     auto [ref_edges, fb_edges, out_edges] = edges_of(table, settings);
     if (fb_edges.size() < 3)
         throw MeasureError("FB has fewer than 3 rising edges");
@@ -292,12 +277,12 @@ Check check(const Table& table, const Settings& settings, const CheckSettings& c
             ++result.count_errors;
     }
 
-    // The logic applies a decision shortly before the next FB edge and the following one shortly
-    // before the FB edge after that, so the first part of each FB cycle runs on one decision. The
-    // first FB cycle runs before any decision and gives the idle period.
-    double tref = (ref_edges.back() - ref_edges.front()) / (ref_edges.size() - 1);
-    double span = check_settings.window * tref;
-    double idle = mean_period(out_edges, fb_edges.front(), fb_edges.front() + span);
+    // The logic applies a decision shortly before the next FB edge, so nearly all of the FB cycle
+    // after that edge runs on it. Whole FB cycles of N periods are read, because the divider's load
+    // gives the ring's period a pattern that repeats with the count. The first FB cycle runs before
+    // any decision and gives the idle period.
+    const int n = check_settings.ratio;
+    double idle = mean_period(out_edges, fb_edges.front(), n);
 
     auto cycles = phase_errors(ref_edges, fb_edges);
     bool first_judged = true;
@@ -307,9 +292,12 @@ Check check(const Table& table, const Settings& settings, const CheckSettings& c
             continue;
         double fb = cycle.ref_time + cycle.error;
         auto next = std::upper_bound(fb_edges.begin(), fb_edges.end(), fb + 1e-12);
-        if (next == fb_edges.end() || *next + span > time.back())
+        if (next == fb_edges.end())
             continue;
-        double change_ppm = (mean_period(out_edges, *next, *next + span) / idle - 1) * 1e6;
+        auto from = std::lower_bound(out_edges.begin(), out_edges.end(), *next);
+        if (out_edges.end() - from <= n)
+            continue;
+        double change_ppm = (mean_period(out_edges, *next, n) / idle - 1) * 1e6;
         // FB late asks for a faster DCO, so a shorter period
         bool right = cycle.error > 0 ? change_ppm <= -check_settings.min_change_ppm
                                      : change_ppm >= check_settings.min_change_ppm;

@@ -82,12 +82,11 @@ struct CheckSettings {
     int ratio = 0;                  // output cycles expected between FB edges
     int skip = 0;                   // first comparisons not judged
     double min_error = 1e-12;       // smaller phase errors are not judged
-    double window = 0.5;            // share of a reference cycle, after the next FB edge, that is read
     double min_change_ppm = 10.0;   // a smaller change of the period is no response
 };
 
-// Output period from a least-squares line through the rising edges inside [start, stop]
-double mean_period(const std::vector<double>& out_edges, double start, double stop);
+// Mean output period over the `count` periods that start at the first rising edge from `start`
+double mean_period(const std::vector<double>& out_edges, double start, int count);
 
 Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings);
 

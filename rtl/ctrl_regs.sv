@@ -1,0 +1,106 @@
+// Register block on clk_ref
+
+module ctrl_regs #(
+  parameter logic [3:0] WAKE_PRESET_DEFAULT = 4'd0
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  addr,
+  input  logic [15:0] wdata,
+  input  logic        we,
+  output logic [15:0] rdata,
+
+  input  logic [15:0] status,
+  input  logic [9:0]  last_count,
+
+  output logic [4:0]  ratio,
+  output logic [3:0]  beta,
+  output logic [8:0]  cal_target,
+  output logic [8:0]  handover_limit,
+  output logic [2:0]  boost_limit,
+  output logic [8:0]  lol_limit,
+  output logic [2:0]  lol_windows,
+  output logic [15:0] band_step,
+  output logic [15:0] drift_room,
+  output logic [15:0] overshoot_room,
+  output logic [3:0]  wake_preset,
+  output logic        cal_enable
+);
+
+  localparam logic [3:0] ADDR_RATIO     = 4'h0;
+  localparam logic [3:0] ADDR_BETA      = 4'h1;
+  localparam logic [3:0] ADDR_CAL       = 4'h2;
+  localparam logic [3:0] ADDR_HANDOVER  = 4'h3;
+  localparam logic [3:0] ADDR_LOL       = 4'h4;
+  localparam logic [3:0] ADDR_BAND_STEP = 4'h5;
+  localparam logic [3:0] ADDR_DRIFT     = 4'h6;
+  localparam logic [3:0] ADDR_OVERSHOOT = 4'h7;
+  localparam logic [3:0] ADDR_WAKE      = 4'h8;
+  localparam logic [3:0] ADDR_CONTROL   = 4'h9;
+  localparam logic [3:0] ADDR_STATUS    = 4'hA;
+  localparam logic [3:0] ADDR_COUNT     = 4'hB;
+
+  // Settings are quasi-static. The clk_ckd4 domain reads them without a synchroniser, so
+  // they must be written in reset, in standby or before the sequencer starts.
+
+  // With 0.5 ps of DCO walk a cycle, runs of 12 equal decisions, and so a doubled boost,
+  // appear in almost every acquisition window at lock, so the handover allows a boost of
+  // 4. The tracking gear can hold one sign for a whole window while it wanders, so loss
+  // of lock takes two windows beyond 248, which a frequency error always gives. The cal
+  // target holds beta near 4 at that walk. Fine LSB figures are in units of 2^-8 LSB.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ratio          <= 5'd16;
+      beta           <= 4'd4;
+      cal_target     <= 9'd216;
+      handover_limit <= 9'd32;
+      boost_limit    <= 3'd2;
+      lol_limit      <= 9'd248;
+      lol_windows    <= 3'd2;
+      band_step      <= 16'd4681;
+      drift_room     <= 16'd2880;
+      overshoot_room <= 16'd1920;
+      wake_preset    <= WAKE_PRESET_DEFAULT;
+      cal_enable     <= 1'b1;
+    end else if (we) begin
+      case (addr)
+        ADDR_RATIO:     ratio          <= wdata[4:0];
+        ADDR_BETA:      beta           <= wdata[3:0];
+        ADDR_CAL:       cal_target     <= wdata[8:0];
+        ADDR_HANDOVER: begin
+          handover_limit <= wdata[8:0];
+          boost_limit    <= wdata[11:9];
+        end
+        ADDR_LOL: begin
+          lol_limit   <= wdata[8:0];
+          lol_windows <= wdata[11:9];
+        end
+        ADDR_BAND_STEP: band_step      <= wdata;
+        ADDR_DRIFT:     drift_room     <= wdata;
+        ADDR_OVERSHOOT: overshoot_room <= wdata;
+        ADDR_WAKE:      wake_preset    <= wdata[3:0];
+        ADDR_CONTROL:   cal_enable     <= wdata[0];
+        default: ;
+      endcase
+    end
+  end
+
+  always_comb begin
+    case (addr)
+      ADDR_RATIO:     rdata = {11'd0, ratio};
+      ADDR_BETA:      rdata = {12'd0, beta};
+      ADDR_CAL:       rdata = {7'd0, cal_target};
+      ADDR_HANDOVER:  rdata = {4'd0, boost_limit, handover_limit};
+      ADDR_LOL:       rdata = {4'd0, lol_windows, lol_limit};
+      ADDR_BAND_STEP: rdata = band_step;
+      ADDR_DRIFT:     rdata = drift_room;
+      ADDR_OVERSHOOT: rdata = overshoot_room;
+      ADDR_WAKE:      rdata = {12'd0, wake_preset};
+      ADDR_CONTROL:   rdata = {15'd0, cal_enable};
+      ADDR_STATUS:    rdata = status;
+      ADDR_COUNT:     rdata = {6'd0, last_count};
+      default:        rdata = '0;
+    endcase
+  end
+
+endmodule

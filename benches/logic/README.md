@@ -1,20 +1,76 @@
-# pll_ctrl in ngspice
+# pll_ctrl logic
 
-The loop logic runs in ngspice as Verilated SystemVerilog inside an XSPICE d_cosim instance. The subcircuit `pll_ctrl` in `pll_ctrl.sp` holds the input adc_bridges, the d_cosim instance and the output dac_bridges, so an analog bench connects it through plain nets. Inputs switch at half of `vdd`. Outputs swing from 0 to `vdd` with 10 ps rise and fall times.
+pll_ctrl is the PLL's control logic in SystemVerilog (`rtl/`). It has two clock domains. The sequencer, band search, register block and standby controller run on the 250 MHz reference (clk_ref). The loop runs on CKD4, the prescaler output (clk_ckd4). It samples LATE once per reference cycle, runs the proportional-integral filter with its gears and gain calibration, and dithers the integral word onto the 64-unit fine bank with a first-order delta-sigma modulator. Only slow levels and handshakes cross between the two domains, each through a two-flop synchroniser. Registers are quasi-static and are read by the CKD4 domain directly, so they should be written in reset, in standby or before the sequencer starts.
 
-The Verilated model sits behind the wrapper `pll_ctrl_cosim`, which has exactly one input vector and one output vector, because vlnggen reorders ports. The shared library is built by `mk/rtl.mk` together with a one-line model card, `build/rtl/pll_ctrl_cosim.sp`, that gives the library's absolute path in the tree it was built in. A deck includes that card before the subcircuit:
+## Operation
+
+After reset the sequencer turns the ring on (DCO_EN, BUF_EN), releases DIV_RST eight reference cycles later and runs the band search. The search is a binary search on BAND from 32. For each trial band we count CKD4 edges over 32 reference cycles with S held at 0 and compare the count with 8N. A count above 8N means the DCO is too fast, so the bit is kept. After the six steps we measure the two bands either side of the boundary and keep the one whose count is closer to 8N. cal_fail is set when that count misses 8N by more than the spacing of the pair (one band). The search takes about 380 reference cycles.
+
+The loop then closes in the acquisition gear with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. Acquisition hands over to tracking after a window of 256 decisions whose signed sum stays within the handover limit and in which the boost never exceeded its limit. Lock asserts after one more window within the loss-of-lock limit. A tracking window beyond that limit is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration counts equal consecutive decisions in each window of 256 and steps beta by one towards the target share.
+
+When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by the band step on the same CKD4 edge. The band output is delayed by one edge so that it changes together with the fine bank. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
+
+### Standby
+
+STANDBY high in the loop state starts a handshake with the CKD4 domain. The CKD4 domain gates the LATE sampling and the lock monitors, clears the gear and boost, and checks the room left in the fine word. When the word is within the re-centring threshold (drift room plus overshoot room) of either end, BAND steps by one towards the centre and the word shifts by the band step. Once that is acknowledged, the sequencer sets PFD_RST, clears DCO_EN and BUF_EN, and sets DIV_RST, all on one REF edge. BAND and the integral word hold through standby, and lock falls at entry. LOL and cal_fail keep their values.
+
+On wake, DCO_EN, BUF_EN and DIV_RST release on one REF edge, and PFD_RST releases on the falling REF edge that follows. The detector therefore sees the first FB edge, which the wake preset DIV_P places near the next REF edge, from idle. The loop relocks in the acquisition gear and the first decision is acted on. A standby request during start-up or a band search is held until the loop has closed.
+
+### Example
+
+At N = 12 in the RTL harness the search ends in band 51 after 379 reference cycles, next to the ideal band 52, because one band is only about 1.4 counts at N = 12. The loop then hands over to tracking and asserts lock at cycle 1149. A 40 C ramp in lock moves the band by one hop without a re-search.
+
+## Ports
+
+| Port | Dir | Meaning |
+|---|---|---|
+| clk_ref, clk_ckd4 | in | Reference and prescaler clock |
+| rst_n | in | Asynchronous assert. clk_ref releases through a synchroniser, and the CKD4 domain releases straight from the pin because DIV_RST holds CKD4 stopped whenever rst_n rises |
+| div_tc, late, standby | in | Terminal count, arbiter decision, standby request |
+| reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | in, out | Register port on clk_ref |
+| preset_enable, preset_band[5:0], preset_word[21:0], preset_track, preset_div_m, preset_div_s[1:0] | in | Bring-up presets |
+| band[5:0], fine[63:0], prop[4:0] | out | Bank codes |
+| dco_en, buf_en, pfd_rst, div_m, div_s[1:0], div_rst, div_p[3:0] | out | Ring, buffers, detector and divider controls |
+| lock, lol, cal_fail | out | Status |
+
+## Registers
+
+Fine LSB figures are in units of 2^-8 fine LSB.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M |
+| 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, the calibration's start value |
+| 0x2 | CAL_TARGET | 8:0 | 216 | Equal consecutive decisions per 256 that the gain calibration holds, within 8 |
+| 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
+| | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
+| 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
+| | | 11:9 | 2 | Strikes in a row for loss of lock |
+| 0x5 | BAND_STEP | 15:0 | 4681 | Band step, 18.29 fine LSB (64/3.5) |
+| 0x6 | DRIFT_ROOM | 15:0 | 2880 | 10 C of drift, 11.25 fine LSB (0.9 %) |
+| 0x7 | OVERSHOOT_ROOM | 15:0 | 1920 | Relock overshoot, 7.5 fine LSB (0.6 %) |
+| 0x8 | WAKE_PRESET | 3:0 | 0 | P, driven on DIV_P. The first FB edge follows the (F0 + P)th DCO edge after DIV_RST falls |
+| 0x9 | CONTROL | 0 | 1 | Gain calibration enable |
+| 0xA | STATUS | 15:0 | | Read only: standby (0), lock (1), lol (2), cal_fail (3), tracking (4), sequencer state (9:6), last search band (15:10) |
+| 0xB | COUNT | 9:0 | | Read only: the last band-search count |
+
+A boost limit of 0 gives the handover rule as first planned (SISTEL architecture, Loop dynamics), with the boost held at 1, and 1 strike gives a loss of lock on a single window. Both failed in the RTL harness with 0.5 ps of DCO walk per reference cycle, so the defaults differ. Runs of 12 equal decisions appear in 99 % of acquisition windows at lock, so the boost doubles in almost every window. The tracking gear also wanders by about 10 ps for a few hundred cycles now and then, which fills a whole window with one sign. A frequency error fills every window, so two strikes still catch it, in about 520 cycles after a 1 % step.
+
+## ngspice view
+
+In ngspice the logic runs as Verilated SystemVerilog inside an XSPICE d_cosim instance. The subcircuit `pll_ctrl` in `pll_ctrl.sp` holds the input adc_bridges, the d_cosim instance and the output dac_bridges, so an analog bench connects it through plain nets. Inputs switch at half of `vdd`. Outputs swing from 0 to `vdd` with 10 ps rise and fall times. The register port is tied off in the wrapper `pll_ctrl_cosim`, so the registers keep their reset values.
+
+The wrapper has exactly one input vector and one output vector, because vlnggen reorders ports. The shared library is built by `mk/rtl.mk` together with a one-line model card, `build/rtl/pll_ctrl_cosim.sp`, that gives the library's absolute path in the tree it was built in. A deck includes that card before the subcircuit:
 
 ```
 .include /path/to/repo/build/rtl/pll_ctrl_cosim.sp
 .include /path/to/repo/benches/logic/pll_ctrl.sp
-Xctrl CKD4 DIV_TC LATE RST_N PRE_BAND0 ... PRE_ENABLE BAND0 ... BUF_EN pll_ctrl
+Xctrl CKD4 DIV_TC LATE RST_N REF STANDBY PRE_BAND0 ... PRE_ENABLE BAND0 ... CAL_FAIL pll_ctrl
 ```
 
 A deck that writes its own card must name the model `pll_ctrl_cosim` and set its `delay`, which otherwise defaults to 1 ns.
 
-## Vector bit order
-
-Bit i of a vector is the i-th node in the d_cosim bracket list, least significant bit first. The library carries its own d_cosim shim (`cosim_shim.cpp`), because the shim shipped with vlnggen reaches port bits by shifting an int and so cannot carry vectors wider than 32 bits. Note that the shipped shim also numbers bits from the most significant end.
+Bit i of a vector is the i-th node in the d_cosim bracket list, least significant bit first, and the subcircuit's pins follow the same order, inputs first. The library carries its own d_cosim shim (`cosim_shim.cpp`), because the shim shipped with vlnggen reaches port bits by shifting an int and so cannot carry vectors wider than 32 bits.
 
 | cosim_in bits | Net | pll_ctrl port |
 |---|---|---|
@@ -22,27 +78,38 @@ Bit i of a vector is the i-th node in the d_cosim bracket list, least significan
 | 1 | DIV_TC | div_tc |
 | 2 | LATE | late |
 | 3 | RST_N | rst_n |
-| 4 to 8 | PRE_BAND0 to PRE_BAND4 | preset_band[4:0] |
-| 9 | PRE_DIV_M | preset_div_m (1 for M = 4) |
-| 10, 11 | PRE_DIV_S0, PRE_DIV_S1 | preset_div_s[1:0] |
-| 12 to 33 | PRE_WORD0 to PRE_WORD21 | preset_word[21:0], 6 integer and 16 fraction bits |
-| 34 | PRE_TRACK | preset_track (0 acquisition, 1 tracking) |
-| 35 | PRE_ENABLE | preset_enable |
+| 4 | REF | clk_ref |
+| 5 | STANDBY | standby |
+| 6 to 11 | PRE_BAND0 to PRE_BAND5 | preset_band[5:0] |
+| 12 | PRE_DIV_M | preset_div_m (1 for M = 4) |
+| 13, 14 | PRE_DIV_S0, PRE_DIV_S1 | preset_div_s[1:0] |
+| 15 to 36 | PRE_WORD0 to PRE_WORD21 | preset_word[21:0], 6 integer and 16 fraction bits |
+| 37 | PRE_TRACK | preset_track (0 acquisition, 1 tracking) |
+| 38 | PRE_ENABLE | preset_enable |
 
 | cosim_out bits | Net | pll_ctrl port |
 |---|---|---|
-| 0 to 4 | BAND0 to BAND4 | band[4:0] |
-| 5 to 68 | FINE0 to FINE63 | fine[63:0] |
-| 69 to 73 | PROP0 to PROP4 | prop[4:0] |
-| 74 | DIV_M | div_m |
-| 75, 76 | DIV_S0, DIV_S1 | div_s[1:0] |
-| 77 | DIV_RST | div_rst |
-| 78 | DCO_EN | dco_en |
-| 79 | BUF_EN | buf_en |
+| 0 to 5 | BAND0 to BAND5 | band[5:0] |
+| 6 to 69 | FINE0 to FINE63 | fine[63:0] |
+| 70 to 74 | PROP0 to PROP4 | prop[4:0] |
+| 75 | DIV_M | div_m |
+| 76, 77 | DIV_S0, DIV_S1 | div_s[1:0] |
+| 78 | DIV_RST | div_rst |
+| 79 | DCO_EN | dco_en |
+| 80 | BUF_EN | buf_en |
+| 81 | PFD_RST | pfd_rst |
+| 82 to 85 | DIV_P0 to DIV_P3 | div_p[3:0] |
+| 86 | LOCK | lock |
+| 87 | LOL | lol |
+| 88 | CAL_FAIL | cal_fail |
+
+Verilated flops with an asynchronous reset respond only to an edge. The shim therefore starts with every input high and clocks REF twice, so that RST_N low at time zero arrives as a falling edge in both domains.
 
 ## Presets and reset
 
-Until the sequencer, band search and register block are in, the band, divider ratio, initial integral word, gear and enable come from the PRE_ nets, which a bench ties to 0 or VDD. RST_N low asserts reset at once. While it is low, DIV_RST is high and the band, divider and fine outputs follow the presets directly, so the DCO sees the preset codes before CKD4 runs (prop sits at its idle code 16, and the fine code is the integer part of the word). DIV_RST falls with RST_N, so the bench times the release against REF. The clk_ckd4 reset synchroniser releases on the second CKD4 edge after that, and the registers load the presets on both edges, so the outputs do not move at the switch-over. PRE_ENABLE low keeps DCO_EN and BUF_EN low and DIV_RST high.
+With PRE_ENABLE high the sequencer is bypassed, and a bench ties the PRE_ nets to 0 or VDD. While RST_N is low, DIV_RST is high, DCO_EN and BUF_EN are high, PFD_RST is low, and the band, divider and fine outputs follow the presets directly, so the DCO sees the preset codes before CKD4 runs (prop sits at 16, and the fine code is the integer part of the word). DIV_RST falls with RST_N, so the bench times the release against REF. The first CKD4 edge takes the presets as its current state, so the outputs do not move at the switch-over and the first comparison is acted on. The loop stays in the preset gear, and band hops, re-searches, standby and the gain calibration are off.
+
+With PRE_ENABLE low, DCO_EN and BUF_EN stay low and DIV_RST and PFD_RST high until the sequencer starts after RST_N rises. Band 32, fine 32 and prop 16 are driven meanwhile.
 
 ## Timing
 
@@ -52,9 +119,11 @@ Until the sequencer, band search and register block are in, the band, divider ra
 | d_cosim output (clock to output of the logic) | 20 ps, `RTL_COSIM_DELAY` in `mk/rtl.mk` |
 | dac_bridge, rise and fall | 10 ps |
 
-The logic samples LATE on the second CKD4 edge after the edge that launched DIV_TC and passes it through a second flop. The prop code moves on the fourth CKD4 edge after that launch edge and the fine code on the fifth, since the delta-sigma modulator registers the new word one edge later. At N = 16 (M = 4, CKD4 about 1 ns) FB follows the launch edge by about one DCO period, so the prop bank changes about 3.7 CKD4 cycles after FB and the fine bank about 4.7 cycles after FB. The prop change lands just before the next FB edge, which gives the loop one reference cycle of latency. In the smoke deck, where the first counted DIV_TC is launched by the CKD4 edge at 10 ns, prop crosses code 12 at 14.03 ns and fine crosses 31.5 at 15.03 ns.
+The logic samples LATE on the second CKD4 edge after the edge that launched DIV_TC and passes it through a second flop. The prop code moves on the fourth CKD4 edge after that launch edge and the fine code on the fifth, since the delta-sigma modulator registers the new word one edge later. At N = 16 (M = 4, CKD4 about 1 ns) FB follows the launch edge by about one DCO period, so the prop bank changes about 3.7 CKD4 cycles after FB, just before the next FB edge. At N = 12 (M = 3) the change lands just after the next FB edge, so the loop latency there is a little over one reference cycle. In the smoke deck the first DIV_TC is launched by the CKD4 edge at 6 ns, prop crosses code 12 at 10.03 ns and fine crosses 31.5 at 11.03 ns.
 
-## Builds and runs
+The CKD4 domain must close at 1.6 GHz and the REF domain at 250 MHz. PFD_RST is taken from a flop on the falling REF edge, a half-cycle path of 2 ns from the sequencer. The delta-sigma modulator sums the integer and fraction parts of the word and the prop offset apart, so that no 24-bit adder sits ahead of its accumulator. The longest remaining CKD4 path is the boosted prop excess in the filter (shift, subtract, clip and negate).
+
+## Builds and tests
 
 Every target runs from the repository root.
 
@@ -62,7 +131,12 @@ Every target runs from the repository root.
 |---|---|
 | `make -f mk/rtl.mk rtl-lint` | Verilator `-Wall` lint of both tops and a yosys `read_slang` parse |
 | `make -f mk/rtl.mk rtl-cosim` | `build/rtl/pll_ctrl_cosim.so` and its model card |
-| `make -f mk/rtl.mk rtl-test` | builds and runs `build/rtl/loop_harness`, the closed-loop Verilator test |
-| `make -f mk/rtl.mk rtl-smoke` | runs `cosim_smoke.sp` in `build/rtl/smoke` and checks its PASS line |
+| `make -f mk/rtl.mk rtl-smoke` | runs `cosim_smoke.sp` and `cosim_sequencer.sp` in `build/rtl/smoke`, fails on an ngspice error line, and checks their PASS lines |
+| `make -f mk/rtl.mk rtl-test` | the smoke run, the reset test, then `build/rtl/loop_harness`, the closed-loop Verilator test |
+| `make -f mk/rtl.mk rtl-reset` | the Icarus reset test, also the sign-off bench `logic`, and a run with no testbench that must fail |
 
-`cosim_smoke.sp` drives CKD4 from a pulse source at 1 GHz, DIV_TC every fourth clock and LATE high, then low, then alternating each reference cycle. It checks that the reset codes are the presets, that prop falls to 0 and the fine code falls while LATE is high, that both rise while it is low, and that the alternating decisions bring the boost back to the unboosted step (prop 8 and 24).
+Each smoke deck is its own ngspice run, because two d_cosim instances of this library in one run crash ngspice. `cosim_sequencer.sp` runs with PRE_ENABLE low and checks the start of the sequencer: DCO_EN and BUF_EN rise a few REF edges after RST_N, DIV_RST falls eight reference cycles (32 ns) later, PFD_RST stays high and the first trial band is 32. `cosim_smoke.sp` runs the preset mode. It drives CKD4 from a pulse source at 1 GHz, DIV_TC every fourth clock and LATE high, then low, then alternating each reference cycle. It checks that the reset codes are the presets, that PFD_RST, DIV_P and the status outputs are low, that prop falls to 0 and the fine code falls while LATE is high, that both rise while it is low, and that the alternating decisions bring the boost back to the unboosted step (prop 8 and 24).
+
+The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock, standby entered from every sequencer state, wake early and late by half a DCO period after 10 C of drift, re-centring both ways, loss of lock, gain calibration from beta 1 and 12, a hop back across a band gap, and two unreachable targets. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
+
+The reset test (`reset_test.sh`, testbench `reset_tb.sv`) compiles pll_ctrl with `iverilog -g2012`, asserts reset with the clocks and every input driven, and counts the output bits that are x or z in reset, just after release and 400 ns later, with preset_enable low and high. Before that it checks its own counter on a value with three unknown bits. It prints `reset_unknowns = N` and exits non-zero when it cannot compile or run, or stops early.
