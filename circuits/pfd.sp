@@ -1,9 +1,21 @@
 * Zero-blind-zone dynamic tri-state phase-frequency detector
 .subckt pfd VDD VSS REF FB PFD_RST UP DN mis=0 cw=0.15f
 
-* REF receiver and delay taps
+* REF receiver, gated by PFD_RST
+* The enable rises only while REF is low, so a release during REF high leaves no false edge.
+* Released in REF high, it floats low until REF falls, which leakage cannot undo in 2 ns.
 Nrefrp REFB REF VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: 20 ps source edge squared up in one stage
-Nrefrn REFB REF VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: matches the FB receiver
+Nrefep REFB REFEN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: holds REFB high in reset
+Nrefrn REFB REF REFX VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: the two-stack keeps the edge of a 2-fin inverter
+Nrefen REFX REFEN VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: the two-stack keeps the edge of a 2-fin inverter
+Nrefgp1 REFGU PFD_RST VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: enable rises within a REF low phase
+Nrefgp2 REFEN REF REFGU VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: light load on REF
+Nrefgn REFEN PFD_RST VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: clears the enable at once
+Nrefkp REFENB REFEN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: keeper sense
+Nrefkn REFENB REFEN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: keeper sense
+Nrefhp REFEN REFENB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: holds the enable high through REF high, loses to the reset
+
+* REF delay taps
 Nrefip REFI REFB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
 Nrefin REFI REFB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
 Nrefdbp REFDB REFI VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
@@ -14,9 +26,19 @@ Nrefwp REFW REFD VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 f
 Nrefwn1 REFW REFD REFS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ slow rvt two-stack: window closes about 18 ps after REFI
 Nrefwn2 REFS REFD VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ slow rvt two-stack: window closes about 18 ps after REFI
 
-* FB receiver and delay taps, a copy of the REF path
+* FB receiver, a copy of the REF path
 Nfbrp FBB FB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: matches the REF receiver
-Nfbrn FBB FB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: matches the REF receiver
+Nfbep FBB FBEN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: matches the REF receiver
+Nfbrn FBB FB FBX VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: matches the REF receiver
+Nfben FBX FBEN VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: matches the REF receiver
+Nfbgp1 FBGU PFD_RST VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: matches the REF receiver
+Nfbgp2 FBEN FB FBGU VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: matches the REF receiver
+Nfbgn FBEN PFD_RST VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: matches the REF receiver
+Nfbkp FBENB FBEN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: keeper sense
+Nfbkn FBENB FBEN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: keeper sense
+Nfbhp FBEN FBENB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: matches the REF receiver
+
+* FB delay taps
 Nfbip FBI FBB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
 Nfbin FBI FBB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
 Nfbdbp FBDB FBI VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
@@ -47,6 +69,7 @@ Nmn3 P DN VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: 
 Nmp4 UPB P VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: ends UP once P falls
 Nmn5 UPB REFI UA VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: REF edge to UP in one stage
 Nmn6 UA P VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: REF edge to UP in one stage
+Nupr UPB REFEN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: clears UP in reset, after which P precharges
 Nupp UP UPB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: drives 1 fF wire and the arbiter
 Nupn UP UPB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: drives 1 fF wire and the arbiter
 
@@ -65,6 +88,7 @@ Nmn9 R UP VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: 
 Nmp10 DNB R VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: ends DN once R falls
 Nmn11 DNB FBI DA VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: FB edge to DN in one stage
 Nmn12 DA R VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: FB edge to DN in one stage
+Ndnr DNB FBEN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: clears DN in reset, after which R precharges
 Ndnp DN DNB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: drives 1 fF wire and the arbiter
 Ndnn DN DNB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: drives 1 fF wire and the arbiter
 
@@ -93,5 +117,13 @@ Cw21 DNB VSS {cw*cap_scale}
 Cw22 DA VSS {cw*cap_scale}
 Cw23 REFS VSS {cw*cap_scale}
 Cw24 FBS VSS {cw*cap_scale}
+Cw25 REFX VSS {cw*cap_scale}
+Cw26 REFGU VSS {cw*cap_scale}
+Cw27 REFEN VSS {cw*cap_scale}
+Cw28 REFENB VSS {cw*cap_scale}
+Cw29 FBX VSS {cw*cap_scale}
+Cw30 FBGU VSS {cw*cap_scale}
+Cw31 FBEN VSS {cw*cap_scale}
+Cw32 FBENB VSS {cw*cap_scale}
 
 .ends pfd

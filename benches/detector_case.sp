@@ -1,0 +1,51 @@
+SISTEL detector: one phase-error case, loaded as in the core
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include case.spice
+
+Vdd VDD 0 {vdd}
+Vdrive DRIVE 0 {vdd}
+
+* REF from an on-chip clock driver of about 200 ohm (the sources are in case.spice)
+Rref REF_SOURCE REF 200
+
+* FB from the retimer's output inverter, fed with the inverted FB
+Rfb FB_BAR_SOURCE FB_BAR 200
+Nfbp FB FB_BAR DRIVE DRIVE pmos_lvt l=20n nfin=3
+Nfbn FB FB_BAR 0 0 nmos_lvt l=20n nfin=3
+
+* PFD_RST from the logic
+Rrst PFD_RST_SOURCE PFD_RST 200
+
+Xdet VDD 0 REF FB PFD_RST LATE detector mis={mis_run}
+
+* first flop of the LATE sampler
+Nlatep LATE_BAR LATE DRIVE DRIVE pmos_lvt l=20n nfin=2
+Nlaten LATE_BAR LATE 0 0 nmos_lvt l=20n nfin=2
+
+* wires between the blocks
+Cref REF 0 {1f*cap_scale}
+Cfb FB 0 {1f*cap_scale}
+Crst PFD_RST 0 {1f*cap_scale}
+Clate LATE 0 {1f*cap_scale}
+
+* The dynamic nodes are almost unconnected when cold, and the operating point fails without a
+* shunt on every node.
+.option method=trap rshunt=1e10
+
+* idle detector, LATE as the case sets it
+.ic v(xdet.xpfd.upb)={vdd} v(xdet.xpfd.dnb)={vdd} v(xdet.xpfd.p)={vdd} v(xdet.xpfd.r)={vdd}
++ v(xdet.xarbiter.q)={vdd*late_start} v(xdet.xarbiter.qb)={vdd*(1-late_start)}
+
+.tran 1p {t_stop} 0 {max_step}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata case.txt v(ref) v(fb) v(late)
+rusage time
+echo "end of run"
+quit
+.endc
+.end
