@@ -43,26 +43,17 @@ clean:
 	rm -rf $(BUILD)
 
 # plots; the PNG files are committed. The lock plot takes the last loop run at tt (make loop).
-TUNING := $(BUILD)/tuning
-TUNING_FINE := 0 32 64
+TUNING := $(BUILD)/signoff/sistel.sim.dco/spec/dco
+TUNING_TABLES := $(TUNING)/tt/tuning.txt $(TUNING)/ss/tuning.txt $(TUNING)/ff/tuning.txt
 
-plots: doc/plots/lock_tt.png doc/plots/tuning_tt.png
+plots: doc/plots/lock_tt.png doc/plots/tuning.png
 
 doc/plots/lock_tt.png: $(LOOP_TT)/phase_error.csv doc/plots/lock.gp
 	gnuplot -e "csv='$<'; out='$@'" doc/plots/lock.gp
 
-doc/plots/tuning_tt.png: $(TUNING)/tuning.txt doc/plots/tuning.gp
-	gnuplot -e "data='$<'; out='$@'" doc/plots/tuning.gp
+doc/plots/tuning.png: $(TUNING_TABLES) doc/plots/tuning.gp
+	gnuplot -e "dir='$(TUNING)'; out='$@'" doc/plots/tuning.gp
 
-# every band at three fine codes, one ngspice run for each fine code
-$(TUNING)/tuning.txt: $(foreach f,$(TUNING_FINE),$(TUNING)/fine_$(f).log)
-	grep -h '^code ' $^ | sort -n -k3 -k2 > $@
-
-$(TUNING)/fine_%.log: benches/dco_tune.sp $(wildcard circuits/*.sp)
-	@mkdir -p $(@D)
-	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'osdi $(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi' > $(@D)/.spiceinit
-	sed -e 's|^\.include \.\./circuits/|.include $(CURDIR)/circuits/|' \
-	    -e 's|^compose codes values .*|compose codes values $(foreach b,$(shell seq 0 31),$(b) $* 16)|' \
-	    benches/dco_tune.sp > $(@D)/fine_$*.sp
-	cd $(@D) && ngspice -b fine_$*.sp > fine_$*.log 2>&1
-	grep -q '^end of run' $@
+# the DCO bench writes one tuning table a corner; its three corners run side by side
+$(TUNING_TABLES) &: benches/dco.sh benches/dco_core.sp $(wildcard circuits/*.sp)
+	signoff sim signoff/sistel.toml dco

@@ -1,14 +1,19 @@
-# DCO tuning curves at tt from the dco_tune bench: f against band at fine 0, 32 and 64, prop idle
-# Usage: gnuplot -e "data='TUNING_TXT'; out='PNG'" doc/plots/tuning.gp
-set terminal pngcairo size 640,400 font "sans,9" noenhanced
+# DCO tuning curves at tt, ss and ff from the DCO bench's tables: f against band at fine 8 and 56
+# Usage: gnuplot -e "dir='BENCH_FOLDER'; out='PNG'" doc/plots/tuning.gp (BENCH_FOLDER holds tt/, ss/, ff/)
+set terminal pngcairo size 720,440 font "sans,9" noenhanced
 set output out
 set xlabel "band code"
-set xrange [0:31]
+set xrange [0:63]
 set ylabel "f (GHz)"
+set logscale y
+set yrange [1:12]
+set ytics (1, 1.5, 2, 3, 4, 4.5, 6, 8, 10)
 set grid
 set key top right
-set title "DCO tuning curves, tt, transistors (dco_tune bench)"
-plot data using 2:($3 == 0 ? $6 : 1/0) with linespoints pointtype 7 pointsize 0.5 title "fine 0", \
-     data using 2:($3 == 32 ? $6 : 1/0) with linespoints pointtype 7 pointsize 0.5 title "fine 32", \
-     data using 2:($3 == 64 ? $6 : 1/0) with linespoints pointtype 7 pointsize 0.5 title "fine 64", \
+set title "DCO tuning, transistors (DCO bench): fine 8 lines, fine 56 points"
+corners = "ff tt ss"
+colours = "#7b2cbf #2a9d8f #1d70b8"
+rows(i, fine) = sprintf("< awk '$2 == %d' %s/%s/tuning.txt", fine, dir, word(corners, i))
+plot for [i = 1:3] rows(i, 8) using 1:4 with lines linewidth 1.5 linecolor rgb word(colours, i) title word(corners, i), \
+     for [i = 1:3] rows(i, 56) using 1:4 with points pointtype 7 pointsize 0.6 linecolor rgb word(colours, i) notitle, \
      3.0 with lines dashtype 2 linecolor "gray" notitle, 4.5 with lines dashtype 2 linecolor "gray" notitle
