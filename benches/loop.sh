@@ -10,15 +10,13 @@ netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:-}
 
 # run choice
-# The whole lock run on transistors runs where it stays under the 30 CPU minutes a corner that CI
-# allows it (measured times in the README). Elsewhere two shorter runs stand in for it: a settling run
-# with the behavioural DCO and divider fitted at this corner, and ten transistor reference cycles
-# started in lock, once 5 ps early and once 5 ps late. LOOP_RUN=transistor or fallback overrides.
+# The whole lock run on transistors took 23 CPU seconds a reference cycle at tt on these netlists,
+# about an hour for its 150 cycles, against the 30 minutes a corner that CI allows it. So at every
+# corner two shorter runs stand in for it: a settling run with the behavioural DCO and divider fitted
+# at this corner, and ten transistor reference cycles started in lock, once 5 ps early and once 5 ps
+# late. LOOP_RUN=transistor runs the whole lock run (make loop).
 case "${LOOP_RUN:-}" in
-    "") case "$corner" in
-            tt) mode=transistor ;;
-            *) mode=fallback ;;
-        esac ;;
+    "") mode=fallback ;;
     fallback|transistor) mode=$LOOP_RUN ;;
     *) echo "loop: LOOP_RUN must be fallback or transistor, not $LOOP_RUN" >&2; exit 1 ;;
 esac
@@ -58,7 +56,6 @@ cd "$dir"
 progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
 progress "loop bench at ${corner:-?}, $mode runs"
 
-# The lock run leaves ngspice's progress lines (Reference value) in its log, for make loop to show.
 spiceinit() {
     cat <<EOF
 set num_threads=1
@@ -66,7 +63,7 @@ set ng_nomodcheck
 set numdgt=10
 osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
 EOF
-    [ "${1:-}" = progress ] || echo "set norefvalue"
+    echo "set norefvalue"
 }
 spiceinit > .spiceinit
 [ "$header" -ef header.spice ] || cp "$header" header.spice
@@ -120,7 +117,7 @@ value_of() {
     echo "$found"
 }
 
-# bank code sources for the tuning runs
+# bank code sources for the tuning runs; prop "step" runs prop 0, then 31 from t_switch
 level() { if [ "$1" -ne 0 ]; then echo "{vdd}"; else echo 0; fi; }
 code_sources() {
     local band=$1 fine=$2 prop=$3 bit
@@ -128,32 +125,75 @@ code_sources() {
         echo "Vband$bit BAND$bit 0 $(level $(( (band >> bit) & 1 )))"
     done
     for bit in 0 1 2 3 4; do
-        echo "Vprop$bit PROP$bit 0 $(level $(( (prop >> bit) & 1 )))"
+        if [ "$prop" = step ]; then
+            echo "Vprop$bit PROP$bit 0 pwl(0 0 {t_switch} 0 {t_switch+20p} {vdd})"
+        else
+            echo "Vprop$bit PROP$bit 0 $(level $(( (prop >> bit) & 1 )))"
+        fi
     done
     for bit in $(seq 0 63); do
         echo "Vfine$bit FINE$bit 0 $(level $(( bit < fine )))"
     done
 }
 
-# f in GHz of a level set at a band, fine and prop code; sets f_at and tune_log (no subshell, so a
-# failure stops the bench)
+# Period estimate in ps at a band, for the tuning runs' length: a straight line through the bands
+# measured so far at fine 32, or 600 ps (band 32 at ss) before any
+period_estimate() {
+    local band=$1 key points=""
+    for key in "${!tuned[@]}"; do
+        IFS=, read -r set other fine prop extra <<< "$key"
+        [ "$set" = transistor ] && [ "$fine" = 32 ] && [ "$prop" = 16 ] && [ -z "${extra:-}" ] || continue
+        points="$points $other:${tuned[$key]}"
+    done
+    echo "$points" | awk -v b="$band" '
+        {
+            for (i = 1; i <= NF; i++) {
+                split($i, pair, ":"); n++; x[n] = pair[1]; y[n] = 1000 / pair[2]
+            }
+        }
+        END {
+            if (n == 0) { print 600; exit }
+            if (n == 1) { print y[1] * (1 + b / 20) / (1 + x[1] / 20); exit }
+            for (i = 1; i <= n; i++) { sx += x[i]; sy += y[i]; sxx += x[i] * x[i]; sxy += x[i] * y[i] }
+            slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+            if (!(slope > 0)) slope = y[1] / 20
+            print (sy - slope * sx) / n + slope * b
+        }'
+}
+
+# f in GHz of a level set at a band, fine and prop code; sets f_at, f_step (prop "step" only) and
+# tune_log (no subshell, so a failure stops the bench). Each code runs 32 periods after 8 to settle.
 declare -A tuned
 frequency() {
     local level_set=$1 band=$2 fine=$3 prop=${4:-16}
-    local key="$level_set,$band,$fine,$prop"
+    local key="$level_set,$band,$fine,$prop" estimate t_stop t_switch=0
     tune_log="tune_${level_set}_${band}_${fine}_${prop}.log"
     if [ -z "${tuned[$key]:-}" ]; then
+        estimate=$(period_estimate "$band")
+        t_stop=$(awk -v p="$estimate" 'BEGIN {printf "%.4e", 0.5e-9 + 44 * 1.3 * p * 1e-12}')
+        if [ "$prop" = step ]; then
+            t_switch=$t_stop
+            t_stop=$(awk -v t="$t_switch" -v p="$estimate" 'BEGIN {printf "%.4e", t + 44 * 1.3 * p * 1e-12}')
+        fi
         cp "levels_$level_set.spice" levels.spice
         code_sources "$band" "$fine" "$prop" > code_sources.spice
         {
             echo "* $level_set, band $band, fine $fine, prop $prop"
-            echo ".param max_step=$max_step"
+            echo ".param max_step=$max_step t_stop=$t_stop t_switch=$t_switch"
         } > tune_params.spice
         ngspice_run "$root/benches/loop_tune.sp" "$tune_log"
         tuned[$key]=$(value_of "$tune_log" tune_f_ghz)
-        progress "tuning run: $level_set, band $band, fine $fine, prop $prop: ${tuned[$key]} GHz"
+        if [ "$prop" = step ]; then
+            awk -v t="$(value_of "$tune_log" tune_t1)" -v s="$t_switch" 'BEGIN {exit !(t < s)}' || {
+                echo "loop: the first code's window in $tune_log runs past the switch" >&2
+                exit 1
+            }
+            tuned[$key,step]=$(value_of "$tune_log" step_f_ghz)
+        fi
+        progress "tuning run: $level_set, band $band, fine $fine, prop $prop: ${tuned[$key]} GHz ${tuned[$key,step]:-}"
     fi
     f_at=${tuned[$key]}
+    f_step=${tuned[$key,step]:-}
 }
 
 # fine code for the target in a band: straight line through two codes; sets fine_code
@@ -229,9 +269,7 @@ loop_run() {
     loop_params 1 "$t_ref0" "$t_stop" "$word" > loop_params.spice
     cp loop_params.spice "params_$name.spice"
     progress "$name run started: $count reference cycles to $t_stop s, progress in $dir/$name.log"
-    spiceinit progress > .spiceinit
     ngspice_run "$root/benches/loop.sp" "$name.log"
-    spiceinit > .spiceinit
     mv loop.txt "$name.txt"
     run_stop=$t_stop
     cpu=$(awk '/^Total analysis time/ {print $NF}' "$name.log")
@@ -267,8 +305,8 @@ fi
 period() { awk -v f="$1" 'BEGIN {printf "%.6f", 1000 / f}'; }
 neighbour=""
 for key in "${!tuned[@]}"; do
-    IFS=, read -r level_set other fine prop <<< "$key"
-    [ "$level_set" = transistor ] && [ "$fine" = 32 ] && [ "$prop" = 16 ] && [ "$other" != "$band" ] || continue
+    IFS=, read -r level_set other fine prop extra <<< "$key"
+    [ "$level_set" = transistor ] && [ "$fine" = 32 ] && [ "$prop" = 16 ] && [ -z "${extra:-}" ] && [ "$other" != "$band" ] || continue
     if [ -z "$neighbour" ] || [ $(( (other - band) ** 2 )) -lt $(( (neighbour - band) ** 2 )) ]; then
         neighbour=$other
     fi
@@ -277,10 +315,9 @@ done
 frequency transistor "$band" 32 16
 p32=$(period "$f_at")
 delay_log=$tune_log
-frequency transistor "$band" 32 0
+frequency transistor "$band" 32 step
 p_prop0=$(period "$f_at")
-frequency transistor "$band" 32 31
-p_prop31=$(period "$f_at")
+p_prop31=$(period "$f_step")
 p20=$(period "${tuned[transistor,$band,20,16]}")
 p44=$(period "${tuned[transistor,$band,44,16]}")
 pn=$(period "${tuned[transistor,$neighbour,32,16]}")

@@ -41,6 +41,8 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST BAND
 .option method=trap
 * TSPC nodes float while a clock is static and barely leak when cold, so every node gets a 1 Gohm shunt
 .option rshunt=1e9
+* Newton fails on the ring's fastest edges at the default 1 pA, as in the dco bench
+.option abstol=1e-9 vntol=1e-5
 .csparam vhalf={vdd/2}
 .csparam t_release={t_release}
 .tran 5p {t_stop} 0 {max_step} uic

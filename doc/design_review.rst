@@ -34,7 +34,7 @@ exists in the project yet.
      - Per-corner targets (band 0 at least 4.75 GHz at ss, band 31 at most 2.85 GHz at ff), band span 2.2
        to 2.5 to 1.
      - DCO bench rows output_low, output_high and band_overlap at each corner, and the crossings run.
-     - no
+     - dco bench: yes. Crossings run: no
    * - 3
      - The tracking bandwidth rests on 1 ps of detector jitter. At -90 dBc/Hz it is 2.5 MHz, 6 dB quieter
        10 MHz, and one 30 ppm prop unit is too coarse to trim it.
@@ -49,7 +49,7 @@ exists in the project yet.
      - Lock on the signed sum over 256 cycles, loss of lock on that sum or on integral excursion,
        thresholds in registers set from the model with noise on.
      - Model: no false loss of lock in 100,000 noisy cycles; logic bench lock and loss-of-lock cases.
-     - no
+     - RTL harness (no false loss of lock in 4 million cycles at each N): yes. Model and logic bench: no
    * - 5
      - The acquisition gear at lock exceeds 25 MHz (27 to 41 MHz with 4 units and 2^-6).
      - serious
@@ -70,37 +70,38 @@ exists in the project yet.
      - serious
      - Ring stops in a defined state, DCO_EN and both divider resets release on one REF edge, counter
        preset absorbs the measured latency.
-     - Model bench transistor wake run at each corner.
-     - no
+     - Divider bench with the preset DIV_P; model bench transistor wake run at each corner.
+     - divider bench and RTL harness wake cases: yes. Model wake run: no
    * - 8
      - The end band can livelock: N = 18 at ss re-searches forever and never sets cal_fail.
      - serious
      - Range figures defined 8 LSB inside the fine code's end with prop idle; a re-search returning the
        same end band sets cal_fail.
      - DCO output rows; logic bench unreachable target; model cold start at N = 12 and 18 at ss and ff.
-     - no
+     - DCO rows and RTL harness unreachable target: yes. Logic bench and model: no
    * - 9
      - Lock monitors run through standby: loss of lock fires within 128 ns and a re-search overwrites the
        frozen band.
      - serious
      - Standby gates LATE sampling and every monitor, and clears them on wake.
      - Logic bench standby of 10,000 cycles.
-     - no
+     - RTL harness standby entered from every state: yes. Logic bench: no
    * - 10
      - The loop bench cannot give a transistor step response: the lock run from 200 ps would pass 30
        minutes, and the fallback has no step.
      - serious
      - A separate 100-cycle step run started in lock, and a lock run of 150 cycles with the fixed gear.
-     - Loop bench: the whole lock run takes about 33 CPU minutes at tt, so CI runs the plan's two runs in
-       its place (settling run with the behavioural DCO and divider fitted at the corner, ten transistor
-       cycles started in lock); make loop runs the whole lock run. The step run comes with the model.
+     - Loop bench: the whole lock run costs about 23 CPU seconds a reference cycle at tt on the rebuilt
+       netlists, so CI runs the plan's two runs in its place at every corner (settling run with the
+       behavioural DCO and divider fitted at the corner, ten transistor cycles started in lock, early and
+       late); make loop runs the whole lock run. The step run comes with the model.
      - lock runs: yes. Step run: no
    * - 11
      - Quadrature misses under per-device mismatch: about 3.5 ps at the worst of 20 seeds.
      - serious
      - Phase-path devices built from several parallel instances; skew sigma budget 1.2 ps.
      - Phases bench quadrature and duty rows.
-     - no (the circuits are built from parallel instances)
+     - yes (quadrature still missed, listed)
    * - 12
      - The CI time was estimated from a device count only, and double the 30 minute aim.
      - serious
@@ -115,3 +116,143 @@ exists in the project yet.
      - Text fixed.
      - none needed
      - n/a
+
+Second round, after the first loop
+----------------------------------
+
+The first closed loop was reviewed with short block runs at the corners and at the crossings, a reading of
+the netlists and software, a second reading of the plan, and a noiseless recurrence of the loop rules.
+Rows 21 to 24 are the four cases of the second reading. Each one held and is entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 14
+     - The DCO misses the band at ss and ff. Band 0 at fine 8 gives 4.04 GHz at ss, the highest band at
+       fine 56 gives 4.04 GHz at ff, because f follows the replica-biased header across process and
+       temperature (a 2.31 to 1 speed spread against a 2.4 to 1 span).
+     - blocker
+     - Range from the banks: a 6-bit band bank spanning at least 3.9 to 1, a plain supply switch, little
+       fixed load.
+     - dco bench rows output_low, output_high, band_overlap at three corners; crossings run.
+     - dco bench: yes (rows met at three corners). Crossings run: no
+   * - 15
+     - The stopped ring draws 0.95 mA at tt and 1.44 mA at ff, more than the running core, because its
+       clamps fight stage 0.
+     - serious
+     - The supply switch turns off in standby and small clamps hold the stopped pattern.
+     - dco bench prints standby_pct at each corner, at most 2 %.
+     - yes
+   * - 16
+     - The pfd has no reset. REF keeps setting UP through standby, so after a wake with FB 50 ps early
+       LATE reads 1 on every comparison and the loop must slip about 3950 ps.
+     - blocker
+     - PFD_RST holds P and R precharged and UP and DN low, released after the last REF edge before the
+       first comparison.
+     - detector bench swept from the state standby leaves, first FB edge 50 ps early and late; model
+       bench wake run over several comparisons.
+     - detector bench: yes. Model wake run: no
+   * - 17
+     - Quadrature misses with mismatch (3.19 ps at tt and 4.84 ps at ss for one seed) because every
+       buffer device is a single instance.
+     - serious
+     - Buffer devices built from parallel instances.
+     - phases bench quadrature at 3.0 and 4.5 GHz over 20 seeds.
+     - yes (quadrature still missed, listed in signoff/pending)
+   * - 18
+     - Duty has no margin at ss (48.5 % without mismatch) because the buffer's enable stacks only the
+       pull-down.
+     - serious
+     - An enable that leaves both edges the same stack.
+     - phases bench rows duty_low and duty_high.
+     - yes (quadrature still missed, listed in signoff/pending)
+   * - 19
+     - The check run cannot show a wrong sign. It judges the prop code, not the oscillator, and starts
+       late only, so a reversed prop bank, swapped PROP bits or LATE stuck at 1 would pass.
+     - serious
+     - Two check runs, 5 ps early and 5 ps late, each decision judged by the change of the DCO's output
+       period against its idle period.
+     - loop bench check runs at every corner where the stand-in runs serve; loopmeas unit tests with a
+       reversed bank, no response and LATE stuck at 1.
+     - yes
+   * - 20
+     - Bench and core load the DCO differently: 1 fF of wire added in both dco and pll_core, dummy taps
+       lighter than the used ones, the tuning bench's CKDCO load a single inverter.
+     - serious
+     - A wire capacitor is placed once, at the level that owns the net, and benches load a block as the
+       core does.
+     - dco and phases benches instantiate pll_core, as the loop's tuning runs do.
+     - yes
+   * - 21
+     - The detector wakes with UP already set: a first FB edge 50 ps early reads as almost a whole period
+       late (the same fault as 16, found by reading).
+     - blocker
+     - As 16, with PFD_RST released by the standby controller on the REF edge before the first
+       comparison.
+     - As 16; RTL harness wake cases, early and late.
+     - detector bench: yes. Model wake run: no
+   * - 22
+     - Normal warming in lock is declared a loss of lock, because the integral word leaves its lock-entry
+       value by 2 LSB after 2 to 4 C.
+     - serious
+     - No integral-word test; loss of lock on the 256-cycle signed sum only.
+     - RTL harness 10 C ramp in lock with no loss of lock; logic bench later.
+     - harness: yes. Logic bench: no
+   * - 23
+     - The held fine code can have too little room for the 10 C relock: a perfect band search can leave
+       the code 0.9 % from centre, and 10 C of warming in lock takes 0.5 % more.
+     - serious
+     - Re-centring at standby entry by one band step when either side holds less than a 10 C drift plus
+       0.6 %; relock rows from the worst held code the rule allows.
+     - RTL harness re-centring case; model relock rows from the worst held code.
+     - harness: yes. Model: no
+   * - 24
+     - The model-agreement row passes with the proportional gain wrong by a factor of 2, since with the
+       boost active its fixed doubling counts dominate the settling time.
+     - serious
+     - Step runs with the boost held at 1, and the two phase-error curves compared cycle by cycle within
+       20 % of the step.
+     - loop bench step run and the model's step response.
+     - no (listed in signoff/pending)
+   * - 25
+     - A code that the standby rule accepts cannot relock: at ff and N = 12 a held code 18 LSB from its
+       end pins at 0 while unwinding the boost's overshoot.
+     - blocker
+     - Fine span of at least 3.5 band steps, re-centring threshold a 10 C drift plus 0.6 %, LSB at most
+       0.25 %.
+     - dco bench prints fine_span_steps_min and fine_lsb_max_pct; model relock rows at N = 12 at ff.
+     - dco bench: yes (both figures short of the plan, listed). Model: no
+   * - 26
+     - A band step read from 32-cycle counts is 1 to 3 counts at N = 12, so a re-centred code can land
+       0.84 % off.
+     - serious
+     - The band step in fine LSB is a register, a capacitor ratio checked on the DCO bench.
+     - dco bench prints band_step_lsb_min and _max; RTL harness re-centring case.
+     - dco bench: yes (flatness short of the plan, listed). Harness: yes
+   * - 27
+     - Drift in lock opens the loop: the fine code reaches an end after 6 to 18 C and the re-search puts
+       3.06 to 4.40 GHz on the ADC's clock for 192 cycles.
+     - serious
+     - A band hop with the loop closed when the fine word reaches an end; a re-search only if the hop
+       fails.
+     - RTL harness drift beyond one band in lock; logic bench later.
+     - harness: yes. Logic bench: no
+   * - 28
+     - The quadrature budget fails about half the time at a spacing sigma of 1.13 ps.
+     - serious
+     - Spacing sigma at most 0.93 ps, about 0.65 ps each for ring and buffers.
+     - phases bench over 20 seeds at three corners.
+     - yes (quadrature still missed, listed in signoff/pending)
+   * - 29
+     - Wake alignment cannot reach 100 ps, since the preset moves FB in whole DCO periods.
+     - minor
+     - Wake error budgeted at half a DCO period; the model relocks from the measured wake error.
+     - divider bench first count with the preset; model bench wake run.
+     - divider bench: yes. Model wake run: no

@@ -17,8 +17,8 @@ while kill -0 "$pid" 2>/dev/null; do
         fi
         latest=$(ls -t "$run_dir"/lock.log "$run_dir"/settling.log "$run_dir"/check_*.log 2>/dev/null | head -n 1)
         if [ -n "$latest" ]; then
-            at=$(tr '\r' '\n' < "$latest" | awk '/Reference value/ {t = $NF} END {print t}')
-            [ -n "$at" ] && echo "  $(basename "$latest" .log) run at $at s of simulated time"
+            at=$(grep '^logic: REF edge' "$latest" | tail -n 1)
+            [ -n "$at" ] && echo "  $(basename "$latest" .log) run: ${at#logic: }"
         fi
     fi
 done

@@ -6,6 +6,7 @@
 // cosim_out[i], least significant bit first.
 
 #include <cstdint>
+#include <cstdio>
 #include <memory>
 #include <type_traits>
 
@@ -30,7 +31,12 @@ struct Instance {
   std::unique_ptr<VerilatedContext> context;
   std::unique_ptr<Vpll_ctrl_cosim> top;
   unsigned char previous[kOutputBits] = {};
+  bool ref_high = true;
+  unsigned ref_edges = 0;
 };
+
+// Long loop runs show their progress through the logic, since ngspice prints none with d_cosim
+constexpr unsigned kProgressEdges = 10;
 
 bool output_bit(const VlWide<3>& vector, unsigned index) {
   return (vector[index / 32] >> (index % 32)) & 1u;
@@ -40,6 +46,13 @@ void accept_input(co_info* info, unsigned index, Digital_t* value) {
   auto* instance = static_cast<Instance*>(info->handle);
   if (index >= kInputBits || value->state == UNKNOWN)
     return;
+
+  if (index == kRefBit) {
+    const bool high = value->state == ONE;
+    if (high && !instance->ref_high && ++instance->ref_edges % kProgressEdges == 0)
+      std::fprintf(stderr, "logic: REF edge %u at %.3f ns\n", instance->ref_edges, info->vtime * 1e9);
+    instance->ref_high = high;
+  }
 
   // two-state model, unknown inputs keep the last value
   const QData mask = QData{1} << index;

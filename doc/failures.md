@@ -1,8 +1,8 @@
 # Design failures
 
 Each entry is a failure met while designing, with its cause and the fix. The newest are at the end of
-each section. The figures come from transistor runs of each block's own bench (dco_tune, divider_counts,
-detector_sign) or of the loop bench, at tt unless a corner is named. The boost rule's figures in the logic
+each section. The figures come from transistor runs of each block's own bench (dco, divider, detector, offset,
+phases) or of the loop bench, at tt unless a corner is named. The boost rule's figures in the logic
 section come from the RTL loop harness, a model of the loop around the Verilated logic.
 
 ## DCO and output buffers
@@ -11,9 +11,24 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 |---|---|---|
 | Band steps alternated between 6.3 and 7.9 ps | The open switch's plate parasitic costs the small bits relatively more | Bit 0 capacitor 8.7 % larger, bit 1 4.2 %, small trims on bits 2 and 3 |
 | TAP duty 52.3 % | The tap threshold sat above the middle of the 0 to 0.6 V ring swing | Tap NMOS 4+4 fins against PMOS 2+2, giving TAP 50.2 % and OUT 49.8 % |
-| Stopped ring sat at 0.12 to 0.34 V on every node and drew 0.8 mA | 3-fin clamps lost to the stage-0 drivers, and PMOS clamps fed from the starved supply were too weak | Clamps of 16 fins (NMOS) and 24 fins from VDD (PMOS) on all nodes, fixed load trimmed from 7.68 to 7.51 fF to restore f. The stopped ring still draws about 0.95 mA, which standby work must remove |
+| Stopped ring sat at 0.12 to 0.34 V on every node and drew 0.8 mA | 3-fin clamps lost to the stage-0 drivers, and PMOS clamps fed from the starved supply were too weak | Clamps of 16 fins (NMOS) and 24 fins from VDD (PMOS) on all nodes, fixed load trimmed from 7.68 to 7.51 fF to restore f. The stopped ring still draws about 0.95 mA, which standby work must remove 
+| The stopped ring drew 0.95 mA at tt and 1.44 mA at ff | The clamps fought stage 0 | The supply switch turns off and every node is clamped low, with a short start window that pulls R4 high; standby draws 0.04 to 0.49 % of the running current (dco bench) |
 | Behavioural DCO failed to parse | `pi` is not defined inside a subcircuit's `.param` | Numeric constants |
-| Corners miss the range: band 0 gives 4.04 GHz at ss (at least 4.75 needed), band 31 gives 4.05 GHz at ff (at most 2.85 needed) | The ring is current-starved through a header that mirrors a replica, so f follows the replica's current, -33 % at ss and +56 % at ff against tt | Open. The bias must cancel most of the process and temperature spread, or the table must widen to about 3.9 to 1 |
+| Quadrature 6.74 ps (tt) and 7.10 ps (ss) over 20 seeds with split buffers on the first ring | The ring and taps set the spread: at 3 GHz and tt the spacing sigma is 1.93 ps for the ring core, 1.15 ps for the taps and 0.33 ps for the buffers (phases bench, mismatch on one part at a time) | Buffers kept; the ring was rebuilt |
+| Quadrature 4.71 ps (ss) on the rebuilt DCO, 20 seeds | The taps give 1.15 ps of the DCO's 1.45 ps spacing sigma at 3 GHz | Open: more parallel instances on each tap's first inverter |
+| Duty as low as 45.7 % at ff, with the nominal run at 50.3 % | The DCO files changed in the middle of a phases run, and each ngspice run read the levels from the working tree, so the runs mixed two DCO versions | The phases bench copies the levels once at its start and prints the hash of dco.sp |
+| Seeds 1 and 2 drew the same mismatch | ngspice keeps the first `.option seed`, and the header's came first | The run's own seed is included before the header; the bench checks that seeds 1 and 2 differ and that seed 1 repeats |
+| The phases bench took 12 to 13 CPU minutes a corner | 2 ps step, 4-cycle window and 0.6 ns of settling | 3 ps step (spacings move by at most 0.07 ps), a 3-cycle window, 0.25 ns of settling plus one cycle |
+| Corners miss the range: band 0 gives 4.04 GHz at ss (at least 4.75 needed), band 31 gives 4.05 GHz at ff (at most 2.85 needed) | The ring is current-starved through a header that mirrors a replica, so f follows the replica's current, -33 % at ss and +56 % at ff against tt | A plain 200-fin supply switch and a 6-bit band bank with little fixed load: band 0 at fine 8 gives 4.794 GHz at ss and band 63 at fine 56 gives 2.841 GHz at ff (dco bench) |
+| "Timestep too small" at the ring's supply or R0 at band 0 (9 to 17 GHz) with 1 to 2 ps steps | Newton does not converge on the fastest edges at the default 1 pA abstol | abstol 1e-9 and vntol 1e-5 in every deck that runs the ring; maximum step T/60 (T/100 at ff), at most 4 ps, in the dco bench, and a stopped run repeated at half the step |
+| Stack middle nodes swung to -0.18 and 0.90 V and stopped the time step | The middle nets had no wire capacitor | 0.15 fF on each middle net |
+| The operating point with the ring stopped failed after 4 CPU minutes | With the header off, the ring's supply has almost no DC path | Runs start from zero node voltages with DCO_EN low, which is the stopped pattern |
+| Band step 31 to 32 was 3.6 % against 1.9 % beside it | An open switch keeps C Cp/(C + Cp), which keeps more of a small bit | Capacitors sized for a binary on/off step, with Cp = 0.15 fF plus 0.0113 fF a fin |
+| The same code read 0.15 % apart at a 5 ps step | Crossing-time error at coarse steps | The dco bench's table at T/60, at most 4 ps |
+| The first band after a code change read 0.8 % off | One settle period left a disturbed period in the window | Two settle periods |
+| Prop LSB was 3.2 ppm at tt | The first sizing came from an estimated total capacitance | Bit steps 2.3 times larger (1.56 aF) |
+| Single bands read 0.2 to 0.3 % off, repeatably (band 37 at tt, bands 15, 50 and 62 at ss, bands 43 and 55 at ff), which puts the printed band step and fine span outside the plan's figures | Suspected, not shown: the divider's load pattern seen through a two-period window | Open: measure over 16 periods, about four times the CPU |
+| The band span misses the plan's 3.9 to 1 at tt (3.55) and ff (3.10), though both end targets hold | The ring's ss-to-ff speed ratio is 1.9 at band 0 but 2.4 at band 63, so the span needed at ff is about 3.1 | Recorded attempts in signoff/pending; the strength code was not needed for the rows |
 
 ## Divider
 
@@ -24,6 +39,10 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The retimer's complementary output glitched to 0.353 V at ss, above half supply | The TSPC output stage raced its middle node at the clock edge | Stage-2 NMOS at 3 fins and stage-3 NMOS at 1 fin; the FB bump is now 7 mV and the FB delay went from 14 to 19 ps |
 | Behavioural divider's FB stuck high | An internal digital node named fb was the port FB, since ngspice names ignore case | Digital nodes renamed to *_state |
 | Behavioural divider's FB 9 ps early | The model did not load the tap inverter | A fitted 0.5 fF input capacitor |
+| The divider bench aborted ("timestep too small" at the tap input) with a 6 to 8 ps step | A 200 ohm resistor in front of the tap gate made a pole of about 0.3 ps | The tap alone is the clock's source impedance, as in the core, and the step is at most 4 ps |
+| At ff and -40 C a 4 ps step aborted where FB falls on a CKDCO edge | Step control at the retimer's edge when fast and cold | A 3 ps step at ff |
+| The operating point failed at ff and -40 C for some mode pins with rshunt=1e9 | The preset's start chains and select gates add floating nodes | rshunt=1e8 in the divider bench, which moves a dynamic node by under 4 % in half a CKD4 period |
+| A speed sweep with seven reset segments at each of ten frequencies took 5.4 CPU minutes at tt | A 4 ps step costs about 4 ms with about 240 BSIM-CMG devices | One run for each N, the clock stepping up 3 % every FB period |
 
 ## Detector
 
@@ -35,6 +54,11 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | At +-1 ps the grant was too short for the latch | The reset pulse was too short | MN3 and MN9 became 1-fin rvt, stretching the pulse to 28 ps |
 | +2 ps undecided with the wire loads doubled | The arbiter's NAND nodes and latch were too slow | NAND pull-ups, filter and latch at 2 fins, with the device count unchanged |
 | Operating point NaN at ff, -40 C | The dynamic nodes are almost unconnected when cold | The detector bench sets `.option rshunt=1e10`, which moves tt results by under 0.01 ps |
+| After ten REF cycles of standby with FB stopped, FB 50 ps early read LATE = 1 on all four comparisons (detector bench standby run, pfd without a reset, tt) | REF edges set UP in standby and nothing cleared it, so every FB edge was paired with the REF edge before it | PFD_RST gates both receivers through an enable that rises only while its input is low, and pulls UPB and DNB high so that P and R precharge |
+| After release the detector never answered, because the receiver enables sat at 0.13 V | A full rvt keeper held the enable low against the two series 1-fin PMOS | The keeper is one weak rvt PMOS that holds only the high state |
+| Detector runs stopped with "timestep too small" (10 and 20 ps maximum step at tt, 5 ps at ff and with mismatch at tt; gear, gmin, itl4, vntol and xmu did not help) | Steps rarely shrink below the maximum, and the arbiter's flip fails to converge from a long step | 2 ps maximum step (5 ps for the standby runs at tt and ss), and one repeat at a 2.5 times smaller step |
+| Offset flip points moved by up to 0.4 ps between a 5 ps and a 2 ps maximum step (seeds 1 and 2, tt) | The maximum step sets the timing error | 2 ps for every run that judges under 10 ps, which agrees with 1 ps within 0.012 ps |
+| A second `.option seed` in a deck after the sign-off header is ignored | Only the header's seed counts | The offset bench writes its own copy of the header for each seed |
 
 ## Logic and its ngspice view
 
@@ -44,6 +68,13 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | prop read 0 during reset in ngspice | Verilated flops with an asynchronous reset react only to an edge, and RST_N starts low | The shim starts every input high and evaluates once, so RST_N low at time zero arrives as an edge |
 | Every output wrong after that fix | The shim's table of previous outputs was seeded from the model, while d_cosim starts every output at 0 | The table starts at 0 |
 | The plan's boost rule settles from 2 ns phase error in 173 to 217 cycles, over the 155 that the plan states (RTL loop harness, ideal phase model) | At a boost of 256 the integral overshoots by about 13 fine LSB before the first zero crossing, and runs of equal decisions regrow the boost while it unwinds | Open, kept as listed misses of the harness. Variants of the cap and regrowth rule were tried and none met 155 in every case, so the rule is retuned in the model against the measured gains |
+| Lock was never asserted in the RTL harness (no handover in 5000 cycles) | With 0.5 ps of DCO walk per cycle, runs of 12 equal decisions occur in 99 % of acquisition windows at lock, so "the boost stayed at 1" almost never holds | The handover register has a boost-limit field (bits 11:9), default 2, so the handover accepts a boost of up to 4 times. Setting it to 0 restores the strict rule. The model with noise on sets the value |
+| False loss of lock in steady lock (RTL harness, cycle 158,975, seed 7) with any single-window threshold, even 255 | The tracking gear wanders about 10 ps either way for a few hundred cycles, which fills one 256-decision window with a single sign | Loss of lock needs two windows in a row beyond the threshold (strike count in the loss-of-lock register, bits 11:9); a real frequency error fills every window |
+| The first decision after a cold start used a stale LATE at N = 12 | The loop closed at an arbitrary phase, and the sampler's count, stopped with the clock, fired on restart | The loop closes through the wake step (DIV_RST released on a REF edge, PFD_RST on the next falling edge), and the sampler's count is parked while the loop is held |
+| A re-search across a band gap repeated 103 times | The re-search returned the same band each time, and only the end-band case set cal_fail | A re-search that returns the band it started from, or the previous search's band, sets cal_fail; a hop back stops after two re-searches |
+| A standby request right after a wake could see the previous freeze's acknowledge (found by reading) | Race in the freeze handshake | The sequencer waits for the acknowledge to fall before it raises freeze again |
+| The longest CKD4 path had 92 generic gate levels through the delta-sigma modulator | A 25-bit add and saturation sat ahead of the accumulator | Integer and fraction parts are summed separately with no added latency (64 levels). A pipeline stage was tried instead and reverted: the extra CKD4 edge of latency made relock at N = 12 worse (worst 263 against 221 cycles in the harness) |
+| Two d_cosim instances of the logic library in one ngspice run crash ngspice | Found in the smoke decks | The two smoke decks run as separate ngspice processes |
 
 ## Closed loop
 
@@ -53,5 +84,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The preset fine code sat about 1.2 LSB further from lock than intended, so the loop started 3 LSB off | The tuning runs took a 2 ps maximum step and the loop run 5 ps, and trap's step shortens an oscillator's cycle less at the smaller step: the same codes gave 3.9976 GHz in the tuning deck and 3.9941 GHz in the loop deck | The tuning runs take the loop's 5 ps step and start the same way; the two decks now agree within 33 ppm |
 | The behavioural loop run was rejected as stopped 0.1 ps short of its end | The stop time reached `tran` through a control-section substitution that keeps six digits | The stop time is a parameter of a `.tran` line, so the run ends exactly where the measurement expects |
 | At ff the tuning run aborted ("timestep too small" at the DCO's starved supply node) | A 5 ps maximum step is too coarse for the ring's edges when fast and cold | The loop bench takes a 2 ps maximum step at ff, 5 ps elsewhere |
-| The transistor check run counted one wrong correction in nine at tt and ss | The first comparison after reset goes unanswered, because the logic leaves reset on its second CKD4 edge, after the first terminal count; every later correction was right | The check skips the first comparison. Wake alignment, with the sequencer, must land the first comparison after the logic is running |
+| The transistor check run counted one wrong correction in nine at tt and ss | The first comparison after reset goes unanswered, because the logic leaves reset on its second CKD4 edge, after the first terminal count; every later correction was right | The check skipped the first comparison until the complete logic, which leaves reset before the first terminal count; the check runs now judge every comparison from the first |
 | The whole lock run on transistors takes 29 to 33 CPU minutes at tt (11.4 to 13.1 s a reference cycle over two runs), over the 30 that CI allows it | 434 BSIM-CMG devices at about 4 iterations of 2 ms for each 4 ps time point; the sparse and KLU solvers differ little | The loop bench runs the plan's two shorter runs in its place; `make loop` keeps the whole run |
+| The check run's judge, reading the DCO's period over the first half of each FB cycle, saw wrong responses on 4 of 15 decisions at tt | The divider's load gives the ring's period a pattern that repeats every four DCO cycles (about 0.35 ps either way), so 2 ns windows scatter by about 95 ppm against the 67 ppm proportional step | Each response is read over the whole FB cycle of N periods after the decision, which scatters by about 18 ppm; the same tables then gave no wrong response |
+| A whole-code preset word let the first late decision drop the fine code by one unit for one CKD4 cycle (750 ppm) in the late check run | The integral step takes the word below the whole code, and the delta-sigma accumulator, starting at 0, misses its first carry | Each check run starts from a whole code plus just enough fraction that its integral steps neither cross the code nor add up to a carry within the run |
