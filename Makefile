@@ -42,14 +42,19 @@ check: test
 clean:
 	rm -rf $(BUILD)
 
-# plots; the PNG files are committed. The lock plot takes the last loop run at tt (make loop).
+# plots; the PNG files are committed. The lock plot takes the loop bench's settling runs at three corners.
+LOCK := $(BUILD)/signoff/sistel.sim.loop/spec/loop
+LOCK_TABLES := $(LOCK)/tt/phase_error.csv $(LOCK)/ss/phase_error.csv $(LOCK)/ff/phase_error.csv
 TUNING := $(BUILD)/signoff/sistel.sim.dco/spec/dco
 TUNING_TABLES := $(TUNING)/tt/tuning.txt $(TUNING)/ss/tuning.txt $(TUNING)/ff/tuning.txt
 
-plots: doc/plots/lock_tt.png doc/plots/tuning.png
+plots: doc/plots/lock.png doc/plots/tuning.png
 
-doc/plots/lock_tt.png: $(LOOP_TT)/phase_error.csv doc/plots/lock.gp
-	gnuplot -e "csv='$<'; out='$@'" doc/plots/lock.gp
+doc/plots/lock.png: $(LOCK_TABLES) doc/plots/lock.gp
+	gnuplot -e "dir='$(LOCK)'; out='$@'" doc/plots/lock.gp
+
+$(LOCK_TABLES) &: benches/loop.sh benches/loop.sp benches/loop_tune.sp $(wildcard circuits/*.sp)
+	signoff sim signoff/sistel.toml loop
 
 doc/plots/tuning.png: $(TUNING_TABLES) doc/plots/tuning.gp
 	gnuplot -e "dir='$(TUNING)'; out='$@'" doc/plots/tuning.gp

@@ -6,70 +6,123 @@ sampling switch. The design is pre-layout on the ASAP7 predictive FinFET models 
 from -40 to 125 C. The loop is a bang-bang digital PLL with gear shifting. Its detector is a
 zero-blind-zone dynamic PFD followed by a transistor arbiter, so the only loop signal that crosses into
 the logic is one early/late bit per reference cycle. The oscillator is a four-stage pseudo-differential
-ring tuned by band, fine and proportional capacitor banks. The loop logic is SystemVerilog, and in
-ngspice it runs Verilated inside d_cosim.
+ring behind a plain supply switch, tuned by a 6-bit band bank, a 64-unit fine bank and a 5-bit
+proportional bank. The logic is SystemVerilog, and in ngspice it runs Verilated inside d_cosim.
 
 ```
- REF 250 MHz                                               PH0 PH90 PH180 PH270
-    |                                                           ^  (4 x 20 fF switch)
-    v          UP/DN           LATE      +-----------+          |
- +------+    +---------+   +----------->| pll_ctrl  |  BAND  +-------------+
- | pfd  |--->| arbiter |---+            |  (logic)  |------->| dco: ring   |--+--> output_buffer x4
- +------+    +---------+                | PI filter |  FINE  | + band_bank |  |
-    ^  FB                               | gears     |------->| + fine_bank |  |
-    |                                   | delta-    |  PROP  | + prop_bank |  |
- +----------+   +-----------------+     | sigma     |------->+-------------+  |
- | retimer  |<--| swallow_counter |---->|           |                         |
- +----------+   +-----------------+     +-----------+<-- CKD4 --+             |
-    ^ DCO clock        ^ mode                                    |             |
-    +------------------+----------------- prescaler 4/5 <--------+-------------+
+ REF 250 MHz                                                PH0 PH90 PH180 PH270
+    |                                                            ^  (4 x 20 fF switch)
+    v          UP/DN           LATE      +------------+          |
+ +------+    +---------+   +----------->| pll_ctrl   |  BAND  +-------------+
+ | pfd  |--->| arbiter |---+            | sequencer  |------->| dco: ring   |--+--> output_buffer x4
+ +------+    +---------+                | band search|  FINE  | + band_bank |  |
+  ^  ^ PFD_RST                          | PI + gears |------->| + fine_bank |  |
+  |  FB                                 | lock, regs |  PROP  | + prop_bank |  |
+ +----------+   +-----------------+     | standby    |------->+-------------+  |
+ | retimer  |<--| swallow_counter |---->|            |                         |
+ +----------+   +-----------------+     +------------+<-- CKD4 --+             |
+    ^ DCO clock        ^ mode, DIV_P                              |             |
+    +------------------+----------------- prescaler 4/5 <---------+-------------+
 ```
+
+At reset the sequencer runs a binary band search on prescaler counts, closes the loop in the
+acquisition gear and hands over to the tracking gear once the decisions balance. In standby the ring's
+supply switch is off and its nodes are clamped low, the detector is held idle by PFD_RST and the divider
+is held in reset. On wake, DCO_EN and the divider reset release on one REF edge, the divider's preset
+DIV_P sets its first count in whole DCO periods, and PFD_RST releases before the first comparison. The
+logic's registers and sequences are described in benches/logic/README.md.
 
 ## Results
 
-Every figure below names the run that made it and says whether it comes from transistors or from the
-model. Figures of rows that are not built yet are listed in `signoff/pending`.
+Every figure names the run that made it and says whether it comes from transistors or from the model.
+All transistor figures are schematic figures: nothing analog is drawn, and every net carries an
+estimated wire capacitor. Rows that are not met or not built yet are listed in `signoff/pending`.
 
-The loop locks at N = 16 at tt and ss. At ff the DCO cannot reach 4.0 GHz, which is the first open
-item of the corners. The whole lock run on transistors takes 29 to 33 CPU minutes at tt, and 33 with
-its tuning runs, over the 30 that CI allows it. The sign-off's loop bench therefore runs the two
-shorter runs of the plan in its place. The settling run starts from a 200 ps phase error with the
-behavioural DCO fitted to the core's tuning runs at that corner and the behavioural divider, whose
-delays are still the ones fitted at tt (detector on transistors, logic Verilated). The check run takes ten reference cycles with every block on transistors, started in
-lock, and must show a count of 16 DCO cycles between FB edges and a correction of the right sign after
-every comparison. `make loop` runs the whole lock run on transistors at tt.
+The table holds every row of the specification at the three corners: tt (0.7 V, 25 C), ss (0.665 V,
+125 C, capacitors at 1.1 times their value) and ff (0.735 V, -40 C, 0.9 times). Every figure of it comes
+from the clean-clone sign-off run of `make check` recorded under Run time, on transistors unless the
+source column says otherwise.
 
-| Figure | tt | ss | ff | Run | Source |
+| Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| Largest phase error at the detector inputs, last 32 of 150 cycles | 2.39 ps | 9.04 ps | not run | loop bench settling run (`make check`) | behavioural DCO and divider, transistors for the rest |
-| Output over reference frequency, same window | 15.99986 | 16.00170 | not run | loop bench settling run | behavioural DCO and divider, transistors for the rest |
-| Wrong counts, wrong corrections (cycles judged) | 0, 0 (8) | 0, 0 (8) | not run | loop bench check run, 10 cycles from 5 ps | transistors |
-| Supply power of the core | 0.617 mW | 0.475 mW | not run | loop bench check run | transistors |
-| Reference spur (stretch) | -66.5 dBc | -65.8 dBc | not run | loop bench check run, 8 cycles | transistors |
-| Largest phase error, last 32 of 150 cycles | 3.32 ps | 6.91 ps | | whole lock run (`make loop` at tt; at ss an earlier sign-off run of the same bench, measured from its table) | transistors |
-| Output over reference frequency | 16.00045 | 15.99951 | | whole lock run | transistors |
-| Fine code that gives 4.0 GHz | 24.3 in band 12 | 14.5 in band 0 | 78 in band 31, beyond the 64-unit bank | loop bench tuning runs | transistors |
-| Lock from 200 ps and 2 fine LSB, last 32 of 150 cycles | 4.80 ps | | | RTL loop harness (`make test`) | model: Verilated logic around an ideal phase model |
+| output_low, highest band at fine 56 | at most 3.0 GHz | 1.841 | 1.172 | 2.841 | dco |
+| output_high, band 0 at fine 8 | at least 4.5 GHz | 6.739 | 4.794 | 9.069 | dco |
+| band_overlap, narrowest adjacent pair | at least 20 % | 60.3 | 59.9 | 57.7 | dco |
+| divider_counts, N = 12 to 18 at 1.05 f | 0 wrong | 0 | 0 | 0 | divider |
+| detector_sign, 10 to 3950 ps both ways, from idle and from standby | 0 wrong | 0 | 0 | 0 | detector |
+| detector_dead_zone | at most 10 ps | 2 | 0.5 | 2 | detector |
+| detector_blind_zone | at most 50 ps | 25 | 25 | 10 | detector |
+| phase_offset, worst of 20 seeds | at most 5 ps | 3.12 | 3.36 | 2.56 | offset |
+| quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
+| duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
+| duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
+| lock, largest phase error over the last 32 of 150 cycles | at most 10 ps | no figure (settling run 4.41) | no figure (settling run 2.74) | 3.81 | loop: settling run with the behavioural DCO and divider fitted at the corner, transistor detector, Verilated logic, accepted only with both check runs right (listed) |
+| lock_ratio, same window | 15.99 to 16.01 | no figure (15.99991) | no figure (15.99971) | 16.00032 | loop, as above (listed) |
+| power, locked core | at most 20 mW | no figure (check run 0.70) | | | loop, check run started 5 ps late (listed); dco bench 0.63 to 0.74 mW |
+| reference_spur (stretch) | at most -35 dBc | | | -97.6 | loop, check run started 5 ps late |
+| logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
+| relock, jitter, bandwidths, cold start, model agreement | | not built | | | model rows, listed in signoff/pending |
+| logic_bench, logic_routing, setup and hold slack | | not built | | | logic bench and flow, listed |
 
-The logic's power is not in these figures; it will come from the flow's power report. The DCO range
-at tt is 6.24 GHz (band 0, fine 0) to 2.55 GHz (band 31, fine 64), with the fine bank at 0.075 % of f
-per unit and the proportional bank at 7.48 ppm per unit near 4 GHz (dco_tune bench at tt,
-transistors; the band sweep is `make plots`). The block benches in benches/ (dco_tune, divider_counts,
-detector_sign) are design benches that CI does not run yet; their rows stand in `signoff/pending`.
+The loop bench's stand-in pair holds only if its two check runs, ten reference cycles each with every
+block on transistors, started 5 ps late and 5 ps early, count 16 DCO cycles between FB edges and move
+the DCO's own period the right way after every decision. Each decision is judged over the whole FB
+cycle after it against the idle period of the first cycle, so a reversed prop bank, swapped PROP bits or
+LATE stuck at 1 fails it. In this run the check judged wrong responses at tt and ss, and the bench gave
+no loop figure there. The counts were all right. The ring's own start-up drift (about 350 ppm over the
+first three cycles at ss) and a delta-sigma carry at tt moved the period more than the decisions did,
+so these are faults of the check method, not of the loop. They are listed under the row lock with the
+fix to make.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+| Check runs (transistors) | tt | ss | ff |
+|---|---|---|---|
+| Wrong counts, wrong responses (decisions judged) | 0, 2 (17) | 0, 2 (17) | 0, 0 (17) |
+| CPU seconds a reference cycle, late and early run | 23.1, 22.3 | 15.6, 18.8 | 32.9, 34.9 |
 
-![DCO tuning curves at tt](doc/plots/tuning_tt.png)
+The benches print more figures than the rows hold. These come from the same run, on transistors.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Standby current over running current | 0.067 % | 0.49 % | 0.043 % | dco |
+| DCO_EN rising to the first full-swing TAP0 edge | 175 ps | 218 ps | 141 ps | dco |
+| Frozen-code drift at 4 GHz, +10 C / -10 C | -1.06 / +1.10 % | -0.65 / +0.68 % | -1.34 / +1.41 % | dco |
+| Band step in fine LSB, least and greatest | 14.6 / 19.9 | 14.4 / 20.0 | 12.3 / 21.0 | dco |
+| Fine LSB, greatest share of f | 0.219 % | 0.248 % | 0.186 % | dco |
+| Fine span, fewest band steps | 3.21 | 3.20 | 3.05 | dco |
+| Prop LSB at the code nearest 4 GHz | 8.8 ppm | 15.4 ppm | 9.7 ppm | dco |
+| Prop LSB fitted for the loop's stand-in, at the loop's time step | 15.9 ppm | 13.4 ppm | 9.4 ppm | loop |
+| Core power at 3.0 / 4.5 GHz | 0.63 / 0.74 mW | 0.47 / 0.56 mW | 0.89 / 1.00 mW | dco |
+| Highest frequency the band search visits | 4.88 GHz | 4.32 GHz | 5.74 GHz | dco |
+| Highest frequency counted right (the sweep's top) | at least 8.09 GHz | at least 8.09 GHz | at least 8.09 GHz | divider |
+| DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
+| Arbiter's worst decision time | 69 ps | 107 ps | 50 ps | detector |
+
+The fine span and the flatness of the band step fall short of the plan's 3.5 steps and 10 %, because
+single bands read 0.2 to 0.3 % off in the dco bench's two-period window; the band span of 3.9 to 1 is
+missed at tt (3.55) and ff (3.10) while both end targets hold. These and the drift, which is above the
+0.9 % per 10 C that the re-centring rule assumes, are listed in signoff/pending. The RTL loop harness
+(model: Verilated logic around an ideal phase model, `make test`) settles from 200 ps and 2 fine LSB in
+61 to 86 cycles, and from 2 ns in 170 to 219 cycles, over the 155 that the plan states (six listed
+misses).
+
+The whole lock run on transistors (`make loop`) costs about 23 CPU seconds a reference cycle at tt on
+these netlists. Its one run at tt stopped with "timestep too small" at 189 ns, before the loop decks took
+the dco bench's abstol and vntol, and it has not been run since, so no whole-run figure is given here.
+
+![Lock transients of the settling runs](doc/plots/lock.png)
+
+![DCO tuning curves at three corners](doc/plots/tuning.png)
 
 ## Commands
 
 ```
-make loop      # closed loop on transistors at the typical corner, prints its figures
+make loop      # whole lock run on transistors at the typical corner, with its progress every 15 s
 make check     # unit tests, then the whole sign-off, then the open items
+make plots     # tuning curves from the dco bench at three corners
 ```
 
-`make loop` runs the whole lock run through `signoff sim` and prints every row of the loop bench. It
-exits non-zero while the step run, and so the row model_agreement, is not built.
+`make loop` runs the whole transistor lock run through `signoff sim` and prints every row of the loop
+bench. It costs about an hour of CPU.
 
 `make check` is the test command that CI runs (`.ci/run`), after installing what it uses.
 
@@ -83,20 +136,26 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 ## Run time
 
-Measured on this machine (8 cores), with one thread for each ngspice run. The core holds 434
-transistors and 549 ideal capacitors (dco 207, four output buffers 44, divider 115, detector 68).
+Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above.
+`signoff run` puts every bench at every corner into one pool of eight single-core runs, in the order of
+the rows, so the loop bench starts last and its ff corner sets the end. For its first 20 minutes another
+job shared the machine, which stretched the dco and divider runs. The core holds about 860 BSIM-CMG
+devices.
 
-| Run | CPU | Per reference cycle |
-|---|---|---|
-| Loop bench, tt (tuning, settling run, check run) | 13.6 min | settling 2.8 s, check 10.6 s with the start-up |
-| Loop bench, ss | 12.9 min | settling 2.7 s, check 8.7 s |
-| Loop bench, ff (stops after the tuning runs) | 6.3 min | |
-| Whole lock run on transistors, tt (`make loop`, with its tuning and probe runs) | 32.8 min | 11.4 s (lock run alone 28.6 min); 13.1 s in an earlier run with more jobs on the machine |
-| Unit tests and the RTL loop harness | under 1 min | |
-| DCO tuning sweep for the plot (`make plots`, three runs side by side) | about 17 min each | |
+| Bench | tt | ss | ff | CPU minutes a corner, as the bench prints them |
+|---|---|---|---|---|
+| dco | 17 min | 20 min | 20 min | 24.1, 27.0, 23.3 (two ngspice runs at once) |
+| divider | 16 | 15 | 17 | |
+| detector | 12 | 12 | 11 | 12.3, 12.3, 11.1 |
+| offset | 9 | 8 | 7 | 8.6, 7.7, 7.2 |
+| phases | 9 | 9 | 9 | |
+| loop | 40 | 33 | 65 | |
+| logic | under 1 | | | |
+| Whole `.ci/run` | 92 minutes | | | |
 
-The three corners of the loop bench run side by side, so CI's sign-off took 12 and 17 minutes in two
-runs on a clean clone.
+A transistor reference cycle of the loop costs 16 to 23 CPU seconds, and the behavioural settling run
+5 to 6. The whole lock run on transistors at tt (`make loop`) would take about an hour, so the loop
+bench runs the stand-in pair at every corner.
 
 ## Layout of the repository
 
@@ -104,8 +163,8 @@ runs on a clean clone.
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block; leaf cells and the including levels dco, divider, detector and pll_core |
 | rtl/ | pll_ctrl in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks and the loop bench script; benches/models holds the behavioural DCO and divider, benches/logic the ngspice view of the logic |
-| tools/ | C++ measurement code |
+| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop) and their decks; benches/models holds the behavioural DCO and divider, benches/logic the ngspice view of the logic and the reset test |
+| tools/ | C++ measurement code of the loop bench |
 | tests/ | unit tests, the RTL loop harness, and test inputs in tests/cases |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table and design failure notes |
+| doc/ | design review table, design failure notes and plots |
