@@ -69,10 +69,11 @@ block on transistors, started 5 ps late and 5 ps early, count 16 DCO cycles betw
 the DCO's own period the right way after every decision. Each decision is judged over the whole FB
 cycle after it against the idle period of the first cycle, so a reversed prop bank, swapped PROP bits or
 LATE stuck at 1 fails it. In this run the check judged wrong responses at tt and ss, and the bench gave
-no loop figure there. The counts were all right. The ring's own start-up drift (about 350 ppm over the
-first three cycles at ss) and a delta-sigma carry at tt moved the period more than the decisions did,
-so these are faults of the check method, not of the loop. They are listed under the row lock with the
-fix to make.
+no loop figure there. The counts were all right. At ss the ring sped up by about 350 ppm over its first
+three cycles whatever the decisions, so the first cycle was no settled idle reference. At tt the period
+swung by about 200 ppm from cycle to cycle once the decisions turned, which fits a delta-sigma carry, but
+the run does not save the fine code, so that cause is inferred, not shown. Both point at the check
+method rather than the loop, and they are listed under the row lock with the fix to make.
 
 | Check runs (transistors) | tt | ss | ff |
 |---|---|---|---|
@@ -97,7 +98,9 @@ The benches print more figures than the rows hold. These come from the same run,
 | DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
 | Arbiter's worst decision time | 69 ps | 107 ps | 50 ps | detector |
 
-The fine span and the flatness of the band step fall short of the plan's 3.5 steps and 10 %, because
+The two prop LSB figures disagree by up to 1.8 times at tt (the dco bench reads two periods at a step of
+T/60, the loop's fit 32 periods either side of a code step at the loop's 5 ps step), and the cause is not
+known yet; it is listed. The fine span and the flatness of the band step fall short of the plan's 3.5 steps and 10 %, because
 single bands read 0.2 to 0.3 % off in the dco bench's two-period window; the band span of 3.9 to 1 is
 missed at tt (3.55) and ff (3.10) while both end targets hold. These and the drift, which is above the
 0.9 % per 10 C that the re-centring rule assumes, are listed in signoff/pending. The RTL loop harness

@@ -88,6 +88,6 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The whole lock run on transistors takes 29 to 33 CPU minutes at tt (11.4 to 13.1 s a reference cycle over two runs), over the 30 that CI allows it | 434 BSIM-CMG devices at about 4 iterations of 2 ms for each 4 ps time point; the sparse and KLU solvers differ little | The loop bench runs the plan's two shorter runs in its place; `make loop` keeps the whole run |
 | The check run's judge, reading the DCO's period over the first half of each FB cycle, saw wrong responses on 4 of 15 decisions at tt | The divider's load gives the ring's period a pattern that repeats every four DCO cycles (about 0.35 ps either way), so 2 ns windows scatter by about 95 ppm against the 67 ppm proportional step | Each response is read over the whole FB cycle of N periods after the decision, which scatters by about 18 ppm; the same tables then gave no wrong response |
 | A whole-code preset word let the first late decision drop the fine code by one unit for one CKD4 cycle (750 ppm) in the late check run | The integral step takes the word below the whole code, and the delta-sigma accumulator, starting at 0, misses its first carry | Each check run starts from a whole code plus just enough fraction that its integral steps neither cross the code nor add up to a carry within the run |
-| The check runs of the sign-off run judged wrong responses on 2 of 8 decisions at tt (late run) and at ss (early run), with every count right | At ss the rebuilt ring speeds up by about 350 ppm over its first three FB cycles whatever the decisions, so the first cycle is no settled idle reference. At tt the decisions turn early after two cycles, the integral fraction grows and the delta-sigma modulator carries. The tuned code also sits 575 to 667 ppm from the check runs' own frequency, because the tuning runs sample the ring 2 to 10 ns after it starts | Open, listed under lock: start the check runs after the ring has settled, and keep the fraction clear of a carry whichever way the decisions go |
+| The check runs of the sign-off run judged wrong responses on 2 of 8 decisions at tt (late run) and at ss (early run), with every count right | At ss the rebuilt ring speeds up by about 350 ppm over its first three FB cycles whatever the decisions, so the first cycle is no settled idle reference. At tt the period swings by about 200 ppm a cycle once the decisions turn early, which fits a delta-sigma carry (inferred, since the run does not save the fine code). The tuned code also sits 575 to 667 ppm from the check runs' own frequency, because the tuning runs sample the ring 2 to 10 ns after it starts | Open, listed under lock: start the check runs after the ring has settled, and keep the fraction clear of a carry whichever way the decisions go |
 | The whole lock run on transistors stopped with "timestep too small" at 189 ns at tt | The ring's fastest edges at the default 1 pA abstol, as in the dco bench | The loop decks take abstol 1e-9 and vntol 1e-5; the whole run has not been repeated |
 | ngspice printed no progress in the loop runs, so `make loop` showed nothing for an hour | ngspice's progress lines do not appear with the d_cosim logic in the deck | The logic's shim prints every tenth REF edge with its time to the run's log, and `make loop` shows the latest |
