@@ -235,7 +235,8 @@ vdd=${SIGNOFF_VDD:?}
 temp=${SIGNOFF_TEMP:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
-jobs=$(( $(nproc) / 3 )); [ "$jobs" -ge 1 ] || jobs=1
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1, so it is read without it
+jobs=$(( $(env -u OMP_NUM_THREADS nproc) / 3 )); [ "$jobs" -ge 1 ] || jobs=1
 
 cd "$dir"
 cat > .spiceinit <<INIT
@@ -305,21 +306,74 @@ period_estimate() {
         printf "%.6e", t0 + (t1 - t0) * x
     }'
 }
+
+# maximum step in ps: T/125 of the run's fastest code. Coarser steps scatter single periods by
+# tenths of a picosecond (0.8 ps at 5 ps and 4 GHz) and lengthen them by (step / T)^2.
 step_for() {
-    awk -v t="$1" -v corner="${SIGNOFF_CORNER:-}" 'BEGIN {
-        s = t / 60 * 1e12; if (corner == "ff") s = t / 100 * 1e12
+    awk -v t="$1" 'BEGIN {
+        s = t / 125 * 1e12
         if (s > 4) s = 4; if (s < 0.5) s = 0.5
         printf "%.2f", s
     }'
 }
-# schedule row for a code: settle periods, then the first edge and measure periods, with a margin
+
+# settling after a code change: settle periods, plus tau ln(units / 2) when band capacitors switch
+# off. An opened band switch leaves its plate floating, and the plate drifts to its own level with a
+# time constant near 2 ns at ss, tt and ff, while the period moves by up to 20 ppm per band unit
+# switched off. Fine and prop switches are one fin each and show no such drift.
+settle_tau=2e-9
+
+# settling after the wake: the off plates of a hot ring (125 C) drift for about 15 ns, and after
+# 10 ns less than 60 ppm is left; a cool ring settles within 2 ns
+if awk -v t="$temp" 'BEGIN {exit !(t > 75)}'; then settle_wake=10e-9; else settle_wake=3e-9; fi
+
+# schedule row for a code: settle periods and any plate settling, then the first edge and measure
+# periods, with a margin; previous is the band code before it, or -1 after the wake
 row() {
-    local band=$1 fine=$2 prop=$3 settle=$4 measure=$5 first=${6:-0} t
+    local band=$1 fine=$2 prop=$3 settle=$4 measure=$5 first=$6 previous=$7 t
     t=$(period_estimate "$band" "$fine")
-    awk -v b="$band" -v f="$fine" -v p="$prop" -v s="$settle" -v m="$measure" -v t="$t" -v first="$first" 'BEGIN {
-        settle = s * t + first; printf "%d %d %d %.6e %d %.6e\n", b, f, p, settle, m, settle + (m + 1.3) * t
+    awk -v b="$band" -v f="$fine" -v p="$prop" -v s="$settle" -v m="$measure" -v t="$t" -v first="$first" \
+        -v previous="$previous" -v tau="$settle_tau" -v wake="$settle_wake" 'BEGIN {
+        off = 0
+        if (previous < 0) plate = wake
+        else {
+            for (k = 0; k < 6; k++) if (int(previous / 2 ^ k) % 2 == 1 && int(b / 2 ^ k) % 2 == 0) off += 2 ^ k
+            plate = (off > 2) ? tau * log(off / 2) : 0
+        }
+        settle = s * t + first + plate
+        printf "%d %d %d %.6e %d %.6e\n", b, f, p, settle, m, settle + (m + 1.3) * t
     }'
 }
+
+# schedule from "band fine prop settle measure" lines, the first one straight after the wake
+schedule() {
+    local band fine prop settle measure first=$probe_first previous=-1
+    while read -r band fine prop settle measure; do
+        row "$band" "$fine" "$prop" "$settle" "$measure" "$first" "$previous"
+        first=0; previous=$band
+    done
+}
+
+# runs of "name step [temperature]", at most $jobs ngspice runs at once
+run_pool() {
+    local -a running=() still=()
+    local run name step extra pid failed=0
+    for run in "$@"; do
+        read -r name step extra <<< "$run"
+        while [ "${#running[@]}" -ge "$jobs" ]; do
+            sleep 1; still=()
+            for pid in "${running[@]}"; do
+                if kill -0 "$pid" 2> /dev/null; then still+=("$pid"); else wait "$pid" || failed=1; fi
+            done
+            running=("${still[@]}")
+        done
+        run_schedule "$name" "$step" "$t_wake" "$extra" &
+        running+=("$!")
+    done
+    for pid in "${running[@]}"; do wait "$pid" || failed=1; done
+    return "$failed"
+}
+
 t_wake=3e-10
 t_start=6e-10
 
@@ -330,33 +384,30 @@ probe_first=$(awk -v w="$t_wake" -v s="$t_start" 'BEGIN {printf "%.6e", w + s}')
 echo "0 8 16 $(awk -v f="$probe_first" 'BEGIN {printf "%.6e 2 %.6e", f + 3e-10, f + 3e-10 + 2.6 * 3e-10}')" > schedule_fast.txt
 echo "63 56 16 1.2e-09 1 3.12e-09" > schedule_slow.txt
 fast_step=$( [ "${SIGNOFF_CORNER:-}" = ff ] && echo 1 || echo 2 )
-run_schedule fast "$fast_step" "$t_wake" &
-fast_job=$!
-run_schedule slow 4 "$t_wake" || { wait "$fast_job" || true; exit 1; }
-wait "$fast_job"
+run_pool "fast $fast_step" "slow 4" || exit 1
 t_fast=$(awk '{printf "%.6e", 1 / ($8 * 1e9)}' segments_fast.txt)
 t_slow=$(awk '{printf "%.6e", 1 / ($8 * 1e9)}' segments_slow.txt)
 
-# tuning table: every band at fine 8, and fine 56 at every eighth band and band 63; the two halves
-# of the table run side by side
+# tuning table: every band at fine 8, and fine 56 at every eighth band and band 63, in four runs
+# of 16 bands, each at the step of its fastest band. Four periods cover one cycle of the
+# prescaler's load pattern, which leaves about 35 ppm of scatter from the counter's.
 fine_bands=" 0 8 16 24 32 40 48 56 63 "
 table_rows() {
-    local first=$1 last=$2 band start=$3
-    for band in $(seq "$first" "$last"); do
-        row "$band" 8 16 2 2 "$start"
-        start=0
-        case "$fine_bands" in *" $band "*) row "$band" 56 16 2 2 ;; esac
-    done
+    local band
+    for band in $(seq "$1" "$2"); do
+        echo "$band 8 16 2 4"
+        case "$fine_bands" in *" $band "*) echo "$band 56 16 2 4" ;; esac
+    done | schedule
 }
-table_rows 0 31 "$probe_first" > schedule_low.txt
-table_rows 32 63 "$probe_first" > schedule_high.txt
-run_schedule low "$(step_for "$t_fast")" "$t_wake" &
-low_job=$!
-run_schedule high "$(step_for "$(period_estimate 32 8)")" "$t_wake" || { wait "$low_job" || true; exit 1; }
-wait "$low_job"
+quarters=()
+for first in 0 16 32 48; do
+    table_rows "$first" $((first + 15)) > "schedule_q$first.txt"
+    quarters+=("q$first $(step_for "$(period_estimate "$first" 8)")")
+done
+run_pool "${quarters[@]}" || exit 1
 {
     echo "# generated by benches/dco.sh: DCO tuning table at ${SIGNOFF_CORNER:-?} (band fine prop f_ghz), transistors"
-    cat segments_low.txt segments_high.txt | awk '{printf "%d %d %d %.6f\n", $3, $4, $5, $8}'
+    cat segments_q0.txt segments_q16.txt segments_q32.txt segments_q48.txt | awk '{printf "%d %d %d %.6f\n", $3, $4, $5, $8}'
 } > tuning.txt
 analyse_table tuning.txt > table_figures.txt
 figure() { awk -v name="$1" '$1 == name {print $3}' table_figures.txt; }
@@ -370,47 +421,44 @@ for value in "$band_4g" "$fine_4g" "$band_3g" "$fine_3g" "$band_4g5" "$fine_4g5"
 done
 
 # codes near 4 GHz (standby, start-up, prop bank), 3.0 and 4.5 GHz (power), and the fastest band the
-# search visits, in one run from standby; the drift runs at the 4 GHz code beside it
+# search visits, in one run from standby. The prop step of 31 LSB is only about 500 ppm of f, so
+# the prop rows take 16 periods, a whole divider cycle, and prop 0 is read before and after prop 31
+# to cancel what is left of the drift after the wake. The drift runs repeat the first row 10 C
+# either side, and the points run's first row is their reference.
 {
-    row "$band_4g" "$fine_4g" 16 2 6 "$probe_first"
-    row "$band_4g" "$fine_4g" 0 1 8
-    row "$band_4g" "$fine_4g" 31 1 8
-    row "$band_3g" "$fine_3g" 16 1 3
-    row "$band_4g5" "$fine_4g5" 16 1 3
-    row "$search_band" 32 16 1 3
-} > schedule_points.txt
-row "$band_4g" "$fine_4g" 16 2 6 "$probe_first" > schedule_base.txt
-cp schedule_base.txt schedule_hot.txt
-cp schedule_base.txt schedule_cold.txt
+    echo "$band_4g $fine_4g 16 2 8"
+    echo "$band_4g $fine_4g 0 2 16"
+    echo "$band_4g $fine_4g 31 2 16"
+    echo "$band_4g $fine_4g 0 2 16"
+    echo "$band_3g $fine_3g 16 2 8"
+    echo "$band_4g5 $fine_4g5 16 2 8"
+    echo "$search_band 32 16 2 8"
+} | schedule > schedule_points.txt
+head -n 1 schedule_points.txt > schedule_hot.txt
+cp schedule_hot.txt schedule_cold.txt
 points_step=$(step_for "$(period_estimate "$search_band" 32)")
-drift_step=$(step_for "$(period_estimate "$band_4g" "$fine_4g")")
-awk -v a="$points_step" -v b="$drift_step" 'BEGIN {exit !(a <= b)}' || drift_step=$points_step
-run_schedule points "$points_step" "$t_wake" &
-points_job=$!
-{
-    run_schedule base "$drift_step" "$t_wake" &&
-    run_schedule hot "$drift_step" "$t_wake" "$(awk -v t="$temp" 'BEGIN {print t + 10}')" &&
-    run_schedule cold "$drift_step" "$t_wake" "$(awk -v t="$temp" 'BEGIN {print t - 10}')"
-} || { wait "$points_job" || true; exit 1; }
-wait "$points_job"
+run_pool "points $points_step" "hot $points_step $(awk -v t="$temp" 'BEGIN {print t + 10}')" \
+    "cold $points_step $(awk -v t="$temp" 'BEGIN {print t - 10}')" || exit 1
 
 # figures
 cat table_figures.txt | grep -v -E "^(code_|search_band|overlap_min_band|search_table)" 
 segment() { awk -v n="$2" -v c="$3" '$2 == n {print $c}' "segments_$1.txt"; }
 awk -v f16="$(segment points 1 8)" -v f0="$(segment points 2 8)" -v f31="$(segment points 3 8)" \
-    -v i_run="$(segment points 1 9)" -v i_3g="$(segment points 4 9)" -v i_4g5="$(segment points 5 9)" \
-    -v f_3g="$(segment points 4 8)" -v f_4g5="$(segment points 5 8)" -v f_search="$(segment points 6 8)" \
-    -v f_base="$(segment base 1 8)" -v f_hot="$(segment hot 1 8)" -v f_cold="$(segment cold 1 8)" \
+    -v f0_again="$(segment points 4 8)" \
+    -v i_run="$(segment points 1 9)" -v i_3g="$(segment points 5 9)" -v i_4g5="$(segment points 6 9)" \
+    -v f_3g="$(segment points 5 8)" -v f_4g5="$(segment points 6 8)" -v f_search="$(segment points 7 8)" \
+    -v f_base="$(segment points 1 8)" -v f_hot="$(segment hot 1 8)" -v f_cold="$(segment cold 1 8)" \
     -v vdd="$vdd" -v table_search="$(figure search_table_f_max_ghz)" \
     -v standby="$(awk '$1 == "standby_current" {print $2}' start_points.txt)" \
     -v start="$(awk '$1 == "start" {print $2, $3, $4}' start_points.txt)" '
     function need(name, value) { if (value == "" || value !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "dco: " name " was not measured" > "/dev/stderr"; bad = 1 } }
     BEGIN {
-        need("f at the 4 GHz code", f16); need("f at prop 0", f0); need("f at prop 31", f31)
+        need("f at the 4 GHz code", f16); need("f at prop 0", f0); need("f at prop 31", f31); need("f at prop 0", f0_again)
         need("running current", i_run); need("standby current", standby); need("drift", f_hot f_cold f_base)
         need("f of the searched band", f_search); need("power at 3.0 GHz", i_3g); need("power at 4.5 GHz", i_4g5)
         split(start, edge, " "); need("start-up", edge[1]); need("start-up", edge[2]); need("start-up", edge[3])
         if (bad) exit 1
+        f0 = (f0 + f0_again) / 2
         if (f0 <= f31) { print "dco: the prop bank does not lower f as its code rises" > "/dev/stderr"; exit 1 }
         if (i_run <= 0 || standby < 0) { print "dco: supply current has the wrong sign" > "/dev/stderr"; exit 1 }
         # the first TAP0 edge through half supply must reach 90 % within a quarter period

@@ -10,11 +10,11 @@ netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:-}
 
 # run choice
-# The whole lock run on transistors took 23 CPU seconds a reference cycle at tt on these netlists,
-# about an hour for its 150 cycles, against the 30 minutes a corner that CI allows it. So at every
-# corner two shorter runs stand in for it: a settling run with the behavioural DCO and divider fitted
-# at this corner, and ten transistor reference cycles started in lock, once 5 ps early and once 5 ps
-# late. LOOP_RUN=transistor runs the whole lock run (make loop).
+# The whole lock run on transistors takes about 33 CPU seconds a reference cycle at tt at the 2 ps
+# step, about 85 minutes for its 150 cycles, against the 30 minutes a corner that CI allows it. So at
+# every corner two shorter runs stand in for it: a settling run with the behavioural DCO and divider
+# fitted at this corner, and ten transistor reference cycles started in lock, once 5 ps early and
+# once 5 ps late. LOOP_RUN=transistor runs the whole lock run (make loop).
 case "${LOOP_RUN:-}" in
     "") mode=fallback ;;
     fallback|transistor) mode=$LOOP_RUN ;;
@@ -28,14 +28,24 @@ check_phase_ps=${LOOP_CHECK_PHASE_PS:-5}
 fine_offset=${LOOP_FINE_OFFSET:-1.5}
 tref=4e-9
 t_release=2e-9
-# 50 steps a 4 GHz cycle; at ff the ring's fast edges abort a 5 ps step (timestep too small)
+# Largest time step. Runs with the ring on transistors take 2 ps: at 5 ps trap's error lengthens the
+# ring's period by 0.2 % and scatters single periods by 0.8 ps at tt, so a 16-period mean moves by
+# 200 ppm from cycle to cycle, more than a proportional step; at 2 ps it holds to a few ppm. Runs with
+# the behavioural DCO take 5 ps, except at ff, where the detector's fast edges abort a 5 ps step
+# (timestep too small).
+transistor_step=2p
 case "$corner" in
-    ff) max_step=2p ;;
-    *) max_step=5p ;;
+    ff) behavioural_step=2p ;;
+    *) behavioural_step=5p ;;
 esac
+step_of() { if [ "$1" = transistor ]; then echo "$transistor_step"; else echo "$behavioural_step"; fi; }
+# Check runs hold the logic and divider in reset for this many reference cycles while the ring runs
+# at the preset codes: the off switches' plates settle for about 15 ns at ss after the ring starts
+check_idle=${LOOP_CHECK_IDLE:-4}
+check_release=$(awk -v r="$t_release" -v i="$check_idle" -v t="$tref" 'BEGIN {printf "%.4e", r + i * t}')
 
 integer() { [[ "$1" =~ ^-?[0-9]+$ ]]; }
-for value in "$ratio" "$cycles" "$check_cycles"; do
+for value in "$ratio" "$cycles" "$check_cycles" "$check_idle"; do
     integer "$value" || { echo "loop: '$value' is not a whole number" >&2; exit 1; }
 done
 if [ "$ratio" -lt 12 ] || [ "$ratio" -gt 18 ]; then
@@ -162,24 +172,29 @@ period_estimate() {
 }
 
 # f in GHz of a level set at a band, fine and prop code; sets f_at, f_step (prop "step" only) and
-# tune_log (no subshell, so a failure stops the bench). Each code runs 32 periods after 8 to settle.
+# tune_log (no subshell, so a failure stops the bench). Each code runs 16 periods after 8 to settle:
+# at 2 ps steps a 16-period mean holds to a few ppm.
 declare -A tuned
 frequency() {
-    local level_set=$1 band=$2 fine=$3 prop=${4:-16}
+    local level_set=$1 band=$2 fine=$3 prop=${4:-16} settle=${5:-0}
     local key="$level_set,$band,$fine,$prop" estimate t_stop t_switch=0
     tune_log="tune_${level_set}_${band}_${fine}_${prop}.log"
+    if [ "$settle" != 0 ]; then
+        key="$key,settled"
+        tune_log="tune_${level_set}_${band}_${fine}_${prop}_settled.log"
+    fi
     if [ -z "${tuned[$key]:-}" ]; then
         estimate=$(period_estimate "$band")
-        t_stop=$(awk -v p="$estimate" 'BEGIN {printf "%.4e", 0.5e-9 + 44 * 1.3 * p * 1e-12}')
+        t_stop=$(awk -v s="$settle" -v p="$estimate" 'BEGIN {printf "%.4e", s + 0.5e-9 + 28 * 1.3 * p * 1e-12}')
         if [ "$prop" = step ]; then
             t_switch=$t_stop
-            t_stop=$(awk -v t="$t_switch" -v p="$estimate" 'BEGIN {printf "%.4e", t + 44 * 1.3 * p * 1e-12}')
+            t_stop=$(awk -v t="$t_switch" -v p="$estimate" 'BEGIN {printf "%.4e", t + 28 * 1.3 * p * 1e-12}')
         fi
         cp "levels_$level_set.spice" levels.spice
         code_sources "$band" "$fine" "$prop" > code_sources.spice
         {
             echo "* $level_set, band $band, fine $fine, prop $prop"
-            echo ".param max_step=$max_step t_stop=$t_stop t_switch=$t_switch"
+            echo ".param max_step=$(step_of "$level_set") t_stop=$t_stop t_switch=$t_switch t_settle=$settle"
         } > tune_params.spice
         ngspice_run "$root/benches/loop_tune.sp" "$tune_log"
         tuned[$key]=$(value_of "$tune_log" tune_f_ghz)
@@ -190,7 +205,7 @@ frequency() {
             }
             tuned[$key,step]=$(value_of "$tune_log" step_f_ghz)
         fi
-        progress "tuning run: $level_set, band $band, fine $fine, prop $prop: ${tuned[$key]} GHz ${tuned[$key,step]:-}"
+        progress "tuning run: $level_set, band $band, fine $fine, prop $prop, from $settle s: ${tuned[$key]} GHz ${tuned[$key,step]:-}"
     fi
     f_at=${tuned[$key]}
     f_step=${tuned[$key,step]:-}
@@ -234,10 +249,10 @@ fine_for_target transistor "$band"
 transistor_fine=$fine_code
 
 loop_params() {
-    local ref_on=$1 t_ref0=$2 t_stop=$3 word=$4 bit
+    local ref_on=$1 t_ref0=$2 t_stop=$3 word=$4 step=$5 release=$6 period=$7 bit
     cat <<EOF
 * generated by benches/loop.sh
-.param ref_on=$ref_on t_ref0=$t_ref0 t_stop=$t_stop t_release=$t_release max_step=$max_step
+.param ref_on=$ref_on t_ref0=$t_ref0 t_stop=$t_stop t_release=$release max_step=$step tref=$period
 EOF
     for bit in 0 1 2 3 4 5; do
         echo "Vpre_band$bit PRE_BAND$bit 0 $(level $(( (band >> bit) & 1 )))"
@@ -253,29 +268,42 @@ EOF
     echo "Vpre_enable PRE_ENABLE 0 pwl(0 0 100p 0 120p {vdd})"
 }
 
-# One closed-loop run of a level set: a probe with REF held low finds the first FB edge, then REF is
-# placed the given phase ahead of it. Leaves NAME.txt, NAME.log and run_cpu, the CPU seconds a cycle.
+# One closed-loop run of a level set. The ring runs at the preset codes with the logic and divider in
+# reset for idle reference cycles beyond t_release; a probe with REF held low then finds the first FB
+# edge, and REF is placed the given phase ahead of it, with the given period. A probe serves every run
+# with the same whole fine code and release, since no fraction used here carries before that edge.
+# Leaves NAME.txt, NAME.log, run_stop, run_cpu (CPU seconds a reference cycle) and run_cpu_total.
+declare -A probed
 loop_run() {
-    local name=$1 level_set=$2 word=$3 phase=$4 count=$5 t_probe fb_first t_ref0 t_stop cpu
+    local name=$1 level_set=$2 word=$3 phase=$4 count=$5 idle=${6:-0} period=${7:-$tref}
+    local key release t_probe fb_first t_ref0 t_stop cpu step
+    step=$(step_of "$level_set")
+    release=$(awk -v r="$t_release" -v i="$idle" -v t="$tref" 'BEGIN {printf "%.4e", r + i * t}')
     cp "levels_$level_set.spice" levels.spice
-    t_probe=$(awk -v r="$t_release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 2e-9 + 3 * n * 0.25e-9 + 2e-9}')
-    loop_params 0 1e-9 "$t_probe" "$word" > loop_params.spice
-    ngspice_run "$root/benches/loop.sp" "probe_$name.log"
-    fb_first=$(value_of "probe_$name.log" fb_first)
+    key="$level_set,$(( word >> 16 )),$release"
+    if [ -z "${probed[$key]:-}" ]; then
+        t_probe=$(awk -v r="$release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 3e-9 + n * 0.25e-9}')
+        loop_params 0 1e-9 "$t_probe" "$word" "$step" "$release" "$tref" > loop_params.spice
+        ngspice_run "$root/benches/loop.sp" "probe_$name.log"
+        probed[$key]=$(value_of "probe_$name.log" fb_first)
+        progress "probe for $name: first FB edge at ${probed[$key]} s"
+    fi
+    fb_first=${probed[$key]}
 
     # REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
     t_ref0=$(awk -v f="$fb_first" -v p="$phase" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
-    t_stop=$(awk -v r="$t_ref0" -v c="$count" -v t="$tref" 'BEGIN {printf "%.6e", r + (c + 0.5) * t}')
-    loop_params 1 "$t_ref0" "$t_stop" "$word" > loop_params.spice
+    t_stop=$(awk -v r="$t_ref0" -v c="$count" -v t="$period" 'BEGIN {printf "%.6e", r + (c + 0.5) * t}')
+    loop_params 1 "$t_ref0" "$t_stop" "$word" "$step" "$release" "$period" > loop_params.spice
     cp loop_params.spice "params_$name.spice"
-    progress "$name run started: $count reference cycles to $t_stop s, progress in $dir/$name.log"
+    progress "$name run started: $count reference cycles of $period s to $t_stop s, progress in $dir/$name.log"
     ngspice_run "$root/benches/loop.sp" "$name.log"
     mv loop.txt "$name.txt"
     run_stop=$t_stop
     cpu=$(awk '/^Total analysis time/ {print $NF}' "$name.log")
     [ -n "$cpu" ] || { echo "loop: $name.log has no analysis time" >&2; exit 1; }
-    run_cpu=$(awk -v c="$cpu" -v n="$count" 'BEGIN {printf "%.2f", c / (n + 0.5)}')
-    progress "$name run done, $run_cpu CPU seconds a reference cycle"
+    run_cpu_total=$cpu
+    run_cpu=$(awk -v c="$cpu" -v s="$t_stop" -v t="$period" 'BEGIN {printf "%.2f", c / (s / t)}')
+    progress "$name run done, $cpu CPU seconds, $run_cpu a reference cycle"
 }
 
 measure() {
@@ -290,18 +318,23 @@ echo "tuned_fine = $transistor_fine"
 if [ "$mode" = transistor ]; then
     preset=$(awk -v c="$transistor_fine" -v o="$fine_offset" 'BEGIN {printf "%.4f", c + o}')
     loop_run lock transistor "$(word_of "$preset")" "$phase_ps" "$cycles"
+    lock_cpu=$run_cpu_total
     measure lock
     cp phase_error_lock.csv phase_error.csv
     echo "# every figure: whole lock run on transistors, $cycles cycles from $phase_ps ps" >&2
     cat figures_lock.txt
     echo "preset_fine = $preset"
     echo "cpu_s_per_ref_cycle = $run_cpu"
+    echo "lock_run_cpu_min = $(awk -v c="$lock_cpu" 'BEGIN {printf "%.1f", c / 60}')"
+    echo "bench_wall_min = $(( (SECONDS + 30) / 60 ))"
     progress "done"
     exit 0
 fi
 
 # DCO stand-in fitted at this corner: period in ps linear in band, fine and prop, through the band's
-# own points, the nearest other band measured, and the prop bank's two ends
+# own points, the nearest other band measured, and the prop bank's two ends. The prop step is read
+# after the ring has settled like the check runs' ring, since at ss the start-up drift over one window
+# is as large as the whole prop range.
 period() { awk -v f="$1" 'BEGIN {printf "%.6f", 1000 / f}'; }
 neighbour=""
 for key in "${!tuned[@]}"; do
@@ -315,7 +348,7 @@ done
 frequency transistor "$band" 32 16
 p32=$(period "$f_at")
 delay_log=$tune_log
-frequency transistor "$band" 32 step
+frequency transistor "$band" 32 step "$check_release"
 p_prop0=$(period "$f_at")
 p_prop31=$(period "$f_step")
 p20=$(period "${tuned[transistor,$band,20,16]}")
@@ -356,12 +389,17 @@ settling_cpu=$run_cpu
 measure settling
 cp phase_error_settling.csv phase_error.csv
 
-# Check runs: every block on transistors, started in lock, FB a few ps late and then early. Each
-# decision is judged by the DCO's period, so the delta-sigma modulator must not dither the fine code
-# during these runs. The word starts on a whole fine code plus just enough fraction that the
-# acquisition gear's integral steps (2^-9 LSB each, unboosted within the run) keep it inside that
-# code, and the fraction it accumulates stays below one carry.
+# Check runs: every block on transistors, started in lock once the ring has settled, FB a few ps
+# late and then early, each decision judged by the DCO's period against the idle FB cycle before
+# the first comparison. The fine word holds a whole code, so the delta-sigma modulator holds it too,
+# and REF runs at the DCO's own frequency over N at that code, read after the same settling: at 4 GHz
+# a whole code can sit 700 ppm off, which would drive the phase one way within two cycles. The
+# fraction starts where integral steps (2^-9 LSB each) in the expected direction neither cross the
+# code, which drops a carry for one CKD4 cycle, nor add up to a carry within the run (4 x 2^-9 x 55
+# < 1 after ten steps): the late run starts above the code, the early run on it.
 check_code=$(awk -v c="$transistor_fine" 'BEGIN {printf "%d", c + 0.5}')
+frequency transistor "$band" "$check_code" 16 "$check_release"
+check_tref=$(awk -v f="$f_at" -v n="$ratio" 'BEGIN {printf "%.6e", n / (f * 1e9)}')
 check_word() {
     if [ "$1" = late ]; then
         echo $(( check_code * 65536 + (check_cycles + 1) * 128 ))
@@ -376,7 +414,7 @@ smallest=""
 for side in late early; do
     phase=$check_phase_ps
     [ "$side" = early ] && phase=$(awk -v p="$check_phase_ps" 'BEGIN {print -p}')
-    loop_run "check_$side" transistor "$(check_word "$side")" "$phase" "$check_cycles"
+    loop_run "check_$side" transistor "$(check_word "$side")" "$phase" "$check_cycles" "$check_idle" "$check_tref"
     measure "check_$side" --window $(( check_cycles - 2 )) --check "$ratio"
     for name in count_errors sign_errors judged_cycles; do
         integer "$(figure "check_$side" "$name")" || { echo "loop: $name of check_$side is not a whole number" >&2; exit 1; }
@@ -398,10 +436,13 @@ echo "check_count_errors = $count_errors"
 echo "check_sign_errors = $sign_errors"
 echo "check_judged_cycles = $judged"
 echo "check_smallest_change_ppm = $smallest"
+echo "check_fine_code = $check_code"
+echo "check_ref_period_ps = $(awk -v t="$check_tref" 'BEGIN {printf "%.3f", t * 1e12}')"
 echo "prop_lsb_ppm = $prop_lsb_ppm"
 echo "settling_preset_fine = $settling_preset"
 echo "settling_cpu_s_per_ref_cycle = $settling_cpu"
 echo "cpu_s_per_ref_cycle = $run_cpu"
+echo "bench_wall_min = $(( (SECONDS + 30) / 60 ))"
 progress "done"
 
 # the stand-in holds only if the transistors count right and correct the right way

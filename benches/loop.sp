@@ -8,8 +8,8 @@ SISTEL closed loop: core on transistors, loop logic Verilated in d_cosim
 * supply of the core; the logic's power comes from the flow
 Vdd VDD 0 {vdd}
 
-* 250 MHz reference from an on-chip clock driver of about 200 ohm
-Vref REF_SRC 0 pulse(0 {vdd*ref_on} {t_ref0} 20p 20p 1.98n 4n)
+* reference (250 MHz but in the check runs) from an on-chip clock driver of about 200 ohm
+Vref REF_SRC 0 pulse(0 {vdd*ref_on} {t_ref0} 20p 20p {tref/2-20p} {tref})
 Rref REF_SRC REF 200
 
 * logic reset, released after the ring has started; no standby request

@@ -35,23 +35,25 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST BAND
 .option abstol=1e-9 vntol=1e-5
 .csparam vhalf={vdd/2}
 .csparam t_switch={t_switch}
-* Same maximum step and start as the loop run: trap's step moves the oscillator's f by about 0.1 % at
-* 5 ps, and the start from zero node voltages avoids an operating point that fails when cold.
+.csparam t_settle={t_settle}
+* Same maximum step and start as the loop run: trap's step moves the oscillator's f (by 0.2 % at 5 ps
+* and 0.03 % at 2 ps against 1 ps, at tt), and the start from zero node voltages avoids an operating
+* point that fails when cold.
 .tran 5p {t_stop} 0 {max_step} uic
 .control
 save v(ph0) v(xcore.ckdco) v(ckd4) v(div_tc) v(xcore.fb)
 run
-meas tran tune_t0 when v(ph0)=$&vhalf rise=8
-meas tran tune_t1 when v(ph0)=$&vhalf rise=40
-let tune_f_ghz = 32 / (tune_t1 - tune_t0) / 1e9
+meas tran tune_t0 when v(ph0)=$&vhalf rise=8 td=$&t_settle
+meas tran tune_t1 when v(ph0)=$&vhalf rise=24 td=$&t_settle
+let tune_f_ghz = 16 / (tune_t1 - tune_t0) / 1e9
 print tune_f_ghz
 print tune_t1
 
 * second code after the switch, where the run has one
 if t_switch > 0
   meas tran step_t0 when v(ph0)=$&vhalf rise=8 td=$&t_switch
-  meas tran step_t1 when v(ph0)=$&vhalf rise=40 td=$&t_switch
-  let step_f_ghz = 32 / (step_t1 - step_t0) / 1e9
+  meas tran step_t1 when v(ph0)=$&vhalf rise=24 td=$&t_switch
+  let step_f_ghz = 16 / (step_t1 - step_t0) / 1e9
   print step_f_ghz
 end
 

@@ -72,6 +72,7 @@ std::vector<double> clock_wave(const std::vector<double>& time, const std::vecto
 }
 
 struct Run {
+    double first_ref = 1e-9;
     std::vector<double> ref_rises;
     std::vector<double> fb_rises;
     std::vector<double> out_rises;
@@ -84,17 +85,20 @@ struct Run {
 // 40 reference cycles, REF first rising at 1 ns; the window holds cycles 8 to 39
 constexpr int cycles = 40;
 
-Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modulation = 0.0)
+Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modulation = 0.0,
+             double first_ref = 1e-9)
 {
     Run run;
+    run.first_ref = first_ref;
     for (int k = 0; k < cycles; ++k) {
-        double ref = 1e-9 + k * tref;
+        double ref = first_ref + k * tref;
         run.ref_rises.push_back(ref);
         run.fb_rises.push_back(ref + errors[k]);
     }
     double period = tref / ratio;
     // output edges a quarter period off the REF edges, as the DCO's are off FB's
-    for (double t = 1e-9 - 2.75 * period; t < 1e-9 + (cycles + 0.4) * tref; t += period)
+    double first_out = first_ref - 2.75 * period - std::floor((first_ref - 1e-9) / period) * period;
+    for (double t = first_out; t < first_ref + (cycles + 0.4) * tref; t += period)
         run.out_rises.push_back(t + modulation * std::sin(2 * M_PI * t / tref));
     return run;
 }
@@ -126,7 +130,7 @@ Table make_table(const Run& run)
     Table table;
     table.names = {"time", "ref", "fb", "out", "isupply"};
     std::vector<double> time;
-    double stop = 1e-9 + (cycles - 1) * tref + 2e-9;
+    double stop = run.first_ref + (cycles - 1) * tref + 2e-9;
     for (double t = 0; t <= stop; t += step)
         time.push_back(t);
     table.columns.push_back(time);
@@ -331,55 +335,60 @@ void test_mean_period()
                  "a mean period over too few edges fails");
 }
 
+// A check run: REF starts at 5 ns, so the ring runs idle for more than an FB cycle before the first
+// comparison
+Run check_run(const std::vector<double>& errors, const std::vector<double>& responses)
+{
+    auto run = base_run(errors, 16.0, 0.0, 5e-9);
+    apply_responses(run, responses);
+    return run;
+}
+
 void test_check()
 {
+    constexpr int decisions = cycles;
     auto errors = alternating(3e-12);
-    auto run = base_run(errors);
-    apply_responses(run, right_responses(errors));
+    auto run = check_run(errors, right_responses(errors));
     auto good = check(make_table(run), settings(), check_settings());
     expect(good.count_errors == 0, "check: 16 output cycles between FB edges");
     expect(good.sign_errors == 0, "check: right responses give no sign error");
-    expect(good.judged >= cycles - 2, "check: every cycle with a whole FB cycle after it is judged");
-    // Each FB cycle read holds 3.7 ns of its decision and 0.3 ns of the next, the opposite one here,
-    // and the idle cycle holds 0.3 ns of the first decision, so 60 ppm reads as 48.75 ppm.
-    expect_near(good.smallest_change_ppm, 48.75, 1, "check: the period change is read to 1 ppm");
+    expect(good.judged >= decisions - 2, "check: every cycle with a whole FB cycle after it is judged");
+    // Each FB cycle read holds 15 output periods of its decision and 1 of the next (the next lands
+    // 0.3 ns before the FB edge and acts from the following output edge), the opposite one here,
+    // against a whole idle cycle, so 60 ppm reads as 60 x 14 / 16 = 52.5 ppm.
+    expect_near(good.smallest_change_ppm, 52.5, 1, "check: the period change is read to 1 ppm");
 
     // one sign held throughout, as when the run starts far from zero, early and late
     for (double size : {5e-12, -5e-12}) {
         std::vector<double> held(cycles, size);
-        auto steady = base_run(held);
-        apply_responses(steady, right_responses(held));
+        auto steady = check_run(held, right_responses(held));
         auto result = check(make_table(steady), settings(), check_settings());
-            expect(result.sign_errors == 0 && result.judged >= cycles - 2,
+        expect(result.sign_errors == 0 && result.judged >= decisions - 2,
                size > 0 ? "check: a late run with right responses passes" : "check: an early run with right responses passes");
-        auto reversed = base_run(held);
         auto wrong = right_responses(held);
         for (auto& r : wrong)
             r = -r;
-        apply_responses(reversed, wrong);
+        auto reversed = check_run(held, wrong);
         auto turned = check(make_table(reversed), settings(), check_settings());
-        expect(turned.judged >= cycles - 2 && turned.sign_errors == turned.judged,
+        expect(turned.judged >= decisions - 2 && turned.sign_errors == turned.judged,
                size > 0 ? "check: a reversed bank fails every late decision" : "check: a reversed bank fails every early decision");
     }
 
     // LATE stuck at 1 speeds the DCO up whatever the error
     std::vector<double> early(cycles, -5e-12);
-    auto stuck = base_run(early);
-    apply_responses(stuck, std::vector<double>(cycles, -60.0));
+    auto stuck = check_run(early, std::vector<double>(cycles, -60.0));
     auto stuck_result = check(make_table(stuck), settings(), check_settings());
-    expect(stuck_result.judged >= cycles - 2 && stuck_result.sign_errors == stuck_result.judged,
+    expect(stuck_result.judged >= decisions - 2 && stuck_result.sign_errors == stuck_result.judged,
            "check: LATE stuck at 1 fails in an early run");
 
-    auto none = base_run(errors);
-    apply_responses(none, std::vector<double>(cycles, 0.0));
+    auto none = check_run(errors, std::vector<double>(cycles, 0.0));
     auto none_result = check(make_table(none), settings(), check_settings());
-    expect(none_result.judged >= cycles - 2 && none_result.sign_errors == none_result.judged,
+    expect(none_result.judged >= decisions - 2 && none_result.sign_errors == none_result.judged,
            "check: no response at all fails every decision");
 
-    auto one = base_run(errors);
     auto responses = right_responses(errors);
     responses[20] = -responses[20];
-    apply_responses(one, responses);
+    auto one = check_run(errors, responses);
     expect(check(make_table(one), settings(), check_settings()).sign_errors == 1, "check: one wrong response");
 
     CheckSettings fifteen = check_settings();
@@ -387,10 +396,9 @@ void test_check()
     expect(check(make_table(run), settings(), fifteen).count_errors == cycles - 1,
            "check: a wrong count is caught on every cycle");
 
-    auto first = base_run(errors);
     auto unanswered = right_responses(errors);
     unanswered[0] = 0;
-    apply_responses(first, unanswered);
+    auto first = check_run(errors, unanswered);
     CheckSettings skip_first = check_settings();
     skip_first.skip = 1;
     expect(check(make_table(first), settings(), check_settings()).sign_errors == 1,
@@ -398,8 +406,23 @@ void test_check()
     auto skipped = check(make_table(first), settings(), skip_first);
     expect(skipped.sign_errors == 0 && skipped.judged == good.judged - 1, "check: skipped comparisons are not judged");
 
-    auto small = base_run(alternating(0.5e-12));
-    apply_responses(small, right_responses(alternating(0.5e-12)));
+    // the idle period is read over the FB cycle before the first comparison, so a start-up drift
+    // before that cycle does not move the judgement: the cycle before it runs 400 ppm slow
+    auto drifting = check_run(errors, right_responses(errors));
+    double idle_start = drifting.fb_rises[0] - tref;
+    for (auto& t : drifting.out_rises)
+        if (t < idle_start)
+            t -= std::min(idle_start - t, tref) * 400e-6;
+    auto drift_result = check(make_table(drifting), settings(), check_settings());
+    expect(drift_result.count_errors == 0 && drift_result.sign_errors == 0 && drift_result.judged == good.judged,
+           "check: a drift before the idle cycle does not move the judgement");
+
+    auto no_idle = base_run(errors);
+    apply_responses(no_idle, right_responses(errors));
+    expect_throw([&] { check(make_table(no_idle), settings(), check_settings()); }, "no idle FB cycle",
+                 "check: a run without an idle FB cycle before the first comparison fails");
+
+    auto small = check_run(alternating(0.5e-12), right_responses(alternating(0.5e-12)));
     expect(check(make_table(small), settings(), check_settings()).judged == 0,
            "check: errors under 1 ps are not judged");
 

@@ -277,14 +277,19 @@ Check check(const Table& table, const Settings& settings, const CheckSettings& c
             ++result.count_errors;
     }
 
-    // The logic applies a decision shortly before the next FB edge, so nearly all of the FB cycle
-    // after that edge runs on it. Whole FB cycles of N periods are read, because the divider's load
-    // gives the ring's period a pattern that repeats with the count. The first FB cycle runs before
-    // any decision and gives the idle period.
+    // The logic applies a decision about 3 ns after its comparison at N = 16, so most of the FB
+    // cycle after the next FB edge runs on it. Whole FB cycles of N periods are read, because the
+    // divider's load gives the ring's period a pattern that repeats with the count. The N periods
+    // that end at the first compared FB edge run before any decision and give the idle period, so
+    // the run must let the ring run that long at its preset codes before the first comparison.
     const int n = check_settings.ratio;
-    double idle = mean_period(out_edges, fb_edges.front(), n);
-
     auto cycles = phase_errors(ref_edges, fb_edges);
+    double first_compared = cycles.front().ref_time + cycles.front().error;
+    auto idle_end = std::upper_bound(out_edges.begin(), out_edges.end(), first_compared);
+    if (idle_end - out_edges.begin() <= n)
+        throw MeasureError("no idle FB cycle of " + std::to_string(n) + " output periods before the first comparison");
+    double idle = (*(idle_end - 1) - *(idle_end - 1 - n)) / n;
+
     bool first_judged = true;
     for (size_t k = static_cast<size_t>(std::max(check_settings.skip, 0)); k < cycles.size(); ++k) {
         const auto& cycle = cycles[k];
