@@ -178,7 +178,8 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
        late only, so a reversed prop bank, swapped PROP bits or LATE stuck at 1 would pass.
      - serious
      - Two check runs, 5 ps early and 5 ps late, each decision judged by the change of the DCO's output
-       period against its idle period.
+       period against its idle period, the FB cycle before the first comparison, read after the ring has
+       settled with the logic and divider held in reset.
      - loop bench check runs at every corner where the stand-in runs serve; loopmeas unit tests with a
        reversed bank, no response and LATE stuck at 1.
      - yes

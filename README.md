@@ -46,8 +46,8 @@ source column says otherwise.
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
 | output_low, highest band at fine 56 | at most 3.0 GHz | 1.841 | 1.172 | 2.841 | dco |
-| output_high, band 0 at fine 8 | at least 4.5 GHz | 6.739 | 4.794 | 9.069 | dco |
-| band_overlap, narrowest adjacent pair | at least 20 % | 60.3 | 59.9 | 57.7 | dco |
+| output_high, band 0 at fine 8 | at least 4.5 GHz | 6.748 | 4.805 | 9.070 | dco |
+| band_overlap, narrowest adjacent pair | at least 20 % | 65.1 | 63.9 | 65.7 | dco |
 | divider_counts, N = 12 to 18 at 1.05 f | 0 wrong | 0 | 0 | 0 | divider |
 | detector_sign, 10 to 3950 ps both ways, from idle and from standby | 0 wrong | 0 | 0 | 0 | detector |
 | detector_dead_zone | at most 10 ps | 2 | 0.5 | 2 | detector |
@@ -56,61 +56,62 @@ source column says otherwise.
 | quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
 | duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
 | duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
-| lock, largest phase error over the last 32 of 150 cycles | at most 10 ps | no figure (settling run 4.41) | no figure (settling run 2.74) | 3.81 | loop: settling run with the behavioural DCO and divider fitted at the corner, transistor detector, Verilated logic, accepted only with both check runs right (listed) |
-| lock_ratio, same window | 15.99 to 16.01 | no figure (15.99991) | no figure (15.99971) | 16.00032 | loop, as above (listed) |
-| power, locked core | at most 20 mW | no figure (check run 0.70) | | | loop, check run started 5 ps late (listed); dco bench 0.63 to 0.74 mW |
-| reference_spur (stretch) | at most -35 dBc | | | -97.6 | loop, check run started 5 ps late |
+| lock, largest phase error over the last 32 of 150 cycles | at most 10 ps | 4.54 | 2.80 | 3.19 | loop: settling run with the behavioural DCO and divider fitted at the corner, transistor detector, Verilated logic, accepted only with both transistor check runs right |
+| lock_ratio, same window | 15.99 to 16.01 | 15.99936 | 15.99998 | 15.99971 | loop, as above |
+| power, locked core | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, check run started 5 ps late (every block on transistors) |
+| reference_spur (stretch) | at most -35 dBc | -86.7 | -84.1 | -110.7 | loop, check run started 5 ps late |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
 | relock, jitter, bandwidths, cold start, model agreement | | not built | | | model rows, listed in signoff/pending |
 | logic_bench, logic_routing, setup and hold slack | | not built | | | logic bench and flow, listed |
 
 The loop bench's stand-in pair holds only if its two check runs, ten reference cycles each with every
 block on transistors, started 5 ps late and 5 ps early, count 16 DCO cycles between FB edges and move
-the DCO's own period the right way after every decision. Each decision is judged over the whole FB
-cycle after it against the idle period of the first cycle, so a reversed prop bank, swapped PROP bits or
-LATE stuck at 1 fails it. In this run the check judged wrong responses at tt and ss, and the bench gave
-no loop figure there. The counts were all right. At ss the ring sped up by about 350 ppm over its first
-three cycles whatever the decisions, so the first cycle was no settled idle reference. At tt the period
-swung by about 200 ppm from cycle to cycle once the decisions turned, which fits a delta-sigma carry, but
-the run does not save the fine code, so that cause is inferred, not shown. Both point at the check
-method rather than the loop, and they are listed under the row lock with the fix to make.
+the DCO's own period the right way after every decision. Each check run first holds the logic and the
+divider in reset for 18 ns while the ring runs at the check code, so that the plates of the switched-off
+bank capacitors settle, and REF runs at the DCO's own settled frequency over N at that code, read in a
+tuning run. Each decision is judged over the whole FB cycle after it against the idle FB cycle before the
+first comparison, so a reversed prop bank, swapped PROP bits or LATE stuck at 1 fails it. Every run with
+the ring on transistors takes a 2 ps step (a 5 ps step scatters single ring periods by 0.8 ps, see
+doc/failures.md).
 
 | Check runs (transistors) | tt | ss | ff |
 |---|---|---|---|
-| Wrong counts, wrong responses (decisions judged) | 0, 2 (17) | 0, 2 (17) | 0, 0 (17) |
-| CPU seconds a reference cycle, late and early run | 23.1, 22.3 | 15.6, 18.8 | 32.9, 34.9 |
+| Band and fine code of the check runs | 16, 24 | 3, 31 | 37, 26 |
+| Wrong counts, wrong responses (decisions judged) | 0, 0 (17) | 0, 0 (15) | 0, 0 (18) |
+| Smallest change of the DCO's period after a decision | 112 ppm | 165 ppm | 56 ppm |
+| CPU seconds a reference cycle | 31.3 late, 30.4 early | 29.7, 28.4 | 31.0, 32.7 |
 
 The benches print more figures than the rows hold. These come from the same run, on transistors.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Standby current over running current | 0.067 % | 0.49 % | 0.043 % | dco |
+| Standby current over running current | 0.067 % | 0.50 % | 0.043 % | dco |
 | DCO_EN rising to the first full-swing TAP0 edge | 175 ps | 218 ps | 141 ps | dco |
-| Frozen-code drift at 4 GHz, +10 C / -10 C | -1.06 / +1.10 % | -0.65 / +0.68 % | -1.34 / +1.41 % | dco |
-| Band step in fine LSB, least and greatest | 14.6 / 19.9 | 14.4 / 20.0 | 12.3 / 21.0 | dco |
-| Fine LSB, greatest share of f | 0.219 % | 0.248 % | 0.186 % | dco |
-| Fine span, fewest band steps | 3.21 | 3.20 | 3.05 | dco |
-| Prop LSB at the code nearest 4 GHz | 8.8 ppm | 15.4 ppm | 9.7 ppm | dco |
-| Prop LSB fitted for the loop's stand-in, at the loop's time step | 15.9 ppm | 13.4 ppm | 9.4 ppm | loop |
-| Core power at 3.0 / 4.5 GHz | 0.63 / 0.74 mW | 0.47 / 0.56 mW | 0.89 / 1.00 mW | dco |
-| Highest frequency the band search visits | 4.88 GHz | 4.32 GHz | 5.74 GHz | dco |
+| Frozen-code drift at 4 GHz, +10 C / -10 C | -1.07 / +1.13 % | -0.64 / +0.68 % | -1.34 / +1.42 % | dco |
+| Band step in fine LSB, least and greatest | 16.8 / 18.3 | 17.1 / 18.6 | 16.6 / 17.9 | dco |
+| Fine LSB, greatest share of f | 0.220 % | 0.249 % | 0.185 % | dco |
+| Fine span, fewest band steps | 3.51 | 3.44 | 3.58 | dco |
+| Prop LSB at the code nearest 4 GHz | 14.3 ppm | 21.2 ppm | 9.4 ppm | dco |
+| Prop LSB fitted for the loop's stand-in, read after settling | 14.3 ppm | 21.5 ppm | 9.6 ppm | loop |
+| Core power at 3.0 / 4.5 GHz | 0.63 / 0.73 mW | 0.47 / 0.56 mW | 0.89 / 1.01 mW | dco |
+| Highest frequency the band search visits | 4.89 GHz | 4.33 GHz | 5.74 GHz | dco |
 | Highest frequency counted right (the sweep's top) | at least 8.09 GHz | at least 8.09 GHz | at least 8.09 GHz | divider |
 | DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
 | Arbiter's worst decision time | 69 ps | 107 ps | 50 ps | detector |
 
-The two prop LSB figures disagree by up to 1.8 times at tt (the dco bench reads two periods at a step of
-T/60, the loop's fit 32 periods either side of a code step at the loop's 5 ps step), and the cause is not
-known yet; it is listed. The fine span and the flatness of the band step fall short of the plan's 3.5 steps and 10 %, because
-single bands read 0.2 to 0.3 % off in the dco bench's two-period window; the band span of 3.9 to 1 is
-missed at tt (3.55) and ff (3.10) while both end targets hold. These and the drift, which is above the
-0.9 % per 10 C that the re-centring rule assumes, are listed in signoff/pending. The RTL loop harness
+The fine span misses the plan's 3.5 band steps at ss (3.44, where band 0's step is 18.6 fine LSB), and
+the band span of 3.9 to 1 is missed at tt (3.55) and ff (3.10), while both end targets hold; the band step
+is flat within 10 % at every corner. These and the drift, which is above the 0.9 % per 10 C that the
+re-centring rule assumes at tt and ff, are listed in signoff/pending. The RTL loop harness
 (model: Verilated logic around an ideal phase model, `make test`) settles from 200 ps and 2 fine LSB in
 61 to 86 cycles, and from 2 ns in 170 to 219 cycles, over the 155 that the plan states (six listed
 misses).
 
-The whole lock run on transistors (`make loop`) costs about 23 CPU seconds a reference cycle at tt on
-these netlists. Its one run at tt stopped with "timestep too small" at 189 ns, before the loop decks took
-the dco bench's abstol and vntol, and it has not been run since, so no whole-run figure is given here.
+The whole lock run on transistors (`make loop`) was run once at tt on these netlists at the 2 ps step,
+and its log is not kept. It cost 33 CPU seconds a reference cycle; after 14 minutes of tuning runs it was
+stopped by the bench's limit, then 90 minutes, at its 130th of 150 cycles, so no whole-run figure is given. The whole
+run would take about 100 minutes a corner, over the 30 that allow it in CI, so the loop bench runs the
+stand-in pair at every corner.
 
 ![Lock transients of the settling runs](doc/plots/lock.png)
 
@@ -121,11 +122,11 @@ the dco bench's abstol and vntol, and it has not been run since, so no whole-run
 ```
 make loop      # whole lock run on transistors at the typical corner, with its progress every 15 s
 make check     # unit tests, then the whole sign-off, then the open items
-make plots     # tuning curves from the dco bench at three corners
+make plots     # tuning curves and lock transients from the dco and loop benches (needs gnuplot)
 ```
 
 `make loop` runs the whole transistor lock run through `signoff sim` and prints every row of the loop
-bench. It costs about an hour of CPU.
+bench. It takes about 100 minutes.
 
 `make check` is the test command that CI runs (`.ci/run`), after installing what it uses.
 
@@ -139,26 +140,26 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 ## Run time
 
-Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above.
-`signoff run` puts every bench at every corner into one pool of eight single-core runs, in the order of
-the rows, so the loop bench starts last and its ff corner sets the end. For its first 20 minutes another
-job shared the machine, which stretched the dco and divider runs. The core holds about 860 BSIM-CMG
-devices.
+Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
+commit 02b2251 with an empty HOME. `signoff run` puts every bench at every corner into one pool of
+single-core runs, in the order of the rows, so the loop bench starts last and its ff corner sets the end.
+The dco bench runs its own ngspice runs side by side, one a core, so it shares the machine with the
+other benches in its first 25 minutes. The core holds about 860 BSIM-CMG devices.
 
 | Bench | tt | ss | ff | CPU minutes a corner, as the bench prints them |
 |---|---|---|---|---|
-| dco | 17 min | 20 min | 20 min | 24.1, 27.0, 23.3 (two ngspice runs at once) |
-| divider | 16 | 15 | 17 | |
-| detector | 12 | 12 | 11 | 12.3, 12.3, 11.1 |
-| offset | 9 | 8 | 7 | 8.6, 7.7, 7.2 |
-| phases | 9 | 9 | 9 | |
-| loop | 40 | 33 | 65 | |
+| dco | 22 min | 23 min | 25 min | 29.5, 33.0, 33.4 |
+| divider | 8 | 7 | 10 | |
+| detector | 6 | 6 | 10 | 6.3, 6.2, 10.4 |
+| offset | 8 | 8 | 7 | 7.6, 7.7, 7.4 |
+| phases | 9 | 8 | 8 | |
+| loop | 53 | 49 | 64 | |
 | logic | under 1 | | | |
-| Whole `.ci/run` | 92 minutes | | | |
+| Whole `.ci/run` | 85 minutes | | | |
 
-A transistor reference cycle of the loop costs 16 to 23 CPU seconds, and the behavioural settling run
-5 to 6. The whole lock run on transistors at tt (`make loop`) would take about an hour, so the loop
-bench runs the stand-in pair at every corner.
+In the loop bench a transistor reference cycle of the check runs costs 28 to 33 CPU seconds at the 2 ps
+step and a reference cycle of the behavioural settling run 4.9 to 9.6; the tuning runs before them take
+16 to 18 minutes a corner.
 
 ## Layout of the repository
 
