@@ -89,9 +89,9 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The check run's judge, reading the DCO's period over the first half of each FB cycle, saw wrong responses on 4 of 15 decisions at tt | The divider's load gives the ring's period a pattern that repeats every four DCO cycles (about 0.35 ps either way), so 2 ns windows scatter by about 95 ppm against the 67 ppm proportional step | Each response is read over the whole FB cycle of N periods after the decision, which scatters by about 18 ppm; the same tables then gave no wrong response |
 | A whole-code preset word let the first late decision drop the fine code by one unit for one CKD4 cycle (750 ppm) in the late check run | The integral step takes the word below the whole code, and the delta-sigma accumulator, starting at 0, misses its first carry | Each check run starts from a whole code plus just enough fraction that its integral steps neither cross the code nor add up to a carry within the run |
 | The check runs of the sign-off run judged wrong responses on 2 of 8 decisions at tt (late run) and at ss (early run), with every count right | At ss the rebuilt ring speeds up by about 350 ppm over its first three FB cycles whatever the decisions, so the first cycle is no settled idle reference. At tt the period swings by about 200 ppm a cycle once the decisions turn early, which fits a delta-sigma carry (inferred, since the run does not save the fine code). The tuned code also sits 575 to 667 ppm from the check runs' own frequency, because the tuning runs sample the ring 2 to 10 ns after it starts | Mended by the four rows below, whose causes were found in saved runs |
-| The whole lock run on transistors stopped with "timestep too small" at 189 ns at tt | The ring's fastest edges at the default 1 pA abstol, as in the dco bench | The loop decks take abstol 1e-9 and vntol 1e-5; the whole run has not been repeated |
+| The whole lock run on transistors stopped with "timestep too small" at 189 ns at tt | The ring's fastest edges at the default 1 pA abstol, as in the dco bench | The loop decks take abstol 1e-9 and vntol 1e-5; the repeated whole run at tt passed 189 ns and ran to its 130th cycle (see the row on its time limit below) |
 | A 16-period mean of the ring's period scattered by about 200 ppm from cycle to cycle in the tt check runs | At the loop's 5 ps step, trap scatters single ring periods by 0.8 ps and lengthens the period by 0.2 %; at 2 ps the scatter is 0.005 ps and the period is within 0.03 % of a 1 ps run (core at band 15, fine 32, tt) | Every loop run with the ring on transistors takes a 2 ps step; the behavioural runs keep 5 ps (2 ps at ff) |
-| At ss the ring's period fell by about 800 ppm over the first 16 ns after it started, whatever the codes, and the prop step read in the tuning runs was 2.5 times too small (8.2 against 21.5 ppm a code) | The plate of a switched-off bank capacitor starts from its initial state and settles as its switch leaks (the band bit 5 plate's mean falls from 0.29 V to 0.23 V over 16 ns at 125 C); the prop step was read 2 to 12 ns after the start | The check runs hold the logic and divider in reset for 16 ns while the ring runs at its preset codes, and the prop step is read after the same settling |
+| At ss the ring's period fell by about 800 ppm over the first 16 ns after it started, whatever the codes, and the prop step read in the tuning runs was 2.5 times too small (8.2 against 21.5 ppm a code) | The plate of a switched-off bank capacitor starts from its initial state and settles as its switch leaks (the band bit 5 plate's mean falls from 0.29 V to 0.23 V over 16 ns at 125 C); the prop step was read 2 to 12 ns after the start | The check runs hold the logic and divider in reset until 18 ns after the start (16 ns past the usual release) while the ring runs at its preset codes, and the prop step is read after the same settling |
 | The first comparison of a check run went unanswered, and the idle period was that of prop 24 | REF started only after FB had run alone for four cycles, so the detector still held FB's lone edge and the logic had acted on that stale early decision every cycle | The idle cycles run with the divider held in reset, so the detector sees no edge before the first comparison and prop stays at 16 |
 | The late check run saw a delta-sigma carry near its ninth decision at tt and ss, and a whole code sat up to 700 ppm off REF | The fraction that keeps the word above the code also accumulated during the idle cycles; rounding to a whole code drove the phase one way | The accumulator starts at the divider's release, and REF runs at the DCO's own settled frequency over N at the check code |
 | The dco bench read single bands 0.2 to 0.3 % off the smooth table and the prop LSB at 8.8 / 15.4 / 9.7 ppm | A T/60 step and two-period windows, and plates of band switches that had just opened | T/125 in four runs of 16 bands, 4-period table windows, 16-period prop windows with prop 0 read before and after prop 31, settling after the wake and after band switches open: band step 16.6 to 18.6 LSB, prop LSB 14.31 / 21.22 / 9.40 ppm |
