@@ -9,23 +9,29 @@ PDK_ROOT ?= /opt/pdk
 
 all: tools rtl
 
-# measurement tools
-tools: $(BUILD)/tools/loopmeas $(BUILD)/tools/test_measure
+# measurement library, one program a bench in meas/tools and one test a part in tests/meas
+MEAS_LIB     := $(wildcard meas/*.cpp)
+MEAS_HEADERS := $(wildcard meas/*.hpp)
+MEAS_TOOLS   := $(patsubst meas/tools/%.cpp,$(BUILD)/meas/%,$(wildcard meas/tools/*.cpp))
+MEAS_TESTS   := $(patsubst tests/meas/%.cpp,$(BUILD)/meas/%,$(wildcard tests/meas/*.cpp))
 
-$(BUILD)/tools/loopmeas: tools/loopmeas/main.cpp tools/loopmeas/measure.cpp tools/loopmeas/measure.hpp
-	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ tools/loopmeas/main.cpp tools/loopmeas/measure.cpp
+tools: $(MEAS_TOOLS) $(MEAS_TESTS)
 
-$(BUILD)/tools/test_measure: tests/meas/test_measure.cpp tools/loopmeas/measure.cpp tools/loopmeas/measure.hpp
+$(BUILD)/meas/%: meas/tools/%.cpp $(MEAS_LIB) $(MEAS_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ tests/meas/test_measure.cpp tools/loopmeas/measure.cpp
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_LIB)
+
+$(BUILD)/meas/test_%: tests/meas/test_%.cpp $(MEAS_LIB) $(MEAS_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_LIB)
 
 # logic
 include mk/rtl.mk
 
 # unit tests
+# Each test program takes the build folder, so that it can run the programs it tests.
 test: tools rtl rtl-test
-	$(BUILD)/tools/test_measure $(BUILD)/tools/loopmeas
+	@set -e; for test in $(MEAS_TESTS); do $$test $(BUILD)/meas; done
 
 # the whole lock run on transistors at the typical corner, with its progress every 15 s
 LOOP_TT := $(BUILD)/signoff/sistel.sim.loop/spec/loop/tt

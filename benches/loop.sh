@@ -55,7 +55,7 @@ fi
 div_m=$(( ratio >= 16 ? 1 : 0 ))
 div_s=$(( ratio - (div_m ? 16 : 12) ))
 
-loopmeas=$root/build/tools/loopmeas
+loopmeas=$root/build/meas/loopmeas
 cosim=$root/build/rtl/pll_ctrl_cosim.sp
 for file in "$loopmeas" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
     [ -f "$file" ] || { echo "loop: $file is missing; run make first" >&2; exit 1; }

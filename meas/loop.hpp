@@ -1,31 +1,12 @@
 // Loop-run measurements: phase error at the detector, frequency ratio, supply power, reference spur
 #pragma once
 
-#include <map>
-#include <stdexcept>
+#include "table.hpp"
+
 #include <string>
 #include <vector>
 
-namespace loopmeas {
-
-struct MeasureError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-// Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames
-struct Table {
-    std::vector<std::string> names;
-    std::vector<std::vector<double>> columns;
-
-    const std::vector<double>& column(const std::string& name) const;
-};
-
-Table read_table(const std::string& path);
-Table parse_table(const std::string& text);
-
-// Rising crossings of a threshold, linearly interpolated
-std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
-                                 double threshold);
+namespace meas {
 
 struct CycleError {
     double ref_time;
@@ -90,4 +71,4 @@ double mean_period(const std::vector<double>& out_edges, double start, int count
 
 Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings);
 
-}  // namespace loopmeas
+}  // namespace meas

@@ -1,5 +1,5 @@
 // Unit tests of the loop-run measurements on signals with known answers
-#include "../../tools/loopmeas/measure.hpp"
+#include "../../meas/loop.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -9,7 +9,7 @@
 #include <string>
 #include <vector>
 
-using namespace loopmeas;
+using namespace meas;
 
 namespace {
 
@@ -432,11 +432,12 @@ void test_check()
                  "check: a missing ratio fails");
 }
 
-void test_command(const char* binary)
+void test_command(const std::string& folder)
 {
-    std::string missing = std::string(binary) + " /nonexistent/loop.txt --vdd 0.7 2>/dev/null";
+    std::string binary = folder + "/loopmeas";
+    std::string missing = binary + " /nonexistent/loop.txt --vdd 0.7 2>/dev/null";
     expect(std::system(missing.c_str()) != 0, "the command fails on a missing file");
-    std::string no_vdd = std::string(binary) + " tests/cases/loopmeas_short.txt 2>&1 | grep -q 'supply voltage must be given'";
+    std::string no_vdd = binary + " tests/cases/loopmeas_short.txt 2>&1 | grep -q 'supply voltage must be given'";
     expect(std::system(no_vdd.c_str()) == 0, "the command fails without --vdd, for that reason");
 }
 
@@ -457,7 +458,7 @@ int main(int argc, char** argv)
     if (argc > 1)
         test_command(argv[1]);
     else
-        expect(false, "the path of the loopmeas command is given");
+        expect(false, "the folder of the loopmeas command is given");
     std::printf("loopmeas: %d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

@@ -1,5 +1,5 @@
 // loopmeas: figures of a closed-loop run from an ngspice wrdata table
-#include "measure.hpp"
+#include "../loop.hpp"
 
 #include <cstdio>
 #include <cstring>
@@ -20,15 +20,15 @@ int usage()
 
 int main(int argc, char** argv)
 {
-    loopmeas::Settings settings;
-    loopmeas::CheckSettings check_settings;
+    meas::Settings settings;
+    meas::CheckSettings check_settings;
     std::string table_path, csv_path;
 
     for (int i = 1; i < argc; ++i) {
         std::string arg = argv[i];
         auto value = [&]() -> std::string {
             if (i + 1 >= argc)
-                throw loopmeas::MeasureError(arg + " needs a value");
+                throw meas::MeasureError(arg + " needs a value");
             return argv[++i];
         };
         try {
@@ -67,8 +67,8 @@ int main(int argc, char** argv)
         return usage();
 
     try {
-        auto table = loopmeas::read_table(table_path);
-        auto figures = loopmeas::measure(table, settings);
+        auto table = meas::read_table(table_path);
+        auto figures = meas::measure(table, settings);
 
         if (!csv_path.empty()) {
             std::ofstream csv(csv_path);
@@ -77,7 +77,7 @@ int main(int argc, char** argv)
                 csv << k << "," << figures.cycles[k].ref_time * 1e9 << "," << figures.cycles[k].error * 1e12
                     << "\n";
             if (!csv)
-                throw loopmeas::MeasureError("cannot write " + csv_path);
+                throw meas::MeasureError("cannot write " + csv_path);
         }
 
         std::printf("lock_error_ps = %.4f\n", figures.lock_error_ps);
@@ -85,7 +85,7 @@ int main(int argc, char** argv)
         std::printf("power_mw = %.4f\n", figures.power_mw);
         std::printf("spur_dbc = %.2f\n", figures.spur_dbc);
         if (check_settings.ratio > 0) {
-            auto result = loopmeas::check(table, settings, check_settings);
+            auto result = meas::check(table, settings, check_settings);
             std::printf("count_errors = %d\n", result.count_errors);
             std::printf("sign_errors = %d\n", result.sign_errors);
             std::printf("judged_cycles = %d\n", result.judged);
