@@ -33,11 +33,13 @@ include mk/rtl.mk
 test: tools rtl rtl-test
 	@set -e; for test in $(MEAS_TESTS); do $$test $(BUILD)/meas; done
 
-# the whole lock run on transistors at the typical corner, with its progress every 15 s
-LOOP_TT := $(BUILD)/signoff/sistel.sim.loop/spec/loop/tt
+# the large acquisition on transistors at one corner (make loop CORNER=ss), with its progress every 30 s
+CORNER ?= tt
+LOOP_OUT := $(BUILD)/loop/$(CORNER)
 loop: all
-	@mkdir -p $(BUILD)
-	LOOP_RUN=transistor bash tools/loop_progress.sh $(LOOP_TT) $(BUILD)/loop_tt.out signoff sim signoff/sistel.toml loop --corner tt
+	@mkdir -p $(LOOP_OUT)
+	LOOP_RUN=acquisition bash tools/loop_progress.sh $(LOOP_OUT)/spec/loop/$(CORNER) $(BUILD)/loop_$(CORNER).out \
+	  signoff sim signoff/sistel.toml loop --corner $(CORNER) --out $(LOOP_OUT)
 
 # the whole sign-off, then what is still open
 check: test
@@ -48,23 +50,20 @@ check: test
 clean:
 	rm -rf $(BUILD)
 
-# plots; the PNG files are committed. The lock plot takes the loop bench's settling runs at three corners.
-LOCK := $(BUILD)/signoff/sistel.sim.loop/spec/loop
-LOCK_TABLES := $(LOCK)/tt/phase_error.csv $(LOCK)/ss/phase_error.csv $(LOCK)/ff/phase_error.csv
+# plots; the PNG files are committed. The lock plot takes make loop's acquisition runs at three corners.
+LOCK_TABLES := $(foreach corner,tt ss ff,$(BUILD)/loop/$(corner)/spec/loop/$(corner)/phase_error.csv)
 TUNING := $(BUILD)/signoff/sistel.sim.dco/spec/dco
 TUNING_TABLES := $(TUNING)/tt/tuning.txt $(TUNING)/ss/tuning.txt $(TUNING)/ff/tuning.txt
 
 plots: doc/plots/lock.png doc/plots/tuning.png
 
-doc/plots/lock.png: $(LOCK_TABLES) doc/plots/lock.gp
-	gnuplot -e "dir='$(LOCK)'; out='$@'" doc/plots/lock.gp
-
-$(LOCK_TABLES) &: benches/loop.sh benches/loop.sp benches/loop_tune.sp $(wildcard circuits/*.sp)
-	signoff sim signoff/sistel.toml loop
+doc/plots/lock.png: doc/plots/lock.gp
+	@for table in $(LOCK_TABLES); do [ -f $$table ] || { echo "$$table is missing: run make loop CORNER=tt, ss and ff"; exit 1; }; done
+	gnuplot -e "dir='$(BUILD)/loop'; out='$@'" doc/plots/lock.gp
 
 doc/plots/tuning.png: $(TUNING_TABLES) doc/plots/tuning.gp
 	gnuplot -e "dir='$(TUNING)'; out='$@'" doc/plots/tuning.gp
 
-# the DCO bench writes one tuning table a corner; its three corners run side by side
+# the DCO bench writes one tuning table a corner
 $(TUNING_TABLES) &: benches/dco.sh benches/dco_core.sp $(wildcard circuits/*.sp)
 	signoff sim signoff/sistel.toml dco

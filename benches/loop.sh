@@ -1,124 +1,90 @@
 #!/usr/bin/env bash
-# Loop bench: tuning runs on the core at this corner, then the closed-loop runs
+# Loop bench: tuning runs on the core at this corner, then one closed-loop run with every block on transistors
 set -euo pipefail
 
 root=$(pwd)
 dir=${SIGNOFF_DIR:?run this bench through signoff}
 vdd=${SIGNOFF_VDD:?}
+temp=${SIGNOFF_TEMP:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:-}
 
 # run choice
-# The whole lock run on transistors takes about 33 CPU seconds a reference cycle at tt at the 2 ps
-# step, about 85 minutes for its 150 cycles, against the 30 minutes a corner that CI allows it. So at
-# every corner two shorter runs stand in for it: a settling run with the behavioural DCO and divider
-# fitted at this corner, and ten transistor reference cycles started in lock, once 5 ps early and
-# once 5 ps late. LOOP_RUN=transistor runs the whole lock run (make loop).
-case "${LOOP_RUN:-}" in
-    "") mode=fallback ;;
-    fallback|transistor) mode=$LOOP_RUN ;;
-    *) echo "loop: LOOP_RUN must be fallback or transistor, not $LOOP_RUN" >&2; exit 1 ;;
+# The step run starts from the tuned word with REF 20 ps late and the acquisition gear's boost free,
+# and runs a fixed count of reference cycles. The acquisition run (make loop) starts 200 ps late with
+# the word 1.5 fine LSB off and runs 150.
+mode=${LOOP_RUN:-step}
+case "$mode" in
+    step) phase_ps=20; fine_offset=0; cycles=60 ;;
+    acquisition) phase_ps=200; fine_offset=1.5; cycles=150 ;;
+    *) echo "loop: LOOP_RUN must be step or acquisition, not $mode" >&2; exit 1 ;;
 esac
-ratio=${LOOP_N:-16}
-cycles=${LOOP_CYCLES:-150}
-check_cycles=${LOOP_CHECK_CYCLES:-10}
-phase_ps=${LOOP_PHASE_PS:-200}
-check_phase_ps=${LOOP_CHECK_PHASE_PS:-5}
-fine_offset=${LOOP_FINE_OFFSET:-1.5}
+cycles=${LOOP_CYCLES:-$cycles}
+ratio=16
+window=${LOOP_WINDOW:-32}
 tref=4e-9
-t_release=2e-9
-# Largest time step. Runs with the ring on transistors take 2 ps: at 5 ps trap's error lengthens the
-# ring's period by 0.2 % and scatters single periods by 0.8 ps at tt, so a 16-period mean moves by
-# 200 ppm from cycle to cycle, more than a proportional step; at 2 ps it holds to a few ppm. Runs with
-# the behavioural DCO take 5 ps, except at ff, where the detector's fast edges abort a 5 ps step
-# (timestep too small).
-transistor_step=2p
-case "$corner" in
-    ff) behavioural_step=2p ;;
-    *) behavioural_step=5p ;;
-esac
-step_of() { if [ "$1" = transistor ]; then echo "$transistor_step"; else echo "$behavioural_step"; fi; }
-# Check runs hold the logic and divider in reset for this many reference cycles while the ring runs
-# at the preset codes: the off switches' plates settle for about 15 ns at ss after the ring starts
-check_idle=${LOOP_CHECK_IDLE:-4}
-check_release=$(awk -v r="$t_release" -v i="$check_idle" -v t="$tref" 'BEGIN {printf "%.4e", r + i * t}')
 
-integer() { [[ "$1" =~ ^-?[0-9]+$ ]]; }
-for value in "$ratio" "$cycles" "$check_cycles" "$check_idle"; do
-    integer "$value" || { echo "loop: '$value' is not a whole number" >&2; exit 1; }
-done
-if [ "$ratio" -lt 12 ] || [ "$ratio" -gt 18 ]; then
-    echo "loop: N = $ratio is outside 12 to 18" >&2
-    exit 1
-fi
+# Largest time step. At 5 ps trap's error lengthens the ring's period by 0.2 % and scatters single
+# periods by 0.8 ps at tt, more than a proportional step; 2 ps holds the period to a few ppm.
+max_step=${LOOP_STEP:-2p}
+
+# The logic and divider stay in reset for idle reference cycles after the ring starts. The plates
+# of switched-off bank capacitors settle through leakage, for about 15 ns in a hot ring (less than
+# 60 ppm is left after 8 ns) and within 3 ns otherwise, and the first comparison must find the ring
+# at its tuned frequency, which the fine run reads after the same settling.
+if awk -v t="$temp" 'BEGIN {exit !(t > 75)}'; then idle=2; settle=8e-9; else idle=1; settle=3e-9; fi
+t_release=$(awk -v i="$idle" -v t="$tref" 'BEGIN {printf "%.4e", 2e-9 + i * t}')
+
+[[ "$cycles" =~ ^[0-9]+$ ]] && [ "$cycles" -gt "$window" ] ||
+    { echo "loop: the run needs more than $window reference cycles, not '$cycles'" >&2; exit 1; }
 div_m=$(( ratio >= 16 ? 1 : 0 ))
 div_s=$(( ratio - (div_m ? 16 : 12) ))
+target=$(awk -v n="$ratio" 'BEGIN {print n * 0.25}')
 
 loopmeas=$root/build/meas/loopmeas
+looptune=$root/build/meas/looptune
 cosim=$root/build/rtl/pll_ctrl_cosim.sp
-for file in "$loopmeas" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
+for file in "$loopmeas" "$looptune" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
     [ -f "$file" ] || { echo "loop: $file is missing; run make first" >&2; exit 1; }
 done
 
 cd "$dir"
 : > progress.log
+: > cpu_seconds.txt
 progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
-progress "loop bench at ${corner:-?}, $mode runs"
+progress "loop bench at ${corner:-?}: $mode run of $cycles cycles at a $max_step step"
 
-spiceinit() {
-    cat <<EOF
-set num_threads=1
-set ng_nomodcheck
-set numdgt=10
-osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
-EOF
+{
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    echo "set numdgt=10"
     echo "set norefvalue"
-}
-spiceinit > .spiceinit
+    echo "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi"
+} > .spiceinit
 [ "$header" -ef header.spice ] || cp "$header" header.spice
 [ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
+for level in dco divider detector pll_core; do
+    echo ".include $root/circuits/$level.sp"
+done > levels.spice
 {
     echo ".include $root/benches/logic/pll_ctrl.sp"
     echo ".include $cosim"
 } > logic.spice
 
-# the including levels; a behavioural stand-in takes a level's name and ports
-ports_of() {
-    awk -v name="$2" '
-        $1 == ".subckt" && $2 == name {inside = 1; $1 = ""; $2 = ""; line = $0; next}
-        inside && /^\+/ {sub(/^\+/, ""); line = line " " $0; next}
-        inside {exit}
-        END {n = split(line, word, " "); for (i = 1; i <= n; i++) if (word[i] !~ /=/) printf "%s ", word[i]}
-    ' "$1"
-}
-write_levels() {
-    local dco_params=$1 divider_params=$2 level ports params
-    for level in dco divider detector pll_core; do
-        if [ -n "$dco_params" ] && { [ "$level" = dco ] || [ "$level" = divider ]; }; then
-            ports=$(ports_of "$root/circuits/$level.sp" "$level")
-            [ -n "$ports" ] || { echo "loop: no ports found for $level" >&2; exit 1; }
-            params=$dco_params
-            [ "$level" = divider ] && params=$divider_params
-            echo ".include $root/benches/models/${level}_behav.sp"
-            echo ".subckt $level $ports mis=0"
-            echo "Xstand_in $ports ${level}_behav $params"
-            echo ".ends $level"
-        else
-            echo ".include $root/circuits/$level.sp"
-        fi
-    done
-}
-write_levels "" "" > levels_transistor.spice
-
+# one ngspice run, which must reach its end; its CPU seconds go to cpu_seconds.txt
 ngspice_run() {
-    local deck=$1 log=$2
+    local deck=$1 log=$2 cpu
     ngspice -b "$deck" > "$log" 2>&1 || { echo "loop: ngspice failed on $deck, see $dir/$log" >&2; tail -n 20 "$log" >&2; exit 1; }
-    if grep -q -i -E "^(error|.*fatal)" "$log"; then
+    if grep -q -i -E "^(error|.*fatal)|timestep too small" "$log"; then
         echo "loop: ngspice reported an error on $deck, see $dir/$log" >&2
-        grep -i -E "error|fatal" "$log" | head -n 5 >&2
+        grep -i -E "error|fatal|too small" "$log" | head -n 5 >&2
         exit 1
     fi
+    grep -q "^end of run" "$log" || { echo "loop: $log does not reach its end" >&2; exit 1; }
+    cpu=$(awk '/^Total analysis time/ {print $NF}' "$log")
+    [ -n "$cpu" ] || { echo "loop: $log has no analysis time" >&2; exit 1; }
+    echo "$log $cpu" >> cpu_seconds.txt
 }
 value_of() {
     local found
@@ -126,134 +92,94 @@ value_of() {
     [ -n "$found" ] || { echo "loop: no $2 in $dir/$1" >&2; exit 1; }
     echo "$found"
 }
-
-# bank code sources for the tuning runs; prop "step" runs prop 0, then 31 from t_switch
 level() { if [ "$1" -ne 0 ]; then echo "{vdd}"; else echo 0; fi; }
-code_sources() {
-    local band=$1 fine=$2 prop=$3 bit
-    for bit in 0 1 2 3 4 5; do
-        echo "Vband$bit BAND$bit 0 $(level $(( (band >> bit) & 1 )))"
-    done
-    for bit in 0 1 2 3 4; do
-        if [ "$prop" = step ]; then
-            echo "Vprop$bit PROP$bit 0 pwl(0 0 {t_switch} 0 {t_switch+20p} {vdd})"
-        else
-            echo "Vprop$bit PROP$bit 0 $(level $(( (prop >> bit) & 1 )))"
-        fi
-    done
-    for bit in $(seq 0 63); do
-        echo "Vfine$bit FINE$bit 0 $(level $(( bit < fine )))"
-    done
-}
 
-# Period estimate in ps at a band, for the tuning runs' length: a straight line through the bands
-# measured so far at fine 32, or 600 ps (band 32 at ss) before any
-period_estimate() {
-    local band=$1 key points=""
-    for key in "${!tuned[@]}"; do
-        IFS=, read -r set other fine prop extra <<< "$key"
-        [ "$set" = transistor ] && [ "$fine" = 32 ] && [ "$prop" = 16 ] && [ -z "${extra:-}" ] || continue
-        points="$points $other:${tuned[$key]}"
-    done
-    echo "$points" | awk -v b="$band" '
+# A tuning run holds each code of a schedule ("band fine settle duration periods") in turn, from
+# start seconds on, and reads its frequency over every whole period of the duration after settle
+# seconds, at least the given periods. Leaves points_NAME.txt with "band fine f_ghz" rows.
+tuning_run() {
+    local name=$1 schedule=$2 start=$3
+    awk -v start="$start" '
         {
-            for (i = 1; i <= NF; i++) {
-                split($i, pair, ":"); n++; x[n] = pair[1]; y[n] = 1000 / pair[2]
+            printf "%d %d %.6e %.6e %d\n", $1, $2, start + $3, start + $3 + $4, $5
+            start += $3 + $4
+        }' "$schedule" > "windows_$name.txt"
+    awk -v vdd="$vdd" '
+        function bit(value, k) { return int(value / 2 ^ k) % 2 }
+        function source(name, node, kind, k,    line, s, last, level) {
+            line = "V" name " " node " 0 pwl("
+            for (s = 1; s <= n; s++) {
+                level = (kind == "band") ? bit(band[s], k) : (k < fine[s]) ? 1 : 0
+                if (s == 1) line = line "0 " level * vdd
+                else if (level != last) line = line sprintf(" %.6e %g %.6e %g", start[s] - 20e-12, last * vdd, start[s], level * vdd)
+                last = level
             }
+            print line ")"
         }
+        { n++; band[n] = $1; fine[n] = $2; start[n] = (n == 1) ? 0 : previous; previous = $4 }
         END {
-            if (n == 0) { print 600; exit }
-            if (n == 1) { print y[1] * (1 + b / 20) / (1 + x[1] / 20); exit }
-            for (i = 1; i <= n; i++) { sx += x[i]; sy += y[i]; sxx += x[i] * x[i]; sxy += x[i] * y[i] }
-            slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
-            if (!(slope > 0)) slope = y[1] / 20
-            print (sy - slope * sx) / n + slope * b
-        }'
+            print "* generated by benches/loop.sh"
+            for (k = 0; k < 6; k++) source("band" k, "BAND" k, "band", k)
+            for (k = 0; k < 64; k++) source("fine" k, "FINE" k, "fine", k)
+            for (k = 0; k < 5; k++) print "Vprop" k " PROP" k " 0 " ((k == 4) ? "{vdd}" : "0")
+        }' "windows_$name.txt" > code_sources.spice
+    {
+        echo "* generated by benches/loop.sh: tuning run $name"
+        echo ".param max_step=$max_step t_release=$t_release t_stop=$(awk 'END {printf "%.6e", $4}' "windows_$name.txt")"
+        echo "Vdiv_m DIV_M 0 $(level "$div_m")"
+        echo "Vdiv_s0 DIV_S0 0 $(level $(( div_s & 1 )))"
+        echo "Vdiv_s1 DIV_S1 0 $(level $(( (div_s >> 1) & 1 )))"
+    } > tune_params.spice
+    ngspice_run "$root/benches/loop_tune.sp" "tune_$name.log"
+    mv tune.txt "tune_$name.txt"
+    "$looptune" frequencies "tune_$name.txt" "windows_$name.txt" --vdd "$vdd" > "points_$name.txt"
+    progress "tuning run $name: $(tr '\n' ';' < "points_$name.txt")"
 }
 
-# f in GHz of a level set at a band, fine and prop code; sets f_at, f_step (prop "step" only) and
-# tune_log (no subshell, so a failure stops the bench). Each code runs 16 periods after 8 to settle:
-# at 2 ps steps a 16-period mean holds to a few ppm.
-declare -A tuned
-frequency() {
-    local level_set=$1 band=$2 fine=$3 prop=${4:-16} settle=${5:-0}
-    local key="$level_set,$band,$fine,$prop" estimate t_stop t_switch=0
-    tune_log="tune_${level_set}_${band}_${fine}_${prop}.log"
-    if [ "$settle" != 0 ]; then
-        key="$key,settled"
-        tune_log="tune_${level_set}_${band}_${fine}_${prop}_settled.log"
-    fi
-    if [ -z "${tuned[$key]:-}" ]; then
-        estimate=$(period_estimate "$band")
-        t_stop=$(awk -v s="$settle" -v p="$estimate" 'BEGIN {printf "%.4e", s + 0.5e-9 + 28 * 1.3 * p * 1e-12}')
-        if [ "$prop" = step ]; then
-            t_switch=$t_stop
-            t_stop=$(awk -v t="$t_switch" -v p="$estimate" 'BEGIN {printf "%.4e", t + 28 * 1.3 * p * 1e-12}')
-        fi
-        cp "levels_$level_set.spice" levels.spice
-        code_sources "$band" "$fine" "$prop" > code_sources.spice
-        {
-            echo "* $level_set, band $band, fine $fine, prop $prop"
-            echo ".param max_step=$(step_of "$level_set") t_stop=$t_stop t_switch=$t_switch t_settle=$settle"
-        } > tune_params.spice
-        ngspice_run "$root/benches/loop_tune.sp" "$tune_log"
-        tuned[$key]=$(value_of "$tune_log" tune_f_ghz)
-        if [ "$prop" = step ]; then
-            awk -v t="$(value_of "$tune_log" tune_t1)" -v s="$t_switch" 'BEGIN {exit !(t < s)}' || {
-                echo "loop: the first code's window in $tune_log runs past the switch" >&2
-                exit 1
-            }
-            tuned[$key,step]=$(value_of "$tune_log" step_f_ghz)
-        fi
-        progress "tuning run: $level_set, band $band, fine $fine, prop $prop, from $settle s: ${tuned[$key]} GHz ${tuned[$key,step]:-}"
-    fi
-    f_at=${tuned[$key]}
-    f_step=${tuned[$key,step]:-}
-}
-
-# fine code for the target in a band: straight line through two codes; sets fine_code
-target=$(awk -v n="$ratio" 'BEGIN {print n * 0.25}')
-fine_for_target() {
-    local level_set=$1 band=$2 f_low
-    frequency "$level_set" "$band" 20
-    f_low=$f_at
-    frequency "$level_set" "$band" 44
-    fine_code=$(awk -v a="$f_low" -v b="$f_at" -v t="$target" 'BEGIN {printf "%.4f", 20 + 24 * (a - t) / (a - b)}')
-    if awk -v c="$fine_code" 'BEGIN {exit !(c < 2 || c > 62)}'; then
-        echo "loop: the fine code for $target GHz in band $band is $fine_code, outside the bank" >&2
-        exit 1
-    fi
-}
-word_of() { awk -v c="$1" 'BEGIN {printf "%d", c * 65536 + 0.5}'; }
-
-# preset band on transistors: nearest to the target with the fine bank at mid-scale; f falls as the
-# band rises
-highest_band=63
-above() { awk -v f="$1" -v t="$target" 'BEGIN {exit !(f >= t)}'; }
-low=0
-high=$highest_band
-while [ "$low" -lt "$high" ]; do
-    mid=$(( (low + high + 1) / 2 ))
-    frequency transistor "$mid" 32
-    if above "$f_at"; then low=$mid; else high=$(( mid - 1 )); fi
+# coarse run from the wake: bands 0, 32 and 63 at fine 8 and 56, each held long enough for two
+# periods at the slowest corner
+: > schedule_coarse.txt
+for band in 0 32 63; do
+    duration=$(awk -v b="$band" 'BEGIN {printf "%.4e", (0.75 + 1.9 * b / 63) * 1e-9}')
+    echo "$band 8 2e-10 $duration 2" >> schedule_coarse.txt
+    echo "$band 56 2e-10 $duration 2" >> schedule_coarse.txt
 done
-band=$low
-frequency transistor "$band" 32
-f_band=$f_at
-if [ "$band" -lt "$highest_band" ] && above "$f_band"; then
-    frequency transistor $(( band + 1 )) 32
-    nearer=$(awk -v a="$f_band" -v b="$f_at" -v t="$target" 'BEGIN {print (t - b < a - t) ? 1 : 0}')
-    [ "$nearer" = 1 ] && band=$(( band + 1 ))
-fi
-fine_for_target transistor "$band"
-transistor_fine=$fine_code
+tuning_run coarse schedule_coarse.txt 3e-10
+"$looptune" band points_coarse.txt --target "$target" --highest 63 --mid 32 > choice.txt
+band=$(value_of choice.txt band)
+estimate=$(value_of choice.txt fine)
 
+# Fine run from the settling time: two codes 12 apart around the estimate, at least 16 periods each (one
+# whole divider cycle), in the chosen band, or in its neighbour where the code falls outside 8 to
+# 56. A band step is about 17 fine LSB.
+duration=$(awk -v t="$target" 'BEGIN {printf "%.4e", 17.5e-9 / t}')
+for attempt in 1 2; do
+    low=$(awk -v c="$estimate" 'BEGIN {c = int(c + 0.5) - 6; if (c < 2) c = 2; if (c > 50) c = 50; print c}')
+    {
+        echo "$band $low 0 $duration 16"
+        echo "$band $(( low + 12 )) 3e-10 $duration 16"
+    } > "schedule_fine$attempt.txt"
+    tuning_run "fine$attempt" "schedule_fine$attempt.txt" "$settle"
+    "$looptune" fine "points_fine$attempt.txt" --target "$target" > "fine$attempt.txt"
+    fine=$(value_of "fine$attempt.txt" fine)
+    awk -v c="$fine" 'BEGIN {exit !(c >= 8 && c <= 56)}' && break
+    [ "$attempt" -eq 1 ] || { echo "loop: the fine code for $target GHz is $fine in band $band, outside 8 to 56" >&2; exit 1; }
+    if awk -v c="$fine" 'BEGIN {exit !(c < 8)}'; then
+        band=$(( band - 1 )); estimate=$(awk -v c="$fine" 'BEGIN {print c + 17}')
+    else
+        band=$(( band + 1 )); estimate=$(awk -v c="$fine" 'BEGIN {print c - 17}')
+    fi
+    [ "$band" -ge 0 ] && [ "$band" -le 63 ] || { echo "loop: no band holds $target GHz" >&2; exit 1; }
+    progress "fine code $fine lies outside 8 to 56; band $band next"
+done
+preset=$(awk -v c="$fine" -v o="$fine_offset" 'BEGIN {printf "%.4f", c + o}')
+word=$(awk -v c="$preset" 'BEGIN {printf "%d", c * 65536 + 0.5}')
+
+# parameters and preset codes of the closed-loop deck
 loop_params() {
-    local ref_on=$1 t_ref0=$2 t_stop=$3 word=$4 step=$5 release=$6 period=$7 bit
-    cat <<EOF
-* generated by benches/loop.sh
-.param ref_on=$ref_on t_ref0=$t_ref0 t_stop=$t_stop t_release=$release max_step=$step tref=$period
-EOF
+    local ref_on=$1 t_ref0=$2 t_stop=$3 bit
+    echo "* generated by benches/loop.sh"
+    echo ".param ref_on=$ref_on t_ref0=$t_ref0 t_stop=$t_stop t_release=$t_release max_step=$max_step tref=$tref"
     for bit in 0 1 2 3 4 5; do
         echo "Vpre_band$bit PRE_BAND$bit 0 $(level $(( (band >> bit) & 1 )))"
     done
@@ -268,185 +194,33 @@ EOF
     echo "Vpre_enable PRE_ENABLE 0 pwl(0 0 100p 0 120p {vdd})"
 }
 
-# One closed-loop run of a level set. The ring runs at the preset codes with the logic and divider in
-# reset for idle reference cycles beyond t_release; a probe with REF held low then finds the first FB
-# edge, and REF is placed the given phase ahead of it, with the given period. A probe serves every run
-# with the same whole fine code and release, since no fraction used here carries before that edge.
-# Leaves NAME.txt, NAME.log, run_stop, run_cpu (CPU seconds a reference cycle) and run_cpu_total.
-declare -A probed
-loop_run() {
-    local name=$1 level_set=$2 word=$3 phase=$4 count=$5 idle=${6:-0} period=${7:-$tref}
-    local key release t_probe fb_first t_ref0 t_stop cpu step
-    step=$(step_of "$level_set")
-    release=$(awk -v r="$t_release" -v i="$idle" -v t="$tref" 'BEGIN {printf "%.4e", r + i * t}')
-    cp "levels_$level_set.spice" levels.spice
-    key="$level_set,$(( word >> 16 )),$release"
-    if [ -z "${probed[$key]:-}" ]; then
-        t_probe=$(awk -v r="$release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 3e-9 + n * 0.25e-9}')
-        loop_params 0 1e-9 "$t_probe" "$word" "$step" "$release" "$tref" > loop_params.spice
-        ngspice_run "$root/benches/loop.sp" "probe_$name.log"
-        probed[$key]=$(value_of "probe_$name.log" fb_first)
-        progress "probe for $name: first FB edge at ${probed[$key]} s"
-    fi
-    fb_first=${probed[$key]}
+# Probe with REF held low for the first FB edge after the release, against which REF is placed.
+# The word's fraction does not act before that edge, so the probe holds for the loop run.
+t_probe=$(awk -v r="$t_release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 0.5e-9 + n * 0.25e-9}')
+loop_params 0 1e-9 "$t_probe" > loop_params.spice
+ngspice_run "$root/benches/loop.sp" probe.log
+fb_first=$(value_of probe.log fb_first)
+progress "probe: first FB edge at $fb_first s"
 
-    # REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
-    t_ref0=$(awk -v f="$fb_first" -v p="$phase" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
-    t_stop=$(awk -v r="$t_ref0" -v c="$count" -v t="$period" 'BEGIN {printf "%.6e", r + (c + 0.5) * t}')
-    loop_params 1 "$t_ref0" "$t_stop" "$word" "$step" "$release" "$period" > loop_params.spice
-    cp loop_params.spice "params_$name.spice"
-    progress "$name run started: $count reference cycles of $period s to $t_stop s, progress in $dir/$name.log"
-    ngspice_run "$root/benches/loop.sp" "$name.log"
-    mv loop.txt "$name.txt"
-    run_stop=$t_stop
-    cpu=$(awk '/^Total analysis time/ {print $NF}' "$name.log")
-    [ -n "$cpu" ] || { echo "loop: $name.log has no analysis time" >&2; exit 1; }
-    run_cpu_total=$cpu
-    run_cpu=$(awk -v c="$cpu" -v s="$t_stop" -v t="$period" 'BEGIN {printf "%.2f", c / (s / t)}')
-    progress "$name run done, $cpu CPU seconds, $run_cpu a reference cycle"
-}
+# the closed loop; REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
+t_ref0=$(awk -v f="$fb_first" -v p="$phase_ps" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
+t_stop=$(awk -v r="$t_ref0" -v c="$cycles" -v t="$tref" 'BEGIN {printf "%.6e", r + (c - 0.5) * t}')
+loop_params 1 "$t_ref0" "$t_stop" > loop_params.spice
+cp loop_params.spice params_loop.spice
+progress "loop run started: $cycles reference cycles to $t_stop s, progress in $dir/loop.log"
+ngspice_run "$root/benches/loop.sp" loop.log
+loop_cpu=$(awk '$1 == "loop.log" {print $2}' cpu_seconds.txt)
+progress "loop run done, $loop_cpu CPU seconds"
 
-measure() {
-    "$loopmeas" "$1.txt" --vdd "$vdd" --ref ref --fb fb --out ph0 --supply isupply --until "$run_stop" \
-        --csv "phase_error_$1.csv" "${@:2}" > "figures_$1.txt"
-}
-figure() { value_of "figures_$1.txt" "$2"; }
+"$loopmeas" loop.txt --vdd "$vdd" --ref ref --fb fb --out ph0 --supply isupply --window "$window" \
+    --until "$t_stop" --csv phase_error.csv > figures.txt
 
+echo "# every figure: one run with every block on transistors, $mode run from $phase_ps ps late, word $fine_offset fine LSB off" >&2
+cat figures.txt
 echo "preset_band = $band"
-echo "tuned_fine = $transistor_fine"
-
-if [ "$mode" = transistor ]; then
-    preset=$(awk -v c="$transistor_fine" -v o="$fine_offset" 'BEGIN {printf "%.4f", c + o}')
-    loop_run lock transistor "$(word_of "$preset")" "$phase_ps" "$cycles"
-    lock_cpu=$run_cpu_total
-    measure lock
-    cp phase_error_lock.csv phase_error.csv
-    echo "# every figure: whole lock run on transistors, $cycles cycles from $phase_ps ps" >&2
-    cat figures_lock.txt
-    echo "preset_fine = $preset"
-    echo "cpu_s_per_ref_cycle = $run_cpu"
-    echo "lock_run_cpu_min = $(awk -v c="$lock_cpu" 'BEGIN {printf "%.1f", c / 60}')"
-    echo "bench_wall_min = $(( (SECONDS + 30) / 60 ))"
-    progress "done"
-    exit 0
-fi
-
-# DCO stand-in fitted at this corner: period in ps linear in band, fine and prop, through the band's
-# own points, the nearest other band measured, and the prop bank's two ends. The prop step is read
-# after the ring has settled like the check runs' ring, since at ss the start-up drift over one window
-# is as large as the whole prop range.
-period() { awk -v f="$1" 'BEGIN {printf "%.6f", 1000 / f}'; }
-neighbour=""
-for key in "${!tuned[@]}"; do
-    IFS=, read -r level_set other fine prop extra <<< "$key"
-    [ "$level_set" = transistor ] && [ "$fine" = 32 ] && [ "$prop" = 16 ] && [ -z "${extra:-}" ] && [ "$other" != "$band" ] || continue
-    if [ -z "$neighbour" ] || [ $(( (other - band) ** 2 )) -lt $(( (neighbour - band) ** 2 )) ]; then
-        neighbour=$other
-    fi
-done
-[ -n "$neighbour" ] || { echo "loop: no second band was measured for the fit" >&2; exit 1; }
-frequency transistor "$band" 32 16
-p32=$(period "$f_at")
-delay_log=$tune_log
-frequency transistor "$band" 32 step "$check_release"
-p_prop0=$(period "$f_at")
-p_prop31=$(period "$f_step")
-p20=$(period "${tuned[transistor,$band,20,16]}")
-p44=$(period "${tuned[transistor,$band,44,16]}")
-pn=$(period "${tuned[transistor,$neighbour,32,16]}")
-dco_params=$(awk -v p20="$p20" -v p44="$p44" -v p32="$p32" -v pn="$pn" -v b="$band" -v n="$neighbour" \
-    -v a="$p_prop0" -v z="$p_prop31" '
-    BEGIN {
-        wf = (p44 - p20) / 24; wb = (pn - p32) / (n - b); wp = (z - a) / 31
-        t0 = p32 - wb * b - wf * 32 - wp * 16
-        printf "t0=%.5f wb0=%.5f wb1=%.5f wb2=%.5f wb3=%.5f wb4=%.5f wb5=%.5f wf=%.6f wp=%.7f curve=0",
-            t0, wb, 2 * wb, 4 * wb, 8 * wb, 16 * wb, 32 * wb, wf, wp
-    }')
-prop_lsb_ppm=$(awk -v a="$p_prop0" -v z="$p_prop31" -v p="$p32" 'BEGIN {printf "%.3f", (z - a) / 31 / p * 1e6}')
-awk -v v="$prop_lsb_ppm" 'BEGIN {exit !(v > 0)}' || {
-    echo "loop: the prop bank does not lower f as its code rises ($prop_lsb_ppm ppm per LSB)" >&2
-    exit 1
-}
-
-# divider stand-in with the delays measured at this corner
-divider_params=""
-for name in fb_rise_delay fb_fall_delay ckd4_delay tc_delay; do
-    delay=$(value_of "$delay_log" "${name}_ps")
-    awk -v d="$delay" 'BEGIN {exit !(d > 0 && d < 250)}' || {
-        echo "loop: $name of $delay ps in $delay_log is not a divider delay" >&2
-        exit 1
-    }
-    divider_params="$divider_params $name=${delay}p"
-done
-write_levels "$dco_params" "${divider_params# }" > levels_behavioural.spice
-progress "stand-ins at this corner: $dco_params;$divider_params"
-
-# settling run: behavioural DCO and divider, transistor detector, Verilated logic
-fine_for_target behavioural "$band"
-settling_preset=$(awk -v c="$fine_code" -v o="$fine_offset" 'BEGIN {printf "%.4f", c + o}')
-loop_run settling behavioural "$(word_of "$settling_preset")" "$phase_ps" "$cycles"
-settling_cpu=$run_cpu
-measure settling
-cp phase_error_settling.csv phase_error.csv
-
-# Check runs: every block on transistors, started in lock once the ring has settled, FB a few ps
-# late and then early, each decision judged by the DCO's period against the idle FB cycle before
-# the first comparison. The fine word holds a whole code, so the delta-sigma modulator holds it too,
-# and REF runs at the DCO's own frequency over N at that code, read after the same settling: at 4 GHz
-# a whole code can sit 700 ppm off, which would drive the phase one way within two cycles. The
-# fraction starts where integral steps (2^-9 LSB each) in the expected direction neither cross the
-# code, which drops a carry for one CKD4 cycle, nor add up to a carry within the run (4 x 2^-9 x 55
-# < 1 after ten steps): the late run starts above the code, the early run on it.
-check_code=$(awk -v c="$transistor_fine" 'BEGIN {printf "%d", c + 0.5}')
-frequency transistor "$band" "$check_code" 16 "$check_release"
-check_tref=$(awk -v f="$f_at" -v n="$ratio" 'BEGIN {printf "%.6e", n / (f * 1e9)}')
-check_word() {
-    if [ "$1" = late ]; then
-        echo $(( check_code * 65536 + (check_cycles + 1) * 128 ))
-    else
-        echo $(( check_code * 65536 ))
-    fi
-}
-count_errors=0
-sign_errors=0
-judged=0
-smallest=""
-for side in late early; do
-    phase=$check_phase_ps
-    [ "$side" = early ] && phase=$(awk -v p="$check_phase_ps" 'BEGIN {print -p}')
-    loop_run "check_$side" transistor "$(check_word "$side")" "$phase" "$check_cycles" "$check_idle" "$check_tref"
-    measure "check_$side" --window $(( check_cycles - 2 )) --check "$ratio"
-    for name in count_errors sign_errors judged_cycles; do
-        integer "$(figure "check_$side" "$name")" || { echo "loop: $name of check_$side is not a whole number" >&2; exit 1; }
-    done
-    count_errors=$(( count_errors + $(figure "check_$side" count_errors) ))
-    sign_errors=$(( sign_errors + $(figure "check_$side" sign_errors) ))
-    judged=$(( judged + $(figure "check_$side" judged_cycles) ))
-    change=$(figure "check_$side" smallest_change_ppm)
-    smallest=$(awk -v a="${smallest:-$change}" -v b="$change" 'BEGIN {print (b < a) ? b : a}')
-done
-
-echo "# lock_error_ps, lock_ratio: settling run, behavioural DCO and divider fitted at this corner" >&2
-echo "# power_mw, spur_dbc: check run started $check_phase_ps ps late; check_*: both check runs, each decision judged by the DCO's period" >&2
-echo "lock_error_ps = $(figure settling lock_error_ps)"
-echo "lock_ratio = $(figure settling lock_ratio)"
-echo "power_mw = $(figure check_late power_mw)"
-echo "spur_dbc = $(figure check_late spur_dbc)"
-echo "check_count_errors = $count_errors"
-echo "check_sign_errors = $sign_errors"
-echo "check_judged_cycles = $judged"
-echo "check_smallest_change_ppm = $smallest"
-echo "check_fine_code = $check_code"
-echo "check_ref_period_ps = $(awk -v t="$check_tref" 'BEGIN {printf "%.3f", t * 1e12}')"
-echo "prop_lsb_ppm = $prop_lsb_ppm"
-echo "settling_preset_fine = $settling_preset"
-echo "settling_cpu_s_per_ref_cycle = $settling_cpu"
-echo "cpu_s_per_ref_cycle = $run_cpu"
-echo "bench_wall_min = $(( (SECONDS + 30) / 60 ))"
+echo "tuned_fine = $fine"
+echo "preset_fine = $preset"
+echo "reference_cycles = $cycles"
+echo "cpu_s_per_ref_cycle = $(awk -v c="$loop_cpu" -v s="$t_stop" -v t="$tref" 'BEGIN {printf "%.2f", c / (s / t)}')"
+echo "cpu_minutes = $(awk '{s += $2} END {printf "%.1f", s / 60}' cpu_seconds.txt)"
 progress "done"
-
-# the stand-in holds only if the transistors count right and correct the right way
-if [ "$count_errors" -ne 0 ] || [ "$sign_errors" -ne 0 ] || [ "$judged" -lt "$check_cycles" ]; then
-    echo "loop: the transistor check runs fail: $count_errors wrong counts, $sign_errors wrong responses in $judged judged decisions" >&2
-    exit 1
-fi

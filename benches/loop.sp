@@ -8,7 +8,7 @@ SISTEL closed loop: core on transistors, loop logic Verilated in d_cosim
 * supply of the core; the logic's power comes from the flow
 Vdd VDD 0 {vdd}
 
-* reference (250 MHz but in the check runs) from an on-chip clock driver of about 200 ohm
+* 250 MHz reference from an on-chip clock driver of about 200 ohm
 Vref REF_SRC 0 pulse(0 {vdd*ref_on} {t_ref0} 20p 20p {tref/2-20p} {tref})
 Rref REF_SRC REF 200
 
@@ -60,6 +60,7 @@ wrdata loop.txt ref fb ph0 isupply
 let t_end = time[length(time) - 1]
 print t_end
 rusage time
+echo "end of run"
 quit
 .endc
 .end

@@ -9,23 +9,31 @@ namespace meas {
 std::vector<CycleError> phase_errors(const std::vector<double>& ref_edges,
                                      const std::vector<double>& fb_edges)
 {
+    if (ref_edges.size() < 2)
+        throw MeasureError("REF has fewer than 2 rising edges");
     if (fb_edges.empty())
         throw MeasureError("FB has no rising edge");
+
+    std::vector<double> intervals;
+    for (size_t k = 1; k < ref_edges.size(); ++k)
+        intervals.push_back(ref_edges[k] - ref_edges[k - 1]);
+    std::vector<double> sorted = intervals;
+    std::nth_element(sorted.begin(), sorted.begin() + sorted.size() / 2, sorted.end());
+    double tref = sorted[sorted.size() / 2];
+    for (size_t k = 0; k < intervals.size(); ++k)
+        if (std::fabs(intervals[k] / tref - 1) > 0.01)
+            throw MeasureError("REF interval of " + std::to_string(intervals[k] * 1e9) + " ns after the edge at " +
+                               std::to_string(ref_edges[k] * 1e9) + " ns against a period of " +
+                               std::to_string(tref * 1e9) + " ns: an edge is missing or extra");
+
     std::vector<CycleError> cycles;
     for (double ref : ref_edges) {
-        auto after = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref);
-        double best = 0.0;
-        bool found = false;
-        if (after != fb_edges.end()) {
-            best = *after - ref;
-            found = true;
-        }
-        if (after != fb_edges.begin()) {
-            double before = *(after - 1) - ref;
-            if (!found || std::fabs(before) < std::fabs(best))
-                best = before;
-        }
-        cycles.push_back({ref, best});
+        auto from = std::lower_bound(fb_edges.begin(), fb_edges.end(), ref - tref / 2);
+        auto to = std::upper_bound(fb_edges.begin(), fb_edges.end(), ref + tref / 2);
+        if (to - from != 1)
+            throw MeasureError(std::to_string(to - from) + " FB edges within half a reference period of the REF edge at " +
+                               std::to_string(ref * 1e9) + " ns, not one");
+        cycles.push_back({ref, *from - ref});
     }
     return cycles;
 }
@@ -168,70 +176,14 @@ Figures measure(const Table& table, const Settings& settings)
     return figures;
 }
 
-double mean_period(const std::vector<double>& out_edges, double start, int count)
+int settling_cycle(const std::vector<CycleError>& cycles, double bound)
 {
-    auto first = std::lower_bound(out_edges.begin(), out_edges.end(), start);
-    if (count < 1 || out_edges.end() - first <= count)
-        throw MeasureError("fewer than " + std::to_string(count) + " output periods after " +
-                           std::to_string(start * 1e9) + " ns");
-    return (*(first + count) - *first) / count;
-}
-
-Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings)
-{
-    if (check_settings.ratio < 1)
-        throw MeasureError("the division ratio must be given");
-    auto [ref_edges, fb_edges, out_edges] = edges_of(table, settings);
-    if (fb_edges.size() < 3)
-        throw MeasureError("FB has fewer than 3 rising edges");
-    if (ref_edges.size() < 2)
-        throw MeasureError("REF has fewer than 2 rising edges");
-
-    Check result;
-    for (size_t k = 0; k + 1 < fb_edges.size(); ++k) {
-        auto first = std::lower_bound(out_edges.begin(), out_edges.end(), fb_edges[k]);
-        auto next = std::lower_bound(out_edges.begin(), out_edges.end(), fb_edges[k + 1]);
-        if (next - first != check_settings.ratio)
-            ++result.count_errors;
-    }
-
-    // The logic applies a decision about 3 ns after its comparison at N = 16, so most of the FB
-    // cycle after the next FB edge runs on it. Whole FB cycles of N periods are read, because the
-    // divider's load gives the ring's period a pattern that repeats with the count. The N periods
-    // that end at the first compared FB edge run before any decision and give the idle period, so
-    // the run must let the ring run that long at its preset codes before the first comparison.
-    const int n = check_settings.ratio;
-    auto cycles = phase_errors(ref_edges, fb_edges);
-    double first_compared = cycles.front().ref_time + cycles.front().error;
-    auto idle_end = std::upper_bound(out_edges.begin(), out_edges.end(), first_compared);
-    if (idle_end - out_edges.begin() <= n)
-        throw MeasureError("no idle FB cycle of " + std::to_string(n) + " output periods before the first comparison");
-    double idle = (*(idle_end - 1) - *(idle_end - 1 - n)) / n;
-
-    bool first_judged = true;
-    for (size_t k = static_cast<size_t>(std::max(check_settings.skip, 0)); k < cycles.size(); ++k) {
-        const auto& cycle = cycles[k];
-        if (std::fabs(cycle.error) < check_settings.min_error)
-            continue;
-        double fb = cycle.ref_time + cycle.error;
-        auto next = std::upper_bound(fb_edges.begin(), fb_edges.end(), fb + 1e-12);
-        if (next == fb_edges.end())
-            continue;
-        auto from = std::lower_bound(out_edges.begin(), out_edges.end(), *next);
-        if (out_edges.end() - from <= n)
-            continue;
-        double change_ppm = (mean_period(out_edges, *next, n) / idle - 1) * 1e6;
-        // FB late asks for a faster DCO, so a shorter period
-        bool right = cycle.error > 0 ? change_ppm <= -check_settings.min_change_ppm
-                                     : change_ppm >= check_settings.min_change_ppm;
-        if (first_judged || std::fabs(change_ppm) < result.smallest_change_ppm)
-            result.smallest_change_ppm = std::fabs(change_ppm);
-        first_judged = false;
-        ++result.judged;
-        if (!right)
-            ++result.sign_errors;
-    }
-    return result;
+    if (cycles.empty())
+        throw MeasureError("no reference cycles");
+    int k = static_cast<int>(cycles.size());
+    while (k > 0 && std::fabs(cycles[k - 1].error) <= bound)
+        --k;
+    return k == static_cast<int>(cycles.size()) ? -1 : k;
 }
 
 }  // namespace meas

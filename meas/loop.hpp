@@ -13,7 +13,8 @@ struct CycleError {
     double error;  // t(FB) - t(REF): positive when FB lags
 };
 
-// Each REF edge paired with the nearest FB edge
+// Each REF edge paired with the one FB edge within half a reference period of it. REF must run at
+// one period and every REF edge must have exactly one FB edge, or the run is not measured.
 std::vector<CycleError> phase_errors(const std::vector<double>& ref_edges,
                                      const std::vector<double>& fb_edges);
 
@@ -50,25 +51,7 @@ double spur_dbc(const std::vector<double>& out_edges, double start, double stop,
 
 Figures measure(const Table& table, const Settings& settings);
 
-// A short run started in lock: the count of output cycles between FB edges, and whether the DCO's
-// period moved the right way after each decision
-struct Check {
-    int count_errors = 0;
-    int sign_errors = 0;
-    int judged = 0;
-    double smallest_change_ppm = 0.0;  // smallest period change of a judged decision, either sign
-};
-
-struct CheckSettings {
-    int ratio = 0;                  // output cycles expected between FB edges
-    int skip = 0;                   // first comparisons not judged
-    double min_error = 1e-12;       // smaller phase errors are not judged
-    double min_change_ppm = 10.0;   // a smaller change of the period is no response
-};
-
-// Mean output period over the `count` periods that start at the first rising edge from `start`
-double mean_period(const std::vector<double>& out_edges, double start, int count);
-
-Check check(const Table& table, const Settings& settings, const CheckSettings& check_settings);
+// First cycle from which every |error| stays within bound, or -1 when the last one is outside
+int settling_cycle(const std::vector<CycleError>& cycles, double bound);
 
 }  // namespace meas

@@ -1,5 +1,6 @@
 #include "table.hpp"
 
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <sstream>
@@ -14,8 +15,38 @@ const std::vector<double>& Table::column(const std::string& name) const
     throw MeasureError("no column named '" + name + "'");
 }
 
+namespace {
+
+// Digits after the point of a number as wrdata writes it (-d.ddde-dd), or -1 for any other form
+int mantissa_digits(const std::string& word)
+{
+    size_t i = (word[0] == '-') ? 1 : 0;
+    if (i + 2 >= word.size() || !std::isdigit(static_cast<unsigned char>(word[i])) || word[i + 1] != '.')
+        return -1;
+    size_t j = i + 2;
+    while (j < word.size() && std::isdigit(static_cast<unsigned char>(word[j])))
+        ++j;
+    int digits = static_cast<int>(j - i - 2);
+    if (digits < 1 || j + 3 > word.size() || (word[j] != 'e' && word[j] != 'E') ||
+        (word[j + 1] != '-' && word[j + 1] != '+'))
+        return -1;
+    size_t exponent = word.size() - j - 2;
+    if (exponent < 2 || exponent > 3)
+        return -1;
+    for (size_t k = j + 2; k < word.size(); ++k)
+        if (!std::isdigit(static_cast<unsigned char>(word[k])))
+            return -1;
+    return digits;
+}
+
+}  // namespace
+
+// Every value must have the form and the digits of the first one, so that a row cut inside its
+// last field fails rather than giving a shorter number.
 Table parse_table(const std::string& text)
 {
+    if (!text.empty() && text.back() != '\n')
+        throw MeasureError("the table does not end with a line end: its last row is cut");
     std::istringstream lines(text);
     std::string line;
     Table table;
@@ -33,6 +64,7 @@ Table parse_table(const std::string& text)
     table.columns.resize(table.names.size());
 
     size_t row = 1;
+    int digits = 0;
     while (std::getline(lines, line)) {
         ++row;
         std::istringstream words(line);
@@ -43,6 +75,12 @@ Table parse_table(const std::string& text)
             double value = std::strtod(word.c_str(), &end);
             if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
                 throw MeasureError("row " + std::to_string(row) + ": '" + word + "' is not a number");
+            int found = mantissa_digits(word);
+            if (digits == 0)
+                digits = found;
+            if (found < 1 || found != digits)
+                throw MeasureError("row " + std::to_string(row) + ": '" + word + "' is not written as " +
+                                   std::to_string(digits) + "-digit wrdata values are");
             values.push_back(value);
         }
         if (values.empty())

@@ -11,8 +11,7 @@ namespace {
 int usage()
 {
     std::cerr << "usage: loopmeas TABLE --vdd V [--ref NAME] [--fb NAME] [--out NAME] [--supply NAME]\n"
-                 "                [--window CYCLES] [--until SECONDS] [--csv FILE]\n"
-                 "                [--check N [--skip CYCLES] [--min-change-ppm PPM]]\n";
+                 "                [--window CYCLES] [--until SECONDS] [--csv FILE]\n";
     return 2;
 }
 
@@ -21,7 +20,6 @@ int usage()
 int main(int argc, char** argv)
 {
     meas::Settings settings;
-    meas::CheckSettings check_settings;
     std::string table_path, csv_path;
 
     for (int i = 1; i < argc; ++i) {
@@ -46,12 +44,6 @@ int main(int argc, char** argv)
                 settings.window = std::stoi(value());
             else if (arg == "--until")
                 settings.until = std::stod(value());
-            else if (arg == "--check")
-                check_settings.ratio = std::stoi(value());
-            else if (arg == "--skip")
-                check_settings.skip = std::stoi(value());
-            else if (arg == "--min-change-ppm")
-                check_settings.min_change_ppm = std::stod(value());
             else if (arg == "--csv")
                 csv_path = value();
             else if (arg.rfind("--", 0) == 0)
@@ -84,12 +76,14 @@ int main(int argc, char** argv)
         std::printf("lock_ratio = %.6f\n", figures.lock_ratio);
         std::printf("power_mw = %.4f\n", figures.power_mw);
         std::printf("spur_dbc = %.2f\n", figures.spur_dbc);
-        if (check_settings.ratio > 0) {
-            auto result = meas::check(table, settings, check_settings);
-            std::printf("count_errors = %d\n", result.count_errors);
-            std::printf("sign_errors = %d\n", result.sign_errors);
-            std::printf("judged_cycles = %d\n", result.judged);
-            std::printf("smallest_change_ppm = %.2f\n", result.smallest_change_ppm);
+
+        // settling: the cycle from which the error stays inside each bound; none when it never does
+        for (double bound_ps : {5.0, 10.0}) {
+            int cycle = meas::settling_cycle(figures.cycles, bound_ps * 1e-12);
+            if (cycle < 0)
+                std::fprintf(stderr, "loopmeas: the phase error is outside %.0f ps at the last cycle\n", bound_ps);
+            else
+                std::printf("settle_cycles_%.0fps = %d\n", bound_ps, cycle);
         }
     } catch (const std::exception& error) {
         std::cerr << "loopmeas: " << error.what() << "\n";

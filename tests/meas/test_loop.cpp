@@ -79,7 +79,6 @@ struct Run {
     double ref_high = tref / 2;
     double fb_high = 1e-9;
     std::vector<double> current;
-    std::vector<double> responses_ppm;  // period change after each cycle's decision, against idle
 };
 
 // 40 reference cycles, REF first rising at 1 ns; the window holds cycles 8 to 39
@@ -101,28 +100,6 @@ Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modu
     for (double t = first_out; t < first_ref + (cycles + 0.4) * tref; t += period)
         run.out_rises.push_back(t + modulation * std::sin(2 * M_PI * t / tref));
     return run;
-}
-
-// Cycle k's decision lands 0.3 ns before FB edge k + 1 and holds until the next one lands; the
-// output period follows it
-void apply_responses(Run& run, const std::vector<double>& responses_ppm)
-{
-    run.responses_ppm = responses_ppm;
-    double period = run.out_rises[1] - run.out_rises[0];
-    auto change_at = [&](double t) {
-        double ppm = 0;
-        for (size_t k = 0; k < responses_ppm.size() && k + 1 < run.fb_rises.size(); ++k)
-            if (t >= run.fb_rises[k + 1] - 0.3e-9)
-                ppm = responses_ppm[k];
-        return ppm;
-    };
-    double t = run.out_rises.front();
-    double stop = run.out_rises.back();
-    run.out_rises.clear();
-    while (t < stop) {
-        run.out_rises.push_back(t);
-        t += period * (1 + change_at(t) * 1e-6);
-    }
 }
 
 Table make_table(const Run& run)
@@ -262,15 +239,50 @@ void test_spur()
     expect(clean.spur_dbc < -90, "no spur without modulation");
 }
 
+void test_settling()
+{
+    // 20 ps late, closing by 2 ps a cycle, then within 1 ps
+    std::vector<double> errors;
+    for (int k = 0; k < cycles; ++k)
+        errors.push_back(k < 10 ? (20 - 2 * k) * 1e-12 : 0.5e-12 * (k % 2 ? 1 : -1));
+    auto figures = measure(make_table(base_run(errors)), settings());
+    expect(settling_cycle(figures.cycles, 5e-12) == 8, "settles within 5 ps from cycle 8");
+    expect(settling_cycle(figures.cycles, 10e-12) == 6, "settles within 10 ps from cycle 6");
+
+    // a late excursion moves the settling cycle past it, of either sign
+    auto late = errors;
+    late[30] = -6e-12;
+    expect(settling_cycle(measure(make_table(base_run(late)), settings()).cycles, 5e-12) == 31,
+           "an early excursion after settling counts");
+    late[30] = 6e-12;
+    expect(settling_cycle(measure(make_table(base_run(late)), settings()).cycles, 5e-12) == 31,
+           "a late excursion after settling counts");
+    auto last = errors;
+    last[cycles - 1] = 7e-12;
+    expect(settling_cycle(measure(make_table(base_run(last)), settings()).cycles, 5e-12) == -1,
+           "a last cycle outside the bound is not settled");
+}
+
 void test_bad_input()
 {
     expect_throw([] { read_table("/nonexistent/loop.txt"); }, "cannot read", "a missing file fails");
     expect_throw([] { parse_table(""); }, "no header line", "an empty file fails");
-    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1\n2e-12 x\n"); }, "is not a number", "a garbled number fails");
-    expect_throw([] { parse_table("time ref\n0 0\n1e-12 0.1 0.2\n2e-12 0.3\n"); }, "values for 2 columns",
+    const std::string head = " time ref\n 0.0000e+00  0.0000e+00\n 1.0000e-12  1.0000e-01\n";
+    expect(parse_table(head + " 2.0000e-12  2.0000e-01\n").columns[1].size() == 3, "a whole wrdata table is read");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  x\n"); }, "is not a number", "a garbled number fails");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  2.0000e-01  3.0000e-01\n"); }, "values for 2 columns",
                  "a row with too many values fails");
-    expect_throw([] { parse_table("time ref\n0 0\n1e-12 nan\n2e-12 0.3\n"); }, "is not a number", "a NaN fails");
-    expect_throw([] { parse_table("time ref\n0 0\n2e-12 0.1\n1e-12 0.3\n"); }, "time runs backwards", "time running backwards fails");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  nan\n"); }, "is not a number", "a NaN fails");
+    expect_throw([&] { parse_table(head + " 0.5000e-12  2.0000e-01\n"); }, "time runs backwards",
+                 "time running backwards fails");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  2.0000e-01"); }, "last row is cut",
+                 "a last row without its line end fails");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  2.00\n"); }, "is not written as",
+                 "a row cut inside its last field fails");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  2.0000e-0\n"); }, "is not written as",
+                 "a row cut inside an exponent fails");
+    expect_throw([&] { parse_table(head + " 2.0000e-12  2.000e-01\n"); }, "is not written as",
+                 "a value with a digit less fails");
 
     Table table = make_table(base_run(small_errors()));
     Settings wrong = settings();
@@ -294,142 +306,28 @@ void test_bad_input()
     std::fill(flat.columns[2].begin(), flat.columns[2].end(), 0.0);
     expect_throw([&] { measure(flat, settings()); }, "FB has no rising edge", "FB without edges fails");
 
+    // one FB edge missing: no figure from the neighbouring cycle's edge
+    auto errors = small_errors();
+    auto gap = base_run(errors);
+    gap.fb_rises.erase(gap.fb_rises.begin() + 20);
+    expect_throw([&] { measure(make_table(gap), settings()); }, "0 FB edges within half a reference period",
+                 "a missing FB edge fails");
+    auto extra = base_run(errors);
+    extra.fb_rises.insert(extra.fb_rises.begin() + 21, extra.fb_rises[20] + 1.5e-9);
+    expect_throw([&] { measure(make_table(extra), settings()); }, "2 FB edges within half a reference period",
+                 "an extra FB edge fails");
+
+    // one REF edge missing: no ratio over a window one cycle longer
+    auto no_ref = base_run(errors);
+    no_ref.ref_rises.erase(no_ref.ref_rises.begin() + 30);
+    no_ref.fb_rises.erase(no_ref.fb_rises.begin() + 30);
+    expect_throw([&] { measure(make_table(no_ref), settings()); }, "an edge is missing or extra",
+                 "a missing REF edge fails");
+
     Table reversed = table;
     for (auto& i : reversed.columns[4])
         i = -i;
     expect_throw([&] { measure(reversed, settings()); }, "delivers no power", "a supply current of the wrong sign fails");
-}
-
-std::vector<double> alternating(double size)
-{
-    std::vector<double> errors;
-    for (int k = 0; k < cycles; ++k)
-        errors.push_back(k % 2 ? -size : size);
-    return errors;
-}
-
-// 60 ppm, the acquisition gear's proportional step, the right way for each error
-std::vector<double> right_responses(const std::vector<double>& errors)
-{
-    std::vector<double> responses;
-    for (double e : errors)
-        responses.push_back(e > 0 ? -60.0 : 60.0);
-    return responses;
-}
-
-CheckSettings check_settings()
-{
-    CheckSettings s;
-    s.ratio = 16;
-    return s;
-}
-
-void test_mean_period()
-{
-    std::vector<double> edges;
-    for (int j = 0; j < 20; ++j)
-        edges.push_back(1e-9 + j * 250e-12 + (j % 2 ? 1e-15 : -1e-15));
-    expect_near(mean_period(edges, 0.9e-9, 16), 250e-12, 0.01e-15, "mean period of a known clock");
-    expect_near(mean_period(edges, 1.1e-9, 5), 250e-12 - 0.4e-15, 0.01e-15, "mean period from the first edge after the start");
-    expect_throw([&] { mean_period(edges, 1e-9, 19); }, "fewer than 19 output periods",
-                 "a mean period over too few edges fails");
-}
-
-// A check run: REF starts at 5 ns, so the ring runs idle for more than an FB cycle before the first
-// comparison
-Run check_run(const std::vector<double>& errors, const std::vector<double>& responses)
-{
-    auto run = base_run(errors, 16.0, 0.0, 5e-9);
-    apply_responses(run, responses);
-    return run;
-}
-
-void test_check()
-{
-    constexpr int decisions = cycles;
-    auto errors = alternating(3e-12);
-    auto run = check_run(errors, right_responses(errors));
-    auto good = check(make_table(run), settings(), check_settings());
-    expect(good.count_errors == 0, "check: 16 output cycles between FB edges");
-    expect(good.sign_errors == 0, "check: right responses give no sign error");
-    expect(good.judged >= decisions - 2, "check: every cycle with a whole FB cycle after it is judged");
-    // Each FB cycle read holds 15 output periods of its decision and 1 of the next (the next lands
-    // 0.3 ns before the FB edge and acts from the following output edge), the opposite one here,
-    // against a whole idle cycle, so 60 ppm reads as 60 x 14 / 16 = 52.5 ppm.
-    expect_near(good.smallest_change_ppm, 52.5, 1, "check: the period change is read to 1 ppm");
-
-    // one sign held throughout, as when the run starts far from zero, early and late
-    for (double size : {5e-12, -5e-12}) {
-        std::vector<double> held(cycles, size);
-        auto steady = check_run(held, right_responses(held));
-        auto result = check(make_table(steady), settings(), check_settings());
-        expect(result.sign_errors == 0 && result.judged >= decisions - 2,
-               size > 0 ? "check: a late run with right responses passes" : "check: an early run with right responses passes");
-        auto wrong = right_responses(held);
-        for (auto& r : wrong)
-            r = -r;
-        auto reversed = check_run(held, wrong);
-        auto turned = check(make_table(reversed), settings(), check_settings());
-        expect(turned.judged >= decisions - 2 && turned.sign_errors == turned.judged,
-               size > 0 ? "check: a reversed bank fails every late decision" : "check: a reversed bank fails every early decision");
-    }
-
-    // LATE stuck at 1 speeds the DCO up whatever the error
-    std::vector<double> early(cycles, -5e-12);
-    auto stuck = check_run(early, std::vector<double>(cycles, -60.0));
-    auto stuck_result = check(make_table(stuck), settings(), check_settings());
-    expect(stuck_result.judged >= decisions - 2 && stuck_result.sign_errors == stuck_result.judged,
-           "check: LATE stuck at 1 fails in an early run");
-
-    auto none = check_run(errors, std::vector<double>(cycles, 0.0));
-    auto none_result = check(make_table(none), settings(), check_settings());
-    expect(none_result.judged >= decisions - 2 && none_result.sign_errors == none_result.judged,
-           "check: no response at all fails every decision");
-
-    auto responses = right_responses(errors);
-    responses[20] = -responses[20];
-    auto one = check_run(errors, responses);
-    expect(check(make_table(one), settings(), check_settings()).sign_errors == 1, "check: one wrong response");
-
-    CheckSettings fifteen = check_settings();
-    fifteen.ratio = 15;
-    expect(check(make_table(run), settings(), fifteen).count_errors == cycles - 1,
-           "check: a wrong count is caught on every cycle");
-
-    auto unanswered = right_responses(errors);
-    unanswered[0] = 0;
-    auto first = check_run(errors, unanswered);
-    CheckSettings skip_first = check_settings();
-    skip_first.skip = 1;
-    expect(check(make_table(first), settings(), check_settings()).sign_errors == 1,
-           "check: a first comparison left unanswered counts");
-    auto skipped = check(make_table(first), settings(), skip_first);
-    expect(skipped.sign_errors == 0 && skipped.judged == good.judged - 1, "check: skipped comparisons are not judged");
-
-    // the idle period is read over the FB cycle before the first comparison, so a start-up drift
-    // before that cycle does not move the judgement: the cycle before it runs 400 ppm slow
-    auto drifting = check_run(errors, right_responses(errors));
-    double idle_start = drifting.fb_rises[0] - tref;
-    for (auto& t : drifting.out_rises)
-        if (t < idle_start)
-            t -= std::min(idle_start - t, tref) * 400e-6;
-    auto drift_result = check(make_table(drifting), settings(), check_settings());
-    expect(drift_result.count_errors == 0 && drift_result.sign_errors == 0 && drift_result.judged == good.judged,
-           "check: a drift before the idle cycle does not move the judgement");
-
-    auto no_idle = base_run(errors);
-    apply_responses(no_idle, right_responses(errors));
-    expect_throw([&] { check(make_table(no_idle), settings(), check_settings()); }, "no idle FB cycle",
-                 "check: a run without an idle FB cycle before the first comparison fails");
-
-    auto small = check_run(alternating(0.5e-12), right_responses(alternating(0.5e-12)));
-    expect(check(make_table(small), settings(), check_settings()).judged == 0,
-           "check: errors under 1 ps are not judged");
-
-    CheckSettings no_ratio = check_settings();
-    no_ratio.ratio = 0;
-    expect_throw([&] { check(make_table(run), settings(), no_ratio); }, "division ratio must be given",
-                 "check: a missing ratio fails");
 }
 
 void test_command(const std::string& folder)
@@ -453,8 +351,7 @@ int main(int argc, char** argv)
     test_power_window();
     test_spur();
     test_bad_input();
-    test_mean_period();
-    test_check();
+    test_settling();
     if (argc > 1)
         test_command(argv[1]);
     else

@@ -1,0 +1,94 @@
+// looptune: frequencies of the loop bench's tuning runs, and the band and fine code for a target
+#include "../table.hpp"
+#include "../tune.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+namespace {
+
+std::string text_of(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw meas::MeasureError("cannot read " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+int usage()
+{
+    std::cerr << "usage: looptune frequencies TABLE SCHEDULE --vdd V [--out NAME]\n"
+                 "       looptune band POINTS --target GHZ --highest BAND --mid CODE\n"
+                 "       looptune fine POINTS --target GHZ\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 3)
+        return usage();
+    std::string verb = argv[1];
+    std::vector<std::string> files;
+    double vdd = 0, target = 0, mid = 32;
+    int highest = 63;
+    std::string out = "ph0";
+
+    try {
+        for (int i = 2; i < argc; ++i) {
+            std::string arg = argv[i];
+            auto value = [&]() -> std::string {
+                if (i + 1 >= argc)
+                    throw meas::MeasureError(arg + " needs a value");
+                return argv[++i];
+            };
+            if (arg == "--vdd")
+                vdd = std::stod(value());
+            else if (arg == "--target")
+                target = std::stod(value());
+            else if (arg == "--highest")
+                highest = std::stoi(value());
+            else if (arg == "--mid")
+                mid = std::stod(value());
+            else if (arg == "--out")
+                out = value();
+            else if (arg.rfind("--", 0) == 0)
+                return usage();
+            else
+                files.push_back(arg);
+        }
+
+        if (verb == "frequencies" && files.size() == 2) {
+            if (!(vdd > 0))
+                throw meas::MeasureError("the supply voltage must be given");
+            auto table = meas::read_table(files[0]);
+            auto edges = meas::rising_edges(table.columns[0], table.column(out), vdd / 2);
+            auto points = meas::segment_frequencies(edges, meas::parse_schedule(text_of(files[1])));
+            for (const auto& point : points)
+                std::printf("%d %d %.7f\n", point.band, point.fine, point.f_ghz);
+        } else if (verb == "band" && files.size() == 1) {
+            if (!(target > 0))
+                throw meas::MeasureError("the target must be given");
+            auto choice = meas::choose_band(meas::parse_points(text_of(files[0])), target, highest, mid);
+            std::printf("band = %d\nfine = %.4f\n", choice.band, choice.fine);
+        } else if (verb == "fine" && files.size() == 1) {
+            if (!(target > 0))
+                throw meas::MeasureError("the target must be given");
+            auto points = meas::parse_points(text_of(files[0]));
+            if (points.size() != 2)
+                throw meas::MeasureError("two codes of one band are needed, not " + std::to_string(points.size()));
+            std::printf("fine = %.4f\n", meas::fine_for_target(points[0], points[1], target));
+        } else {
+            return usage();
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "looptune: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
