@@ -5,7 +5,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools test loop check plots clean
+.PHONY: all tools test loop step-compare check plots clean
 
 all: tools rtl
 
@@ -40,6 +40,13 @@ loop: all
 	@mkdir -p $(LOOP_OUT)
 	LOOP_RUN=acquisition bash tools/loop_progress.sh $(LOOP_OUT)/spec/loop/$(CORNER) $(BUILD)/loop_$(CORNER).out \
 	  signoff sim signoff/sistel.toml loop --corner $(CORNER) --out $(LOOP_OUT)
+
+# The step run's first 20 cycles at one corner and time step (make step-compare CORNER=ff STEP=3p), for
+# the comparison of time steps recorded in doc/runs/step_compare
+STEP ?= 2p
+step-compare: all
+	LOOP_CYCLES=21 LOOP_WINDOW=20 LOOP_STEP=$(STEP) \
+	  signoff sim signoff/sistel.toml loop --corner $(CORNER) --out $(BUILD)/step_compare/$(CORNER)_$(STEP)
 
 # the whole sign-off, then what is still open
 check: test

@@ -23,8 +23,9 @@ exists in the project yet.
      - blocker
      - Proportional and integral steps are boosted together, halved at each sign change, capped at 256,
        and the proportional excess goes to the fine word.
-     - Loop bench: settling run from 200 ps (150 cycles, acquisition gear) in CI, whole transistor lock run
-       by make loop; RTL loop harness; later the model's relock rows and the logic bench's wake case.
+     - Loop bench: step run from 20 ps late with the boost free (60 cycles, every block on transistors) in
+       CI, the acquisition from 200 ps by make loop; RTL loop harness; later the model's relock rows and
+       the logic bench's wake case.
      - loop runs and harness: yes (the harness misses 155 cycles from 2 ns, a listed miss). Model and
        logic bench: no
    * - 2
@@ -91,11 +92,10 @@ exists in the project yet.
        minutes, and the fallback has no step.
      - serious
      - A separate 100-cycle step run started in lock, and a lock run of 150 cycles with the fixed gear.
-     - Loop bench: the whole lock run costs about 23 CPU seconds a reference cycle at tt on the rebuilt
-       netlists, so CI runs the plan's two runs in its place at every corner (settling run with the
-       behavioural DCO and divider fitted at the corner, ten transistor cycles started in lock, early and
-       late); make loop runs the whole lock run. The step run comes with the model.
-     - lock runs: yes. Step run: no
+     - Loop bench: one step run a corner with every block on transistors, from the tuned word with REF
+       20 ps late and the boost free, 60 cycles, which gives the lock rows and the transistor side of the
+       step; make loop runs the lock run of 150 cycles from 200 ps. The model's side comes with the model.
+     - lock runs and transistor step: yes. Model's step: no
    * - 11
      - Quadrature misses under per-device mismatch: about 3.5 ps at the worst of 20 seeds.
      - serious
@@ -180,9 +180,10 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
      - Two check runs, 5 ps early and 5 ps late, each decision judged by the change of the DCO's output
        period against its idle period, the FB cycle before the first comparison, read after the ring has
        settled with the logic and divider held in reset.
-     - loop bench check runs at every corner where the stand-in runs serve; loopmeas unit tests with a
-       reversed bank, no response and LATE stuck at 1.
-     - yes
+     - The check runs were retired with the stand-in pair (case 40). The loop bench now closes the loop
+       on transistors, where a wrong sign must show in the phase-error curve and the lock rows. No planted
+       prop-bank fault has been run on the whole loop yet.
+     - loop bench: yes. Planted prop-bank fault on the whole loop: no
    * - 20
      - Bench and core load the DCO differently: 1 fF of wire added in both dco and pll_core, dummy taps
        lighter than the used ones, the tuning bench's CKDCO load a single inverter.
@@ -257,3 +258,78 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
      - Wake error budgeted at half a DCO period; the model relocks from the measured wake error.
      - divider bench first count with the preset; model bench wake run.
      - divider bench: yes. Model wake run: no
+
+Third round, after the corners
+------------------------------
+
+Every block had met its corner rows when the third round was held. The netlists, benches, logic and
+tests were read, held-out runs were made on each block and on the whole loop at three corners, and a
+clean clone's CI was timed. The rows below are the findings whose fix is in place; the others of this
+round come with the circuit repairs, the model and the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 39
+     - The doubled-wire study would leave out the detector's own nets, since UP, DN, REF and FB stayed at
+       a fixed 1 fF.
+     - serious
+     - The detector's wire scale sets its internal wires and UP, DN, REF and FB together, so doubling one
+       parameter doubles them all. At 1x the values are those of before.
+     - Detector and offset benches at 1x with unchanged figures; the parasitics study at 2x.
+     - 1x runs: yes. Parasitics study: no
+   * - 40
+     - The loop's stand-in pair was weak and dear: with PROP3 and PROP4 swapped the settling run still met
+       lock, no transistor run closed the loop through the fine bank under dither, and the pair cost 55
+       to 65 CPU minutes a corner. The whole transistor loop locked but was not recorded.
+     - serious
+     - The stand-in pair, the behavioural models and their check runs are removed. The loop bench runs
+       the whole loop on transistors at each corner, and make loop runs the large acquisition.
+     - Loop bench at three corners in CI; make loop at tt, ss and ff, recorded in the README.
+     - yes
+   * - 41
+     - CI had no room left: 85 to 94 minutes of 120 on 8 cores, and time-outs when other work shared the
+       machine, because the dco bench ran one ngspice a core beside the pool's eight.
+     - blocker
+     - Every bench runs one ngspice at a time, counts its runs, prints its CPU minutes and finishes in
+       under half its time-out. The loop rows come first, so the longest bench starts first.
+     - Clean-clone CI time per bench in the README.
+     - yes
+   * - 42
+     - Measurements were awk inside bash, about 140 uses over six benches.
+     - serious
+     - A C++ measurement library in meas/ with one short program a bench and tests. The loop and dco
+       benches use it; the divider, detector, offset and phases benches move next.
+     - make test: the measurement tests with known answers, both orders and damaged inputs.
+     - loop and dco: yes. Other benches: no
+   * - 43
+     - The loop measurement printed figures for missing edges (no FB edge gave 3997 ps, no REF edge a
+       ratio of 16.5) and read a row cut inside its last field.
+     - minor
+     - Every REF edge needs exactly one FB edge within half a reference period, REF must keep one period,
+       and every value must be written as ngspice writes it, with the file's last line ended.
+     - make test: the loop measurement's damaged-input cases.
+     - yes
+   * - 47
+     - A step run with the boost held at 1 shows only the proportional gain, and an early stop at 5 ps
+       makes the lock row true by construction.
+     - serious
+     - The step run frees the boost and runs a fixed count of reference cycles; the frequency step of 0.5
+       fine LSB at ff is a recorded make target.
+     - Loop bench step run at three corners (transistor side); the model's side and the frequency step
+       come with the model.
+     - transistor side: yes. Model side and frequency step: no
+   * - 48
+     - The CI budget left out what the faults and silicon-true matching cost.
+     - serious
+     - CI within 60 minutes before the faults and 80 with them; a bench's CPU minutes are printed and
+       budgeted.
+     - Clean-clone CI time per bench in the README after each change of the netlists.
+     - yes (the faults and the grown netlists are not built yet)
