@@ -14,7 +14,9 @@ idle_magnitudes="0.5 1 2 5 10 20 50 200 1000 2000 3000 3900 3950 3960 3975 3990"
 wake_errors="-1000 -10 10 50 3950"
 wake_first="-50 50"
 comparisons=3
-standby_cycles=10
+# Every detector node is driven in standby, so its state is settled well within five REF cycles.
+# Ten cycles gave the same decisions at ff, with decision times within 0.01 ps.
+standby_cycles=5
 period=4000
 fb_width=1100
 sample_delay=2000
@@ -37,8 +39,6 @@ wake_step=${DETECTOR_WAKE_STEP:-$wake_step}
 # The sources are placed so that the pin crossings land on the intended error. A pin error that
 # misses it by more than this fails the bench, since the sign would be judged on the wrong error.
 pin_tolerance=0.2
-jobs=$(( $(nproc) / 3 ))
-[ "$jobs" -ge 1 ] || jobs=1
 
 # Edges of one run's wrdata file (time, REF, FB, LATE, after the first line of names). Prints one
 # line for each comparison: index, pin error in ps, LATE at the sampling point (0 or 1), LATE
@@ -330,23 +330,13 @@ main() {
         done
     done
 
-    # every case, a few at once
-    echo "# ${#cases[@]} cases, $jobs ngspice runs at once" >&2
-    running=0
+    # every case, one run at a time
+    echo "# ${#cases[@]} cases" >&2
     for entry in "${cases[@]}"; do
         IFS='|' read -r name ref_first release late_start stop edges skip errors expect <<< "$entry"
         if [ -n "$release" ]; then step=$wake_step; else step=$max_step; fi
         write_case "$name" "$ref_first" "$release" "$late_start" "$stop" "$edges" 0 "$step"
-        run_case "$name" &
-        running=$(( running + 1 ))
-        if [ "$running" -ge "$jobs" ]; then
-            wait -n || { wait; exit 1; }
-            running=$(( running - 1 ))
-        fi
-    done
-    while [ "$running" -gt 0 ]; do
-        wait -n || { wait; exit 1; }
-        running=$(( running - 1 ))
+        run_case "$name"
     done
 
     # judge every comparison

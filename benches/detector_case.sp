@@ -18,15 +18,17 @@ Nfbn FB FB_BAR 0 0 nmos_lvt l=20n nfin=3
 * PFD_RST from the logic
 Rrst PFD_RST_SOURCE PFD_RST 200
 
-Xdet VDD 0 REF FB PFD_RST LATE detector mis={mis_run}
+* wire scale of the detector, its inputs included, as the core passes it
+.param det_wire=1
+Xdet VDD 0 REF FB PFD_RST LATE detector mis={mis_run} det_wire={det_wire}
 
 * first flop of the LATE sampler
 Nlatep LATE_BAR LATE DRIVE DRIVE pmos_lvt l=20n nfin=2
 Nlaten LATE_BAR LATE 0 0 nmos_lvt l=20n nfin=2
 
 * wires between the blocks
-Cref REF 0 {1f*cap_scale}
-Cfb FB 0 {1f*cap_scale}
+Cref REF 0 {1f*det_wire*cap_scale}
+Cfb FB 0 {1f*det_wire*cap_scale}
 Crst PFD_RST 0 {1f*cap_scale}
 Clate LATE 0 {1f*cap_scale}
 

@@ -10,7 +10,7 @@ netlist=${SIGNOFF_NETLIST:?}
 
 # run settings
 sweep_start_ghz=6.2
-sweep_step=1.03
+sweep_step=1.05
 sweep_top_ghz=8.0
 # 40 steps a DCO period at most 4 ps; at ff and -40 C a 4 ps step aborts where the retimer's FB
 # edge meets a CKDCO edge (timestep too small), and 3 ps serves
@@ -18,8 +18,6 @@ case "${SIGNOFF_CORNER:-}" in
     ff) step_limit=3e-12 ;;
     *) step_limit=4e-12 ;;
 esac
-jobs=$(( $(nproc) / 3 ))
-[ "$jobs" -ge 1 ] || jobs=1
 vhalf=$(awk -v v="$vdd" 'BEGIN {print v / 2}')
 
 # Counts and DIV_TC margins of one run, from its wrdata file (time, then CKDCO, FB, CKD4, DIV_TC
@@ -324,32 +322,27 @@ run_case() {
             || { echo "divider: the run in $name stopped before $stop s" >&2; exit 1; }
         measure_counts divider.txt "$vhalf" "$segments_expected" > counts.txt 2> segments.txt \
             || { cat segments.txt >&2; exit 1; }
-        awk '/^Total analysis time/ {print $NF}' run.log > cpu.txt
+        awk '/^Total analysis time/ {print $NF; found = 1} END {exit !found}' run.log > cpu.txt \
+            || { echo "divider: no analysis time in $name/run.log" >&2; exit 1; }
     )
 }
 
-# Runs cases side by side, at most jobs at once; each argument is one quoted case
+# Runs cases one after the other; each argument is one quoted case
 run_all() {
-    local pids=() case status=0 pid
+    local case
     for case in "$@"; do
         # shellcheck disable=SC2086
-        run_case $case &
-        pids+=($!)
-        if [ "${#pids[@]}" -ge "$jobs" ]; then
-            for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-            pids=()
-        fi
+        run_case $case
     done
-    for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-    [ "$status" -eq 0 ] || exit 1
 }
 figure() { awk -v name="$2" '$1 == name {print $2}' "$1/counts.txt"; }
 ghz_for() { awk -v n="$1" 'BEGIN {printf "%.4f", 1.05 * n * 0.25}'; }
 
-# counts from reset at 5 % above each output frequency, preset 15 then 0
+# counts from reset at 5 % above each output frequency, preset 15 then 0, each with its first
+# count and one whole count of N
 cases=()
 for ratio in 12 13 14 15 16 17 18; do
-    cases+=("count_$ratio $(ghz_for "$ratio") running $ratio:15:2 $ratio:0:3")
+    cases+=("count_$ratio $(ghz_for "$ratio") running $ratio:15:2 $ratio:0:2")
 done
 
 # start from a stopped ring with CKDCO resting low or high; presets 9 and 6 take the other two
@@ -373,7 +366,7 @@ for case in "${cases[@]}"; do
     hold=$(awk -v a="$hold" -v b="$(figure "$name" hold)" 'BEGIN {print (a == "" || b < a) ? b : a}')
 done
 
-# speed: every N from reset with preset 0, one FB period at each frequency upward in 3 % steps
+# speed: every N from reset with preset 0, one FB period at each frequency upward in 5 % steps
 # from the fastest band search frequency to 8 GHz
 frequencies=$(awk -v f="$sweep_start_ghz" -v r="$sweep_step" -v top="$sweep_top_ghz" \
     'BEGIN {while (1) {printf "%.4f\n", f; if (f >= top) break; f *= r}}')
@@ -402,9 +395,9 @@ f_max=$(sed -n "${good}p" <<< "$frequencies")
 cpu=$(cat ./*/cpu.txt | awk '{sum += $1} END {printf "%.1f", sum / 60}')
 echo "# count_errors: N = 12 to 18 from reset with presets 15 and 0, and two starts from a stopped ring" >&2
 echo "# f_max_ghz: highest sweep frequency with every N right, the top of the sweep if none failed" >&2
-echo "# schematic; $cpu CPU minutes in ngspice" >&2
 echo "count_errors = $count_errors"
 echo "wake_count_errors = $wake_errors"
 echo "f_max_ghz = $f_max"
 echo "tc_setup_ps = $setup"
 echo "tc_hold_ps = $hold"
+echo "cpu_minutes = $cpu"

@@ -16,6 +16,9 @@ Vdd VDD 0 {vdd}
 * The ring runs from VDD through a switch with a light drop, so it swings nearly rail to rail.
 .param ring_top={vdd}
 
+* Wire scale of the detector, which the FB wire and the receiver's wires below take, as in the core
+.param det_wire=1
+
 * Ring node into the DCO's CKDCO tap, the same two inverters and wire as in the dco
 * The tap is the clock's source impedance, as in the core. A resistor in front of its gate makes a
 * sub-picosecond pole that aborts the run at a 6 ps step.
@@ -46,8 +49,8 @@ Nfbrp FBB FB VDD VDD pmos_lvt l=20n nfin=2
 Nfbrn FBB FB 0 0 nmos_lvt l=20n nfin=2
 Nfbip FBI FBB VDD VDD pmos_lvt l=20n nfin=2
 Nfbin FBI FBB 0 0 nmos_lvt l=20n nfin=2
-Cfbb FBB 0 {0.15f*cap_scale}
-Cfbi FBI 0 {0.15f*cap_scale}
+Cfbb FBB 0 {0.15f*det_wire*cap_scale}
+Cfbi FBI 0 {0.15f*det_wire*cap_scale}
 
 * Logic clock and data inputs, about a flop input each
 Nckd4_n CKD4_IN CKD4 0 0 nmos_lvt l=20n nfin=2
@@ -69,7 +72,7 @@ Cw_DIV_P2 DIV_P2 0 {1f*cap_scale}
 Cw_DIV_P3 DIV_P3 0 {1f*cap_scale}
 Cw_CKD4 CKD4 0 {1f*cap_scale}
 Cw_DIV_TC DIV_TC 0 {1f*cap_scale}
-Cw_FB FB 0 {1f*cap_scale}
+Cw_FB FB 0 {1f*det_wire*cap_scale}
 
 .tran 1p {t_stop} 0 {max_step}
 

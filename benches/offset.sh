@@ -158,7 +158,7 @@ second=$(seed_current 2 a)
 [ "$first" = "$again" ] || { echo "offset: seed 1 gave $first and then $again" >&2; exit 1; }
 [ "$first" != "$second" ] || { echo "offset: seeds 1 and 2 drew the same devices" >&2; exit 1; }
 
-# every seed from both sides, a few seeds at once
+# every seed from both sides, one run at a time
 run_seed() {
     local seed=$1 early late
     early=$(flip_point "$seed" 0)
@@ -166,18 +166,8 @@ run_seed() {
     late=$(flip_point "$seed" 1 "$early" 1.6)
     echo "$seed $early $late" > "flip_$seed.txt"
 }
-running=0
 for seed in $(seq "$seeds"); do
-    run_seed "$seed" &
-    running=$(( running + 1 ))
-    if [ "$running" -ge "$jobs" ]; then
-        wait -n || { wait; exit 1; }
-        running=$(( running - 1 ))
-    fi
-done
-while [ "$running" -gt 0 ]; do
-    wait -n || { wait; exit 1; }
-    running=$(( running - 1 ))
+    run_seed "$seed"
 done
 
 for seed in $(seq "$seeds"); do

@@ -16,8 +16,6 @@ targets_ghz="3.0 4.5"
 # A 3 ps step moves the spacings by under 0.1 ps against 2 ps and takes a third less time. At ff a
 # 5 ps step aborts on the ring's fast edges.
 max_step=3p
-jobs=$(( $(nproc) / 3 ))
-[ "$jobs" -ge 1 ] || jobs=1
 
 # Phase and duty figures of one run from its wrdata file (time and value pairs for PH0, PH90, PH180,
 # PH270). Rising and falling edges are both judged, since the switch samples on the falling one.
@@ -314,7 +312,7 @@ for target in $targets_ghz; do
     index=$(( index + 1 ))
 done
 
-# seeded runs, at most $jobs at once
+# seeded runs, one at a time
 pending=()
 for index in 0 1; do
     for seed in $(seq 1 "$seeds"); do
@@ -323,23 +321,11 @@ for index in 0 1; do
 done
 # one seed repeated, to show that a seed fixes its draw
 pending+=("1 1 repeat")
-failed=0
-running=0
 for item in "${pending[@]}"; do
     read -r index seed repeat <<< "$item"
     name="mismatch_${index}_$seed${repeat:+_repeat}"
-    run_case "$name" "${band_of[$index]}" "$mismatch" "$seed" "$(awk -v p="${period_of[$index]}" 'BEGIN {print p * 1.05e-12}')" "$window_cycles" &
-    running=$(( running + 1 ))
-    if [ "$running" -ge "$jobs" ]; then
-        wait -n || failed=1
-        running=$(( running - 1 ))
-    fi
+    run_case "$name" "${band_of[$index]}" "$mismatch" "$seed" "$(awk -v p="${period_of[$index]}" 'BEGIN {print p * 1.05e-12}')" "$window_cycles"
 done
-while [ "$running" -gt 0 ]; do
-    wait -n || failed=1
-    running=$(( running - 1 ))
-done
-[ "$failed" -eq 0 ] || { echo "phases: a seeded run failed" >&2; exit 1; }
 
 # a seed repeats and two seeds differ
 same=$(figure_of mismatch_1_1/figures.txt spacing_fall0_ps)
@@ -378,6 +364,10 @@ echo "quadrature_error_ps = $quadrature"
 echo "duty_min_pct = $low"
 echo "duty_max_pct = $high"
 echo "seeds = $seeds"
+
+# user and system time of every run, ngspice and measurement alike
 times > times.txt
-cpu=$(awk 'NR == 2 {split($1, u, "m"); split($2, s, "m"); printf "%.0f", u[1] * 60 + u[2] + s[1] * 60 + s[2]}' times.txt)
-echo "phases: $cpu CPU seconds in the runs" >&2
+cpu=$(awk 'NR == 2 && $1 ~ /^[0-9]+m[0-9.]+s$/ && $2 ~ /^[0-9]+m[0-9.]+s$/ {
+    split($1, u, "m"); split($2, s, "m"); printf "%.1f", (u[1] * 60 + u[2] + s[1] * 60 + s[2]) / 60}' times.txt)
+[ -n "$cpu" ] || { echo "phases: no CPU time in times.txt" >&2; exit 1; }
+echo "cpu_minutes = $cpu"

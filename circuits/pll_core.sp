@@ -8,7 +8,7 @@
 + FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54 FINE55 FINE56
 + FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63 PROP0 PROP1 PROP2 PROP3 PROP4 DIV_M DIV_S0
 + DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3
-+ mis=0 cw_det=0.15f
++ mis=0 det_wire=1
 
 * oscillator
 Xdco
@@ -30,10 +30,10 @@ Xbuf270 VDD VSS TAP270 BUF_EN PH270 output_buffer mis={mis}
 Xdiv VDD VSS CKDCO DIV_M DIV_S0 DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3 CKD4 DIV_TC FB divider mis={mis}
 
 * detector and arbiter
-Xdet VDD VSS REF FB PFD_RST LATE detector mis={mis} cw_det={cw_det}
+Xdet VDD VSS REF FB PFD_RST LATE detector mis={mis} det_wire={det_wire}
 
 * wires between blocks
-Cw_REF REF VSS {1f*cap_scale}
+Cw_REF REF VSS {1f*det_wire*cap_scale}
 Cw_PH0 PH0 VSS {1f*cap_scale}
 Cw_PH90 PH90 VSS {1f*cap_scale}
 Cw_PH180 PH180 VSS {1f*cap_scale}
@@ -132,5 +132,5 @@ Cw_TAP90 TAP90 VSS {1f*cap_scale}
 Cw_TAP180 TAP180 VSS {1f*cap_scale}
 Cw_TAP270 TAP270 VSS {1f*cap_scale}
 Cw_CKDCO CKDCO VSS {1f*cap_scale}
-Cw_FB FB VSS {1f*cap_scale}
+Cw_FB FB VSS {1f*det_wire*cap_scale}
 .ends pll_core
