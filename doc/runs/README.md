@@ -1,0 +1,10 @@
+# Recorded loop runs
+
+These tables are the per-cycle phase errors (FB minus REF at the detector, in ps) of whole-loop runs with
+every block on transistors, written by the loop bench's measurement (`build/meas/loopmeas --csv`). They are
+generated files, kept so that the figures quoted in the README can be traced to the runs that made them.
+
+| Folder | Generator | What it holds |
+|---|---|---|
+| step_compare | `make step-compare CORNER=c STEP=s` for c in tt, ss, ff and s in 2p, 3p | the first 20 cycles of the step run at a 2 ps and a 3 ps maximum time step |
+| acquisition | `make loop CORNER=c` for c in tt, ss, ff | the large acquisition from 200 ps late and 1.5 fine LSB off, 150 cycles, and the figures that make loop printed |
