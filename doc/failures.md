@@ -98,6 +98,6 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | Under signoff the dco bench ran its ngspice runs one at a time | nproc follows OMP_NUM_THREADS, which signoff sets to 1 | The job count is read with `env -u OMP_NUM_THREADS nproc` |
 | The whole lock run on transistors at tt (make loop) was stopped by the bench's 90-minute limit at its 130th of 150 cycles | 33 CPU seconds a reference cycle at the 2 ps step, plus 14 minutes of tuning runs | The loop bench's limit is 150 minutes; CI keeps the stand-in pair at every corner |
 | ngspice printed no progress in the loop runs, so `make loop` showed nothing for an hour | ngspice's progress lines do not appear with the d_cosim logic in the deck | The logic's shim prints every tenth REF edge with its time to the run's log, and `make loop` shows the latest |
-| The step run at a 3 ps step parted from the 2 ps run by up to 4.47 ps at tt, 1.20 ps at ss and 1.70 ps at ff over its first 20 cycles, against the 0.2 ps that would have allowed 3 ps | trap at 3 ps moves the ring's frequency, so the same tuning ends at another word (fine 23.76 against 24.11 at tt, about 700 ppm) and the two runs see different frequency errors from the first cycle, which the boost's decision counts then amplify | Every run with the ring on transistors keeps the 2 ps step. The curves are in doc/runs/step_compare (`make step-compare`) |
+| The step run at a 3 ps step parted from the 2 ps run by up to 3.08 ps at tt, 1.34 ps at ss and 1.07 ps at ff over its first 20 cycles, against the 0.2 ps that would have allowed 3 ps | trap at 3 ps moves the ring's frequency, so the same tuning ends at another word (fine 23.77 against 24.12 at tt, about 700 ppm) and the two runs see different frequency errors from the first cycle, which the boost's decision counts then amplify | Every run with the ring on transistors keeps the 2 ps step. The curves are in doc/runs/step_compare (`make step-compare`) |
 | With eight benches running, a transistor reference cycle of the loop cost 36 to 45 CPU s at 2 ps, against 28 to 36 s with the machine partly idle, and an 80-cycle step run with its tuning would have taken about 60 CPU minutes at ff | The eight ngspice runs share the processor's caches and memory bandwidth | The step run holds 60 cycles (settled within 10 ps by cycle 18 in the 20-cycle runs), and the tuning is two short runs and a probe that stops 4.5 ns after the release |
 | The loop measurement printed 3997 ps for a missing FB edge and a ratio of 16.5 for a missing REF edge, and read a row cut inside its last field as a shorter number | Each REF edge took the nearest FB edge, whichever cycle it belonged to, the ratio's window was counted in REF edges, and any number was accepted | Every REF edge needs exactly one FB edge within half a reference period, REF must keep one period within 1 %, and every value must be written as wrdata writes it, with the file's last line ended |
