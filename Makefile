@@ -5,7 +5,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools test loop step-compare check plots clean
+.PHONY: all tools test loop step-compare record-loop check plots clean
 
 all: tools rtl
 
@@ -57,16 +57,20 @@ check: test
 clean:
 	rm -rf $(BUILD)
 
-# plots; the PNG files are committed. The lock plot takes make loop's acquisition runs at three corners.
-LOCK_TABLES := $(foreach corner,tt ss ff,$(BUILD)/loop/$(corner)/spec/loop/$(corner)/phase_error.csv)
+# plots; the PNG files are committed. The lock plot takes make loop's acquisition runs as recorded in
+# doc/runs/acquisition, where make record-loop copies the curves of the latest runs.
+LOCK_RECORD := doc/runs/acquisition/tt.csv doc/runs/acquisition/ss.csv doc/runs/acquisition/ff.csv
 TUNING := $(BUILD)/signoff/sistel.sim.dco/spec/dco
 TUNING_TABLES := $(TUNING)/tt/tuning.txt $(TUNING)/ss/tuning.txt $(TUNING)/ff/tuning.txt
 
 plots: doc/plots/lock.png doc/plots/tuning.png
 
-doc/plots/lock.png: doc/plots/lock.gp
-	@for table in $(LOCK_TABLES); do [ -f $$table ] || { echo "$$table is missing: run make loop CORNER=tt, ss and ff"; exit 1; }; done
-	gnuplot -e "dir='$(BUILD)/loop'; out='$@'" doc/plots/lock.gp
+record-loop:
+	@for corner in tt ss ff; do \
+	  cp $(BUILD)/loop/$$corner/spec/loop/$$corner/phase_error.csv doc/runs/acquisition/$$corner.csv || exit 1; done
+
+doc/plots/lock.png: $(LOCK_RECORD) doc/plots/lock.gp
+	gnuplot -e "dir='doc/runs/acquisition'; out='$@'" doc/plots/lock.gp
 
 doc/plots/tuning.png: $(TUNING_TABLES) doc/plots/tuning.gp
 	gnuplot -e "dir='$(TUNING)'; out='$@'" doc/plots/tuning.gp

@@ -12,12 +12,12 @@ corner=${SIGNOFF_CORNER:-}
 
 # run choice
 # The step run starts from the tuned word with REF 20 ps late and the acquisition gear's boost free,
-# and runs a fixed count of reference cycles. The acquisition run (make loop) starts 200 ps late with
-# the word 1.5 fine LSB off and runs 150.
+# and runs a fixed count of reference cycles. The acquisition run (make loop) starts with FB 200 ps
+# late and the word 1.5 fine LSB off, and runs 150. fb_late_ps is FB's lag behind REF at the start.
 mode=${LOOP_RUN:-step}
 case "$mode" in
-    step) phase_ps=20; fine_offset=0; cycles=60 ;;
-    acquisition) phase_ps=200; fine_offset=1.5; cycles=150 ;;
+    step) fb_late_ps=-20; fine_offset=0; cycles=60 ;;
+    acquisition) fb_late_ps=200; fine_offset=1.5; cycles=150 ;;
     *) echo "loop: LOOP_RUN must be step or acquisition, not $mode" >&2; exit 1 ;;
 esac
 cycles=${LOOP_CYCLES:-$cycles}
@@ -203,7 +203,7 @@ fb_first=$(value_of probe.log fb_first)
 progress "probe: first FB edge at $fb_first s"
 
 # the closed loop; REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
-t_ref0=$(awk -v f="$fb_first" -v p="$phase_ps" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
+t_ref0=$(awk -v f="$fb_first" -v p="$fb_late_ps" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')
 t_stop=$(awk -v r="$t_ref0" -v c="$cycles" -v t="$tref" 'BEGIN {printf "%.6e", r + (c - 0.5) * t}')
 loop_params 1 "$t_ref0" "$t_stop" > loop_params.spice
 cp loop_params.spice params_loop.spice
@@ -215,7 +215,7 @@ progress "loop run done, $loop_cpu CPU seconds"
 "$loopmeas" loop.txt --vdd "$vdd" --ref ref --fb fb --out ph0 --supply isupply --window "$window" \
     --until "$t_stop" --csv phase_error.csv > figures.txt
 
-echo "# every figure: one run with every block on transistors, $mode run from $phase_ps ps late, word $fine_offset fine LSB off" >&2
+echo "# every figure: one run with every block on transistors, $mode run with FB $fb_late_ps ps behind REF at the start, word $fine_offset fine LSB off" >&2
 cat figures.txt
 echo "preset_band = $band"
 echo "tuned_fine = $fine"

@@ -6,5 +6,5 @@ generated files, kept so that the figures quoted in the README can be traced to 
 
 | Folder | Generator | What it holds |
 |---|---|---|
-| step_compare | `make step-compare CORNER=c STEP=3p` for the 3 ps files; the 2 ps files are the first 20 cycles of the loop bench's own step run (`signoff sim signoff/sistel.toml loop --corner c`) | the first 20 cycles of the step run at a 3 ps and a 2 ps maximum time step, each with its own tuning runs |
+| step_compare | the loop bench at commit 6671b2c, whose step run started with FB 20 ps late (the bench now starts it with REF 20 ps late): `make step-compare CORNER=c STEP=3p` for the 3 ps files, and the first 20 cycles of the bench's own step run (`signoff sim signoff/sistel.toml loop --corner c`) for the 2 ps files | the first 20 cycles of the step run at a 3 ps and a 2 ps maximum time step, each with its own tuning runs |
 | acquisition | `make loop CORNER=c` for c in tt, ss, ff | the large acquisition from 200 ps late and 1.5 fine LSB off, 150 cycles, and the figures that make loop printed |
