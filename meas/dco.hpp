@@ -1,0 +1,146 @@
+// DCO bench measurements: ring crossings, scheduled code readings, the tuning table and its figures
+#pragma once
+
+#include "table.hpp"
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace meas {
+
+// Threshold crossings, each placed on a cubic through the four samples around it
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& value,
+                              double threshold, bool rising);
+
+// One code of a run, held from start to end. It is read from the first ring crossing after
+// start + settle over a whole number of periods; a step of no periods is only held.
+struct Step {
+    std::string name;
+    int band = 0;
+    int fine = 0;
+    int prop = 0;
+    double start = 0.0;
+    double settle = 0.0;
+    double end = 0.0;
+    int periods = 0;
+};
+
+std::vector<Step> parse_schedule(const std::string& text);
+std::vector<Step> read_schedule(const std::string& path);
+
+// The window runs from the first ring edge after the settling over whole periods; the frequency is
+// averaged over every edge kind whose periods end before the next code
+struct Reading {
+    Step step;
+    double from = 0.0;
+    double to = 0.0;
+    double frequency = 0.0;  // Hz
+    double current = 0.0;    // A drawn from the supply, mean over the window
+};
+
+struct RunSettings {
+    std::vector<std::string> nodes;  // every crossing of these, either way, marks the phase
+    std::string supply = "i(vdd)";
+    double vdd = 0.0;
+    double guard = 10e-12;  // the next code's ramp begins this long before its start
+};
+
+std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps, const RunSettings& settings);
+
+// Supply current while the ring is stopped, and the first TAP0 edge after DCO_EN rises
+struct Wake {
+    double standby_current = 0.0;
+    double enable = 0.0;
+    double first_edge = 0.0;  // TAP0 through half supply
+    double full_swing = 0.0;  // the same edge through 90 % of the supply
+};
+
+Wake read_wake(const Table& wave, const std::string& enable, const std::string& tap, const std::string& supply,
+               double vdd, double standby_from, double standby_to);
+
+// Mean of -i over [from, to], trapezoidal, with the ends interpolated
+double mean_current(const std::vector<double>& time, const std::vector<double>& current, double from, double to);
+
+// Mean of -i between the first and last samples in [from, to]
+double standby_current(const std::vector<double>& time, const std::vector<double>& current, double from, double to);
+
+// Readings and wake lines as the runs leave them
+struct RunRecord {
+    std::vector<Reading> readings;
+    bool has_wake = false;
+    Wake wake;
+
+    const Reading& reading(const std::string& name) const;
+};
+
+std::string format_record(const RunRecord& record);
+RunRecord parse_record(const std::string& text);
+RunRecord read_record(const std::string& path);
+
+// Tuning table: every band at fine 8 and fine 56 with the prop bank idle, f in GHz
+constexpr int bands = 64;
+constexpr int fine_low = 8;
+constexpr int fine_high = 56;
+constexpr int prop_idle = 16;
+
+struct Tuning {
+    std::array<double, bands> fine8{};
+    std::array<double, bands> fine56{};
+};
+
+Tuning parse_tuning(const std::string& text);
+Tuning read_tuning(const std::string& path);
+
+struct TableFigures {
+    double f_high = 0.0;
+    double f_low = 0.0;
+    double overlap_min_pct = 0.0;
+    int overlap_min_band = 0;
+    double band_step_lsb_min = 0.0;
+    double band_step_lsb_max = 0.0;
+    double band_step_period_lsb_min = 0.0;
+    double band_step_period_lsb_max = 0.0;
+    int band_step_period_min_band = 0;
+    int band_step_period_max_band = 0;
+    double fine_lsb_max_pct = 0.0;
+    double fine_span_steps_min = 0.0;
+    double search_f_max = 0.0;
+    int search_band = 0;
+};
+
+// The band step of a hop in the period domain: the shift of the fine word that keeps the period
+// when the band moves from b to b + 1 with the word near mid-scale, in fine LSB of band b + 1
+double band_step_period(const Tuning& tuning, int band);
+
+TableFigures analyse(const Tuning& tuning);
+
+struct Code {
+    int band = 0;
+    int fine = 0;
+};
+
+// The band whose fine code for f_ghz lies nearest 32, and that code
+Code code_for(const Tuning& tuning, double f_ghz);
+
+// Figures of the fixed-code runs
+struct PointFigures {
+    double f_4g = 0.0;
+    double standby_pct = 0.0;
+    double start_ps = 0.0;
+    double drift_hot_pct = 0.0;
+    double drift_cold_pct = 0.0;
+    double prop_lsb_ppm = 0.0;
+    double power_mw_3g0 = 0.0;
+    double power_mw_4g5 = 0.0;
+    double f_3g0 = 0.0;
+    double f_4g5 = 0.0;
+    double search_f_max = 0.0;
+};
+
+// The points run holds the readings base (the 4 GHz code), prop0, prop31, prop0_again, f3g0,
+// f4g5 and search, and its wake; the hot and cold runs hold base
+PointFigures point_figures(const RunRecord& points, const RunRecord& hot, const RunRecord& cold, double vdd,
+                           const TableFigures& table);
+
+}  // namespace meas
