@@ -50,7 +50,7 @@ int whole(double value, const std::string& what)
 
 }  // namespace
 
-std::vector<Segment> parse_schedule(const std::string& text)
+std::vector<Segment> parse_windows(const std::string& text)
 {
     std::vector<Segment> segments;
     for (const auto& row : numbers(text, 5, "schedule")) {

@@ -24,7 +24,7 @@ struct CodePoint {
     double f_ghz = 0.0;
 };
 
-std::vector<Segment> parse_schedule(const std::string& text);
+std::vector<Segment> parse_windows(const std::string& text);
 std::vector<CodePoint> parse_points(const std::string& text);
 
 // Mean frequency over each segment's window, from the rising crossings of the output

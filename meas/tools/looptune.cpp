@@ -68,7 +68,7 @@ int main(int argc, char** argv)
                 throw meas::MeasureError("the supply voltage must be given");
             auto table = meas::read_table(files[0]);
             auto edges = meas::rising_edges(table.columns[0], table.column(out), vdd / 2);
-            auto points = meas::segment_frequencies(edges, meas::parse_schedule(text_of(files[1])));
+            auto points = meas::segment_frequencies(edges, meas::parse_windows(text_of(files[1])));
             for (const auto& point : points)
                 std::printf("%d %d %.7f\n", point.band, point.fine, point.f_ghz);
         } else if (verb == "band" && files.size() == 1) {

@@ -141,13 +141,13 @@ void test_choose_band()
 
 void test_parse()
 {
-    auto segments = parse_schedule("3 20 1.0e-09 6.0e-09 16\n3 44 7e-9 12e-9 16\n");
+    auto segments = parse_windows("3 20 1.0e-09 6.0e-09 16\n3 44 7e-9 12e-9 16\n");
     expect(segments.size() == 2 && segments[1].fine == 44 && segments[1].periods == 16, "a schedule is read");
-    expect_throw([] { parse_schedule(""); }, "is empty", "an empty schedule fails");
-    expect_throw([] { parse_schedule("3 20 1e-9 6e-9\n"); }, "has 4 values", "a row cut short fails");
-    expect_throw([] { parse_schedule("3 20 1e-9 6e-9 1x\n"); }, "is not a number", "a garbled row fails");
-    expect_throw([] { parse_schedule("3 20.5 1e-9 6e-9 16\n"); }, "is not a code", "a fractional code fails");
-    expect_throw([] { parse_schedule("3 20 6e-9 1e-9 16\n"); }, "empty window", "a window ending first fails");
+    expect_throw([] { parse_windows(""); }, "is empty", "an empty schedule fails");
+    expect_throw([] { parse_windows("3 20 1e-9 6e-9\n"); }, "has 4 values", "a row cut short fails");
+    expect_throw([] { parse_windows("3 20 1e-9 6e-9 1x\n"); }, "is not a number", "a garbled row fails");
+    expect_throw([] { parse_windows("3 20.5 1e-9 6e-9 16\n"); }, "is not a code", "a fractional code fails");
+    expect_throw([] { parse_windows("3 20 6e-9 1e-9 16\n"); }, "empty window", "a window ending first fails");
 
     auto points = parse_points("0 8 6.1\n0 56 4.9\n");
     expect(points.size() == 2 && points[1].f_ghz == 4.9, "a point list is read");
