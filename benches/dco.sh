@@ -26,6 +26,9 @@ netlist=${SIGNOFF_NETLIST:?}
 # near their level: they settle within 1 ns up to 25 C, but with a time constant of 2.8 ns at
 # 125 C, so a hot run starts at band 63, where every band plate is held, and opens them while the
 # ring runs.
+# Each run takes T/125 of its fastest code, and trap lengthens a period by about 6 (h/T)^2, 400 ppm
+# at T/125 but less for slower codes of the run. dcomeas brings every reading to T/125, so that
+# adjacent bands read in different runs compare.
 dead=0.5
 align=0.125
 margin=0.015
@@ -185,7 +188,7 @@ run_schedule() {
     # standby current over the last 0.8 ns before the wake, after the start from zero has settled
     [ "$name" = points ] && wake=(--wake "v(dco_en)" "v(xcore.tap0)" "$(awk -v t="$t_wake" 'BEGIN {printf "%.6e", t - 0.8e-9}')" \
         "$(awk -v t="$t_wake" 'BEGIN {printf "%.6e", t - 20e-12}')")
-    "$dcomeas" run "schedule_$name.txt" "wave_$name.txt" --vdd "$vdd" --nodes "$ring" --supply "i(vdd)" \
+    "$dcomeas" run "schedule_$name.txt" "wave_$name.txt" --vdd "$vdd" --step "${max_step}e-12" --nodes "$ring" --supply "i(vdd)" \
         ${wake[@]+"${wake[@]}"} > "record_$name.txt" || { echo "dco: $name could not be read" >&2; return 1; }
 }
 

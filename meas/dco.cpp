@@ -199,10 +199,24 @@ double standby_current(const std::vector<double>& time, const std::vector<double
     return -charge / (time[last - 1] - time[first]);
 }
 
+double trap_lengthening(int band)
+{
+    return 6.4 - 0.8 * band / (bands - 1);
+}
+
+double at_reference_step(double frequency, double step, int band)
+{
+    double k = trap_lengthening(band);
+    double ratio = step * frequency;
+    return frequency * (1 + k * ratio * ratio) / (1 + k / (125.0 * 125.0));
+}
+
 std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps, const RunSettings& settings)
 {
     if (!(settings.vdd > 0))
         throw MeasureError("the supply voltage must be given");
+    if (!(settings.step > 0))
+        throw MeasureError("the run's maximum step must be given");
     if (settings.nodes.empty())
         throw MeasureError("no ring node columns given");
     if (steps.empty())
@@ -270,7 +284,7 @@ std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps,
             spans += edges[start + step.periods] - edges[start];
             ++read;
         }
-        reading.frequency = step.periods / (spans / read);
+        reading.frequency = at_reference_step(step.periods / (spans / read), settings.step, step.band);
         reading.current = mean_current(time, supply, reading.from, reading.to);
         readings.push_back(reading);
     }

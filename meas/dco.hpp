@@ -43,8 +43,17 @@ struct RunSettings {
     std::vector<std::string> nodes;  // every crossing of these, either way, marks the phase
     std::string supply = "i(vdd)";
     double vdd = 0.0;
+    double step = 0.0;      // the run's maximum time step
     double guard = 10e-12;  // the next code's ramp begins this long before its start
 };
+
+// trap lengthens a ring period T read at a maximum step h by K (h/T)^2. K was measured at bands
+// 0, 31 and 63 of tt, ss and ff (5.4 to 6.8) and is taken as 6.4 - 0.8 band / 63.
+double trap_lengthening(int band);
+
+// A frequency read at the given step, brought to a step of T/125, so that codes read in runs of
+// different steps compare
+double at_reference_step(double frequency, double step, int band);
 
 std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps, const RunSettings& settings);
 

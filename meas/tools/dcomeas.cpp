@@ -10,7 +10,7 @@ namespace {
 
 int usage()
 {
-    std::cerr << "usage: dcomeas run SCHEDULE WAVE --vdd V --nodes COLUMN,... [--supply COLUMN]\n"
+    std::cerr << "usage: dcomeas run SCHEDULE WAVE --vdd V --step SECONDS --nodes COLUMN,... [--supply COLUMN]\n"
                  "                [--wake ENABLE_COLUMN TAP_COLUMN STANDBY_FROM STANDBY_TO]\n"
                  "       dcomeas table TUNING\n"
                  "       dcomeas figures --table TUNING --points RECORD --hot RECORD --cold RECORD --vdd V\n";
@@ -75,11 +75,12 @@ double value_of(const std::string& text, const std::string& name)
 
 int run(int argc, char** argv)
 {
-    auto arguments = parse(argc, argv, {{"--vdd", 1}, {"--nodes", 1}, {"--supply", 1}, {"--wake", 4}});
+    auto arguments = parse(argc, argv, {{"--vdd", 1}, {"--step", 1}, {"--nodes", 1}, {"--supply", 1}, {"--wake", 4}});
     if (arguments.positional.size() != 2)
         return usage();
     meas::RunSettings settings;
     settings.vdd = value_of(arguments.option("--vdd"), "--vdd");
+    settings.step = value_of(arguments.option("--step"), "--step");
     settings.nodes = split(arguments.option("--nodes"), ',');
     if (arguments.options.count("--supply"))
         settings.supply = arguments.option("--supply");

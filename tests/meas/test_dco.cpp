@@ -148,6 +148,7 @@ RunSettings run_settings()
     settings.nodes = {"r0", "r1", "r2", "r3"};
     settings.supply = "isupply";
     settings.vdd = vdd;
+    settings.step = 1e-12;
     return settings;
 }
 
@@ -158,7 +159,8 @@ void test_run()
     expect(readings.size() == 4, "run: one reading a step");
     for (size_t s = 0; s < readings.size(); ++s) {
         std::string label = "run: step " + std::to_string(s + 1);
-        expect_near(readings[s].frequency / run.frequencies[s], 1.0, 2e-6, label + " frequency to 2 ppm");
+        double want = at_reference_step(run.frequencies[s], 1e-12, run.steps[s].band);
+        expect_near(readings[s].frequency / want, 1.0, 2e-6, label + " frequency to 2 ppm");
         expect_near(readings[s].current, run.currents[s], 1e-9, label + " supply current, drawn as positive");
         double ready = run.steps[s].start + run.steps[s].settle;
         expect(readings[s].from >= ready && readings[s].from < ready + 0.13 / run.frequencies[s],
@@ -176,7 +178,11 @@ void test_run()
     for (auto& step : longer.steps)
         step.periods = 2;
     auto two = read_run(longer.wave, longer.steps, run_settings());
-    expect_near(two[1].frequency / 2.0e9, 1.0, 2e-6, "run: a two-period reading");
+    expect_near(two[1].frequency / at_reference_step(2.0e9, 1e-12, 1), 1.0, 2e-6, "run: a two-period reading");
+
+    // band 0 read at 1 ps and 4.1 GHz, T/244: trap lengthened it by 6.4 / 244^2 and T/125 by 6.4 / 125^2
+    expect_near(readings[0].frequency / 4.1e9, (1 + 6.4 * 1.681e-5) / (1 + 6.4 / 15625), 2e-6,
+                "run: band 0 brought from T/244 to T/125");
 }
 
 void test_run_damaged()
@@ -210,6 +216,19 @@ void test_run_damaged()
     auto no_vdd = settings;
     no_vdd.vdd = 0;
     expect_throw([&] { read_run(run.wave, run.steps, no_vdd); }, "supply voltage", "run: a missing supply voltage fails");
+    auto no_step = settings;
+    no_step.step = 0;
+    expect_throw([&] { read_run(run.wave, run.steps, no_step); }, "maximum step", "run: a missing step fails");
+}
+
+void test_reference_step()
+{
+    expect_near(trap_lengthening(0), 6.4, 1e-12, "step: K of band 0");
+    expect_near(trap_lengthening(63), 5.6, 1e-12, "step: K of band 63");
+    expect_near(at_reference_step(4e9, 2e-12, 0), 4e9, 1e-3, "step: a reading at T/125 stays");
+    expect_near(at_reference_step(2e9, 2e-12, 63) / 2e9, (1 + 5.6 / 62500) / (1 + 5.6 / 15625), 1e-12,
+                "step: band 63 at T/250 reads 269 ppm slower at T/125");
+    expect(at_reference_step(5e9, 2e-12, 0) > 5e9, "step: a reading coarser than T/125 is raised");
 }
 
 void test_schedule()
@@ -546,6 +565,7 @@ int main(int argc, char** argv)
     test_crossings();
     test_run();
     test_run_damaged();
+    test_reference_step();
     test_schedule();
     test_wake();
     test_standby();
