@@ -138,15 +138,17 @@ misses).
 ## Commands
 
 ```
-make loop      # whole lock run on transistors at the typical corner, with its progress every 15 s
-make check     # unit tests, then the whole sign-off, then the open items
-make plots     # tuning curves and lock transients from the dco and loop benches (needs gnuplot)
+make check                     # unit tests, then the whole sign-off, then the open items
+make loop CORNER=tt            # large acquisition on transistors at one corner, progress every 30 s
+make step-compare CORNER=tt STEP=3p   # the step run's first 20 cycles at another time step
+make record-loop               # copies the three make loop curves into doc/runs/acquisition
+make plots                     # tuning curves and lock transients (needs gnuplot)
 ```
 
-`make loop` runs the whole transistor lock run through `signoff sim` and prints every row of the loop
-bench. It takes about 100 minutes.
-
-`make check` is the test command that CI runs (`.ci/run`), after installing what it uses.
+`make check` is the test command that CI runs (`.ci/run`), after installing what it uses. `make loop`
+runs the loop bench through `signoff sim` with the acquisition run, takes about 95 to 105 CPU minutes a
+corner, prints every row of the loop bench with signoff's verdict, and exits 0 when the lock rows are
+met. Rows not built yet are printed as such.
 
 ## Sign-off
 
@@ -185,8 +187,9 @@ step and a reference cycle of the behavioural settling run 4.9 to 9.6; the tunin
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block; leaf cells and the including levels dco, divider, detector and pll_core |
 | rtl/ | pll_ctrl in SystemVerilog and its d_cosim wrapper |
-| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop) and their decks; benches/models holds the behavioural DCO and divider, benches/logic the ngspice view of the logic and the reset test |
-| tools/ | C++ measurement code of the loop bench |
-| tests/ | unit tests, the RTL loop harness, and test inputs in tests/cases |
+| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop) and their decks; benches/logic holds the ngspice view of the logic and the reset test |
+| meas/ | the C++ measurement library, with one program a bench in meas/tools |
+| tests/ | measurement tests, the RTL loop harness, and test inputs in tests/cases |
+| tools/ | the progress and verdict script of make loop |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table, design failure notes and plots |
+| doc/ | design review table, design failure notes, plots, and the recorded loop runs in doc/runs |
