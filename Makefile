@@ -21,7 +21,7 @@ $(BUILD)/meas/%: meas/tools/%.cpp $(MEAS_LIB) $(MEAS_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_LIB)
 
-$(BUILD)/meas/test_%: tests/meas/test_%.cpp $(MEAS_LIB) $(MEAS_HEADERS)
+$(BUILD)/meas/test_%: tests/meas/test_%.cpp tests/meas/expect.hpp $(MEAS_LIB) $(MEAS_HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_LIB)
 

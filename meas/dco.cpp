@@ -12,16 +12,6 @@ namespace meas {
 
 namespace {
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw MeasureError("cannot read " + path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 std::vector<std::string> words_of(const std::string& line)
 {
     std::istringstream stream(line);
@@ -35,15 +25,6 @@ std::vector<std::string> words_of(const std::string& line)
 bool blank_or_comment(const std::vector<std::string>& words)
 {
     return words.empty() || words.front()[0] == '#';
-}
-
-double number(const std::string& word, const std::string& where)
-{
-    char* end = nullptr;
-    double value = std::strtod(word.c_str(), &end);
-    if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
-        throw MeasureError(where + ": '" + word + "' is not a number");
-    return value;
 }
 
 int integer(const std::string& word, const std::string& where)
@@ -133,10 +114,10 @@ std::vector<Step> parse_schedule(const std::string& text)
         step.band = integer(words[1], where);
         step.fine = integer(words[2], where);
         step.prop = integer(words[3], where);
-        step.start = number(words[4], where);
-        step.settle = number(words[5], where);
+        step.start = parse_number(words[4], where);
+        step.settle = parse_number(words[5], where);
         step.periods = integer(words[6], where);
-        step.end = number(words[7], where);
+        step.end = parse_number(words[7], where);
         if (step.band < 0 || step.band >= bands || step.fine < 0 || step.fine > 64 || step.prop < 0 || step.prop > 31)
             throw MeasureError(where + ": code out of range");
         if (!(step.end > step.start) || step.settle < 0 || step.periods < 0)
@@ -152,37 +133,13 @@ std::vector<Step> parse_schedule(const std::string& text)
 
 std::vector<Step> read_schedule(const std::string& path)
 {
-    return parse_schedule(slurp(path));
+    return parse_schedule(read_text(path));
 }
 
 double mean_current(const std::vector<double>& time, const std::vector<double>& current, double from, double to)
 {
-    if (!(to > from) || from < time.front() || to > time.back())
-        throw MeasureError("the current window lies outside the run");
-    auto at = [&](double t) {
-        size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
-        if (i == 0)
-            return current.front();
-        if (i >= time.size())
-            return current.back();
-        double span = time[i] - time[i - 1];
-        double share = span > 0 ? (t - time[i - 1]) / span : 0.0;
-        return current[i - 1] + share * (current[i] - current[i - 1]);
-    };
-
-    double charge = 0.0;
-    double t0 = from;
-    double i0 = at(from);
-    size_t i = std::upper_bound(time.begin(), time.end(), from) - time.begin();
-    for (; i < time.size() && time[i] < to; ++i) {
-        charge += 0.5 * (i0 + current[i]) * (time[i] - t0);
-        t0 = time[i];
-        i0 = current[i];
-    }
-    charge += 0.5 * (i0 + at(to)) * (to - t0);
-
     // ngspice gives a source's current into its positive terminal, so a supply draws negative current
-    return -charge / (to - from);
+    return -window_mean(time, current, from, to);
 }
 
 double standby_current(const std::vector<double>& time, const std::vector<double>& current, double from, double to)
@@ -376,10 +333,10 @@ RunRecord parse_record(const std::string& text)
             reading.step.band = integer(words[2], where);
             reading.step.fine = integer(words[3], where);
             reading.step.prop = integer(words[4], where);
-            reading.frequency = number(words[5], where) * 1e9;
-            reading.current = number(words[6], where);
-            reading.from = number(words[7], where);
-            reading.to = number(words[8], where);
+            reading.frequency = parse_number(words[5], where) * 1e9;
+            reading.current = parse_number(words[6], where);
+            reading.from = parse_number(words[7], where);
+            reading.to = parse_number(words[8], where);
             reading.step.periods = integer(words[9], where);
             if (!(reading.frequency > 0) || !(reading.to > reading.from))
                 throw MeasureError(where + ": not a reading");
@@ -387,7 +344,7 @@ RunRecord parse_record(const std::string& text)
         } else if (words[0] == "wake") {
             if (words.size() != 3)
                 throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 3");
-            if (!wake.emplace(words[1], number(words[2], where)).second)
+            if (!wake.emplace(words[1], parse_number(words[2], where)).second)
                 throw MeasureError(where + ": " + words[1] + " given twice");
         } else {
             throw MeasureError(where + ": unknown line '" + words[0] + "'");
@@ -412,7 +369,7 @@ RunRecord parse_record(const std::string& text)
 
 RunRecord read_record(const std::string& path)
 {
-    return parse_record(slurp(path));
+    return parse_record(read_text(path));
 }
 
 Tuning parse_tuning(const std::string& text)
@@ -442,7 +399,7 @@ Tuning parse_tuning(const std::string& text)
         int prop = integer(words[2], where);
         if (!std::regex_match(words[3], frequency))
             throw MeasureError(where + ": '" + words[3] + "' is not a frequency with six decimals");
-        double f = number(words[3], where);
+        double f = parse_number(words[3], where);
         if (band < 0 || band >= bands)
             throw MeasureError(where + ": band " + words[0] + " out of range");
         if (fine != fine_low && fine != fine_high)
@@ -481,7 +438,7 @@ Tuning parse_tuning(const std::string& text)
 
 Tuning read_tuning(const std::string& path)
 {
-    return parse_tuning(slurp(path));
+    return parse_tuning(read_text(path));
 }
 
 namespace {

@@ -67,35 +67,8 @@ double frequency_ratio(const std::vector<double>& out_edges, double start, doubl
 double mean_power(const std::vector<double>& time, const std::vector<double>& current, double vdd,
                   double start, double stop)
 {
-    if (!(stop > start) || start < time.front() || stop > time.back())
-        throw MeasureError("the power window lies outside the run");
-    auto at = [&](double t) {
-        size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
-        if (i == 0)
-            return current.front();
-        if (i >= time.size())
-            return current.back();
-        double span = time[i] - time[i - 1];
-        double share = span > 0 ? (t - time[i - 1]) / span : 0.0;
-        return current[i - 1] + share * (current[i] - current[i - 1]);
-    };
-
-    double charge = 0.0;
-    double t0 = start;
-    double i0 = at(start);
-    for (size_t i = 0; i < time.size(); ++i) {
-        if (time[i] <= start)
-            continue;
-        if (time[i] >= stop)
-            break;
-        charge += 0.5 * (i0 + current[i]) * (time[i] - t0);
-        t0 = time[i];
-        i0 = current[i];
-    }
-    charge += 0.5 * (i0 + at(stop)) * (stop - t0);
-
     // ngspice gives a source's current into its positive terminal, so a supply draws negative current
-    double power = -vdd * charge / (stop - start);
+    double power = -vdd * window_mean(time, current, start, stop);
     if (!(power > 0))
         throw MeasureError("the supply delivers no power: check the current's column and sign");
     return power;

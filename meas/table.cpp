@@ -1,5 +1,6 @@
 #include "table.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <fstream>
@@ -71,10 +72,7 @@ Table parse_table(const std::string& text)
         std::string word;
         std::vector<double> values;
         while (words >> word) {
-            char* end = nullptr;
-            double value = std::strtod(word.c_str(), &end);
-            if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
-                throw MeasureError("row " + std::to_string(row) + ": '" + word + "' is not a number");
+            double value = parse_number(word, "row " + std::to_string(row));
             int found = mantissa_digits(word);
             if (digits == 0)
                 digits = found;
@@ -101,14 +99,28 @@ Table parse_table(const std::string& text)
     return table;
 }
 
-Table read_table(const std::string& path)
+std::string read_text(const std::string& path)
 {
     std::ifstream file(path);
     if (!file)
         throw MeasureError("cannot read " + path);
     std::stringstream text;
     text << file.rdbuf();
-    return parse_table(text.str());
+    return text.str();
+}
+
+double parse_number(const std::string& word, const std::string& where)
+{
+    char* end = nullptr;
+    double value = std::strtod(word.c_str(), &end);
+    if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+        throw MeasureError(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+Table read_table(const std::string& path)
+{
+    return parse_table(read_text(path));
 }
 
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
@@ -122,6 +134,35 @@ std::vector<double> rising_edges(const std::vector<double>& time, const std::vec
         }
     }
     return edges;
+}
+
+double window_mean(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (time.empty() || !(to > from) || from < time.front() || to > time.back())
+        throw MeasureError("the window of " + std::to_string(from * 1e9) + " to " + std::to_string(to * 1e9) +
+                           " ns lies outside the run");
+    auto at = [&](double t) {
+        size_t i = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        if (i == 0)
+            return value.front();
+        if (i >= time.size())
+            return value.back();
+        double span = time[i] - time[i - 1];
+        double share = span > 0 ? (t - time[i - 1]) / span : 0.0;
+        return value[i - 1] + share * (value[i] - value[i - 1]);
+    };
+
+    double area = 0.0;
+    double t0 = from;
+    double v0 = at(from);
+    size_t i = std::upper_bound(time.begin(), time.end(), from) - time.begin();
+    for (; i < time.size() && time[i] < to; ++i) {
+        area += 0.5 * (v0 + value[i]) * (time[i] - t0);
+        t0 = time[i];
+        v0 = value[i];
+    }
+    area += 0.5 * (v0 + at(to)) * (to - t0);
+    return area / (to - from);
 }
 
 }  // namespace meas

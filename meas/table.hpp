@@ -20,10 +20,19 @@ struct Table {
 };
 
 Table read_table(const std::string& path);
+
+// Whole text of a file; a file that cannot be read is an error
+std::string read_text(const std::string& path);
+
+// A finite number written alone, or an error that names where it stands
+double parse_number(const std::string& word, const std::string& where);
 Table parse_table(const std::string& text);
 
 // Rising crossings of a threshold, linearly interpolated
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
                                  double threshold);
+
+// Mean of a column over [from, to], trapezoidal, with the ends interpolated
+double window_mean(const std::vector<double>& time, const std::vector<double>& value, double from, double to);
 
 }  // namespace meas

@@ -23,11 +23,7 @@ std::vector<std::vector<double>> numbers(const std::string& text, size_t count, 
         std::string word;
         std::vector<double> values;
         while (words >> word) {
-            char* end = nullptr;
-            double value = std::strtod(word.c_str(), &end);
-            if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
-                throw MeasureError(what + " row " + std::to_string(row) + ": '" + word + "' is not a number");
-            values.push_back(value);
+            values.push_back(parse_number(word, what + " row " + std::to_string(row)));
         }
         if (values.empty())
             continue;

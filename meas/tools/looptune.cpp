@@ -3,21 +3,9 @@
 #include "../tune.hpp"
 
 #include <cstdio>
-#include <fstream>
 #include <iostream>
-#include <sstream>
 
 namespace {
-
-std::string text_of(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw meas::MeasureError("cannot read " + path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 int usage()
 {
@@ -68,18 +56,18 @@ int main(int argc, char** argv)
                 throw meas::MeasureError("the supply voltage must be given");
             auto table = meas::read_table(files[0]);
             auto edges = meas::rising_edges(table.columns[0], table.column(out), vdd / 2);
-            auto points = meas::segment_frequencies(edges, meas::parse_windows(text_of(files[1])));
+            auto points = meas::segment_frequencies(edges, meas::parse_windows(meas::read_text(files[1])));
             for (const auto& point : points)
                 std::printf("%d %d %.7f\n", point.band, point.fine, point.f_ghz);
         } else if (verb == "band" && files.size() == 1) {
             if (!(target > 0))
                 throw meas::MeasureError("the target must be given");
-            auto choice = meas::choose_band(meas::parse_points(text_of(files[0])), target, highest, mid);
+            auto choice = meas::choose_band(meas::parse_points(meas::read_text(files[0])), target, highest, mid);
             std::printf("band = %d\nfine = %.4f\n", choice.band, choice.fine);
         } else if (verb == "fine" && files.size() == 1) {
             if (!(target > 0))
                 throw meas::MeasureError("the target must be given");
-            auto points = meas::parse_points(text_of(files[0]));
+            auto points = meas::parse_points(meas::read_text(files[0]));
             if (points.size() != 2)
                 throw meas::MeasureError("two codes of one band are needed, not " + std::to_string(points.size()));
             std::printf("fine = %.4f\n", meas::fine_for_target(points[0], points[1], target));

@@ -1,4 +1,5 @@
 // Unit tests of the loop bench's tuning measurements on codes with known answers
+#include "expect.hpp"
 #include "../../meas/tune.hpp"
 
 #include <cmath>
@@ -9,43 +10,9 @@
 #include <vector>
 
 using namespace meas;
+using namespace expect_counts;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void expect(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void expect_near(double value, double want, double tolerance, const std::string& what)
-{
-    bool ok = std::fabs(value - want) <= tolerance;
-    if (!ok)
-        std::printf("     %s: got %.9g, want %.9g +- %.3g\n", what.c_str(), value, want, tolerance);
-    expect(ok, what);
-}
-
-void expect_throw(const std::function<void()>& action, const std::string& message, const std::string& what)
-{
-    std::string got = "no error";
-    try {
-        action();
-    } catch (const MeasureError& error) {
-        got = error.what();
-    }
-    bool ok = got.find(message) != std::string::npos;
-    if (!ok)
-        std::printf("     %s: got '%s', want '%s'\n", what.c_str(), got.c_str(), message.c_str());
-    expect(ok, what);
-}
 
 // A ring whose period is 100 + 10 band + 0.5 fine ps, slightly bowed over the bands
 double period_ps(int band, double fine)
@@ -176,6 +143,5 @@ int main(int argc, char** argv)
         test_command(argv[1]);
     else
         expect(false, "the folder of the looptune command is given");
-    std::printf("looptune: %d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return report("looptune");
 }
