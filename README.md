@@ -45,9 +45,9 @@ source column says otherwise.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| output_low, highest band at fine 56 | at most 3.0 GHz | 1.841 | 1.172 | 2.841 | dco |
+| output_low, highest band at fine 56 | at most 3.0 GHz | 1.840 | 1.172 | 2.840 | dco |
 | output_high, band 0 at fine 8 | at least 4.5 GHz | 6.748 | 4.805 | 9.070 | dco |
-| band_overlap, narrowest adjacent pair | at least 20 % | 65.1 | 63.9 | 65.7 | dco |
+| band_overlap, narrowest adjacent pair | at least 20 % | 65.3 | 64.2 | 65.9 | dco |
 | divider_counts, N = 12 to 18 at 1.05 f | 0 wrong | 0 | 0 | 0 | divider |
 | detector_sign, 10 to 3950 ps both ways, from idle and from standby | 0 wrong | 0 | 0 | 0 | detector |
 | detector_dead_zone | at most 10 ps | 2 | 0.5 | 2 | detector |
@@ -56,10 +56,10 @@ source column says otherwise.
 | quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
 | duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
 | duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
-| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop: step run, every block on transistors |
-| lock_ratio, same window | 15.99 to 16.01 | RATIO_TT | RATIO_SS | RATIO_FF | loop, step run |
-| power, locked core, same window | at most 20 mW | POWER_TT | POWER_SS | POWER_FF | loop, step run |
-| reference_spur (stretch), same window | at most -35 dBc | SPUR_TT | SPUR_SS | SPUR_FF | loop, step run |
+| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.09 | 3.70 | 7.63 | loop: step run, every block on transistors |
+| lock_ratio, same window | 15.99 to 16.01 | 15.99975 | 15.99988 | 16.00098 | loop, step run |
+| power, locked core, same window | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, step run |
+| reference_spur (stretch), same window | at most -35 dBc | -65.9 | -77.0 | -59.9 | loop, step run |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
 | relock, jitter, bandwidths, cold start, model agreement | | not built | | | model rows, listed in signoff/pending |
 | logic_bench, logic_routing, setup and hold slack | | not built | | | logic bench and flow, listed |
@@ -76,10 +76,17 @@ the phase-error curve is written as phase_error.csv. Every run with the ring on 
 
 | Step run (transistors) | tt | ss | ff |
 |---|---|---|---|
-| Band and tuned fine code | STEPCODE_TT | STEPCODE_SS | STEPCODE_FF |
-| Cycle from which the error stays within 5 ps / 10 ps | SETTLE_TT | SETTLE_SS | SETTLE_FF |
-| CPU seconds a reference cycle | CYC_TT | CYC_SS | CYC_FF |
-| CPU minutes of the bench, tuning included | BCPU_TT | BCPU_SS | BCPU_FF |
+| Band and tuned fine code | 16, 24.11 | 3, 30.64 | 37, 25.59 |
+| Cycle from which the error stays within 5 ps / 10 ps | 21 / 18 | 23 / 16 | 30 / 27 |
+| CPU seconds a reference cycle | 41.1 | 39.4 | 42.8 |
+| CPU minutes of the bench, tuning included | 48.4 | 48.4 | 50.6 |
+
+The step run holds 60 cycles, the least that the plan allows, to keep the bench near its budget of 50
+CPU minutes a corner with every core busy. At ff that leaves little room: the loop overshoots to 10.6 ps
+at cycle 26 and is within 5 ps from cycle 30, so the window of the last 32 cycles (from cycle 28) still
+holds the end of the overshoot and gives 7.63 ps. The bench also took 50.6 CPU minutes there, just over
+its budget. Both are listed in signoff/pending; merging identical parallel devices, as the dco bench
+does, would cut the core by about 30 % and allow 80 cycles.
 
 A 3 ps step would cost about a quarter less, but over the first 20 cycles its curve parts from the 2 ps
 run's by up to 3.08 ps at tt, 1.34 ps at ss and 1.07 ps at ff, against the 0.2 ps that would allow it
@@ -111,27 +118,31 @@ The benches print more figures than the rows hold. These come from the same run,
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Standby current over running current | 0.067 % | 0.50 % | 0.043 % | dco |
+| Standby current over running current | 0.047 % | 0.46 % | 0.028 % | dco |
 | DCO_EN rising to the first full-swing TAP0 edge | 175 ps | 218 ps | 141 ps | dco |
-| Frozen-code drift at 4 GHz, +10 C / -10 C | -1.07 / +1.13 % | -0.64 / +0.68 % | -1.34 / +1.42 % | dco |
-| Band step in fine LSB, least and greatest | 16.8 / 18.3 | 17.1 / 18.6 | 16.6 / 17.9 | dco |
-| Fine LSB, greatest share of f | 0.220 % | 0.249 % | 0.185 % | dco |
-| Fine span, fewest band steps | 3.51 | 3.44 | 3.58 | dco |
-| Prop LSB at the code nearest 4 GHz | 14.3 ppm | 21.2 ppm | 9.4 ppm | dco |
-| Prop LSB fitted for the loop's stand-in, read after settling | 14.3 ppm | 21.5 ppm | 9.6 ppm | loop |
+| Frozen-code drift at 4 GHz, +10 C / -10 C | -1.07 / +1.13 % | -0.64 / +0.69 % | -1.34 / +1.42 % | dco |
+| Band step in fine LSB from the frequency ratio, least and greatest | 16.9 / 18.4 | 17.1 / 18.8 | 16.6 / 18.0 | dco |
+| Band step in fine LSB in the period domain, as a hop sees it, least and greatest | 16.7 / 17.5 | 16.8 / 17.8 | 16.3 / 17.3 | dco |
+| Fine LSB, greatest share of f | 0.220 % | 0.249 % | 0.186 % | dco |
+| Fine span, fewest band steps | 3.48 | 3.41 | 3.56 | dco |
+| Prop LSB at the code nearest 4 GHz | 14.5 ppm | 21.7 ppm | 9.4 ppm | dco |
 | Core power at 3.0 / 4.5 GHz | 0.63 / 0.73 mW | 0.47 / 0.56 mW | 0.89 / 1.01 mW | dco |
 | Highest frequency the band search visits | 4.89 GHz | 4.33 GHz | 5.74 GHz | dco |
-| Highest frequency counted right (the sweep's top) | at least 8.09 GHz | at least 8.09 GHz | at least 8.09 GHz | divider |
+| Highest frequency counted right (the sweep's top) | at least 8.31 GHz | at least 8.31 GHz | at least 8.31 GHz | divider |
 | DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
 | Arbiter's worst decision time | 69 ps | 107 ps | 50 ps | detector |
 
-The fine span misses the plan's 3.5 band steps at ss (3.44, where band 0's step is 18.6 fine LSB), and
-the band span of 3.9 to 1 is missed at tt (3.55) and ff (3.10), while both end targets hold; the band step
-is flat within 10 % at every corner. These and the drift, which is above the 0.9 % per 10 C that the
-re-centring rule assumes at tt and ff, are listed in signoff/pending. The RTL loop harness
-(model: Verilated logic around an ideal phase model, `make test`) settles from 200 ps and 2 fine LSB in
-61 to 86 cycles, and from 2 ns in 170 to 219 cycles, over the 155 that the plan states (six listed
-misses).
+The dco bench reads every band at fine 8 and at fine 56 from the ring nodes, one ngspice run at a time,
+on a netlist whose identical parallel instances are merged into one device with their fins summed. That
+is exact without mismatch and cuts the core from about 860 devices to 600; at tt the bench reads one
+code on both netlists, and they agree within 4.3 ppm. The band step that a hop sees, in the period
+domain, is 16.3 to 17.8 fine LSB over the corners, against the 18.3 that the band-step register holds
+today. The fine span misses the plan's 3.5 band steps at tt (3.48) and ss (3.41), and the band span of
+3.9 to 1 is missed at tt (3.55) and ff (3.10), while both end targets hold; the band step is flat within
+10 % at every corner. These and the drift, which is above the 0.9 % per 10 C that the re-centring rule
+assumes at tt and ff, are listed in signoff/pending. The RTL loop harness (model: Verilated logic
+around an ideal phase model, `make test`) settles from 200 ps and 2 fine LSB in 61 to 86 cycles, and
+from 2 ns in 170 to 219 cycles, over the 155 that the plan states (six listed misses).
 
 ![DCO tuning curves at three corners](doc/plots/tuning.png)
 
@@ -161,25 +172,28 @@ the typical, slow and fast corners and holds each figure to the specification. O
 ## Run time
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit 02b2251 with an empty HOME. `signoff run` puts every bench at every corner into one pool of
-single-core runs, in the order of the rows, so the loop bench starts last and its ff corner sets the end.
-The dco bench runs its own ngspice runs side by side, one a core, so it shares the machine with the
-other benches in its first 25 minutes. The core holds about 860 BSIM-CMG devices.
+commit 2261614 with an empty HOME: 52.4 minutes from start to verdict, SIGNOFF OPEN with exit 0.
+`signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
+rows, so the three loop corners start first and set the end, while the other benches share the
+remaining five cores. Every bench runs one ngspice at a time. CPU time per time point is 20 to 40 %
+higher with every core busy than on a partly idle machine.
 
-| Bench | tt | ss | ff | CPU minutes a corner, as the bench prints them |
-|---|---|---|---|---|
-| dco | 22 min | 23 min | 25 min | 29.5, 33.0, 33.4 |
-| divider | 8 | 7 | 10 | |
-| detector | 6 | 6 | 10 | 6.3, 6.2, 10.4 |
-| offset | 8 | 8 | 7 | 7.6, 7.7, 7.4 |
-| phases | 9 | 8 | 8 | |
-| loop | 53 | 49 | 64 | |
-| logic | under 1 | | | |
-| Whole `.ci/run` | 85 minutes | | | |
+| Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
+|---|---|---|---|
+| loop | 110 | 48.4 / 48.4 / 50.6 | 48.4 / 48.4 / 50.6 |
+| dco | 60 | 15.2 / 17.0 / 17.1 | 14.1 / 16.0 / 15.9 |
+| divider | 25 | 7.4 / 7.0 / 9.6 | 7.3 / 7.0 / 9.6 |
+| detector | 30 | 6.9 / 6.1 / 9.6 | 6.9 / 6.1 / 9.5 |
+| offset | 30 | 9.8 / 9.8 / 9.6 | 9.4 / 9.3 / 9.1 |
+| phases | 30 | 10.5 / 9.1 / 9.5 | 8.9 / 8.5 / 9.4 |
+| logic | 5 | under 1 | |
+| Whole `.ci/run` | | 52.4 | |
 
-In the loop bench a transistor reference cycle of the check runs costs 28 to 33 CPU seconds at the 2 ps
-step and a reference cycle of the behavioural settling run 4.9 to 9.6; the tuning runs before them take
-16 to 18 minutes a corner.
+The dco bench's 16.0 and 15.9 CPU minutes at ss and ff, the divider's 9.6 at ff and the offset bench's
+9.1 to 9.4 are over the plan's budgets of 15, 8 and 8, and are listed in signoff/pending. The commits
+after 2261614 change the measurement library's internals and tests (checked by `make test` and by
+rereading one loop run's tables with the new programs, which gave the same figures), the documents and
+the pending list; the whole `.ci/run` was not repeated on them.
 
 ## Layout of the repository
 

@@ -29,6 +29,11 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | Prop LSB was 3.2 ppm at tt | The first sizing came from an estimated total capacitance | Bit steps 2.3 times larger (1.56 aF) |
 | Single bands read 0.2 to 0.3 % off, repeatably (band 37 at tt, bands 15, 50 and 62 at ss, bands 43 and 55 at ff), which puts the printed band step and fine span outside the plan's figures | Suspected, not shown: the divider's load pattern seen through a two-period window | Open: measure over 16 periods, about four times the CPU |
 | The band span misses the plan's 3.9 to 1 at tt (3.55) and ff (3.10), though both end targets hold | The ring's ss-to-ff speed ratio is 1.9 at band 0 but 2.4 at band 63, so the span needed at ff is about 3.1 | Recorded attempts in signoff/pending; the strength code was not needed for the rows |
+| The dco bench took 29.5 to 33.4 CPU minutes a corner and ran its ngspice runs side by side | Nine runs each started from standby with 3 to 10 ns of wake settling, 7.3 periods a code, on about 860 devices | One ngspice run at a time on a netlist with identical parallel devices merged (about 600 devices, exact without mismatch, checked within 20 ppm at tt), one-period readings, runs of 4 to 16 bands at T/125, and settling waits measured for each transition |
+| Single periods scattered by up to 300 ppm at the slow end with a 4 ps step | The taps' sharp output edges (about 15 ps) are resolved by only a few steps | Periods are read on ring nodes R0 to R3, whose edges are slower: 2 ppm |
+| Readings right after band units opened were 200 to 320 ppm short (band 4 after bit 1 opened, band 8 at fine 56, tt) | Plates opened while their ring node was high start far below their level and recover over about 0.5 ns, and the old rule added no wait below 3 units | A wait of max(0.15 + 0.3 ln(2.5 u), 2 ln(u / 4)) ns after u units open, and the band order with the shortest total wait |
+| Band steps up to 0.2 LSB high at run boundaries (15/16 and 31/32 at ss) | trap lengthens a period by about 6 (step / T)^2, which differs by up to 290 ppm between the last code of one run and the first of the next | Every reading is brought to T/125 with the measured coefficient |
+| The standby share differed by 25 % between equivalent netlists | The 80 ps window read the start-up transient and, through its interpolated ends, the step-to-step ringing of the supply current | 1.3 ns of standby, averaged over the last 0.8 ns on whole steps |
 
 ## Divider
 
@@ -43,6 +48,8 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | At ff and -40 C a 4 ps step aborted where FB falls on a CKDCO edge | Step control at the retimer's edge when fast and cold | A 3 ps step at ff |
 | The operating point failed at ff and -40 C for some mode pins with rshunt=1e9 | The preset's start chains and select gates add floating nodes | rshunt=1e8 in the divider bench, which moves a dynamic node by under 4 % in half a CKD4 period |
 | A speed sweep with seven reset segments at each of ten frequencies took 5.4 CPU minutes at tt | A 4 ps step costs about 4 ms with about 240 BSIM-CMG devices | One run for each N, the clock stepping up 3 % every FB period |
+| The divider bench took 8.1 CPU minutes at ff run alone, over its budget of 8 | A third FB edge after preset 0, and a 10-frequency sweep at the 3 ps step that ff needs | One whole count after each preset and 5 % sweep steps (7 frequencies, up to 8.31 GHz) |
+| At ff with a 3.5 ps maximum step, 14 of 16 divider runs stopped with "timestep too small" | FB and CKDCO edges meeting, as seen at 4 ps | 3 ps kept |
 
 ## Detector
 
@@ -59,6 +66,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | Detector runs stopped with "timestep too small" (10 and 20 ps maximum step at tt, 5 ps at ff and with mismatch at tt; gear, gmin, itl4, vntol and xmu did not help) | Steps rarely shrink below the maximum, and the arbiter's flip fails to converge from a long step | 2 ps maximum step (5 ps for the standby runs at tt and ss), and one repeat at a 2.5 times smaller step |
 | Offset flip points moved by up to 0.4 ps between a 5 ps and a 2 ps maximum step (seeds 1 and 2, tt) | The maximum step sets the timing error | 2 ps for every run that judges under 10 ps, which agrees with 1 ps within 0.012 ps |
 | A second `.option seed` in a deck after the sign-off header is ignored | Only the header's seed counts | The offset bench writes its own copy of the header for each seed |
+| The detector bench took 9.5 CPU minutes at ff run alone (10.4 in a CI run) | Its 13 standby runs each held 40 ns of standby at a 2 ps step | Five REF cycles of standby, since every detector node is driven in standby; the decisions were the same and the decision times within 0.01 ps |
 
 ## Logic and its ngspice view
 
