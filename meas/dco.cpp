@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <map>
 #include <regex>
 #include <sstream>
@@ -37,6 +38,21 @@ int integer(const std::string& word, const std::string& where)
 std::string row_name(size_t row)
 {
     return "row " + std::to_string(row);
+}
+
+// Calls take(words, where) for every row that is neither blank nor a comment
+void each_row(const std::string& text, const std::string& what,
+              const std::function<void(const std::vector<std::string>&, const std::string&)>& take)
+{
+    std::istringstream lines(text);
+    std::string line;
+    size_t row = 0;
+    while (std::getline(lines, line)) {
+        ++row;
+        auto words = words_of(line);
+        if (!blank_or_comment(words))
+            take(words, what + " " + row_name(row));
+    }
 }
 
 // Value of the Lagrange polynomial through the points at x
@@ -97,16 +113,8 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 
 std::vector<Step> parse_schedule(const std::string& text)
 {
-    std::istringstream lines(text);
-    std::string line;
     std::vector<Step> steps;
-    size_t row = 0;
-    while (std::getline(lines, line)) {
-        ++row;
-        auto words = words_of(line);
-        if (blank_or_comment(words))
-            continue;
-        std::string where = "schedule " + row_name(row);
+    each_row(text, "schedule", [&](const std::vector<std::string>& words, const std::string& where) {
         if (words.size() != 8)
             throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 8");
         Step step;
@@ -125,7 +133,7 @@ std::vector<Step> parse_schedule(const std::string& text)
         if (!steps.empty() && step.start < steps.back().end * (1 - 1e-12))
             throw MeasureError(where + " starts before the step above ends");
         steps.push_back(step);
-    }
+    });
     if (steps.empty())
         throw MeasureError("the schedule has no steps");
     return steps;
@@ -314,17 +322,9 @@ std::string format_record(const RunRecord& record)
 
 RunRecord parse_record(const std::string& text)
 {
-    std::istringstream lines(text);
-    std::string line;
     RunRecord record;
     std::map<std::string, double> wake;
-    size_t row = 0;
-    while (std::getline(lines, line)) {
-        ++row;
-        auto words = words_of(line);
-        if (blank_or_comment(words))
-            continue;
-        std::string where = "record " + row_name(row);
+    each_row(text, "record", [&](const std::vector<std::string>& words, const std::string& where) {
         if (words[0] == "reading") {
             if (words.size() != 10)
                 throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 10");
@@ -349,7 +349,7 @@ RunRecord parse_record(const std::string& text)
         } else {
             throw MeasureError(where + ": unknown line '" + words[0] + "'");
         }
-    }
+    });
     if (record.readings.empty())
         throw MeasureError("the record holds no reading");
     if (!wake.empty()) {
@@ -383,15 +383,8 @@ Tuning parse_tuning(const std::string& text)
     static const std::regex frequency("[0-9]+\\.[0-9]{6}");
     std::array<bool, bands> have8{}, have56{};
     Tuning tuning;
-    std::istringstream lines(text);
-    std::string line;
-    size_t row = 0, rows = 0;
-    while (std::getline(lines, line)) {
-        ++row;
-        auto words = words_of(line);
-        if (blank_or_comment(words))
-            continue;
-        std::string where = "table " + row_name(row);
+    size_t rows = 0;
+    each_row(text, "table", [&](const std::vector<std::string>& words, const std::string& where) {
         if (words.size() != 4)
             throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 4");
         int band = integer(words[0], where);
@@ -414,7 +407,7 @@ Tuning parse_tuning(const std::string& text)
         have[band] = true;
         (fine == fine_low ? tuning.fine8 : tuning.fine56)[band] = f;
         ++rows;
-    }
+    });
     if (rows == 0)
         throw MeasureError("the table has no rows");
     for (int b = 0; b < bands; ++b) {
