@@ -192,7 +192,8 @@ higher with every core busy than on a partly idle machine.
 The dco bench's 16.0 and 15.9 CPU minutes at ss and ff, the divider's 9.6 at ff and the offset bench's
 9.1 to 9.4 are over the plan's budgets of 15, 8 and 8, and are listed in signoff/pending. The commits
 after 2261614 change the measurement library's internals and tests (checked by `make test` and by
-rereading one loop run's tables with the new programs, which gave the same figures), the documents and
+rereading one loop run's tables and the tt dco run's table and readings with the new programs, which
+gave the same figures), the documents and
 the pending list; the whole `.ci/run` was not repeated on them.
 
 ## Layout of the repository
