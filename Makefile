@@ -5,7 +5,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools test loop step-compare record-loop check plots clean
+.PHONY: all tools test loop step-compare frequency-step record-loop check plots clean
 
 all: tools rtl
 
@@ -47,6 +47,14 @@ STEP ?= 2p
 step-compare: all
 	LOOP_CYCLES=21 LOOP_WINDOW=20 LOOP_STEP=$(STEP) \
 	  signoff sim signoff/sistel.toml loop --corner $(CORNER) --out $(BUILD)/step_compare/$(CORNER)_$(STEP)
+
+# The frequency step on transistors at ff (word 0.5 fine LSB off, boost free, 100 cycles), whose curve
+# make record-frequency-step copies to doc/runs/frequency_step beside the model's answer
+FREQUENCY_OUT := $(BUILD)/frequency_step/ff
+frequency-step: all
+	@mkdir -p $(FREQUENCY_OUT)
+	LOOP_RUN=frequency bash tools/loop_progress.sh $(FREQUENCY_OUT)/spec/loop/ff $(BUILD)/frequency_step_ff.out \
+	  signoff sim signoff/sistel.toml loop --corner ff --out $(FREQUENCY_OUT)
 
 # the whole sign-off, then what is still open
 check: test

@@ -13,12 +13,15 @@ corner=${SIGNOFF_CORNER:-}
 # run choice
 # The step run starts from the tuned word with REF 20 ps late and the acquisition gear's boost free,
 # and runs a fixed count of reference cycles. The acquisition run (make loop) starts with FB 200 ps
-# late and the word 1.5 fine LSB off, and runs 150. fb_late_ps is FB's lag behind REF at the start.
+# late and the word 1.5 fine LSB off, and runs 150. The frequency step (make frequency-step) starts
+# at zero phase with the word 0.5 fine LSB off, which only the integral path can take up, and runs
+# 100. fb_late_ps is FB's lag behind REF at the start.
 mode=${LOOP_RUN:-step}
 case "$mode" in
     step) fb_late_ps=-20; fine_offset=0; cycles=60 ;;
     acquisition) fb_late_ps=200; fine_offset=1.5; cycles=150 ;;
-    *) echo "loop: LOOP_RUN must be step or acquisition, not $mode" >&2; exit 1 ;;
+    frequency) fb_late_ps=0; fine_offset=0.5; cycles=100 ;;
+    *) echo "loop: LOOP_RUN must be step, acquisition or frequency, not $mode" >&2; exit 1 ;;
 esac
 cycles=${LOOP_CYCLES:-$cycles}
 ratio=16
