@@ -5,6 +5,8 @@ set -euo pipefail
 root=$(pwd)
 dcomeas=$root/build/meas/dcomeas
 [ -x "$dcomeas" ] || { echo "dco: $dcomeas is missing; run make first" >&2; exit 1; }
+netmerge=$root/build/meas/netmerge
+[ -x "$netmerge" ] || { echo "dco: $netmerge is missing; run make first" >&2; exit 1; }
 
 dir=${SIGNOFF_DIR:?run this bench through signoff}
 vdd=${SIGNOFF_VDD:?}
@@ -56,38 +58,8 @@ done > levels_full.spice
 # Without mismatch, identical parallel instances are merged into one device with their fins summed,
 # which is exact and cuts the device count from about 860 to 600. At tt the bench compares one code
 # on both netlists.
-merge() {
-    awk '
-        function key(    k, i) {
-            k = block
-            for (i = 2; i <= 6; i++) k = k " " $i
-            for (i = 7; i <= NF && $i !~ /^\$/; i++) if ($i !~ /^nfin=/) k = k " " $i
-            return k
-        }
-        function fins(    i) {
-            for (i = 7; i <= NF; i++) if ($i ~ /^nfin=[0-9]+$/) return substr($i, 6)
-            print "dco: no nfin on " $0 > "/dev/stderr"; exit 1
-        }
-        FNR == 1 { pass++; block = ""; device = 0 }
-        /^\+/ && device { print "dco: a device line continues, which the merge does not read: " FILENAME > "/dev/stderr"; exit 1 }
-        !/^\+/ { device = /^[Nn]/ }
-        tolower($1) == ".subckt" { block = $2 }
-        tolower($1) == ".ends" { block = "" }
-        pass == 1 { if (/^[Nn]/ && block != "") total[key()] += fins(); next }
-        /^[Nn]/ && block != "" {
-            k = key()
-            if (k in done) next
-            done[k] = 1
-            line = $1
-            for (i = 2; i <= NF && $i !~ /^\$/; i++) line = line " " ($i ~ /^nfin=/ ? "nfin=" total[k] : $i)
-            print line
-            next
-        }
-        { print }
-    ' "$1" "$1"
-}
-merge cells_full.spice > cells.spice
-merge "$root/circuits/dco.sp" > dco_merged.spice
+"$netmerge" cells_full.spice > cells.spice
+"$netmerge" "$root/circuits/dco.sp" > dco_merged.spice
 {
     echo ".include dco_merged.spice"
     for level in divider detector pll_core; do echo ".include $root/circuits/$level.sp"; done

@@ -154,4 +154,14 @@ BandChoice choose_band(const std::vector<CodePoint>& points, double target_ghz, 
     return best;
 }
 
+double retiming_latency(const std::vector<double>& clock_edges, const std::vector<double>& fb_edges)
+{
+    if (fb_edges.empty())
+        throw MeasureError("FB has no edge");
+    auto after = std::lower_bound(clock_edges.begin(), clock_edges.end(), fb_edges.front());
+    if (after == clock_edges.begin())
+        throw MeasureError("no clock edge comes before the first FB edge");
+    return fb_edges.front() - *(after - 1);
+}
+
 }  // namespace meas

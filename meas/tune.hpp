@@ -45,4 +45,7 @@ struct BandChoice {
 // the measured bands.
 BandChoice choose_band(const std::vector<CodePoint>& points, double target_ghz, int highest_band, double mid);
 
+// Time from the last clock edge before the first FB edge to that FB edge, the retimer's latency
+double retiming_latency(const std::vector<double>& clock_edges, const std::vector<double>& fb_edges);
+
 }  // namespace meas

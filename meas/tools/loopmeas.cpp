@@ -72,6 +72,7 @@ int main(int argc, char** argv)
                 throw meas::MeasureError("cannot write " + csv_path);
         }
 
+        std::printf("first_error_ps = %.4f\n", figures.cycles.front().error * 1e12);
         std::printf("lock_error_ps = %.4f\n", figures.lock_error_ps);
         std::printf("lock_ratio = %.6f\n", figures.lock_ratio);
         std::printf("power_mw = %.4f\n", figures.power_mw);

@@ -11,7 +11,9 @@ int usage()
 {
     std::cerr << "usage: looptune frequencies TABLE SCHEDULE --vdd V [--out NAME]\n"
                  "       looptune band POINTS --target GHZ --highest BAND --mid CODE\n"
-                 "       looptune fine POINTS --target GHZ\n";
+                 "       looptune fine POINTS --target GHZ\n"
+                 "       looptune dco POINTS --prop CODE --temperature C\n"
+                 "       looptune latency TABLE --vdd V --clock NAME --fb NAME\n";
     return 2;
 }
 
@@ -23,9 +25,9 @@ int main(int argc, char** argv)
         return usage();
     std::string verb = argv[1];
     std::vector<std::string> files;
-    double vdd = 0, target = 0, mid = 32;
-    int highest = 63;
-    std::string out = "ph0";
+    double vdd = 0, target = 0, mid = 32, temperature = -1000;
+    int highest = 63, prop = -1;
+    std::string out = "ph0", clock, fb;
 
     try {
         for (int i = 2; i < argc; ++i) {
@@ -45,6 +47,14 @@ int main(int argc, char** argv)
                 mid = std::stod(value());
             else if (arg == "--out")
                 out = value();
+            else if (arg == "--prop")
+                prop = std::stoi(value());
+            else if (arg == "--temperature")
+                temperature = std::stod(value());
+            else if (arg == "--clock")
+                clock = value();
+            else if (arg == "--fb")
+                fb = value();
             else if (arg.rfind("--", 0) == 0)
                 return usage();
             else
@@ -71,6 +81,20 @@ int main(int argc, char** argv)
             if (points.size() != 2)
                 throw meas::MeasureError("two codes of one band are needed, not " + std::to_string(points.size()));
             std::printf("fine = %.4f\n", meas::fine_for_target(points[0], points[1], target));
+        } else if (verb == "dco" && files.size() == 1) {
+            // model parameter lines: band fine prop temperature_c f_ghz
+            if (prop < 0 || prop > 31 || temperature < -273)
+                throw meas::MeasureError("the prop code and the temperature must be given");
+            for (const auto& point : meas::parse_points(meas::read_text(files[0])))
+                std::printf("dco %d %d %d %g %.7f\n", point.band, point.fine, prop, temperature, point.f_ghz);
+        } else if (verb == "latency" && files.size() == 1) {
+            // from the DCO edge that retimes FB to FB, both at half supply
+            if (!(vdd > 0) || clock.empty() || fb.empty())
+                throw meas::MeasureError("the supply voltage, the clock and FB must be given");
+            auto table = meas::read_table(files[0]);
+            auto clock_edges = meas::rising_edges(table.columns[0], table.column(clock), vdd / 2);
+            auto fb_edges = meas::rising_edges(table.columns[0], table.column(fb), vdd / 2);
+            std::printf("divider_latency_ps = %.3f\n", meas::retiming_latency(clock_edges, fb_edges) * 1e12);
         } else {
             return usage();
         }

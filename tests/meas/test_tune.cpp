@@ -131,10 +131,20 @@ void test_command(const std::string& folder)
     expect(std::system(usage.c_str()) != 0, "the command fails on an unknown verb");
 }
 
+void test_retiming_latency()
+{
+    std::vector<double> clock = {100e-12, 350e-12, 600e-12, 850e-12};
+    expect_near(retiming_latency(clock, {660e-12, 1200e-12}), 60e-12, 1e-18, "FB 60 ps after the clock edge before it");
+    expect_near(retiming_latency(clock, {840e-12}), 240e-12, 1e-18, "the edge before FB, not the nearest one");
+    expect_throw([&] { retiming_latency(clock, {}); }, "no edge", "no FB edge fails");
+    expect_throw([&] { retiming_latency(clock, {50e-12}); }, "no clock edge", "FB before every clock edge fails");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
+    test_retiming_latency();
     test_segment_frequencies();
     test_fine_for_target();
     test_choose_band();
