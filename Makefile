@@ -5,9 +5,9 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools test loop step-compare record-loop check plots clean
+.PHONY: all tools test loop step-compare record-loop check plots clean model model-test
 
-all: tools rtl
+all: tools rtl model
 
 # measurement library, one program a bench in meas/tools and one test a part in tests/meas
 MEAS_LIB     := $(wildcard meas/*.cpp)
@@ -28,9 +28,47 @@ $(BUILD)/meas/test_%: tests/meas/test_%.cpp tests/meas/expect.hpp $(MEAS_LIB) $(
 # logic
 include mk/rtl.mk
 
+# loop model: the logic Verilated on its own prefix, the model library, its program and its tests
+MODEL_BUILD     := $(BUILD)/model
+MODEL_OBJ       := $(MODEL_BUILD)/obj
+MODEL_VERILATED := $(MODEL_OBJ)/libVpll_model.a $(MODEL_OBJ)/libverilated.a
+MODEL_HEADERS   := $(wildcard model/*.hpp)
+MODEL_OBJECTS   := $(patsubst model/%.cpp,$(MODEL_BUILD)/lib/%.o,$(wildcard model/*.cpp))
+MODEL_LIBRARY   := $(MODEL_BUILD)/libsistel_model.a
+MODEL_PROGRAM   := $(MODEL_BUILD)/sistel_model
+MODEL_TESTS     := $(patsubst tests/model/%.cpp,$(MODEL_BUILD)/%,$(wildcard tests/model/test_*.cpp))
+MODEL_INCLUDES  := -isystem $(MODEL_OBJ) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+MODEL_LINK      := $(MODEL_LIBRARY) $(MODEL_VERILATED) -pthread
+
+model: $(MODEL_PROGRAM) $(MODEL_TESTS)
+
+$(MODEL_VERILATED) &: $(RTL_CORE)
+	@mkdir -p $(MODEL_OBJ)
+	$(VERILATOR) --cc --build -j $(RTL_JOBS) --Mdir $(MODEL_OBJ) \
+	  --prefix Vpll_model --top-module pll_ctrl \
+	  --compiler gcc -MAKEFLAGS CXX=$(CXX) -CFLAGS "$(RTL_CXXFLAGS)" $(RTL_CORE)
+
+$(MODEL_BUILD)/lib/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_VERILATED)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(MODEL_INCLUDES) -c -o $@ $<
+
+$(MODEL_LIBRARY): $(MODEL_OBJECTS)
+	rm -f $@
+	ar rcs $@ $^
+
+$(MODEL_PROGRAM): model/tools/sistel_model.cpp $(MODEL_LIBRARY) $(MODEL_HEADERS)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MODEL_LINK)
+
+$(MODEL_BUILD)/test_%: tests/model/test_%.cpp tests/model/check.hpp $(MODEL_LIBRARY) $(MODEL_HEADERS)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MODEL_LINK)
+
+# Each test takes the folder of the test cases and the model's build folder.
+model-test: model
+	@set -e; for test in $(MODEL_TESTS); do $$test tests/cases $(MODEL_BUILD); done
+
 # unit tests
 # Each test program takes the build folder, so that it can run the programs it tests.
-test: tools rtl rtl-test
+test: tools rtl rtl-test model-test
 	@set -e; for test in $(MEAS_TESTS); do $$test $(BUILD)/meas; done
 
 # the large acquisition on transistors at one corner (make loop CORNER=ss), with its progress every 30 s

@@ -1,0 +1,62 @@
+#include "reference.hpp"
+
+#include <cmath>
+
+namespace model {
+
+Reference::Reference(const Params& params, bool jitter, uint64_t seed, double first_ps)
+    : period_ps_(params.ref_period_ps),
+      first_ps_(first_ps),
+      jitter_ps_(params.reference_jitter_ps),
+      jitter_(jitter && params.reference_jitter_ps > 0.0),
+      random_(seed, stream_reference)
+{
+    next_edge_ = rise_time(0);
+}
+
+void Reference::add_tones(const std::vector<Tone>& tones, double from_ps)
+{
+    tones_ = tones;
+    tones_from_ps_ = from_ps;
+}
+
+double Reference::modulation(double t) const
+{
+    if (t < tones_from_ps_)
+        return 0.0;
+    double delay = 0.0;
+    for (const Tone& tone : tones_)
+        delay += tone.amplitude_ps * std::sin(2.0 * M_PI * tone.frequency_hz * t * 1e-12 + tone.phase_rad);
+    return delay;
+}
+
+double Reference::rise_time(long k)
+{
+    double ideal = first_ps_ + k * period_ps_;
+    double t = ideal + modulation(ideal);
+    if (jitter_)
+        t += jitter_ps_ * random_.gaussian();
+    return t;
+}
+
+double Reference::next_rise() const
+{
+    if (next_rising_)
+        return next_edge_;
+    return next_pending_rise_;
+}
+
+void Reference::take_edge()
+{
+    if (next_rising_) {
+        last_rise_ = next_edge_;
+        ++rises_;
+        next_pending_rise_ = rise_time(rises_);
+        next_edge_ = last_rise_ + period_ps_ / 2.0;
+    } else {
+        next_edge_ = next_pending_rise_;
+    }
+    next_rising_ = !next_rising_;
+}
+
+}  // namespace model

@@ -1,0 +1,133 @@
+#include "runs.hpp"
+
+#include "plant.hpp"
+#include "report.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace model {
+
+namespace {
+
+constexpr long settle_cycles = 1024;
+constexpr double ramp_c_per_cycle = 1e-4;
+constexpr long ramp_limit = 40000;
+constexpr long settle_limit = 20000;
+constexpr size_t window = 256;
+constexpr double settled_bound_ps = 10.0;
+
+struct Hop {
+    double excursion_ps;
+    int signed_sum;
+    bool lol;
+};
+
+Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool calibrated)
+{
+    Presets presets;
+    LoopOptions options;
+    options.noise = NoiseSwitches::all();
+    Plant plant(params, table, presets, options);
+    const char* direction = heating ? "heating" : "cooling";
+
+    // The word is brought near the end that the ramp drives it to by a frequency scale applied
+    // as the search closes the loop, which stands for the history that left it there.
+    plant.start_sequencer();
+    plant.require(plant.wait_state(state_loop, 3000), "the band search");
+    int band = plant.logic.band();
+    double start_word = heating ? 1.5 : 62.5;
+    double target_ghz = plant.loop.ratio() * 1000.0 / params.ref_period_ps;
+    plant.loop.set_scale(target_ghz / table.frequency_ghz(band, start_word, 16, params.temperature_c));
+
+    // a hop at the low end goes to the faster band below, and the word moves up by the step
+    int next_band = heating ? band - 1 : band + 1;
+    double end_word = heating ? 1.0 : 63.0;
+    double ring_step = std::fabs(table.band_step(band, next_band, end_word));
+    int step_register = plant.logic.read_register(register_band_step);
+    if (calibrated) {
+        step_register = static_cast<int>(std::lround(ring_step * 256.0));
+        plant.write_register(register_band_step, step_register);
+    }
+
+    plant.require(plant.wait_lock(8000), "lock near the fine word's end");
+    plant.loop.run_cycles(settle_cycles);
+    plant.require(plant.logic.lock() && plant.logic.tracking() && plant.logic.band() == band,
+                  "tracking in lock before the ramp");
+
+    double temperature = params.temperature_c;
+    size_t hop = 0;
+    for (long k = 0; k < ramp_limit && plant.logic.band() == band; ++k) {
+        temperature += heating ? ramp_c_per_cycle : -ramp_c_per_cycle;
+        plant.loop.set_temperature(temperature);
+        plant.loop.run_cycles(1);
+        hop = plant.loop.comparisons().size();
+    }
+    plant.require(plant.logic.band() == next_band, format("a hop from band %d to %d", band, next_band));
+
+    // the ramp goes on while the loop settles
+    bool lol = false;
+    bool lock_dropped = false;
+    long settled = -1;
+    std::vector<double> phases;
+    for (long k = 0; k < settle_limit && settled < 0; ++k) {
+        temperature += heating ? ramp_c_per_cycle : -ramp_c_per_cycle;
+        plant.loop.set_temperature(temperature);
+        plant.loop.run_cycles(1);
+        lol = lol || plant.logic.lol();
+        lock_dropped = lock_dropped || !plant.logic.lock();
+        if (k % 64 == 63) {
+            phases.clear();
+            for (size_t i = hop; i < plant.loop.comparisons().size(); ++i)
+                phases.push_back(plant.loop.comparisons()[i].phase_ps);
+            settled = first_run_within(phases, settled_bound_ps, window);
+        }
+    }
+    plant.require(settled >= 0, format("settling within %.0f ps for %zu comparisons after the hop",
+                                       settled_bound_ps, window));
+
+    const std::vector<Comparison>& comparisons = plant.loop.comparisons();
+    size_t end = hop + settled + window;
+    double excursion = 0.0;
+    for (size_t i = hop; i < end; ++i)
+        excursion = std::max(excursion, std::fabs(comparisons[i].phase_ps));
+    int largest = 0;
+    size_t first = hop >= window ? hop - window + 1 : 0;
+    for (size_t i = first; i + window <= end; ++i) {
+        int sum = 0;
+        for (size_t j = i; j < i + window; ++j)
+            sum += comparisons[j].late ? 1 : -1;
+        largest = std::max(largest, std::abs(sum));
+    }
+
+    note("hop %s, %s step: band %d to %d at %+.2f C, ring step %.3f fine LSB, register %d (%.3f LSB), "
+         "excursion %.1f ps, largest signed sum %d, settled %ld comparisons after the hop, lol %d, lock dropped %d",
+         direction, calibrated ? "calibrated" : "reset", band, next_band, temperature - params.temperature_c,
+         ring_step, step_register, step_register / 256.0, excursion, largest, settled, lol, lock_dropped);
+    return {excursion, largest, lol};
+}
+
+}  // namespace
+
+void run_hop(const Params& params, const DcoTable& table)
+{
+    note("hop: N = 16 locked in tracking, temperature ramped by %.0e C a reference cycle until the fine word "
+         "reaches its end and the band hops; excursion and signed sum from the hop until %zu comparisons within "
+         "%.0f ps",
+         ramp_c_per_cycle, window, settled_bound_ps);
+    for (bool calibrated : {true, false}) {
+        Hop worst{0.0, 0, false};
+        for (bool heating : {true, false}) {
+            Hop hop = hop_case(params, table, heating, calibrated);
+            worst.excursion_ps = std::max(worst.excursion_ps, hop.excursion_ps);
+            worst.signed_sum = std::max(worst.signed_sum, hop.signed_sum);
+            worst.lol = worst.lol || hop.lol;
+        }
+        std::string suffix = calibrated ? "" : "_reset_step";
+        figure("hop_excursion" + suffix + "_ps", worst.excursion_ps, 2);
+        figure("hop_signed_sum" + suffix, worst.signed_sum, 0);
+        figure("hop_lol" + suffix, worst.lol ? 1 : 0, 0);
+    }
+}
+
+}  // namespace model
