@@ -103,9 +103,13 @@ double Dco::timing_error(long n)
     if (flicker_) {
         // y held over the interval, so the ring runs y faster and its edge comes early by y dt
         noise_ps_ -= flicker_->value() * interval;
-        if (std::fabs(period / flicker_period_ps_ - 1.0) > 0.01)
-            flicker_period_ps_ = period;
-        flicker_->step(cycles * flicker_period_ps_);
+        flicker_cycles_ += cycles;
+        if (flicker_cycles_ >= flicker_stride_cycles) {
+            if (std::fabs(period / flicker_period_ps_ - 1.0) > 0.01)
+                flicker_period_ps_ = period;
+            flicker_->step(flicker_cycles_ * flicker_period_ps_);
+            flicker_cycles_ = 0;
+        }
     }
 
     noise_index_ = n;

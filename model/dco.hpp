@@ -22,6 +22,7 @@ public:
     static constexpr double flicker_low_hz = 1e3;
     static constexpr double flicker_high_hz = 3e8;
     static constexpr int flicker_per_decade = 3;
+    static constexpr long flicker_stride_cycles = 8;
 
     void set_codes(double t, int band, double fine, int prop);
     void set_temperature(double t, double temperature_c);
@@ -66,9 +67,11 @@ private:
     long noise_index_ = 0;
     double noise_ps_ = 0.0;
 
-    // The flicker processes step by whole cycles of a period that is renewed only when the
-    // ring moves by 1 %, so that their decay factors can be kept.
+    // The flicker processes step every few cycles, by whole cycles of a period that is renewed
+    // only when the ring moves by 1 %, so that their decay factors can be kept. y is held in
+    // between, which shapes it only far above 100 MHz.
     double flicker_period_ps_ = 1.0;
+    long flicker_cycles_ = 0;
 };
 
 }  // namespace model

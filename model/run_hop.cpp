@@ -11,6 +11,9 @@ namespace model {
 namespace {
 
 constexpr long settle_cycles = 1024;
+constexpr double approach_per_cycle = 2e-7;
+constexpr double approach_lsb = 1.5;
+constexpr long approach_limit = 200000;
 constexpr double ramp_c_per_cycle = 1e-4;
 constexpr long ramp_limit = 40000;
 constexpr long settle_limit = 20000;
@@ -31,14 +34,16 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
     Plant plant(params, table, presets, options);
     const char* direction = heating ? "heating" : "cooling";
 
-    // The word is brought near the end that the ramp drives it to by a frequency scale applied
-    // as the search closes the loop, which stands for the history that left it there.
+    // The word is brought near the end that the ramp drives it to by a frequency scale on the
+    // table, which stands for the history that left it there: a step as the search closes
+    // the loop, which the acquisition gear follows, then a slow ramp in tracking.
     plant.start_sequencer();
     plant.require(plant.wait_state(state_loop, 3000), "the band search");
     int band = plant.logic.band();
-    double start_word = heating ? 1.5 : 62.5;
+    double start_word = heating ? 10.0 : 54.0;
     double target_ghz = plant.loop.ratio() * 1000.0 / params.ref_period_ps;
-    plant.loop.set_scale(target_ghz / table.frequency_ghz(band, start_word, 16, params.temperature_c));
+    double scale = target_ghz / table.frequency_ghz(band, start_word, 16, params.temperature_c);
+    plant.loop.set_scale(scale);
 
     // a hop at the low end goes to the faster band below, and the word moves up by the step
     int next_band = heating ? band - 1 : band + 1;
@@ -50,10 +55,20 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
         plant.write_register(register_band_step, step_register);
     }
 
-    plant.require(plant.wait_lock(8000), "lock near the fine word's end");
+    plant.require(plant.wait_lock(8000), "lock");
     plant.loop.run_cycles(settle_cycles);
-    plant.require(plant.logic.lock() && plant.logic.tracking() && plant.logic.band() == band,
-                  "tracking in lock before the ramp");
+    double approach_word = heating ? end_word + approach_lsb : end_word - approach_lsb;
+    for (long k = 0; k < approach_limit && (heating ? plant.logic.word() > approach_word
+                                                    : plant.logic.word() < approach_word); ++k) {
+        scale *= heating ? 1.0 - approach_per_cycle : 1.0 + approach_per_cycle;
+        plant.loop.set_scale(scale);
+        plant.loop.run_cycles(1);
+    }
+    plant.loop.run_cycles(settle_cycles);
+    plant.require(plant.logic.lock() && plant.logic.tracking() && plant.logic.band() == band &&
+                      std::fabs(plant.logic.word() - approach_word) < 0.5,
+                  format("tracking in lock in band %d near word %.1f before the ramp (band %d, word %.2f)", band,
+                         approach_word, plant.logic.band(), plant.logic.word()));
 
     double temperature = params.temperature_c;
     size_t hop = 0;

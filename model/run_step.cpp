@@ -5,6 +5,7 @@
 
 #include <cmath>
 #include <fstream>
+#include <memory>
 
 namespace model {
 
@@ -48,17 +49,33 @@ void run_step(const Params& params, const DcoTable& table, const StepOptions& op
     LoopOptions loop_options;
     loop_options.seed = options.seed;
     loop_options.noise = options.noise ? NoiseSwitches::all() : NoiseSwitches::none();
-    Plant plant(params, table, presets, loop_options);
 
-    plant.loop.release_aligned(options.phase_ps);
+    // The codes move in the first cycle, so the ring's alignment is corrected from the first
+    // comparison until that comparison sees the asked error.
+    std::unique_ptr<Plant> plant;
+    double alignment = options.phase_ps;
+    double first = 0.0;
+    for (int attempt = 0; attempt < 6; ++attempt) {
+        plant = std::make_unique<Plant>(params, table, presets, loop_options);
+        plant->loop.release_aligned(alignment);
+        plant->require(plant->loop.run_until_true(3, [&] { return !plant->loop.comparisons().empty(); }),
+                       "the first comparison");
+        first = plant->loop.comparisons().front().phase_ps;
+        if (std::fabs(first - options.phase_ps) < 0.01)
+            break;
+        alignment += options.phase_ps - first;
+    }
+    if (std::fabs(first - options.phase_ps) >= 0.01)
+        throw ModelError(format("step: the first comparison sees %.3f ps, not the %.3f ps asked", first, options.phase_ps));
+
     size_t wanted = static_cast<size_t>(options.cycles);
-    plant.require(plant.loop.run_until_true(options.cycles + 10,
-                                            [&] { return plant.loop.comparisons().size() >= wanted; }),
-                  format("%ld comparisons", options.cycles));
+    plant->require(plant->loop.run_until_true(options.cycles + 10,
+                                              [&] { return plant->loop.comparisons().size() >= wanted; }),
+                   format("%ld comparisons", options.cycles));
 
     std::vector<double> phases;
     for (size_t k = 0; k < wanted; ++k)
-        phases.push_back(plant.loop.comparisons()[k].phase_ps);
+        phases.push_back(plant->loop.comparisons()[k].phase_ps);
 
     if (!options.curve.empty()) {
         std::ofstream curve(options.curve);

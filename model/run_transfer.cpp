@@ -1,6 +1,5 @@
 #include "runs.hpp"
 
-#include "logic.hpp"
 #include "plant.hpp"
 #include "report.hpp"
 #include "spectrum.hpp"
@@ -13,24 +12,43 @@ namespace model {
 
 namespace {
 
-constexpr long record_cycles = 1 << 19;
+constexpr long tracking_record_cycles = 1 << 20;
+constexpr long acquisition_record_cycles = 1 << 19;
 constexpr long settle_cycles = 2048;
-constexpr double tone_amplitude_ps = 0.15;
-const std::vector<double> tone_frequencies_mhz = {0.5, 0.8, 1.2, 1.8, 2.5, 3.5, 5.0, 7.0, 10.0, 14.0, 20.0, 28.0};
+constexpr long measure_cycles = 8192;
+// the tones together carry this share of the detector's rms phase error
+constexpr double tone_share = 0.25;
+const std::vector<double> tone_frequencies_mhz = {0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 22.0, 32.0};
 
 struct Point {
     double frequency_hz;
     double gain;
 };
 
-// Reference phase tones at whole cycles of the record, read at the output by lock-in
-std::vector<Point> transfer(Plant& plant, const Params& params)
+// Reference phase tones at whole cycles of the record, read at the output by lock-in. The
+// tones are sized from the detector's own rms phase error, so that the bang-bang gain stays
+// the one that the noise sets.
+std::vector<Point> transfer(Plant& plant, const Params& params, const char* gear, long record_cycles)
 {
+    size_t first = plant.loop.comparisons().size();
+    plant.loop.run_cycles(measure_cycles);
+    double sum = 0.0;
+    double square = 0.0;
+    size_t count = 0;
+    for (size_t i = first; i < plant.loop.comparisons().size(); ++i, ++count) {
+        sum += plant.loop.comparisons()[i].phase_ps;
+        square += plant.loop.comparisons()[i].phase_ps * plant.loop.comparisons()[i].phase_ps;
+    }
+    double sigma = std::sqrt(std::max(0.0, square / count - (sum / count) * (sum / count)));
+    double amplitude = tone_share * sigma / std::sqrt(tone_frequencies_mhz.size() / 2.0);
+    note("transfer: %s gear, detector phase error %.2f ps rms, %zu tones of %.3f ps", gear, sigma,
+         tone_frequencies_mhz.size(), amplitude);
+
     double record_s = record_cycles * params.ref_period_ps * 1e-12;
     std::vector<Tone> tones;
     for (size_t i = 0; i < tone_frequencies_mhz.size(); ++i) {
         double frequency = std::round(tone_frequencies_mhz[i] * 1e6 * record_s) / record_s;
-        tones.push_back({frequency, tone_amplitude_ps, 2.39996 * i});
+        tones.push_back({frequency, amplitude, 2.39996 * i});
     }
     plant.loop.reference().add_tones(tones, plant.loop.now());
     plant.loop.run_cycles(settle_cycles);
@@ -89,9 +107,10 @@ double bandwidth_mhz(const std::vector<Point>& points, const char* gear)
 
 void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table)
 {
-    note("transfer: N = 16, every noise on, %zu reference phase tones of %.2f ps at once, %ld reference cycles "
-         "of record, output phase at each CKD4 edge by lock-in",
-         tone_frequencies_mhz.size(), tone_amplitude_ps, record_cycles);
+    note("transfer: N = 16, every noise on, %zu reference phase tones at once carrying %.0f %% of the detector's "
+         "rms phase error, %ld and %ld reference cycles of record in tracking and acquisition, output phase at "
+         "each CKD4 edge by lock-in",
+         tone_frequencies_mhz.size(), tone_share * 100.0, tracking_record_cycles, acquisition_record_cycles);
 
     LoopOptions options;
     options.noise = NoiseSwitches::all();
@@ -99,20 +118,39 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
     Presets presets;
     Plant tracking(params, table, presets, options);
     tracking.start_locked(settle_cycles);
-    std::vector<Point> tracking_points = transfer(tracking, params);
+    std::vector<Point> tracking_points = transfer(tracking, params, "tracking", tracking_record_cycles);
     tracking.require(tracking.logic.lock() && tracking.logic.tracking(), "tracking through the record");
     note("transfer: tracking gear with the gain calibration on, beta %d at the end", tracking.logic.beta());
 
-    // HANDOVER written to 0 before the search holds the loop in the acquisition gear: the
-    // handover then needs a window with no boost at all and a signed sum of zero.
-    Plant acquisition(params, table, presets, options);
-    acquisition.start_sequencer();
-    acquisition.write_register(register_handover, 0);
-    acquisition.require(acquisition.wait_state(state_loop, 3000), "the band search");
+    // The acquisition gear is held at lock by the preset mode with preset_track low, which
+    // keeps the loop in its preset gear. HANDOVER at 0 does not hold it: a window with no
+    // boost and a signed sum of zero still hands over now and then.
+    double target_ghz = 16 * 1000.0 / params.ref_period_ps;
+    Presets held;
+    held.enable = true;
+    held.track = false;
+    held.word = -1.0;
+    for (int band = 0; band < 64; ++band) {
+        if (!table.reaches_band(band))
+            continue;
+        double word = 0.0;
+        try {
+            word = table.fine_for(band, target_ghz, 16, params.temperature_c);
+        } catch (const ModelError&) {
+            continue;
+        }
+        if (held.word < 0.0 || std::fabs(word - 32.0) < std::fabs(held.word - 32.0)) {
+            held.band = band;
+            held.word = word;
+        }
+    }
+    if (held.word < 0.0)
+        throw ModelError("transfer: no band of the table holds N = 16");
+    Plant acquisition(params, table, held, options);
+    acquisition.loop.release_aligned(0.0);
     acquisition.loop.run_cycles(4000);
-    acquisition.require(!acquisition.logic.tracking(), "the acquisition gear held at lock");
-    std::vector<Point> acquisition_points = transfer(acquisition, params);
-    acquisition.require(!acquisition.logic.tracking(), "the acquisition gear held through the record");
+    std::vector<Point> acquisition_points = transfer(acquisition, params, "acquisition", acquisition_record_cycles);
+    note("transfer: acquisition gear held at lock in preset mode, band %d, word %.3f", held.band, held.word);
 
     double tracking_bw = bandwidth_mhz(tracking_points, "tracking");
     double acquisition_bw = bandwidth_mhz(acquisition_points, "acquisition");
