@@ -14,7 +14,6 @@ Dco::Dco(const DcoTable& table, const Params& params, bool white, bool flicker, 
     if (flicker && params.dco_flicker_fm > 0.0)
         flicker_ = std::make_unique<FlickerFm>(params.dco_flicker_fm, flicker_low_hz, flicker_high_hz,
                                                flicker_per_decade, seed);
-    update_frequency();
 }
 
 void Dco::update_frequency()
@@ -68,6 +67,8 @@ void Dco::stop(double t)
 // A restarted ring keeps no timing error from before its stop.
 void Dco::start(double t, double phase)
 {
+    if (!(frequency_ > 0.0))
+        throw ModelError("dco: the ring starts before its codes are set");
     time_ = t;
     phase_ = phase;
     running_ = true;

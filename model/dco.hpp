@@ -11,7 +11,8 @@
 
 namespace model {
 
-// The phase counts DCO cycles and follows the codes without noise. Noise is a timing error
+// The phase counts DCO cycles and follows the codes without noise. The codes must be set
+// before the ring starts. Noise is a timing error
 // x(n) of edge n, drawn in the order of n: white FM as a random walk whose variance grows by c
 // per unit time, and flicker FM as the integral of y over the same interval, so a faster ring
 // (y > 0) moves its edges early.

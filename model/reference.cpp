@@ -14,10 +14,16 @@ Reference::Reference(const Params& params, bool jitter, uint64_t seed, double fi
     next_edge_ = rise_time(0);
 }
 
+// the rise already drawn takes the tones too when it lies after their start
 void Reference::add_tones(const std::vector<Tone>& tones, double from_ps)
 {
     tones_ = tones;
     tones_from_ps_ = from_ps;
+    double rise = pending_ideal_ + modulation(pending_ideal_) + pending_jitter_;
+    if (next_rising_)
+        next_edge_ = rise;
+    else
+        next_pending_rise_ = rise;
 }
 
 double Reference::modulation(double t) const
@@ -32,11 +38,9 @@ double Reference::modulation(double t) const
 
 double Reference::rise_time(long k)
 {
-    double ideal = first_ps_ + k * period_ps_;
-    double t = ideal + modulation(ideal);
-    if (jitter_)
-        t += jitter_ps_ * random_.gaussian();
-    return t;
+    pending_ideal_ = first_ps_ + k * period_ps_;
+    pending_jitter_ = jitter_ ? jitter_ps_ * random_.gaussian() : 0.0;
+    return pending_ideal_ + modulation(pending_ideal_) + pending_jitter_;
 }
 
 double Reference::next_rise() const

@@ -46,6 +46,8 @@ private:
     double next_edge_;
     double last_rise_ = 0.0;
     double next_pending_rise_ = 0.0;
+    double pending_ideal_ = 0.0;
+    double pending_jitter_ = 0.0;
 };
 
 }  // namespace model
