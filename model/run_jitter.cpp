@@ -14,7 +14,7 @@ namespace {
 constexpr double low_hz = 1e4;
 constexpr double high_hz = 1e8;
 constexpr size_t segment = 1 << 17;
-constexpr int segments = 3;
+constexpr int segments = 15;
 constexpr long settle_cycles = 2048;
 
 struct Source {

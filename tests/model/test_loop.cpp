@@ -202,8 +202,8 @@ int shell(const std::string& command)
 void test_program(const std::string& cases, const std::string& build)
 {
     std::string program = build + "/sistel_model";
-    std::string out = build + "/test_loop_step.out";
-    std::string curve = build + "/test_loop_step.csv";
+    std::string out = build + "/step_check.out";
+    std::string curve = build + "/step_check.csv";
     int status = shell(program + " step --params " + cases + "/model_plausible_tt.txt --band 16 --word 24.3 " +
                        "--phase-ps 20 --cycles 60 --noise off --curve " + curve + " > " + out + " 2> /dev/null");
     std::string figures = read_file(out);
