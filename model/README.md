@@ -1,0 +1,90 @@
+# SISTEL loop model
+
+The loop model closes the Verilated pll_ctrl around event-driven models of the DCO, the divider, the detector and the reference. Every analog figure comes from a parameter file that the model bench fits at one corner from its transistor runs, so a run of the model stands for that corner. The model prints its figures as `name = number` lines on stdout and explains itself on stderr. Any error (a damaged parameter file, a code beyond the table's reach, a run that does not lock or settle) stops it with a non-zero exit.
+
+## Events
+
+The loop steps from event to event: rising and falling REF edges, CKD4 edges, FB edges, code changes at the DCO and LATE changes.
+
+| Event | Time |
+|---|---|
+| CKD4 | the DCO edge that ends a prescaler count, plus `ckd4_latency_ps` |
+| FB | the DCO edge after the terminal count (the retimer's edge), plus `divider_latency_ps` and the divider's jitter |
+| codes at the DCO | 25 ps after the logic's clock edge, the cosim's 20 ps and half of its 10 ps output edge |
+| LATE | the later of REF and FB, plus `detector_delay_ps` |
+
+The divider counts DCO edges. A count cycle holds M CKD4 edges, the first S of them after 5 DCO cycles and the rest after 4, as the 4/5 prescaler and swallow counter do, and M and S are taken from the logic at each terminal count. The logic sees DIV_TC and LATE at its next CKD4 edge, so its own latency (the two-flop LATE sampler and the filter's registers) is the RTL's.
+
+The DCO's phase follows its codes without noise, and its noise is a timing error added to each edge that the divider needs. White FM is a random walk whose variance grows by `dco_white_fm_ps2_per_ns` a nanosecond. Flicker FM is the integral of a fractional frequency y made of 18 first-order processes with corners from 1 kHz to 300 MHz, three a decade, each with a variance of h ln(ratio), which gives S_y = h / f between the corners. The reference, detector and divider add white jitter. Inside the detector's decision window a uniform draw sets LATE, so its chance rises linearly across the window. PFD_RST holds the detector idle. Random numbers come from one 64-bit LCG with Box-Muller a noise source, each on its own stream of the run's seed, so that turning one source off leaves the others unchanged.
+
+When DCO_EN and DIV_RST release on one REF edge (a wake), the ring restarts with its phase placed so that the first FB lags the next REF edge by the wake error. A DIV_RST release with the ring running (after the band search) starts the count at the next DCO edge.
+
+## DCO table
+
+ln f is fitted in the fine code within each measured band at prop 16 and the corner's temperature: a line through two codes, a quadratic through three or more. A band with one measured code takes the period slope per fine LSB of the nearest band with more, since the fine bank adds the same delay to every band. Between measured bands ln f is interpolated in band. The prop bank is a factor (1 + k_prop (prop - 16)), fitted by least squares to the points at other prop codes, and temperature a factor interpolated in ln f through the mean of the points at each measured temperature.
+
+The fit is used over fine 0 to 64 in every band, so codes beyond a band's measured ones are extrapolated. Bands up to 2 beyond the measured ones and temperatures up to 5 C beyond are allowed, and anything further is an error. The loop bench's sparse file (one band) therefore serves the step run only. Every run prints the fitted bands, the prop LSB, the drift and the worst residuals on stderr.
+
+## Runs
+
+| Command | What it runs | Figures |
+|---|---|---|
+| `relock [--wake-phase-early E --wake-phase-late L] [--seeds K]` | N = 12, 16 and 18, 10 C of heating and of cooling, seeds 1 to K (3) | `relock_heating_cycles`, `relock_cooling_cycles` |
+| `jitter [--table FILE]` | N = 16 in tracking, every source alone and all together | `jitter_rms_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_reference_ps`, `jitter_detector_ps`, `jitter_divider_ps`, `jitter_dither_ps` |
+| `transfer [--table FILE]` | jitter transfer at N = 16 in both gears | `tracking_bw_mhz`, `acquisition_bw_mhz`, `max_gear_bw_mhz` |
+| `cold` | reset to lock at N = 16, seeds 1 to 3 | `cold_lock_us` |
+| `hop` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, and the same with `_reset_step` |
+| `lol [--cycles C]` | tracking at the register defaults, C cycles (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
+| `step --band B --word W --phase-ps E --cycles C --noise on\|off [--curve FILE] [--seed S]` | the loop bench's start in preset mode | `settle_cycles_5ps` |
+| `all [--out DIR]` | every run but step, with the tables in DIR | all of the above |
+
+Each command also takes `--params FILE`. The tables are plain text: `jitter_psd.txt` gives the output phase noise in dBc/Hz by source against offset from 10 kHz to 100 MHz, with the free-running ring for comparison, and `transfer.txt` gives |H| of each gear at each tone. The step curve is CSV with the header `cycle,phase_error_ps` and one row a comparison, the first being comparison 0.
+
+### Relock
+
+The run locks from reset, holds the fine word just inside the re-centring threshold (DRIFT_ROOM plus OVERSHOOT_ROOM, 0.25 fine LSB inside it) on the side that the drift moves it towards, enters standby through the logic's own handshake, applies 10 C to the table's temperature factor and wakes. The held word is reached by a frequency scale on the table, applied as the band search closes the loop, which stands for the process and temperature history that left the word there. The run checks that standby entry did not re-centre it. After heating the ring is slow and the first FB lags by the late wake error. After cooling it leads by the early one. The figure counts comparisons from the first after the wake (comparison 0) to the first of 256 in a row within 10 ps, worst of N and seeds.
+
+### Jitter and transfer
+
+The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. The time error of the DCO edge at each CKD4 edge, against an ideal N x f_ref clock, gives a 1 GHz grid at N = 16. Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is integrated from 10 kHz to 100 MHz. "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
+
+The transfer adds 13 reference phase tones from 0.5 to 32 MHz at once, which together carry a quarter of the detector's own rms phase error, and reads each at the output by lock-in over 2^20 (tracking) or 2^19 (acquisition) reference cycles. The tracking gear runs as after lock, with the gain calibration on. The acquisition gear is held at lock by the preset mode with preset_track low. HANDOVER at 0 does not hold it, because a window with no boost and a signed sum of zero still hands over now and then.
+
+### Hop
+
+The run locks at N = 16, moves the word to 1.5 LSB from an end (a frequency scale again, a step as the search closes the loop and then a slow ramp in tracking), and ramps the temperature by 1e-4 C a reference cycle until the band hops, in both directions. BAND_STEP is written with the ring's own step from the table at the hop (the calibrated step), and in a second pair of runs left at its reset value. The excursion is the largest |phase error| from the hop to the end of the first 256 comparisons within 10 ps, and the signed sum the largest over every window of 256 decisions that holds a decision from the hop on.
+
+### Step
+
+The step run presets band B and word W in the acquisition gear with the boost free, releases the reset on a REF edge and places the ring so that the first comparison sees E (FB lag behind REF). The codes move within the first cycle, so the placement is corrected from a trial until the first comparison is within 0.01 ps of E.
+
+## Parameter file
+
+One file a corner, `#` to the end of a line is a comment, and every other line is a key and its values. `dco` and `noise_source` repeat, every other key appears once. An unknown key, a missing required key, a repeated key, a value that does not parse or is out of range, and a last line without its line end are errors that name the file and line.
+
+| Key | Values | Required | Default |
+|---|---|---|---|
+| `corner` | name | yes | |
+| `temperature_c`, `vdd`, `ref_period_ps` | number | yes | |
+| `dco` | band (0 to 63), fine (0 to 64), prop (0 to 31), temperature_c, f_ghz | at least two | |
+| `divider_latency_ps`, `detector_offset_ps` | number | yes | |
+| `ckd4_latency_ps`, `detector_window_ps` | number | no | 0 |
+| `detector_delay_ps` | number | no | 100 |
+| `wake_error_ps` | early, late | relock only | |
+| `dco_white_fm_ps2_per_ns`, `dco_flicker_fm` | number | jitter only | 0 |
+| `reference_jitter_ps`, `detector_jitter_ps`, `divider_jitter_ps` | number | no | 0 |
+| `noise_source` | name, white c, flicker h | no | |
+| `source` | text | no | |
+
+## Build and tests
+
+`make model` Verilates the rtl/ core into build/model/obj with the prefix Vpll_model and builds build/model/libsistel_model.a, the program build/model/sistel_model and the tests. `make test` runs the tests with the rest (`make model-test` alone). Each test program takes the folder of test cases and the model's build folder.
+
+| Test | Checks |
+|---|---|
+| test_params | a good file, a damaged line, an unknown key, a missing key, repeats, ranges and a cut last line |
+| test_dco | the table fit on a table of known closed forms, a free-running ring's phase across code, temperature and scale changes, the white FM variance against c T at two intervals, and S_y of the flicker processes and of the ring's edges against h / f |
+| test_spectrum | FFT, Welch on a sine and on white noise of known level, band integration and lock-in of two tones |
+| test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, and the program's step run, its sparse-table run and four runs that must fail |
+
+tests/cases/model_plausible_tt.txt and model_sparse_tt.txt hold plausible tt figures for development, not measurements.
