@@ -5,7 +5,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools test loop step-compare frequency-step record-loop check plots clean model model-test
+.PHONY: all tools test loop step-compare frequency-step record-frequency-step record-loop check plots clean model model-test
 
 all: tools rtl model
 
@@ -93,6 +93,14 @@ frequency-step: all
 	@mkdir -p $(FREQUENCY_OUT)
 	LOOP_RUN=frequency bash tools/loop_progress.sh $(FREQUENCY_OUT)/spec/loop/ff $(BUILD)/frequency_step_ff.out \
 	  signoff sim signoff/sistel.toml loop --corner ff --out $(FREQUENCY_OUT)
+
+FREQUENCY_RUN := $(FREQUENCY_OUT)/spec/loop/ff
+record-frequency-step:
+	@mkdir -p doc/runs/frequency_step
+	cp $(FREQUENCY_RUN)/phase_error.csv doc/runs/frequency_step/ff.csv
+	cp $(FREQUENCY_RUN)/model_curve.csv doc/runs/frequency_step/ff_model.csv
+	cp $(FREQUENCY_RUN)/model_params.txt doc/runs/frequency_step/ff_model_params.txt
+	grep '^loop ff:' $(BUILD)/frequency_step_ff.out > doc/runs/frequency_step/ff.figures.txt
 
 # the whole sign-off, then what is still open
 check: test

@@ -179,3 +179,84 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
 }
 
 }  // namespace model
+
+namespace model {
+
+// The tracking gear at fixed beta with the gain calibration off: bandwidth and the share of equal
+// consecutive decisions at each beta. The calibration target that gives the nominal bandwidth is
+// read from it, since the calibration holds that share by stepping beta.
+void run_gains(const Params& params, const DcoTable& table, const std::string& gains_table)
+{
+    constexpr long gains_record_cycles = 1 << 18;
+    constexpr double nominal_mhz = 4.0;
+    note("gains: N = 16, every noise on, gain calibration off, beta 1 to 15, %ld reference cycles of record each",
+         gains_record_cycles);
+    LoopOptions options;
+    options.noise = NoiseSwitches::all();
+
+    struct Row {
+        int beta;
+        double bandwidth_mhz;
+        double equal_per_window;
+    };
+    std::vector<Row> rows;
+    for (int beta = 1; beta <= 15; ++beta) {
+        Presets presets;
+        Plant plant(params, table, presets, options);
+        plant.start_sequencer();
+        plant.write_register(register_control, 0);
+        plant.write_register(register_beta, beta);
+        plant.require(plant.wait_lock(8000), "lock from reset");
+        plant.loop.run_cycles(settle_cycles);
+        plant.require(plant.logic.tracking() && plant.logic.beta() == beta, "tracking at the written beta");
+
+        size_t first = plant.loop.comparisons().size();
+        std::vector<Point> points = transfer(plant, params, "tracking", gains_record_cycles);
+        const auto& comparisons = plant.loop.comparisons();
+        long equal = 0;
+        for (size_t i = first + 1; i < comparisons.size(); ++i)
+            equal += comparisons[i].late == comparisons[i - 1].late;
+        double share = static_cast<double>(equal) / (comparisons.size() - first - 1);
+        double bandwidth = 0.0;
+        try {
+            bandwidth = bandwidth_mhz(points, "tracking");
+        } catch (const ModelError& error) {
+            note("gains: beta %d: %s", beta, error.what());
+            bandwidth = points.front().gain < 1.0 / std::sqrt(2.0) ? 0.0 : 1e9;
+        }
+        rows.push_back({beta, bandwidth, share * 255.0});
+        note("gains: beta %2d  bandwidth %7.3f MHz  equal decisions %.1f of 255 a window", beta, bandwidth,
+             share * 255.0);
+    }
+
+    // the nominal bandwidth between two betas, and the equal count there
+    double target = -1.0;
+    for (size_t i = 1; i < rows.size() && target < 0.0; ++i) {
+        const Row& a = rows[i - 1];
+        const Row& b = rows[i];
+        if (a.bandwidth_mhz <= nominal_mhz && b.bandwidth_mhz >= nominal_mhz && b.bandwidth_mhz < 1e8) {
+            double share = (nominal_mhz - a.bandwidth_mhz) / (b.bandwidth_mhz - a.bandwidth_mhz);
+            target = a.equal_per_window + share * (b.equal_per_window - a.equal_per_window);
+            figure("gains_beta_for_4mhz", a.beta + share, 2);
+        }
+    }
+    if (target < 0.0)
+        throw ModelError("gains: no beta from 1 to 15 brings the tracking gear to 4 MHz");
+    figure("gains_cal_target_for_4mhz", target, 1);
+
+    if (gains_table.empty())
+        return;
+    std::ofstream file(gains_table);
+    file << "# Tracking gear at fixed beta, gain calibration off, N = 16, from the loop model\n";
+    file << "beta bandwidth_mhz equal_per_window\n";
+    for (const Row& row : rows) {
+        char line[96];
+        std::snprintf(line, sizeof line, "%d %.4f %.2f\n", row.beta, row.bandwidth_mhz, row.equal_per_window);
+        file << line;
+    }
+    file.close();
+    if (!file)
+        throw ModelError("gains: cannot write " + gains_table);
+}
+
+}  // namespace model

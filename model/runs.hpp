@@ -31,6 +31,7 @@ void run_relock(const Params& params, const DcoTable& table, const RelockOptions
 void run_cold(const Params& params, const DcoTable& table);
 void run_jitter(const Params& params, const DcoTable& table, const std::string& psd_table);
 void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table);
+void run_gains(const Params& params, const DcoTable& table, const std::string& gains_table);
 void run_hop(const Params& params, const DcoTable& table);
 void run_lol(const Params& params, const DcoTable& table, long cycles);
 

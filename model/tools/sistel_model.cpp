@@ -21,6 +21,7 @@ const char* usage =
     "  relock   [--wake-phase-early PS --wake-phase-late PS] [--seeds K]\n"
     "  jitter   [--table FILE]        PSD by source, dBc/Hz against offset\n"
     "  transfer [--table FILE]        |H| by gear against frequency\n"
+    "  gains    [--table FILE]        tracking bandwidth and equal decisions at each fixed beta\n"
     "  cold\n"
     "  hop\n"
     "  lol      [--cycles C]\n"
@@ -31,6 +32,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds"}},
     {"jitter", {"--table"}},
     {"transfer", {"--table"}},
+    {"gains", {"--table"}},
     {"cold", {}},
     {"hop", {}},
     {"lol", {"--cycles"}},
@@ -145,6 +147,8 @@ int run(int argc, char** argv)
         run_jitter(params, table, text(options, "--table", ""));
     } else if (command == "transfer") {
         run_transfer(params, table, text(options, "--table", ""));
+    } else if (command == "gains") {
+        run_gains(params, table, text(options, "--table", ""));
     } else if (command == "cold") {
         run_cold(params, table);
     } else if (command == "hop") {

@@ -1,0 +1,16 @@
+# Jitter transfer of each gear from the loop model's transfer run at one corner
+# Usage: gnuplot -e "table='TRANSFER'; corner='tt'; out='PNG'" doc/plots/transfer.gp
+set terminal pngcairo size 640,360 font "sans,9" noenhanced
+set output out
+set logscale x
+set format x "%.0e"
+set xlabel "reference phase modulation (Hz)"
+set ylabel "|H| (dB)"
+set grid
+set key bottom left
+set title "Jitter transfer, N = 16 at ".corner.", loop model with every noise on"
+set xrange [3e5:5e7]
+set yrange [-40:10]
+set arrow from 3e5,-3 to 5e7,-3 nohead dashtype 2 linecolor rgb "gray40"
+plot table using 1:(20*log10($2)) with linespoints pointtype 7 pointsize 0.5 title "tracking", \
+     table using 1:(20*log10($3)) with linespoints pointtype 5 pointsize 0.5 title "acquisition"
