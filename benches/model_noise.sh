@@ -52,13 +52,14 @@ noise_runs() {
     done
 
     # Kick plan. The pairs hit one phase only near the planned period, which the codes for
-    # N = 16 give (4 GHz). A hot ring starts later, since its open bank plates settle with about
-    # 2.8 ns and the fit's drift polynomial should take only their tail.
+    # N = 16 give (4 GHz). The open bank plates settle within 1 ns up to 25 C but with about
+    # 2.8 ns in a hot ring, which therefore starts later, so that the fit's drift polynomial
+    # takes only their tail.
     local period=${NOISE_PERIOD:-250e-12}
     local pairs=${NOISE_PAIRS:-16}
     local charge=${NOISE_CHARGE:-0.2e-15}
     local count=${NOISE_INSTANTS:-9}
-    if [ "${temp%.*}" -gt 75 ]; then start=4e-9; else start=2.5e-9; fi
+    if [ "${temp%.*}" -gt 75 ]; then start=4e-9; else start=1.5e-9; fi
 
     # ISF run on the core
     "$noisefit" kicks isf_kicks.txt isf_kick.spice --start "$start" --period "$period" --pairs "$pairs" \
@@ -103,8 +104,12 @@ noise_runs() {
         done
     done < noise_instants.txt
 
-    "$noisefit" combine isf.txt noise_instants.txt --noise noise_ --out noise.txt \
+    "$noisefit" combine isf.txt noise_instants.txt --noise noise_ --out noise.txt --fits noise_fits.txt \
         --label "band $band fine $fine prop $prop" > noise_figures.txt ||
         { echo "noise: the noise runs could not be combined" >&2; return 1; }
+
+    # Each run's table holds every noise generator of the DCO (about 0.9 MB); once fitted, their
+    # group sums in noise_fits.txt are all that is kept.
+    rm -f noise_[0-9]*_[0-7].txt
     cat isf_figures.txt noise_figures.txt
 }

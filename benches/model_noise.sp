@@ -47,35 +47,35 @@ Hread7 READ7 0 Vsense7 1
 option sparse
 set wr_singlescale
 set wr_vecnames
-noise v(read0) Vhold0 dec 1 1k 10g
+noise v(read0) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node0.txt all
 destroy all
-noise v(read1) Vhold0 dec 1 1k 10g
+noise v(read1) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node1.txt all
 destroy all
-noise v(read2) Vhold0 dec 1 1k 10g
+noise v(read2) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node2.txt all
 destroy all
-noise v(read3) Vhold0 dec 1 1k 10g
+noise v(read3) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node3.txt all
 destroy all
-noise v(read4) Vhold0 dec 1 1k 10g
+noise v(read4) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node4.txt all
 destroy all
-noise v(read5) Vhold0 dec 1 1k 10g
+noise v(read5) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node5.txt all
 destroy all
-noise v(read6) Vhold0 dec 1 1k 10g
+noise v(read6) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node6.txt all
 destroy all
-noise v(read7) Vhold0 dec 1 1k 10g
+noise v(read7) Vhold0 dec 1 1k 10g 1
 setplot previous
 wrdata noise_node7.txt all
 destroy all

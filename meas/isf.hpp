@@ -21,8 +21,8 @@ struct Kick {
 constexpr double kick_ramp = 2e-12;
 constexpr double kick_flat = 2e-12;
 
-// Pairs of kicks of either sign two periods apart, so that each pair hits one phase. Each pair
-// starts a golden-ratio share of a period later in the cycle than the one before.
+// Pairs of kicks of either sign two periods apart, so that each pair hits one phase. The next pair
+// follows 1.618 periods after the second kick, a golden-ratio share of a period later in the cycle.
 std::vector<Kick> plan_kicks(double start, double period, int pairs, double charge);
 
 std::string format_kicks(const std::vector<Kick>& kicks);
@@ -37,7 +37,7 @@ std::vector<std::vector<double>> ring_crossings(const Table& wave, const std::ve
                                                 double threshold);
 
 struct IsfSettings {
-    double settle_periods = 1.0;  // crossings this long after a kick are left out
+    double settle_periods = 0.8;  // crossings this long after a kick are left out
     double guard = 10e-12;        // and so are those this close before its centre
     double lead_periods = 3.0;    // free periods before the first kick that the fit takes
     int drift_degree = 4;         // polynomial in time for the slow drift of f, from degree 2 up
