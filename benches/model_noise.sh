@@ -1,10 +1,4 @@
-# DCO noise runs of the model bench: impulse sensitivity from charge kicks, and .noise at the cycle's bias points
-#
-# Sourced by the model bench, which calls noise_runs BAND FINE PROP in a run folder that holds
-# header.spice, cells.spice, levels.spice and .spiceinit, with $root and $vdd set. The runs leave
-# noise.txt in the model's parameter format and print their figures as "name = value" lines.
-# Ring node R0 alone is kicked: the eight nodes are alike but for their place in the cycle, so
-# node n's sensitivity is R0's delayed by n's measured share of a period.
+# DCO noise runs of the model bench: impulse sensitivity from charge kicks, .noise at the cycle's bias points
 
 # one ngspice run, which must reach its end; its CPU seconds go to cpu_seconds.txt
 noise_ngspice() {
@@ -37,6 +31,9 @@ noise_codes() {
     done
 }
 
+# noise_runs BAND FINE PROP works in a run folder that holds header.spice, cells.spice,
+# levels.spice and .spiceinit, with $root, $vdd and $temp set. It leaves noise.txt in the model's
+# parameter format and prints its figures as "name = value" lines.
 noise_runs() {
     local band=$1 fine=$2 prop=$3
     local noisefit=$root/build/meas/noisefit
@@ -51,10 +48,12 @@ noise_runs() {
         [ -f "$file" ] || { echo "noise: $(pwd)/$file is missing" >&2; return 1; }
     done
 
-    # Kick plan. The pairs hit one phase only near the planned period, which the codes for
-    # N = 16 give (4 GHz). The open bank plates settle within 1 ns up to 25 C but with about
-    # 2.8 ns in a hot ring, which therefore starts later, so that the fit's drift polynomial
-    # takes only their tail.
+    # Kick plan. Only R0 is kicked: the eight nodes are alike but for their place in the cycle, so
+    # node n's sensitivity is R0's delayed by n's measured share of a period. A kick of 0.2 fC
+    # moves an edge by at most 0.3 ps. The pairs hit one phase only near the planned period,
+    # which the codes for N = 16 give (4 GHz). The open bank plates settle within 1 ns up to 25 C
+    # but with about 2.8 ns in a hot ring, which therefore starts later, so that the fit's drift
+    # polynomial takes only their tail.
     local period=${NOISE_PERIOD:-250e-12}
     local pairs=${NOISE_PAIRS:-16}
     local charge=${NOISE_CHARGE:-0.2e-15}
@@ -100,7 +99,7 @@ noise_runs() {
         [ "$(grep -c "^Using SPARSE" "noise_$index.log")" -eq 8 ] ||
             { echo "noise: noise_$index.log does not show the sparse solver in all eight runs" >&2; return 1; }
         for node in 0 1 2 3 4 5 6 7; do
-            mv "noise_node$node.txt" "noise_${index}_$node.txt"
+            mv "noise_node$node.txt" "noise_${index}_$node.txt" || return 1
         done
     done < noise_instants.txt
 

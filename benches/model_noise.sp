@@ -45,6 +45,9 @@ Hread7 READ7 0 Vsense7 1
 .control
 * KLU gives wrong .noise results, so the sparse solver runs it
 option sparse
+* Plain Newton from zero fails on the held ring and spends up to 6 s an operating point at ff
+* and -40 C before gmin stepping, which alone converges within 0.5 s to the same point.
+option noopiter
 set wr_singlescale
 set wr_vecnames
 noise v(read0) Vhold0 dec 1 1k 10g 1
