@@ -38,7 +38,7 @@ noise_runs() {
     local band=$1 fine=$2 prop=$3
     local noisefit=$root/build/meas/noisefit
     local nodes=r0,r1,r2,r3,r4,r5,r6,r7
-    local key index phase time v0 v1 v2 v3 v4 v5 v6 v7 extra node start
+    local key index phase time v0 v1 v2 v3 v4 v5 v6 v7 extra node start file
 
     [[ "$band" =~ ^[0-9]+$ && "$fine" =~ ^[0-9]+$ && "$prop" =~ ^[0-9]+$ ]] &&
         [ "$band" -le 63 ] && [ "$fine" -le 64 ] && [ "$prop" -le 31 ] ||
@@ -48,12 +48,12 @@ noise_runs() {
         [ -f "$file" ] || { echo "noise: $(pwd)/$file is missing" >&2; return 1; }
     done
 
-    # Kick plan. Only R0 is kicked: the eight nodes are alike but for their place in the cycle, so
-    # node n's sensitivity is R0's delayed by n's measured share of a period. A kick of 0.2 fC
-    # moves an edge by at most 0.3 ps. The pairs hit one phase only near the planned period,
-    # which the codes for N = 16 give (4 GHz). The open bank plates settle within 1 ns up to 25 C
-    # but with about 2.8 ns in a hot ring, which therefore starts later, so that the fit's drift
-    # polynomial takes only their tail.
+    # Kick plan. Only R0 is kicked: the eight nodes are alike but for their place in the cycle,
+    # so node n's sensitivity is R0's delayed by n's measured share of a period. A kick of 0.2 fC
+    # moves the edges by at most 0.3 ps at tt and 0.45 ps at ss. The pairs hit one phase only
+    # near the planned period, which the codes for N = 16 give (4 GHz). The open bank plates
+    # settle within 1 ns up to 25 C but with about 2.8 ns in a hot ring, which therefore starts
+    # later, so that the fit's drift polynomial takes only their tail.
     local period=${NOISE_PERIOD:-250e-12}
     local pairs=${NOISE_PAIRS:-16}
     local charge=${NOISE_CHARGE:-0.2e-15}
