@@ -54,8 +54,9 @@ struct PhaseNoise {
 // fits[instant][node][group] at the instants' phases of node 0. A node's timing error rate is
 // h_n(phase) i_n(t). White noise adds the cycle mean of h^2 times the two-sided PSD (half the
 // one-sided fit) over nodes and groups. Flicker of one group is one slow process whose amplitude
-// follows the bias, so it acts through the cycle mean of h times sqrt(flicker), squared, and
-// adds over nodes and groups (Hajimiri and Lee).
+// follows the bias, so it acts through the cycle mean of h times sqrt(flicker), squared, and adds
+// over nodes and groups, as in Hajimiri and Lee, "A general theory of phase noise in electrical
+// oscillators". Sources shared by several nodes (the header) are taken as independent at each.
 PhaseNoise combine(const Isf& isf, const std::vector<double>& phases,
                    const std::vector<std::vector<std::map<std::string, NoiseFit>>>& fits,
                    const std::vector<std::vector<NoiseFit>>& totals);
