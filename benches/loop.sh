@@ -216,7 +216,7 @@ loop_params() {
 
 # Probe with REF held low for the first FB edge after the release, against which REF is placed.
 # The word's fraction does not act before that edge, so the probe holds for the loop run.
-t_probe=$(awk -v r="$t_release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 0.5e-9 + n * 0.25e-9}')
+t_probe=$(awk -v r="$t_release" -v n="$ratio" 'BEGIN {printf "%.4e", r + 0.5e-9 + (n + 15) * 0.25e-9}')
 loop_params 0 1e-9 "$t_probe" > loop_params.spice
 ngspice_run "$root/benches/loop.sp" probe.log
 fb_first=$(value_of probe.log fb_first)

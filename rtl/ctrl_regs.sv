@@ -1,7 +1,7 @@
 // Register block on clk_ref
 
 module ctrl_regs #(
-  parameter logic [3:0] WAKE_PRESET_DEFAULT = 4'd0
+  parameter logic [3:0] WAKE_PRESET_DEFAULT = 4'd10
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -5,7 +5,9 @@
 // cross between the domains, each through a synchroniser.
 
 module pll_ctrl #(
-  parameter logic [3:0]  WAKE_PRESET_DEFAULT = 4'd0,
+  // The first FB edge after a wake lags REF by 1.44 to 1.59 ns less whole reference periods at
+  // tt and ss with no preset (model bench wake runs), and 10 DCO periods bring it within 70 ps.
+  parameter logic [3:0]  WAKE_PRESET_DEFAULT = 4'd10,
   // prop LSB over fine LSB (7.5 ppm / 0.08 %) in Q0.16
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614
 ) (

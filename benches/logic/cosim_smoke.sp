@@ -78,7 +78,8 @@ Bfine fine_code 0 V={(v(FINE0)+v(FINE1)+v(FINE2)+v(FINE3)+v(FINE4)+v(FINE5)+v(FI
 + v(FINE62)+v(FINE63))/vdd}
 Bprop prop_code 0 V={(v(PROP0)+2*v(PROP1)+4*v(PROP2)+8*v(PROP3)+16*v(PROP4))/vdd}
 Bband band_code 0 V={(v(BAND0)+2*v(BAND1)+4*v(BAND2)+8*v(BAND3)+16*v(BAND4)+32*v(BAND5))/vdd}
-Bflags flag_code 0 V={(v(PFD_RST)+v(DIV_P0)+v(DIV_P1)+v(DIV_P2)+v(DIV_P3)+v(LOCK)+v(LOL)+v(CAL_FAIL))/vdd}
+Bflags flag_code 0 V={(v(PFD_RST)+v(LOCK)+v(LOL)+v(CAL_FAIL))/vdd}
+Bwake wake_code 0 V={(v(DIV_P0)+2*v(DIV_P1)+4*v(DIV_P2)+8*v(DIV_P3))/vdd}
 
 .control
 tran 5p 360n
@@ -90,6 +91,8 @@ meas tran div_rst_run find v(DIV_RST) at=5.5n
 meas tran dco_en_run find v(DCO_EN) at=5.5n
 meas tran flags_reset find v(flag_code) at=3n
 meas tran flags_run find v(flag_code) at=358n
+meas tran wake_reset find v(wake_code) at=3n
+meas tran wake_run find v(wake_code) at=358n
 meas tran prop_late find v(prop_code) at=148n
 meas tran fine_late find v(fine_code) at=148n
 meas tran prop_early find v(prop_code) at=278n
@@ -108,8 +111,8 @@ if div_rst_reset < 0.6 | div_rst_run > 0.1 | dco_en_run < 0.6
   echo "check divider reset and enable: FAIL"
   let failures = failures + 1
 end
-if flags_reset > 0.1 | flags_run > 0.1
-  echo "check detector reset, wake preset and status low: FAIL"
+if flags_reset > 0.1 | flags_run > 0.1 | abs(wake_reset - 10) > 0.1 | abs(wake_run - 10) > 0.1
+  echo "check detector reset and status low, wake preset at its reset value 10: FAIL"
   let failures = failures + 1
 end
 if prop_late > 0.1 | fine_late > 31

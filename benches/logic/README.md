@@ -49,7 +49,7 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | 0x5 | BAND_STEP | 15:0 | 4681 | Band step, 18.29 fine LSB (64/3.5) |
 | 0x6 | DRIFT_ROOM | 15:0 | 2880 | 10 C of drift, 11.25 fine LSB (0.9 %) |
 | 0x7 | OVERSHOOT_ROOM | 15:0 | 1920 | Relock overshoot, 7.5 fine LSB (0.6 %) |
-| 0x8 | WAKE_PRESET | 3:0 | 0 | P, driven on DIV_P. The first FB edge follows the (F0 + P)th DCO edge after DIV_RST falls |
+| 0x8 | WAKE_PRESET | 3:0 | 10 | P, driven on DIV_P. The first FB edge follows the (F0 + P)th DCO edge after DIV_RST falls. The reset value puts the first comparison after a wake within 70 ps at tt and ss (model bench wake runs) |
 | 0x9 | CONTROL | 0 | 1 | Gain calibration enable |
 | 0xA | STATUS | 15:0 | | Read only: standby (0), lock (1), lol (2), cal_fail (3), tracking (4), sequencer state (9:6), last search band (15:10) |
 | 0xB | COUNT | 9:0 | | Read only: the last band-search count |
