@@ -1,0 +1,189 @@
+#!/usr/bin/env bash
+# Model bench: DCO, divider, detector and wake runs on transistors, the loop model's parameter file, and the model
+set -euo pipefail
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?run this bench through signoff}
+vdd=${SIGNOFF_VDD:?}
+temp=${SIGNOFF_TEMP:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+corner=${SIGNOFF_CORNER:?}
+
+modelfit=$root/build/meas/modelfit
+model=$root/build/model/sistel_model
+noise_functions=$root/benches/model_noise.sh
+[ -x "$modelfit" ] || { echo "model: $modelfit is missing; run make first" >&2; exit 1; }
+[[ "$temp" =~ ^-?[0-9]+$ ]] || { echo "model: the corner's temperature '$temp' is not a whole number" >&2; exit 1; }
+warm=$(( temp + 10 ))
+cold=$(( temp - 10 ))
+ref_ghz=0.25
+
+# detector errors from an idle detector, ps; the offset must lie inside them
+detector_errors="-8 -4 -2 -1 -0.5 -0.25 0.25 0.5 1 2 4 8"
+wake_comparisons=3
+
+cd "$dir"
+: > progress.log
+: > cpu_seconds.txt
+progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
+progress "model bench at $corner"
+
+# run folder as the loop bench makes it, which the noise runs use
+{
+    echo "set num_threads=1"
+    echo "set ng_nomodcheck"
+    echo "set numdgt=10"
+    echo "set norefvalue"
+    echo "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi"
+} > .spiceinit
+[ "$header" -ef header.spice ] || cp "$header" header.spice
+[ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
+for level in dco divider detector pll_core; do
+    echo ".include $root/circuits/$level.sp"
+done > levels.spice
+
+# Our own runs take the netlist with identical parallel devices merged (about 860 devices to 600 in the
+# core), which is exact without mismatch; the dco bench compares the two netlists at tt.
+grep -q "mis=0" "$root/circuits/pll_core.sp" || { echo "model: pll_core no longer defaults to mis=0, so merging is not exact" >&2; exit 1; }
+"$modelfit" merge cells.spice > cells_merged.spice
+"$modelfit" merge "$root/circuits/dco.sp" > dco_merged.spice
+{
+    echo ".include $dir/dco_merged.spice"
+    for level in divider detector pll_core; do echo ".include $root/circuits/$level.sp"; done
+} > levels_merged.spice
+echo ".include $root/circuits/detector.sp" > levels_detector.spice
+
+# one ngspice run in the current folder, which must reach its end; its CPU seconds go to cpu_seconds.txt
+ngspice_run() {
+    local deck=$1 log=$2 cpu
+    ngspice -b "$deck" > "$log" 2>&1 || { echo "model: ngspice failed on $deck, see $(pwd)/$log" >&2; tail -n 20 "$log" >&2; exit 1; }
+    if grep -q -i -E "^(error|.*fatal)|timestep too small" "$log"; then
+        echo "model: ngspice reported an error on $deck, see $(pwd)/$log" >&2
+        grep -i -E "error|fatal|too small" "$log" | head -n 5 >&2
+        exit 1
+    fi
+    grep -q "^end of run" "$log" || { echo "model: $(pwd)/$log does not reach its end" >&2; exit 1; }
+    cpu=$(sed -n 's/^Total analysis time.* = *//p' "$log" | tail -n 1)
+    [ -n "$cpu" ] || { echo "model: $(pwd)/$log has no analysis time" >&2; exit 1; }
+    echo "$(basename "$(pwd)")/$log $cpu" >> "$dir/cpu_seconds.txt"
+}
+value_of() {
+    local found
+    found=$(sed -n "s/^$2 = //p" "$1" | tail -n 1)
+    [ -n "$found" ] || { echo "model: no $2 in $dir/$1" >&2; exit 1; }
+    echo "$found"
+}
+
+# run folder NAME for a deck, with the merged netlist and the run's temperature
+run_folder() {
+    local name=$1 run_temp=$2 levels=${3:-levels_merged.spice}
+    mkdir -p "$name"
+    cp .spiceinit "$name/"
+    ln -sf ../header.spice "$name/header.spice"
+    ln -sf ../cells_merged.spice "$name/cells.spice"
+    ln -sf "../$levels" "$name/levels.spice"
+    echo ".temp $run_temp" > "$name/temp.spice"
+}
+
+# scheduled codes in the core: schedule_NAME.txt and sources_NAME.spice from modelfit plan
+code_run() {
+    local name=$1 plan=$2 run_temp=$3
+    run_folder "$name" "$run_temp"
+    ln -sf "../sources_$plan.spice" "$name/codes.spice"
+    echo ".param t_stop=$(value_of "plan_$plan.txt" t_stop)" > "$name/run.spice"
+    (cd "$name" && ngspice_run "$root/benches/model_dco.sp" run.log)
+    "$modelfit" read "schedule_$plan.txt" "$name/wave.txt" --vdd "$vdd" --temp "$run_temp" > "points_$name.txt"
+    progress "$name run: $(wc -l < "points_$name.txt") points, $(tail -n 1 "$dir/cpu_seconds.txt")"
+}
+
+# coarse run: bands 0, 8, ..., 56, 63 at fine 32, and the end bands at fine 8 and 56
+"$modelfit" plan coarse --out coarse > plan_coarse.txt
+code_run coarse coarse "$temp"
+
+# code runs: the bands around N x 250 MHz for N = 12, 16 and 18, and the chosen codes 10 C either side
+"$modelfit" plan codes points_coarse.txt --out codes --drift drift --ref-ghz "$ref_ghz" > plan_all.txt
+grep -v "^drift_" plan_all.txt > plan_codes.txt
+sed -n "s/^drift_//p" plan_all.txt > plan_drift.txt
+progress "chosen codes: $(tr '\n' ' ' < plan_codes.txt)"
+code_run codes codes "$temp"
+code_run warm drift "$warm"
+code_run cold drift "$cold"
+"$modelfit" latency codes/wave.txt schedule_codes.txt --vdd "$vdd" > latency.txt
+
+# detector: a calibration run with the edges 500 ps apart gives the source-to-pin skew, then every
+# error from idle with LATE holding the opposite decision
+detector_case() {
+    local name=$1 error=$2 pin=$3 late_start=$4
+    run_folder "$name" "$temp" levels_detector.spice
+    echo ".param t_ref=300p error=${error}p calibration_pin=${pin}p calibration_error=500p late_start=$late_start t_stop=2.5n" > "$name/case.spice"
+    (cd "$name" && ngspice_run "$root/benches/model_detector.sp" run.log)
+}
+detector_case detector_calibration 500 500 0
+"$modelfit" pin detector_calibration/case.txt --vdd "$vdd" > calibration.txt
+pin=$(value_of calibration.txt pin_error_ps)
+tables=()
+for error in $detector_errors; do
+    if [[ "$error" == -* ]]; then late_start=1; else late_start=0; fi
+    detector_case "detector_$error" "$error" "$pin" "$late_start"
+    tables+=("detector_$error/case.txt")
+done
+"$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
+progress "detector: $(tr '\n' ' ' < detector.txt)"
+
+# wake from standby at the codes held for N = 16, with the ring 10 C fast and 10 C slow
+"$modelfit" lock points_codes.txt --count 16 > hold.txt
+"$modelfit" hold "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > sources_hold.spice
+for side in early late; do
+    if [ "$side" = early ]; then run_temp=$cold; else run_temp=$warm; fi
+    run_folder "wake_$side" "$run_temp"
+    ln -sf ../sources_hold.spice "wake_$side/codes.spice"
+    echo ".param t_ref0=1n t_stop={t_ref0 + $wake_comparisons * tref + tref / 2 + 2n}" > "wake_$side/run.spice"
+    (cd "wake_$side" && ngspice_run "$root/benches/model_wake.sp" run.log)
+    "$modelfit" wake "wake_$side/wave.txt" --vdd "$vdd" --count "$wake_comparisons" > "wake_$side.txt"
+    progress "wake $side: $(tr '\n' ' ' < "wake_$side.txt")"
+done
+
+# DCO noise at the codes for N = 16, from the noise runs' own functions
+noise=()
+if [ -f "$noise_functions" ]; then
+    # shellcheck source=/dev/null
+    source "$noise_functions"
+    noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16
+    [ -s noise.txt ] || { echo "model: the noise runs left no noise.txt" >&2; exit 1; }
+    noise=(--noise noise.txt)
+elif [ "${MODEL_NOISE:-}" = skip ]; then
+    echo "# the noise runs are skipped (MODEL_NOISE=skip): model_params.txt has no noise lines" >&2
+else
+    echo "model: $noise_functions is missing, so the DCO noise runs cannot be made (MODEL_NOISE=skip leaves them out)" >&2
+    exit 1
+fi
+
+# parameter file
+runs="dco_coarse, dco_codes, dco_warm, dco_cold, divider, detector, wake"
+[ ${#noise[@]} -eq 0 ] || runs="$runs, isf, noise"
+"$modelfit" write --corner "$corner" --temp "$temp" --vdd "$vdd" --ref-ghz "$ref_ghz" \
+    --coarse points_coarse.txt --codes points_codes.txt --warm points_warm.txt --cold points_cold.txt \
+    --latency latency.txt --detector detector.txt --wake-early wake_early.txt --wake-late wake_late.txt \
+    ${noise[@]+"${noise[@]}"} --source "model bench at $corner, runs $runs" --out model_params.txt > fit.txt
+progress "parameter file written: $dir/model_params.txt"
+
+# the model
+if [ -x "$model" ]; then
+    "$model" all --params model_params.txt > model_figures.txt ||
+        { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
+elif [ "${MODEL_RUN:-}" = skip ]; then
+    echo "# the model is not run (MODEL_RUN=skip)" >&2
+    : > model_figures.txt
+else
+    echo "model: $model is missing; build it first (MODEL_RUN=skip leaves it out)" >&2
+    exit 1
+fi
+
+echo "# transistor figures from the model bench's runs at $corner; model figures from build/model/sistel_model" >&2
+cat model_figures.txt
+cat fit.txt
+sed "s/^/wake_early_/" wake_early.txt
+sed "s/^/wake_late_/" wake_late.txt
+"$modelfit" cpu cpu_seconds.txt
+progress "done"

@@ -1,0 +1,49 @@
+SISTEL core with scheduled codes: DCO points, divider and CKD4 latency for the loop model
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include temp.spice
+.include codes.spice
+.include run.spice
+
+* REF held low through its driver with the detector idle; the divider counts N = 16 from its release
+Vdd VDD 0 {vdd}
+Vref REF_SRC 0 0
+Rref REF_SRC REF 200
+Vpfd_rst PFD_RST 0 {vdd}
+Vdco_en DCO_EN 0 pwl(0 0 100p 0 120p {vdd})
+Vbuf_en BUF_EN 0 {vdd}
+Vdiv_rst DIV_RST 0 pwl(0 {vdd} 200p {vdd} 220p 0)
+Vdiv_m DIV_M 0 {vdd}
+Vdiv_s0 DIV_S0 0 0
+Vdiv_s1 DIV_S1 0 0
+Vdiv_p0 DIV_P0 0 0
+Vdiv_p1 DIV_P1 0 0
+Vdiv_p2 DIV_P2 0 0
+Vdiv_p3 DIV_P3 0 0
+
+Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST BAND0 BAND1 BAND2 BAND3
++ BAND4 BAND5 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12
++ FINE13 FINE14 FINE15 FINE16 FINE17 FINE18 FINE19 FINE20 FINE21 FINE22 FINE23 FINE24 FINE25 FINE26
++ FINE27 FINE28 FINE29 FINE30 FINE31 FINE32 FINE33 FINE34 FINE35 FINE36 FINE37 FINE38 FINE39 FINE40
++ FINE41 FINE42 FINE43 FINE44 FINE45 FINE46 FINE47 FINE48 FINE49 FINE50 FINE51 FINE52 FINE53 FINE54
++ FINE55 FINE56 FINE57 FINE58 FINE59 FINE60 FINE61 FINE62 FINE63 PROP0 PROP1 PROP2 PROP3 PROP4 DIV_M
++ DIV_S0 DIV_S1 DIV_RST DIV_P0 DIV_P1 DIV_P2 DIV_P3 pll_core
+
+.option method=trap
+* TSPC nodes float while a clock is static and barely leak when cold, so every node gets a 1 Gohm shunt
+.option rshunt=1e9
+.option abstol=1e-9 vntol=1e-5
+* The loop run's step and start: trap's step moves the ring's f, so these points match that run.
+.tran 5p {t_stop} 0 2p uic
+.control
+save v(xcore.xdco.r0) v(xcore.xdco.r1) v(xcore.xdco.r2) v(xcore.xdco.r3) v(xcore.ckdco) v(xcore.fb) v(ckd4)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(xcore.xdco.r0) v(xcore.xdco.r1) v(xcore.xdco.r2) v(xcore.xdco.r3) v(xcore.ckdco) v(xcore.fb) v(ckd4)
+rusage time
+echo "end of run"
+quit
+.endc
+.end

@@ -1,0 +1,752 @@
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <sstream>
+
+namespace meas {
+
+namespace {
+
+std::string code_name(int band, int fine, int prop)
+{
+    return "band " + std::to_string(band) + ", fine " + std::to_string(fine) + ", prop " + std::to_string(prop);
+}
+
+bool band_bit(int band, int k)
+{
+    return (band >> k) & 1;
+}
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6e", value);
+    return text;
+}
+
+}  // namespace
+
+// A band LSB is 0.571 fF on each of the eight ring nodes and a fine unit 0.28 fF on one node, about a
+// band step over 18; the prop bank's units are a few aF and are left out.
+double opened_units(const PlanCode& from, const PlanCode& to)
+{
+    double units = 0.0;
+    for (int k = 0; k < 6; ++k)
+        if (band_bit(from.band, k) && !band_bit(to.band, k))
+            units += 1 << k;
+    if (to.fine < from.fine)
+        units += (from.fine - to.fine) / 18.0;
+    return units;
+}
+
+std::vector<Step> plan_run(const std::vector<PlanCode>& codes, const std::vector<double>& periods,
+                           const PlanRules& rules)
+{
+    if (codes.empty())
+        throw MeasureError("the run has no codes");
+    if (periods.size() != codes.size())
+        throw MeasureError("a period estimate is needed for every code");
+    std::vector<Step> steps;
+    double now = 0.0;
+    for (size_t i = 0; i < codes.size(); ++i) {
+        const PlanCode& code = codes[i];
+        if (code.band < 0 || code.band >= bands || code.fine < 0 || code.fine > 64 || code.prop < 0 || code.prop > 31)
+            throw MeasureError(code.name + ": code out of range (" + code_name(code.band, code.fine, code.prop) + ")");
+        if (!(periods[i] > 0) || code.periods < 0)
+            throw MeasureError(code.name + ": no period estimate");
+        Step step;
+        step.name = code.name;
+        step.band = code.band;
+        step.fine = code.fine;
+        step.prop = code.prop;
+        step.periods = code.periods;
+        step.start = now;
+        double t = periods[i] * (1 + rules.margin);
+        if (i == 0) {
+            step.settle = rules.start + rules.wake_settle;
+        } else {
+            double units = opened_units(codes[i - 1], code);
+            step.settle = rules.close_settle * t;
+            if (units > 0)
+                step.settle = std::max(step.settle, rules.open_base + rules.open_log * std::log(1 + units / 2));
+        }
+        step.end = now + step.settle + (code.periods + 1) * t + rules.guard;
+        now = step.end;
+        steps.push_back(step);
+    }
+    return steps;
+}
+
+std::string code_sources(const std::vector<Step>& steps, double ramp)
+{
+    if (steps.empty())
+        throw MeasureError("the run has no codes");
+    std::ostringstream out;
+    auto source = [&](const std::string& name, const std::string& node, auto level) {
+        bool last = level(steps.front());
+        out << "V" << name << " " << node << " 0 pwl(0 " << (last ? "{vdd}" : "0");
+        for (size_t s = 1; s < steps.size(); ++s) {
+            bool now = level(steps[s]);
+            if (now != last)
+                out << " " << number(steps[s].start - ramp) << " " << (last ? "{vdd}" : "0") << " "
+                    << number(steps[s].start) << " " << (now ? "{vdd}" : "0");
+            last = now;
+        }
+        out << ")\n";
+    };
+    for (int k = 0; k < 6; ++k)
+        source("band" + std::to_string(k), "BAND" + std::to_string(k), [k](const Step& s) { return band_bit(s.band, k); });
+    for (int k = 0; k < 64; ++k)
+        source("fine" + std::to_string(k), "FINE" + std::to_string(k), [k](const Step& s) { return k < s.fine; });
+    for (int k = 0; k < 5; ++k)
+        source("prop" + std::to_string(k), "PROP" + std::to_string(k), [k](const Step& s) { return band_bit(s.prop, k); });
+    return out.str();
+}
+
+std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& steps,
+                                 const std::vector<std::string>& nodes, double vdd, double temperature_c,
+                                 double guard)
+{
+    if (!(vdd > 0))
+        throw MeasureError("the supply voltage must be given");
+    if (nodes.empty())
+        throw MeasureError("no ring node columns given");
+    if (steps.empty())
+        throw MeasureError("the schedule has no steps");
+    const auto& time = wave.columns[0];
+    if (time.back() < steps.back().end * (1 - 1e-9))
+        throw MeasureError("the run stopped at " + std::to_string(time.back() * 1e9) + " ns, short of " +
+                           std::to_string(steps.back().end * 1e9) + " ns");
+
+    std::vector<std::vector<double>> kinds;
+    for (const auto& name : nodes)
+        for (bool rising : {true, false})
+            kinds.push_back(crossings(time, wave.column(name), vdd / 2, rising));
+
+    std::vector<DcoPoint> points;
+    for (const auto& step : steps) {
+        if (step.periods == 0)
+            continue;
+        std::string where = step.name + " (" + code_name(step.band, step.fine, step.prop) + ")";
+        double ready = step.start + step.settle;
+        double last = step.end - guard;
+
+        // every kind starts at its first crossing after the settling; the earliest sets the window
+        double first = last;
+        for (const auto& edges : kinds) {
+            auto it = std::lower_bound(edges.begin(), edges.end(), ready);
+            if (it != edges.end())
+                first = std::min(first, *it);
+        }
+        if (!(first < last))
+            throw MeasureError(where + ": no ring edge after its settling");
+
+        double spans = 0.0;
+        int read = 0;
+        for (size_t k = 0; k < kinds.size(); ++k) {
+            const auto& edges = kinds[k];
+            size_t start = std::lower_bound(edges.begin(), edges.end(), ready) - edges.begin();
+            if (start + step.periods >= edges.size() || edges[start + step.periods] > last)
+                continue;
+            // a missing crossing would make one span a period longer than the others
+            for (size_t j = start; j < start + step.periods; ++j) {
+                double span = edges[j + 1] - edges[j];
+                double mean = (edges[start + step.periods] - edges[start]) / step.periods;
+                if (std::fabs(span / mean - 1) > 0.2)
+                    throw MeasureError(where + ": the periods of " + nodes[k / 2] + " are not even");
+            }
+            spans += edges[start + step.periods] - edges[start];
+            ++read;
+        }
+        if (read < static_cast<int>(kinds.size()) / 2)
+            throw MeasureError(where + ": fewer than " + std::to_string(step.periods) +
+                               " whole periods before the next code");
+        points.push_back({step.band, step.fine, step.prop, temperature_c, step.periods / (spans / read) * 1e-9});
+    }
+    return points;
+}
+
+CoarseTable coarse_table(const std::vector<DcoPoint>& points)
+{
+    std::map<int, std::map<int, double>> by_band;
+    for (const auto& point : points) {
+        if (point.prop != prop_idle)
+            throw MeasureError("a coarse point is not at prop 16");
+        if (!(point.f_ghz > 0))
+            throw MeasureError("a coarse frequency is not positive");
+        by_band[point.band][point.fine] = 1e-9 / point.f_ghz;
+    }
+    CoarseTable table;
+    for (const auto& [band, codes] : by_band) {
+        auto mid = codes.find(32);
+        if (mid != codes.end()) {
+            table.bands.push_back(band);
+            table.period_32.push_back(mid->second);
+        }
+        auto low = codes.find(fine_low), high = codes.find(fine_high);
+        if (low != codes.end() && high != codes.end()) {
+            if (!(high->second > low->second))
+                throw MeasureError("band " + std::to_string(band) + ": f does not fall as the fine code rises");
+            table.slope_bands.push_back(band);
+            table.period_slope.push_back((high->second - low->second) / (fine_high - fine_low));
+        }
+    }
+    if (table.bands.size() < 3)
+        throw MeasureError("three bands read at fine 32 are needed at the least");
+    if (table.slope_bands.empty())
+        throw MeasureError("no band read at fine 8 and 56");
+    for (size_t i = 1; i < table.bands.size(); ++i)
+        if (!(table.period_32[i] > table.period_32[i - 1]))
+            throw MeasureError("f does not fall as the band rises, at band " + std::to_string(table.bands[i]));
+    return table;
+}
+
+double coarse_period(const CoarseTable& table, int band, double fine)
+{
+    // the three measured bands nearest the band, as a window that slides along the table
+    size_t count = table.bands.size();
+    size_t nearest = 0;
+    for (size_t i = 0; i < count; ++i)
+        if (std::abs(table.bands[i] - band) < std::abs(table.bands[nearest] - band))
+            nearest = i;
+    size_t first = nearest == 0 ? 0 : std::min(nearest - 1, count - 3);
+    double period = 0.0;
+    for (size_t i = first; i < first + 3; ++i) {
+        double term = table.period_32[i];
+        for (size_t j = first; j < first + 3; ++j)
+            if (j != i)
+                term *= static_cast<double>(band - table.bands[j]) / (table.bands[i] - table.bands[j]);
+        period += term;
+    }
+
+    double slope = table.period_slope.front();
+    if (table.slope_bands.size() > 1) {
+        size_t i = 1;
+        while (i + 1 < table.slope_bands.size() && table.slope_bands[i] < band)
+            ++i;
+        double share = static_cast<double>(band - table.slope_bands[i - 1]) / (table.slope_bands[i] - table.slope_bands[i - 1]);
+        share = std::clamp(share, 0.0, 1.0);
+        slope = table.period_slope[i - 1] + share * (table.period_slope[i] - table.period_slope[i - 1]);
+    }
+    return period + slope * (fine - 32);
+}
+
+Choice choose_code(const CoarseTable& table, double target_ghz)
+{
+    if (!(target_ghz > 0))
+        throw MeasureError("the target must be given");
+    double target = 1e-9 / target_ghz;
+    Choice best{-1, 0.0};
+    for (int band = 0; band < bands; ++band) {
+        double at_32 = coarse_period(table, band, 32);
+        double slope = coarse_period(table, band, 33) - at_32;
+        double fine = 32 + (target - at_32) / slope;
+        if (fine < fine_low || fine > fine_high)
+            continue;
+        if (best.band < 0 || std::fabs(fine - 32) < std::fabs(best.fine - 32))
+            best = {band, fine};
+    }
+    if (best.band < 0)
+        throw MeasureError("no band holds " + std::to_string(target_ghz) + " GHz with its fine code in 8 to 56");
+    return best;
+}
+
+std::vector<int> neighbour_bands(int band)
+{
+    if (band < 0 || band >= bands)
+        throw MeasureError("band " + std::to_string(band) + " is out of range");
+    int low = std::clamp(band - 1, 0, bands - 3);
+    return {low, low + 1, low + 2};
+}
+
+namespace {
+
+// log f at fine 8, 32 and 56 of one band, prop 16 and one temperature
+std::array<double, 3> band_curve(const std::vector<DcoPoint>& points, int band)
+{
+    std::array<double, 3> curve{};
+    std::array<int, 3> seen{};
+    const int codes[3] = {fine_low, 32, fine_high};
+    for (const auto& point : points) {
+        if (point.band != band || point.prop != prop_idle)
+            continue;
+        for (int i = 0; i < 3; ++i)
+            if (point.fine == codes[i]) {
+                if (seen[i]++)
+                    throw MeasureError("band " + std::to_string(band) + " is read twice at fine " + std::to_string(codes[i]));
+                curve[i] = std::log(point.f_ghz);
+            }
+    }
+    for (int i = 0; i < 3; ++i)
+        if (!seen[i])
+            throw MeasureError("band " + std::to_string(band) + " has no reading at fine " + std::to_string(codes[i]));
+    if (!(curve[1] < curve[0] && curve[2] < curve[1]))
+        throw MeasureError("band " + std::to_string(band) + ": f does not fall as the fine code rises");
+    return curve;
+}
+
+double curve_at(const std::array<double, 3>& curve, double fine)
+{
+    const double x[3] = {fine_low, 32, fine_high};
+    double sum = 0.0;
+    for (int i = 0; i < 3; ++i) {
+        double term = curve[i];
+        for (int j = 0; j < 3; ++j)
+            if (j != i)
+                term *= (fine - x[j]) / (x[i] - x[j]);
+        sum += term;
+    }
+    return sum;
+}
+
+const DcoPoint& find_point(const std::vector<DcoPoint>& points, int band, int fine, int prop)
+{
+    const DcoPoint* found = nullptr;
+    for (const auto& point : points)
+        if (point.band == band && point.fine == fine && point.prop == prop) {
+            if (found)
+                throw MeasureError(code_name(band, fine, prop) + " is read twice");
+            found = &point;
+        }
+    if (!found)
+        throw MeasureError("no reading at " + code_name(band, fine, prop));
+    return *found;
+}
+
+}  // namespace
+
+double fine_for_frequency(const std::vector<DcoPoint>& points, int band, double f_ghz)
+{
+    auto curve = band_curve(points, band);
+    double target = std::log(f_ghz);
+    // the quadratic falls monotonically over the measured codes, so bisect there and a little beyond
+    double low = 0, high = 64;
+    if (curve_at(curve, low) < target || curve_at(curve, high) > target)
+        throw MeasureError("band " + std::to_string(band) + " does not reach " + std::to_string(f_ghz) +
+                           " GHz between fine 0 and 64");
+    for (int i = 0; i < 80; ++i) {
+        double mid = 0.5 * (low + high);
+        if (curve_at(curve, mid) > target)
+            low = mid;
+        else
+            high = mid;
+    }
+    return 0.5 * (low + high);
+}
+
+double curve_frequency(const std::vector<DcoPoint>& points, int band, double fine)
+{
+    return std::exp(curve_at(band_curve(points, band), fine));
+}
+
+double prop_factor(double f_prop0, double f_prop31)
+{
+    if (!(f_prop0 > 0) || !(f_prop31 > 0))
+        throw MeasureError("a prop reading is not positive");
+    // f31 / f0 = (1 + 15 k) / (1 - 16 k)
+    double ratio = f_prop31 / f_prop0;
+    return (ratio - 1) / (15 + 16 * ratio);
+}
+
+RatioFigures ratio_figures(const std::vector<DcoPoint>& points, int ratio, double ref_ghz)
+{
+    RatioFigures figures;
+    figures.ratio = ratio;
+    double target = ratio * ref_ghz;
+
+    // the band that holds the target nearest fine 32 among those read at 8, 32 and 56
+    std::set<int> read;
+    for (const auto& point : points)
+        read.insert(point.band);
+    int best = -1;
+    double best_fine = 0.0;
+    for (int band : read) {
+        double fine = 0.0;
+        try {
+            fine = fine_for_frequency(points, band, target);
+        } catch (const MeasureError&) {
+            continue;
+        }
+        if (fine < fine_low || fine > fine_high)
+            continue;
+        if (best < 0 || std::fabs(fine - 32) < std::fabs(best_fine - 32)) {
+            best = band;
+            best_fine = fine;
+        }
+    }
+    if (best < 0)
+        throw MeasureError("N = " + std::to_string(ratio) + ": no band read holds " + std::to_string(target) + " GHz");
+    figures.band = best;
+    figures.lock_fine = best_fine;
+
+    // A hop keeps the period: the word moves to the code of the next band with the same f
+    auto shift = [&](int other) {
+        double f = std::exp(curve_at(band_curve(points, best), best_fine));
+        return best_fine - fine_for_frequency(points, other, f);
+    };
+    figures.step_down_lsb = best > 0 && read.count(best - 1) ? -shift(best - 1) : 0.0;
+    figures.step_up_lsb = read.count(best + 1) ? shift(best + 1) : 0.0;
+    if (figures.step_down_lsb == 0.0 && figures.step_up_lsb == 0.0)
+        throw MeasureError("N = " + std::to_string(ratio) + ": no neighbour of band " + std::to_string(best) + " was read");
+
+    auto curve = band_curve(points, best);
+    figures.fine_lsb_pct = 100 * (std::exp(curve_at(curve, best_fine) - curve_at(curve, best_fine + 1)) - 1);
+
+    // prop readings at the lock code, the one nearest the band's fine code for the target
+    const DcoPoint* prop0 = nullptr;
+    const DcoPoint* prop31 = nullptr;
+    for (const auto& point : points) {
+        if (point.band != best)
+            continue;
+        if (point.prop == 0 && (!prop0 || std::fabs(point.fine - best_fine) < std::fabs(prop0->fine - best_fine)))
+            prop0 = &point;
+    }
+    if (!prop0)
+        throw MeasureError("N = " + std::to_string(ratio) + ": no prop 0 reading in band " + std::to_string(best));
+    prop31 = &find_point(points, best, prop0->fine, 31);
+    figures.prop_lsb_ppm = 1e6 * prop_factor(find_point(points, best, prop0->fine, 0).f_ghz, prop31->f_ghz);
+    return figures;
+}
+
+Latency read_latency(const Table& wave, const std::string& clock, const std::string& fb, const std::string& ckd4,
+                     double vdd, double from, double to)
+{
+    const auto& time = wave.columns[0];
+    if (!(to > from) || from < time.front() || to > time.back())
+        throw MeasureError("the latency window lies outside the run");
+    auto clocks = rising_edges(time, wave.column(clock), vdd / 2);
+    if (clocks.size() < 2)
+        throw MeasureError("no clock edges");
+
+    // each edge follows the last clock edge before it by less than 0.8 of a clock period
+    auto follow = [&](const std::vector<double>& edges, const std::string& name, int& count) {
+        double sum = 0.0;
+        for (double edge : edges) {
+            if (edge < from || edge > to)
+                continue;
+            auto it = std::lower_bound(clocks.begin(), clocks.end(), edge);
+            if (it == clocks.begin() || it == clocks.end())
+                throw MeasureError(name + " edge at " + std::to_string(edge * 1e9) + " ns has no clock edge around it");
+            double delay = edge - *(it - 1);
+            double period = *it - *(it - 1);
+            if (delay > 0.8 * period)
+                throw MeasureError(name + " edge at " + std::to_string(edge * 1e9) +
+                                   " ns follows its clock edge by most of a period, so the edge that made it is unclear");
+            sum += delay;
+            ++count;
+        }
+        if (count == 0)
+            throw MeasureError("no " + name + " edge in the window");
+        return sum / count * 1e12;
+    };
+    Latency latency;
+    latency.divider_ps = follow(rising_edges(time, wave.column(fb), vdd / 2), "FB", latency.fb_edges);
+    latency.ckd4_ps = follow(rising_edges(time, wave.column(ckd4), vdd / 2), "CKD4", latency.ckd4_edges);
+    return latency;
+}
+
+Decision read_decision(const Table& wave, const std::string& ref, const std::string& fb, const std::string& late,
+                       double vdd, double sample_after)
+{
+    const auto& time = wave.columns[0];
+    auto ref_edges = rising_edges(time, wave.column(ref), vdd / 2);
+    auto fb_edges = rising_edges(time, wave.column(fb), vdd / 2);
+    if (ref_edges.size() != 1 || fb_edges.size() != 1)
+        throw MeasureError("a comparison needs one REF and one FB edge, not " + std::to_string(ref_edges.size()) +
+                           " and " + std::to_string(fb_edges.size()));
+    Decision decision;
+    decision.error_ps = (fb_edges[0] - ref_edges[0]) * 1e12;
+    double later = std::max(ref_edges[0], fb_edges[0]);
+    double sample = later + sample_after;
+    if (sample > time.back())
+        throw MeasureError("the run ends before LATE is sampled");
+
+    const auto& value = wave.column(late);
+    size_t at = std::lower_bound(time.begin(), time.end(), sample) - time.begin();
+    decision.late = value[at] > vdd / 2 ? 1 : 0;
+    double start = value[0] > vdd / 2 ? 1 : 0;
+    if (decision.late != start) {
+        auto edges = crossings(time, value, vdd / 2, decision.late == 1);
+        auto it = std::lower_bound(edges.begin(), edges.end(), std::min(ref_edges[0], fb_edges[0]));
+        if (it == edges.end() || *it > sample)
+            throw MeasureError("LATE moved but no crossing was found");
+        decision.delay_ps = (edges.back() - later) * 1e12;
+    }
+    return decision;
+}
+
+DetectorFigures detector_figures(std::vector<Decision> decisions)
+{
+    if (decisions.size() < 2)
+        throw MeasureError("two decisions are needed at the least");
+    std::sort(decisions.begin(), decisions.end(),
+              [](const Decision& a, const Decision& b) { return a.error_ps < b.error_ps; });
+    for (size_t i = 1; i < decisions.size(); ++i)
+        if (decisions[i].error_ps == decisions[i - 1].error_ps)
+            throw MeasureError("two decisions at one error");
+
+    // largest error decided early and smallest decided late
+    double early = -1e300, late = 1e300;
+    DetectorFigures figures;
+    for (const auto& decision : decisions) {
+        if (decision.late == 0)
+            early = std::max(early, decision.error_ps);
+        else
+            late = std::min(late, decision.error_ps);
+        figures.delay_ps = std::max(figures.delay_ps, decision.delay_ps);
+    }
+    if (early < -1e299 || late > 1e299)
+        throw MeasureError("every decision has one sign, so the offset lies outside the errors tried");
+    if (early < late) {
+        figures.offset_ps = 0.5 * (early + late);
+        figures.window_ps = 0.0;
+        figures.resolution_ps = late - early;
+    } else {
+        // non-monotonic: the window spans the first late to the last early decision
+        figures.offset_ps = 0.5 * (early + late);
+        figures.window_ps = early - late;
+        double below = late, above = early;
+        for (const auto& decision : decisions) {
+            if (decision.error_ps < late)
+                below = decision.error_ps;
+            if (decision.error_ps > early && above == early)
+                above = decision.error_ps;
+        }
+        figures.resolution_ps = std::max(late - below, above - early);
+    }
+    if (figures.delay_ps <= 0)
+        throw MeasureError("no decision moved LATE, so there is no delay");
+    return figures;
+}
+
+std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, const std::string& fb,
+                                  const std::string& late, const std::string& reset, double vdd,
+                                  double sample_after, int count)
+{
+    const auto& time = wave.columns[0];
+    auto falls = crossings(time, wave.column(reset), vdd / 2, false);
+    if (falls.size() != 1)
+        throw MeasureError("PFD_RST must fall once, not " + std::to_string(falls.size()) + " times");
+    double release = falls[0];
+    auto ref_edges = rising_edges(time, wave.column(ref), vdd / 2);
+    auto fb_edges = rising_edges(time, wave.column(fb), vdd / 2);
+    const auto& value = wave.column(late);
+
+    std::vector<Comparison> comparisons;
+    double period = 0.0;
+    for (size_t i = 1; i < ref_edges.size(); ++i) {
+        if (ref_edges[i - 1] > release && period == 0.0)
+            period = ref_edges[i] - ref_edges[i - 1];
+    }
+    if (!(period > 0))
+        throw MeasureError("fewer than two REF edges after PFD_RST falls");
+    for (double edge : ref_edges) {
+        if (edge < release)
+            continue;
+        if (static_cast<int>(comparisons.size()) == count)
+            break;
+        // the FB edge of this comparison, which may come before REF but never before the release
+        const double* match = nullptr;
+        for (const double& f : fb_edges)
+            if (f > release && std::fabs(f - edge) < 0.5 * period) {
+                if (match)
+                    throw MeasureError("two FB edges within half a period of the REF edge at " +
+                                       std::to_string(edge * 1e9) + " ns");
+                match = &f;
+            }
+        if (!match)
+            throw MeasureError("no FB edge within half a period of the REF edge at " + std::to_string(edge * 1e9) + " ns");
+        double sample = std::max(edge, *match) + sample_after;
+        if (sample > time.back())
+            throw MeasureError("the run ends before comparison " + std::to_string(comparisons.size() + 1) + " is sampled");
+        size_t at = std::lower_bound(time.begin(), time.end(), sample) - time.begin();
+        comparisons.push_back({edge, (*match - edge) * 1e12, value[at] > vdd / 2 ? 1 : 0});
+    }
+    if (static_cast<int>(comparisons.size()) < count)
+        throw MeasureError("only " + std::to_string(comparisons.size()) + " comparisons of " + std::to_string(count));
+    return comparisons;
+}
+
+std::string merge_parallel(const std::string& netlist)
+{
+    auto lower = [](std::string text) {
+        for (auto& c : text)
+            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        return text;
+    };
+    struct Device {
+        std::vector<std::string> words;  // without the comment, nfin in its place
+        size_t nfin = 0;                 // index of the nfin word
+    };
+    auto parse = [](const std::string& line, int row) {
+        Device device;
+        std::istringstream stream(line.substr(0, line.find('$')));
+        std::string word;
+        while (stream >> word)
+            device.words.push_back(word);
+        for (size_t i = 6; i < device.words.size(); ++i)
+            if (device.words[i].rfind("nfin=", 0) == 0)
+                device.nfin = i;
+        if (device.words.size() < 7 || device.nfin == 0)
+            throw MeasureError("netlist line " + std::to_string(row) + ": a device without nfin");
+        return device;
+    };
+    auto key = [](const std::string& block, const Device& device) {
+        std::string text = block;
+        for (size_t i = 1; i < device.words.size(); ++i)
+            if (i != device.nfin)
+                text += " " + device.words[i];
+        return text;
+    };
+
+    // first pass: total fins of every key
+    std::vector<std::string> lines;
+    {
+        std::istringstream stream(netlist);
+        std::string line;
+        while (std::getline(stream, line))
+            lines.push_back(line);
+    }
+    std::map<std::string, long> total;
+    std::string block;
+    bool device_line = false;
+    for (size_t row = 0; row < lines.size(); ++row) {
+        const std::string& line = lines[row];
+        std::istringstream stream(line);
+        std::string first;
+        stream >> first;
+        if (!first.empty() && first[0] == '+') {
+            if (device_line)
+                throw MeasureError("netlist line " + std::to_string(row + 1) + ": a device line continues");
+            continue;
+        }
+        device_line = !first.empty() && (first[0] == 'N' || first[0] == 'n') && !block.empty();
+        if (lower(first) == ".subckt")
+            stream >> block;
+        else if (lower(first) == ".ends")
+            block.clear();
+        else if (device_line) {
+            auto device = parse(line, static_cast<int>(row + 1));
+            total[key(block, device)] += static_cast<long>(parse_number(device.words[device.nfin].substr(5), "nfin"));
+        }
+    }
+
+    std::ostringstream out;
+    std::set<std::string> written;
+    block.clear();
+    for (size_t row = 0; row < lines.size(); ++row) {
+        const std::string& line = lines[row];
+        std::istringstream stream(line);
+        std::string first;
+        stream >> first;
+        if (lower(first) == ".subckt")
+            stream >> block;
+        else if (lower(first) == ".ends")
+            block.clear();
+        if (!first.empty() && (first[0] == 'N' || first[0] == 'n') && !block.empty()) {
+            auto device = parse(line, static_cast<int>(row + 1));
+            std::string k = key(block, device);
+            if (!written.insert(k).second)
+                continue;
+            device.words[device.nfin] = "nfin=" + std::to_string(total[k]);
+            for (size_t i = 0; i < device.words.size(); ++i)
+                out << (i ? " " : "") << device.words[i];
+            out << "\n";
+            continue;
+        }
+        out << line << "\n";
+    }
+    return out.str();
+}
+
+namespace {
+
+const char* noise_keys[] = {"dco_white_fm_ps2_per_ns", "dco_flicker_fm", "noise_source", "reference_jitter_ps",
+                            "detector_jitter_ps", "divider_jitter_ps"};
+
+}  // namespace
+
+std::vector<std::string> parse_noise_lines(const std::string& text)
+{
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<std::string> kept;
+    std::set<std::string> seen;
+    int row = 0;
+    while (std::getline(lines, line)) {
+        ++row;
+        std::string where = "noise line " + std::to_string(row);
+        auto hash = line.find('#');
+        std::string body = line.substr(0, hash);
+        std::istringstream words(body);
+        std::string key, word;
+        if (!(words >> key))
+            continue;
+        bool known = false;
+        for (const char* name : noise_keys)
+            known = known || key == name;
+        if (!known)
+            throw MeasureError(where + ": '" + key + "' is not a noise key");
+        if (key != "noise_source" && !seen.insert(key).second)
+            throw MeasureError(where + ": " + key + " is given twice");
+        int values = 0;
+        bool named = key != "noise_source";
+        while (words >> word) {
+            if (!named) {
+                named = true;
+                continue;
+            }
+            parse_number(word, where);
+            ++values;
+        }
+        if (values != (key == "noise_source" ? 2 : 1))
+            throw MeasureError(where + ": " + key + " has " + std::to_string(values) + " numbers");
+        kept.push_back(line);
+    }
+    return kept;
+}
+
+std::string format_params(const Params& params)
+{
+    if (params.corner.empty() || !(params.vdd > 0) || !(params.ref_period_ps > 0))
+        throw MeasureError("the corner, supply and reference period must be given");
+    if (params.dco.size() < 2)
+        throw MeasureError("two DCO points are needed at the least");
+    std::ostringstream out;
+    char line[160];
+    out << "# SISTEL loop model parameters, corner " << params.corner
+        << " (generated by build/meas/modelfit from the model bench's runs)\n";
+    out << "corner " << params.corner << "\n";
+    std::snprintf(line, sizeof line, "temperature_c %g\nvdd %g\nref_period_ps %g\n", params.temperature_c, params.vdd,
+                  params.ref_period_ps);
+    out << line;
+    for (const auto& point : params.dco) {
+        if (!(point.f_ghz > 0))
+            throw MeasureError("a DCO point has no frequency");
+        std::snprintf(line, sizeof line, "dco %d %d %d %g %.7f\n", point.band, point.fine, point.prop,
+                      point.temperature_c, point.f_ghz);
+        out << line;
+    }
+    std::snprintf(line, sizeof line,
+                  "divider_latency_ps %.2f\nckd4_latency_ps %.2f\ndetector_offset_ps %.3f\ndetector_window_ps %.3f\n"
+                  "detector_delay_ps %.1f\n",
+                  params.divider_latency_ps, params.ckd4_latency_ps, params.detector_offset_ps,
+                  params.detector_window_ps, params.detector_delay_ps);
+    out << line;
+    if (params.has_wake) {
+        std::snprintf(line, sizeof line, "wake_error_ps %.2f %.2f\n", params.wake_early_ps, params.wake_late_ps);
+        out << line;
+    }
+    for (const auto& noise : params.noise_lines)
+        out << noise << "\n";
+    if (!params.source.empty())
+        out << "source " << params.source << "\n";
+    return out.str();
+}
+
+}  // namespace meas

@@ -1,0 +1,536 @@
+// modelfit: schedules and readings of the model bench's runs, and the loop model's parameter file
+#include "../fit.hpp"
+#include "../table.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <algorithm>
+#include <map>
+#include <set>
+#include <sstream>
+
+using namespace meas;
+
+namespace {
+
+int usage()
+{
+    std::cerr << "usage: modelfit merge NETLIST\n"
+                 "       modelfit pin TABLE --vdd V\n"
+                 "       modelfit hold BAND FINE PROP\n"
+                 "       modelfit lock POINTS --count N\n"
+                 "       modelfit cpu CPU_SECONDS\n"
+                 "       modelfit plan coarse --out NAME\n"
+                 "       modelfit plan codes COARSE_POINTS --out NAME --drift NAME --ref-ghz F\n"
+                 "       modelfit read SCHEDULE WAVE --vdd V --temp C\n"
+                 "       modelfit latency WAVE SCHEDULE --vdd V\n"
+                 "       modelfit detector TABLE... --vdd V\n"
+                 "       modelfit wake TABLE --vdd V --count K\n"
+                 "       modelfit write --corner C --temp C --vdd V --ref-ghz F --coarse P --codes P --warm P\n"
+                 "                      --cold P --latency F --detector F --wake-early F --wake-late F\n"
+                 "                      [--noise F] --source TEXT --out FILE\n";
+    return 2;
+}
+
+const std::vector<std::string> ring_nodes = {"v(xcore.xdco.r0)", "v(xcore.xdco.r1)", "v(xcore.xdco.r2)",
+                                             "v(xcore.xdco.r3)"};
+const int ratios[] = {12, 16, 18};
+
+// Points files: "name band fine prop temperature_c f_ghz" a line
+struct Named {
+    std::string name;
+    DcoPoint point;
+};
+
+std::string format_points(const std::vector<Step>& steps, const std::vector<DcoPoint>& points)
+{
+    std::ostringstream out;
+    size_t i = 0;
+    for (const auto& step : steps) {
+        if (step.periods == 0)
+            continue;
+        const auto& p = points.at(i++);
+        char line[160];
+        std::snprintf(line, sizeof line, "%s %d %d %d %g %.7f\n", step.name.c_str(), p.band, p.fine, p.prop,
+                      p.temperature_c, p.f_ghz);
+        out << line;
+    }
+    return out.str();
+}
+
+std::vector<Named> read_points(const std::string& path)
+{
+    std::istringstream lines(read_text(path));
+    std::string line;
+    std::vector<Named> points;
+    int row = 0;
+    while (std::getline(lines, line)) {
+        ++row;
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        std::string word;
+        while (words >> word)
+            fields.push_back(word);
+        if (fields.empty() || fields[0][0] == '#')
+            continue;
+        std::string where = path + " row " + std::to_string(row);
+        if (fields.size() != 6)
+            throw MeasureError(where + " has " + std::to_string(fields.size()) + " fields, not 6");
+        Named named;
+        named.name = fields[0];
+        double values[5];
+        for (int k = 0; k < 5; ++k)
+            values[k] = parse_number(fields[k + 1], where);
+        for (int k = 0; k < 3; ++k)
+            if (values[k] != std::floor(values[k]))
+                throw MeasureError(where + ": a code is not whole");
+        named.point = {static_cast<int>(values[0]), static_cast<int>(values[1]), static_cast<int>(values[2]),
+                       values[3], values[4]};
+        if (!(named.point.f_ghz > 0))
+            throw MeasureError(where + ": the frequency is not positive");
+        points.push_back(named);
+    }
+    if (points.empty())
+        throw MeasureError(path + " holds no points");
+    return points;
+}
+
+std::vector<DcoPoint> plain(const std::vector<Named>& named)
+{
+    std::vector<DcoPoint> points;
+    for (const auto& n : named)
+        points.push_back(n.point);
+    return points;
+}
+
+const Named& by_name(const std::vector<Named>& points, const std::string& name, const std::string& file)
+{
+    for (const auto& p : points)
+        if (p.name == name)
+            return p;
+    throw MeasureError(file + " has no reading " + name);
+}
+
+// "name = number" files
+std::map<std::string, double> read_figures(const std::string& path)
+{
+    std::istringstream lines(read_text(path));
+    std::string line;
+    std::map<std::string, double> figures;
+    int row = 0;
+    while (std::getline(lines, line)) {
+        ++row;
+        std::istringstream words(line);
+        std::string name, equals, value, extra;
+        if (!(words >> name) || name[0] == '#')
+            continue;
+        if (!(words >> equals >> value) || equals != "=" || (words >> extra))
+            throw MeasureError(path + " row " + std::to_string(row) + " is not 'name = number'");
+        figures[name] = parse_number(value, path + " row " + std::to_string(row));
+    }
+    return figures;
+}
+
+double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& file)
+{
+    auto it = figures.find(name);
+    if (it == figures.end())
+        throw MeasureError(file + " has no " + name);
+    return it->second;
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw MeasureError("cannot write " + path);
+}
+
+void write_schedule(const std::string& name, const std::vector<Step>& steps, const PlanRules& rules)
+{
+    std::ostringstream out;
+    out << "# generated by build/meas/modelfit: name band fine prop start settle periods end\n";
+    for (const auto& s : steps) {
+        char line[200];
+        std::snprintf(line, sizeof line, "%s %d %d %d %.6e %.6e %d %.6e\n", s.name.c_str(), s.band, s.fine, s.prop,
+                      s.start, s.settle, s.periods, s.end);
+        out << line;
+    }
+    write_file("schedule_" + name + ".txt", out.str());
+    write_file("sources_" + name + ".spice", "* generated by build/meas/modelfit\n" + code_sources(steps, rules.ramp));
+    std::printf("t_stop = %.6e\n", steps.back().end);
+}
+
+// Period bound for the coarse run, before anything is known at the corner: a little above ss at 125 C
+double prior_period(int band, int fine)
+{
+    return 220e-12 + band * 9.9e-12 + fine * 0.6e-12;
+}
+
+int plan_coarse(const std::string& name)
+{
+    std::vector<PlanCode> codes;
+    auto add = [&](int band, int fine) { codes.push_back({"coarse", band, fine, prop_idle, 2}); };
+    add(0, fine_low);
+    add(0, 32);
+    add(0, fine_high);
+    for (int band = 8; band < 63; band += 8)
+        add(band, 32);
+    add(63, fine_low);
+    add(63, 32);
+    add(63, fine_high);
+    std::vector<double> periods;
+    for (const auto& code : codes)
+        periods.push_back(prior_period(code.band, code.fine));
+
+    // one reading in 1000 serves the band choice and the band search
+    PlanRules rules;
+    rules.wake_settle = 0.5e-9;
+    rules.open_log = 0.0;
+    write_schedule(name, plan_run(codes, periods, rules), rules);
+    return 0;
+}
+
+// The code run: the three chosen codes first (repeated 10 C either side by the drift runs), then every
+// band in order with its fine codes rising, and the prop readings at the lock code inside its band
+int plan_codes(const std::string& coarse_file, const std::string& name, const std::string& drift, double ref_ghz)
+{
+    auto table = coarse_table(plain(read_points(coarse_file)));
+    std::map<int, Choice> chosen;
+    for (int ratio : ratios) {
+        chosen[ratio] = choose_code(table, ratio * ref_ghz);
+        std::printf("choice_n%d = %d\nestimate_n%d = %.2f\n", ratio, chosen[ratio].band, ratio, chosen[ratio].fine);
+    }
+
+    std::vector<PlanCode> codes;
+    for (int ratio : {18, 16, 12}) {
+        int fine = std::clamp(static_cast<int>(std::lround(chosen[ratio].fine)), fine_low, fine_high);
+        codes.push_back({"base_n" + std::to_string(ratio), chosen[ratio].band, fine, prop_idle, 4});
+    }
+    size_t base_count = codes.size();
+
+    std::map<int, int> lock_fine;  // chosen band to its ratio's lock code
+    std::map<int, int> ratio_of;
+    std::set<int> bands_read;
+    for (int ratio : ratios) {
+        for (int band : neighbour_bands(chosen[ratio].band))
+            bands_read.insert(band);
+        lock_fine[chosen[ratio].band] = codes[ratio == 18 ? 0 : ratio == 16 ? 1 : 2].fine;
+        ratio_of[chosen[ratio].band] = ratio;
+    }
+    for (int band : bands_read) {
+        std::vector<int> fines = {fine_low, 32, fine_high};
+        auto lock = lock_fine.find(band);
+        for (int fine : fines) {
+            if (lock != lock_fine.end() && lock->second <= fine && (fine == fine_low || lock->second > fine - 24)) {
+                std::string suffix = "_n" + std::to_string(ratio_of[band]);
+                codes.push_back({"prop0" + suffix, band, lock->second, 0, 4});
+                codes.push_back({"prop31" + suffix, band, lock->second, 31, 4});
+                codes.push_back({"prop0again" + suffix, band, lock->second, 0, 4});
+            }
+            codes.push_back({"code", band, fine, prop_idle, 4});
+        }
+        if (lock != lock_fine.end() && lock->second > fine_high)
+            throw MeasureError("the lock code lies above fine 56");
+    }
+
+    std::vector<double> periods;
+    for (const auto& code : codes)
+        periods.push_back(coarse_period(table, code.band, code.fine));
+    PlanRules rules;
+    auto steps = plan_run(codes, periods, rules);
+    write_schedule(name, steps, rules);
+    std::vector<Step> base(steps.begin(), steps.begin() + base_count);
+    std::printf("drift_");
+    write_schedule(drift, base, rules);
+    return 0;
+}
+
+int read_run(const std::string& schedule_file, const std::string& wave_file, double vdd, double temperature)
+{
+    auto steps = read_schedule(schedule_file);
+    auto points = read_codes(read_table(wave_file), steps, ring_nodes, vdd, temperature, PlanRules().guard);
+    std::cout << format_points(steps, points);
+    return 0;
+}
+
+int latency(const std::string& wave_file, const std::string& schedule_file, double vdd)
+{
+    auto steps = read_schedule(schedule_file);
+    double from = -1, to = -1;
+    for (const auto& step : steps)
+        if (step.name.rfind("prop", 0) == 0 && step.name.size() > 4 && step.name.substr(step.name.size() - 4) == "_n16") {
+            if (from < 0)
+                from = step.start + step.settle;
+            to = step.end;
+        }
+    if (from < 0)
+        throw MeasureError("the schedule has no prop readings at N = 16");
+    auto result = read_latency(read_table(wave_file), "v(xcore.ckdco)", "v(xcore.fb)", "v(ckd4)", vdd, from, to);
+    std::printf("divider_latency_ps = %.2f\nckd4_latency_ps = %.2f\nfb_edges = %d\nckd4_edges = %d\n",
+                result.divider_ps, result.ckd4_ps, result.fb_edges, result.ckd4_edges);
+    return 0;
+}
+
+int detector(const std::vector<std::string>& files, double vdd)
+{
+    std::vector<Decision> decisions;
+    for (const auto& file : files) {
+        auto decision = read_decision(read_table(file), "v(ref)", "v(fb)", "v(late)", vdd, 1.5e-9);
+        std::fprintf(stderr, "# %s: error %.3f ps, LATE %d, delay %.1f ps\n", file.c_str(), decision.error_ps,
+                     decision.late, decision.delay_ps);
+        decisions.push_back(decision);
+    }
+    auto figures = detector_figures(decisions);
+    std::printf("detector_offset_ps = %.3f\ndetector_window_ps = %.3f\ndetector_resolution_ps = %.3f\n"
+                "detector_delay_ps = %.1f\n",
+                figures.offset_ps, figures.window_ps, figures.resolution_ps, figures.delay_ps);
+    return 0;
+}
+
+int wake(const std::string& file, double vdd, int count)
+{
+    auto comparisons = read_wake(read_table(file), "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 2e-9, count);
+    std::printf("first_error_ps = %.2f\n", comparisons.front().error_ps);
+    for (size_t i = 0; i < comparisons.size(); ++i)
+        std::printf("error_ps_%zu = %.2f\nlate_%zu = %d\n", i + 1, comparisons[i].error_ps, i + 1, comparisons[i].late);
+    return 0;
+}
+
+struct WriteOptions {
+    std::string corner, coarse, codes, warm, cold, latency, detector, wake_early, wake_late, noise, source, out;
+    double temperature = NAN, vdd = 0, ref_ghz = 0;
+};
+
+int write(const WriteOptions& options)
+{
+    if (std::isnan(options.temperature) || !(options.vdd > 0) || !(options.ref_ghz > 0) || options.corner.empty() ||
+        options.out.empty())
+        throw MeasureError("write needs the corner, temperature, supply, reference and output file");
+    Params params;
+    params.corner = options.corner;
+    params.temperature_c = options.temperature;
+    params.vdd = options.vdd;
+    params.ref_period_ps = 1e3 / options.ref_ghz;
+
+    // Corner points: every code reading, the two prop 0 readings averaged, and the coarse readings of
+    // codes that the code run does not read again
+    auto coarse = read_points(options.coarse);
+    auto codes = read_points(options.codes);
+    std::vector<DcoPoint> corner;
+    for (const auto& p : codes) {
+        if (p.name.rfind("base_", 0) == 0 || p.name.rfind("prop0again", 0) == 0)
+            continue;
+        DcoPoint point = p.point;
+        if (p.name.rfind("prop0_", 0) == 0) {
+            const auto& again = by_name(codes, "prop0again" + p.name.substr(5), options.codes);
+            point.f_ghz = 0.5 * (point.f_ghz + again.point.f_ghz);
+        }
+        corner.push_back(point);
+    }
+    auto same_code = [](const DcoPoint& a, const DcoPoint& b) {
+        return a.band == b.band && a.fine == b.fine && a.prop == b.prop;
+    };
+    for (const auto& p : coarse) {
+        bool again = false;
+        for (const auto& c : corner)
+            again = again || same_code(c, p.point);
+        if (!again)
+            params.dco.push_back(p.point);
+    }
+    params.dco.insert(params.dco.end(), corner.begin(), corner.end());
+
+    std::map<int, RatioFigures> figures;
+    for (int ratio : ratios)
+        figures[ratio] = ratio_figures(corner, ratio, options.ref_ghz);
+
+    // Warm and cold points: the corner's own curve at the code times the ratio of the run 10 C away to
+    // the corner's run over the same schedule, in which the wake transient of the open plates cancels
+    auto warm = read_points(options.warm);
+    auto cold = read_points(options.cold);
+    std::map<int, std::pair<double, double>> drift;
+    for (int ratio : ratios) {
+        std::string name = "base_n" + std::to_string(ratio);
+        const auto& base = by_name(codes, name, options.codes);
+        const auto& hot = by_name(warm, name, options.warm);
+        const auto& chill = by_name(cold, name, options.cold);
+        for (const auto* other : {&hot, &chill})
+            if (!same_code(other->point, base.point))
+                throw MeasureError(name + " holds another code in the warm or cold run");
+        if (!(hot.point.temperature_c > options.temperature) || !(chill.point.temperature_c < options.temperature))
+            throw MeasureError("the warm run must be hotter and the cold run colder than the corner");
+        double anchor = curve_frequency(corner, base.point.band, base.point.fine);
+        double up = hot.point.f_ghz / base.point.f_ghz;
+        double down = chill.point.f_ghz / base.point.f_ghz;
+        drift[ratio] = {100 * (up - 1) * 10 / (hot.point.temperature_c - options.temperature),
+                        100 * (down - 1) * 10 / (options.temperature - chill.point.temperature_c)};
+        params.dco.push_back({base.point.band, base.point.fine, base.point.prop, hot.point.temperature_c, anchor * up});
+        params.dco.push_back({base.point.band, base.point.fine, base.point.prop, chill.point.temperature_c, anchor * down});
+    }
+
+    auto latency = read_figures(options.latency);
+    params.divider_latency_ps = figure(latency, "divider_latency_ps", options.latency);
+    params.ckd4_latency_ps = figure(latency, "ckd4_latency_ps", options.latency);
+    auto detector = read_figures(options.detector);
+    params.detector_offset_ps = figure(detector, "detector_offset_ps", options.detector);
+    params.detector_window_ps = figure(detector, "detector_window_ps", options.detector);
+    params.detector_delay_ps = figure(detector, "detector_delay_ps", options.detector);
+    params.has_wake = true;
+    params.wake_early_ps = figure(read_figures(options.wake_early), "first_error_ps", options.wake_early);
+    params.wake_late_ps = figure(read_figures(options.wake_late), "first_error_ps", options.wake_late);
+    if (!options.noise.empty())
+        params.noise_lines = parse_noise_lines(read_text(options.noise));
+    params.source = options.source;
+    write_file(options.out, format_params(params));
+
+    for (int ratio : ratios) {
+        const auto& f = figures[ratio];
+        std::printf("band_n%d = %d\nlock_fine_n%d = %.2f\n", ratio, f.band, ratio, f.lock_fine);
+        if (f.step_down_lsb != 0.0)
+            std::printf("band_step_down_lsb_n%d = %.3f\n", ratio, f.step_down_lsb);
+        if (f.step_up_lsb != 0.0)
+            std::printf("band_step_up_lsb_n%d = %.3f\n", ratio, f.step_up_lsb);
+        std::printf("fine_lsb_pct_n%d = %.4f\nprop_lsb_ppm_n%d = %.2f\n", ratio, f.fine_lsb_pct, ratio, f.prop_lsb_ppm);
+        std::printf("drift_warm_pct_per_10c_n%d = %.3f\ndrift_cold_pct_per_10c_n%d = %.3f\n", ratio,
+                    drift[ratio].first, ratio, drift[ratio].second);
+    }
+    std::printf("dco_points = %zu\n", params.dco.size());
+    std::printf("divider_latency_ps = %.2f\nckd4_latency_ps = %.2f\n", params.divider_latency_ps, params.ckd4_latency_ps);
+    std::printf("detector_offset_ps = %.3f\ndetector_window_ps = %.3f\ndetector_delay_ps = %.1f\n",
+                params.detector_offset_ps, params.detector_window_ps, params.detector_delay_ps);
+    std::printf("wake_error_early_ps = %.2f\nwake_error_late_ps = %.2f\n", params.wake_early_ps, params.wake_late_ps);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2)
+        return usage();
+    std::string verb = argv[1];
+    std::vector<std::string> files;
+    double vdd = 0, temperature = NAN, ref_ghz = 0.25;
+    int count = 3;
+    std::string out, drift;
+    WriteOptions options;
+
+    try {
+        for (int i = 2; i < argc; ++i) {
+            std::string arg = argv[i];
+            auto value = [&]() -> std::string {
+                if (i + 1 >= argc)
+                    throw MeasureError(arg + " needs a value");
+                return argv[++i];
+            };
+            auto number = [&]() { return parse_number(value(), arg); };
+            if (arg == "--vdd")
+                vdd = options.vdd = number();
+            else if (arg == "--temp")
+                temperature = options.temperature = number();
+            else if (arg == "--ref-ghz")
+                ref_ghz = options.ref_ghz = number();
+            else if (arg == "--count")
+                count = static_cast<int>(number());
+            else if (arg == "--out")
+                out = options.out = value();
+            else if (arg == "--drift")
+                drift = value();
+            else if (arg == "--corner")
+                options.corner = value();
+            else if (arg == "--coarse")
+                options.coarse = value();
+            else if (arg == "--codes")
+                options.codes = value();
+            else if (arg == "--warm")
+                options.warm = value();
+            else if (arg == "--cold")
+                options.cold = value();
+            else if (arg == "--latency")
+                options.latency = value();
+            else if (arg == "--detector")
+                options.detector = value();
+            else if (arg == "--wake-early")
+                options.wake_early = value();
+            else if (arg == "--wake-late")
+                options.wake_late = value();
+            else if (arg == "--noise")
+                options.noise = value();
+            else if (arg == "--source")
+                options.source = value();
+            else if (arg.rfind("--", 0) == 0)
+                return usage();
+            else
+                files.push_back(arg);
+        }
+        if (options.ref_ghz == 0)
+            options.ref_ghz = ref_ghz;
+
+        if (verb == "plan" && files.size() == 1 && files[0] == "coarse" && !out.empty())
+            return plan_coarse(out);
+        if (verb == "plan" && files.size() == 2 && files[0] == "codes" && !out.empty() && !drift.empty())
+            return plan_codes(files[1], out, drift, ref_ghz);
+        if (verb == "read" && files.size() == 2 && vdd > 0 && !std::isnan(temperature))
+            return read_run(files[0], files[1], vdd, temperature);
+        if (verb == "latency" && files.size() == 2 && vdd > 0)
+            return latency(files[0], files[1], vdd);
+        if (verb == "detector" && !files.empty() && vdd > 0)
+            return detector(files, vdd);
+        if (verb == "wake" && files.size() == 1 && vdd > 0 && count > 0)
+            return wake(files[0], vdd, count);
+        if (verb == "merge" && files.size() == 1) {
+            std::cout << merge_parallel(read_text(files[0]));
+            return 0;
+        }
+        if (verb == "hold" && files.size() == 3) {
+            PlanCode code{"hold", static_cast<int>(parse_number(files[0], "band")),
+                          static_cast<int>(parse_number(files[1], "fine")), static_cast<int>(parse_number(files[2], "prop")), 0};
+            std::cout << "* generated by build/meas/modelfit\n" << code_sources(plan_run({code}, {1e-9}, PlanRules()), 0);
+            return 0;
+        }
+        if (verb == "cpu" && files.size() == 1) {
+            // "run seconds" a line
+            std::istringstream lines(read_text(files[0]));
+            std::string line;
+            double seconds = 0;
+            int runs = 0;
+            while (std::getline(lines, line)) {
+                std::istringstream words(line);
+                std::string run, value, extra;
+                if (!(words >> run))
+                    continue;
+                if (!(words >> value) || (words >> extra))
+                    throw MeasureError(files[0] + ": '" + line + "' is not 'run seconds'");
+                seconds += parse_number(value, files[0]);
+                ++runs;
+            }
+            if (runs == 0)
+                throw MeasureError(files[0] + " lists no runs");
+            std::printf("cpu_minutes = %.1f\n", seconds / 60);
+            return 0;
+        }
+        if (verb == "lock" && files.size() == 1 && count > 0) {
+            std::vector<DcoPoint> corner;
+            for (const auto& p : read_points(files[0]))
+                if (p.name.rfind("base_", 0) != 0 && p.name.rfind("prop0again", 0) != 0)
+                    corner.push_back(p.point);
+            auto figures = ratio_figures(corner, count, ref_ghz);
+            std::printf("band = %d\nfine = %ld\n", figures.band, std::lround(figures.lock_fine));
+            return 0;
+        }
+        if (verb == "pin" && files.size() == 1 && vdd > 0) {
+            auto decision = read_decision(read_table(files[0]), "v(ref)", "v(fb)", "v(late)", vdd, 1.5e-9);
+            std::printf("pin_error_ps = %.4f\n", decision.error_ps);
+            return 0;
+        }
+        if (verb == "write" && files.empty())
+            return write(options);
+        return usage();
+    } catch (const std::exception& error) {
+        std::cerr << "modelfit: " << error.what() << "\n";
+        return 1;
+    }
+}
