@@ -1,0 +1,440 @@
+// Unit tests of the model bench's planning, readings and parameter file on signals with known answers
+#include "expect.hpp"
+#include "../../meas/fit.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <functional>
+#include <cstdio>
+#include <cstdlib>
+#include <string>
+#include <vector>
+
+using namespace meas;
+using namespace expect_counts;
+
+namespace {
+
+constexpr double vdd = 0.7;
+
+// a clean edge of 20 ps through half supply at t
+double ramp(double t, double edge, bool rising)
+{
+    double share = std::clamp((t - edge) / 20e-12 + 0.5, 0.0, 1.0);
+    return vdd * (rising ? share : 1 - share);
+}
+
+Table table_of(const std::vector<std::string>& names, double stop, double step,
+               const std::vector<std::function<double(double)>>& signals)
+{
+    Table table;
+    table.names = names;
+    table.columns.resize(names.size());
+    for (double t = 0; t <= stop + 1e-15; t += step) {
+        table.columns[0].push_back(t);
+        for (size_t k = 0; k < signals.size(); ++k)
+            table.columns[k + 1].push_back(signals[k](t));
+    }
+    return table;
+}
+
+// planning
+
+void test_opened_units()
+{
+    PlanCode a{"a", 15, 56, 16, 4}, b{"b", 16, 8, 16, 4}, c{"c", 17, 32, 0, 4};
+    expect_near(opened_units(a, b), 15 + 48 / 18.0, 1e-12, "units: band 15 to 16 opens four bits and 48 fine units");
+    expect_near(opened_units(b, c), 0.0, 1e-12, "units: band 16 to 17 with fine rising opens nothing");
+    expect_near(opened_units(c, a), 16.0, 1e-12, "units: band 17 to 15 opens bit 4, prop is left out");
+}
+
+void test_plan()
+{
+    std::vector<PlanCode> codes = {{"first", 3, 8, 16, 4}, {"closing", 3, 32, 16, 4}, {"opening", 2, 8, 16, 2}};
+    PlanRules rules;
+    auto steps = plan_run(codes, {250e-12, 260e-12, 240e-12}, rules);
+    expect(steps.size() == 3, "plan: one step a code");
+    expect_near(steps[0].settle, rules.start + rules.wake_settle, 1e-18, "plan: the first code waits for the wake");
+    expect_near(steps[1].settle, rules.close_settle * 260e-12 * (1 + rules.margin), 1e-18,
+                "plan: closing waits half a period");
+    expect_near(steps[2].settle, rules.open_base + rules.open_log * std::log(1 + (1 + 24 / 18.0) / 2), 1e-18,
+                "plan: opening waits by the units opened");
+    expect_near(steps[1].end - steps[1].start, steps[1].settle + 5 * 260e-12 * 1.03 + rules.guard, 1e-18,
+                "plan: a code holds its periods and one more");
+    expect_near(steps[2].start, steps[1].end, 0.0, "plan: codes follow each other");
+    expect_throw([&] { plan_run(codes, {250e-12}, rules); }, "for every code", "plan: a missing estimate fails");
+    expect_throw([&] { plan_run({{"x", 64, 8, 16, 4}}, {250e-12}, rules); }, "out of range", "plan: band 64 fails");
+    expect_throw([&] { plan_run({}, {}, rules); }, "no codes", "plan: no codes fails");
+
+    auto sources = code_sources(steps, 10e-12);
+    // band bit 0 is set in band 3 and cleared in band 2; fine 31 closes with the second code only
+    expect(sources.find("Vband0 BAND0 0 pwl(0 {vdd} " + std::string("")) != std::string::npos,
+           "sources: band bit 0 starts high");
+    char edge[64];
+    std::snprintf(edge, sizeof edge, "%.6e {vdd} %.6e 0", steps[2].start - 10e-12, steps[2].start);
+    expect(sources.find("Vband0 BAND0 0 pwl(0 {vdd} " + std::string(edge) + ")") != std::string::npos,
+           "sources: band bit 0 falls at the third code");
+    std::snprintf(edge, sizeof edge, "%.6e 0 %.6e {vdd}", steps[1].start - 10e-12, steps[1].start);
+    expect(sources.find("Vfine31 FINE31 0 pwl(0 0 " + std::string(edge)) != std::string::npos,
+           "sources: fine unit 31 closes at the second code");
+    expect(sources.find("Vfine32 FINE32 0 pwl(0 0)") != std::string::npos, "sources: fine unit 32 never closes");
+    expect(sources.find("Vprop4 PROP4 0 pwl(0 {vdd})") != std::string::npos, "sources: prop 16 holds bit 4");
+}
+
+// readings
+
+// Four ring nodes, 45 degrees apart, whose phase advances at each step's frequency from its start
+struct Ring {
+    std::vector<Step> steps;
+    std::vector<double> frequencies;
+    double phase_at(double t) const
+    {
+        double phase = 0.0;
+        for (size_t s = 0; s < steps.size(); ++s) {
+            double from = steps[s].start, to = steps[s].end;
+            if (t <= from)
+                break;
+            phase += frequencies[s] * (std::min(t, to) - from);
+        }
+        return phase;
+    }
+};
+
+Table ring_table(const Ring& ring, bool drop_edge = false)
+{
+    std::vector<std::function<double(double)>> nodes;
+    for (int k = 0; k < 4; ++k)
+        nodes.push_back([&ring, k, drop_edge](double t) {
+            double value = vdd / 2 - 0.34 * std::cos(2 * M_PI * (ring.phase_at(t) - k / 8.0));
+            // a node stuck high for a while loses a falling and a rising crossing
+            if (drop_edge && k == 2 && t > 3.0e-9 && t < 3.4e-9)
+                return vdd;
+            return value;
+        });
+    return table_of({"time", "r0", "r1", "r2", "r3"}, ring.steps.back().end, 1e-12, nodes);
+}
+
+void test_read_codes()
+{
+    Ring ring;
+    ring.steps = parse_schedule("a 3 8 16 0 0.3e-9 4 2.0e-9\nhold 3 20 16 2.0e-9 0 0 2.4e-9\nb 3 32 16 2.4e-9 0.5e-9 6 5.0e-9\n");
+    ring.frequencies = {4.2e9, 4.0e9, 3.9e9};
+    std::vector<std::string> nodes = {"r0", "r1", "r2", "r3"};
+    auto points = read_codes(ring_table(ring), ring.steps, nodes, vdd, 25, 10e-12);
+    expect(points.size() == 2, "read: one point a read step, none for a held one");
+    expect_near(points[0].f_ghz, 4.2, 4.2e-6, "read: 4.2 GHz within 1 ppm");
+    expect_near(points[1].f_ghz, 3.9, 3.9e-6, "read: 3.9 GHz within 1 ppm");
+    expect(points[1].fine == 32 && points[1].temperature_c == 25, "read: the code and temperature are kept");
+
+    // the second code read into the third: its settling lies before the change
+    auto early = ring.steps;
+    early[2].settle = 0.0;
+    early[2].start = 2.0e-9;
+    early.erase(early.begin() + 1);
+    early[0].end = 2.0e-9;
+    auto mixed = read_codes(ring_table(ring), early, nodes, vdd, 25, 10e-12);
+    expect(std::fabs(mixed[1].f_ghz - 3.9) > 1e-3, "read: a window over two codes does not read either");
+
+    expect_throw([&] { read_codes(ring_table(ring, true), ring.steps, nodes, vdd, 25, 10e-12); }, "not even",
+                 "read: a lost crossing fails");
+    auto longer = ring.steps;
+    longer.back().end = 6e-9;
+    expect_throw([&] { read_codes(ring_table(ring), longer, nodes, vdd, 25, 10e-12); }, "the run stopped",
+                 "read: a run that stops short fails");
+    auto many = ring.steps;
+    many.back().periods = 40;
+    expect_throw([&] { read_codes(ring_table(ring), many, nodes, vdd, 25, 10e-12); }, "whole periods",
+                 "read: too few periods fails");
+    expect_throw([&] { read_codes(ring_table(ring), ring.steps, {"r0", "r9"}, vdd, 25, 10e-12); }, "no column",
+                 "read: a missing node fails");
+}
+
+// A DCO with ln f = 1.61125 - 0.03 band - 0.0025 fine (GHz), so a band step is 12 fine LSB, and prop 0.4 % per code
+double model_ghz(int band, double fine, int prop = 16)
+{
+    return std::exp(1.61125 - 0.03 * band - 0.0025 * fine) * (1 + 0.004 * (prop - 16));
+}
+
+DcoPoint model_point(int band, int fine, int prop = 16)
+{
+    return {band, fine, prop, 25, model_ghz(band, fine, prop)};
+}
+
+void test_coarse()
+{
+    std::vector<DcoPoint> points;
+    for (int band : {0, 8, 16, 24, 32, 40, 48, 56, 63})
+        points.push_back(model_point(band, 32));
+    for (int band : {0, 63})
+        for (int fine : {8, 56})
+            points.push_back(model_point(band, fine));
+    auto table = coarse_table(points);
+    expect(table.bands.size() == 9 && table.slope_bands.size() == 2, "coarse: nine bands and two slopes");
+    // a quadratic through bands 8 apart follows this exponential within 0.1 %
+    expect_near(coarse_period(table, 20, 32), 1e-9 / model_ghz(20, 32), 1e-3 / model_ghz(20, 32) * 1e-9,
+                "coarse: a band between the readings");
+
+    // 4 GHz: 1.61125 - ln 4 = 0.225 = 0.03 b + 0.0025 c, so band 5 holds it at fine 30
+    auto choice = choose_code(table, 4.0);
+    expect(choice.band == 5, "coarse: the band nearest mid-scale for 4 GHz");
+    expect_near(choice.fine, (1.61125 - std::log(4.0) - 0.15) / 0.0025, 1.0, "coarse: its fine code");
+    std::vector<DcoPoint> reversed(points.rbegin(), points.rend());
+    expect(choose_code(coarse_table(reversed), 4.0).band == 5, "coarse: the points in either order");
+    expect_throw([&] { choose_code(table, 9.0); }, "no band holds", "coarse: a target beyond the table fails");
+
+    auto bent = points;
+    bent[4].f_ghz = bent[3].f_ghz * 1.01;
+    expect_throw([&] { coarse_table(bent); }, "does not fall", "coarse: f rising with the band fails");
+    std::vector<DcoPoint> two(points.begin(), points.begin() + 2);
+    expect_throw([&] { coarse_table(two); }, "three bands", "coarse: two bands fail");
+
+    auto ends = neighbour_bands(0);
+    expect(ends[0] == 0 && ends[2] == 2, "neighbours: moved inward at band 0");
+    ends = neighbour_bands(63);
+    expect(ends[0] == 61 && ends[2] == 63, "neighbours: moved inward at band 63");
+    ends = neighbour_bands(20);
+    expect(ends[0] == 19 && ends[2] == 21, "neighbours: either side in the table");
+}
+
+void test_ratio_figures()
+{
+    std::vector<DcoPoint> points;
+    for (int band : {4, 5, 6})
+        for (int fine : {8, 32, 56})
+            points.push_back(model_point(band, fine));
+    points.push_back(model_point(5, 30, 0));
+    points.push_back(model_point(5, 30, 31));
+
+    auto figures = ratio_figures(points, 16, 0.25);
+    expect(figures.band == 5, "ratio: band 5 holds 4 GHz");
+    expect_near(figures.lock_fine, (1.61125 - std::log(4.0) - 0.15) / 0.0025, 1e-6, "ratio: its lock code");
+    expect_near(figures.step_up_lsb, 12.0, 1e-6, "ratio: the band step upward is 12 LSB");
+    expect_near(figures.step_down_lsb, 12.0, 1e-6, "ratio: and downward");
+    expect_near(figures.prop_lsb_ppm, 4000.0, 1e-6, "ratio: prop 0.4 % per code");
+    expect_near(figures.fine_lsb_pct, 100 * (std::exp(0.0025) - 1), 1e-9, "ratio: fine LSB in percent");
+
+    std::vector<DcoPoint> reversed(points.rbegin(), points.rend());
+    expect(ratio_figures(reversed, 16, 0.25).band == 5, "ratio: the points in either order");
+    expect_near(curve_frequency(points, 5, 26), model_ghz(5, 26), 1e-9, "ratio: the band's curve at a code");
+
+    auto missing = points;
+    missing.pop_back();
+    expect_throw([&] { ratio_figures(missing, 16, 0.25); }, "no reading", "ratio: a missing prop 31 fails");
+    auto twice = points;
+    twice.push_back(model_point(5, 32));
+    expect_throw([&] { ratio_figures(twice, 16, 0.25); }, "read twice", "ratio: a code read twice fails");
+    expect_throw([&] { ratio_figures(points, 12, 0.25); }, "no band read holds", "ratio: a target outside the bands fails");
+    expect_near(prop_factor(1.0 - 16 * 1e-5, 1.0 + 15 * 1e-5), 1e-5, 1e-15, "prop: the factor from prop 0 and 31");
+    expect_throw([] { prop_factor(0, 1); }, "not positive", "prop: a zero reading fails");
+}
+
+// latency, detector and wake
+
+void test_latency()
+{
+    // CKDCO every 250 ps from 100 ps; FB 40 ps after its 5th and 21st edges; CKD4 60 ps after every 4th
+    auto clock = [](double t) {
+        double phase = std::fmod(t - 100e-12 + 1e-9, 250e-12);
+        return phase < 125e-12 ? vdd : 0.0;
+    };
+    auto fb = [](double t) { return ramp(t, 1.14e-9, true) - ramp(t, 1.6e-9, true) + ramp(t, 5.14e-9, true); };
+    auto ckd4 = [](double t) {
+        double phase = std::fmod(t - 160e-12 + 1e-9, 1e-9);
+        return phase < 0.5e-9 ? vdd : 0.0;
+    };
+    auto table = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, fb, ckd4});
+    auto latency = read_latency(table, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9);
+    expect_near(latency.divider_ps, 40.0, 0.6, "latency: FB 40 ps after its clock edge");
+    expect_near(latency.ckd4_ps, 60.0, 0.6, "latency: CKD4 60 ps after its clock edge");
+    expect(latency.fb_edges == 2 && latency.ckd4_edges == 5, "latency: every edge in the window counted");
+
+    auto slow = [](double t) { return ramp(t, 1.33e-9, true); };
+    auto late = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, slow, ckd4});
+    expect_throw([&] { read_latency(late, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9); }, "unclear",
+                 "latency: an edge most of a period after its clock fails");
+    auto none = [](double) { return 0.0; };
+    auto quiet = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, none, ckd4});
+    expect_throw([&] { read_latency(quiet, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9); }, "no FB edge",
+                 "latency: no FB edge fails");
+}
+
+Table decision_table(double ref_edge, double fb_edge, bool late_start, double late_edge)
+{
+    auto ref = [=](double t) { return ramp(t, ref_edge, true); };
+    auto fb = [=](double t) { return ramp(t, fb_edge, true); };
+    auto late = [=](double t) {
+        if (late_edge < 0)
+            return late_start ? vdd : 0.0;
+        return ramp(t, late_edge, !late_start);
+    };
+    return table_of({"time", "ref", "fb", "late"}, 2.5e-9, 1e-12, {ref, fb, late});
+}
+
+void test_decision()
+{
+    auto decision = read_decision(decision_table(0.3e-9, 0.3025e-9, false, 0.39e-9), "ref", "fb", "late", vdd, 1.5e-9);
+    expect_near(decision.error_ps, 2.5, 0.01, "decision: FB 2.5 ps late");
+    expect(decision.late == 1, "decision: LATE rose");
+    expect_near(decision.delay_ps, 87.5, 0.01, "decision: from the later edge to LATE");
+
+    decision = read_decision(decision_table(0.31e-9, 0.3e-9, true, -1), "ref", "fb", "late", vdd, 1.5e-9);
+    expect_near(decision.error_ps, -10.0, 0.01, "decision: FB 10 ps early");
+    expect(decision.late == 1 && decision.delay_ps < 0, "decision: a LATE that stays put has no delay");
+
+    auto two = decision_table(0.3e-9, 0.3e-9, false, 0.39e-9);
+    for (size_t i = 0; i < two.columns[0].size(); ++i)
+        if (two.columns[0][i] > 1.0e-9)
+            two.columns[1][i] = two.columns[0][i] < 1.2e-9 ? 0.0 : vdd;
+    expect_throw([&] { read_decision(two, "ref", "fb", "late", vdd, 1.5e-9); }, "one REF and one FB",
+                 "decision: a second REF edge fails");
+    expect_throw([&] { read_decision(decision_table(0.3e-9, 1.2e-9, false, 1.3e-9), "ref", "fb", "late", vdd, 1.5e-9); },
+                 "before LATE is sampled", "decision: a run that ends before the sample fails");
+}
+
+void test_detector_figures()
+{
+    std::vector<Decision> clean = {{-4, 0, 90}, {-1, 0, 110}, {0.5, 0, 150}, {1, 1, 130}, {2, 1, 95}, {4, 1, 80}};
+    auto figures = detector_figures(clean);
+    expect_near(figures.offset_ps, 0.75, 1e-12, "detector: offset between 0.5 and 1 ps");
+    expect_near(figures.window_ps, 0.0, 1e-12, "detector: no window when the decisions are monotonic");
+    expect_near(figures.resolution_ps, 0.5, 1e-12, "detector: resolution of the errors there");
+    expect_near(figures.delay_ps, 150.0, 1e-12, "detector: the slowest decision");
+    std::vector<Decision> reversed(clean.rbegin(), clean.rend());
+    auto again = detector_figures(reversed);
+    expect_near(again.offset_ps, 0.75, 1e-12, "detector: the decisions in either order");
+    expect_near(again.delay_ps, 150.0, 1e-12, "detector: the slowest decision in either order");
+
+    std::vector<Decision> noisy = {{-2, 0, 90}, {-0.5, 1, 100}, {0.25, 0, -1}, {0.5, 1, 120}, {2, 1, 95}};
+    figures = detector_figures(noisy);
+    expect_near(figures.window_ps, 0.75, 1e-12, "detector: window from the first late to the last early");
+    expect_near(figures.offset_ps, -0.125, 1e-12, "detector: offset in the window's middle");
+
+    std::vector<Decision> one_sign = {{-1, 1, 90}, {1, 1, 90}};
+    expect_throw([&] { detector_figures(one_sign); }, "one sign", "detector: decisions of one sign fail");
+    std::vector<Decision> twice = {{1, 0, 90}, {1, 1, 90}};
+    expect_throw([&] { detector_figures(twice); }, "two decisions at one error", "detector: one error twice fails");
+    std::vector<Decision> still = {{-1, 0, -1}, {1, 1, -1}};
+    expect_throw([&] { detector_figures(still); }, "no decision moved", "detector: no LATE movement fails");
+}
+
+void test_wake()
+{
+    // PFD_RST falls at 3 ns; REF every 4 ns from 1 ns; FB 30 ps early at 5 ns, then 10 ps and 25 ps late
+    std::vector<double> fb_edges = {2.4e-9, 4.97e-9, 9.01e-9, 13.025e-9};
+    auto ref = [](double t) {
+        double v = 0;
+        for (double e = 1e-9; e < 17e-9; e += 4e-9)
+            v = std::max(v, ramp(t, e, true) - ramp(t, e + 2e-9, true));
+        return v;
+    };
+    auto fb = [fb_edges](double t) {
+        double v = 0;
+        for (double e : fb_edges)
+            v = std::max(v, ramp(t, e, true) - ramp(t, e + 1e-9, true));
+        return v;
+    };
+    auto late = [](double t) { return ramp(t, 6.5e-9, true) - ramp(t, 10e-9, true); };
+    auto reset = [](double t) { return ramp(t, 3e-9, false); };
+    auto table = table_of({"time", "ref", "fb", "late", "rst"}, 17e-9, 1e-12, {ref, fb, late, reset});
+    auto comparisons = read_wake(table, "ref", "fb", "late", "rst", vdd, 2e-9, 3);
+    expect(comparisons.size() == 3, "wake: three comparisons");
+    expect_near(comparisons[0].error_ps, -30.0, 0.05, "wake: the first FB 30 ps early");
+    expect_near(comparisons[2].error_ps, 25.0, 0.05, "wake: the third 25 ps late");
+    expect(comparisons[0].late == 1 && comparisons[1].late == 0 && comparisons[2].late == 0,
+           "wake: LATE sampled 2 ns after each FB edge");
+    expect_throw([&] { read_wake(table, "ref", "fb", "late", "rst", vdd, 2e-9, 4); }, "only 3 comparisons of 4",
+                 "wake: a run too short for its comparisons fails");
+    auto gap = [fb_edges](double t) { return ramp(t, fb_edges[1], true) - ramp(t, fb_edges[1] + 1e-9, true); };
+    auto missing = table_of({"time", "ref", "fb", "late", "rst"}, 17e-9, 1e-12, {ref, gap, late, reset});
+    expect_throw([&] { read_wake(missing, "ref", "fb", "late", "rst", vdd, 2e-9, 3); }, "no FB edge",
+                 "wake: a missing FB edge fails");
+}
+
+// files
+
+void test_params()
+{
+    Params params;
+    params.corner = "tt";
+    params.temperature_c = 25;
+    params.vdd = 0.7;
+    params.dco = {model_point(5, 8), model_point(5, 56)};
+    params.divider_latency_ps = 61.2;
+    params.detector_offset_ps = 0.8;
+    params.detector_delay_ps = 95;
+    params.has_wake = true;
+    params.wake_early_ps = -60;
+    params.wake_late_ps = 45;
+    params.noise_lines = parse_noise_lines("# from the noise runs\ndco_white_fm_ps2_per_ns 1.2e-4\n"
+                                           "noise_source ring_nmos 0.6e-4 2.0e-14  # ring\n");
+    params.source = "model bench at tt";
+    auto text = format_params(params);
+    for (const char* line : {"corner tt\n", "temperature_c 25\n", "vdd 0.7\n", "ref_period_ps 4000\n",
+                             "divider_latency_ps 61.20\n", "detector_offset_ps 0.800\n", "wake_error_ps -60.00 45.00\n",
+                             "dco_white_fm_ps2_per_ns 1.2e-4\n", "source model bench at tt\n"})
+        expect(text.find(line) != std::string::npos, std::string("params: holds ") + line);
+    char dco[80];
+    std::snprintf(dco, sizeof dco, "dco 5 8 16 25 %.7f\n", model_ghz(5, 8));
+    expect(text.find(dco) != std::string::npos, "params: a dco line is band fine prop temperature f");
+    expect(text.rfind("# SISTEL loop model parameters", 0) == 0, "params: the title line says what wrote it");
+
+    params.dco.pop_back();
+    expect_throw([&] { format_params(params); }, "two DCO points", "params: one point fails");
+    expect_throw([] { parse_noise_lines("dco_white_fm 1e-4\n"); }, "not a noise key", "noise: an unknown key fails");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm 3e-14 4e-14\n"); }, "has 2 numbers", "noise: two numbers fail");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm x\n"); }, "not a number", "noise: a word fails");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm 1\ndco_flicker_fm 2\n"); }, "twice", "noise: a key twice fails");
+}
+
+void test_merge()
+{
+    std::string netlist = ".subckt inv A Y VDD VSS\n"
+                          "Nn1 Y A VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ half\n"
+                          "Nn2 Y A VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ other half\n"
+                          "Np1 Y A VDD VDD pmos_lvt l=20n nfin=2\n"
+                          "C1 Y VSS 1f\n"
+                          ".ends inv\n";
+    auto merged = merge_parallel(netlist);
+    expect(merged.find("Nn1 Y A VSS VSS nmos_lvt l=20n nfin=5 delvtrand={agauss(0,mis,1)}\n") != std::string::npos,
+           "merge: two parallel devices become one of 5 fins");
+    expect(merged.find("Nn2") == std::string::npos, "merge: the second device is gone");
+    expect(merged.find("Np1 Y A VDD VDD pmos_lvt l=20n nfin=2\n") != std::string::npos, "merge: a lone device stays");
+    expect(merged.find("C1 Y VSS 1f\n") != std::string::npos, "merge: other lines stay");
+    expect_throw([] { merge_parallel(".subckt a\nNn1 Y A VSS VSS nmos_lvt l=20n\n.ends\n"); }, "without nfin",
+                 "merge: a device without nfin fails");
+    expect_throw([] { merge_parallel(".subckt a\nNn1 Y A VSS VSS nmos_lvt nfin=2\n+ l=20n\n.ends\n"); }, "continues",
+                 "merge: a device line that continues fails");
+}
+
+void test_command(const std::string& folder)
+{
+    std::string binary = folder + "/modelfit";
+    std::string missing = binary + " read /nonexistent/schedule.txt /nonexistent/wave.txt --vdd 0.7 --temp 25 2>/dev/null";
+    expect(std::system(missing.c_str()) != 0, "command: a missing file fails");
+    std::string usage = binary + " sideways 2>/dev/null";
+    expect(std::system(usage.c_str()) != 0, "command: an unknown verb fails");
+    std::string bare = binary + " write --corner tt 2>/dev/null";
+    expect(std::system(bare.c_str()) != 0, "command: write without its inputs fails");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    test_opened_units();
+    test_plan();
+    test_read_codes();
+    test_coarse();
+    test_ratio_figures();
+    test_latency();
+    test_decision();
+    test_detector_figures();
+    test_wake();
+    test_params();
+    test_merge();
+    if (argc > 1)
+        test_command(argv[1]);
+    else
+        expect(false, "the folder of the modelfit command is given");
+    return report("modelfit");
+}
