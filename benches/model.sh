@@ -19,7 +19,7 @@ warm=$(( temp + 10 ))
 cold=$(( temp - 10 ))
 ref_ghz=0.25
 
-# detector errors from an idle detector, ps; the offset must lie inside them
+# detector errors from an idle detector, ps; the offset must lie inside them, and three halvings follow
 detector_errors="-8 -4 -2 -1 -0.5 -0.25 0.25 0.5 1 2 4 8"
 wake_comparisons=3
 
@@ -129,6 +129,16 @@ for error in $detector_errors; do
     tables+=("detector_$error/case.txt")
 done
 "$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
+
+# three halvings of a clean transition, as long as it stays clean
+for step in 1 2 3; do
+    grep -q "^next_error_ps = " detector.txt || break
+    error=$(value_of detector.txt next_error_ps)
+    if [[ "$error" == -* ]]; then late_start=1; else late_start=0; fi
+    detector_case "detector_halving$step" "$error" "$pin" "$late_start"
+    tables+=("detector_halving$step/case.txt")
+    "$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
+done
 progress "detector: $(tr '\n' ' ' < detector.txt)"
 
 # wake from standby at the codes held for N = 16, with the ring 10 C fast and 10 C slow
@@ -138,7 +148,7 @@ for side in early late; do
     if [ "$side" = early ]; then run_temp=$cold; else run_temp=$warm; fi
     run_folder "wake_$side" "$run_temp"
     ln -sf ../sources_hold.spice "wake_$side/codes.spice"
-    echo ".param t_ref0=1n t_stop={t_ref0 + $wake_comparisons * tref + tref / 2 + 2n}" > "wake_$side/run.spice"
+    echo ".param t_ref0=0.5n t_stop={t_ref0 + $wake_comparisons * tref + tref / 2 + 1n}" > "wake_$side/run.spice"
     (cd "wake_$side" && ngspice_run "$root/benches/model_wake.sp" run.log)
     "$modelfit" wake "wake_$side/wave.txt" --vdd "$vdd" --count "$wake_comparisons" > "wake_$side.txt"
     progress "wake $side: $(tr '\n' ' ' < "wake_$side.txt")"
@@ -146,10 +156,12 @@ done
 
 # DCO noise at the codes for N = 16, from the noise runs' own functions
 noise=()
+: > noise_figures.txt
 if [ -f "$noise_functions" ]; then
     # shellcheck source=/dev/null
     source "$noise_functions"
-    noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16
+    noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > noise_figures.txt ||
+        { echo "model: the noise runs failed" >&2; exit 1; }
     [ -s noise.txt ] || { echo "model: the noise runs left no noise.txt" >&2; exit 1; }
     noise=(--noise noise.txt)
 elif [ "${MODEL_NOISE:-}" = skip ]; then
@@ -183,6 +195,7 @@ fi
 echo "# transistor figures from the model bench's runs at $corner; model figures from build/model/sistel_model" >&2
 cat model_figures.txt
 cat fit.txt
+cat noise_figures.txt
 sed "s/^/wake_early_/" wake_early.txt
 sed "s/^/wake_late_/" wake_late.txt
 "$modelfit" cpu cpu_seconds.txt

@@ -75,7 +75,9 @@ std::vector<Step> plan_run(const std::vector<PlanCode>& codes, const std::vector
             if (units > 0)
                 step.settle = std::max(step.settle, rules.open_base + rules.open_log * std::log(1 + units / 2));
         }
-        step.end = now + step.settle + (code.periods + 1) * t + rules.guard;
+        // a reading starts at the first crossing of any ring node after the settling, and half the
+        // eight edge kinds follow within half a period
+        step.end = now + step.settle + (code.periods + 0.6) * t + rules.guard;
         now = step.end;
         steps.push_back(step);
     }
@@ -498,7 +500,7 @@ DetectorFigures detector_figures(std::vector<Decision> decisions)
             early = std::max(early, decision.error_ps);
         else
             late = std::min(late, decision.error_ps);
-        figures.delay_ps = std::max(figures.delay_ps, decision.delay_ps);
+        figures.slowest_ps = std::max(figures.slowest_ps, decision.delay_ps);
     }
     if (early < -1e299 || late > 1e299)
         throw MeasureError("every decision has one sign, so the offset lies outside the errors tried");
@@ -519,8 +521,12 @@ DetectorFigures detector_figures(std::vector<Decision> decisions)
         }
         figures.resolution_ps = std::max(late - below, above - early);
     }
+    // near the offset the arbiter resolves slowly, which the loop sees only as a rare late decision
+    for (const auto& decision : decisions)
+        if (std::fabs(decision.error_ps - figures.offset_ps) >= 1.0)
+            figures.delay_ps = std::max(figures.delay_ps, decision.delay_ps);
     if (figures.delay_ps <= 0)
-        throw MeasureError("no decision moved LATE, so there is no delay");
+        throw MeasureError("no decision 1 ps or more from the offset moved LATE, so there is no delay");
     return figures;
 }
 

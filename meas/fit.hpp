@@ -129,7 +129,8 @@ struct DetectorFigures {
     double offset_ps = 0.0;      // where LATE changes from 0 to 1
     double window_ps = 0.0;      // range over which the decisions are not monotonic in the error
     double resolution_ps = 0.0;  // spacing of the errors around the offset
-    double delay_ps = 0.0;       // slowest decision that moved LATE
+    double delay_ps = 0.0;       // slowest decision that moved LATE, 1 ps or more from the offset
+    double slowest_ps = 0.0;     // slowest of all, nearer the offset too
 };
 
 DetectorFigures detector_figures(std::vector<Decision> decisions);

@@ -170,23 +170,23 @@ double prior_period(int band, int fine)
     return 220e-12 + band * 9.9e-12 + fine * 0.6e-12;
 }
 
+// The fine slope in period is read at band 0 alone, where it is cheapest: at tt it is 0.343 ps a code
+// there and 0.358 at band 63, so the band choice errs by a fraction of a code.
 int plan_coarse(const std::string& name)
 {
     std::vector<PlanCode> codes;
-    auto add = [&](int band, int fine) { codes.push_back({"coarse", band, fine, prop_idle, 2}); };
+    auto add = [&](int band, int fine) { codes.push_back({"coarse", band, fine, prop_idle, 1}); };
     add(0, fine_low);
     add(0, 32);
     add(0, fine_high);
     for (int band = 8; band < 63; band += 8)
         add(band, 32);
-    add(63, fine_low);
     add(63, 32);
-    add(63, fine_high);
     std::vector<double> periods;
     for (const auto& code : codes)
         periods.push_back(prior_period(code.band, code.fine));
 
-    // one reading in 1000 serves the band choice and the band search
+    // one period, and one reading in 1000, serve the band choice and the band search
     PlanRules rules;
     rules.wake_settle = 0.5e-9;
     rules.open_log = 0.0;
@@ -205,10 +205,13 @@ int plan_codes(const std::string& coarse_file, const std::string& name, const st
         std::printf("choice_n%d = %d\nestimate_n%d = %.2f\n", ratio, chosen[ratio].band, ratio, chosen[ratio].fine);
     }
 
+    // The divider's load leaves a four-period pattern of about 20 ppm on single periods, and two periods
+    // averaged over the eight edge kinds read within 5 ppm of four at ss.
+    const int periods = 2;
     std::vector<PlanCode> codes;
     for (int ratio : {18, 16, 12}) {
         int fine = std::clamp(static_cast<int>(std::lround(chosen[ratio].fine)), fine_low, fine_high);
-        codes.push_back({"base_n" + std::to_string(ratio), chosen[ratio].band, fine, prop_idle, 4});
+        codes.push_back({"base_n" + std::to_string(ratio), chosen[ratio].band, fine, prop_idle, periods});
     }
     size_t base_count = codes.size();
 
@@ -227,21 +230,34 @@ int plan_codes(const std::string& coarse_file, const std::string& name, const st
         for (int fine : fines) {
             if (lock != lock_fine.end() && lock->second <= fine && (fine == fine_low || lock->second > fine - 24)) {
                 std::string suffix = "_n" + std::to_string(ratio_of[band]);
-                codes.push_back({"prop0" + suffix, band, lock->second, 0, 4});
-                codes.push_back({"prop31" + suffix, band, lock->second, 31, 4});
-                codes.push_back({"prop0again" + suffix, band, lock->second, 0, 4});
+                codes.push_back({"prop0" + suffix, band, lock->second, 0, periods});
+                codes.push_back({"prop31" + suffix, band, lock->second, 31, periods});
+                codes.push_back({"prop0again" + suffix, band, lock->second, 0, periods});
             }
-            codes.push_back({"code", band, fine, prop_idle, 4});
+            codes.push_back({"code", band, fine, prop_idle, periods});
         }
         if (lock != lock_fine.end() && lock->second > fine_high)
             throw MeasureError("the lock code lies above fine 56");
     }
 
-    std::vector<double> periods;
+    std::vector<double> estimates;
     for (const auto& code : codes)
-        periods.push_back(coarse_period(table, code.band, code.fine));
+        estimates.push_back(coarse_period(table, code.band, code.fine));
     PlanRules rules;
-    auto steps = plan_run(codes, periods, rules);
+    auto steps = plan_run(codes, estimates, rules);
+
+    // The chosen codes are read for the ratio of the runs 10 C apart, in which most of the wake
+    // transient and of the settling after a change cancel, so they wait at most 1 ns.
+    for (size_t i = 0; i < base_count; ++i) {
+        double shift = (i == 0 ? rules.start + 1e-9 : std::min(steps[i].settle, 1e-9)) - steps[i].settle;
+        for (size_t j = i; j < steps.size(); ++j) {
+            if (j > i)
+                steps[j].start += shift;
+            if (j == i)
+                steps[j].settle += shift;
+            steps[j].end += shift;
+        }
+    }
     write_schedule(name, steps, rules);
     std::vector<Step> base(steps.begin(), steps.begin() + base_count);
     std::printf("drift_");
@@ -259,16 +275,21 @@ int read_run(const std::string& schedule_file, const std::string& wave_file, dou
 
 int latency(const std::string& wave_file, const std::string& schedule_file, double vdd)
 {
+    // every step of the three bands read around N = 16, from the first settled one
     auto steps = read_schedule(schedule_file);
+    int band = -1;
+    for (const auto& step : steps)
+        if (step.name == "prop0_n16")
+            band = step.band;
+    if (band < 0)
+        throw MeasureError("the schedule has no prop readings at N = 16");
     double from = -1, to = -1;
     for (const auto& step : steps)
-        if (step.name.rfind("prop", 0) == 0 && step.name.size() > 4 && step.name.substr(step.name.size() - 4) == "_n16") {
+        if (step.name.rfind("base_", 0) != 0 && std::abs(step.band - band) <= 1) {
             if (from < 0)
                 from = step.start + step.settle;
             to = step.end;
         }
-    if (from < 0)
-        throw MeasureError("the schedule has no prop readings at N = 16");
     auto result = read_latency(read_table(wave_file), "v(xcore.ckdco)", "v(xcore.fb)", "v(ckd4)", vdd, from, to);
     std::printf("divider_latency_ps = %.2f\nckd4_latency_ps = %.2f\nfb_edges = %d\nckd4_edges = %d\n",
                 result.divider_ps, result.ckd4_ps, result.fb_edges, result.ckd4_edges);
@@ -285,16 +306,35 @@ int detector(const std::vector<std::string>& files, double vdd)
         decisions.push_back(decision);
     }
     auto figures = detector_figures(decisions);
+    // the next error to try: halfway across a clean transition
+    if (figures.window_ps == 0.0)
+        std::printf("next_error_ps = %.4f\n", figures.offset_ps);
     std::printf("detector_offset_ps = %.3f\ndetector_window_ps = %.3f\ndetector_resolution_ps = %.3f\n"
-                "detector_delay_ps = %.1f\n",
-                figures.offset_ps, figures.window_ps, figures.resolution_ps, figures.delay_ps);
+                "detector_delay_ps = %.1f\ndetector_slowest_ps = %.1f\n",
+                figures.offset_ps, figures.window_ps, figures.resolution_ps, figures.delay_ps, figures.slowest_ps);
     return 0;
 }
 
 int wake(const std::string& file, double vdd, int count)
 {
-    auto comparisons = read_wake(read_table(file), "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 2e-9, count);
+    auto table = read_table(file);
+    auto comparisons = read_wake(table, "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 1e-9, count);
     std::printf("first_error_ps = %.2f\n", comparisons.front().error_ps);
+
+    // where the first FB edge falls after the wake edge, whether or not the detector sees it
+    auto ref = rising_edges(table.columns[0], table.column("v(ref)"), vdd / 2);
+    auto fb = rising_edges(table.columns[0], table.column("v(xcore.fb)"), vdd / 2);
+    if (ref.empty() || fb.empty())
+        throw MeasureError(file + ": no REF or FB edge");
+    std::printf("first_fb_after_wake_ps = %.2f\n", (fb.front() - ref.front()) * 1e12);
+
+    // the wake preset that would bring the first FB edge nearest the first compared REF edge, from the
+    // ring's period over the compared FB edges (N = 16); an estimate, not a run
+    if (ref.size() < 2 || fb.size() < 3)
+        throw MeasureError(file + ": too few edges for the ring's period");
+    double period = (fb.back() - fb[1]) / (16.0 * (fb.size() - 2));
+    double gap = ref[1] - fb.front();
+    std::printf("preset_for_zero = %ld\n", std::lround(gap / period));
     for (size_t i = 0; i < comparisons.size(); ++i)
         std::printf("error_ps_%zu = %.2f\nlate_%zu = %d\n", i + 1, comparisons[i].error_ps, i + 1, comparisons[i].late);
     return 0;

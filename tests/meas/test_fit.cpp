@@ -10,6 +10,8 @@
 #include <string>
 #include <vector>
 
+#include <unistd.h>
+
 using namespace meas;
 using namespace expect_counts;
 
@@ -59,8 +61,8 @@ void test_plan()
                 "plan: closing waits half a period");
     expect_near(steps[2].settle, rules.open_base + rules.open_log * std::log(1 + (1 + 24 / 18.0) / 2), 1e-18,
                 "plan: opening waits by the units opened");
-    expect_near(steps[1].end - steps[1].start, steps[1].settle + 5 * 260e-12 * 1.03 + rules.guard, 1e-18,
-                "plan: a code holds its periods and one more");
+    expect_near(steps[1].end - steps[1].start, steps[1].settle + 4.6 * 260e-12 * 1.03 + rules.guard, 1e-18,
+                "plan: a code holds its periods and a little more");
     expect_near(steps[2].start, steps[1].end, 0.0, "plan: codes follow each other");
     expect_throw([&] { plan_run(codes, {250e-12}, rules); }, "for every code", "plan: a missing estimate fails");
     expect_throw([&] { plan_run({{"x", 64, 8, 16, 4}}, {250e-12}, rules); }, "out of range", "plan: band 64 fails");
@@ -298,11 +300,13 @@ void test_detector_figures()
     expect_near(figures.offset_ps, 0.75, 1e-12, "detector: offset between 0.5 and 1 ps");
     expect_near(figures.window_ps, 0.0, 1e-12, "detector: no window when the decisions are monotonic");
     expect_near(figures.resolution_ps, 0.5, 1e-12, "detector: resolution of the errors there");
-    expect_near(figures.delay_ps, 150.0, 1e-12, "detector: the slowest decision");
+    expect_near(figures.delay_ps, 110.0, 1e-12, "detector: the slowest decision 1 ps from the offset");
+    expect_near(figures.slowest_ps, 150.0, 1e-12, "detector: the slowest decision of all");
     std::vector<Decision> reversed(clean.rbegin(), clean.rend());
     auto again = detector_figures(reversed);
     expect_near(again.offset_ps, 0.75, 1e-12, "detector: the decisions in either order");
-    expect_near(again.delay_ps, 150.0, 1e-12, "detector: the slowest decision in either order");
+    expect_near(again.delay_ps, 110.0, 1e-12, "detector: the slowest decision in either order");
+    expect_near(again.slowest_ps, 150.0, 1e-12, "detector: the slowest of all in either order");
 
     std::vector<Decision> noisy = {{-2, 0, 90}, {-0.5, 1, 100}, {0.25, 0, -1}, {0.5, 1, 120}, {2, 1, 95}};
     figures = detector_figures(noisy);
@@ -314,7 +318,7 @@ void test_detector_figures()
     std::vector<Decision> twice = {{1, 0, 90}, {1, 1, 90}};
     expect_throw([&] { detector_figures(twice); }, "two decisions at one error", "detector: one error twice fails");
     std::vector<Decision> still = {{-1, 0, -1}, {1, 1, -1}};
-    expect_throw([&] { detector_figures(still); }, "no decision moved", "detector: no LATE movement fails");
+    expect_throw([&] { detector_figures(still); }, "no decision 1 ps", "detector: no LATE movement fails");
 }
 
 void test_wake()
@@ -415,6 +419,17 @@ void test_command(const std::string& folder)
     expect(std::system(usage.c_str()) != 0, "command: an unknown verb fails");
     std::string bare = binary + " write --corner tt 2>/dev/null";
     expect(std::system(bare.c_str()) != 0, "command: write without its inputs fails");
+
+    // points files with a garbled frequency and a row cut short
+    std::string path = "/tmp/modelfit_test_" + std::to_string(getpid()) + ".txt";
+    for (const char* text : {"code 5 8 16 25 4.1\ncode 5 32 16 25 4.0x\n", "code 5 8 16 25 4.1\ncode 5 32 16 25\n"}) {
+        FILE* file = std::fopen(path.c_str(), "w");
+        std::fputs(text, file);
+        std::fclose(file);
+        std::string damaged = binary + " lock " + path + " --count 16 2>/dev/null";
+        expect(std::system(damaged.c_str()) != 0, std::string("command: a damaged points file fails: ") + text);
+    }
+    std::remove(path.c_str());
 }
 
 }  // namespace
