@@ -488,9 +488,6 @@ DetectorFigures detector_figures(std::vector<Decision> decisions)
         throw MeasureError("two decisions are needed at the least");
     std::sort(decisions.begin(), decisions.end(),
               [](const Decision& a, const Decision& b) { return a.error_ps < b.error_ps; });
-    for (size_t i = 1; i < decisions.size(); ++i)
-        if (decisions[i].error_ps == decisions[i - 1].error_ps)
-            throw MeasureError("two decisions at one error");
 
     // largest error decided early and smallest decided late
     double early = -1e300, late = 1e300;
@@ -509,7 +506,8 @@ DetectorFigures detector_figures(std::vector<Decision> decisions)
         figures.window_ps = 0.0;
         figures.resolution_ps = late - early;
     } else {
-        // non-monotonic: the window spans the first late to the last early decision
+        // Not monotonic: the window spans the first late to the last early decision. An error where
+        // the arbiter does not fire leaves LATE as it was, so runs from both states show it as both.
         figures.offset_ps = 0.5 * (early + late);
         figures.window_ps = early - late;
         double below = late, above = early;

@@ -315,8 +315,12 @@ void test_detector_figures()
 
     std::vector<Decision> one_sign = {{-1, 1, 90}, {1, 1, 90}};
     expect_throw([&] { detector_figures(one_sign); }, "one sign", "detector: decisions of one sign fail");
-    std::vector<Decision> twice = {{1, 0, 90}, {1, 1, 90}};
-    expect_throw([&] { detector_figures(twice); }, "two decisions at one error", "detector: one error twice fails");
+    // LATE holds its state within 0.25 ps either side, seen from both states
+    std::vector<Decision> held = {{-1, 0, 90}, {-0.25, 0, -1}, {-0.25, 1, -1}, {0.25, 0, -1}, {0.25, 1, -1}, {1, 1, 95}};
+    figures = detector_figures(held);
+    expect_near(figures.window_ps, 0.5, 1e-12, "detector: a held state is a window");
+    expect_near(figures.offset_ps, 0.0, 1e-12, "detector: centred on the held errors");
+    expect_near(figures.resolution_ps, 0.75, 1e-12, "detector: resolution to the clean decisions either side");
     std::vector<Decision> still = {{-1, 0, -1}, {1, 1, -1}};
     expect_throw([&] { detector_figures(still); }, "no decision 1 ps", "detector: no LATE movement fails");
 }
