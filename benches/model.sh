@@ -19,8 +19,11 @@ warm=$(( temp + 10 ))
 cold=$(( temp - 10 ))
 ref_ghz=0.25
 
-# detector errors from an idle detector, ps; the offset must lie inside them, and three halvings follow
-detector_errors="-8 -4 -2 -1 -0.5 -0.25 0.25 0.5 1 2 4 8"
+# Detector errors from an idle detector, in ps. The offset must lie within the outer two, which are
+# run with LATE holding the opposite decision; the inner ones are run from both states, since the
+# arbiter may leave LATE as it was, and three halvings of a clean transition follow.
+detector_outer="-4 4"
+detector_inner="-2 -1 -0.5 -0.25 0.25 0.5 1 2"
 wake_comparisons=3
 
 cd "$dir"
@@ -97,7 +100,7 @@ code_run() {
     progress "$name run: $(wc -l < "points_$name.txt") points, $(tail -n 1 "$dir/cpu_seconds.txt")"
 }
 
-# coarse run: bands 0, 8, ..., 56, 63 at fine 32, and the end bands at fine 8 and 56
+# coarse run: bands 0, 8, ..., 56, 63 at fine 32, and band 0 at fine 8 and 56
 "$modelfit" plan coarse --out coarse > plan_coarse.txt
 code_run coarse coarse "$temp"
 
@@ -111,8 +114,7 @@ code_run warm drift "$warm"
 code_run cold drift "$cold"
 "$modelfit" latency codes/wave.txt schedule_codes.txt --vdd "$vdd" > latency.txt
 
-# detector: a calibration run with the edges 500 ps apart gives the source-to-pin skew, then every
-# error from idle with LATE holding the opposite decision
+# detector: a calibration run with the edges 500 ps apart gives the source-to-pin skew
 detector_case() {
     local name=$1 error=$2 pin=$3 late_start=$4
     run_folder "$name" "$temp" levels_detector.spice
@@ -123,10 +125,16 @@ detector_case detector_calibration 500 500 0
 "$modelfit" pin detector_calibration/case.txt --vdd "$vdd" > calibration.txt
 pin=$(value_of calibration.txt pin_error_ps)
 tables=()
-for error in $detector_errors; do
+for error in $detector_outer; do
     if [[ "$error" == -* ]]; then late_start=1; else late_start=0; fi
     detector_case "detector_$error" "$error" "$pin" "$late_start"
     tables+=("detector_$error/case.txt")
+done
+for error in $detector_inner; do
+    for late_start in 0 1; do
+        detector_case "detector_${error}_from$late_start" "$error" "$pin" "$late_start"
+        tables+=("detector_${error}_from$late_start/case.txt")
+    done
 done
 "$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
 
@@ -134,9 +142,10 @@ done
 for step in 1 2 3; do
     grep -q "^next_error_ps = " detector.txt || break
     error=$(value_of detector.txt next_error_ps)
-    if [[ "$error" == -* ]]; then late_start=1; else late_start=0; fi
-    detector_case "detector_halving$step" "$error" "$pin" "$late_start"
-    tables+=("detector_halving$step/case.txt")
+    for late_start in 0 1; do
+        detector_case "detector_halving${step}_from$late_start" "$error" "$pin" "$late_start"
+        tables+=("detector_halving${step}_from$late_start/case.txt")
+    done
     "$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
 done
 progress "detector: $(tr '\n' ' ' < detector.txt)"
