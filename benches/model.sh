@@ -11,9 +11,12 @@ netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:?}
 
 modelfit=$root/build/meas/modelfit
+netmerge=$root/build/meas/netmerge
 model=$root/build/model/sistel_model
 noise_functions=$root/benches/model_noise.sh
-[ -x "$modelfit" ] || { echo "model: $modelfit is missing; run make first" >&2; exit 1; }
+for file in "$modelfit" "$netmerge"; do
+    [ -x "$file" ] || { echo "model: $file is missing; run make first" >&2; exit 1; }
+done
 [[ "$temp" =~ ^-?[0-9]+$ ]] || { echo "model: the corner's temperature '$temp' is not a whole number" >&2; exit 1; }
 warm=$(( temp + 10 ))
 cold=$(( temp - 10 ))
@@ -32,7 +35,9 @@ cd "$dir"
 progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
 progress "model bench at $corner"
 
-# run folder as the loop bench makes it, which the noise runs use
+# Run folder as the loop bench makes it, which the noise runs use. Without mismatch, identical
+# parallel devices merge exactly into one with their fins summed (about 860 devices to 600 in the
+# core); the dco bench compares the two netlists at tt.
 {
     echo "set num_threads=1"
     echo "set ng_nomodcheck"
@@ -41,20 +46,14 @@ progress "model bench at $corner"
     echo "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi"
 } > .spiceinit
 [ "$header" -ef header.spice ] || cp "$header" header.spice
-[ "$netlist" -ef cells.spice ] || cp "$netlist" cells.spice
-for level in dco divider detector pll_core; do
-    echo ".include $root/circuits/$level.sp"
-done > levels.spice
-
-# Our own runs take the netlist with identical parallel devices merged (about 860 devices to 600 in the
-# core), which is exact without mismatch; the dco bench compares the two netlists at tt.
-grep -q "mis=0" "$root/circuits/pll_core.sp" || { echo "model: pll_core no longer defaults to mis=0, so merging is not exact" >&2; exit 1; }
-"$modelfit" merge cells.spice > cells_merged.spice
-"$modelfit" merge "$root/circuits/dco.sp" > dco_merged.spice
+[ "$netlist" -ef cells_full.spice ] || cp "$netlist" cells_full.spice
+grep -q -i "mis=0" "$root/circuits/pll_core.sp" || { echo "model: pll_core no longer defaults to mis=0, so merging is not exact" >&2; exit 1; }
+"$netmerge" cells_full.spice > cells.spice
+"$netmerge" "$root/circuits/dco.sp" > dco_merged.spice
 {
     echo ".include $dir/dco_merged.spice"
     for level in divider detector pll_core; do echo ".include $root/circuits/$level.sp"; done
-} > levels_merged.spice
+} > levels.spice
 echo ".include $root/circuits/detector.sp" > levels_detector.spice
 
 # one ngspice run in the current folder, which must reach its end; its CPU seconds go to cpu_seconds.txt
@@ -78,13 +77,13 @@ value_of() {
     echo "$found"
 }
 
-# run folder NAME for a deck, with the merged netlist and the run's temperature
+# run folder NAME for a deck, with the run's temperature
 run_folder() {
-    local name=$1 run_temp=$2 levels=${3:-levels_merged.spice}
+    local name=$1 run_temp=$2 levels=${3:-levels.spice}
     mkdir -p "$name"
     cp .spiceinit "$name/"
     ln -sf ../header.spice "$name/header.spice"
-    ln -sf ../cells_merged.spice "$name/cells.spice"
+    ln -sf ../cells.spice "$name/cells.spice"
     ln -sf "../$levels" "$name/levels.spice"
     echo ".temp $run_temp" > "$name/temp.spice"
 }
@@ -191,7 +190,7 @@ progress "parameter file written: $dir/model_params.txt"
 
 # the model
 if [ -x "$model" ]; then
-    "$model" all --params model_params.txt > model_figures.txt ||
+    "$model" all --params model_params.txt --out model_tables > model_figures.txt ||
         { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
 elif [ "${MODEL_RUN:-}" = skip ]; then
     echo "# the model is not run (MODEL_RUN=skip)" >&2

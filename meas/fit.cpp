@@ -1,7 +1,6 @@
 #include "fit.hpp"
 
 #include <algorithm>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -574,98 +573,6 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
     if (static_cast<int>(comparisons.size()) < count)
         throw MeasureError("only " + std::to_string(comparisons.size()) + " comparisons of " + std::to_string(count));
     return comparisons;
-}
-
-std::string merge_parallel(const std::string& netlist)
-{
-    auto lower = [](std::string text) {
-        for (auto& c : text)
-            c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        return text;
-    };
-    struct Device {
-        std::vector<std::string> words;  // without the comment, nfin in its place
-        size_t nfin = 0;                 // index of the nfin word
-    };
-    auto parse = [](const std::string& line, int row) {
-        Device device;
-        std::istringstream stream(line.substr(0, line.find('$')));
-        std::string word;
-        while (stream >> word)
-            device.words.push_back(word);
-        for (size_t i = 6; i < device.words.size(); ++i)
-            if (device.words[i].rfind("nfin=", 0) == 0)
-                device.nfin = i;
-        if (device.words.size() < 7 || device.nfin == 0)
-            throw MeasureError("netlist line " + std::to_string(row) + ": a device without nfin");
-        return device;
-    };
-    auto key = [](const std::string& block, const Device& device) {
-        std::string text = block;
-        for (size_t i = 1; i < device.words.size(); ++i)
-            if (i != device.nfin)
-                text += " " + device.words[i];
-        return text;
-    };
-
-    // first pass: total fins of every key
-    std::vector<std::string> lines;
-    {
-        std::istringstream stream(netlist);
-        std::string line;
-        while (std::getline(stream, line))
-            lines.push_back(line);
-    }
-    std::map<std::string, long> total;
-    std::string block;
-    bool device_line = false;
-    for (size_t row = 0; row < lines.size(); ++row) {
-        const std::string& line = lines[row];
-        std::istringstream stream(line);
-        std::string first;
-        stream >> first;
-        if (!first.empty() && first[0] == '+') {
-            if (device_line)
-                throw MeasureError("netlist line " + std::to_string(row + 1) + ": a device line continues");
-            continue;
-        }
-        device_line = !first.empty() && (first[0] == 'N' || first[0] == 'n') && !block.empty();
-        if (lower(first) == ".subckt")
-            stream >> block;
-        else if (lower(first) == ".ends")
-            block.clear();
-        else if (device_line) {
-            auto device = parse(line, static_cast<int>(row + 1));
-            total[key(block, device)] += static_cast<long>(parse_number(device.words[device.nfin].substr(5), "nfin"));
-        }
-    }
-
-    std::ostringstream out;
-    std::set<std::string> written;
-    block.clear();
-    for (size_t row = 0; row < lines.size(); ++row) {
-        const std::string& line = lines[row];
-        std::istringstream stream(line);
-        std::string first;
-        stream >> first;
-        if (lower(first) == ".subckt")
-            stream >> block;
-        else if (lower(first) == ".ends")
-            block.clear();
-        if (!first.empty() && (first[0] == 'N' || first[0] == 'n') && !block.empty()) {
-            auto device = parse(line, static_cast<int>(row + 1));
-            std::string k = key(block, device);
-            if (!written.insert(k).second)
-                continue;
-            device.words[device.nfin] = "nfin=" + std::to_string(total[k]);
-            for (size_t i = 0; i < device.words.size(); ++i)
-                out << (i ? " " : "") << device.words[i];
-            out << "\n";
-            continue;
-        }
-        out << line << "\n";
-    }
-    return out.str();
 }
 
 namespace {

@@ -146,10 +146,6 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
                                   const std::string& late, const std::string& reset, double vdd,
                                   double sample_after, int count);
 
-// Identical parallel devices of each subcircuit merged into one with their fins summed, which is exact
-// without mismatch. Device lines start with N, carry nfin= and do not continue on a '+' line.
-std::string merge_parallel(const std::string& netlist);
-
 // The parameter file
 struct Params {
     std::string corner;

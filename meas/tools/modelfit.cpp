@@ -17,8 +17,7 @@ namespace {
 
 int usage()
 {
-    std::cerr << "usage: modelfit merge NETLIST\n"
-                 "       modelfit pin TABLE --vdd V\n"
+    std::cerr << "usage: modelfit pin TABLE --vdd V\n"
                  "       modelfit hold BAND FINE PROP\n"
                  "       modelfit lock POINTS --count N\n"
                  "       modelfit cpu CPU_SECONDS\n"
@@ -521,10 +520,6 @@ int main(int argc, char** argv)
             return detector(files, vdd);
         if (verb == "wake" && files.size() == 1 && vdd > 0 && count > 0)
             return wake(files[0], vdd, count);
-        if (verb == "merge" && files.size() == 1) {
-            std::cout << merge_parallel(read_text(files[0]));
-            return 0;
-        }
         if (verb == "hold" && files.size() == 3) {
             PlanCode code{"hold", static_cast<int>(parse_number(files[0], "band")),
                           static_cast<int>(parse_number(files[1], "fine")), static_cast<int>(parse_number(files[2], "prop")), 0};

@@ -394,26 +394,6 @@ void test_params()
     expect_throw([] { parse_noise_lines("dco_flicker_fm 1\ndco_flicker_fm 2\n"); }, "twice", "noise: a key twice fails");
 }
 
-void test_merge()
-{
-    std::string netlist = ".subckt inv A Y VDD VSS\n"
-                          "Nn1 Y A VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ half\n"
-                          "Nn2 Y A VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ other half\n"
-                          "Np1 Y A VDD VDD pmos_lvt l=20n nfin=2\n"
-                          "C1 Y VSS 1f\n"
-                          ".ends inv\n";
-    auto merged = merge_parallel(netlist);
-    expect(merged.find("Nn1 Y A VSS VSS nmos_lvt l=20n nfin=5 delvtrand={agauss(0,mis,1)}\n") != std::string::npos,
-           "merge: two parallel devices become one of 5 fins");
-    expect(merged.find("Nn2") == std::string::npos, "merge: the second device is gone");
-    expect(merged.find("Np1 Y A VDD VDD pmos_lvt l=20n nfin=2\n") != std::string::npos, "merge: a lone device stays");
-    expect(merged.find("C1 Y VSS 1f\n") != std::string::npos, "merge: other lines stay");
-    expect_throw([] { merge_parallel(".subckt a\nNn1 Y A VSS VSS nmos_lvt l=20n\n.ends\n"); }, "without nfin",
-                 "merge: a device without nfin fails");
-    expect_throw([] { merge_parallel(".subckt a\nNn1 Y A VSS VSS nmos_lvt nfin=2\n+ l=20n\n.ends\n"); }, "continues",
-                 "merge: a device line that continues fails");
-}
-
 void test_command(const std::string& folder)
 {
     std::string binary = folder + "/modelfit";
@@ -450,7 +430,6 @@ int main(int argc, char** argv)
     test_detector_figures();
     test_wake();
     test_params();
-    test_merge();
     if (argc > 1)
         test_command(argv[1]);
     else
