@@ -164,11 +164,11 @@ done
 
 # DCO noise at the codes for N = 16, from the noise runs' own functions
 noise=()
-: > noise_figures.txt
+: > noise_output.txt
 if [ -f "$noise_functions" ]; then
     # shellcheck source=/dev/null
     source "$noise_functions"
-    noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > noise_figures.txt ||
+    noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > noise_output.txt ||
         { echo "model: the noise runs failed" >&2; exit 1; }
     [ -s noise.txt ] || { echo "model: the noise runs left no noise.txt" >&2; exit 1; }
     noise=(--noise noise.txt)
@@ -203,7 +203,7 @@ fi
 echo "# transistor figures from the model bench's runs at $corner; model figures from build/model/sistel_model" >&2
 cat model_figures.txt
 cat fit.txt
-cat noise_figures.txt
+cat noise_output.txt
 sed "s/^/wake_early_/" wake_early.txt
 sed "s/^/wake_late_/" wake_late.txt
 "$modelfit" cpu cpu_seconds.txt

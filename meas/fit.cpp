@@ -137,7 +137,6 @@ std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& ste
         double ready = step.start + step.settle;
         double last = step.end - guard;
 
-        // every kind starts at its first crossing after the settling; the earliest sets the window
         double first = last;
         for (const auto& edges : kinds) {
             auto it = std::lower_bound(edges.begin(), edges.end(), ready);
@@ -147,8 +146,8 @@ std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& ste
         if (!(first < last))
             throw MeasureError(where + ": no ring edge after its settling");
 
-        double spans = 0.0;
-        int read = 0;
+        // each kind from its own first crossing after the settling
+        std::vector<double> spans;
         for (size_t k = 0; k < kinds.size(); ++k) {
             const auto& edges = kinds[k];
             size_t start = std::lower_bound(edges.begin(), edges.end(), ready) - edges.begin();
@@ -161,13 +160,23 @@ std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& ste
                 if (std::fabs(span / mean - 1) > 0.2)
                     throw MeasureError(where + ": the periods of " + nodes[k / 2] + " are not even");
             }
-            spans += edges[start + step.periods] - edges[start];
-            ++read;
+            spans.push_back(edges[start + step.periods] - edges[start]);
         }
-        if (read < static_cast<int>(kinds.size()) / 2)
+        if (spans.size() < kinds.size() / 2)
             throw MeasureError(where + ": fewer than " + std::to_string(step.periods) +
                                " whole periods before the next code");
-        points.push_back({step.band, step.fine, step.prop, temperature_c, step.periods / (spans / read) * 1e-9});
+
+        // and a lost crossing in a single period shows against the other kinds
+        auto sorted = spans;
+        std::sort(sorted.begin(), sorted.end());
+        double median = sorted[sorted.size() / 2];
+        double sum = 0.0;
+        for (double span : spans) {
+            if (std::fabs(span / median - 1) > 0.2)
+                throw MeasureError(where + ": the periods of the ring nodes are not even");
+            sum += span;
+        }
+        points.push_back({step.band, step.fine, step.prop, temperature_c, step.periods / (sum / spans.size()) * 1e-9});
     }
     return points;
 }

@@ -139,6 +139,18 @@ void test_read_codes()
 
     expect_throw([&] { read_codes(ring_table(ring, true), ring.steps, nodes, vdd, 25, 10e-12); }, "not even",
                  "read: a lost crossing fails");
+    auto single = ring.steps;
+    single[0].periods = 1;
+    expect_near(read_codes(ring_table(ring), single, nodes, vdd, 25, 10e-12)[0].f_ghz, 4.2, 4.2e-6,
+                "read: one period");
+    auto lost = ring.steps;
+    lost[0].periods = 1;
+    lost[0].start = 2.95e-9;
+    lost[0].settle = 0.0;
+    lost[0].end = 3.7e-9;
+    lost.erase(lost.begin() + 1, lost.end());
+    expect_throw([&] { read_codes(ring_table(ring, true), lost, nodes, vdd, 25, 10e-12); }, "not even",
+                 "read: a crossing lost in a one-period reading fails");
     auto longer = ring.steps;
     longer.back().end = 6e-9;
     expect_throw([&] { read_codes(ring_table(ring), longer, nodes, vdd, 25, 10e-12); }, "the run stopped",
