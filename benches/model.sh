@@ -190,6 +190,7 @@ progress "parameter file written: $dir/model_params.txt"
 
 # the model
 if [ -x "$model" ]; then
+    mkdir -p model_tables
     "$model" all --params model_params.txt --out model_tables > model_figures.txt ||
         { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
 elif [ "${MODEL_RUN:-}" = skip ]; then
