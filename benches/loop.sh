@@ -48,10 +48,11 @@ target=$(awk -v n="$ratio" 'BEGIN {print n * 0.25}')
 loopmeas=$root/build/meas/loopmeas
 looptune=$root/build/meas/looptune
 netmerge=$root/build/meas/netmerge
+modelfit=$root/build/meas/modelfit
 stepcompare=$root/build/meas/stepcompare
 model=$root/build/model/sistel_model
 cosim=$root/build/rtl/pll_ctrl_cosim.sp
-for file in "$loopmeas" "$looptune" "$netmerge" "$stepcompare" "$model" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
+for file in "$loopmeas" "$looptune" "$netmerge" "$modelfit" "$stepcompare" "$model" "$cosim" "$root/build/rtl/pll_ctrl_cosim.so"; do
     [ -f "$file" ] || { echo "loop: $file is missing; run make first" >&2; exit 1; }
 done
 
@@ -223,6 +224,12 @@ fb_first=$(value_of probe.log fb_first)
 mv loop.txt probe.txt
 "$looptune" latency probe.txt --vdd "$vdd" --clock ckdco --fb fb > latency.txt
 progress "probe: first FB edge at $fb_first s, $(value_of latency.txt divider_latency_ps) ps after its DCO edge"
+
+# the detector's offset for the model, from the model bench's own detector runs
+# shellcheck source=benches/model_detector.sh
+source "$root/benches/model_detector.sh"
+detector_runs || { echo "loop: the detector runs failed" >&2; exit 1; }
+progress "detector: $(tr '\n' ' ' < detector.txt)"
 
 # the closed loop; REF crosses half supply 10 ps after its source starts, halfway up its 20 ps edge
 t_ref0=$(awk -v f="$fb_first" -v p="$fb_late_ps" 'BEGIN {printf "%.6e", f - p * 1e-12 - 10e-12}')

@@ -22,11 +22,6 @@ warm=$(( temp + 10 ))
 cold=$(( temp - 10 ))
 ref_ghz=0.25
 
-# Detector errors from an idle detector, in ps. The offset must lie within the outer two, which are
-# run with LATE holding the opposite decision; the inner ones are run from both states, since the
-# arbiter may leave LATE as it was, and three halvings of a clean transition follow.
-detector_outer="-4 4"
-detector_inner="-2 -1 -0.5 -0.25 0.25 0.5 1 2"
 wake_comparisons=3
 
 cd "$dir"
@@ -54,7 +49,6 @@ grep -q -i "mis=0" "$root/circuits/pll_core.sp" || { echo "model: pll_core no lo
     echo ".include $dir/dco_merged.spice"
     for level in divider detector pll_core; do echo ".include $root/circuits/$level.sp"; done
 } > levels.spice
-echo ".include $root/circuits/detector.sp" > levels_detector.spice
 
 # one ngspice run in the current folder, which must reach its end; its CPU seconds go to cpu_seconds.txt
 ngspice_run() {
@@ -113,40 +107,10 @@ code_run warm drift "$warm"
 code_run cold drift "$cold"
 "$modelfit" latency codes/wave.txt schedule_codes.txt --vdd "$vdd" > latency.txt
 
-# detector: a calibration run with the edges 500 ps apart gives the source-to-pin skew
-detector_case() {
-    local name=$1 error=$2 pin=$3 late_start=$4
-    run_folder "$name" "$temp" levels_detector.spice
-    echo ".param t_ref=300p error=${error}p calibration_pin=${pin}p calibration_error=500p late_start=$late_start t_stop=2.5n" > "$name/case.spice"
-    (cd "$name" && ngspice_run "$root/benches/model_detector.sp" run.log)
-}
-detector_case detector_calibration 500 500 0
-"$modelfit" pin detector_calibration/case.txt --vdd "$vdd" > calibration.txt
-pin=$(value_of calibration.txt pin_error_ps)
-tables=()
-for error in $detector_outer; do
-    if [[ "$error" == -* ]]; then late_start=1; else late_start=0; fi
-    detector_case "detector_$error" "$error" "$pin" "$late_start"
-    tables+=("detector_$error/case.txt")
-done
-for error in $detector_inner; do
-    for late_start in 0 1; do
-        detector_case "detector_${error}_from$late_start" "$error" "$pin" "$late_start"
-        tables+=("detector_${error}_from$late_start/case.txt")
-    done
-done
-"$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
-
-# three halvings of a clean transition, as long as it stays clean
-for step in 1 2 3; do
-    grep -q "^next_error_ps = " detector.txt || break
-    error=$(value_of detector.txt next_error_ps)
-    for late_start in 0 1; do
-        detector_case "detector_halving${step}_from$late_start" "$error" "$pin" "$late_start"
-        tables+=("detector_halving${step}_from$late_start/case.txt")
-    done
-    "$modelfit" detector "${tables[@]}" --vdd "$vdd" > detector.txt 2> detector_cases.txt
-done
+# detector offset, window and delay
+# shellcheck source=benches/model_detector.sh
+source "$root/benches/model_detector.sh"
+detector_runs || { echo "model: the detector runs failed" >&2; exit 1; }
 progress "detector: $(tr '\n' ' ' < detector.txt)"
 
 # wake from standby at the codes held for N = 16, with the ring 10 C fast and 10 C slow
@@ -163,43 +127,30 @@ for side in early late; do
 done
 
 # DCO noise at the codes for N = 16, from the noise runs' own functions
-noise=()
-: > noise_output.txt
-if [ -f "$noise_functions" ]; then
-    # shellcheck source=/dev/null
-    source "$noise_functions"
-    noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > noise_output.txt ||
-        { echo "model: the noise runs failed" >&2; exit 1; }
-    [ -s noise.txt ] || { echo "model: the noise runs left no noise.txt" >&2; exit 1; }
-    noise=(--noise noise.txt)
-elif [ "${MODEL_NOISE:-}" = skip ]; then
-    echo "# the noise runs are skipped (MODEL_NOISE=skip): model_params.txt has no noise lines" >&2
-else
-    echo "model: $noise_functions is missing, so the DCO noise runs cannot be made (MODEL_NOISE=skip leaves them out)" >&2
-    exit 1
-fi
+[ -f "$noise_functions" ] || { echo "model: $noise_functions is missing" >&2; exit 1; }
+# shellcheck source=benches/model_noise.sh
+source "$noise_functions"
+noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > noise_output.txt ||
+    { echo "model: the noise runs failed" >&2; exit 1; }
+[ -s noise.txt ] || { echo "model: the noise runs left no noise.txt" >&2; exit 1; }
+
+# The reference is the IP's input, so its jitter is an assumption, not a run: a 250 MHz source with a
+# white floor near -154 dBc/Hz. The detector's and divider's own jitter are not simulated yet.
+echo "reference_jitter_ps 0.2" >> noise.txt
 
 # parameter file
-runs="dco_coarse, dco_codes, dco_warm, dco_cold, divider, detector, wake"
-[ ${#noise[@]} -eq 0 ] || runs="$runs, isf, noise"
+runs="dco_coarse, dco_codes, dco_warm, dco_cold, divider, detector, wake, isf, noise"
 "$modelfit" write --corner "$corner" --temp "$temp" --vdd "$vdd" --ref-ghz "$ref_ghz" \
     --coarse points_coarse.txt --codes points_codes.txt --warm points_warm.txt --cold points_cold.txt \
     --latency latency.txt --detector detector.txt --wake-early wake_early.txt --wake-late wake_late.txt \
-    ${noise[@]+"${noise[@]}"} --source "model bench at $corner, runs $runs" --out model_params.txt > fit.txt
+    --noise noise.txt --source "model bench at $corner, runs $runs" --out model_params.txt > fit.txt
 progress "parameter file written: $dir/model_params.txt"
 
 # the model
-if [ -x "$model" ]; then
-    mkdir -p model_tables
-    "$model" all --params model_params.txt --out model_tables > model_figures.txt ||
-        { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
-elif [ "${MODEL_RUN:-}" = skip ]; then
-    echo "# the model is not run (MODEL_RUN=skip)" >&2
-    : > model_figures.txt
-else
-    echo "model: $model is missing; build it first (MODEL_RUN=skip leaves it out)" >&2
-    exit 1
-fi
+[ -x "$model" ] || { echo "model: $model is missing; run make first" >&2; exit 1; }
+mkdir -p model_tables
+"$model" all --params model_params.txt --out model_tables > model_figures.txt ||
+    { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
 
 echo "# transistor figures from the model bench's runs at $corner; model figures from build/model/sistel_model" >&2
 cat model_figures.txt
