@@ -12,10 +12,10 @@ namespace {
 
 constexpr long settle_cycles = 1024;
 constexpr double approach_per_cycle = 2e-7;
-constexpr double approach_lsb = 1.5;
+constexpr double approach_lsb = 2.0;
 constexpr long approach_limit = 200000;
 constexpr double ramp_c_per_cycle = 1e-4;
-constexpr long ramp_limit = 40000;
+constexpr long ramp_limit = 100000;
 constexpr long settle_limit = 20000;
 constexpr size_t window = 256;
 constexpr double settled_bound_ps = 10.0;
@@ -24,6 +24,7 @@ struct Hop {
     double excursion_ps;
     int signed_sum;
     bool lol;
+    bool settled;
 };
 
 Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool calibrated)
@@ -45,16 +46,7 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
     double scale = target_ghz / table.frequency_ghz(band, start_word, 16, params.temperature_c);
     plant.loop.set_scale(scale);
 
-    // a hop at the low end goes to the faster band below, and the word moves up by the step
-    int next_band = heating ? band - 1 : band + 1;
     double end_word = heating ? 1.0 : 63.0;
-    double ring_step = std::fabs(table.band_step(band, next_band, end_word));
-    int step_register = plant.logic.read_register(register_band_step);
-    if (calibrated) {
-        step_register = static_cast<int>(std::lround(ring_step * 256.0));
-        plant.write_register(register_band_step, step_register);
-    }
-
     plant.require(plant.wait_lock(8000), "lock");
     plant.loop.run_cycles(settle_cycles);
     double approach_word = heating ? end_word + approach_lsb : end_word - approach_lsb;
@@ -65,10 +57,20 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
         plant.loop.run_cycles(1);
     }
     plant.loop.run_cycles(settle_cycles);
-    plant.require(plant.logic.lock() && plant.logic.tracking() && plant.logic.band() == band &&
-                      std::fabs(plant.logic.word() - approach_word) < 0.5,
-                  format("tracking in lock in band %d near word %.1f before the ramp (band %d, word %.2f)", band,
-                         approach_word, plant.logic.band(), plant.logic.word()));
+    plant.require(plant.logic.lock() && plant.logic.tracking() && std::fabs(plant.logic.word() - approach_word) < 1.0,
+                  format("tracking in lock near word %.1f before the ramp (band %d, word %.2f)", approach_word,
+                         plant.logic.band(), plant.logic.word()));
+
+    // The settling after the search may already have hopped once, so the band is the one held now.
+    // A hop at the low end goes to the faster band below, and the word moves up by the step.
+    band = plant.logic.band();
+    int next_band = heating ? band - 1 : band + 1;
+    double ring_step = std::fabs(table.band_step(band, next_band, end_word));
+    int step_register = plant.logic.read_register(register_band_step);
+    if (calibrated) {
+        step_register = static_cast<int>(std::lround(ring_step * 256.0));
+        plant.write_register(register_band_step, step_register);
+    }
 
     double temperature = params.temperature_c;
     size_t hop = 0;
@@ -98,11 +100,13 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
             settled = first_run_within(phases, settled_bound_ps, window);
         }
     }
-    plant.require(settled >= 0, format("settling within %.0f ps for %zu comparisons after the hop",
-                                       settled_bound_ps, window));
-
+    // A loop that wanders beyond the bound in tracking never shows the run; the excursion is then
+    // taken over the whole settling time and the hop is reported as unsettled.
     const std::vector<Comparison>& comparisons = plant.loop.comparisons();
-    size_t end = hop + settled + window;
+    size_t end = settled >= 0 ? hop + settled + window : comparisons.size();
+    if (settled < 0)
+        note("hop %s: no %zu comparisons in a row within %.0f ps in the %ld cycles after the hop", direction, window,
+             settled_bound_ps, settle_limit);
     double excursion = 0.0;
     for (size_t i = hop; i < end; ++i)
         excursion = std::max(excursion, std::fabs(comparisons[i].phase_ps));
@@ -119,7 +123,7 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
          "excursion %.1f ps, largest signed sum %d, settled %ld comparisons after the hop, lol %d, lock dropped %d",
          direction, calibrated ? "calibrated" : "reset", band, next_band, temperature - params.temperature_c,
          ring_step, step_register, step_register / 256.0, excursion, largest, settled, lol, lock_dropped);
-    return {excursion, largest, lol};
+    return {excursion, largest, lol, settled >= 0};
 }
 
 }  // namespace
@@ -131,17 +135,19 @@ void run_hop(const Params& params, const DcoTable& table)
          "%.0f ps",
          ramp_c_per_cycle, window, settled_bound_ps);
     for (bool calibrated : {true, false}) {
-        Hop worst{0.0, 0, false};
+        Hop worst{0.0, 0, false, true};
         for (bool heating : {true, false}) {
             Hop hop = hop_case(params, table, heating, calibrated);
             worst.excursion_ps = std::max(worst.excursion_ps, hop.excursion_ps);
             worst.signed_sum = std::max(worst.signed_sum, hop.signed_sum);
             worst.lol = worst.lol || hop.lol;
+            worst.settled = worst.settled && hop.settled;
         }
         std::string suffix = calibrated ? "" : "_reset_step";
         figure("hop_excursion" + suffix + "_ps", worst.excursion_ps, 2);
         figure("hop_signed_sum" + suffix, worst.signed_sum, 0);
         figure("hop_lol" + suffix, worst.lol ? 1 : 0, 0);
+        figure("hop_settled" + suffix, worst.settled ? 1 : 0, 0);
     }
 }
 

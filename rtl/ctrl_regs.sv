@@ -47,12 +47,14 @@ module ctrl_regs #(
   // appear in almost every acquisition window at lock, so the handover allows a boost of
   // 4. The tracking gear can hold one sign for a whole window while it wanders, so loss
   // of lock takes two windows beyond 248, which a frequency error always gives. The cal
-  // target holds beta near 4 at that walk. Fine LSB figures are in units of 2^-8 LSB.
+  // target of 118 equal decisions a window is the loop model's: with the DCO noise fitted at
+  // tt, ss and ff it gives the widest tracking bandwidth that the model found (1.4 to 1.8 MHz
+  // at tt and ff), where 216 held beta at 1. Fine LSB figures are in units of 2^-8 LSB.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio          <= 5'd16;
       beta           <= 4'd4;
-      cal_target     <= 9'd216;
+      cal_target     <= 9'd118;
       handover_limit <= 9'd32;
       boost_limit    <= 3'd2;
       lol_limit      <= 9'd248;

@@ -998,6 +998,9 @@ void check_gain_cal() {
     loop.release();
     loop.run_cycles(3);
     loop.write_register(0x1, beta);
+    // The harness's DCO walks 0.5 ps a cycle, for which 216 equal decisions a window hold beta
+    // at 3 to 6. The reset value is the loop model's, for the fitted DCO noise.
+    loop.write_register(0x2, 216);
     bool locked = wait_lock(loop, 6000);
     int start = loop.logic().beta();
     loop.run_cycles(200000);

@@ -41,7 +41,7 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 |---|---|---|---|---|
 | 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M |
 | 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, the calibration's start value |
-| 0x2 | CAL_TARGET | 8:0 | 216 | Equal consecutive decisions per 256 that the gain calibration holds, within 8 |
+| 0x2 | CAL_TARGET | 8:0 | 118 | Equal consecutive decisions per 256 that the gain calibration holds, within 8. The reset value comes from the loop model's gains and transfer runs at tt, ss and ff |
 | 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
 | | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
 | 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
