@@ -5,7 +5,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD    := build
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all tools test loop step-compare frequency-step record-frequency-step record-loop check plots clean model model-test
+.PHONY: all tools test loop step-compare frequency-step record-frequency-step record-loop record-model gains check plots clean model model-test
 
 all: tools rtl model
 
@@ -117,11 +117,32 @@ LOCK_RECORD := doc/runs/acquisition/tt.csv doc/runs/acquisition/ss.csv doc/runs/
 TUNING := $(BUILD)/signoff/sistel.sim.dco/spec/dco
 TUNING_TABLES := $(TUNING)/tt/tuning.txt $(TUNING)/ss/tuning.txt $(TUNING)/ff/tuning.txt
 
-plots: doc/plots/lock.png doc/plots/tuning.png
+plots: doc/plots/lock.png doc/plots/tuning.png doc/plots/phase_noise.png doc/plots/transfer.png
 
 record-loop:
 	@for corner in tt ss ff; do \
 	  cp $(BUILD)/loop/$$corner/spec/loop/$$corner/phase_error.csv doc/runs/acquisition/$$corner.csv || exit 1; done
+
+# The model plots take the model bench's tables of the sign-off run recorded in doc/runs/model:
+# phase noise by source at ss, the worst corner for jitter, and the transfer of each gear at tt.
+doc/plots/phase_noise.png: doc/runs/model/ss/jitter_psd.txt doc/plots/phase_noise.gp
+	gnuplot -e "table='< grep -v ^# $<'; corner='ss'; out='$@'" doc/plots/phase_noise.gp
+
+doc/plots/transfer.png: doc/runs/model/tt/transfer.txt doc/plots/transfer.gp
+	gnuplot -e "table='< grep -v ^# $<'; corner='tt'; out='$@'" doc/plots/transfer.gp
+
+# The model bench's parameter files and tables of the last make check, into doc/runs/model
+MODEL_RUNS := $(BUILD)/signoff/sistel/spec/model
+record-model:
+	@for corner in tt ss ff; do mkdir -p doc/runs/model/$$corner && \
+	  cp $(MODEL_RUNS)/$$corner/model_params.txt $(MODEL_RUNS)/$$corner/model_tables/jitter_psd.txt \
+	     $(MODEL_RUNS)/$$corner/model_tables/transfer.txt doc/runs/model/$$corner/ || exit 1; done
+
+# The tracking gear at fixed beta with the calibration off, which sets CAL_TARGET, on the model
+# bench's parameter file at one corner (make gains CORNER=ss)
+MODEL_PARAMS ?= $(MODEL_RUNS)/$(CORNER)/model_params.txt
+gains: model
+	$(MODEL_PROGRAM) gains --params $(MODEL_PARAMS) --table $(BUILD)/gains_$(CORNER).txt
 
 doc/plots/lock.png: $(LOCK_RECORD) doc/plots/lock.gp
 	gnuplot -e "dir='doc/runs/acquisition'; out='$@'" doc/plots/lock.gp

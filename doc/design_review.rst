@@ -26,8 +26,8 @@ exists in the project yet.
      - Loop bench: step run from 20 ps late with the boost free (60 cycles, every block on transistors) in
        CI, the acquisition from 200 ps by make loop; RTL loop harness; later the model's relock rows and
        the logic bench's wake case.
-     - loop runs and harness: yes (the harness misses 155 cycles from 2 ns, a listed miss). Model and
-       logic bench: no
+     - loop runs, harness and model relock rows: yes (the harness misses 155 cycles from 2 ns, a listed
+       miss; relock misses 200 cycles at tt and ff, listed with its attempts). Logic bench: no
    * - 2
      - The DCO range has no corner margin: 28 to 42 ps stage delay gives 4.46 to 2.98 GHz, and 31 steps of
        2.5 to 3.8 % cannot span 1.5 to 1.
@@ -41,8 +41,9 @@ exists in the project yet.
        10 MHz, and one 30 ppm prop unit is too coarse to trim it.
      - blocker
      - Prop bank of 7.5 ppm units, tracking beta in a register, and a background gain calibration.
-     - Model rows tracking_bandwidth at each corner; logic bench gain calibration from beta 1 and 8.
-     - no
+     - Model rows tracking_bandwidth at each corner, and the model's gains run at fixed beta that set
+       CAL_TARGET; logic bench gain calibration from beta 1 and 8.
+     - model: yes (the low bound is missed at every corner, listed with three attempts). Logic bench: no
    * - 4
      - Lock and loss-of-lock thresholds assume short runs of equal decisions, so lock is never declared and
        loss of lock fires in steady lock.
@@ -50,13 +51,14 @@ exists in the project yet.
      - Lock on the signed sum over 256 cycles, loss of lock on that sum or on integral excursion,
        thresholds in registers set from the model with noise on.
      - Model: no false loss of lock in 100,000 noisy cycles; logic bench lock and loss-of-lock cases.
-     - RTL harness (no false loss of lock in 4 million cycles at each N): yes. Model and logic bench: no
+     - RTL harness (no false loss of lock in 4 million cycles at each N) and the model's row
+       model_false_lol (100,000 noisy cycles at each corner): yes. Logic bench: no
    * - 5
      - The acquisition gear at lock exceeds 25 MHz (27 to 41 MHz with 4 units and 2^-6).
      - serious
      - Acquisition base 0.24 ps (8 prop LSB) and 2^-9.
      - Model row gear_bandwidth.
-     - no (the RTL carries the fixed steps)
+     - yes
    * - 6
      - The integral word cannot cross from REF to CKD4 each cycle. At N = 12 a torn capture can jump
        63 LSB.
@@ -72,14 +74,16 @@ exists in the project yet.
      - Ring stops in a defined state, DCO_EN and both divider resets release on one REF edge, counter
        preset absorbs the measured latency.
      - Divider bench with the preset DIV_P; model bench transistor wake run at each corner.
-     - divider bench and RTL harness wake cases: yes. Model wake run: no
+     - divider bench, RTL harness wake cases and the model bench's wake runs: yes. The wake runs set
+       WAKE_PRESET's reset value to 10
    * - 8
      - The end band can livelock: N = 18 at ss re-searches forever and never sets cal_fail.
      - serious
      - Range figures defined 8 LSB inside the fine code's end with prop idle; a re-search returning the
        same end band sets cal_fail.
      - DCO output rows; logic bench unreachable target; model cold start at N = 12 and 18 at ss and ff.
-     - DCO rows and RTL harness unreachable target: yes. Logic bench and model: no
+     - DCO rows, RTL harness unreachable target and the model's cold start at N = 16: yes. Cold start at
+       N = 12 and 18 and the logic bench: no
    * - 9
      - Lock monitors run through standby: loss of lock fires within 128 ns and a re-search overwrites the
        frozen band.
@@ -94,8 +98,9 @@ exists in the project yet.
      - A separate 100-cycle step run started in lock, and a lock run of 150 cycles with the fixed gear.
      - Loop bench: one step run a corner with every block on transistors, from the tuned word with REF
        20 ps late and the boost free, 60 cycles, which gives the lock rows and the transistor side of the
-       step; make loop runs the lock run of 150 cycles from 200 ps. The model's side comes with the model.
-     - lock runs and transistor step: yes. Model's step: no
+       step; make loop runs the lock run of 150 cycles from 200 ps. The model, fitted from the bench's own
+       runs, repeats the step with its noise off.
+     - yes
    * - 11
      - Quadrature misses under per-device mismatch: about 3.5 ps at the worst of 20 seeds.
      - serious
@@ -214,15 +219,16 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
      - Re-centring at standby entry by one band step when either side holds less than a 10 C drift plus
        0.6 %; relock rows from the worst held code the rule allows.
      - RTL harness re-centring case; model relock rows from the worst held code.
-     - harness: yes. Model: no
+     - yes
    * - 24
      - The model-agreement row passes with the proportional gain wrong by a factor of 2, since with the
        boost active its fixed doubling counts dominate the settling time.
      - serious
      - Step runs with the boost held at 1, and the two phase-error curves compared cycle by cycle within
        20 % of the step.
-     - loop bench step run and the model's step response.
-     - no (listed in signoff/pending)
+     - loop bench step run and the model's step response (rows model_agreement and
+       model_agreement_curves).
+     - yes
    * - 25
      - A code that the standby rule accepts cannot relock: at ff and N = 12 a held code 18 LSB from its
        end pins at 0 while unwinding the boost's overshoot.
@@ -230,7 +236,7 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
      - Fine span of at least 3.5 band steps, re-centring threshold a 10 C drift plus 0.6 %, LSB at most
        0.25 %.
      - dco bench prints fine_span_steps_min and fine_lsb_max_pct; model relock rows at N = 12 at ff.
-     - dco bench: yes (both figures short of the plan, listed). Model: no
+     - yes (the dco figures are short of the plan and the relock rows miss at ff, both listed)
    * - 26
      - A band step read from 32-cycle counts is 1 to 3 counts at N = 12, so a re-centred code can land
        0.84 % off.
@@ -257,15 +263,15 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
      - minor
      - Wake error budgeted at half a DCO period; the model relocks from the measured wake error.
      - divider bench first count with the preset; model bench wake run.
-     - divider bench: yes. Model wake run: no
+     - yes (the wake runs give 13 to 95 ps with the preset at 10)
 
 Third round, after the corners
 ------------------------------
 
 Every block had met its corner rows when the third round was held. The netlists, benches, logic and
 tests were read, held-out runs were made on each block and on the whole loop at three corners, and a
-clean clone's CI was timed. The rows below are the findings whose fix is in place; the others of this
-round come with the circuit repairs, the model and the logic bench.
+clean clone's CI was timed. The rows below are the findings whose fix or covering run is in place; the
+others of this round come with the circuit repairs and the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +283,23 @@ round come with the circuit repairs, the model and the logic bench.
      - Fix
      - Test or run
      - Exists
+   * - 31
+     - The band-step register holds 18.3 fine LSB while the ring's step as a hop sees it is 16.2 to 17.8,
+       so every hop lands 0.05 to 0.21 % off, beyond the tracking gear's reach.
+     - serious
+     - The loop measures its own band step (the logic's calibration hop, still to come); the model takes
+       the ring's step from the transistor table at each corner.
+     - Model hop run with the ring's own step and with the reset value: 8.2, 18.8 and 6.2 ps of excursion
+       at tt, ss and ff against 2155 to 3973 ps and a loss of lock with 18.3.
+     - model: yes. Calibration in the logic: no
+   * - 45
+     - A hop in lock can fire loss of lock, since the signed sum of a calibrated hop reaches 150 to 162 at
+       ff in a recurrence.
+     - serious
+     - The loss-of-lock test rests after a hop for a count from the model, and the lock flag stays up.
+     - Model hop run: largest signed sum 106, 140 and 186 at tt, ss and ff with the ring's own step, no
+       loss of lock; logic bench drift beyond one band.
+     - model: yes. The rest after a hop and the logic bench: no
    * - 39
      - The doubled-wire study would leave out the detector's own nets, since UP, DN, REF and FB stayed at
        a fixed 1 fF.
@@ -323,9 +346,10 @@ round come with the circuit repairs, the model and the logic bench.
      - serious
      - The step run frees the boost and runs a fixed count of reference cycles; the frequency step of 0.5
        fine LSB at ff is a recorded make target.
-     - Loop bench step run at three corners (transistor side); the model's side and the frequency step
-       come with the model.
-     - transistor side: yes. Model side and frequency step: no
+     - Loop bench step run at three corners, with the model fitted from the bench's own runs beside it
+       (model_agreement and model_agreement_curves); make frequency-step at ff, recorded in
+       doc/runs/frequency_step with the model's answer.
+     - yes
    * - 48
      - The CI budget left out what the faults and silicon-true matching cost.
      - serious

@@ -109,3 +109,15 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The step run at a 3 ps step parted from the 2 ps run by up to 3.08 ps at tt, 1.34 ps at ss and 1.07 ps at ff over its first 20 cycles, against the 0.2 ps that would have allowed 3 ps | trap at 3 ps moves the ring's frequency, so the same tuning ends at another word (fine 23.77 against 24.12 at tt, about 700 ppm) and the two runs see different frequency errors from the first cycle, which the boost's decision counts then amplify | Every run with the ring on transistors keeps the 2 ps step. The curves are in doc/runs/step_compare (`make step-compare`) |
 | With eight benches running, a transistor reference cycle of the loop cost 36 to 45 CPU s at 2 ps, against 28 to 36 s with the machine partly idle, and an 80-cycle step run with its tuning would have taken about 60 CPU minutes at ff | The eight ngspice runs share the processor's caches and memory bandwidth | The step run holds 60 cycles (settled within 10 ps by cycle 18 in the 20-cycle runs), and the tuning is two short runs and a probe that stops 4.5 ns after the release |
 | The loop measurement printed 3997 ps for a missing FB edge and a ratio of 16.5 for a missing REF edge, and read a row cut inside its last field as a shorter number | Each REF edge took the nearest FB edge, whichever cycle it belonged to, the ratio's window was counted in REF edges, and any number was accepted | Every REF edge needs exactly one FB edge within half a reference period, REF must keep one period within 1 %, and every value must be written as wrdata writes it, with the file's last line ended |
+
+## Loop model
+
+The figures in this section come from the loop model (model/) fitted by the model bench at each corner,
+unless a transistor run is named.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| After a wake the first comparison came 1.44 to 1.59 ns late at every corner, and LATE read 1 on all three comparisons of both wake runs (model bench, transistors) | WAKE_PRESET's reset value was 0, so the first FB edge fell before PFD_RST released and the detector compared the next one | Reset value 10, from the same runs: the first comparison now lands 13 to 95 ps from REF |
+| The tracking gear's bandwidth was 0.70 MHz at tt against 3 to 5 MHz | The gain calibration's target of 216 equal decisions a window was set for the RTL harness's 0.5 ps walk, and with the fitted DCO noise it pinned beta at 1 | Target 118 from the model's gains run: 1.85, 0.63 and 1.42 MHz at tt, ss and ff. Open: the calibrated beta settles at 2 to 5, below the 4 to 8 that give 3 to 4 MHz at fixed beta, listed in signoff/pending |
+| The hop run stopped at ss ("a hop from band 3 to 2 did not happen") and at ff ("tracking ... before the ramp did not happen") | At ss the ramp's 4 C could not move the word 1.5 LSB, since the drift is only 0.65 % per 10 C, and at ff the settling after the search had already hopped once | The word is brought 2 LSB from its end, the ramp may run 10 C, the run keeps the band that the loop holds before the ramp, and a hop that never settles is reported (hop_settled 0) rather than ending the run |
+| Relock after 10 C of drift takes 207 and 264 cycles at tt and ff, over 200 | At ff the drift is 1.34 % per 10 C and the prop LSB 9.4 ppm, so the acquisition gear's fixed steps need about 40 cycles of boost to pull in the frequency, and the overshoot of about 1.4 ns then takes over 150 cycles to unwind | Open: four boost rules were run (listed in signoff/pending) and none meets ff |
