@@ -15,15 +15,25 @@ MEAS_HEADERS := $(wildcard meas/*.hpp)
 MEAS_TOOLS   := $(patsubst meas/tools/%.cpp,$(BUILD)/meas/%,$(wildcard meas/tools/*.cpp))
 MEAS_TESTS   := $(patsubst tests/meas/%.cpp,$(BUILD)/meas/%,$(wildcard tests/meas/*.cpp))
 
+MEAS_ARCHIVE := $(BUILD)/meas/lib/libmeas.a
+
 tools: $(MEAS_TOOLS) $(MEAS_TESTS)
 
-$(BUILD)/meas/%: meas/tools/%.cpp $(MEAS_LIB) $(MEAS_HEADERS)
+# the library is compiled once into an archive, which every program links
+$(BUILD)/meas/lib/%.o: meas/%.cpp $(MEAS_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_LIB)
+	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-$(BUILD)/meas/test_%: tests/meas/test_%.cpp tests/meas/expect.hpp $(MEAS_LIB) $(MEAS_HEADERS)
+$(MEAS_ARCHIVE): $(patsubst meas/%.cpp,$(BUILD)/meas/lib/%.o,$(MEAS_LIB))
+	ar rcs $@ $^
+
+$(BUILD)/meas/%: meas/tools/%.cpp $(MEAS_ARCHIVE) $(MEAS_HEADERS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_LIB)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_ARCHIVE)
+
+$(BUILD)/meas/test_%: tests/meas/test_%.cpp tests/meas/expect.hpp $(MEAS_ARCHIVE) $(MEAS_HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -o $@ $< $(MEAS_ARCHIVE)
 
 # logic
 include mk/rtl.mk
