@@ -126,7 +126,7 @@ tuning_run() {
             for (s = 1; s <= n; s++) {
                 level = (kind == "band") ? bit(band[s], k) : (kind == "prop") ? bit(prop[s], k) : (k < fine[s]) ? 1 : 0
                 if (s == 1) line = line "0 " level * vdd
-                else if (level != last) line = line sprintf(" %.6e %g %.6e %g", start[s] - 20e-12, last * vdd, start[s], level * vdd)
+                else if (level != last) line = line sprintf(" %.6e %g %.6e %g", start[s] - 60e-12, last * vdd, start[s], level * vdd)
                 last = level
             }
             print line ")"
@@ -146,7 +146,18 @@ tuning_run() {
         echo "Vdiv_s0 DIV_S0 0 $(level $(( div_s & 1 )))"
         echo "Vdiv_s1 DIV_S1 0 $(level $(( (div_s >> 1) & 1 )))"
     } > tune_params.spice
-    ngspice_run "$root/benches/loop_tune.sp" "tune_$name.log"
+    # A code edge can meet one of the ring's edges and stop the run with "timestep too small" (once,
+    # at ss, on a prop edge). Such a run is repeated once at a 1.5 ps step, which moves the ring's
+    # frequency by a few tens of ppm against the loop run's 2 ps.
+    if ! (ngspice_run "$root/benches/loop_tune.sp" "tune_$name.log") 2> "tune_${name}_error.txt"; then
+        grep -q -i "timestep too small" "tune_$name.log" || { cat "tune_${name}_error.txt" >&2; exit 1; }
+        mv "tune_$name.log" "tune_${name}_stopped.log"
+        sed -i "s/max_step=$max_step /max_step=1.5p /" tune_params.spice
+        grep -q "max_step=1.5p " tune_params.spice || { echo "loop: cannot set the repeat's step" >&2; exit 1; }
+        progress "tuning run $name stopped (timestep too small); repeated at a 1.5 ps step"
+        echo "# tuning run $name stopped with timestep too small and was repeated at a 1.5 ps step" >&2
+        ngspice_run "$root/benches/loop_tune.sp" "tune_$name.log"
+    fi
     mv tune.txt "tune_$name.txt"
     "$looptune" frequencies "tune_$name.txt" "windows_$name.txt" --vdd "$vdd" > "points_$name.txt"
     progress "tuning run $name: $(tr '\n' ';' < "points_$name.txt")"

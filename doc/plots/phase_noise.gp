@@ -3,7 +3,7 @@
 set terminal pngcairo size 640,400 font "sans,9" noenhanced
 set output out
 set logscale x
-set format x "%.0e"
+set xtics ("10 kHz" 1e4, "100 kHz" 1e5, "1 MHz" 1e6, "10 MHz" 1e7, "100 MHz" 1e8)
 set xlabel "offset from the carrier (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set grid

@@ -3,14 +3,14 @@
 set terminal pngcairo size 640,360 font "sans,9" noenhanced
 set output out
 set logscale x
-set format x "%.0e"
 set xlabel "reference phase modulation (Hz)"
 set ylabel "|H| (dB)"
 set grid
 set key bottom left
 set title "Jitter transfer, N = 16 at ".corner.", loop model with every noise on"
 set xrange [3e5:5e7]
-set yrange [-40:10]
+set xtics ("0.5 MHz" 5e5, "1 MHz" 1e6, "2 MHz" 2e6, "5 MHz" 5e6, "10 MHz" 1e7, "20 MHz" 2e7)
+set yrange [-15:5]
 set arrow from 3e5,-3 to 5e7,-3 nohead dashtype 2 linecolor rgb "gray40"
 plot table using 1:(20*log10($2)) with linespoints pointtype 7 pointsize 0.5 title "tracking", \
      table using 1:(20*log10($3)) with linespoints pointtype 5 pointsize 0.5 title "acquisition"
