@@ -113,20 +113,20 @@ level() { if [ "$1" -ne 0 ]; then echo "{vdd}"; else echo 0; fi; }
 # seconds, at least the given periods, with the prop code of the same row of prop codes (16, idle,
 # where none is given). Leaves points_NAME.txt with "band fine f_ghz" rows.
 tuning_run() {
-    local name=$1 schedule=$2 start=$3 props=${4:-}
+    local name=$1 schedule=$2 start=$3 props=${4:-} edge=${5:-60e-12}
     awk -v start="$start" '
         {
             printf "%d %d %.6e %.6e %d\n", $1, $2, start + $3, start + $3 + $4, $5
             start += $3 + $4
         }' "$schedule" > "windows_$name.txt"
-    awk -v vdd="$vdd" -v props="$props" '
+    awk -v vdd="$vdd" -v props="$props" -v edge="$edge" '
         function bit(value, k) { return int(value / 2 ^ k) % 2 }
         function source(name, node, kind, k,    line, s, last, level) {
             line = "V" name " " node " 0 pwl("
             for (s = 1; s <= n; s++) {
                 level = (kind == "band") ? bit(band[s], k) : (kind == "prop") ? bit(prop[s], k) : (k < fine[s]) ? 1 : 0
                 if (s == 1) line = line "0 " level * vdd
-                else if (level != last) line = line sprintf(" %.6e %g %.6e %g", start[s] - 60e-12, last * vdd, start[s], level * vdd)
+                else if (level != last) line = line sprintf(" %.6e %g %.6e %g", start[s] - edge, last * vdd, start[s], level * vdd)
                 last = level
             }
             print line ")"
@@ -146,17 +146,17 @@ tuning_run() {
         echo "Vdiv_s0 DIV_S0 0 $(level $(( div_s & 1 )))"
         echo "Vdiv_s1 DIV_S1 0 $(level $(( (div_s >> 1) & 1 )))"
     } > tune_params.spice
-    # A code edge can meet one of the ring's edges and stop the run with "timestep too small" (once,
-    # at ss, on a prop edge). Such a run is repeated once at a 1.5 ps step, which moves the ring's
-    # frequency by a few tens of ppm against the loop run's 2 ps.
+    # A code edge can meet one of the ring's edges and stop the run with "timestep too small" (at ss
+    # on a 20 ps prop edge, at tt on a 60 ps one). Such a run is repeated once with 20 ps edges in
+    # place of 60 ps, at the same step, since the step sets the ring's frequency.
     if ! (ngspice_run "$root/benches/loop_tune.sp" "tune_$name.log") 2> "tune_${name}_error.txt"; then
-        grep -q -i "timestep too small" "tune_$name.log" || { cat "tune_${name}_error.txt" >&2; exit 1; }
+        grep -q -i "timestep too small" "tune_$name.log" && [ "$edge" != 20e-12 ] ||
+            { cat "tune_${name}_error.txt" >&2; exit 1; }
         mv "tune_$name.log" "tune_${name}_stopped.log"
-        sed -i "s/max_step=$max_step /max_step=1.5p /" tune_params.spice
-        grep -q "max_step=1.5p " tune_params.spice || { echo "loop: cannot set the repeat's step" >&2; exit 1; }
-        progress "tuning run $name stopped (timestep too small); repeated at a 1.5 ps step"
-        echo "# tuning run $name stopped with timestep too small and was repeated at a 1.5 ps step" >&2
-        ngspice_run "$root/benches/loop_tune.sp" "tune_$name.log"
+        progress "tuning run $name stopped (timestep too small); repeated with 20 ps code edges"
+        echo "# tuning run $name stopped with timestep too small and was repeated with 20 ps code edges" >&2
+        tuning_run "$name" "$schedule" "$start" "$props" 20e-12
+        return
     fi
     mv tune.txt "tune_$name.txt"
     "$looptune" frequencies "tune_$name.txt" "windows_$name.txt" --vdd "$vdd" > "points_$name.txt"
