@@ -56,44 +56,82 @@ source column says otherwise.
 | quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
 | duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
 | duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
-| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.09 | 3.70 | 7.63 | loop: step run, every block on transistors |
-| lock_ratio, same window | 15.99 to 16.01 | 15.99975 | 15.99988 | 16.00098 | loop, step run |
+| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.65 | 2.18 | 2.84 | loop: step run, every block on transistors |
+| lock_ratio, same window | 15.99 to 16.01 | 15.99986 | 15.99978 | 16.00050 | loop, step run |
 | power, locked core, same window | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, step run |
-| reference_spur (stretch), same window | at most -35 dBc | -65.9 | -77.0 | -59.9 | loop, step run |
+| reference_spur (stretch), same window | at most -35 dBc | -66.8 | -70.5 | -65.3 | loop, step run |
+| model_agreement, settling within 5 ps, model against transistors | at most 20 % | 4.17 | 58.82 | 11.11 | loop: step run and the model fitted from the bench's own runs (missed at ss, listed) |
+| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 12.66 | 21.50 | 22.36 | loop, as above (missed at ss and ff, listed) |
+| relock_heating, worst of N = 12, 16, 18 | at most 200 cycles | 207 | 97 | 264 | model (missed at tt and ff, listed) |
+| relock_cooling, same | at most 200 cycles | 200 | 115 | 259 | model (missed at ff, listed) |
+| jitter, 10 kHz to 100 MHz with dither (estimate from the ISF and .noise) | at most 4 ps | 1.355 | 2.873 | 1.496 | model |
+| jitter_stretch | at most 3 ps | 1.355 | 2.873 | 1.496 | model |
+| tracking_bandwidth_low / _high, N = 16 | 3 to 5 MHz | 1.849 MHz | 0.631 MHz | 1.420 MHz | model (the low bound is missed, listed) |
+| gear_bandwidth, widest gear at lock | at most 25 MHz | 12.205 MHz | 6.686 MHz | 2.567 MHz | model (the acquisition gear) |
+| cold_start (stretch, no limit), N = 16 | | 4.592 us | 4.616 us | 4.592 us | model |
+| model_false_lol (the project's row), 100,000 noisy cycles | 0 | 0 | 0 | 0 | model |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
-| relock, jitter, bandwidths, cold start, model agreement | | not built | | | model rows, listed in signoff/pending |
 | logic_bench, logic_routing, setup and hold slack | | not built | | | logic bench and flow, listed |
 
 The loop bench closes the whole loop on transistors at each corner: DCO, output buffers, divider, pfd
-and arbiter as transistors and the logic Verilated in d_cosim. Two short tuning runs on the core find
-the band and fine word for 4 GHz at N = 16. The first reads bands 0, 32 and 63 at fine 8 and 56 and picks
-the band whose code for the target lies nearest mid-scale, and the second reads two codes 12 apart in
-that band after the ring has settled. A probe then finds the first FB edge after the release, and the
-step run starts from the tuned word with REF 20 ps behind it, in the acquisition gear with its boost
-free, for 60 reference cycles. lock, lock_ratio, power and the spur are read over the last 32 cycles, and
-the phase-error curve is written as phase_error.csv. Every run with the ring on transistors takes a
-2 ps maximum step. The model's side of the step (model_agreement) comes with the model.
+and arbiter as transistors and the logic Verilated in d_cosim. The decks take the netlist with identical
+parallel devices merged into one device with their fins summed, which is exact without mismatch and cuts
+the core from about 860 devices to 600 (the dco bench compares the two netlists at tt). Two short tuning
+runs on the core find the band and fine word for 4 GHz at N = 16. The first reads bands 0, 32 and 63 at
+fine 8 and 56 and picks the band whose code for the target lies nearest mid-scale. The second reads two
+codes 12 apart in that band after the ring has settled, and the lower one again with prop 0 and 31. A
+probe then finds the first FB edge after the release and the retimer's latency, and the model bench's
+detector runs give the detector's offset. The step run starts from the tuned word with REF 20 ps behind
+the first FB edge, in the acquisition gear with its boost free, for 60 reference cycles. lock,
+lock_ratio, power and the spur are read over the last 32 cycles, and the phase-error curve is written as
+phase_error.csv. Every run with the ring on transistors takes a 2 ps maximum step.
 
-| Step run (transistors) | tt | ss | ff |
+The loop model is then fitted from the bench's own runs (the four DCO points, the latency and the
+offset, in model_params.txt) and repeats the step run's start with its noise off: the same preset codes,
+the same first phase error and the same count of comparisons. model_agreement compares the cycles from
+which the two curves stay within 5 ps, and the project's own row model_agreement_curves bounds their
+largest difference cycle by cycle at 20 % of the step, which also catches a model with a wrong prop
+gain or a cycle of latency that settles at the same time.
+
+| Step run | tt | ss | ff |
 |---|---|---|---|
-| Band and tuned fine code | 16, 24.11 | 3, 30.64 | 37, 25.59 |
-| Cycle from which the error stays within 5 ps / 10 ps | 21 / 18 | 23 / 16 | 30 / 27 |
-| CPU seconds a reference cycle | 41.1 | 39.4 | 42.8 |
-| CPU minutes of the bench, tuning included | 48.4 | 48.4 | 50.6 |
+| Band and tuned fine code (transistors) | 16, 24.1197 | 3, 30.6456 | 37, 25.6028 |
+| Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 17 / 15 | 27 / 19 |
+| Cycle from which the error stays within 5 ps (model) | 25 | 27 | 30 |
+| Largest difference of the curves, and its cycle | 2.53 ps, cycle 42 | 4.30 ps, cycle 19 | 4.47 ps, cycle 27 |
+| CPU seconds a reference cycle (transistors) | 23.12 | 22.22 | 25.32 |
+| CPU minutes of the bench, tuning and detector runs included | 30.3 | 30.5 | 33.1 |
 
-The step run holds 60 cycles, the least that the plan allows, to keep the bench near its budget of 50
-CPU minutes a corner with every core busy. At ff that leaves little room: the loop overshoots to 10.6 ps
-at cycle 26 and is within 5 ps from cycle 30, so the window of the last 32 cycles (from cycle 28) still
-holds the end of the overshoot and gives 7.63 ps. The bench also took 50.6 CPU minutes there, just over
-its budget. Both are listed in signoff/pending; merging identical parallel devices, as the dco bench
-does, would cut the core by about 30 % and allow 80 cycles.
+The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 30
+to 33 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
+has not been lengthened without a sign-off run that shows it (listed in signoff/pending).
 
 A 3 ps step would cost about a quarter less, but over the first 20 cycles its curve parts from the 2 ps
 run's by up to 3.08 ps at tt, 1.34 ps at ss and 1.07 ps at ff, against the 0.2 ps that would allow it
-(runs with FB 20 ps late, the mirror of today's step).
+(runs with FB 20 ps late, the mirror of today's step, on the netlist before the merge).
 trap at 3 ps moves the ring's frequency by about 700 ppm, so the tuning ends at another word (fine 23.77
 against 24.12 at tt) and the two runs see different frequency errors from the first cycle. The curves
 are in doc/runs/step_compare.
+
+### Frequency step
+
+`make frequency-step` runs the loop bench at ff from the tuned codes with the word 0.5 fine LSB off at
+zero phase, the boost free, for 100 reference cycles, which only the integral path can take up. The
+model, fitted from the same run's tuning, probe and detector runs, repeats it with its noise off. The
+run below was made with the loop bench at commit 01058c7 on transistors, while other runs shared the
+machine, and `make record-frequency-step` copied both curves, the parameter file and the printed figures
+to doc/runs/frequency_step.
+
+| Frequency step at ff, 0.5 fine LSB | Transistors | Model |
+|---|---|---|
+| Largest phase error, and its cycle | 26.3 ps, 21 | 23.9 ps, 21 |
+| Cycle from which the error stays within 5 ps | 42 | 39 |
+| Largest phase error over the last 32 of 100 cycles | 2.03 ps | 2.04 ps |
+
+The two agree on the peak and the settling time within 10 %, so the model's integral gain holds. They
+part by up to 15.0 ps at cycle 34, because the transistor run swings back through zero two cycles later
+than the model (-13.4 ps at cycle 33 against -7.3 ps at cycle 31), which puts the tail's swings out of
+step.
 
 ### Large acquisition
 
@@ -113,6 +151,65 @@ committed here, on transistors, while other runs shared the machine, and their c
 | CPU minutes, tuning included | 97.2 | 93.8 | 102.7 |
 
 ![Lock transients of make loop at three corners](doc/plots/lock.png)
+
+### Loop model
+
+The loop model (model/, described in model/README.md) is event-driven C++ around the same Verilated
+pll_ctrl that ngspice runs. Between REF, CKD4 and FB edges it advances the DCO's phase from a table of
+f over band, fine and prop codes and temperature, and adds the DCO's white and flicker FM and the
+reference's jitter with fixed seeds. Every analog figure comes from a parameter file that the model
+bench fits at the corner from its own transistor runs: a coarse run over every eighth band, the bands
+around the codes for N = 12, 16 and 18 at fine 8, 32 and 56 with prop 0 and 31, the same codes at the
+corner's temperature plus and minus 10 C, the divider's and CKD4's latency, the detector's offset,
+window and delay from an idle detector, a wake from standby with the ring 10 C fast and 10 C slow, the
+impulse sensitivity of a ring node from 16 pairs of charge kicks in one transient, and .noise (sparse
+solver) at nine bias points of the cycle. The parameter files of the sign-off run are in
+doc/runs/model. Jitter and phase noise are estimates from the impulse sensitivity and .noise, since
+ngspice's devices are silent in transient. The detector's and divider's own jitter are not simulated
+yet and are taken as zero, and the reference is an assumed 0.2 ps rms white source (listed).
+
+| Model bench (the model fitted at the corner) | tt | ss | ff |
+|---|---|---|---|
+| L(1 MHz) of the free ring at 4 GHz, white / flicker part (transistors, ISF and .noise) | -89.1 dBc/Hz (-90.3 / -95.2) | -86.4 dBc/Hz (-87.1 / -94.4) | -91.4 dBc/Hz (-93.2 / -96.2) |
+| Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.020, 0.932, 0.779, 0.250 ps | 1.494, 1.461, 0.258, 0.243 ps | 0.696, 1.332, 0.538, 0.523 ps |
+| Acquisition / tracking gear bandwidth | 12.205 / 1.849 MHz | 6.686 / 0.631 MHz | 2.567 / 1.420 MHz |
+| First comparison after a wake, ring fast / slow (transistors, WAKE_PRESET 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
+| Band hop in lock with the ring's own step: excursion, largest signed sum | 8.16 ps, 106 | 18.81 ps, 140 | 6.20 ps, 186 |
+| Band hop with BAND_STEP at its reset value 18.3 | 3972.87 ps, loss of lock | 2155.00 ps, loss of lock | 3842.98 ps, loss of lock |
+| Largest signed sum of 256 in 100,000 cycles of tracking | 124 | 98 | 158 |
+| CPU minutes of the bench | 14.3 | 13.2 | 15.2 |
+
+Relock starts from the worst held code that the standby rule allows, locked in tracking with every
+noise on, enters standby through the logic's own sequence, applies 10 C to the table's temperature fit
+and wakes with the wake run's first phase error. It counts the cycles from the wake until 256
+comparisons in a row lie within 10 ps, worst of N = 12, 16 and 18 and three seeds. It misses 200 cycles
+at tt (207 after heating) and at ff: the ring drifts most there (1.34 % per 10 C) and its prop LSB is smallest (9.4 ppm), so the
+acquisition gear's fixed steps take longest to pull the frequency in, and the boost's overshoot of about
+1.4 ns then takes over 150 cycles to unwind. Four boost rules were run and none meets ff (signoff/pending).
+
+The tracking bandwidth misses its 3 MHz bound at every corner. With the gain calibration off, beta 4 to 8
+gives about 3 to 4 MHz at tt and ff (`make gains`), but the calibration cannot hold beta there: its count
+of equal decisions moves by only about 4 a window for each step of beta, while single windows spread by
+over 100 in tracking, so beta walks between 2 and 9. The widest gear, acquisition at lock, stays far
+below 25 MHz. With the ring's own step a band hop in lock keeps the phase within 19 ps and the lock flag
+up, while the register's reset value of 18.3 LSB throws the phase 2 to 4 ns and loses lock, which is why
+the loop must measure its own band step (the logic's band-step calibration, not built yet).
+
+The jitter figure of merit at the worst corner for jitter, ss, is -233.6 dB, from the model's
+2.873 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
+
+![Phase noise by source at ss](doc/plots/phase_noise.png)
+
+![Jitter transfer of each gear at tt](doc/plots/transfer.png)
+
+Registers set from model runs with every noise on:
+
+| Register | Reset value | Run that set it |
+|---|---|---|
+| WAKE_PRESET | 10 | the model bench's wake runs: with 0 the first comparison came 1.44 to 1.59 ns late at every corner; with 10 it lands within 94 ps from REF |
+| CAL_TARGET | 118 | `make gains` at tt, ss and ff (beta 1 to 15 with the calibration off) and the transfer runs with 216, 125 and 118 (signoff/pending) |
+| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 124, 98, 158 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
+| HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 4.616 us |
 
 The benches print more figures than the rows hold. These come from the same run, on transistors.
 
@@ -153,7 +250,12 @@ make check                     # unit tests, then the whole sign-off, then the o
 make loop CORNER=tt            # large acquisition on transistors at one corner, progress every 30 s
 make step-compare CORNER=tt STEP=3p   # the step run's first 20 cycles at another time step
 make record-loop               # copies the three make loop curves into doc/runs/acquisition
-make plots                     # tuning curves and lock transients (needs gnuplot)
+make frequency-step            # the frequency step on transistors at ff, with the model beside it
+make record-frequency-step     # copies its curves and figures into doc/runs/frequency_step
+make model                     # the loop model, build/model/sistel_model, and its tests
+make gains CORNER=ss           # the tracking gear at fixed beta, on the model bench's parameter file
+make record-model              # copies the model bench's parameter files and tables into doc/runs/model
+make plots                     # tuning curves, lock transients, phase noise and jitter transfer (needs gnuplot)
 ```
 
 `make check` is the test command that CI runs (`.ci/run`), after installing what it uses. `make loop`
@@ -172,29 +274,29 @@ the typical, slow and fast corners and holds each figure to the specification. O
 ## Run time
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit 2261614 with an empty HOME: 52.4 minutes from start to verdict, SIGNOFF OPEN with exit 0.
+commit db48ca5 with an empty HOME: 37.4 minutes from start to verdict, SIGNOFF FAIL with exit 1. The
+model's agreement with the transistors missed at ss (model_agreement 58.8 %, curves 21.5 %) and at ff
+(curves 22.4 %), rows that were not listed as open, and every other item passed or was listed. Both rows
+are now listed in signoff/pending, and the whole run has not been repeated with that list.
 `signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
-rows, so the three loop corners start first and set the end, while the other benches share the
-remaining five cores. Every bench runs one ngspice at a time. CPU time per time point is 20 to 40 %
-higher with every core busy than on a partly idle machine.
+rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
+runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
+partly idle machine.
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 48.4 / 48.4 / 50.6 | 48.4 / 48.4 / 50.6 |
-| dco | 60 | 15.2 / 17.0 / 17.1 | 14.1 / 16.0 / 15.9 |
-| divider | 25 | 7.4 / 7.0 / 9.6 | 7.3 / 7.0 / 9.6 |
-| detector | 30 | 6.9 / 6.1 / 9.6 | 6.9 / 6.1 / 9.5 |
-| offset | 30 | 9.8 / 9.8 / 9.6 | 9.4 / 9.3 / 9.1 |
-| phases | 30 | 10.5 / 9.1 / 9.5 | 8.9 / 8.5 / 9.4 |
+| loop | 110 | 32.9 / 30.5 / 33.1 | 30.3 / 30.5 / 33.1 |
+| model | 40 | 14.7 / 13.6 / 15.6 | 14.3 / 13.2 / 15.2 |
+| dco | 60 | 13.2 / 14.7 / 12.5 | 13.12 / 14.67 / 12.47 |
+| divider | 25 | 5.7 / 5.4 / 7.1 | 5.7 / 5.4 / 7.1 |
+| detector | 30 | 5.2 / 4.7 / 6.5 | 5.1 / 4.6 / 6.4 |
+| offset | 30 | 6.3 / 6.5 / 6.1 | 6.1 / 6.2 / 5.9 |
+| phases | 30 | 7.8 / 7.4 / 8.0 | 7.7 / 7.4 / 8.0 |
 | logic | 5 | under 1 | |
-| Whole `.ci/run` | | 52.4 | |
+| Whole `.ci/run` | | 37.4 | |
 
-The dco bench's 16.0 and 15.9 CPU minutes at ss and ff, the divider's 9.6 at ff and the offset bench's
-9.1 to 9.4 are over the plan's budgets of 15, 8 and 8, and are listed in signoff/pending. The commits
-after 2261614 change the measurement library's internals and tests (checked by `make test` and by
-rereading one loop run's tables and the tt dco run's table and readings with the new programs, which
-gave the same figures), the documents and
-the pending list; the whole `.ci/run` was not repeated on them.
+Every bench is within the plan's CPU budget and finished in under half its time-out. The loop bench's
+merged netlist cut its step run to 22 to 25 CPU s a reference cycle (41 to 43 before).
 
 ## Layout of the repository
 
@@ -202,9 +304,10 @@ the pending list; the whole `.ci/run` was not repeated on them.
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block; leaf cells and the including levels dco, divider, detector and pll_core |
 | rtl/ | pll_ctrl in SystemVerilog and its d_cosim wrapper |
-| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop) and their decks; benches/logic holds the ngspice view of the logic and the reset test |
+| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop, model) and their decks; benches/logic holds the ngspice view of the logic and the reset test |
 | meas/ | the C++ measurement library, with one program a bench in meas/tools |
-| tests/ | measurement tests, the RTL loop harness, and test inputs in tests/cases |
+| model/ | the event-driven loop model around the Verilated pll_ctrl, and its program sistel_model |
+| tests/ | measurement and model tests, the RTL loop harness, and test inputs in tests/cases |
 | tools/ | the progress and verdict script of make loop |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design review table, design failure notes, plots, and the recorded loop runs in doc/runs |
