@@ -69,7 +69,7 @@ $(MODEL_LIBRARY): $(MODEL_OBJECTS)
 $(MODEL_PROGRAM): model/tools/sistel_model.cpp $(MODEL_LIBRARY) $(MODEL_HEADERS)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(MODEL_LINK)
 
-$(MODEL_BUILD)/test_%: tests/model/test_%.cpp tests/model/check.hpp $(MODEL_LIBRARY) $(MODEL_HEADERS)
+$(MODEL_BUILD)/test_%: tests/model/test_%.cpp tests/model/check.hpp tests/meas/expect.hpp $(MODEL_LIBRARY) $(MODEL_HEADERS)
 	$(CXX) $(CXXFLAGS) -o $@ $< $(MODEL_LINK)
 
 # Each test takes the folder of the test cases and the model's build folder.

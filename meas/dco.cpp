@@ -13,16 +13,6 @@ namespace meas {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
 bool blank_or_comment(const std::vector<std::string>& words)
 {
     return words.empty() || words.front()[0] == '#';

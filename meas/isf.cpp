@@ -13,16 +13,6 @@ namespace meas {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
 // Calls take(words, where) for every line that is neither blank nor a comment
 void each_line(const std::string& text, const std::string& what,
                const std::function<void(const std::vector<std::string>&, const std::string&)>& take)

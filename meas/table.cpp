@@ -165,4 +165,14 @@ double window_mean(const std::vector<double>& time, const std::vector<double>& v
     return area / (to - from);
 }
 
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
 }  // namespace meas

@@ -24,6 +24,9 @@ Table read_table(const std::string& path);
 // Whole text of a file; a file that cannot be read is an error
 std::string read_text(const std::string& path);
 
+// Whitespace-separated words of one line
+std::vector<std::string> words_of(const std::string& line);
+
 // A finite number written alone, or an error that names where it stands
 double parse_number(const std::string& word, const std::string& where);
 Table parse_table(const std::string& text);

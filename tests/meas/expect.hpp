@@ -31,19 +31,25 @@ inline void expect_near(double value, double want, double tolerance, const std::
     expect(ok, what);
 }
 
-// The error must be the expected one, named by a part of its message
-inline void expect_throw(const std::function<void()>& action, const std::string& message, const std::string& what)
+// The error must be of the library's own type and the expected one, named by a part of its message
+template <typename Error>
+void expect_error(const std::function<void()>& action, const std::string& message, const std::string& what)
 {
     std::string got = "no error";
     try {
         action();
-    } catch (const meas::MeasureError& error) {
+    } catch (const Error& error) {
         got = error.what();
     }
     bool ok = got.find(message) != std::string::npos;
     if (!ok)
         std::printf("     %s: got '%s', want '%s'\n", what.c_str(), got.c_str(), message.c_str());
     expect(ok, what);
+}
+
+inline void expect_throw(const std::function<void()>& action, const std::string& message, const std::string& what)
+{
+    expect_error<meas::MeasureError>(action, message, what);
 }
 
 // The closing line of a test program, and its exit status

@@ -1,7 +1,8 @@
-// Pass and fail counting shared by the loop model's tests
+// The loop model's tests: the measurement tests' counting, with the model's own error type
 #pragma once
 
 #include "../../model/params.hpp"
+#include "../meas/expect.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -10,40 +11,13 @@
 
 namespace check {
 
-inline int passed = 0;
-inline int failed = 0;
+using expect_counts::expect;
+using expect_counts::expect_near;
+using expect_counts::report;
 
-inline void expect(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-inline void expect_near(double value, double want, double tolerance, const std::string& what)
-{
-    bool ok = std::fabs(value - want) <= tolerance;
-    if (!ok)
-        std::printf("     %s: got %.9g, want %.9g +- %.3g\n", what.c_str(), value, want, tolerance);
-    expect(ok, what);
-}
-
-// The error must be the expected one, named by a part of its message
 inline void expect_throw(const std::function<void()>& action, const std::string& message, const std::string& what)
 {
-    std::string got = "no error";
-    try {
-        action();
-    } catch (const model::ModelError& error) {
-        got = error.what();
-    }
-    bool ok = got.find(message) != std::string::npos;
-    if (!ok)
-        std::printf("     %s: got '%s', want '%s'\n", what.c_str(), got.c_str(), message.c_str());
-    expect(ok, what);
+    expect_counts::expect_error<model::ModelError>(action, message, what);
 }
 
 // every test program takes the folder of the test cases and the model's build folder
@@ -56,12 +30,6 @@ inline bool arguments(int argc, char** argv, std::string& cases, std::string& bu
     cases = argv[1];
     build = argv[2];
     return true;
-}
-
-inline int report(const char* name)
-{
-    std::printf("%s: %d passed, %d failed\n", name, passed, failed);
-    return failed == 0 ? 0 : 1;
 }
 
 }  // namespace check
