@@ -45,6 +45,7 @@ div_m=$(( ratio >= 16 ? 1 : 0 ))
 div_s=$(( ratio - (div_m ? 16 : 12) ))
 target=$(awk -v n="$ratio" 'BEGIN {print n * 0.25}')
 
+bench=loop
 loopmeas=$root/build/meas/loopmeas
 looptune=$root/build/meas/looptune
 netmerge=$root/build/meas/netmerge
@@ -62,44 +63,16 @@ cd "$dir"
 progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
 progress "loop bench at ${corner:-?}: $mode run of $cycles cycles at a $max_step step"
 
-{
-    echo "set num_threads=1"
-    echo "set ng_nomodcheck"
-    echo "set numdgt=10"
-    echo "set norefvalue"
-    echo "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi"
-} > .spiceinit
-[ "$header" -ef header.spice ] || cp "$header" header.spice
-[ "$netlist" -ef cells_full.spice ] || cp "$netlist" cells_full.spice
-
-# Without mismatch, identical parallel instances merge exactly into one device with their fins summed,
-# which cuts the core from about 860 devices to 600. The dco bench compares the two netlists at tt.
-grep -q -i "mis=0" "$root/circuits/pll_core.sp" || { echo "loop: pll_core no longer defaults to mis=0, so merging is not exact" >&2; exit 1; }
-"$netmerge" cells_full.spice > cells.spice
-"$netmerge" "$root/circuits/dco.sp" > dco_merged.spice
-{
-    echo ".include dco_merged.spice"
-    for level in divider detector pll_core; do echo ".include $root/circuits/$level.sp"; done
-} > levels.spice
+# shellcheck source=benches/core_runs.sh
+source "$root/benches/core_runs.sh"
+core_folder || exit 1
 {
     echo ".include $root/benches/logic/pll_ctrl.sp"
     echo ".include $cosim"
 } > logic.spice
 
 # one ngspice run, which must reach its end; its CPU seconds go to cpu_seconds.txt
-ngspice_run() {
-    local deck=$1 log=$2 cpu
-    ngspice -b "$deck" > "$log" 2>&1 || { echo "loop: ngspice failed on $deck, see $dir/$log" >&2; tail -n 20 "$log" >&2; exit 1; }
-    if grep -q -i -E "^(error|.*fatal)|timestep too small" "$log"; then
-        echo "loop: ngspice reported an error on $deck, see $dir/$log" >&2
-        grep -i -E "error|fatal|too small" "$log" | head -n 5 >&2
-        exit 1
-    fi
-    grep -q "^end of run" "$log" || { echo "loop: $log does not reach its end" >&2; exit 1; }
-    cpu=$(awk '/^Total analysis time/ {print $NF}' "$log")
-    [ -n "$cpu" ] || { echo "loop: $log has no analysis time" >&2; exit 1; }
-    echo "$log $cpu" >> cpu_seconds.txt
-}
+ngspice_run() { ngspice_checked "$@" || exit 1; }
 value_of() {
     local found
     found=$(awk -v name="$2" '$1 == name && $2 == "=" {print $3}' "$1" | tail -n 1)
@@ -153,6 +126,10 @@ tuning_run() {
         grep -q -i "timestep too small" "tune_$name.log" && [ "$edge" != 20e-12 ] ||
             { cat "tune_${name}_error.txt" >&2; exit 1; }
         mv "tune_$name.log" "tune_${name}_stopped.log"
+        local stopped_cpu
+        stopped_cpu=$(awk '/^Total analysis time/ {print $NF}' "tune_${name}_stopped.log")
+        [ -n "$stopped_cpu" ] || { echo "loop: tune_${name}_stopped.log has no analysis time" >&2; exit 1; }
+        echo "tune_${name}_stopped.log $stopped_cpu" >> cpu_seconds.txt
         progress "tuning run $name stopped (timestep too small); repeated with 20 ps code edges"
         echo "# tuning run $name stopped with timestep too small and was repeated with 20 ps code edges" >&2
         tuning_run "$name" "$schedule" "$start" "$props" 20e-12
@@ -176,21 +153,26 @@ tuning_run coarse schedule_coarse.txt 3e-10
 band=$(value_of choice.txt band)
 estimate=$(value_of choice.txt fine)
 
-# Fine run from the settling time: two codes 12 apart around the estimate, at least 16 periods each (one
-# whole divider cycle), in the chosen band, or in its neighbour where the code falls outside 8 to
-# 56. A band step is about 17 fine LSB. The lower code is then held with prop 0 and 31 for the
-# model's prop gain.
+# Fine run from the settling time: three codes 6 apart around the estimate, at least 16 periods each
+# (one whole divider cycle), in the chosen band, or in its neighbour where the code falls outside 8
+# to 56. A band step is about 17 fine LSB. Three codes give the bank's curvature, which a straight
+# line through two would miss by up to 90 ppm between them in a hot ring. The lowest code is held
+# with prop 0 first and the highest with prop 31 last, for the model's prop gain on each side of 16.
+# Each code change adds load: a unit switched off leaves its plate floating, and at ss the window
+# after 12 fine units and the prop bank's largest unit were switched off fell by 55 ppm in 4 ns,
+# while windows after units were added held within 7 ppm.
 duration=$(awk -v t="$target" 'BEGIN {printf "%.4e", 17.5e-9 / t}')
 for attempt in 1 2; do
     low=$(awk -v c="$estimate" 'BEGIN {c = int(c + 0.5) - 6; if (c < 2) c = 2; if (c > 50) c = 50; print c}')
     {
         echo "$band $low 0 $duration 16"
+        echo "$band $low 3e-10 $duration 16"
+        echo "$band $(( low + 6 )) 3e-10 $duration 16"
         echo "$band $(( low + 12 )) 3e-10 $duration 16"
-        echo "$band $low 3e-10 $duration 16"
-        echo "$band $low 3e-10 $duration 16"
+        echo "$band $(( low + 12 )) 3e-10 $duration 16"
     } > "schedule_fine$attempt.txt"
-    tuning_run "fine$attempt" "schedule_fine$attempt.txt" "$settle" "16 16 0 31"
-    head -n 2 "points_fine$attempt.txt" > "codes_fine$attempt.txt"
+    tuning_run "fine$attempt" "schedule_fine$attempt.txt" "$settle" "0 16 16 16 31"
+    sed -n 2,4p "points_fine$attempt.txt" > "codes_fine$attempt.txt"
     "$looptune" fine "codes_fine$attempt.txt" --target "$target" > "fine$attempt.txt"
     fine=$(value_of "fine$attempt.txt" fine)
     awk -v c="$fine" 'BEGIN {exit !(c >= 8 && c <= 56)}' && break
@@ -264,8 +246,8 @@ progress "loop run done, $loop_cpu CPU seconds"
     echo "vdd $vdd"
     echo "ref_period_ps 4000"
     "$looptune" dco "codes_$fine_run.txt" --prop 16 --temperature "$temp"
-    sed -n 3p "points_$fine_run.txt" > prop_low.txt
-    sed -n 4p "points_$fine_run.txt" > prop_high.txt
+    sed -n 1p "points_$fine_run.txt" > prop_low.txt
+    sed -n 5p "points_$fine_run.txt" > prop_high.txt
     "$looptune" dco prop_low.txt --prop 0 --temperature "$temp"
     "$looptune" dco prop_high.txt --prop 31 --temperature "$temp"
     echo "divider_latency_ps $(value_of latency.txt divider_latency_ps)"

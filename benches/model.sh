@@ -10,6 +10,7 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 corner=${SIGNOFF_CORNER:?}
 
+bench=model
 modelfit=$root/build/meas/modelfit
 netmerge=$root/build/meas/netmerge
 model=$root/build/model/sistel_model
@@ -30,40 +31,13 @@ cd "$dir"
 progress() { echo "$(date -u +%H:%M:%S) $*" >> progress.log; }
 progress "model bench at $corner"
 
-# Run folder as the loop bench makes it, which the noise runs use. Without mismatch, identical
-# parallel devices merge exactly into one with their fins summed (about 860 devices to 600 in the
-# core); the dco bench compares the two netlists at tt.
-{
-    echo "set num_threads=1"
-    echo "set ng_nomodcheck"
-    echo "set numdgt=10"
-    echo "set norefvalue"
-    echo "osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi"
-} > .spiceinit
-[ "$header" -ef header.spice ] || cp "$header" header.spice
-[ "$netlist" -ef cells_full.spice ] || cp "$netlist" cells_full.spice
-grep -q -i "mis=0" "$root/circuits/pll_core.sp" || { echo "model: pll_core no longer defaults to mis=0, so merging is not exact" >&2; exit 1; }
-"$netmerge" cells_full.spice > cells.spice
-"$netmerge" "$root/circuits/dco.sp" > dco_merged.spice
-{
-    echo ".include $dir/dco_merged.spice"
-    for level in divider detector pll_core; do echo ".include $root/circuits/$level.sp"; done
-} > levels.spice
+# run folder as the loop bench makes it, which the noise runs use
+# shellcheck source=benches/core_runs.sh
+source "$root/benches/core_runs.sh"
+core_folder || exit 1
 
 # one ngspice run in the current folder, which must reach its end; its CPU seconds go to cpu_seconds.txt
-ngspice_run() {
-    local deck=$1 log=$2 cpu
-    ngspice -b "$deck" > "$log" 2>&1 || { echo "model: ngspice failed on $deck, see $(pwd)/$log" >&2; tail -n 20 "$log" >&2; exit 1; }
-    if grep -q -i -E "^(error|.*fatal)|timestep too small" "$log"; then
-        echo "model: ngspice reported an error on $deck, see $(pwd)/$log" >&2
-        grep -i -E "error|fatal|too small" "$log" | head -n 5 >&2
-        exit 1
-    fi
-    grep -q "^end of run" "$log" || { echo "model: $(pwd)/$log does not reach its end" >&2; exit 1; }
-    cpu=$(sed -n 's/^Total analysis time.* = *//p' "$log" | tail -n 1)
-    [ -n "$cpu" ] || { echo "model: $(pwd)/$log has no analysis time" >&2; exit 1; }
-    echo "$(basename "$(pwd)")/$log $cpu" >> "$dir/cpu_seconds.txt"
-}
+ngspice_run() { ngspice_checked "$@" || exit 1; }
 value_of() {
     local found
     found=$(sed -n "s/^$2 = //p" "$1" | tail -n 1)

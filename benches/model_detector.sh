@@ -1,8 +1,9 @@
 # Detector runs of the model and loop benches: offset, decision window and delay of pfd and arbiter
 #
-# Sourced by benches/model.sh and benches/loop.sh. detector_runs works in the run folder, which must
-# hold .spiceinit, header.spice and cells.spice, with root, dir, vdd, temp and modelfit set; it writes
-# detector.txt and detector_cases.txt there and adds each run's CPU seconds to cpu_seconds.txt.
+# Sourced by benches/model.sh and benches/loop.sh after benches/core_runs.sh. detector_runs works in
+# the run folder, which must hold .spiceinit, header.spice and cells.spice, with root, dir, vdd,
+# temp, modelfit and bench set; it writes detector.txt and detector_cases.txt there and adds each
+# run's CPU seconds to cpu_seconds.txt.
 
 # Errors from an idle detector, in ps. The offset must lie within the outer two, which are run with
 # LATE holding the opposite decision. The inner ones are run from both states, since the arbiter may
@@ -11,17 +12,7 @@ detector_outer="-4 4"
 detector_inner="-2 -1 -0.5 -0.25 0.25 0.5 1 2"
 
 detector_ngspice() {
-    local name=$1 cpu
-    (cd "$name" && ngspice -b "$root/benches/model_detector.sp" > run.log 2>&1) ||
-        { echo "detector runs: ngspice failed in $dir/$name" >&2; tail -n 20 "$name/run.log" >&2; return 1; }
-    if grep -q -i -E "^(error|.*fatal)|timestep too small" "$name/run.log" || ! grep -q "^end of run" "$name/run.log"; then
-        echo "detector runs: the run in $dir/$name did not complete" >&2
-        grep -i -E "error|fatal|too small" "$name/run.log" | head -n 5 >&2
-        return 1
-    fi
-    cpu=$(sed -n 's/^Total analysis time.* = *//p' "$name/run.log" | tail -n 1)
-    [ -n "$cpu" ] || { echo "detector runs: $dir/$name/run.log has no analysis time" >&2; return 1; }
-    echo "$name/run.log $cpu" >> cpu_seconds.txt
+    (cd "$1" && ngspice_checked "$root/benches/model_detector.sp" run.log)
 }
 
 # one comparison: name, error, the calibration's pin error, LATE's starting state

@@ -1,20 +1,6 @@
 # DCO noise runs of the model bench: impulse sensitivity from charge kicks, .noise at the cycle's bias points
-
-# one ngspice run, which must reach its end; its CPU seconds go to cpu_seconds.txt
-noise_ngspice() {
-    local deck=$1 log=$2 cpu
-    ngspice -b "$deck" > "$log" 2>&1 || { echo "noise: ngspice failed on $deck, see $(pwd)/$log" >&2; tail -n 20 "$log" >&2; return 1; }
-    if grep -q -i -E "^(error|.*fatal)|timestep too small|measure .* failed" "$log"; then
-        echo "noise: ngspice reported an error on $deck, see $(pwd)/$log" >&2
-        grep -i -E "error|fatal|too small|failed" "$log" | head -n 5 >&2
-        return 1
-    fi
-    grep -q "^end of run" "$log" || { echo "noise: $log does not reach its end" >&2; return 1; }
-    cpu=$(grep "^Total analysis time" "$log" | tail -n 1)
-    cpu=${cpu##* }
-    [ -n "$cpu" ] || { echo "noise: $log has no analysis time" >&2; return 1; }
-    echo "$log $cpu" >> cpu_seconds.txt
-}
+#
+# Sourced by benches/model.sh after benches/core_runs.sh, whose ngspice_checked runs the decks.
 
 # fixed code sources
 noise_level() { if [ "$1" -ne 0 ]; then echo "{vdd}"; else echo 0; fi; }
@@ -68,7 +54,7 @@ noise_runs() {
         echo ".param max_step=2p"
         noise_codes "$band" "$fine" "$prop"
     } > isf_params.spice
-    noise_ngspice "$root/benches/model_isf.sp" isf.log || return 1
+    ngspice_checked "$root/benches/model_isf.sp" isf.log || return 1
     "$noisefit" isf isf_wave.txt isf_kicks.txt --vdd "$vdd" --nodes "$nodes" --out isf.txt > isf_figures.txt ||
         { echo "noise: the kick run could not be read" >&2; return 1; }
 
@@ -95,7 +81,7 @@ noise_runs() {
             echo "Vhold7 HOLD7 0 dc $v7"
         } > noise_hold.spice
         cp noise_hold.spice "noise_hold_$index.spice"
-        noise_ngspice "$root/benches/model_noise.sp" "noise_$index.log" || return 1
+        ngspice_checked "$root/benches/model_noise.sp" "noise_$index.log" || return 1
         [ "$(grep -c "^Using SPARSE" "noise_$index.log")" -eq 8 ] ||
             { echo "noise: noise_$index.log does not show the sparse solver in all eight runs" >&2; return 1; }
         for node in 0 1 2 3 4 5 6 7; do

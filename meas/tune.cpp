@@ -99,6 +99,37 @@ double fine_for_target(const CodePoint& a, const CodePoint& b, double target_ghz
     return low.fine + (high.fine - low.fine) * (1 / target_ghz - t_low) / (t_high - t_low);
 }
 
+double fine_for_target(const std::vector<CodePoint>& points, double target_ghz)
+{
+    if (points.size() == 2)
+        return fine_for_target(points[0], points[1], target_ghz);
+    if (points.size() != 3)
+        throw MeasureError("two or three codes of one band are needed, not " + std::to_string(points.size()));
+    std::vector<CodePoint> sorted = points;
+    std::sort(sorted.begin(), sorted.end(), [](const CodePoint& x, const CodePoint& y) { return x.fine < y.fine; });
+    if (sorted[0].band != sorted[1].band || sorted[1].band != sorted[2].band || sorted[0].fine == sorted[1].fine ||
+        sorted[1].fine == sorted[2].fine)
+        throw MeasureError("three fine codes of one band are needed");
+    // period = t1 + s (c - c1) + q (c - c1)^2 around the middle code c1, in ns
+    double c0 = sorted[0].fine, c1 = sorted[1].fine, c2 = sorted[2].fine;
+    double t0 = 1 / sorted[0].f_ghz, t1 = 1 / sorted[1].f_ghz, t2 = 1 / sorted[2].f_ghz;
+    if (!(t0 < t1 && t1 < t2))
+        throw MeasureError("band " + std::to_string(sorted[0].band) + ": f does not fall as the fine code rises");
+    double d0 = c0 - c1, d2 = c2 - c1;
+    double q = ((t2 - t1) / d2 - (t0 - t1) / d0) / (d2 - d0);
+    double s = (t2 - t1) / d2 - q * d2;
+    double want = 1 / target_ghz - t1;
+    // the root on the rising branch, in the form that stays exact as q goes to zero
+    double discriminant = s * s + 4 * q * want;
+    if (discriminant < 0 || !(s > 0))
+        throw MeasureError("band " + std::to_string(sorted[0].band) + ": the fitted period never reaches the target's");
+    double x = 2 * want / (s + std::sqrt(discriminant));
+    if (!(s + 2 * q * x > 0))
+        throw MeasureError("band " + std::to_string(sorted[0].band) +
+                           ": the target lies where the fitted period no longer rises with the code");
+    return c1 + x;
+}
+
 BandChoice choose_band(const std::vector<CodePoint>& points, double target_ghz, int highest_band, double mid)
 {
     std::map<int, std::vector<CodePoint>> by_band;

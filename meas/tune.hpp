@@ -35,6 +35,11 @@ std::vector<CodePoint> segment_frequencies(const std::vector<double>& out_edges,
 // linear in the code, since it follows the bank's capacitance.
 double fine_for_target(const CodePoint& a, const CodePoint& b, double target_ghz);
 
+// The same from three codes of one band, with the period a parabola through them, so the bank's
+// curvature between the codes is measured rather than assumed; the root taken is the one on the
+// branch where the period rises with the code.
+double fine_for_target(const std::vector<CodePoint>& points, double target_ghz);
+
 struct BandChoice {
     int band = 0;
     double fine = 0.0;

@@ -58,16 +58,23 @@ std::vector<double> fit_polynomial(const std::vector<double>& x, const std::vect
 
 }  // namespace
 
+double DcoTable::Curve::period_ps(double fine) const
+{
+    double period;
+    if (order == 0) {
+        period = periods[0] + borrowed_slope_ps * (fine - fines[0]);
+    } else {
+        double x = fine - fine_centre;
+        period = coefficient[0] + x * (coefficient[1] + x * coefficient[2]);
+    }
+    if (period <= 0.0)
+        throw ModelError("dco table: band " + std::to_string(band) + " reaches a zero period");
+    return period;
+}
+
 double DcoTable::Curve::log_f(double fine) const
 {
-    if (order == 0) {
-        double period = 1000.0 / std::exp(logs[0]) + borrowed_slope_ps * (fine - fines[0]);
-        if (period <= 0.0)
-            throw ModelError("dco table: band " + std::to_string(band) + " reaches a zero period");
-        return std::log(1000.0 / period);
-    }
-    double x = fine - fine_centre;
-    return coefficient[0] + x * (coefficient[1] + x * coefficient[2]);
+    return std::log(1000.0 / period_ps(fine));
 }
 
 // period slope in ps per fine LSB
@@ -75,9 +82,7 @@ double DcoTable::Curve::slope(double fine) const
 {
     if (order == 0)
         return borrowed_slope_ps;
-    double x = fine - fine_centre;
-    double derivative = coefficient[1] + 2.0 * x * coefficient[2];
-    return -derivative * 1000.0 / std::exp(log_f(fine));
+    return coefficient[1] + 2.0 * (fine - fine_centre) * coefficient[2];
 }
 
 DcoTable::DcoTable(const Params& params)
@@ -91,7 +96,7 @@ DcoTable::DcoTable(const Params& params)
         Curve& curve = curves_[point.band];
         curve.band = point.band;
         curve.fines.push_back(point.fine);
-        curve.logs.push_back(std::log(point.f_ghz));
+        curve.periods.push_back(1000.0 / point.f_ghz);
     }
     if (curves_.empty())
         throw ModelError(params.path + ": no dco point at prop 16 and the corner's temperature");
@@ -105,7 +110,7 @@ DcoTable::DcoTable(const Params& params)
         std::vector<double> x;
         for (double fine : curve.fines)
             x.push_back(fine - fine_centre);
-        std::vector<double> c = fit_polynomial(x, curve.logs, curve.order);
+        std::vector<double> c = fit_polynomial(x, curve.periods, curve.order);
         for (size_t i = 0; i < c.size(); ++i)
             curve.coefficient[i] = c[i];
         if (curve.slope(fine_centre) <= 0.0)
@@ -126,19 +131,26 @@ DcoTable::DcoTable(const Params& params)
         curve.borrowed_slope_ps = curves_.at(nearest).slope(curve.fines[0]);
     }
 
-    // prop factor from the points at other prop codes
-    double numerator = 0.0;
-    double denominator = 0.0;
+    // prop factor from the points at other prop codes, one slope for each side of 16: the bank is
+    // binary, so the codes below 16 drop its largest unit and those above add the smaller ones, and
+    // the two sides differ by up to 40 % in a hot ring. A side without points takes the other's.
+    double numerator[2] = {0.0, 0.0};
+    double denominator[2] = {0.0, 0.0};
     for (const DcoPoint& point : params.dco) {
         if (point.prop == 16 || point.temperature_c != nominal_temperature_c_)
             continue;
         double ratio = point.f_ghz / std::exp(log_base(point.band, point.fine)) - 1.0;
-        numerator += ratio * (point.prop - 16);
-        denominator += (point.prop - 16.0) * (point.prop - 16.0);
-        ++prop_points_;
+        int side = point.prop < 16 ? 0 : 1;
+        numerator[side] += ratio * (point.prop - 16);
+        denominator[side] += (point.prop - 16.0) * (point.prop - 16.0);
+        ++side_points_[side];
     }
-    if (prop_points_ > 0)
-        prop_gain_ = numerator / denominator;
+    prop_points_ = side_points_[0] + side_points_[1];
+    if (prop_points_ > 0) {
+        prop_gain_ = (numerator[0] + numerator[1]) / (denominator[0] + denominator[1]);
+        for (int side = 0; side < 2; ++side)
+            side_gain_[side] = side_points_[side] > 0 ? numerator[side] / denominator[side] : prop_gain_;
+    }
 
     // temperature factor, one mean a measured temperature
     std::map<double, std::pair<double, int>> sums;
@@ -188,8 +200,9 @@ DcoTable::DcoTable(const Params& params)
                             "%.1f ppm at other temperatures",
                             worst_base, worst_prop, worst_temperature));
     if (prop_points_ > 0)
-        notes_.push_back(format("dco table: prop LSB %.2f ppm of f, from %.0f points", -prop_gain_ * 1e6,
-                                prop_points_));
+        notes_.push_back(format("dco table: prop LSB %.2f ppm of f below 16 (%.0f points), %.2f above (%.0f points)",
+                                -side_gain_[0] * 1e6, double(side_points_[0]), -side_gain_[1] * 1e6,
+                                double(side_points_[1])));
     else
         notes_.push_back("dco table: no point at another prop code, so the loop cannot run on this table");
     for (const auto& [temperature, log_ratio] : temperature_logs_)
@@ -249,7 +262,7 @@ double DcoTable::prop_factor(int prop) const
         return 1.0;
     if (prop_points_ == 0)
         throw ModelError("dco table: prop code " + std::to_string(prop) + " needs a prop fit, which has no points");
-    return 1.0 + prop_gain_ * (prop - 16);
+    return 1.0 + side_gain_[prop < 16 ? 0 : 1] * (prop - 16);
 }
 
 double DcoTable::temperature_factor(double temperature_c) const

@@ -9,11 +9,14 @@
 
 namespace model {
 
-// ln f is a polynomial in the fine code within a measured band (linear through two codes,
-// quadratic through three or more), linear in band between measured bands, and times the
-// factors (1 + k_prop (prop - 16)) and t(temperature). A band with one measured code takes the
-// period slope per fine LSB of the nearest band with more, since the fine bank adds the same
-// delay to every band.
+// The period is a polynomial in the fine code within a measured band (linear through two codes,
+// quadratic through three or more), since each fine unit adds its capacitance to the ring's load
+// and the delay follows the load: a straight line in ln f or in f through two codes would put f
+// up to 90 ppm high between them in a hot ring. ln f is linear in band between measured bands,
+// and f is times the
+// factors (1 + k_prop (prop - 16)), with one k_prop below 16 and one above, and t(temperature).
+// A band with one measured code takes the period slope per fine LSB of the nearest band with
+// more, since the fine bank adds the same delay to every band.
 class DcoTable {
 public:
     explicit DcoTable(const Params& params);
@@ -31,7 +34,10 @@ public:
     double band_step(int from, int to, double fine) const;
 
     double nominal_temperature_c() const { return nominal_temperature_c_; }
+    // the prop LSB's share of f over both sides, and on the side below 16 and above it
     double prop_gain() const { return prop_gain_; }
+    double prop_gain_below() const { return side_gain_[0]; }
+    double prop_gain_above() const { return side_gain_[1]; }
     bool reaches_band(int band) const;
     int nearest_band(double f_ghz, double fine) const;
     std::vector<std::string> summary() const;
@@ -40,12 +46,13 @@ private:
     struct Curve {
         int band = 0;
         std::vector<double> fines;
-        std::vector<double> logs;
+        std::vector<double> periods;
         int order = 0;
         double coefficient[3] = {0.0, 0.0, 0.0};
         double borrowed_slope_ps = 0.0;
         int borrowed_from = -1;
 
+        double period_ps(double fine) const;
         double log_f(double fine) const;
         double slope(double fine) const;
     };
@@ -55,6 +62,8 @@ private:
     double nominal_temperature_c_;
     std::map<int, Curve> curves_;
     double prop_gain_ = 0.0;
+    double side_gain_[2] = {0.0, 0.0};
+    int side_points_[2] = {0, 0};
     int prop_points_ = 0;
     std::map<double, double> temperature_logs_;
     std::vector<std::string> notes_;

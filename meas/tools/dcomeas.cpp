@@ -1,4 +1,5 @@
 // dcomeas: readings of the DCO bench's fixed-code runs, the tuning table and the bench's figures
+#include "../arguments.hpp"
 #include "../dco.hpp"
 
 #include <cstdio>
@@ -17,60 +18,11 @@ int usage()
     return 2;
 }
 
-std::vector<std::string> split(const std::string& text, char separator)
+using meas::split;
+
+meas::Arguments parse(int argc, char** argv, const std::map<std::string, int>& counts)
 {
-    std::vector<std::string> parts;
-    std::istringstream stream(text);
-    std::string part;
-    while (std::getline(stream, part, separator))
-        if (!part.empty())
-            parts.push_back(part);
-    return parts;
-}
-
-struct Arguments {
-    std::vector<std::string> positional;
-    std::map<std::string, std::vector<std::string>> options;
-
-    const std::string& option(const std::string& name) const
-    {
-        auto found = options.find(name);
-        if (found == options.end() || found->second.empty())
-            throw meas::MeasureError(name + " must be given");
-        return found->second.front();
-    }
-};
-
-Arguments parse(int argc, char** argv, const std::map<std::string, int>& counts)
-{
-    Arguments arguments;
-    for (int i = 2; i < argc; ++i) {
-        std::string arg = argv[i];
-        if (arg.rfind("--", 0) != 0) {
-            arguments.positional.push_back(arg);
-            continue;
-        }
-        auto count = counts.find(arg);
-        if (count == counts.end())
-            throw meas::MeasureError("unknown option " + arg);
-        if (i + count->second >= argc)
-            throw meas::MeasureError(arg + " needs " + std::to_string(count->second) + " values");
-        auto& values = arguments.options[arg];
-        if (!values.empty())
-            throw meas::MeasureError(arg + " given twice");
-        for (int k = 0; k < count->second; ++k)
-            values.push_back(argv[++i]);
-    }
-    return arguments;
-}
-
-double value_of(const std::string& text, const std::string& name)
-{
-    size_t used = 0;
-    double value = std::stod(text, &used);
-    if (used != text.size())
-        throw meas::MeasureError(name + ": '" + text + "' is not a number");
-    return value;
+    return meas::parse_arguments(argc, argv, 2, counts);
 }
 
 int run(int argc, char** argv)
@@ -79,21 +31,21 @@ int run(int argc, char** argv)
     if (arguments.positional.size() != 2)
         return usage();
     meas::RunSettings settings;
-    settings.vdd = value_of(arguments.option("--vdd"), "--vdd");
-    settings.step = value_of(arguments.option("--step"), "--step");
-    settings.nodes = split(arguments.option("--nodes"), ',');
-    if (arguments.options.count("--supply"))
-        settings.supply = arguments.option("--supply");
+    settings.vdd = arguments.number("--vdd");
+    settings.step = arguments.number("--step");
+    settings.nodes = split(arguments.text("--nodes"), ',');
+    if (arguments.has("--supply"))
+        settings.supply = arguments.text("--supply");
 
     auto steps = meas::read_schedule(arguments.positional[0]);
     auto wave = meas::read_table(arguments.positional[1]);
     meas::RunRecord record;
     record.readings = meas::read_run(wave, steps, settings);
-    if (arguments.options.count("--wake")) {
-        const auto& wake = arguments.options["--wake"];
+    if (arguments.has("--wake")) {
+        const auto& wake = arguments.values("--wake");
         record.has_wake = true;
         record.wake = meas::read_wake(wave, wake[0], wake[1], settings.supply, settings.vdd,
-                                      value_of(wake[2], "--wake"), value_of(wake[3], "--wake"));
+                                      meas::parse_number(wake[2], "--wake"), meas::parse_number(wake[3], "--wake"));
     }
     std::cout << meas::format_record(record);
     return 0;
@@ -135,11 +87,11 @@ int figures(int argc, char** argv)
         parse(argc, argv, {{"--table", 1}, {"--points", 1}, {"--hot", 1}, {"--cold", 1}, {"--vdd", 1}});
     if (!arguments.positional.empty())
         return usage();
-    auto table = meas::analyse(meas::read_tuning(arguments.option("--table")));
-    auto points = meas::point_figures(meas::read_record(arguments.option("--points")),
-                                      meas::read_record(arguments.option("--hot")),
-                                      meas::read_record(arguments.option("--cold")),
-                                      value_of(arguments.option("--vdd"), "--vdd"), table);
+    auto table = meas::analyse(meas::read_tuning(arguments.text("--table")));
+    auto points = meas::point_figures(meas::read_record(arguments.text("--points")),
+                                      meas::read_record(arguments.text("--hot")),
+                                      meas::read_record(arguments.text("--cold")),
+                                      arguments.number("--vdd"), table);
     std::printf("f_high_ghz = %.5f\n", table.f_high);
     std::printf("f_low_ghz = %.5f\n", table.f_low);
     std::printf("overlap_min_pct = %.3f\n", table.overlap_min_pct);

@@ -78,9 +78,7 @@ int main(int argc, char** argv)
             if (!(target > 0))
                 throw meas::MeasureError("the target must be given");
             auto points = meas::parse_points(meas::read_text(files[0]));
-            if (points.size() != 2)
-                throw meas::MeasureError("two codes of one band are needed, not " + std::to_string(points.size()));
-            std::printf("fine = %.4f\n", meas::fine_for_target(points[0], points[1], target));
+            std::printf("fine = %.4f\n", meas::fine_for_target(points, target));
         } else if (verb == "dco" && files.size() == 1) {
             // model parameter lines: band fine prop temperature_c f_ghz
             if (prop < 0 || prop > 31 || temperature < -273)

@@ -1,4 +1,5 @@
 // noisefit: kick plan, impulse sensitivity, bias points and phase noise of the model bench's DCO noise runs
+#include "../arguments.hpp"
 #include "../isf.hpp"
 #include "../phase_noise.hpp"
 
@@ -21,56 +22,15 @@ int usage()
     return 2;
 }
 
-std::vector<std::string> split(const std::string& text, char separator)
+using meas::split;
+
+// every option of noisefit takes one value
+meas::Arguments parse(int argc, char** argv, const std::vector<std::string>& known)
 {
-    std::vector<std::string> parts;
-    std::istringstream stream(text);
-    std::string part;
-    while (std::getline(stream, part, separator))
-        if (!part.empty())
-            parts.push_back(part);
-    return parts;
-}
-
-struct Arguments {
-    std::vector<std::string> positional;
-    std::map<std::string, std::string> options;
-
-    bool has(const std::string& name) const { return options.count(name) > 0; }
-
-    const std::string& text(const std::string& name) const
-    {
-        auto found = options.find(name);
-        if (found == options.end())
-            throw meas::MeasureError(name + " must be given");
-        return found->second;
-    }
-
-    double number(const std::string& name) const { return meas::parse_number(text(name), name); }
-
-    double number(const std::string& name, double otherwise) const { return has(name) ? number(name) : otherwise; }
-};
-
-Arguments parse(int argc, char** argv, const std::vector<std::string>& known)
-{
-    Arguments arguments;
-    for (int i = 2; i < argc; ++i) {
-        std::string arg = argv[i];
-        if (arg.rfind("--", 0) != 0) {
-            arguments.positional.push_back(arg);
-            continue;
-        }
-        bool found = false;
-        for (const auto& name : known)
-            found = found || name == arg;
-        if (!found)
-            throw meas::MeasureError("unknown option " + arg);
-        if (i + 1 >= argc)
-            throw meas::MeasureError(arg + " needs a value");
-        if (!arguments.options.emplace(arg, argv[++i]).second)
-            throw meas::MeasureError(arg + " given twice");
-    }
-    return arguments;
+    std::map<std::string, int> counts;
+    for (const auto& name : known)
+        counts[name] = 1;
+    return meas::parse_arguments(argc, argv, 2, counts);
 }
 
 void write_file(const std::string& path, const std::string& text)
@@ -87,7 +47,7 @@ void figure(const std::string& name, double value)
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
-int kicks(const Arguments& arguments)
+int kicks(const meas::Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
         return usage();
@@ -105,7 +65,7 @@ int kicks(const Arguments& arguments)
     return 0;
 }
 
-int isf(const Arguments& arguments)
+int isf(const meas::Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
         return usage();
@@ -131,7 +91,7 @@ int isf(const Arguments& arguments)
     return 0;
 }
 
-int instants(const Arguments& arguments)
+int instants(const meas::Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
         return usage();
@@ -148,7 +108,7 @@ int instants(const Arguments& arguments)
     return 0;
 }
 
-int combine(const Arguments& arguments)
+int combine(const meas::Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
         return usage();

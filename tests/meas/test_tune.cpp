@@ -77,6 +77,34 @@ void test_fine_for_target()
     expect_throw([&] { fine_for_target(point(16, 20), swapped, 4.0); }, "does not fall", "f rising with the code fails");
 }
 
+void test_fine_for_target_three()
+{
+    // period 270 + 0.5 (c - 30) + 0.004 (c - 30)^2 ps: a bank whose units load the ring more as it fills
+    auto curved = [](int fine) {
+        double x = fine - 30.0;
+        return CodePoint{16, fine, 1000 / (270 + 0.5 * x + 0.004 * x * x)};
+    };
+    double x = 3.3;
+    double target = 1000 / (270 + 0.5 * x + 0.004 * x * x);
+    expect_near(fine_for_target({curved(24), curved(30), curved(36)}, target), 33.3, 1e-9, "three codes: the parabola's code");
+    expect_near(fine_for_target({curved(36), curved(24), curved(30)}, target), 33.3, 1e-9, "three codes in any order");
+    double chord = fine_for_target(curved(24), curved(36), target);
+    expect(std::fabs(chord - 33.3) > 0.05, "three codes: two codes alone miss the curvature");
+    expect_near(fine_for_target({point(16, 20), point(16, 32), point(16, 44)}, 1000 / period_ps(16, 30)), 30, 1e-9,
+                "three codes on a straight period line");
+    expect_near(fine_for_target({point(16, 20), point(16, 44)}, 1000 / period_ps(16, 30)), 30, 1e-9,
+                "two codes in a list");
+    expect_throw([] { fine_for_target({point(16, 20), point(16, 32), point(17, 44)}, 4.0); }, "one band",
+                 "three codes: two bands fail");
+    expect_throw([] { fine_for_target({point(16, 20), point(16, 20), point(16, 44)}, 4.0); }, "one band",
+                 "three codes: a repeated code fails");
+    CodePoint swapped = point(16, 44);
+    swapped.f_ghz = point(16, 8).f_ghz;
+    expect_throw([&] { fine_for_target({point(16, 20), point(16, 32), swapped}, 4.0); }, "does not fall",
+                 "three codes: f rising with the code fails");
+    expect_throw([] { fine_for_target({point(16, 20)}, 4.0); }, "two or three", "one code fails");
+}
+
 void test_choose_band()
 {
     std::vector<CodePoint> points;
@@ -147,6 +175,7 @@ int main(int argc, char** argv)
     test_retiming_latency();
     test_segment_frequencies();
     test_fine_for_target();
+    test_fine_for_target_three();
     test_choose_band();
     test_parse();
     if (argc > 1)

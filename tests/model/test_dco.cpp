@@ -20,12 +20,12 @@ namespace {
 double band10(double fine)
 {
     double x = fine - 32.0;
-    return 4.4 * std::exp(-0.0013 * x + 2e-6 * x * x);
+    return 1000.0 / (1000.0 / 4.4 + 0.30 * x + 0.001 * x * x);
 }
 
 double band20(double fine)
 {
-    return 3.6 * std::exp(-0.0015 * (fine - 32.0));
+    return 1000.0 / (1000.0 / 3.6 + 0.42 * (fine - 32.0));
 }
 
 void test_table(const Params& params)
@@ -49,11 +49,13 @@ void test_table(const Params& params)
                  "table: three bands above the highest is out of reach");
 
     // band 30 has one code and takes band 20's period slope
-    double slope_ps = 0.0015 * 1000.0 / band20(32.0);
+    double slope_ps = 0.42;
     expect_near(table.frequency_ghz(30, 40.0, 16, 25.0), 1000.0 / (1000.0 / 2.9 + 8.0 * slope_ps), tight,
                 "table: a single-code band with the nearest band's period slope");
 
     expect_near(table.prop_gain(), -12e-6, 1e-10, "table: prop gain from prop 0 and 31");
+    expect_near(table.prop_gain_below(), -12e-6, 1e-10, "table: equal sides below 16");
+    expect_near(table.prop_gain_above(), -12e-6, 1e-10, "table: equal sides above 16");
     expect_near(table.frequency_ghz(20, 32.0, 4, 25.0), band20(32.0) * (1.0 + 12e-6 * 12), tight,
                 "table: prop 4 is faster");
     expect_near(table.frequency_ghz(20, 32.0, 16, 35.0), band20(32.0) * 0.99, tight, "table: +10 C");
@@ -78,6 +80,23 @@ void test_sparse(const std::string& cases)
     expect_throw([&] { table.temperature_factor(26.0); }, "no point at another temperature",
                  "sparse table: no drift to use");
     expect_near(table.prop_gain(), -14.5e-6, 0.5e-6, "sparse table: prop LSB near 14.5 ppm");
+}
+
+// A binary prop bank need not step alike on both sides of 16: each side keeps its own slope and
+// reproduces its own point, and the overall slope lies between them.
+void test_sides(const std::string& cases)
+{
+    DcoTable table(read_params(cases + "/model_table_sides.txt"));
+    const double tight = 1e-8;
+    expect_near(table.prop_gain_below(), -20e-6, 1e-10, "sides: prop LSB below 16 from prop 0");
+    expect_near(table.prop_gain_above(), -12e-6, 1e-10, "sides: prop LSB above 16 from prop 31");
+    expect_near(table.frequency_ghz(20, 32.0, 0, 125.0), 3.6 * (1.0 + 16 * 20e-6), tight, "sides: prop 0 point held");
+    expect_near(table.frequency_ghz(20, 32.0, 31, 125.0), 3.6 * (1.0 - 15 * 12e-6), tight, "sides: prop 31 point held");
+    expect_near(table.frequency_ghz(20, 32.0, 12, 125.0), 3.6 * (1.0 + 4 * 20e-6), tight,
+                "sides: prop 12 on the lower slope");
+    expect_near(table.frequency_ghz(20, 32.0, 20, 125.0), 3.6 * (1.0 - 4 * 12e-6), tight,
+                "sides: prop 20 on the upper slope");
+    expect(table.prop_gain() < -12e-6 && table.prop_gain() > -20e-6, "sides: the overall slope between the two");
 }
 
 void test_free_running(const Params& params)
@@ -187,6 +206,7 @@ int main(int argc, char** argv)
         Params known = read_params(cases + "/model_table_known.txt");
         test_table(known);
         test_sparse(cases);
+        test_sides(cases);
         test_free_running(known);
         test_white(known);
         test_flicker(known);

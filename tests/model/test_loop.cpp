@@ -21,13 +21,13 @@ using namespace check;
 
 namespace {
 
-// model_linear.txt: ln f falls by 0.0014 a fine LSB, 4 GHz at fine 24 of band 5
-constexpr double slope = 0.0014;
+// model_linear.txt: the period rises by 0.35 ps a fine LSB, 4 GHz (250 ps) at fine 24 of band 5
+constexpr double slope_ps = 0.35;
 constexpr double lock_word = 24.0;
 
 double frequency_ghz(double word)
 {
-    return 4.0 * std::exp(-slope * (word - lock_word));
+    return 1000.0 / (250.0 + slope_ps * (word - lock_word));
 }
 
 // Sets the fine word from the phase error of each comparison, a linear proportional loop
@@ -81,9 +81,9 @@ std::vector<double> run_loop(const Params& params, int ratio, double gain, doubl
 
 void test_first_order(const Params& params)
 {
-    // a = T_ref slope gain, so each cycle keeps 1 - a of the error
+    // a = N slope gain, so each cycle keeps 1 - a of the error
     const double a = 0.25;
-    const double gain = a / (params.ref_period_ps * slope);
+    const double gain = a / (16.0 * slope_ps);
     std::vector<double> phases = run_loop(params, 16, gain, lock_word, 20.0, 40);
     expect(phases.size() >= 40, "first-order loop: 40 comparisons");
     if (phases.size() < 40)
@@ -106,7 +106,7 @@ void test_first_order(const Params& params)
 // With no control and the word one LSB slow, FB slips by the same time each cycle at any N.
 void test_divider(const Params& params)
 {
-    double slip = params.ref_period_ps * (std::exp(slope) - 1.0);
+    double slip = params.ref_period_ps * slope_ps / 250.0;
     for (int ratio : {12, 13, 16, 17, 18}) {
         std::vector<double> phases = run_loop(params, ratio, 0.0, lock_word + 1.0, -40.0, 6);
         bool ok = phases.size() >= 6;

@@ -78,15 +78,17 @@ and arbiter as transistors and the logic Verilated in d_cosim. The decks take th
 parallel devices merged into one device with their fins summed, which is exact without mismatch and cuts
 the core from about 860 devices to 600 (the dco bench compares the two netlists at tt). Two short tuning
 runs on the core find the band and fine word for 4 GHz at N = 16. The first reads bands 0, 32 and 63 at
-fine 8 and 56 and picks the band whose code for the target lies nearest mid-scale. The second reads two
-codes 12 apart in that band after the ring has settled, and the lower one again with prop 0 and 31. A
+fine 8 and 56 and picks the band whose code for the target lies nearest mid-scale. The second reads three
+codes 6 apart in that band after the ring has settled, the lowest first with prop 0 and the highest last
+with prop 31, in an order where each change adds load to the ring; the fine code for the target comes
+from the parabola of the period through the three codes. A
 probe then finds the first FB edge after the release and the retimer's latency, and the model bench's
 detector runs give the detector's offset. The step run starts from the tuned word with REF 20 ps behind
 the first FB edge, in the acquisition gear with its boost free, for 60 reference cycles. lock,
 lock_ratio, power and the spur are read over the last 32 cycles, and the phase-error curve is written as
 phase_error.csv. Every run with the ring on transistors takes a 2 ps maximum step.
 
-The loop model is then fitted from the bench's own runs (the four DCO points, the latency and the
+The loop model is then fitted from the bench's own runs (the five DCO points, the latency and the
 offset, in model_params.txt) and repeats the step run's start with its noise off: the same preset codes,
 the same first phase error and the same count of comparisons. model_agreement compares the cycles from
 which the two curves stay within 5 ps, and the project's own row model_agreement_curves bounds their

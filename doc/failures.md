@@ -122,3 +122,4 @@ unless a transistor run is named.
 | The tracking gear's bandwidth was 0.70 MHz at tt against 3 to 5 MHz | The gain calibration's target of 216 equal decisions a window was set for the RTL harness's 0.5 ps walk, and with the fitted DCO noise it pinned beta at 1 | Target 118 from the model's gains run: 1.85, 0.63 and 1.42 MHz at tt, ss and ff. Open: the calibrated beta settles at 2 to 5, below the 4 to 8 that give 3 to 4 MHz at fixed beta, listed in signoff/pending |
 | The hop run stopped at ss ("a hop from band 3 to 2 did not happen") and at ff ("tracking ... before the ramp did not happen") | At ss the ramp's 4 C could not move the word 1.5 LSB, since the drift is only 0.65 % per 10 C, and at ff the settling after the search had already hopped once | The word is brought 2 LSB from its end, the ramp may run 10 C, the run keeps the band that the loop holds before the ramp, and a hop that never settles is reported (hop_settled 0) rather than ending the run |
 | Relock after 10 C of drift takes 207 and 264 cycles at tt and ff, over 200 | At ff the drift is 1.34 % per 10 C and the prop LSB 9.4 ppm, so the acquisition gear's fixed steps need about 40 cycles of boost to pull in the frequency, and the overshoot of about 1.4 ns then takes over 150 cycles to unwind | Open: four boost rules were run (listed in signoff/pending) and none meets ff |
+| The model's step trailed the transistors' by about a cycle at ss in the loop bench (settling within 5 ps at cycle 27 against 17, clean-clone run on db48ca5) | Two fitting errors. The model took ln f as a line through the fine run's two codes, 12 apart, while the tuning took the period as one, so at the tuned code the model's ring ran 87 ppm above the one the tuning had aimed at; and the prop windows followed changes that switched units off (12 fine units and the prop bank's largest), whose floating plates moved the ring by up to 55 ppm in 4 ns, so the prop LSB read 26 ppm below 16 and 18 above | The model's fine curve is the period, and the fine run reads three codes 6 apart; it starts at prop 0 and changes codes only by adding load, and each side of prop 16 keeps its own slope. The ss run then read 18.9 and 21.1 ppm on the two sides and the middle code 30 ppm above the period's line, and settled at 17 against 16 cycles (loop bench, signoff sim at ss). At tt the model now settles 5 cycles early (listed in signoff/pending) |

@@ -21,7 +21,7 @@ When DCO_EN and DIV_RST release on one REF edge (a wake), the ring restarts with
 
 ## DCO table
 
-ln f is fitted in the fine code within each measured band at prop 16 and the corner's temperature: a line through two codes, a quadratic through three or more. A band with one measured code takes the period slope per fine LSB of the nearest band with more, since the fine bank adds the same delay to every band. Between measured bands ln f is interpolated in band. The prop bank is a factor (1 + k_prop (prop - 16)), fitted by least squares to the points at other prop codes, and temperature a factor interpolated in ln f through the mean of the points at each measured temperature.
+The period is fitted in the fine code within each measured band at prop 16 and the corner's temperature: a line through two codes, a quadratic through three or more, since each fine unit adds its capacitance to the ring's load and the delay follows the load (through two codes 12 apart in the loop bench's ss run, a line in ln f lies 87 ppm above a line in the period at the tuned code, and the loop bench's tuning, which interpolates the period, chose its code on the latter). A band with one measured code takes the period slope per fine LSB of the nearest band with more, since the fine bank adds the same delay to every band. Between measured bands ln f is interpolated in band. The prop bank is a factor (1 + k_prop (prop - 16)) with one k_prop below 16 and one above, each fitted by least squares to the points on its side (a side without points takes the other's): the bank is binary, so codes below 16 drop its largest unit and codes above add the smaller ones. Temperature is a factor interpolated in ln f through the mean of the points at each measured temperature.
 
 The fit is used over fine 0 to 64 in every band, so codes beyond a band's measured ones are extrapolated. Bands up to 2 beyond the measured ones and temperatures up to 5 C beyond are allowed, and anything further is an error. The loop bench's sparse file (one band) therefore serves the step run only. Every run prints the fitted bands, the prop LSB, the drift and the worst residuals on stderr.
 
