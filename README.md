@@ -56,18 +56,18 @@ source column says otherwise.
 | quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
 | duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
 | duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
-| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.65 | 2.18 | 2.84 | loop: step run, every block on transistors |
-| lock_ratio, same window | 15.99 to 16.01 | 15.99986 | 15.99978 | 16.00050 | loop, step run |
+| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.93 | 2.08 | 2.92 | loop: step run, every block on transistors |
+| lock_ratio, same window | 15.99 to 16.01 | 16.00005 | 15.99984 | 16.00029 | loop, step run |
 | power, locked core, same window | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, step run |
-| reference_spur (stretch), same window | at most -35 dBc | -66.8 | -70.5 | -65.3 | loop, step run |
-| model_agreement, settling within 5 ps, model against transistors | at most 20 % | 4.17 | 58.82 | 11.11 | loop: step run and the model fitted from the bench's own runs (missed at ss, listed) |
-| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 12.66 | 21.50 | 22.36 | loop, as above (missed at ss and ff, listed) |
-| relock_heating, worst of N = 12, 16, 18 | at most 200 cycles | 207 | 97 | 264 | model (missed at tt and ff, listed) |
-| relock_cooling, same | at most 200 cycles | 200 | 115 | 259 | model (missed at ff, listed) |
-| jitter, 10 kHz to 100 MHz with dither (estimate from the ISF and .noise) | at most 4 ps | 1.355 | 2.873 | 1.496 | model |
-| jitter_stretch | at most 3 ps | 1.355 | 2.873 | 1.496 | model |
-| tracking_bandwidth_low / _high, N = 16 | 3 to 5 MHz | 1.849 MHz | 0.631 MHz | 1.420 MHz | model (the low bound is missed, listed) |
-| gear_bandwidth, widest gear at lock | at most 25 MHz | 12.205 MHz | 6.686 MHz | 2.567 MHz | model (the acquisition gear) |
+| reference_spur (stretch), same window | at most -35 dBc | -73.2 | -64.9 | -76.5 | loop, step run |
+| model_agreement, settling within 5 ps, model against transistors | at most 20 % | 20.83 | 6.25 | 3.85 | loop: step run and the model fitted from the bench's own runs (missed at tt, listed) |
+| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 19.28 | 12.41 | 9.33 | loop, as above |
+| relock_heating, worst of N = 12, 16, 18 | at most 200 cycles | 211 | 97 | 264 | model (missed at tt and ff, listed) |
+| relock_cooling, same | at most 200 cycles | 200 | 102 | 261 | model (missed at ff, listed) |
+| jitter, 10 kHz to 100 MHz with dither (estimate from the ISF and .noise) | at most 4 ps | 1.451 | 2.859 | 1.627 | model |
+| jitter_stretch | at most 3 ps | 1.451 | 2.859 | 1.627 | model |
+| tracking_bandwidth_low / _high, N = 16 | 3 to 5 MHz | 1.709 MHz | 0.614 MHz | 1.379 MHz | model (the low bound is missed, listed) |
+| gear_bandwidth, widest gear at lock | at most 25 MHz | 12.929 MHz | 6.889 MHz | 2.537 MHz | model (the acquisition gear) |
 | cold_start (stretch, no limit), N = 16 | | 4.592 us | 4.616 us | 4.592 us | model |
 | model_false_lol (the project's row), 100,000 noisy cycles | 0 | 0 | 0 | 0 | model |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
@@ -97,15 +97,15 @@ gain or a cycle of latency that settles at the same time.
 
 | Step run | tt | ss | ff |
 |---|---|---|---|
-| Band and tuned fine code (transistors) | 16, 24.1197 | 3, 30.6456 | 37, 25.6028 |
-| Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 17 / 15 | 27 / 19 |
-| Cycle from which the error stays within 5 ps (model) | 25 | 27 | 30 |
-| Largest difference of the curves, and its cycle | 2.53 ps, cycle 42 | 4.30 ps, cycle 19 | 4.47 ps, cycle 27 |
-| CPU seconds a reference cycle (transistors) | 23.12 | 22.22 | 25.32 |
-| CPU minutes of the bench, tuning and detector runs included | 30.3 | 30.5 | 33.1 |
+| Band and tuned fine code (transistors) | 16, 24.1155 | 3, 30.6678 | 37, 25.5861 |
+| Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 16 / 13 | 26 / 19 |
+| Cycle from which the error stays within 5 ps (model) | 19 | 17 | 27 |
+| Largest difference of the curves, and its cycle | 3.86 ps, cycle 21 | 2.48 ps, cycle 42 | 1.87 ps, cycle 44 |
+| CPU seconds a reference cycle (transistors) | 21.75 | 20.69 | 22.94 |
+| CPU minutes of the bench, tuning and detector runs included | 27.1 | 26.7 | 28.5 |
 
-The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 30
-to 33 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
+The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 27
+to 29 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
 has not been lengthened without a sign-off run that shows it (listed in signoff/pending).
 
 A 3 ps step would cost about a quarter less, but over the first 20 cycles its curve parts from the 2 ps
@@ -173,19 +173,19 @@ yet and are taken as zero, and the reference is an assumed 0.2 ps rms white sour
 | Model bench (the model fitted at the corner) | tt | ss | ff |
 |---|---|---|---|
 | L(1 MHz) of the free ring at 4 GHz, white / flicker part (transistors, ISF and .noise) | -89.1 dBc/Hz (-90.3 / -95.2) | -86.4 dBc/Hz (-87.1 / -94.4) | -91.4 dBc/Hz (-93.2 / -96.2) |
-| Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.020, 0.932, 0.779, 0.250 ps | 1.494, 1.461, 0.258, 0.243 ps | 0.696, 1.332, 0.538, 0.523 ps |
-| Acquisition / tracking gear bandwidth | 12.205 / 1.849 MHz | 6.686 / 0.631 MHz | 2.567 / 1.420 MHz |
+| Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.021, 1.063, 0.795, 0.154 ps | 1.502, 1.466, 0.285, 0.278 ps | 0.694, 1.346, 0.541, 0.063 ps |
+| Acquisition / tracking gear bandwidth | 12.929 / 1.709 MHz | 6.889 / 0.614 MHz | 2.537 / 1.379 MHz |
 | First comparison after a wake, ring fast / slow (transistors, WAKE_PRESET 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
-| Band hop in lock with the ring's own step: excursion, largest signed sum | 8.16 ps, 106 | 18.81 ps, 140 | 6.20 ps, 186 |
-| Band hop with BAND_STEP at its reset value 18.3 | 3972.87 ps, loss of lock | 2155.00 ps, loss of lock | 3842.98 ps, loss of lock |
-| Largest signed sum of 256 in 100,000 cycles of tracking | 124 | 98 | 158 |
-| CPU minutes of the bench | 14.3 | 13.2 | 15.2 |
+| Band hop in lock with the ring's own step: excursion, largest signed sum | 9.04 ps, 112 | 21.02 ps, 150 | 6.30 ps, 188 |
+| Band hop with BAND_STEP at its reset value 18.3 | 3813.91 ps, loss of lock | 2316.53 ps, loss of lock | 3727.28 ps, loss of lock |
+| Largest signed sum of 256 in 100,000 cycles of tracking | 128 | 98 | 170 |
+| CPU minutes of the bench | 10.0 | 9.1 | 10.8 |
 
 Relock starts from the worst held code that the standby rule allows, locked in tracking with every
 noise on, enters standby through the logic's own sequence, applies 10 C to the table's temperature fit
 and wakes with the wake run's first phase error. It counts the cycles from the wake until 256
 comparisons in a row lie within 10 ps, worst of N = 12, 16 and 18 and three seeds. It misses 200 cycles
-at tt (207 after heating) and at ff: the ring drifts most there (1.34 % per 10 C) and its prop LSB is smallest (9.4 ppm), so the
+at tt (211 after heating) and at ff: the ring drifts most there (1.34 % per 10 C) and its prop LSB is smallest (9.4 ppm), so the
 acquisition gear's fixed steps take longest to pull the frequency in, and the boost's overshoot of about
 1.4 ns then takes over 150 cycles to unwind. Four boost rules were run and none meets ff (signoff/pending).
 
@@ -193,12 +193,12 @@ The tracking bandwidth misses its 3 MHz bound at every corner. With the gain cal
 gives about 3 to 4 MHz at tt and ff (`make gains`), but the calibration cannot hold beta there: its count
 of equal decisions moves by only about 4 a window for each step of beta, while single windows spread by
 over 100 in tracking, so beta walks between 2 and 9. The widest gear, acquisition at lock, stays far
-below 25 MHz. With the ring's own step a band hop in lock keeps the phase within 19 ps and the lock flag
+below 25 MHz. With the ring's own step a band hop in lock keeps the phase within 22 ps and the lock flag
 up, while the register's reset value of 18.3 LSB throws the phase 2 to 4 ns and loses lock, which is why
 the loop must measure its own band step (the logic's band-step calibration, not built yet).
 
 The jitter figure of merit at the worst corner for jitter, ss, is -233.6 dB, from the model's
-2.873 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
+2.859 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
 
 ![Phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -210,7 +210,7 @@ Registers set from model runs with every noise on:
 |---|---|---|
 | WAKE_PRESET | 10 | the model bench's wake runs: with 0 the first comparison came 1.44 to 1.59 ns late at every corner; with 10 it lands within 94 ps from REF |
 | CAL_TARGET | 118 | `make gains` at tt, ss and ff (beta 1 to 15 with the calibration off) and the transfer runs with 216, 125 and 118 (signoff/pending) |
-| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 124, 98, 158 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
+| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 128, 98, 170 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
 | HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 4.616 us |
 
 The benches print more figures than the rows hold. These come from the same run, on transistors.
@@ -276,10 +276,8 @@ the typical, slow and fast corners and holds each figure to the specification. O
 ## Run time
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit db48ca5 with an empty HOME: 37.4 minutes from start to verdict, SIGNOFF FAIL with exit 1. The
-model's agreement with the transistors missed at ss (model_agreement 58.8 %, curves 21.5 %) and at ff
-(curves 22.4 %), rows that were not listed as open, and every other item passed or was listed. Both rows
-are now listed in signoff/pending, and the whole run has not been repeated with that list.
+commit 22246e7 with an empty HOME: 32.6 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
+item that failed is listed in signoff/pending).
 `signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
 rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
 runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
@@ -287,18 +285,18 @@ partly idle machine.
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 32.9 / 30.5 / 33.1 | 30.3 / 30.5 / 33.1 |
-| model | 40 | 14.7 / 13.6 / 15.6 | 14.3 / 13.2 / 15.2 |
-| dco | 60 | 13.2 / 14.7 / 12.5 | 13.12 / 14.67 / 12.47 |
-| divider | 25 | 5.7 / 5.4 / 7.1 | 5.7 / 5.4 / 7.1 |
-| detector | 30 | 5.2 / 4.7 / 6.5 | 5.1 / 4.6 / 6.4 |
-| offset | 30 | 6.3 / 6.5 / 6.1 | 6.1 / 6.2 / 5.9 |
-| phases | 30 | 7.8 / 7.4 / 8.0 | 7.7 / 7.4 / 8.0 |
+| loop | 110 | 27.1 / 26.7 / 28.5 | 27.1 / 26.7 / 28.5 |
+| model | 40 | 10.4 / 9.5 / 11.2 | 10.0 / 9.1 / 10.8 |
+| dco | 60 | 8.8 / 10.2 / 12.2 | 8.19 / 9.42 / 9.78 |
+| divider | 25 | 5.6 / 5.7 / 7.5 | 5.6 / 5.7 / 7.5 |
+| detector | 30 | 5.7 / 5.1 / 7.5 | 5.6 / 5.1 / 7.4 |
+| offset | 30 | 7.6 / 7.8 / 7.0 | 7.2 / 7.3 / 6.6 |
+| phases | 30 | 7.6 / 6.7 / 6.7 | 6.5 / 6.2 / 6.6 |
 | logic | 5 | under 1 | |
-| Whole `.ci/run` | | 37.4 | |
+| Whole `.ci/run` | | 32.6 | |
 
 Every bench is within the plan's CPU budget and finished in under half its time-out. The loop bench's
-merged netlist cut its step run to 22 to 25 CPU s a reference cycle (41 to 43 before).
+merged netlist cut its step run to 21 to 23 CPU s a reference cycle (41 to 43 before).
 
 ## Layout of the repository
 
