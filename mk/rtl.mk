@@ -16,7 +16,7 @@ NGSPICE_COSIM_INCLUDE ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share
 VERILATOR_ROOT_DIR := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
 
 RTL_CORE := $(addprefix $(RTL_ROOT)/rtl/,reset_sync.sv level_sync.sv late_sampler.sv loop_filter.sv \
-  delta_sigma.sv lock_monitor.sv gain_cal.sv band_control.sv edge_counter.sv ctrl_regs.sv \
+  delta_sigma.sv lock_monitor.sv gain_cal.sv band_control.sv step_cal.sv edge_counter.sv ctrl_regs.sv \
   sequencer.sv pll_ctrl.sv)
 RTL_COSIM := $(RTL_CORE) $(RTL_ROOT)/rtl/pll_ctrl_cosim.sv
 

@@ -2,7 +2,9 @@
 // word at either end moves it by one with the loop closed, and standby entry re-centres it
 // when the word has too little room for a relock, each move shifting the word by the band
 // step on the same edge. A hop back within 256 decisions, or one beyond the end band, asks
-// the sequencer for a re-search instead.
+// the sequencer for a re-search instead. The band-step calibration's pair of moves takes
+// the same slot as a hop and is exempt from the hop-back rule. Standby is taken only
+// between hops, so the held band and word always belong together.
 
 module band_control #(
   parameter int WORD_BITS = 22,
@@ -20,6 +22,8 @@ module band_control #(
   input  logic                 freeze,
   input  logic                 search,
   input  logic                 cal_fail,
+  input  logic                 cal_move,
+  input  logic                 cal_up,
   input  logic [WORD_BITS-1:0] word,
   input  logic [WORD_BITS-1:0] room,
   output logic [5:0]           band,
@@ -27,8 +31,11 @@ module band_control #(
   output logic                 adjust,
   output logic                 adjust_up,
   output logic                 freeze_entry,
+  output logic                 held,
   output logic                 freeze_ack,
-  output logic                 research_req
+  output logic                 research_req,
+  output logic                 moved,
+  output logic                 cal_moved
 );
 
   localparam int INT_BITS = WORD_BITS - FRAC_BITS;
@@ -79,21 +86,21 @@ module band_control #(
     end
   end
 
-  // standby entry
-  logic freeze_seen;
+  // Standby entry waits while a decision may still lead to a hop, so that a hop and its
+  // word shift are never split by the filter's restart.
   logic recentre_check;
   logic recentred;
 
-  assign freeze_entry = freeze && !freeze_seen;
+  assign freeze_entry = freeze && !held && !decided && !hop_check;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      freeze_seen    <= 1'b0;
+      held           <= 1'b0;
       recentre_check <= 1'b0;
       recentred      <= 1'b0;
       freeze_ack     <= 1'b0;
     end else begin
-      freeze_seen    <= freeze;
+      held           <= freeze && (held || freeze_entry);
       recentre_check <= freeze_entry;
       recentred      <= recentre_check;
       freeze_ack     <= freeze && (recentred || freeze_ack);
@@ -111,6 +118,9 @@ module band_control #(
   logic recent_up;
   logic [7:0] hop_age;
 
+  logic cal_down;
+  logic cal_raise;
+
   always_comb begin
     recentre_down = recentre_check && room_low && band_q != 6'd0;
     recentre_up   = recentre_check && !room_low && room_high && band_q != BAND_MAX;
@@ -119,7 +129,9 @@ module band_control #(
     hop_up     = 1'b0;
     beyond_end = 1'b0;
     hop_back   = 1'b0;
-    if (hop_check && hops_allowed) begin
+    cal_down   = 1'b0;
+    cal_raise  = 1'b0;
+    if (hop_check && running && hops_allowed) begin
       if (end_low) begin
         beyond_end = (band_q == 6'd0);
         hop_back   = recent_hop && recent_up;
@@ -128,11 +140,16 @@ module band_control #(
         beyond_end = (band_q == BAND_MAX);
         hop_back   = recent_hop && !recent_up;
         hop_up     = !beyond_end && !(hop_back && !cal_fail);
+      end else if (cal_move) begin
+        cal_down   = !cal_up && band_q != 6'd0;
+        cal_raise  = cal_up && band_q != BAND_MAX;
       end
     end
 
-    adjust    = recentre_down || recentre_up || hop_down || hop_up;
-    adjust_up = recentre_down || hop_down;
+    moved     = hop_down || hop_up || cal_down || cal_raise;
+    cal_moved = cal_down || cal_raise;
+    adjust    = recentre_down || recentre_up || moved;
+    adjust_up = recentre_down || hop_down || cal_down;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -156,7 +173,7 @@ module band_control #(
       else if (adjust)
         band_q <= band_q + 6'd1;
 
-      if (search || freeze) begin
+      if (search || held) begin
         recent_hop <= 1'b0;
         hop_age    <= '0;
       end else if (hop_down || hop_up) begin

@@ -1,7 +1,10 @@
-// Register block on clk_ref
+// Register block on clk_ref. A valid RATIO write is held pending until the sequencer
+// takes it at a band search's start, and a refused one only raises RATIO_ERROR. BAND_STEP
+// also takes every step that the loop measures, through a request and acknowledge.
 
 module ctrl_regs #(
-  parameter logic [3:0] WAKE_PRESET_DEFAULT = 4'd10
+  parameter logic [3:0] WAKE_PRESET_DEFAULT = 4'd10,
+  parameter logic [9:0] HOP_REST_DEFAULT = 10'd512
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -12,6 +15,14 @@ module ctrl_regs #(
 
   input  logic [15:0] status,
   input  logic [9:0]  last_count,
+  input  logic        step_done,
+  input  logic        step_skipped,
+  input  logic [4:0]  div_ratio,
+  input  logic        ratio_take,
+  input  logic        step_req,
+  input  logic [15:0] step_value,
+  output logic        step_ack,
+  output logic        ratio_pending,
 
   output logic [4:0]  ratio,
   output logic [3:0]  beta,
@@ -24,7 +35,8 @@ module ctrl_regs #(
   output logic [15:0] drift_room,
   output logic [15:0] overshoot_room,
   output logic [3:0]  wake_preset,
-  output logic        cal_enable
+  output logic        cal_enable,
+  output logic [9:0]  hop_rest
 );
 
   localparam logic [3:0] ADDR_RATIO     = 4'h0;
@@ -39,6 +51,18 @@ module ctrl_regs #(
   localparam logic [3:0] ADDR_CONTROL   = 4'h9;
   localparam logic [3:0] ADDR_STATUS    = 4'hA;
   localparam logic [3:0] ADDR_COUNT     = 4'hB;
+  localparam logic [3:0] ADDR_STATUS2   = 4'hC;
+  localparam logic [3:0] ADDR_HOP_REST  = 4'hD;
+
+  localparam logic [15:0] RATIO_MIN = 16'd12;
+  localparam logic [15:0] RATIO_MAX = 16'd18;
+
+  logic ratio_write;
+  logic ratio_valid;
+  logic ratio_error;
+
+  assign ratio_write = we && addr == ADDR_RATIO;
+  assign ratio_valid = wdata >= RATIO_MIN && wdata <= RATIO_MAX;
 
   // Settings are quasi-static. The clk_ckd4 domain reads them without a synchroniser, so
   // they must be written in reset, in standby or before the sequencer starts.
@@ -64,26 +88,51 @@ module ctrl_regs #(
       overshoot_room <= 16'd1920;
       wake_preset    <= WAKE_PRESET_DEFAULT;
       cal_enable     <= 1'b1;
-    end else if (we) begin
-      case (addr)
-        ADDR_RATIO:     ratio          <= wdata[4:0];
-        ADDR_BETA:      beta           <= wdata[3:0];
-        ADDR_CAL:       cal_target     <= wdata[8:0];
-        ADDR_HANDOVER: begin
-          handover_limit <= wdata[8:0];
-          boost_limit    <= wdata[11:9];
-        end
-        ADDR_LOL: begin
-          lol_limit   <= wdata[8:0];
-          lol_windows <= wdata[11:9];
-        end
-        ADDR_BAND_STEP: band_step      <= wdata;
-        ADDR_DRIFT:     drift_room     <= wdata;
-        ADDR_OVERSHOOT: overshoot_room <= wdata;
-        ADDR_WAKE:      wake_preset    <= wdata[3:0];
-        ADDR_CONTROL:   cal_enable     <= wdata[0];
-        default: ;
-      endcase
+      hop_rest       <= HOP_REST_DEFAULT;
+    end else begin
+      if (we) begin
+        case (addr)
+          ADDR_RATIO: begin
+            if (ratio_valid)
+              ratio <= wdata[4:0];
+          end
+          ADDR_BETA:      beta           <= wdata[3:0];
+          ADDR_CAL:       cal_target     <= wdata[8:0];
+          ADDR_HANDOVER: begin
+            handover_limit <= wdata[8:0];
+            boost_limit    <= wdata[11:9];
+          end
+          ADDR_LOL: begin
+            lol_limit   <= wdata[8:0];
+            lol_windows <= wdata[11:9];
+          end
+          ADDR_BAND_STEP: band_step      <= wdata;
+          ADDR_DRIFT:     drift_room     <= wdata;
+          ADDR_OVERSHOOT: overshoot_room <= wdata;
+          ADDR_WAKE:      wake_preset    <= wdata[3:0];
+          ADDR_CONTROL:   cal_enable     <= wdata[0];
+          ADDR_HOP_REST:  hop_rest       <= wdata[9:0];
+          default: ;
+        endcase
+      end
+
+      // a measured step wins over a write on the same edge
+      if (step_req && !step_ack)
+        band_step <= step_value;
+    end
+  end
+
+  // ratio flags and the step handshake
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step_ack      <= 1'b0;
+      ratio_error   <= 1'b0;
+      ratio_pending <= 1'b0;
+    end else begin
+      step_ack <= step_req;
+      if (ratio_write)
+        ratio_error <= !ratio_valid;
+      ratio_pending <= (ratio_write && ratio_valid) || (ratio_pending && !ratio_take);
     end
   end
 
@@ -101,6 +150,9 @@ module ctrl_regs #(
       ADDR_CONTROL:   rdata = {15'd0, cal_enable};
       ADDR_STATUS:    rdata = status;
       ADDR_COUNT:     rdata = {6'd0, last_count};
+      ADDR_STATUS2:   rdata = {7'd0, div_ratio, step_skipped, step_done, ratio_pending,
+                               ratio_error};
+      ADDR_HOP_REST:  rdata = {6'd0, hop_rest};
       default:        rdata = '0;
     endcase
   end

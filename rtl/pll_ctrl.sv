@@ -9,7 +9,9 @@ module pll_ctrl #(
   // tt and ss with no preset (model bench wake runs), and 10 DCO periods bring it within 70 ps.
   parameter logic [3:0]  WAKE_PRESET_DEFAULT = 4'd10,
   // prop LSB over fine LSB (7.5 ppm / 0.08 %) in Q0.16
-  parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614
+  parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614,
+  // decisions after a hop in lock without a loss-of-lock strike (loop model hop runs)
+  parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512
 ) (
   input  logic        clk_ref,
   input  logic        clk_ckd4,
@@ -73,6 +75,12 @@ module pll_ctrl #(
   logic tracking_ref;
   logic lock_ref;
   logic lol_ref;
+  logic step_req;
+  logic step_req_ref;
+  logic step_done;
+  logic step_done_ref;
+  logic step_skipped;
+  logic step_skipped_ref;
 
   level_sync u_standby_sync (
     .clk(clk_ref), .rst_n(rst_ref_n), .d(standby), .q(standby_ref)
@@ -98,6 +106,15 @@ module pll_ctrl #(
   level_sync u_lol_sync (
     .clk(clk_ref), .rst_n(rst_ref_n), .d(lol), .q(lol_ref)
   );
+  level_sync u_step_req_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(step_req), .q(step_req_ref)
+  );
+  level_sync u_step_done_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(step_done), .q(step_done_ref)
+  );
+  level_sync u_step_skipped_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(step_skipped), .q(step_skipped_ref)
+  );
 
   // registers
   logic [4:0]  ratio;
@@ -113,9 +130,20 @@ module pll_ctrl #(
   logic        cal_enable;
   logic [15:0] status;
   logic [9:0]  last_count;
+  logic [9:0]  hop_rest;
+  logic [15:0] step_value;
+  logic        step_ack;
+  logic        ratio_pending;
+  logic        ratio_take;
+  logic [4:0]  div_ratio;
+  logic [4:0]  ratio_in_effect;
+
+  assign ratio_in_effect = preset_enable ? {2'd0, preset_div_m, preset_div_s} + 5'd12
+                                         : div_ratio;
 
   ctrl_regs #(
-    .WAKE_PRESET_DEFAULT (WAKE_PRESET_DEFAULT)
+    .WAKE_PRESET_DEFAULT (WAKE_PRESET_DEFAULT),
+    .HOP_REST_DEFAULT    (HOP_REST_DEFAULT)
   ) u_regs (
     .clk            (clk_ref),
     .rst_n          (rst_ref_n),
@@ -125,6 +153,14 @@ module pll_ctrl #(
     .rdata          (reg_rdata),
     .status         (status),
     .last_count     (last_count),
+    .step_done      (step_done_ref),
+    .step_skipped   (step_skipped_ref),
+    .div_ratio      (ratio_in_effect),
+    .ratio_take     (ratio_take),
+    .step_req       (step_req_ref),
+    .step_value     (step_value),
+    .step_ack       (step_ack),
+    .ratio_pending  (ratio_pending),
     .ratio          (ratio),
     .beta           (beta_init),
     .cal_target     (cal_target),
@@ -136,7 +172,8 @@ module pll_ctrl #(
     .drift_room     (drift_room),
     .overshoot_room (overshoot_room),
     .wake_preset    (div_p),
-    .cal_enable     (cal_enable)
+    .cal_enable     (cal_enable),
+    .hop_rest       (hop_rest)
   );
 
   // sequencer
@@ -167,6 +204,9 @@ module pll_ctrl #(
     .count       (band_count),
     .loop_band   (band_current),
     .ratio       (ratio),
+    .ratio_pending (ratio_pending),
+    .ratio_take  (ratio_take),
+    .div_ratio   (div_ratio),
     .dco_en      (seq_dco_en),
     .buf_en      (seq_buf_en),
     .div_rst     (seq_div_rst),
@@ -228,6 +268,7 @@ module pll_ctrl #(
   logic gate_sync;
   logic load_sync;
   logic cal_fail_sync;
+  logic step_ack_sync;
 
   level_sync #(.RESET_VALUE(1'b1)) u_search_sync (
     .clk(clk_ckd4), .rst_n(rst_n), .d(seq_search), .q(search_sync)
@@ -236,16 +277,19 @@ module pll_ctrl #(
   level_sync u_gate_sync     (.clk(clk_ckd4), .rst_n(rst_n), .d(count_gate), .q(gate_sync));
   level_sync u_load_sync     (.clk(clk_ckd4), .rst_n(rst_n), .d(band_load),  .q(load_sync));
   level_sync u_cal_fail_sync (.clk(clk_ckd4), .rst_n(rst_n), .d(cal_fail),   .q(cal_fail_sync));
+  level_sync u_step_ack_sync (.clk(clk_ckd4), .rst_n(rst_n), .d(step_ack),   .q(step_ack_sync));
 
   logic searching;
   logic frozen;
+  logic held;
   logic running;
   logic restore;
   logic band_load_edge;
 
+  // frozen is the request, held the standby taken between hops
   assign searching = !preset_enable && search_sync;
   assign frozen    = !preset_enable && freeze_sync;
-  assign running   = !searching && !frozen && !research_req;
+  assign running   = !searching && !held && !research_req;
   assign restore   = !seeded || searching;
 
   always_ff @(posedge clk_ckd4 or negedge rst_n) begin
@@ -257,7 +301,8 @@ module pll_ctrl #(
 
   assign band_load_edge = load_sync && !band_ack;
 
-  // quasi-static settings in word units
+  // Settings in word units. A measured step is used here from its measurement until the
+  // register has taken it, so the register is read only while it holds still.
   logic [WORD_BITS-1:0] step_word;
   logic [WORD_BITS-1:0] room_word;
 
@@ -266,7 +311,7 @@ module pll_ctrl #(
       step_word <= '0;
       room_word <= '0;
     end else begin
-      step_word <= WORD_BITS'(band_step) << 8;
+      step_word <= WORD_BITS'(step_req || step_ack_sync ? step_value : band_step) << 8;
       room_word <= WORD_BITS'(17'(drift_room) + 17'(overshoot_room)) << 8;
     end
   end
@@ -297,11 +342,17 @@ module pll_ctrl #(
   // gears and lock
   logic [3:0] boost;
   logic       track;
+  logic       cal_hold;
+  logic       moved;
+  logic       window_end;
+  logic       settled;
 
   lock_monitor u_lock_monitor (
     .clk            (clk_ckd4),
     .rst_n          (rst_n),
-    .clear          (searching || frozen),
+    .clear          (searching || held),
+    .hold           (cal_hold),
+    .move           (moved),
     .decide         (decide),
     .decision       (decision),
     .boost          (boost),
@@ -309,6 +360,9 @@ module pll_ctrl #(
     .handover_limit (handover_limit),
     .lol_limit      (lol_limit),
     .lol_windows    (lol_windows),
+    .rest_decisions (hop_rest),
+    .window_end     (window_end),
+    .settled        (settled),
     .tracking       (tracking),
     .lock           (lock),
     .lol            (lol)
@@ -323,7 +377,7 @@ module pll_ctrl #(
     .rst_n     (rst_n),
     .load      (preset_enable || searching || !cal_enable),
     .beta_init (beta_init),
-    .enable    (tracking && !frozen),
+    .enable    (tracking && !held),
     .decide    (decide),
     .decision  (decision),
     .target    (cal_target),
@@ -336,6 +390,9 @@ module pll_ctrl #(
   logic                 adjust;
   logic                 adjust_up;
   logic                 freeze_entry;
+  logic                 cal_move;
+  logic                 cal_up;
+  logic                 cal_moved;
 
   band_control #(
     .WORD_BITS (WORD_BITS),
@@ -353,6 +410,8 @@ module pll_ctrl #(
     .freeze       (frozen),
     .search       (searching),
     .cal_fail     (cal_fail_sync),
+    .cal_move     (cal_move),
+    .cal_up       (cal_up),
     .word         (word),
     .room         (room_word),
     .band         (band),
@@ -360,8 +419,40 @@ module pll_ctrl #(
     .adjust       (adjust),
     .adjust_up    (adjust_up),
     .freeze_entry (freeze_entry),
+    .held         (held),
     .freeze_ack   (freeze_ack),
-    .research_req (research_req)
+    .research_req (research_req),
+    .moved        (moved),
+    .cal_moved    (cal_moved)
+  );
+
+  // band step
+  step_cal #(
+    .WORD_BITS (WORD_BITS),
+    .FRAC_BITS (FRAC_BITS)
+  ) u_step_cal (
+    .clk          (clk_ckd4),
+    .rst_n        (rst_n),
+    .search       (searching),
+    .held         (held),
+    .running      (running),
+    .decide       (decide),
+    .word         (word),
+    .window_end   (window_end),
+    .settled      (settled),
+    .tracking     (tracking),
+    .moved        (moved),
+    .cal_moved    (cal_moved),
+    .band         (band_current),
+    .step         (step_word),
+    .step_ack     (step_ack_sync),
+    .hold         (cal_hold),
+    .cal_move     (cal_move),
+    .cal_up       (cal_up),
+    .step_req     (step_req),
+    .step_value   (step_value),
+    .step_done    (step_done),
+    .step_skipped (step_skipped)
   );
 
   // filter

@@ -3,7 +3,9 @@
 // reference cycles against 8N, then measures the two bands either side of the boundary
 // and keeps the closer. Standby freezes the clk_ckd4 domain through a handshake before
 // the ring stops, and wake releases DCO_EN and DIV_RST on one REF edge. The loop closes
-// after a search through the same wake step, with the ring left running.
+// after a search through the same wake step, with the ring left running. A pending ratio
+// starts a search from the loop, restarts one in progress, or turns a wake into a cold
+// start, and the divider and the search target take it only there.
 
 module sequencer (
   input  logic       clk,
@@ -17,6 +19,9 @@ module sequencer (
   input  logic [9:0] count,
   input  logic [5:0] loop_band,
   input  logic [4:0] ratio,
+  input  logic       ratio_pending,
+  output logic       ratio_take,
+  output logic [4:0] div_ratio,
   output logic       dco_en,
   output logic       buf_en,
   output logic       div_rst,
@@ -64,8 +69,8 @@ module sequencer (
   logic       ratio_high;
   logic [1:0] swallow;
 
-  assign ratio_high = (ratio >= 5'd16);
-  assign swallow    = ratio_high ? 2'(ratio - 5'd16) : 2'(ratio - 5'd12);
+  assign ratio_high = (div_ratio >= 5'd16);
+  assign swallow    = ratio_high ? 2'(div_ratio - 5'd16) : 2'(div_ratio - 5'd12);
 
   // trial band for each step
   logic [5:0] pair_low;
@@ -93,7 +98,7 @@ module sequencer (
   logic [5:0]  chosen;
 
   always_comb begin
-    target     = {3'd0, ratio, 3'd0};
+    target     = {3'd0, div_ratio, 3'd0};
     error_low  = (11'(count_low) > target) ? 11'(count_low) - target : target - 11'(count_low);
     error_high = (11'(count_high) > target) ? 11'(count_high) - target : target - 11'(count_high);
     spacing    = (count_low > count_high) ? 11'(count_low - count_high) : 11'd1;
@@ -110,6 +115,18 @@ module sequencer (
 
   assign timed_out = (timer == TIMEOUT_CYCLES);
 
+  // Every search start takes the ratio register, and a pending ratio at the start of a
+  // search step restarts the search with it.
+  logic loop_freeze;
+  logic loop_search;
+  logic search_start;
+
+  assign loop_freeze  = standby && !freeze_ack;
+  assign loop_search  = !loop_freeze && (ratio_pending || (research && !cal_fail && !search));
+  assign search_start = (state == RELEASE && timer == RELEASE_CYCLES - 6'd1) ||
+                        (state == SET && ratio_pending) || (state == LOOP && loop_search);
+  assign ratio_take   = search_start;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= OFF;
@@ -124,6 +141,7 @@ module sequencer (
       failed_band   <= '0;
       searched_band <= 6'd32;
       last_count    <= '0;
+      div_ratio     <= 5'd16;
       dco_en        <= 1'b0;
       buf_en        <= 1'b0;
       div_rst       <= 1'b1;
@@ -139,6 +157,12 @@ module sequencer (
     end else begin
       div_m <= ratio_high;
       timer <= timed_out ? timer : timer + 6'd1;
+
+      if (search_start) begin
+        div_ratio <= ratio;
+        if (ratio_pending)
+          cal_fail <= 1'b0;
+      end
 
       case (state)
         OFF: begin
@@ -169,8 +193,14 @@ module sequencer (
 
         // band handshake
         SET: begin
-          state       <= LOAD;
-          band_target <= trial;
+          if (ratio_pending) begin
+            step        <= '0;
+            result      <= '0;
+            researching <= 1'b0;
+          end else begin
+            state       <= LOAD;
+            band_target <= trial;
+          end
         end
 
         LOAD: begin
@@ -259,16 +289,16 @@ module sequencer (
           researching <= 1'b0;
           div_s       <= swallow;
           // a new freeze waits until the last one's acknowledge has fallen
-          if (standby && !freeze_ack) begin
+          if (loop_freeze) begin
             state  <= FREEZE;
             freeze <= 1'b1;
             timer  <= '0;
-          end else if (research && !cal_fail && !search) begin
+          end else if (loop_search) begin
             state       <= SET;
             pfd_rst     <= 1'b1;
             search      <= 1'b1;
             div_s       <= 2'd0;
-            researching <= 1'b1;
+            researching <= !ratio_pending;
             failed_band <= loop_band;
             step        <= '0;
             result      <= '0;
@@ -286,10 +316,21 @@ module sequencer (
           end
         end
 
+        // A ratio written in standby wakes through the cold start, so its search runs
+        // with the ring started as after reset.
         STANDBY: begin
           if (!standby) begin
-            state  <= WAKE;
             freeze <= 1'b0;
+            if (ratio_pending) begin
+              state  <= START;
+              dco_en <= 1'b1;
+              buf_en <= 1'b1;
+              search <= 1'b1;
+              div_s  <= 2'd0;
+              timer  <= '0;
+            end else begin
+              state  <= WAKE;
+            end
           end
         end
 

@@ -10,6 +10,7 @@ module reset_tb;
   logic div_tc = 1'b0;
   logic late = 1'b0;
   logic standby = 1'b0;
+  logic [3:0] reg_addr = 4'hA;
 
   // clocks and loop inputs
   always #2000 clk_ref = !clk_ref;
@@ -52,7 +53,7 @@ module reset_tb;
       .div_tc        (div_tc),
       .late          (late),
       .standby       (standby),
-      .reg_addr      (4'hA),
+      .reg_addr      (reg_addr),
       .reg_wdata     (16'h0000),
       .reg_we        (1'b0),
       .reg_rdata     (reg_rdata),
@@ -91,14 +92,27 @@ module reset_tb;
 
   int total = 0;
 
+  // every register is read too, STATUS last, as the ports see it
+  localparam int REGISTERS = 14;
+
   task automatic check(input string phase);
     int count [2];
+    int registers [2];
+    registers = '{0, 0};
+    for (int address = 0; address < REGISTERS; address++) begin
+      reg_addr = 4'(address);
+      #1;
+      registers[0] += unknown_bits(OUTPUT_BITS'(g_mode[0].reg_rdata));
+      registers[1] += unknown_bits(OUTPUT_BITS'(g_mode[1].reg_rdata));
+    end
+    reg_addr = 4'hA;
+    #1;
     count[0] = unknown_bits(g_mode[0].word);
     count[1] = unknown_bits(g_mode[1].word);
     for (int mode = 0; mode < 2; mode++) begin
-      $display("unknown output bits %s, preset_enable %0d: %0d of %0d", phase, mode, count[mode],
-               OUTPUT_BITS);
-      total += count[mode];
+      $display("unknown output bits %s, preset_enable %0d: %0d of %0d, %0d in registers 0x0 to 0xD",
+               phase, mode, count[mode], OUTPUT_BITS, registers[mode]);
+      total += count[mode] + registers[mode];
     end
   endtask
 

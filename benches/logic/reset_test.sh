@@ -8,7 +8,7 @@ mkdir -p "$run"
 cd "$run"
 
 sources=(reset_sync level_sync late_sampler loop_filter delta_sigma lock_monitor gain_cal
-         band_control edge_counter ctrl_regs sequencer pll_ctrl)
+         band_control step_cal edge_counter ctrl_regs sequencer pll_ctrl)
 files=()
 for name in "${sources[@]}"; do
     files+=("$root/rtl/$name.sv")
@@ -38,3 +38,7 @@ line=$(grep -E '^reset_unknowns = [0-9]+$' run.log) || {
     exit 1
 }
 echo "$line"
+if [ "${line##* = }" -ne 0 ]; then
+    echo "reset_test: ${line##* = } output bits are unknown, see $run/run.log" >&2
+    exit 1
+fi

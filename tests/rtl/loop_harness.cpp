@@ -29,6 +29,8 @@ constexpr double kDrift = 8.8e-4;       // per C, the slow corner's figure
 constexpr double kArbiterDelay = 100.0; // ps from the later input edge to LATE
 constexpr double kWalk = 0.5;           // ps rms per reference cycle
 constexpr double kLockWindow = 10.0;    // ps
+constexpr double kStepTolerance = 0.25; // fine LSB, a measured band step against the ring's
+constexpr long kWindow = 256;           // decisions in a lock monitor window
 
 constexpr uint32_t kFracOne = 1u << 16;
 
@@ -36,6 +38,14 @@ constexpr uint32_t kFracOne = 1u << 16;
 constexpr int kRegRatio = 0x0;
 constexpr int kRegBandStep = 0x5;
 constexpr int kRegStatus = 0xA;
+constexpr int kRegStatus2 = 0xC;
+
+// STATUS2 fields
+constexpr int kRatioError = 1 << 0;
+constexpr int kRatioPending = 1 << 1;
+constexpr int kStepDone = 1 << 2;
+constexpr int kStepSkipped = 1 << 3;
+int ratio_in_effect(int status2) { return (status2 >> 4) & 0x1f; }
 
 // sequencer states
 constexpr int kStateStart = 1;
@@ -205,6 +215,7 @@ class Logic {
   int boost() const { return top_->rootp->pll_ctrl__DOT__boost; }
   int beta() const { return top_->rootp->pll_ctrl__DOT__beta; }
   int state() const { return top_->rootp->pll_ctrl__DOT__u_sequencer__DOT__state; }
+  int band() const { return top_->rootp->pll_ctrl__DOT__band_current; }
   bool tracking() const { return top_->rootp->pll_ctrl__DOT__tracking; }
   int32_t offset() const {
     uint32_t raw = top_->rootp->pll_ctrl__DOT__offset & 0xffffffu;
@@ -240,7 +251,8 @@ class Loop {
     double band_lsb = kBandLsb; // the DCO's own band step, fine LSB
   };
 
-  explicit Loop(const Options& options) : options_(options), noise_(options.seed) {
+  explicit Loop(const Options& options)
+      : options_(options), noise_(options.seed), scale_(options.scale) {
     Vpll_ctrl& top = logic_.top();
     if (options.preset) {
       int band = 32;
@@ -317,7 +329,7 @@ class Loop {
 
   double frequency() const {
     const Vpll_ctrl& top = logic_.top();
-    return dco_frequency(top.band, __builtin_popcountll(top.fine), top.prop, options_.scale,
+    return dco_frequency(top.band, __builtin_popcountll(top.fine), top.prop, scale_,
                          temperature_, options_.band_lsb);
   }
 
@@ -325,6 +337,9 @@ class Loop {
   long ref_cycles() const { return ref_cycles_; }
   long research_count() const { return research_count_; }
   long band_moves() const { return band_moves_; }
+  long last_move_cycle() const { return last_move_cycle_; }
+  void set_scale(double scale) { scale_ = scale; }
+  double band_lsb() const { return options_.band_lsb; }
   long thermometer_errors() const { return logic_.thermometer_errors(); }
   double now() const { return now_; }
 
@@ -403,7 +418,8 @@ class Loop {
         double start = 0.0;
         if (wake_shift_valid_) {
           // The wake preset absorbs the start-up latency at the frequency held at entry.
-          start = kRefPeriod + wake_shift_ - options_.ratio / held_frequency_;
+          int ratio = (top.div_m ? 16 : 12) + top.div_s;
+          start = kRefPeriod + wake_shift_ - ratio / held_frequency_;
         }
         start_divider(t, start);
       }
@@ -438,8 +454,10 @@ class Loop {
     }
     int band_before = top.band;
     logic_.edge(div_tc_, late_);
-    if (top.band != band_before && !top.div_rst)
+    if (top.band != band_before && !top.div_rst) {
       ++band_moves_;
+      last_move_cycle_ = ref_cycles_;
+    }
     if (!ckd4_running_)
       return;
 
@@ -490,6 +508,7 @@ class Loop {
   Options options_;
   Logic logic_;
   Noise noise_;
+  double scale_;
 
   double now_ = 0.0;
   double ref_next_ = 0.0;
@@ -523,6 +542,7 @@ class Loop {
 
   long research_count_ = 0;
   long band_moves_ = 0;
+  long last_move_cycle_ = -1;
   std::vector<Comparison> comparisons_;
 };
 
@@ -836,21 +856,38 @@ void check_drift() {
            format("locked %d, lock dropped %d, band %d to %d, word %.2f, re-searches %ld", locked,
                   lost, band, loop.top().band, loop.logic().word(), loop.research_count()));
   }
-  for (double degrees : {40.0, -40.0}) {
-    Loop loop(sequencer_options(12));
-    start_sequencer(loop, 12);
-    bool locked = wait_lock(loop, 6000);
-    long moves = loop.band_moves();
-    int band = loop.top().band;
-    bool lost = false;
-    ramp(loop, degrees, 800000, lost);
-    loop.run_cycles(600);
-    long hops = loop.band_moves() - moves;
-    report(locked && hops >= 1 && loop.research_count() == 0 && loop.top().lock &&
-               loop.top().cal_fail == 0,
-           format("drift_hop %+.0fC", degrees),
-           format("band %d to %d in %ld hops, re-searches %ld, lock dropped %d, lock at end %d", band,
-                  loop.top().band, hops, loop.research_count(), lost, loop.top().lock));
+  // Hops in lock keep the lock flag up and refine BAND_STEP towards the ring's own step,
+  // here the ideal ratio and both ends of the ring's range.
+  struct Case {
+    double band_lsb;
+    long cycles;
+  };
+  for (const Case& c : {Case{kBandLsb, 800000}, Case{16.2, 400000}, Case{17.8, 400000}}) {
+    for (double degrees : {40.0, -40.0}) {
+      Loop::Options options = sequencer_options(12);
+      options.band_lsb = c.band_lsb;
+      Loop loop(options);
+      start_sequencer(loop, 12);
+      bool locked = wait_lock(loop, 6000);
+      long moves = loop.band_moves();
+      int band = loop.top().band;
+      bool lost = false;
+      ramp(loop, degrees, c.cycles, lost);
+      loop.run_cycles(600);
+      long hops = loop.band_moves() - moves;
+      double step = loop.read_register(kRegBandStep) / 256.0;
+      bool refined = std::fabs(step - c.band_lsb) <= kStepTolerance;
+      std::string name = format("drift_hop %+.0fC", degrees);
+      if (c.band_lsb != kBandLsb)
+        name += format(", band step %.1f", c.band_lsb);
+      report(locked && hops >= 1 && !lost && loop.research_count() == 0 && loop.top().lock &&
+                 loop.top().lol == 0 && loop.top().cal_fail == 0 && refined,
+             name,
+             format("band %d to %d in %ld hops, re-searches %ld, lock dropped %d, lol %d, lock at "
+                    "end %d, BAND_STEP %.3f LSB",
+                    band, loop.top().band, hops, loop.research_count(), lost, loop.top().lol,
+                    loop.top().lock, step));
+    }
   }
 }
 
@@ -891,46 +928,50 @@ void check_standby_states() {
       {"lock", kStateLoop, 10000, true},    {"freeze", kStateFreeze, 2000, true},
       {"wake", kStateWake, 2000, true},
   };
-  for (const Case& c : cases) {
-    Loop loop(sequencer_options(16));
-    start_sequencer(loop, 16);
-    bool reached = true;
-    if (c.locked_first)
-      reached = wait_lock(loop, 6000);
-    if (c.state == kStateFreeze || c.state == kStateWake) {
-      // a short standby first, so the state of interest comes around
-      loop.set_standby(true);
-      reached = reached && loop.run_until_true(200, [&] {
-        return loop.logic().state() == (c.state == kStateFreeze ? kStateFreeze : kStateStandby);
-      });
-      if (c.state == kStateWake) {
-        loop.run_cycles(20);
-        loop.set_standby(false);
-        reached = reached && loop.run_until_true(50, [&] { return loop.logic().state() == kStateWake; });
+  for (int ratio : {12, 16, 18}) {
+    for (const Case& c : cases) {
+      Loop loop(sequencer_options(ratio));
+      start_sequencer(loop, ratio);
+      bool reached = true;
+      if (c.locked_first)
+        reached = wait_lock(loop, 6000);
+      if (c.state == kStateFreeze || c.state == kStateWake) {
+        // a short standby first, so the state of interest comes around
+        loop.set_standby(true);
+        reached = reached && loop.run_until_true(200, [&] {
+          return loop.logic().state() == (c.state == kStateFreeze ? kStateFreeze : kStateStandby);
+        });
+        if (c.state == kStateWake) {
+          loop.run_cycles(20);
+          loop.set_standby(false);
+          reached = reached && loop.run_until_true(50, [&] { return loop.logic().state() == kStateWake; });
+          loop.set_standby(true);
+        }
+      } else {
+        reached = reached && loop.run_until_true(3000, [&] { return loop.logic().state() == c.state; });
         loop.set_standby(true);
       }
-    } else {
-      reached = reached && loop.run_until_true(3000, [&] { return loop.logic().state() == c.state; });
-      loop.set_standby(true);
+      bool entered = loop.run_until_true(1500, [&] {
+        return loop.logic().state() == kStateStandby && powered_down(loop);
+      });
+      Snapshot held = snapshot(loop);
+      bool steady = true;
+      bool unlocked = loop.top().lock == 0;
+      for (long k = 0; k < c.hold; k += 50) {
+        loop.run_cycles(50);
+        steady = steady && snapshot(loop) == held && powered_down(loop);
+        unlocked = unlocked && loop.top().lock == 0;
+      }
+      loop.set_standby(false);
+      bool relocked = wait_lock(loop, 6000);
+      report(reached && entered && steady && unlocked && relocked && loop.top().cal_fail == 0 &&
+                 loop.research_count() == 0,
+             format("standby from %s N=%d", c.name.c_str(), ratio),
+             format("reached %d, powered down %d, codes and flags held over %ld cycles %d, lock "
+                    "low %d, relocked %d, cal_fail %d, re-searches %ld",
+                    reached, entered, c.hold, steady, unlocked, relocked, loop.top().cal_fail,
+                    loop.research_count()));
     }
-    bool entered = loop.run_until_true(1500, [&] {
-      return loop.logic().state() == kStateStandby && powered_down(loop);
-    });
-    Snapshot held = snapshot(loop);
-    bool steady = true;
-    for (long k = 0; k < c.hold; k += 50) {
-      loop.run_cycles(50);
-      steady = steady && snapshot(loop) == held && powered_down(loop);
-    }
-    loop.set_standby(false);
-    bool relocked = wait_lock(loop, 6000);
-    report(reached && entered && steady && relocked && loop.top().cal_fail == 0 &&
-               loop.research_count() == 0,
-           "standby from " + c.name,
-           format("reached %d, powered down %d, codes and flags held over %ld cycles %d, relocked "
-                  "%d, cal_fail %d, re-searches %ld",
-                  reached, entered, c.hold, steady, relocked, loop.top().cal_fail,
-                  loop.research_count()));
   }
 }
 
@@ -985,10 +1026,16 @@ void check_loss_of_lock() {
   long detected = loop.ref_cycles() - start;
   bool acquiring = !loop.logic().tracking();
   bool relocked = wait_lock(loop, 6000);
-  report(locked && lost && acquiring && relocked && loop.top().lol == 0 && loop.research_count() == 0,
+  // Lock asserts at a window's end, so the step starts a window, and the default two
+  // strikes raise LOL two windows later, within the pipeline's few cycles.
+  bool timely = detected >= 2 * kWindow && detected <= 2 * kWindow + 16;
+  report(locked && lost && timely && acquiring && relocked && loop.top().lol == 0 &&
+             loop.research_count() == 0,
          "loss_of_lock",
-         format("lol %d cycles after a 1 %% step, back in acquisition %d, relocked %d, re-searches %ld",
-                detected, acquiring, relocked, loop.research_count()));
+         format("lol %ld cycles after a 1 %% step (%ld to %ld expected), back in acquisition %d, "
+                "relocked %d, re-searches %ld",
+                detected, 2 * kWindow, 2 * kWindow + 16, acquiring, relocked,
+                loop.research_count()));
 }
 
 // gain calibration from a low and a high beta
@@ -1008,6 +1055,235 @@ void check_gain_cal() {
     bool converged = end >= 3 && end <= 6;
     report(locked && converged, format("gain_cal from beta %d", beta),
            format("beta %d at lock, %d after 200000 cycles", start, end));
+  }
+}
+
+// DCO scale that puts the lock word of a band at the given word
+double scale_for(int ratio, int band, double word, double band_lsb) {
+  return ratio / kRefPeriod / dco_frequency(band, word, 16, 1.0, 0.0, band_lsb);
+}
+
+// Band and word as one tuning position in fine LSB, which a hop or re-centring keeps. The
+// band is taken inside, since the band output follows the word by one clk_ckd4 edge.
+double tuning(Loop& loop) {
+  return loop.band_lsb() * loop.logic().band() + loop.logic().word();
+}
+
+// Band-step calibration after the search. The search closes the loop in a middle band or
+// at either end, and a step of the DCO's frequency as it closes, which stands for the
+// history that left it there, moves the lock word to 15 or 49. From 15 the calibration
+// hops down and from 49 up, except where that leaves the range: band 0 with 15 and band 63
+// with 49 keep BAND_STEP and set STEP_SKIPPED.
+void check_calibration() {
+  struct Place {
+    const char* name;
+    int band;          // -1 for the search's own choice
+    double search_word; // the lock word there during the search
+  };
+  for (int ratio : {12, 18}) {
+    for (double band_lsb : {16.2, 17.8}) {
+      for (const Place& place : {Place{"middle band", -1, 32.0}, Place{"band 0", 0, 24.0},
+                                 Place{"band 63", 63, 40.0}}) {
+        for (double word : {15.0, 49.0}) {
+          Loop::Options options = sequencer_options(ratio, 1.0, 61);
+          options.band_lsb = band_lsb;
+          if (place.band >= 0)
+            options.scale = scale_for(ratio, place.band, place.search_word, band_lsb);
+          Loop loop(options);
+          start_sequencer(loop, ratio);
+          bool closed =
+              loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
+          int band = loop.top().band;
+          long moves = loop.band_moves();
+          loop.set_scale(scale_for(ratio, band, word, band_lsb));
+          bool locked = wait_lock(loop, 8000);
+          loop.run_cycles(4);
+          int status2 = loop.read_register(kRegStatus2);
+          double step = loop.read_register(kRegBandStep) / 256.0;
+          bool skip = (band == 0 && word < 32.0) || (band == 63 && word > 32.0);
+          bool outcome = skip ? (status2 & kStepSkipped) && !(status2 & kStepDone) &&
+                                    loop.read_register(kRegBandStep) == 4681
+                              : (status2 & kStepDone) && !(status2 & kStepSkipped) &&
+                                    std::fabs(step - band_lsb) <= kStepTolerance;
+          bool in_place = place.band < 0 || band == place.band;
+          report(closed && in_place && locked && outcome && loop.top().band == band &&
+                     loop.band_moves() - moves == (skip ? 0 : 2) && loop.research_count() == 0 &&
+                     loop.top().cal_fail == 0,
+                 format("step_cal N=%d %s word %.0f, band step %.1f", ratio, place.name, word,
+                        band_lsb),
+                 format("band %d, %s, STATUS2 0x%03x, BAND_STEP %.3f LSB, band moves %ld, lock "
+                        "%d at cycle %ld, band at lock %d, re-searches %ld, cal_fail %d",
+                        band, skip ? "skip expected" : "measurement expected", status2, step,
+                        loop.band_moves() - moves, locked, loop.ref_cycles(), loop.top().band,
+                        loop.research_count(), loop.top().cal_fail));
+        }
+      }
+    }
+  }
+}
+
+// Runs to the first band move, the calibration's hop or, with in_lock, a hop in lock while
+// the loop heats from a word 4 LSB above the low end. With request at zero or above it
+// raises STANDBY in that reference cycle instead and returns there. The run is the same
+// up to that point whatever the request, since the seed is fixed.
+long run_to_hop(Loop& loop, int ratio, bool in_lock, long request) {
+  start_sequencer(loop, ratio);
+  loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
+  if (in_lock) {
+    loop.set_scale(scale_for(ratio, loop.top().band, 16.0, loop.band_lsb()));
+    wait_lock(loop, 8000);
+  }
+  long moves = loop.band_moves();
+  double start = loop.temperature();
+  for (long k = 0; k < 200000; ++k) {
+    if (request >= 0 && loop.ref_cycles() >= request) {
+      loop.set_standby(true);
+      return request;
+    }
+    if (request < 0 && loop.band_moves() != moves)
+      return loop.last_move_cycle();
+    if (in_lock)
+      loop.set_temperature(start + 1.4e-4 * k);
+    loop.run_cycles(1);
+  }
+  return -1;
+}
+
+// Standby requested in each reference cycle from eight before a hop to two after it. The
+// held band and word must give the tuning that the loop had at the request, and the loop
+// must relock at once after a short standby.
+void check_standby_at_hop() {
+  const long first = -8;
+  const long last = 2;
+  for (bool in_lock : {false, true}) {
+    for (int ratio : {12, 16, 18}) {
+      long hop = 0;
+      {
+        Loop loop(sequencer_options(ratio, 1.0, 81));
+        hop = run_to_hop(loop, ratio, in_lock, -1);
+      }
+      double worst_shift = 0.0;
+      size_t worst_settle = 0;
+      std::string failures;
+      for (long offset = first; offset <= last && hop >= 0; ++offset) {
+        Loop loop(sequencer_options(ratio, 1.0, 81));
+        run_to_hop(loop, ratio, in_lock, hop + offset);
+        double before = tuning(loop);
+        bool entered = loop.run_until_true(200, [&] {
+          return loop.logic().state() == kStateStandby && powered_down(loop);
+        });
+        double shift = std::fabs(tuning(loop) - before);
+        loop.run_cycles(50);
+        size_t wake = loop.comparisons().size();
+        loop.set_standby(false);
+        bool relocked = wait_lock(loop, 8000);
+        size_t settled = loop.settled_from(wake) - wake;
+        worst_shift = std::max(worst_shift, shift);
+        worst_settle = std::max(worst_settle, settled);
+        if (!entered || shift > 1.0 || !relocked || settled > 100 || loop.research_count() != 0 ||
+            loop.top().cal_fail)
+          failures += format(" %+ld", offset);
+      }
+      report(hop >= 0 && failures.empty(),
+             format("standby at %s N=%d", in_lock ? "a hop in lock" : "the calibration hop", ratio),
+             format("hop in cycle %ld, requests from %ld to %+ld cycles, worst tuning shift %.3f "
+                    "LSB, worst settling %zu comparisons after wake, failing offsets:%s",
+                    hop, first, last, worst_shift, worst_settle,
+                    failures.empty() ? " none" : failures.c_str()));
+    }
+  }
+}
+
+// RATIO: refused writes keep the code and raise RATIO_ERROR, and a valid write relocks at
+// the new ratio through a band search, from lock, from standby and during a search.
+bool relocked_at(Loop& loop, int ratio, std::string& detail) {
+  bool locked = wait_lock(loop, 8000);
+  loop.run_cycles(64);
+  int status2 = loop.read_register(kRegStatus2);
+  int div_m = ratio >= 16;
+  int div_s = ratio - (ratio >= 16 ? 16 : 12);
+  detail = format("lock %d, STATUS2 0x%03x, RATIO %d, M %d S %d, last 32 peak %.2f ps, "
+                  "re-searches %ld, cal_fail %d",
+                  locked, status2, loop.read_register(kRegRatio), loop.top().div_m ? 4 : 3,
+                  loop.top().div_s,
+                  loop.tail(32), loop.research_count(), loop.top().cal_fail);
+  return locked && ratio_in_effect(status2) == ratio && !(status2 & kRatioPending) &&
+         (status2 & kStepDone) && loop.read_register(kRegRatio) == ratio &&
+         loop.top().div_m == div_m && loop.top().div_s == div_s && loop.tail(32) <= kLockWindow &&
+         loop.top().cal_fail == 0;
+}
+
+void check_ratio() {
+  {
+    Loop loop(sequencer_options(16, 1.0, 71));
+    start_sequencer(loop, 16);
+    bool locked = wait_lock(loop, 8000);
+    int band = loop.top().band;
+    for (int value : {11, 19, 0, 31}) {
+      loop.write_register(kRegRatio, value);
+      loop.run_cycles(600);
+      int status2 = loop.read_register(kRegStatus2);
+      int ratio = loop.read_register(kRegRatio);
+      report(locked && ratio == 16 && (status2 & kRatioError) && !(status2 & kRatioPending) &&
+                 ratio_in_effect(status2) == 16 && loop.top().div_m == 1 &&
+                 loop.top().div_s == 0 && loop.top().lock && loop.top().band == band &&
+                 loop.research_count() == 0,
+             format("ratio %d refused", value),
+             format("RATIO %d, STATUS2 0x%03x, M %d S %d, lock %d, band %d to %d, re-searches %ld",
+                    ratio, status2, loop.top().div_m ? 4 : 3, loop.top().div_s, loop.top().lock,
+                    band, loop.top().band, loop.research_count()));
+    }
+
+    loop.write_register(kRegRatio, 17);
+    int status2 = loop.read_register(kRegStatus2);
+    bool dropped = loop.run_until_true(100, [&] { return loop.top().lock == 0; });
+    std::string detail;
+    bool relocked = relocked_at(loop, 17, detail);
+    report(locked && !(status2 & kRatioError) && dropped && relocked &&
+               loop.research_count() == 1,
+           "ratio 16 to 17 in lock",
+           format("error cleared %d, lock dropped for the search %d, then %s",
+                  !(status2 & kRatioError), dropped, detail.c_str()));
+  }
+  {
+    Loop loop(sequencer_options(16, 1.0, 72));
+    start_sequencer(loop, 16);
+    bool locked = wait_lock(loop, 8000);
+    loop.set_standby(true);
+    bool entered = loop.run_until_true(200, [&] { return loop.logic().state() == kStateStandby; });
+    loop.write_register(kRegRatio, 12);
+    loop.run_cycles(200);
+    int status2 = loop.read_register(kRegStatus2);
+    bool waiting = (status2 & kRatioPending) && ratio_in_effect(status2) == 16 &&
+                   loop.read_register(kRegRatio) == 12 && loop.top().div_m == 1 &&
+                   powered_down(loop);
+    loop.set_standby(false);
+    std::string detail;
+    bool relocked = relocked_at(loop, 12, detail);
+    report(locked && entered && waiting && relocked && loop.research_count() == 0,
+           "ratio 16 to 12 in standby",
+           format("pending in standby with N = 16 on the divider %d, then %s", waiting,
+                  detail.c_str()));
+  }
+  {
+    Loop loop(sequencer_options(16, 1.0, 73));
+    start_sequencer(loop, 16);
+    bool counting = loop.run_until_true(600, [&] { return loop.logic().state() == kStateCount; });
+    loop.run_cycles(100);
+    loop.write_register(kRegRatio, 18);
+    bool closed = loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
+    long search_cycles = loop.ref_cycles();
+    int band = loop.top().band;
+    int ideal_band = 0;
+    double ideal_word = 0.0;
+    lock_codes(18, 1.0, ideal_band, ideal_word);
+    std::string detail;
+    bool relocked = relocked_at(loop, 18, detail);
+    report(counting && closed && search_cycles > 480 && std::abs(band - ideal_band) <= 1 &&
+               relocked && loop.research_count() == 0,
+           "ratio 16 to 18 during the search",
+           format("search restarted, closed at cycle %ld in band %d (nearest %d), %s",
+                  search_cycles, band, ideal_band, detail.c_str()));
   }
 }
 
@@ -1186,6 +1462,9 @@ int main(int argc, char** argv) {
     check_recentre();
     check_loss_of_lock();
     check_hop_back();
+    check_calibration();
+    check_standby_at_hop();
+    check_ratio();
     check_gain_cal();
     check_unreachable();
   }

@@ -1,24 +1,38 @@
 # pll_ctrl logic
 
-pll_ctrl is the PLL's control logic in SystemVerilog (`rtl/`). It has two clock domains. The sequencer, band search, register block and standby controller run on the 250 MHz reference (clk_ref). The loop runs on CKD4, the prescaler output (clk_ckd4). It samples LATE once per reference cycle, runs the proportional-integral filter with its gears and gain calibration, and dithers the integral word onto the 64-unit fine bank with a first-order delta-sigma modulator. Only slow levels and handshakes cross between the two domains, each through a two-flop synchroniser. Registers are quasi-static and are read by the CKD4 domain directly, so they should be written in reset, in standby or before the sequencer starts.
+pll_ctrl is the PLL's control logic in SystemVerilog (`rtl/`). It has two clock domains. The sequencer, band search, register block and standby controller run on the 250 MHz reference (clk_ref). The loop runs on CKD4, the prescaler output (clk_ckd4). It samples LATE once per reference cycle, runs the proportional-integral filter with its gears and gain calibration, and dithers the integral word onto the 64-unit fine bank with a first-order delta-sigma modulator. Only slow levels and handshakes cross between the two domains, each through a two-flop synchroniser. Registers are quasi-static and are read by the CKD4 domain directly, so they should be written in reset, in standby or before the sequencer starts. RATIO is the exception, since only the sequencer reads it.
 
 ## Operation
 
 After reset the sequencer turns the ring on (DCO_EN, BUF_EN), releases DIV_RST eight reference cycles later and runs the band search. The search is a binary search on BAND from 32. For each trial band we count CKD4 edges over 32 reference cycles with S held at 0 and compare the count with 8N. A count above 8N means the DCO is too fast, so the bit is kept. After the six steps we measure the two bands either side of the boundary and keep the one whose count is closer to 8N. cal_fail is set when that count misses 8N by more than the spacing of the pair (one band). The search takes about 380 reference cycles.
 
-The loop then closes in the acquisition gear with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. Acquisition hands over to tracking after a window of 256 decisions whose signed sum stays within the handover limit and in which the boost never exceeded its limit. Lock asserts after one more window within the loss-of-lock limit. A tracking window beyond that limit is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration counts equal consecutive decisions in each window of 256 and steps beta by one towards the target share.
+The loop then closes in the acquisition gear with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration counts equal consecutive decisions in each window of 256 and steps beta by one towards the target share.
 
-When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by the band step on the same CKD4 edge. The band output is delayed by one edge so that it changes together with the fine bank. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
+When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by BAND_STEP on the same CKD4 edge. The band output is delayed by one edge so that it changes together with the fine bank. Every band move restarts the lock monitor's window. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
+
+### Band step
+
+The step that a hop sees is not the capacitor ratio (the ring gives 16.2 to 17.8 fine LSB at the corners against 18.29), so the loop measures it with the loop closed. After every band search we wait for the first settled window and keep its mean integral word. The loop then hops one band and shifts the word by BAND_STEP, runs the acquisition gear until the next settled window, and takes the change of the mean word between the two windows as the step. That value is written to BAND_STEP, and the loop hops back, shifting the word by the new step. Tracking and lock follow from the next settled window. The calibration pair is exempt from the hop-back rule.
+
+The first hop goes down (word up) when the mean word is below 32 and up otherwise. A hop is only taken if the shifted word keeps 4 fine LSB from either end at the present BAND_STEP, which is more than the 2 LSB by which the reset value can be off, so the pair never reaches an end. At band 0 only the upward hop is possible and at band 63 only the downward one. For example, a search that leaves the word at 15 hops down to about 33 and back, while word 15 in band 0 leaves BAND_STEP at its value and sets STEP_SKIPPED. Should the word still reach an end after the first hop, that end hop stands and the calibration ends without a measurement. Standby during the calibration ends it, and it starts again after the wake.
+
+### Hops in lock
+
+A hop taken in tracking returns the loop to the acquisition gear with lock kept up, because even a measured step leaves a few tenths of an LSB that the tracking gear cannot pull in. The loss-of-lock test rests for HOP_REST decisions from the hop, and the loop hands back to tracking at the first settled window. The change from the word at the hop to that window's mean word refines BAND_STEP and sets STEP_DONE. Under a temperature ramp the reading also holds the drift over the settling, about 0.1 fine LSB at 1e-4 C a reference cycle. A hop in acquisition, before lock, moves the band without a measurement.
+
+### Ratio changes
+
+A RATIO write outside 12 to 18 is refused. RATIO keeps its value and RATIO_ERROR is set until the next valid write. A valid write is held pending (RATIO_PENDING) and applied through a band search for the new ratio. From the loop state that search starts at once, a search in progress restarts at its next band step, and in standby the wake runs the cold-start sequence (ring start, divider release, search) instead of the wake step. The divider takes the new M and S, and the search its new target, only at that search's start, which is when STATUS2 shows the new ratio. A search for a new ratio starts with cal_fail cleared, because its target is new. After it the band-step calibration runs again.
 
 ### Standby
 
-STANDBY high in the loop state starts a handshake with the CKD4 domain. The CKD4 domain gates the LATE sampling and the lock monitors, clears the gear and boost, and checks the room left in the fine word. When the word is within the re-centring threshold (drift room plus overshoot room) of either end, BAND steps by one towards the centre and the word shifts by the band step. Once that is acknowledged, the sequencer sets PFD_RST, clears DCO_EN and BUF_EN, and sets DIV_RST, all on one REF edge. BAND and the integral word hold through standby, and lock falls at entry. LOL and cal_fail keep their values.
+STANDBY high in the loop state starts a handshake with the CKD4 domain. The CKD4 domain takes the request only on an edge where no decision can still lead to a hop, which is at most two edges later, so a hop and its word shift are never split. It then gates the LATE sampling and the lock monitors, clears the gear and boost, and checks the room left in the fine word. When the word is within the re-centring threshold (drift room plus overshoot room) of either end, BAND steps by one towards the centre and the word shifts by the band step. Once that is acknowledged, the sequencer sets PFD_RST, clears DCO_EN and BUF_EN, and sets DIV_RST, all on one REF edge. BAND and the integral word hold through standby, and lock falls at entry. LOL and cal_fail keep their values.
 
-On wake, DCO_EN, BUF_EN and DIV_RST release on one REF edge, and PFD_RST releases on the falling REF edge that follows. The detector therefore sees the first FB edge, which the wake preset DIV_P places near the next REF edge, from idle. The loop relocks in the acquisition gear and the first decision is acted on. A standby request during start-up or a band search is held until the loop has closed.
+On wake, DCO_EN, BUF_EN and DIV_RST release on one REF edge, and PFD_RST releases on the falling REF edge that follows. The detector therefore sees the first FB edge, which the wake preset DIV_P places near the next REF edge, from idle. The loop relocks in the acquisition gear and the first decision is acted on. A standby request during start-up or a band search, including one for a new ratio, is held until the loop has closed.
 
 ### Example
 
-At N = 12 in the RTL harness the search ends in band 51 after 379 reference cycles, next to the ideal band 52, because one band is only about 1.4 counts at N = 12. The loop then hands over to tracking and asserts lock at cycle 1149. A 40 C ramp in lock moves the band by one hop without a re-search.
+At N = 12 in the RTL harness the search ends in band 51 after 379 reference cycles, next to the ideal band 52, because one band is only about 1.4 counts at N = 12. The calibration hops to band 50 and back, BAND_STEP reads 4684 (18.30 fine LSB) against the ring's 18.29, and lock asserts at cycle 1918. A 40 C ramp in lock then moves the band by one hop without a re-search, and lock stays up through it.
 
 ## Ports
 
@@ -39,20 +53,26 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M |
+| 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M. A write of any other value is refused. Reads the last valid value, which may still be pending |
 | 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, the calibration's start value |
 | 0x2 | CAL_TARGET | 8:0 | 118 | Equal consecutive decisions per 256 that the gain calibration holds, within 8. The reset value comes from the loop model's gains and transfer runs at tt, ss and ff |
 | 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
 | | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
 | 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
 | | | 11:9 | 2 | Strikes in a row for loss of lock |
-| 0x5 | BAND_STEP | 15:0 | 4681 | Band step, 18.29 fine LSB (64/3.5) |
+| 0x5 | BAND_STEP | 15:0 | 4681 | Band step, 18.29 fine LSB (64/3.5) at reset. The calibration and every hop in tracking overwrite it with the measured step |
 | 0x6 | DRIFT_ROOM | 15:0 | 2880 | 10 C of drift, 11.25 fine LSB (0.9 %) |
 | 0x7 | OVERSHOOT_ROOM | 15:0 | 1920 | Relock overshoot, 7.5 fine LSB (0.6 %) |
 | 0x8 | WAKE_PRESET | 3:0 | 10 | P, driven on DIV_P. The first FB edge follows the (F0 + P)th DCO edge after DIV_RST falls. The reset value puts the first comparison after a wake within 70 ps at tt and ss (model bench wake runs) |
 | 0x9 | CONTROL | 0 | 1 | Gain calibration enable |
 | 0xA | STATUS | 15:0 | | Read only: standby (0), lock (1), lol (2), cal_fail (3), tracking (4), sequencer state (9:6), last search band (15:10) |
 | 0xB | COUNT | 9:0 | | Read only: the last band-search count |
+| 0xC | STATUS2 | 0 | 0 | Read only: RATIO_ERROR, set by a refused RATIO write and cleared by the next valid one |
+| | | 1 | 0 | RATIO_PENDING, a valid ratio waits for its band search |
+| | | 2 | 0 | STEP_DONE, the band step was measured with the loop closed since the last band search |
+| | | 3 | 0 | STEP_SKIPPED, no calibration hop keeps the word inside, so BAND_STEP was kept |
+| | | 8:4 | 16 | The ratio in effect on the divider (the presets' ratio in preset mode) |
+| 0xD | HOP_REST | 9:0 | 512 | Decisions after a hop in lock for which no window counts as a strike. The reset value covers the slowest settling in the loop model's hop runs at tt, ss and ff, 328 comparisons (ss, cooling), whose window ends at decision 512. Those runs peak at a signed sum of 164 against LOL's 248 and give no loss of lock even with a rest of 0 |
 
 A boost limit of 0 gives the handover rule as first planned (SISTEL architecture, Loop dynamics), with the boost held at 1, and 1 strike gives a loss of lock on a single window. Both failed in the RTL harness with 0.5 ps of DCO walk per reference cycle, so the defaults differ. Runs of 12 equal decisions appear in 99 % of acquisition windows at lock, so the boost doubles in almost every window. The tracking gear also wanders by about 10 ps for a few hundred cycles now and then, which fills a whole window with one sign. A frequency error fills every window, so two strikes still catch it, in about 520 cycles after a 1 % step.
 
@@ -137,6 +157,6 @@ Every target runs from the repository root.
 
 Each smoke deck is its own ngspice run, because two d_cosim instances of this library in one run crash ngspice. `cosim_sequencer.sp` runs with PRE_ENABLE low and checks the start of the sequencer: DCO_EN and BUF_EN rise a few REF edges after RST_N, DIV_RST falls eight reference cycles (32 ns) later, PFD_RST stays high and the first trial band is 32. `cosim_smoke.sp` runs the preset mode. It drives CKD4 from a pulse source at 1 GHz, DIV_TC every fourth clock and LATE high, then low, then alternating each reference cycle. It checks that the reset codes are the presets, that PFD_RST, DIV_P and the status outputs are low, that prop falls to 0 and the fine code falls while LATE is high, that both rise while it is low, and that the alternating decisions bring the boost back to the unboosted step (prop 8 and 24).
 
-The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock, standby entered from every sequencer state, wake early and late by half a DCO period after 10 C of drift, re-centring both ways, loss of lock, gain calibration from beta 1 and 12, a hop back across a band gap, and two unreachable targets. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
+The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 with lock low throughout, wake early and late by half a DCO period after 10 C of drift, re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), gain calibration from beta 1 and 12, a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
 
-The reset test (`reset_test.sh`, testbench `reset_tb.sv`) compiles pll_ctrl with `iverilog -g2012`, asserts reset with the clocks and every input driven, and counts the output bits that are x or z in reset, just after release and 400 ns later, with preset_enable low and high. Before that it checks its own counter on a value with three unknown bits. It prints `reset_unknowns = N` and exits non-zero when it cannot compile or run, or stops early.
+The reset test (`reset_test.sh`, testbench `reset_tb.sv`) compiles pll_ctrl with `iverilog -g2012`, asserts reset with the clocks and every input driven, and counts the output bits that are x or z in reset, just after release and 400 ns later, with preset_enable low and high. Before that it checks its own counter on a value with three unknown bits. Each check also reads every register from 0x0 to 0xD. It prints `reset_unknowns = N` and exits non-zero when any bit is unknown, when it cannot compile or run, or when it stops early.
