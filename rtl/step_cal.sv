@@ -51,20 +51,27 @@ module step_cal #(
 
   assign hold = needed;
 
-  // window mean of the integral word, aligned with the lock monitor's window
+  // Window mean of the integral word, aligned with the lock monitor's window. The mean and
+  // the settled flag are registered, so the sum's adder and the compares below it take
+  // separate cycles.
   logic [SUM_BITS-1:0]  sum;
   logic [SUM_BITS-1:0]  sum_next;
   logic [WORD_BITS-1:0] mean;
+  logic                 mean_settled;
 
   assign sum_next = sum + (decided ? SUM_BITS'(word) : '0);
-  assign mean     = sum_next[SUM_BITS-1:8];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      decided <= 1'b0;
-      sum     <= '0;
+      decided      <= 1'b0;
+      sum          <= '0;
+      mean         <= '0;
+      mean_settled <= 1'b0;
     end else begin
-      decided <= decide;
+      decided      <= decide;
+      mean_settled <= settled;
+      if (window_end)
+        mean <= sum_next[SUM_BITS-1:8];
       if (search || held || moved || window_end)
         sum <= '0;
       else
@@ -91,7 +98,7 @@ module step_cal #(
 
   assign change  = (mean > start_word) ? mean - start_word : start_word - mean;
   assign rounded = (WORD_BITS - 7)'(((WORD_BITS + 1)'(change) + (WORD_BITS + 1)'(128)) >> 8);
-  assign measure = settled && (state == AFTER || (state == IDLE && refining));
+  assign measure = mean_settled && (state == AFTER || (state == IDLE && refining));
 
   logic ordinary_move;
 
@@ -137,7 +144,7 @@ module step_cal #(
         end
 
         BEFORE: begin
-          if (settled) begin
+          if (mean_settled) begin
             start_word <= mean;
             if (can_down || can_up) begin
               state    <= OUT;
@@ -167,7 +174,7 @@ module step_cal #(
           if (ordinary_move) begin
             state  <= IDLE;
             needed <= 1'b0;
-          end else if (settled) begin
+          end else if (mean_settled) begin
             state <= BACK_SET;
           end
         end

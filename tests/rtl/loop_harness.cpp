@@ -825,9 +825,9 @@ void check_cold_start() {
                loop.tail(32) <= kLockWindow && loop.top().div_s == ratio - 4 * (ratio >= 16 ? 4 : 3),
            format("cold_start N=%d", ratio),
            format("band %d (nearest %d) after %ld cycles, first comparison acted on %d, lock at "
-                  "cycle %ld, last 32 peak %.2f ps, cal_fail %d",
-                  band, ideal_band, search_cycles, first_acted, lock_cycles, loop.tail(32),
-                  loop.top().cal_fail));
+                  "cycle %ld, BAND_STEP %d, last 32 peak %.2f ps, cal_fail %d",
+                  band, ideal_band, search_cycles, first_acted, lock_cycles,
+                  loop.read_register(kRegBandStep), loop.tail(32), loop.top().cal_fail));
   }
 }
 

@@ -20,19 +20,19 @@ The first hop goes down (word up) when the mean word is below 32 and up otherwis
 
 A hop taken in tracking returns the loop to the acquisition gear with lock kept up, because even a measured step leaves a few tenths of an LSB that the tracking gear cannot pull in. The loss-of-lock test rests for HOP_REST decisions from the hop, and the loop hands back to tracking at the first settled window. The change from the word at the hop to that window's mean word refines BAND_STEP and sets STEP_DONE. Under a temperature ramp the reading also holds the drift over the settling, about 0.1 fine LSB at 1e-4 C a reference cycle. A hop in acquisition, before lock, moves the band without a measurement.
 
-### Ratio changes
-
-A RATIO write outside 12 to 18 is refused. RATIO keeps its value and RATIO_ERROR is set until the next valid write. A valid write is held pending (RATIO_PENDING) and applied through a band search for the new ratio. From the loop state that search starts at once, a search in progress restarts at its next band step, and in standby the wake runs the cold-start sequence (ring start, divider release, search) instead of the wake step. The divider takes the new M and S, and the search its new target, only at that search's start, which is when STATUS2 shows the new ratio. A search for a new ratio starts with cal_fail cleared, because its target is new. After it the band-step calibration runs again.
-
 ### Standby
 
 STANDBY high in the loop state starts a handshake with the CKD4 domain. The CKD4 domain takes the request only on an edge where no decision can still lead to a hop, which is at most two edges later, so a hop and its word shift are never split. It then gates the LATE sampling and the lock monitors, clears the gear and boost, and checks the room left in the fine word. When the word is within the re-centring threshold (drift room plus overshoot room) of either end, BAND steps by one towards the centre and the word shifts by the band step. Once that is acknowledged, the sequencer sets PFD_RST, clears DCO_EN and BUF_EN, and sets DIV_RST, all on one REF edge. BAND and the integral word hold through standby, and lock falls at entry. LOL and cal_fail keep their values.
 
 On wake, DCO_EN, BUF_EN and DIV_RST release on one REF edge, and PFD_RST releases on the falling REF edge that follows. The detector therefore sees the first FB edge, which the wake preset DIV_P places near the next REF edge, from idle. The loop relocks in the acquisition gear and the first decision is acted on. A standby request during start-up or a band search, including one for a new ratio, is held until the loop has closed.
 
+### Ratio changes
+
+A RATIO write outside 12 to 18 is refused. RATIO keeps its value and RATIO_ERROR is set until the next valid write. A valid write is held pending (RATIO_PENDING) and applied through a band search for the new ratio. From the loop state that search starts at once, a search in progress restarts at its next band step, and in standby the wake runs the cold-start sequence (ring start, divider release, search) instead of the wake step. The divider takes the new M and S, and the search its new target, only at that search's start, which is when STATUS2 shows the new ratio. A search for a new ratio starts with cal_fail cleared, because its target is new. After it the band-step calibration runs again.
+
 ### Example
 
-At N = 12 in the RTL harness the search ends in band 51 after 379 reference cycles, next to the ideal band 52, because one band is only about 1.4 counts at N = 12. The calibration hops to band 50 and back, BAND_STEP reads 4684 (18.30 fine LSB) against the ring's 18.29, and lock asserts at cycle 1918. A 40 C ramp in lock then moves the band by one hop without a re-search, and lock stays up through it.
+At N = 12 in the RTL harness the search ends in band 51 after 379 reference cycles, next to the ideal band 52, because one band is only about 1.4 counts at N = 12. The word settles near 41.9, so the calibration hops up to band 52 and back. BAND_STEP then reads 4683 (18.29 fine LSB, the ring's step to the LSB shown), and lock asserts at cycle 1919. A 40 C ramp in lock then moves the band by one hop without a re-search, and lock stays up through it.
 
 ## Ports
 
@@ -72,7 +72,7 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | | | 2 | 0 | STEP_DONE, the band step was measured with the loop closed since the last band search |
 | | | 3 | 0 | STEP_SKIPPED, no calibration hop keeps the word inside, so BAND_STEP was kept |
 | | | 8:4 | 16 | The ratio in effect on the divider (the presets' ratio in preset mode) |
-| 0xD | HOP_REST | 9:0 | 512 | Decisions after a hop in lock for which no window counts as a strike. The reset value covers the slowest settling in the loop model's hop runs at tt, ss and ff, 328 comparisons (ss, cooling), whose window ends at decision 512. Those runs peak at a signed sum of 164 against LOL's 248 and give no loss of lock even with a rest of 0 |
+| 0xD | HOP_REST | 9:0 | 512 | Decisions after a hop in lock for which no window counts as a strike. The reset value comes from the loop model's hop runs at tt, ss and ff (sign-off parameter files). Their slowest settling within 10 ps is 276 comparisons (ss, cooling), which the first two windows after the hop hold. Their signed sums peak at 166 against LOL's 248, and with a rest of 0 they raise no loss of lock either |
 
 A boost limit of 0 gives the handover rule as first planned (SISTEL architecture, Loop dynamics), with the boost held at 1, and 1 strike gives a loss of lock on a single window. Both failed in the RTL harness with 0.5 ps of DCO walk per reference cycle, so the defaults differ. Runs of 12 equal decisions appear in 99 % of acquisition windows at lock, so the boost doubles in almost every window. The tracking gear also wanders by about 10 ps for a few hundred cycles now and then, which fills a whole window with one sign. A frequency error fills every window, so two strikes still catch it, in about 520 cycles after a 1 % step.
 
@@ -141,7 +141,7 @@ With PRE_ENABLE low, DCO_EN and BUF_EN stay low and DIV_RST and PFD_RST high unt
 
 The logic samples LATE on the second CKD4 edge after the edge that launched DIV_TC and passes it through a second flop. The prop code moves on the fourth CKD4 edge after that launch edge and the fine code on the fifth, since the delta-sigma modulator registers the new word one edge later. At N = 16 (M = 4, CKD4 about 1 ns) FB follows the launch edge by about one DCO period, so the prop bank changes about 3.7 CKD4 cycles after FB, just before the next FB edge. At N = 12 (M = 3) the change lands just after the next FB edge, so the loop latency there is a little over one reference cycle. In the smoke deck the first DIV_TC is launched by the CKD4 edge at 6 ns, prop crosses code 12 at 10.03 ns and fine crosses 31.5 at 11.03 ns.
 
-The CKD4 domain must close at 1.6 GHz and the REF domain at 250 MHz. PFD_RST is taken from a flop on the falling REF edge, a half-cycle path of 2 ns from the sequencer. The delta-sigma modulator sums the integer and fraction parts of the word and the prop offset apart, so that no 24-bit adder sits ahead of its accumulator. The longest remaining CKD4 path is the boosted prop excess in the filter (shift, subtract, clip and negate).
+The CKD4 domain must close at 1.6 GHz and the REF domain at 250 MHz. PFD_RST is taken from a flop on the falling REF edge, a half-cycle path of 2 ns from the sequencer. The delta-sigma modulator sums the integer and fraction parts of the word and the prop offset apart, so that no 24-bit adder sits ahead of its accumulator. The band-step calibration registers its window mean apart from the 30-bit sum that forms it, so its compares take a cycle of their own. The longest remaining CKD4 path is the boosted prop excess in the filter (shift, subtract, clip and negate).
 
 ## Builds and tests
 
