@@ -78,7 +78,7 @@ A boost limit of 0 gives the handover rule as first planned (SISTEL architecture
 
 ## ngspice view
 
-In ngspice the logic runs as Verilated SystemVerilog inside an XSPICE d_cosim instance. The subcircuit `pll_ctrl` in `pll_ctrl.sp` holds the input adc_bridges, the d_cosim instance and the output dac_bridges, so an analog bench connects it through plain nets. Inputs switch at half of `vdd`. Outputs swing from 0 to `vdd` with 10 ps rise and fall times. The register port is tied off in the wrapper `pll_ctrl_cosim`, so the registers keep their reset values.
+In ngspice the logic runs as Verilated SystemVerilog inside an XSPICE d_cosim instance. The subcircuit `pll_ctrl` in `pll_ctrl.sp` holds the input adc_bridges, the d_cosim instance and the output dac_bridges, so an analog bench connects it through plain nets. Inputs switch at half of `vdd`. Outputs swing from 0 to `vdd` with 10 ps rise and fall times. The register port is tied off in the wrapper `pll_ctrl_cosim`, so the registers keep their reset values, except BAND_STEP, which the loop measures itself in sequencer mode.
 
 The wrapper has exactly one input vector and one output vector, because vlnggen reorders ports. The shared library is built by `mk/rtl.mk` together with a one-line model card, `build/rtl/pll_ctrl_cosim.sp`, that gives the library's absolute path in the tree it was built in. A deck includes that card before the subcircuit:
 
