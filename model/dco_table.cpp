@@ -244,8 +244,24 @@ double DcoTable::curve_log(int band, double fine) const
     return first->second.log_f(fine) * (1.0 - share) + second->second.log_f(fine) * share;
 }
 
+void DcoTable::set_band_step(int anchor, double step_lsb)
+{
+    if (anchor < 1 || anchor > 62 || !reaches_band(anchor - 1) || !reaches_band(anchor + 1))
+        throw ModelError("dco table: a band step needs the bands either side of band " + std::to_string(anchor));
+    if (!(step_lsb > 0.0 && step_lsb < 64.0))
+        throw ModelError("dco table: a band step must lie between 0 and 64 fine LSB");
+    step_anchor_ = anchor;
+    step_lsb_ = step_lsb;
+    std::fill(cache_.begin(), cache_.end(), std::numeric_limits<double>::quiet_NaN());
+}
+
 double DcoTable::log_base(int band, double fine) const
 {
+    if (step_anchor_ >= 0 && std::abs(band - step_anchor_) == 1) {
+        auto period = [&](double code) { return 1000.0 / std::exp(curve_log(step_anchor_, code)); };
+        double slope = (period(64.0) - period(0.0)) / 64.0;
+        return std::log(1000.0 / (period(fine) + (band - step_anchor_) * step_lsb_ * slope));
+    }
     double whole = std::floor(fine);
     if (whole == fine && band >= 0 && band < 64 && fine >= 0.0 && fine <= 64.0) {
         double& cached = cache_[band * fine_codes + static_cast<int>(whole)];

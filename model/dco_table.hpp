@@ -33,6 +33,11 @@ public:
     double fine_for(int band, double f_ghz, int prop, double temperature_c) const;
     double band_step(int from, int to, double fine) const;
 
+    // The bands either side of the anchor take the anchor's period curve, shifted by the given
+    // step in fine LSB at the anchor's mean period slope over fine 0 to 64. The anchor's own
+    // band is unchanged, so a ring running in it keeps its frequency.
+    void set_band_step(int anchor, double step_lsb);
+
     double nominal_temperature_c() const { return nominal_temperature_c_; }
     // the prop LSB's share of f over both sides, and on the side below 16 and above it
     double prop_gain() const { return prop_gain_; }
@@ -67,6 +72,8 @@ private:
     int prop_points_ = 0;
     std::map<double, double> temperature_logs_;
     std::vector<std::string> notes_;
+    int step_anchor_ = -1;
+    double step_lsb_ = 0.0;
     mutable std::vector<double> cache_;
 };
 

@@ -32,6 +32,9 @@ enum Register {
     register_wake_preset = 0x8,
     register_control = 0x9,
     register_status = 0xA,
+    register_count = 0xB,
+    register_status2 = 0xC,
+    register_hop_rest = 0xD,
 };
 
 enum SequencerState {

@@ -259,6 +259,15 @@ void Loop::set_wake_error(double phase_error_ps)
     wake_error_ps_ = phase_error_ps;
 }
 
+// Taken just after a rising REF edge, so that the next rise stays after the falling edge.
+void Loop::jump_phase(double ps)
+{
+    if (!(std::fabs(ps) < reference_.period() / 2.0))
+        throw ModelError("loop: a phase jump must stay within half a reference period");
+    run_until(reference_.next_rise());
+    reference_.shift(ps);
+}
+
 void Loop::set_temperature(double temperature_c)
 {
     dco_.set_temperature(now_, temperature_c);

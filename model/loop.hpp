@@ -72,6 +72,10 @@ public:
         return predicate();
     }
 
+    // REF jumps later by the given time (less than half a period either way), so the phase
+    // error at the detector falls by it from the next comparison on
+    void jump_phase(double ps);
+
     void set_temperature(double temperature_c);
     void set_scale(double scale);
     void record_edges(bool record) { recording_ = record; }

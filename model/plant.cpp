@@ -3,7 +3,7 @@
 namespace model {
 
 Plant::Plant(const Params& params, const DcoTable& table, const Presets& presets, const LoopOptions& options)
-    : logic(presets), loop(params, table, logic, options)
+    : logic(presets), loop(params, table, logic, options), params_(params), table_(table)
 {
     if (!presets.enable && presets.ratio != options.ratio)
         throw ModelError("plant: the presets and the loop disagree on N");
@@ -58,6 +58,14 @@ size_t Plant::wake(double phase_error_ps)
     long wakes = loop.wakes();
     require(loop.run_until_true(8, [&] { return loop.wakes() > wakes; }), "the wake");
     return first;
+}
+
+double Plant::aim(int band, double word)
+{
+    double target_ghz = loop.ratio() * 1000.0 / params_.ref_period_ps;
+    double scale = target_ghz / table_.frequency_ghz(band, word, 16, loop.dco().temperature());
+    loop.set_scale(scale);
+    return scale;
 }
 
 void Plant::require(bool condition, const std::string& what) const

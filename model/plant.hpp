@@ -27,6 +27,10 @@ public:
     void enter_standby(long limit = 200);
     size_t wake(double phase_error_ps);
 
+    // Scales the ring so that N times the reference falls at the given band and word at prop
+    // 16 and the present temperature, and returns the scale.
+    double aim(int band, double word);
+
     // fails the run with a message when a condition does not hold
     void require(bool condition, const std::string& what) const;
 
@@ -34,6 +38,8 @@ public:
     Loop loop;
 
 private:
+    const Params& params_;
+    const DcoTable& table_;
     std::string name_;
 };
 

@@ -63,4 +63,14 @@ void Reference::take_edge()
     next_rising_ = !next_rising_;
 }
 
+void Reference::shift(double ps)
+{
+    first_ps_ += ps;
+    pending_ideal_ += ps;
+    if (next_rising_)
+        next_edge_ += ps;
+    else
+        next_pending_rise_ += ps;
+}
+
 }  // namespace model

@@ -30,6 +30,9 @@ public:
     long rises() const { return rises_; }
     void take_edge();
 
+    // moves every rising edge not yet taken later by the given time
+    void shift(double ps);
+
 private:
     double rise_time(long k);
 

@@ -58,6 +58,34 @@ The run locks at N = 16, moves the word to 1.5 LSB from an end (a frequency scal
 
 The step run presets band B and word W in the acquisition gear with the boost free, releases the reset on a REF edge and places the ring so that the first comparison sees E (FB lag behind REF). The codes move within the first cycle, so the placement is corrected from a trial until the first comparison is within 0.01 ps of E.
 
+## Logic bench
+
+`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench takes about 0.7 CPU minutes.
+
+The program prints one line a case (name, corner, pass or FAIL, the figure and its limit, and the first failed condition), then `cases`, `failures`, `listed_misses`, `stale_listings` and `bench_cpu_minutes`. `failures` counts every failed case, listed or not, and every listing that matches a passing case or none. benches/logic/listed_misses.txt names the cases that fail today, one pattern over `case/corner` a line, with the reason after two spaces. An exception in a case (a run that cannot reach its starting point, a code beyond the table) fails that case and the bench goes on.
+
+Three hooks serve the bench. `Loop::jump_phase` moves REF later from its next rising edge on. `DcoTable::set_band_step` gives the bands either side of an anchor band the anchor's period curve shifted by a given number of fine LSB at its mean period slope, which is the band step in the period domain that a hop sees. `Plant::aim` scales the ring so that N times the reference falls at a given band and word, which stands for the process and temperature history that left the loop there, as in the hop and relock runs.
+
+| Case | Setup | Passes when |
+|---|---|---|
+| `cold_n12`, `_n16`, `_n18` | reset to lock | lock within 8000 cycles, no cal_fail, the divider at N, then 256 comparisons within 10 ps |
+| `lock` | N = 16, 2048 cycles after lock | rms phase error within 5 ps over 8192 cycles with lock and tracking held |
+| `lol_jump_late`, `_early` | REF jumps by +1800 or -1800 ps in lock | LOL within 800 cycles (three windows of 256 and the synchroniser), lock falls, relock clears LOL |
+| `no_false_lol_noise` | 100,000 cycles in lock | no LOL and lock held |
+| `no_false_lol_heating`, `_cooling` | 10 C at 2e-5 C a cycle from word 32 | no LOL, lock held, no hop |
+| `drift_hop_down`, `_up` | frequency drift at 2^-13 fine LSB a cycle from 8 LSB inside an end | one hop, no LOL before or after it, lock held, no re-search, 256 comparisons within 10 ps |
+| `step_ring_16.2`, `_17.8` | the ring's step set at the searched band as the loop closes | BAND_STEP within 0.4 LSB of the step, STEP_DONE, the searched band at lock |
+| `step_band0_word15`, `_word49`, `step_band63_word15`, `_word49` | a search into band 0 or 63 (N = 12 for word 15, N = 18 for 49), then the ring aimed at the word | where the inward hop keeps the word inside, as `step_ring`; elsewhere BAND_STEP unchanged and STEP_SKIPPED |
+| `standby_nN_MOMENT` | N = 12, 16 and 18, standby asked at each sequencer state of the search, in acquisition, in tracking, in lock, after a loss of lock and at each calibration hop, held for 10,000 cycles | held codes as below, lock down in standby, then 256 comparisons within 10 ps within 4000 and lock within 8000 cycles of the wake, the divider at N |
+| `standby_nN_acquisition_hop_K`, `_lock_hop_K` | standby asked K cycles from a hop in acquisition (ring aimed a band below) or in lock (drift as above) | as above |
+| `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, the first comparison half a DCO period late or early | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
+| `gain_cal_beta1`, `_beta8` | BETA written before the search | the mean equal decisions of the last 128 windows of 256 within 8 of CAL_TARGET after 50,000 cycles |
+| `cal_fail_too_fast`, `_too_slow` | the target 3 % beyond the fastest or slowest code | cal_fail and no lock |
+| `ratio_invalid_11`, `_19`, `_0`, `_31` | written in lock | RATIO reads 16, RATIO_ERROR, the divider, band and word kept, lock held, no search |
+| `ratio_change_lock`, `_standby`, `_search` | 11 then 12 in lock, 18 in standby, 12 during the first count of the search | lock falls (in lock) and returns with the new N on the divider and in STATUS2, RATIO reads it, RATIO_PENDING and RATIO_ERROR clear (RATIO_ERROR set by 11 first, RATIO_PENDING set in standby), 256 comparisons within 10 ps |
+
+The held codes are judged by the frequency they give. Before the search has closed the loop, the band must be the search's own (from an undisturbed run) and the word within 1 LSB of 32. In acquisition, the held frequency must lie within 3 fine LSB of the span from the search's codes to the target. Once the loop has settled, it must lie within 3 LSB of the target. A half-done hop or re-centring is a band step, 15 to 18 LSB, off.
+
 ## Parameter file
 
 One file a corner, `#` to the end of a line is a comment, and every other line is a key and its values. `dco` and `noise_source` repeat, every other key appears once. An unknown key, a missing required key, a repeated key, a value that does not parse or is out of range, and a last line without its line end are errors that name the file and line.
@@ -78,13 +106,14 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 
 ## Build and tests
 
-`make model` Verilates the rtl/ core into build/model/obj with the prefix Vpll_model and builds build/model/libsistel_model.a, the program build/model/sistel_model and the tests. `make test` runs the tests with the rest (`make model-test` alone). Each test program takes the folder of test cases and the model's build folder.
+`make model` Verilates the rtl/ core into build/model/obj with the prefix Vpll_model and builds build/model/libsistel_model.a, the programs build/model/sistel_model and build/model/sistel_logic_bench, and the tests. `make test` runs the tests with the rest (`make model-test` alone). Each test program takes the folder of test cases and the model's build folder.
 
 | Test | Checks |
 |---|---|
 | test_params | a good file, a damaged line, an unknown key, a missing key, repeats, ranges and a cut last line |
 | test_dco | the table fit on a table of known closed forms, a free-running ring's phase across code, temperature and scale changes, the white FM variance against c T at two intervals, and S_y of the flicker processes and of the ring's edges against h / f |
 | test_spectrum | FFT, Welch on a sine and on white noise of known level, band integration and lock-in of two tones |
+| test_hooks | the band step given to a linear and a quadratic band against their closed forms, the phase jump both ways against a loop that holds still, and the aim at two temperatures |
 | test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, and the program's step run, its sparse-table run and four runs that must fail |
 
 tests/cases/model_plausible_tt.txt and model_sparse_tt.txt hold plausible tt figures for development, not measurements.
