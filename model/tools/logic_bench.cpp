@@ -44,7 +44,7 @@ constexpr long hop_limit = 140000;
 constexpr long drift_step_cycles = 250;
 constexpr double drift_start_lsb = 8.0;
 constexpr double drift_lsb_per_cycle = 1.0 / 8192.0;
-constexpr long after_hop_cycles = 4000;
+constexpr double drift_beyond_lsb = 20.0;
 constexpr long gain_cycles = 50000;
 constexpr size_t gain_windows = 128;
 constexpr int gain_tolerance = 8;
@@ -208,20 +208,38 @@ long wait_lock(Plant& plant, long limit)
     return -1;
 }
 
-// comparisons from the first given one to the first of a run of 256 within 10 ps, or -1
-long settle(Plant& plant, size_t first, long limit)
+// N = 16 from reset to lock, then a settling time in tracking
+std::unique_ptr<Plant> locked_plant(const Corner& corner)
+{
+    auto plant = make(corner, 16);
+    close_loop(*plant);
+    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
+    plant->loop.run_cycles(settle_cycles);
+    return plant;
+}
+
+// comparisons from the first given one to the first of a run of 256 within 10 ps, or -1 when
+// none starts within the limit (-2 while the comparisons run out before it is known)
+long run_within(const std::vector<Comparison>& comparisons, size_t first, long limit)
 {
     long run = 0;
-    size_t k = first;
+    for (size_t k = first; k < comparisons.size(); ++k) {
+        run = std::fabs(comparisons[k].phase_ps) <= settled_ps ? run + 1 : 0;
+        if (run == static_cast<long>(window))
+            return static_cast<long>(k + 1 - window - first);
+        if (static_cast<long>(k - first) >= limit + static_cast<long>(window))
+            return -1;
+    }
+    return -2;
+}
+
+// the same, running the loop on until it is known
+long settle(Plant& plant, size_t first, long limit)
+{
     for (long cycles = 0; cycles < 2 * (limit + static_cast<long>(window)); cycles += 16) {
-        const std::vector<Comparison>& comparisons = plant.loop.comparisons();
-        for (; k < comparisons.size(); ++k) {
-            run = std::fabs(comparisons[k].phase_ps) <= settled_ps ? run + 1 : 0;
-            if (run == static_cast<long>(window))
-                return static_cast<long>(k + 1 - window - first);
-            if (static_cast<long>(k - first) >= limit + static_cast<long>(window))
-                return -1;
-        }
+        long found = run_within(plant.loop.comparisons(), first, limit);
+        if (found != -2)
+            return found;
         plant.loop.run_cycles(16);
     }
     return -1;
@@ -257,10 +275,7 @@ Outcome cold_case(const Corner& corner, int ratio)
 
 Outcome lock_case(const Corner& corner)
 {
-    auto plant = make(corner, 16);
-    close_loop(*plant);
-    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(settle_cycles);
+    auto plant = locked_plant(corner);
     size_t first = plant->loop.comparisons().size();
     bool held = true;
     for (long k = 0; k < 4 * settle_cycles; ++k) {
@@ -275,10 +290,7 @@ Outcome lock_case(const Corner& corner)
 
 Outcome jump_case(const Corner& corner, double jump)
 {
-    auto plant = make(corner, 16);
-    close_loop(*plant);
-    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(settle_cycles);
+    auto plant = locked_plant(corner);
     plant->loop.jump_phase(jump);
     long cycles = -1;
     for (long k = 0; k <= 2 * lol_bound && cycles < 0; ++k) {
@@ -296,10 +308,7 @@ Outcome jump_case(const Corner& corner, double jump)
 
 Outcome noise_case(const Corner& corner)
 {
-    auto plant = make(corner, 16);
-    close_loop(*plant);
-    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(settle_cycles);
+    auto plant = locked_plant(corner);
     long assertions = 0;
     long drops = 0;
     bool lol = false;
@@ -400,28 +409,39 @@ Outcome drift_case(const Corner& corner, double direction)
     }
     plant->require(plant->logic.band() != band, "a hop under the drift");
     size_t hop = plant->loop.comparisons().size();
-    long hops = 1;
-    int last = plant->logic.band();
+
+    // on for more than a band, so that every hop goes the drift's way
+    int step = drift.direction > 0 ? -1 : 1;
+    int last = band;
+    long hops = 0;
+    bool onward = true;
     long assertions = 0;
     bool held = true;
     bool searched = false;
     bool lol = false;
-    for (long i = 0; i < after_hop_cycles; ++i) {
-        drift.cycle(*plant);
+    long cycles = std::lround(drift_beyond_lsb / drift_lsb_per_cycle);
+    for (long i = 0; i < cycles; ++i) {
         int now = status(*plant);
         assertions += (now & status_lol) && !lol;
         lol = now & status_lol;
         held = held && (now & status_lock);
         searched = searched || ((now >> 6) & 15) != state_loop;
-        hops += plant->logic.band() != last;
-        last = plant->logic.band();
+        if (plant->logic.band() != last) {
+            onward = onward && plant->logic.band() == last + step;
+            last = plant->logic.band();
+            ++hops;
+        }
+        drift.cycle(*plant);
     }
+    note("drift at %s, direction %+.0f: %ld hops from band %d to %d", corner.name.c_str(), drift.direction, hops,
+         band, last);
     Outcome outcome("lol_assertions", static_cast<double>(assertions), "0", assertions == 0);
     outcome.need(!lol_before, "LOL under the drift before the hop");
     outcome.need(held, "lock fell after the hop");
     outcome.need(!searched, "a band re-search");
-    outcome.need(hops == 1 && std::abs(last - band) == 1, format("%ld band moves", hops));
-    outcome.need(settle(*plant, hop, settle_limit) >= 0, "no 256 comparisons within 10 ps after the hop");
+    outcome.need(onward, "a hop against the drift");
+    outcome.need(run_within(plant->loop.comparisons(), hop, settle_limit) >= 0,
+                 "no 256 comparisons within 10 ps after the first hop");
     return outcome;
 }
 
@@ -785,10 +805,7 @@ Outcome reach_case(const Corner& corner, bool fast)
 
 Outcome invalid_ratio_case(const Corner& corner, int value)
 {
-    auto plant = make(corner, 16);
-    close_loop(*plant);
-    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(settle_cycles);
+    auto plant = locked_plant(corner);
     int band = plant->logic.band();
     double word = plant->logic.word();
     plant->write_register(register_ratio, value);
@@ -842,10 +859,7 @@ Outcome judge_new_ratio(Plant& plant, const Corner& corner, int ratio, bool was_
 
 Outcome ratio_lock_case(const Corner& corner)
 {
-    auto plant = make(corner, 16);
-    close_loop(*plant);
-    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(settle_cycles);
+    auto plant = locked_plant(corner);
     plant->write_register(register_ratio, 11);
     bool flagged = status2(*plant) & ratio_error;
     plant->write_register(register_ratio, 12);
@@ -856,10 +870,7 @@ Outcome ratio_lock_case(const Corner& corner)
 
 Outcome ratio_standby_case(const Corner& corner)
 {
-    auto plant = make(corner, 16);
-    close_loop(*plant);
-    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(settle_cycles);
+    auto plant = locked_plant(corner);
     plant->enter_standby(freeze_limit);
     plant->write_register(register_ratio, 18);
     bool pending = status2(*plant) & ratio_pending;

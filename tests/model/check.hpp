@@ -32,4 +32,20 @@ inline bool arguments(int argc, char** argv, std::string& cases, std::string& bu
     return true;
 }
 
+// A test program's main: its body on the arguments, with a model error counted as a failed check
+inline int run(int argc, char** argv, const char* name,
+               const std::function<void(const std::string& cases, const std::string& build)>& body)
+{
+    std::string cases;
+    std::string build;
+    if (!arguments(argc, argv, cases, build))
+        return 2;
+    try {
+        body(cases, build);
+    } catch (const model::ModelError& error) {
+        expect(false, std::string("no error: ") + error.what());
+    }
+    return report(name);
+}
+
 }  // namespace check

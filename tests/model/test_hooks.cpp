@@ -136,17 +136,10 @@ void test_aim(const Params& params)
 
 int main(int argc, char** argv)
 {
-    std::string cases;
-    std::string build;
-    if (!arguments(argc, argv, cases, build))
-        return 2;
-    try {
+    return check::run(argc, argv, "test_hooks", [](const std::string& cases, const std::string&) {
         Params params = read_params(cases + "/model_table_known.txt");
         test_band_step(params);
         test_jump(params);
         test_aim(params);
-    } catch (const ModelError& error) {
-        expect(false, std::string("no error: ") + error.what());
-    }
-    return report("test_hooks");
+    });
 }

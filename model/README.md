@@ -73,7 +73,7 @@ Three hooks serve the bench. `Loop::jump_phase` moves REF later from its next ri
 | `lol_jump_late`, `_early` | REF jumps by +1800 or -1800 ps in lock | LOL within 800 cycles (three windows of 256 and the synchroniser), lock falls, relock clears LOL |
 | `no_false_lol_noise` | 100,000 cycles in lock | no LOL and lock held |
 | `no_false_lol_heating`, `_cooling` | 10 C at 2e-5 C a cycle from word 32 | no LOL, lock held, no hop |
-| `drift_hop_down`, `_up` | frequency drift at 2^-13 fine LSB a cycle from 8 LSB inside an end | one hop, no LOL before or after it, lock held, no re-search, 256 comparisons within 10 ps |
+| `drift_hop_down`, `_up` | N = 16, frequency drift at 2^-13 fine LSB a cycle (half the tracking integral's largest slew) from 8 LSB inside an end until a hop, then 20 LSB on | every hop the drift's way, no LOL, lock held, no re-search, 256 comparisons within 10 ps within 4000 after the first hop |
 | `step_ring_16.2`, `_17.8` | the ring's step set at the searched band as the loop closes | BAND_STEP within 0.4 LSB of the step, STEP_DONE, the searched band at lock |
 | `step_band0_word15`, `_word49`, `step_band63_word15`, `_word49` | a search into band 0 or 63 (N = 12 for word 15, N = 18 for 49), then the ring aimed at the word | where the inward hop keeps the word inside, as `step_ring`; elsewhere BAND_STEP unchanged and STEP_SKIPPED |
 | `standby_nN_MOMENT` | N = 12, 16 and 18, standby asked at each sequencer state of the search, in acquisition, in tracking, in lock, after a loss of lock and at each calibration hop, held for 10,000 cycles | held codes as below, lock down in standby, then 256 comparisons within 10 ps within 4000 and lock within 8000 cycles of the wake, the divider at N |
