@@ -254,8 +254,6 @@ double phase_rms(Plant& plant, size_t first)
     return comparisons.size() > first ? std::sqrt(square / (comparisons.size() - first)) : 0.0;
 }
 
-std::string text(const char* pattern, double value) { return format(pattern, value); }
-
 // cold start, lock, loss of lock
 
 Outcome cold_case(const Corner& corner, int ratio)
@@ -265,7 +263,7 @@ Outcome cold_case(const Corner& corner, int ratio)
     close_loop(*plant);
     long waited = wait_lock(*plant, lock_limit);
     long cycles = waited < 0 ? -1 : plant->loop.cycles() - start;
-    Outcome outcome("lock_cycles", static_cast<double>(cycles), "8000", waited >= 0);
+    Outcome outcome("lock_cycles", static_cast<double>(cycles), format("%ld", lock_limit), waited >= 0);
     outcome.need(!(status(*plant) & status_cal_fail), "cal_fail on a reachable target");
     outcome.need(ratio_on_divider(*plant) == ratio, "the divider runs another N");
     outcome.need(settle(*plant, plant->loop.comparisons().size(), settle_limit) >= 0,
@@ -299,7 +297,7 @@ Outcome jump_case(const Corner& corner, double jump)
         else
             plant->loop.run_cycles(1);
     }
-    Outcome outcome("lol_cycles", static_cast<double>(cycles), "800", cycles >= 0 && cycles <= lol_bound);
+    Outcome outcome("lol_cycles", static_cast<double>(cycles), format("%ld", lol_bound), cycles >= 0 && cycles <= lol_bound);
     outcome.need(!locked(*plant), "lock stayed up with LOL");
     outcome.need(wait_lock(*plant, lock_limit) >= 0, "no relock after the loss of lock");
     outcome.need(!(status(*plant) & status_lol), "LOL stayed up after the relock");
@@ -468,7 +466,7 @@ Outcome judge_step(const StepResult& result, int band, bool due, double expected
     double value = result.band_step / 256.0;
     double off = due ? std::fabs(value - expected_lsb) : std::fabs(result.band_step - band_step_reset) / 256.0;
     Outcome outcome(due ? "band_step_error_lsb" : "band_step_change_lsb", off,
-                    due ? text("%.1f LSB", step_tolerance_lsb) : "0", due ? off <= step_tolerance_lsb : off == 0.0);
+                    due ? format("%.1f LSB", step_tolerance_lsb) : "0", due ? off <= step_tolerance_lsb : off == 0.0);
     outcome.need(result.locked, "no lock");
     outcome.need(!result.cal_fail, "cal_fail");
     outcome.need(result.band == band, format("band %d, not %d, after the calibration", result.band, band));
@@ -557,7 +555,7 @@ Outcome held_codes(Plant& plant, const Corner& corner, const Moment& moment, int
 {
     if (moment.hold == Hold::before_close) {
         double error = std::fabs(plant.logic.word() - 32.0);
-        Outcome outcome("held_word_from_32_lsb", error, text("%.0f LSB", search_word_bound_lsb),
+        Outcome outcome("held_word_from_32_lsb", error, format("%.0f LSB", search_word_bound_lsb),
                         error <= search_word_bound_lsb);
         outcome.need(plant.logic.band() == searched_band,
                      format("band %d held, the search gives %d", plant.logic.band(), searched_band));
@@ -565,7 +563,7 @@ Outcome held_codes(Plant& plant, const Corner& corner, const Moment& moment, int
     }
     double error = outside_span(plant, corner, moment.ratio, searched_band, moment.hold == Hold::settled);
     return Outcome(moment.hold == Hold::settled ? "held_code_error_lsb" : "held_code_outside_span_lsb", error,
-                   text("%.0f LSB", code_bound_lsb), error <= code_bound_lsb);
+                   format("%.0f LSB", code_bound_lsb), error <= code_bound_lsb);
 }
 
 Outcome standby_case(const Corner& corner, const Moment& moment, int searched_band)
@@ -752,7 +750,7 @@ Outcome wake_case(const Corner& corner, int ratio, bool late)
     double half_period = corner.params.ref_period_ps / (2.0 * ratio);
     size_t first = plant->wake(late ? half_period : -half_period);
     long settled = settle(*plant, first, settle_limit);
-    Outcome outcome("settle_comparisons", static_cast<double>(settled), "4000", settled >= 0);
+    Outcome outcome("settle_comparisons", static_cast<double>(settled), format("%ld", settle_limit), settled >= 0);
     outcome.need(wait_lock(*plant, lock_limit) >= 0, "no lock after the wake");
     outcome.need(!(status(*plant) & status_cal_fail), "cal_fail");
     return outcome;
@@ -841,7 +839,7 @@ Outcome judge_new_ratio(Plant& plant, const Corner& corner, int ratio, bool was_
         else
             plant.loop.run_cycles(1);
     }
-    Outcome outcome("relock_cycles", static_cast<double>(waited), text("%.0f", ratio_lock_limit), waited >= 0);
+    Outcome outcome("relock_cycles", static_cast<double>(waited), format("%ld", ratio_lock_limit), waited >= 0);
     outcome.need(fell, "lock stayed up through the change");
     int flags = status2(plant);
     outcome.need(ratio_on_divider(plant) == ratio, format("N = %d on the divider", ratio_on_divider(plant)));

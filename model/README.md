@@ -114,6 +114,7 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 | test_dco | the table fit on a table of known closed forms, a free-running ring's phase across code, temperature and scale changes, the white FM variance against c T at two intervals, and S_y of the flicker processes and of the ring's edges against h / f |
 | test_spectrum | FFT, Welch on a sine and on white noise of known level, band integration and lock-in of two tones |
 | test_hooks | the band step given to a linear and a quadratic band against their closed forms, the phase jump both ways against a loop that holds still, and the aim at two temperatures |
+| test_logic_bench | the logic bench program fails on a missing listing, parameter file or corner and on a garbled listing |
 | test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, and the program's step run, its sparse-table run and four runs that must fail |
 
 tests/cases/model_plausible_tt.txt and model_sparse_tt.txt hold plausible tt figures for development, not measurements.
