@@ -297,7 +297,8 @@ Outcome jump_case(const Corner& corner, double jump)
         else
             plant->loop.run_cycles(1);
     }
-    Outcome outcome("lol_cycles", static_cast<double>(cycles), format("%ld", lol_bound), cycles >= 0 && cycles <= lol_bound);
+    Outcome outcome("lol_cycles", static_cast<double>(cycles), format("%ld", lol_bound),
+                    cycles >= 0 && cycles <= lol_bound);
     outcome.need(!locked(*plant), "lock stayed up with LOL");
     outcome.need(wait_lock(*plant, lock_limit) >= 0, "no relock after the loss of lock");
     outcome.need(!(status(*plant) & status_lol), "LOL stayed up after the relock");
@@ -702,11 +703,10 @@ void hop_moments(const Corner& corner, int ratio, Bench& bench, int band)
     }
     for (int offset : acquisition_offsets) {
         long at = acquisition_hop + offset;
-        Moment moment{"", ratio, Hold::acquiring, [&corner, ratio] { return acquisition_hop_start(corner, ratio); },
-                      plain_cycle,
+        Moment moment{format("acquisition_hop_%+d", offset), ratio, Hold::acquiring,
+                      [&corner, ratio] { return acquisition_hop_start(corner, ratio); }, plain_cycle,
                       [at](Plant& plant) { return plant.loop.cycles() >= at; }};
-        moment.name = format("acquisition_hop_%+d", offset);
-        bench.run(format("standby_n%d_acquisition_hop_%+d", ratio, offset), corner, [&] {
+        bench.run("standby_n" + std::to_string(ratio) + "_" + moment.name, corner, [&] {
             if (acquisition_hop < 0)
                 throw ModelError("the acquisition hop did not come");
             return standby_case(corner, moment, band);
@@ -724,11 +724,10 @@ void hop_moments(const Corner& corner, int ratio, Bench& bench, int band)
     }
     for (int offset : lock_offsets) {
         long at = lock_hop + offset;
-        Moment moment{"", ratio, Hold::settled, [drift, ratio] { return drift->start(ratio); },
-                      [drift](Plant& plant) { drift->cycle(plant); },
+        Moment moment{format("lock_hop_%+d", offset), ratio, Hold::settled,
+                      [drift, ratio] { return drift->start(ratio); }, [drift](Plant& plant) { drift->cycle(plant); },
                       [at](Plant& plant) { return plant.loop.cycles() >= at; }, hop_limit};
-        moment.name = format("lock_hop_%+d", offset);
-        bench.run(format("standby_n%d_lock_hop_%+d", ratio, offset), corner, [&] {
+        bench.run("standby_n" + std::to_string(ratio) + "_" + moment.name, corner, [&] {
             if (lock_hop < 0)
                 throw ModelError("the hop in lock did not come");
             return standby_case(corner, moment, band);
