@@ -668,14 +668,16 @@ std::vector<Moment> moments(const Corner& corner, int ratio)
     return list;
 }
 
-// A hop in acquisition: the ring is aimed one band below the searched one as the loop closes,
-// as after a search that missed by a band, so the word runs into its low end.
-std::unique_ptr<Plant> acquisition_hop_start(const Corner& corner, int ratio)
+// A hop in acquisition: the ring is aimed a band below the searched one as the loop closes, as
+// after a search that missed by a band, so the word runs into its low end and the band hops
+// down (direction +1), or a band above for a hop up. In an end band it turns round.
+std::unique_ptr<Plant> acquisition_hop_start(const Corner& corner, int ratio, double direction)
 {
     auto plant = make(corner, ratio);
     close_loop(*plant);
     int band = plant->logic.band();
-    plant->aim(band > 0 ? band - 1 : band + 1, band > 0 ? 14.0 : 50.0);
+    bool down = band == 0 ? false : band == 63 ? true : direction > 0;
+    plant->aim(down ? band - 1 : band + 1, down ? 14.0 : 50.0);
     return plant;
 }
 
@@ -691,47 +693,46 @@ long hop_cycle(Plant& plant, const std::function<void(Plant&)>& cycle)
     throw ModelError("no hop within the cycle limit");
 }
 
+// Standby asked at each offset from a hop, whose cycle a first run finds. Every run repeats
+// that run's cycles exactly up to the request, since the seed and the drive are the same.
+void hop_phases(Bench& bench, const Moment& pattern, const std::vector<int>& offsets, const Corner& corner,
+                int searched_band)
+{
+    long hop = -1;
+    try {
+        auto trial = pattern.start();
+        hop = hop_cycle(*trial, pattern.cycle);
+    } catch (const ModelError& error) {
+        note("%s at N = %d, %s: %s", pattern.name.c_str(), pattern.ratio, corner.name.c_str(), error.what());
+    }
+    for (int offset : offsets) {
+        Moment moment = pattern;
+        long at = hop + offset;
+        moment.name = format("%s_%+d", pattern.name.c_str(), offset);
+        moment.reached = [at](Plant& plant) { return plant.loop.cycles() >= at; };
+        bench.run("standby_n" + std::to_string(moment.ratio) + "_" + moment.name, corner, [&] {
+            if (hop < 0)
+                throw ModelError("the hop did not come");
+            return standby_case(corner, moment, searched_band);
+        });
+    }
+}
+
 void hop_moments(const Corner& corner, int ratio, Bench& bench, int band)
 {
     const std::vector<int> acquisition_offsets = {-8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3};
-    long acquisition_hop = -1;
-    try {
-        auto trial = acquisition_hop_start(corner, ratio);
-        acquisition_hop = hop_cycle(*trial, plain_cycle);
-    } catch (const ModelError& error) {
-        note("acquisition hop at N = %d, %s: %s", ratio, corner.name.c_str(), error.what());
-    }
-    for (int offset : acquisition_offsets) {
-        long at = acquisition_hop + offset;
-        Moment moment{format("acquisition_hop_%+d", offset), ratio, Hold::acquiring,
-                      [&corner, ratio] { return acquisition_hop_start(corner, ratio); }, plain_cycle,
-                      [at](Plant& plant) { return plant.loop.cycles() >= at; }};
-        bench.run("standby_n" + std::to_string(ratio) + "_" + moment.name, corner, [&] {
-            if (acquisition_hop < 0)
-                throw ModelError("the acquisition hop did not come");
-            return standby_case(corner, moment, band);
-        });
-    }
-
     const std::vector<int> lock_offsets = {-8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 16, 64, 256};
-    auto drift = std::make_shared<DriftScenario>(DriftScenario{corner, 1.0});
-    long lock_hop = -1;
-    try {
-        auto trial = drift->start(ratio);
-        lock_hop = hop_cycle(*trial, [drift](Plant& plant) { drift->cycle(plant); });
-    } catch (const ModelError& error) {
-        note("hop in lock at N = %d, %s: %s", ratio, corner.name.c_str(), error.what());
-    }
-    for (int offset : lock_offsets) {
-        long at = lock_hop + offset;
-        Moment moment{format("lock_hop_%+d", offset), ratio, Hold::settled,
-                      [drift, ratio] { return drift->start(ratio); }, [drift](Plant& plant) { drift->cycle(plant); },
-                      [at](Plant& plant) { return plant.loop.cycles() >= at; }, hop_limit};
-        bench.run("standby_n" + std::to_string(ratio) + "_" + moment.name, corner, [&] {
-            if (lock_hop < 0)
-                throw ModelError("the hop in lock did not come");
-            return standby_case(corner, moment, band);
-        });
+    for (double direction : {1.0, -1.0}) {
+        std::string way = direction > 0 ? "down" : "up";
+        Moment acquisition{"acquisition_hop_" + way, ratio, Hold::acquiring,
+                           [&corner, ratio, direction] { return acquisition_hop_start(corner, ratio, direction); },
+                           plain_cycle, nullptr};
+        hop_phases(bench, acquisition, acquisition_offsets, corner, band);
+
+        auto drift = std::make_shared<DriftScenario>(DriftScenario{corner, direction});
+        Moment lock{"lock_hop_" + way, ratio, Hold::settled, [drift, ratio] { return drift->start(ratio); },
+                    [drift](Plant& plant) { drift->cycle(plant); }, nullptr, hop_limit};
+        hop_phases(bench, lock, lock_offsets, corner, band);
     }
 }
 

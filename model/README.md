@@ -60,7 +60,7 @@ The step run presets band B and word W in the acquisition gear with the boost fr
 
 ## Logic bench
 
-`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench takes about 0.7 CPU minutes.
+`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench takes about 1.2 CPU minutes.
 
 The program prints one line a case (name, corner, pass or FAIL, the figure and its limit, and the first failed condition), then `cases`, `failures`, `listed_misses`, `stale_listings` and `bench_cpu_minutes`. `failures` counts every failed case, listed or not, and every listing that matches a passing case or none. benches/logic/listed_misses.txt names the cases that fail today, one pattern over `case/corner` a line, with the reason after two spaces. An exception in a case (a run that cannot reach its starting point, a code beyond the table) fails that case and the bench goes on.
 
@@ -77,7 +77,7 @@ Three hooks serve the bench. `Loop::jump_phase` moves REF later from its next ri
 | `step_ring_16.2`, `_17.8` | the ring's step set at the searched band as the loop closes | BAND_STEP within 0.4 LSB of the step, STEP_DONE, the searched band at lock |
 | `step_band0_word15`, `_word49`, `step_band63_word15`, `_word49` | a search into band 0 or 63 (N = 12 for word 15, N = 18 for 49), then the ring aimed at the word | where the inward hop keeps the word inside, as `step_ring`; elsewhere BAND_STEP unchanged and STEP_SKIPPED |
 | `standby_nN_MOMENT` | N = 12, 16 and 18, standby asked at each sequencer state of the search, in acquisition, in tracking, in lock, after a loss of lock and at each calibration hop, held for 10,000 cycles | held codes as below, lock down in standby, then 256 comparisons within 10 ps within 4000 and lock within 8000 cycles of the wake, the divider at N |
-| `standby_nN_acquisition_hop_K`, `_lock_hop_K` | standby asked K cycles from a hop in acquisition (ring aimed a band below) or in lock (drift as above) | as above |
+| `standby_nN_acquisition_hop_WAY_K`, `standby_nN_lock_hop_WAY_K` | standby asked K cycles (-8 to 3, and 16, 64 and 256 in lock) from a hop down or up, in acquisition (the ring aimed a band below or above as the loop closes) or in lock (drift as above); in an end band both go the one way left | as above |
 | `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, the first comparison half a DCO period late or early | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
 | `gain_cal_beta1`, `_beta8` | BETA written before the search | the mean equal decisions of the last 128 windows of 256 within 8 of CAL_TARGET after 50,000 cycles |
 | `cal_fail_too_fast`, `_too_slow` | the target 3 % beyond the fastest or slowest code | cal_fail and no lock |
