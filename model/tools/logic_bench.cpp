@@ -919,8 +919,8 @@ void run_corner(const Corner& corner, Bench& bench)
     for (int ratio : {12, 16, 18})
         bench.run(format("cold_n%d", ratio), corner, [&] { return cold_case(corner, ratio); });
     bench.run("lock", corner, [&] { return lock_case(corner); });
-    bench.run("lol_jump_late", corner, [&] { return jump_case(corner, jump_ps); });
-    bench.run("lol_jump_early", corner, [&] { return jump_case(corner, -jump_ps); });
+    bench.run("lol_jump_ref_late", corner, [&] { return jump_case(corner, jump_ps); });
+    bench.run("lol_jump_ref_early", corner, [&] { return jump_case(corner, -jump_ps); });
     bench.run("no_false_lol_noise", corner, [&] { return noise_case(corner); });
     bench.run("no_false_lol_heating", corner, [&] { return ramp_case(corner, 1.0); });
     bench.run("no_false_lol_cooling", corner, [&] { return ramp_case(corner, -1.0); });

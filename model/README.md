@@ -64,13 +64,13 @@ The step run presets band B and word W in the acquisition gear with the boost fr
 
 The program prints one line a case (name, corner, pass or FAIL, the figure and its limit, and the first failed condition), then `cases`, `failures`, `listed_misses`, `stale_listings` and `bench_cpu_minutes`. `failures` counts every failed case, listed or not, and every listing that matches a passing case or none. benches/logic/listed_misses.txt names the cases that fail today, one pattern over `case/corner` a line, with the reason after two spaces. An exception in a case (a run that cannot reach its starting point, a code beyond the table) fails that case and the bench goes on.
 
-Three hooks serve the bench. `Loop::jump_phase` moves REF later from its next rising edge on. `DcoTable::set_band_step` gives the bands either side of an anchor band the anchor's period curve shifted by a given number of fine LSB at its mean period slope, which is the band step in the period domain that a hop sees. `Plant::aim` scales the ring so that N times the reference falls at a given band and word, which stands for the process and temperature history that left the loop there, as in the hop and relock runs.
+Three hooks serve the bench. `Loop::jump_phase` moves every REF edge from the next rising one on by a given time, later for a positive one. `DcoTable::set_band_step` gives the bands either side of an anchor band the anchor's period curve shifted by a given number of fine LSB at its mean period slope, which is the band step in the period domain that a hop sees. `Plant::aim` scales the ring so that N times the reference falls at a given band and word, which stands for the process and temperature history that left the loop there, as in the hop and relock runs.
 
 | Case | Setup | Passes when |
 |---|---|---|
 | `cold_n12`, `_n16`, `_n18` | reset to lock | lock within 8000 cycles, no cal_fail, the divider at N, then 256 comparisons within 10 ps |
 | `lock` | N = 16, 2048 cycles after lock | rms phase error within 5 ps over 8192 cycles with lock and tracking held |
-| `lol_jump_late`, `_early` | REF jumps by +1800 or -1800 ps in lock | LOL within 800 cycles (three windows of 256 and the synchroniser), lock falls, relock clears LOL |
+| `lol_jump_ref_late`, `_ref_early` | REF jumps 1800 ps later or earlier in lock, N = 16 | LOL within 800 cycles (three windows of 256 and the synchroniser), lock falls, relock clears LOL |
 | `no_false_lol_noise` | 100,000 cycles in lock | no LOL and lock held |
 | `no_false_lol_heating`, `_cooling` | 10 C at 2e-5 C a cycle from word 32 | no LOL, lock held, no hop |
 | `drift_hop_down`, `_up` | N = 16, frequency drift at 2^-13 fine LSB a cycle (half the tracking integral's largest slew) from 8 LSB inside an end until a hop, then 20 LSB on | every hop the drift's way, no LOL, lock held, no re-search, 256 comparisons within 10 ps within 4000 after the first hop |
