@@ -847,11 +847,15 @@ Outcome judge_new_ratio(Plant& plant, const Corner& corner, int ratio, bool was_
     outcome.need(plant.logic.read_register(register_ratio) == ratio, "RATIO reads another value");
     outcome.need(!(flags & (ratio_pending | ratio_error)), "RATIO_PENDING or RATIO_ERROR left set");
     outcome.need(!(status(plant) & status_cal_fail), "cal_fail");
-    double f_ghz = plant.loop.dco().frequency() * 1e3;
-    double wanted = ratio * 1000.0 / corner.params.ref_period_ps;
-    outcome.need(std::fabs(f_ghz / wanted - 1.0) < 1e-3, format("the ring at %.4f GHz", f_ghz));
+    // the ring's mean frequency over the settling, since a dithered fine unit alone moves it by
+    // up to 0.25 % at any instant
+    double start_ps = plant.loop.now();
+    double start_cycles = plant.loop.dco().phase_at(start_ps);
     outcome.need(settle(plant, plant.loop.comparisons().size(), settle_limit) >= 0,
                  "no 256 comparisons within 10 ps");
+    double f_ghz = (plant.loop.dco().phase_at(plant.loop.now()) - start_cycles) / (plant.loop.now() - start_ps) * 1e3;
+    double wanted = ratio * 1000.0 / corner.params.ref_period_ps;
+    outcome.need(std::fabs(f_ghz / wanted - 1.0) < 1e-4, format("the ring at %.5f GHz", f_ghz));
     return outcome;
 }
 
@@ -875,7 +879,9 @@ Outcome ratio_standby_case(const Corner& corner)
     plant->loop.run_cycles(standby_cycles);
     if (!corner.params.has_wake_error)
         throw ModelError(corner.params.path + ": no wake_error_ps for the wake");
-    plant->wake(corner.params.wake_error_late_ps);
+    // a pending ratio wakes through a band search, so the ring starts as after reset
+    plant->loop.set_wake_error(corner.params.wake_error_late_ps);
+    plant->logic.set_standby(false);
     Outcome outcome = judge_new_ratio(*plant, corner, 18, false);
     outcome.need(pending, "RATIO_PENDING clear in standby");
     return outcome;
