@@ -24,10 +24,10 @@ exists in the project yet.
      - Proportional and integral steps are boosted together, halved at each sign change, capped at 256,
        and the proportional excess goes to the fine word.
      - Loop bench: step run from 20 ps late with the boost free (60 cycles, every block on transistors) in
-       CI, the acquisition from 200 ps by make loop; RTL loop harness; later the model's relock rows and
-       the logic bench's wake case.
-     - loop runs, harness and model relock rows: yes (the harness misses 155 cycles from 2 ns, a listed
-       miss; relock misses 200 cycles at tt and ff, listed with its attempts). Logic bench: no
+       CI, the acquisition from 200 ps by make loop; RTL loop harness; the model's relock rows and the
+       logic bench's wake cases.
+     - yes (the harness misses 155 cycles from 2 ns, a listed miss; relock misses 200 cycles at tt and
+       ff, listed with its attempts)
    * - 2
      - The DCO range has no corner margin: 28 to 42 ps stage delay gives 4.46 to 2.98 GHz, and 31 steps of
        2.5 to 3.8 % cannot span 1.5 to 1.
@@ -43,7 +43,8 @@ exists in the project yet.
      - Prop bank of 7.5 ppm units, tracking beta in a register, and a background gain calibration.
      - Model rows tracking_bandwidth at each corner, and the model's gains run at fixed beta that set
        CAL_TARGET; logic bench gain calibration from beta 1 and 8.
-     - model: yes (the low bound is missed at every corner, listed with three attempts). Logic bench: no
+     - yes (the low bound is missed at every corner, listed with its attempts, and the logic bench's
+       gain calibration cases are listed misses)
    * - 4
      - Lock and loss-of-lock thresholds assume short runs of equal decisions, so lock is never declared and
        loss of lock fires in steady lock.
@@ -52,7 +53,7 @@ exists in the project yet.
        thresholds in registers set from the model with noise on.
      - Model: no false loss of lock in 100,000 noisy cycles; logic bench lock and loss-of-lock cases.
      - RTL harness (no false loss of lock in 4 million cycles at each N) and the model's row
-       model_false_lol (100,000 noisy cycles at each corner): yes. Logic bench: no
+       model_false_lol (100,000 noisy cycles at each corner) and the logic bench: yes
    * - 5
      - The acquisition gear at lock exceeds 25 MHz (27 to 41 MHz with 4 units and 2^-6).
      - serious
@@ -65,8 +66,8 @@ exists in the project yet.
      - serious
      - Loop filter, modulator and prop bank on CKD4, LATE sampled through two flops at the divider's half
        count, only slow levels cross.
-     - RTL on CKD4 in the loop bench lock run; later the logic bench at N = 12 and 18.
-     - lock run: yes. Logic bench: no
+     - RTL on CKD4 in the loop bench lock run; the logic bench at N = 12 and 18.
+     - yes
    * - 7
      - Wake alignment within 150 ps is not built: a synchronous divider reset after a free restart leaves
        up to one prescaler period.
@@ -82,15 +83,14 @@ exists in the project yet.
      - Range figures defined 8 LSB inside the fine code's end with prop idle; a re-search returning the
        same end band sets cal_fail.
      - DCO output rows; logic bench unreachable target; model cold start at N = 12 and 18 at ss and ff.
-     - DCO rows, RTL harness unreachable target and the model's cold start at N = 16: yes. Cold start at
-       N = 12 and 18 and the logic bench: no
+     - yes
    * - 9
      - Lock monitors run through standby: loss of lock fires within 128 ns and a re-search overwrites the
        frozen band.
      - serious
      - Standby gates LATE sampling and every monitor, and clears them on wake.
      - Logic bench standby of 10,000 cycles.
-     - RTL harness standby entered from every state: yes. Logic bench: no
+     - yes
    * - 10
      - The loop bench cannot give a transistor step response: the lock run from 200 ps would pass 30
        minutes, and the fallback has no step.
@@ -210,8 +210,8 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
        value by 2 LSB after 2 to 4 C.
      - serious
      - No integral-word test; loss of lock on the 256-cycle signed sum only.
-     - RTL harness 10 C ramp in lock with no loss of lock; logic bench later.
-     - harness: yes. Logic bench: no
+     - RTL harness and logic bench: 10 C ramp in lock with no loss of lock.
+     - yes
    * - 23
      - The held fine code can have too little room for the 10 C relock: a perfect band search can leave
        the code 0.9 % from centre, and 10 C of warming in lock takes 0.5 % more.
@@ -250,8 +250,8 @@ Rows 21 to 24 are the four cases of the second reading. Each one held and is ent
      - serious
      - A band hop with the loop closed when the fine word reaches an end; a re-search only if the hop
        fails.
-     - RTL harness drift beyond one band in lock; logic bench later.
-     - harness: yes. Logic bench: no
+     - RTL harness and logic bench: drift beyond one band in lock.
+     - yes
    * - 28
      - The quadrature budget fails about half the time at a spacing sigma of 1.13 ps.
      - serious
@@ -271,7 +271,7 @@ Third round, after the corners
 Every block had met its corner rows when the third round was held. The netlists, benches, logic and
 tests were read, held-out runs were made on each block and on the whole loop at three corners, and a
 clean clone's CI was timed. The rows below are the findings whose fix or covering run is in place; the
-others of this round come with the circuit repairs and the logic bench.
+others of this round come with the circuit repairs.
 
 .. list-table::
    :header-rows: 1
@@ -287,19 +287,57 @@ others of this round come with the circuit repairs and the logic bench.
      - The band-step register holds 18.3 fine LSB while the ring's step as a hop sees it is 16.2 to 17.8,
        so every hop lands 0.05 to 0.21 % off, beyond the tracking gear's reach.
      - serious
-     - The loop measures its own band step (the logic's calibration hop, still to come); the model takes
-       the ring's step from the transistor table at each corner.
-     - Model hop run with the ring's own step and with the reset value: 8.2, 18.8 and 6.2 ps of excursion
-       at tt, ss and ff against 2155 to 3973 ps and a loss of lock with 18.3.
-     - model: yes. Calibration in the logic: no
+     - The loop measures its own band step with a calibration hop before lock and refines it at every
+       hop; the model takes the ring's step from the transistor table at each corner.
+     - RTL harness and logic bench: calibration on rings of 16.2 and 17.8 LSB, from words 15 and 49, at
+       bands 0 and 63; model hop runs at each corner.
+     - yes
+   * - 32
+     - Standby at the edge of a hop leaves a half-updated band: at N = 12 a request four cycles before a
+       hop held a band one step from its word.
+     - serious
+     - A standby request waits until a hop and its word shift are done.
+     - RTL harness and logic bench: standby at every cycle around a hop at N = 12, 16 and 18, in
+       acquisition, in lock and at the calibration hops.
+     - yes
+   * - 33
+     - The ratio register takes any value, and a write in lock reprograms the divider at once.
+     - serious
+     - Writes outside 12 to 18 are refused and flagged; a valid write starts a band search.
+     - Logic bench and RTL harness: 11, 19, 0 and 31 refused with the codes kept; a valid change relocks.
+     - yes
+   * - 34
+     - Tests pass over real slips: the reset test exits 0 with unknown bits, and the harness passes a
+       loss-of-lock threshold off by one and a lock flag left up through standby.
+     - serious
+     - Every test fails on its own error; listed misses say what is true.
+     - make test, with each slip put back in a scratch copy.
+     - yes
+   * - 44
+     - The calibration hop can clip or fail: a word of 15 hopped upwards goes below 0, and at band 63 an
+       upward hop sets cal_fail on a good lock.
+     - serious
+     - The calibration hop goes towards the side that keeps the word inside, only inward at bands 0 and
+       63; with no such hop the register keeps its value and STEP_SKIPPED is set.
+     - RTL harness and logic bench: calibration from words 15 and 49 at bands 0 and 63, N = 12 and 18.
+     - yes
    * - 45
      - A hop in lock can fire loss of lock, since the signed sum of a calibrated hop reaches 150 to 162 at
        ff in a recurrence.
      - serious
-     - The loss-of-lock test rests after a hop for a count from the model, and the lock flag stays up.
-     - Model hop run: largest signed sum 106, 140 and 186 at tt, ss and ff with the ring's own step, no
-       loss of lock; logic bench drift beyond one band.
-     - model: yes. The rest after a hop and the logic bench: no
+     - The loss-of-lock test rests after a hop for HOP_REST decisions, set from the model's hop runs, and
+       the lock flag stays up.
+     - Model hop runs at each corner; logic bench and RTL harness: drift beyond one band in lock, no loss
+       of lock and no re-search.
+     - yes
+   * - 46
+     - Ratio writes outside a running loop are lost, and standby during a ratio's search freezes a
+       half-searched band.
+     - serious
+     - A valid write is held pending and applied through a band search at once, on wake, or by restarting
+       a search; standby waits until a search has closed the loop.
+     - Logic bench and RTL harness: ratio writes in lock, in standby and during a search.
+     - yes
    * - 39
      - The doubled-wire study would leave out the detector's own nets, since UP, DN, REF and FB stayed at
        a fixed 1 fF.

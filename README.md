@@ -25,8 +25,12 @@ proportional bank. The logic is SystemVerilog, and in ngspice it runs Verilated 
     +------------------+----------------- prescaler 4/5 <---------+-------------+
 ```
 
-At reset the sequencer runs a binary band search on prescaler counts, closes the loop in the
-acquisition gear and hands over to the tracking gear once the decisions balance. In standby the ring's
+At reset the sequencer runs a binary band search on prescaler counts and closes the loop in the
+acquisition gear. Before lock asserts, the loop hops one band and back with the loop closed and keeps
+the change of its settled word as the band step (BAND_STEP), which every later hop refines; it then
+hands over to the tracking gear once the decisions balance. A hop in lock runs the acquisition gear
+until it settles while the loss-of-lock test rests, and a new division ratio takes effect through a
+band search. In standby the ring's
 supply switch is off and its nodes are clamped low, the detector is held idle by PFD_RST and the divider
 is held in reset. On wake, DCO_EN and the divider reset release on one REF edge, the divider's preset
 DIV_P sets its first count in whole DCO periods, and PFD_RST releases before the first comparison. The
@@ -62,16 +66,17 @@ source column says otherwise.
 | reference_spur (stretch), same window | at most -35 dBc | -73.2 | -64.9 | -76.5 | loop, step run |
 | model_agreement, settling within 5 ps, model against transistors | at most 20 % | 20.83 | 6.25 | 3.85 | loop: step run and the model fitted from the bench's own runs (missed at tt, listed) |
 | model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 19.28 | 12.41 | 9.33 | loop, as above |
-| relock_heating, worst of N = 12, 16, 18 | at most 200 cycles | 211 | 97 | 264 | model (missed at tt and ff, listed) |
-| relock_cooling, same | at most 200 cycles | 200 | 102 | 261 | model (missed at ff, listed) |
-| jitter, 10 kHz to 100 MHz with dither (estimate from the ISF and .noise) | at most 4 ps | 1.451 | 2.859 | 1.627 | model |
-| jitter_stretch | at most 3 ps | 1.451 | 2.859 | 1.627 | model |
-| tracking_bandwidth_low / _high, N = 16 | 3 to 5 MHz | 1.709 MHz | 0.614 MHz | 1.379 MHz | model (the low bound is missed, listed) |
+| relock_heating, worst of N = 12, 16, 18 | at most 200 cycles | 200 | 97 | 243 | model (missed at ff, listed) |
+| relock_cooling, same | at most 200 cycles | 207 | 111 | 261 | model (missed at tt and ff, listed) |
+| jitter, 10 kHz to 100 MHz with dither (estimate from the ISF and .noise) | at most 4 ps | 1.480 | 2.882 | 1.514 | model |
+| jitter_stretch | at most 3 ps | 1.480 | 2.882 | 1.514 | model |
+| tracking_bandwidth_low / _high, N = 16 | 3 to 5 MHz | 1.648 MHz | 0.603 MHz | 1.421 MHz | model (the low bound is missed, listed) |
 | gear_bandwidth, widest gear at lock | at most 25 MHz | 12.929 MHz | 6.889 MHz | 2.537 MHz | model (the acquisition gear) |
-| cold_start (stretch, no limit), N = 16 | | 4.592 us | 4.616 us | 4.592 us | model |
+| cold_start (stretch, no limit), N = 16, band-step calibration included | | 7.672 us | 7.696 us | 7.672 us | model |
 | model_false_lol (the project's row), 100,000 noisy cycles | 0 | 0 | 0 | 0 | model |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
-| logic_bench, logic_routing, setup and hold slack | | not built | | | logic bench and flow, listed |
+| logic_bench, failed cases of 750 (every corner's parameters in one run) | 0 | 6 | | | logic bench around the model (the gain calibration cases, listed) |
+| logic_routing, setup and hold slack | | not built | | | flow, listed |
 
 The loop bench closes the whole loop on transistors at each corner: DCO, output buffers, divider, pfd
 and arbiter as transistors and the logic Verilated in d_cosim. The decks take the netlist with identical
@@ -101,11 +106,11 @@ gain or a cycle of latency that settles at the same time.
 | Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 16 / 13 | 26 / 19 |
 | Cycle from which the error stays within 5 ps (model) | 19 | 17 | 27 |
 | Largest difference of the curves, and its cycle | 3.86 ps, cycle 21 | 2.48 ps, cycle 42 | 1.87 ps, cycle 44 |
-| CPU seconds a reference cycle (transistors) | 21.75 | 20.69 | 22.94 |
-| CPU minutes of the bench, tuning and detector runs included | 27.1 | 26.7 | 28.5 |
+| CPU seconds a reference cycle (transistors) | 18.50 | 17.41 | 19.48 |
+| CPU minutes of the bench, tuning and detector runs included | 23.6 | 23.2 | 24.8 |
 
-The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 27
-to 29 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
+The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 23
+to 25 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
 has not been lengthened without a sign-off run that shows it (listed in signoff/pending).
 
 A 3 ps step would cost about a quarter less, but over the first 20 cycles its curve parts from the 2 ps
@@ -173,19 +178,19 @@ yet and are taken as zero, and the reference is an assumed 0.2 ps rms white sour
 | Model bench (the model fitted at the corner) | tt | ss | ff |
 |---|---|---|---|
 | L(1 MHz) of the free ring at 4 GHz, white / flicker part (transistors, ISF and .noise) | -89.1 dBc/Hz (-90.3 / -95.2) | -86.4 dBc/Hz (-87.1 / -94.4) | -91.4 dBc/Hz (-93.2 / -96.2) |
-| Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.021, 1.063, 0.795, 0.154 ps | 1.502, 1.466, 0.285, 0.278 ps | 0.694, 1.346, 0.541, 0.063 ps |
-| Acquisition / tracking gear bandwidth | 12.929 / 1.709 MHz | 6.889 / 0.614 MHz | 2.537 / 1.379 MHz |
+| Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.019, 1.030, 0.794, 0.263 ps | 1.507, 1.511, 0.286, 0.278 ps | 0.694, 1.343, 0.541, 0.063 ps |
+| Acquisition / tracking gear bandwidth | 12.929 / 1.648 MHz | 6.889 / 0.603 MHz | 2.537 / 1.421 MHz |
 | First comparison after a wake, ring fast / slow (transistors, WAKE_PRESET 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
-| Band hop in lock with the ring's own step: excursion, largest signed sum | 9.04 ps, 112 | 21.02 ps, 150 | 6.30 ps, 188 |
-| Band hop with BAND_STEP at its reset value 18.3 | 3813.91 ps, loss of lock | 2316.53 ps, loss of lock | 3727.28 ps, loss of lock |
-| Largest signed sum of 256 in 100,000 cycles of tracking | 128 | 98 | 170 |
-| CPU minutes of the bench | 10.0 | 9.1 | 10.8 |
+| Band hop in lock with the ring's own step written: excursion, largest signed sum | 9.08 ps, 116 | 19.85 ps, 140 | 5.98 ps, 166 |
+| Band hop with BAND_STEP as the logic measured it | 9.40 ps, 118 | 22.01 ps, 152 | 3.84 ps, 162 |
+| Largest signed sum of 256 in 100,000 cycles of tracking | 106 | 92 | 150 |
+| CPU minutes of the bench | 9.8 | 9.1 | 10.4 |
 
 Relock starts from the worst held code that the standby rule allows, locked in tracking with every
 noise on, enters standby through the logic's own sequence, applies 10 C to the table's temperature fit
 and wakes with the wake run's first phase error. It counts the cycles from the wake until 256
 comparisons in a row lie within 10 ps, worst of N = 12, 16 and 18 and three seeds. It misses 200 cycles
-at tt (211 after heating) and at ff: the ring drifts most there (1.34 % per 10 C) and its prop LSB is smallest (9.4 ppm), so the
+at tt (207 after cooling) and at ff: the ring drifts most there (1.34 % per 10 C) and its prop LSB is smallest (9.4 ppm), so the
 acquisition gear's fixed steps take longest to pull the frequency in, and the boost's overshoot of about
 1.4 ns then takes over 150 cycles to unwind. Four boost rules were run and none meets ff (signoff/pending).
 
@@ -193,12 +198,13 @@ The tracking bandwidth misses its 3 MHz bound at every corner. With the gain cal
 gives about 3 to 4 MHz at tt and ff (`make gains`), but the calibration cannot hold beta there: its count
 of equal decisions moves by only about 4 a window for each step of beta, while single windows spread by
 over 100 in tracking, so beta walks between 2 and 9. The widest gear, acquisition at lock, stays far
-below 25 MHz. With the ring's own step a band hop in lock keeps the phase within 22 ps and the lock flag
-up, while the register's reset value of 18.3 LSB throws the phase 2 to 4 ns and loses lock, which is why
-the loop must measure its own band step (the logic's band-step calibration, not built yet).
+below 25 MHz. A band hop in lock keeps the phase within 23 ps and the lock flag up, whether BAND_STEP
+holds the ring's own step or the value that the logic's calibration hop measured. With the reset value
+of 18.3 LSB the same hop threw the phase 2.3 to 3.8 ns and lost lock (the model bench on 22246e7, before
+the logic measured its own step).
 
-The jitter figure of merit at the worst corner for jitter, ss, is -233.6 dB, from the model's
-2.859 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
+The jitter figure of merit at the worst corner for jitter, ss, is -233.5 dB, from the model's
+2.882 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
 
 ![Phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -210,8 +216,9 @@ Registers set from model runs with every noise on:
 |---|---|---|
 | WAKE_PRESET | 10 | the model bench's wake runs: with 0 the first comparison came 1.44 to 1.59 ns late at every corner; with 10 it lands within 94 ps from REF |
 | CAL_TARGET | 118 | `make gains` at tt, ss and ff (beta 1 to 15 with the calibration off) and the transfer runs with 216, 125 and 118 (signoff/pending) |
-| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 128, 98, 170 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
-| HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 4.616 us |
+| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 106, 92, 150 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
+| HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 7.696 us |
+| HOP_REST | 512 | the model's hop runs at tt, ss and ff: the slowest settling within 10 ps after a hop is 276 comparisons (ss, cooling), which the first two windows after the hop hold, and the signed sums peak at 166 against LOL's 248 |
 
 The benches print more figures than the rows hold. These come from the same run, on transistors.
 
@@ -236,12 +243,12 @@ on a netlist whose identical parallel instances are merged into one device with 
 is exact without mismatch and cuts the core from about 860 devices to 600; at tt the bench reads one
 code on both netlists, and they agree within 4.3 ppm. The band step that a hop sees, in the period
 domain, is 16.3 to 17.8 fine LSB over the corners, against the 18.3 that the band-step register holds
-today. The fine span misses the plan's 3.5 band steps at tt (3.48) and ss (3.41), and the band span of
+at reset, which is why the logic measures the step itself. The fine span misses the plan's 3.5 band steps at tt (3.48) and ss (3.41), and the band span of
 3.9 to 1 is missed at tt (3.55) and ff (3.10), while both end targets hold; the band step is flat within
 10 % at every corner. These and the drift, which is above the 0.9 % per 10 C that the re-centring rule
 assumes at tt and ff, are listed in signoff/pending. The RTL loop harness (model: Verilated logic
 around an ideal phase model, `make test`) settles from 200 ps and 2 fine LSB in 61 to 86 cycles, and
-from 2 ns in 170 to 219 cycles, over the 155 that the plan states (six listed misses).
+from 2 ns in 170 to 219 cycles, over the 155 that the plan states (six listed misses), and one wake at N = 12 after cooling takes 201 cycles against 200 (a seventh).
 
 ![DCO tuning curves at three corners](doc/plots/tuning.png)
 
@@ -267,6 +274,19 @@ met. Rows not built yet are printed as such.
 
 ## Sign-off
 
+The logic bench closes pll_ctrl, Verilated, around the loop model at the tt, ss and ff parameter files
+of the model bench (benches/logic/params, generated by `make logic-params` from doc/runs/model) with
+every noise on and one seed, and judges 750 cases from the loop's own response: cold start at N = 12,
+16 and 18, lock, loss of lock after a phase jump of REF, no false loss of lock over 100,000 cycles and
+through a 10 C ramp, drift beyond one band in lock, the band-step calibration on rings of 16.2 and 17.8
+LSB and from words 15 and 49 at bands 0 and 63, standby of 10,000 cycles entered from every state and
+at every cycle around a hop, wake early and late, cal_fail on an unreachable target, refused and
+valid ratio writes, and the gain calibration from beta 1 and 8. The sign-off run gave 6 failures in
+1.22 CPU minutes, all listed: the gain calibration cases at every corner. After a cold start the
+decisions fall into balanced runs of three or four for about 80,000 cycles whatever beta, which the
+calibration reads as a slow loop, so beta climbs to 15 before it comes back down. The cases, their
+limits and the hooks they use are in model/README.md.
+
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It reads
 `signoff/sistel.toml`, which includes the locked limits `signoff/sistel.limits.toml`, runs every bench at
 the typical, slow and fast corners and holds each figure to the specification. Only a last line of
@@ -276,7 +296,7 @@ the typical, slow and fast corners and holds each figure to the specification. O
 ## Run time
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit 22246e7 with an empty HOME: 32.6 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
+commit e36b676 with an empty HOME: 28.9 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
 item that failed is listed in signoff/pending).
 `signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
 rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
@@ -285,18 +305,18 @@ partly idle machine.
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 27.1 / 26.7 / 28.5 | 27.1 / 26.7 / 28.5 |
-| model | 40 | 10.4 / 9.5 / 11.2 | 10.0 / 9.1 / 10.8 |
-| dco | 60 | 8.8 / 10.2 / 12.2 | 8.19 / 9.42 / 9.78 |
-| divider | 25 | 5.6 / 5.7 / 7.5 | 5.6 / 5.7 / 7.5 |
-| detector | 30 | 5.7 / 5.1 / 7.5 | 5.6 / 5.1 / 7.4 |
-| offset | 30 | 7.6 / 7.8 / 7.0 | 7.2 / 7.3 / 6.6 |
-| phases | 30 | 7.6 / 6.7 / 6.7 | 6.5 / 6.2 / 6.6 |
-| logic | 5 | under 1 | |
-| Whole `.ci/run` | | 32.6 | |
+| loop | 110 | 23.6 / 23.2 / 24.8 | 23.6 / 23.2 / 24.8 |
+| model | 40 | 10.1 / 9.5 / 10.8 | 9.8 / 9.1 / 10.4 |
+| dco | 60 | 8.8 / 10.1 / 9.9 | 8.77 / 10.09 / 9.84 |
+| divider | 25 | 4.6 / 4.4 / 5.8 | 4.6 / 4.4 / 5.8 |
+| detector | 30 | 4.2 / 4.0 / 5.8 | 4.2 / 4.0 / 5.8 |
+| offset | 30 | 5.7 / 5.8 / 5.6 | 5.5 / 5.6 / 5.4 |
+| phases | 30 | 6.5 / 6.2 / 6.7 | 6.5 / 6.2 / 6.7 |
+| logic | 5 | 1.2 | 1.22, the model part |
+| Whole `.ci/run` | | 28.9 | |
 
 Every bench is within the plan's CPU budget and finished in under half its time-out. The loop bench's
-merged netlist cut its step run to 21 to 23 CPU s a reference cycle (41 to 43 before).
+merged netlist cut its step run to 17 to 20 CPU s a reference cycle (41 to 43 before).
 
 ## Layout of the repository
 
@@ -304,7 +324,7 @@ merged netlist cut its step run to 21 to 23 CPU s a reference cycle (41 to 43 be
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block; leaf cells and the including levels dco, divider, detector and pll_core |
 | rtl/ | pll_ctrl in SystemVerilog and its d_cosim wrapper |
-| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop, model) and their decks; benches/logic holds the ngspice view of the logic and the reset test |
+| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop, model, logic) and their decks; benches/logic holds the ngspice view of the logic, the reset test, the logic bench's script, parameter files and listed misses |
 | meas/ | the C++ measurement library, with one program a bench in meas/tools |
 | model/ | the event-driven loop model around the Verilated pll_ctrl, and its program sistel_model |
 | tests/ | measurement and model tests, the RTL loop harness, and test inputs in tests/cases |

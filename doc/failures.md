@@ -83,6 +83,12 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | A standby request right after a wake could see the previous freeze's acknowledge (found by reading) | Race in the freeze handshake | The sequencer waits for the acknowledge to fall before it raises freeze again |
 | The longest CKD4 path had 92 generic gate levels through the delta-sigma modulator | A 25-bit add and saturation sat ahead of the accumulator | Integer and fraction parts are summed separately with no added latency (64 levels). A pipeline stage was tried instead and reverted: the extra CKD4 edge of latency made relock at N = 12 worse (worst 263 against 221 cycles in the harness) |
 | Two d_cosim instances of the logic library in one ngspice run crash ngspice | Found in the smoke decks | The two smoke decks run as separate ngspice processes |
+| Every band hop landed 0.05 to 0.21 % off at ss and ff, beyond the tracking gear's reach, and a hop in lock with BAND_STEP at its reset value threw the phase 2 to 4 ns and lost lock (model hop runs) | BAND_STEP held 18.3 fine LSB from the plan's 64/3.5, while the ring's step as a hop sees it is 16.2 to 17.8 LSB | Before lock asserts the loop hops one band with the loop closed, towards the side that keeps the word 4 LSB inside (only inward at bands 0 and 63), and writes the change of the settled window's mean word into BAND_STEP; every later hop refines it. In the RTL harness the measured step lands within 0.03 LSB of rings of 16.2 and 17.8 LSB |
+| Standby asked four cycles before a hop at N = 12 held a band one step from its word, and relock took 191 and 214 cycles with no drift | The hop was registered one edge early and not gated by the freeze, and the freeze's restart overrode the word's shift | The CKD4 domain takes the freeze only on an edge where no decision can still lead to a hop, so a hop and its shift are never split (harness and logic bench: standby at every cycle from 8 before to 3 after a hop, N = 12, 16 and 18) |
+| The ratio register took any value: 11 aimed the search at 88 counts while the divider ran N = 15, and a write in lock reprogrammed the divider at once | No check on the write, and the divider read the register directly | A write outside 12 to 18 is refused and sets RATIO_ERROR; a valid write is held pending (RATIO_PENDING) and the divider and the search take it at the start of a band search, at once when running or at the wake from standby |
+| The reset test passed with cal_fail left out of reset, the harness with the loss-of-lock threshold off by one and with lock kept through standby | The reset test printed its unknown bits but exited 0, the loss-of-lock time had no bound, and no standby case read lock | The reset test fails on any unknown output or register bit, the harness bounds the loss-of-lock time to 512 to 528 cycles after a 1 % step, and every standby case requires lock low in standby; each slip, put back in a scratch copy, fails make test |
+| A hop in lock could raise loss of lock, as its signed sum reached 150 to 162 in a recurrence at ff | The tracking gear moves the word by a few tenths of an LSB only slowly after a hop | A hop in lock runs the acquisition gear until a window settles and the loss-of-lock test rests for HOP_REST decisions (512, from the model's hop runs, whose slowest settling is 276 comparisons); lock stays up |
+| The logic bench's gain calibration cases end with beta at 13 to 15 and 132 to 148 equal pairs a window against a target of 118 (model, every corner) | After a cold start the decisions run in long balanced runs for about 80,000 cycles whatever beta, and the calibration reads that as a slow loop; CAL_TARGET itself was read from the gains run's counts, taken while the transfer measurement's tones broke those runs up | Open (listed): the cause of the long runs and a count without the tones for CAL_TARGET |
 
 ## Closed loop
 

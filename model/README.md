@@ -52,7 +52,7 @@ The transfer adds 13 reference phase tones from 0.5 to 32 MHz at once, which tog
 
 ### Hop
 
-The run locks at N = 16, moves the word to 1.5 LSB from an end (a frequency scale again, a step as the search closes the loop and then a slow ramp in tracking), and ramps the temperature by 1e-4 C a reference cycle until the band hops, in both directions. BAND_STEP is written with the ring's own step from the table at the hop (the calibrated step), and in a second pair of runs left at its reset value. The excursion is the largest |phase error| from the hop to the end of the first 256 comparisons within 10 ps, and the signed sum the largest over every window of 256 decisions that holds a decision from the hop on.
+The run locks at N = 16, moves the word to 1.5 LSB from an end (a frequency scale again, a step as the search closes the loop and then a slow ramp in tracking), and ramps the temperature by 1e-4 C a reference cycle until the band hops, in both directions. BAND_STEP is written with the ring's own step from the table at the hop, and in a second pair of runs (the figures ending in `_reset_step`) left as the logic holds it, which since the logic's band-step calibration is the value that its own calibration hop measured, no longer the reset value of 18.3 LSB. The excursion is the largest |phase error| from the hop to the end of the first 256 comparisons within 10 ps, and the signed sum the largest over every window of 256 decisions that holds a decision from the hop on.
 
 ### Step
 
