@@ -283,8 +283,10 @@ LSB and from words 15 and 49 at bands 0 and 63, standby of 10,000 cycles entered
 at every cycle around a hop, wake early and late, cal_fail on an unreachable target, refused and
 valid ratio writes, and the gain calibration from beta 1 and 8. The sign-off run gave 6 failures in
 1.22 CPU minutes, all listed: the gain calibration cases at every corner. After a cold start the
-decisions fall into balanced runs of three or four for about 80,000 cycles whatever beta, which the
-calibration reads as a slow loop, so beta climbs to 15 before it comes back down. The cases, their
+decisions fall into balanced runs of two to four for about 80,000 cycles whatever beta, which the
+calibration reads as a slow loop, so beta climbs to 15 before it comes back down. A decision reaches
+the phase error only at the second comparison after it, because LATE is sampled about 2 ns after FB,
+so the equal-pair count reads the loop's latency as well as its gain (signoff/pending). The cases, their
 limits and the hooks they use are in model/README.md.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It reads

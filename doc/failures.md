@@ -88,7 +88,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The ratio register took any value: 11 aimed the search at 88 counts while the divider ran N = 15, and a write in lock reprogrammed the divider at once | No check on the write, and the divider read the register directly | A write outside 12 to 18 is refused and sets RATIO_ERROR; a valid write is held pending (RATIO_PENDING) and the divider and the search take it at the start of a band search, at once when running or at the wake from standby |
 | The reset test passed with cal_fail left out of reset, the harness with the loss-of-lock threshold off by one and with lock kept through standby | The reset test printed its unknown bits but exited 0, the loss-of-lock time had no bound, and no standby case read lock | The reset test fails on any unknown output or register bit, the harness bounds the loss-of-lock time to 512 to 528 cycles after a 1 % step, and every standby case requires lock low in standby; each slip, put back in a scratch copy, fails make test |
 | A hop in lock could raise loss of lock, as its signed sum reached 150 to 162 in a recurrence at ff | The tracking gear moves the word by a few tenths of an LSB only slowly after a hop | A hop in lock runs the acquisition gear until a window settles and the loss-of-lock test rests for HOP_REST decisions (512, from the model's hop runs, whose slowest settling is 276 comparisons); lock stays up |
-| The logic bench's gain calibration cases end with beta at 13 to 15 and 132 to 148 equal pairs a window against a target of 118 (model, every corner) | After a cold start the decisions run in long balanced runs for about 80,000 cycles whatever beta, and the calibration reads that as a slow loop; CAL_TARGET itself was read from the gains run's counts, taken while the transfer measurement's tones broke those runs up | Open (listed): the cause of the long runs and a count without the tones for CAL_TARGET |
+| The logic bench's gain calibration cases end with beta at 13 to 15 and 132 to 148 equal pairs a window against a target of 118 (model, every corner) | After a cold start the decisions run in balanced runs of two to four for about 80,000 cycles whatever beta, and the calibration reads that as a slow loop. A decision reaches the phase error only at the second comparison after it (LATE is sampled about 2 ns after FB), so even with every noise off the loop runs a limit cycle with 150 to 156 equal pairs a window at beta 8 and 15. CAL_TARGET itself was read from the gains run's counts, taken while the transfer measurement's tones broke those runs up | Open (listed): a statistic that allows for the extra half cycle, and a count without the tones for CAL_TARGET |
 
 ## Closed loop
 
