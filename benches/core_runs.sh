@@ -32,9 +32,8 @@ core_folder() {
 # error, a time step too small or a failed measurement, or does not reach its end. Its CPU seconds
 # go to $dir/cpu_seconds.txt under LOG's path from $dir.
 ngspice_checked() {
-    local deck=$1 log=$2 where top cpu
+    local deck=$1 log=$2 where
     where=$(pwd)/$log
-    top=$(cd "$dir" && pwd)
     ngspice -b "$deck" > "$log" 2>&1 ||
         { echo "$bench: ngspice failed on $deck, see $where" >&2; tail -n 20 "$log" >&2; return 1; }
     if grep -q -i -E "^(error|.*fatal)|timestep too small|measure .* failed" "$log"; then
@@ -43,6 +42,15 @@ ngspice_checked() {
         return 1
     fi
     grep -q "^end of run" "$log" || { echo "$bench: $where does not reach its end" >&2; return 1; }
+    record_cpu "$log"
+}
+
+# record_cpu LOG: the CPU seconds of an ngspice log in the current folder, also of a run that
+# stopped, added to $dir/cpu_seconds.txt under LOG's path from $dir
+record_cpu() {
+    local log=$1 where top cpu
+    where=$(pwd)/$log
+    top=$(cd "$dir" && pwd)
     cpu=$(sed -n 's/^Total analysis time.* = *//p' "$log" | tail -n 1)
     [ -n "$cpu" ] || { echo "$bench: $where has no analysis time" >&2; return 1; }
     echo "${where#"$top"/} $cpu" >> "$top/cpu_seconds.txt"

@@ -126,10 +126,7 @@ tuning_run() {
         grep -q -i "timestep too small" "tune_$name.log" && [ "$edge" != 20e-12 ] ||
             { cat "tune_${name}_error.txt" >&2; exit 1; }
         mv "tune_$name.log" "tune_${name}_stopped.log"
-        local stopped_cpu
-        stopped_cpu=$(awk '/^Total analysis time/ {print $NF}' "tune_${name}_stopped.log")
-        [ -n "$stopped_cpu" ] || { echo "loop: tune_${name}_stopped.log has no analysis time" >&2; exit 1; }
-        echo "tune_${name}_stopped.log $stopped_cpu" >> cpu_seconds.txt
+        record_cpu "tune_${name}_stopped.log" || exit 1
         progress "tuning run $name stopped (timestep too small); repeated with 20 ps code edges"
         echo "# tuning run $name stopped with timestep too small and was repeated with 20 ps code edges" >&2
         tuning_run "$name" "$schedule" "$start" "$props" 20e-12

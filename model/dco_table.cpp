@@ -132,8 +132,8 @@ DcoTable::DcoTable(const Params& params)
     }
 
     // prop factor from the points at other prop codes, one slope for each side of 16: the bank is
-    // binary, so the codes below 16 drop its largest unit and those above add the smaller ones, and
-    // the two sides differ by up to 40 % in a hot ring. A side without points takes the other's.
+    // binary, so the codes below 16 drop its largest unit and those above add the smaller ones
+    // (18.9 and 21.1 ppm in the loop bench's ss run). A side without points takes the other's.
     double numerator[2] = {0.0, 0.0};
     double denominator[2] = {0.0, 0.0};
     for (const DcoPoint& point : params.dco) {
@@ -250,18 +250,16 @@ void DcoTable::set_band_step(int anchor, double step_lsb)
         throw ModelError("dco table: a band step needs the bands either side of band " + std::to_string(anchor));
     if (!(step_lsb > 0.0 && step_lsb < 64.0))
         throw ModelError("dco table: a band step must lie between 0 and 64 fine LSB");
-    step_anchor_ = anchor;
-    step_lsb_ = step_lsb;
     std::fill(cache_.begin(), cache_.end(), std::numeric_limits<double>::quiet_NaN());
+    double slope_ps = (std::exp(-curve_log(anchor, 64.0)) - std::exp(-curve_log(anchor, 0.0))) * 1000.0 / 64.0;
+    step_anchor_ = anchor;
+    step_ps_ = step_lsb * slope_ps;
 }
 
 double DcoTable::log_base(int band, double fine) const
 {
-    if (step_anchor_ >= 0 && std::abs(band - step_anchor_) == 1) {
-        auto period = [&](double code) { return 1000.0 / std::exp(curve_log(step_anchor_, code)); };
-        double slope = (period(64.0) - period(0.0)) / 64.0;
-        return std::log(1000.0 / (period(fine) + (band - step_anchor_) * step_lsb_ * slope));
-    }
+    if (step_anchor_ >= 0 && std::abs(band - step_anchor_) == 1)
+        return -std::log(std::exp(-curve_log(step_anchor_, fine)) + (band - step_anchor_) * step_ps_ / 1000.0);
     double whole = std::floor(fine);
     if (whole == fine && band >= 0 && band < 64 && fine >= 0.0 && fine <= 64.0) {
         double& cached = cache_[band * fine_codes + static_cast<int>(whole)];

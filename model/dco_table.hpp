@@ -13,8 +13,8 @@ namespace model {
 // quadratic through three or more), since each fine unit adds its capacitance to the ring's load
 // and the delay follows the load: a straight line in ln f or in f through two codes would put f
 // up to 90 ppm high between them in a hot ring. ln f is linear in band between measured bands,
-// and f is times the
-// factors (1 + k_prop (prop - 16)), with one k_prop below 16 and one above, and t(temperature).
+// and f is times the factors (1 + k_prop (prop - 16)), with one k_prop below 16 and one above,
+// and t(temperature).
 // A band with one measured code takes the period slope per fine LSB of the nearest band with
 // more, since the fine bank adds the same delay to every band.
 class DcoTable {
@@ -73,7 +73,7 @@ private:
     std::map<double, double> temperature_logs_;
     std::vector<std::string> notes_;
     int step_anchor_ = -1;
-    double step_lsb_ = 0.0;
+    double step_ps_ = 0.0;
     mutable std::vector<double> cache_;
 };
 

@@ -10,6 +10,31 @@ Plant::Plant(const Params& params, const DcoTable& table, const Presets& presets
     name_ = "N = " + std::to_string(options.ratio) + ", seed " + std::to_string(options.seed);
 }
 
+namespace {
+
+Presets from_reset(int ratio)
+{
+    Presets presets;
+    presets.ratio = ratio;
+    return presets;
+}
+
+LoopOptions noisy(int ratio, uint64_t seed)
+{
+    LoopOptions options;
+    options.ratio = ratio;
+    options.seed = seed;
+    options.noise = NoiseSwitches::all();
+    return options;
+}
+
+}  // namespace
+
+Plant::Plant(const Params& params, const DcoTable& table, int ratio, uint64_t seed)
+    : Plant(params, table, from_reset(ratio), noisy(ratio, seed))
+{
+}
+
 void Plant::start_sequencer()
 {
     loop.release();

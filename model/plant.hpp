@@ -13,6 +13,8 @@ namespace model {
 class Plant {
 public:
     Plant(const Params& params, const DcoTable& table, const Presets& presets, const LoopOptions& options);
+    // from reset at N with every noise on
+    Plant(const Params& params, const DcoTable& table, int ratio = 16, uint64_t seed = 1);
 
     // sequencer start: reset released on a REF edge, then the ratio written before the search
     void start_sequencer();

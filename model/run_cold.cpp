@@ -13,11 +13,7 @@ void run_cold(const Params& params, const DcoTable& table)
     constexpr int seeds = 3;
     double worst = 0.0;
     for (int seed = 1; seed <= seeds; ++seed) {
-        Presets presets;
-        LoopOptions options;
-        options.seed = seed;
-        options.noise = NoiseSwitches::all();
-        Plant plant(params, table, presets, options);
+        Plant plant(params, table, 16, seed);
 
         plant.loop.release();
         double start = plant.loop.now();

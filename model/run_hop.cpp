@@ -29,10 +29,7 @@ struct Hop {
 
 Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool calibrated)
 {
-    Presets presets;
-    LoopOptions options;
-    options.noise = NoiseSwitches::all();
-    Plant plant(params, table, presets, options);
+    Plant plant(params, table);
     const char* direction = heating ? "heating" : "cooling";
 
     // The word is brought near the end that the ramp drives it to by a frequency scale on the

@@ -21,10 +21,7 @@ void run_lol(const Params& params, const DcoTable& table, long cycles)
 {
     if (cycles < static_cast<long>(window) * 4)
         throw ModelError("lol: --cycles must be at least 1024");
-    Presets presets;
-    LoopOptions options;
-    options.noise = NoiseSwitches::all();
-    Plant plant(params, table, presets, options);
+    Plant plant(params, table);
     plant.start_locked(settle_cycles);
 
     size_t first = plant.loop.comparisons().size();

@@ -26,13 +26,7 @@ struct Relock {
 Relock relock_case(const Params& params, const DcoTable& table, int ratio, bool heating, uint64_t seed,
                    double wake_error_ps)
 {
-    Presets presets;
-    presets.ratio = ratio;
-    LoopOptions options;
-    options.ratio = ratio;
-    options.seed = seed;
-    options.noise = NoiseSwitches::all();
-    Plant plant(params, table, presets, options);
+    Plant plant(params, table, ratio, seed);
     const char* name = heating ? "heating" : "cooling";
 
     plant.start_sequencer();

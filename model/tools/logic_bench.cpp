@@ -172,13 +172,7 @@ int Bench::finish()
 
 std::unique_ptr<Plant> make(const Corner& corner, int ratio, const DcoTable* table = nullptr)
 {
-    Presets presets;
-    presets.ratio = ratio;
-    LoopOptions options;
-    options.ratio = ratio;
-    options.seed = seed;
-    options.noise = NoiseSwitches::all();
-    return std::make_unique<Plant>(corner.params, table ? *table : corner.table, presets, options);
+    return std::make_unique<Plant>(corner.params, table ? *table : corner.table, ratio, seed);
 }
 
 int status(Plant& plant) { return plant.logic.read_register(register_status); }

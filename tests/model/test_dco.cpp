@@ -198,11 +198,7 @@ void test_flicker(Params params)
 
 int main(int argc, char** argv)
 {
-    std::string cases;
-    std::string build;
-    if (!arguments(argc, argv, cases, build))
-        return 2;
-    try {
+    return check::run(argc, argv, "test_dco", [](const std::string& cases, const std::string&) {
         Params known = read_params(cases + "/model_table_known.txt");
         test_table(known);
         test_sparse(cases);
@@ -210,8 +206,5 @@ int main(int argc, char** argv)
         test_free_running(known);
         test_white(known);
         test_flicker(known);
-    } catch (const ModelError& error) {
-        expect(false, std::string("no error: ") + error.what());
-    }
-    return report("test_dco");
+    });
 }

@@ -235,19 +235,12 @@ void test_program(const std::string& cases, const std::string& build)
 
 int main(int argc, char** argv)
 {
-    std::string cases;
-    std::string build;
-    if (!arguments(argc, argv, cases, build))
-        return 2;
-    try {
+    return check::run(argc, argv, "test_loop", [](const std::string& cases, const std::string& build) {
         Params params = read_params(cases + "/model_linear.txt");
         test_first_order(params);
         test_divider(params);
         test_detector(params);
         test_reference(params);
-    } catch (const ModelError& error) {
-        expect(false, std::string("no error: ") + error.what());
-    }
-    test_program(cases, build);
-    return report("test_loop");
+        test_program(cases, build);
+    });
 }

@@ -100,17 +100,10 @@ void test_lock_in()
 
 int main(int argc, char** argv)
 {
-    std::string cases;
-    std::string build;
-    if (!arguments(argc, argv, cases, build))
-        return 2;
-    try {
+    return check::run(argc, argv, "test_spectrum", [](const std::string&, const std::string&) {
         test_fft();
         test_sine();
         test_white();
         test_lock_in();
-    } catch (const ModelError& error) {
-        expect(false, std::string("no error: ") + error.what());
-    }
-    return report("test_spectrum");
+    });
 }
