@@ -106,11 +106,11 @@ gain or a cycle of latency that settles at the same time.
 | Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 16 / 13 | 26 / 19 |
 | Cycle from which the error stays within 5 ps (model) | 19 | 17 | 27 |
 | Largest difference of the curves, and its cycle | 3.86 ps, cycle 21 | 2.48 ps, cycle 42 | 1.87 ps, cycle 44 |
-| CPU seconds a reference cycle (transistors) | 18.50 | 17.41 | 19.48 |
-| CPU minutes of the bench, tuning and detector runs included | 23.6 | 23.2 | 24.8 |
+| CPU seconds a reference cycle (transistors) | 22.69 | 21.42 | 23.45 |
+| CPU minutes of the bench, tuning and detector runs included | 29.3 | 29.2 | 30.4 |
 
-The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 23
-to 25 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
+The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 29
+to 31 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
 has not been lengthened without a sign-off run that shows it (listed in signoff/pending).
 
 A 3 ps step would cost about a quarter less, but over the first 20 cycles its curve parts from the 2 ps
@@ -184,7 +184,7 @@ yet and are taken as zero, and the reference is an assumed 0.2 ps rms white sour
 | Band hop in lock with the ring's own step written: excursion, largest signed sum | 9.08 ps, 116 | 19.85 ps, 140 | 5.98 ps, 166 |
 | Band hop with BAND_STEP as the logic measured it | 9.40 ps, 118 | 22.01 ps, 152 | 3.84 ps, 162 |
 | Largest signed sum of 256 in 100,000 cycles of tracking | 106 | 92 | 150 |
-| CPU minutes of the bench | 9.8 | 9.1 | 10.4 |
+| CPU minutes of the bench | 12.7 | 11.9 | 13.5 |
 
 Relock starts from the worst held code that the standby rule allows, locked in tracking with every
 noise on, enters standby through the logic's own sequence, applies 10 C to the table's temperature fit
@@ -282,7 +282,7 @@ through a 10 C ramp, drift beyond one band in lock, the band-step calibration on
 LSB and from words 15 and 49 at bands 0 and 63, standby of 10,000 cycles entered from every state and
 at every cycle around a hop, wake early and late, cal_fail on an unreachable target, refused and
 valid ratio writes, and the gain calibration from beta 1 and 8. The sign-off run gave 6 failures in
-1.22 CPU minutes, all listed: the gain calibration cases at every corner. After a cold start the
+1.27 CPU minutes, all listed: the gain calibration cases at every corner. After a cold start the
 decisions fall into balanced runs of two to four for about 80,000 cycles whatever beta, which the
 calibration reads as a slow loop, so beta climbs to 15 before it comes back down. A decision reaches
 the phase error only at the second comparison after it, because LATE is sampled about 2 ns after FB,
@@ -298,8 +298,10 @@ the typical, slow and fast corners and holds each figure to the specification. O
 ## Run time
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit e36b676 with an empty HOME: 28.9 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
-item that failed is listed in signoff/pending).
+commit 20dad42 with an empty HOME: 34.1 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
+item that failed is listed in signoff/pending). Its figures equal those of the run on e36b676 (28.9
+minutes), which the model and loop tables above were first filled from; only the CPU times differ, with
+the machine's load.
 `signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
 rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
 runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
@@ -307,18 +309,18 @@ partly idle machine.
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 23.6 / 23.2 / 24.8 | 23.6 / 23.2 / 24.8 |
-| model | 40 | 10.1 / 9.5 / 10.8 | 9.8 / 9.1 / 10.4 |
-| dco | 60 | 8.8 / 10.1 / 9.9 | 8.77 / 10.09 / 9.84 |
-| divider | 25 | 4.6 / 4.4 / 5.8 | 4.6 / 4.4 / 5.8 |
-| detector | 30 | 4.2 / 4.0 / 5.8 | 4.2 / 4.0 / 5.8 |
-| offset | 30 | 5.7 / 5.8 / 5.6 | 5.5 / 5.6 / 5.4 |
-| phases | 30 | 6.5 / 6.2 / 6.7 | 6.5 / 6.2 / 6.7 |
-| logic | 5 | 1.2 | 1.22, the model part |
-| Whole `.ci/run` | | 28.9 | |
+| loop | 110 | 29.4 / 29.3 / 30.4 | 29.3 / 29.2 / 30.4 |
+| model | 40 | 13.1 / 12.3 / 13.9 | 12.7 / 11.9 / 13.5 |
+| dco | 60 | 11.8 / 13.4 / 12.5 | 11.68 / 13.39 / 12.46 |
+| divider | 25 | 5.7 / 5.6 / 7.3 | 5.7 / 5.6 / 7.3 |
+| detector | 30 | 5.4 / 4.7 / 6.7 | 5.3 / 4.7 / 6.7 |
+| offset | 30 | 6.4 / 6.2 / 5.8 | 6.2 / 6.0 / 5.6 |
+| phases | 30 | 6.4 / 6.0 / 6.5 | 6.4 / 6.0 / 6.5 |
+| logic | 5 | 1.3 | 1.27, the model part |
+| Whole `.ci/run` | | 34.1 | |
 
 Every bench is within the plan's CPU budget and finished in under half its time-out. The loop bench's
-merged netlist cut its step run to 17 to 20 CPU s a reference cycle (41 to 43 before).
+merged netlist cut its step run to 21 to 24 CPU s a reference cycle (41 to 43 before).
 
 ## Layout of the repository
 
