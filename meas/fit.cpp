@@ -658,8 +658,8 @@ std::string format_params(const Params& params)
                   params.divider_latency_ps, params.ckd4_latency_ps, params.detector_offset_ps,
                   params.detector_window_ps, params.detector_delay_ps);
     out << line;
-    if (params.has_wake) {
-        std::snprintf(line, sizeof line, "wake_error_ps %.2f %.2f\n", params.wake_early_ps, params.wake_late_ps);
+    for (const WakeError& wake : params.wakes) {
+        std::snprintf(line, sizeof line, "wake_error_ps %d %.2f %.2f\n", wake.ratio, wake.early_ps, wake.late_ps);
         out << line;
     }
     for (const auto& noise : params.noise_lines)

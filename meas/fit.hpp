@@ -147,6 +147,13 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
                                   double sample_after, int count);
 
 // The parameter file
+// first comparison after a wake at one ratio, ring fast (early) and slow (late)
+struct WakeError {
+    int ratio = 0;
+    double early_ps = 0.0;
+    double late_ps = 0.0;
+};
+
 struct Params {
     std::string corner;
     double temperature_c = 0.0;
@@ -158,9 +165,7 @@ struct Params {
     double detector_offset_ps = 0.0;
     double detector_window_ps = 0.0;
     double detector_delay_ps = 0.0;
-    bool has_wake = false;
-    double wake_early_ps = 0.0;
-    double wake_late_ps = 0.0;
+    std::vector<WakeError> wakes;  // one a ratio, in the order written
     std::vector<std::string> noise_lines;  // parameter-file lines of the noise runs, checked for their keys
     std::string source;
 };

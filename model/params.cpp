@@ -74,7 +74,7 @@ struct Line {
     double single_non_negative() const { expect_count(1); return non_negative(0); }
 };
 
-const std::set<std::string> repeating_keys = {"dco", "noise_source"};
+const std::set<std::string> repeating_keys = {"dco", "noise_source", "wake_error_ps"};
 const std::vector<std::string> required_keys = {"corner", "temperature_c", "vdd", "ref_period_ps", "dco",
                                                 "divider_latency_ps", "detector_offset_ps"};
 
@@ -139,10 +139,12 @@ Params parse_params(const std::string& text, const std::string& name)
         } else if (key == "detector_delay_ps") {
             params.detector_delay_ps = line.single_non_negative();
         } else if (key == "wake_error_ps") {
-            line.expect_count(2);
-            params.wake_error_early_ps = line.number_at(0);
-            params.wake_error_late_ps = line.number_at(1);
-            params.has_wake_error = true;
+            line.expect_count(3);
+            WakeError wake{line.integer_at(0, 12, 18), line.number_at(1), line.number_at(2), number};
+            for (const WakeError& other : params.wake_errors)
+                if (other.ratio == wake.ratio)
+                    line.fail("repeats the ratio of line " + std::to_string(other.line));
+            params.wake_errors.push_back(wake);
         } else if (key == "dco_white_fm_ps2_per_ns") {
             params.dco_white_fm_ps2_per_ns = line.single_non_negative();
             params.has_white_fm = true;
@@ -189,6 +191,14 @@ Params read_params(const std::string& path)
     if (file.bad())
         throw ModelError(path + ": read failed");
     return parse_params(text.str(), path);
+}
+
+const WakeError& wake_error(const Params& params, int ratio)
+{
+    for (const WakeError& wake : params.wake_errors)
+        if (wake.ratio == ratio)
+            return wake;
+    throw ModelError(params.path + ": no wake_error_ps for N = " + std::to_string(ratio));
 }
 
 }  // namespace model

@@ -20,6 +20,15 @@ struct DcoPoint {
     int line;
 };
 
+// first comparison after a wake at one ratio, from the transistor wake runs with the ring fast
+// (early) and slow (late)
+struct WakeError {
+    int ratio;
+    double early_ps;
+    double late_ps;
+    int line;
+};
+
 struct NoiseSource {
     std::string name;
     double white_fm_ps2_per_ns;
@@ -38,9 +47,7 @@ struct Params {
     double detector_offset_ps = 0.0;
     double detector_window_ps = 0.0;
     double detector_delay_ps = 100.0;
-    bool has_wake_error = false;
-    double wake_error_early_ps = 0.0;
-    double wake_error_late_ps = 0.0;
+    std::vector<WakeError> wake_errors;
     bool has_white_fm = false;
     bool has_flicker_fm = false;
     double dco_white_fm_ps2_per_ns = 0.0;
@@ -56,5 +63,8 @@ struct Params {
 // value out of its range is an error that names the file and line.
 Params parse_params(const std::string& text, const std::string& name);
 Params read_params(const std::string& path);
+
+// The wake error measured at this ratio; an error when the file holds none for it.
+const WakeError& wake_error(const Params& params, int ratio);
 
 }  // namespace model

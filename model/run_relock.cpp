@@ -88,8 +88,8 @@ Relock relock_case(const Params& params, const DcoTable& table, int ratio, bool 
 void run_relock(const Params& params, const DcoTable& table, const RelockOptions& options)
 {
     note("relock: from the worst held code that the standby rule allows, 10 C of drift in standby, "
-         "wake error %+.1f ps after heating (ring slow) and %+.1f ps after cooling (ring fast), %d seeds",
-         options.late_ps, options.early_ps, options.seeds);
+         "the wake error late after heating (ring slow) and early after cooling (ring fast), %d seeds",
+         options.seeds);
     note("relock: cycles count comparisons from the first after the wake (comparison 0) to the first of %zu "
          "within %.0f ps",
          relock_run, relock_bound_ps);
@@ -97,8 +97,10 @@ void run_relock(const Params& params, const DcoTable& table, const RelockOptions
     long worst_cooling = 0;
     for (int ratio : {12, 16, 18}) {
         for (int seed = 1; seed <= options.seeds; ++seed) {
-            Relock heating = relock_case(params, table, ratio, true, seed, options.late_ps);
-            Relock cooling = relock_case(params, table, ratio, false, seed, options.early_ps);
+            double late = options.override_wake ? options.late_ps : wake_error(params, ratio).late_ps;
+            double early = options.override_wake ? options.early_ps : wake_error(params, ratio).early_ps;
+            Relock heating = relock_case(params, table, ratio, true, seed, late);
+            Relock cooling = relock_case(params, table, ratio, false, seed, early);
             worst_heating = std::max(worst_heating, heating.cycles);
             worst_cooling = std::max(worst_cooling, cooling.cycles);
         }

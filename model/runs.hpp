@@ -20,7 +20,10 @@ struct StepOptions {
     uint64_t seed = 1;
 };
 
+// The wake errors come from the parameter file at each ratio, unless override_wake gives one pair for
+// every ratio.
 struct RelockOptions {
+    bool override_wake = false;
     double early_ps = 0.0;
     double late_ps = 0.0;
     int seeds = 3;

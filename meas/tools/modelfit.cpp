@@ -417,9 +417,8 @@ int write(const WriteOptions& options)
     params.detector_offset_ps = figure(detector, "detector_offset_ps", options.detector);
     params.detector_window_ps = figure(detector, "detector_window_ps", options.detector);
     params.detector_delay_ps = figure(detector, "detector_delay_ps", options.detector);
-    params.has_wake = true;
-    params.wake_early_ps = figure(read_figures(options.wake_early), "first_error_ps", options.wake_early);
-    params.wake_late_ps = figure(read_figures(options.wake_late), "first_error_ps", options.wake_late);
+    params.wakes.push_back({16, figure(read_figures(options.wake_early), "first_error_ps", options.wake_early),
+                            figure(read_figures(options.wake_late), "first_error_ps", options.wake_late)});
     if (!options.noise.empty())
         params.noise_lines = parse_noise_lines(read_text(options.noise));
     params.source = options.source;
@@ -440,7 +439,9 @@ int write(const WriteOptions& options)
     std::printf("divider_latency_ps = %.2f\nckd4_latency_ps = %.2f\n", params.divider_latency_ps, params.ckd4_latency_ps);
     std::printf("detector_offset_ps = %.3f\ndetector_window_ps = %.3f\ndetector_delay_ps = %.1f\n",
                 params.detector_offset_ps, params.detector_window_ps, params.detector_delay_ps);
-    std::printf("wake_error_early_ps = %.2f\nwake_error_late_ps = %.2f\n", params.wake_early_ps, params.wake_late_ps);
+    for (const WakeError& wake : params.wakes)
+        std::printf("wake_error_early_ps_n%d = %.2f\nwake_error_late_ps_n%d = %.2f\n", wake.ratio, wake.early_ps,
+                    wake.ratio, wake.late_ps);
     return 0;
 }
 

@@ -580,9 +580,7 @@ Outcome standby_case(const Corner& corner, const Moment& moment, int searched_ba
     plant->loop.run_cycles(standby_cycles);
     outcome.need(!locked(*plant), "lock up in standby");
 
-    if (!corner.params.has_wake_error)
-        throw ModelError(corner.params.path + ": no wake_error_ps for the wake");
-    size_t first = plant->wake(corner.params.wake_error_late_ps);
+    size_t first = plant->wake(wake_error(corner.params, moment.ratio).late_ps);
     outcome.need(settle(*plant, first, settle_limit) >= 0, "no 256 comparisons within 10 ps after the wake");
     outcome.need(wait_lock(*plant, lock_limit) >= 0, "no lock after the wake");
     outcome.need(ratio_on_divider(*plant) == moment.ratio, "another N after the wake");
@@ -871,10 +869,8 @@ Outcome ratio_standby_case(const Corner& corner)
     plant->write_register(register_ratio, 18);
     bool pending = status2(*plant) & ratio_pending;
     plant->loop.run_cycles(standby_cycles);
-    if (!corner.params.has_wake_error)
-        throw ModelError(corner.params.path + ": no wake_error_ps for the wake");
     // a pending ratio wakes through a band search, so the ring starts as after reset
-    plant->loop.set_wake_error(corner.params.wake_error_late_ps);
+    plant->loop.set_wake_error(wake_error(corner.params, 16).late_ps);
     plant->logic.set_standby(false);
     Outcome outcome = judge_new_ratio(*plant, corner, 18, false);
     outcome.need(pending, "RATIO_PENDING clear in standby");

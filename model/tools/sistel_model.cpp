@@ -76,11 +76,7 @@ RelockOptions relock_options(const Params& params, const std::map<std::string, s
     if (early) {
         relock.early_ps = number(options, "--wake-phase-early");
         relock.late_ps = number(options, "--wake-phase-late");
-    } else if (params.has_wake_error) {
-        relock.early_ps = params.wake_error_early_ps;
-        relock.late_ps = params.wake_error_late_ps;
-    } else {
-        throw ModelError(params.path + ": the relock run needs wake_error_ps or the --wake-phase options");
+        relock.override_wake = true;
     }
     if (options.count("--seeds")) {
         relock.seeds = static_cast<int>(whole(options, "--seeds"));

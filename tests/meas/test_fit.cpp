@@ -382,15 +382,14 @@ void test_params()
     params.divider_latency_ps = 61.2;
     params.detector_offset_ps = 0.8;
     params.detector_delay_ps = 95;
-    params.has_wake = true;
-    params.wake_early_ps = -60;
-    params.wake_late_ps = 45;
+    params.wakes = {{12, -100, -70}, {16, -60, 45}};
     params.noise_lines = parse_noise_lines("# from the noise runs\ndco_white_fm_ps2_per_ns 1.2e-4\n"
                                            "noise_source ring_nmos 0.6e-4 2.0e-14  # ring\n");
     params.source = "model bench at tt";
     auto text = format_params(params);
     for (const char* line : {"corner tt\n", "temperature_c 25\n", "vdd 0.7\n", "ref_period_ps 4000\n",
-                             "divider_latency_ps 61.20\n", "detector_offset_ps 0.800\n", "wake_error_ps -60.00 45.00\n",
+                             "divider_latency_ps 61.20\n", "detector_offset_ps 0.800\n", "wake_error_ps 12 -100.00 -70.00\n",
+                             "wake_error_ps 16 -60.00 45.00\n",
                              "dco_white_fm_ps2_per_ns 1.2e-4\n", "source model bench at tt\n"})
         expect(text.find(line) != std::string::npos, std::string("params: holds ") + line);
     char dco[80];

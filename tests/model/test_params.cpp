@@ -30,8 +30,12 @@ void test_good(const std::string& cases)
     expect(params.dco[0].band == 0 && params.dco[0].fine == 32 && params.dco[0].prop == 16,
            "good file: the first point's codes");
     expect_near(params.dco[0].f_ghz, 6.384592, 1e-9, "good file: the first point's frequency");
-    expect(params.has_wake_error && params.wake_error_early_ps == -60.0 && params.wake_error_late_ps == 45.0,
+    expect(params.wake_errors.size() == 3 && wake_error(params, 16).early_ps == -60.0 &&
+               wake_error(params, 16).late_ps == 45.0,
            "good file: wake errors early and late in that order");
+    expect(wake_error(params, 12).early_ps == -100.0 && wake_error(params, 18).late_ps == 10.0,
+           "good file: each ratio its own wake errors");
+    expect_throw([&] { wake_error(params, 14); }, "no wake_error_ps for N = 14", "good file: a ratio not measured");
     expect_near(params.dco_white_fm_ps2_per_ns, 0.03, 1e-15, "good file: white FM, with a comment after it");
     expect(params.noise_sources.size() == 2 && params.noise_sources[1].name == "ring_pmos" &&
                params.noise_sources[1].flicker_fm == 1.2e-11,
@@ -40,7 +44,7 @@ void test_good(const std::string& cases)
 
     Params defaults = parse_params(minimal, "minimal");
     expect(defaults.ckd4_latency_ps == 0.0 && defaults.detector_window_ps == 0.0 &&
-               defaults.detector_delay_ps == 100.0 && !defaults.has_wake_error && !defaults.has_white_fm &&
+               defaults.detector_delay_ps == 100.0 && defaults.wake_errors.empty() && !defaults.has_white_fm &&
                defaults.reference_jitter_ps == 0.0,
            "minimal file: the optional keys take their defaults");
     expect_near(defaults.detector_offset_ps, -1.5, 0.0, "minimal file: a negative offset is allowed");
@@ -68,8 +72,12 @@ void test_damaged(const std::string& cases)
                  "dco point repeated");
     expect_throw([&] { parse_params(minimal + "reference_jitter_ps -0.1\n", "text"); }, "must not be negative",
                  "negative jitter");
-    expect_throw([&] { parse_params(minimal + "wake_error_ps -60\n", "text"); }, "expects 2 values",
-                 "wake error with one value");
+    expect_throw([&] { parse_params(minimal + "wake_error_ps -60 45\n", "text"); }, "expects 3 values",
+                 "wake error without its ratio");
+    expect_throw([&] { parse_params(minimal + "wake_error_ps 11 -60 45\n", "text"); }, "11 is outside 12 to 18",
+                 "wake error at a ratio beyond the range");
+    expect_throw([&] { parse_params(minimal + "wake_error_ps 16 -60 45\nwake_error_ps 16 -50 40\n", "text"); },
+                 "repeats the ratio of line 9", "wake error repeated at one ratio");
     expect_throw([&] { parse_params(minimal + "detector_delay_ps 95 ps\n", "text"); }, "expects 1 value",
                  "a unit after a number");
     expect_throw([&] { parse_params(minimal + "source\n", "text"); }, "expects a description", "empty source");
