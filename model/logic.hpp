@@ -29,7 +29,7 @@ enum Register {
     register_band_step = 0x5,
     register_drift_room = 0x6,
     register_overshoot_room = 0x7,
-    register_wake_preset = 0x8,
+    register_wake_boost = 0x8,
     register_control = 0x9,
     register_status = 0xA,
     register_count = 0xB,

@@ -4,7 +4,8 @@
 // step on the same edge. A hop back within 256 decisions, or one beyond the end band, asks
 // the sequencer for a re-search instead. The band-step calibration's pair of moves takes
 // the same slot as a hop and is exempt from the hop-back rule. Standby is taken only
-// between hops, so the held band and word always belong together.
+// between hops and only while the loop holds lock (or cal_fail is set), so the held band
+// and word always belong to a locked loop.
 
 module band_control #(
   parameter int WORD_BITS = 22,
@@ -20,6 +21,7 @@ module band_control #(
   input  logic                 hops_allowed,
   input  logic                 decide,
   input  logic                 freeze,
+  input  logic                 ready,
   input  logic                 search,
   input  logic                 cal_fail,
   input  logic                 cal_move,
@@ -48,50 +50,49 @@ module band_control #(
   assign band_current = restore ? band_init : band_q;
   assign band         = restore ? band_init : band_out;
 
-  // word flags, one edge behind the word
+  // end flags straight from the registered word, room flags one edge behind it
   logic end_low;
   logic end_high;
   logic room_low;
   logic room_high;
   logic [WORD_BITS:0] room_upper;
 
+  assign end_low  = (word[WORD_BITS-1:FRAC_BITS] == '0);
+  assign end_high = (word[WORD_BITS-1:FRAC_BITS] == INT_MAX);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       room_upper <= '0;
-      end_low    <= 1'b0;
-      end_high   <= 1'b0;
       room_low   <= 1'b0;
       room_high  <= 1'b0;
     end else begin
       room_upper <= ((WORD_BITS + 1)'(1) << WORD_BITS) - (WORD_BITS + 1)'(room);
-      end_low    <= (word[WORD_BITS-1:FRAC_BITS] == '0);
-      end_high   <= (word[WORD_BITS-1:FRAC_BITS] == INT_MAX);
       room_low   <= (word < room);
       room_high  <= ((WORD_BITS + 1)'(word) > room_upper);
     end
   end
 
-  // The word settles on the decide edge and its flags one edge later, so the hop check
-  // runs two edges after decide. The next decision is at least three edges after decide.
+  // The word settles on the decide edge, and the hop check reads it on the next one. So
+  // a hop's shift and its gear change land two edges before the next decision at M = 3,
+  // and the filter forms that decision's steps in the new gear.
   logic decided;
   logic hop_check;
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      decided   <= 1'b0;
-      hop_check <= 1'b0;
-    end else begin
-      decided   <= decide;
-      hop_check <= decided && running;
-    end
+    if (!rst_n)
+      decided <= 1'b0;
+    else
+      decided <= decide;
   end
+
+  assign hop_check = decided && running;
 
   // Standby entry waits while a decision may still lead to a hop, so that a hop and its
   // word shift are never split by the filter's restart.
   logic recentre_check;
   logic recentred;
 
-  assign freeze_entry = freeze && !held && !decided && !hop_check;
+  assign freeze_entry = freeze && ready && !held && !decided;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -3,7 +3,7 @@
 // also takes every step that the loop measures, through a request and acknowledge.
 
 module ctrl_regs #(
-  parameter logic [3:0] WAKE_PRESET_DEFAULT = 4'd10,
+  parameter logic [3:0] WAKE_BOOST_DEFAULT = 4'd3,
   parameter logic [9:0] HOP_REST_DEFAULT = 10'd512
 ) (
   input  logic        clk,
@@ -34,7 +34,7 @@ module ctrl_regs #(
   output logic [15:0] band_step,
   output logic [15:0] drift_room,
   output logic [15:0] overshoot_room,
-  output logic [3:0]  wake_preset,
+  output logic [3:0]  wake_boost,
   output logic        cal_enable,
   output logic [9:0]  hop_rest
 );
@@ -56,6 +56,7 @@ module ctrl_regs #(
 
   localparam logic [15:0] RATIO_MIN = 16'd12;
   localparam logic [15:0] RATIO_MAX = 16'd18;
+  localparam logic [3:0]  BOOST_MAX = 4'd8;
 
   logic ratio_write;
   logic ratio_valid;
@@ -86,7 +87,7 @@ module ctrl_regs #(
       band_step      <= 16'd4681;
       drift_room     <= 16'd2880;
       overshoot_room <= 16'd1920;
-      wake_preset    <= WAKE_PRESET_DEFAULT;
+      wake_boost     <= WAKE_BOOST_DEFAULT;
       cal_enable     <= 1'b1;
       hop_rest       <= HOP_REST_DEFAULT;
     end else begin
@@ -109,7 +110,7 @@ module ctrl_regs #(
           ADDR_BAND_STEP: band_step      <= wdata;
           ADDR_DRIFT:     drift_room     <= wdata;
           ADDR_OVERSHOOT: overshoot_room <= wdata;
-          ADDR_WAKE:      wake_preset    <= wdata[3:0];
+          ADDR_WAKE:      wake_boost     <= (wdata[3:0] > BOOST_MAX) ? BOOST_MAX : wdata[3:0];
           ADDR_CONTROL:   cal_enable     <= wdata[0];
           ADDR_HOP_REST:  hop_rest       <= wdata[9:0];
           default: ;
@@ -146,7 +147,7 @@ module ctrl_regs #(
       ADDR_BAND_STEP: rdata = band_step;
       ADDR_DRIFT:     rdata = drift_room;
       ADDR_OVERSHOOT: rdata = overshoot_room;
-      ADDR_WAKE:      rdata = {12'd0, wake_preset};
+      ADDR_WAKE:      rdata = {12'd0, wake_boost};
       ADDR_CONTROL:   rdata = {15'd0, cal_enable};
       ADDR_STATUS:    rdata = status;
       ADDR_COUNT:     rdata = {6'd0, last_count};

@@ -46,8 +46,9 @@ module lock_monitor (
   assign magnitude  = sum[9] ? 9'(-sum) : sum[8:0];
   assign steady     = (magnitude <= lol_limit);
   assign resting    = (rest != '0);
-  assign window_end = evaluate;
-  assign settled    = evaluate && !tracking && calm && (magnitude <= handover_limit);
+  // A band move on the evaluating edge restarts the window unjudged.
+  assign window_end = evaluate && !move;
+  assign settled    = window_end && !tracking && calm && (magnitude <= handover_limit);
 
   // window
   always_ff @(posedge clk or negedge rst_n) begin

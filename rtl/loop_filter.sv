@@ -3,7 +3,9 @@
 // feedback edge speeds the DCO up. In acquisition both steps are boosted together (doubled
 // on the 12th equal decision and every 4th after, up to 256 times, halved at each sign
 // change), and the part of a prop step beyond the bank's range goes to the fine word as an
-// offset. Band hops and re-centring shift the word by the band step.
+// offset. Band hops and re-centring shift the word by the band step. A restart, and
+// standby while it lasts, sets the boost that the next acquisition starts from, and the
+// first decision after it keeps that boost.
 
 module loop_filter #(
   parameter int WORD_BITS = 22,
@@ -14,6 +16,8 @@ module loop_filter #(
   input  logic                          restore,
   input  logic [WORD_BITS-1:0]          word_init,
   input  logic                          restart,
+  input  logic [3:0]                    restart_boost,
+  input  logic                          boost_load,
   input  logic                          adjust,
   input  logic                          adjust_up,
   input  logic [WORD_BITS-1:0]          band_step,
@@ -50,22 +54,29 @@ module loop_filter #(
   logic       last_late;
 
   // Bank scale factors depend only on quasi-static settings, so they are registered
-  // here to keep the multiplier out of the decision path.
+  // here to keep the multiplier out of the decision path. Each gear has its own, selected
+  // by the gear, because a hop can change the gear one edge before a decision.
+  logic [19:0] acq_ratio;
+  logic [19:0] track_ratio;
   logic [19:0] base_ratio;
   logic [19:0] limit_ratio_late;
   logic [19:0] limit_ratio_early;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      base_ratio        <= '0;
+      acq_ratio         <= '0;
+      track_ratio       <= '0;
       limit_ratio_late  <= '0;
       limit_ratio_early <= '0;
     end else begin
-      base_ratio        <= 20'(track ? beta : ACQ_PROP) * 20'(prop_ratio);
+      acq_ratio         <= 20'(ACQ_PROP) * 20'(prop_ratio);
+      track_ratio       <= 20'(beta) * 20'(prop_ratio);
       limit_ratio_late  <= 20'(prop_ratio) << 4;
       limit_ratio_early <= (20'(prop_ratio) << 4) - 20'(prop_ratio);
     end
   end
+
+  assign base_ratio = track ? track_ratio : acq_ratio;
 
   // run length and boost
   logic       same;
@@ -78,7 +89,7 @@ module loop_filter #(
     boost_next = boost;
     if (!same) begin
       run_next   = 4'd1;
-      boost_next = (boost == 4'd0) ? 4'd0 : boost - 4'd1;
+      boost_next = (boost == 4'd0 || run == 4'd0) ? boost : boost - 4'd1;
     end else if (run == RUN_DOUBLE - 4'd1) begin
       run_next   = RUN_REARM;
       boost_next = (boost == BOOST_MAX) ? BOOST_MAX : boost + 4'd1;
@@ -104,7 +115,7 @@ module loop_filter #(
     limit_scaled  = 28'(late ? limit_ratio_late : limit_ratio_early);
     if (step > limit) begin
       prop_next = late ? 5'd0 : 5'd31;
-      excess    = excess_scaled - limit_scaled;
+      excess    = (excess_scaled > limit_scaled) ? excess_scaled - limit_scaled : '0;
     end else begin
       prop_next = late ? PROP_IDLE - step[4:0] : PROP_IDLE + step[4:0];
       excess    = '0;
@@ -156,14 +167,12 @@ module loop_filter #(
       prop      <= PROP_IDLE;
       word      <= '0;
       offset    <= '0;
-      boost     <= '0;
       run       <= '0;
       last_late <= 1'b0;
     end else if (restart) begin
       prop      <= PROP_IDLE;
       word      <= word_now;
       offset    <= '0;
-      boost     <= '0;
       run       <= '0;
       last_late <= 1'b0;
     end else if (adjust) begin
@@ -172,12 +181,21 @@ module loop_filter #(
       prop      <= prop_next;
       word      <= word_next[WORD_BITS-1:0];
       offset    <= late ? -$signed(offset_magnitude) : $signed(offset_magnitude);
-      boost     <= boost_next;
       run       <= run_next;
       last_late <= late;
     end else begin
       word      <= word_now;
     end
+  end
+
+  // Standby loads the wake boost through to the wake, so a write in standby still counts.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      boost <= '0;
+    else if (restart || boost_load)
+      boost <= restart_boost;
+    else if (decide && !adjust)
+      boost <= boost_next;
   end
 
 endmodule

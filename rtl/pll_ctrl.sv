@@ -5,9 +5,11 @@
 // cross between the domains, each through a synchroniser.
 
 module pll_ctrl #(
-  // The first FB edge after a wake lags REF by 1.44 to 1.59 ns less whole reference periods at
-  // tt and ss with no preset (model bench wake runs), and 10 DCO periods bring it within 70 ps.
-  parameter logic [3:0]  WAKE_PRESET_DEFAULT = 4'd10,
+  // Boost shift of a wake's first acquisition decisions (3 is 8 times). At 8 times the loop
+  // model's relock runs of the fourth design review (wake error measured at N = 16, ten
+  // seeds) gave 129 to 167 cycles at tt, ss and ff; the model bench's relock runs with each
+  // ratio's own wake error are to confirm it.
+  parameter logic [3:0]  WAKE_BOOST_DEFAULT = 4'd3,
   // prop LSB over fine LSB (7.5 ppm / 0.08 %) in Q0.16
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614,
   // decisions after a hop in lock without a loss-of-lock strike (loop model hop runs)
@@ -137,12 +139,29 @@ module pll_ctrl #(
   logic        ratio_take;
   logic [4:0]  div_ratio;
   logic [4:0]  ratio_in_effect;
+  logic [3:0]  wake_boost;
 
   assign ratio_in_effect = preset_enable ? {2'd0, preset_div_m, preset_div_s} + 5'd12
                                          : div_ratio;
 
+  // Wake preset, fixed at design time. The first FB edge after a wake follows about P + 6
+  // DCO periods, so P = N - 6 puts it near the next REF edge at every ratio (transistor wake
+  // runs at tt, fourth design review: -100 ps at N = 12 with 6 and -28 ps at N = 18 with 12).
+  always_comb begin
+    case (ratio_in_effect)
+      5'd12:   div_p = 4'd6;
+      5'd13:   div_p = 4'd7;
+      5'd14:   div_p = 4'd8;
+      5'd15:   div_p = 4'd9;
+      5'd16:   div_p = 4'd10;
+      5'd17:   div_p = 4'd11;
+      5'd18:   div_p = 4'd12;
+      default: div_p = 4'd10;
+    endcase
+  end
+
   ctrl_regs #(
-    .WAKE_PRESET_DEFAULT (WAKE_PRESET_DEFAULT),
+    .WAKE_BOOST_DEFAULT  (WAKE_BOOST_DEFAULT),
     .HOP_REST_DEFAULT    (HOP_REST_DEFAULT)
   ) u_regs (
     .clk            (clk_ref),
@@ -171,7 +190,7 @@ module pll_ctrl #(
     .band_step      (band_step),
     .drift_room     (drift_room),
     .overshoot_room (overshoot_room),
-    .wake_preset    (div_p),
+    .wake_boost     (wake_boost),
     .cal_enable     (cal_enable),
     .hop_rest       (hop_rest)
   );
@@ -201,6 +220,7 @@ module pll_ctrl #(
     .band_ack    (band_ack_ref),
     .freeze_ack  (freeze_ack_ref),
     .research    (research_ref),
+    .loop_locked (lock_ref && tracking_ref),
     .count       (band_count),
     .loop_band   (band_current),
     .ratio       (ratio),
@@ -408,6 +428,7 @@ module pll_ctrl #(
     .hops_allowed (!preset_enable),
     .decide       (decide),
     .freeze       (frozen),
+    .ready        ((tracking && lock) || cal_fail_sync),
     .search       (searching),
     .cal_fail     (cal_fail_sync),
     .cal_move     (cal_move),
@@ -470,6 +491,8 @@ module pll_ctrl #(
     .restore    (restore),
     .word_init  (word_init),
     .restart    (searching || freeze_entry),
+    .restart_boost (searching ? 4'd0 : wake_boost),
+    .boost_load (held),
     .adjust     (adjust),
     .adjust_up  (adjust_up),
     .band_step  (step_word),

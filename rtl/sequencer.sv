@@ -1,8 +1,9 @@
 // Start-up, band search and standby on clk_ref. After reset it starts the ring, releases
 // the dividers and finds BAND by a binary search from 32, counting CKD4 edges over 32
 // reference cycles against 8N, then measures the two bands either side of the boundary
-// and keeps the closer. Standby freezes the clk_ckd4 domain through a handshake before
-// the ring stops, and wake releases DCO_EN and DIV_RST on one REF edge. The loop closes
+// and keeps the closer. Standby waits until the loop holds lock in tracking (or cal_fail
+// is set), freezes the clk_ckd4 domain through a handshake before the ring stops, and wake
+// releases DCO_EN and DIV_RST on one REF edge. The loop closes
 // after a search through the same wake step, with the ring left running. A pending ratio
 // starts a search from the loop, restarts one in progress, or turns a wake into a cold
 // start, and the divider and the search target take it only there.
@@ -16,6 +17,7 @@ module sequencer (
   input  logic       band_ack,
   input  logic       freeze_ack,
   input  logic       research,
+  input  logic       loop_locked,
   input  logic [9:0] count,
   input  logic [5:0] loop_band,
   input  logic [4:0] ratio,
@@ -121,7 +123,7 @@ module sequencer (
   logic loop_search;
   logic search_start;
 
-  assign loop_freeze  = standby && !freeze_ack;
+  assign loop_freeze  = standby && !freeze_ack && (loop_locked || cal_fail);
   assign loop_search  = !loop_freeze && (ratio_pending || (research && !cal_fail && !search));
   assign search_start = (state == RELEASE && timer == RELEASE_CYCLES - 6'd1) ||
                         (state == SET && ratio_pending) || (state == LOOP && loop_search);
@@ -305,7 +307,9 @@ module sequencer (
           end
         end
 
-        // standby
+        // The clk_ckd4 domain takes the freeze only in lock, so a hop just before the
+        // request delays it. The time-out counts only while lock is seen, and a re-search
+        // that the loop needs before it can lock again sends us back to start it.
         FREEZE: begin
           if (freeze_ack || timed_out) begin
             state   <= STANDBY;
@@ -313,6 +317,12 @@ module sequencer (
             buf_en  <= 1'b0;
             div_rst <= 1'b1;
             pfd_rst <= 1'b1;
+          end else if (!loop_locked && !cal_fail) begin
+            timer <= '0;
+            if (research) begin
+              state  <= LOOP;
+              freeze <= 1'b0;
+            end
           end
         end
 

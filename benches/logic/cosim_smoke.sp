@@ -112,7 +112,7 @@ if div_rst_reset < 0.6 | div_rst_run > 0.1 | dco_en_run < 0.6
   let failures = failures + 1
 end
 if flags_reset > 0.1 | flags_run > 0.1 | abs(wake_reset - 10) > 0.1 | abs(wake_run - 10) > 0.1
-  echo "check detector reset and status low, wake preset at its reset value 10: FAIL"
+  echo "check detector reset and status low, wake preset 10 at N = 16: FAIL"
   let failures = failures + 1
 end
 if prop_late > 0.1 | fine_late > 31

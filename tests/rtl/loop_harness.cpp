@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <memory>
 #include <set>
 #include <string>
@@ -37,6 +38,8 @@ constexpr uint32_t kFracOne = 1u << 16;
 // register map
 constexpr int kRegRatio = 0x0;
 constexpr int kRegBandStep = 0x5;
+constexpr int kRegWakeBoost = 0x8;
+constexpr int kRegControl = 0x9;
 constexpr int kRegStatus = 0xA;
 constexpr int kRegStatus2 = 0xC;
 
@@ -192,12 +195,18 @@ class Logic {
     top_->div_tc = div_tc;
     top_->late = late;
     top_->eval();
+    bool ready = (top_->lock && tracking()) || top_->rootp->pll_ctrl__DOT__cal_fail_sync;
+    bool held_before = held();
     top_->clk_ckd4 = 1;
     top_->eval();
+    if (held() && !held_before && !ready)
+      ++unlocked_freezes_;
     top_->clk_ckd4 = 0;
     top_->eval();
     if ((fine() & (fine() + 1)) != 0)
       ++thermometer_errors_;
+    if (fine_code() == 0 || fine_code() == 64)
+      ++pinned_edges_;
   }
 
   // One reference cycle as the logic sees it, from the edge that samples div_tc to the
@@ -213,20 +222,29 @@ class Logic {
   double word() const { return static_cast<double>(word_raw()) / kFracOne; }
   uint32_t word_raw() const { return top_->rootp->pll_ctrl__DOT__word; }
   int boost() const { return top_->rootp->pll_ctrl__DOT__boost; }
+  int run_length() const { return top_->rootp->pll_ctrl__DOT__u_loop_filter__DOT__run; }
   int beta() const { return top_->rootp->pll_ctrl__DOT__beta; }
   int state() const { return top_->rootp->pll_ctrl__DOT__u_sequencer__DOT__state; }
   int band() const { return top_->rootp->pll_ctrl__DOT__band_current; }
   bool tracking() const { return top_->rootp->pll_ctrl__DOT__tracking; }
+  bool held() const { return top_->rootp->pll_ctrl__DOT__held; }
   int32_t offset() const {
     uint32_t raw = top_->rootp->pll_ctrl__DOT__offset & 0xffffffu;
     return (raw & 0x800000u) ? static_cast<int32_t>(raw) - 0x1000000 : static_cast<int32_t>(raw);
   }
   long thermometer_errors() const { return thermometer_errors_; }
+  // clk_ckd4 edges with the fine code at either end
+  long pinned_edges() const { return pinned_edges_; }
+  // standby taken in the clk_ckd4 domain while the loop was neither locked in tracking nor
+  // failed
+  long unlocked_freezes() const { return unlocked_freezes_; }
 
  private:
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vpll_ctrl> top_;
   long thermometer_errors_ = 0;
+  long pinned_edges_ = 0;
+  long unlocked_freezes_ = 0;
 };
 
 // Event-driven loop: REF edges, CKD4 edges from the DCO through the 4/5 prescaler and the
@@ -322,6 +340,8 @@ class Loop {
   void set_temperature(double temperature) { temperature_ = temperature; }
   double temperature() const { return temperature_; }
   void set_wake_shift(double shift) { wake_shift_ = shift; }
+  // every comparison from now on reports this decision (0 or 1), or its own with -1
+  void force_late(int late) { forced_late_ = late; }
   void set_standby(bool standby) {
     top().standby = standby;
     top().eval();
@@ -499,6 +519,8 @@ class Loop {
 
   void complete(double phase, bool late, double t) {
     up_ = dn_ = false;
+    if (forced_late_ >= 0)
+      late = forced_late_ != 0;
     late_next_ = late;
     late_ready_ = t + kArbiterDelay;
     late_pending_ = true;
@@ -535,6 +557,7 @@ class Loop {
   double wake_shift_ = 0.0;
   bool wake_shift_valid_ = false;
   double held_frequency_ = 0.0;
+  int forced_late_ = -1;
 
   bool pending_write_ = false;
   int write_address_ = 0;
@@ -951,9 +974,10 @@ void check_standby_states() {
         reached = reached && loop.run_until_true(3000, [&] { return loop.logic().state() == c.state; });
         loop.set_standby(true);
       }
-      bool entered = loop.run_until_true(1500, [&] {
+      bool entered = loop.run_until_true(8000, [&] {
         return loop.logic().state() == kStateStandby && powered_down(loop);
       });
+      bool waited = loop.logic().unlocked_freezes() == 0;
       Snapshot held = snapshot(loop);
       bool steady = true;
       bool unlocked = loop.top().lock == 0;
@@ -964,14 +988,111 @@ void check_standby_states() {
       }
       loop.set_standby(false);
       bool relocked = wait_lock(loop, 6000);
-      report(reached && entered && steady && unlocked && relocked && loop.top().cal_fail == 0 &&
-                 loop.research_count() == 0,
+      report(reached && entered && waited && steady && unlocked && relocked &&
+                 loop.top().cal_fail == 0 && loop.research_count() == 0,
              format("standby from %s N=%d", c.name.c_str(), ratio),
-             format("reached %d, powered down %d, codes and flags held over %ld cycles %d, lock "
-                    "low %d, relocked %d, cal_fail %d, re-searches %ld",
-                    reached, entered, c.hold, steady, unlocked, relocked, loop.top().cal_fail,
-                    loop.research_count()));
+             format("reached %d, powered down %d, freeze only in lock %d, codes and flags held "
+                    "over %ld cycles %d, lock low %d, relocked %d, cal_fail %d, re-searches %ld",
+                    reached, entered, waited, c.hold, steady, unlocked, relocked,
+                    loop.top().cal_fail, loop.research_count()));
     }
+  }
+}
+
+// DIV_P is a table over the ratio in effect, P = N - 6, and follows a ratio change only when
+// its search starts
+void check_wake_preset() {
+  std::string table;
+  bool ok = true;
+  for (int ratio = 12; ratio <= 18; ++ratio) {
+    Loop loop(sequencer_options(ratio));
+    start_sequencer(loop, ratio);
+    bool closed = loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
+    ok = ok && closed && loop.top().div_p == ratio - 6;
+    table += format(" %d", loop.top().div_p);
+  }
+  Loop loop(sequencer_options(16, 1.0, 72));
+  start_sequencer(loop, 16);
+  bool locked = wait_lock(loop, 8000);
+  loop.set_standby(true);
+  loop.run_until_true(200, [&] { return loop.logic().state() == kStateStandby; });
+  loop.write_register(kRegRatio, 12);
+  loop.run_cycles(50);
+  int pending = loop.top().div_p;
+  loop.set_standby(false);
+  bool relocked = wait_lock(loop, 8000);
+  int after = loop.top().div_p;
+  report(ok && locked && pending == 10 && relocked && after == 6, "wake_preset_table",
+         format("DIV_P at N = 12 to 18:%s; N = 16 to 12 in standby: %d while pending, %d after the "
+                "relock",
+                table.c_str(), pending, after));
+}
+
+// first decision's boost after the loop closes, and its prop code
+void first_decision(Loop& loop, int& boost, int& prop) {
+  double give_up = loop.now() + 10 * kRefPeriod;
+  while (loop.top().prop == 16 && loop.now() < give_up)
+    loop.run_until(loop.now() + 50.0);
+  boost = loop.logic().boost();
+  prop = loop.top().prop;
+}
+
+// WAKE_BOOST sets the boost of a wake's first decisions. A cold start and a loss of lock
+// start at 1 (boost 0 as a shift).
+void check_wake_boost() {
+  {
+    Loop loop(sequencer_options(16, 1.0, 17));
+    start_sequencer(loop, 16);
+    int reset_value = loop.read_register(kRegWakeBoost);
+    loop.write_register(kRegWakeBoost, 9);
+    int clamped = loop.read_register(kRegWakeBoost);
+    loop.write_register(kRegWakeBoost, reset_value);
+    loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
+    int cold_boost = 0;
+    int cold_prop = 0;
+    first_decision(loop, cold_boost, cold_prop);
+    bool locked = wait_lock(loop, 8000);
+    loop.run_cycles(300);
+
+    std::string detail;
+    bool ok = reset_value == 3 && clamped == 8 && cold_boost == 0 && locked &&
+              (cold_prop == 8 || cold_prop == 24);
+    detail = format("WAKE_BOOST %d at reset, 9 written reads %d; cold start boost %d, prop %d",
+                    reset_value, clamped, cold_boost, cold_prop);
+    for (int wake_boost : {3, 0}) {
+      loop.set_wake_shift(kRefPeriod / 32.0);
+      loop.set_standby(true);
+      loop.run_until_true(8000, [&] { return loop.logic().state() == kStateStandby; });
+      loop.write_register(kRegWakeBoost, wake_boost);
+      loop.run_cycles(100);
+      loop.set_standby(false);
+      int boost = 0;
+      int prop = 0;
+      first_decision(loop, boost, prop);
+      bool relocked = wait_lock(loop, 8000);
+      loop.run_cycles(300);
+      bool expected = wake_boost == 3 ? (prop == 0 || prop == 31) : (prop == 8 || prop == 24);
+      ok = ok && boost == wake_boost && expected && relocked;
+      detail += format("; wake with WAKE_BOOST %d: boost %d, prop %d, relocked %d", wake_boost,
+                       boost, prop, relocked);
+    }
+    report(ok, "wake_boost", detail);
+  }
+  {
+    Loop loop(sequencer_options(16, 1.0, 31));
+    start_sequencer(loop, 16);
+    bool locked = wait_lock(loop, 6000);
+    loop.run_cycles(300);
+    loop.set_temperature(1.0 / (kDrift * 100.0));
+    bool lost = loop.run_until_true(3000, [&] { return loop.top().lol != 0; });
+    int highest = 0;
+    for (int k = 0; k < 4; ++k) {
+      loop.run_cycles(1);
+      highest = std::max(highest, loop.logic().boost());
+    }
+    report(locked && lost && highest <= 1, "no wake boost after a loss of lock",
+           format("lol %d, highest boost over the first 4 decisions after it %d (shift)", lost,
+                  highest));
   }
 }
 
@@ -1149,9 +1270,11 @@ long run_to_hop(Loop& loop, int ratio, bool in_lock, long request) {
   return -1;
 }
 
-// Standby requested in each reference cycle from eight before a hop to two after it. The
-// held band and word must give the tuning that the loop had at the request, and the loop
-// must relock at once after a short standby.
+// Standby requested in each reference cycle from eight before a hop to two after it. Standby
+// waits for lock, so after the calibration hop, or right at a hop in lock, it comes only
+// once the loop has settled in tracking again. The held band and word must give the tuning
+// that the loop had at the request within 1 fine LSB, the freeze must come only in lock, and
+// the loop must relock at once after a short standby.
 void check_standby_at_hop() {
   const long first = -8;
   const long last = 2;
@@ -1169,9 +1292,10 @@ void check_standby_at_hop() {
         Loop loop(sequencer_options(ratio, 1.0, 81));
         run_to_hop(loop, ratio, in_lock, hop + offset);
         double before = tuning(loop);
-        bool entered = loop.run_until_true(200, [&] {
+        bool entered = loop.run_until_true(8000, [&] {
           return loop.logic().state() == kStateStandby && powered_down(loop);
         });
+        bool waited = loop.logic().unlocked_freezes() == 0;
         double shift = std::fabs(tuning(loop) - before);
         loop.run_cycles(50);
         size_t wake = loop.comparisons().size();
@@ -1180,8 +1304,8 @@ void check_standby_at_hop() {
         size_t settled = loop.settled_from(wake) - wake;
         worst_shift = std::max(worst_shift, shift);
         worst_settle = std::max(worst_settle, settled);
-        if (!entered || shift > 1.0 || !relocked || settled > 100 || loop.research_count() != 0 ||
-            loop.top().cal_fail)
+        if (!entered || !waited || shift > 1.0 || !relocked || settled > 100 ||
+            loop.research_count() != 0 || loop.top().cal_fail)
           failures += format(" %+ld", offset);
       }
       report(hop >= 0 && failures.empty(),
@@ -1192,6 +1316,172 @@ void check_standby_at_hop() {
                     failures.empty() ? " none" : failures.c_str()));
     }
   }
+}
+
+// Standby asked before the loop has locked waits for lock. The held band and word must be
+// the lock codes within 1 fine LSB, the calibration must be done, and a wake 10 C cooler
+// must relock.
+void standby_before_lock(const std::string& name, int ratio, int first_ratio,
+                         const std::function<bool(Loop&)>& moment) {
+  Loop loop(sequencer_options(first_ratio, 1.0, 13));
+  start_sequencer(loop, first_ratio);
+  bool reached = true;
+  if (ratio != first_ratio) {
+    reached = wait_lock(loop, 8000);
+    loop.write_register(kRegRatio, ratio);
+  }
+  reached = reached && loop.run_until_true(8000, [&] { return moment(loop); });
+  long asked = loop.ref_cycles();
+  loop.set_standby(true);
+  bool locked_first = false;
+  bool entered = loop.run_until_true(8000, [&] {
+    locked_first = locked_first || loop.top().lock;
+    return loop.logic().state() == kStateStandby && powered_down(loop);
+  });
+  long waited = loop.ref_cycles() - asked;
+  int band = 0;
+  double word = 0.0;
+  lock_codes(ratio, 1.0, band, word, loop.band_lsb());
+  double error = tuning(loop) - (loop.band_lsb() * band + word);
+  int status2 = loop.read_register(kRegStatus2);
+  loop.run_cycles(500);
+  loop.set_temperature(-10.0);
+  size_t wake = loop.comparisons().size();
+  loop.set_standby(false);
+  bool relocked = wait_lock(loop, 8000);
+  size_t settled = loop.settled_from(wake) - wake;
+  report(reached && entered && locked_first && loop.logic().unlocked_freezes() == 0 &&
+             std::fabs(error) <= 1.0 && (status2 & kStepDone) && ratio_in_effect(status2) == ratio &&
+             relocked && settled <= 200 && loop.top().cal_fail == 0,
+         "standby asked " + name,
+         format("asked in cycle %ld, standby %ld cycles later, lock seen first %d, freezes out of "
+                "lock %ld, held tuning %+.3f LSB from the lock codes, STATUS2 0x%03x, relocked %d "
+                "after a 10 C wake, settled in %zu cycles",
+                asked, waited, locked_first, loop.logic().unlocked_freezes(), error, status2,
+                relocked, settled));
+}
+
+bool in_count(Loop& loop) { return loop.logic().state() == kStateCount; }
+bool in_set(Loop& loop) { return loop.logic().state() == kStateSet; }
+
+// between the calibration pair's hops: the band has left the one the loop closed in
+std::function<bool(Loop&)> between_hops() {
+  auto searched = std::make_shared<int>(-1);
+  return [searched](Loop& loop) {
+    if (loop.logic().state() != kStateLoop || loop.top().lock)
+      return false;
+    if (*searched < 0)
+      *searched = loop.logic().band();
+    return loop.logic().band() != *searched;
+  };
+}
+
+void check_standby_waits() {
+  for (int ratio : {12, 18}) {
+    standby_before_lock(format("during the search N=%d", ratio), ratio, ratio, in_count);
+    standby_before_lock(format("between the calibration hops N=%d", ratio), ratio, ratio,
+                        between_hops());
+  }
+  standby_before_lock("during the search for N=12 after lock at N=16", 12, 16, in_set);
+}
+
+// A hop in tracking at N = 12 lands one clk_ckd4 edge before the next decision. When that
+// decision is the 12th equal one, the acquisition gear doubles its step on the very decision
+// that follows the gear change, and the filter's steps must already be the acquisition
+// gear's. The loop cools from word 56 until the word hops up. A first run finds the hop, and
+// replays force one comparison late a few cycles before it and every later one early (the
+// cooling's own sign), until one puts the 12th equal decision right after the hop. The fine code must then stay
+// off its ends and the phase stay small.
+struct HopReplay {
+  long hop = -1;
+  int run_before = -1;
+  int run_after = -1;
+  long pinned = 0;
+  double worst = 0.0;
+  uint32_t word_after = 0;
+  double word_lock = 0.0;
+  int beta = 0;
+};
+
+HopReplay run_hop_in_tracking(long force_from) {
+  HopReplay replay;
+  Loop loop(sequencer_options(12, 1.0, 91));
+  start_sequencer(loop, 12);
+  loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
+  // beta held at 4, its reset value
+  loop.write_register(kRegControl, 0);
+  // the ring moved in steps, since one large step overshoots into the end before lock
+  int searched = loop.top().band;
+  for (double word : {40.0, 48.0, 53.0, 56.0}) {
+    loop.set_scale(scale_for(12, searched, word, loop.band_lsb()));
+    loop.run_cycles(250);
+  }
+  if (!wait_lock(loop, 8000))
+    return replay;
+  replay.word_lock = loop.logic().word();
+  int band = loop.logic().band();
+  double start = loop.temperature();
+  for (long k = 0; k < 200000; ++k) {
+    if (loop.logic().band() != band) {
+      replay.hop = loop.ref_cycles();
+      return replay;
+    }
+    if (force_from >= 0 && loop.ref_cycles() >= force_from)
+      break;
+    loop.set_temperature(start - 1.4e-4 * k);
+    loop.run_cycles(1);
+  }
+  if (force_from < 0 || !loop.top().lock || !loop.logic().tracking())
+    return replay;
+
+  // One late decision restarts the run of equal ones, and early decisions follow, watched at
+  // a step shorter than a clk_ckd4 period.
+  loop.force_late(1);
+  loop.run_cycles(1);
+  loop.force_late(0);
+  double give_up = loop.now() + 200 * kRefPeriod;
+  while (loop.logic().band() == band && loop.now() < give_up)
+    loop.run_until(loop.now() + 50.0);
+  if (loop.logic().band() == band)
+    return replay;
+  replay.hop = loop.ref_cycles();
+  replay.beta = loop.logic().beta();
+  replay.run_before = loop.logic().run_length();
+  size_t first = loop.comparisons().size();
+  while (loop.logic().run_length() == replay.run_before && loop.now() < give_up)
+    loop.run_until(loop.now() + 50.0);
+  replay.run_after = loop.logic().run_length();
+  loop.force_late(-1);
+  replay.word_after = loop.logic().word_raw();
+  long pinned = loop.logic().pinned_edges();
+  loop.run_cycles(4);
+  replay.pinned = loop.logic().pinned_edges() - pinned;
+  loop.run_cycles(28);
+  for (size_t k = first; k < loop.comparisons().size(); ++k)
+    replay.worst = std::max(replay.worst, std::fabs(loop.comparisons()[k].phase));
+  return replay;
+}
+
+void check_hop_twelfth() {
+  HopReplay natural = run_hop_in_tracking(-1);
+  HopReplay replay;
+  long lead = 0;
+  for (long k = 1; k <= 40 && natural.hop >= 0; ++k) {
+    replay = run_hop_in_tracking(natural.hop - k);
+    lead = k;
+    // run 11 to 8 is the doubling of the 12th equal decision
+    if (replay.run_before == 11 && replay.run_after == 8)
+      break;
+  }
+  bool twelfth = replay.run_before == 11 && replay.run_after == 8;
+  report(twelfth && replay.pinned == 0 && replay.worst <= 25.0,
+         "hop in tracking N=12, 12th equal decision next",
+         format("word %.2f at lock, natural hop in cycle %ld, forced from %ld cycles before it, "
+                "hop in cycle %ld with beta %d, run %d then %d, word %.2f after the decision, fine "
+                "code at an end on %ld edges over 4 cycles, worst phase %.1f ps over 32 cycles",
+                natural.word_lock, natural.hop, lead, replay.hop, replay.beta, replay.run_before,
+                replay.run_after,
+                replay.word_after / static_cast<double>(kFracOne), replay.pinned, replay.worst));
 }
 
 // RATIO: refused writes keep the code and raise RATIO_ERROR, and a valid write relocks at
@@ -1459,11 +1749,15 @@ int main(int argc, char** argv) {
     check_drift();
     check_standby_states();
     check_wake();
+    check_wake_preset();
+    check_wake_boost();
     check_recentre();
     check_loss_of_lock();
     check_hop_back();
     check_calibration();
     check_standby_at_hop();
+    check_standby_waits();
+    check_hop_twelfth();
     check_ratio();
     check_gain_cal();
     check_unreachable();

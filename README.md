@@ -180,7 +180,7 @@ yet and are taken as zero, and the reference is an assumed 0.2 ps rms white sour
 | L(1 MHz) of the free ring at 4 GHz, white / flicker part (transistors, ISF and .noise) | -89.1 dBc/Hz (-90.3 / -95.2) | -86.4 dBc/Hz (-87.1 / -94.4) | -91.4 dBc/Hz (-93.2 / -96.2) |
 | Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.019, 1.030, 0.794, 0.263 ps | 1.507, 1.511, 0.286, 0.278 ps | 0.694, 1.343, 0.541, 0.063 ps |
 | Acquisition / tracking gear bandwidth | 12.929 / 1.648 MHz | 6.889 / 0.603 MHz | 2.537 / 1.421 MHz |
-| First comparison after a wake, ring fast / slow (transistors, WAKE_PRESET 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
+| First comparison after a wake at N = 16, ring fast / slow (transistors, DIV_P 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
 | Band hop in lock with the ring's own step written: excursion, largest signed sum | 9.08 ps, 116 | 19.85 ps, 140 | 5.98 ps, 166 |
 | Band hop with BAND_STEP as the logic measured it | 9.40 ps, 118 | 22.01 ps, 152 | 3.84 ps, 162 |
 | Largest signed sum of 256 in 100,000 cycles of tracking | 106 | 92 | 150 |
@@ -214,7 +214,7 @@ Registers set from model runs with every noise on:
 
 | Register | Reset value | Run that set it |
 |---|---|---|
-| WAKE_PRESET | 10 | the model bench's wake runs: with 0 the first comparison came 1.44 to 1.59 ns late at every corner; with 10 it lands within 94 ps from REF |
+| WAKE_BOOST | 3 (8 times) | the loop model's relock runs at the fourth design review (wake error measured at N = 16, ten seeds): 129 to 167 cycles at tt, ss and ff, where a wake at boost 1 took 243 to 261 cycles at ff; not yet rerun with each ratio's own wake error |
 | CAL_TARGET | 118 | `make gains` at tt, ss and ff (beta 1 to 15 with the calibration off) and the transfer runs with 216, 125 and 118 (signoff/pending) |
 | LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 106, 92, 150 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
 | HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 7.696 us |
