@@ -133,5 +133,12 @@ double Logic::word() const { return top_->rootp->pll_ctrl__DOT__word / word_one;
 int Logic::state() const { return top_->rootp->pll_ctrl__DOT__u_sequencer__DOT__state; }
 int Logic::beta() const { return top_->rootp->pll_ctrl__DOT__beta; }
 int Logic::boost() const { return top_->rootp->pll_ctrl__DOT__boost; }
+bool Logic::window_end() const { return top_->rootp->pll_ctrl__DOT__u_lock_monitor__DOT__evaluate; }
+
+int Logic::window_sum() const
+{
+    int sum = top_->rootp->pll_ctrl__DOT__u_lock_monitor__DOT__sum & 0x3ff;
+    return sum >= 0x200 ? sum - 0x400 : sum;
+}
 
 }  // namespace model

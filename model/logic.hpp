@@ -68,6 +68,9 @@ public:
     int state() const;
     int beta() const;
     int boost() const;
+    // the lock monitor's window: its last edge, and the signed sum it is judged on there
+    bool window_end() const;
+    int window_sum() const;
 
 private:
     std::unique_ptr<VerilatedContext> context_;

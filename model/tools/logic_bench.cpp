@@ -29,6 +29,7 @@ constexpr double settled_ps = 10.0;
 constexpr long settle_limit = 4000;
 constexpr long moment_limit = 12000;
 constexpr long freeze_limit = 3000;
+constexpr long standby_wait_limit = 12000;
 constexpr long standby_cycles = 10000;
 constexpr double code_bound_lsb = 3.0;
 constexpr double search_word_bound_lsb = 1.0;
@@ -37,6 +38,8 @@ constexpr int band_step_reset = 4681;
 // At 1000 ps the tracking gear at ss can pull the jump in between two windows.
 constexpr double jump_ps = 1800.0;
 constexpr long lol_bound = 800;
+constexpr long threshold_windows = 40;
+constexpr double window_step_ps = 100.0;
 constexpr long noise_cycles = 100000;
 constexpr double ramp_c = 10.0;
 constexpr double ramp_c_per_cycle = 2e-5;
@@ -61,6 +64,7 @@ constexpr int ratio_error = 1 << 0;
 constexpr int ratio_pending = 1 << 1;
 constexpr int step_done = 1 << 2;
 constexpr int step_skipped = 1 << 3;
+constexpr int search_count_state = 7;
 
 struct Corner {
     std::string name;
@@ -299,6 +303,54 @@ Outcome jump_case(const Corner& corner, double jump)
     return outcome;
 }
 
+// signed sums of the lock monitor's windows that end within the given cycles, read on their last
+// edge at a step shorter than a CKD4 period, and whether LOL rose meanwhile
+std::vector<int> window_sums(Plant& plant, const Corner& corner, long cycles, bool& lol)
+{
+    std::vector<int> sums;
+    double end = plant.loop.now() + cycles * corner.params.ref_period_ps;
+    bool at_end = false;
+    lol = false;
+    while (plant.loop.now() < end) {
+        plant.loop.run_until(plant.loop.now() + window_step_ps);
+        if (plant.logic.window_end() && !at_end)
+            sums.push_back(plant.logic.window_sum());
+        at_end = plant.logic.window_end();
+        lol = lol || plant.logic.lol();
+    }
+    return sums;
+}
+
+// A run in lock reads its window sums with LOL at its reset value. With a fixed seed the run repeats
+// exactly, so two replays set LOL (one strike) to the largest magnitude m among them and to m - 1:
+// a window at m must not strike, and the same window one above m - 1 must.
+Outcome lol_threshold_case(const Corner& corner)
+{
+    std::vector<std::vector<int>> sums;
+    std::vector<bool> lol;
+    int largest = 0;
+    for (int run = 0; run < 3; ++run) {
+        auto plant = locked_plant(corner);
+        int limit = run == 0 ? plant->logic.read_register(register_lol) : (1 << 9) | (largest - (run == 2));
+        plant->write_register(register_lol, limit);
+        bool rose = false;
+        sums.push_back(window_sums(*plant, corner, threshold_windows * static_cast<long>(window), rose));
+        lol.push_back(rose);
+        if (run == 0)
+            for (int sum : sums[0])
+                largest = std::max(largest, std::abs(sum));
+    }
+    long at_largest = std::count_if(sums[0].begin(), sums[0].end(), [&](int sum) { return std::abs(sum) == largest; });
+    note("lol threshold at %s: %zu windows, largest magnitude %d in %ld of them", corner.name.c_str(), sums[0].size(),
+         largest, at_largest);
+    Outcome outcome("lol_at_threshold", lol[1] ? 1.0 : 0.0, "0", !lol[1]);
+    outcome.need(!lol[0], "LOL at the reset threshold");
+    outcome.need(sums[1] == sums[0], "the replay at the threshold differs from the first run");
+    outcome.need(lol[2], "no LOL one above the threshold");
+    outcome.need(largest > 1, "no window sum to set the threshold from");
+    return outcome;
+}
+
 Outcome noise_case(const Corner& corner)
 {
     auto plant = locked_plant(corner);
@@ -507,15 +559,10 @@ Outcome end_step_case(const Corner& corner, int ratio, int band, double word)
 
 // standby and wake
 
-// What the held codes are judged against: the search's own codes before the loop closes, the
-// span from those codes to the target while the loop acquires, the target once it has settled.
-enum class Hold { before_close, acquiring, settled };
-
 // One run of the loop: how it starts, what drives each cycle, and when standby is asked.
 struct Moment {
     std::string name;
     int ratio;
-    Hold hold;
     std::function<std::unique_ptr<Plant>()> start;
     std::function<void(Plant&)> cycle;
     std::function<bool(Plant&)> reached;
@@ -524,8 +571,8 @@ struct Moment {
 
 void plain_cycle(Plant& plant) { plant.loop.run_cycles(1); }
 
-// how far the held codes' frequency lies outside the span, in fine LSB of the held band
-double outside_span(Plant& plant, const Corner& corner, int ratio, int searched_band, bool settled)
+// how far the held codes' frequency lies from N times the reference, in fine LSB of the held band
+double held_code_error(Plant& plant, const Corner& corner, int ratio)
 {
     double temperature = plant.loop.dco().temperature();
     double scale = plant.loop.dco().scale();
@@ -537,31 +584,13 @@ double outside_span(Plant& plant, const Corner& corner, int ratio, int searched_
     double low_word = std::max(word - 0.5, 0.0);
     double high_word = std::min(word + 0.5, 64.0);
     double lsb = std::fabs(log_f(band, high_word) - log_f(band, low_word)) / (high_word - low_word);
-
-    double held = log_f(band, word);
     double target = std::log(ratio * 1000.0 / corner.params.ref_period_ps);
-    double start = settled ? target : log_f(searched_band, 32.0);
-    double low = std::min(start, target);
-    double high = std::max(start, target);
-    return (held < low ? low - held : held > high ? held - high : 0.0) / lsb;
+    return std::fabs(log_f(band, word) - target) / lsb;
 }
 
-Outcome held_codes(Plant& plant, const Corner& corner, const Moment& moment, int searched_band)
-{
-    if (moment.hold == Hold::before_close) {
-        double error = std::fabs(plant.logic.word() - 32.0);
-        Outcome outcome("held_word_from_32_lsb", error, format("%.0f LSB", search_word_bound_lsb),
-                        error <= search_word_bound_lsb);
-        outcome.need(plant.logic.band() == searched_band,
-                     format("band %d held, the search gives %d", plant.logic.band(), searched_band));
-        return outcome;
-    }
-    double error = outside_span(plant, corner, moment.ratio, searched_band, moment.hold == Hold::settled);
-    return Outcome(moment.hold == Hold::settled ? "held_code_error_lsb" : "held_code_outside_span_lsb", error,
-                   format("%.0f LSB", code_bound_lsb), error <= code_bound_lsb);
-}
-
-Outcome standby_case(const Corner& corner, const Moment& moment, int searched_band)
+// Standby waits for lock, so wherever it is asked the held codes must be the locked loop's.
+// 10 C of heating in standby and the ratio's late wake error follow, and the loop must relock.
+Outcome standby_case(const Corner& corner, const Moment& moment)
 {
     auto plant = moment.start();
     long k = 0;
@@ -570,28 +599,32 @@ Outcome standby_case(const Corner& corner, const Moment& moment, int searched_ba
     plant->require(k < moment.limit, "the moment for standby");
 
     plant->logic.set_standby(true);
-    for (k = 0; k < freeze_limit && plant->logic.state() != state_standby; ++k)
+    bool lock_seen = false;
+    long asked = plant->loop.cycles();
+    for (k = 0; k < standby_wait_limit && plant->logic.state() != state_standby; ++k) {
+        lock_seen = lock_seen || (plant->logic.lock() && plant->logic.tracking());
         moment.cycle(*plant);
-    plant->require(k < freeze_limit, "standby entry");
+    }
+    plant->require(k < standby_wait_limit, "standby entry");
 
-    Outcome outcome = held_codes(*plant, corner, moment, searched_band);
-    note("standby %s at N = %d, %s: band %d and word %.2f held, search band %d", moment.name.c_str(), moment.ratio,
-         corner.name.c_str(), plant->logic.band(), plant->logic.word(), searched_band);
+    double error = held_code_error(*plant, corner, moment.ratio);
+    Outcome outcome("held_code_error_lsb", error, format("%.0f LSB", code_bound_lsb), error <= code_bound_lsb);
+    outcome.need(lock_seen, "standby entered before lock");
+    note("standby %s at N = %d, %s: entered %ld cycles after the request, band %d and word %.2f held", moment.name.c_str(),
+         moment.ratio, corner.name.c_str(), plant->loop.cycles() - asked, plant->logic.band(), plant->logic.word());
+    plant->loop.run_cycles(100);
+    plant->loop.set_temperature(plant->loop.dco().temperature() + ramp_c);
     plant->loop.run_cycles(standby_cycles);
     outcome.need(!locked(*plant), "lock up in standby");
 
     size_t first = plant->wake(wake_error(corner.params, moment.ratio).late_ps);
-    outcome.need(settle(*plant, first, settle_limit) >= 0, "no 256 comparisons within 10 ps after the wake");
+    long settled = settle(*plant, first, settle_limit);
+    outcome.need(settled >= 0, "no 256 comparisons within 10 ps after the wake");
     outcome.need(wait_lock(*plant, lock_limit) >= 0, "no lock after the wake");
     outcome.need(ratio_on_divider(*plant) == moment.ratio, "another N after the wake");
+    note("standby %s at N = %d, %s: settled %ld comparisons after the 10 C wake", moment.name.c_str(), moment.ratio,
+         corner.name.c_str(), settled);
     return outcome;
-}
-
-int searched_band(const Corner& corner, int ratio)
-{
-    auto plant = make(corner, ratio);
-    close_loop(*plant);
-    return plant->logic.band();
 }
 
 std::vector<Moment> moments(const Corner& corner, int ratio)
@@ -608,25 +641,25 @@ std::vector<Moment> moments(const Corner& corner, int ratio)
         {"count", 7}, {"count_wait", 8}, {"eval", 9}, {"decide", 10}, {"close", 11}, {"close_wake", 15}};
     for (const auto& [name, code] : states) {
         int state = code;
-        list.push_back({std::string("search_") + name, ratio, Hold::before_close, start, plain_cycle,
+        list.push_back({std::string("search_") + name, ratio, start, plain_cycle,
                         [state](Plant& plant) { return sequencer_state(plant) == state; }});
     }
 
     auto since_lock = std::make_shared<long>(0);
-    list.push_back({"acquisition", ratio, Hold::acquiring, start, plain_cycle,
+    list.push_back({"acquisition", ratio, start, plain_cycle,
                     [](Plant& plant) { return sequencer_state(plant) == state_loop; }});
-    list.push_back({"tracking", ratio, Hold::settled, start, plain_cycle, [](Plant& plant) {
+    list.push_back({"tracking", ratio, start, plain_cycle, [](Plant& plant) {
                         int now = status(plant);
                         return (now & status_tracking) && !(now & status_lock);
                     }});
-    list.push_back({"lock", ratio, Hold::settled, start, plain_cycle, [since_lock](Plant& plant) {
+    list.push_back({"lock", ratio, start, plain_cycle, [since_lock](Plant& plant) {
                         *since_lock = locked(plant) ? *since_lock + 1 : 0;
                         return *since_lock > 1024;
                     }});
 
     // a loss of lock from a phase jump, then standby in the acquisition that follows
     auto jumped = std::make_shared<bool>(false);
-    list.push_back({"after_lol", ratio, Hold::settled, start,
+    list.push_back({"after_lol", ratio, start,
                     [jumped](Plant& plant) {
                         if (!*jumped && locked(plant)) {
                             plant.loop.run_cycles(1024);
@@ -646,10 +679,10 @@ std::vector<Moment> moments(const Corner& corner, int ratio)
             *left = plant.logic.band();
         return plant.logic.band() != *left;
     };
-    list.push_back({"calibration_hop_out", ratio, Hold::settled, start, plain_cycle, hop_out});
+    list.push_back({"calibration_hop_out", ratio, start, plain_cycle, hop_out});
     auto away = std::make_shared<bool>(false);
     auto back_band = std::make_shared<int>(-1);
-    list.push_back({"calibration_hop_back", ratio, Hold::settled, start, plain_cycle, [away, back_band](Plant& plant) {
+    list.push_back({"calibration_hop_back", ratio, start, plain_cycle, [away, back_band](Plant& plant) {
                         if (sequencer_state(plant) != state_loop || locked(plant))
                             return false;
                         if (*back_band < 0)
@@ -657,6 +690,35 @@ std::vector<Moment> moments(const Corner& corner, int ratio)
                         *away = *away || plant.logic.band() != *back_band;
                         return *away && plant.logic.band() == *back_band;
                     }});
+
+    // a new ratio's search, from lock at N = 16
+    if (ratio != 16) {
+        auto written = std::make_shared<bool>(false);
+        list.push_back({"ratio_search", ratio,
+                        [&corner, ratio] {
+                            auto plant = locked_plant(corner);
+                            plant->write_register(register_ratio, ratio);
+                            return plant;
+                        },
+                        plain_cycle, [](Plant& plant) { return sequencer_state(plant) == search_count_state; }});
+    }
+
+    // the acquisition after a wake 10 C cooler, 32 cycles in
+    auto woke = std::make_shared<long>(0);
+    list.push_back({"wake_acquisition", ratio,
+                    [&corner, ratio, woke] {
+                        auto plant = make(corner, ratio);
+                        close_loop(*plant);
+                        plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
+                        plant->loop.run_cycles(settle_cycles);
+                        plant->enter_standby(freeze_limit);
+                        plant->loop.set_temperature(corner.params.temperature_c - ramp_c);
+                        plant->loop.run_cycles(standby_cycles);
+                        plant->wake(wake_error(corner.params, ratio).early_ps);
+                        *woke = plant->loop.cycles();
+                        return plant;
+                    },
+                    plain_cycle, [woke](Plant& plant) { return plant.loop.cycles() >= *woke + 32; }});
     return list;
 }
 
@@ -687,8 +749,7 @@ long hop_cycle(Plant& plant, const std::function<void(Plant&)>& cycle)
 
 // Standby asked at each offset from a hop, whose cycle a first run finds. Every run repeats
 // that run's cycles exactly up to the request, since the seed and the drive are the same.
-void hop_phases(Bench& bench, const Moment& pattern, const std::vector<int>& offsets, const Corner& corner,
-                int searched_band)
+void hop_phases(Bench& bench, const Moment& pattern, const std::vector<int>& offsets, const Corner& corner)
 {
     long hop = -1;
     try {
@@ -705,32 +766,34 @@ void hop_phases(Bench& bench, const Moment& pattern, const std::vector<int>& off
         bench.run("standby_n" + std::to_string(moment.ratio) + "_" + moment.name, corner, [&] {
             if (hop < 0)
                 throw ModelError("the hop did not come");
-            return standby_case(corner, moment, searched_band);
+            return standby_case(corner, moment);
         });
     }
 }
 
-void hop_moments(const Corner& corner, int ratio, Bench& bench, int band)
+void hop_moments(const Corner& corner, int ratio, Bench& bench)
 {
     const std::vector<int> acquisition_offsets = {-8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3};
     const std::vector<int> lock_offsets = {-8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 16, 64, 256};
     for (double direction : {1.0, -1.0}) {
         std::string way = direction > 0 ? "down" : "up";
-        Moment acquisition{"acquisition_hop_" + way, ratio, Hold::acquiring,
+        Moment acquisition{"acquisition_hop_" + way, ratio,
                            [&corner, ratio, direction] { return acquisition_hop_start(corner, ratio, direction); },
                            plain_cycle, nullptr};
-        hop_phases(bench, acquisition, acquisition_offsets, corner, band);
+        hop_phases(bench, acquisition, acquisition_offsets, corner);
 
         auto drift = std::make_shared<DriftScenario>(DriftScenario{corner, direction});
-        Moment lock{"lock_hop_" + way, ratio, Hold::settled, [drift, ratio] { return drift->start(ratio); },
+        Moment lock{"lock_hop_" + way, ratio, [drift, ratio] { return drift->start(ratio); },
                     [drift](Plant& plant) { drift->cycle(plant); }, nullptr, hop_limit};
-        hop_phases(bench, lock, lock_offsets, corner, band);
+        hop_phases(bench, lock, lock_offsets, corner);
     }
 }
 
-// 10 C in standby, then the first comparison half a DCO period late after heating or early after cooling
+// 10 C in standby, then the ratio's own first-comparison error from the transistor wake runs, late
+// after heating and early after cooling
 Outcome wake_case(const Corner& corner, int ratio, bool late)
 {
+    const WakeError& error = wake_error(corner.params, ratio);
     auto plant = make(corner, ratio);
     close_loop(*plant);
     plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
@@ -739,8 +802,7 @@ Outcome wake_case(const Corner& corner, int ratio, bool late)
     plant->loop.run_cycles(100);
     plant->loop.set_temperature(corner.params.temperature_c + (late ? ramp_c : -ramp_c));
     plant->loop.run_cycles(standby_cycles);
-    double half_period = corner.params.ref_period_ps / (2.0 * ratio);
-    size_t first = plant->wake(late ? half_period : -half_period);
+    size_t first = plant->wake(late ? error.late_ps : error.early_ps);
     long settled = settle(*plant, first, settle_limit);
     Outcome outcome("settle_comparisons", static_cast<double>(settled), format("%ld", settle_limit), settled >= 0);
     outcome.need(wait_lock(*plant, lock_limit) >= 0, "no lock after the wake");
@@ -890,6 +952,21 @@ Outcome ratio_search_case(const Corner& corner)
     return judge_new_ratio(*plant, corner, 12, false);
 }
 
+// N = 16 out of reach sets cal_fail, and N = 12, within reach, must clear it through its search
+Outcome ratio_after_cal_fail_case(const Corner& corner)
+{
+    auto plant = make(corner, 16);
+    double target_ghz = 16 * 1000.0 / corner.params.ref_period_ps;
+    double end_ghz = corner.table.frequency_ghz(0, 0.0, 16, corner.params.temperature_c);
+    plant->loop.set_scale(target_ghz / end_ghz * (1.0 - reach_margin));
+    plant->start_sequencer();
+    plant->require(plant->loop.run_until_true(moment_limit, [&] { return (status(*plant) & status_cal_fail) != 0; }),
+                   "cal_fail on N = 16 out of reach");
+    plant->loop.run_cycles(settle_cycles);
+    plant->write_register(register_ratio, 12);
+    return judge_new_ratio(*plant, corner, 12, false);
+}
+
 std::vector<Listing> read_listed(const std::string& path)
 {
     std::ifstream file(path);
@@ -917,6 +994,7 @@ void run_corner(const Corner& corner, Bench& bench)
     bench.run("lock", corner, [&] { return lock_case(corner); });
     bench.run("lol_jump_ref_late", corner, [&] { return jump_case(corner, jump_ps); });
     bench.run("lol_jump_ref_early", corner, [&] { return jump_case(corner, -jump_ps); });
+    bench.run("lol_threshold", corner, [&] { return lol_threshold_case(corner); });
     bench.run("no_false_lol_noise", corner, [&] { return noise_case(corner); });
     bench.run("no_false_lol_heating", corner, [&] { return ramp_case(corner, 1.0); });
     bench.run("no_false_lol_cooling", corner, [&] { return ramp_case(corner, -1.0); });
@@ -931,19 +1009,10 @@ void run_corner(const Corner& corner, Bench& bench)
     bench.run("step_band63_word49", corner, [&] { return end_step_case(corner, 18, 63, 49.0); });
 
     for (int ratio : {12, 16, 18}) {
-        int band = -1;
-        try {
-            band = searched_band(corner, ratio);
-        } catch (const ModelError& error) {
-            note("search at N = %d, %s: %s", ratio, corner.name.c_str(), error.what());
-        }
         for (const Moment& moment : moments(corner, ratio))
-            bench.run(format("standby_n%d_%s", ratio, moment.name.c_str()), corner, [&] {
-                if (band < 0)
-                    throw ModelError("no undisturbed search to compare with");
-                return standby_case(corner, moment, band);
-            });
-        hop_moments(corner, ratio, bench, band);
+            bench.run(format("standby_n%d_%s", ratio, moment.name.c_str()), corner,
+                      [&] { return standby_case(corner, moment); });
+        hop_moments(corner, ratio, bench);
         bench.run(format("wake_late_n%d", ratio), corner, [&] { return wake_case(corner, ratio, true); });
         bench.run(format("wake_early_n%d", ratio), corner, [&] { return wake_case(corner, ratio, false); });
     }
@@ -958,6 +1027,7 @@ void run_corner(const Corner& corner, Bench& bench)
     bench.run("ratio_change_lock", corner, [&] { return ratio_lock_case(corner); });
     bench.run("ratio_change_standby", corner, [&] { return ratio_standby_case(corner); });
     bench.run("ratio_change_search", corner, [&] { return ratio_search_case(corner); });
+    bench.run("ratio_after_cal_fail", corner, [&] { return ratio_after_cal_fail_case(corner); });
 }
 
 int run(int argc, char** argv)
