@@ -60,31 +60,33 @@ The step run presets band B and word W in the acquisition gear with the boost fr
 
 ## Logic bench
 
-`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench takes about 1.2 CPU minutes.
+`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench takes about 1.6 CPU minutes.
 
 The program prints one line a case (name, corner, pass or FAIL, the figure and its limit, and the first failed condition), then `cases`, `failures`, `listed_misses`, `stale_listings` and `bench_cpu_minutes`. `failures` counts every failed case, listed or not, and every listing that matches a passing case or none. benches/logic/listed_misses.txt names the cases that fail today, one pattern over `case/corner` a line, with the reason after two spaces. An exception in a case (a run that cannot reach its starting point, a code beyond the table) fails that case and the bench goes on.
 
-Three hooks serve the bench. `Loop::jump_phase` moves every REF edge from the next rising one on by a given time, later for a positive one. `DcoTable::set_band_step` gives the bands either side of an anchor band the anchor's period curve shifted by a given number of fine LSB at its mean period slope, which is the band step in the period domain that a hop sees. `Plant::aim` scales the ring so that N times the reference falls at a given band and word, which stands for the process and temperature history that left the loop there, as in the hop and relock runs.
+Four hooks serve the bench. `Loop::jump_phase` moves every REF edge from the next rising one on by a given time, later for a positive one. `DcoTable::set_band_step` gives the bands either side of an anchor band the anchor's period curve shifted by a given number of fine LSB at its mean period slope, which is the band step in the period domain that a hop sees. `Plant::aim` scales the ring so that N times the reference falls at a given band and word, which stands for the process and temperature history that left the loop there, as in the hop and relock runs. `Logic::window_end` and `Logic::window_sum` read the lock monitor's signed sum on the last edge of each window, which the bench catches by running the loop in steps of 100 ps.
 
 | Case | Setup | Passes when |
 |---|---|---|
 | `cold_n12`, `_n16`, `_n18` | reset to lock | lock within 8000 cycles, no cal_fail, the divider at N, then 256 comparisons within 10 ps |
 | `lock` | N = 16, 2048 cycles after lock | rms phase error within 5 ps over 8192 cycles with lock and tracking held |
 | `lol_jump_ref_late`, `_ref_early` | REF jumps 1800 ps later or earlier in lock, N = 16 | LOL within 800 cycles (three windows of 256 and the synchroniser), lock falls, relock clears LOL |
+| `lol_threshold` | N = 16 in lock, 40 windows read with LOL at its reset value, then two replays with one strike and LOL at the largest magnitude m among them and at m - 1 | no LOL at the reset value or at m, the replay at m gives the same window sums, LOL at m - 1 |
 | `no_false_lol_noise` | 100,000 cycles in lock | no LOL and lock held |
 | `no_false_lol_heating`, `_cooling` | 10 C at 2e-5 C a cycle from word 32 | no LOL, lock held, no hop |
 | `drift_hop_down`, `_up` | N = 16, frequency drift at 2^-13 fine LSB a cycle (half the tracking integral's largest slew) from 8 LSB inside an end until a hop, then 20 LSB on | every hop the drift's way, no LOL, lock held, no re-search, 256 comparisons within 10 ps within 4000 after the first hop |
 | `step_ring_16.2`, `_17.8` | the ring's step set at the searched band as the loop closes | BAND_STEP within 0.4 LSB of the step, STEP_DONE, the searched band at lock |
 | `step_band0_word15`, `_word49`, `step_band63_word15`, `_word49` | a search into band 0 or 63 (N = 12 for word 15, N = 18 for 49), then the ring aimed at the word | where the inward hop keeps the word inside, as `step_ring`; elsewhere BAND_STEP unchanged and STEP_SKIPPED |
-| `standby_nN_MOMENT` | N = 12, 16 and 18, standby asked at each sequencer state of the search, in acquisition, in tracking, in lock, after a loss of lock and at each calibration hop, held for 10,000 cycles | held codes as below, lock down in standby, then 256 comparisons within 10 ps within 4000 and lock within 8000 cycles of the wake, the divider at N |
+| `standby_nN_MOMENT` | N = 12, 16 and 18, standby asked at each sequencer state of the search, in acquisition, in tracking, in lock, after a loss of lock, at each calibration hop, during the search for N from lock at 16 (`ratio_search`, N = 12 and 18) and 32 cycles into the acquisition after a wake 10 C cooler (`wake_acquisition`); 10 C of heating over 10,000 cycles of standby, then the ratio's late wake error | lock and tracking seen before standby, held codes within 3 fine LSB of the target, lock down in standby, then 256 comparisons within 10 ps within 4000 and lock within 8000 cycles of the wake, the divider at N |
 | `standby_nN_acquisition_hop_WAY_K`, `standby_nN_lock_hop_WAY_K` | standby asked K cycles (-8 to 3, and 16, 64 and 256 in lock) from a hop down or up, in acquisition (the ring aimed a band below or above as the loop closes) or in lock (drift as above); in an end band both go the one way left | as above |
-| `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, the first comparison half a DCO period late or early | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
+| `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, then the ratio's late or early wake error from the parameter file | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
 | `gain_cal_beta1`, `_beta8` | BETA written before the search | the mean equal decisions of the last 128 windows of 256 within 8 of CAL_TARGET after 50,000 cycles |
 | `cal_fail_too_fast`, `_too_slow` | the target 3 % beyond the fastest or slowest code | cal_fail and no lock |
 | `ratio_invalid_11`, `_19`, `_0`, `_31` | written in lock | RATIO reads 16, RATIO_ERROR, the divider, band and word kept, lock held, no search |
 | `ratio_change_lock`, `_standby`, `_search` | 11 then 12 in lock, 18 in standby, 12 during the first count of the search | lock falls (in lock) and returns with the new N on the divider and in STATUS2, RATIO reads it, RATIO_PENDING and RATIO_ERROR clear (RATIO_ERROR set by 11 first, RATIO_PENDING set in standby), 256 comparisons within 10 ps |
+| `ratio_after_cal_fail` | N = 16 3 % beyond the fastest code sets cal_fail, then 12 is written | as `ratio_change`, cal_fail cleared by the search for 12 |
 
-The held codes are judged by the frequency they give. Before the search has closed the loop, the band must be the search's own (from an undisturbed run) and the word within 1 LSB of 32. In acquisition, the held frequency must lie within 3 fine LSB of the span from the search's codes to the target. Once the loop has settled, it must lie within 3 LSB of the target. A half-done hop or re-centring is a band step, 15 to 18 LSB, off.
+The held codes are judged by the frequency they give. Standby waits for lock, so wherever it is asked the held frequency must lie within 3 fine LSB of the target. A half-done hop or re-centring is a band step, 15 to 18 LSB, off, and a word frozen before lock was 5 to 9 LSB off in a trial with the wait taken out of the logic (tt).
 
 ## Parameter file
 

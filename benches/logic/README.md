@@ -6,15 +6,15 @@ pll_ctrl is the PLL's control logic in SystemVerilog (`rtl/`). It has two clock 
 
 After reset the sequencer turns the ring on (DCO_EN, BUF_EN), releases DIV_RST eight reference cycles later and runs the band search. The search is a binary search on BAND from 32. For each trial band we count CKD4 edges over 32 reference cycles with S held at 0 and compare the count with 8N. A count above 8N means the DCO is too fast, so the bit is kept. After the six steps we measure the two bands either side of the boundary and keep the one whose count is closer to 8N. cal_fail is set when that count misses 8N by more than the spacing of the pair (one band). The search takes about 380 reference cycles.
 
-The loop then closes in the acquisition gear with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration counts equal consecutive decisions in each window of 256 and steps beta by one towards the target share.
+The loop then closes in the acquisition gear at a boost of 1 with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration counts equal consecutive decisions in each window of 256 and steps beta by one towards the target share.
 
-When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by BAND_STEP on the same CKD4 edge. The band output is delayed by one edge so that it changes together with the fine bank. Every band move restarts the lock monitor's window. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
+When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by BAND_STEP on the same CKD4 edge. The hop check reads the registered word on the edge after a decision, so at M = 3 the hop and its gear change land two edges before the next decision. The filter keeps a registered scale factor for each gear and selects it by the gear, so the decision after a hop is already formed in the acquisition gear. A prop excess that comes out negative is taken as zero. The band output is delayed by one edge so that it changes together with the fine bank. Every band move restarts the lock monitor's window. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
 
 ### Band step
 
 The step that a hop sees is not the capacitor ratio (the ring gives 16.2 to 17.8 fine LSB at the corners against 18.29), so the loop measures it with the loop closed. After every band search we wait for the first settled window and keep its mean integral word. The loop then hops one band and shifts the word by BAND_STEP, runs the acquisition gear until the next settled window, and takes the change of the mean word between the two windows as the step. That value is written to BAND_STEP, and the loop hops back, shifting the word by the new step. Tracking and lock follow from the next settled window. The calibration pair is exempt from the hop-back rule.
 
-The first hop goes down (word up) when the mean word is below 32 and up otherwise. A hop is only taken if the shifted word keeps 4 fine LSB from either end at the present BAND_STEP, which is more than the 2 LSB by which the reset value can be off, so the pair never reaches an end. At band 0 only the upward hop is possible and at band 63 only the downward one. For example, a search that leaves the word at 15 hops down to about 33 and back, while word 15 in band 0 leaves BAND_STEP at its value and sets STEP_SKIPPED. Should the word still reach an end after the first hop, that end hop stands and the calibration ends without a measurement. Standby during the calibration ends it, and it starts again after the wake.
+The first hop goes down (word up) when the mean word is below 32 and up otherwise. A hop is only taken if the shifted word keeps 4 fine LSB from either end at the present BAND_STEP, which is more than the 2 LSB by which the reset value can be off, so the pair never reaches an end. At band 0 only the upward hop is possible and at band 63 only the downward one. For example, a search that leaves the word at 15 hops down to about 33 and back, while word 15 in band 0 leaves BAND_STEP at its value and sets STEP_SKIPPED. Should the word still reach an end after the first hop, that end hop stands and the calibration ends without a measurement. Lock asserts only after the pair, so a standby request during the calibration waits for its end.
 
 ### Hops in lock
 
@@ -22,9 +22,13 @@ A hop taken in tracking returns the loop to the acquisition gear with lock kept 
 
 ### Standby
 
-STANDBY high in the loop state starts a handshake with the CKD4 domain. The CKD4 domain takes the request only on an edge where no decision can still lead to a hop, which is at most two edges later, so a hop and its word shift are never split. It then gates the LATE sampling and the lock monitors, clears the gear and boost, and checks the room left in the fine word. When the word is within the re-centring threshold (drift room plus overshoot room) of either end, BAND steps by one towards the centre and the word shifts by the band step. Once that is acknowledged, the sequencer sets PFD_RST, clears DCO_EN and BUF_EN, and sets DIV_RST, all on one REF edge. BAND and the integral word hold through standby, and lock falls at entry. LOL and cal_fail keep their values.
+A standby request waits until the loop holds lock in tracking, or until cal_fail is set. This holds wherever the request arrives: during a band search (including one for a new ratio), in the acquisition after a wake or a loss of lock, during the band-step calibration or after a hop in lock. The held band and word therefore always belong to a locked loop, and the next wake starts from the tuning that the loop last held. For example, a request during the search for a new ratio is held through the search, the calibration pair and the first two windows, about 1600 reference cycles in the RTL harness.
 
-On wake, DCO_EN, BUF_EN and DIV_RST release on one REF edge, and PFD_RST releases on the falling REF edge that follows. The detector therefore sees the first FB edge, which the wake preset DIV_P places near the next REF edge, from idle. The loop relocks in the acquisition gear and the first decision is acted on. A standby request during start-up or a band search, including one for a new ratio, is held until the loop has closed.
+The sequencer leaves the loop state for the freeze only when it sees lock and tracking (or cal_fail). The CKD4 domain then takes the request on an edge where the loop is locked in tracking and no decision can still lead to a hop, so a hop and its word shift are never split. A hop that comes between the two holds the freeze until the loop is back in tracking. The sequencer's time-out counts only while it sees lock, and a re-search that the loop asks for in that time sends the sequencer back to run it. On entry the CKD4 domain gates the LATE sampling and the lock monitors, clears the gear, and checks the room left in the fine word. When the word is within the re-centring threshold (drift room plus overshoot room) of either end, BAND steps by one towards the centre and the word shifts by the band step. Once that is acknowledged, the sequencer sets PFD_RST, clears DCO_EN and BUF_EN, and sets DIV_RST, all on one REF edge. BAND and the integral word hold through standby, and lock falls at entry. LOL and cal_fail keep their values.
+
+On wake, DCO_EN, BUF_EN and DIV_RST release on one REF edge, and PFD_RST releases on the falling REF edge that follows. The detector therefore sees the first FB edge from idle. The swallow counter's preset DIV_P places that edge near the next REF edge. The first FB edge follows about P + 6 DCO periods, so P is decoded from the ratio in effect as N - 6 (6 at N = 12 to 12 at N = 18). The table is fixed at design time and is the same at every corner. With it the model bench's transistor wake runs at tt put the first comparison at -100 and -18 ps at N = 12 and at -28 and +60 ps at N = 18 (ring 10 C fast and slow), where the N = 16 value of 10 at every ratio gave +1.2 to +1.3 ns at N = 12 and -0.4 to -0.5 ns at N = 18. The start-up delay moves with the corner, so the table leaves a different error at each corner, which the model relocks from.
+
+The loop relocks in the acquisition gear, and the first decision is acted on. A wake starts the gear at the boost held in WAKE_BOOST rather than at 1, and the first decision keeps that boost, so the drift of a 10 C standby is pulled in at once. Halving at each sign change then brings the steps down. The filter loads the boost at the freeze and again on every CKD4 edge until the wake completes, so a WAKE_BOOST write in standby counts at the next wake. A cold start, a re-search and a loss of lock start at 1.
 
 ### Ratio changes
 
@@ -44,7 +48,7 @@ At N = 12 in the RTL harness the search ends in band 51 after 379 reference cycl
 | reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | in, out | Register port on clk_ref |
 | preset_enable, preset_band[5:0], preset_word[21:0], preset_track, preset_div_m, preset_div_s[1:0] | in | Bring-up presets |
 | band[5:0], fine[63:0], prop[4:0] | out | Bank codes |
-| dco_en, buf_en, pfd_rst, div_m, div_s[1:0], div_rst, div_p[3:0] | out | Ring, buffers, detector and divider controls |
+| dco_en, buf_en, pfd_rst, div_m, div_s[1:0], div_rst, div_p[3:0] | out | Ring, buffers, detector and divider controls. div_p is the wake preset, N - 6 for the ratio in effect |
 | lock, lol, cal_fail | out | Status |
 
 ## Registers
@@ -63,7 +67,7 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | 0x5 | BAND_STEP | 15:0 | 4681 | Band step, 18.29 fine LSB (64/3.5) at reset. The calibration and every hop in tracking overwrite it with the measured step |
 | 0x6 | DRIFT_ROOM | 15:0 | 2880 | 10 C of drift, 11.25 fine LSB (0.9 %) |
 | 0x7 | OVERSHOOT_ROOM | 15:0 | 1920 | Relock overshoot, 7.5 fine LSB (0.6 %) |
-| 0x8 | WAKE_PRESET | 3:0 | 10 | P, driven on DIV_P. The first FB edge follows the (F0 + P)th DCO edge after DIV_RST falls. The reset value puts the first comparison after a wake within 70 ps at tt and ss (model bench wake runs) |
+| 0x8 | WAKE_BOOST | 3:0 | 3 | Boost of a wake's first acquisition decisions, as a shift like the handover's boost limit (3 is 8 times, 0 is no boost). A write above 8 is taken as 8. The reset value comes from the loop model's relock runs of the fourth design review with the wake error measured at N = 16 (129 to 167 cycles at tt, ss and ff, ten seeds), and the parameter WAKE_BOOST_DEFAULT holds it until the model bench's relock runs with each ratio's own wake error confirm it |
 | 0x9 | CONTROL | 0 | 1 | Gain calibration enable |
 | 0xA | STATUS | 15:0 | | Read only: standby (0), lock (1), lol (2), cal_fail (3), tracking (4), sequencer state (9:6), last search band (15:10) |
 | 0xB | COUNT | 9:0 | | Read only: the last band-search count |
@@ -157,6 +161,6 @@ Every target runs from the repository root.
 
 Each smoke deck is its own ngspice run, because two d_cosim instances of this library in one run crash ngspice. `cosim_sequencer.sp` runs with PRE_ENABLE low and checks the start of the sequencer: DCO_EN and BUF_EN rise a few REF edges after RST_N, DIV_RST falls eight reference cycles (32 ns) later, PFD_RST stays high and the first trial band is 32. `cosim_smoke.sp` runs the preset mode. It drives CKD4 from a pulse source at 1 GHz, DIV_TC every fourth clock and LATE high, then low, then alternating each reference cycle. It checks that the reset codes are the presets, that PFD_RST, DIV_P and the status outputs are low, that prop falls to 0 and the fine code falls while LATE is high, that both rise while it is low, and that the alternating decisions bring the boost back to the unboosted step (prop 8 and 24).
 
-The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 with lock low throughout, wake early and late by half a DCO period after 10 C of drift, re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), gain calibration from beta 1 and 12, a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
+The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 only once the loop has locked (the CKD4 domain must never take the freeze out of lock) with lock low through standby, wake early and late by half a DCO period after 10 C of drift, DIV_P at every ratio from 12 to 18 and through a ratio change in standby, WAKE_BOOST at the first decision after a wake (3 and 0) and none after a cold start or a loss of lock, standby asked during the search at N = 12 and 18, between the calibration hops and during the search for a new ratio (the held tuning within 1 fine LSB of the lock codes, then a wake 10 C cooler), re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), gain calibration from beta 1 and 12, a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. A hop in tracking at N = 12 whose next decision is the 12th equal one (found by replays that force the decisions from a few cycles before the hop) must leave the fine code off its ends and the phase within 25 ps. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
 
 The reset test (`reset_test.sh`, testbench `reset_tb.sv`) compiles pll_ctrl with `iverilog -g2012`, asserts reset with the clocks and every input driven, and counts the output bits that are x or z in reset, just after release and 400 ns later, with preset_enable low and high. Before that it checks its own counter on a value with three unknown bits. Each check also reads every register from 0x0 to 0xD. It prints `reset_unknowns = N` and exits non-zero when any bit is unknown, when it cannot compile or run, or when it stops early.
