@@ -89,6 +89,9 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The reset test passed with cal_fail left out of reset, the harness with the loss-of-lock threshold off by one and with lock kept through standby | The reset test printed its unknown bits but exited 0, the loss-of-lock time had no bound, and no standby case read lock | The reset test fails on any unknown output or register bit, the harness bounds the loss-of-lock time to 512 to 528 cycles after a 1 % step, and every standby case requires lock low in standby; each slip, put back in a scratch copy, fails make test |
 | A hop in lock could raise loss of lock, as its signed sum reached 150 to 162 in a recurrence at ff | The tracking gear moves the word by a few tenths of an LSB only slowly after a hop | A hop in lock runs the acquisition gear until a window settles and the loss-of-lock test rests for HOP_REST decisions (512, from the model's hop runs, whose slowest settling is 276 comparisons); lock stays up |
 | The logic bench's gain calibration cases end with beta at 13 to 15 and 132 to 148 equal pairs a window against a target of 118 (model, every corner) | After a cold start the decisions run in balanced runs of two to four for about 80,000 cycles whatever beta, and the calibration reads that as a slow loop. A decision reaches the phase error only at the second comparison after it (LATE is sampled about 2 ns after FB), so even with every noise off the loop runs a limit cycle with 150 to 156 equal pairs a window at beta 8 and 15. CAL_TARGET itself was read from the gains run's counts, taken while the transfer measurement's tones broke those runs up | Open (listed): a statistic that allows for the extra half cycle, and a count without the tones for CAL_TARGET |
+| A hop in tracking at N = 12 whose next decision was the 12th equal one pinned the fine code at 64 on 3 CKD4 edges and threw the phase to 59 ps while lock stayed up (RTL harness, forced decisions around a hop from word 56, seed 91) | The hop landed one edge before the next decision, while the filter's registered gear scale still held the tracking value, so the prop excess came out negative and wrapped to the offset's clip | Each gear's scale in its own register, selected by the gear, a negative excess taken as zero, and the hop check one edge earlier. Each of the three alone removed the pin in that case |
+| Standby asked before lock froze a word that had never locked: 5 to 9 fine LSB from the target after a request during the search or the acquisition, and up to 7 LSB at a hop in acquisition (logic bench at tt, with the wait taken out of the logic) | Standby was taken as soon as the loop had closed | A standby request waits until the loop holds lock in tracking, or until cal_fail is set |
+| One wake preset (10) served every ratio, so the first comparison after a wake came 1.2 to 1.3 ns late at N = 12 and 0.4 to 0.5 ns early at N = 18 (transistor wake runs at tt) | The first FB edge follows about P + 6 DCO periods | DIV_P is decoded from the ratio as N - 6, fixed at design time |
 
 ## Closed loop
 
