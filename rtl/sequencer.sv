@@ -3,10 +3,10 @@
 // reference cycles against 8N, then measures the two bands either side of the boundary
 // and keeps the closer. Standby waits until the loop holds lock in tracking (or cal_fail
 // is set), freezes the clk_ckd4 domain through a handshake before the ring stops, and wake
-// releases DCO_EN and DIV_RST on one REF edge. The loop closes
-// after a search through the same wake step, with the ring left running. A pending ratio
-// starts a search from the loop, restarts one in progress, or turns a wake into a cold
-// start, and the divider and the search target take it only there.
+// releases DCO_EN and DIV_RST on one REF edge. The loop closes after a search through the
+// same wake step, with the ring left running. A pending ratio starts a search from the
+// loop, restarts one in progress, or turns a wake into a cold start, and the divider and
+// the search target take it only there.
 
 module sequencer (
   input  logic       clk,
