@@ -1599,6 +1599,42 @@ void check_hop_back() {
                 loop.top().band, loop.band_moves() - moves, searches, loop.top().cal_fail));
 }
 
+// Standby asked around a hop in lock across a band gap, so that the loop needs a re-search
+// before it can lock again. A request that the sequencer took just before the hop waits in
+// the freeze, and the re-search must send it back to run the search, after which standby
+// comes with cal_fail (the search returns the band the loop asked from).
+void check_standby_at_gap_hop() {
+  long hop = 0;
+  {
+    Loop::Options options = sequencer_options(16, 1.0, 51);
+    options.band_lsb = 70.0;
+    Loop loop(options);
+    hop = run_to_hop(loop, 16, true, -1);
+  }
+  long retreats = 0;
+  std::string failures;
+  for (long offset = -6; offset <= 2 && hop >= 0; ++offset) {
+    Loop::Options options = sequencer_options(16, 1.0, 51);
+    options.band_lsb = 70.0;
+    Loop loop(options);
+    run_to_hop(loop, 16, true, hop + offset);
+    int last = loop.logic().state();
+    bool entered = loop.run_until_true(30000, [&] {
+      int state = loop.logic().state();
+      if (last == kStateFreeze && state == kStateLoop)
+        ++retreats;
+      last = state;
+      return state == kStateStandby && powered_down(loop);
+    });
+    if (!entered || loop.logic().unlocked_freezes() != 0)
+      failures += format(" %+ld", offset);
+  }
+  report(hop >= 0 && failures.empty() && retreats > 0, "standby at a hop that needs a re-search",
+         format("hop in cycle %ld, requests from -6 to +2 cycles, freezes given back for the "
+                "re-search %ld, failing offsets:%s",
+                hop, retreats, failures.empty() ? " none" : failures.c_str()));
+}
+
 // standby entry with little room on one side of the fine word
 void check_recentre() {
   for (double degrees : {1.0, -1.0}) {
@@ -1754,6 +1790,7 @@ int main(int argc, char** argv) {
     check_recentre();
     check_loss_of_lock();
     check_hop_back();
+    check_standby_at_gap_hop();
     check_calibration();
     check_standby_at_hop();
     check_standby_waits();
