@@ -35,6 +35,8 @@ enum Register {
     register_count = 0xB,
     register_status2 = 0xC,
     register_hop_rest = 0xD,
+    register_cal_band = 0xE,
+    register_cal_estimate = 0xF,
 };
 
 enum SequencerState {

@@ -182,76 +182,138 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
 
 namespace model {
 
-// The tracking gear at fixed beta with the gain calibration off: bandwidth and the share of equal
-// consecutive decisions at each beta. The calibration target that gives the nominal bandwidth is
-// read from it, since the calibration holds that share by stepping beta.
-void run_gains(const Params& params, const DcoTable& table, const std::string& gains_table)
+// The tracking gear at fixed beta with the gain calibration's stepping off and its dither on:
+// bandwidth from |H|^2 averaged over the seeds, and the calibration's estimate of each window
+// as read from its register. The target that gives the nominal bandwidth is read from it.
+void run_gains(const Params& params, const DcoTable& table, const GainsOptions& options, const std::string& gains_table)
 {
-    constexpr long gains_record_cycles = 1 << 18;
+    constexpr long gains_record_cycles = 1 << 19;
     constexpr double nominal_mhz = 4.0;
-    note("gains: N = 16, every noise on, gain calibration off, beta 1 to 15, %ld reference cycles of record each",
-         gains_record_cycles);
-    LoopOptions options;
-    options.noise = NoiseSwitches::all();
+    constexpr double estimate_unit = 1.0 / 4096.0;
+    constexpr int dither_lsb = 2;
+    constexpr long poll_cycles = 1024;
+
+    LoopOptions options_noisy;
+    options_noisy.noise = NoiseSwitches::all();
+    options_noisy.ratio = options.ratio;
 
     struct Row {
         int beta;
+        int amplitude;
         double bandwidth_mhz;
-        double equal_per_window;
+        double estimate;
+        double spread;
+        long windows;
     };
     std::vector<Row> rows;
+    long window_cycles = 0;
     for (int beta = 1; beta <= 15; ++beta) {
-        Presets presets;
-        Plant plant(params, table, presets, options);
-        plant.start_sequencer();
-        plant.write_register(register_control, 0);
-        plant.write_register(register_beta, beta);
-        plant.require(plant.wait_lock(8000), "lock from reset");
-        plant.loop.run_cycles(settle_cycles);
-        plant.require(plant.logic.tracking() && plant.logic.beta() == beta, "tracking at the written beta");
+        // beta plus the chip must stay within the prop bank
+        int amplitude = std::min(dither_lsb, 15 - beta);
+        std::vector<double> power;
+        std::vector<double> frequencies;
+        std::vector<double> estimates;
+        for (int seed = 1; seed <= options.seeds; ++seed) {
+            options_noisy.seed = seed;
+            Presets presets;
+            presets.ratio = options.ratio;
+            Plant plant(params, table, presets, options_noisy);
+            plant.start_sequencer();
+            int control = plant.logic.read_register(register_control);
+            int window_log2 = (control >> 3) & 31;
+            window_cycles = 1L << window_log2;
+            plant.write_register(register_control, (control & 0xf8) | (amplitude << 1));
+            plant.write_register(register_beta, beta | (1 << 4) | (15 << 8));
+            plant.require(plant.wait_lock(8000), "lock from reset");
+            plant.loop.run_cycles(settle_cycles);
+            plant.require(plant.logic.tracking() && plant.logic.beta() == beta, "tracking at the written beta");
 
-        size_t first = plant.loop.comparisons().size();
-        std::vector<Point> points = transfer(plant, params, "tracking", gains_record_cycles);
-        const auto& comparisons = plant.loop.comparisons();
-        long equal = 0;
-        for (size_t i = first + 1; i < comparisons.size(); ++i)
-            equal += comparisons[i].late == comparisons[i - 1].late;
-        double share = static_cast<double>(equal) / (comparisons.size() - first - 1);
+            // The first window began in the handover, so it is left out.
+            if (amplitude > 0) {
+                int seen = plant.logic.read_register(register_control) >> 8;
+                long limit = (options.windows + 2) * (window_cycles + window_cycles / 4);
+                int taken = -1;
+                for (long k = 0; k < limit && taken < options.windows; k += poll_cycles) {
+                    plant.loop.run_cycles(poll_cycles);
+                    int count = plant.logic.read_register(register_control) >> 8;
+                    if (count == seen)
+                        continue;
+                    plant.require(((count - seen) & 255) == 1, "one window at a time");
+                    seen = count;
+                    if (++taken > 0)
+                        estimates.push_back((plant.logic.read_register(register_cal_estimate) & 4095) * estimate_unit);
+                }
+                plant.require(taken == options.windows, "the calibration's windows");
+                plant.require(plant.logic.tracking() && plant.logic.beta() == beta, "beta held through the windows");
+            }
+
+            std::vector<Point> points = transfer(plant, params, "tracking", gains_record_cycles);
+            if (power.empty())
+                power.assign(points.size(), 0.0);
+            frequencies.clear();
+            for (size_t i = 0; i < points.size(); ++i) {
+                power[i] += points[i].gain * points[i].gain / options.seeds;
+                frequencies.push_back(points[i].frequency_hz);
+            }
+        }
+
+        std::vector<Point> mean_points;
+        for (size_t i = 0; i < power.size(); ++i)
+            mean_points.push_back({frequencies[i], std::sqrt(power[i])});
         double bandwidth = 0.0;
         try {
-            bandwidth = bandwidth_mhz(points, "tracking");
+            bandwidth = bandwidth_mhz(mean_points, "tracking");
         } catch (const ModelError& error) {
             note("gains: beta %d: %s", beta, error.what());
-            bandwidth = points.front().gain < 1.0 / std::sqrt(2.0) ? 0.0 : 1e9;
+            bandwidth = mean_points.front().gain < 1.0 / std::sqrt(2.0) ? 0.0 : 1e9;
         }
-        rows.push_back({beta, bandwidth, share * 255.0});
-        note("gains: beta %2d  bandwidth %7.3f MHz  equal decisions %.1f of 255 a window", beta, bandwidth,
-             share * 255.0);
+        double mean = 0.0;
+        for (double value : estimates)
+            mean += value;
+        mean = estimates.empty() ? 0.0 : mean / estimates.size();
+        double square = 0.0;
+        for (double value : estimates)
+            square += (value - mean) * (value - mean);
+        double spread = estimates.size() > 1 ? std::sqrt(square / (estimates.size() - 1)) : 0.0;
+        rows.push_back({beta, amplitude, bandwidth, mean, spread, static_cast<long>(estimates.size())});
+        note("gains: beta %2d  chip %d LSB  bandwidth %7.3f MHz  estimate %.4f (%4.0f) spread %.4f (%.1f %%) over %zu "
+             "windows",
+             beta, amplitude, bandwidth, mean, mean / estimate_unit, spread, mean > 0.0 ? 100.0 * spread / mean : 0.0,
+             estimates.size());
     }
+    note("gains: N = %d, every noise on, the calibration's stepping off and chips of %d LSB (fewer where beta "
+         "leaves less room in the bank), beta 1 to 15, %d seeds, |H|^2 over %ld reference cycles a seed, "
+         "the estimate over %d windows of %ld decisions a seed",
+         options.ratio, dither_lsb, options.seeds, gains_record_cycles, options.windows, window_cycles);
 
-    // the nominal bandwidth between two betas, and the equal count there
+    // the nominal bandwidth between two betas with the dither on, and the estimate there
     double target = -1.0;
     for (size_t i = 1; i < rows.size() && target < 0.0; ++i) {
         const Row& a = rows[i - 1];
         const Row& b = rows[i];
+        if (a.amplitude == 0 || b.amplitude == 0)
+            break;
         if (a.bandwidth_mhz <= nominal_mhz && b.bandwidth_mhz >= nominal_mhz && b.bandwidth_mhz < 1e8) {
             double share = (nominal_mhz - a.bandwidth_mhz) / (b.bandwidth_mhz - a.bandwidth_mhz);
-            target = a.equal_per_window + share * (b.equal_per_window - a.equal_per_window);
+            target = a.estimate + share * (b.estimate - a.estimate);
             figure("gains_beta_for_4mhz", a.beta + share, 2);
         }
     }
     if (target < 0.0)
         throw ModelError("gains: no beta from 1 to 15 brings the tracking gear to 4 MHz");
-    figure("gains_cal_target_for_4mhz", target, 1);
+    figure("gains_cal_target_for_4mhz", target, 4);
+    figure("gains_cal_target_register", std::round(target / estimate_unit), 0);
 
     if (gains_table.empty())
         return;
     std::ofstream file(gains_table);
-    file << "# Tracking gear at fixed beta, gain calibration off, N = 16, from the loop model\n";
-    file << "beta bandwidth_mhz equal_per_window\n";
+    file << "# Tracking gear at fixed beta with the gain calibration's stepping off and its dither on, N = "
+         << options.ratio << ", " << options.seeds << " seeds, from the loop model\n";
+    file << "beta chip_lsb bandwidth_mhz estimate estimate_spread windows\n";
     for (const Row& row : rows) {
-        char line[96];
-        std::snprintf(line, sizeof line, "%d %.4f %.2f\n", row.beta, row.bandwidth_mhz, row.equal_per_window);
+        char line[128];
+        std::snprintf(line, sizeof line, "%d %d %.4f %.5f %.5f %ld\n", row.beta, row.amplitude, row.bandwidth_mhz,
+                      row.estimate, row.spread, row.windows);
         file << line;
     }
     file.close();

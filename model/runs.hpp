@@ -29,12 +29,19 @@ struct RelockOptions {
     int seeds = 3;
 };
 
+// fixed beta 1 to 15 at one ratio: |H|^2 averaged over the seeds, the estimate over the windows
+struct GainsOptions {
+    int ratio = 16;
+    int seeds = 3;
+    int windows = 4;
+};
+
 void run_step(const Params& params, const DcoTable& table, const StepOptions& options);
 void run_relock(const Params& params, const DcoTable& table, const RelockOptions& options);
 void run_cold(const Params& params, const DcoTable& table);
 void run_jitter(const Params& params, const DcoTable& table, const std::string& psd_table);
 void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table);
-void run_gains(const Params& params, const DcoTable& table, const std::string& gains_table);
+void run_gains(const Params& params, const DcoTable& table, const GainsOptions& options, const std::string& gains_table);
 void run_hop(const Params& params, const DcoTable& table);
 void run_lol(const Params& params, const DcoTable& table, long cycles);
 

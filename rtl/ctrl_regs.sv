@@ -21,12 +21,21 @@ module ctrl_regs #(
   input  logic        ratio_take,
   input  logic        step_req,
   input  logic [15:0] step_value,
+  input  logic        cal_toggle,
+  input  logic [11:0] cal_estimate,
+  input  logic [3:0]  cal_beta,
   output logic        step_ack,
   output logic        ratio_pending,
 
   output logic [4:0]  ratio,
   output logic [3:0]  beta,
-  output logic [8:0]  cal_target,
+  output logic [3:0]  beta_min,
+  output logic [3:0]  beta_max,
+  output logic [11:0] cal_target,
+  output logic [7:0]  cal_deadband,
+  output logic [7:0]  cal_hysteresis,
+  output logic [1:0]  dither_amplitude,
+  output logic [4:0]  cal_window,
   output logic [8:0]  handover_limit,
   output logic [2:0]  boost_limit,
   output logic [8:0]  lol_limit,
@@ -53,6 +62,19 @@ module ctrl_regs #(
   localparam logic [3:0] ADDR_COUNT     = 4'hB;
   localparam logic [3:0] ADDR_STATUS2   = 4'hC;
   localparam logic [3:0] ADDR_HOP_REST  = 4'hD;
+  localparam logic [3:0] ADDR_CAL_BAND  = 4'hE;
+  localparam logic [3:0] ADDR_CAL_READ  = 4'hF;
+
+  // Gain calibration defaults, from the loop model's gains runs at tt, ss and ff (make gains,
+  // sign-off parameter files). Estimates and bands are in units of 2^-12.
+  localparam logic [3:0]  BETA_DEFAULT = 4'd4;
+  localparam logic [3:0]  BETA_MIN_DEFAULT = 4'd2;
+  localparam logic [3:0]  BETA_MAX_DEFAULT = 4'd8;
+  localparam logic [11:0] CAL_TARGET_DEFAULT = 12'd467;
+  localparam logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd64;
+  localparam logic [7:0]  CAL_HYSTERESIS_DEFAULT = 8'd32;
+  localparam logic [1:0]  DITHER_DEFAULT = 2'd2;
+  localparam logic [4:0]  CAL_WINDOW_DEFAULT = 5'd19;
 
   localparam logic [15:0] RATIO_MIN = 16'd12;
   localparam logic [15:0] RATIO_MAX = 16'd18;
@@ -70,15 +92,19 @@ module ctrl_regs #(
   // With 0.5 ps of DCO walk a cycle, runs of 12 equal decisions, and so a doubled boost,
   // appear in almost every acquisition window at lock, so the handover allows a boost of
   // 4. The tracking gear can hold one sign for a whole window while it wanders, so loss
-  // of lock takes two windows beyond 248, which a frequency error always gives. The cal
-  // target of 118 equal decisions a window is the loop model's: with the DCO noise fitted at
-  // tt, ss and ff it gives the widest tracking bandwidth that the model found (1.4 to 1.8 MHz
-  // at tt and ff), where 216 held beta at 1. Fine LSB figures are in units of 2^-8 LSB.
+  // of lock takes two windows beyond 248, which a frequency error always gives. Fine LSB
+  // figures are in units of 2^-8 LSB.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio          <= 5'd16;
-      beta           <= 4'd4;
-      cal_target     <= 9'd118;
+      beta           <= BETA_DEFAULT;
+      beta_min       <= BETA_MIN_DEFAULT;
+      beta_max       <= BETA_MAX_DEFAULT;
+      cal_target     <= CAL_TARGET_DEFAULT;
+      cal_deadband   <= CAL_DEADBAND_DEFAULT;
+      cal_hysteresis <= CAL_HYSTERESIS_DEFAULT;
+      dither_amplitude <= DITHER_DEFAULT;
+      cal_window     <= CAL_WINDOW_DEFAULT;
       handover_limit <= 9'd32;
       boost_limit    <= 3'd2;
       lol_limit      <= 9'd248;
@@ -96,8 +122,12 @@ module ctrl_regs #(
             if (ratio_valid)
               ratio <= wdata[4:0];
           end
-          ADDR_BETA:      beta           <= wdata[3:0];
-          ADDR_CAL:       cal_target     <= wdata[8:0];
+          ADDR_BETA: begin
+            beta     <= wdata[3:0];
+            beta_min <= wdata[7:4];
+            beta_max <= wdata[11:8];
+          end
+          ADDR_CAL:       cal_target     <= wdata[11:0];
           ADDR_HANDOVER: begin
             handover_limit <= wdata[8:0];
             boost_limit    <= wdata[11:9];
@@ -110,7 +140,15 @@ module ctrl_regs #(
           ADDR_DRIFT:     drift_room     <= wdata;
           ADDR_OVERSHOOT: overshoot_room <= wdata;
           ADDR_WAKE:      wake_preset    <= wdata[3:0];
-          ADDR_CONTROL:   cal_enable     <= wdata[0];
+          ADDR_CONTROL: begin
+            cal_enable       <= wdata[0];
+            dither_amplitude <= wdata[2:1];
+            cal_window       <= wdata[7:3];
+          end
+          ADDR_CAL_BAND: begin
+            cal_deadband   <= wdata[7:0];
+            cal_hysteresis <= wdata[15:8];
+          end
           ADDR_HOP_REST:  hop_rest       <= wdata[9:0];
           default: ;
         endcase
@@ -136,23 +174,49 @@ module ctrl_regs #(
     end
   end
 
+  // The calibration's estimate and beta change once a window in the clk_ckd4 domain and
+  // hold still long before the synchronised toggle announces them, so they are taken here
+  // as they stand.
+  logic        cal_seen;
+  logic [7:0]  cal_windows;
+  logic [11:0] cal_estimate_held;
+  logic [3:0]  cal_beta_held;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cal_seen          <= 1'b0;
+      cal_windows       <= '0;
+      cal_estimate_held <= '0;
+      cal_beta_held     <= '0;
+    end else begin
+      cal_seen <= cal_toggle;
+      if (cal_toggle != cal_seen) begin
+        cal_windows       <= cal_windows + 8'd1;
+        cal_estimate_held <= cal_estimate;
+        cal_beta_held     <= cal_beta;
+      end
+    end
+  end
+
   always_comb begin
     case (addr)
       ADDR_RATIO:     rdata = {11'd0, ratio};
-      ADDR_BETA:      rdata = {12'd0, beta};
-      ADDR_CAL:       rdata = {7'd0, cal_target};
+      ADDR_BETA:      rdata = {4'd0, beta_max, beta_min, beta};
+      ADDR_CAL:       rdata = {4'd0, cal_target};
       ADDR_HANDOVER:  rdata = {4'd0, boost_limit, handover_limit};
       ADDR_LOL:       rdata = {4'd0, lol_windows, lol_limit};
       ADDR_BAND_STEP: rdata = band_step;
       ADDR_DRIFT:     rdata = drift_room;
       ADDR_OVERSHOOT: rdata = overshoot_room;
       ADDR_WAKE:      rdata = {12'd0, wake_preset};
-      ADDR_CONTROL:   rdata = {15'd0, cal_enable};
+      ADDR_CONTROL:   rdata = {cal_windows, cal_window, dither_amplitude, cal_enable};
       ADDR_STATUS:    rdata = status;
       ADDR_COUNT:     rdata = {6'd0, last_count};
       ADDR_STATUS2:   rdata = {7'd0, div_ratio, step_skipped, step_done, ratio_pending,
                                ratio_error};
       ADDR_HOP_REST:  rdata = {6'd0, hop_rest};
+      ADDR_CAL_BAND:  rdata = {cal_hysteresis, cal_deadband};
+      ADDR_CAL_READ:  rdata = {cal_beta_held, cal_estimate_held};
       default:        rdata = '0;
     endcase
   end

@@ -1,69 +1,251 @@
-// Background gain calibration in the tracking gear. Over each window of 256 decisions we
-// count equal consecutive decisions and step beta by one towards the target share: long
-// runs mean the loop is too slow for its jitter, alternation means it is too fast.
+// Background gain calibration in the tracking gear. We add a chip of plus or minus A prop
+// LSB from a 23-bit maximal-length sequence to the prop code at every decision, and
+// correlate each chip with the decision two comparisons later: LATE is sampled about 2 ns
+// after FB, so a prop step reaches the phase error only from the second comparison on, and
+// the loop model shows its strongest correlation at that lag. Over a window of 2^n
+// decisions the correlation times beta over A is the loop gain, and beta steps by one
+// when that estimate leaves the deadband about the target, a step back needing the
+// hysteresis beyond it as well.
 
-module gain_cal #(
-  parameter logic [8:0] DEADBAND = 9'd8
-) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       load,
-  input  logic [3:0] beta_init,
-  input  logic       enable,
-  input  logic       decide,
-  input  logic       decision,
-  input  logic [8:0] target,
-  output logic [3:0] beta
+module gain_cal (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              load,
+  input  logic [3:0]        beta_init,
+  input  logic [3:0]        beta_min,
+  input  logic [3:0]        beta_max,
+  input  logic              enable,
+  input  logic              decide,
+  input  logic              decision,
+  input  logic [1:0]        amplitude,
+  input  logic [4:0]        window_log2,
+  input  logic [11:0]       target,
+  input  logic [7:0]        deadband,
+  input  logic [7:0]        hysteresis,
+  output logic [3:0]        beta,
+  output logic signed [2:0] dither,
+  output logic [11:0]       estimate,
+  output logic [3:0]        estimate_beta,
+  output logic              estimate_toggle
 );
 
-  logic [7:0] count;
-  logic [8:0] equal;
-  logic       last;
-  logic       primed;
-  logic       evaluate;
+  localparam int WINDOW_MIN = 12;
+  localparam int WINDOW_MAX = 24;
+  localparam int SUM_BITS = WINDOW_MAX + 3;
+  localparam logic [13:0] SCALED_MAX = 14'd12287;
+  localparam logic [11:0] ESTIMATE_MAX = 12'd4095;
 
-  // limits, registered as they only follow the target register
-  logic [9:0] upper;
-  logic [9:0] lower;
+  // 2^16 / 3, rounded up, which divides exactly below 2^15
+  localparam logic [15:0] THIRD = 16'd21846;
+
+  typedef enum logic [1:0] {NONE, UP, DOWN} move_t;
+
+  // Bounds and window length only follow the registers, so they are registered here. A
+  // chip of A LSB on top of beta must stay within the bank, so beta stays at or below 15 - A.
+  logic [3:0]             lower;
+  logic [3:0]             upper;
+  logic [3:0]             start;
+  logic [4:0]             shift;
+  logic [WINDOW_MAX-1:0]  window_top;
+  logic signed [14:0]     band_low;
+  logic signed [14:0]     band_high;
+  logic signed [14:0]     band_low_wide;
+  logic signed [14:0]     band_high_wide;
+
+  logic [3:0] min_raised;
+  logic [3:0] max_held;
+  logic [3:0] min_held;
+  logic [4:0] log2_held;
+
+  always_comb begin
+    min_raised = (beta_min == 4'd0) ? 4'd1 : beta_min;
+    max_held   = (beta_max > 4'd15 - 4'(amplitude)) ? 4'd15 - 4'(amplitude) : beta_max;
+    if (max_held == 4'd0)
+      max_held = 4'd1;
+    min_held = (min_raised > max_held) ? max_held : min_raised;
+    if (window_log2 < 5'(WINDOW_MIN))
+      log2_held = 5'(WINDOW_MIN);
+    else if (window_log2 > 5'(WINDOW_MAX))
+      log2_held = 5'(WINDOW_MAX);
+    else
+      log2_held = window_log2;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      upper <= '0;
-      lower <= '0;
+      lower          <= 4'd1;
+      upper          <= 4'd1;
+      start          <= 4'd1;
+      shift          <= '0;
+      window_top     <= '0;
+      band_low       <= '0;
+      band_high      <= '0;
+      band_low_wide  <= '0;
+      band_high_wide <= '0;
     end else begin
-      upper <= 10'(target) + 10'(DEADBAND);
-      lower <= (target > DEADBAND) ? 10'(target - DEADBAND) : 10'd0;
+      lower          <= min_held;
+      upper          <= max_held;
+      start          <= (beta_init > max_held) ? max_held
+                      : (beta_init < min_held) ? min_held : beta_init;
+      shift          <= log2_held - 5'(WINDOW_MIN);
+      window_top     <= WINDOW_MAX'((25'(1) << log2_held) - 25'(1));
+      band_low       <= $signed(15'(target)) - $signed(15'(deadband));
+      band_high      <= $signed(15'(target)) + $signed(15'(deadband));
+      band_low_wide  <= $signed(15'(target)) - $signed(15'(deadband)) - $signed(15'(hysteresis));
+      band_high_wide <= $signed(15'(target)) + $signed(15'(deadband)) + $signed(15'(hysteresis));
+    end
+  end
+
+  // chip sequence, x^23 + x^18 + 1
+  logic [22:0] lfsr;
+  logic [1:0]  chips;
+  logic        chip;
+
+  assign chip   = lfsr[22];
+  assign dither = (enable && amplitude != 2'd0) ? (chip ? $signed({1'b0, amplitude})
+                                                        : -$signed({1'b0, amplitude}))
+                                                : 3'sd0;
+
+  // Correlation over the window with the chips one and two decisions back, once both
+  // are tracking chips. Each decision adds -2, 0 or 2.
+  logic [WINDOW_MAX-1:0]      count;
+  logic signed [SUM_BITS-1:0] sum;
+  logic signed [SUM_BITS-1:0] sum_next;
+  logic signed [SUM_BITS-1:0] sum_done;
+  logic [1:0]                 primed;
+  logic                       counting;
+  logic                       last;
+  logic                       evaluate;
+  logic [1:0]                 agree;
+
+  assign agree    = {chips[1] == decision, chips[0] == decision};
+  assign counting = (primed == 2'd2);
+  assign last     = counting && (count == window_top);
+  assign sum_next = sum + ((agree == 2'b11) ? SUM_BITS'(2)
+                         : (agree == 2'b00) ? -SUM_BITS'(2) : SUM_BITS'(0));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lfsr     <= '1;
+      chips    <= '0;
+      count    <= '0;
+      sum      <= '0;
+      sum_done <= '0;
+      primed   <= '0;
+      evaluate <= 1'b0;
+    end else begin
+      evaluate <= enable && decide && last;
+      if (!enable) begin
+        count  <= '0;
+        sum    <= '0;
+        primed <= '0;
+      end else if (decide) begin
+        lfsr  <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+        chips <= {chips[0], chip};
+        if (!counting) begin
+          primed <= primed + 1'b1;
+        end else if (last) begin
+          count    <= '0;
+          sum      <= '0;
+          sum_done <= sum_next;
+        end else begin
+          count <= count + 1'b1;
+          sum   <= sum_next;
+        end
+      end
+    end
+  end
+
+  // Window-rate stages, one clock each: beta times the sum, the scale to 2^-12, the
+  // division by A and the compare. The next decision is at least three edges away, so at
+  // most one decision of the next window runs before beta moves.
+  logic                       scale_stage;
+  logic                       divide_stage;
+  logic                       compare_stage;
+  logic signed [SUM_BITS+4:0] product;
+  logic signed [SUM_BITS+4:0] shifted;
+  logic [13:0]                scaled;
+  logic [11:0]                third;
+
+  assign shifted = product >>> shift;
+  assign third   = 12'((30'(scaled) * 30'(THIRD)) >> 16);
+
+  move_t      last_move;
+  logic       below;
+  logic       above;
+  logic [3:0] beta_next;
+
+  assign below = $signed({3'b000, estimate}) < ((last_move == DOWN) ? band_low_wide : band_low);
+  assign above = $signed({3'b000, estimate}) > ((last_move == UP) ? band_high_wide : band_high);
+
+  always_comb begin
+    beta_next = beta;
+    if (compare_stage && amplitude != 2'd0) begin
+      if (below && beta < upper)
+        beta_next = beta + 4'd1;
+      else if (above && beta > lower)
+        beta_next = beta - 4'd1;
     end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      beta     <= 4'd4;
-      count    <= '0;
-      equal    <= '0;
-      last     <= 1'b0;
-      primed   <= 1'b0;
-      evaluate <= 1'b0;
-    end else if (load || !enable) begin
-      if (load)
-        beta <= (beta_init == 4'd0) ? 4'd1 : beta_init;
-      count    <= '0;
-      equal    <= '0;
-      primed   <= 1'b0;
-      evaluate <= 1'b0;
-    end else if (decide) begin
-      count    <= count + 8'd1;
-      equal    <= equal + 9'(primed && (decision == last));
-      last     <= decision;
-      primed   <= 1'b1;
-      evaluate <= (count == 8'd255);
-    end else if (evaluate) begin
-      evaluate <= 1'b0;
-      equal    <= '0;
-      if (10'(equal) > upper && beta != 4'd15)
-        beta <= beta + 4'd1;
-      else if (10'(equal) < lower && beta != 4'd1)
-        beta <= beta - 4'd1;
+      product         <= '0;
+      scaled          <= '0;
+      estimate        <= '0;
+      estimate_beta   <= '0;
+      estimate_toggle <= 1'b0;
+      scale_stage     <= 1'b0;
+      divide_stage    <= 1'b0;
+      compare_stage   <= 1'b0;
+    end else begin
+      scale_stage   <= evaluate;
+      divide_stage  <= scale_stage;
+      compare_stage <= divide_stage;
+
+      if (evaluate)
+        product <= $signed({1'b0, beta}) * sum_done;
+
+      if (scale_stage) begin
+        if (shifted < 0)
+          scaled <= '0;
+        else if (shifted > $signed((SUM_BITS + 5)'(SCALED_MAX)))
+          scaled <= SCALED_MAX;
+        else
+          scaled <= shifted[13:0];
+      end
+
+      if (divide_stage) begin
+        case (amplitude)
+          2'd1:    estimate <= (scaled > 14'(ESTIMATE_MAX)) ? ESTIMATE_MAX : scaled[11:0];
+          2'd2:    estimate <= (scaled[13:1] > 13'(ESTIMATE_MAX)) ? ESTIMATE_MAX : scaled[12:1];
+          2'd3:    estimate <= third;
+          default: estimate <= '0;
+        endcase
+      end
+
+      if (compare_stage) begin
+        estimate_beta   <= load ? start : beta_next;
+        estimate_toggle <= !estimate_toggle;
+      end
+    end
+  end
+
+  // beta, loaded at each search and held while the calibration is off
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      beta      <= 4'd1;
+      last_move <= NONE;
+    end else if (load) begin
+      beta      <= start;
+      last_move <= NONE;
+    end else if (beta_next != beta) begin
+      beta      <= beta_next;
+      last_move <= (beta_next > beta) ? UP : DOWN;
+    end else if (beta > upper) begin
+      beta      <= upper;
+    end else if (beta < lower) begin
+      beta      <= lower;
     end
   end
 

@@ -19,6 +19,7 @@ module loop_filter #(
   input  logic [WORD_BITS-1:0]          band_step,
   input  logic                          track,
   input  logic [3:0]                    beta,
+  input  logic signed [2:0]             dither,
   input  logic [15:0]                   prop_ratio,
   input  logic                          decide,
   input  logic                          late,
@@ -89,6 +90,11 @@ module loop_filter #(
       boost_next = 4'd0;
   end
 
+  // gain calibration chip, tracking only
+  logic [4:0] chip;
+
+  assign chip = track ? {{2{dither[2]}}, dither} : 5'd0;
+
   // proportional step and its excess
   logic [11:0] step;
   logic [11:0] limit;
@@ -106,7 +112,7 @@ module loop_filter #(
       prop_next = late ? 5'd0 : 5'd31;
       excess    = excess_scaled - limit_scaled;
     end else begin
-      prop_next = late ? PROP_IDLE - step[4:0] : PROP_IDLE + step[4:0];
+      prop_next = (late ? PROP_IDLE - step[4:0] : PROP_IDLE + step[4:0]) + chip;
       excess    = '0;
     end
   end

@@ -81,6 +81,8 @@ module pll_ctrl #(
   logic step_done_ref;
   logic step_skipped;
   logic step_skipped_ref;
+  logic cal_toggle;
+  logic cal_toggle_ref;
 
   level_sync u_standby_sync (
     .clk(clk_ref), .rst_n(rst_ref_n), .d(standby), .q(standby_ref)
@@ -115,11 +117,22 @@ module pll_ctrl #(
   level_sync u_step_skipped_sync (
     .clk(clk_ref), .rst_n(rst_ref_n), .d(step_skipped), .q(step_skipped_ref)
   );
+  level_sync u_cal_toggle_sync (
+    .clk(clk_ref), .rst_n(rst_ref_n), .d(cal_toggle), .q(cal_toggle_ref)
+  );
 
   // registers
   logic [4:0]  ratio;
   logic [3:0]  beta_init;
-  logic [8:0]  cal_target;
+  logic [3:0]  beta_min;
+  logic [3:0]  beta_max;
+  logic [11:0] cal_target;
+  logic [7:0]  cal_deadband;
+  logic [7:0]  cal_hysteresis;
+  logic [1:0]  dither_amplitude;
+  logic [4:0]  cal_window;
+  logic [11:0] cal_estimate;
+  logic [3:0]  cal_beta;
   logic [8:0]  handover_limit;
   logic [2:0]  boost_limit;
   logic [8:0]  lol_limit;
@@ -159,11 +172,20 @@ module pll_ctrl #(
     .ratio_take     (ratio_take),
     .step_req       (step_req_ref),
     .step_value     (step_value),
+    .cal_toggle     (cal_toggle_ref),
+    .cal_estimate   (cal_estimate),
+    .cal_beta       (cal_beta),
     .step_ack       (step_ack),
     .ratio_pending  (ratio_pending),
     .ratio          (ratio),
     .beta           (beta_init),
+    .beta_min       (beta_min),
+    .beta_max       (beta_max),
     .cal_target     (cal_target),
+    .cal_deadband   (cal_deadband),
+    .cal_hysteresis (cal_hysteresis),
+    .dither_amplitude (dither_amplitude),
+    .cal_window     (cal_window),
     .handover_limit (handover_limit),
     .boost_limit    (boost_limit),
     .lol_limit      (lol_limit),
@@ -370,18 +392,29 @@ module pll_ctrl #(
 
   assign track = preset_enable ? preset_track : tracking;
 
-  logic [3:0] beta;
+  logic [3:0]        beta;
+  logic signed [2:0] dither;
 
   gain_cal u_gain_cal (
-    .clk       (clk_ckd4),
-    .rst_n     (rst_n),
-    .load      (preset_enable || searching || !cal_enable),
-    .beta_init (beta_init),
-    .enable    (tracking && !held),
-    .decide    (decide),
-    .decision  (decision),
-    .target    (cal_target),
-    .beta      (beta)
+    .clk             (clk_ckd4),
+    .rst_n           (rst_n),
+    .load            (preset_enable || searching || !cal_enable),
+    .beta_init       (beta_init),
+    .beta_min        (beta_min),
+    .beta_max        (beta_max),
+    .enable          (!preset_enable && tracking && !held),
+    .decide          (decide),
+    .decision        (decision),
+    .amplitude       (dither_amplitude),
+    .window_log2     (cal_window),
+    .target          (cal_target),
+    .deadband        (cal_deadband),
+    .hysteresis      (cal_hysteresis),
+    .beta            (beta),
+    .dither          (dither),
+    .estimate        (cal_estimate),
+    .estimate_beta   (cal_beta),
+    .estimate_toggle (cal_toggle)
   );
 
   // band
@@ -475,6 +508,7 @@ module pll_ctrl #(
     .band_step  (step_word),
     .track      (track),
     .beta       (beta),
+    .dither     (dither),
     .prop_ratio (PROP_RATIO_DEFAULT),
     .decide     (decide),
     .late       (decision),

@@ -45,9 +45,11 @@ constexpr long drift_step_cycles = 250;
 constexpr double drift_start_lsb = 8.0;
 constexpr double drift_lsb_per_cycle = 1.0 / 8192.0;
 constexpr double drift_beyond_lsb = 20.0;
-constexpr long gain_cycles = 50000;
-constexpr size_t gain_windows = 128;
-constexpr int gain_tolerance = 8;
+constexpr int gain_hold_windows = 3;
+constexpr int gain_spare_windows = 2;
+constexpr int gain_still_windows = 2;
+constexpr long gain_poll_cycles = 1024;
+constexpr double estimate_unit = 1.0 / 4096.0;
 constexpr double reach_margin = 0.03;
 constexpr long ratio_lock_limit = 12000;
 constexpr uint64_t seed = 1;
@@ -748,28 +750,139 @@ Outcome wake_case(const Corner& corner, int ratio, bool late)
     return outcome;
 }
 
-// gain calibration: equal consecutive decisions a window, the mean of the last 128 windows of 256
-Outcome gain_case(const Corner& corner, int beta)
+// gain calibration, read through its registers
+
+struct CalSetting {
+    int beta_min;
+    int beta_max;
+    int target;
+    int deadband;
+    int hysteresis;
+    int amplitude;
+    int window_log2;
+};
+
+CalSetting cal_setting(Plant& plant)
+{
+    int beta = plant.logic.read_register(register_beta);
+    int control = plant.logic.read_register(register_control);
+    int band = plant.logic.read_register(register_cal_band);
+    return {(beta >> 4) & 15, (beta >> 8) & 15, plant.logic.read_register(register_cal_target) & 4095, band & 255,
+            band >> 8, (control >> 1) & 3, (control >> 3) & 31};
+}
+
+struct CalWindow {
+    int estimate;
+    int beta;
+};
+
+// runs to the next window's estimate, or returns false when none comes within the limit
+bool next_window(Plant& plant, long limit, CalWindow& window)
+{
+    int seen = plant.logic.read_register(register_control) >> 8;
+    for (long k = 0; k < limit; k += gain_poll_cycles) {
+        plant.loop.run_cycles(gain_poll_cycles);
+        if ((plant.logic.read_register(register_control) >> 8) != seen) {
+            int read = plant.logic.read_register(register_cal_estimate);
+            window = {read & 4095, read >> 12};
+            return true;
+        }
+    }
+    return false;
+}
+
+// N = 16 from reset with BETA written before the search, then lock
+std::unique_ptr<Plant> gain_plant(const Corner& corner, bool from_max, CalSetting& setting, int& start)
 {
     auto plant = make(corner, 16);
     plant->start_sequencer();
-    plant->write_register(register_beta, beta);
+    setting = cal_setting(*plant);
+    start = from_max ? setting.beta_max : setting.beta_min;
+    plant->write_register(register_beta, start | (setting.beta_min << 4) | (setting.beta_max << 8));
     plant->require(plant->wait_state(state_loop, search_limit), "the band search");
     plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
-    plant->loop.run_cycles(gain_cycles);
-    int target = plant->logic.read_register(register_cal_target);
-    const std::vector<Comparison>& comparisons = plant->loop.comparisons();
-    plant->require(comparisons.size() >= gain_windows * window, "enough comparisons");
-    double total = 0.0;
-    for (size_t start = comparisons.size() - gain_windows * window; start < comparisons.size(); start += window)
-        for (size_t k = start + 1; k < start + window; ++k)
-            total += comparisons[k].late == comparisons[k - 1].late;
-    double mean = total / gain_windows;
-    Outcome outcome("equal_decisions", mean, format("%d to %d", target - gain_tolerance, target + gain_tolerance),
-                    std::fabs(mean - target) <= gain_tolerance);
+    return plant;
+}
+
+// From BETA_MIN or BETA_MAX, beta must move one way only and then hold one value for three
+// windows whose estimates lie within the deadband, all within a count of windows.
+Outcome gain_case(const Corner& corner, bool from_max)
+{
+    CalSetting setting{};
+    int start = 0;
+    auto plant = gain_plant(corner, from_max, setting, start);
+    long window_cycles = 1L << setting.window_log2;
+    int limit = setting.beta_max - setting.beta_min + gain_hold_windows + gain_spare_windows;
+    int low = setting.target - setting.deadband;
+    int high = setting.target + setting.deadband;
+
+    std::vector<CalWindow> windows;
+    int held_from = -1;
+    bool one_way = true;
+    bool lock_held = true;
+    int before = start;
+    for (int w = 0; w < limit && held_from < 0; ++w) {
+        CalWindow window{};
+        plant->require(next_window(*plant, window_cycles + window_cycles / 4, window), "a calibration window");
+        lock_held = lock_held && locked(*plant);
+        one_way = one_way && (from_max ? window.beta <= before : window.beta >= before);
+        before = window.beta;
+        windows.push_back(window);
+        note("gain calibration from %s at %s: window %d, estimate %d, beta %d after it", from_max ? "BETA_MAX" : "BETA_MIN",
+             corner.name.c_str(), w, window.estimate, window.beta);
+
+        // the last windows measured at one beta, and left it there
+        size_t n = windows.size();
+        if (n < gain_hold_windows + 1)
+            continue;
+        bool held = true;
+        for (size_t k = n - gain_hold_windows - 1; k < n; ++k)
+            held = held && windows[k].beta == window.beta;
+        for (size_t k = n - gain_hold_windows; k < n; ++k)
+            held = held && windows[k].estimate >= low && windows[k].estimate <= high;
+        if (held)
+            held_from = static_cast<int>(n - gain_hold_windows);
+    }
+    Outcome outcome("windows_to_hold", held_from, format("%d", limit - gain_hold_windows), held_from >= 0);
+    outcome.need(one_way, "beta turned back");
+    outcome.need(lock_held, "lock fell");
+    note("gain calibration from beta %d at %s: beta %d held from window %d, deadband %d to %d", start,
+         corner.name.c_str(), windows.back().beta, held_from, low, high);
+    return outcome;
+}
+
+// With the chip amplitude at 0 the calibration holds beta, and the prop code carries no chip.
+Outcome gain_still_case(const Corner& corner)
+{
+    auto plant = make(corner, 16);
+    plant->start_sequencer();
+    CalSetting setting = cal_setting(*plant);
+    int start = setting.beta_min;
+    plant->write_register(register_beta, start | (setting.beta_min << 4) | (setting.beta_max << 8));
+    int control = plant->logic.read_register(register_control);
+    plant->write_register(register_control, control & ~6);
+    plant->require(plant->wait_state(state_loop, search_limit), "the band search");
+    plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
+
+    long window_cycles = 1L << setting.window_log2;
+    bool still = true;
+    bool estimate_zero = true;
+    bool plain = true;
+    for (int w = 0; w < gain_still_windows; ++w) {
+        CalWindow window{};
+        plant->require(next_window(*plant, window_cycles + window_cycles / 4, window), "a calibration window");
+        still = still && window.beta == start && plant->logic.beta() == start;
+        estimate_zero = estimate_zero && window.estimate == 0;
+    }
+    for (long k = 0; k < settle_cycles; ++k) {
+        plant->loop.run_cycles(1);
+        int prop = plant->logic.controls().prop;
+        plain = plain && (prop == 16 - start || prop == 16 + start);
+    }
+    Outcome outcome("beta", plant->logic.beta(), format("%d", start), still);
+    outcome.need(plain, "a prop code off 16 +- beta");
+    outcome.need(estimate_zero, "an estimate with no chip");
     outcome.need(locked(*plant), "lock fell");
-    note("gain calibration from beta %d at %s: beta %d at the end, CAL_TARGET %d", beta, corner.name.c_str(),
-         plant->logic.beta(), target);
     return outcome;
 }
 
@@ -948,8 +1061,9 @@ void run_corner(const Corner& corner, Bench& bench)
         bench.run(format("wake_early_n%d", ratio), corner, [&] { return wake_case(corner, ratio, false); });
     }
 
-    bench.run("gain_cal_beta1", corner, [&] { return gain_case(corner, 1); });
-    bench.run("gain_cal_beta8", corner, [&] { return gain_case(corner, 8); });
+    bench.run("gain_cal_from_min", corner, [&] { return gain_case(corner, false); });
+    bench.run("gain_cal_from_max", corner, [&] { return gain_case(corner, true); });
+    bench.run("gain_cal_no_dither", corner, [&] { return gain_still_case(corner); });
     bench.run("cal_fail_too_fast", corner, [&] { return reach_case(corner, true); });
     bench.run("cal_fail_too_slow", corner, [&] { return reach_case(corner, false); });
 

@@ -21,7 +21,8 @@ const char* usage =
     "  relock   [--wake-phase-early PS --wake-phase-late PS] [--seeds K]\n"
     "  jitter   [--table FILE]        PSD by source, dBc/Hz against offset\n"
     "  transfer [--table FILE]        |H| by gear against frequency\n"
-    "  gains    [--table FILE]        tracking bandwidth and equal decisions at each fixed beta\n"
+    "  gains    [--table FILE] [--ratio N] [--seeds K] [--windows W]\n"
+    "                                 tracking bandwidth and the gain calibration's estimate at each fixed beta\n"
     "  cold\n"
     "  hop\n"
     "  lol      [--cycles C]\n"
@@ -32,7 +33,7 @@ const std::map<std::string, std::set<std::string>> allowed = {
     {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds"}},
     {"jitter", {"--table"}},
     {"transfer", {"--table"}},
-    {"gains", {"--table"}},
+    {"gains", {"--table", "--ratio", "--seeds", "--windows"}},
     {"cold", {}},
     {"hop", {}},
     {"lol", {"--cycles"}},
@@ -144,7 +145,18 @@ int run(int argc, char** argv)
     } else if (command == "transfer") {
         run_transfer(params, table, text(options, "--table", ""));
     } else if (command == "gains") {
-        run_gains(params, table, text(options, "--table", ""));
+        GainsOptions gains;
+        if (options.count("--ratio"))
+            gains.ratio = static_cast<int>(whole(options, "--ratio"));
+        if (options.count("--seeds"))
+            gains.seeds = static_cast<int>(whole(options, "--seeds"));
+        if (options.count("--windows"))
+            gains.windows = static_cast<int>(whole(options, "--windows"));
+        if (gains.ratio < 12 || gains.ratio > 18)
+            throw ModelError("--ratio must be 12 to 18");
+        if (gains.seeds < 1 || gains.seeds > 100 || gains.windows < 1 || gains.windows > 100)
+            throw ModelError("--seeds and --windows must be 1 to 100");
+        run_gains(params, table, gains, text(options, "--table", ""));
     } else if (command == "cold") {
         run_cold(params, table);
     } else if (command == "hop") {
