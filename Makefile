@@ -166,11 +166,14 @@ record-model:
 	  cp $(MODEL_RUNS)/$$corner/model_params.txt $(MODEL_RUNS)/$$corner/model_tables/jitter_psd.txt \
 	     $(MODEL_RUNS)/$$corner/model_tables/transfer.txt doc/runs/model/$$corner/ || exit 1; done
 
-# The tracking gear at fixed beta with the calibration off, which sets CAL_TARGET, on the model
-# bench's parameter file at one corner (make gains CORNER=ss)
+# The tracking gear at fixed beta with the gain calibration's stepping off and its chip on, which sets
+# CAL_TARGET, on the model bench's parameter file at one corner and ratio (make gains CORNER=ss RATIO=12)
 MODEL_PARAMS ?= $(MODEL_RUNS)/$(CORNER)/model_params.txt
+RATIO ?= 16
+GAINS_SEEDS ?= 5
 gains: model
-	$(MODEL_PROGRAM) gains --params $(MODEL_PARAMS) --table $(BUILD)/gains_$(CORNER).txt
+	$(MODEL_PROGRAM) gains --params $(MODEL_PARAMS) --ratio $(RATIO) --seeds $(GAINS_SEEDS) --windows 2 \
+	  --table $(BUILD)/gains_$(CORNER)_n$(RATIO).txt
 
 doc/plots/lock.png: $(LOCK_RECORD) doc/plots/lock.gp
 	gnuplot -e "dir='doc/runs/acquisition'; out='$@'" doc/plots/lock.gp

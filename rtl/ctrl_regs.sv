@@ -65,14 +65,17 @@ module ctrl_regs #(
   localparam logic [3:0] ADDR_CAL_BAND  = 4'hE;
   localparam logic [3:0] ADDR_CAL_READ  = 4'hF;
 
-  // Gain calibration defaults, from the loop model's gains runs at tt, ss and ff (make gains,
-  // sign-off parameter files). Estimates and bands are in units of 2^-12.
+  // Gain calibration defaults. Estimates and the deadband are in units of 2^-12. The target is
+  // the estimate at 4 MHz in the loop model's gains runs at N = 16 (five seeds, chips of 2 LSB,
+  // sign-off parameter files): 0.203 at tt and 0.219 at ss. One step of beta moves the estimate
+  // by about 0.035 there, so the deadband of 2 x 90 spans about 1.3 steps. BETA_MAX keeps the
+  // tracking gear at 16.5 MHz or less in the same runs (25 MHz at beta 13, tt).
   localparam logic [3:0]  BETA_DEFAULT = 4'd4;
   localparam logic [3:0]  BETA_MIN_DEFAULT = 4'd2;
-  localparam logic [3:0]  BETA_MAX_DEFAULT = 4'd8;
-  localparam logic [11:0] CAL_TARGET_DEFAULT = 12'd467;
-  localparam logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd64;
-  localparam logic [7:0]  CAL_HYSTERESIS_DEFAULT = 8'd32;
+  localparam logic [3:0]  BETA_MAX_DEFAULT = 4'd11;
+  localparam logic [11:0] CAL_TARGET_DEFAULT = 12'd860;
+  localparam logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd90;
+  localparam logic [7:0]  CAL_HYSTERESIS_DEFAULT = 8'd48;
   localparam logic [1:0]  DITHER_DEFAULT = 2'd2;
   localparam logic [4:0]  CAL_WINDOW_DEFAULT = 5'd19;
 
@@ -96,15 +99,15 @@ module ctrl_regs #(
   // figures are in units of 2^-8 LSB.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ratio          <= 5'd16;
-      beta           <= BETA_DEFAULT;
-      beta_min       <= BETA_MIN_DEFAULT;
-      beta_max       <= BETA_MAX_DEFAULT;
-      cal_target     <= CAL_TARGET_DEFAULT;
-      cal_deadband   <= CAL_DEADBAND_DEFAULT;
-      cal_hysteresis <= CAL_HYSTERESIS_DEFAULT;
+      ratio            <= 5'd16;
+      beta             <= BETA_DEFAULT;
+      beta_min         <= BETA_MIN_DEFAULT;
+      beta_max         <= BETA_MAX_DEFAULT;
+      cal_target       <= CAL_TARGET_DEFAULT;
+      cal_deadband     <= CAL_DEADBAND_DEFAULT;
+      cal_hysteresis   <= CAL_HYSTERESIS_DEFAULT;
       dither_amplitude <= DITHER_DEFAULT;
-      cal_window     <= CAL_WINDOW_DEFAULT;
+      cal_window       <= CAL_WINDOW_DEFAULT;
       handover_limit <= 9'd32;
       boost_limit    <= 3'd2;
       lol_limit      <= 9'd248;

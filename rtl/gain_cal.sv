@@ -1,10 +1,10 @@
-// Background gain calibration in the tracking gear. We add a chip of plus or minus A prop
-// LSB from a 23-bit maximal-length sequence to the prop code at every decision, and
-// correlate each chip with the decision two comparisons later: LATE is sampled about 2 ns
-// after FB, so a prop step reaches the phase error only from the second comparison on, and
-// the loop model shows its strongest correlation at that lag. Over a window of 2^n
-// decisions the correlation times beta over A is the loop gain, and beta steps by one
-// when that estimate leaves the deadband about the target, a step back needing the
+// Background gain calibration in the tracking gear. We add a chip of plus or minus A prop LSB
+// from a 23-bit maximal-length sequence to the prop code at each decision, and correlate it
+// with the decisions one and two comparisons later. LATE is sampled about 2 ns after FB, so the
+// chip's step lands just before the next FB at N = 16 and 18 and just after it at N = 12, and in
+// the loop model the correlation moves between those two lags as the loop state drifts while
+// their sum holds. Over a window of 2^n decisions the sum times beta over A is the loop gain,
+// and beta steps by one when it leaves the deadband about the target, a step back needing the
 // hysteresis beyond it as well.
 
 module gain_cal (
@@ -239,9 +239,12 @@ module gain_cal (
     end else if (load) begin
       beta      <= start;
       last_move <= NONE;
-    end else if (beta_next != beta) begin
+    end else if (beta_next > beta) begin
       beta      <= beta_next;
-      last_move <= (beta_next > beta) ? UP : DOWN;
+      last_move <= UP;
+    end else if (beta_next < beta) begin
+      beta      <= beta_next;
+      last_move <= DOWN;
     end else if (beta > upper) begin
       beta      <= upper;
     end else if (beta < lower) begin

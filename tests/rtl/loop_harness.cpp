@@ -36,7 +36,12 @@ constexpr uint32_t kFracOne = 1u << 16;
 
 // register map
 constexpr int kRegRatio = 0x0;
+constexpr int kRegBeta = 0x1;
+constexpr int kRegCalTarget = 0x2;
 constexpr int kRegBandStep = 0x5;
+constexpr int kRegControl = 0x9;
+constexpr int kRegCalBand = 0xE;
+constexpr int kRegCalEstimate = 0xF;
 constexpr int kRegStatus = 0xA;
 constexpr int kRegStatus2 = 0xC;
 
@@ -1038,23 +1043,164 @@ void check_loss_of_lock() {
                 loop.research_count()));
 }
 
-// gain calibration from a low and a high beta
+// gain calibration, with windows of 2^18 decisions to keep the harness short
+constexpr int kCalWindowLog2 = 18;
+constexpr long kCalWindow = 1L << kCalWindowLog2;
+
+struct CalWindow {
+  int estimate;
+  int beta;
+};
+
+// runs to the next window's estimate, false when none comes within a window and a quarter
+bool next_cal_window(Loop& loop, CalWindow& window) {
+  int seen = loop.read_register(kRegControl) >> 8;
+  for (long k = 0; k < kCalWindow + kCalWindow / 4; k += 256) {
+    loop.run_cycles(256);
+    if ((loop.read_register(kRegControl) >> 8) != seen) {
+      int read = loop.read_register(kRegCalEstimate);
+      window = {read & 4095, read >> 12};
+      return true;
+    }
+  }
+  return false;
+}
+
+// Sequencer start at N = 16 with the calibration set up before the search. The bounds are the
+// reset values unless given.
+void start_cal(Loop& loop, int start, int amplitude, bool stepping, int beta_min = -1, int beta_max = -1) {
+  loop.release();
+  loop.run_cycles(3);
+  int bounds = loop.read_register(kRegBeta);
+  if (beta_min < 0)
+    beta_min = (bounds >> 4) & 15;
+  if (beta_max < 0)
+    beta_max = (bounds >> 8) & 15;
+  loop.write_register(kRegBeta, start | (beta_min << 4) | (beta_max << 8));
+  loop.write_register(kRegControl, (stepping ? 1 : 0) | (amplitude << 1) | (kCalWindowLog2 << 3));
+}
+
+// The chip on the prop code: every tracking code is 16 -/+ beta plus A times the chip that
+// went with the decision, both chip signs come about equally often, and the calibration's
+// estimate is positive, so a chip that raises the code slows the ring and reads as late.
+void check_dither() {
+  for (int amplitude : {2, 3}) {
+    Loop loop(sequencer_options(16, 1.0, 41));
+    start_cal(loop, 4, amplitude, false);
+    bool locked = wait_lock(loop, 6000);
+    int beta = loop.logic().beta();
+    long wrong = 0;
+    long up = 0;
+    long samples = 0;
+    std::set<int> codes;
+    for (long k = 0; k < 4096; ++k) {
+      loop.run_cycles(1);
+      int chip = loop.top().rootp->pll_ctrl__DOT__u_gain_cal__DOT__chips & 1;
+      int rest = loop.logic().prop() - 16 - (chip ? amplitude : -amplitude);
+      wrong += rest != beta && rest != -beta;
+      up += chip;
+      ++samples;
+      codes.insert(loop.logic().prop());
+    }
+    CalWindow window{};
+    bool estimated = next_cal_window(loop, window);
+    double share = static_cast<double>(up) / samples;
+    report(locked && wrong == 0 && codes.size() == 4 && share > 0.45 && share < 0.55 && estimated &&
+               window.estimate > 0,
+           format("gain_cal_dither_%d", amplitude),
+           format("beta %d, %ld of %ld prop codes off 16 -/+ beta +/- %d, %zu codes, chip up %.3f, "
+                  "estimate %d",
+                  beta, wrong, samples, amplitude, codes.size(), share, window.estimate));
+  }
+
+  // amplitude 0: no chip, and beta held from below the deadband
+  Loop loop(sequencer_options(16, 1.0, 41));
+  start_cal(loop, 2, 0, true, 2, 12);
+  bool locked = wait_lock(loop, 6000);
+  bool plain = true;
+  for (long k = 0; k < 1024; ++k) {
+    loop.run_cycles(1);
+    plain = plain && (loop.logic().prop() == 14 || loop.logic().prop() == 18);
+  }
+  CalWindow first{};
+  CalWindow second{};
+  bool windows = next_cal_window(loop, first) && next_cal_window(loop, second);
+  report(locked && plain && windows && loop.logic().beta() == 2 && second.beta == 2 && second.estimate == 0,
+         "gain_cal_no_dither",
+         format("prop codes %s, beta %d after two windows, estimate %d", plain ? "16 -/+ 2" : "off 16 -/+ 2",
+                loop.logic().beta(), second.estimate));
+}
+
+// From BETA_MIN and BETA_MAX beta must move one way only, then hold one value for three
+// windows whose estimates lie within the deadband. The harness's DCO walks 0.5 ps a cycle. Its
+// estimates at fixed beta (--gain-table, four windows each) step by about 130 a beta near 6 and
+// scatter by up to 15 % from window to window, so the target sits at beta 6 and the deadband
+// spans two steps.
+constexpr int kHarnessTarget = 590;
+constexpr int kHarnessDeadband = 130;
+
 void check_gain_cal() {
-  for (int beta : {1, 12}) {
+  for (bool from_max : {false, true}) {
     Loop loop(sequencer_options(16, 1.0, 41));
     loop.release();
     loop.run_cycles(3);
-    loop.write_register(0x1, beta);
-    // The harness's DCO walks 0.5 ps a cycle, for which 216 equal decisions a window hold beta
-    // at 3 to 6. The reset value is the loop model's, for the fitted DCO noise.
-    loop.write_register(0x2, 216);
+    int bounds = loop.read_register(kRegBeta);
+    int beta_min = (bounds >> 4) & 15;
+    int beta_max = (bounds >> 8) & 15;
+    int hysteresis = loop.read_register(kRegCalBand) >> 8;
+    int low = kHarnessTarget - kHarnessDeadband;
+    int high = kHarnessTarget + kHarnessDeadband;
+    int start = from_max ? beta_max : beta_min;
+    loop.write_register(kRegBeta, start | (beta_min << 4) | (beta_max << 8));
+    loop.write_register(kRegControl, 1 | (2 << 1) | (kCalWindowLog2 << 3));
+    loop.write_register(kRegCalTarget, kHarnessTarget);
+    loop.write_register(kRegCalBand, kHarnessDeadband | (hysteresis << 8));
     bool locked = wait_lock(loop, 6000);
-    int start = loop.logic().beta();
-    loop.run_cycles(200000);
-    int end = loop.logic().beta();
-    bool converged = end >= 3 && end <= 6;
-    report(locked && converged, format("gain_cal from beta %d", beta),
-           format("beta %d at lock, %d after 200000 cycles", start, end));
+
+    int limit = beta_max - beta_min + 5;
+    std::vector<CalWindow> windows;
+    int held_from = -1;
+    bool one_way = true;
+    int before = start;
+    for (int w = 0; w < limit && held_from < 0; ++w) {
+      CalWindow window{};
+      if (!next_cal_window(loop, window))
+        break;
+      one_way = one_way && (from_max ? window.beta <= before : window.beta >= before);
+      before = window.beta;
+      windows.push_back(window);
+      size_t n = windows.size();
+      if (n < 4)
+        continue;
+      bool held = true;
+      for (size_t k = n - 4; k < n; ++k)
+        held = held && windows[k].beta == window.beta;
+      for (size_t k = n - 3; k < n; ++k)
+        held = held && windows[k].estimate >= low && windows[k].estimate <= high;
+      if (held)
+        held_from = static_cast<int>(n - 3);
+    }
+    std::string trail;
+    for (const CalWindow& window : windows)
+      trail += format(" %d/%d", window.beta, window.estimate);
+    report(locked && one_way && held_from >= 0,
+           format("gain_cal from %s", from_max ? "BETA_MAX" : "BETA_MIN"),
+           format("beta %d held from window %d of %d, deadband %d to %d, beta/estimate by window:%s", start,
+                  held_from, limit, low, high, trail.c_str()));
+  }
+}
+
+// estimates at fixed beta with the stepping off, which set kHarnessTarget
+void print_gain_table() {
+  for (int beta = 1; beta <= 13; ++beta) {
+    Loop loop(sequencer_options(16, 1.0, 41));
+    start_cal(loop, beta, 2, false, 1, 15);
+    wait_lock(loop, 6000);
+    std::string line;
+    CalWindow window{};
+    for (int w = 0; w < 4 && next_cal_window(loop, window); ++w)
+      line += format(" %d", window.estimate);
+    std::printf("gain_cal_table: beta %d, estimates%s\n", beta, line.c_str());
   }
 }
 
@@ -1417,6 +1563,9 @@ int main(int argc, char** argv) {
     std::string arg = argv[i];
     if (arg == "--misses" && i + 1 < argc) {
       misses = argv[++i];
+    } else if (arg == "--gain-table") {
+      print_gain_table();
+      return 0;
     } else if (arg == "--trace" && i + 1 < argc) {
       trace = argv[++i];
     } else if (parse_option(argc, argv, i, "--ratio", value)) {
@@ -1465,6 +1614,7 @@ int main(int argc, char** argv) {
     check_calibration();
     check_standby_at_hop();
     check_ratio();
+    check_dither();
     check_gain_cal();
     check_unreachable();
   }

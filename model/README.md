@@ -32,6 +32,7 @@ The fit is used over fine 0 to 64 in every band, so codes beyond a band's measur
 | `relock [--wake-phase-early E --wake-phase-late L] [--seeds K]` | N = 12, 16 and 18, 10 C of heating and of cooling, seeds 1 to K (3) | `relock_heating_cycles`, `relock_cooling_cycles` |
 | `jitter [--table FILE]` | N = 16 in tracking, every source alone and all together | `jitter_rms_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_reference_ps`, `jitter_detector_ps`, `jitter_divider_ps`, `jitter_dither_ps` |
 | `transfer [--table FILE]` | jitter transfer at N = 16 in both gears | `tracking_bw_mhz`, `acquisition_bw_mhz`, `max_gear_bw_mhz` |
+| `gains [--table FILE] [--ratio N] [--seeds K] [--windows W]` | the tracking gear at each fixed beta 1 to 15 at N (16), the gain calibration's stepping off and its chip on (2 LSB, 1 at beta 14 and none at 15, so that beta and chip stay within the prop bank), seeds 1 to K (3): \|H\|^2 averaged over the seeds over 2^19 reference cycles a seed, and the calibration's estimate read from CAL_ESTIMATE over W windows a seed (4) after the first | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz`, `gains_cal_target_register` |
 | `cold` | reset to lock at N = 16, seeds 1 to 3 | `cold_lock_us` |
 | `hop` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, and the same with `_reset_step` |
 | `lol [--cycles C]` | tracking at the register defaults, C cycles (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
@@ -79,7 +80,8 @@ Three hooks serve the bench. `Loop::jump_phase` moves every REF edge from the ne
 | `standby_nN_MOMENT` | N = 12, 16 and 18, standby asked at each sequencer state of the search, in acquisition, in tracking, in lock, after a loss of lock and at each calibration hop, held for 10,000 cycles | held codes as below, lock down in standby, then 256 comparisons within 10 ps within 4000 and lock within 8000 cycles of the wake, the divider at N |
 | `standby_nN_acquisition_hop_WAY_K`, `standby_nN_lock_hop_WAY_K` | standby asked K cycles (-8 to 3, and 16, 64 and 256 in lock) from a hop down or up, in acquisition (the ring aimed a band below or above as the loop closes) or in lock (drift as above); in an end band both go the one way left | as above |
 | `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, the first comparison half a DCO period late or early | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
-| `gain_cal_beta1`, `_beta8` | BETA written before the search | the mean equal decisions of the last 128 windows of 256 within 8 of CAL_TARGET after 50,000 cycles |
+| `gain_cal_from_min`, `_from_max` | BETA written with BETA_MIN or BETA_MAX before the search, the other registers at reset | beta, read from CAL_ESTIMATE after each window, moves one way only and then holds one value through three windows whose estimates lie within CAL_TARGET +/- the deadband, within BETA_MAX - BETA_MIN + 5 windows, with lock held |
+| `gain_cal_no_dither` | BETA_MIN written, chip amplitude 0 | beta held and the estimate 0 through two windows, then every prop code 16 -/+ beta for 2048 cycles |
 | `cal_fail_too_fast`, `_too_slow` | the target 3 % beyond the fastest or slowest code | cal_fail and no lock |
 | `ratio_invalid_11`, `_19`, `_0`, `_31` | written in lock | RATIO reads 16, RATIO_ERROR, the divider, band and word kept, lock held, no search |
 | `ratio_change_lock`, `_standby`, `_search` | 11 then 12 in lock, 18 in standby, 12 during the first count of the search | lock falls (in lock) and returns with the new N on the divider and in STATUS2, RATIO reads it, RATIO_PENDING and RATIO_ERROR clear (RATIO_ERROR set by 11 first, RATIO_PENDING set in standby), 256 comparisons within 10 ps |

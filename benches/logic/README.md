@@ -6,7 +6,7 @@ pll_ctrl is the PLL's control logic in SystemVerilog (`rtl/`). It has two clock 
 
 After reset the sequencer turns the ring on (DCO_EN, BUF_EN), releases DIV_RST eight reference cycles later and runs the band search. The search is a binary search on BAND from 32. For each trial band we count CKD4 edges over 32 reference cycles with S held at 0 and compare the count with 8N. A count above 8N means the DCO is too fast, so the bit is kept. After the six steps we measure the two bands either side of the boundary and keep the one whose count is closer to 8N. cal_fail is set when that count misses 8N by more than the spacing of the pair (one band). The search takes about 380 reference cycles.
 
-The loop then closes in the acquisition gear with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration counts equal consecutive decisions in each window of 256 and steps beta by one towards the target share.
+The loop then closes in the acquisition gear with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration adds a pseudo-random chip of plus or minus A prop LSB to the prop code at every decision (prop = 16 -/+ beta +/- A) and correlates each chip with the decisions one and two comparisons later. Over a window of 2^n decisions that correlation times beta over A is the loop gain, which we call the estimate. Beta steps by one when a window's estimate leaves the deadband about CAL_TARGET, within BETA_MIN to BETA_MAX and never beyond 15 - A, and a step back against the last step needs the estimate to pass the deadband by the hysteresis as well. With A at 0 or CONTROL bit 0 low, beta holds. Beta is loaded from BETA, clamped into the bounds, at every band search.
 
 When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by BAND_STEP on the same CKD4 edge. The band output is delayed by one edge so that it changes together with the fine bank. Every band move restarts the lock monitor's window. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
 
@@ -54,8 +54,10 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M. A write of any other value is refused. Reads the last valid value, which may still be pending |
-| 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, the calibration's start value |
-| 0x2 | CAL_TARGET | 8:0 | 118 | Equal consecutive decisions per 256 that the gain calibration holds, within 8. The reset value comes from the loop model's gains and transfer runs at tt, ss and ff |
+| 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, loaded into the calibration at every band search and clamped into the bounds |
+| | | 7:4 | 2 | BETA_MIN, the lowest beta the calibration steps to (0 reads as 1) |
+| | | 11:8 | 11 | BETA_MAX, the highest. Beta also stays at or below 15 - A, so that beta and the chip stay within the prop bank. The reset value keeps the tracking gear at 16.5 MHz or less in the loop model's gains runs at N = 16 (five seeds at tt and ss) |
+| 0x2 | CAL_TARGET | 11:0 | 860 | Estimate that the calibration holds, in units of 2^-12. The reset value is the estimate at 4 MHz in the loop model's gains runs at N = 16 (0.203 at tt and 0.219 at ss, five seeds, chips of 2 LSB) |
 | 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
 | | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
 | 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
@@ -64,7 +66,10 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | 0x6 | DRIFT_ROOM | 15:0 | 2880 | 10 C of drift, 11.25 fine LSB (0.9 %) |
 | 0x7 | OVERSHOOT_ROOM | 15:0 | 1920 | Relock overshoot, 7.5 fine LSB (0.6 %) |
 | 0x8 | WAKE_PRESET | 3:0 | 10 | P, driven on DIV_P. The first FB edge follows the (F0 + P)th DCO edge after DIV_RST falls. The reset value puts the first comparison after a wake within 70 ps at tt and ss (model bench wake runs) |
-| 0x9 | CONTROL | 0 | 1 | Gain calibration enable |
+| 0x9 | CONTROL | 0 | 1 | Gain calibration stepping. With it low, beta follows BETA and the chip and the estimate still run |
+| | | 2:1 | 2 | A, the chip amplitude in prop LSB. 0 turns the chip off and holds beta |
+| | | 7:3 | 19 | n, the window of 2^n decisions, held within 12 to 24 |
+| | | 15:8 | | Read only: windows completed since reset, wrapping at 256 |
 | 0xA | STATUS | 15:0 | | Read only: standby (0), lock (1), lol (2), cal_fail (3), tracking (4), sequencer state (9:6), last search band (15:10) |
 | 0xB | COUNT | 9:0 | | Read only: the last band-search count |
 | 0xC | STATUS2 | 0 | 0 | Read only: RATIO_ERROR, set by a refused RATIO write and cleared by the next valid one |
@@ -73,6 +78,10 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | | | 3 | 0 | STEP_SKIPPED, no calibration hop keeps the word inside, so BAND_STEP was kept |
 | | | 8:4 | 16 | The ratio in effect on the divider (the presets' ratio in preset mode) |
 | 0xD | HOP_REST | 9:0 | 512 | Decisions after a hop in lock for which no window counts as a strike. The reset value comes from the loop model's hop runs at tt, ss and ff (sign-off parameter files). Their slowest settling within 10 ps is 276 comparisons (ss, cooling), which the first two windows after the hop hold. Their signed sums peak at 166 against LOL's 248, and with a rest of 0 they raise no loss of lock either |
+| 0xE | CAL_BAND | 7:0 | 90 | Deadband half-width about CAL_TARGET, in units of 2^-12. One step of beta moves the estimate by about 35 near 4 MHz (model, N = 16), so the band spans about 1.3 steps |
+| | | 15:8 | 48 | Hysteresis, in units of 2^-12, which a step against the last step needs beyond the deadband |
+| 0xF | CAL_ESTIMATE | 11:0 | 0 | Read only: the last window's estimate, in units of 2^-12, saturating at 0 and 4095 |
+| | | 15:12 | 0 | Read only: beta after that window's step |
 
 A boost limit of 0 gives the handover rule as first planned (SISTEL architecture, Loop dynamics), with the boost held at 1, and 1 strike gives a loss of lock on a single window. Both failed in the RTL harness with 0.5 ps of DCO walk per reference cycle, so the defaults differ. Runs of 12 equal decisions appear in 99 % of acquisition windows at lock, so the boost doubles in almost every window. The tracking gear also wanders by about 10 ps for a few hundred cycles now and then, which fills a whole window with one sign. A frequency error fills every window, so two strikes still catch it, in about 520 cycles after a 1 % step.
 
@@ -157,6 +166,6 @@ Every target runs from the repository root.
 
 Each smoke deck is its own ngspice run, because two d_cosim instances of this library in one run crash ngspice. `cosim_sequencer.sp` runs with PRE_ENABLE low and checks the start of the sequencer: DCO_EN and BUF_EN rise a few REF edges after RST_N, DIV_RST falls eight reference cycles (32 ns) later, PFD_RST stays high and the first trial band is 32. `cosim_smoke.sp` runs the preset mode. It drives CKD4 from a pulse source at 1 GHz, DIV_TC every fourth clock and LATE high, then low, then alternating each reference cycle. It checks that the reset codes are the presets, that PFD_RST, DIV_P and the status outputs are low, that prop falls to 0 and the fine code falls while LATE is high, that both rise while it is low, and that the alternating decisions bring the boost back to the unboosted step (prop 8 and 24).
 
-The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 with lock low throughout, wake early and late by half a DCO period after 10 C of drift, re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), gain calibration from beta 1 and 12, a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
+The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 with lock low throughout, wake early and late by half a DCO period after 10 C of drift, re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), the gain calibration's chip on the prop code at A = 2 and 3 (every tracking code 16 -/+ beta plus A times the chip that went with the decision) and with A = 0, the calibration from BETA_MIN and BETA_MAX with windows of 2^18 decisions and the harness's own target and deadband (590 and 130, from its estimates at fixed beta, `--gain-table`), a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
 
 The reset test (`reset_test.sh`, testbench `reset_tb.sv`) compiles pll_ctrl with `iverilog -g2012`, asserts reset with the clocks and every input driven, and counts the output bits that are x or z in reset, just after release and 400 ns later, with preset_enable low and high. Before that it checks its own counter on a value with three unknown bits. Each check also reads every register from 0x0 to 0xD. It prints `reset_unknowns = N` and exits non-zero when any bit is unknown, when it cannot compile or run, or when it stops early.
