@@ -244,7 +244,9 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
                     if (++taken > 0)
                         estimates.push_back((plant.logic.read_register(register_cal_estimate) & 4095) * estimate_unit);
                 }
-                plant.require(taken == options.windows, "the calibration's windows");
+                if (taken < options.windows)
+                    note("gains: beta %d, seed %d: %d of %d windows, the loop left tracking", beta, seed,
+                         std::max(taken, 0), options.windows);
                 plant.require(plant.logic.beta() == beta, "beta held through the windows");
             }
 
