@@ -66,10 +66,11 @@ module ctrl_regs #(
   localparam logic [3:0] ADDR_CAL_READ  = 4'hF;
 
   // Gain calibration defaults. Estimates and the deadband are in units of 2^-12. The target is
-  // the estimate at 4 MHz in the loop model's gains runs at N = 16 (five seeds, chips of 2 LSB,
-  // sign-off parameter files): 0.203 at tt and 0.219 at ss. One step of beta moves the estimate
-  // by about 0.035 there, so the deadband of 2 x 90 spans about 1.3 steps. BETA_MAX keeps the
-  // tracking gear at 16.5 MHz or less in the same runs (25 MHz at beta 13, tt).
+  // the estimate at 4 MHz in the loop model's gains runs at N = 16 (chips of 2 LSB, sign-off
+  // parameter files): 0.203 at tt and 0.219 at ss over five seeds, 0.224 at ff over three. One
+  // step of beta moves the estimate by about 0.035 there, so the deadband of 2 x 90 spans about
+  // 1.3 steps. BETA_MAX is the least that reaches 4 MHz at ff (beta 9.7), and keeps the tracking
+  // gear at 16.5, 11.7 and 5.2 MHz at tt, ss and ff in the same runs (25 MHz at beta 13, tt).
   localparam logic [3:0]  BETA_DEFAULT = 4'd4;
   localparam logic [3:0]  BETA_MIN_DEFAULT = 4'd2;
   localparam logic [3:0]  BETA_MAX_DEFAULT = 4'd11;

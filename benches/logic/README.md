@@ -56,8 +56,8 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M. A write of any other value is refused. Reads the last valid value, which may still be pending |
 | 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, loaded into the calibration at every band search and clamped into the bounds |
 | | | 7:4 | 2 | BETA_MIN, the lowest beta the calibration steps to (0 reads as 1) |
-| | | 11:8 | 11 | BETA_MAX, the highest. Beta also stays at or below 15 - A, so that beta and the chip stay within the prop bank. The reset value keeps the tracking gear at 16.5 MHz or less in the loop model's gains runs at N = 16 (five seeds at tt and ss) |
-| 0x2 | CAL_TARGET | 11:0 | 860 | Estimate that the calibration holds, in units of 2^-12. The reset value is the estimate at 4 MHz in the loop model's gains runs at N = 16 (0.203 at tt and 0.219 at ss, five seeds, chips of 2 LSB) |
+| | | 11:8 | 11 | BETA_MAX, the highest. Beta also stays at or below 15 - A, so that beta and the chip stay within the prop bank. The reset value is the least that reaches 4 MHz at ff and keeps the tracking gear at 16.5, 11.7 and 5.2 MHz at tt, ss and ff in the loop model's gains runs at N = 16 (five seeds at tt and ss, three at ff) |
+| 0x2 | CAL_TARGET | 11:0 | 860 | Estimate that the calibration holds, in units of 2^-12. The reset value is the estimate at 4 MHz in the loop model's gains runs at N = 16 (0.203 at tt and 0.219 at ss over five seeds, 0.224 at ff over three, chips of 2 LSB) |
 | 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
 | | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
 | 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
