@@ -61,7 +61,7 @@ The step run presets band B and word W in the acquisition gear with the boost fr
 
 ## Logic bench
 
-`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench takes about 1.2 CPU minutes.
+`build/model/sistel_logic_bench PARAMS_DIR LISTED_MISSES [CORNER]` closes pll_ctrl around the loop at tt, ss and ff and judges the logic from the loop's own response: the phase error at the detector, the band and fine codes, lock, LOL and cal_fail, and the registers read through the register port. It reads only benches/logic/params/{tt,ss,ff}.txt, which `make logic-params` copies from doc/runs/model with a first line that names the source. Every run has every noise on and seed 1, and every limit is a count of cycles or comparisons. `bash benches/logic/logic_bench.sh` runs the Icarus reset test first and then the program, and is the sign-off bench `logic`. The whole bench took 4.2 CPU minutes in a run whose parameter files had no wake errors at N = 12 and 18, so that those standby and wake cases stopped early. The gain calibration cases take most of it, since each window holds 2^19 decisions.
 
 The program prints one line a case (name, corner, pass or FAIL, the figure and its limit, and the first failed condition), then `cases`, `failures`, `listed_misses`, `stale_listings` and `bench_cpu_minutes`. `failures` counts every failed case, listed or not, and every listing that matches a passing case or none. benches/logic/listed_misses.txt names the cases that fail today, one pattern over `case/corner` a line, with the reason after two spaces. An exception in a case (a run that cannot reach its starting point, a code beyond the table) fails that case and the bench goes on.
 
