@@ -38,7 +38,7 @@ ngspice_checked() {
         { echo "$bench: ngspice failed on $deck, see $where" >&2; tail -n 20 "$log" >&2; return 1; }
     if grep -q -i -E "^(error|.*fatal)|timestep too small|measure .* failed" "$log"; then
         echo "$bench: ngspice reported an error on $deck, see $where" >&2
-        grep -i -E "error|fatal|too small|failed" "$log" | head -n 5 >&2
+        grep -m 5 -i -E "error|fatal|too small|failed" "$log" >&2
         return 1
     fi
     grep -q "^end of run" "$log" || { echo "$bench: $where does not reach its end" >&2; return 1; }

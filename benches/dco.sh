@@ -153,7 +153,7 @@ run_schedule() {
     done
     if grep -q -i -E "^(error|.*fatal)|Timestep too small|failed" "$log"; then
         echo "dco: ngspice reported an error on deck_$name.sp, see $dir/$log" >&2
-        grep -i -E "error|fatal|too small|failed" "$log" | head -n 5 >&2
+        grep -m 5 -i -E "error|fatal|too small|failed" "$log" >&2
         return 1
     fi
     grep -q "^end of run" "$log" || { echo "dco: $name did not reach its end, see $dir/$log" >&2; return 1; }

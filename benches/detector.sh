@@ -175,7 +175,7 @@ self_test() {
     # the same run with REF and FB swapped reads an early FB
     awk 'NR == 1 {print; next} {print $1, $3, $2, $4}' "$test_dir/late.txt" > "$test_dir/early.txt"
     out=$(judge_run "$test_dir/early.txt" 0 1)
-    echo "$out" | awk '{exit !($2 < -19.9 && $2 > -20.1)}' ||
+    awk '{exit !($2 < -19.9 && $2 > -20.1)}' <<< "$out" ||
         { echo "detector: self-test failed on the early case: $out" >&2; return 1; }
     # garbled: a field missing, a word in place of a number, and too few edges
     sed '50s/ [^ ]*$//' "$test_dir/late.txt" > "$test_dir/short.txt"
@@ -188,12 +188,12 @@ self_test() {
     # and a wrong decision's late crossing left out
     out=$(printf '%s\n' "a 5 1 5.0 0 0 -1" "b -10 0 -10.0 0 1 80" "c 3960 1 3960.1 1 1 80" \
         "d 3975 1 3975 0 1 50" "e 1000 1 1000 1 1 120" | figures)
-    echo "$out" | grep -q '^dead_zone_ps = 10$' && echo "$out" | grep -q '^blind_zone_ps = 40$' &&
-        echo "$out" | grep -q '^decision_ps = 120.0$' && echo "$out" | grep -q '^wrong_signs = 0$' ||
+    grep -q '^dead_zone_ps = 10$' <<< "$out" && grep -q '^blind_zone_ps = 40$' <<< "$out" &&
+        grep -q '^decision_ps = 120.0$' <<< "$out" && grep -q '^wrong_signs = 0$' <<< "$out" ||
         { echo "detector: self-test failed on the zones: $out" >&2; return 1; }
     out=$(printf '%s\n' "f -200 0 -200 0 1 120" "e 1000 1 1000 1 1 80" "wake_x -50 0 -50.05 1 1 4050" | figures)
-    echo "$out" | grep -q '^decision_ps = 120.0$' && echo "$out" | grep -q '^wrong_signs = 1$' &&
-        echo "$out" | grep -q '^wake_wrong = 1$' && echo "$out" | grep -q '^dead_zone_ps = 200$' ||
+    grep -q '^decision_ps = 120.0$' <<< "$out" && grep -q '^wrong_signs = 1$' <<< "$out" &&
+        grep -q '^wake_wrong = 1$' <<< "$out" && grep -q '^dead_zone_ps = 200$' <<< "$out" ||
         { echo "detector: self-test failed on a wrong wake decision: $out" >&2; return 1; }
     if printf '%s\n' "a 5 1 5.0 0 1" | figures > /dev/null 2>&1 || printf '%s\n' "a 5 1 7.0 1 1 50" | figures > /dev/null 2>&1; then
         echo "detector: self-test passed a garbled table" >&2; return 1
@@ -244,7 +244,7 @@ run_case() {
     done
     if grep -q -i -E "^error|fatal|timestep too small|aborted" "$case_dir/run.log" || ! grep -q "^end of run" "$case_dir/run.log"; then
         echo "detector: the run in $case_dir did not complete" >&2
-        grep -i -E "error|fatal|too small|aborted" "$case_dir/run.log" | head -n 3 >&2
+        grep -m 3 -i -E "error|fatal|too small|aborted" "$case_dir/run.log" >&2
         return 1
     fi
 }

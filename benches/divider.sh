@@ -314,7 +314,7 @@ run_case() {
             || { echo "divider: ngspice failed in $name, see $dir/$name/run.log" >&2; tail -n 20 run.log >&2; exit 1; }
         if grep -q -i -E "^(error|.*fatal)|too small" run.log; then
             echo "divider: ngspice reported an error in $name, see $dir/$name/run.log" >&2
-            grep -i -E "error|fatal|too small" run.log | head -n 5 >&2
+            grep -m 5 -i -E "error|fatal|too small" run.log >&2
             exit 1
         fi
         stop=$(awk '/^\.param t_stop=/ {sub(/.*t_stop=/, ""); print $1}' case.spice)

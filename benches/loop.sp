@@ -47,7 +47,7 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST BAND
 .csparam t_release={t_release}
 .tran 5p {t_stop} 0 {max_step} uic
 .control
-save v(ref) v(xcore.fb) v(ph0) v(xcore.ckdco) i(vdd)
+save v(ref) v(xcore.fb) v(ph0) v(xcore.ckdco) v(ckd4) i(vdd)
 run
 meas tran fb_first when v(xcore.fb)=$&vhalf rise=1 from=$&t_release
 let ref = v(ref)
@@ -55,9 +55,10 @@ let fb = v(xcore.fb)
 let ph0 = v(ph0)
 let isupply = i(vdd)
 let ckdco = v(xcore.ckdco)
+let ckd4 = v(ckd4)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt ref fb ph0 isupply ckdco
+wrdata loop.txt ref fb ph0 isupply ckdco ckd4
 let t_end = time[length(time) - 1]
 print t_end
 rusage time

@@ -23,7 +23,9 @@ warm=$(( temp + 10 ))
 cold=$(( temp - 10 ))
 ref_ghz=0.25
 
-wake_comparisons=3
+# The model takes only the first comparison after a wake, so the wake runs stop once it is sampled.
+wake_comparisons=1
+wake_ratios="12 16 18"
 
 cd "$dir"
 : > progress.log
@@ -35,6 +37,22 @@ progress "model bench at $corner"
 # shellcheck source=benches/core_runs.sh
 source "$root/benches/core_runs.sh"
 core_folder || exit 1
+
+# CPU seconds of the shell's finished children: cpu_mark FILE keeps the count, cpu_since FROM TO gives the
+# seconds between two marks (from the start where FROM is empty). times must run in this shell, since a
+# subshell starts its own count.
+cpu_mark() { times > "$1"; }
+cpu_since() {
+    local marks=("$2")
+    [ -z "$1" ] || marks=("$1" "$2")
+    awk -v from="$1" -v to="$2" '
+        function seconds(field,    part) { split(field, part, "m"); return part[1] * 60 + part[2] }
+        FNR == 2 { total[FILENAME] = seconds($1) + seconds($2) }
+        END {
+            if (!(to in total) || (from != "" && !(from in total))) exit 1
+            printf "%.2f", total[to] - (from == "" ? 0 : total[from])
+        }' "${marks[@]}"
+}
 
 # one ngspice run in the current folder, which must reach its end; its CPU seconds go to cpu_seconds.txt
 ngspice_run() { ngspice_checked "$@" || exit 1; }
@@ -87,24 +105,35 @@ source "$root/benches/model_detector.sh"
 detector_runs || { echo "model: the detector runs failed" >&2; exit 1; }
 progress "detector: $(tr '\n' ' ' < detector.txt)"
 
-# wake from standby at the codes held for N = 16, with the ring 10 C fast and 10 C slow
-"$modelfit" lock points_codes.txt --count 16 > hold.txt
-"$modelfit" hold "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > sources_hold.spice
-for side in early late; do
-    if [ "$side" = early ]; then run_temp=$cold; else run_temp=$warm; fi
-    run_folder "wake_$side" "$run_temp"
-    ln -sf ../sources_hold.spice "wake_$side/codes.spice"
-    echo ".param t_ref0=0.5n t_stop={t_ref0 + $wake_comparisons * tref + tref / 2 + 1n}" > "wake_$side/run.spice"
-    (cd "wake_$side" && ngspice_run "$root/benches/model_wake.sp" run.log)
-    "$modelfit" wake "wake_$side/wave.txt" --vdd "$vdd" --count "$wake_comparisons" > "wake_$side.txt"
-    progress "wake $side: $(tr '\n' ' ' < "wake_$side.txt")"
+# Wake from standby at each ratio, from the codes held for it and with its divider pins and wake
+# preset, the ring 10 C fast (early) and 10 C slow (late). A run ends 600 ps after its last compared
+# REF edge, which leaves room for FB up to 400 ps late and LATE's sample 200 ps after it; the review's
+# errors with this table lay within 160 ps.
+wake_files=()
+for ratio in $wake_ratios; do
+    "$modelfit" lock points_codes.txt --count "$ratio" > "hold_n$ratio.txt"
+    "$modelfit" hold "$(value_of "hold_n$ratio.txt" band)" "$(value_of "hold_n$ratio.txt" fine)" 16 > "sources_hold_n$ratio.spice"
+    "$modelfit" divider "$ratio" > "divider_n$ratio.spice"
+    for side in early late; do
+        if [ "$side" = early ]; then run_temp=$cold; else run_temp=$warm; fi
+        name=wake_n${ratio}_$side
+        run_folder "$name" "$run_temp"
+        ln -sf "../sources_hold_n$ratio.spice" "$name/codes.spice"
+        ln -sf "../divider_n$ratio.spice" "$name/divider.spice"
+        echo ".param t_ref0=0.5n t_stop={t_ref0 + $wake_comparisons * tref + 0.6n}" > "$name/run.spice"
+        (cd "$name" && ngspice_run "$root/benches/model_wake.sp" run.log)
+        "$modelfit" wake "$name/wave.txt" --vdd "$vdd" --count "$wake_comparisons" --ratio "$ratio" \
+            --temp "$run_temp" > "$name.txt"
+        wake_files+=(--wake "$name.txt")
+        progress "wake at N = $ratio, $side: $(tr '\n' ' ' < "$name.txt")"
+    done
 done
 
 # DCO noise at the codes for N = 16, from the noise runs' own functions
 [ -f "$noise_functions" ] || { echo "model: $noise_functions is missing" >&2; exit 1; }
 # shellcheck source=benches/model_noise.sh
 source "$noise_functions"
-noise_runs "$(value_of hold.txt band)" "$(value_of hold.txt fine)" 16 > noise_output.txt ||
+noise_runs "$(value_of hold_n16.txt band)" "$(value_of hold_n16.txt fine)" 16 > noise_output.txt ||
     { echo "model: the noise runs failed" >&2; exit 1; }
 [ -s noise.txt ] || { echo "model: the noise runs left no noise.txt" >&2; exit 1; }
 
@@ -116,21 +145,36 @@ echo "reference_jitter_ps 0.2" >> noise.txt
 runs="dco_coarse, dco_codes, dco_warm, dco_cold, divider, detector, wake, isf, noise"
 "$modelfit" write --corner "$corner" --temp "$temp" --vdd "$vdd" --ref-ghz "$ref_ghz" \
     --coarse points_coarse.txt --codes points_codes.txt --warm points_warm.txt --cold points_cold.txt \
-    --latency latency.txt --detector detector.txt --wake-early wake_early.txt --wake-late wake_late.txt \
+    --latency latency.txt --detector detector.txt "${wake_files[@]}" \
     --noise noise.txt --source "model bench at $corner, runs $runs" --out model_params.txt > fit.txt
 progress "parameter file written: $dir/model_params.txt"
 
-# the model
+# the model, whose CPU seconds the shell counts, since it is no ngspice run
 [ -x "$model" ] || { echo "model: $model is missing; run make first" >&2; exit 1; }
 mkdir -p model_tables
+cpu_mark times_model_start.txt
 "$model" all --params model_params.txt --out model_tables > model_figures.txt ||
     { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
+cpu_mark times_model_end.txt
+model_cpu=$(cpu_since times_model_start.txt times_model_end.txt)
+echo "model $model_cpu" >> cpu_seconds.txt
+progress "model runs: $(tail -n 1 cpu_seconds.txt)"
 
 echo "# transistor figures from the model bench's runs at $corner; model figures from build/model/sistel_model" >&2
 cat model_figures.txt
 cat fit.txt
 cat noise_output.txt
-sed "s/^/wake_early_/" wake_early.txt
-sed "s/^/wake_late_/" wake_late.txt
+for ratio in $wake_ratios; do
+    for side in early late; do
+        sed "s/^/wake_n${ratio}_${side}_/" "wake_n${ratio}_$side.txt"
+    done
+done
+
+# Whatever the shell's children spent beyond the ngspice runs' analysis and the model (device setup,
+# reading tables, fitting) is listed as other, so that the total is the bench's own.
+cpu_mark times_end.txt
+whole_cpu=$(cpu_since "" times_end.txt)
+other_cpu=$(awk -v whole="$whole_cpu" '{listed += $2} END {printf "%.2f", whole - listed}' cpu_seconds.txt)
+echo "other $other_cpu" >> cpu_seconds.txt
 "$modelfit" cpu cpu_seconds.txt
 progress "done"

@@ -1,10 +1,11 @@
-SISTEL core waking from standby with held codes: the first comparisons at N = 16
+SISTEL core waking from standby with held codes: the first comparisons at one ratio
 .param tref=4n
 .include header.spice
 .include cells.spice
 .include levels.spice
 .include temp.spice
 .include codes.spice
+.include divider.spice
 .include run.spice
 
 Vdd VDD 0 {vdd}
@@ -21,15 +22,6 @@ Vdco_en DCO_EN 0 pwl(0 0 {t_wake} 0 {t_wake + 10p} {vdd})
 Vbuf_en BUF_EN 0 pwl(0 0 {t_wake} 0 {t_wake + 10p} {vdd})
 Vdiv_rst DIV_RST 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 10p} 0)
 Vpfd_rst PFD_RST 0 pwl(0 {vdd} {t_detect} {vdd} {t_detect + 10p} 0)
-
-* N = 16 with the wake preset at its reset value 10
-Vdiv_m DIV_M 0 {vdd}
-Vdiv_s0 DIV_S0 0 0
-Vdiv_s1 DIV_S1 0 0
-Vdiv_p0 DIV_P0 0 0
-Vdiv_p1 DIV_P1 0 {vdd}
-Vdiv_p2 DIV_P2 0 0
-Vdiv_p3 DIV_P3 0 {vdd}
 
 Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST BAND0 BAND1 BAND2 BAND3
 + BAND4 BAND5 FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12

@@ -119,7 +119,7 @@ ngspice_run() {
     ngspice -b "$deck" > "$log" 2>&1 || { echo "phases: ngspice failed on $deck, see $log" >&2; tail -n 20 "$log" >&2; return 1; }
     if grep -q -i -E "^(error|.*fatal)|timestep too small|aborted" "$log"; then
         echo "phases: ngspice reported an error on $deck, see $log" >&2
-        grep -i -E "error|fatal|timestep|aborted" "$log" | head -n 5 >&2
+        grep -m 5 -i -E "error|fatal|timestep|aborted" "$log" >&2
         return 1
     fi
     grep -q "^end of run" "$log" || { echo "phases: $log stops before the end of the run" >&2; return 1; }

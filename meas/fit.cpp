@@ -536,10 +536,35 @@ DetectorFigures detector_figures(std::vector<Decision> decisions)
     return figures;
 }
 
+int wake_preset(int ratio)
+{
+    if (ratio < 12 || ratio > 18)
+        throw MeasureError("the ratio must lie within 12 to 18, not " + std::to_string(ratio));
+    return ratio - 6;
+}
+
+std::string divider_sources(int ratio)
+{
+    int preset = wake_preset(ratio);
+    int m = ratio >= 16 ? 4 : 3;
+    int s = ratio - 4 * m;
+    auto level = [](bool high) { return high ? "{vdd}" : "0"; };
+    std::ostringstream out;
+    out << "* N = " << ratio << " (M = " << m << ", S = " << s << "), wake preset " << preset << "\n";
+    out << "Vdiv_m DIV_M 0 " << level(m == 4) << "\n";
+    for (int k = 0; k < 2; ++k)
+        out << "Vdiv_s" << k << " DIV_S" << k << " 0 " << level(band_bit(s, k)) << "\n";
+    for (int k = 0; k < 4; ++k)
+        out << "Vdiv_p" << k << " DIV_P" << k << " 0 " << level(band_bit(preset, k)) << "\n";
+    return out.str();
+}
+
 std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, const std::string& fb,
                                   const std::string& late, const std::string& reset, double vdd,
                                   double sample_after, int count)
 {
+    if (count < 1)
+        throw MeasureError("a wake run needs at least one comparison");
     const auto& time = wave.columns[0];
     auto falls = crossings(time, wave.column(reset), vdd / 2, false);
     if (falls.size() != 1)
@@ -550,13 +575,11 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
     const auto& value = wave.column(late);
 
     std::vector<Comparison> comparisons;
-    double period = 0.0;
-    for (size_t i = 1; i < ref_edges.size(); ++i) {
-        if (ref_edges[i - 1] > release && period == 0.0)
-            period = ref_edges[i] - ref_edges[i - 1];
-    }
+    if (ref_edges.size() < 2)
+        throw MeasureError("fewer than two REF edges");
+    double period = ref_edges[1] - ref_edges[0];
     if (!(period > 0))
-        throw MeasureError("fewer than two REF edges after PFD_RST falls");
+        throw MeasureError("the REF period is not positive");
     for (double edge : ref_edges) {
         if (edge < release)
             continue;
@@ -571,6 +594,9 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
                                        std::to_string(edge * 1e9) + " ns");
                 match = &f;
             }
+        if (!match && time.back() < edge + 0.5 * period)
+            throw MeasureError("no FB edge after the REF edge at " + std::to_string(edge * 1e9) +
+                               " ns before the run ends at " + std::to_string(time.back() * 1e9) + " ns");
         if (!match)
             throw MeasureError("no FB edge within half a period of the REF edge at " + std::to_string(edge * 1e9) + " ns");
         double sample = std::max(edge, *match) + sample_after;
@@ -582,6 +608,41 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
     if (static_cast<int>(comparisons.size()) < count)
         throw MeasureError("only " + std::to_string(comparisons.size()) + " comparisons of " + std::to_string(count));
     return comparisons;
+}
+
+std::vector<WakeError> wake_errors(const std::vector<WakeRun>& runs, const std::vector<int>& ratios,
+                                   double temperature_c, double ref_period_ps)
+{
+    std::vector<WakeError> errors;
+    for (int ratio : ratios) {
+        WakeError error;
+        error.ratio = ratio;
+        int early = 0, late = 0;
+        for (const WakeRun& run : runs) {
+            if (run.ratio != ratio)
+                continue;
+            std::string where = "the wake run at N = " + std::to_string(ratio);
+            if (!std::isfinite(run.first_error_ps) || std::fabs(run.first_error_ps) >= 0.5 * ref_period_ps)
+                throw MeasureError(where + " has no first error within half a reference period");
+            if (run.temperature_c < temperature_c) {
+                error.early_ps = run.first_error_ps;
+                ++early;
+            } else if (run.temperature_c > temperature_c) {
+                error.late_ps = run.first_error_ps;
+                ++late;
+            } else {
+                throw MeasureError(where + " ran at the corner's own temperature");
+            }
+        }
+        if (early != 1 || late != 1)
+            throw MeasureError("N = " + std::to_string(ratio) + " needs one wake run colder and one hotter than the corner, not " +
+                               std::to_string(early) + " and " + std::to_string(late));
+        errors.push_back(error);
+    }
+    for (const WakeRun& run : runs)
+        if (std::find(ratios.begin(), ratios.end(), run.ratio) == ratios.end())
+            throw MeasureError("a wake run at N = " + std::to_string(run.ratio) + ", which is not one of the bench's ratios");
+    return errors;
 }
 
 namespace {

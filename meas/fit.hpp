@@ -135,7 +135,15 @@ struct DetectorFigures {
 
 DetectorFigures detector_figures(std::vector<Decision> decisions);
 
-// Wake run: comparisons after PFD_RST falls, each REF edge paired with the FB edge within half a period
+// Divider pins at a ratio N = 4M + S: M = 4 with DIV_M high and 3 with it low, S on DIV_S1:0, and the
+// wake preset on DIV_P3:0 from the design's table. The first FB edge after a wake follows about P + 6
+// DCO periods, so the table holds P = N - 6; the logic decodes the same table from the ratio.
+int wake_preset(int ratio);
+std::string divider_sources(int ratio);
+
+// Wake run: comparisons after PFD_RST falls, each REF edge paired with the FB edge within half a
+// reference period (that of the first two REF edges). The run must reach each comparison's FB edge
+// and LATE's sample, which follows the later edge by sample_after.
 struct Comparison {
     double ref_time = 0.0;
     double error_ps = 0.0;
@@ -153,6 +161,18 @@ struct WakeError {
     double early_ps = 0.0;
     double late_ps = 0.0;
 };
+
+// One wake run's first error, at the temperature that the ring ran at
+struct WakeRun {
+    int ratio = 0;
+    double temperature_c = 0.0;
+    double first_error_ps = 0.0;
+};
+
+// One error pair a ratio, in the order of `ratios`: the run colder than the corner is the early one and
+// the hotter the late one. Every ratio needs exactly one of each, and no run may be of another ratio.
+std::vector<WakeError> wake_errors(const std::vector<WakeRun>& runs, const std::vector<int>& ratios,
+                                   double temperature_c, double ref_period_ps);
 
 struct Params {
     std::string corner;

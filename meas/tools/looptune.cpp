@@ -1,4 +1,5 @@
 // looptune: frequencies of the loop bench's tuning runs, and the band and fine code for a target
+#include "../fit.hpp"
 #include "../table.hpp"
 #include "../tune.hpp"
 
@@ -13,7 +14,7 @@ int usage()
                  "       looptune band POINTS --target GHZ --highest BAND --mid CODE\n"
                  "       looptune fine POINTS --target GHZ\n"
                  "       looptune dco POINTS --prop CODE --temperature C\n"
-                 "       looptune latency TABLE --vdd V --clock NAME --fb NAME\n";
+                 "       looptune latency TABLE --vdd V --clock NAME --fb NAME [--ckd4 NAME --from T]\n";
     return 2;
 }
 
@@ -27,7 +28,8 @@ int main(int argc, char** argv)
     std::vector<std::string> files;
     double vdd = 0, target = 0, mid = 32, temperature = -1000;
     int highest = 63, prop = -1;
-    std::string out = "ph0", clock, fb;
+    std::string out = "ph0", clock, fb, ckd4;
+    double from = -1;
 
     try {
         for (int i = 2; i < argc; ++i) {
@@ -55,6 +57,10 @@ int main(int argc, char** argv)
                 clock = value();
             else if (arg == "--fb")
                 fb = value();
+            else if (arg == "--ckd4")
+                ckd4 = value();
+            else if (arg == "--from")
+                from = meas::parse_number(value(), arg);
             else if (arg.rfind("--", 0) == 0)
                 return usage();
             else
@@ -93,6 +99,14 @@ int main(int argc, char** argv)
             auto clock_edges = meas::rising_edges(table.columns[0], table.column(clock), vdd / 2);
             auto fb_edges = meas::rising_edges(table.columns[0], table.column(fb), vdd / 2);
             std::printf("divider_latency_ps = %.3f\n", meas::retiming_latency(clock_edges, fb_edges) * 1e12);
+
+            // CKD4 from its DCO edge, over every CKD4 edge from `from` to the end of the run
+            if (!ckd4.empty()) {
+                if (!(from >= table.columns[0].front()))
+                    throw meas::MeasureError("the CKD4 latency needs the time from which the divider runs (--from)");
+                auto latency = meas::read_latency(table, clock, fb, ckd4, vdd, from, table.columns[0].back());
+                std::printf("ckd4_latency_ps = %.3f\nckd4_edges = %d\n", latency.ckd4_ps, latency.ckd4_edges);
+            }
         } else {
             return usage();
         }

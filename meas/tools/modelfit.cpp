@@ -19,6 +19,7 @@ int usage()
 {
     std::cerr << "usage: modelfit pin TABLE --vdd V\n"
                  "       modelfit hold BAND FINE PROP\n"
+                 "       modelfit divider N\n"
                  "       modelfit lock POINTS --count N\n"
                  "       modelfit cpu CPU_SECONDS\n"
                  "       modelfit plan coarse --out NAME\n"
@@ -26,9 +27,9 @@ int usage()
                  "       modelfit read SCHEDULE WAVE --vdd V --temp C\n"
                  "       modelfit latency WAVE SCHEDULE --vdd V\n"
                  "       modelfit detector TABLE... --vdd V\n"
-                 "       modelfit wake TABLE --vdd V --count K\n"
+                 "       modelfit wake TABLE --vdd V --count K --ratio N --temp C\n"
                  "       modelfit write --corner C --temp C --vdd V --ref-ghz F --coarse P --codes P --warm P\n"
-                 "                      --cold P --latency F --detector F --wake-early F --wake-late F\n"
+                 "                      --cold P --latency F --detector F --wake F (a run, six in all)\n"
                  "                      [--noise F] --source TEXT --out FILE\n";
     return 2;
 }
@@ -314,33 +315,35 @@ int detector(const std::vector<std::string>& files, double vdd)
     return 0;
 }
 
-int wake(const std::string& file, double vdd, int count)
+// LATE is sampled 200 ps after the later edge. The arbiter's slowest decision from idle took 106 ps
+// (ss), and a wake leaves errors of tens of ps or more, far from the offset.
+int wake(const std::string& file, double vdd, int count, int ratio, double temperature)
 {
+    int preset = wake_preset(ratio);
     auto table = read_table(file);
-    auto comparisons = read_wake(table, "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 1e-9, count);
+    auto comparisons = read_wake(table, "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 0.2e-9, count);
+    std::printf("ratio = %d\npreset = %d\ntemperature_c = %g\ncomparisons = %d\n", ratio, preset, temperature, count);
     std::printf("first_error_ps = %.2f\n", comparisons.front().error_ps);
 
     // where the first FB edge falls after the wake edge, whether or not the detector sees it
     auto ref = rising_edges(table.columns[0], table.column("v(ref)"), vdd / 2);
     auto fb = rising_edges(table.columns[0], table.column("v(xcore.fb)"), vdd / 2);
-    if (ref.empty() || fb.empty())
+    if (ref.size() < 2 || fb.empty())
         throw MeasureError(file + ": no REF or FB edge");
     std::printf("first_fb_after_wake_ps = %.2f\n", (fb.front() - ref.front()) * 1e12);
 
-    // the wake preset that would bring the first FB edge nearest the first compared REF edge, from the
-    // ring's period over the compared FB edges (N = 16); an estimate, not a run
-    if (ref.size() < 2 || fb.size() < 3)
-        throw MeasureError(file + ": too few edges for the ring's period");
-    double period = (fb.back() - fb[1]) / (16.0 * (fb.size() - 2));
-    double gap = ref[1] - fb.front();
-    std::printf("preset_for_zero = %ld\n", std::lround(gap / period));
+    // the preset that would have brought the first FB edge nearest REF, at the DCO period of a locked
+    // ring; an estimate, not a run
+    double dco_period_ps = (ref[1] - ref[0]) * 1e12 / ratio;
+    std::printf("preset_for_zero = %ld\n", preset - std::lround(comparisons.front().error_ps / dco_period_ps));
     for (size_t i = 0; i < comparisons.size(); ++i)
         std::printf("error_ps_%zu = %.2f\nlate_%zu = %d\n", i + 1, comparisons[i].error_ps, i + 1, comparisons[i].late);
     return 0;
 }
 
 struct WriteOptions {
-    std::string corner, coarse, codes, warm, cold, latency, detector, wake_early, wake_late, noise, source, out;
+    std::string corner, coarse, codes, warm, cold, latency, detector, noise, source, out;
+    std::vector<std::string> wakes;
     double temperature = NAN, vdd = 0, ref_ghz = 0;
 };
 
@@ -417,8 +420,24 @@ int write(const WriteOptions& options)
     params.detector_offset_ps = figure(detector, "detector_offset_ps", options.detector);
     params.detector_window_ps = figure(detector, "detector_window_ps", options.detector);
     params.detector_delay_ps = figure(detector, "detector_delay_ps", options.detector);
-    params.wakes.push_back({16, figure(read_figures(options.wake_early), "first_error_ps", options.wake_early),
-                            figure(read_figures(options.wake_late), "first_error_ps", options.wake_late)});
+    std::vector<WakeRun> wake_runs;
+    for (const auto& file : options.wakes) {
+        auto wake = read_figures(file);
+        WakeRun run;
+        double ratio = figure(wake, "ratio", file);
+        if (ratio != std::floor(ratio))
+            throw MeasureError(file + ": the ratio is not whole");
+        run.ratio = static_cast<int>(ratio);
+        if (figure(wake, "preset", file) != wake_preset(run.ratio))
+            throw MeasureError(file + ": the run's preset is not the table's");
+        if (!(figure(wake, "comparisons", file) >= 1))
+            throw MeasureError(file + " holds no comparison");
+        run.temperature_c = figure(wake, "temperature_c", file);
+        run.first_error_ps = figure(wake, "first_error_ps", file);
+        wake_runs.push_back(run);
+    }
+    params.wakes = wake_errors(wake_runs, {std::begin(ratios), std::end(ratios)}, options.temperature,
+                               params.ref_period_ps);
     if (!options.noise.empty())
         params.noise_lines = parse_noise_lines(read_text(options.noise));
     params.source = options.source;
@@ -454,7 +473,7 @@ int main(int argc, char** argv)
     std::string verb = argv[1];
     std::vector<std::string> files;
     double vdd = 0, temperature = NAN, ref_ghz = 0.25;
-    int count = 3;
+    int count = 3, ratio = 0;
     std::string out, drift;
     WriteOptions options;
 
@@ -467,6 +486,12 @@ int main(int argc, char** argv)
                 return argv[++i];
             };
             auto number = [&]() { return parse_number(value(), arg); };
+            auto whole = [&]() {
+                double n = number();
+                if (n != std::floor(n) || std::fabs(n) > 1e6)
+                    throw MeasureError(arg + " needs a whole number");
+                return static_cast<int>(n);
+            };
             if (arg == "--vdd")
                 vdd = options.vdd = number();
             else if (arg == "--temp")
@@ -474,7 +499,7 @@ int main(int argc, char** argv)
             else if (arg == "--ref-ghz")
                 ref_ghz = options.ref_ghz = number();
             else if (arg == "--count")
-                count = static_cast<int>(number());
+                count = whole();
             else if (arg == "--out")
                 out = options.out = value();
             else if (arg == "--drift")
@@ -493,10 +518,10 @@ int main(int argc, char** argv)
                 options.latency = value();
             else if (arg == "--detector")
                 options.detector = value();
-            else if (arg == "--wake-early")
-                options.wake_early = value();
-            else if (arg == "--wake-late")
-                options.wake_late = value();
+            else if (arg == "--wake")
+                options.wakes.push_back(value());
+            else if (arg == "--ratio")
+                ratio = whole();
             else if (arg == "--noise")
                 options.noise = value();
             else if (arg == "--source")
@@ -519,8 +544,16 @@ int main(int argc, char** argv)
             return latency(files[0], files[1], vdd);
         if (verb == "detector" && !files.empty() && vdd > 0)
             return detector(files, vdd);
-        if (verb == "wake" && files.size() == 1 && vdd > 0 && count > 0)
-            return wake(files[0], vdd, count);
+        if (verb == "wake" && files.size() == 1 && vdd > 0 && count > 0 && ratio > 0 && !std::isnan(temperature))
+            return wake(files[0], vdd, count, ratio, temperature);
+        if (verb == "divider" && files.size() == 1) {
+            double n = parse_number(files[0], "ratio");
+            if (n != std::floor(n))
+                throw MeasureError("the ratio must be whole");
+            std::string sources = divider_sources(static_cast<int>(n));
+            std::cout << "* generated by build/meas/modelfit\n" << sources;
+            return 0;
+        }
         if (verb == "hold" && files.size() == 3) {
             PlanCode code{"hold", static_cast<int>(parse_number(files[0], "band")),
                           static_cast<int>(parse_number(files[1], "fine")), static_cast<int>(parse_number(files[2], "prop")), 0};
@@ -528,11 +561,12 @@ int main(int argc, char** argv)
             return 0;
         }
         if (verb == "cpu" && files.size() == 1) {
-            // "run seconds" a line
+            // "run seconds" a line; a part is the run's name up to its first '_', '/' or '.'
             std::istringstream lines(read_text(files[0]));
             std::string line;
             double seconds = 0;
             int runs = 0;
+            std::vector<std::pair<std::string, double>> parts;
             while (std::getline(lines, line)) {
                 std::istringstream words(line);
                 std::string run, value, extra;
@@ -540,12 +574,21 @@ int main(int argc, char** argv)
                     continue;
                 if (!(words >> value) || (words >> extra))
                     throw MeasureError(files[0] + ": '" + line + "' is not 'run seconds'");
-                seconds += parse_number(value, files[0]);
+                double run_seconds = parse_number(value, files[0]);
+                seconds += run_seconds;
                 ++runs;
+                std::string part = run.substr(0, run.find_first_of("_/."));
+                auto it = std::find_if(parts.begin(), parts.end(), [&](const auto& p) { return p.first == part; });
+                if (it == parts.end())
+                    parts.push_back({part, run_seconds});
+                else
+                    it->second += run_seconds;
             }
             if (runs == 0)
                 throw MeasureError(files[0] + " lists no runs");
             std::printf("cpu_minutes = %.1f\n", seconds / 60);
+            for (const auto& [part, part_seconds] : parts)
+                std::printf("cpu_minutes_%s = %.2f\n", part.c_str(), part_seconds / 60);
             return 0;
         }
         if (verb == "lock" && files.size() == 1 && count > 0) {

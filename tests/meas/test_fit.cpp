@@ -370,6 +370,99 @@ void test_wake()
                  "wake: a missing FB edge fails");
 }
 
+// A short wake run as the bench makes it: REF at 1 and 5 ns, PFD_RST falling at 3.03 ns, the first FB
+// edge at fb_ps from the second REF edge, and the run ending at stop
+Table short_wake(double stop, bool with_fb, double fb_ps = -100)
+{
+    auto ref = [](double t) { return ramp(t, 1e-9, true) - ramp(t, 3e-9, true) + ramp(t, 5e-9, true) - ramp(t, 7e-9, true); };
+    double fb_edge = 5e-9 + fb_ps * 1e-12;
+    auto fb = [with_fb, fb_edge](double t) { return with_fb ? ramp(t, fb_edge, true) - ramp(t, fb_edge + 1e-9, true) : 0.0; };
+    auto late = [](double t) { return ramp(t, 3.2e-9, true) - ramp(t, 5.05e-9, true); };
+    auto reset = [](double t) { return ramp(t, 3.03e-9, false); };
+    return table_of({"time", "ref", "fb", "late", "rst"}, stop, 1e-12, {ref, fb, late, reset});
+}
+
+void test_short_wake()
+{
+    auto comparisons = read_wake(short_wake(5.6e-9, true), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1);
+    expect(comparisons.size() == 1, "short wake: one comparison");
+    expect_near(comparisons[0].error_ps, -100.0, 0.05, "short wake: the first FB 100 ps early");
+    expect(comparisons[0].late == 0, "short wake: LATE low 200 ps after REF");
+    expect_near(comparisons[0].ref_time, 5e-9, 1e-13, "short wake: the comparison is the first REF edge after the release");
+    comparisons = read_wake(short_wake(5.6e-9, true, 300), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1);
+    expect_near(comparisons[0].error_ps, 300.0, 0.05, "short wake: FB 300 ps late");
+
+    // cut before a late FB edge, and between the FB edge and LATE's sample
+    expect_throw([] { read_wake(short_wake(5.2e-9, true, 300), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "before the run ends", "short wake: a run cut before FB fails");
+    expect_throw([] { read_wake(short_wake(5.4e-9, true, 300), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "before comparison 1 is sampled", "short wake: a run cut before LATE's sample fails");
+    expect_throw([] { read_wake(short_wake(8e-9, false), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "no FB edge within half a period", "short wake: no FB crossing fails");
+    expect_throw([] { read_wake(short_wake(5.6e-9, true), "ref", "fb", "late", "rst", vdd, 0.2e-9, 0); },
+                 "at least one comparison", "short wake: no comparison asked for fails");
+}
+
+void test_divider_pins()
+{
+    expect(wake_preset(12) == 6 && wake_preset(16) == 10 && wake_preset(18) == 12, "divider: presets 6, 10 and 12");
+    auto has = [](int ratio, const std::string& line) {
+        return divider_sources(ratio).find(line + "\n") != std::string::npos;
+    };
+    expect(has(12, "Vdiv_m DIV_M 0 0") && has(12, "Vdiv_s0 DIV_S0 0 0") && has(12, "Vdiv_s1 DIV_S1 0 0"),
+           "divider: N = 12 is M = 3, S = 0");
+    expect(has(12, "Vdiv_p0 DIV_P0 0 0") && has(12, "Vdiv_p1 DIV_P1 0 {vdd}") && has(12, "Vdiv_p2 DIV_P2 0 {vdd}") &&
+               has(12, "Vdiv_p3 DIV_P3 0 0"),
+           "divider: preset 6 at N = 12");
+    expect(has(16, "Vdiv_m DIV_M 0 {vdd}") && has(16, "Vdiv_p1 DIV_P1 0 {vdd}") && has(16, "Vdiv_p3 DIV_P3 0 {vdd}") &&
+               has(16, "Vdiv_p2 DIV_P2 0 0"),
+           "divider: N = 16 is M = 4 with preset 10");
+    expect(has(18, "Vdiv_s0 DIV_S0 0 0") && has(18, "Vdiv_s1 DIV_S1 0 {vdd}") && has(18, "Vdiv_p2 DIV_P2 0 {vdd}") &&
+               has(18, "Vdiv_p3 DIV_P3 0 {vdd}") && has(18, "Vdiv_p1 DIV_P1 0 0"),
+           "divider: N = 18 is M = 4, S = 2 with preset 12");
+    expect(has(13, "Vdiv_s0 DIV_S0 0 {vdd}") && has(17, "Vdiv_s0 DIV_S0 0 {vdd}"), "divider: odd ratios set S0");
+    expect_throw([] { divider_sources(11); }, "within 12 to 18", "divider: N = 11 fails");
+    expect_throw([] { divider_sources(19); }, "within 12 to 18", "divider: N = 19 fails");
+}
+
+void test_wake_errors()
+{
+    const std::vector<int> ratios = {12, 16, 18};
+    std::vector<WakeRun> runs = {{18, 35, -20}, {12, 15, -100}, {16, 15, -47}, {18, 15, -60}, {16, 35, 39}, {12, 35, -40}};
+    auto errors = wake_errors(runs, ratios, 25, 4000);
+    expect(errors.size() == 3 && errors[0].ratio == 12 && errors[1].ratio == 16 && errors[2].ratio == 18,
+           "wake errors: one pair a ratio, in the ratios' order");
+    expect_near(errors[0].early_ps, -100, 1e-12, "wake errors: N = 12 early from the cold run");
+    expect_near(errors[0].late_ps, -40, 1e-12, "wake errors: N = 12 late from the warm run");
+    expect_near(errors[2].early_ps, -60, 1e-12, "wake errors: N = 18 early, listed after its late run");
+    expect_near(errors[2].late_ps, -20, 1e-12, "wake errors: N = 18 late");
+
+    auto without = [&](size_t k) {
+        auto fewer = runs;
+        fewer.erase(fewer.begin() + k);
+        return fewer;
+    };
+    expect_throw([&] { wake_errors(without(3), ratios, 25, 4000); }, "N = 18 needs one wake run colder",
+                 "wake errors: a missing run fails");
+    auto twice = runs;
+    twice[0].temperature_c = 15;
+    expect_throw([&] { wake_errors(twice, ratios, 25, 4000); }, "not 2 and 0", "wake errors: two cold runs fail");
+    auto corner = runs;
+    corner[1].temperature_c = 25;
+    expect_throw([&] { wake_errors(corner, ratios, 25, 4000); }, "corner's own temperature",
+                 "wake errors: a run at the corner's temperature fails");
+    auto stranger = runs;
+    stranger.push_back({14, 15, -10});
+    expect_throw([&] { wake_errors(stranger, ratios, 25, 4000); }, "N = 14", "wake errors: a run of another ratio fails");
+    auto lost = runs;
+    lost[2].first_error_ps = NAN;
+    expect_throw([&] { wake_errors(lost, ratios, 25, 4000); }, "half a reference period",
+                 "wake errors: a run without its error fails");
+    lost[2].first_error_ps = 2100;
+    expect_throw([&] { wake_errors(lost, ratios, 25, 4000); }, "half a reference period",
+                 "wake errors: an error beyond half a period fails");
+}
+
 // files
 
 void test_params()
@@ -425,6 +518,41 @@ void test_command(const std::string& folder)
         expect(std::system(damaged.c_str()) != 0, std::string("command: a damaged points file fails: ") + text);
     }
     std::remove(path.c_str());
+
+    // wake runs as wrdata writes them: a whole one, one with no FB crossing and one cut short
+    auto write_wave = [&](const Table& table) {
+        FILE* file = std::fopen(path.c_str(), "w");
+        std::fputs("time v(ref) v(xcore.fb) v(late) v(pfd_rst)\n", file);
+        for (size_t i = 0; i < table.columns[0].size(); i += 5) {
+            for (const auto& column : table.columns)
+                std::fprintf(file, " %.9e", column[i]);
+            std::fputs("\n", file);
+        }
+        std::fclose(file);
+    };
+    auto output = [](const std::string& command) {
+        std::string text;
+        FILE* pipe = popen(command.c_str(), "r");
+        char buffer[256];
+        while (pipe && std::fgets(buffer, sizeof buffer, pipe))
+            text += buffer;
+        int status = pipe ? pclose(pipe) : -1;
+        return status == 0 ? text : std::string("failed");
+    };
+    std::string wake = binary + " wake " + path + " --vdd 0.7 --count 1 --ratio 16 --temp 15 2>/dev/null";
+    write_wave(short_wake(5.6e-9, true));
+    auto text = output(wake);
+    for (const char* line : {"ratio = 16\n", "preset = 10\n", "temperature_c = 15\n", "first_error_ps = -100.00\n",
+                             "preset_for_zero = 10\n"})
+        expect(text.find(line) != std::string::npos, std::string("command: a wake run prints ") + line);
+    expect(output(binary + " wake " + path + " --vdd 0.7 --count 1 --temp 15 2>/dev/null") == "failed",
+           "command: a wake run without its ratio fails");
+    write_wave(short_wake(5.6e-9, false));
+    expect(output(wake) == "failed", "command: a wake run with no FB crossing fails");
+    write_wave(short_wake(5.6e-9, true, 500));
+    expect(output(wake) == "failed", "command: a wake run cut short fails");
+    std::remove(path.c_str());
+    expect(output(binary + " divider 19 2>/dev/null") == "failed", "command: a divider beyond 18 fails");
 }
 
 }  // namespace
@@ -440,6 +568,9 @@ int main(int argc, char** argv)
     test_decision();
     test_detector_figures();
     test_wake();
+    test_short_wake();
+    test_divider_pins();
+    test_wake_errors();
     test_params();
     if (argc > 1)
         test_command(argv[1]);

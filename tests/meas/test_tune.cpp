@@ -2,6 +2,7 @@
 #include "expect.hpp"
 #include "../../meas/tune.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -157,6 +158,42 @@ void test_command(const std::string& folder)
     expect(std::system(missing.c_str()) != 0, "the command fails on a missing file");
     std::string usage = binary + " sideways 2>/dev/null";
     expect(std::system(usage.c_str()) != 0, "the command fails on an unknown verb");
+
+    // A probe: the DCO clock rising every 250 ps from 100 ps, CKD4 40 ps after every fourth from 1.1 ns
+    // and FB 20 ps after the one at 3.1 ns, each edge a 10 ps ramp centred on its time
+    auto pulse = [](double t, double rise, double width) {
+        auto ramp = [t](double edge) { return std::min(1.0, std::max(0.0, (t - edge) / 10e-12 + 0.5)); };
+        return 0.7 * (ramp(rise) - ramp(rise + width));
+    };
+    std::string path = "/tmp/looptune_test_" + std::to_string(std::rand()) + ".txt";
+    FILE* file = std::fopen(path.c_str(), "w");
+    std::fputs("time ckdco fb ckd4\n", file);
+    for (int step = 0; step <= 5000; ++step) {
+        double t = step * 1e-12, clock = 0, ckd4 = 0;
+        for (int k = 0; k < 20; ++k)
+            clock += pulse(t, 100e-12 + k * 250e-12, 125e-12);
+        for (int k = 1; k < 5; ++k)
+            ckd4 += pulse(t, 140e-12 + k * 1000e-12, 500e-12);
+        std::fprintf(file, "%.6e %.6e %.6e %.6e\n", t, clock, pulse(t, 3120e-12, 500e-12), ckd4);
+    }
+    std::fclose(file);
+    auto output = [](const std::string& command) {
+        std::string text;
+        FILE* pipe = popen(command.c_str(), "r");
+        char buffer[256];
+        while (pipe && std::fgets(buffer, sizeof buffer, pipe))
+            text += buffer;
+        return (pipe ? pclose(pipe) : -1) == 0 ? text : std::string("failed");
+    };
+    std::string latency = binary + " latency " + path + " --vdd 0.7 --clock ckdco --fb fb";
+    auto text = output(latency + " --ckd4 ckd4 --from 0.5e-9 2>/dev/null");
+    for (const char* line : {"divider_latency_ps = 20.000\n", "ckd4_latency_ps = 40.000\n", "ckd4_edges = 4\n"})
+        expect(text.find(line) != std::string::npos, std::string("latency: the probe gives ") + line);
+    expect(output(latency + " 2>/dev/null").find("ckd4") == std::string::npos, "latency: CKD4 only where asked for");
+    expect(output(latency + " --ckd4 ckd4 2>/dev/null") == "failed", "latency: CKD4 without its start fails");
+    expect(output(latency + " --ckd4 ckd4 --from 3.5e-9 2>/dev/null") == "failed",
+           "latency: a window without the FB edge fails");
+    std::remove(path.c_str());
 }
 
 void test_retiming_latency()
