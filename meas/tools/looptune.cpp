@@ -100,11 +100,13 @@ int main(int argc, char** argv)
             auto fb_edges = meas::rising_edges(table.columns[0], table.column(fb), vdd / 2);
             std::printf("divider_latency_ps = %.3f\n", meas::retiming_latency(clock_edges, fb_edges) * 1e12);
 
-            // CKD4 from its DCO edge, over every CKD4 edge from `from` to the end of the run
+            // CKD4 from its DCO edge, over every CKD4 edge from `from` to the last DCO edge, after which
+            // an edge's period is unknown
             if (!ckd4.empty()) {
-                if (!(from >= table.columns[0].front()))
-                    throw meas::MeasureError("the CKD4 latency needs the time from which the divider runs (--from)");
-                auto latency = meas::read_latency(table, clock, fb, ckd4, vdd, from, table.columns[0].back());
+                if (!(from >= table.columns[0].front()) || clock_edges.empty() || !(from < clock_edges.back()))
+                    throw meas::MeasureError("the CKD4 latency needs the time from which the divider runs (--from), "
+                                             "before the last DCO edge");
+                auto latency = meas::read_latency(table, clock, fb, ckd4, vdd, from, clock_edges.back());
                 std::printf("ckd4_latency_ps = %.3f\nckd4_edges = %d\n", latency.ckd4_ps, latency.ckd4_edges);
             }
         } else {

@@ -160,7 +160,8 @@ void test_command(const std::string& folder)
     expect(std::system(usage.c_str()) != 0, "the command fails on an unknown verb");
 
     // A probe: the DCO clock rising every 250 ps from 100 ps, CKD4 40 ps after every fourth from 1.1 ns
-    // and FB 20 ps after the one at 3.1 ns, each edge a 10 ps ramp centred on its time
+    // and FB 20 ps after the one at 3.1 ns, each edge a 10 ps ramp centred on its time. The CKD4 edge at
+    // 5.14 ns follows the last clock edge and is left out.
     auto pulse = [](double t, double rise, double width) {
         auto ramp = [t](double edge) { return std::min(1.0, std::max(0.0, (t - edge) / 10e-12 + 0.5)); };
         return 0.7 * (ramp(rise) - ramp(rise + width));
@@ -168,11 +169,11 @@ void test_command(const std::string& folder)
     std::string path = "/tmp/looptune_test_" + std::to_string(std::rand()) + ".txt";
     FILE* file = std::fopen(path.c_str(), "w");
     std::fputs("time ckdco fb ckd4\n", file);
-    for (int step = 0; step <= 5000; ++step) {
+    for (int step = 0; step <= 5300; ++step) {
         double t = step * 1e-12, clock = 0, ckd4 = 0;
         for (int k = 0; k < 20; ++k)
             clock += pulse(t, 100e-12 + k * 250e-12, 125e-12);
-        for (int k = 1; k < 5; ++k)
+        for (int k = 1; k < 6; ++k)
             ckd4 += pulse(t, 140e-12 + k * 1000e-12, 500e-12);
         std::fprintf(file, "%.6e %.6e %.6e %.6e\n", t, clock, pulse(t, 3120e-12, 500e-12), ckd4);
     }
