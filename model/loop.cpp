@@ -176,6 +176,7 @@ void Loop::apply_controls(double t)
         if (!wake_error_set_)
             throw ModelError("loop: the ring wakes from standby, but no wake error was given");
         ++wakes_;
+        wake_cycle_ = reference_.rises();
         start_aligned(t, wake_error_ps_);
     } else if (enabled) {
         dco_.start(t, 0.0);

@@ -89,6 +89,8 @@ public:
     std::vector<EdgeSample>& edges() { return edges_; }
     long band_moves() const { return band_moves_; }
     long wakes() const { return wakes_; }
+    // the REF edge (a count of rises, as Comparison::cycle) on which the last wake released the ring
+    long wake_cycle() const { return wake_cycle_; }
 
 private:
     double next_event() const;
@@ -142,6 +144,7 @@ private:
     std::vector<EdgeSample> edges_;
     long band_moves_ = 0;
     long wakes_ = 0;
+    long wake_cycle_ = -1;
 };
 
 }  // namespace model

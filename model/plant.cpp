@@ -1,5 +1,9 @@
 #include "plant.hpp"
 
+#include "report.hpp"
+
+#include <algorithm>
+
 namespace model {
 
 Plant::Plant(const Params& params, const DcoTable& table, const Presets& presets, const LoopOptions& options)
@@ -33,6 +37,11 @@ LoopOptions noisy(int ratio, uint64_t seed)
 Plant::Plant(const Params& params, const DcoTable& table, int ratio, uint64_t seed)
     : Plant(params, table, from_reset(ratio), noisy(ratio, seed))
 {
+}
+
+Plant::~Plant()
+{
+    count_reference_cycles(loop.cycles());
 }
 
 void Plant::start_sequencer()
@@ -97,6 +106,96 @@ void Plant::require(bool condition, const std::string& what) const
 {
     if (!condition)
         throw ModelError(name_ + ": " + what + " did not happen");
+}
+
+void Plant::start_tracking(int beta, bool calibration, long settle_cycles)
+{
+    start_sequencer();
+    set_calibration(calibration);
+    write_beta(beta);
+    require(wait_lock(8000), "lock from reset");
+    loop.run_cycles(settle_cycles);
+    require(logic.lock() && logic.tracking(), "tracking in lock after settling");
+    if (!calibration)
+        require(logic.beta() == beta, format("beta held at %d (it is %d)", beta, logic.beta()));
+}
+
+// CONTROL[0] enables the calibration; its other bits are kept
+void Plant::set_calibration(bool on)
+{
+    int control = logic.read_register(register_control);
+    write_register(register_control, (control & ~1) | (on ? 1 : 0));
+}
+
+// BETA[3:0] is beta; the bits above (the bounds of the reworked calibration) are kept
+void Plant::write_beta(int beta)
+{
+    if (beta < 1 || beta > 15)
+        throw ModelError(format("beta %d is outside 1 to 15", beta));
+    int value = logic.read_register(register_beta);
+    write_register(register_beta, (value & ~0xF) | beta);
+}
+
+BetaBounds Plant::beta_bounds()
+{
+    int value = logic.read_register(register_beta);
+    int least = (value >> 4) & 0xF;
+    int greatest = (value >> 8) & 0xF;
+    if (least == 0 && greatest == 0)
+        return {beta_min_constant, beta_max_constant, false};
+    return {least, greatest, true};
+}
+
+BetaTrace Plant::run_tracing_beta(double until_ps)
+{
+    BetaTrace trace;
+    trace.sample(logic.beta());
+    const double chunk = 16 * loop.reference().period();
+    while (loop.now() < until_ps) {
+        loop.run_until(std::min(until_ps, loop.now() + chunk));
+        trace.sample(logic.beta());
+    }
+    return trace;
+}
+
+void BetaTrace::sample(int beta)
+{
+    if (path_.empty() || path_.back() != beta)
+        path_.push_back(beta);
+}
+
+int BetaTrace::least() const
+{
+    if (path_.empty())
+        throw ModelError("beta trace: no samples");
+    return *std::min_element(path_.begin(), path_.end());
+}
+
+int BetaTrace::greatest() const
+{
+    if (path_.empty())
+        throw ModelError("beta trace: no samples");
+    return *std::max_element(path_.begin(), path_.end());
+}
+
+std::string BetaTrace::path() const
+{
+    std::string text;
+    for (size_t i = 0; i < path_.size(); ++i) {
+        if (i >= 24 && i + 1 < path_.size()) {
+            text += format(" ... (%zu more) %d", path_.size() - i - 1, path_.back());
+            break;
+        }
+        text += (i ? " " : "") + std::to_string(path_[i]);
+    }
+    return text;
+}
+
+void BetaTrace::check(const std::string& record) const
+{
+    if (greatest() - least() > 1)
+        throw ModelError(format("%s: beta moved by more than one step through the record (betas %s, from %d to %d)",
+                                record.c_str(), path().c_str(), least(), greatest()));
 }
 
 }  // namespace model

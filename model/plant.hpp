@@ -7,14 +7,48 @@
 #include "params.hpp"
 
 #include <string>
+#include <vector>
 
 namespace model {
+
+// ---- The gain calibration's bounds: the one place to switch over ----
+// Today's logic has no BETA_MIN or BETA_MAX register and lets beta run from 1 to 15. The reworked
+// calibration holds them in BETA[7:4] and BETA[11:8], which read 0 today, so these constants stand in
+// until a logic with the registers is built (Plant::beta_bounds reads the registers first).
+constexpr int beta_min_constant = 1;
+constexpr int beta_max_constant = 8;
+
+struct BetaBounds {
+    int least;
+    int greatest;
+    bool from_registers;
+};
+
+// Beta through a record. A record in which beta moves by more than one step (its least and greatest
+// more than one apart) fails with an error that names the record and the betas in their order.
+class BetaTrace {
+public:
+    void sample(int beta);
+    bool empty() const { return path_.empty(); }
+    int least() const;
+    int greatest() const;
+    // the betas as they came, each once a run: "4 5 4"
+    std::string path() const;
+    void check(const std::string& record) const;
+
+private:
+    std::vector<int> path_;
+};
 
 class Plant {
 public:
     Plant(const Params& params, const DcoTable& table, const Presets& presets, const LoopOptions& options);
     // from reset at N with every noise on
     Plant(const Params& params, const DcoTable& table, int ratio = 16, uint64_t seed = 1);
+    // adds its reference cycles to the model's CPU count
+    ~Plant();
+    Plant(const Plant&) = delete;
+    Plant& operator=(const Plant&) = delete;
 
     // sequencer start: reset released on a REF edge, then the ratio written before the search
     void start_sequencer();
@@ -24,6 +58,17 @@ public:
     // sequencer start to lock, then a settling time in tracking
     void start_locked(long settle_cycles);
     bool wait_state(int state, long limit);
+
+    // Sequencer start with BETA written before the search (the gain calibration starts from it, or
+    // holds it when off), then lock and a settling time in tracking
+    void start_tracking(int beta, bool calibration, long settle_cycles);
+    // the gain calibration on or off, and BETA, through read-modify-write of their registers
+    void set_calibration(bool on);
+    void write_beta(int beta);
+    BetaBounds beta_bounds();
+
+    // runs to the given time, sampling beta every 16 reference cycles
+    BetaTrace run_tracing_beta(double until_ps);
 
     // standby through the logic's own handshake, and the wake with a given first phase error
     void enter_standby(long limit = 200);

@@ -8,9 +8,9 @@
 namespace model {
 
 // from reset through the band search to lock, at N = 16 with every noise on
-void run_cold(const Params& params, const DcoTable& table)
+void run_cold(const Params& params, const DcoTable& table, int seeds)
 {
-    constexpr int seeds = 3;
+    double start_cpu = cpu_seconds();
     double worst = 0.0;
     for (int seed = 1; seed <= seeds; ++seed) {
         Plant plant(params, table, 16, seed);
@@ -29,6 +29,7 @@ void run_cold(const Params& params, const DcoTable& table)
         worst = std::max(worst, lock_us);
     }
     figure("cold_lock_us", worst, 3);
+    note("cold: worst of seeds 1 to %d, %.1f CPU s", seeds, cpu_seconds() - start_cpu);
 }
 
 }  // namespace model

@@ -27,9 +27,9 @@ struct Hop {
     bool settled;
 };
 
-Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool calibrated)
+Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool calibrated, int seed)
 {
-    Plant plant(params, table);
+    Plant plant(params, table, 16, static_cast<uint64_t>(seed));
     const char* direction = heating ? "heating" : "cooling";
 
     // The word is brought near the end that the ramp drives it to by a frequency scale on the
@@ -116,29 +116,32 @@ Hop hop_case(const Params& params, const DcoTable& table, bool heating, bool cal
         largest = std::max(largest, std::abs(sum));
     }
 
-    note("hop %s, %s step: band %d to %d at %+.2f C, ring step %.3f fine LSB, register %d (%.3f LSB), "
+    note("hop %s, %s step, seed %d: band %d to %d at %+.2f C, ring step %.3f fine LSB, register %d (%.3f LSB), "
          "excursion %.1f ps, largest signed sum %d, settled %ld comparisons after the hop, lol %d, lock dropped %d",
-         direction, calibrated ? "calibrated" : "reset", band, next_band, temperature - params.temperature_c,
+         direction, calibrated ? "calibrated" : "reset", seed, band, next_band, temperature - params.temperature_c,
          ring_step, step_register, step_register / 256.0, excursion, largest, settled, lol, lock_dropped);
     return {excursion, largest, lol, settled >= 0};
 }
 
 }  // namespace
 
-void run_hop(const Params& params, const DcoTable& table)
+void run_hop(const Params& params, const DcoTable& table, int seeds)
 {
+    double start_cpu = cpu_seconds();
     note("hop: N = 16 locked in tracking, temperature ramped by %.0e C a reference cycle until the fine word "
          "reaches its end and the band hops; excursion and signed sum from the hop until %zu comparisons within "
-         "%.0f ps",
-         ramp_c_per_cycle, window, settled_bound_ps);
+         "%.0f ps; the worst of both ways and seeds 1 to %d",
+         ramp_c_per_cycle, window, settled_bound_ps, seeds);
     for (bool calibrated : {true, false}) {
         Hop worst{0.0, 0, false, true};
-        for (bool heating : {true, false}) {
-            Hop hop = hop_case(params, table, heating, calibrated);
-            worst.excursion_ps = std::max(worst.excursion_ps, hop.excursion_ps);
-            worst.signed_sum = std::max(worst.signed_sum, hop.signed_sum);
-            worst.lol = worst.lol || hop.lol;
-            worst.settled = worst.settled && hop.settled;
+        for (int seed = 1; seed <= seeds; ++seed) {
+            for (bool heating : {true, false}) {
+                Hop hop = hop_case(params, table, heating, calibrated, seed);
+                worst.excursion_ps = std::max(worst.excursion_ps, hop.excursion_ps);
+                worst.signed_sum = std::max(worst.signed_sum, hop.signed_sum);
+                worst.lol = worst.lol || hop.lol;
+                worst.settled = worst.settled && hop.settled;
+            }
         }
         std::string suffix = calibrated ? "" : "_reset_step";
         figure("hop_excursion" + suffix + "_ps", worst.excursion_ps, 2);
@@ -146,6 +149,7 @@ void run_hop(const Params& params, const DcoTable& table)
         figure("hop_lol" + suffix, worst.lol ? 1 : 0, 0);
         figure("hop_settled" + suffix, worst.settled ? 1 : 0, 0);
     }
+    note("hop: %.1f CPU s", cpu_seconds() - start_cpu);
 }
 
 }  // namespace model

@@ -20,14 +20,23 @@ constexpr double held_margin = 0.25;
 
 struct Relock {
     long cycles;
+    long first_comparison;
     double peak_ps;
 };
 
-Relock relock_case(const Params& params, const DcoTable& table, int ratio, bool heating, uint64_t seed,
+// The wake runs put the ring 10 C fast (early) and 10 C slow (late). For a smaller drift the first
+// error is taken on the line between them, drift in C, positive for heating.
+double wake_error_at(double early_ps, double late_ps, double drift_c)
+{
+    return 0.5 * (early_ps + late_ps) + 0.5 * (late_ps - early_ps) * drift_c / 10.0;
+}
+
+Relock relock_case(const Params& params, const DcoTable& table, int ratio, double drift_c, uint64_t seed,
                    double wake_error_ps)
 {
     Plant plant(params, table, ratio, seed);
-    const char* name = heating ? "heating" : "cooling";
+    bool heating = drift_c > 0.0;
+    std::string name = format("%s %g C", heating ? "heating" : "cooling", std::fabs(drift_c));
 
     plant.start_sequencer();
     plant.require(plant.wait_state(state_loop, 3000), "the band search");
@@ -56,9 +65,10 @@ Relock relock_case(const Params& params, const DcoTable& table, int ratio, bool 
     plant.require(plant.logic.band() == band && std::fabs(plant.logic.word() - word) < 0.05,
                   "standby without re-centring");
     plant.loop.run_cycles(100);
-    plant.loop.set_temperature(params.temperature_c + (heating ? 10.0 : -10.0));
+    plant.loop.set_temperature(params.temperature_c + drift_c);
 
     size_t first = plant.wake(wake_error_ps);
+    long release = plant.loop.wake_cycle();
     long settled = -1;
     std::vector<double> phases;
     while (settled < 0 && static_cast<long>(phases.size()) < relock_limit + static_cast<long>(relock_run)) {
@@ -71,42 +81,75 @@ Relock relock_case(const Params& params, const DcoTable& table, int ratio, bool 
     double peak = 0.0;
     for (double phase : phases)
         peak = std::max(peak, std::fabs(phase));
-    note("relock N=%d %s seed %llu: band %d, scale %.5f, held word %.3f (threshold %.2f), first phase %+.1f ps, "
-         "settled at comparison %ld, peak |phase| %.1f ps, lock %d",
-         ratio, name, static_cast<unsigned long long>(seed), band, scale, word, heating ? room : 64.0 - room,
-         phases.empty() ? 0.0 : phases[0], settled, peak, plant.logic.lock());
+    const std::vector<Comparison>& comparisons = plant.loop.comparisons();
+    plant.require(first < comparisons.size() && release >= 0, "a comparison after the wake");
+    long first_comparison = comparisons[first].cycle - release;
+    long cycles = settled < 0 ? -1 : comparisons[first + settled].cycle - release;
+    note("relock N=%d %s seed %llu: band %d, scale %.5f, held word %.3f (threshold %.2f), wake error %+.1f ps, "
+         "first comparison %ld cycles after the release at %+.1f ps, settled %ld cycles after the release "
+         "(comparison %ld), peak |phase| %.1f ps, lock %d",
+         ratio, name.c_str(), static_cast<unsigned long long>(seed), band, scale, word,
+         heating ? room : 64.0 - room, wake_error_ps, first_comparison, phases.empty() ? 0.0 : phases[0], cycles,
+         settled, peak, plant.logic.lock());
     if (settled < 0)
         throw ModelError(format("relock N=%d %s seed %llu: the phase error did not stay within %.0f ps for %zu "
                                 "comparisons within %ld",
-                                ratio, name, static_cast<unsigned long long>(seed), relock_bound_ps, relock_run,
-                                relock_limit));
-    return {settled, peak};
+                                ratio, name.c_str(), static_cast<unsigned long long>(seed), relock_bound_ps,
+                                relock_run, relock_limit));
+    return {cycles, first_comparison, peak};
 }
 
 }  // namespace
 
 void run_relock(const Params& params, const DcoTable& table, const RelockOptions& options)
 {
-    note("relock: from the worst held code that the standby rule allows, 10 C of drift in standby, "
-         "the wake error late after heating (ring slow) and early after cooling (ring fast), %d seeds",
-         options.seeds);
-    note("relock: cycles count comparisons from the first after the wake (comparison 0) to the first of %zu "
-         "within %.0f ps",
+    double start_cpu = cpu_seconds();
+    note("relock: from the worst held code that the standby rule allows, 10, 3 and 1 C of drift in standby, "
+         "N = 12, 16 and 18, seeds 1 to %d; the wake error %s, late after heating (ring slow) and early after "
+         "cooling (ring fast) at 10 C, and on the line between them for less drift",
+         options.seeds,
+         options.override_wake ? format("given (%+.1f ps early, %+.1f ps late) for every ratio", options.early_ps,
+                                        options.late_ps)
+                                     .c_str()
+                               : "of each ratio from the parameter file");
+    note("relock: cycles count reference cycles from the standby release (the REF edge on which DCO_EN and DIV_RST "
+         "release) to the comparison that starts the first %zu in a row within %.0f ps; the figure is the worst of "
+         "N and seeds",
          relock_run, relock_bound_ps);
-    long worst_heating = 0;
-    long worst_cooling = 0;
-    for (int ratio : {12, 16, 18}) {
-        for (int seed = 1; seed <= options.seeds; ++seed) {
+    for (double drift : {10.0, 3.0, 1.0}) {
+        long worst_heating = 0;
+        long worst_cooling = 0;
+        for (int ratio : {12, 16, 18}) {
             double late = options.override_wake ? options.late_ps : wake_error(params, ratio).late_ps;
             double early = options.override_wake ? options.early_ps : wake_error(params, ratio).early_ps;
-            Relock heating = relock_case(params, table, ratio, true, seed, late);
-            Relock cooling = relock_case(params, table, ratio, false, seed, early);
-            worst_heating = std::max(worst_heating, heating.cycles);
-            worst_cooling = std::max(worst_cooling, cooling.cycles);
+            long ratio_heating = 0;
+            long ratio_cooling = 0;
+            long half_heating = 0;
+            long half_cooling = 0;
+            double peak = 0.0;
+            for (int seed = 1; seed <= options.seeds; ++seed) {
+                Relock heating = relock_case(params, table, ratio, drift, seed, wake_error_at(early, late, drift));
+                Relock cooling = relock_case(params, table, ratio, -drift, seed, wake_error_at(early, late, -drift));
+                ratio_heating = std::max(ratio_heating, heating.cycles);
+                ratio_cooling = std::max(ratio_cooling, cooling.cycles);
+                if (seed <= std::max(1, options.seeds / 2)) {
+                    half_heating = ratio_heating;
+                    half_cooling = ratio_cooling;
+                }
+                peak = std::max({peak, heating.peak_ps, cooling.peak_ps});
+            }
+            note("relock: %g C, N = %d: worst of %d seeds %ld cycles heating, %ld cooling (seeds 1 to %d alone %ld and "
+                 "%ld), peak |phase| %.0f ps",
+                 drift, ratio, options.seeds, ratio_heating, ratio_cooling, std::max(1, options.seeds / 2),
+                 half_heating, half_cooling, peak);
+            worst_heating = std::max(worst_heating, ratio_heating);
+            worst_cooling = std::max(worst_cooling, ratio_cooling);
         }
+        std::string suffix = drift == 10.0 ? "" : format("_%gc", drift);
+        figure("relock_heating_cycles" + suffix, worst_heating, 0);
+        figure("relock_cooling_cycles" + suffix, worst_cooling, 0);
     }
-    figure("relock_heating_cycles", worst_heating, 0);
-    figure("relock_cooling_cycles", worst_cooling, 0);
+    note("relock: %.1f CPU s", cpu_seconds() - start_cpu);
 }
 
 }  // namespace model

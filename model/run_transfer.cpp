@@ -6,30 +6,80 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <fstream>
+#include <map>
+#include <memory>
 
 namespace model {
 
 namespace {
 
-constexpr long tracking_record_cycles = 1 << 20;
-constexpr long acquisition_record_cycles = 1 << 19;
 constexpr long settle_cycles = 2048;
 constexpr long measure_cycles = 8192;
 // the tones together carry this share of the detector's rms phase error
 constexpr double tone_share = 0.25;
-const std::vector<double> tone_frequencies_mhz = {0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0, 5.6, 8.0, 11.0, 16.0, 22.0, 32.0};
+// One set of tones, four an octave from 1 to 64 MHz, their bins chosen once so that no product of two
+// or three falls on another. The tracking gear at its calibrated beta takes those from 1 to 16 MHz,
+// the acquisition gear and the tracking gear at BETA_MAX those from 2 to 64 MHz.
+constexpr double lowest_tone_hz = 1e6;
+constexpr double highest_tone_hz = 64e6;
+constexpr int tones_per_octave = 4;
+struct Band {
+    double low_hz;
+    double high_hz;
+};
+constexpr Band tracking_tones = {1e6, 16e6};
+constexpr Band wide_tones = {2e6, 64e6};
+// Record lengths in reference cycles. The row's record (the tracking gear at N = 16) is the longest;
+// the other gears take a quarter of it (see model/README.md for the trade).
+constexpr long tracking_record_cycles = 1L << 21;
+constexpr long side_record_cycles = 1L << 19;
+// Settling from lock to the tones. The tracking gear's phase error grows over about a millisecond after
+// lock (at tt with beta 4, from 1.1 ps rms to 3 to 12 ps, driven by the DCO's flicker FM), and records
+// that start at once read its bandwidth 10 to 30 % high.
+constexpr long tracking_settle_cycles = 1L << 18;
+constexpr long wide_settle_cycles = 1L << 16;
+// The gain calibration's beta at a ratio: one run from reset, beta read over the second half. Four
+// windows of 2^19 decisions, the reworked calibration's window (a logic-side constant).
+constexpr long calibration_settle_cycles = 1L << 21;
 
 struct Point {
     double frequency_hz;
     double gain;
 };
 
-// Reference phase tones at whole cycles of the record, read at the output by lock-in. The
-// tones are sized from the detector's own rms phase error, so that the bang-bang gain stays
-// the one that the noise sets.
-std::vector<Point> transfer(Plant& plant, const Params& params, const char* gear, long record_cycles)
+// one seed's record: H at each tone
+struct SeedTransfer {
+    std::vector<double> frequencies_hz;
+    std::vector<std::complex<double>> gains;
+    // Re(H over the first half times the conjugate of H over the second), free of the noise's bias
+    std::vector<double> cross;
+    double sigma_ps = 0.0;
+    BetaTrace betas;
+};
+
+// the tone set's bins in whole cycles of a record of the given length
+const std::vector<long>& tone_bins(long base_cycles, double ref_period_ps)
 {
+    static std::map<long, std::vector<long>> found;
+    auto known = found.find(base_cycles);
+    if (known == found.end()) {
+        std::vector<double> grid = octave_grid(lowest_tone_hz, highest_tone_hz, tones_per_octave);
+        double record_s = base_cycles * ref_period_ps * 1e-12;
+        known = found.emplace(base_cycles, separated_bins(grid, record_s, base_cycles)).first;
+    }
+    return known->second;
+}
+
+// Reference phase tones at whole cycles of the record's halves, read at the output by lock-in at every
+// CKD4 edge as the loop runs. The tones are sized from the detector's own rms phase error after the
+// settling time, so that the bang-bang gain stays the one that the noise sets.
+SeedTransfer measure(Plant& plant, const Params& params, long record_cycles, Band band, long settle,
+                     const std::string& record)
+{
+    SeedTransfer result;
+    plant.loop.run_cycles(settle);
     size_t first = plant.loop.comparisons().size();
     plant.loop.run_cycles(measure_cycles);
     double sum = 0.0;
@@ -39,92 +89,121 @@ std::vector<Point> transfer(Plant& plant, const Params& params, const char* gear
         sum += plant.loop.comparisons()[i].phase_ps;
         square += plant.loop.comparisons()[i].phase_ps * plant.loop.comparisons()[i].phase_ps;
     }
-    double sigma = std::sqrt(std::max(0.0, square / count - (sum / count) * (sum / count)));
-    double amplitude = tone_share * sigma / std::sqrt(tone_frequencies_mhz.size() / 2.0);
-    note("transfer: %s gear, detector phase error %.2f ps rms, %zu tones of %.3f ps", gear, sigma,
-         tone_frequencies_mhz.size(), amplitude);
+    result.sigma_ps = std::sqrt(std::max(0.0, square / count - (sum / count) * (sum / count)));
 
-    double record_s = record_cycles * params.ref_period_ps * 1e-12;
+    // tones at whole cycles of half the shorter records, and so of each half of every record
+    long shorter = std::min(record_cycles, side_record_cycles);
+    if (record_cycles % shorter != 0 || shorter % 2 != 0)
+        throw ModelError(format("%s: a record of %ld cycles", record.c_str(), record_cycles));
+    long base = shorter / 2;
+    double base_s = base * params.ref_period_ps * 1e-12;
+    const std::vector<long>& bins = tone_bins(base, params.ref_period_ps);
+    std::vector<double> grid = octave_grid(lowest_tone_hz, highest_tone_hz, tones_per_octave);
+    std::vector<size_t> used;
+    for (size_t i = 0; i < grid.size(); ++i)
+        if (grid[i] >= band.low_hz * 0.999 && grid[i] <= band.high_hz * 1.001)
+            used.push_back(i);
+    double amplitude = tone_share * result.sigma_ps / std::sqrt(used.size() / 2.0);
     std::vector<Tone> tones;
-    for (size_t i = 0; i < tone_frequencies_mhz.size(); ++i) {
-        double frequency = std::round(tone_frequencies_mhz[i] * 1e6 * record_s) / record_s;
+    for (size_t i : used) {
+        double frequency = bins[i] / base_s;
+        result.frequencies_hz.push_back(frequency);
         tones.push_back({frequency, amplitude, 2.39996 * i});
     }
     plant.loop.reference().add_tones(tones, plant.loop.now());
     plant.loop.run_cycles(settle_cycles);
 
+    // the record, a chunk at a time, each CKD4 edge's time error against the ideal clock to the lock-in
+    const double start = plant.loop.now();
+    const double middle = start + 0.5 * record_cycles * params.ref_period_ps;
+    const double end = start + record_cycles * params.ref_period_ps;
+    const double ideal_period = params.ref_period_ps / plant.loop.ratio();
+    const double chunk = 16 * params.ref_period_ps;
+    std::unique_ptr<GridLockIn> lock_in;
+    double origin = 0.0;
+    long origin_index = 0;
+    std::vector<EdgeSample>& edges = plant.loop.edges();
+    edges.clear();
     plant.loop.record_edges(true);
-    double start = plant.loop.now();
-    plant.loop.run_until(start + record_cycles * params.ref_period_ps);
-    const std::vector<EdgeSample>& edges = plant.loop.edges();
-    double ideal_period = params.ref_period_ps / plant.loop.ratio();
-
-    std::vector<double> output;
-    std::vector<double> input;
-    std::vector<double> times;
-    for (const EdgeSample& edge : edges) {
-        if (edge.time_ps >= start + record_cycles * params.ref_period_ps)
-            break;
-        double ideal = edge.time_ps - (edge.index - edges[0].index) * ideal_period;
-        output.push_back(ideal);
-        input.push_back(plant.loop.reference().modulation(edge.time_ps));
-        times.push_back(edge.time_ps * 1e-12);
+    result.betas.sample(plant.logic.beta());
+    while (plant.loop.now() < end) {
+        plant.loop.run_until(std::min(end, plant.loop.now() + chunk));
+        result.betas.sample(plant.logic.beta());
+        for (const EdgeSample& edge : edges) {
+            if (edge.time_ps < start || edge.time_ps >= end)
+                continue;
+            if (!lock_in) {
+                origin = edge.time_ps;
+                origin_index = edge.index;
+                lock_in.reset(new GridLockIn(result.frequencies_hz, origin * 1e-12, ideal_period * 1e-12, origin_index));
+            }
+            double error = edge.time_ps - origin - (edge.index - origin_index) * ideal_period;
+            lock_in->add(error, edge.index, edge.time_ps >= middle);
+        }
+        edges.clear();
     }
-    double mean = 0.0;
-    for (double value : output)
-        mean += value;
-    mean /= output.size();
-    for (double& value : output)
-        value -= mean;
+    plant.loop.record_edges(false);
+    if (!lock_in || lock_in->count() < 4)
+        throw ModelError(record + ": no CKD4 edges in the record");
 
+    std::vector<std::complex<double>> read = lock_in->amplitudes();
+    std::vector<std::complex<double>> first_half = lock_in->half(0);
+    std::vector<std::complex<double>> second_half = lock_in->half(1);
+    for (size_t i = 0; i < tones.size(); ++i) {
+        // the tone delays REF by a sin(2 pi f t + phase) = Re(a exp(j (phase - pi / 2)) exp(j 2 pi f t))
+        std::complex<double> input = std::polar(tones[i].amplitude_ps, tones[i].phase_rad - M_PI / 2.0);
+        result.gains.push_back(read[i] / input);
+        result.cross.push_back(std::real(first_half[i] * std::conj(second_half[i])) / std::norm(input));
+    }
+    return result;
+}
+
+// one seed's |H| at each tone, as run_gains reads it
+std::vector<Point> transfer(Plant& plant, const Params& params, const char* gear, long record_cycles)
+{
+    SeedTransfer seed = measure(plant, params, record_cycles, tracking_tones, 0, gear);
     std::vector<Point> points;
-    for (const Tone& tone : tones) {
-        std::complex<double> out = lock_in(output, times, tone.frequency_hz);
-        std::complex<double> in = lock_in(input, times, tone.frequency_hz);
-        points.push_back({tone.frequency_hz, std::abs(out / in)});
-    }
+    for (size_t i = 0; i < seed.gains.size(); ++i)
+        points.push_back({seed.frequencies_hz[i], std::abs(seed.gains[i])});
     return points;
 }
 
-// first fall through 1/sqrt(2), interpolated in log-log between the tones either side
 double bandwidth_mhz(const std::vector<Point>& points, const char* gear)
 {
-    const double corner = 1.0 / std::sqrt(2.0);
-    if (points.front().gain < corner)
-        throw ModelError(format("transfer: the %s gear is below -3 dB at its lowest tone", gear));
-    for (size_t i = 1; i < points.size(); ++i) {
-        if (points[i].gain < corner) {
-            const Point& a = points[i - 1];
-            const Point& b = points[i];
-            double share = std::log(a.gain / corner) / std::log(a.gain / b.gain);
-            return std::exp(std::log(a.frequency_hz) + share * std::log(b.frequency_hz / a.frequency_hz)) * 1e-6;
-        }
+    std::vector<double> frequencies;
+    std::vector<double> power;
+    for (const Point& point : points) {
+        frequencies.push_back(point.frequency_hz);
+        power.push_back(point.gain * point.gain);
     }
-    throw ModelError(format("transfer: the %s gear stays above -3 dB up to its highest tone", gear));
+    try {
+        return first_fall(frequencies, power, 0.5) * 1e-6;
+    } catch (const ModelError& error) {
+        throw ModelError(format("transfer: the %s gear: %s", gear, error.what()));
+    }
 }
 
-}  // namespace
+// One gear's transfer over the seeds
+struct Gear {
+    std::string name;
+    int ratio = 16;
+    long record_cycles = 0;
+    std::vector<double> frequencies_hz;
+    std::vector<double> power;        // |H|^2 averaged over the seeds
+    std::vector<double> seed_least;   // the seeds' least and greatest |H|^2 at each tone
+    std::vector<double> seed_greatest;
+    std::vector<double> cross;        // the halves' cross product, averaged, free of the noise's bias
+    std::vector<double> seed_bandwidths_mhz;
+    int seed_misses = 0;
+    double bandwidth_mhz = 0.0;
+    std::string betas;
+};
 
-void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table)
+Presets held_acquisition(const Params& params, const DcoTable& table)
 {
-    note("transfer: N = 16, every noise on, %zu reference phase tones at once carrying %.0f %% of the detector's "
-         "rms phase error, %ld and %ld reference cycles of record in tracking and acquisition, output phase at "
-         "each CKD4 edge by lock-in",
-         tone_frequencies_mhz.size(), tone_share * 100.0, tracking_record_cycles, acquisition_record_cycles);
-
-    LoopOptions options;
-    options.noise = NoiseSwitches::all();
-
-    Presets presets;
-    Plant tracking(params, table, presets, options);
-    tracking.start_locked(settle_cycles);
-    std::vector<Point> tracking_points = transfer(tracking, params, "tracking", tracking_record_cycles);
-    tracking.require(tracking.logic.lock() && tracking.logic.tracking(), "tracking through the record");
-    note("transfer: tracking gear with the gain calibration on, beta %d at the end", tracking.logic.beta());
-
-    // The acquisition gear is held at lock by the preset mode with preset_track low, which
-    // keeps the loop in its preset gear. HANDOVER at 0 does not hold it: a window with no
-    // boost and a signed sum of zero still hands over now and then.
+    // The acquisition gear is held at lock by the preset mode with preset_track low, which keeps the
+    // loop in its preset gear. HANDOVER at 0 does not hold it: a window with no boost and a signed
+    // sum of zero still hands over now and then.
     double target_ghz = 16 * 1000.0 / params.ref_period_ps;
     Presets held;
     held.enable = true;
@@ -146,32 +225,255 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
     }
     if (held.word < 0.0)
         throw ModelError("transfer: no band of the table holds N = 16");
-    Plant acquisition(params, table, held, options);
-    acquisition.loop.release_aligned(0.0);
-    acquisition.loop.run_cycles(4000);
-    std::vector<Point> acquisition_points = transfer(acquisition, params, "acquisition", acquisition_record_cycles);
-    note("transfer: acquisition gear held at lock in preset mode, band %d, word %.3f", held.band, held.word);
+    return held;
+}
 
-    double tracking_bw = bandwidth_mhz(tracking_points, "tracking");
-    double acquisition_bw = bandwidth_mhz(acquisition_points, "acquisition");
-    figure("tracking_bw_mhz", tracking_bw, 3);
+enum class Setup { calibrated, beta_max, acquisition };
+
+Gear run_gear(const Params& params, const DcoTable& table, const std::string& name, Setup setup, int ratio,
+              int beta, bool calibration, long record_cycles, int seeds)
+{
+    Band band = setup == Setup::calibrated ? tracking_tones : wide_tones;
+    long settle = setup == Setup::calibrated ? tracking_settle_cycles : wide_settle_cycles;
+    double start_cpu = cpu_seconds();
+    Gear gear;
+    gear.name = name;
+    gear.ratio = ratio;
+    gear.record_cycles = record_cycles;
+    std::vector<std::vector<std::complex<double>>> gains;
+    std::string betas;
+    for (int seed = 1; seed <= seeds; ++seed) {
+        std::string record = format("transfer %s N = %d seed %d", name.c_str(), ratio, seed);
+        SeedTransfer result;
+        if (setup == Setup::acquisition) {
+            LoopOptions options;
+            options.seed = static_cast<uint64_t>(seed);
+            options.noise = NoiseSwitches::all();
+            Presets held = held_acquisition(params, table);
+            Plant plant(params, table, held, options);
+            plant.loop.release_aligned(0.0);
+            plant.loop.run_cycles(4000);
+            result = measure(plant, params, record_cycles, band, settle, record);
+        } else {
+            Plant plant(params, table, ratio, static_cast<uint64_t>(seed));
+            plant.start_tracking(beta, calibration, settle_cycles);
+            result = measure(plant, params, record_cycles, band, settle, record);
+            plant.require(plant.logic.lock() && plant.logic.tracking(), "tracking in lock through the record");
+            result.betas.check(record);
+        }
+        if (setup != Setup::acquisition)
+            betas += format("%s%s", seed > 1 ? ", " : "", result.betas.path().c_str());
+        gear.frequencies_hz = result.frequencies_hz;
+        gains.push_back(result.gains);
+        if (gear.cross.empty())
+            gear.cross.assign(result.cross.size(), 0.0);
+        for (size_t i = 0; i < gear.cross.size(); ++i)
+            gear.cross[i] += result.cross[i] / seeds;
+        std::vector<Point> points;
+        for (size_t i = 0; i < result.gains.size(); ++i)
+            points.push_back({result.frequencies_hz[i], std::abs(result.gains[i])});
+        std::string reading = "no reading";
+        try {
+            gear.seed_bandwidths_mhz.push_back(bandwidth_mhz(points, name.c_str()));
+            reading = format("%.2f MHz", gear.seed_bandwidths_mhz.back());
+        } catch (const ModelError& error) {
+            ++gear.seed_misses;
+            note("%s: %s", record.c_str(), error.what());
+        }
+        note("%s: detector phase error %.2f ps rms, one seed's -3 dB %s, betas %s", record.c_str(), result.sigma_ps,
+             reading.c_str(), setup == Setup::acquisition ? "(acquisition gear)" : result.betas.path().c_str());
+    }
+    gear.betas = betas;
+    gear.power = mean_power_gain(gains);
+    gear.seed_least.assign(gear.power.size(), 1e300);
+    gear.seed_greatest.assign(gear.power.size(), 0.0);
+    for (const auto& seed : gains)
+        for (size_t i = 0; i < seed.size(); ++i) {
+            gear.seed_least[i] = std::min(gear.seed_least[i], std::norm(seed[i]));
+            gear.seed_greatest[i] = std::max(gear.seed_greatest[i], std::norm(seed[i]));
+        }
+    try {
+        gear.bandwidth_mhz = first_fall(gear.frequencies_hz, gear.power, 0.5) * 1e-6;
+    } catch (const ModelError& error) {
+        throw ModelError(format("transfer: %s at N = %d, |H|^2 over %d seeds: %s", name.c_str(), ratio, seeds,
+                                error.what()));
+    }
+    std::string cross_reading;
+    try {
+        std::vector<double> floor;
+        for (double value : gear.cross)
+            floor.push_back(std::max(1e-6, value));
+        cross_reading = format("%.3f MHz", first_fall(gear.frequencies_hz, floor, 0.5) * 1e-6);
+    } catch (const ModelError& error) {
+        cross_reading = error.what();
+    }
+    std::string half_reading = "none";
+    if (seeds >= 2) {
+        std::vector<std::vector<std::complex<double>>> half(gains.begin(), gains.begin() + seeds / 2);
+        try {
+            half_reading = format("%.3f MHz", first_fall(gear.frequencies_hz, mean_power_gain(half), 0.5) * 1e-6);
+        } catch (const ModelError& error) {
+            half_reading = error.what();
+        }
+    }
+    note("transfer: %s at N = %d: from the halves' cross product, which the noise does not bias, -3 dB at %s; "
+         "from seeds 1 to %d alone, %s",
+         name.c_str(), ratio, cross_reading.c_str(), seeds / 2, half_reading.c_str());
+    note("transfer: %s at N = %d, %d seeds of %ld reference cycles: -3 dB at %.3f MHz from |H|^2 averaged; "
+         "the seeds' own readings %s; %.1f CPU s",
+         name.c_str(), ratio, seeds, record_cycles, gear.bandwidth_mhz,
+         gear.seed_bandwidths_mhz.empty()
+             ? "none"
+             : format("%.2f to %.2f MHz%s", spread(gear.seed_bandwidths_mhz).least,
+                      spread(gear.seed_bandwidths_mhz).greatest,
+                      gear.seed_misses ? format(", %d seeds without one", gear.seed_misses).c_str() : "")
+                   .c_str(),
+         cpu_seconds() - start_cpu);
+    return gear;
+}
+
+void note_curve(const Gear& gear)
+{
+    for (size_t i = 0; i < gear.power.size(); ++i)
+        note("transfer: %s N = %d %8.3f MHz  |H|^2 %6.2f dB (seeds %6.2f to %6.2f dB), the halves' cross product "
+             "%6.2f dB",
+             gear.name.c_str(), gear.ratio, gear.frequencies_hz[i] * 1e-6, 10.0 * std::log10(gear.power[i]),
+             10.0 * std::log10(gear.seed_least[i]), 10.0 * std::log10(gear.seed_greatest[i]),
+             10.0 * std::log10(std::max(1e-9, gear.cross[i])));
+}
+
+}  // namespace
+
+TrackingBeta::TrackingBeta(int fixed_beta) : fixed_(fixed_beta)
+{
+    if (fixed_beta < 0 || fixed_beta > 15)
+        throw ModelError("a fixed beta must be 1 to 15");
+}
+
+std::string TrackingBeta::describe() const
+{
+    if (!calibration())
+        return format("beta held at %d with the gain calibration off", fixed_);
+    return "the gain calibration on, started at its own beta for the ratio";
+}
+
+// The calibration's own beta: one run from reset with the calibration on (seed 1), beta sampled
+// every 256 cycles, the median of the second half.
+int TrackingBeta::beta(const Params& params, const DcoTable& table, int ratio)
+{
+    if (!calibration())
+        return fixed_;
+    auto found = found_.find(ratio);
+    if (found != found_.end())
+        return found->second;
+    double start_cpu = cpu_seconds();
+    Plant plant(params, table, ratio, 1);
+    plant.start_locked(settle_cycles);
+    int start = plant.logic.beta();
+    std::vector<int> samples;
+    BetaTrace trace;
+    for (long k = 0; k < calibration_settle_cycles; k += 256) {
+        plant.loop.run_cycles(256);
+        trace.sample(plant.logic.beta());
+        if (k >= calibration_settle_cycles / 2)
+            samples.push_back(plant.logic.beta());
+    }
+    plant.require(plant.logic.lock() && plant.logic.tracking(), "tracking in lock through the calibration run");
+    std::vector<int> sorted = samples;
+    std::sort(sorted.begin(), sorted.end());
+    int beta = sorted[sorted.size() / 2];
+    note("calibration: N = %d, %ld reference cycles from lock with the calibration on (seed 1): beta %d at lock, "
+         "%d to %d over the second half, betas %s; the tracking records start at beta %d (%.1f CPU s)",
+         ratio, calibration_settle_cycles, start, sorted.front(), sorted.back(), trace.path().c_str(), beta,
+         cpu_seconds() - start_cpu);
+    found_[ratio] = beta;
+    return beta;
+}
+
+void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table,
+                  TrackingBeta& tracking_beta, int seeds)
+{
+    double start_cpu = cpu_seconds();
+    note("transfer: every noise on, reference phase tones at once (%d an octave, %.0f to %.0f MHz for the tracking "
+         "gear at its calibrated beta, %.0f to %.0f MHz for the acquisition gear and the tracking gear at BETA_MAX, "
+         "each tone's bin chosen so that no product of two or three tones falls on another) carrying %.0f %% of "
+         "the detector's rms phase error, output phase at each CKD4 edge by lock-in; |H|^2 averaged over seeds 1 "
+         "to %d and read at -3 dB; tracking records with %s, and a record in which beta moves by more than one "
+         "step fails",
+         tones_per_octave, tracking_tones.low_hz * 1e-6, tracking_tones.high_hz * 1e-6, wide_tones.low_hz * 1e-6,
+         wide_tones.high_hz * 1e-6, tone_share * 100.0, seeds, tracking_beta.describe().c_str());
+
+    std::vector<Gear> gears;
+    gears.reserve(5);
+    int beta16 = tracking_beta.beta(params, table, 16);
+    gears.push_back(run_gear(params, table, "tracking", Setup::calibrated, 16, beta16, tracking_beta.calibration(),
+                             tracking_record_cycles, seeds));
+    const Gear& tracking = gears.back();
+    figure("tracking_bw_mhz", tracking.bandwidth_mhz, 3);
+    if (!tracking.seed_bandwidths_mhz.empty()) {
+        figure("tracking_bw_seed_least_mhz", spread(tracking.seed_bandwidths_mhz).least, 3);
+        figure("tracking_bw_seed_greatest_mhz", spread(tracking.seed_bandwidths_mhz).greatest, 3);
+    }
+    figure("tracking_bw_seed_misses", tracking.seed_misses, 0);
+
+    for (int ratio : {12, 18}) {
+        int beta = tracking_beta.beta(params, table, ratio);
+        gears.push_back(run_gear(params, table, "tracking", Setup::calibrated, ratio, beta,
+                                 tracking_beta.calibration(), side_record_cycles, seeds));
+        figure(format("tracking_bw_n%d_mhz", ratio), gears.back().bandwidth_mhz, 3);
+    }
+
+    Plant registers(params, table);
+    BetaBounds bounds = registers.beta_bounds();
+    note("transfer: BETA_MAX %d, %s", bounds.greatest,
+         bounds.from_registers ? "read from the logic's BETA register"
+                               : "the constant beta_max_constant in model/plant.hpp (the logic has no BETA_MAX yet)");
+    gears.push_back(run_gear(params, table, "tracking_beta_max", Setup::beta_max, 16, bounds.greatest, false,
+                             side_record_cycles, seeds));
+    double beta_max_bw = gears.back().bandwidth_mhz;
+    gears.push_back(run_gear(params, table, "acquisition", Setup::acquisition, 16, 0, false, side_record_cycles, seeds));
+    double acquisition_bw = gears.back().bandwidth_mhz;
     figure("acquisition_bw_mhz", acquisition_bw, 3);
-    figure("max_gear_bw_mhz", std::max(tracking_bw, acquisition_bw), 3);
+    figure("tracking_bw_beta_max_mhz", beta_max_bw, 3);
+    figure("beta_max", bounds.greatest, 0);
+    figure("max_gear_bw_mhz", std::max(acquisition_bw, beta_max_bw), 3);
 
-    for (size_t i = 0; i < tracking_points.size(); ++i)
-        note("transfer: %8.3f MHz  tracking %6.2f dB  acquisition %6.2f dB", tracking_points[i].frequency_hz * 1e-6,
-             20.0 * std::log10(tracking_points[i].gain), 20.0 * std::log10(acquisition_points[i].gain));
+    for (const Gear& gear : gears)
+        note_curve(gear);
+    note("transfer: %.1f CPU s", cpu_seconds() - start_cpu);
 
     if (transfer_table.empty())
         return;
     std::ofstream file(transfer_table);
-    file << "# Jitter transfer from reference phase to output phase at N = 16, |H| by gear, from the loop model\n";
-    file << "frequency_hz tracking acquisition\n";
-    for (size_t i = 0; i < tracking_points.size(); ++i) {
-        char row[96];
-        std::snprintf(row, sizeof row, "%.6g %.5f %.5f\n", tracking_points[i].frequency_hz, tracking_points[i].gain,
-                      acquisition_points[i].gain);
-        file << row;
+    file << "# Jitter transfer from reference phase to output phase, |H| as the root of |H|^2 averaged over seeds 1 to "
+         << seeds << ", from the loop model: tracking and acquisition at N = 16, the tracking gear at BETA_MAX with "
+                     "the calibration off, and at N = 12 and 18; then the seeds' least and greatest |H| of the "
+                     "tracking gear at N = 16\n";
+    file << "frequency_hz tracking acquisition tracking_beta_max tracking_n12 tracking_n18 tracking_seed_least "
+            "tracking_seed_greatest\n";
+    const Gear& n12 = gears[1];
+    const Gear& n18 = gears[2];
+    const Gear& beta_max = gears[3];
+    const Gear& acquisition = gears[4];
+    // rows on the union of the gears' tones, nan where a gear has none
+    std::vector<double> rows;
+    for (const Gear& gear : gears)
+        rows.insert(rows.end(), gear.frequencies_hz.begin(), gear.frequencies_hz.end());
+    std::sort(rows.begin(), rows.end());
+    rows.erase(std::unique(rows.begin(), rows.end(), [](double x, double y) { return std::fabs(x - y) < 1.0; }),
+               rows.end());
+    auto cell = [](const Gear& gear, double frequency, const std::vector<double>& values) {
+        for (size_t i = 0; i < gear.frequencies_hz.size(); ++i)
+            if (std::fabs(gear.frequencies_hz[i] - frequency) < 1.0)
+                return format(" %.5f", std::sqrt(values[i]));
+        return std::string(" NaN");
+    };
+    for (double frequency : rows) {
+        file << format("%.6g", frequency) << cell(tracking, frequency, tracking.power)
+             << cell(acquisition, frequency, acquisition.power) << cell(beta_max, frequency, beta_max.power)
+             << cell(n12, frequency, n12.power) << cell(n18, frequency, n18.power)
+             << cell(tracking, frequency, tracking.seed_least) << cell(tracking, frequency, tracking.seed_greatest)
+             << "\n";
     }
     file.close();
     if (!file)

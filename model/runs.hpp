@@ -5,6 +5,7 @@
 #include "params.hpp"
 
 #include <cstdint>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -20,23 +21,51 @@ struct StepOptions {
     uint64_t seed = 1;
 };
 
+// A model figure from a run with noise takes seeds 1 to this count: a spectrum or transfer averaged
+// over them, an event the worst of them.
+constexpr int default_seeds = 10;
+
 // The wake errors come from the parameter file at each ratio, unless override_wake gives one pair for
 // every ratio.
 struct RelockOptions {
     bool override_wake = false;
     double early_ps = 0.0;
     double late_ps = 0.0;
-    int seeds = 3;
+    int seeds = default_seeds;
+};
+
+// The beta of the tracking records (jitter and transfer). By default the gain calibration runs
+// through them, started at its own beta for the ratio, which one long run from reset finds (seed 1).
+// A fixed beta instead holds beta with the calibration off, for a logic whose calibration does not
+// hold beta through a record.
+class TrackingBeta {
+public:
+    explicit TrackingBeta(int fixed_beta = 0);
+    int beta(const Params& params, const DcoTable& table, int ratio);
+    bool calibration() const { return fixed_ == 0; }
+    std::string describe() const;
+
+private:
+    int fixed_;
+    std::map<int, int> found_;
+};
+
+struct JitterOptions {
+    int seeds = default_seeds;
+    // the runs with one source alone
+    int source_seeds = 3;
 };
 
 void run_step(const Params& params, const DcoTable& table, const StepOptions& options);
 void run_relock(const Params& params, const DcoTable& table, const RelockOptions& options);
-void run_cold(const Params& params, const DcoTable& table);
-void run_jitter(const Params& params, const DcoTable& table, const std::string& psd_table);
-void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table);
+void run_cold(const Params& params, const DcoTable& table, int seeds);
+void run_jitter(const Params& params, const DcoTable& table, const std::string& psd_table, TrackingBeta& beta,
+                const JitterOptions& options);
+void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table,
+                  TrackingBeta& beta, int seeds);
 void run_gains(const Params& params, const DcoTable& table, const std::string& gains_table);
-void run_hop(const Params& params, const DcoTable& table);
-void run_lol(const Params& params, const DcoTable& table, long cycles);
+void run_hop(const Params& params, const DcoTable& table, int seeds);
+void run_lol(const Params& params, const DcoTable& table, long cycles, int seeds);
 
 // first index from which every |phase| stays within the bound, or -1 when the last is outside
 long settled_from(const std::vector<double>& phases, double bound);

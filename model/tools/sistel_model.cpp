@@ -19,25 +19,28 @@ namespace {
 const char* usage =
     "usage: sistel_model COMMAND --params FILE [options]\n"
     "  relock   [--wake-phase-early PS --wake-phase-late PS] [--seeds K]\n"
-    "  jitter   [--table FILE]        PSD by source, dBc/Hz against offset\n"
-    "  transfer [--table FILE]        |H| by gear against frequency\n"
+    "  jitter   [--table FILE] [--seeds K] [--source-seeds K] [--beta B]   PSD by source, dBc/Hz against offset\n"
+    "  transfer [--table FILE] [--seeds K] [--beta B]   |H| by gear against frequency\n"
     "  gains    [--table FILE]        tracking bandwidth and equal decisions at each fixed beta\n"
-    "  cold\n"
-    "  hop\n"
-    "  lol      [--cycles C]\n"
+    "  cold     [--seeds K]\n"
+    "  hop      [--seeds K]\n"
+    "  lol      [--cycles C] [--seeds K]\n"
     "  step     --band B --word W --phase-ps E --cycles C --noise on|off [--curve FILE] [--seed S]\n"
-    "  all      [--out DIR]           every run but step, tables into DIR\n";
+    "  all      [--out DIR] [--seeds K] [--source-seeds K] [--beta B] [--wake-phase-early PS --wake-phase-late PS]\n"
+    "                                 every run but step, tables into DIR\n"
+    "  Seeds are 1 to K (10); --beta B holds beta at B with the gain calibration off in the tracking records\n"
+    "  instead of the calibration's own beta.\n";
 
 const std::map<std::string, std::set<std::string>> allowed = {
     {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds"}},
-    {"jitter", {"--table"}},
-    {"transfer", {"--table"}},
+    {"jitter", {"--table", "--seeds", "--source-seeds", "--beta"}},
+    {"transfer", {"--table", "--seeds", "--beta"}},
     {"gains", {"--table"}},
-    {"cold", {}},
-    {"hop", {}},
-    {"lol", {"--cycles"}},
+    {"cold", {"--seeds"}},
+    {"hop", {"--seeds"}},
+    {"lol", {"--cycles", "--seeds"}},
     {"step", {"--band", "--word", "--phase-ps", "--cycles", "--noise", "--curve", "--seed"}},
-    {"all", {"--out"}},
+    {"all", {"--out", "--seeds", "--source-seeds", "--beta", "--wake-phase-early", "--wake-phase-late"}},
 };
 
 double number(const std::map<std::string, std::string>& options, const std::string& name)
@@ -66,7 +69,9 @@ std::string text(const std::map<std::string, std::string>& options, const std::s
     return found == options.end() ? otherwise : found->second;
 }
 
-RelockOptions relock_options(const Params& params, const std::map<std::string, std::string>& options)
+int count(const std::map<std::string, std::string>& options, const std::string& name, int otherwise);
+
+RelockOptions relock_options(const Params&, const std::map<std::string, std::string>& options)
 {
     RelockOptions relock;
     bool early = options.count("--wake-phase-early") > 0;
@@ -78,12 +83,36 @@ RelockOptions relock_options(const Params& params, const std::map<std::string, s
         relock.late_ps = number(options, "--wake-phase-late");
         relock.override_wake = true;
     }
-    if (options.count("--seeds")) {
-        relock.seeds = static_cast<int>(whole(options, "--seeds"));
-        if (relock.seeds < 1 || relock.seeds > 100)
-            throw ModelError("--seeds must be 1 to 100");
-    }
+    relock.seeds = count(options, "--seeds", default_seeds);
     return relock;
+}
+
+int count(const std::map<std::string, std::string>& options, const std::string& name, int otherwise)
+{
+    if (!options.count(name))
+        return otherwise;
+    long value = whole(options, name);
+    if (value < 1 || value > 100)
+        throw ModelError(name + " must be 1 to 100");
+    return static_cast<int>(value);
+}
+
+TrackingBeta tracking_beta(const std::map<std::string, std::string>& options)
+{
+    if (!options.count("--beta"))
+        return TrackingBeta();
+    long beta = whole(options, "--beta");
+    if (beta < 1 || beta > 15)
+        throw ModelError("--beta must be 1 to 15");
+    return TrackingBeta(static_cast<int>(beta));
+}
+
+JitterOptions jitter_options(const std::map<std::string, std::string>& options)
+{
+    JitterOptions jitter;
+    jitter.seeds = count(options, "--seeds", default_seeds);
+    jitter.source_seeds = count(options, "--source-seeds", jitter.source_seeds);
+    return jitter;
 }
 
 int run(int argc, char** argv)
@@ -140,27 +169,40 @@ int run(int argc, char** argv)
     } else if (command == "relock") {
         run_relock(params, table, relock_options(params, options));
     } else if (command == "jitter") {
-        run_jitter(params, table, text(options, "--table", ""));
+        TrackingBeta beta = tracking_beta(options);
+        run_jitter(params, table, text(options, "--table", ""), beta, jitter_options(options));
     } else if (command == "transfer") {
-        run_transfer(params, table, text(options, "--table", ""));
+        TrackingBeta beta = tracking_beta(options);
+        run_transfer(params, table, text(options, "--table", ""), beta, count(options, "--seeds", default_seeds));
     } else if (command == "gains") {
         run_gains(params, table, text(options, "--table", ""));
     } else if (command == "cold") {
-        run_cold(params, table);
+        run_cold(params, table, count(options, "--seeds", default_seeds));
     } else if (command == "hop") {
-        run_hop(params, table);
+        run_hop(params, table, count(options, "--seeds", default_seeds));
     } else if (command == "lol") {
-        run_lol(params, table, options.count("--cycles") ? whole(options, "--cycles") : 100000);
+        run_lol(params, table, options.count("--cycles") ? whole(options, "--cycles") : 100000,
+                count(options, "--seeds", default_seeds));
     } else {
         std::string out = text(options, "--out", "");
         std::string folder = out.empty() ? "" : out + "/";
+        int seeds = count(options, "--seeds", default_seeds);
+        TrackingBeta beta = tracking_beta(options);
         run_relock(params, table, relock_options(params, options));
-        run_jitter(params, table, out.empty() ? "" : folder + "jitter_psd.txt");
-        run_transfer(params, table, out.empty() ? "" : folder + "transfer.txt");
-        run_cold(params, table);
-        run_hop(params, table);
-        run_lol(params, table, 100000);
+        run_jitter(params, table, out.empty() ? "" : folder + "jitter_psd.txt", beta, jitter_options(options));
+        run_transfer(params, table, out.empty() ? "" : folder + "transfer.txt", beta, seeds);
+        run_cold(params, table, seeds);
+        run_hop(params, table, seeds);
+        run_lol(params, table, 100000, seeds);
     }
+
+    // the model's CPU time, and its time a reference cycle over every plant that ran
+    double cpu = cpu_seconds();
+    long cycles = reference_cycles_counted();
+    figure("model_cpu_seconds", cpu, 1);
+    figure("model_reference_cycles", static_cast<double>(cycles), 0);
+    if (cycles > 0)
+        figure("model_cpu_us_per_cycle", cpu / cycles * 1e6, 3);
     return 0;
 }
 

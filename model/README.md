@@ -29,26 +29,46 @@ The fit is used over fine 0 to 64 in every band, so codes beyond a band's measur
 
 | Command | What it runs | Figures |
 |---|---|---|
-| `relock [--wake-phase-early E --wake-phase-late L] [--seeds K]` | N = 12, 16 and 18, 10 C of heating and of cooling, seeds 1 to K (3) | `relock_heating_cycles`, `relock_cooling_cycles` |
-| `jitter [--table FILE]` | N = 16 in tracking, every source alone and all together | `jitter_rms_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_reference_ps`, `jitter_detector_ps`, `jitter_divider_ps`, `jitter_dither_ps` |
-| `transfer [--table FILE]` | jitter transfer at N = 16 in both gears | `tracking_bw_mhz`, `acquisition_bw_mhz`, `max_gear_bw_mhz` |
-| `cold` | reset to lock at N = 16, seeds 1 to 3 | `cold_lock_us` |
-| `hop` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, and the same with `_reset_step` |
-| `lol [--cycles C]` | tracking at the register defaults, C cycles (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
+| `relock [--wake-phase-early E --wake-phase-late L] [--seeds K]` | N = 12, 16 and 18, 10, 3 and 1 C of heating and of cooling | `relock_heating_cycles`, `relock_cooling_cycles`, and the same ending in `_3c` and `_1c` |
+| `jitter [--table FILE] [--seeds K] [--source-seeds K] [--beta B]` | N = 16 in tracking, every source alone (seeds 1 to 3) and all together | `jitter_rms_ps` with `jitter_rms_seed_least_ps` and `_greatest_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_reference_ps`, `jitter_detector_ps`, `jitter_divider_ps`, `jitter_dither_ps` |
+| `transfer [--table FILE] [--seeds K] [--beta B]` | jitter transfer: the tracking gear at N = 16, 12 and 18, the tracking gear at BETA_MAX and the acquisition gear at N = 16 | `tracking_bw_mhz` with `tracking_bw_seed_least_mhz`, `_greatest_mhz` and `tracking_bw_seed_misses`, `tracking_bw_n12_mhz`, `tracking_bw_n18_mhz`, `acquisition_bw_mhz`, `tracking_bw_beta_max_mhz`, `beta_max`, `max_gear_bw_mhz` |
+| `cold [--seeds K]` | reset to lock at N = 16 | `cold_lock_us` |
+| `hop [--seeds K]` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, `hop_settled`, and the same with `_reset_step` |
+| `lol [--cycles C] [--seeds K]` | tracking at the register defaults, C cycles a seed (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
+| `gains [--table FILE]` | the tracking gear at each fixed beta, calibration off | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz` |
 | `step --band B --word W --phase-ps E --cycles C --noise on\|off [--curve FILE] [--seed S]` | the loop bench's start in preset mode | `settle_cycles_5ps` |
-| `all [--out DIR]` | every run but step, with the tables in DIR | all of the above |
+| `all [--out DIR] [--seeds K] [--source-seeds K] [--beta B] [--wake-phase-early E --wake-phase-late L]` | every run but step and gains, with the tables in DIR | all of the above |
 
-Each command also takes `--params FILE`. The tables are plain text: `jitter_psd.txt` gives the output phase noise in dBc/Hz by source against offset from 10 kHz to 100 MHz, with the free-running ring for comparison, and `transfer.txt` gives |H| of each gear at each tone. The step curve is CSV with the header `cycle,phase_error_ps` and one row a comparison, the first being comparison 0.
+Each command also takes `--params FILE`, and ends with `model_cpu_seconds` (the process's CPU time), `model_reference_cycles` (the reference cycles that every plant of the run ran) and `model_cpu_us_per_cycle`, their ratio, which includes the spectra and lock-ins. The tables are plain text: `jitter_psd.txt` gives the output phase noise in dBc/Hz by source against offset from 10 kHz to 100 MHz, with the free-running ring for comparison, and `transfer.txt` gives |H| of each gear at each tone (the root of |H|^2 averaged over the seeds, `NaN` where a gear has no tone), and the seeds' least and greatest |H| of the tracking gear at N = 16. The step curve is CSV with the header `cycle,phase_error_ps` and one row a comparison, the first being comparison 0.
+
+### Seeds
+
+A figure from a run with noise takes seeds 1 to 10 (`--seeds` sets another count, for studies): the jitter integrates the phase-noise spectrum averaged over the seeds, the bandwidths read |H|^2 averaged over them, and an event (relock, cold start, a hop's excursion and signed sum) is the worst of them. False LOL counts the assertions over all seeds. The seeds' own jitter and bandwidth figures are printed beside the averaged ones, since one seed's figure is no property of the loop.
+
+The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the reworked calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. With today's equal-pair calibration beta walks over most of its range within a record, so the calibrated runs stop there; `--beta B` holds beta at B with the calibration off instead, for development and for the review runs at fixed beta. BETA_MAX is read from BETA[11:8] where the logic has it, and is otherwise the constant `beta_max_constant` (8) in model/plant.hpp, the one place to switch over.
 
 ### Relock
 
-The run locks from reset, holds the fine word just inside the re-centring threshold (DRIFT_ROOM plus OVERSHOOT_ROOM, 0.25 fine LSB inside it) on the side that the drift moves it towards, enters standby through the logic's own handshake, applies 10 C to the table's temperature factor and wakes. The held word is reached by a frequency scale on the table, applied as the band search closes the loop, which stands for the process and temperature history that left the word there. The run checks that standby entry did not re-centre it. After heating the ring is slow and the first FB lags by the late wake error. After cooling it leads by the early one. The figure counts comparisons from the first after the wake (comparison 0) to the first of 256 in a row within 10 ps, worst of N and seeds.
+The run locks from reset, holds the fine word just inside the re-centring threshold (DRIFT_ROOM plus OVERSHOOT_ROOM, 0.25 fine LSB inside it) on the side that the drift moves it towards, enters standby through the logic's own handshake, applies the drift to the table's temperature factor and wakes. The held word is reached by a frequency scale on the table, applied as the band search closes the loop, which stands for the process and temperature history that left the word there. The run checks that standby entry did not re-centre it. After heating the ring is slow and the first FB lags by the ratio's late wake error from the parameter file (`wake_error_ps N early late`). After cooling it leads by the early one. The wake runs put the ring 10 C slow or fast, so at 3 C and 1 C the error is taken on the line between early and late: the mean of the two plus their half difference times the drift over 10 C. The figure counts reference cycles from the standby release (the REF edge on which DCO_EN and DIV_RST release, `Loop::wake_cycle`) to the comparison that starts the first 256 in a row within 10 ps, the worst of N = 12, 16 and 18 and the seeds; the 10 C figures are the rows, the 3 C and 1 C ones are printed beside them.
 
-### Jitter and transfer
+### Jitter
 
-The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. The time error of the DCO edge at each CKD4 edge, against an ideal N x f_ref clock, gives a 1 GHz grid at N = 16. Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is integrated from 10 kHz to 100 MHz. "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
+The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. The settling matters: the tracking gear's phase error grows over about a millisecond after lock (at tt with beta 4, from 1.1 ps rms just after lock to 3 to 12 ps over the next milliseconds, driven by the DCO's flicker FM), so a record that starts at lock reads low. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
 
-The transfer adds 13 reference phase tones from 0.5 to 32 MHz at once, which together carry a quarter of the detector's own rms phase error, and reads each at the output by lock-in over 2^20 (tracking) or 2^19 (acquisition) reference cycles. The tracking gear runs as after lock, with the gain calibration on. The acquisition gear is held at lock by the preset mode with preset_track low. HANDOVER at 0 does not hold it, because a window with no boost and a signed sum of zero still hands over now and then.
+### Transfer
+
+Reference phase tones, four an octave, go in at once and together carry a quarter of the detector's own rms phase error (measured over 8192 cycles just before them). Each tone's bin is chosen near its target so that no product of two or three tones (sums, differences and harmonics, folded about half the reference rate) falls on another tone, since the bang-bang detector makes such products: on a plain octave grid each tone's second harmonic lands on the tone an octave up, and whole cycles keep only different bins apart. The output phase at every CKD4 edge is read by lock-in as the loop runs (one complex product a sample and tone), and |H|^2 is averaged over the seeds and read at -3 dB, interpolated in log-log between the tones either side of its first fall below 0.5.
+
+| Gear | Tones | Settling from lock | Record |
+|---|---|---|---|
+| tracking at N = 16, the calibration's beta (`tracking_bw_mhz`, a row) | 1 to 16 MHz, 17 | 2^18 cycles | 2^21 cycles (8.4 ms) |
+| tracking at N = 12 and 18, the calibration's beta at each (printed) | 1 to 16 MHz, 17 | 2^18 cycles | 2^19 cycles |
+| tracking at N = 16, beta at BETA_MAX, calibration off | 2 to 64 MHz, 21 | 2^16 cycles | 2^19 cycles |
+| acquisition at N = 16, held at lock by the preset mode with preset_track low | 2 to 64 MHz, 21 | 4000 cycles | 2^19 cycles |
+
+`max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
+
+The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. At tt with beta held at 4 (review runs on doc/runs/model/tt), one seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it.
 
 ### Hop
 
@@ -113,6 +133,7 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 | test_params | a good file, a damaged line, an unknown key, a missing key, repeats, ranges and a cut last line |
 | test_dco | the table fit on a table of known closed forms, a free-running ring's phase across code, temperature and scale changes, the white FM variance against c T at two intervals, and S_y of the flicker processes and of the ring's edges against h / f |
 | test_spectrum | FFT, Welch on a sine and on white noise of known level, band integration and lock-in of two tones |
+| test_averaging | the mean of |H|^2 over records against its known value (not the mean of H nor of |H|), the PSD average of two white records of known level (0.791 ps rms, not the mean rms nor the worst) and the seeds' spread, the -3 dB readout on a first-order corner and its failures, the lock-in on the edge grid at N = 18 against the lock-in on times, the tones' bins free of products and the products' test on known cases, the beta check passing a record within one step and failing one that moves by two (on a trace and on a loop record with BETA written from 4 to 6), and the wake's REF edge before the first comparison |
 | test_hooks | the band step given to a linear and a quadratic band against their closed forms, the phase jump both ways against a loop that holds still, and the aim at two temperatures |
 | test_logic_bench | the logic bench program fails on a missing listing, parameter file or corner and on a garbled listing |
 | test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, and the program's step run, its sparse-table run and four runs that must fail |
