@@ -45,7 +45,7 @@ Each command also takes `--params FILE`, and ends with `model_cpu_seconds` (the 
 
 A figure from a run with noise takes seeds 1 to 10 (`--seeds` sets another count, for studies): the jitter integrates the phase-noise spectrum averaged over the seeds, the bandwidths read |H|^2 averaged over them, and an event (relock, cold start, a hop's excursion and signed sum) is the worst of them. False LOL counts the assertions over all seeds. The seeds' own jitter and bandwidth figures are printed beside the averaged ones, since one seed's figure is no property of the loop.
 
-The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the reworked calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. With today's equal-pair calibration beta walks over most of its range within a record, so the calibrated runs stop there; `--beta B` holds beta at B with the calibration off instead, for development and for the review runs at fixed beta. BETA_MAX is read from BETA[11:8] where the logic has it, and is otherwise the constant `beta_max_constant` (8) in model/plant.hpp, the one place to switch over.
+The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the reworked calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. With today's equal-pair calibration beta walks over most of its range within a record, so the calibrated runs stop there; `--beta B` holds beta at B with the calibration off instead, for development and for runs at a fixed beta. BETA_MAX is read from BETA[11:8] where the logic has it, and is otherwise the constant `beta_max_constant` (8) in model/plant.hpp, the one place to switch over.
 
 ### Relock
 
@@ -68,7 +68,7 @@ Reference phase tones, four an octave, go in at once and together carry a quarte
 
 `max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
 
-The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. At tt with beta held at 4 (review runs on doc/runs/model/tt), one seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it.
+The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record, and each run's notes give the reading of seeds 1 to 5 alone beside that of all ten.
 
 ### Hop
 
