@@ -56,6 +56,8 @@ struct SeedTransfer {
     // Re(H over the first half times the conjugate of H over the second), free of the noise's bias
     std::vector<double> cross;
     double sigma_ps = 0.0;
+    double largest_ps = 0.0;
+    long band_moves = 0;
     BetaTrace betas;
 };
 
@@ -124,6 +126,8 @@ SeedTransfer measure(Plant& plant, const Params& params, long record_cycles, Ban
     long origin_index = 0;
     std::vector<EdgeSample>& edges = plant.loop.edges();
     edges.clear();
+    size_t first_comparison = plant.loop.comparisons().size();
+    long band_moves = plant.loop.band_moves();
     plant.loop.record_edges(true);
     result.betas.sample(plant.logic.beta());
     while (plant.loop.now() < end) {
@@ -143,6 +147,9 @@ SeedTransfer measure(Plant& plant, const Params& params, long record_cycles, Ban
         edges.clear();
     }
     plant.loop.record_edges(false);
+    result.band_moves = plant.loop.band_moves() - band_moves;
+    for (size_t i = first_comparison; i < plant.loop.comparisons().size(); ++i)
+        result.largest_ps = std::max(result.largest_ps, std::fabs(plant.loop.comparisons()[i].phase_ps));
     if (!lock_in || lock_in->count() < 4)
         throw ModelError(record + ": no CKD4 edges in the record");
 
@@ -280,8 +287,10 @@ Gear run_gear(const Params& params, const DcoTable& table, const std::string& na
             ++gear.seed_misses;
             note("%s: %s", record.c_str(), error.what());
         }
-        note("%s: detector phase error %.2f ps rms, one seed's -3 dB %s, betas %s", record.c_str(), result.sigma_ps,
-             reading.c_str(), setup == Setup::acquisition ? "(acquisition gear)" : result.betas.path().c_str());
+        note("%s: detector phase error %.2f ps rms before the tones, largest %.1f ps in the record, %ld band moves, "
+             "one seed's -3 dB %s, betas %s",
+             record.c_str(), result.sigma_ps, result.largest_ps, result.band_moves, reading.c_str(),
+             setup == Setup::acquisition ? "(acquisition gear)" : result.betas.path().c_str());
     }
     gear.betas = betas;
     gear.power = mean_power_gain(gains);
