@@ -32,7 +32,7 @@ double wake_error_at(double early_ps, double late_ps, double drift_c)
 }
 
 Relock relock_case(const Params& params, const DcoTable& table, int ratio, double drift_c, uint64_t seed,
-                   double wake_error_ps)
+                   double wake_error_ps, int wake_boost)
 {
     Plant plant(params, table, ratio, seed);
     bool heating = drift_c > 0.0;
@@ -64,6 +64,8 @@ Relock relock_case(const Params& params, const DcoTable& table, int ratio, doubl
     plant.enter_standby();
     plant.require(plant.logic.band() == band && std::fabs(plant.logic.word() - word) < 0.05,
                   "standby without re-centring");
+    if (wake_boost >= 0)
+        plant.write_register(register_wake_boost, wake_boost);
     plant.loop.run_cycles(100);
     plant.loop.set_temperature(params.temperature_c + drift_c);
 
@@ -128,8 +130,10 @@ void run_relock(const Params& params, const DcoTable& table, const RelockOptions
             long half_cooling = 0;
             double peak = 0.0;
             for (int seed = 1; seed <= options.seeds; ++seed) {
-                Relock heating = relock_case(params, table, ratio, drift, seed, wake_error_at(early, late, drift));
-                Relock cooling = relock_case(params, table, ratio, -drift, seed, wake_error_at(early, late, -drift));
+                Relock heating = relock_case(params, table, ratio, drift, seed, wake_error_at(early, late, drift),
+                                              options.wake_boost);
+                Relock cooling = relock_case(params, table, ratio, -drift, seed, wake_error_at(early, late, -drift),
+                                              options.wake_boost);
                 ratio_heating = std::max(ratio_heating, heating.cycles);
                 ratio_cooling = std::max(ratio_cooling, cooling.cycles);
                 if (seed <= std::max(1, options.seeds / 2)) {

@@ -32,6 +32,8 @@ struct RelockOptions {
     double early_ps = 0.0;
     double late_ps = 0.0;
     int seeds = default_seeds;
+    // WAKE_BOOST written in standby, or -1 for its reset value
+    int wake_boost = -1;
 };
 
 // The beta of the tracking records (jitter and transfer). By default the gain calibration runs

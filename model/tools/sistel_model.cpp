@@ -18,7 +18,7 @@ namespace {
 
 const char* usage =
     "usage: sistel_model COMMAND --params FILE [options]\n"
-    "  relock   [--wake-phase-early PS --wake-phase-late PS] [--seeds K]\n"
+    "  relock   [--wake-phase-early PS --wake-phase-late PS] [--seeds K] [--wake-boost B]\n"
     "  jitter   [--table FILE] [--seeds K] [--source-seeds K] [--beta B]   PSD by source, dBc/Hz against offset\n"
     "  transfer [--table FILE] [--seeds K] [--beta B]   |H| by gear against frequency\n"
     "  gains    [--table FILE] [--ratio N] [--seeds K] [--windows W]\n"
@@ -33,7 +33,7 @@ const char* usage =
     "  instead of the calibration's own beta.\n";
 
 const std::map<std::string, std::set<std::string>> allowed = {
-    {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds"}},
+    {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds", "--wake-boost"}},
     {"jitter", {"--table", "--seeds", "--source-seeds", "--beta"}},
     {"transfer", {"--table", "--seeds", "--beta"}},
     {"gains", {"--table", "--ratio", "--seeds", "--windows"}},
@@ -85,6 +85,11 @@ RelockOptions relock_options(const Params&, const std::map<std::string, std::str
         relock.override_wake = true;
     }
     relock.seeds = count(options, "--seeds", default_seeds);
+    if (options.count("--wake-boost")) {
+        relock.wake_boost = static_cast<int>(whole(options, "--wake-boost"));
+        if (relock.wake_boost < 0 || relock.wake_boost > 8)
+            throw ModelError("--wake-boost must be 0 to 8");
+    }
     return relock;
 }
 
