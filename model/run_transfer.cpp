@@ -412,45 +412,66 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
          tones_per_octave, tracking_tones.low_hz * 1e-6, tracking_tones.high_hz * 1e-6, wide_tones.low_hz * 1e-6,
          wide_tones.high_hz * 1e-6, tone_share * 100.0, seeds, tracking_beta.describe().c_str());
 
-    std::vector<Gear> gears;
-    gears.reserve(5);
-    int beta16 = tracking_beta.beta(params, table, 16);
-    gears.push_back(run_gear(params, table, "tracking", Setup::calibrated, 16, beta16, tracking_beta.calibration(),
-                             tracking_record_cycles, seeds));
-    const Gear& tracking = gears.back();
-    figure("tracking_bw_mhz", tracking.bandwidth_mhz, 3);
-    if (!tracking.seed_bandwidths_mhz.empty()) {
-        figure("tracking_bw_seed_least_mhz", spread(tracking.seed_bandwidths_mhz).least, 3);
-        figure("tracking_bw_seed_greatest_mhz", spread(tracking.seed_bandwidths_mhz).greatest, 3);
-    }
-    figure("tracking_bw_seed_misses", tracking.seed_misses, 0);
-
-    for (int ratio : {12, 18}) {
-        int beta = tracking_beta.beta(params, table, ratio);
-        gears.push_back(run_gear(params, table, "tracking", Setup::calibrated, ratio, beta,
-                                 tracking_beta.calibration(), side_record_cycles, seeds));
-        figure(format("tracking_bw_n%d_mhz", ratio), gears.back().bandwidth_mhz, 3);
-    }
-
+    // The widest gear first: beta can never pass BETA_MAX, so the tracking gear at BETA_MAX bounds
+    // every calibrated beta and the row does not wait for the calibrated records.
     Plant registers(params, table);
     BetaBounds bounds = registers.beta_bounds();
     note("transfer: BETA_MAX %d, read from the logic's BETA register", bounds.greatest);
-    gears.push_back(run_gear(params, table, "tracking_beta_max", Setup::beta_max, 16, bounds.greatest, false,
-                             side_record_cycles, seeds));
-    double beta_max_bw = gears.back().bandwidth_mhz;
-    gears.push_back(run_gear(params, table, "acquisition", Setup::acquisition, 16, 0, false, side_record_cycles, seeds));
-    double acquisition_bw = gears.back().bandwidth_mhz;
-    figure("acquisition_bw_mhz", acquisition_bw, 3);
-    figure("tracking_bw_beta_max_mhz", beta_max_bw, 3);
+    Gear beta_max = run_gear(params, table, "tracking_beta_max", Setup::beta_max, 16, bounds.greatest, false,
+                             side_record_cycles, seeds);
+    Gear acquisition = run_gear(params, table, "acquisition", Setup::acquisition, 16, 0, false, side_record_cycles,
+                                seeds);
+    figure("acquisition_bw_mhz", acquisition.bandwidth_mhz, 3);
+    figure("tracking_bw_beta_max_mhz", beta_max.bandwidth_mhz, 3);
     figure("beta_max", bounds.greatest, 0);
-    figure("max_gear_bw_mhz", std::max(acquisition_bw, beta_max_bw), 3);
+    figure("max_gear_bw_mhz", std::max(acquisition.bandwidth_mhz, beta_max.bandwidth_mhz), 3);
 
+    // calibrated tracking gears, each on its own so that one failed record leaves the others
+    std::string failures;
+    auto calibrated = [&](int ratio, long record_cycles) {
+        Gear gear;
+        try {
+            int beta = tracking_beta.beta(params, table, ratio);
+            gear = run_gear(params, table, "tracking", Setup::calibrated, ratio, beta, tracking_beta.calibration(),
+                            record_cycles, seeds);
+        } catch (const ModelError& error) {
+            note("transfer: tracking gear at N = %d: %s", ratio, error.what());
+            failures += format("%sN = %d: %s", failures.empty() ? "" : "; ", ratio, error.what());
+            gear = Gear();
+            gear.name = "tracking";
+            gear.ratio = ratio;
+        }
+        return gear;
+    };
+    Gear tracking = calibrated(16, tracking_record_cycles);
+    if (!tracking.power.empty()) {
+        figure("tracking_bw_mhz", tracking.bandwidth_mhz, 3);
+        if (!tracking.seed_bandwidths_mhz.empty()) {
+            figure("tracking_bw_seed_least_mhz", spread(tracking.seed_bandwidths_mhz).least, 3);
+            figure("tracking_bw_seed_greatest_mhz", spread(tracking.seed_bandwidths_mhz).greatest, 3);
+        }
+        figure("tracking_bw_seed_misses", tracking.seed_misses, 0);
+    }
+    Gear n12 = calibrated(12, side_record_cycles);
+    if (!n12.power.empty())
+        figure("tracking_bw_n12_mhz", n12.bandwidth_mhz, 3);
+    Gear n18 = calibrated(18, side_record_cycles);
+    if (!n18.power.empty())
+        figure("tracking_bw_n18_mhz", n18.bandwidth_mhz, 3);
+
+    std::vector<Gear> gears;
+    for (const Gear* gear : {&tracking, &n12, &n18, &beta_max, &acquisition})
+        if (!gear->power.empty())
+            gears.push_back(*gear);
     for (const Gear& gear : gears)
         note_curve(gear);
     note("transfer: %.1f CPU s", cpu_seconds() - start_cpu);
 
-    if (transfer_table.empty())
+    if (transfer_table.empty()) {
+        if (!failures.empty())
+            throw ModelError("transfer: " + failures);
         return;
+    }
     std::ofstream file(transfer_table);
     file << "# Jitter transfer from reference phase to output phase, |H| as the root of |H|^2 averaged over seeds 1 to "
          << seeds << ", from the loop model: tracking and acquisition at N = 16, the tracking gear at BETA_MAX with "
@@ -458,10 +479,6 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
                      "tracking gear at N = 16\n";
     file << "frequency_hz tracking acquisition tracking_beta_max tracking_n12 tracking_n18 tracking_seed_least "
             "tracking_seed_greatest\n";
-    const Gear& n12 = gears[1];
-    const Gear& n18 = gears[2];
-    const Gear& beta_max = gears[3];
-    const Gear& acquisition = gears[4];
     // rows on the union of the gears' tones, nan where a gear has none
     std::vector<double> rows;
     for (const Gear& gear : gears)
@@ -485,6 +502,8 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
     file.close();
     if (!file)
         throw ModelError("transfer: cannot write " + transfer_table);
+    if (!failures.empty())
+        throw ModelError("transfer: " + failures);
 }
 
 }  // namespace model

@@ -3,7 +3,7 @@
 // also takes every step that the loop measures, through a request and acknowledge.
 
 module ctrl_regs #(
-  parameter logic [3:0] WAKE_BOOST_DEFAULT = 4'd3,
+  parameter logic [3:0] WAKE_BOOST_DEFAULT = 4'd7,
   parameter logic [9:0] HOP_REST_DEFAULT = 10'd512
 ) (
   input  logic        clk,

@@ -4,8 +4,9 @@
 // on the 12th equal decision and every 4th after, up to 256 times, halved at each sign
 // change), and the part of a prop step beyond the bank's range goes to the fine word as an
 // offset. Band hops and re-centring shift the word by the band step. A restart, and
-// standby while it lasts, sets the boost that the next acquisition starts from, and the
-// first decision after it keeps that boost.
+// standby while it lasts, sets the boost that the next acquisition starts from. After a
+// wake the boost holds through the first two sign changes and doubles every 4th equal
+// decision from the start.
 
 module loop_filter #(
   parameter int WORD_BITS = 22,
@@ -38,6 +39,7 @@ module loop_filter #(
   localparam logic [3:0] BOOST_MAX = 4'd8;
   localparam logic [3:0] RUN_DOUBLE = 4'd12;
   localparam logic [3:0] RUN_REARM = 4'd8;
+  localparam logic [1:0] WAKE_GRACE = 2'd2;
 
   // integral steps in units of 2^-16 fine LSB
   localparam logic [15:0] ACQ_INTEGRAL = 16'd128;
@@ -84,13 +86,19 @@ module loop_filter #(
   logic [3:0] run_next;
   logic [3:0] boost_next;
 
+  // The first decisions after a wake see the wake preset's own error (up to 150 ps at ff), not
+  // the drift, so their signs say little. For WAKE_GRACE decisions a sign change keeps the
+  // boost and rearms the doubling at once, so the boost still climbs before the drift has
+  // run the phase out.
+  logic [1:0] grace;
+
   always_comb begin
     same       = (run != 4'd0) && (late == last_late);
     run_next   = run;
     boost_next = boost;
     if (!same) begin
-      run_next   = 4'd1;
-      boost_next = (boost == 4'd0 || run == 4'd0) ? boost : boost - 4'd1;
+      run_next   = (grace != 2'd0) ? RUN_REARM : 4'd1;
+      boost_next = (boost == 4'd0 || run == 4'd0 || grace != 2'd0) ? boost : boost - 4'd1;
     end else if (run == RUN_DOUBLE - 4'd1) begin
       run_next   = RUN_REARM;
       boost_next = (boost == BOOST_MAX) ? BOOST_MAX : boost + 4'd1;
@@ -202,6 +210,15 @@ module loop_filter #(
       boost <= restart_boost;
     else if (decide && !adjust)
       boost <= boost_next;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      grace <= '0;
+    else if (restart || boost_load)
+      grace <= (restart_boost != 4'd0) ? WAKE_GRACE : 2'd0;
+    else if (decide && !adjust && grace != 2'd0)
+      grace <= grace - 2'd1;
   end
 
 endmodule

@@ -5,11 +5,11 @@
 // cross between the domains, each through a synchroniser.
 
 module pll_ctrl #(
-  // Boost shift of a wake's first acquisition decisions (3 is 8 times). At 8 times the loop
-  // model's relock runs of the fourth design review (wake error measured at N = 16, ten
-  // seeds) gave 129 to 167 cycles at tt, ss and ff; the model bench's relock runs with each
-  // ratio's own wake error are to confirm it.
-  parameter logic [3:0]  WAKE_BOOST_DEFAULT = 4'd3,
+  // Boost shift of a wake's first acquisition decisions (7 is 128 times), from the loop model's
+  // relock runs on the model bench's parameter files, each ratio with its own wake error, ten
+  // seeds: 155, 145 and 158 cycles at worst at tt, ss and ff, against 192, 136 and 250 at 3
+  // and 165, 145 and 195 at 5.
+  parameter logic [3:0]  WAKE_BOOST_DEFAULT = 4'd7,
   // prop LSB over fine LSB (7.5 ppm / 0.08 %) in Q0.16
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614,
   // decisions after a hop in lock without a loss-of-lock strike (loop model hop runs)

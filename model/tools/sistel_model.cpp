@@ -8,6 +8,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <map>
 #include <set>
 #include <string>
@@ -205,12 +206,27 @@ int run(int argc, char** argv)
         std::string folder = out.empty() ? "" : out + "/";
         int seeds = count(options, "--seeds", default_seeds);
         TrackingBeta beta = tracking_beta(options);
-        run_relock(params, table, relock_options(params, options));
-        run_jitter(params, table, out.empty() ? "" : folder + "jitter_psd.txt", beta, jitter_options(options));
-        run_transfer(params, table, out.empty() ? "" : folder + "transfer.txt", beta, seeds);
-        run_cold(params, table, seeds);
-        run_hop(params, table, seeds);
-        run_lol(params, table, 100000, seeds);
+        RelockOptions relock = relock_options(params, options);
+        JitterOptions jitter = jitter_options(options);
+
+        // A run that fails leaves its figures out, so sign-off fails their rows, and the other runs
+        // still give theirs.
+        int failed = 0;
+        auto attempt = [&](const char* name, const std::function<void()>& body) {
+            try {
+                body();
+            } catch (const ModelError& error) {
+                ++failed;
+                std::fprintf(stderr, "sistel_model: error: the %s run failed: %s\n", name, error.what());
+            }
+        };
+        attempt("relock", [&] { run_relock(params, table, relock); });
+        attempt("jitter", [&] { run_jitter(params, table, out.empty() ? "" : folder + "jitter_psd.txt", beta, jitter); });
+        attempt("transfer", [&] { run_transfer(params, table, out.empty() ? "" : folder + "transfer.txt", beta, seeds); });
+        attempt("cold", [&] { run_cold(params, table, seeds); });
+        attempt("hop", [&] { run_hop(params, table, seeds); });
+        attempt("lol", [&] { run_lol(params, table, 100000, seeds); });
+        figure("model_failed_runs", failed, 0);
     }
 
     // the model's CPU time, and its time a reference cycle over every plant that ran

@@ -1059,11 +1059,11 @@ void check_wake_boost() {
     loop.run_cycles(300);
 
     std::string detail;
-    bool ok = reset_value == 3 && clamped == 8 && cold_boost == 0 && locked &&
+    bool ok = reset_value == 7 && clamped == 8 && cold_boost == 0 && locked &&
               (cold_prop == 8 || cold_prop == 24);
     detail = format("WAKE_BOOST %d at reset, 9 written reads %d; cold start boost %d, prop %d",
                     reset_value, clamped, cold_boost, cold_prop);
-    for (int wake_boost : {3, 0}) {
+    for (int wake_boost : {7, 3, 0}) {
       loop.set_wake_shift(kRefPeriod / 32.0);
       loop.set_standby(true);
       loop.run_until_true(8000, [&] { return loop.logic().state() == kStateStandby; });
@@ -1075,7 +1075,7 @@ void check_wake_boost() {
       first_decision(loop, boost, prop);
       bool relocked = wait_lock(loop, 8000);
       loop.run_cycles(300);
-      bool expected = wake_boost == 3 ? (prop == 0 || prop == 31) : (prop == 8 || prop == 24);
+      bool expected = wake_boost != 0 ? (prop == 0 || prop == 31) : (prop == 8 || prop == 24);
       ok = ok && boost == wake_boost && expected && relocked;
       detail += format("; wake with WAKE_BOOST %d: boost %d, prop %d, relocked %d", wake_boost,
                        boost, prop, relocked);

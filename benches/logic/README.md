@@ -69,7 +69,7 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | 0x5 | BAND_STEP | 15:0 | 4681 | Band step, 18.29 fine LSB (64/3.5) at reset. The calibration and every hop in tracking overwrite it with the measured step |
 | 0x6 | DRIFT_ROOM | 15:0 | 2880 | 10 C of drift, 11.25 fine LSB (0.9 %) |
 | 0x7 | OVERSHOOT_ROOM | 15:0 | 1920 | Relock overshoot, 7.5 fine LSB (0.6 %) |
-| 0x8 | WAKE_BOOST | 3:0 | 3 | Boost of a wake's first acquisition decisions, as a shift like the handover's boost limit (3 is 8 times, 0 is no boost). A write above 8 is taken as 8. The reset value comes from the loop model's relock runs of the fourth design review with the wake error measured at N = 16 (129 to 167 cycles at tt, ss and ff, ten seeds), and the parameter WAKE_BOOST_DEFAULT holds it until the model bench's relock runs with each ratio's own wake error confirm it |
+| 0x8 | WAKE_BOOST | 3:0 | 7 | Boost of a wake's first acquisition decisions, as a shift like the handover's boost limit (7 is 128 times, 0 is no boost). A write above 8 is taken as 8. For the first two decisions after a wake a sign change keeps the boost, and the doubling comes every 4th equal decision from the start. The reset value comes from the loop model's relock runs on the model bench's parameter files, each ratio with its own wake error and ten seeds: 155, 145 and 158 cycles at worst at tt, ss and ff, against 192, 136 and 250 at 3 (8 times) without the two-decision rule |
 | 0x9 | CONTROL | 0 | 1 | Gain calibration stepping. With it low, beta follows BETA and the chip and the estimate still run |
 | | | 2:1 | 2 | A, the chip amplitude in prop LSB. 0 turns the chip off and holds beta |
 | | | 7:3 | 19 | n, the window of 2^n decisions, held within 12 to 24 |
@@ -170,6 +170,6 @@ Every target runs from the repository root.
 
 Each smoke deck is its own ngspice run, because two d_cosim instances of this library in one run crash ngspice. `cosim_sequencer.sp` runs with PRE_ENABLE low and checks the start of the sequencer: DCO_EN and BUF_EN rise a few REF edges after RST_N, DIV_RST falls eight reference cycles (32 ns) later, PFD_RST stays high and the first trial band is 32. `cosim_smoke.sp` runs the preset mode. It drives CKD4 from a pulse source at 1 GHz, DIV_TC every fourth clock and LATE high, then low, then alternating each reference cycle. It checks that the reset codes are the presets, that PFD_RST, DIV_P and the status outputs are low, that prop falls to 0 and the fine code falls while LATE is high, that both rise while it is low, and that the alternating decisions bring the boost back to the unboosted step (prop 8 and 24).
 
-The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 only once the loop has locked (the CKD4 domain must never take the freeze out of lock) with lock low through standby, wake early and late by half a DCO period after 10 C of drift, DIV_P at every ratio from 12 to 18 and through a ratio change in standby, WAKE_BOOST at the first decision after a wake (3 and 0) and none after a cold start or a loss of lock, standby asked during the search at N = 12 and 18, between the calibration hops and during the search for a new ratio (the held tuning within 1 fine LSB of the lock codes, then a wake 10 C cooler), re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), the gain calibration's chip on the prop code at A = 2 and 3 (every tracking code 16 -/+ beta plus A times the chip that went with the decision) and with A = 0, the calibration from BETA_MIN and BETA_MAX with windows of 2^18 decisions and the harness's own target and deadband (590 and 130, from its estimates at fixed beta, `--gain-table`), a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. Standby asked from six cycles before to two after a hop in lock across a band gap of 70 LSB must still be entered, after the re-search that the hop needs and the cal_fail it sets, and never out of lock. A hop in tracking at N = 12 whose next decision is the 12th equal one (found by replays that force the decisions from a few cycles before the hop) must leave the fine code off its ends and the phase within 25 ps. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
+The loop harness (`tests/rtl/loop_harness.cpp`) closes pll_ctrl around an event-driven model of the DCO, prescaler, swallow counter, retimer and a tri-state detector with PFD_RST. The DCO has geometric band and fine steps (64/3.5 fine LSB a band unless a case sets the ring's step, 0.08 % a fine LSB), a 0.088 % per C drift and 0.5 ps of walk per reference cycle. It covers the preset-mode checks, cold start at N = 12, 16 and 18, a 10 C ramp in lock, drift of more than a band in lock with ring steps of 18.29, 16.2 and 17.8 fine LSB (lock and LOL must hold and BAND_STEP must end within 0.25 LSB of the ring's step), standby entered from every sequencer state at N = 12, 16 and 18 only once the loop has locked (the CKD4 domain must never take the freeze out of lock) with lock low through standby, wake early and late by half a DCO period after 10 C of drift, DIV_P at every ratio from 12 to 18 and through a ratio change in standby, WAKE_BOOST at the first decision after a wake (7, 3 and 0) and none after a cold start or a loss of lock, standby asked during the search at N = 12 and 18, between the calibration hops and during the search for a new ratio (the held tuning within 1 fine LSB of the lock codes, then a wake 10 C cooler), re-centring both ways, loss of lock two windows after a 1 % step (512 to 528 cycles), the gain calibration's chip on the prop code at A = 2 and 3 (every tracking code 16 -/+ beta plus A times the chip that went with the decision) and with A = 0, the calibration from BETA_MIN and BETA_MAX with windows of 2^18 decisions and the harness's own target and deadband (590 and 130, from its estimates at fixed beta, `--gain-table`), a hop back across a band gap, and two unreachable targets. The band-step calibration runs at N = 12 and 18 with ring steps of 16.2 and 17.8 fine LSB, from words 15 and 49 in a middle band, band 0 and band 63. Standby is requested in each of the eight reference cycles before a hop and the two after it, for the calibration hop and a hop in lock at N = 12, 16 and 18, and the held band and word must give the tuning of the request within 1 fine LSB. Standby asked from six cycles before to two after a hop in lock across a band gap of 70 LSB must still be entered, after the re-search that the hop needs and the cal_fail it sets, and never out of lock. A hop in tracking at N = 12 whose next decision is the 12th equal one (found by replays that force the decisions from a few cycles before the hop) must leave the fine code off its ends and the phase within 25 ps. The ratio cases write 11, 19, 0 and 31 in lock, which must be refused, and change the ratio in lock, in standby and during a search, each of which must relock at the new ratio. Options `--ratio`, `--phase` (ps), `--offset` (fine LSB) and `--seed` run one preset-mode lock instead. Cases that fail today stay in and are listed in `tests/rtl/listed_misses.txt`.
 
 The reset test (`reset_test.sh`, testbench `reset_tb.sv`) compiles pll_ctrl with `iverilog -g2012`, asserts reset with the clocks and every input driven, and counts the output bits that are x or z in reset, just after release and 400 ns later, with preset_enable low and high. Before that it checks its own counter on a value with three unknown bits. Each check also reads every register from 0x0 to 0xD. It prints `reset_unknowns = N` and exits non-zero when any bit is unknown, when it cannot compile or run, or when it stops early.
