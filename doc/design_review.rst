@@ -395,3 +395,138 @@ others of this round come with the circuit repairs.
        budgeted.
      - Clean-clone CI time per bench in the README after each change of the netlists.
      - yes (the faults and the grown netlists are not built yet)
+
+Fourth round, after the loop model and the logic
+------------------------------------------------
+
+The loop model, the logic bench and the whole transistor loop in CI had landed when the fourth round was
+held. A clean clone's sign-off was run and read, the model's equations were recomputed from its committed
+tables, and held-out runs were made on the model, on transistors at tt, on the measurement programs and on
+the logic. The rows below are the findings whose fix is in place. Case 55 (damaged input to the
+measurement programs) is mended so far for the wake runs only, and cases 63 and 65 to 69 (the logic's
+timing through the flow) come with the flow script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 49
+     - The gain calibration did not hold beta: over one transfer record at tt it walked beta from 1 to 15,
+       because the count of equal decisions reads the loop's latency and the seed more than its gain.
+     - blocker
+     - The equal-pair count is gone. A chip of plus or minus two prop LSB from a 23-bit maximal-length
+       sequence rides on the tracking prop code, and beta times its correlation with the decisions one and
+       two comparisons later, over windows of 2^19 decisions, is the loop-gain estimate that steps beta
+       within a deadband, with hysteresis, between BETA_MIN and BETA_MAX.
+     - RTL harness: the chip on the prop code at A = 2, 3 and 0, and convergence from BETA_MIN and
+       BETA_MAX; logic bench: gain_cal_from_min, _from_max and _no_dither at every corner; model bench:
+       the transfer records fail when beta moves by more than a step.
+     - yes (the calibration still does not hold beta in the model; listed)
+   * - 50
+     - One seed's -3 dB point is no property of the loop: near -3 dB the transfer is flat from 4 to 8 MHz,
+       so single seeds at a fixed beta read 3.4 to 9.7 MHz.
+     - serious
+     - |H|^2 averaged over ten seeds, four tones an octave from 1 to 16 MHz, each tone placed so that no
+       product of two or three tones falls on another, and a record in which beta moves by more than a
+       step fails.
+     - Model bench: tracking_bw_mhz with the seeds' least and greatest.
+     - yes
+   * - 51
+     - The widest gear held 25 MHz on one seed only, since above beta 8 the tracking gear is the widest.
+     - serious
+     - BETA_MAX (11) bounds every beta the calibration can reach, and the widest-gear figure takes the
+       tracking gear at BETA_MAX beside the acquisition gear.
+     - Model bench: max_gear_bw_mhz from the acquisition gear and the tracking gear at BETA_MAX, ten seeds.
+     - yes
+   * - 52
+     - The model's rows rested on one to three seeds, and relock was counted from the first comparison.
+     - serious
+     - Ten seeds for every noisy run; events are the worst of them, and relock counts from the REF edge of
+       the standby release.
+     - Model bench rows; the seeds' spread printed beside each averaged figure.
+     - yes
+   * - 53
+     - The wake preset suited N = 16 only: the first comparison came 1.2 ns late at N = 12 and 0.4 ns early
+       at N = 18 on transistors, while the model took N = 16's error at every ratio.
+     - serious
+     - DIV_P is decoded from the ratio as N - 6, and the model bench's wake runs at N = 12, 16 and 18 give
+       each ratio's error, which the model relocks from.
+     - Model bench: six wake runs a corner, wake_error_early_ps_nN and _late_ps_nN printed; RTL harness:
+       wake_preset_table; logic bench: wake_late_nN and wake_early_nN.
+     - yes
+   * - 54
+     - Relock missed 200 cycles at ff (251 and 261): started at boost 1 the doubling tops out about 50
+       cycles after the wake, when the phase has run out 1.8 to 2.3 ns.
+     - serious
+     - A wake starts the acquisition gear at WAKE_BOOST (128 times), and for the first two decisions a
+       sign change keeps the boost and the doubling rearms every 4th equal decision.
+     - Model bench relock rows with 3 C and 1 C printed; RTL harness wake_boost; logic bench wake cases.
+     - yes
+   * - 56
+     - Sign-off could fail at random: the detector self-test piped echo into grep -q under pipefail.
+     - serious
+     - Here-strings in the self-test, and no pipe into grep -q anywhere in benches/ or tools/.
+     - Clean-clone CI.
+     - yes
+   * - 57
+     - The loss-of-lock magnitude compared with < where <= stands, and cal_fail left set by a new ratio's
+       search, both passed make test and the logic bench.
+     - serious
+     - Cases at the threshold exactly and after cal_fail.
+     - Logic bench: lol_threshold (a replay with LOL set to a window's own magnitude and one below) and
+       ratio_after_cal_fail; each slip, put back in a scratch copy, fails its case.
+     - yes
+   * - 58
+     - Standby could freeze a word that never locked: after a ratio write, during a wake's acquisition or
+       between the calibration hops.
+     - serious
+     - A standby request waits for lock in tracking, or for cal_fail.
+     - RTL harness: standby during the search, between the calibration hops and during a ratio's search;
+       logic bench: standby_nN_ratio_search and _wake_acquisition and every other standby moment, each
+       followed by a 10 C wake.
+     - yes
+   * - 59
+     - Six transistor wake runs of several cycles and ten seeds of the model would not fit the model
+       bench's 20 CPU minutes.
+     - serious
+     - One comparison a wake run, and the model's CPU time a reference cycle printed.
+     - Model bench CPU minutes by part.
+     - yes
+   * - 60
+     - The calibration's window was sized from an optimistic spread.
+     - serious
+     - Windows of 2^19 decisions, a deadband of about 1.3 steps of beta with hysteresis, bounds from the
+       model.
+     - Logic bench and model bench as for case 49.
+     - yes (the spread across seeds is far above the window's own, listed)
+   * - 61
+     - The worst of ten seeds overstates rms jitter.
+     - serious
+     - Jitter integrates the spectrum averaged over ten seeds, and the seeds' own least and greatest are
+       printed.
+     - Model bench jitter row.
+     - yes
+   * - 62
+     - No preset table puts the wake within half a DCO period at every corner, since the start-up delay
+       moves with the corner.
+     - serious
+     - The table is fixed at design time, the wake runs measure what it leaves at each corner, and the
+       half-period claim is dropped.
+     - Model bench wake runs at three ratios and corners.
+     - yes
+   * - 64
+     - A hop in tracking at N = 12 landed one CKD4 edge before the next decision, while the gear scale was
+       still the tracking one, so with the 12th equal decision next the excess wrapped and the fine code
+       pinned at its end for a reference cycle.
+     - blocker
+     - Each gear's scale in its own register, a negative excess clamped to zero, and the hop check one edge
+       earlier.
+     - RTL harness: the hop in tracking at N = 12 with the 12th equal decision next, which fails on the
+       logic before the repair.
+     - yes (no logic bench case yet)

@@ -53,6 +53,17 @@ inline void expect_throw(const std::function<void()>& action, const std::string&
 }
 
 // The closing line of a test program, and its exit status
+// a program's standard output, or "failed" when it exits non-zero
+inline std::string command_output(const std::string& command)
+{
+    std::string text;
+    FILE* pipe = popen(command.c_str(), "r");
+    char buffer[256];
+    while (pipe && std::fgets(buffer, sizeof buffer, pipe))
+        text += buffer;
+    return (pipe ? pclose(pipe) : -1) == 0 ? text : std::string("failed");
+}
+
 inline int report(const char* name)
 {
     std::printf("%s: %d passed, %d failed\n", name, passed, failed);

@@ -530,29 +530,20 @@ void test_command(const std::string& folder)
         }
         std::fclose(file);
     };
-    auto output = [](const std::string& command) {
-        std::string text;
-        FILE* pipe = popen(command.c_str(), "r");
-        char buffer[256];
-        while (pipe && std::fgets(buffer, sizeof buffer, pipe))
-            text += buffer;
-        int status = pipe ? pclose(pipe) : -1;
-        return status == 0 ? text : std::string("failed");
-    };
     std::string wake = binary + " wake " + path + " --vdd 0.7 --count 1 --ratio 16 --temp 15 2>/dev/null";
     write_wave(short_wake(5.6e-9, true));
-    auto text = output(wake);
+    auto text = command_output(wake);
     for (const char* line : {"ratio = 16\n", "preset = 10\n", "temperature_c = 15\n", "first_error_ps = -100.00\n",
                              "preset_for_zero = 10\n"})
         expect(text.find(line) != std::string::npos, std::string("command: a wake run prints ") + line);
-    expect(output(binary + " wake " + path + " --vdd 0.7 --count 1 --temp 15 2>/dev/null") == "failed",
+    expect(command_output(binary + " wake " + path + " --vdd 0.7 --count 1 --temp 15 2>/dev/null") == "failed",
            "command: a wake run without its ratio fails");
     write_wave(short_wake(5.6e-9, false));
-    expect(output(wake) == "failed", "command: a wake run with no FB crossing fails");
+    expect(command_output(wake) == "failed", "command: a wake run with no FB crossing fails");
     write_wave(short_wake(5.6e-9, true, 500));
-    expect(output(wake) == "failed", "command: a wake run cut short fails");
+    expect(command_output(wake) == "failed", "command: a wake run cut short fails");
     std::remove(path.c_str());
-    expect(output(binary + " divider 19 2>/dev/null") == "failed", "command: a divider beyond 18 fails");
+    expect(command_output(binary + " divider 19 2>/dev/null") == "failed", "command: a divider beyond 18 fails");
 }
 
 }  // namespace

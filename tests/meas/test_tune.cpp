@@ -178,21 +178,13 @@ void test_command(const std::string& folder)
         std::fprintf(file, "%.6e %.6e %.6e %.6e\n", t, clock, pulse(t, 3120e-12, 500e-12), ckd4);
     }
     std::fclose(file);
-    auto output = [](const std::string& command) {
-        std::string text;
-        FILE* pipe = popen(command.c_str(), "r");
-        char buffer[256];
-        while (pipe && std::fgets(buffer, sizeof buffer, pipe))
-            text += buffer;
-        return (pipe ? pclose(pipe) : -1) == 0 ? text : std::string("failed");
-    };
     std::string latency = binary + " latency " + path + " --vdd 0.7 --clock ckdco --fb fb";
-    auto text = output(latency + " --ckd4 ckd4 --from 0.5e-9 2>/dev/null");
+    auto text = command_output(latency + " --ckd4 ckd4 --from 0.5e-9 2>/dev/null");
     for (const char* line : {"divider_latency_ps = 20.000\n", "ckd4_latency_ps = 40.000\n", "ckd4_edges = 4\n"})
         expect(text.find(line) != std::string::npos, std::string("latency: the probe gives ") + line);
-    expect(output(latency + " 2>/dev/null").find("ckd4") == std::string::npos, "latency: CKD4 only where asked for");
-    expect(output(latency + " --ckd4 ckd4 2>/dev/null") == "failed", "latency: CKD4 without its start fails");
-    expect(output(latency + " --ckd4 ckd4 --from 3.5e-9 2>/dev/null") == "failed",
+    expect(command_output(latency + " 2>/dev/null").find("ckd4") == std::string::npos, "latency: CKD4 only where asked for");
+    expect(command_output(latency + " --ckd4 ckd4 2>/dev/null") == "failed", "latency: CKD4 without its start fails");
+    expect(command_output(latency + " --ckd4 ckd4 --from 3.5e-9 2>/dev/null") == "failed",
            "latency: a window without the FB edge fails");
     std::remove(path.c_str());
 }
