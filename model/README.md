@@ -1,6 +1,6 @@
 # SISTEL loop model
 
-The loop model closes the Verilated pll_ctrl around event-driven models of the DCO, the divider, the detector and the reference. Every analog figure comes from a parameter file that the model bench fits at one corner from its transistor runs, so a run of the model stands for that corner. The model prints its figures as `name = number` lines on stdout and explains itself on stderr. Any error (a damaged parameter file, a code beyond the table's reach, a run that does not lock or settle) stops it with a non-zero exit.
+The loop model closes the Verilated pll_ctrl around event-driven models of the DCO, the divider, the detector and the reference. Every analog figure comes from a parameter file that the model bench fits at one corner from its transistor runs, so a run of the model stands for that corner. The model prints its figures as `name = number` lines on stdout and explains itself on stderr. Any error (a damaged parameter file, a code beyond the table's reach, a run that does not lock or settle) stops it with a non-zero exit, except in `all`, where a failed run names its error on stderr and leaves its figures out, the other runs go on, and `model_failed_runs` counts the failures, so that sign-off fails exactly the rows whose figures are missing.
 
 ## Events
 
@@ -121,7 +121,7 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 | `divider_latency_ps`, `detector_offset_ps` | number | yes | |
 | `ckd4_latency_ps`, `detector_window_ps` | number | no | 0 |
 | `detector_delay_ps` | number | no | 100 |
-| `wake_error_ps` | early, late | relock only | |
+| `wake_error_ps` | N (12 to 18), early, late; one line a ratio | relock and wake, at each ratio run | |
 | `dco_white_fm_ps2_per_ns`, `dco_flicker_fm` | number | jitter only | 0 |
 | `reference_jitter_ps`, `detector_jitter_ps`, `divider_jitter_ps` | number | no | 0 |
 | `noise_source` | name, white c, flicker h | no | |
