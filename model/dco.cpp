@@ -74,6 +74,7 @@ void Dco::start(double t, double phase)
     running_ = true;
     noise_index_ = static_cast<long>(std::floor(phase));
     noise_ps_ = 0.0;
+    lag_cycles_ = 0.0;
 }
 
 double Dco::phase_at(double t) const
@@ -81,11 +82,11 @@ double Dco::phase_at(double t) const
     return running_ ? phase_ + frequency_ * (t - time_) : phase_;
 }
 
-double Dco::edge_time(long n) const
+double Dco::edge_time(double phase) const
 {
     if (!running_)
         throw ModelError("dco: an edge was asked of a stopped ring");
-    return time_ + (static_cast<double>(n) - phase_) / frequency_;
+    return time_ + (phase - phase_) / frequency_;
 }
 
 double Dco::timing_error(long n)
@@ -97,6 +98,7 @@ double Dco::timing_error(long n)
         return noise_ps_;
     double period = 1.0 / frequency_;
     double interval = cycles * period;
+    double before = noise_ps_;
 
     if (white_)
         noise_ps_ += std::sqrt(white_ps2_per_ps_ * interval) * white_random_.gaussian();
@@ -114,7 +116,14 @@ double Dco::timing_error(long n)
     }
 
     noise_index_ = n;
+    lag_cycles_ += (noise_ps_ - before) * frequency_;
     return noise_ps_;
+}
+
+double Dco::lag_cycles(long n)
+{
+    timing_error(n);
+    return lag_cycles_;
 }
 
 }  // namespace model

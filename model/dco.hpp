@@ -34,8 +34,12 @@ public:
     bool running() const { return running_; }
     double phase_at(double t) const;
     double frequency() const { return frequency_; }  // cycles per ps
-    double edge_time(long n) const;                  // without noise, at the present frequency
+    double edge_time(double phase) const;            // without noise, at the present frequency
     double timing_error(long n);
+    // The timing error of edge n as a lag in cycles, each step taken at the frequency it was drawn
+    // at. Edge n comes when the noiseless phase reaches n plus this lag.
+    double lag_cycles(long n);
+    double lag() const { return lag_cycles_; }
 
     int band() const { return band_; }
     double fine() const { return fine_; }
@@ -67,6 +71,7 @@ private:
 
     long noise_index_ = 0;
     double noise_ps_ = 0.0;
+    double lag_cycles_ = 0.0;
 
     // The flicker processes step every few cycles, by whole cycles of a period that is renewed
     // only when the ring moves by 1 %, so that their decay factors can be kept. y is held in

@@ -114,10 +114,11 @@ void Loop::ckd4_edge(double t)
     if (div_tc_) {
         fb_pending_ = true;
         fb_edge_ = edge + 1;
-        fb_offset_ = dco_.timing_error(fb_edge_) + divider_.fb_latency_ps();
+        fb_lag_ = dco_.lag_cycles(fb_edge_);
+        fb_delay_ = divider_.fb_latency_ps();
     }
     divider_.advance(controls_.div_m, controls_.div_s);
-    ckd4_noise_ = dco_.timing_error(divider_.next_edge());
+    ckd4_lag_ = dco_.lag_cycles(divider_.next_edge());
     reschedule();
 }
 
@@ -184,7 +185,7 @@ void Loop::apply_controls(double t)
         if (!dco_.running())
             throw ModelError("loop: DIV_RST released with the ring off");
         // the count starts at the first DCO edge after the release
-        start_divider(static_cast<long>(std::ceil(dco_.phase_at(t))) - 1);
+        start_divider(static_cast<long>(std::ceil(dco_.phase_at(t) - dco_.lag())) - 1);
     }
 }
 
@@ -193,7 +194,7 @@ void Loop::start_divider(long terminal_edge)
     divider_.start(terminal_edge, controls_.div_m, controls_.div_s);
     div_tc_ = false;
     fb_pending_ = false;
-    ckd4_noise_ = dco_.timing_error(divider_.next_edge());
+    ckd4_lag_ = dco_.lag_cycles(divider_.next_edge());
     reschedule();
 }
 
@@ -216,13 +217,17 @@ void Loop::start_aligned(double t, double phase_error_ps)
                          " ps cannot be set up, since the divider's first edge would come before its release");
 }
 
+// The ring's timing error is a lag in phase, not a delay added to a noiseless edge: the
+// noiseless edge can lie nanoseconds in the past, and a code change would then re-time it as
+// if the new code had held since then.
 void Loop::reschedule()
 {
     if (!divider_.running())
         return;
-    ckd4_time_ = std::max(now_, dco_.edge_time(divider_.next_edge()) + ckd4_noise_ + divider_.ckd4_latency_ps());
+    long next = divider_.next_edge();
+    ckd4_time_ = std::max(now_, dco_.edge_time(next + ckd4_lag_) + divider_.ckd4_latency_ps());
     if (fb_pending_)
-        fb_time_ = std::max(now_, dco_.edge_time(fb_edge_) + fb_offset_);
+        fb_time_ = std::max(now_, dco_.edge_time(fb_edge_ + fb_lag_) + fb_delay_);
 }
 
 // controls from outside

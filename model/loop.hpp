@@ -116,12 +116,13 @@ private:
     double now_ = 0.0;
 
     double ckd4_time_ = 0.0;
-    double ckd4_noise_ = 0.0;
+    double ckd4_lag_ = 0.0;
     bool div_tc_ = false;
 
     bool fb_pending_ = false;
     long fb_edge_ = 0;
-    double fb_offset_ = 0.0;
+    double fb_lag_ = 0.0;
+    double fb_delay_ = 0.0;
     double fb_time_ = 0.0;
 
     struct CodeChange {

@@ -117,6 +117,90 @@ void test_divider(const Params& params)
     }
 }
 
+// Toggles the fine word between two codes at every CKD4 edge, with no feedback
+class Toggle : public Controller {
+public:
+    Toggle(double low, double high) : low_(low), high_(high) {}
+
+    void release() override { released_ = true; }
+    void reference_edge(bool) override {}
+    void ckd4_edge(bool, bool) override { slow_ = !slow_; }
+    bool slow() const { return slow_; }
+
+    Controls controls() const override
+    {
+        Controls controls;
+        controls.band = 5;
+        controls.fine = slow_ ? high_ : low_;
+        controls.prop = 16;
+        controls.dco_en = true;
+        controls.div_rst = !released_;
+        controls.pfd_rst = false;
+        return controls;
+    }
+
+private:
+    double low_;
+    double high_;
+    bool slow_ = false;
+    bool released_ = false;
+};
+
+// A code change acts on the ring from its own time on. The timing error that white FM has
+// accumulated (hundreds of ps here, many ns in a long record with flicker) must not re-time an
+// edge as if the new code had held since the edge's noiseless time. Each CKD4 interval less its
+// four periods is then the white FM's own independent step, whatever the codes do.
+void test_code_change_under_noise(Params params)
+{
+    params.dco_white_fm_ps2_per_ns = 1.0;
+    DcoTable table(params);
+    Toggle controller(lock_word - 4.0, lock_word + 4.0);
+    LoopOptions options;
+    options.ratio = 16;
+    options.noise.dco_white = true;
+    options.seed = 7;
+    Loop loop(params, table, controller, options);
+    loop.set_scale(1.0);
+    loop.release_aligned(0.0);
+    loop.record_edges(true);
+    loop.run_cycles(5000);
+
+    // An interval's code is set 25 ps after its first CKD4 edge, the first after release being slow.
+    const std::vector<EdgeSample>& edges = loop.edges();
+    std::vector<double> steps;
+    double accumulated = 0.0;
+    for (size_t k = 1; k < edges.size(); ++k) {
+        bool slow = (k % 2) == 1;
+        double word = slow ? lock_word + 4.0 : lock_word - 4.0;
+        double other = slow ? lock_word - 4.0 : lock_word + 4.0;
+        double period = 1000.0 / frequency_ghz(word);
+        double ahead = 25.0 + params.ckd4_latency_ps;
+        double before = 1000.0 / frequency_ghz(other);
+        double expected = 4.0 * period + ahead * (before - period) / before;
+        steps.push_back(edges[k].time_ps - edges[k - 1].time_ps - expected);
+        accumulated += steps.back();
+    }
+    expect(steps.size() > 10000, "code change under noise: 10,000 CKD4 intervals");
+    if (steps.size() < 3)
+        return;
+
+    double mean = 0.0;
+    for (double step : steps)
+        mean += step / steps.size();
+    double square = 0.0;
+    double product = 0.0;
+    for (size_t k = 0; k < steps.size(); ++k) {
+        square += (steps[k] - mean) * (steps[k] - mean);
+        if (k > 0)
+            product += (steps[k] - mean) * (steps[k - 1] - mean);
+    }
+    double rms = std::sqrt(square / steps.size());
+    double correlation = product / square;
+    expect(std::fabs(accumulated) > 20.0, "code change under noise: the timing error wanders beyond 20 ps");
+    expect_near(rms, 1.0, 0.05, "code change under noise: each interval steps by the white FM's 1 ps rms");
+    expect_near(correlation, 0.0, 0.05, "code change under noise: consecutive intervals are independent");
+}
+
 void test_detector(Params params)
 {
     params.detector_offset_ps = 5.0;
@@ -239,6 +323,7 @@ int main(int argc, char** argv)
         Params params = read_params(cases + "/model_linear.txt");
         test_first_order(params);
         test_divider(params);
+        test_code_change_under_noise(params);
         test_detector(params);
         test_reference(params);
         test_program(cases, build);
