@@ -15,7 +15,7 @@ The loop steps from event to event: rising and falling REF edges, CKD4 edges, FB
 
 The divider counts DCO edges. A count cycle holds M CKD4 edges, the first S of them after 5 DCO cycles and the rest after 4, as the 4/5 prescaler and swallow counter do, and M and S are taken from the logic at each terminal count. The logic sees DIV_TC and LATE at its next CKD4 edge, so its own latency (the two-flop LATE sampler and the filter's registers) is the RTL's.
 
-The DCO's phase follows its codes without noise, and its noise is a timing error added to each edge that the divider needs. White FM is a random walk whose variance grows by `dco_white_fm_ps2_per_ns` a nanosecond. Flicker FM is the integral of a fractional frequency y made of 18 first-order processes with corners from 1 kHz to 300 MHz, three a decade, each with a variance of h ln(ratio), which gives S_y = h / f between the corners. The reference, detector and divider add white jitter. Inside the detector's decision window a uniform draw sets LATE, so its chance rises linearly across the window. PFD_RST holds the detector idle. Random numbers come from one 64-bit LCG with Box-Muller a noise source, each on its own stream of the run's seed, so that turning one source off leaves the others unchanged.
+The DCO's phase follows its codes without noise, and its noise is a lag of that phase, drawn for each edge that the divider needs. Each step of the lag is drawn as a timing error and turned into cycles at the frequency of its own interval, and an edge comes when the noiseless phase reaches its index plus the lag. The lag must stay in phase: added in time to the noiseless edge, an error that white and flicker FM had grown to nanoseconds made every code change re-time the pending CKD4 and FB edges as if the new code had held since their noiseless times, an instant and inverted step of about 20 ps for one fine LSB at 15 ns of error (`test_loop` checks that a fine code toggled at every CKD4 edge leaves the white FM's intervals independent). White FM is a random walk whose variance grows by `dco_white_fm_ps2_per_ns` a nanosecond. Flicker FM is the integral of a fractional frequency y made of 18 first-order processes with corners from 1 kHz to 300 MHz, three a decade, each with a variance of h ln(ratio), which gives S_y = h / f between the corners. The reference, detector and divider add white jitter. Inside the detector's decision window a uniform draw sets LATE, so its chance rises linearly across the window. PFD_RST holds the detector idle. Random numbers come from one 64-bit LCG with Box-Muller a noise source, each on its own stream of the run's seed, so that turning one source off leaves the others unchanged.
 
 When DCO_EN and DIV_RST release on one REF edge (a wake), the ring restarts with its phase placed so that the first FB lags the next REF edge by the wake error. A DIV_RST release with the ring running (after the band search) starts the count at the next DCO edge.
 
@@ -53,7 +53,7 @@ The run locks from reset, holds the fine word just inside the re-centring thresh
 
 ### Jitter
 
-The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. The settling matters: the tracking gear's phase error grows over about a millisecond after lock (at tt with beta 4, from 1.1 ps rms just after lock to 3 to 12 ps over the next milliseconds, driven by the DCO's flicker FM), so a record that starts at lock reads low. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
+The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. Before the lag was carried in phase, the tracking gear's phase error grew within milliseconds of lock (at tt with beta 4, from 1.1 ps rms to 3 to 12 ps). That growth was the model's fault, not the loop's, and the settling is kept so that a record starts from a loop in its steady state. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
 
 ### Transfer
 
@@ -68,7 +68,7 @@ Reference phase tones, four an octave, go in at once and together carry a quarte
 
 `max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, its detector phase error before the tones, its largest phase error and band moves in the record, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
 
-The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record, and each run's notes give the reading of seeds 1 to 5 alone beside that of all ten.
+The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record, and each run's notes give the reading of seeds 1 to 5 alone beside that of all ten.
 
 ### Hop
 
