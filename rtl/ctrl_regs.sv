@@ -3,8 +3,13 @@
 // also takes every step that the loop measures, through a request and acknowledge.
 
 module ctrl_regs #(
-  parameter logic [3:0] WAKE_BOOST_DEFAULT = 4'd7,
-  parameter logic [9:0] HOP_REST_DEFAULT = 10'd512
+  parameter logic [3:0]  WAKE_BOOST_DEFAULT = 4'd7,
+  parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512,
+  parameter logic [3:0]  BETA_DEFAULT = 4'd3,
+  parameter logic [3:0]  BETA_MIN_DEFAULT = 4'd2,
+  parameter logic [3:0]  BETA_MAX_DEFAULT = 4'd5,
+  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd432,
+  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd121
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -65,17 +70,7 @@ module ctrl_regs #(
   localparam logic [3:0] ADDR_CAL_BAND  = 4'hE;
   localparam logic [3:0] ADDR_CAL_READ  = 4'hF;
 
-  // Gain calibration defaults. Estimates and the deadband are in units of 2^-12. The target is
-  // the estimate at 4 MHz in the loop model's gains runs at N = 16 (chips of 2 LSB, sign-off
-  // parameter files): 0.203 at tt and 0.219 at ss over five seeds, 0.224 at ff over three. One
-  // step of beta moves the estimate by about 0.035 there, so the deadband of 2 x 90 spans about
-  // 1.3 steps. BETA_MAX is the least that reaches 4 MHz at ff (beta 9.7), and keeps the tracking
-  // gear at 16.5, 11.7 and 5.2 MHz at tt, ss and ff in the same runs (25 MHz at beta 13, tt).
-  localparam logic [3:0]  BETA_DEFAULT = 4'd4;
-  localparam logic [3:0]  BETA_MIN_DEFAULT = 4'd2;
-  localparam logic [3:0]  BETA_MAX_DEFAULT = 4'd11;
-  localparam logic [11:0] CAL_TARGET_DEFAULT = 12'd860;
-  localparam logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd90;
+  // Estimates and the deadband are in units of 2^-12.
   localparam logic [7:0]  CAL_HYSTERESIS_DEFAULT = 8'd48;
   localparam logic [1:0]  DITHER_DEFAULT = 2'd2;
   localparam logic [4:0]  CAL_WINDOW_DEFAULT = 5'd19;

@@ -13,7 +13,19 @@ module pll_ctrl #(
   // prop LSB over fine LSB (7.5 ppm / 0.08 %) in Q0.16
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614,
   // decisions after a hop in lock without a loss-of-lock strike (loop model hop runs)
-  parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512
+  parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512,
+  // Gain calibration reset values, estimates in units of 2^-12. In the loop model's gains runs
+  // at N = 16 (chips of 2 LSB, five seeds, the model bench's parameter files) beta 3 gives 3.87,
+  // 4.45 and 3.20 MHz at tt, ss and ff with estimates of 0.112, 0.119 and 0.092, beta 2 gives
+  // 0.059, 0.063 and 0.046 and beta 4 gives 0.169, 0.178 and 0.143 (6.6, 8.1 and 5.2 MHz). The
+  // deadband, 0.076 to 0.135, holds beta 3 alone at every corner. Beta 1 lost tracking at ff,
+  // and beta 5 keeps the tracking gear at 12 MHz or less. The RTL harness's ideal DCO, which
+  // walks far more, builds the logic with its own values.
+  parameter logic [3:0]  BETA_DEFAULT = 4'd3,
+  parameter logic [3:0]  BETA_MIN_DEFAULT = 4'd2,
+  parameter logic [3:0]  BETA_MAX_DEFAULT = 4'd5,
+  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd432,
+  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd121
 ) (
   input  logic        clk_ref,
   input  logic        clk_ckd4,
@@ -174,8 +186,13 @@ module pll_ctrl #(
   end
 
   ctrl_regs #(
-    .WAKE_BOOST_DEFAULT  (WAKE_BOOST_DEFAULT),
-    .HOP_REST_DEFAULT    (HOP_REST_DEFAULT)
+    .WAKE_BOOST_DEFAULT   (WAKE_BOOST_DEFAULT),
+    .HOP_REST_DEFAULT     (HOP_REST_DEFAULT),
+    .BETA_DEFAULT         (BETA_DEFAULT),
+    .BETA_MIN_DEFAULT     (BETA_MIN_DEFAULT),
+    .BETA_MAX_DEFAULT     (BETA_MAX_DEFAULT),
+    .CAL_TARGET_DEFAULT   (CAL_TARGET_DEFAULT),
+    .CAL_DEADBAND_DEFAULT (CAL_DEADBAND_DEFAULT)
   ) u_regs (
     .clk            (clk_ref),
     .rst_n          (rst_ref_n),

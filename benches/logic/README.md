@@ -58,10 +58,10 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M. A write of any other value is refused. Reads the last valid value, which may still be pending |
-| 0x1 | BETA | 3:0 | 4 | Tracking proportional step in prop LSB, loaded into the calibration at every band search and clamped into the bounds |
-| | | 7:4 | 2 | BETA_MIN, the lowest beta the calibration steps to (0 reads as 1) |
-| | | 11:8 | 11 | BETA_MAX, the highest. Beta also stays at or below 15 - A, so that beta and the chip stay within the prop bank. The reset value is the least that reaches 4 MHz at ff and keeps the tracking gear at 16.5, 11.7 and 5.2 MHz at tt, ss and ff in the loop model's gains runs at N = 16 (five seeds at tt and ss, three at ff) |
-| 0x2 | CAL_TARGET | 11:0 | 860 | Estimate that the calibration holds, in units of 2^-12. The reset value is the estimate at 4 MHz in the loop model's gains runs at N = 16 (0.203 at tt and 0.219 at ss over five seeds, 0.224 at ff over three, chips of 2 LSB) |
+| 0x1 | BETA | 3:0 | 3 | Tracking proportional step in prop LSB, loaded into the calibration at every band search and clamped into the bounds |
+| | | 7:4 | 2 | BETA_MIN, the lowest beta the calibration steps to (0 reads as 1). At beta 1 the loop left tracking at ff on 4 of 5 seeds of the gains runs |
+| | | 11:8 | 5 | BETA_MAX, the highest. Beta also stays at or below 15 - A, so that beta and the chip stay within the prop bank. At 5 the tracking gear reads 11.2, 12.0 and 7.8 MHz at tt, ss and ff in the loop model's gains runs at N = 16 (five seeds), and beta 6 passes 16 MHz at tt and ss |
+| 0x2 | CAL_TARGET | 11:0 | 432 | Estimate that the calibration holds, in units of 2^-12. In the loop model's gains runs at N = 16 (five seeds, chips of 2 LSB) beta 3 gives 3.87, 4.45 and 3.20 MHz at tt, ss and ff with estimates of 0.112, 0.119 and 0.092, while beta 2 reads 0.046 to 0.063 and beta 4 reads 0.143 to 0.178. The target and CAL_BAND put the deadband between those (0.076 to 0.135) |
 | 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
 | | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
 | 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
@@ -82,7 +82,7 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | | | 3 | 0 | STEP_SKIPPED, no calibration hop keeps the word inside, so BAND_STEP was kept |
 | | | 8:4 | 16 | The ratio in effect on the divider (the presets' ratio in preset mode) |
 | 0xD | HOP_REST | 9:0 | 512 | Decisions after a hop in lock for which no window counts as a strike. The reset value comes from the loop model's hop runs at tt, ss and ff (sign-off parameter files). Their slowest settling within 10 ps is 276 comparisons (ss, cooling), which the first two windows after the hop hold. Their signed sums peak at 166 against LOL's 248, and with a rest of 0 they raise no loss of lock either |
-| 0xE | CAL_BAND | 7:0 | 90 | Deadband half-width about CAL_TARGET, in units of 2^-12. One step of beta moves the estimate by about 35 near 4 MHz (model, N = 16), so the band spans about 1.3 steps |
+| 0xE | CAL_BAND | 7:0 | 121 | Deadband half-width about CAL_TARGET, in units of 2^-12. Near beta 3 one step moves the estimate by 0.05 to 0.06 (model, N = 16), and the estimate of one window of 2^19 decisions scatters by 1 to 7 % |
 | | | 15:8 | 48 | Hysteresis, in units of 2^-12, which a step against the last step needs beyond the deadband |
 | 0xF | CAL_ESTIMATE | 11:0 | 0 | Read only: the last window's estimate, in units of 2^-12, saturating at 0 and 4095 |
 | | | 15:12 | 0 | Read only: beta after that window's step |
