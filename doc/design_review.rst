@@ -427,7 +427,7 @@ timing through the flow) come with the flow script.
      - RTL harness: the chip on the prop code at A = 2, 3 and 0, and convergence from BETA_MIN and
        BETA_MAX; logic bench: gain_cal_from_min, _from_max and _no_dither at every corner; model bench:
        the transfer records fail when beta moves by more than a step.
-     - yes (the calibration still does not hold beta in the model; listed)
+     - yes
    * - 50
      - One seed's -3 dB point is no property of the loop: near -3 dB the transfer is flat from 4 to 8 MHz,
        so single seeds at a fixed beta read 3.4 to 9.7 MHz.
@@ -440,10 +440,10 @@ timing through the flow) come with the flow script.
    * - 51
      - The widest gear held 25 MHz on one seed only, since above beta 8 the tracking gear is the widest.
      - serious
-     - BETA_MAX (11) bounds every beta the calibration can reach, and the widest-gear figure takes the
+     - BETA_MAX (5) bounds every beta the calibration can reach, and the widest-gear figure takes the
        tracking gear at BETA_MAX beside the acquisition gear.
      - Model bench: max_gear_bw_mhz from the acquisition gear and the tracking gear at BETA_MAX, ten seeds.
-     - yes
+     - yes (the acquisition gear exceeds 25 MHz once the model's timing was repaired; listed)
    * - 52
      - The model's rows rested on one to three seeds, and relock was counted from the first comparison.
      - serious
@@ -501,10 +501,10 @@ timing through the flow) come with the flow script.
    * - 60
      - The calibration's window was sized from an optimistic spread.
      - serious
-     - Windows of 2^19 decisions, a deadband of about 1.3 steps of beta with hysteresis, bounds from the
-       model.
+     - Windows of 2^19 decisions, a deadband of about one step of beta (0.076 to 0.135, about beta 3's
+       0.092 to 0.119) with hysteresis, bounds from the model.
      - Logic bench and model bench as for case 49.
-     - yes (the spread across seeds is far above the window's own, listed)
+     - yes
    * - 61
      - The worst of ten seeds overstates rms jitter.
      - serious

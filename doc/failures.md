@@ -88,7 +88,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | The ratio register took any value: 11 aimed the search at 88 counts while the divider ran N = 15, and a write in lock reprogrammed the divider at once | No check on the write, and the divider read the register directly | A write outside 12 to 18 is refused and sets RATIO_ERROR; a valid write is held pending (RATIO_PENDING) and the divider and the search take it at the start of a band search, at once when running or at the wake from standby |
 | The reset test passed with cal_fail left out of reset, the harness with the loss-of-lock threshold off by one and with lock kept through standby | The reset test printed its unknown bits but exited 0, the loss-of-lock time had no bound, and no standby case read lock | The reset test fails on any unknown output or register bit, the harness bounds the loss-of-lock time to 512 to 528 cycles after a 1 % step, and every standby case requires lock low in standby; each slip, put back in a scratch copy, fails make test |
 | A hop in lock could raise loss of lock, as its signed sum reached 150 to 162 in a recurrence at ff | The tracking gear moves the word by a few tenths of an LSB only slowly after a hop | A hop in lock runs the acquisition gear until a window settles and the loss-of-lock test rests for HOP_REST decisions (512, from the model's hop runs, whose slowest settling is 276 comparisons); lock stays up |
-| The logic bench's gain calibration cases end with beta at 13 to 15 and 132 to 148 equal pairs a window against a target of 118 (model, every corner) | After a cold start the decisions run in balanced runs of two to four for about 80,000 cycles whatever beta, and the calibration reads that as a slow loop. A decision reaches the phase error only at the second comparison after it (LATE is sampled about 2 ns after FB), so even with every noise off the loop runs a limit cycle with 150 to 156 equal pairs a window at beta 8 and 15. CAL_TARGET itself was read from the gains run's counts, taken while the transfer measurement's tones broke those runs up | Open (listed): a statistic that allows for the extra half cycle, and a count without the tones for CAL_TARGET |
+| The logic bench's gain calibration cases ended with beta at 13 to 15 and 132 to 148 equal pairs a window against a target of 118 (model, every corner), and over one transfer record at tt the calibration walked beta from 1 to 15 | The count of equal consecutive decisions reads the loop's latency and the seed more than its gain. A decision reaches the phase error only at the second comparison after it, so even with every noise off the loop runs a limit cycle of runs of two and three, and at beta 8 three seeds gave 135, 153 and 167 equal pairs against a slope of 4 to 8 a step of beta | The equal-pair count is gone. A chip of plus or minus 2 prop LSB from a 23-bit maximal-length sequence rides on the tracking prop code, and beta times its correlation with the decisions one and two comparisons later is the loop-gain estimate. Over windows of 2^19 decisions it scatters by 1 to 7 % (model gains runs, five seeds), and beta steps within a deadband with hysteresis between BETA_MIN and BETA_MAX. Lag 2 alone swung by ten times between stretches of one run at N = 16 and 18, and lag 1 alone reads zero at N = 12, while their sum held within 4 % |
 | A hop in tracking at N = 12 whose next decision was the 12th equal one pinned the fine code at 64 on 3 CKD4 edges and threw the phase to 59 ps while lock stayed up (RTL harness, forced decisions around a hop from word 56, seed 91) | The hop landed one edge before the next decision, while the filter's registered gear scale still held the tracking value, so the prop excess came out negative and wrapped to the offset's clip | Each gear's scale in its own register, selected by the gear, a negative excess taken as zero, and the hop check one edge earlier. Each of the three alone removed the pin in that case |
 | Standby asked before lock froze a word that had never locked: 5 to 9 fine LSB from the target after a request during the search or the acquisition, and up to 7 LSB at a hop in acquisition (logic bench at tt, with the wait taken out of the logic) | Standby was taken as soon as the loop had closed | A standby request waits until the loop holds lock in tracking, or until cal_fail is set |
 | One wake preset (10) served every ratio, so the first comparison after a wake came 1.2 to 1.3 ns late at N = 12 and 0.4 to 0.5 ns early at N = 18 (transistor wake runs at tt) | The first FB edge follows about P + 6 DCO periods | DIV_P is decoded from the ratio as N - 6, fixed at design time |
@@ -128,7 +128,8 @@ unless a transistor run is named.
 | Failure | Cause | Fix |
 |---|---|---|
 | After a wake the first comparison came 1.44 to 1.59 ns late at every corner, and LATE read 1 on all three comparisons of both wake runs (model bench, transistors) | WAKE_PRESET's reset value was 0, so the first FB edge fell before PFD_RST released and the detector compared the next one | Reset value 10, from the same runs: the first comparison now lands 13 to 95 ps from REF |
-| The tracking gear's bandwidth was 0.70 MHz at tt against 3 to 5 MHz | The gain calibration's target of 216 equal decisions a window was set for the RTL harness's 0.5 ps walk, and with the fitted DCO noise it pinned beta at 1 | Target 118 from the model's gains run: 1.85, 0.63 and 1.42 MHz at tt, ss and ff. Open: the calibrated beta settles at 2 to 5, below the 4 to 8 that give 3 to 4 MHz at fixed beta, listed in signoff/pending |
+| The tracking gear's bandwidth was 0.70 MHz at tt against 3 to 5 MHz, and later 1.4 to 1.9 MHz with the equal-pair target of 118 | The equal-pair target was set for the RTL harness's 0.5 ps walk, and then from counts that the model's timing fault (below) had distorted | The dither-correlation calibration with CAL_TARGET 432 and a deadband of 121 (2^-12 units) holds beta 3, which gives 3.79, 4.08 and 3.01 MHz at tt, ss and ff (model bench, |H|^2 averaged over ten seeds) |
 | The hop run stopped at ss ("a hop from band 3 to 2 did not happen") and at ff ("tracking ... before the ramp did not happen") | At ss the ramp's 4 C could not move the word 1.5 LSB, since the drift is only 0.65 % per 10 C, and at ff the settling after the search had already hopped once | The word is brought 2 LSB from its end, the ramp may run 10 C, the run keeps the band that the loop holds before the ramp, and a hop that never settles is reported (hop_settled 0) rather than ending the run |
-| Relock after 10 C of drift takes 207 and 264 cycles at tt and ff, over 200 | At ff the drift is 1.34 % per 10 C and the prop LSB 9.4 ppm, so the acquisition gear's fixed steps need about 40 cycles of boost to pull in the frequency, and the overshoot of about 1.4 ns then takes over 150 cycles to unwind | Open: four boost rules were run (listed in signoff/pending) and none meets ff |
+| Relock after 10 C of drift took 207 and 264 cycles at tt and ff, over 200, and still 192 and 250 with the wake started at a boost of 8 once each ratio had its own wake error | Started at boost 1 the doubling tops out about 50 cycles after the wake, by when the phase has run out 1.8 to 2.3 ns at ff. At boost 8 the first comparisons after a wake see the preset's own error (up to 152 ps early at N = 12 at ff), whose sign is often against the drift, so the first sign change halved the boost again | WAKE_BOOST 7 (128 times), and for the first two decisions after a wake a sign change keeps the boost and the doubling comes every 4th equal decision from the start: 165, 135 and 156 cycles at worst at tt, ss and ff (model bench relock, ten seeds, each ratio's own wake error), with peaks of 180 to 540 ps and at most 133 cycles at 3 C |
+| Over ten seeds the model's tracking records showed phase errors of 3 to 12 ps at tt and 23 to 69 ps at ss growing within a few ms of lock, the gain calibration's estimate collapsed to zero on some seeds, and some acquisition transfer records read 10 to 25 dB above the input (seed 2 at tt, beta 8: -13 to -20 ps on every third comparison with the word near 41.33) | The model placed each CKD4 and FB edge at the noiseless edge time plus the accumulated timing error of the ring's white and flicker FM, which grows without bound (15.6 ns after 4.3 ms). Every code change re-timed that edge as if the new code had held since its noiseless time, an instant step of the error times the frequency change, about 20 ps for one fine LSB, with the wrong sign; the word's fraction of 1/3 put the slow code on every third reference cycle | The ring's timing error is carried as a lag in cycles, each step taken at the frequency of its own interval, so a code change moves only the edges still to come. A model test toggles the fine code under white FM and checks that the CKD4 intervals keep their own independent steps (1.081 ps rms and a lag-1 correlation of -0.134 before the repair). The estimate's spread over seeds fell from 78 to 80 % to 2.4 to 4.1 %, and every bandwidth rose: the acquisition gear now reads 27 to 33 MHz at lock (listed as gear_bandwidth) |
 | The model's step trailed the transistors' by about a cycle at ss in the loop bench (settling within 5 ps at cycle 27 against 17, clean-clone run on db48ca5) | Two fitting errors. The model took ln f as a line through the fine run's two codes, 12 apart, while the tuning took the period as one, so at the tuned code the model's ring ran 87 ppm above the one the tuning had aimed at; and the prop windows followed changes that switched units off (12 fine units and the prop bank's largest), whose floating plates moved the ring by up to 55 ppm in 4 ns, so the prop LSB read 26 ppm below 16 and 18 above | The model's fine curve is the period, and the fine run reads three codes 6 apart; it starts at prop 0 and changes codes only by adding load, and each side of prop 16 keeps its own slope. The ss run then read 18.9 and 21.1 ppm on the two sides and the middle code 30 ppm above the period's line, and settled at 17 against 16 cycles (loop bench, signoff sim at ss). At tt the model now settles 5 cycles early (listed in signoff/pending) |
