@@ -170,8 +170,8 @@ module pll_ctrl #(
                                          : div_ratio;
 
   // Wake preset, fixed at design time. The first FB edge after a wake follows about P + 6
-  // DCO periods, so P = N - 6 puts it near the next REF edge at every ratio (transistor wake
-  // runs at tt, fourth design review: -100 ps at N = 12 with 6 and -28 ps at N = 18 with 12).
+  // DCO periods, so P = N - 6 puts it near the next REF edge at every ratio. The model bench's
+  // transistor wake runs give -152 to +98 ps over N = 12, 16 and 18 at tt, ss and ff.
   always_comb begin
     case (ratio_in_effect)
       5'd12:   div_p = 4'd6;

@@ -1305,7 +1305,7 @@ void check_gain_cal() {
       trail += format(" %d/%d", window.beta, window.estimate);
     report(locked && one_way && held_from >= 0,
            format("gain_cal from %s", from_max ? "BETA_MAX" : "BETA_MIN"),
-           format("beta %d held from window %d of %d, deadband %d to %d, beta/estimate by window:%s", start,
+           format("from beta %d, held from window %d of %d, deadband %d to %d, beta/estimate by window:%s", start,
                   held_from, limit, low, high, trail.c_str()));
   }
 }

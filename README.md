@@ -32,8 +32,12 @@ hands over to the tracking gear once the decisions balance. A hop in lock runs t
 until it settles while the loss-of-lock test rests, and a new division ratio takes effect through a
 band search. In standby the ring's
 supply switch is off and its nodes are clamped low, the detector is held idle by PFD_RST and the divider
-is held in reset. On wake, DCO_EN and the divider reset release on one REF edge, the divider's preset
-DIV_P sets its first count in whole DCO periods, and PFD_RST releases before the first comparison. The
+is held in reset. A standby request waits until the loop holds lock (or cal_fail is set). On wake,
+DCO_EN and the divider reset release on one REF edge, the divider's preset DIV_P, decoded from the
+ratio as N - 6, sets its first count in whole DCO periods, PFD_RST releases before the first
+comparison, and the acquisition gear starts at the boost that WAKE_BOOST holds. In tracking a
+background calibration correlates a small pseudo-random chip on the prop code with the decisions and
+steps the proportional gain (beta) to hold the loop gain. The
 logic's registers and sequences are described in benches/logic/README.md.
 
 ## Results
@@ -65,17 +69,17 @@ source column says otherwise.
 | power, locked core, same window | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, step run |
 | reference_spur (stretch), same window | at most -35 dBc | -73.2 | -64.9 | -76.5 | loop, step run |
 | model_agreement, settling within 5 ps, model against transistors | at most 20 % | 20.83 | 6.25 | 3.85 | loop: step run and the model fitted from the bench's own runs (missed at tt, listed) |
-| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 19.28 | 12.41 | 9.33 | loop, as above |
-| relock_heating, worst of N = 12, 16, 18 | at most 200 cycles | 200 | 97 | 243 | model (missed at ff, listed) |
-| relock_cooling, same | at most 200 cycles | 207 | 111 | 261 | model (missed at tt and ff, listed) |
-| jitter, 10 kHz to 100 MHz with dither (estimate from the ISF and .noise) | at most 4 ps | 1.480 | 2.882 | 1.514 | model |
-| jitter_stretch | at most 3 ps | 1.480 | 2.882 | 1.514 | model |
-| tracking_bandwidth_low / _high, N = 16 | 3 to 5 MHz | 1.648 MHz | 0.603 MHz | 1.421 MHz | model (the low bound is missed, listed) |
-| gear_bandwidth, widest gear at lock | at most 25 MHz | 12.929 MHz | 6.889 MHz | 2.537 MHz | model (the acquisition gear) |
-| cold_start (stretch, no limit), N = 16, band-step calibration included | | 7.672 us | 7.696 us | 7.672 us | model |
-| model_false_lol (the project's row), 100,000 noisy cycles | 0 | 0 | 0 | 0 | model |
+| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 19.23 | 16.42 | 7.93 | loop, as above |
+| relock_heating, worst of N = 12, 16, 18 and ten seeds, from the standby release | at most 200 cycles | 165 | 125 | 117 | model |
+| relock_cooling, same | at most 200 cycles | 155 | 135 | 156 | model |
+| jitter, 10 kHz to 100 MHz with dither, spectrum averaged over ten seeds (estimate from the ISF and .noise) | at most 4 ps | 1.425 | 1.929 | 1.238 | model |
+| jitter_stretch | at most 3 ps | 1.425 | 1.929 | 1.238 | model |
+| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over ten seeds | 3 to 5 MHz | 3.793 MHz | 4.079 MHz | 3.010 MHz | model (beta 3 from the calibration) |
+| gear_bandwidth, widest gear at lock | at most 25 MHz | 31.528 MHz | 32.932 MHz | 26.673 MHz | model (the acquisition gear; missed, listed) |
+| cold_start (stretch, no limit), N = 16, band-step calibration included, worst of ten seeds | | 7.672 us | 7.696 us | 7.672 us | model |
+| model_false_lol (the project's row), 100,000 noisy cycles a seed, ten seeds | 0 | 0 | 0 | 0 | model |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
-| logic_bench, failed cases of 750 (every corner's parameters in one run) | 0 | 6 | | | logic bench around the model (the gain calibration cases, listed) |
+| logic_bench, failed cases of 774 (every corner's parameters in one run) | 0 | 2 | | | logic bench around the model (two cases, listed) |
 | logic_routing, setup and hold slack | | not built | | | flow, listed |
 
 The loop bench closes the whole loop on transistors at each corner: DCO, output buffers, divider, pfd
@@ -93,8 +97,8 @@ the first FB edge, in the acquisition gear with its boost free, for 60 reference
 lock_ratio, power and the spur are read over the last 32 cycles, and the phase-error curve is written as
 phase_error.csv. Every run with the ring on transistors takes a 2 ps maximum step.
 
-The loop model is then fitted from the bench's own runs (the five DCO points, the latency and the
-offset, in model_params.txt) and repeats the step run's start with its noise off: the same preset codes,
+The loop model is then fitted from the bench's own runs (the five DCO points, the retimer's and
+CKD4's latency from the probe, and the detector's offset and delay, in model_params.txt) and repeats the step run's start with its noise off: the same preset codes,
 the same first phase error and the same count of comparisons. model_agreement compares the cycles from
 which the two curves stay within 5 ps, and the project's own row model_agreement_curves bounds their
 largest difference cycle by cycle at 20 % of the step, which also catches a model with a wrong prop
@@ -105,9 +109,9 @@ gain or a cycle of latency that settles at the same time.
 | Band and tuned fine code (transistors) | 16, 24.1155 | 3, 30.6678 | 37, 25.5861 |
 | Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 16 / 13 | 26 / 19 |
 | Cycle from which the error stays within 5 ps (model) | 19 | 17 | 27 |
-| Largest difference of the curves, and its cycle | 3.86 ps, cycle 21 | 2.48 ps, cycle 42 | 1.87 ps, cycle 44 |
-| CPU seconds a reference cycle (transistors) | 22.69 | 21.42 | 23.45 |
-| CPU minutes of the bench, tuning and detector runs included | 29.3 | 29.2 | 30.4 |
+| Largest difference of the curves, and its cycle | 3.85 ps, cycle 21 | 3.28 ps, cycle 33 | 1.59 ps, cycle 43 |
+| CPU seconds a reference cycle (transistors) | 26.43 | 24.12 | 27.70 |
+| CPU minutes of the bench, tuning and detector runs included | 33.3 | 32.1 | 34.9 |
 
 The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 29
 to 31 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
@@ -164,47 +168,60 @@ committed here, on transistors, while other runs shared the machine, and their c
 The loop model (model/, described in model/README.md) is event-driven C++ around the same Verilated
 pll_ctrl that ngspice runs. Between REF, CKD4 and FB edges it advances the DCO's phase from a table of
 f over band, fine and prop codes and temperature, and adds the DCO's white and flicker FM and the
-reference's jitter with fixed seeds. Every analog figure comes from a parameter file that the model
-bench fits at the corner from its own transistor runs: a coarse run over every eighth band, the bands
-around the codes for N = 12, 16 and 18 at fine 8, 32 and 56 with prop 0 and 31, the same codes at the
-corner's temperature plus and minus 10 C, the divider's and CKD4's latency, the detector's offset,
-window and delay from an idle detector, a wake from standby with the ring 10 C fast and 10 C slow, the
-impulse sensitivity of a ring node from 16 pairs of charge kicks in one transient, and .noise (sparse
-solver) at nine bias points of the cycle. The parameter files of the sign-off run are in
-doc/runs/model. Jitter and phase noise are estimates from the impulse sensitivity and .noise, since
-ngspice's devices are silent in transient. The detector's and divider's own jitter are not simulated
-yet and are taken as zero, and the reference is an assumed 0.2 ps rms white source (listed).
+reference's jitter with fixed seeds. The ring's accumulated noise is carried as a lag in cycles, so a
+code change moves only the edges still to come. Every analog figure comes from a parameter file that
+the model bench fits at the corner from its own transistor runs: a coarse run over every eighth band,
+the bands around the codes for N = 12, 16 and 18 at fine 8, 32 and 56 with prop 0 and 31, the same
+codes at the corner's temperature plus and minus 10 C, the divider's and CKD4's latency, the detector's
+offset, window and delay from an idle detector, six wakes from standby (N = 12, 16 and 18, each from its
+own held codes and with its own DIV_P, the ring 10 C fast and 10 C slow), the impulse sensitivity of a
+ring node from 16 pairs of charge kicks in one transient, and .noise (sparse solver) at nine bias points
+of the cycle. The parameter files of the sign-off run are in doc/runs/model. Jitter and phase noise are
+estimates from the impulse sensitivity and .noise, since ngspice's devices are silent in transient.
+The detector's and divider's own jitter are not simulated yet and are taken as zero, and the reference
+is an assumed 0.2 ps rms white source (listed).
+
+Every figure from a noisy run uses seeds 1 to 10. The jitter integrates the phase-noise spectrum
+averaged over the seeds (records of 2^20 CKD4 edges, 1 ms after lock), and the bandwidths are the -3 dB
+points of |H|^2 averaged over the seeds on four tones an octave, with beta held by the calibration
+through each record (a record in which beta moves by more than one step fails). Relock, cold start and
+a hop's excursion are the worst of the seeds.
 
 | Model bench (the model fitted at the corner) | tt | ss | ff |
 |---|---|---|---|
-| L(1 MHz) of the free ring at 4 GHz, white / flicker part (transistors, ISF and .noise) | -89.1 dBc/Hz (-90.3 / -95.2) | -86.4 dBc/Hz (-87.1 / -94.4) | -91.4 dBc/Hz (-93.2 / -96.2) |
-| Jitter by source alone: DCO white, DCO flicker, reference, dither | 1.019, 1.030, 0.794, 0.263 ps | 1.507, 1.511, 0.286, 0.278 ps | 0.694, 1.343, 0.541, 0.063 ps |
-| Acquisition / tracking gear bandwidth | 12.929 / 1.648 MHz | 6.889 / 0.603 MHz | 2.537 / 1.421 MHz |
-| First comparison after a wake at N = 16, ring fast / slow (transistors, DIV_P 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
-| Band hop in lock with the ring's own step written: excursion, largest signed sum | 9.08 ps, 116 | 19.85 ps, 140 | 5.98 ps, 166 |
-| Band hop with BAND_STEP as the logic measured it | 9.40 ps, 118 | 22.01 ps, 152 | 3.84 ps, 162 |
-| Largest signed sum of 256 in 100,000 cycles of tracking | 106 | 92 | 150 |
-| CPU minutes of the bench | 12.7 | 11.9 | 13.5 |
+| Jitter, least and greatest of the seeds' own figures | 1.400 / 1.459 ps | 1.899 / 1.943 ps | 1.211 / 1.269 ps |
+| Jitter by source alone (three seeds): DCO white, DCO flicker, reference, dither | 1.244, 0.331, 0.312, 0.289 ps | 1.791, 0.461, 0.396, 0.371 ps | 0.953, 0.244, 0.201, 0.167 ps |
+| Tracking gear at N = 12 / 16 / 18, at the calibration's beta (4, 3, 3) | 7.283 / 3.793 / 4.035 MHz | 7.182 / 4.079 / 4.368 MHz | 5.608 / 3.010 / 2.845 MHz |
+| Tracking gear at BETA_MAX (5) / acquisition gear at lock, N = 16 | 10.747 / 31.528 MHz | 11.796 / 32.932 MHz | 7.763 / 26.673 MHz |
+| First comparison after a wake, ring fast / slow, N = 12 (transistors, DIV_P 6) | -100.22 / -18.44 ps | -27.53 / 19.04 ps | -151.98 / -47.06 ps |
+| Same, N = 16 (DIV_P 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
+| Same, N = 18 (DIV_P 12) | -27.60 / 59.97 ps | 44.01 / 98.19 ps | -76.63 / 32.24 ps |
+| Relock after 3 C / 1 C, heating and cooling | 133, 103 / 83, 56 | 92, 115 / 38, 63 | 128, 102 / 97, 51 |
+| Band hop in lock with the ring's own step written: excursion, largest signed sum | 5.72 ps, 158 | 7.02 ps, 112 | 9.20 ps, 256 (loss of lock on one seed, listed) |
+| Band hop with BAND_STEP as the logic measured it | 5.32 ps, 160 | 7.94 ps, 118 | 7.99 ps, 254 (the same) |
+| Largest aligned signed sum of 256 in 100,000 cycles of tracking, ten seeds | 158 | 150 | 214 |
+| CPU minutes of the bench / of the model's runs (over the budget of 20 at ff, listed) | 19.8 / 6.13 | 19.4 / 6.43 | 20.9 / 6.17 |
 
 Relock starts from the worst held code that the standby rule allows, locked in tracking with every
-noise on, enters standby through the logic's own sequence, applies 10 C to the table's temperature fit
-and wakes with the wake run's first phase error. It counts the cycles from the wake until 256
-comparisons in a row lie within 10 ps, worst of N = 12, 16 and 18 and three seeds. It misses 200 cycles
-at tt (207 after cooling) and at ff: the ring drifts most there (1.34 % per 10 C) and its prop LSB is smallest (9.4 ppm), so the
-acquisition gear's fixed steps take longest to pull the frequency in, and the boost's overshoot of about
-1.4 ns then takes over 150 cycles to unwind. Four boost rules were run and none meets ff (signoff/pending).
+noise on, enters standby through the logic's own sequence, applies the drift to the table's temperature
+fit and wakes with the ratio's own wake error. It counts the reference cycles from the standby release
+until 256 comparisons in a row lie within 10 ps. The first comparisons after a wake see the preset's own
+error, up to 152 ps at N = 12 at ff, whose sign is often against the drift, so the wake starts at a boost
+of 128 and keeps it through the first two sign changes, with the boost doubling every 4th equal
+decision from the start. The worst case is then 165 cycles at tt, where a boost of 8 without that rule
+gave 192, 136 and 250 cycles at tt, ss and ff.
 
-The tracking bandwidth misses its 3 MHz bound at every corner. With the gain calibration off, beta 4 to 8
-gives about 3 to 4 MHz at tt and ff (`make gains`), but the calibration cannot hold beta there: its count
-of equal decisions moves by only about 4 a window for each step of beta, while single windows spread by
-over 100 in tracking, so beta walks between 2 and 9. The widest gear, acquisition at lock, stays far
-below 25 MHz. A band hop in lock keeps the phase within 23 ps and the lock flag up, whether BAND_STEP
-holds the ring's own step or the value that the logic's calibration hop measured. With the reset value
-of 18.3 LSB the same hop threw the phase 2.3 to 3.8 ns and lost lock (the model bench on 22246e7, before
-the logic measured its own step).
+The gain calibration holds beta 3 at N = 16 at every corner, which gives 3.8, 4.1 and 3.0 MHz. The prop
+bank's LSB (14.5, 21.7 and 9.4 ppm at tt, ss and ff) is twice to three times the 7.5 ppm it was sized
+for, so one step of beta moves the bandwidth by 2.5 to 4.5 MHz and only beta 3 holds 3 to 5 MHz at
+every corner. At N = 12 the calibration settles at beta 4 and the tracking gear reads 5.6 to 7.3 MHz,
+which the rows (at N = 16) do not cover. The acquisition gear's prop step of 8 LSB was sized for the
+same 7.5 ppm and reads 27 to 33 MHz at lock, over the 25 MHz limit (listed). In a trial with 4 LSB it
+read 11.7 and 11.0 MHz at tt and ff, but the RTL harness's cases were set for 8 LSB and have not been
+retuned.
 
-The jitter figure of merit at the worst corner for jitter, ss, is -233.5 dB, from the model's
-2.882 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
+The jitter figure of merit at the worst corner for jitter, ss, is -237.0 dB, from the model's
+1.929 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
 
 ![Phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -214,11 +231,12 @@ Registers set from model runs with every noise on:
 
 | Register | Reset value | Run that set it |
 |---|---|---|
-| WAKE_BOOST | 3 (8 times) | the loop model's relock runs at the fourth design review (wake error measured at N = 16, ten seeds): 129 to 167 cycles at tt, ss and ff, where a wake at boost 1 took 243 to 261 cycles at ff; not yet rerun with each ratio's own wake error |
-| CAL_TARGET | 118 | `make gains` at tt, ss and ff (beta 1 to 15 with the calibration off) and the transfer runs with 216, 125 and 118 (signoff/pending) |
-| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 106, 92, 150 in 100,000 cycles at tt, ss and ff, with no false loss of lock (row model_false_lol) |
+| WAKE_BOOST | 7 (128 times) | the model's relock runs (`sistel_model relock --wake-boost`, ten seeds, each ratio's own wake error): 3 gave 192, 136 and 250 cycles at tt, ss and ff, and 5 with the two-decision rule 165, 145 and 195 |
+| BETA, BETA_MIN, BETA_MAX | 3, 2, 5 | `make gains` (five seeds at N = 16): beta 3 gives 3.87, 4.45 and 3.20 MHz, beta 1 lost tracking at ff, beta 5 stays within 12 MHz |
+| CAL_TARGET, deadband | 432, 121 (units of 2^-12) | the same runs: estimates of 0.112, 0.119 and 0.092 at beta 3, 0.046 to 0.063 at beta 2 and 0.143 to 0.178 at beta 4, so the deadband (0.076 to 0.135) holds beta 3 alone |
+| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 158, 150 and 214 in 100,000 cycles a seed at tt, ss and ff, with no false loss of lock (row model_false_lol) |
 | HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 7.696 us |
-| HOP_REST | 512 | the model's hop runs at tt, ss and ff: the slowest settling within 10 ps after a hop is 276 comparisons (ss, cooling), which the first two windows after the hop hold, and the signed sums peak at 166 against LOL's 248 |
+| HOP_REST | 512 | the model's hop runs before the repair of the model's noise timing; since it, a hop at ff raises loss of lock on one seed in ten with 512 and with 1023 alike (listed) |
 
 The benches print more figures than the rows hold. These come from the same run, on transistors.
 
@@ -276,18 +294,18 @@ met. Rows not built yet are printed as such.
 
 The logic bench closes pll_ctrl, Verilated, around the loop model at the tt, ss and ff parameter files
 of the model bench (benches/logic/params, generated by `make logic-params` from doc/runs/model) with
-every noise on and one seed, and judges 750 cases from the loop's own response: cold start at N = 12,
-16 and 18, lock, loss of lock after a phase jump of REF, no false loss of lock over 100,000 cycles and
-through a 10 C ramp, drift beyond one band in lock, the band-step calibration on rings of 16.2 and 17.8
-LSB and from words 15 and 49 at bands 0 and 63, standby of 10,000 cycles entered from every state and
-at every cycle around a hop, wake early and late, cal_fail on an unreachable target, refused and
-valid ratio writes, and the gain calibration from beta 1 and 8. The sign-off run gave 6 failures in
-1.27 CPU minutes, all listed: the gain calibration cases at every corner. After a cold start the
-decisions fall into balanced runs of two to four for about 80,000 cycles whatever beta, which the
-calibration reads as a slow loop, so beta climbs to 15 before it comes back down. A decision reaches
-the phase error only at the second comparison after it, because LATE is sampled about 2 ns after FB,
-so the equal-pair count reads the loop's latency as well as its gain (signoff/pending). The cases, their
-limits and the hooks they use are in model/README.md.
+every noise on and one seed, and judges 774 cases from the loop's own response: cold start at N = 12,
+16 and 18, lock, loss of lock after a phase jump of REF and at the loss-of-lock threshold exactly, no
+false loss of lock over 100,000 cycles and through a 10 C ramp, drift beyond one band in lock, the
+band-step calibration on rings of 16.2 and 17.8 LSB and from words 15 and 49 at bands 0 and 63, standby
+of 10,000 cycles asked in every state (during a search, a ratio's search, a wake's acquisition and the
+calibration pair it waits for lock) and at every cycle around a hop, each followed by a 10 C wake,
+wakes at N = 12, 16 and 18 with each ratio's own wake error, cal_fail on an unreachable target and a
+valid ratio written after it, refused and valid ratio writes, and the gain calibration from BETA_MIN and
+BETA_MAX and with its chip off. The sign-off run gave 2 failures in 2.71 CPU minutes,
+both listed: step_band63_word15 at tt ends in band 62 after the calibration pair, and drift_hop_up at ff
+raises one loss of lock, which the model's hop run at ff shows as well (signoff/pending). The cases,
+their limits and the hooks they use are in model/README.md.
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It reads
 `signoff/sistel.toml`, which includes the locked limits `signoff/sistel.limits.toml`, runs every bench at
@@ -298,29 +316,27 @@ the typical, slow and fast corners and holds each figure to the specification. O
 ## Run time
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit 20dad42 with an empty HOME: 34.1 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
-item that failed is listed in signoff/pending). Its figures equal those of the run on e36b676 (28.9
-minutes), which the model and loop tables above were first filled from; only the CPU times differ, with
-the machine's load.
-`signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
-rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
-runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
-partly idle machine.
+commit c0ae649 with an empty HOME: 45 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
+item that failed is listed in signoff/pending). The commits after it change comments, docs, plots and
+recorded tables only. `signoff run` puts every bench at every corner into one pool of single-core runs
+in the order of the rows, so the loop and model benches start first, and the three loop corners set the
+end. Every bench runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every
+core busy than on a partly idle machine.
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 29.4 / 29.3 / 30.4 | 29.3 / 29.2 / 30.4 |
-| model | 40 | 13.1 / 12.3 / 13.9 | 12.7 / 11.9 / 13.5 |
-| dco | 60 | 11.8 / 13.4 / 12.5 | 11.68 / 13.39 / 12.46 |
-| divider | 25 | 5.7 / 5.6 / 7.3 | 5.7 / 5.6 / 7.3 |
-| detector | 30 | 5.4 / 4.7 / 6.7 | 5.3 / 4.7 / 6.7 |
-| offset | 30 | 6.4 / 6.2 / 5.8 | 6.2 / 6.0 / 5.6 |
-| phases | 30 | 6.4 / 6.0 / 6.5 | 6.4 / 6.0 / 6.5 |
-| logic | 5 | 1.3 | 1.27, the model part |
-| Whole `.ci/run` | | 34.1 | |
+| loop | 110 | 33.3 / 32.1 / 34.9 | 33.3 / 32.1 / 34.9 |
+| model | 50 | 19.8 / 19.4 / 21.0 | 19.8 / 19.4 / 20.9 |
+| dco | 60 | 11.9 / 14.5 / 14.4 | 11.94 / 14.47 / 14.32 |
+| divider | 25 | 6.9 / 6.2 / 7.8 | 6.9 / 6.2 / 7.8 |
+| detector | 30 | 5.6 / 5.3 / 6.6 | 5.6 / 5.3 / 6.6 |
+| offset | 30 | 6.5 / 6.6 / 6.3 | 6.3 / 6.3 / 6.1 |
+| phases | 30 | 7.8 / 9.2 / 10.4 | 7.8 / 9.2 / 10.5 |
+| logic | 12 | 2.7 | 2.71, the model part |
+| Whole `.ci/run` | | 45 | |
 
-Every bench is within the plan's CPU budget and finished in under half its time-out. The loop bench's
-merged netlist cut its step run to 21 to 24 CPU s a reference cycle (41 to 43 before).
+Every bench finished in under half its time-out. The model bench is over its CPU budget of 20 minutes at
+ff by 0.9 minutes (listed as model_bench_cpu), and the loop bench within its 50.
 
 ## Layout of the repository
 
