@@ -596,7 +596,7 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
             bandwidth = bandwidth_mhz(mean_points, "tracking");
         } catch (const ModelError& error) {
             note("gains: beta %d: %s", beta, error.what());
-            bandwidth = mean_points.front().gain < 1.0 / std::sqrt(2.0) ? 0.0 : 1e9;
+            bandwidth = mean_points.front().gain < 1.0 / std::sqrt(2.0) ? 0.0 : INFINITY;
         }
         double mean = 0.0;
         for (double value : estimates)
@@ -624,7 +624,7 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
         const Row& b = rows[i];
         if (a.amplitude == 0 || b.amplitude == 0)
             break;
-        if (a.bandwidth_mhz <= nominal_mhz && b.bandwidth_mhz >= nominal_mhz && b.bandwidth_mhz < 1e8) {
+        if (a.bandwidth_mhz <= nominal_mhz && b.bandwidth_mhz >= nominal_mhz && std::isfinite(b.bandwidth_mhz)) {
             double share = (nominal_mhz - a.bandwidth_mhz) / (b.bandwidth_mhz - a.bandwidth_mhz);
             target = a.estimate + share * (b.estimate - a.estimate);
             figure("gains_beta_for_4mhz", a.beta + share, 2);
@@ -640,6 +640,7 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
     std::ofstream file(gains_table);
     file << "# Tracking gear at fixed beta with the gain calibration's stepping off and its dither on, N = "
          << options.ratio << ", " << options.seeds << " seeds, from the loop model\n";
+    file << "# bandwidth 0 below the lowest tone (1 MHz), inf above the highest (16 MHz)\n";
     file << "beta chip_lsb bandwidth_mhz estimate estimate_spread windows\n";
     for (const Row& row : rows) {
         char line[128];
