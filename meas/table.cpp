@@ -106,7 +106,75 @@ std::string read_text(const std::string& path)
         throw MeasureError("cannot read " + path);
     std::stringstream text;
     text << file.rdbuf();
-    return text.str();
+    std::string whole = text.str();
+    if (whole.empty())
+        throw MeasureError(path + " is empty");
+    if (whole.back() != '\n')
+        throw MeasureError(path + ": the last line has no line end, so the file was cut");
+    return whole;
+}
+
+std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::string& where)
+{
+    std::istringstream lines(text);
+    std::string line;
+    std::vector<Row> rows;
+    size_t number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        auto words = words_of(line);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        if (words.size() != fields)
+            throw MeasureError(where + " line " + std::to_string(number) + " has " + std::to_string(words.size()) +
+                               " fields for " + std::to_string(fields) + ": '" + line + "'");
+        rows.push_back({number, words});
+    }
+    return rows;
+}
+
+void check_count(size_t got, size_t want, const std::string& what)
+{
+    if (got != want)
+        throw MeasureError(what + ": " + std::to_string(got) + " found where " + std::to_string(want) +
+                           " are called for");
+}
+
+double median_spacing(const std::vector<double>& edges, const std::string& signal)
+{
+    if (edges.size() < 2)
+        throw MeasureError(signal + ": " + std::to_string(edges.size()) + " edges, too few for a period");
+    std::vector<double> spacing;
+    for (size_t i = 1; i < edges.size(); ++i)
+        spacing.push_back(edges[i] - edges[i - 1]);
+    std::nth_element(spacing.begin(), spacing.begin() + spacing.size() / 2, spacing.end());
+    return spacing[spacing.size() / 2];
+}
+
+std::vector<double> window_edges(const std::vector<double>& edges, double from, double to, double period,
+                                 const std::string& signal)
+{
+    auto ns = [](double t) { return std::to_string(t * 1e9) + " ns"; };
+    if (!(to > from))
+        throw MeasureError(signal + ": an empty window at " + ns(from));
+    std::vector<double> inside;
+    for (double t : edges)
+        if (t >= from && t <= to)
+            inside.push_back(t);
+    if (period <= 0)
+        period = median_spacing(inside, signal + " from " + ns(from) + " to " + ns(to));
+    double gap = 1.5 * period;
+
+    if (inside.empty() || inside.front() - from > gap)
+        throw MeasureError(signal + ": no edge within 1.5 periods of the window's start at " + ns(from));
+    if (to - inside.back() > gap)
+        throw MeasureError(signal + ": no edge within 1.5 periods of the window's end at " + ns(to) +
+                           " (last at " + ns(inside.back()) + ")");
+    for (size_t i = 1; i < inside.size(); ++i)
+        if (inside[i] - inside[i - 1] > gap)
+            throw MeasureError(signal + ": an edge is missing between " + ns(inside[i - 1]) + " and " +
+                               ns(inside[i]));
+    return inside;
 }
 
 double parse_number(const std::string& word, const std::string& where)
@@ -120,7 +188,12 @@ double parse_number(const std::string& word, const std::string& where)
 
 Table read_table(const std::string& path)
 {
-    return parse_table(read_text(path));
+    std::string text = read_text(path);
+    try {
+        return parse_table(text);
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
+    }
 }
 
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,

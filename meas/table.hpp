@@ -19,10 +19,24 @@ struct Table {
     const std::vector<double>& column(const std::string& name) const;
 };
 
+// A table read from a file; every error names the file
 Table read_table(const std::string& path);
 
-// Whole text of a file; a file that cannot be read is an error
+// Whole text of a file. A file that cannot be read or is empty is an error, and so is one whose
+// last line has no line end, because that file was cut while it was written.
 std::string read_text(const std::string& path);
+
+// Lines of a plain table that are neither blank nor comments (#), each split into words
+struct Row {
+    size_t line;
+    std::vector<std::string> words;
+};
+
+// Every row must hold exactly `fields` words; the error names `where` and the line
+std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::string& where);
+
+// A count of rows, readings or edges that must equal what the schedule or the caller states
+void check_count(size_t got, size_t want, const std::string& what);
 
 // Whitespace-separated words of one line
 std::vector<std::string> words_of(const std::string& line);
@@ -34,6 +48,16 @@ Table parse_table(const std::string& text);
 // Rising crossings of a threshold, linearly interpolated
 std::vector<double> rising_edges(const std::vector<double>& time, const std::vector<double>& value,
                                  double threshold);
+
+// The edges of a periodic signal inside [from, to]. The window is refused when an edge is missing:
+// the first or last edge more than 1.5 periods from its end, or two edges more than 1.5 periods
+// apart. A period of zero takes the median spacing of the edges found. Errors name the signal and
+// the time in ns.
+std::vector<double> window_edges(const std::vector<double>& edges, double from, double to, double period,
+                                 const std::string& signal);
+
+// Median spacing of a run of edges, which needs at least two
+double median_spacing(const std::vector<double>& edges, const std::string& signal);
 
 // Mean of a column over [from, to], trapezoidal, with the ends interpolated
 double window_mean(const std::vector<double>& time, const std::vector<double>& value, double from, double to);

@@ -1,0 +1,87 @@
+// Plain tables, counts and edge windows against known answers, and damaged ones
+#include "expect.hpp"
+#include "../../meas/table.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <string>
+#include <vector>
+
+using namespace meas;
+using namespace expect_counts;
+
+namespace {
+
+std::string write_file(const std::string& folder, const std::string& name, const std::string& text)
+{
+    std::string path = folder + "/" + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+void test_read_text(const std::string& folder)
+{
+    expect(read_text(write_file(folder, "whole.txt", "a 1\nb 2\n")) == "a 1\nb 2\n", "a whole file reads");
+    expect_throw([&] { read_text(write_file(folder, "cut.txt", "a 1\nb 2")); }, "cut.txt: the last line has no line end",
+                 "a file whose last line has no line end is cut");
+    expect_throw([&] { read_text(write_file(folder, "empty.txt", "")); }, "empty.txt is empty", "an empty file fails");
+    expect_throw([&] { read_text(folder + "/absent.txt"); }, "cannot read", "a missing file fails");
+
+    std::string table = "time v(a)\n0.000000e+00 1.000000e+00\n1.000000e-09 2.000000e+00\n2.000000e-09 3.000000e+00\n";
+    expect(read_table(write_file(folder, "table.txt", table)).columns[1].back() == 3, "a table reads");
+    expect_throw([&] { read_table(write_file(folder, "short.txt", table.substr(0, table.size() - 14) + "\n")); },
+                 "short.txt: row 4", "a table error names the file and the row");
+}
+
+void test_rows()
+{
+    auto rows = parse_rows("# code period\n\n3 1.5\n4 1.25\n", 2, "tuning");
+    expect(rows.size() == 2 && rows[1].words[1] == "1.25" && rows[1].line == 4, "rows skip comments and blanks");
+    expect_throw([] { parse_rows("3 1.5\n4\n", 2, "tuning"); }, "tuning line 2 has 1 fields for 2",
+                 "a row a field short fails");
+    expect_throw([] { parse_rows("3 1.5 7\n", 2, "tuning"); }, "has 3 fields for 2", "a row a field over fails");
+    check_count(3, 3, "readings");
+    expect_throw([] { check_count(2, 3, "readings"); }, "readings: 2 found where 3", "a short count fails");
+    expect_throw([] { check_count(4, 3, "readings"); }, "4 found where 3", "a long count fails");
+}
+
+void test_windows()
+{
+    std::vector<double> edges;
+    for (int k = 0; k < 20; ++k)
+        edges.push_back(1e-9 + k * 250e-12);
+
+    expect(window_edges(edges, 1.1e-9, 5.0e-9, 250e-12, "PH0").size() == 16, "a whole window keeps its edges");
+    expect(window_edges(edges, 1.1e-9, 5.0e-9, 0, "PH0").size() == 16, "the median spacing stands for the period");
+    expect_near(median_spacing(edges, "PH0"), 250e-12, 1e-18, "median spacing");
+
+    auto gap = edges;
+    gap.erase(gap.begin() + 8);
+    expect_throw([&] { window_edges(gap, 1.1e-9, 5.0e-9, 250e-12, "PH0"); }, "PH0: an edge is missing between 2.750",
+                 "a missing edge mid-window fails");
+    expect_throw([&] { window_edges(gap, 1.1e-9, 5.0e-9, 0, "PH0"); }, "an edge is missing",
+                 "a missing edge fails with the median spacing too");
+
+    auto late = std::vector<double>(edges.begin() + 3, edges.end());
+    expect_throw([&] { window_edges(late, 1.1e-9, 5.0e-9, 250e-12, "FB"); }, "FB: no edge within 1.5 periods of the window's start",
+                 "edges missing at the start fail");
+    auto early = std::vector<double>(edges.begin(), edges.end() - 6);
+    expect_throw([&] { window_edges(early, 1.1e-9, 5.0e-9, 250e-12, "FB"); }, "of the window's end",
+                 "edges missing at the end fail");
+    expect_throw([&] { window_edges({}, 1.1e-9, 5.0e-9, 250e-12, "FB"); }, "no edge within", "no edge fails");
+    expect_throw([&] { median_spacing({1e-9}, "REF"); }, "REF: 1 edges, too few", "one edge has no period");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: test_table SCRATCH_FOLDER\n");
+        return 2;
+    }
+    test_read_text(argv[1]);
+    test_rows();
+    test_windows();
+    return report("test_table");
+}
