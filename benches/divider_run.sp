@@ -79,6 +79,7 @@ Cw_FB FB 0 {1f*det_wire*cap_scale}
 .control
 run
 set wr_singlescale
+set wr_vecnames
 wrdata divider.txt v(ckdco) v(fb) v(ckd4) v(div_tc) v(div_rst)
 let t_end = time[length(time) - 1]
 print t_end
