@@ -377,7 +377,7 @@ DividerCounts count_divider(const Table& wave, const DividerRun& run, double vdd
 
     // rows against the run's step and length
     const double slack = 1 + 1e-6;
-    if (time.front() > run.max_step * slack)
+    if (time.front() != 0.0)
         throw MeasureError("the table starts at " + ns(time.front()) + ", not at 0");
     for (size_t i = 1; i < time.size(); ++i)
         if (time[i] - time[i - 1] > run.max_step * slack)
@@ -536,6 +536,10 @@ DividerCounts parse_counts(const std::string& text, const std::string& where)
             (i == 0 ? counts.errors : i == 1 ? counts.first_error : counts.edges) = value;
         } else {
             double value = parse_number(row.words[1], line);
+            const auto& word = row.words[1];
+            auto point = word.find('.');
+            if (point == std::string::npos || word.size() - point != 3)
+                throw MeasureError(line + ": '" + word + "' is not written with two decimals, so the row was cut");
             if (value <= 0)
                 throw MeasureError(line + ": a margin of " + row.words[1] + " ps");
             (i == 3 ? counts.setup_ps : counts.hold_ps) = value;
