@@ -72,11 +72,10 @@ std::vector<meas::NamedCounts> read_list(const meas::Arguments& arguments, const
     for (const auto& path : meas::split(arguments.text(option), ',')) {
         // a run is named by its folder
         auto slash = path.rfind('/');
-        std::string name = path;
-        if (slash != std::string::npos && slash > 0) {
-            auto folder = path.rfind('/', slash - 1);
-            name = path.substr(folder == std::string::npos ? 0 : folder + 1, slash - (folder == std::string::npos ? 0 : folder + 1));
-        }
+        std::string folder = slash == std::string::npos ? "" : path.substr(0, slash);
+        std::string name = folder.substr(folder.rfind('/') + 1);
+        if (name.empty())
+            name = path;
         list.push_back({name, meas::read_counts(path)});
     }
     return list;
