@@ -232,7 +232,7 @@ DividerRun plan_ramp(const std::string& ratio_word, const DividerSettings& setti
     return run;
 }
 
-// Linear crossings of a threshold, as the counts were always read
+// Crossings of a threshold, each on the line through the two samples around it
 std::vector<double> linear_edges(const std::vector<double>& time, const std::vector<double>& value, double threshold,
                                  bool rising)
 {
@@ -426,8 +426,9 @@ DividerCounts count_divider(const Table& wave, const DividerRun& run, double vdd
             throw MeasureError("segment " + std::to_string(s + 1) + " ends before its release");
 
         // The prescaler's first CKD4 rising edge comes 3 to 6 clock cycles after the release,
-        // depending on the mode, so the window opens half a clock period after the release: a
-        // missing first edge then still leaves a gap of over 1.5 CKD4 periods.
+        // depending on the mode, so the window opens half a clock period after the release. In the
+        // bench's schematic runs at tt, ss and ff that edge came 2.5 to 5.6 clock periods after the
+        // window opened, against a limit of 6, and without it the gap would be at least 6.5.
         for (const auto& span : run.clock) {
             if (span.from >= finish)
                 continue;
