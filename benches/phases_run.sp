@@ -39,6 +39,9 @@ Xcore VDD 0 REF PH0 PH90 PH180 PH270 LATE CKD4 DIV_TC DCO_EN BUF_EN PFD_RST
 .control
 save v(ph0) v(ph90) v(ph180) v(ph270)
 run
+* one time column and a header line of vector names, as the measurement reads it
+set wr_singlescale
+set wr_vecnames
 wrdata phases.txt v(ph0) v(ph90) v(ph180) v(ph270)
 echo "end of run"
 quit
