@@ -107,7 +107,7 @@ nominal=()
 index=0
 for target in $targets_ghz; do
     while :; do
-        step=$("$phasesmeas" band "$target" "$band_top" ${nominal[@]+"${nominal[@]}"})
+        step=$("$phasesmeas" band "$target" "$band_top" "${nominal[@]}")
         read -r action code period <<< "$step"
         [ "$action" = run ] || break
         run_case "nominal_$code" "$code" 0 1 "$period" "$search_cycles"

@@ -113,8 +113,8 @@ std::array<PhaseEdges, 4> phase_edges(const Table& table, double threshold, cons
     return phases;
 }
 
-// The arithmetic follows the bench's earlier awk measurement step by step, so that its figures stay
-// equal to the last digit.
+// Sums and divisions keep the order in which the recorded sign-off figures were made, so that those
+// figures stay equal to the last digit.
 PhaseFigures measure_phases(const std::array<PhaseEdges, 4>& phases)
 {
     PhaseFigures figures;
@@ -285,7 +285,7 @@ BandStep next_band(double target_ghz, int top, const std::map<int, double>& nomi
             throw MeasureError("nominal period " + format("%g", period) + " ps of band " + std::to_string(band) +
                                " is out of range");
 
-    // the target period as the earlier script carried it, to 6 digits
+    // target period rounded to 6 digits, as the recorded runs took it
     double target = rounded("%.6g", 1000 / target_ghz);
     auto known = [&](int band) { return nominal_ps.count(band) > 0; };
     auto chosen = [&](int band) { return BandStep{false, band, rounded("%.6g", nominal_ps.at(band) * 1.05e-12)}; };
