@@ -287,6 +287,8 @@ void test_damaged_files(const std::string& folder)
                  "file: the last row missing fails");
     expect_throw([&] { read("phases_cut_end.txt", text.substr(0, text.size() - 4) + "\n"); }, "phases_cut_end.txt: row",
                  "file: a row cut inside its last number fails");
+    expect_throw([&] { read("phases_cut_digits.txt", text.substr(0, text.size() - 8) + "\n"); }, "is not written as",
+                 "file: a row cut to a shorter number fails");
     expect_throw([&] { read("phases_no_newline.txt", text.substr(0, text.size() - 1)); }, "has no line end",
                  "file: a table without its last newline fails");
     expect_throw([&] { read("phases_cut_short.txt", text.substr(0, text.size() - 4)); }, "has no line end",
@@ -582,27 +584,54 @@ void test_command(const std::string& folder)
     std::string binary = folder + "/phasesmeas";
     auto run = [&](const std::string& arguments) { return command_output(binary + " " + arguments + " 2>/dev/null"); };
 
-    auto sound = bench_span(case_a(), 250);
-    char span[128];
-    std::snprintf(span, sizeof span, " --vdd 0.7 --from %.10e --to %.10e --max-step 0.5p", sound.span.from, sound.span.to);
-    std::string table = write_file(folder, "phases_command.txt", sound.text);
-    auto figures = run("measure " + table + span);
-    expect(figures.find("quadrature_error_ps = 10.5000\n") != std::string::npos &&
-               figures.find("duty_min_pct = 47.0000\n") != std::string::npos,
-           "command: measure gives case a's figures");
-    auto damaged = [&](const std::string& name, const std::string& body) {
-        return run("measure " + write_file(folder, name, body) + span);
+    // every damage of the table through the program, each beside its sound span's figure
+    auto measure = [&](const std::string& name, const std::string& text, const Sampled& sampled) {
+        char span[128];
+        std::snprintf(span, sizeof span, " --vdd 0.7 --from %.10e --to %.10e --max-step 0.5p", sampled.span.from,
+                      sampled.span.to);
+        return run("measure " + write_file(folder, name, text) + span);
     };
-    std::string word = sound.text;
+    auto quadrature = [&](const Sampled& sampled) {
+        return line_of("\n" + measure("phases_command.txt", sampled.text, sampled), "quadrature_error_ps");
+    };
+    auto sound = bench_span(case_a(), 250);
+    const std::string& text = sound.text;
+    auto figures = measure("phases_command.txt", text, sound);
+    expect(line_of("\n" + figures, "quadrature_error_ps") == "10.5000" && line_of("\n" + figures, "duty_min_pct") == "47.0000" &&
+               line_of("\n" + figures, "period_ps") == "250.0000",
+           "command: measure gives case a's figures");
+
+    std::string word = text;
     word.replace(word.find(" 7.0000000000e-01") + 1, 16, "x");
-    expect(damaged("phases_command_word.txt", word) == "failed", "command: a word in place of a number fails");
-    expect(damaged("phases_command_cut.txt", sound.text.substr(0, sound.text.size() - 1)) == "failed",
+    expect(measure("phases_command_word.txt", word, sound) == "failed", "command: a word in place of a number fails");
+    expect(measure("phases_command_newline.txt", text.substr(0, text.size() - 1), sound) == "failed",
            "command: a table without its last newline fails");
-    expect(damaged("phases_command_empty.txt", "") == "failed", "command: an empty table fails");
-    expect(damaged("phases_command_edge.txt", bench_span(without_pulse(case_a(), 1, 750), 250).text) == "failed",
-           "command: a missing edge fails");
+    expect(measure("phases_command_cut.txt", text.substr(0, text.size() - 4) + "\n", sound) == "failed",
+           "command: a row cut inside its last number fails");
+    expect(measure("phases_command_empty.txt", "", sound) == "failed", "command: an empty table fails");
+    expect(measure("phases_command_last.txt", text.substr(0, text.rfind("\n", text.size() - 2) + 1), sound) == "failed",
+           "command: the last row missing fails");
+    std::string gap = text;
+    size_t row = gap.find("\n", gap.size() / 2) + 1;
+    gap.erase(row, gap.find("\n", row) + 1 - row);
+    expect(measure("phases_command_row.txt", gap, sound) == "failed", "command: a row missing fails");
+
+    auto long_span = sample(case_a(), 500, 2000);
+    auto mid = sample(without_pulse(case_a(), 1, 1000), 500, 2000);
+    expect(quadrature(long_span) == "10.5000" && measure("phases_command_mid.txt", mid.text, mid) == "failed",
+           "command: an edge removed mid-span fails");
+    auto start = sample(without_pulse(case_a(), 0, 500), 460, 1710);
+    expect(quadrature(sample(case_a(), 460, 1710)) == "10.5000" &&
+               measure("phases_command_start.txt", start.text, start) == "failed",
+           "command: an edge removed at the span's start fails");
+    auto end = sample(without_pulse(case_a(), 0, 1250), 480, 1305);
+    expect(quadrature(sample(case_a(), 480, 1305)) == "10.5000" && measure("phases_command_end.txt", end.text, end) == "failed",
+           "command: an edge removed at the span's end fails");
+
+    std::string table = write_file(folder, "phases_command.txt", text);
     expect(run("measure " + table + " --vdd 0.7") == "failed", "command: measure without its span fails");
-    expect(run("measure /nonexistent/phases.txt" + std::string(span)) == "failed", "command: a missing table fails");
+    expect(run("measure /nonexistent/phases.txt --vdd 0.7 --from 0.5n --to 1.325n --max-step 0.5p") == "failed",
+           "command: a missing table fails");
 
     expect(run("window 0.25e-9 300e-12 3") == "5.5000e-10 1.5400e-09\n", "command: window");
     expect(run("window 0.25e-9 300e-12 three") == "failed", "command: a window of 'three' cycles fails");
