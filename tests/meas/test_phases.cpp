@@ -1,5 +1,4 @@
-// Phases bench measurement: four phases with known spacing, duty and drift, the band search, the
-// summary over seeds, and damaged tables and files that must fail
+// Phases bench measurement against known phases and searches, and damaged tables and files that must fail
 #include "expect.hpp"
 #include "../../meas/phases.hpp"
 
