@@ -351,6 +351,9 @@ std::vector<Comparison> judge_run(const Table& table, double vhalf, const Placem
             ++row;
         double value = run.late[row] + (run.late[row + 1] - run.late[row]) * (point - run.time[row]) /
                                            (run.time[row + 1] - run.time[row]);
+        if (value > 0.4 * vhalf && value < 1.6 * vhalf)
+            throw MeasureError(where + ": LATE is " + format("%.3f V", value) + " at the sample of comparison " +
+                               std::to_string(k + 1) + " at " + at_ps(point) + ", between the levels");
         Comparison comparison;
         comparison.pin_error = f - r;
         comparison.late = value > vhalf ? 1 : 0;

@@ -80,7 +80,8 @@ double half_supply(double vdd);
 
 // Comparisons of one run (time, REF, FB, LATE). Every REF edge up to the last comparison and every
 // FB edge must be there, each within a quarter period of its place, and the run must reach both
-// the sample of the last comparison and its stop time.
+// the sample of the last comparison and its stop time. LATE must sit within a fifth of the supply
+// of a rail at each sample, or it was never read.
 std::vector<Comparison> judge_run(const Table& table, double vhalf, const Placement& placement, double sample_delay,
                                   const std::string& where);
 

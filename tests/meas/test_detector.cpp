@@ -202,6 +202,15 @@ void test_judge_damage()
     early_stop.stop = 10990;
     expect_throw([&] { judge_text("unread.txt", cut, early_stop); }, "before the sample of comparison 3",
                  "a run that ends before the last sample fails");
+    // LATE left halfway at the last sample
+    auto stuck = wave_text(late_wave());
+    for (const char* row : {" 1.1020000000e-08", " 1.1022000000e-08"}) {
+        size_t at = stuck.find(row);
+        size_t end = stuck.find('\n', at);
+        stuck.replace(stuck.rfind("  ", end) + 2, end - stuck.rfind("  ", end) - 2, "3.5000000000e-01");
+    }
+    expect_throw([&] { judge_text("halfway.txt", stuck, late_placement()); }, "between the levels",
+                 "LATE halfway at a sample fails");
     expect(judge_text("sound.txt", sound, late_placement()).size() == 3, "the sound run beside them is judged");
 
     // cut files

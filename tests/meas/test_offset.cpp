@@ -209,7 +209,7 @@ void test_figures()
                 result += text.substr(start, end - start + 1);
         return result;
     };
-    damaged("row_missing.txt", without(7), "seed 7 is called for");
+    damaged("row_missing.txt", without(7), "19 found where 20");
     damaged("last_row_missing.txt", without(20), "19 found where 20");
     damaged("row_cut.txt", text.substr(0, text.size() - 2), "cut");
     damaged("no_newline.txt", text.substr(0, text.size() - 1), "cut");
