@@ -25,6 +25,23 @@ int integer(const std::string& word, const std::string& where)
     return std::stoi(word);
 }
 
+// A time as the plans write it (-d.dddddde-dd) or a bare 0, so that a field cut short fails
+double time_field(const std::string& word, const std::string& where)
+{
+    static const std::regex form("-?[0-9]\\.[0-9]{6}e[-+][0-9]{2,3}");
+    if (word != "0" && !std::regex_match(word, form))
+        throw MeasureError(where + ": '" + word + "' is not a time written as d.dddddde-dd");
+    return parse_number(word, where);
+}
+
+// A number of the record, which must have the form it was written in
+double record_field(const std::string& word, const std::regex& form, const char* written, const std::string& where)
+{
+    if (!std::regex_match(word, form))
+        throw MeasureError(where + ": '" + word + "' is not a number written as " + written);
+    return parse_number(word, where);
+}
+
 std::string row_name(size_t row)
 {
     return "row " + std::to_string(row);
@@ -103,6 +120,8 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 
 std::vector<Step> parse_schedule(const std::string& text)
 {
+    if (!text.empty() && text.back() != '\n')
+        throw MeasureError("the schedule's last line has no line end, so it was cut");
     std::vector<Step> steps;
     each_row(text, "schedule", [&](const std::vector<std::string>& words, const std::string& where) {
         if (words.size() != 8)
@@ -112,16 +131,22 @@ std::vector<Step> parse_schedule(const std::string& text)
         step.band = integer(words[1], where);
         step.fine = integer(words[2], where);
         step.prop = integer(words[3], where);
-        step.start = parse_number(words[4], where);
-        step.settle = parse_number(words[5], where);
+        step.start = time_field(words[4], where);
+        step.settle = time_field(words[5], where);
         step.periods = integer(words[6], where);
-        step.end = parse_number(words[7], where);
+        step.end = time_field(words[7], where);
         if (step.band < 0 || step.band >= bands || step.fine < 0 || step.fine > 64 || step.prop < 0 || step.prop > 31)
             throw MeasureError(where + ": code out of range");
         if (!(step.end > step.start) || step.settle < 0 || step.periods < 0)
             throw MeasureError(where + ": empty step");
-        if (!steps.empty() && step.start < steps.back().end * (1 - 1e-12))
+
+        // each code holds from the end of the one above, so a lost row leaves a gap
+        if (steps.empty() && step.start != 0)
+            throw MeasureError(where + " starts at " + words[4] + " s, not 0: the rows above it are missing");
+        if (!steps.empty() && step.start < steps.back().end)
             throw MeasureError(where + " starts before the step above ends");
+        if (!steps.empty() && step.start != steps.back().end)
+            throw MeasureError(where + " starts at " + words[4] + " s, after the step above ends: a row is missing");
         steps.push_back(step);
     });
     if (steps.empty())
@@ -166,6 +191,42 @@ double at_reference_step(double frequency, double step, int band)
     return frequency * (1 + k * ratio * ratio) / (1 + k / (125.0 * 125.0));
 }
 
+namespace {
+
+std::string ns(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f ns", t * 1e9);
+    return text;
+}
+
+std::string edge_name(const RunSettings& settings, int kind)
+{
+    return settings.nodes[kind / 2] + (kind % 2 ? " falls" : " rises");
+}
+
+// The ring's edges come in one order: every node rises in turn, then every node falls in turn.
+// An edge missing anywhere but at the very ends of [from, to] breaks that order.
+void check_ring_order(const std::vector<std::pair<double, int>>& all, const RunSettings& settings, double from,
+                      double to, const std::string& where)
+{
+    const int nodes = static_cast<int>(settings.nodes.size());
+    auto next = [&](int kind) {
+        int node = kind / 2, falling = kind % 2;
+        return node + 1 < nodes ? 2 * (node + 1) + falling : 1 - falling;
+    };
+    auto it = std::lower_bound(all.begin(), all.end(), std::make_pair(from, -1));
+    for (; it != all.end() && it + 1 != all.end() && (it + 1)->first <= to; ++it) {
+        int want = next(it->second);
+        if ((it + 1)->second != want)
+            throw MeasureError(where + ": " + edge_name(settings, it->second) + " at " + ns(it->first) + " and then " +
+                               edge_name(settings, (it + 1)->second) + " at " + ns((it + 1)->first) + ", where " +
+                               edge_name(settings, want) + " was due: an edge is missing");
+    }
+}
+
+}  // namespace
+
 std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps, const RunSettings& settings)
 {
     if (!(settings.vdd > 0))
@@ -180,6 +241,16 @@ std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps,
     if (time.back() < steps.back().end * (1 - 1e-9))
         throw MeasureError("the run stopped at " + std::to_string(time.back() * 1e9) + " ns, short of " +
                            std::to_string(steps.back().end * 1e9) + " ns");
+    if (time.back() > steps.back().end * (1 + 1e-9))
+        throw MeasureError("the run goes on to " + std::to_string(time.back() * 1e9) + " ns, past the schedule's end at " +
+                           std::to_string(steps.back().end * 1e9) + " ns: its last rows are missing");
+
+    // ngspice never steps further than the maximum step, so a longer gap is a lost row
+    for (size_t i = 1; i < time.size(); ++i)
+        if (time[i] - time[i - 1] > settings.step * (1 + 1e-6))
+            throw MeasureError("the run steps " + std::to_string((time[i] - time[i - 1]) * 1e12) + " ps from " +
+                               ns(time[i - 1]) + ", beyond its maximum step of " + std::to_string(settings.step * 1e12) +
+                               " ps: a row is missing");
 
     // every crossing of every node, either way; kind 2k is node k rising, 2k + 1 falling
     const int kinds = 2 * static_cast<int>(settings.nodes.size());
@@ -229,6 +300,26 @@ std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps,
                                    std::to_string(seen[kind]) + " times in " + std::to_string(step.periods) +
                                    " periods");
 
+        // Every edge that the reading may use, from the settling to the next code, must be there.
+        // The order is checked from half a period before the settling to half a period into the
+        // next code, so that the first and last edges read have neighbours on both sides.
+        const double period = (reading.to - reading.from) / step.periods;
+        const bool final = s + 1 == steps.size();
+        check_ring_order(all, settings, std::max(ready - 0.5 * period, step.start),
+                         final ? time.back() : std::min(step.end + 0.5 * period, time.back()), where);
+        for (int kind = 0; kind < kinds; ++kind) {
+            window_edges(by_kind[kind], ready, last, period, where + ": " + edge_name(settings, kind));
+            // The run ends with this code, whose period holds to the end, so no edge can be
+            // missing before the run's last period either
+            if (final) {
+                double latest = by_kind[kind].back();
+                if (time.back() - latest > 1.005 * period)
+                    throw MeasureError(where + ": " + edge_name(settings, kind) + " last at " + ns(latest) +
+                                       ", more than a period before the run's end at " + ns(time.back()) +
+                                       ": an edge is missing");
+            }
+        }
+
         // every edge kind whose periods end before the next code, averaged
         double spans = 0.0;
         int read = 0;
@@ -247,7 +338,7 @@ std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps,
 }
 
 Wake read_wake(const Table& wave, const std::string& enable, const std::string& tap, const std::string& supply,
-               double vdd, double standby_from, double standby_to)
+               double vdd, double standby_from, double standby_to, const std::string& ring)
 {
     if (!(vdd > 0))
         throw MeasureError("the supply voltage must be given");
@@ -273,6 +364,21 @@ Wake read_wake(const Table& wave, const std::string& enable, const std::string& 
     if (top == full.end())
         throw MeasureError(tap + " never reaches 90 % of the supply after the wake");
     wake.full_swing = *top;
+
+    // The tap follows its ring node through two inverters, so its first edge comes after the
+    // node's first rise and well within half a period of it; a lost first edge of either shows
+    if (!ring.empty()) {
+        auto rises = crossings(time, wave.column(ring), vdd / 2, true);
+        auto node = std::lower_bound(rises.begin(), rises.end(), wake.enable);
+        if (node == rises.end() || node + 1 == rises.end())
+            throw MeasureError(ring + " rises fewer than twice after the wake");
+        double lag = wake.first_edge - *node;
+        double period = *(node + 1) - *node;
+        if (lag <= 0 || lag >= 0.5 * period)
+            throw MeasureError(tap + " first rises " + std::to_string(lag * 1e12) + " ps after " + ring +
+                               " first rises at " + std::to_string(*node * 1e9) + " ns, with a period of " +
+                               std::to_string(period * 1e12) + " ps: a first edge is missing");
+    }
     return wake;
 }
 
@@ -312,6 +418,11 @@ std::string format_record(const RunRecord& record)
 
 RunRecord parse_record(const std::string& text)
 {
+    if (!text.empty() && text.back() != '\n')
+        throw MeasureError("the record's last line has no line end, so it was cut");
+    static const std::regex ghz("[0-9]+\\.[0-9]{9}");
+    static const std::regex nine("-?[0-9]\\.[0-9]{9}e[-+][0-9]{2,3}");
+    static const std::regex twelve("-?[0-9]\\.[0-9]{12}e[-+][0-9]{2,3}");
     RunRecord record;
     std::map<std::string, double> wake;
     each_row(text, "record", [&](const std::vector<std::string>& words, const std::string& where) {
@@ -323,18 +434,25 @@ RunRecord parse_record(const std::string& text)
             reading.step.band = integer(words[2], where);
             reading.step.fine = integer(words[3], where);
             reading.step.prop = integer(words[4], where);
-            reading.frequency = parse_number(words[5], where) * 1e9;
-            reading.current = parse_number(words[6], where);
-            reading.from = parse_number(words[7], where);
-            reading.to = parse_number(words[8], where);
+            reading.frequency = record_field(words[5], ghz, "GHz with nine decimals", where) * 1e9;
+            reading.current = record_field(words[6], nine, "d.ddddddddde-dd", where);
+            reading.from = record_field(words[7], twelve, "d.dddddddddddde-dd", where);
+            reading.to = record_field(words[8], twelve, "d.dddddddddddde-dd", where);
             reading.step.periods = integer(words[9], where);
-            if (!(reading.frequency > 0) || !(reading.to > reading.from))
+            if (!(reading.frequency > 0) || !(reading.to > reading.from) || reading.step.periods < 1)
                 throw MeasureError(where + ": not a reading");
+            // f differs from the span's own by the step correction only, well under 1 %
+            double ratio = (reading.to - reading.from) * reading.frequency / reading.step.periods;
+            if (std::fabs(ratio - 1) > 0.01)
+                throw MeasureError(where + ": " + words[9] + " periods at " + words[5] + " GHz do not fill " +
+                                   std::to_string((reading.to - reading.from) * 1e12) + " ps");
             record.readings.push_back(reading);
         } else if (words[0] == "wake") {
             if (words.size() != 3)
                 throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 3");
-            if (!wake.emplace(words[1], parse_number(words[2], where)).second)
+            double value = words[1] == "standby_current_a" ? record_field(words[2], nine, "d.ddddddddde-dd", where)
+                                                           : record_field(words[2], twelve, "d.dddddddddddde-dd", where);
+            if (!wake.emplace(words[1], value).second)
                 throw MeasureError(where + ": " + words[1] + " given twice");
         } else {
             throw MeasureError(where + ": unknown line '" + words[0] + "'");
@@ -353,13 +471,45 @@ RunRecord parse_record(const std::string& text)
         record.wake.enable = wake["enable_s"];
         record.wake.first_edge = wake["first_edge_s"];
         record.wake.full_swing = wake["full_swing_s"];
+        if (!(record.wake.enable > 0) || !(record.wake.first_edge > record.wake.enable) ||
+            !(record.wake.full_swing > record.wake.first_edge))
+            throw MeasureError("the record's wake times are out of order");
     }
     return record;
 }
 
 RunRecord read_record(const std::string& path)
 {
-    return parse_record(read_text(path));
+    try {
+        return parse_record(read_text(path));
+    } catch (const MeasureError& error) {
+        std::string what = error.what();
+        throw MeasureError(what.rfind(path, 0) == 0 ? what : path + ": " + what);
+    }
+}
+
+void check_record(const RunRecord& record, const std::vector<Step>& steps, const std::string& what)
+{
+    std::vector<const Step*> read;
+    for (const auto& step : steps)
+        if (step.periods > 0)
+            read.push_back(&step);
+    check_count(record.readings.size(), read.size(), what + ": readings of the schedule's read steps");
+    for (size_t i = 0; i < read.size(); ++i) {
+        const Step& want = *read[i];
+        const Reading& got = record.readings[i];
+        if (got.step.name != want.name || got.step.band != want.band || got.step.fine != want.fine ||
+            got.step.prop != want.prop || got.step.periods != want.periods)
+            throw MeasureError(what + ": reading " + std::to_string(i + 1) + " is " + got.step.name + " at band " +
+                               std::to_string(got.step.band) + " fine " + std::to_string(got.step.fine) + " prop " +
+                               std::to_string(got.step.prop) + " over " + std::to_string(got.step.periods) +
+                               " periods, where the schedule has " + want.name + " at band " + std::to_string(want.band) +
+                               " fine " + std::to_string(want.fine) + " prop " + std::to_string(want.prop) + " over " +
+                               std::to_string(want.periods));
+        if (got.from < (want.start + want.settle) * (1 - 1e-9) || got.to > want.end * (1 + 1e-9))
+            throw MeasureError(what + ": reading " + std::to_string(i + 1) + " (" + want.name +
+                               ") lies outside its step");
+    }
 }
 
 Tuning parse_tuning(const std::string& text)

@@ -26,6 +26,8 @@ struct Step {
     int periods = 0;
 };
 
+// Rows "name band fine prop start settle periods end", each starting where the one above ends and
+// the first at 0, with times written as d.dddddde-dd
 std::vector<Step> parse_schedule(const std::string& text);
 std::vector<Step> read_schedule(const std::string& path);
 
@@ -39,6 +41,8 @@ struct Reading {
     double current = 0.0;    // A drawn from the supply, mean over the window
 };
 
+// The nodes are given in ring order: each rises after the one before it, and the first falls
+// after the last has risen (R0 to R3 of a four-stage differential ring)
 struct RunSettings {
     std::vector<std::string> nodes;  // every crossing of these, either way, marks the phase
     std::string supply = "i(vdd)";
@@ -55,6 +59,8 @@ double trap_lengthening(int band);
 // different steps compare
 double at_reference_step(double frequency, double step, int band);
 
+// Every ring edge that a reading may use must be there, in the ring's order, and the wave must end
+// where the schedule ends without a gap longer than the maximum step
 std::vector<Reading> read_run(const Table& wave, const std::vector<Step>& steps, const RunSettings& settings);
 
 // Supply current while the ring is stopped, and the first TAP0 edge after DCO_EN rises
@@ -65,8 +71,10 @@ struct Wake {
     double full_swing = 0.0;  // the same edge through 90 % of the supply
 };
 
+// With a ring node given, the tap's first edge must follow that node's first rise after the wake
+// by less than half a period
 Wake read_wake(const Table& wave, const std::string& enable, const std::string& tap, const std::string& supply,
-               double vdd, double standby_from, double standby_to);
+               double vdd, double standby_from, double standby_to, const std::string& ring = "");
 
 // Mean of -i over [from, to], trapezoidal, with the ends interpolated
 double mean_current(const std::vector<double>& time, const std::vector<double>& current, double from, double to);
@@ -84,8 +92,12 @@ struct RunRecord {
 };
 
 std::string format_record(const RunRecord& record);
+// Numbers must have the form format_record gives them, and a reading's span must hold its periods
 RunRecord parse_record(const std::string& text);
 RunRecord read_record(const std::string& path);
+
+// The readings must be the schedule's read steps, one for one and in order
+void check_record(const RunRecord& record, const std::vector<Step>& steps, const std::string& what);
 
 // Tuning table: every band at fine 8 and fine 56 with the prop bank idle, f in GHz
 constexpr int bands = 64;
