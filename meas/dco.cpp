@@ -120,6 +120,34 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 
 std::vector<Step> parse_schedule(const std::string& text)
 {
+    std::vector<Step> steps;
+    each_row(text, "schedule", [&](const std::vector<std::string>& words, const std::string& where) {
+        if (words.size() != 8)
+            throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 8");
+        Step step;
+        step.name = words[0];
+        step.band = integer(words[1], where);
+        step.fine = integer(words[2], where);
+        step.prop = integer(words[3], where);
+        step.start = parse_number(words[4], where);
+        step.settle = parse_number(words[5], where);
+        step.periods = integer(words[6], where);
+        step.end = parse_number(words[7], where);
+        if (step.band < 0 || step.band >= bands || step.fine < 0 || step.fine > 64 || step.prop < 0 || step.prop > 31)
+            throw MeasureError(where + ": code out of range");
+        if (!(step.end > step.start) || step.settle < 0 || step.periods < 0)
+            throw MeasureError(where + ": empty step");
+        if (!steps.empty() && step.start < steps.back().end * (1 - 1e-12))
+            throw MeasureError(where + " starts before the step above ends");
+        steps.push_back(step);
+    });
+    if (steps.empty())
+        throw MeasureError("the schedule has no steps");
+    return steps;
+}
+
+std::vector<Step> parse_timed_schedule(const std::string& text)
+{
     if (!text.empty() && text.back() != '\n')
         throw MeasureError("the schedule's last line has no line end, so it was cut");
     std::vector<Step> steps;
@@ -157,6 +185,16 @@ std::vector<Step> parse_schedule(const std::string& text)
 std::vector<Step> read_schedule(const std::string& path)
 {
     return parse_schedule(read_text(path));
+}
+
+std::vector<Step> read_timed_schedule(const std::string& path)
+{
+    std::string text = read_text(path);
+    try {
+        return parse_timed_schedule(text);
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
+    }
 }
 
 double mean_current(const std::vector<double>& time, const std::vector<double>& current, double from, double to)

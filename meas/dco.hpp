@@ -26,10 +26,14 @@ struct Step {
     int periods = 0;
 };
 
-// Rows "name band fine prop start settle periods end", each starting where the one above ends and
-// the first at 0, with times written as d.dddddde-dd
+// Rows "name band fine prop start settle periods end", in order of time
 std::vector<Step> parse_schedule(const std::string& text);
 std::vector<Step> read_schedule(const std::string& path);
+
+// A schedule as dcomeas plan writes it: times written as d.dddddde-dd (or a bare 0), the first row
+// starting at 0 and each later one where the row above ends, so that a lost or cut row shows
+std::vector<Step> parse_timed_schedule(const std::string& text);
+std::vector<Step> read_timed_schedule(const std::string& path);
 
 // The window runs from the first ring edge after the settling over whole periods; the frequency is
 // averaged over every edge kind whose periods end before the next code

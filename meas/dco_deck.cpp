@@ -158,7 +158,7 @@ std::string format_schedule(const std::vector<Step>& steps)
 std::vector<Step> probe_schedule()
 {
     // nothing is known of the corner yet, so the waits suit the slowest one
-    return parse_schedule("probe_slow 63 56 16 0.000000e+00 8.000000e-10 2 2.800000e-09\n"
+    return parse_timed_schedule("probe_slow 63 56 16 0.000000e+00 8.000000e-10 2 2.800000e-09\n"
                           "probe_56 0 56 16 2.800000e-09 2.000000e-10 1 3.300000e-09\n"
                           "probe_8 0 8 16 3.300000e-09 2.000000e-10 1 3.800000e-09\n");
 }

@@ -49,7 +49,7 @@ void write_file(const std::string& path, const std::string& text)
 // A record read together with the schedule of its run, which it must match
 meas::RunRecord checked_record(const std::vector<std::string>& pair)
 {
-    auto steps = meas::read_schedule(pair.at(0));
+    auto steps = meas::read_timed_schedule(pair.at(0));
     auto record = meas::read_record(pair.at(1));
     meas::check_record(record, steps, pair.at(1));
     return record;
@@ -110,7 +110,7 @@ int deck(int argc, char** argv)
     const std::string netlist = arguments.text("--netlist");
     if (netlist != "merged" && netlist != "full")
         throw meas::MeasureError("--netlist is merged or full, not " + netlist);
-    auto steps = meas::read_schedule("schedule_" + name + ".txt");
+    auto steps = meas::read_timed_schedule("schedule_" + name + ".txt");
     std::string temperature = arguments.has("--temp") ? arguments.text("--temp") : "";
     if (!temperature.empty())
         meas::parse_number(temperature, "--temp");
@@ -164,7 +164,7 @@ int run(int argc, char** argv)
     if (arguments.has("--supply"))
         settings.supply = arguments.text("--supply");
 
-    auto steps = meas::read_schedule(arguments.positional[0]);
+    auto steps = meas::read_timed_schedule(arguments.positional[0]);
     auto wave = meas::read_table(arguments.positional[1]);
     meas::RunRecord record;
     try {

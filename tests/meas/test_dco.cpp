@@ -392,7 +392,7 @@ void test_schedule()
                              "hold 63 8 16 0.000000e+00 0 0 5.000000e-10\n"
                              "table 12 56 16 5.000000e-10 1.500000e-10 1 9.000000e-10\n"
                              "table 13 56 16 9.000000e-10 1.500000e-10 1 1.300000e-09\n";
-    auto steps = parse_schedule(text);
+    auto steps = parse_timed_schedule(text);
     expect(steps.size() == 3 && steps[1].band == 12 && steps[1].fine == 56 && steps[1].periods == 1,
            "schedule: rows read in order");
     expect_near(steps[1].settle, 1.5e-10, 1e-22, "schedule: settle read");
@@ -403,28 +403,36 @@ void test_schedule()
         out.replace(out.find(from), from.size(), to);
         return out;
     };
-    expect_throw([&] { parse_schedule(damaged(" 1 9.000000e-10\n", " 1\n")); }, "fields, not 8",
+    expect_throw([&] { parse_timed_schedule(damaged(" 1 9.000000e-10\n", " 1\n")); }, "fields, not 8",
                  "schedule: a row a field short fails");
-    expect_throw([&] { parse_schedule(damaged(" 1 9.000000e-10\n", " 1 9.000000e-10 2\n")); }, "fields, not 8",
+    expect_throw([&] { parse_timed_schedule(damaged(" 1 9.000000e-10\n", " 1 9.000000e-10 2\n")); }, "fields, not 8",
                  "schedule: a row a field long fails");
-    expect_throw([&] { parse_schedule(damaged("1.300000e-09\n", "1.30000\n")); }, "not a time",
+    expect_throw([&] { parse_timed_schedule(damaged("1.300000e-09\n", "1.30000\n")); }, "not a time",
                  "schedule: a last row cut inside its last number fails");
-    expect_throw([&] { parse_schedule(text.substr(0, text.size() - 5)); }, "no line end",
+    expect_throw([&] { parse_timed_schedule(text.substr(0, text.size() - 5)); }, "no line end",
                  "schedule: a last row cut without its line end fails");
-    expect_throw([&] { parse_schedule(damaged("1.500000e-10 1 9", "x 1 9")); }, "not a time",
+    expect_throw([&] { parse_timed_schedule(damaged("1.500000e-10 1 9", "x 1 9")); }, "not a time",
                  "schedule: a word in place of a number fails");
-    expect_throw([&] { parse_schedule(damaged("table 12 56", "table twelve 56")); }, "not a whole number",
+    expect_throw([&] { parse_timed_schedule(damaged("table 12 56", "table twelve 56")); }, "not a whole number",
                  "schedule: a word in place of a code fails");
-    expect_throw([&] { parse_schedule(damaged("table 12 56 16 5.000000e-10 1.500000e-10 1 9.000000e-10\n", "")); },
+    expect_throw([&] { parse_timed_schedule(damaged("table 12 56 16 5.000000e-10 1.500000e-10 1 9.000000e-10\n", "")); },
                  "a row is missing", "schedule: a missing row fails");
-    expect_throw([&] { parse_schedule(damaged("hold 63 8 16 0.000000e+00 0 0 5.000000e-10\n", "")); }, "not 0",
+    expect_throw([&] { parse_timed_schedule(damaged("hold 63 8 16 0.000000e+00 0 0 5.000000e-10\n", "")); }, "not 0",
                  "schedule: a missing first row fails");
-    expect_throw([&] { parse_schedule(damaged("table 12 56", "table 64 56")); }, "out of range",
+    expect_throw([&] { parse_timed_schedule(damaged("table 12 56", "table 64 56")); }, "out of range",
                  "schedule: band 64 fails");
-    expect_throw([&] { parse_schedule(damaged("13 56 16 9.000000e-10", "13 56 16 8.000000e-10")); },
+    expect_throw([&] { parse_timed_schedule(damaged("13 56 16 9.000000e-10", "13 56 16 8.000000e-10")); },
                  "before the step above", "schedule: overlapping steps fail");
-    expect_throw([&] { parse_schedule(""); }, "no steps", "schedule: an empty schedule fails");
-    expect_throw([&] { read_schedule("/nonexistent/schedule.txt"); }, "cannot read", "schedule: a missing file fails");
+    expect_throw([&] { parse_timed_schedule(""); }, "no steps", "schedule: an empty schedule fails");
+    expect_throw([&] { read_timed_schedule("/nonexistent/schedule.txt"); }, "cannot read", "schedule: a missing file fails");
+
+    // the plain schedule of other benches takes any number form and gaps between rows
+    auto plain = parse_schedule("a 3 8 16 0 0.3e-9 4 2.0e-9\nb 3 32 16 2.4e-9 0.5e-9 6 5.0e-9\n");
+    expect(plain.size() == 2 && plain[1].start == 2.4e-9, "schedule: a plain schedule with a gap reads");
+    expect_throw([] { parse_timed_schedule("a 3 8 16 0 0.3e-9 4 2.0e-9\n"); }, "not a time",
+                 "schedule: the same fails as a timed schedule");
+    expect_throw([] { parse_schedule("a 1 8 16 0 0 1 5e-10\nb 2 8 16 4e-10 0 1 9e-10\n"); }, "before the step above",
+                 "schedule: overlapping plain steps fail");
 }
 
 void test_wake()
@@ -849,7 +857,7 @@ void test_plan()
                                           "table 1 8 16 1.226188e-09 5.301587e-11 1 1.412278e-09\n"
                                           "table 1 56 16 1.412278e-09 6.301587e-11 1 1.631207e-09\n",
            "plan: the schedule as written");
-    expect(parse_schedule(format_schedule(plan.steps)).size() == 3, "plan: the schedule reads back");
+    expect(parse_timed_schedule(format_schedule(plan.steps)).size() == 3, "plan: the schedule reads back");
 
     auto held = plan_codes({{"hold", 63, 8, 16, 0, 5e-10}, {"table", 5, 40, 16, 1, 0.0}, {"table", 2, 8, 16, 1, 0.0}},
                            model, 1e-10);
@@ -932,7 +940,7 @@ void test_against_tt()
 
 void test_deck()
 {
-    auto steps = parse_schedule("table 5 3 17 0.000000e+00 1.100000e-09 1 1.300000e-09\n"
+    auto steps = parse_timed_schedule("table 5 3 17 0.000000e+00 1.100000e-09 1 1.300000e-09\n"
                                 "table 4 2 16 1.300000e-09 1.000000e-10 1 1.600000e-09\n");
     auto text = run_file(steps, 0.7, "1.18", 1e-10, "", "wave_t0.txt");
     auto has = [&](const std::string& line) { return text.find(line + "\n") != std::string::npos; };
