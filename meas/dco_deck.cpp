@@ -176,7 +176,7 @@ PeriodModel period_model(const RunRecord& probe)
     return model;
 }
 
-std::string awk_number(double value)
+std::string plain_number(double value)
 {
     if (value == std::floor(value) && std::fabs(value) < 2147483647.0)
         return format("%.0f", value);
@@ -219,7 +219,7 @@ std::vector<RunPlan> table_runs(const PeriodModel& model, double temperature)
         for (int base = 0; base <= 63; base += size) {
             std::vector<PlanCode> codes;
             if (hot)
-                codes.push_back({"hold", 63, 8, 16, 0, number(awk_number(wake_at + start_ring))});
+                codes.push_back({"hold", 63, 8, 16, 0, number(plain_number(wake_at + start_ring))});
             const auto& order = orders.at(size);
             for (size_t i = 0; i < order.size(); ++i)
                 codes.push_back({"table", base + order[i], static_cast<int>(i) < size ? fine_low : fine_high, prop_idle, 1, 0.0});
@@ -246,7 +246,7 @@ std::vector<RunPlan> point_runs(const Tuning& tuning, const PeriodModel& model, 
 
     std::vector<PlanCode> drift;
     if (hot_corner(degrees)) {
-        drift.push_back({"wake", base.band, base.fine, 16, 0, number(awk_number(wake_at + start_ring))});
+        drift.push_back({"wake", base.band, base.fine, 16, 0, number(plain_number(wake_at + start_ring))});
         drift.push_back({"reset", 63, base.fine, 16, 0, 5e-11});
     }
     drift.push_back({"base", base.band, base.fine, 16, 4, 0.0});
@@ -285,8 +285,8 @@ std::vector<RunPlan> point_runs(const Tuning& tuning, const PeriodModel& model, 
 
     // the hot and cold runs take the points run's step, so that base compares at one step
     return {{"points", points_plan.step_ps, points_wake, "merged", "", points_plan.steps},
-            {"hot", points_plan.step_ps, points_wake, "merged", awk_number(degrees + 10), drift_plan.steps},
-            {"cold", points_plan.step_ps, points_wake, "merged", awk_number(degrees - 10), drift_plan.steps}};
+            {"hot", points_plan.step_ps, points_wake, "merged", plain_number(degrees + 10), drift_plan.steps},
+            {"cold", points_plan.step_ps, points_wake, "merged", plain_number(degrees - 10), drift_plan.steps}};
 }
 
 std::string run_file(const std::vector<Step>& steps, double vdd, const std::string& step_ps, double wake_at,

@@ -55,8 +55,8 @@ std::vector<Step> probe_schedule();
 
 PeriodModel period_model(const RunRecord& probe);
 
-// Number text as awk prints it: whole numbers as integers, others with six significant digits
-std::string awk_number(double value);
+// Whole numbers as integers, others with six significant digits (35, 5e-10, 1.7e-09)
+std::string plain_number(double value);
 
 // One ngspice run of the bench: its name, maximum step in ps, wake time, netlist and temperature
 struct RunPlan {

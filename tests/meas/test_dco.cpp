@@ -868,8 +868,8 @@ void test_plan()
     auto slow = plan_codes({{"table", 63, 56, 16, 1, 0.0}}, model, 1e-10);
     expect(slow.step_ps == "4.00", "plan: the step is at most 4 ps");
 
-    expect(awk_number(35) == "35" && awk_number(-30) == "-30", "plan: whole numbers as integers");
-    expect(awk_number(1e-10 + 0.4e-9) == "5e-10" && awk_number(1.3e-9 + 0.4e-9) == "1.7e-09",
+    expect(plain_number(35) == "35" && plain_number(-30) == "-30", "plan: whole numbers as integers");
+    expect(plain_number(1e-10 + 0.4e-9) == "5e-10" && plain_number(1.3e-9 + 0.4e-9) == "1.7e-09",
            "plan: other numbers with six digits");
     expect(hot_corner(125) && !hot_corner(75) && !hot_corner(-40), "plan: only runs above 75 C start at band 63");
 }
@@ -931,11 +931,21 @@ void test_against_tt()
     expect(format_schedule(points[1].steps) == format_schedule({points[0].steps.front()}),
            "tt: the hot run repeats the first reading");
 
-    // at 125 C the runs start at band 63 and open the plates while the ring runs
+    // At 125 C the runs start at band 63 and open the plates while the ring runs, and the table
+    // takes runs of 16 bands. The awk planner made the cases from the same probe and table at 125 C.
     auto hot = point_runs(read_tuning("tests/cases/dco_tuning_tt.txt"), model, "125");
     expect(hot[0].steps[0].name == "wake" && hot[0].steps[1].name == "reset" && hot[0].steps[1].band == 63,
            "hot: the points run wakes at its code and resets to band 63");
     expect(hot[1].temperature == "135" && hot[2].temperature == "115", "hot: 10 C either side of 125 C");
+    expect(format_schedule(hot[0].steps) == read_text("tests/cases/dco_points_hot.txt"),
+           "hot: the points run's schedule as the awk planner wrote it");
+    auto hot_table = table_runs(model, 125);
+    std::string hot_names;
+    for (const auto& run : hot_table)
+        hot_names += run.name + " " + run.step_ps + " ";
+    expect(hot_names == "t0 1.18 t16 1.95 t32 2.72 t48 3.50 ", "hot: runs of 16 bands");
+    expect(hot_table.size() == 4 && format_schedule(hot_table[1].steps) == read_text("tests/cases/dco_table_t16_hot.txt"),
+           "hot: the second table run's schedule as the awk planner wrote it");
 }
 
 void test_deck()
