@@ -365,7 +365,6 @@ void test_run_periods()
     expect_near(sound[0].frequency / at_reference_step(4.0e9, 1e-12, 0), 1.0, 2e-6, "run: a four-period reading");
     for (int node = 0; node < 4; ++node) {
         auto damaged = without_pulse(run.wave, node, 0.5 * (sound[0].from + sound[0].to));
-        expect_throw([&] { read_run(damaged, run.steps, settings); }, "", "run: an edge lost mid-window fails");
         bool refused = false;
         try {
             read_run(damaged, run.steps, settings);
