@@ -38,21 +38,9 @@ progress "model bench at $corner"
 source "$root/benches/core_runs.sh"
 core_folder || exit 1
 
-# CPU seconds of the shell's finished children: cpu_mark FILE keeps the count, cpu_since FROM TO gives the
-# seconds between two marks (from the start where FROM is empty). times must run in this shell, since a
-# subshell starts its own count.
+# CPU seconds of the shell's finished children: cpu_mark FILE keeps the count, which modelfit times and
+# modelfit cpu read. times must run in this shell, since a subshell starts its own count.
 cpu_mark() { times > "$1"; }
-cpu_since() {
-    local marks=("$2")
-    [ -z "$1" ] || marks=("$1" "$2")
-    awk -v from="$1" -v to="$2" '
-        function seconds(field,    part) { split(field, part, "m"); return part[1] * 60 + part[2] }
-        FNR == 2 { total[FILENAME] = seconds($1) + seconds($2) }
-        END {
-            if (!(to in total) || (from != "" && !(from in total))) exit 1
-            printf "%.2f", total[to] - (from == "" ? 0 : total[from])
-        }' "${marks[@]}"
-}
 
 # one ngspice run in the current folder, which must reach its end; its CPU seconds go to cpu_seconds.txt
 ngspice_run() { ngspice_checked "$@" || exit 1; }
@@ -110,8 +98,9 @@ progress "detector: $(tr '\n' ' ' < detector.txt)"
 # REF edge, which leaves room for FB up to 400 ps late and LATE's sample 200 ps after it. With this
 # table the first errors lay within -152 to +98 ps at the three corners.
 wake_files=()
+wake_runs=0
 for ratio in $wake_ratios; do
-    "$modelfit" lock points_codes.txt --count "$ratio" > "hold_n$ratio.txt"
+    "$modelfit" lock points_codes.txt --schedule schedule_codes.txt --count "$ratio" > "hold_n$ratio.txt"
     "$modelfit" hold "$(value_of "hold_n$ratio.txt" band)" "$(value_of "hold_n$ratio.txt" fine)" 16 > "sources_hold_n$ratio.spice"
     "$modelfit" divider "$ratio" > "divider_n$ratio.spice"
     for side in early late; do
@@ -125,6 +114,7 @@ for ratio in $wake_ratios; do
         "$modelfit" wake "$name/wave.txt" --vdd "$vdd" --count "$wake_comparisons" --ratio "$ratio" \
             --temp "$run_temp" > "$name.txt"
         wake_files+=(--wake "$name.txt")
+        wake_runs=$(( wake_runs + 1 ))
         progress "wake at N = $ratio, $side: $(tr '\n' ' ' < "$name.txt")"
     done
 done
@@ -145,7 +135,7 @@ echo "reference_jitter_ps 0.2" >> noise.txt
 runs="dco_coarse, dco_codes, dco_warm, dco_cold, divider, detector, wake, isf, noise"
 "$modelfit" write --corner "$corner" --temp "$temp" --vdd "$vdd" --ref-ghz "$ref_ghz" \
     --coarse points_coarse.txt --codes points_codes.txt --warm points_warm.txt --cold points_cold.txt \
-    --latency latency.txt --detector detector.txt "${wake_files[@]}" \
+    --codes-schedule schedule_codes.txt --drift-schedule schedule_drift.txt --latency latency.txt --detector detector.txt "${wake_files[@]}" \
     --noise noise.txt --source "model bench at $corner, runs $runs" --out model_params.txt > fit.txt
 progress "parameter file written: $dir/model_params.txt"
 
@@ -156,7 +146,7 @@ cpu_mark times_model_start.txt
 "$model" all --params model_params.txt --out model_tables > model_figures.txt ||
     { echo "model: $model all failed on $dir/model_params.txt" >&2; exit 1; }
 cpu_mark times_model_end.txt
-model_cpu=$(cpu_since times_model_start.txt times_model_end.txt)
+model_cpu=$("$modelfit" times times_model_start.txt times_model_end.txt)
 echo "model $model_cpu" >> cpu_seconds.txt
 progress "model runs: $(tail -n 1 cpu_seconds.txt)"
 
@@ -171,10 +161,11 @@ for ratio in $wake_ratios; do
 done
 
 # Whatever the shell's children spent beyond the ngspice runs' analysis and the model (device setup,
-# reading tables, fitting) is listed as other, so that the total is the bench's own.
+# reading tables, fitting) is listed as other, so that the total is the bench's own. Every run must
+# have its row: the calibration and each case of the detector, and one noise run an instant.
 cpu_mark times_end.txt
-whole_cpu=$(cpu_since "" times_end.txt)
-other_cpu=$(awk -v whole="$whole_cpu" '{listed += $2} END {printf "%.2f", whole - listed}' cpu_seconds.txt)
-echo "other $other_cpu" >> cpu_seconds.txt
-"$modelfit" cpu cpu_seconds.txt
+detector_count=$(( 1 + $(grep -c "^# " detector_cases.txt) ))
+noise_count=$(grep -c "^instant " noise_instants.txt)
+"$modelfit" cpu cpu_seconds.txt --times times_end.txt --runs coarse=1 --runs codes=1 --runs warm=1 --runs cold=1 \
+    --runs "detector=$detector_count" --runs "wake=$wake_runs" --runs isf=1 --runs "noise=$noise_count" --runs model=1
 progress "done"

@@ -1,9 +1,12 @@
 #include "fit.hpp"
 
+#include "phase_noise.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -109,6 +112,24 @@ std::string code_sources(const std::vector<Step>& steps, double ramp)
     return out.str();
 }
 
+void check_tiling(const std::vector<Step>& steps, const std::vector<double>& time)
+{
+    if (steps.empty())
+        throw MeasureError("the schedule has no steps");
+    auto ns = [](double t) { return std::to_string(t * 1e9) + " ns"; };
+    if (steps.front().start != 0.0)
+        throw MeasureError("the schedule's first step (" + steps.front().name + ") starts at " +
+                           ns(steps.front().start) + ", not at zero: a row is missing");
+    for (size_t i = 1; i < steps.size(); ++i)
+        if (std::fabs(steps[i].start - steps[i - 1].end) > 1e-6 * steps[i - 1].end)
+            throw MeasureError("the schedule's step " + std::to_string(i + 1) + " (" + steps[i].name + ") starts at " +
+                               ns(steps[i].start) + " where the step above ends at " + ns(steps[i - 1].end) +
+                               ": a row is missing");
+    if (time.empty() || std::fabs(time.back() - steps.back().end) > 1e-12 + 1e-6 * steps.back().end)
+        throw MeasureError("the run ends at " + ns(time.empty() ? 0.0 : time.back()) + " and its schedule at " +
+                           ns(steps.back().end) + ": a row of the schedule or the run's end is missing");
+}
+
 std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& steps,
                                  const std::vector<std::string>& nodes, double vdd, double temperature_c,
                                  double guard)
@@ -119,15 +140,17 @@ std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& ste
         throw MeasureError("no ring node columns given");
     if (steps.empty())
         throw MeasureError("the schedule has no steps");
+    check_tiling(steps, wave.columns[0]);
     const auto& time = wave.columns[0];
-    if (time.back() < steps.back().end * (1 - 1e-9))
-        throw MeasureError("the run stopped at " + std::to_string(time.back() * 1e9) + " ns, short of " +
-                           std::to_string(steps.back().end * 1e9) + " ns");
 
     std::vector<std::vector<double>> kinds;
+    std::vector<double> merged;
     for (const auto& name : nodes)
-        for (bool rising : {true, false})
+        for (bool rising : {true, false}) {
             kinds.push_back(crossings(time, wave.column(name), vdd / 2, rising));
+            merged.insert(merged.end(), kinds.back().begin(), kinds.back().end());
+        }
+    std::sort(merged.begin(), merged.end());
 
     std::vector<DcoPoint> points;
     for (const auto& step : steps) {
@@ -145,6 +168,15 @@ std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& ste
         }
         if (!(first < last))
             throw MeasureError(where + ": no ring edge after its settling");
+
+        // The crossings of all kinds follow each other evenly, so a lost one leaves a gap of two
+        // spacings. The check starts half a period before the settling ends, so that the first
+        // crossing of the reading is covered too, and runs to the step's end.
+        std::vector<double> reading(std::lower_bound(merged.begin(), merged.end(), ready),
+                                    std::upper_bound(merged.begin(), merged.end(), last));
+        double spacing = median_spacing(reading, where + ", ring crossings");
+        window_edges(merged, std::max(ready - 0.5 * kinds.size() * spacing, step.start), step.end, spacing,
+                     where + ", ring crossings");
 
         // each kind from its own first crossing after the settling
         std::vector<double> spans;
@@ -433,9 +465,15 @@ Latency read_latency(const Table& wave, const std::string& clock, const std::str
     if (clocks.size() < 2)
         throw MeasureError("no clock edges");
 
+    // A lost clock crossing would pair a follower with the clock edge a period earlier, so the clock
+    // must hold every edge over the window and around each follower.
+    auto inside = window_edges(clocks, from, to, 0.0, "the clock " + clock);
+    double clock_period = median_spacing(inside, "the clock " + clock);
+
     // each edge follows the last clock edge before it by less than 0.8 of a clock period
     auto follow = [&](const std::vector<double>& edges, const std::string& name, int& count) {
         double sum = 0.0;
+        std::vector<double> taken;
         for (double edge : edges) {
             if (edge < from || edge > to)
                 continue;
@@ -444,14 +482,21 @@ Latency read_latency(const Table& wave, const std::string& clock, const std::str
                 throw MeasureError(name + " edge at " + std::to_string(edge * 1e9) + " ns has no clock edge around it");
             double delay = edge - *(it - 1);
             double period = *it - *(it - 1);
+            if (period > 1.5 * clock_period)
+                throw MeasureError(name + " edge at " + std::to_string(edge * 1e9) + " ns: a clock edge is missing between " +
+                                   std::to_string(*(it - 1) * 1e9) + " and " + std::to_string(*it * 1e9) + " ns");
             if (delay > 0.8 * period)
                 throw MeasureError(name + " edge at " + std::to_string(edge * 1e9) +
                                    " ns follows its clock edge by most of a period, so the edge that made it is unclear");
             sum += delay;
             ++count;
+            taken.push_back(edge);
         }
         if (count == 0)
             throw MeasureError("no " + name + " edge in the window");
+        // every follower edge between the first and the last
+        if (taken.size() > 1)
+            window_edges(taken, taken.front(), taken.back(), 0.0, name);
         return sum / count * 1e12;
     };
     Latency latency;
@@ -580,30 +625,44 @@ std::vector<Comparison> read_wake(const Table& wave, const std::string& ref, con
     double period = ref_edges[1] - ref_edges[0];
     if (!(period > 0))
         throw MeasureError("the REF period is not positive");
+    for (size_t i = 2; i < ref_edges.size(); ++i)
+        if (std::fabs(ref_edges[i] - ref_edges[i - 1] - period) > 0.01 * period)
+            throw MeasureError("the REF edges at " + std::to_string(ref_edges[i - 1] * 1e9) + " and " +
+                               std::to_string(ref_edges[i] * 1e9) + " ns are not a period apart");
+    // FB edges after the release, in order: comparison k takes the k-th, which must lie within a tenth
+    // of a period of its REF edge. The wake preset puts the first FB edge near REF, so an edge further
+    // off is a lost or extra crossing; the run leaves room for FB up to that late.
+    std::vector<double> fb_after;
+    for (double f : fb_edges)
+        if (f > release)
+            fb_after.push_back(f);
+    const double reach = 0.1 * period;
+    auto ns = [](double t) { return std::to_string(t * 1e9) + " ns"; };
     for (double edge : ref_edges) {
         if (edge < release)
             continue;
         if (static_cast<int>(comparisons.size()) == count)
             break;
-        // the FB edge of this comparison, which may come before REF but never before the release
-        const double* match = nullptr;
-        for (const double& f : fb_edges)
-            if (f > release && std::fabs(f - edge) < 0.5 * period) {
-                if (match)
-                    throw MeasureError("two FB edges within half a period of the REF edge at " +
-                                       std::to_string(edge * 1e9) + " ns");
-                match = &f;
-            }
-        if (!match && time.back() < edge + 0.5 * period)
-            throw MeasureError("no FB edge after the REF edge at " + std::to_string(edge * 1e9) +
-                               " ns before the run ends at " + std::to_string(time.back() * 1e9) + " ns");
-        if (!match)
-            throw MeasureError("no FB edge within half a period of the REF edge at " + std::to_string(edge * 1e9) + " ns");
-        double sample = std::max(edge, *match) + sample_after;
+        size_t k = comparisons.size();
+        if (k >= fb_after.size() && time.back() < edge + reach)
+            throw MeasureError("no FB edge after the REF edge at " + ns(edge) + " before the run ends at " +
+                               ns(time.back()));
+        if (k >= fb_after.size() || fb_after[k] > edge + 0.5 * period)
+            throw MeasureError("no FB edge within half a period of the REF edge at " + ns(edge));
+        double fb = fb_after[k];
+        if (fb < edge - 0.5 * period)
+            throw MeasureError("the FB edge at " + ns(fb) + " has no REF edge within half a period");
+        if (std::fabs(fb - edge) > reach)
+            throw MeasureError("the FB edge at " + ns(fb) + " lies " + std::to_string((fb - edge) * 1e12) +
+                               " ps from the REF edge at " + ns(edge) + ", beyond the tenth of a period that a wake "
+                               "leaves: an FB crossing is lost or extra");
+        if (k + 1 < fb_after.size() && fb_after[k + 1] < edge + 0.5 * period)
+            throw MeasureError("two FB edges within half a period of the REF edge at " + ns(edge));
+        double sample = std::max(edge, fb) + sample_after;
         if (sample > time.back())
-            throw MeasureError("the run ends before comparison " + std::to_string(comparisons.size() + 1) + " is sampled");
+            throw MeasureError("the run ends before comparison " + std::to_string(k + 1) + " is sampled");
         size_t at = std::lower_bound(time.begin(), time.end(), sample) - time.begin();
-        comparisons.push_back({edge, (*match - edge) * 1e12, value[at] > vdd / 2 ? 1 : 0});
+        comparisons.push_back({edge, (fb - edge) * 1e12, value[at] > vdd / 2 ? 1 : 0});
     }
     if (static_cast<int>(comparisons.size()) < count)
         throw MeasureError("only " + std::to_string(comparisons.size()) + " comparisons of " + std::to_string(count));
@@ -652,12 +711,24 @@ const char* noise_keys[] = {"dco_white_fm_ps2_per_ns", "dco_flicker_fm", "noise_
 
 }  // namespace
 
+namespace {
+
+// A value as noisefit writes it (%.4e)
+bool noisefit_form(const std::string& word)
+{
+    static const std::regex form(R"(-?\d\.\d{4}e[+-]\d{2,3})");
+    return std::regex_match(word, form);
+}
+
+}  // namespace
+
 std::vector<std::string> parse_noise_lines(const std::string& text)
 {
     std::istringstream lines(text);
     std::string line;
     std::vector<std::string> kept;
     std::set<std::string> seen;
+    std::vector<std::string> sources;
     int row = 0;
     while (std::getline(lines, line)) {
         ++row;
@@ -677,17 +748,38 @@ std::vector<std::string> parse_noise_lines(const std::string& text)
             throw MeasureError(where + ": " + key + " is given twice");
         int values = 0;
         bool named = key != "noise_source";
+        bool fitted = key.rfind("dco_", 0) == 0 || key == "noise_source";
         while (words >> word) {
             if (!named) {
                 named = true;
+                sources.push_back(word);
                 continue;
             }
             parse_number(word, where);
+            if (fitted && !noisefit_form(word))
+                throw MeasureError(where + ": '" + word + "' is not written as the noise fit writes its values "
+                                   "(4 digits after the point), so the line was cut");
             ++values;
         }
         if (values != (key == "noise_source" ? 2 : 1))
             throw MeasureError(where + ": " + key + " has " + std::to_string(values) + " numbers");
         kept.push_back(line);
+    }
+
+    // the noise runs' whole result: the ring's totals, every source in order and the reference
+    for (const char* key : {"dco_white_fm_ps2_per_ns", "dco_flicker_fm", "reference_jitter_ps"})
+        if (!seen.count(key))
+            throw MeasureError("the noise lines have no " + std::string(key));
+    const auto& groups = noise_groups();
+    if (sources != groups) {
+        std::string listed;
+        for (const auto& name : sources)
+            listed += " " + name;
+        std::string wanted;
+        for (const auto& name : groups)
+            wanted += " " + name;
+        throw MeasureError("the noise sources are" + (listed.empty() ? std::string(" none") : listed) + ", not" +
+                           wanted);
     }
     return kept;
 }
@@ -698,6 +790,8 @@ std::string format_params(const Params& params)
         throw MeasureError("the corner, supply and reference period must be given");
     if (params.dco.size() < 2)
         throw MeasureError("two DCO points are needed at the least");
+    if (params.noise_lines.empty())
+        throw MeasureError("the parameter file needs the noise runs' lines");
     std::ostringstream out;
     char line[160];
     out << "# SISTEL loop model parameters, corner " << params.corner

@@ -49,6 +49,9 @@ std::vector<Step> plan_run(const std::vector<PlanCode>& codes, const std::vector
 // PWL sources of the bank bits for a schedule, each bit switching over `ramp` before its step starts
 std::string code_sources(const std::vector<Step>& steps, double ramp);
 
+// The steps of a run follow each other from zero without a gap, and the run ends where the last one does
+void check_tiling(const std::vector<Step>& steps, const std::vector<double>& time);
+
 // Frequency of every read step over exactly its periods from the first crossing of any ring node after
 // its settling, averaged over every node and direction whose periods end before the next code
 std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& steps,
@@ -192,7 +195,9 @@ struct Params {
 
 std::string format_params(const Params& params);
 
-// Lines of a noise.txt, which may hold only the noise keys; comments and blank lines are dropped
+// Lines of a noise.txt, which may hold only the noise keys; comments and blank lines are dropped. It
+// must give the ring's white and flicker FM, every source of the noise fit in its order and the
+// reference's jitter, and the fitted values must have the four digits that noisefit writes.
 std::vector<std::string> parse_noise_lines(const std::string& text);
 
 }  // namespace meas

@@ -483,8 +483,15 @@ std::vector<Instant> bias_instants(const Table& wave, const std::vector<std::str
     auto last = std::lower_bound(rises.begin(), rises.end(), before);
     if (last - rises.begin() < 2)
         throw MeasureError("node 0 has no whole cycle before " + std::to_string(before * 1e9) + " ns");
-    double start = *(last - 2);
-    double stop = *(last - 1);
+
+    // a lost crossing would stretch the cycle to two, so the last three periods must hold every edge
+    double period = median_spacing(std::vector<double>(rises.begin(), last), nodes[0] + " before the kicks");
+    auto recent = window_edges(rises, std::max(time.front(), before - 3 * period), before, period,
+                               nodes[0] + " rising before the kicks");
+    if (recent.size() < 2)
+        throw MeasureError(nodes[0] + " has no whole cycle before " + std::to_string(before * 1e9) + " ns");
+    double start = recent[recent.size() - 2];
+    double stop = recent.back();
 
     std::vector<Instant> instants;
     for (int i = 0; i < count; ++i) {

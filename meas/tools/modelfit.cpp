@@ -8,6 +8,7 @@
 #include <iostream>
 #include <algorithm>
 #include <map>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -20,8 +21,9 @@ int usage()
     std::cerr << "usage: modelfit pin TABLE --vdd V\n"
                  "       modelfit hold BAND FINE PROP\n"
                  "       modelfit divider N\n"
-                 "       modelfit lock POINTS --count N\n"
-                 "       modelfit cpu CPU_SECONDS\n"
+                 "       modelfit lock POINTS --schedule SCHEDULE --count N\n"
+                 "       modelfit times [FROM] TO\n"
+                 "       modelfit cpu CPU_SECONDS --times TO --runs PART=COUNT...\n"
                  "       modelfit plan coarse --out NAME\n"
                  "       modelfit plan codes COARSE_POINTS --out NAME --drift NAME --ref-ghz F\n"
                  "       modelfit read SCHEDULE WAVE --vdd V --temp C\n"
@@ -29,8 +31,8 @@ int usage()
                  "       modelfit detector TABLE... --vdd V\n"
                  "       modelfit wake TABLE --vdd V --count K --ratio N --temp C\n"
                  "       modelfit write --corner C --temp C --vdd V --ref-ghz F --coarse P --codes P --warm P\n"
-                 "                      --cold P --latency F --detector F --wake F (a run, six in all)\n"
-                 "                      [--noise F] --source TEXT --out FILE\n";
+                 "                      --cold P --codes-schedule S --drift-schedule S --latency F --detector F\n"
+                 "                      --wake F (a run, six in all) --noise F --source TEXT --out FILE\n";
     return 2;
 }
 
@@ -86,6 +88,10 @@ std::vector<Named> read_points(const std::string& path)
         for (int k = 0; k < 3; ++k)
             if (values[k] != std::floor(values[k]))
                 throw MeasureError(where + ": a code is not whole");
+        // written with 7 decimals, so a shorter number is a row cut inside it
+        auto point = fields[5].find('.');
+        if (point == std::string::npos || fields[5].size() - point - 1 != 7)
+            throw MeasureError(where + ": the frequency '" + fields[5] + "' lacks the 7 decimals it is written with");
         named.point = {static_cast<int>(values[0]), static_cast<int>(values[1]), static_cast<int>(values[2]),
                        values[3], values[4]};
         if (!(named.point.f_ghz > 0))
@@ -94,6 +100,27 @@ std::vector<Named> read_points(const std::string& path)
     }
     if (points.empty())
         throw MeasureError(path + " holds no points");
+    return points;
+}
+
+// A points file holds one reading for every step of its schedule that reads, in the schedule's order
+std::vector<Named> read_scheduled(const std::string& path, const std::vector<Step>& steps, const std::string& schedule)
+{
+    auto points = read_points(path);
+    size_t reads = 0;
+    for (const auto& step : steps)
+        if (step.periods > 0) {
+            if (reads < points.size()) {
+                const auto& p = points[reads];
+                if (p.name != step.name || p.point.band != step.band || p.point.fine != step.fine ||
+                    p.point.prop != step.prop)
+                    throw MeasureError(path + ": reading " + std::to_string(reads + 1) + " (" + p.name + ", band " +
+                                       std::to_string(p.point.band) + ", fine " + std::to_string(p.point.fine) +
+                                       ") is not step " + step.name + " of " + schedule + ": a row is missing");
+            }
+            ++reads;
+        }
+    check_count(points.size(), reads, path + ", readings of " + schedule);
     return points;
 }
 
@@ -113,12 +140,12 @@ const Named& by_name(const std::vector<Named>& points, const std::string& name, 
     throw MeasureError(file + " has no reading " + name);
 }
 
-// "name = number" files
-std::map<std::string, double> read_figures(const std::string& path)
+// "name = number" files, each number kept as written
+std::map<std::string, std::string> read_figures(const std::string& path)
 {
     std::istringstream lines(read_text(path));
     std::string line;
-    std::map<std::string, double> figures;
+    std::map<std::string, std::string> figures;
     int row = 0;
     while (std::getline(lines, line)) {
         ++row;
@@ -128,17 +155,29 @@ std::map<std::string, double> read_figures(const std::string& path)
             continue;
         if (!(words >> equals >> value) || equals != "=" || (words >> extra))
             throw MeasureError(path + " row " + std::to_string(row) + " is not 'name = number'");
-        figures[name] = parse_number(value, path + " row " + std::to_string(row));
+        parse_number(value, path + " row " + std::to_string(row));
+        if (!figures.insert({name, value}).second)
+            throw MeasureError(path + " row " + std::to_string(row) + " gives " + name + " twice");
     }
     return figures;
 }
 
-double figure(const std::map<std::string, double>& figures, const std::string& name, const std::string& file)
+// A figure with the decimals that its writer gives it (none for a count), or any form where decimals < 0
+double figure(const std::map<std::string, std::string>& figures, const std::string& name, const std::string& file,
+              int decimals)
 {
     auto it = figures.find(name);
     if (it == figures.end())
         throw MeasureError(file + " has no " + name);
-    return it->second;
+    const std::string& text = it->second;
+    if (decimals >= 0) {
+        auto point = text.find('.');
+        int found = point == std::string::npos ? 0 : static_cast<int>(text.size() - point - 1);
+        if (found != decimals || (decimals > 0 && point == 0))
+            throw MeasureError(file + ": " + name + " = " + text + " is not written with its " + std::to_string(decimals) +
+                               " decimals, so the line was cut");
+    }
+    return parse_number(text, file + ": " + name);
 }
 
 void write_file(const std::string& path, const std::string& text)
@@ -172,7 +211,16 @@ double prior_period(int band, int fine)
 
 // The fine slope in period is read at band 0 alone, where it is cheapest: at tt it is 0.343 ps a code
 // there and 0.358 at band 63, so the band choice errs by a fraction of a code.
-int plan_coarse(const std::string& name)
+PlanRules coarse_rules()
+{
+    // one period, and one reading in 1000, serve the band choice and the band search
+    PlanRules rules;
+    rules.wake_settle = 0.5e-9;
+    rules.open_log = 0.0;
+    return rules;
+}
+
+std::vector<Step> coarse_steps()
 {
     std::vector<PlanCode> codes;
     auto add = [&](int band, int fine) { codes.push_back({"coarse", band, fine, prop_idle, 1}); };
@@ -185,20 +233,26 @@ int plan_coarse(const std::string& name)
     std::vector<double> periods;
     for (const auto& code : codes)
         periods.push_back(prior_period(code.band, code.fine));
+    return plan_run(codes, periods, coarse_rules());
+}
 
-    // one period, and one reading in 1000, serve the band choice and the band search
-    PlanRules rules;
-    rules.wake_settle = 0.5e-9;
-    rules.open_log = 0.0;
-    write_schedule(name, plan_run(codes, periods, rules), rules);
+int plan_coarse(const std::string& name)
+{
+    write_schedule(name, coarse_steps(), coarse_rules());
     return 0;
+}
+
+// the coarse run's readings, one for every code of its plan
+std::vector<Named> read_coarse(const std::string& path)
+{
+    return read_scheduled(path, coarse_steps(), "the coarse plan");
 }
 
 // The code run: the three chosen codes first (repeated 10 C either side by the drift runs), then every
 // band in order with its fine codes rising, and the prop readings at the lock code inside its band
 int plan_codes(const std::string& coarse_file, const std::string& name, const std::string& drift, double ref_ghz)
 {
-    auto table = coarse_table(plain(read_points(coarse_file)));
+    auto table = coarse_table(plain(read_coarse(coarse_file)));
     std::map<int, Choice> chosen;
     for (int ratio : ratios) {
         chosen[ratio] = choose_code(table, ratio * ref_ghz);
@@ -290,7 +344,13 @@ int latency(const std::string& wave_file, const std::string& schedule_file, doub
                 from = step.start + step.settle;
             to = step.end;
         }
-    auto result = read_latency(read_table(wave_file), "v(xcore.ckdco)", "v(xcore.fb)", "v(ckd4)", vdd, from, to);
+    auto wave = read_table(wave_file);
+    check_tiling(steps, wave.columns[0]);
+    auto result = read_latency(wave, "v(xcore.ckdco)", "v(xcore.fb)", "v(ckd4)", vdd, from, to);
+
+    // the divider runs throughout, so FB and CKD4 hold every edge of the window
+    for (const char* name : {"v(xcore.fb)", "v(ckd4)"})
+        window_edges(rising_edges(wave.columns[0], wave.column(name), vdd / 2), from, to, 0.0, name);
     std::printf("divider_latency_ps = %.2f\nckd4_latency_ps = %.2f\nfb_edges = %d\nckd4_edges = %d\n",
                 result.divider_ps, result.ckd4_ps, result.fb_edges, result.ckd4_edges);
     return 0;
@@ -341,8 +401,117 @@ int wake(const std::string& file, double vdd, int count, int ratio, double tempe
     return 0;
 }
 
+// CPU seconds of a shell's finished children, from the second line of the `times` builtin's output
+double children_seconds(const std::string& path)
+{
+    std::istringstream lines(read_text(path));
+    std::string line;
+    std::vector<std::string> rows;
+    while (std::getline(lines, line))
+        rows.push_back(line);
+    if (rows.size() != 2)
+        throw MeasureError(path + " holds " + std::to_string(rows.size()) + " lines, not the two of `times`");
+    static const std::regex field(R"((\d+)m(\d+\.\d+)s)");
+    auto words = words_of(rows[1]);
+    if (words.size() != 2)
+        throw MeasureError(path + " line 2 is not 'user system': '" + rows[1] + "'");
+    double seconds = 0.0;
+    for (const auto& word : words) {
+        std::smatch match;
+        if (!std::regex_match(word, match, field))
+            throw MeasureError(path + " line 2: '" + word + "' is not a time as `times` writes it");
+        seconds += 60 * parse_number(match[1], path) + parse_number(match[2], path);
+    }
+    return seconds;
+}
+
+// "Total analysis time" as the ngspice log states it
+std::string analysis_time(const std::string& path)
+{
+    std::istringstream lines(read_text(path));
+    std::string line, found;
+    const std::string label = "Total analysis time";
+    while (std::getline(lines, line))
+        if (line.rfind(label, 0) == 0) {
+            auto equals = line.find('=');
+            if (equals != std::string::npos) {
+                auto words = words_of(line.substr(equals + 1));
+                if (words.size() == 1)
+                    found = words[0];
+            }
+        }
+    if (found.empty())
+        throw MeasureError(path + " states no analysis time");
+    return found;
+}
+
+// The bench's CPU: one row ("run seconds") for each of its runs, the runs of a part together and the
+// parts in the order and count that the bench states (PART=COUNT). An ngspice run's row must be its
+// log's own analysis time; whatever the shell's children spent beyond the rows is listed as other.
+int cpu(const std::string& path, const std::string& times, const std::vector<std::string>& runs)
+{
+    std::vector<std::pair<std::string, size_t>> wanted;
+    for (const auto& run : runs) {
+        auto equals = run.find('=');
+        double count = equals == std::string::npos ? -1 : parse_number(run.substr(equals + 1), "--runs " + run);
+        if (count < 1 || count != std::floor(count))
+            throw MeasureError("--runs takes PART=COUNT, not '" + run + "'");
+        wanted.push_back({run.substr(0, equals), static_cast<size_t>(count)});
+    }
+    std::string folder = path.find('/') == std::string::npos ? "." : path.substr(0, path.rfind('/'));
+
+    std::vector<std::pair<std::string, double>> parts;
+    std::vector<size_t> counts;
+    double listed = 0.0;
+    for (const auto& row : parse_rows(read_text(path), 2, path)) {
+        std::string where = path + " line " + std::to_string(row.line);
+        const std::string& run = row.words[0];
+        double seconds = parse_number(row.words[1], where);
+        if (run.size() > 4 && run.substr(run.size() - 4) == ".log") {
+            std::string stated = analysis_time(folder + "/" + run);
+            if (stated != row.words[1])
+                throw MeasureError(where + ": " + row.words[1] + " s where " + run + " states " + stated + " s");
+        } else {
+            auto point = row.words[1].find('.');
+            if (point == std::string::npos || row.words[1].size() - point - 1 != 2)
+                throw MeasureError(where + ": '" + row.words[1] + "' lacks the 2 decimals it is written with");
+        }
+        std::string part = run.substr(0, run.find_first_of("_/."));
+        if (parts.empty() || parts.back().first != part) {
+            for (const auto& [name, seen] : parts)
+                if (name == part)
+                    throw MeasureError(where + ": the runs of " + part + " are not together");
+            parts.push_back({part, 0.0});
+            counts.push_back(0);
+        }
+        parts.back().second += seconds;
+        ++counts.back();
+        listed += seconds;
+    }
+    std::string found, expected;
+    for (const auto& [name, seen] : parts)
+        found += " " + name;
+    for (const auto& [name, count] : wanted)
+        expected += " " + name;
+    if (found != expected)
+        throw MeasureError(path + " lists the parts" + found + ", not" + expected);
+    for (size_t i = 0; i < wanted.size(); ++i)
+        check_count(counts[i], wanted[i].second, path + ", runs of " + wanted[i].first);
+
+    double whole = std::round(children_seconds(times) * 100) / 100;
+    double other = whole - listed;
+    if (other < -0.01 * whole)
+        throw MeasureError(path + " lists " + std::to_string(listed) + " CPU seconds, more than the " +
+                           std::to_string(whole) + " that " + times + " counts");
+    parts.push_back({"other", other});
+    std::printf("cpu_minutes = %.1f\n", whole / 60);
+    for (const auto& [part, part_seconds] : parts)
+        std::printf("cpu_minutes_%s = %.2f\n", part.c_str(), part_seconds / 60);
+    return 0;
+}
+
 struct WriteOptions {
-    std::string corner, coarse, codes, warm, cold, latency, detector, noise, source, out;
+    std::string corner, coarse, codes, warm, cold, codes_schedule, drift_schedule, latency, detector, noise, source, out;
     std::vector<std::string> wakes;
     double temperature = NAN, vdd = 0, ref_ghz = 0;
 };
@@ -352,6 +521,13 @@ int write(const WriteOptions& options)
     if (std::isnan(options.temperature) || !(options.vdd > 0) || !(options.ref_ghz > 0) || options.corner.empty() ||
         options.out.empty())
         throw MeasureError("write needs the corner, temperature, supply, reference and output file");
+    for (const auto& [name, file] : {std::pair<std::string, std::string>{"--coarse", options.coarse},
+                                     {"--codes", options.codes}, {"--warm", options.warm}, {"--cold", options.cold},
+                                     {"--codes-schedule", options.codes_schedule},
+                                     {"--drift-schedule", options.drift_schedule}, {"--latency", options.latency},
+                                     {"--detector", options.detector}, {"--noise", options.noise}})
+        if (file.empty())
+            throw MeasureError("write needs " + name);
     Params params;
     params.corner = options.corner;
     params.temperature_c = options.temperature;
@@ -360,8 +536,8 @@ int write(const WriteOptions& options)
 
     // Corner points: every code reading, the two prop 0 readings averaged, and the coarse readings of
     // codes that the code run does not read again
-    auto coarse = read_points(options.coarse);
-    auto codes = read_points(options.codes);
+    auto coarse = read_coarse(options.coarse);
+    auto codes = read_scheduled(options.codes, read_schedule(options.codes_schedule), options.codes_schedule);
     std::vector<DcoPoint> corner;
     for (const auto& p : codes) {
         if (p.name.rfind("base_", 0) == 0 || p.name.rfind("prop0again", 0) == 0)
@@ -391,8 +567,9 @@ int write(const WriteOptions& options)
 
     // Warm and cold points: the corner's own curve at the code times the ratio of the run 10 C away to
     // the corner's run over the same schedule, in which the wake transient of the open plates cancels
-    auto warm = read_points(options.warm);
-    auto cold = read_points(options.cold);
+    auto drift_steps = read_schedule(options.drift_schedule);
+    auto warm = read_scheduled(options.warm, drift_steps, options.drift_schedule);
+    auto cold = read_scheduled(options.cold, drift_steps, options.drift_schedule);
     std::map<int, std::pair<double, double>> drift;
     for (int ratio : ratios) {
         std::string name = "base_n" + std::to_string(ratio);
@@ -414,32 +591,36 @@ int write(const WriteOptions& options)
     }
 
     auto latency = read_figures(options.latency);
-    params.divider_latency_ps = figure(latency, "divider_latency_ps", options.latency);
-    params.ckd4_latency_ps = figure(latency, "ckd4_latency_ps", options.latency);
+    params.divider_latency_ps = figure(latency, "divider_latency_ps", options.latency, 2);
+    params.ckd4_latency_ps = figure(latency, "ckd4_latency_ps", options.latency, 2);
+    if (!(figure(latency, "fb_edges", options.latency, 0) >= 2) || !(figure(latency, "ckd4_edges", options.latency, 0) >= 2))
+        throw MeasureError(options.latency + ": the latencies come from fewer than two edges");
     auto detector = read_figures(options.detector);
-    params.detector_offset_ps = figure(detector, "detector_offset_ps", options.detector);
-    params.detector_window_ps = figure(detector, "detector_window_ps", options.detector);
-    params.detector_delay_ps = figure(detector, "detector_delay_ps", options.detector);
+    params.detector_offset_ps = figure(detector, "detector_offset_ps", options.detector, 3);
+    params.detector_window_ps = figure(detector, "detector_window_ps", options.detector, 3);
+    params.detector_delay_ps = figure(detector, "detector_delay_ps", options.detector, 1);
     std::vector<WakeRun> wake_runs;
     for (const auto& file : options.wakes) {
         auto wake = read_figures(file);
         WakeRun run;
-        double ratio = figure(wake, "ratio", file);
-        if (ratio != std::floor(ratio))
-            throw MeasureError(file + ": the ratio is not whole");
-        run.ratio = static_cast<int>(ratio);
-        if (figure(wake, "preset", file) != wake_preset(run.ratio))
+        run.ratio = static_cast<int>(figure(wake, "ratio", file, 0));
+        if (figure(wake, "preset", file, 0) != wake_preset(run.ratio))
             throw MeasureError(file + ": the run's preset is not the table's");
-        if (!(figure(wake, "comparisons", file) >= 1))
+        if (!(figure(wake, "comparisons", file, 0) >= 1))
             throw MeasureError(file + " holds no comparison");
-        run.temperature_c = figure(wake, "temperature_c", file);
-        run.first_error_ps = figure(wake, "first_error_ps", file);
+        run.temperature_c = figure(wake, "temperature_c", file, -1);
+        run.first_error_ps = figure(wake, "first_error_ps", file, 2);
+        if (figure(wake, "error_ps_1", file, 2) != run.first_error_ps)
+            throw MeasureError(file + ": the first comparison's error is not the first error");
         wake_runs.push_back(run);
     }
     params.wakes = wake_errors(wake_runs, {std::begin(ratios), std::end(ratios)}, options.temperature,
                                params.ref_period_ps);
-    if (!options.noise.empty())
+    try {
         params.noise_lines = parse_noise_lines(read_text(options.noise));
+    } catch (const MeasureError& error) {
+        throw MeasureError(options.noise + ": " + error.what());
+    }
     params.source = options.source;
     write_file(options.out, format_params(params));
 
@@ -474,7 +655,8 @@ int main(int argc, char** argv)
     std::vector<std::string> files;
     double vdd = 0, temperature = NAN, ref_ghz = 0.25;
     int count = 3, ratio = 0;
-    std::string out, drift;
+    std::string out, drift, schedule, times;
+    std::vector<std::string> runs;
     WriteOptions options;
 
     try {
@@ -514,6 +696,16 @@ int main(int argc, char** argv)
                 options.warm = value();
             else if (arg == "--cold")
                 options.cold = value();
+            else if (arg == "--codes-schedule")
+                options.codes_schedule = value();
+            else if (arg == "--drift-schedule")
+                options.drift_schedule = value();
+            else if (arg == "--schedule")
+                schedule = value();
+            else if (arg == "--times")
+                times = value();
+            else if (arg == "--runs")
+                runs.push_back(value());
             else if (arg == "--latency")
                 options.latency = value();
             else if (arg == "--detector")
@@ -560,40 +752,20 @@ int main(int argc, char** argv)
             std::cout << "* generated by build/meas/modelfit\n" << code_sources(plan_run({code}, {1e-9}, PlanRules()), 0);
             return 0;
         }
-        if (verb == "cpu" && files.size() == 1) {
-            // "run seconds" a line; a part is the run's name up to its first '_', '/' or '.'
-            std::istringstream lines(read_text(files[0]));
-            std::string line;
-            double seconds = 0;
-            int runs = 0;
-            std::vector<std::pair<std::string, double>> parts;
-            while (std::getline(lines, line)) {
-                std::istringstream words(line);
-                std::string run, value, extra;
-                if (!(words >> run))
-                    continue;
-                if (!(words >> value) || (words >> extra))
-                    throw MeasureError(files[0] + ": '" + line + "' is not 'run seconds'");
-                double run_seconds = parse_number(value, files[0]);
-                seconds += run_seconds;
-                ++runs;
-                std::string part = run.substr(0, run.find_first_of("_/."));
-                auto it = std::find_if(parts.begin(), parts.end(), [&](const auto& p) { return p.first == part; });
-                if (it == parts.end())
-                    parts.push_back({part, run_seconds});
-                else
-                    it->second += run_seconds;
-            }
-            if (runs == 0)
-                throw MeasureError(files[0] + " lists no runs");
-            std::printf("cpu_minutes = %.1f\n", seconds / 60);
-            for (const auto& [part, part_seconds] : parts)
-                std::printf("cpu_minutes_%s = %.2f\n", part.c_str(), part_seconds / 60);
+        if (verb == "times" && (files.size() == 1 || files.size() == 2)) {
+            double seconds = children_seconds(files.back());
+            if (files.size() == 2)
+                seconds -= children_seconds(files[0]);
+            if (seconds < 0)
+                throw MeasureError(files[1] + " counts fewer CPU seconds than " + files[0]);
+            std::printf("%.2f\n", seconds);
             return 0;
         }
-        if (verb == "lock" && files.size() == 1 && count > 0) {
+        if (verb == "cpu" && files.size() == 1 && !times.empty() && !runs.empty())
+            return cpu(files[0], times, runs);
+        if (verb == "lock" && files.size() == 1 && count > 0 && !schedule.empty()) {
             std::vector<DcoPoint> corner;
-            for (const auto& p : read_points(files[0]))
+            for (const auto& p : read_scheduled(files[0], read_schedule(schedule), schedule))
                 if (p.name.rfind("base_", 0) != 0 && p.name.rfind("prop0again", 0) != 0)
                     corner.push_back(p.point);
             auto figures = ratio_figures(corner, count, ref_ghz);

@@ -102,14 +102,14 @@ struct Ring {
     }
 };
 
-Table ring_table(const Ring& ring, bool drop_edge = false)
+Table ring_table(const Ring& ring, bool drop_edge = false, double held_from = 3.0e-9, double held_to = 3.4e-9)
 {
     std::vector<std::function<double(double)>> nodes;
     for (int k = 0; k < 4; ++k)
-        nodes.push_back([&ring, k, drop_edge](double t) {
+        nodes.push_back([&ring, k, drop_edge, held_from, held_to](double t) {
             double value = vdd / 2 - 0.34 * std::cos(2 * M_PI * (ring.phase_at(t) - k / 8.0));
             // a node stuck high for a while loses a falling and a rising crossing
-            if (drop_edge && k == 2 && t > 3.0e-9 && t < 3.4e-9)
+            if (drop_edge && k == 2 && t > held_from && t < held_to)
                 return vdd;
             return value;
         });
@@ -137,23 +137,34 @@ void test_read_codes()
     auto mixed = read_codes(ring_table(ring), early, nodes, vdd, 25, 10e-12);
     expect(std::fabs(mixed[1].f_ghz - 3.9) > 1e-3, "read: a window over two codes does not read either");
 
-    expect_throw([&] { read_codes(ring_table(ring, true), ring.steps, nodes, vdd, 25, 10e-12); }, "not even",
+    expect_throw([&] { read_codes(ring_table(ring, true), ring.steps, nodes, vdd, 25, 10e-12); }, "an edge is missing",
                  "read: a lost crossing fails");
+
+    // Node 2 held high for one whole period across the second reading's start (the ring stands at 11.75
+    // cycles at 2.8487 ns): its first fall and rise after the settling are lost, and its later edges
+    // with the other kinds' would still give a frequency.
+    expect_throw([&] { read_codes(ring_table(ring, true, 2.8487e-9, 3.1051e-9), ring.steps, nodes, vdd, 25, 10e-12); },
+                 "ring crossings: an edge is missing", "read: crossings lost at a reading's start fail");
+
+    // a schedule with a row missing in the middle, at its start or at its end
+    for (size_t row : {0, 1, 2}) {
+        auto fewer = ring.steps;
+        fewer.erase(fewer.begin() + row);
+        expect_throw([&] { read_codes(ring_table(ring), fewer, nodes, vdd, 25, 10e-12); }, "a row",
+                     "read: a schedule without its row " + std::to_string(row + 1) + " fails");
+    }
     auto single = ring.steps;
     single[0].periods = 1;
     expect_near(read_codes(ring_table(ring), single, nodes, vdd, 25, 10e-12)[0].f_ghz, 4.2, 4.2e-6,
                 "read: one period");
     auto lost = ring.steps;
-    lost[0].periods = 1;
-    lost[0].start = 2.95e-9;
-    lost[0].settle = 0.0;
-    lost[0].end = 3.7e-9;
-    lost.erase(lost.begin() + 1, lost.end());
-    expect_throw([&] { read_codes(ring_table(ring, true), lost, nodes, vdd, 25, 10e-12); }, "not even",
+    lost[2].periods = 1;
+    lost[2].settle = 0.55e-9;
+    expect_throw([&] { read_codes(ring_table(ring, true), lost, nodes, vdd, 25, 10e-12); }, "an edge is missing",
                  "read: a crossing lost in a one-period reading fails");
     auto longer = ring.steps;
     longer.back().end = 6e-9;
-    expect_throw([&] { read_codes(ring_table(ring), longer, nodes, vdd, 25, 10e-12); }, "the run stopped",
+    expect_throw([&] { read_codes(ring_table(ring), longer, nodes, vdd, 25, 10e-12); }, "the run ends at",
                  "read: a run that stops short fails");
     auto many = ring.steps;
     many.back().periods = 40;
@@ -261,6 +272,18 @@ void test_latency()
     expect_near(latency.divider_ps, 40.0, 0.6, "latency: FB 40 ps after its clock edge");
     expect_near(latency.ckd4_ps, 60.0, 0.6, "latency: CKD4 60 ps after its clock edge");
     expect(latency.fb_edges == 2 && latency.ckd4_edges == 5, "latency: every edge in the window counted");
+
+    // the clock's rise at 1.1 ns lost, which would pair the FB edge at 1.14 ns with the clock a period earlier
+    auto gapped = [&](double t) { return t > 1.05e-9 && t < 1.23e-9 ? 0.0 : clock(t); };
+    auto lost = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {gapped, fb, ckd4});
+    expect_throw([&] { read_latency(lost, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9); }, "the clock ck: an edge is missing",
+                 "latency: a clock crossing lost at an FB edge fails");
+    expect_throw([&] { read_latency(lost, "ck", "fb", "ckd4", vdd, 1.0e-9, 5.8e-9); }, "a clock edge is missing",
+                 "latency: a clock crossing lost at the first FB edge, just inside the window, fails");
+    auto sparse = [&](double t) { return t > 3.1e-9 && t < 3.7e-9 ? 0.0 : ckd4(t); };
+    auto thin = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, fb, sparse});
+    expect_throw([&] { read_latency(thin, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9); }, "CKD4: an edge is missing",
+                 "latency: a CKD4 edge lost mid-window fails");
 
     auto slow = [](double t) { return ramp(t, 1.33e-9, true); };
     auto late = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, slow, ckd4});
@@ -403,6 +426,17 @@ void test_short_wake()
                  "at least one comparison", "short wake: no comparison asked for fails");
 }
 
+void test_wake_lost_edge()
+{
+    // FB's first edge after the wake lost, so that the nearest FB crossing is one that came 895 ps late
+    auto comparisons = read_wake(short_wake(6.2e-9, true, -92.48), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1);
+    expect_near(comparisons[0].error_ps, -92.48, 0.05, "wake: the sound run's first error");
+    expect_throw([] { read_wake(short_wake(6.2e-9, true, 894.73), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "beyond the tenth of a period", "wake: an FB edge 895 ps from REF fails");
+    expect_throw([] { read_wake(short_wake(6.2e-9, true, -420), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "beyond the tenth of a period", "wake: an FB edge 420 ps early fails");
+}
+
 void test_divider_pins()
 {
     expect(wake_preset(12) == 6 && wake_preset(16) == 10 && wake_preset(18) == 12, "divider: presets 6, 10 and 12");
@@ -465,6 +499,20 @@ void test_wake_errors()
 
 // files
 
+// as noisefit combine writes it at tt, with the reference's jitter added by the bench
+const std::string noise_text =
+    "# DCO noise of the free ring, band 16 fine 24 prop 16, 4.00065 GHz: generated by build/meas/noisefit\n"
+    "dco_white_fm_ps2_per_ns 5.8059e-02\n"
+    "dco_flicker_fm 3.7771e-11\n"
+    "noise_source ring_nmos 2.0979e-02 1.7432e-11\n"
+    "noise_source ring_pmos 2.1261e-02 1.8806e-11\n"
+    "noise_source latch_nmos 9.2488e-03 1.2982e-12\n"
+    "noise_source latch_pmos 5.6419e-03 2.0324e-13\n"
+    "noise_source header 8.9787e-04 3.2409e-14\n"
+    "noise_source banks 1.3630e-12 0.0000e+00\n"
+    "noise_source other 2.9790e-05 1.3792e-17\n"
+    "reference_jitter_ps 0.2\n";
+
 void test_params()
 {
     Params params;
@@ -476,26 +524,49 @@ void test_params()
     params.detector_offset_ps = 0.8;
     params.detector_delay_ps = 95;
     params.wakes = {{12, -100, -70}, {16, -60, 45}};
-    params.noise_lines = parse_noise_lines("# from the noise runs\ndco_white_fm_ps2_per_ns 1.2e-4\n"
-                                           "noise_source ring_nmos 0.6e-4 2.0e-14  # ring\n");
+    params.noise_lines = parse_noise_lines(noise_text);
     params.source = "model bench at tt";
     auto text = format_params(params);
     for (const char* line : {"corner tt\n", "temperature_c 25\n", "vdd 0.7\n", "ref_period_ps 4000\n",
                              "divider_latency_ps 61.20\n", "detector_offset_ps 0.800\n", "wake_error_ps 12 -100.00 -70.00\n",
                              "wake_error_ps 16 -60.00 45.00\n",
-                             "dco_white_fm_ps2_per_ns 1.2e-4\n", "source model bench at tt\n"})
+                             "dco_white_fm_ps2_per_ns 5.8059e-02\n", "noise_source header 8.9787e-04 3.2409e-14\n",
+                             "reference_jitter_ps 0.2\n", "source model bench at tt\n"})
         expect(text.find(line) != std::string::npos, std::string("params: holds ") + line);
     char dco[80];
     std::snprintf(dco, sizeof dco, "dco 5 8 16 25 %.7f\n", model_ghz(5, 8));
     expect(text.find(dco) != std::string::npos, "params: a dco line is band fine prop temperature f");
     expect(text.rfind("# SISTEL loop model parameters", 0) == 0, "params: the title line says what wrote it");
 
+    auto silent = params;
+    silent.noise_lines.clear();
+    expect_throw([&] { format_params(silent); }, "noise runs' lines", "params: no noise lines fail");
     params.dco.pop_back();
     expect_throw([&] { format_params(params); }, "two DCO points", "params: one point fails");
+
+    // the noise table damaged: empty, its last rows missing, a source dropped, a number cut or a word
+    auto changed = [](const std::string& from, const std::string& to) {
+        std::string text = noise_text;
+        return text.replace(text.find(from), from.size(), to);
+    };
+    expect(parse_noise_lines(noise_text).size() == 10, "noise: the sound table gives its ten lines");
+    expect_throw([] { parse_noise_lines(""); }, "no dco_white_fm_ps2_per_ns", "noise: an empty table fails");
+    expect_throw([] { parse_noise_lines("# DCO noise\n"); }, "no dco_white_fm_ps2_per_ns",
+                 "noise: a table of its title alone fails");
+    expect_throw([&] { parse_noise_lines(noise_text.substr(0, noise_text.find("noise_source latch_pmos"))); },
+                 "reference_jitter_ps", "noise: a table without its last rows fails");
+    expect_throw([&] { parse_noise_lines(changed("noise_source header 8.9787e-04 3.2409e-14\n", "")); },
+                 "not ring_nmos", "noise: a table with a source missing fails");
+    expect_throw([&] { parse_noise_lines(changed("1.7432e-11", "1.74")); }, "4 digits after the point",
+                 "noise: a number cut short fails");
+    expect_throw([&] { parse_noise_lines(changed("3.7771e-11", "nan")); }, "not a number",
+                 "noise: a word for a number fails");
+    expect_throw([&] { parse_noise_lines(changed("noise_source banks", "noise_source bank")); }, "not ring_nmos",
+                 "noise: a source of another name fails");
     expect_throw([] { parse_noise_lines("dco_white_fm 1e-4\n"); }, "not a noise key", "noise: an unknown key fails");
-    expect_throw([] { parse_noise_lines("dco_flicker_fm 3e-14 4e-14\n"); }, "has 2 numbers", "noise: two numbers fail");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm 3.0000e-14 4.0000e-14\n"); }, "has 2 numbers", "noise: two numbers fail");
     expect_throw([] { parse_noise_lines("dco_flicker_fm x\n"); }, "not a number", "noise: a word fails");
-    expect_throw([] { parse_noise_lines("dco_flicker_fm 1\ndco_flicker_fm 2\n"); }, "twice", "noise: a key twice fails");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm 1.0000e-14\ndco_flicker_fm 2.0000e-14\n"); }, "twice", "noise: a key twice fails");
 }
 
 void test_command(const std::string& folder)
@@ -560,6 +631,7 @@ int main(int argc, char** argv)
     test_detector_figures();
     test_wake();
     test_short_wake();
+    test_wake_lost_edge();
     test_divider_pins();
     test_wake_errors();
     test_params();

@@ -233,6 +233,32 @@ void test_isf_from_wave()
     expect(instants.back().time < ring.kicks[0].time, "instants: all before the first kick");
     auto again = parse_instants(format_instants(instants));
     expect(again.size() == 4 && again[3].voltages.size() == 8, "instants: the table reads back");
+
+    // node 0 held low over its rise in the cycle before the kicks, which loses that rise and the fall after it
+    auto lost = wave;
+    double rise = ring.start + std::floor((ring.kicks[0].time - ring.start) / period - 0.5) * period;
+    for (size_t i = 0; i < lost.columns[0].size(); ++i) {
+        double t = lost.columns[0][i];
+        if (t > rise - 0.1 * period && t < rise + 0.6 * period)
+            lost.columns[1][i] = 0.1;
+    }
+    expect_near(instants[0].time, rise - period + 0.125 * period, 2e-12, "instants: the sound cycle is the one before the kicks");
+    expect_throw([&] { bias_instants(lost, {"r0", "r1"}, 0.35, ring.kicks[0].time, 4); }, "r0 rising before the kicks",
+                 "instants: a lost rise of node 0 in that cycle fails");
+    auto inner = wave;
+    for (size_t i = 0; i < inner.columns[0].size(); ++i) {
+        double t = inner.columns[0][i] + period;
+        if (t > rise - 0.1 * period && t < rise + 0.6 * period)
+            inner.columns[1][i] = 0.1;
+    }
+    expect_throw([&] { bias_instants(inner, {"r0", "r1"}, 0.35, ring.kicks[0].time, 4); }, "an edge is missing",
+                 "instants: a lost rise of node 0 a cycle earlier fails");
+    auto early = wave;
+    for (size_t i = 0; i < early.columns[0].size(); ++i)
+        if (early.columns[0][i] > ring.kicks[0].time - 2.2 * period)
+            early.columns[1][i] = 0.1;
+    expect_throw([&] { bias_instants(early, {"r0", "r1"}, 0.35, ring.kicks[0].time, 4); }, "r0 rising before the kicks: no edge",
+                 "instants: node 0 stopping two periods before the kicks fails");
 }
 
 void test_isf_damaged()
