@@ -53,7 +53,9 @@ std::string code_sources(const std::vector<Step>& steps, double ramp);
 void check_tiling(const std::vector<Step>& steps, const std::vector<double>& time);
 
 // Frequency of every read step over exactly its periods from the first crossing of any ring node after
-// its settling, averaged over every node and direction whose periods end before the next code
+// its settling, averaged over every node and direction whose periods end before the next code. The
+// schedule must tile the run, and every crossing of the nodes from half a period before the reading
+// to the step's end must be there.
 std::vector<DcoPoint> read_codes(const Table& wave, const std::vector<Step>& steps,
                                  const std::vector<std::string>& nodes, double vdd, double temperature_c,
                                  double guard);
@@ -106,7 +108,9 @@ RatioFigures ratio_figures(const std::vector<DcoPoint>& points, int ratio, doubl
 // Prop factor k of f = f16 (1 + k (prop - 16)), from f at prop 0 and prop 31
 double prop_factor(double f_prop0, double f_prop31);
 
-// Latencies from CKDCO rising edges to the FB and CKD4 rising edges that follow them, mean over a window
+// Latencies from CKDCO rising edges to the FB and CKD4 rising edges that follow them, mean over a window.
+// The clock must hold every edge of the window and of the period before each follower, and the
+// followers in the window may not skip an edge.
 struct Latency {
     double divider_ps = 0.0;
     double ckd4_ps = 0.0;
@@ -144,9 +148,10 @@ DetectorFigures detector_figures(std::vector<Decision> decisions);
 int wake_preset(int ratio);
 std::string divider_sources(int ratio);
 
-// Wake run: comparisons after PFD_RST falls, each REF edge paired with the FB edge within half a
-// reference period (that of the first two REF edges). The run must reach each comparison's FB edge
-// and LATE's sample, which follows the later edge by sample_after.
+// Wake run: comparisons after PFD_RST falls, the k-th REF edge after it paired with the k-th FB edge,
+// which must lie within a tenth of a reference period (that of the first two REF edges) with no other
+// FB edge within half a period. The run must reach each comparison's FB edge and LATE's sample, which
+// follows the later edge by sample_after.
 struct Comparison {
     double ref_time = 0.0;
     double error_ps = 0.0;

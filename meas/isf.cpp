@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <functional>
 #include <map>
+#include <regex>
 #include <sstream>
 
 namespace meas {
@@ -40,6 +41,16 @@ std::string number(double value)
     char text[32];
     std::snprintf(text, sizeof text, "%.10e", value);
     return text;
+}
+
+// A number as number() writes it, so that a row cut inside its last number fails
+double written(const std::string& word, const std::string& where)
+{
+    static const std::regex form(R"(-?\d\.\d{10}e[+-]\d{2,3})");
+    double value = parse_number(word, where);
+    if (!std::regex_match(word, form))
+        throw MeasureError(where + ": '" + word + "' is not written with the 10 decimals of its writer, so the line was cut");
+    return value;
 }
 
 double wrap(double phase)
@@ -165,7 +176,7 @@ std::vector<Kick> parse_kicks(const std::string& text)
         if (words.front() != "kick")
             throw MeasureError(where + ": unknown line '" + words.front() + "'");
         expect_words(words, 3, where);
-        Kick kick{parse_number(words[1], where), parse_number(words[2], where)};
+        Kick kick{written(words[1], where), written(words[2], where)};
         if (!(kick.time > 0) || kick.charge == 0)
             throw MeasureError(where + ": a kick needs a positive time and a charge");
         if (!kicks.empty() && kick.time <= kicks.back().time + 2 * (kick_ramp + kick_flat))
@@ -424,7 +435,7 @@ Isf parse_isf(const std::string& text)
             throw MeasureError(where + ": " + key + " given twice");
         if (key == "period_s" || key == "crossing_rms_s" || key == "series_rms_s_per_c" || key == "linearity") {
             expect_words(words, 2, where);
-            double value = parse_number(words[1], where);
+            double value = written(words[1], where);
             if (key == "period_s")
                 isf.period = value;
             else if (key == "crossing_rms_s")
@@ -435,26 +446,28 @@ Isf parse_isf(const std::string& text)
                 isf.linearity = value;
         } else if (key == "crossings_used") {
             expect_words(words, 2, where);
+            if (words[1].find_first_not_of("0123456789") != std::string::npos)
+                throw MeasureError(where + ": crossings_used '" + words[1] + "' is not a count");
             isf.crossings_used = static_cast<int>(parse_number(words[1], where));
         } else if (key == "node_delay_cycles") {
             if (words.size() < 2)
                 throw MeasureError(where + ": no node delay");
             for (size_t i = 1; i < words.size(); ++i)
-                isf.node_delay.push_back(parse_number(words[i], where));
+                isf.node_delay.push_back(written(words[i], where));
         } else if (key == "harmonic") {
             expect_words(words, 4, where);
             if (words[1] != std::to_string(isf.cosine.size()))
                 throw MeasureError(where + ": harmonic " + words[1] + " out of order");
-            isf.cosine.push_back(parse_number(words[2], where));
-            isf.sine.push_back(parse_number(words[3], where));
+            isf.cosine.push_back(written(words[2], where));
+            isf.sine.push_back(written(words[3], where));
         } else if (key == "kick") {
             expect_words(words, 6, where);
             KickResult result;
-            result.kick.time = parse_number(words[1], where);
-            result.kick.charge = parse_number(words[2], where);
-            result.phase = parse_number(words[3], where);
-            result.shift = parse_number(words[4], where);
-            result.sensitivity = parse_number(words[5], where);
+            result.kick.time = written(words[1], where);
+            result.kick.charge = written(words[2], where);
+            result.phase = written(words[3], where);
+            result.shift = written(words[4], where);
+            result.sensitivity = written(words[5], where);
             isf.kicks.push_back(result);
         } else {
             throw MeasureError(where + ": unknown key '" + key + "'");
@@ -532,10 +545,10 @@ std::vector<Instant> parse_instants(const std::string& text)
         if (words[1] != std::to_string(instants.size()))
             throw MeasureError(where + ": instant " + words[1] + " out of order");
         Instant instant;
-        instant.phase = parse_number(words[2], where);
-        instant.time = parse_number(words[3], where);
+        instant.phase = written(words[2], where);
+        instant.time = written(words[3], where);
         for (size_t i = 4; i < words.size(); ++i)
-            instant.voltages.push_back(parse_number(words[i], where));
+            instant.voltages.push_back(written(words[i], where));
         if (!instants.empty() && instant.voltages.size() != instants.front().voltages.size())
             throw MeasureError(where + ": the node count differs from the first instant's");
         if (instant.phase < 0 || instant.phase >= 1)

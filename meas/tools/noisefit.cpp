@@ -15,9 +15,9 @@ namespace {
 int usage()
 {
     std::cerr << "usage: noisefit kicks SCHEDULE SOURCE --start S --period S --pairs N --charge C --node NODE\n"
-                 "       noisefit isf WAVE KICKS --vdd V --nodes COLUMN,... --out FILE [--settle PERIODS]\n"
+                 "       noisefit isf WAVE KICKS --vdd V --nodes COLUMN,... --pairs N --out FILE [--settle PERIODS]\n"
                  "       noisefit instants WAVE KICKS --vdd V --nodes COLUMN,... --count N\n"
-                 "       noisefit combine ISF INSTANTS --noise PREFIX --out FILE [--fits FILE] [--from HZ] [--to HZ]\n"
+                 "       noisefit combine ISF INSTANTS --count N --noise PREFIX --out FILE [--fits FILE] [--from HZ] [--to HZ]\n"
                  "                [--worst-misfit SHARE] [--label TEXT]\n";
     return 2;
 }
@@ -40,6 +40,14 @@ void write_file(const std::string& path, const std::string& text)
     file.close();
     if (!file)
         throw meas::MeasureError("cannot write " + path);
+}
+
+size_t whole(const meas::Arguments& arguments, const std::string& name)
+{
+    double value = arguments.number(name);
+    if (value != std::floor(value) || value < 1)
+        throw meas::MeasureError(name + " must be a whole number");
+    return static_cast<size_t>(value);
 }
 
 void figure(const std::string& name, double value)
@@ -72,6 +80,7 @@ int isf(const meas::Arguments& arguments)
     double vdd = arguments.number("--vdd");
     auto wave = meas::read_table(arguments.positional[0]);
     auto plan = meas::parse_kicks(meas::read_text(arguments.positional[1]));
+    meas::check_count(plan.size(), 2 * whole(arguments, "--pairs"), arguments.positional[1] + ", kicks of the plan");
     meas::IsfSettings settings;
     settings.settle_periods = arguments.number("--settle", settings.settle_periods);
     auto lists = meas::ring_crossings(wave, split(arguments.text("--nodes"), ','), vdd / 2);
@@ -114,6 +123,13 @@ int combine(const meas::Arguments& arguments)
         return usage();
     auto isf = meas::parse_isf(meas::read_text(arguments.positional[0]));
     auto points = meas::parse_instants(meas::read_text(arguments.positional[1]));
+    size_t count = whole(arguments, "--count");
+    meas::check_count(points.size(), count, arguments.positional[1] + ", instants");
+    for (size_t i = 0; i < count; ++i)
+        if (std::fabs(points[i].phase - (i + 0.5) / count) > 1e-9)
+            throw meas::MeasureError(arguments.positional[1] + ": instant " + std::to_string(i) + " stands at " +
+                                     std::to_string(points[i].phase) + " of a cycle, not where " + std::to_string(count) +
+                                     " even instants put it");
     const std::string prefix = arguments.text("--noise");
     double from = arguments.number("--from", 1e3);
     double to = arguments.number("--to", 1e10);
@@ -216,12 +232,12 @@ int main(int argc, char** argv)
         if (verb == "kicks")
             return kicks(parse(argc, argv, {"--start", "--period", "--pairs", "--charge", "--node"}));
         if (verb == "isf")
-            return isf(parse(argc, argv, {"--vdd", "--nodes", "--out", "--settle"}));
+            return isf(parse(argc, argv, {"--vdd", "--nodes", "--pairs", "--out", "--settle"}));
         if (verb == "instants")
             return instants(parse(argc, argv, {"--vdd", "--nodes", "--count"}));
         if (verb == "combine")
             return combine(
-                parse(argc, argv, {"--noise", "--out", "--fits", "--from", "--to", "--worst-misfit", "--label"}));
+                parse(argc, argv, {"--count", "--noise", "--out", "--fits", "--from", "--to", "--worst-misfit", "--label"}));
     } catch (const std::exception& error) {
         std::cerr << "noisefit: " << error.what() << "\n";
         return 1;

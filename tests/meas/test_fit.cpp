@@ -569,6 +569,164 @@ void test_params()
     expect_throw([] { parse_noise_lines("dco_flicker_fm 1.0000e-14\ndco_flicker_fm 2.0000e-14\n"); }, "twice", "noise: a key twice fails");
 }
 
+void write_text(const std::string& path, const std::string& text)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    std::fputs(text.c_str(), file);
+    std::fclose(file);
+}
+
+// The bench's CPU rows: each ngspice row is its log's own analysis time, the parts come in the stated
+// order and count, and the rest of the shell's children's time is listed as other.
+void test_cpu(const std::string& folder)
+{
+    std::string binary = folder + "/modelfit";
+    std::string dir = folder + "/modelfit_cpu";
+    std::system(("mkdir -p " + dir + "/coarse").c_str());
+    write_text(dir + "/coarse/run.log", "Total analysis time (seconds) = 12\nend of run\n");
+    write_text(dir + "/noise_0.log", "Total analysis time (seconds) = 2.25\n");
+    write_text(dir + "/noise_1.log", "Total analysis time (seconds) = 3.75\n");
+    write_text(dir + "/start.txt", "0m0.010s 0m0.002s\n0m1.500s 0m0.250s\n");
+    write_text(dir + "/end.txt", "0m0.020s 0m0.004s\n1m0.000s 0m6.000s\n");
+    const std::string rows = "coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.20\n";
+    std::string table = dir + "/cpu_seconds.txt";
+    std::string cpu = binary + " cpu " + table + " --times " + dir + "/end.txt --runs coarse=1 --runs noise=2 --runs model=1 2>/dev/null";
+
+    write_text(table, rows);
+    expect(command_output(cpu) == "cpu_minutes = 1.1\ncpu_minutes_coarse = 0.20\ncpu_minutes_noise = 0.10\n"
+                                  "cpu_minutes_model = 0.07\ncpu_minutes_other = 0.73\n",
+           "cpu: the parts and the rest as other, of 66 s");
+    expect(command_output(binary + " times " + dir + "/start.txt " + dir + "/end.txt 2>/dev/null") == "64.25\n",
+           "times: the children's seconds between two marks");
+    expect(command_output(binary + " times " + dir + "/end.txt 2>/dev/null") == "66.00\n",
+           "times: the children's seconds from the start");
+    write_text(dir + "/short.txt", "0m0.020s 0m0.004s\n");
+    expect(command_output(binary + " times " + dir + "/short.txt 2>/dev/null") == "failed",
+           "times: a mark without its children's line fails");
+
+    auto refused = [&](const std::string& text, const std::string& what) {
+        write_text(table, text);
+        expect(command_output(cpu) == "failed", "cpu: " + what + " fails");
+    };
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\n", "a table without its last row");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\n", "a table without its last rows");
+    refused("coarse/run.log 12\nnoise_1.log 3.75\nmodel 4.20\n", "a table with a row missing");
+    refused("coarse/run.log 1\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.20\n", "a row cut inside its number");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.2\n", "the model's row cut");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel fast\n", "a word for a number");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.20", "a table without its last line end");
+    refused("", "an empty table");
+    refused("noise_0.log 2.25\ncoarse/run.log 12\nnoise_1.log 3.75\nmodel 4.20\n", "a part out of order");
+    std::system(("rm -rf " + dir).c_str());
+}
+
+std::string read_whole(const std::string& path)
+{
+    FILE* file = std::fopen(path.c_str(), "r");
+    if (!file)
+        return "";
+    std::string text;
+    char buffer[4096];
+    size_t got;
+    while ((got = std::fread(buffer, 1, sizeof buffer, file)) > 0)
+        text.append(buffer, got);
+    std::fclose(file);
+    return text;
+}
+
+// The model bench's own files from its run at tt, copied in
+// tests/cases/model_fit_tt: the parameter file's figures, the code plan and the lock codes from
+// them, and each of them refused when one input is damaged.
+void test_bench_files(const std::string& folder)
+{
+    const std::string cases = "tests/cases/model_fit_tt/";
+    std::string binary = folder + "/modelfit";
+    std::string dir = folder + "/modelfit_files";
+    std::system(("rm -rf " + dir + " && mkdir -p " + dir + " && cp " + cases + "* " + dir).c_str());
+
+    auto write_command = [&](const std::string& extra) {
+        std::string wakes;
+        for (const char* name : {"n12_early", "n12_late", "n16_early", "n16_late", "n18_early", "n18_late"})
+            wakes += " --wake " + dir + "/wake_" + name + ".txt";
+        return binary + " write --corner tt --temp 25 --vdd 0.7 --ref-ghz 0.25 --coarse " + dir + "/points_coarse.txt" +
+               " --codes " + dir + "/points_codes.txt --warm " + dir + "/points_warm.txt --cold " + dir +
+               "/points_cold.txt --codes-schedule " + dir + "/schedule_codes.txt --drift-schedule " + dir +
+               "/schedule_drift.txt --latency " + dir + "/latency.txt --detector " + dir + "/detector.txt" + wakes +
+               " --noise " + dir + "/noise.txt --source test --out " + dir + "/params.txt" + extra + " 2>/dev/null";
+    };
+    std::string fit = command_output(write_command(""));
+    for (const char* line : {"band_n16 = 16\n", "lock_fine_n16 = 24.17\n", "prop_lsb_ppm_n16 = -14.61\n",
+                             "prop_lsb_ppm_n12 = -11.27\n", "band_step_up_lsb_n18 = 17.215\n",
+                             "drift_cold_pct_per_10c_n16 = 1.131\n", "dco_points = 49\n", "divider_latency_ps = 17.16\n",
+                             "ckd4_latency_ps = 36.91\n", "detector_delay_ps = 69.5\n",
+                             "wake_error_early_ps_n12 = -100.22\n", "wake_error_late_ps_n18 = 59.97\n"})
+        expect(fit.find(line) != std::string::npos, std::string("files: write prints ") + line);
+    std::string params = read_whole(dir + "/params.txt");
+    expect(params.find("noise_source other ") != std::string::npos && params.find("reference_jitter_ps 0.2\n") != std::string::npos,
+           "files: the parameter file holds every noise line");
+
+    // each input damaged in a copy, the others sound
+    auto damaged = [&](const std::string& name, const std::string& from, const std::string& to) {
+        std::string text = read_whole(cases + name);
+        auto at = text.find(from);
+        if (at == std::string::npos)
+            return false;
+        write_text(dir + "/" + name, text.replace(at, from.size(), to));
+        return true;
+    };
+    auto refused = [&](const std::string& name, const std::string& from, const std::string& to, const std::string& what,
+                       const std::string& command) {
+        bool found = damaged(name, from, to);
+        expect(found && command_output(command) == "failed", "files: " + what + " fails");
+        write_text(dir + "/" + name, read_whole(cases + name));
+    };
+    auto last_line = [&](const std::string& name) {
+        std::string text = read_whole(cases + name);
+        return text.substr(text.rfind('\n', text.size() - 2) + 1);
+    };
+    std::string write = write_command("");
+    refused("points_codes.txt", "prop31_n16 16 24 31 25 4.0000771\n", "prop31_n16 16 24 31 25 4.00008\n",
+            "write with a prop row cut to a shorter number", write);
+    refused("points_codes.txt", "prop31_n16 16 24 31 25 4.0000771\n", "", "write with a prop row missing", write);
+    refused("points_codes.txt", last_line("points_codes.txt"), "", "write with the codes' last row missing", write);
+    refused("points_codes.txt", "4.0019413", "4.0o19413", "write with a word for a frequency", write);
+    refused("points_coarse.txt", "coarse 63 32 16 25", "coarse 56 32 16 25", "write with a coarse reading of another code", write);
+    refused("points_warm.txt", last_line("points_warm.txt"), "", "write with the warm run's last row missing", write);
+    refused("schedule_codes.txt", "prop31_n16", "prop31", "write against another schedule", write);
+    refused("noise.txt", read_whole(cases + "noise.txt"), "", "write with an empty noise table", write);
+    refused("noise.txt", "reference_jitter_ps 0.2\n", "", "write with the noise table's last row missing", write);
+    refused("noise.txt", "noise_source latch_pmos", "noise_source latch_pmos_again", "write with a noise source renamed", write);
+    refused("latency.txt", "divider_latency_ps = 17.16\n", "divider_latency_ps = 17.1\n", "write with a latency cut short", write);
+    refused("detector.txt", "detector_delay_ps = 69.5\n", "", "write with the detector's delay missing", write);
+    refused("wake_n16_late.txt", "first_error_ps = 38.72\n", "first_error_ps = 38.7\n", "write with a wake error cut short", write);
+    refused("wake_n16_late.txt", "\nlate_1 = 1\n", "\nlate_1 = 1", "write with a wake file without its last line end", write);
+    expect(command_output(write_command(" --noise " + dir + "/none.txt")) == "failed", "files: write with a noise file missing fails");
+    std::string five = write_command("");
+    five.replace(five.find(" --wake " + dir + "/wake_n18_late.txt"), (" --wake " + dir + "/wake_n18_late.txt").size(), "");
+    expect(command_output(five) == "failed", "files: write with a wake run missing fails");
+
+    // the code plan from the coarse readings, as the bench ran it
+    char here[4096];
+    std::string from_root = binary[0] == '/' ? binary : std::string(getcwd(here, sizeof here)) + "/" + binary;
+    std::string plan = "cd " + dir + " && " + from_root + " plan codes points_coarse.txt --out codes_again --drift drift_again --ref-ghz 0.25 2>/dev/null";
+    expect(command_output(plan) == read_whole(cases + "plan_all.txt"), "files: the plan's chosen codes");
+    expect(read_whole(dir + "/schedule_codes_again.txt") == read_whole(cases + "schedule_codes.txt"),
+           "files: the plan's schedule is the run's");
+    refused("points_coarse.txt", "coarse 16 32 16 25 3.9569728\n", "coarse 16 32 16 25 3.95\n", "plan with a coarse row cut", plan);
+    refused("points_coarse.txt", "coarse 16 32 16 25 3.9569728\n", "", "plan with a coarse row missing", plan);
+    refused("points_coarse.txt", "coarse 56 32 16 25 2.0295722\ncoarse 63 32 16 25 1.8704531\n", "",
+            "plan with the coarse table's last rows missing", plan);
+
+    // lock codes for the wake runs
+    std::string lock = binary + " lock " + dir + "/points_codes.txt --schedule " + dir + "/schedule_codes.txt --count 16 2>/dev/null";
+    expect(command_output(lock) == read_whole(cases + "hold_n16.txt"), "files: the lock codes at N = 16");
+    refused("points_codes.txt", "prop0again_n16 16 24 0 25 4.0018379\n", "", "lock with a row missing", lock);
+    refused("points_codes.txt", last_line("points_codes.txt"), "", "lock with the last row missing", lock);
+    expect(command_output(binary + " lock " + dir + "/points_codes.txt --count 16 2>/dev/null") == "failed",
+           "files: lock without its schedule fails");
+    std::system(("rm -rf " + dir).c_str());
+}
+
 void test_command(const std::string& folder)
 {
     std::string binary = folder + "/modelfit";
@@ -585,7 +743,7 @@ void test_command(const std::string& folder)
         FILE* file = std::fopen(path.c_str(), "w");
         std::fputs(text, file);
         std::fclose(file);
-        std::string damaged = binary + " lock " + path + " --count 16 2>/dev/null";
+        std::string damaged = binary + " lock " + path + " --schedule tests/cases/model_fit_tt/schedule_codes.txt --count 16 2>/dev/null";
         expect(std::system(damaged.c_str()) != 0, std::string("command: a damaged points file fails: ") + text);
     }
     std::remove(path.c_str());
@@ -635,8 +793,11 @@ int main(int argc, char** argv)
     test_divider_pins();
     test_wake_errors();
     test_params();
-    if (argc > 1)
+    if (argc > 1) {
         test_command(argv[1]);
+        test_cpu(argv[1]);
+        test_bench_files(argv[1]);
+    }
     else
         expect(false, "the folder of the modelfit command is given");
     return report("modelfit");

@@ -66,9 +66,9 @@ void test_kick_plan()
            "kick source: 0.2 fC is 50 uA over a 2 ps ramp and 2 ps flat, into the node");
 
     expect_throw([&] { parse_kicks("kick 1e-9\n"); }, "3 fields", "kicks: a short line fails");
-    expect_throw([&] { parse_kicks("kick 1e-9 2e-16\nkick 1.004e-9 -2e-16\n"); }, "overlap",
+    expect_throw([&] { parse_kicks("kick 1.0000000000e-09 2.0000000000e-16\nkick 1.0040000000e-09 -2.0000000000e-16\n"); }, "overlap",
                  "kicks: overlapping kicks fail");
-    expect_throw([&] { parse_kicks("kick 1e-9 zero\n"); }, "not a number", "kicks: a garbled charge fails");
+    expect_throw([&] { parse_kicks("kick 1.0000000000e-09 zero\n"); }, "not a number", "kicks: a garbled charge fails");
     expect_throw([&] { parse_kicks("# nothing\n"); }, "no kick", "kicks: an empty table fails");
     expect_throw([&] { parse_kicks("pulse 1e-9 2e-16\n"); }, "unknown line", "kicks: an unknown line fails");
 }
@@ -300,17 +300,24 @@ void test_isf_damaged()
     expect_throw([&] { fit_isf(few.crossings(), few.kicks, IsfSettings{}); }, "too few",
                  "isf: too few kicks for the harmonics fail");
 
-    expect_throw([&] { parse_isf("period_s 2.5e-10\nnode_delay_cycles 0\nharmonic 0 1 0\nharmonic 1 2 3\n"); },
+    // numbers as the writers give them, and each cut short
+    const std::string P = "period_s 2.5000000000e-10\n";
+    const std::string Z = "0.0000000000e+00";
+    expect_throw([&] { parse_isf("period_s 2.5e-10\n"); }, "10 decimals", "isf file: a number cut short fails");
+    expect_throw([&] { parse_instants("instant 0 5.0000000000e-01 1.0000000000e-09 0.1\n"); }, "10 decimals",
+                 "instants: a voltage cut short fails");
+    expect_throw([&] { parse_kicks("kick 1.0000000000e-09 2.0e-16\n"); }, "10 decimals", "kicks: a charge cut short fails");
+    expect_throw([&] { parse_isf(P + "node_delay_cycles " + Z + "\nharmonic 0 " + Z + " " + Z + "\nharmonic 1 " + Z + " " + Z + "\n"); },
                  "lists no kick", "isf file: no kick fails");
-    expect_throw([&] { parse_isf("period_s 2.5e-10\nperiod_s 2.6e-10\n"); }, "given twice",
+    expect_throw([&] { parse_isf(P + P); }, "given twice",
                  "isf file: a repeated key fails");
-    expect_throw([&] { parse_isf("period_s 2.5e-10\nnode_delay_cycles 0\nharmonic 1 2 3\n"); }, "out of order",
+    expect_throw([&] { parse_isf(P + "node_delay_cycles " + Z + "\nharmonic 1 " + Z + " " + Z + "\n"); }, "out of order",
                  "isf file: a harmonic out of order fails");
-    expect_throw([&] { parse_isf("period_s 2.5e-10\nnode_delays 0\n"); }, "unknown key",
+    expect_throw([&] { parse_isf(P + "node_delays " + Z + "\n"); }, "unknown key",
                  "isf file: an unknown key fails");
-    expect_throw([&] { parse_instants("instant 0 0.5 1e-9 0.1 0.2\ninstant 1 0.7 1e-9 0.1\n"); }, "node count",
+    expect_throw([&] { parse_instants("instant 0 " + Z + " " + Z + " " + Z + " " + Z + "\ninstant 1 " + Z + " " + Z + " " + Z + "\n"); }, "node count",
                  "instants: a short instant fails");
-    expect_throw([&] { parse_instants("instant 1 0.5 1e-9 0.1 0.2\n"); }, "out of order",
+    expect_throw([&] { parse_instants("instant 1 " + Z + " " + Z + " " + Z + "\n"); }, "out of order",
                  "instants: an instant out of order fails");
 }
 
@@ -522,7 +529,8 @@ void test_command(const std::string& folder)
     auto run = [&](const std::string& command) { return std::system((binary + " " + command).c_str()); };
     std::string out = folder + "/isf_noise_out.txt";
     std::string figures = folder + "/isf_figures_out.txt";
-    std::string combine = "combine tests/cases/isf_sensitivity.txt tests/cases/isf_instants.txt --noise tests/cases/isf_noise_";
+    std::string combine =
+        "combine tests/cases/isf_sensitivity.txt tests/cases/isf_instants.txt --count 2 --noise tests/cases/isf_noise_";
     expect(run(combine + " --out " + out + " > " + figures) == 0, "command: the known case combines");
     // h = 1000 s/C at both instants; white 2e-23 gives c = 1e6 x 1e-23 = 1e-17 s^2/s, 0.01 ps^2/ns
     expect(std::system(("grep -q '^dco_white_fm_ps2_per_ns = 0.01$' " + figures).c_str()) == 0,
@@ -536,16 +544,24 @@ void test_command(const std::string& folder)
     expect(std::system(("grep -q '^dco_white_fm_ps2_per_ns 1.0000e-02$' " + out).c_str()) == 0,
            "command: the parameter file's white FM");
 
-    expect(run(combine.substr(0, combine.size() - 10) + "cut_ --out " + out + " > /dev/null 2>&1") != 0,
-           "command: a noise table with a cut row fails");
-    expect(run("combine tests/cases/isf_sensitivity.txt tests/cases/isf_instants.txt --noise /nonexistent/ --out " +
+    expect(run(combine + "cut_ --out " + out + " > /dev/null 2>&1") != 0, "command: a noise table with a cut row fails");
+    std::string one = folder + "/isf_instants_one.txt";
+    expect(std::system(("head -n 2 tests/cases/isf_instants.txt > " + one).c_str()) == 0 &&
+               run("combine tests/cases/isf_sensitivity.txt " + one + " --count 2 --noise tests/cases/isf_noise_ --out " +
+                   out + " > /dev/null 2>&1") != 0,
+           "command: an instant table without its last row fails");
+    expect(run("combine tests/cases/isf_sensitivity.txt tests/cases/isf_instants.txt --noise tests/cases/isf_noise_ --out " +
+               out + " > /dev/null 2>&1") != 0,
+           "command: combine without the count of instants fails");
+    std::remove(one.c_str());
+    expect(run("combine tests/cases/isf_sensitivity.txt tests/cases/isf_instants.txt --count 2 --noise /nonexistent/ --out " +
                out + " > /dev/null 2>&1") != 0,
            "command: missing noise tables fail");
-    expect(run("combine tests/cases/isf_instants.txt tests/cases/isf_instants.txt --noise tests/cases/isf_noise_ --out " +
+    expect(run("combine tests/cases/isf_instants.txt tests/cases/isf_instants.txt --count 2 --noise tests/cases/isf_noise_ --out " +
                out + " > /dev/null 2>&1") != 0,
            "command: a garbled sensitivity file fails");
     expect(run(combine + " --out " + out + " --colour red > /dev/null 2>&1") != 0, "command: an unknown option fails");
-    expect(run("isf /nonexistent/wave.txt tests/cases/isf_kicks.txt --vdd 0.7 --nodes r0 --out " + out +
+    expect(run("isf /nonexistent/wave.txt tests/cases/isf_kicks.txt --vdd 0.7 --nodes r0 --pairs 1 --out " + out +
                " > /dev/null 2>&1") != 0,
            "command: a missing wave fails");
 }
