@@ -55,7 +55,7 @@ noise_runs() {
         noise_codes "$band" "$fine" "$prop"
     } > isf_params.spice
     ngspice_checked "$root/benches/model_isf.sp" isf.log || return 1
-    "$noisefit" isf isf_wave.txt isf_kicks.txt --vdd "$vdd" --nodes "$nodes" --out isf.txt > isf_figures.txt ||
+    "$noisefit" isf isf_wave.txt isf_kicks.txt --vdd "$vdd" --nodes "$nodes" --pairs "$pairs" --out isf.txt > isf_figures.txt ||
         { echo "noise: the kick run could not be read" >&2; return 1; }
 
     # noise runs on the DCO with its nodes held at each instant
@@ -89,7 +89,7 @@ noise_runs() {
         done
     done < noise_instants.txt
 
-    "$noisefit" combine isf.txt noise_instants.txt --noise noise_ --out noise.txt --fits noise_fits.txt \
+    "$noisefit" combine isf.txt noise_instants.txt --count "$count" --noise noise_ --out noise.txt --fits noise_fits.txt \
         --label "band $band fine $fine prop $prop" > noise_figures.txt ||
         { echo "noise: the noise runs could not be combined" >&2; return 1; }
 
