@@ -40,6 +40,17 @@ const std::vector<std::string> ring_nodes = {"v(xcore.xdco.r0)", "v(xcore.xdco.r
                                              "v(xcore.xdco.r3)"};
 const int ratios[] = {12, 16, 18};
 
+// A reading's errors, led by the file that it reads
+template <typename Read>
+auto named(const std::string& file, Read read)
+{
+    try {
+        return read();
+    } catch (const MeasureError& error) {
+        throw MeasureError(file + ": " + error.what());
+    }
+}
+
 // Points files: "name band fine prop temperature_c f_ghz" a line
 struct Named {
     std::string name;
@@ -322,7 +333,9 @@ int plan_codes(const std::string& coarse_file, const std::string& name, const st
 int read_run(const std::string& schedule_file, const std::string& wave_file, double vdd, double temperature)
 {
     auto steps = read_schedule(schedule_file);
-    auto points = read_codes(read_table(wave_file), steps, ring_nodes, vdd, temperature, PlanRules().guard);
+    auto wave = read_table(wave_file);
+    auto points = named(wave_file + " read by " + schedule_file,
+                        [&] { return read_codes(wave, steps, ring_nodes, vdd, temperature, PlanRules().guard); });
     std::cout << format_points(steps, points);
     return 0;
 }
@@ -345,12 +358,13 @@ int latency(const std::string& wave_file, const std::string& schedule_file, doub
             to = step.end;
         }
     auto wave = read_table(wave_file);
-    check_tiling(steps, wave.columns[0]);
-    auto result = read_latency(wave, "v(xcore.ckdco)", "v(xcore.fb)", "v(ckd4)", vdd, from, to);
-
-    // the divider runs throughout, so FB and CKD4 hold every edge of the window
-    for (const char* name : {"v(xcore.fb)", "v(ckd4)"})
-        window_edges(rising_edges(wave.columns[0], wave.column(name), vdd / 2), from, to, 0.0, name);
+    auto result = named(wave_file + " read by " + schedule_file, [&] {
+        check_tiling(steps, wave.columns[0]);
+        // the divider runs throughout, so FB and CKD4 hold every edge of the window
+        for (const char* name : {"v(xcore.fb)", "v(ckd4)"})
+            window_edges(rising_edges(wave.columns[0], wave.column(name), vdd / 2), from, to, 0.0, name);
+        return read_latency(wave, "v(xcore.ckdco)", "v(xcore.fb)", "v(ckd4)", vdd, from, to);
+    });
     std::printf("divider_latency_ps = %.2f\nckd4_latency_ps = %.2f\nfb_edges = %d\nckd4_edges = %d\n",
                 result.divider_ps, result.ckd4_ps, result.fb_edges, result.ckd4_edges);
     return 0;
@@ -360,7 +374,8 @@ int detector(const std::vector<std::string>& files, double vdd)
 {
     std::vector<Decision> decisions;
     for (const auto& file : files) {
-        auto decision = read_decision(read_table(file), "v(ref)", "v(fb)", "v(late)", vdd, 1.5e-9);
+        auto table = read_table(file);
+        auto decision = named(file, [&] { return read_decision(table, "v(ref)", "v(fb)", "v(late)", vdd, 1.5e-9); });
         std::fprintf(stderr, "# %s: error %.3f ps, LATE %d, delay %.1f ps\n", file.c_str(), decision.error_ps,
                      decision.late, decision.delay_ps);
         decisions.push_back(decision);
@@ -381,7 +396,8 @@ int wake(const std::string& file, double vdd, int count, int ratio, double tempe
 {
     int preset = wake_preset(ratio);
     auto table = read_table(file);
-    auto comparisons = read_wake(table, "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 0.2e-9, count);
+    auto comparisons = named(
+        file, [&] { return read_wake(table, "v(ref)", "v(xcore.fb)", "v(late)", "v(pfd_rst)", vdd, 0.2e-9, count); });
     std::printf("ratio = %d\npreset = %d\ntemperature_c = %g\ncomparisons = %d\n", ratio, preset, temperature, count);
     std::printf("first_error_ps = %.2f\n", comparisons.front().error_ps);
 
@@ -778,7 +794,8 @@ int main(int argc, char** argv)
             return 0;
         }
         if (verb == "pin" && files.size() == 1 && vdd > 0) {
-            auto decision = read_decision(read_table(files[0]), "v(ref)", "v(fb)", "v(late)", vdd, 1.5e-9);
+            auto table = read_table(files[0]);
+            auto decision = named(files[0], [&] { return read_decision(table, "v(ref)", "v(fb)", "v(late)", vdd, 1.5e-9); });
             std::printf("pin_error_ps = %.4f\n", decision.error_ps);
             return 0;
         }

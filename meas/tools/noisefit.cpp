@@ -42,6 +42,16 @@ void write_file(const std::string& path, const std::string& text)
         throw meas::MeasureError("cannot write " + path);
 }
 
+std::vector<meas::Kick> parse_kicks_file(const std::string& path)
+{
+    std::string text = meas::read_text(path);
+    try {
+        return meas::parse_kicks(text);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(path + ": " + error.what());
+    }
+}
+
 size_t whole(const meas::Arguments& arguments, const std::string& name)
 {
     double value = arguments.number(name);
@@ -79,12 +89,17 @@ int isf(const meas::Arguments& arguments)
         return usage();
     double vdd = arguments.number("--vdd");
     auto wave = meas::read_table(arguments.positional[0]);
-    auto plan = meas::parse_kicks(meas::read_text(arguments.positional[1]));
+    auto plan = parse_kicks_file(arguments.positional[1]);
     meas::check_count(plan.size(), 2 * whole(arguments, "--pairs"), arguments.positional[1] + ", kicks of the plan");
     meas::IsfSettings settings;
     settings.settle_periods = arguments.number("--settle", settings.settle_periods);
-    auto lists = meas::ring_crossings(wave, split(arguments.text("--nodes"), ','), vdd / 2);
-    auto result = meas::fit_isf(lists, plan, settings);
+    meas::Isf result;
+    try {
+        auto lists = meas::ring_crossings(wave, split(arguments.text("--nodes"), ','), vdd / 2);
+        result = meas::fit_isf(lists, plan, settings);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[0] + ": " + error.what());
+    }
     write_file(arguments.text("--out"), meas::format_isf(result));
 
     double square = 0.0;
@@ -109,10 +124,14 @@ int instants(const meas::Arguments& arguments)
     if (count != std::floor(count) || count < 1)
         throw meas::MeasureError("--count must be a whole number of instants");
     auto wave = meas::read_table(arguments.positional[0]);
-    auto plan = meas::parse_kicks(meas::read_text(arguments.positional[1]));
+    auto plan = parse_kicks_file(arguments.positional[1]);
     double before = plan.front().time - 2 * (meas::kick_ramp + meas::kick_flat);
-    auto found = meas::bias_instants(wave, split(arguments.text("--nodes"), ','), vdd / 2, before,
-                                     static_cast<int>(count));
+    std::vector<meas::Instant> found;
+    try {
+        found = meas::bias_instants(wave, split(arguments.text("--nodes"), ','), vdd / 2, before, static_cast<int>(count));
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[0] + ": " + error.what());
+    }
     std::fputs(meas::format_instants(found).c_str(), stdout);
     return 0;
 }
@@ -121,8 +140,20 @@ int combine(const meas::Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
         return usage();
-    auto isf = meas::parse_isf(meas::read_text(arguments.positional[0]));
-    auto points = meas::parse_instants(meas::read_text(arguments.positional[1]));
+    meas::Isf isf;
+    std::vector<meas::Instant> points;
+    std::string isf_text = meas::read_text(arguments.positional[0]);
+    std::string instants_text = meas::read_text(arguments.positional[1]);
+    try {
+        isf = meas::parse_isf(isf_text);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[0] + ": " + error.what());
+    }
+    try {
+        points = meas::parse_instants(instants_text);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[1] + ": " + error.what());
+    }
     size_t count = whole(arguments, "--count");
     meas::check_count(points.size(), count, arguments.positional[1] + ", instants");
     for (size_t i = 0; i < count; ++i)
