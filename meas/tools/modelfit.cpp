@@ -191,6 +191,19 @@ double figure(const std::map<std::string, std::string>& figures, const std::stri
     return parse_number(text, file + ": " + name);
 }
 
+// A figures file holds exactly the figures that its writer prints, so that a short one fails
+void expect_figures(const std::map<std::string, std::string>& figures, std::vector<std::string> names,
+                    const std::string& file, const std::vector<std::string>& optional = {})
+{
+    for (const auto& name : names)
+        if (!figures.count(name))
+            throw MeasureError(file + " has no " + name);
+    names.insert(names.end(), optional.begin(), optional.end());
+    for (const auto& [name, value] : figures)
+        if (std::find(names.begin(), names.end(), name) == names.end())
+            throw MeasureError(file + " gives " + name + ", which its writer does not print");
+}
+
 void write_file(const std::string& path, const std::string& text)
 {
     std::ofstream file(path);
@@ -607,11 +620,16 @@ int write(const WriteOptions& options)
     }
 
     auto latency = read_figures(options.latency);
+    expect_figures(latency, {"divider_latency_ps", "ckd4_latency_ps", "fb_edges", "ckd4_edges"}, options.latency);
     params.divider_latency_ps = figure(latency, "divider_latency_ps", options.latency, 2);
     params.ckd4_latency_ps = figure(latency, "ckd4_latency_ps", options.latency, 2);
     if (!(figure(latency, "fb_edges", options.latency, 0) >= 2) || !(figure(latency, "ckd4_edges", options.latency, 0) >= 2))
         throw MeasureError(options.latency + ": the latencies come from fewer than two edges");
     auto detector = read_figures(options.detector);
+    expect_figures(detector, {"detector_offset_ps", "detector_window_ps", "detector_resolution_ps", "detector_delay_ps",
+                              "detector_slowest_ps"}, options.detector, {"next_error_ps"});
+    figure(detector, "detector_resolution_ps", options.detector, 3);
+    figure(detector, "detector_slowest_ps", options.detector, 1);
     params.detector_offset_ps = figure(detector, "detector_offset_ps", options.detector, 3);
     params.detector_window_ps = figure(detector, "detector_window_ps", options.detector, 3);
     params.detector_delay_ps = figure(detector, "detector_delay_ps", options.detector, 1);
@@ -620,6 +638,20 @@ int write(const WriteOptions& options)
         auto wake = read_figures(file);
         WakeRun run;
         run.ratio = static_cast<int>(figure(wake, "ratio", file, 0));
+        int comparisons = static_cast<int>(figure(wake, "comparisons", file, 0));
+        std::vector<std::string> names = {"ratio", "preset", "temperature_c", "comparisons", "first_error_ps",
+                                          "first_fb_after_wake_ps", "preset_for_zero"};
+        for (int k = 1; k <= comparisons; ++k) {
+            names.push_back("error_ps_" + std::to_string(k));
+            names.push_back("late_" + std::to_string(k));
+            figure(wake, "error_ps_" + std::to_string(k), file, 2);
+            double late = figure(wake, "late_" + std::to_string(k), file, 0);
+            if (late != 0 && late != 1)
+                throw MeasureError(file + ": late_" + std::to_string(k) + " is no logic level");
+        }
+        expect_figures(wake, names, file);
+        figure(wake, "first_fb_after_wake_ps", file, 2);
+        figure(wake, "preset_for_zero", file, 0);
         if (figure(wake, "preset", file, 0) != wake_preset(run.ratio))
             throw MeasureError(file + ": the run's preset is not the table's");
         if (!(figure(wake, "comparisons", file, 0) >= 1))

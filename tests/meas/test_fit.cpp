@@ -700,6 +700,11 @@ void test_bench_files(const std::string& folder)
     refused("detector.txt", "detector_delay_ps = 69.5\n", "", "write with the detector's delay missing", write);
     refused("wake_n16_late.txt", "first_error_ps = 38.72\n", "first_error_ps = 38.7\n", "write with a wake error cut short", write);
     refused("wake_n16_late.txt", "\nlate_1 = 1\n", "\nlate_1 = 1", "write with a wake file without its last line end", write);
+    refused("wake_n16_late.txt", "late_1 = 1\n", "", "write with a wake file's last row missing", write);
+    refused("wake_n12_early.txt", "error_ps_1 = -100.22\n", "error_ps_1 = -100.2\n", "write with a wake file's error row cut", write);
+    refused("detector.txt", "detector_slowest_ps = 73.3\n", "", "write with the detector's last row missing", write);
+    refused("latency.txt", "ckd4_edges = 13\n", "", "write with the latency's last row missing", write);
+    refused("latency.txt", "fb_edges = 4\n", "fb_edges = four\n", "write with a word for the FB edge count", write);
     expect(command_output(write_command(" --noise " + dir + "/none.txt")) == "failed", "files: write with a noise file missing fails");
     std::string five = write_command("");
     five.replace(five.find(" --wake " + dir + "/wake_n18_late.txt"), (" --wake " + dir + "/wake_n18_late.txt").size(), "");
