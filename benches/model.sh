@@ -136,7 +136,8 @@ runs="dco_coarse, dco_codes, dco_warm, dco_cold, divider, detector, wake, isf, n
 "$modelfit" write --corner "$corner" --temp "$temp" --vdd "$vdd" --ref-ghz "$ref_ghz" \
     --coarse points_coarse.txt --codes points_codes.txt --warm points_warm.txt --cold points_cold.txt \
     --codes-schedule schedule_codes.txt --drift-schedule schedule_drift.txt --latency latency.txt \
-    --detector detector.txt "${wake_files[@]}" --noise noise.txt --source "model bench at $corner, runs $runs" --out model_params.txt > fit.txt
+    --detector detector.txt "${wake_files[@]}" --noise noise.txt --source "model bench at $corner, runs $runs" \
+    --out model_params.txt > fit.txt
 progress "parameter file written: $dir/model_params.txt"
 
 # the model, whose CPU seconds the shell counts, since it is no ngspice run
