@@ -21,6 +21,17 @@ NoiseFit fit_noise(const std::vector<double>& frequency, const std::vector<doubl
     }
     if (f.size() < 3)
         throw MeasureError("fewer than 3 points of the spectrum lie within the fitted band");
+
+    // The sweep covers the band in even steps of log f, so a lost row shows as a gap or a short end.
+    auto hz = [](double x) { return std::to_string(x) + " Hz"; };
+    if (std::fabs(f.front() / from - 1) > 1e-6 || std::fabs(f.back() / to - 1) > 1e-6)
+        throw MeasureError("the spectrum runs from " + hz(f.front()) + " to " + hz(f.back()) + ", not over the band of " +
+                           hz(from) + " to " + hz(to));
+    double step = std::log(f[1] / f[0]);
+    for (size_t i = 2; i < f.size(); ++i)
+        if (std::fabs(std::log(f[i] / f[i - 1]) / step - 1) > 1e-3)
+            throw MeasureError("the spectrum's step from " + hz(f[i - 1]) + " to " + hz(f[i]) +
+                               " differs from its first: a row is missing");
     NoiseFit fit;
     if (std::all_of(s.begin(), s.end(), [](double v) { return v == 0.0; }))
         return fit;

@@ -362,6 +362,18 @@ void test_noise_fit()
     auto negative = s;
     negative[2] = -1e-23;
     expect_throw([&] { fit_noise(f, negative, 1e3, 1e10); }, "below zero", "noise fit: a negative density fails");
+
+    // a row of the sweep missing inside it and at its end
+    auto without = [&](size_t row) {
+        auto fewer_f = f;
+        auto fewer_s = s;
+        fewer_f.erase(fewer_f.begin() + row);
+        fewer_s.erase(fewer_s.begin() + row);
+        return fit_noise(fewer_f, fewer_s, 1e3, 1e10);
+    };
+    expect_throw([&] { without(4); }, "a row is missing", "noise fit: a spectrum without its 10 MHz row fails");
+    expect_throw([&] { without(f.size() - 1); }, "not over the band", "noise fit: a spectrum without its last row fails");
+    expect_throw([&] { without(0); }, "not over the band", "noise fit: a spectrum without its first row fails");
 }
 
 void test_groups()
