@@ -15,9 +15,9 @@ namespace {
 int usage()
 {
     std::cerr << "usage: noisefit kicks SCHEDULE SOURCE --start S --period S --pairs N --charge C --node NODE\n"
-                 "       noisefit isf WAVE KICKS --vdd V --nodes COLUMN,... --out FILE [--settle PERIODS]\n"
+                 "       noisefit isf WAVE KICKS --vdd V --nodes COLUMN,... --pairs N --out FILE [--settle PERIODS]\n"
                  "       noisefit instants WAVE KICKS --vdd V --nodes COLUMN,... --count N\n"
-                 "       noisefit combine ISF INSTANTS --noise PREFIX --out FILE [--fits FILE] [--from HZ] [--to HZ]\n"
+                 "       noisefit combine ISF INSTANTS --count N --noise PREFIX --out FILE [--fits FILE] [--from HZ] [--to HZ]\n"
                  "                [--worst-misfit SHARE] [--label TEXT]\n";
     return 2;
 }
@@ -40,6 +40,24 @@ void write_file(const std::string& path, const std::string& text)
     file.close();
     if (!file)
         throw meas::MeasureError("cannot write " + path);
+}
+
+std::vector<meas::Kick> parse_kicks_file(const std::string& path)
+{
+    std::string text = meas::read_text(path);
+    try {
+        return meas::parse_kicks(text);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(path + ": " + error.what());
+    }
+}
+
+size_t whole(const meas::Arguments& arguments, const std::string& name)
+{
+    double value = arguments.number(name);
+    if (value != std::floor(value) || value < 1)
+        throw meas::MeasureError(name + " must be a whole number");
+    return static_cast<size_t>(value);
 }
 
 void figure(const std::string& name, double value)
@@ -71,11 +89,17 @@ int isf(const meas::Arguments& arguments)
         return usage();
     double vdd = arguments.number("--vdd");
     auto wave = meas::read_table(arguments.positional[0]);
-    auto plan = meas::parse_kicks(meas::read_text(arguments.positional[1]));
+    auto plan = parse_kicks_file(arguments.positional[1]);
+    meas::check_count(plan.size(), 2 * whole(arguments, "--pairs"), arguments.positional[1] + ", kicks of the plan");
     meas::IsfSettings settings;
     settings.settle_periods = arguments.number("--settle", settings.settle_periods);
-    auto lists = meas::ring_crossings(wave, split(arguments.text("--nodes"), ','), vdd / 2);
-    auto result = meas::fit_isf(lists, plan, settings);
+    meas::Isf result;
+    try {
+        auto lists = meas::ring_crossings(wave, split(arguments.text("--nodes"), ','), vdd / 2);
+        result = meas::fit_isf(lists, plan, settings);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[0] + ": " + error.what());
+    }
     write_file(arguments.text("--out"), meas::format_isf(result));
 
     double square = 0.0;
@@ -100,10 +124,14 @@ int instants(const meas::Arguments& arguments)
     if (count != std::floor(count) || count < 1)
         throw meas::MeasureError("--count must be a whole number of instants");
     auto wave = meas::read_table(arguments.positional[0]);
-    auto plan = meas::parse_kicks(meas::read_text(arguments.positional[1]));
+    auto plan = parse_kicks_file(arguments.positional[1]);
     double before = plan.front().time - 2 * (meas::kick_ramp + meas::kick_flat);
-    auto found = meas::bias_instants(wave, split(arguments.text("--nodes"), ','), vdd / 2, before,
-                                     static_cast<int>(count));
+    std::vector<meas::Instant> found;
+    try {
+        found = meas::bias_instants(wave, split(arguments.text("--nodes"), ','), vdd / 2, before, static_cast<int>(count));
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[0] + ": " + error.what());
+    }
     std::fputs(meas::format_instants(found).c_str(), stdout);
     return 0;
 }
@@ -112,8 +140,27 @@ int combine(const meas::Arguments& arguments)
 {
     if (arguments.positional.size() != 2)
         return usage();
-    auto isf = meas::parse_isf(meas::read_text(arguments.positional[0]));
-    auto points = meas::parse_instants(meas::read_text(arguments.positional[1]));
+    meas::Isf isf;
+    std::vector<meas::Instant> points;
+    std::string isf_text = meas::read_text(arguments.positional[0]);
+    std::string instants_text = meas::read_text(arguments.positional[1]);
+    try {
+        isf = meas::parse_isf(isf_text);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[0] + ": " + error.what());
+    }
+    try {
+        points = meas::parse_instants(instants_text);
+    } catch (const meas::MeasureError& error) {
+        throw meas::MeasureError(arguments.positional[1] + ": " + error.what());
+    }
+    size_t count = whole(arguments, "--count");
+    meas::check_count(points.size(), count, arguments.positional[1] + ", instants");
+    for (size_t i = 0; i < count; ++i)
+        if (std::fabs(points[i].phase - (i + 0.5) / count) > 1e-9)
+            throw meas::MeasureError(arguments.positional[1] + ": instant " + std::to_string(i) + " stands at " +
+                                     std::to_string(points[i].phase) + " of a cycle, not where " + std::to_string(count) +
+                                     " even instants put it");
     const std::string prefix = arguments.text("--noise");
     double from = arguments.number("--from", 1e3);
     double to = arguments.number("--to", 1e10);
@@ -216,12 +263,12 @@ int main(int argc, char** argv)
         if (verb == "kicks")
             return kicks(parse(argc, argv, {"--start", "--period", "--pairs", "--charge", "--node"}));
         if (verb == "isf")
-            return isf(parse(argc, argv, {"--vdd", "--nodes", "--out", "--settle"}));
+            return isf(parse(argc, argv, {"--vdd", "--nodes", "--pairs", "--out", "--settle"}));
         if (verb == "instants")
             return instants(parse(argc, argv, {"--vdd", "--nodes", "--count"}));
         if (verb == "combine")
             return combine(
-                parse(argc, argv, {"--noise", "--out", "--fits", "--from", "--to", "--worst-misfit", "--label"}));
+                parse(argc, argv, {"--count", "--noise", "--out", "--fits", "--from", "--to", "--worst-misfit", "--label"}));
     } catch (const std::exception& error) {
         std::cerr << "noisefit: " << error.what() << "\n";
         return 1;

@@ -102,14 +102,14 @@ struct Ring {
     }
 };
 
-Table ring_table(const Ring& ring, bool drop_edge = false)
+Table ring_table(const Ring& ring, bool drop_edge = false, double held_from = 3.0e-9, double held_to = 3.4e-9)
 {
     std::vector<std::function<double(double)>> nodes;
     for (int k = 0; k < 4; ++k)
-        nodes.push_back([&ring, k, drop_edge](double t) {
+        nodes.push_back([&ring, k, drop_edge, held_from, held_to](double t) {
             double value = vdd / 2 - 0.34 * std::cos(2 * M_PI * (ring.phase_at(t) - k / 8.0));
             // a node stuck high for a while loses a falling and a rising crossing
-            if (drop_edge && k == 2 && t > 3.0e-9 && t < 3.4e-9)
+            if (drop_edge && k == 2 && t > held_from && t < held_to)
                 return vdd;
             return value;
         });
@@ -137,23 +137,34 @@ void test_read_codes()
     auto mixed = read_codes(ring_table(ring), early, nodes, vdd, 25, 10e-12);
     expect(std::fabs(mixed[1].f_ghz - 3.9) > 1e-3, "read: a window over two codes does not read either");
 
-    expect_throw([&] { read_codes(ring_table(ring, true), ring.steps, nodes, vdd, 25, 10e-12); }, "not even",
+    expect_throw([&] { read_codes(ring_table(ring, true), ring.steps, nodes, vdd, 25, 10e-12); }, "an edge is missing",
                  "read: a lost crossing fails");
+
+    // Node 2 held high for one whole period across the second reading's start (the ring stands at 11.75
+    // cycles at 2.8487 ns): its first fall and rise after the settling are lost, and its later edges
+    // with the other kinds' would still give a frequency.
+    expect_throw([&] { read_codes(ring_table(ring, true, 2.8487e-9, 3.1051e-9), ring.steps, nodes, vdd, 25, 10e-12); },
+                 "ring crossings: an edge is missing", "read: crossings lost at a reading's start fail");
+
+    // a schedule with a row missing in the middle, at its start or at its end
+    for (size_t row : {0, 1, 2}) {
+        auto fewer = ring.steps;
+        fewer.erase(fewer.begin() + row);
+        expect_throw([&] { read_codes(ring_table(ring), fewer, nodes, vdd, 25, 10e-12); }, "a row",
+                     "read: a schedule without its row " + std::to_string(row + 1) + " fails");
+    }
     auto single = ring.steps;
     single[0].periods = 1;
     expect_near(read_codes(ring_table(ring), single, nodes, vdd, 25, 10e-12)[0].f_ghz, 4.2, 4.2e-6,
                 "read: one period");
     auto lost = ring.steps;
-    lost[0].periods = 1;
-    lost[0].start = 2.95e-9;
-    lost[0].settle = 0.0;
-    lost[0].end = 3.7e-9;
-    lost.erase(lost.begin() + 1, lost.end());
-    expect_throw([&] { read_codes(ring_table(ring, true), lost, nodes, vdd, 25, 10e-12); }, "not even",
+    lost[2].periods = 1;
+    lost[2].settle = 0.55e-9;
+    expect_throw([&] { read_codes(ring_table(ring, true), lost, nodes, vdd, 25, 10e-12); }, "an edge is missing",
                  "read: a crossing lost in a one-period reading fails");
     auto longer = ring.steps;
     longer.back().end = 6e-9;
-    expect_throw([&] { read_codes(ring_table(ring), longer, nodes, vdd, 25, 10e-12); }, "the run stopped",
+    expect_throw([&] { read_codes(ring_table(ring), longer, nodes, vdd, 25, 10e-12); }, "the run ends at",
                  "read: a run that stops short fails");
     auto many = ring.steps;
     many.back().periods = 40;
@@ -261,6 +272,18 @@ void test_latency()
     expect_near(latency.divider_ps, 40.0, 0.6, "latency: FB 40 ps after its clock edge");
     expect_near(latency.ckd4_ps, 60.0, 0.6, "latency: CKD4 60 ps after its clock edge");
     expect(latency.fb_edges == 2 && latency.ckd4_edges == 5, "latency: every edge in the window counted");
+
+    // the clock's rise at 1.1 ns lost, which would pair the FB edge at 1.14 ns with the clock a period earlier
+    auto gapped = [&](double t) { return t > 1.05e-9 && t < 1.23e-9 ? 0.0 : clock(t); };
+    auto lost = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {gapped, fb, ckd4});
+    expect_throw([&] { read_latency(lost, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9); }, "the clock ck: an edge is missing",
+                 "latency: a clock crossing lost at an FB edge fails");
+    expect_throw([&] { read_latency(lost, "ck", "fb", "ckd4", vdd, 1.0e-9, 5.8e-9); }, "a clock edge is missing",
+                 "latency: a clock crossing lost at the first FB edge, just inside the window, fails");
+    auto sparse = [&](double t) { return t > 3.1e-9 && t < 3.7e-9 ? 0.0 : ckd4(t); };
+    auto thin = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, fb, sparse});
+    expect_throw([&] { read_latency(thin, "ck", "fb", "ckd4", vdd, 0.5e-9, 5.8e-9); }, "CKD4: an edge is missing",
+                 "latency: a CKD4 edge lost mid-window fails");
 
     auto slow = [](double t) { return ramp(t, 1.33e-9, true); };
     auto late = table_of({"time", "ck", "fb", "ckd4"}, 6e-9, 1e-12, {clock, slow, ckd4});
@@ -403,6 +426,17 @@ void test_short_wake()
                  "at least one comparison", "short wake: no comparison asked for fails");
 }
 
+void test_wake_lost_edge()
+{
+    // FB's first edge after the wake lost, so that the nearest FB crossing is one that came 895 ps late
+    auto comparisons = read_wake(short_wake(6.2e-9, true, -92.48), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1);
+    expect_near(comparisons[0].error_ps, -92.48, 0.05, "wake: the sound run's first error");
+    expect_throw([] { read_wake(short_wake(6.2e-9, true, 894.73), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "beyond the tenth of a period", "wake: an FB edge 895 ps from REF fails");
+    expect_throw([] { read_wake(short_wake(6.2e-9, true, -420), "ref", "fb", "late", "rst", vdd, 0.2e-9, 1); },
+                 "beyond the tenth of a period", "wake: an FB edge 420 ps early fails");
+}
+
 void test_divider_pins()
 {
     expect(wake_preset(12) == 6 && wake_preset(16) == 10 && wake_preset(18) == 12, "divider: presets 6, 10 and 12");
@@ -465,6 +499,20 @@ void test_wake_errors()
 
 // files
 
+// as noisefit combine writes it at tt, with the reference's jitter added by the bench
+const std::string noise_text =
+    "# DCO noise of the free ring, band 16 fine 24 prop 16, 4.00065 GHz: generated by build/meas/noisefit\n"
+    "dco_white_fm_ps2_per_ns 5.8058e-02\n"
+    "dco_flicker_fm 3.7771e-11\n"
+    "noise_source ring_nmos 2.0979e-02 1.7431e-11\n"
+    "noise_source ring_pmos 2.1261e-02 1.8806e-11\n"
+    "noise_source latch_nmos 9.2488e-03 1.2982e-12\n"
+    "noise_source latch_pmos 5.6419e-03 2.0324e-13\n"
+    "noise_source header 8.9787e-04 3.2409e-14\n"
+    "noise_source banks 1.3630e-12 0.0000e+00\n"
+    "noise_source other 2.9790e-05 1.3792e-17\n"
+    "reference_jitter_ps 0.2\n";
+
 void test_params()
 {
     Params params;
@@ -476,26 +524,212 @@ void test_params()
     params.detector_offset_ps = 0.8;
     params.detector_delay_ps = 95;
     params.wakes = {{12, -100, -70}, {16, -60, 45}};
-    params.noise_lines = parse_noise_lines("# from the noise runs\ndco_white_fm_ps2_per_ns 1.2e-4\n"
-                                           "noise_source ring_nmos 0.6e-4 2.0e-14  # ring\n");
+    params.noise_lines = parse_noise_lines(noise_text);
     params.source = "model bench at tt";
     auto text = format_params(params);
     for (const char* line : {"corner tt\n", "temperature_c 25\n", "vdd 0.7\n", "ref_period_ps 4000\n",
                              "divider_latency_ps 61.20\n", "detector_offset_ps 0.800\n", "wake_error_ps 12 -100.00 -70.00\n",
                              "wake_error_ps 16 -60.00 45.00\n",
-                             "dco_white_fm_ps2_per_ns 1.2e-4\n", "source model bench at tt\n"})
+                             "dco_white_fm_ps2_per_ns 5.8058e-02\n", "noise_source header 8.9787e-04 3.2409e-14\n",
+                             "reference_jitter_ps 0.2\n", "source model bench at tt\n"})
         expect(text.find(line) != std::string::npos, std::string("params: holds ") + line);
     char dco[80];
     std::snprintf(dco, sizeof dco, "dco 5 8 16 25 %.7f\n", model_ghz(5, 8));
     expect(text.find(dco) != std::string::npos, "params: a dco line is band fine prop temperature f");
     expect(text.rfind("# SISTEL loop model parameters", 0) == 0, "params: the title line says what wrote it");
 
+    auto silent = params;
+    silent.noise_lines.clear();
+    expect_throw([&] { format_params(silent); }, "noise runs' lines", "params: no noise lines fail");
     params.dco.pop_back();
     expect_throw([&] { format_params(params); }, "two DCO points", "params: one point fails");
+
+    // the noise table damaged: empty, its last rows missing, a source dropped, a number cut or a word
+    auto changed = [](const std::string& from, const std::string& to) {
+        std::string text = noise_text;
+        return text.replace(text.find(from), from.size(), to);
+    };
+    expect(parse_noise_lines(noise_text).size() == 10, "noise: the sound table gives its ten lines");
+    expect_throw([] { parse_noise_lines(""); }, "no dco_white_fm_ps2_per_ns", "noise: an empty table fails");
+    expect_throw([] { parse_noise_lines("# DCO noise\n"); }, "no dco_white_fm_ps2_per_ns",
+                 "noise: a table of its title alone fails");
+    expect_throw([&] { parse_noise_lines(noise_text.substr(0, noise_text.find("noise_source latch_pmos"))); },
+                 "reference_jitter_ps", "noise: a table without its last rows fails");
+    expect_throw([&] { parse_noise_lines(changed("noise_source header 8.9787e-04 3.2409e-14\n", "")); },
+                 "not ring_nmos", "noise: a table with a source missing fails");
+    expect_throw([&] { parse_noise_lines(changed("1.7431e-11", "1.74")); }, "4 digits after the point",
+                 "noise: a number cut short fails");
+    expect_throw([&] { parse_noise_lines(changed("3.7771e-11", "nan")); }, "not a number",
+                 "noise: a word for a number fails");
+    expect_throw([&] { parse_noise_lines(changed("noise_source banks", "noise_source bank")); }, "not ring_nmos",
+                 "noise: a source of another name fails");
     expect_throw([] { parse_noise_lines("dco_white_fm 1e-4\n"); }, "not a noise key", "noise: an unknown key fails");
-    expect_throw([] { parse_noise_lines("dco_flicker_fm 3e-14 4e-14\n"); }, "has 2 numbers", "noise: two numbers fail");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm 3.0000e-14 4.0000e-14\n"); }, "has 2 numbers", "noise: two numbers fail");
     expect_throw([] { parse_noise_lines("dco_flicker_fm x\n"); }, "not a number", "noise: a word fails");
-    expect_throw([] { parse_noise_lines("dco_flicker_fm 1\ndco_flicker_fm 2\n"); }, "twice", "noise: a key twice fails");
+    expect_throw([] { parse_noise_lines("dco_flicker_fm 1.0000e-14\ndco_flicker_fm 2.0000e-14\n"); }, "twice", "noise: a key twice fails");
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    std::fputs(text.c_str(), file);
+    std::fclose(file);
+}
+
+// The bench's CPU rows: each ngspice row is its log's own analysis time, the parts come in the stated
+// order and count, and the rest of the shell's children's time is listed as other.
+void test_cpu(const std::string& folder)
+{
+    std::string binary = folder + "/modelfit";
+    std::string dir = folder + "/modelfit_cpu";
+    std::system(("mkdir -p " + dir + "/coarse").c_str());
+    write_text(dir + "/coarse/run.log", "Total analysis time (seconds) = 12\nend of run\n");
+    write_text(dir + "/noise_0.log", "Total analysis time (seconds) = 2.25\n");
+    write_text(dir + "/noise_1.log", "Total analysis time (seconds) = 3.75\n");
+    write_text(dir + "/start.txt", "0m0.010s 0m0.002s\n0m1.500s 0m0.250s\n");
+    write_text(dir + "/end.txt", "0m0.020s 0m0.004s\n1m0.000s 0m6.000s\n");
+    const std::string rows = "coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.20\n";
+    std::string table = dir + "/cpu_seconds.txt";
+    std::string cpu = binary + " cpu " + table + " --times " + dir + "/end.txt --runs coarse=1 --runs noise=2 --runs model=1 2>/dev/null";
+
+    write_text(table, rows);
+    expect(command_output(cpu) == "cpu_minutes = 1.1\ncpu_minutes_coarse = 0.20\ncpu_minutes_noise = 0.10\n"
+                                  "cpu_minutes_model = 0.07\ncpu_minutes_other = 0.73\n",
+           "cpu: the parts and the rest as other, of 66 s");
+    expect(command_output(binary + " times " + dir + "/start.txt " + dir + "/end.txt 2>/dev/null") == "64.25\n",
+           "times: the children's seconds between two marks");
+    expect(command_output(binary + " times " + dir + "/end.txt 2>/dev/null") == "66.00\n",
+           "times: the children's seconds from the start");
+    write_text(dir + "/short.txt", "0m0.020s 0m0.004s\n");
+    expect(command_output(binary + " times " + dir + "/short.txt 2>/dev/null") == "failed",
+           "times: a mark without its children's line fails");
+
+    auto refused = [&](const std::string& text, const std::string& what) {
+        write_text(table, text);
+        expect(command_output(cpu) == "failed", "cpu: " + what + " fails");
+    };
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\n", "a table without its last row");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\n", "a table without its last rows");
+    refused("coarse/run.log 12\nnoise_1.log 3.75\nmodel 4.20\n", "a table with a row missing");
+    refused("coarse/run.log 1\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.20\n", "a row cut inside its number");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.2\n", "the model's row cut");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel fast\n", "a word for a number");
+    refused("coarse/run.log 12\nnoise_0.log 2.25\nnoise_1.log 3.75\nmodel 4.20", "a table without its last line end");
+    refused("", "an empty table");
+    refused("noise_0.log 2.25\ncoarse/run.log 12\nnoise_1.log 3.75\nmodel 4.20\n", "a part out of order");
+    std::system(("rm -rf " + dir).c_str());
+}
+
+std::string read_whole(const std::string& path)
+{
+    FILE* file = std::fopen(path.c_str(), "r");
+    if (!file)
+        return "";
+    std::string text;
+    char buffer[4096];
+    size_t got;
+    while ((got = std::fread(buffer, 1, sizeof buffer, file)) > 0)
+        text.append(buffer, got);
+    std::fclose(file);
+    return text;
+}
+
+// The model bench's own files from its run at tt, copied in
+// tests/cases/model_fit_tt: the parameter file's figures, the code plan and the lock codes from
+// them, and each of them refused when one input is damaged.
+void test_bench_files(const std::string& folder)
+{
+    const std::string cases = "tests/cases/model_fit_tt/";
+    std::string binary = folder + "/modelfit";
+    std::string dir = folder + "/modelfit_files";
+    std::system(("rm -rf " + dir + " && mkdir -p " + dir + " && cp " + cases + "* " + dir).c_str());
+
+    auto write_command = [&](const std::string& extra) {
+        std::string wakes;
+        for (const char* name : {"n12_early", "n12_late", "n16_early", "n16_late", "n18_early", "n18_late"})
+            wakes += " --wake " + dir + "/wake_" + name + ".txt";
+        return binary + " write --corner tt --temp 25 --vdd 0.7 --ref-ghz 0.25 --coarse " + dir + "/points_coarse.txt" +
+               " --codes " + dir + "/points_codes.txt --warm " + dir + "/points_warm.txt --cold " + dir +
+               "/points_cold.txt --codes-schedule " + dir + "/schedule_codes.txt --drift-schedule " + dir +
+               "/schedule_drift.txt --latency " + dir + "/latency.txt --detector " + dir + "/detector.txt" + wakes +
+               " --noise " + dir + "/noise.txt --source test --out " + dir + "/params.txt" + extra + " 2>/dev/null";
+    };
+    std::string fit = command_output(write_command(""));
+    for (const char* line : {"band_n16 = 16\n", "lock_fine_n16 = 24.17\n", "prop_lsb_ppm_n16 = -14.61\n",
+                             "prop_lsb_ppm_n12 = -11.27\n", "band_step_up_lsb_n18 = 17.215\n",
+                             "drift_cold_pct_per_10c_n16 = 1.131\n", "dco_points = 49\n", "divider_latency_ps = 17.16\n",
+                             "ckd4_latency_ps = 36.91\n", "detector_delay_ps = 69.5\n",
+                             "wake_error_early_ps_n12 = -100.22\n", "wake_error_late_ps_n18 = 59.97\n"})
+        expect(fit.find(line) != std::string::npos, std::string("files: write prints ") + line);
+    std::string params = read_whole(dir + "/params.txt");
+    expect(params.find("noise_source other ") != std::string::npos && params.find("reference_jitter_ps 0.2\n") != std::string::npos,
+           "files: the parameter file holds every noise line");
+
+    // each input damaged in a copy, the others sound
+    auto damaged = [&](const std::string& name, const std::string& from, const std::string& to) {
+        std::string text = read_whole(cases + name);
+        auto at = text.find(from);
+        if (at == std::string::npos)
+            return false;
+        write_text(dir + "/" + name, text.replace(at, from.size(), to));
+        return true;
+    };
+    auto refused = [&](const std::string& name, const std::string& from, const std::string& to, const std::string& what,
+                       const std::string& command) {
+        bool found = damaged(name, from, to);
+        expect(found && command_output(command) == "failed", "files: " + what + " fails");
+        write_text(dir + "/" + name, read_whole(cases + name));
+    };
+    auto last_line = [&](const std::string& name) {
+        std::string text = read_whole(cases + name);
+        return text.substr(text.rfind('\n', text.size() - 2) + 1);
+    };
+    std::string write = write_command("");
+    refused("points_codes.txt", "prop31_n16 16 24 31 25 4.0000771\n", "prop31_n16 16 24 31 25 4.00008\n",
+            "write with a prop row cut to a shorter number", write);
+    refused("points_codes.txt", "prop31_n16 16 24 31 25 4.0000771\n", "", "write with a prop row missing", write);
+    refused("points_codes.txt", last_line("points_codes.txt"), "", "write with the codes' last row missing", write);
+    refused("points_codes.txt", "4.0019413", "4.0o19413", "write with a word for a frequency", write);
+    refused("points_coarse.txt", "coarse 63 32 16 25", "coarse 56 32 16 25", "write with a coarse reading of another code", write);
+    refused("points_warm.txt", last_line("points_warm.txt"), "", "write with the warm run's last row missing", write);
+    refused("schedule_codes.txt", "prop31_n16", "prop31", "write against another schedule", write);
+    refused("noise.txt", read_whole(cases + "noise.txt"), "", "write with an empty noise table", write);
+    refused("noise.txt", "reference_jitter_ps 0.2\n", "", "write with the noise table's last row missing", write);
+    refused("noise.txt", "noise_source latch_pmos", "noise_source latch_pmos_again", "write with a noise source renamed", write);
+    refused("latency.txt", "divider_latency_ps = 17.16\n", "divider_latency_ps = 17.1\n", "write with a latency cut short", write);
+    refused("detector.txt", "detector_delay_ps = 69.5\n", "", "write with the detector's delay missing", write);
+    refused("wake_n16_late.txt", "first_error_ps = 38.72\n", "first_error_ps = 38.7\n", "write with a wake error cut short", write);
+    refused("wake_n16_late.txt", "\nlate_1 = 1\n", "\nlate_1 = 1", "write with a wake file without its last line end", write);
+    refused("wake_n16_late.txt", "late_1 = 1\n", "", "write with a wake file's last row missing", write);
+    refused("wake_n12_early.txt", "error_ps_1 = -100.22\n", "error_ps_1 = -100.2\n", "write with a wake file's error row cut", write);
+    refused("detector.txt", "detector_slowest_ps = 73.3\n", "", "write with the detector's last row missing", write);
+    refused("latency.txt", "ckd4_edges = 13\n", "", "write with the latency's last row missing", write);
+    refused("latency.txt", "fb_edges = 4\n", "fb_edges = four\n", "write with a word for the FB edge count", write);
+    expect(command_output(write_command(" --noise " + dir + "/none.txt")) == "failed", "files: write with a noise file missing fails");
+    std::string five = write_command("");
+    five.replace(five.find(" --wake " + dir + "/wake_n18_late.txt"), (" --wake " + dir + "/wake_n18_late.txt").size(), "");
+    expect(command_output(five) == "failed", "files: write with a wake run missing fails");
+
+    // the code plan from the coarse readings, as the bench ran it
+    char here[4096];
+    std::string from_root = binary[0] == '/' ? binary : std::string(getcwd(here, sizeof here)) + "/" + binary;
+    std::string plan = "cd " + dir + " && " + from_root + " plan codes points_coarse.txt --out codes_again --drift drift_again --ref-ghz 0.25 2>/dev/null";
+    expect(command_output(plan) == read_whole(cases + "plan_all.txt"), "files: the plan's chosen codes");
+    expect(read_whole(dir + "/schedule_codes_again.txt") == read_whole(cases + "schedule_codes.txt"),
+           "files: the plan's schedule is the run's");
+    refused("points_coarse.txt", "coarse 16 32 16 25 3.9569728\n", "coarse 16 32 16 25 3.95\n", "plan with a coarse row cut", plan);
+    refused("points_coarse.txt", "coarse 16 32 16 25 3.9569728\n", "", "plan with a coarse row missing", plan);
+    refused("points_coarse.txt", "coarse 56 32 16 25 2.0295722\ncoarse 63 32 16 25 1.8704531\n", "",
+            "plan with the coarse table's last rows missing", plan);
+
+    // lock codes for the wake runs
+    std::string lock = binary + " lock " + dir + "/points_codes.txt --schedule " + dir + "/schedule_codes.txt --count 16 2>/dev/null";
+    expect(command_output(lock) == read_whole(cases + "hold_n16.txt"), "files: the lock codes at N = 16");
+    refused("points_codes.txt", "prop0again_n16 16 24 0 25 4.0018379\n", "", "lock with a row missing", lock);
+    refused("points_codes.txt", last_line("points_codes.txt"), "", "lock with the last row missing", lock);
+    expect(command_output(binary + " lock " + dir + "/points_codes.txt --count 16 2>/dev/null") == "failed",
+           "files: lock without its schedule fails");
+    std::system(("rm -rf " + dir).c_str());
 }
 
 void test_command(const std::string& folder)
@@ -514,7 +748,7 @@ void test_command(const std::string& folder)
         FILE* file = std::fopen(path.c_str(), "w");
         std::fputs(text, file);
         std::fclose(file);
-        std::string damaged = binary + " lock " + path + " --count 16 2>/dev/null";
+        std::string damaged = binary + " lock " + path + " --schedule tests/cases/model_fit_tt/schedule_codes.txt --count 16 2>/dev/null";
         expect(std::system(damaged.c_str()) != 0, std::string("command: a damaged points file fails: ") + text);
     }
     std::remove(path.c_str());
@@ -560,11 +794,15 @@ int main(int argc, char** argv)
     test_detector_figures();
     test_wake();
     test_short_wake();
+    test_wake_lost_edge();
     test_divider_pins();
     test_wake_errors();
     test_params();
-    if (argc > 1)
+    if (argc > 1) {
         test_command(argv[1]);
+        test_cpu(argv[1]);
+        test_bench_files(argv[1]);
+    }
     else
         expect(false, "the folder of the modelfit command is given");
     return report("modelfit");
