@@ -129,13 +129,27 @@ Edges edges_of(const Table& table, const Settings& settings)
 
 }  // namespace
 
+std::vector<double> output_window(const std::vector<double>& out_edges, double start, double stop,
+                                  const std::string& signal)
+{
+    auto inside = window_edges(out_edges, start, stop, 0.0, signal);
+    double period = median_spacing(inside, signal);
+    auto first = std::lower_bound(out_edges.begin(), out_edges.end(), start);
+    auto after = std::upper_bound(out_edges.begin(), out_edges.end(), stop);
+    if (first == out_edges.begin() || after == out_edges.end())
+        throw MeasureError(signal + ": no edge before " + std::to_string(start * 1e9) + " ns or after " +
+                           std::to_string(stop * 1e9) + " ns, around the window");
+    return window_edges(out_edges, *(first - 1), *after, period, signal);
+}
+
 Figures measure(const Table& table, const Settings& settings)
 {
     const auto& time = table.columns[0];
     auto [ref_edges, fb_edges, out_edges] = edges_of(table, settings);
-    if (ref_edges.size() < static_cast<size_t>(settings.window) + 1)
-        throw MeasureError("REF has " + std::to_string(ref_edges.size()) + " rising edges, fewer than " +
-                           std::to_string(settings.window + 1));
+    if (settings.window < 1 || settings.cycles <= settings.window)
+        throw MeasureError("the run's reference cycles must be given and exceed the window of " +
+                           std::to_string(settings.window));
+    check_count(ref_edges.size(), settings.cycles, "REF rising edges in the run");
 
     Figures figures;
     figures.cycles = phase_errors(ref_edges, fb_edges);
@@ -143,6 +157,7 @@ Figures measure(const Table& table, const Settings& settings)
 
     double stop = ref_edges.back();
     double start = ref_edges[ref_edges.size() - 1 - settings.window];
+    output_window(out_edges, start, stop, settings.out);
     figures.lock_ratio = frequency_ratio(out_edges, start, stop, settings.window);
     figures.power_mw = mean_power(time, table.column(settings.supply), settings.vdd, start, stop) * 1e3;
     figures.spur_dbc = spur_dbc(out_edges, start, stop, settings.window / (stop - start));

@@ -33,13 +33,15 @@ struct Settings {
     std::string supply = "isupply";
     double vdd = 0.0;
     int window = 32;
+    int cycles = 0;      // REF edges the run must hold
     double until = 0.0;  // the run must reach this time
 };
 
 // Largest |error| over the last `window` cycles
 double worst_error(const std::vector<CycleError>& cycles, int window);
 
-// Output cycles per reference cycle between two REF edges
+// Output cycles per reference cycle between two REF edges, from the output edges inside and the one
+// on either side
 double frequency_ratio(const std::vector<double>& out_edges, double start, double stop, int ref_cycles);
 
 // Mean of -vdd * i over [start, stop], trapezoidal
@@ -49,6 +51,12 @@ double mean_power(const std::vector<double>& time, const std::vector<double>& cu
 // Sideband of a sinusoidal edge-time deviation at f_mod, in dBc
 double spur_dbc(const std::vector<double>& out_edges, double start, double stop, double f_mod);
 
+// The output's edges over [start, stop] and the one on either side, with none missing
+std::vector<double> output_window(const std::vector<double>& out_edges, double start, double stop,
+                                  const std::string& signal);
+
+// The run's REF edges must number settings.cycles, one FB edge each, and the lock window's output edges
+// must all be there
 Figures measure(const Table& table, const Settings& settings);
 
 // First cycle from which every |error| stays within bound, or -1 when the last one is outside

@@ -1,8 +1,9 @@
 // loopmeas: figures of a closed-loop run from an ngspice wrdata table
+#include "../arguments.hpp"
 #include "../loop.hpp"
 
+#include <cmath>
 #include <cstdio>
-#include <cstring>
 #include <fstream>
 #include <iostream>
 
@@ -10,9 +11,17 @@ namespace {
 
 int usage()
 {
-    std::cerr << "usage: loopmeas TABLE --vdd V [--ref NAME] [--fb NAME] [--out NAME] [--supply NAME]\n"
+    std::cerr << "usage: loopmeas TABLE --vdd V --cycles N [--ref NAME] [--fb NAME] [--out NAME] [--supply NAME]\n"
                  "                [--window CYCLES] [--until SECONDS] [--csv FILE]\n";
     return 2;
+}
+
+int whole(const meas::Arguments& arguments, const std::string& name, int otherwise)
+{
+    double value = otherwise < 0 ? arguments.number(name) : arguments.number(name, otherwise);
+    if (!(value >= 1 && value <= 1e6) || value != std::floor(value))
+        throw meas::MeasureError(name + " must be a whole number of cycles");
+    return static_cast<int>(value);
 }
 
 }  // namespace
@@ -21,53 +30,47 @@ int main(int argc, char** argv)
 {
     meas::Settings settings;
     std::string table_path, csv_path;
-
-    for (int i = 1; i < argc; ++i) {
-        std::string arg = argv[i];
-        auto value = [&]() -> std::string {
-            if (i + 1 >= argc)
-                throw meas::MeasureError(arg + " needs a value");
-            return argv[++i];
-        };
-        try {
-            if (arg == "--vdd")
-                settings.vdd = std::stod(value());
-            else if (arg == "--ref")
-                settings.ref = value();
-            else if (arg == "--fb")
-                settings.fb = value();
-            else if (arg == "--out")
-                settings.out = value();
-            else if (arg == "--supply")
-                settings.supply = value();
-            else if (arg == "--window")
-                settings.window = std::stoi(value());
-            else if (arg == "--until")
-                settings.until = std::stod(value());
-            else if (arg == "--csv")
-                csv_path = value();
-            else if (arg.rfind("--", 0) == 0)
-                return usage();
-            else
-                table_path = arg;
-        } catch (const std::exception& error) {
-            std::cerr << "loopmeas: " << arg << ": " << error.what() << "\n";
-            return 2;
-        }
+    try {
+        auto arguments = meas::parse_arguments(argc, argv, 1,
+                                               {{"--vdd", 1}, {"--ref", 1}, {"--fb", 1}, {"--out", 1}, {"--supply", 1},
+                                                {"--window", 1}, {"--until", 1}, {"--csv", 1}, {"--cycles", 1}});
+        if (arguments.positional.size() != 1)
+            return usage();
+        table_path = arguments.positional[0];
+        settings.vdd = arguments.number("--vdd");
+        settings.cycles = whole(arguments, "--cycles", -1);
+        settings.window = whole(arguments, "--window", settings.window);
+        settings.until = arguments.number("--until", 0.0);
+        for (auto [option, name] : {std::pair{"--ref", &settings.ref}, {"--fb", &settings.fb}, {"--out", &settings.out},
+                                    {"--supply", &settings.supply}})
+            if (arguments.has(option))
+                *name = arguments.text(option);
+        if (arguments.has("--csv"))
+            csv_path = arguments.text("--csv");
+    } catch (const std::exception& error) {
+        std::cerr << "loopmeas: " << error.what() << "\n";
+        return 2;
     }
-    if (table_path.empty())
-        return usage();
 
     try {
         auto table = meas::read_table(table_path);
-        auto figures = meas::measure(table, settings);
+        meas::Figures figures;
+        try {
+            figures = meas::measure(table, settings);
+        } catch (const meas::MeasureError& error) {
+            throw meas::MeasureError(table_path + ": " + error.what());
+        }
 
         if (!csv_path.empty()) {
+            // fixed decimals, as the model writes its curve, so that stepcompare can refuse a cut number
             std::ofstream csv(csv_path);
             csv << "cycle,ref_time_ns,phase_error_ps\n";
-            for (size_t k = 0; k < figures.cycles.size(); ++k)
-                csv << k << "," << figures.cycles[k].ref_time * 1e9 << "," << figures.cycles[k].error * 1e12
-                    << "\n";
+            char row[96];
+            for (size_t k = 0; k < figures.cycles.size(); ++k) {
+                std::snprintf(row, sizeof row, "%zu,%.6f,%.4f\n", k, figures.cycles[k].ref_time * 1e9,
+                              figures.cycles[k].error * 1e12);
+                csv << row;
+            }
             if (!csv)
                 throw meas::MeasureError("cannot write " + csv_path);
         }

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <string>
 #include <vector>
@@ -18,7 +19,6 @@ namespace {
 constexpr double vdd = 0.7;
 constexpr double tref = 4e-9;
 constexpr double ramp = 20e-12;
-constexpr double step = 1e-12;
 
 // A clock with linear edges of 20 ps, centred on the given crossing times
 std::vector<double> clock_wave(const std::vector<double>& time, const std::vector<double>& rises,
@@ -68,7 +68,7 @@ Run base_run(const std::vector<double>& errors, double ratio = 16.0, double modu
     return run;
 }
 
-Table make_table(const Run& run)
+Table make_table(const Run& run, double step = 1e-12)
 {
     Table table;
     table.names = {"time", "ref", "fb", "out", "isupply"};
@@ -110,6 +110,7 @@ Settings settings()
 {
     Settings s;
     s.vdd = vdd;
+    s.cycles = cycles;
     return s;
 }
 
@@ -259,7 +260,10 @@ void test_bad_input()
     expect_throw([&] { measure(table, no_vdd); }, "supply voltage must be given", "a missing supply voltage fails");
     Settings long_window = settings();
     long_window.window = 60;
-    expect_throw([&] { measure(table, long_window); }, "fewer than 61", "too few REF cycles fails");
+    expect_throw([&] { measure(table, long_window); }, "exceed the window of 60", "too few REF cycles fails");
+    Settings no_cycles = settings();
+    no_cycles.cycles = 0;
+    expect_throw([&] { measure(table, no_cycles); }, "must be given", "a run without its stated cycles fails");
 
     Settings beyond = settings();
     beyond.until = table.columns[0].back() + 1e-9;
@@ -287,8 +291,12 @@ void test_bad_input()
     auto no_ref = base_run(errors);
     no_ref.ref_rises.erase(no_ref.ref_rises.begin() + 30);
     no_ref.fb_rises.erase(no_ref.fb_rises.begin() + 30);
-    expect_throw([&] { measure(make_table(no_ref), settings()); }, "an edge is missing or extra",
-                 "a missing REF edge fails");
+    expect_throw([&] { measure(make_table(no_ref), settings()); }, "39 found where 40", "a missing REF edge fails");
+    auto moved_ref = base_run(errors);
+    moved_ref.ref_rises[30] += tref / 10;
+    moved_ref.fb_rises[30] += tref / 10;
+    expect_throw([&] { measure(make_table(moved_ref), settings()); }, "an edge is missing or extra",
+                 "a REF edge 400 ps late fails");
 
     Table reversed = table;
     for (auto& i : reversed.columns[4])
@@ -296,13 +304,108 @@ void test_bad_input()
     expect_throw([&] { measure(reversed, settings()); }, "delivers no power", "a supply current of the wrong sign fails");
 }
 
+// Edges removed at the lock window's ends and in it. The window runs from REF edge 7 to 39; the output
+// edges lie a quarter period after each REF edge, so the window's first output edge is 62.5 ps in.
+void test_missing_edges()
+{
+    auto errors = small_errors();
+    auto sound = measure(make_table(base_run(errors)), settings());
+    expect_near(sound.lock_ratio, 16.0, 1e-4, "edges: the sound run's ratio is 16");
+    expect_near(sound.lock_error_ps, 2.984, 0.001, "edges: the sound run's lock error is 3 sin(0.7 k) ps at its peak");
+
+    double start = 1e-9 + 7 * tref, stop = 1e-9 + 39 * tref, period = tref / 16;
+    auto without_out = [&](double t) {
+        auto run = base_run(errors);
+        auto& out = run.out_rises;
+        out.erase(std::min_element(out.begin(), out.end(),
+                                   [t](double a, double b) { return std::fabs(a - t) < std::fabs(b - t); }));
+        return make_table(run);
+    };
+    for (auto [t, what] : std::vector<std::pair<double, std::string>>{
+             {start + 100 * period + period / 4, "mid-window"},
+             {start + period / 4, "first in the window"},
+             {start - 3 * period / 4, "just before the window"},
+             {stop - 3 * period / 4, "last in the window"},
+             {stop + period / 4, "just after the window"}})
+        expect_throw([&] { measure(without_out(t), settings()); }, "out: ", "an output edge removed " + what + " fails");
+
+    auto no_first_ref = base_run(errors);
+    no_first_ref.ref_rises.erase(no_first_ref.ref_rises.begin());
+    no_first_ref.fb_rises.erase(no_first_ref.fb_rises.begin());
+    expect_throw([&] { measure(make_table(no_first_ref), settings()); }, "REF rising edges in the run: 39 found where 40",
+                 "the first REF edge removed fails");
+    auto no_last_ref = base_run(errors);
+    no_last_ref.ref_rises.pop_back();
+    no_last_ref.fb_rises.pop_back();
+    expect_throw([&] { measure(make_table(no_last_ref), settings()); }, "39 found where 40",
+                 "the last REF edge removed fails");
+    auto no_last_fb = base_run(errors);
+    no_last_fb.fb_rises.pop_back();
+    expect_throw([&] { measure(make_table(no_last_fb), settings()); }, "0 FB edges within half a reference period",
+                 "the last FB edge removed fails");
+    auto no_first_fb = base_run(errors);
+    no_first_fb.fb_rises.erase(no_first_fb.fb_rises.begin());
+    expect_throw([&] { measure(make_table(no_first_fb), settings()); }, "0 FB edges within half a reference period",
+                 "the first FB edge removed fails");
+}
+
+std::string wrdata_text(const Table& table)
+{
+    std::string text;
+    for (const auto& name : table.names)
+        text += " " + name + "              ";
+    text += "\n";
+    char value[32];
+    for (size_t i = 0; i < table.columns[0].size(); ++i) {
+        for (const auto& column : table.columns) {
+            std::snprintf(value, sizeof value, " %.10e ", column[i]);
+            text += value;
+        }
+        text += "\n";
+    }
+    return text;
+}
+
 void test_command(const std::string& folder)
 {
     std::string binary = folder + "/loopmeas";
     std::string missing = binary + " /nonexistent/loop.txt --vdd 0.7 2>/dev/null";
     expect(std::system(missing.c_str()) != 0, "the command fails on a missing file");
-    std::string no_vdd = binary + " tests/cases/loopmeas_short.txt 2>&1 | grep -q 'supply voltage must be given'";
+    std::string no_vdd = binary + " tests/cases/loopmeas_short.txt --cycles 2 2>&1 | grep -q -- '--vdd must be given'";
     expect(std::system(no_vdd.c_str()) == 0, "the command fails without --vdd, for that reason");
+
+    // a whole synthetic run at a 5 ps step, and damaged copies of it
+    Table table = make_table(base_run(small_errors()), 5e-12);
+    std::string sound = wrdata_text(table);
+    std::string path = folder + "/loop_run.txt";
+    char until[32];
+    std::snprintf(until, sizeof until, "%.10e", table.columns[0].back());
+    auto run = [&](const std::string& text, const std::string& options) {
+        std::ofstream(path) << text;
+        return command_output(binary + " " + path + " --vdd 0.7 " + options + " 2>/dev/null");
+    };
+    std::string options = std::string("--cycles 40 --until ") + until;
+    std::string figures = run(sound, options);
+    for (const char* line : {"lock_ratio = 16.000000\n", "power_mw = 0.7000\n", "settle_cycles_5ps = 0\n"})
+        expect(figures.find(line) != std::string::npos, std::string("command: the sound run gives ") + line);
+    expect(run(sound, std::string("--until ") + until) == "failed", "command: a run without its cycles fails");
+    expect(run(sound, std::string("--cycles 41 --until ") + until) == "failed", "command: a run short of its cycles fails");
+
+    size_t last = sound.rfind('\n', sound.size() - 2) + 1;
+    size_t middle = sound.find('\n', sound.size() / 2) + 1;
+    size_t middle_end = sound.find('\n', middle);
+    std::string cut_middle = sound.substr(0, middle_end - 4) + sound.substr(middle_end);
+    std::string word = sound.substr(0, middle_end - 17) + "x.0000000000e+00" + sound.substr(middle_end - 1);
+    for (const auto& [damaged, what] : std::vector<std::pair<std::string, std::string>>{
+             {sound.substr(0, last), "the last row missing"},
+             {sound.substr(0, sound.size() - 5) + "\n", "the last row cut inside its last number"},
+             {cut_middle, "a row cut inside its last number"},
+             {word, "a word in place of a number"},
+             {"", "an empty file"},
+             {sound.substr(0, sound.size() - 1), "a file without its last line end"},
+         })
+        expect(run(damaged, options) == "failed", "command: " + what + " fails");
+    std::remove(path.c_str());
 }
 
 }  // namespace
@@ -318,6 +421,7 @@ int main(int argc, char** argv)
     test_spur();
     test_bad_input();
     test_settling();
+    test_missing_edges();
     if (argc > 1)
         test_command(argv[1]);
     else
