@@ -19,6 +19,15 @@ std::vector<std::string> split(const std::string& line)
     return fields;
 }
 
+// Digits after the point of a number written in fixed notation, or -1 for any other form
+int decimals(const std::string& word)
+{
+    size_t point = word.find('.');
+    if (word.find_first_of("eE") != std::string::npos)
+        return -1;
+    return point == std::string::npos ? 0 : static_cast<int>(word.size() - point - 1);
+}
+
 int settle(const std::vector<double>& errors, double bound, const char* which)
 {
     int k = static_cast<int>(errors.size());
@@ -31,12 +40,12 @@ int settle(const std::vector<double>& errors, double bound, const char* which)
 
 }  // namespace
 
-std::vector<double> parse_curve(const std::string& text)
+std::vector<double> parse_curve(const std::string& text, const std::string& where)
 {
     if (text.empty())
-        throw MeasureError("the curve is empty");
+        throw MeasureError(where + " is empty");
     if (text.back() != '\n')
-        throw MeasureError("the curve's last row is cut short");
+        throw MeasureError(where + ": the last row has no line end, so the curve was cut");
     std::istringstream in(text);
     std::string line;
     std::getline(in, line);
@@ -45,44 +54,55 @@ std::vector<double> parse_curve(const std::string& text)
     for (size_t i = 0; i < header.size(); ++i)
         if (header[i] == "phase_error_ps")
             column = i;
-    if (column == header.size())
-        throw MeasureError("the curve has no phase_error_ps column");
+    if (column == header.size() || header[0] != "cycle")
+        throw MeasureError(where + ": the header names no cycle and phase_error_ps columns");
 
+    // every column keeps the decimals of its first row, so that a row cut inside a number fails
     std::vector<double> errors;
+    std::vector<int> digits;
+    size_t number = 1;
     while (std::getline(in, line)) {
+        std::string at = where + " line " + std::to_string(++number);
         auto fields = split(line);
-        if (fields.size() != header.size())
-            throw MeasureError("a curve row has " + std::to_string(fields.size()) + " fields, not " +
+        if (fields.size() != header.size() || line.back() == ',')
+            throw MeasureError(at + " has " + std::to_string(fields.size()) + " fields, not " +
                                std::to_string(header.size()));
-        if (parse_number(fields[0], "curve cycle") != static_cast<double>(errors.size()))
-            throw MeasureError("curve rows are not numbered 0, 1, 2, ... in order");
-        errors.push_back(parse_number(fields[column], "curve phase error"));
+        for (size_t i = 0; i < fields.size(); ++i) {
+            if (digits.size() < fields.size())
+                digits.push_back(decimals(fields[i]));
+            if (decimals(fields[i]) != digits[i])
+                throw MeasureError(at + ": '" + fields[i] + "' is not written as the first row's " + header[i] +
+                                   " is, so the row was cut");
+        }
+        if (parse_number(fields[0], at) != static_cast<double>(errors.size()))
+            throw MeasureError(at + ": the rows are not numbered 0, 1, 2, ... in order");
+        errors.push_back(parse_number(fields[column], at));
     }
     if (errors.empty())
-        throw MeasureError("the curve has no rows");
+        throw MeasureError(where + " has no rows");
     return errors;
 }
 
 StepComparison compare_steps(const std::vector<double>& transistor, const std::vector<double>& model,
-                             double step_ps, double bound_ps)
+                             double step_ps, double bound_ps, int cycles)
 {
     if (!(step_ps > 0) || !(bound_ps > 0))
         throw MeasureError("the step and the bound must be positive");
-    if (model.size() < transistor.size())
-        throw MeasureError("the model's curve has " + std::to_string(model.size()) + " comparisons, fewer than the " +
-                           std::to_string(transistor.size()) + " of the transistor run");
-    std::vector<double> model_part(model.begin(), model.begin() + transistor.size());
+    if (cycles < 1)
+        throw MeasureError("the run's comparisons must be given");
+    check_count(transistor.size(), cycles, "comparisons in the transistor curve");
+    check_count(model.size(), cycles, "comparisons in the model's curve");
 
     StepComparison result{};
     result.transistor_settle = settle(transistor, bound_ps, "transistor");
-    result.model_settle = settle(model_part, bound_ps, "model");
+    result.model_settle = settle(model, bound_ps, "model");
     if (result.transistor_settle == 0)
         throw MeasureError("the transistor curve starts inside the bound, so it has no settling time");
     result.mismatch_pct =
         100.0 * std::fabs(result.model_settle - result.transistor_settle) / result.transistor_settle;
     double worst = -1.0;
     for (size_t k = 0; k < transistor.size(); ++k) {
-        double difference = std::fabs(model_part[k] - transistor[k]);
+        double difference = std::fabs(model[k] - transistor[k]);
         if (difference > worst) {
             worst = difference;
             result.worst_cycle = static_cast<int>(k);

@@ -1,31 +1,28 @@
 // stepcompare: the loop bench's transistor step curve against the model's
+#include "../arguments.hpp"
 #include "../compare.hpp"
 #include "../table.hpp"
 
+#include <cmath>
 #include <cstdio>
-#include <iostream>
 #include <string>
 
 int main(int argc, char** argv)
 {
-    std::string files[2];
-    int count = 0;
-    double step_ps = 0.0, bound_ps = 0.0;
     try {
-        for (int i = 1; i < argc; ++i) {
-            std::string arg = argv[i];
-            if ((arg == "--step-ps" || arg == "--bound-ps") && i + 1 < argc)
-                (arg == "--step-ps" ? step_ps : bound_ps) = meas::parse_number(argv[++i], arg);
-            else if (arg.rfind("--", 0) != 0 && count < 2)
-                files[count++] = arg;
-            else
-                throw meas::MeasureError("unexpected argument " + arg);
-        }
-        if (count != 2)
-            throw meas::MeasureError("usage: stepcompare TRANSISTOR.csv MODEL.csv --step-ps PS --bound-ps PS");
-        auto transistor = meas::parse_curve(meas::read_text(files[0]));
-        auto model = meas::parse_curve(meas::read_text(files[1]));
-        auto result = meas::compare_steps(transistor, model, step_ps, bound_ps);
+        auto arguments =
+            meas::parse_arguments(argc, argv, 1, {{"--step-ps", 1}, {"--bound-ps", 1}, {"--cycles", 1}});
+        if (arguments.positional.size() != 2)
+            throw meas::MeasureError(
+                "usage: stepcompare TRANSISTOR.csv MODEL.csv --step-ps PS --bound-ps PS --cycles N");
+        const auto& files = arguments.positional;
+        double cycles = arguments.number("--cycles");
+        if (!(cycles >= 1 && cycles <= 1e6) || cycles != std::floor(cycles))
+            throw meas::MeasureError("--cycles must be a whole number of comparisons");
+        auto transistor = meas::parse_curve(meas::read_text(files[0]), files[0]);
+        auto model = meas::parse_curve(meas::read_text(files[1]), files[1]);
+        auto result = meas::compare_steps(transistor, model, arguments.number("--step-ps"),
+                                          arguments.number("--bound-ps"), static_cast<int>(cycles));
         std::printf("step_settle_transistor = %d\n", result.transistor_settle);
         std::printf("step_settle_model = %d\n", result.model_settle);
         std::printf("step_mismatch_pct = %.2f\n", result.mismatch_pct);
