@@ -1,88 +1,225 @@
 #include "tune.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <cstdio>
 #include <map>
-#include <sstream>
 
 namespace meas {
 
 namespace {
 
-std::vector<std::vector<double>> numbers(const std::string& text, size_t count, const std::string& what)
+int whole(const std::string& word, const std::string& what, const std::string& where)
 {
-    std::istringstream lines(text);
-    std::string line;
-    std::vector<std::vector<double>> rows;
-    int row = 0;
-    while (std::getline(lines, line)) {
-        ++row;
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::istringstream words(line);
-        std::string word;
-        std::vector<double> values;
-        while (words >> word) {
-            values.push_back(parse_number(word, what + " row " + std::to_string(row)));
-        }
-        if (values.empty())
-            continue;
-        if (values.size() != count)
-            throw MeasureError(what + " row " + std::to_string(row) + " has " + std::to_string(values.size()) +
-                               " values, not " + std::to_string(count));
-        rows.push_back(values);
-    }
-    if (rows.empty())
-        throw MeasureError("the " + what + " is empty");
-    return rows;
+    double value = parse_number(word, where);
+    if (value != std::floor(value) || value < 0 || value > 1e6)
+        throw MeasureError(where + ": " + what + " '" + word + "' is not a code");
+    return static_cast<int>(value);
 }
 
-int whole(double value, const std::string& what)
+std::string line_of(const std::string& where, const Row& row)
 {
-    if (value != std::floor(value) || value < 0)
-        throw MeasureError(what + " " + std::to_string(value) + " is not a code");
-    return static_cast<int>(value);
+    return where + " line " + std::to_string(row.line);
+}
+
+std::vector<Row> rows_of(const std::string& text, size_t fields, size_t rows, const std::string& where)
+{
+    auto found = parse_rows(text, fields, where);
+    check_count(found.size(), rows, where + ": rows");
+    return found;
+}
+
+// A frequency as "%.7f" writes it: digits, a point and exactly 7 digits
+bool seven_decimals(const std::string& word)
+{
+    size_t point = word.find('.');
+    if (point == std::string::npos || point == 0 || word.size() - point - 1 != 7)
+        return false;
+    for (size_t i = 0; i < word.size(); ++i)
+        if (i != point && !std::isdigit(static_cast<unsigned char>(word[i])))
+            return false;
+    return true;
+}
+
+std::string printed(const char* format, double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, format, value);
+    return text;
 }
 
 }  // namespace
 
-std::vector<Segment> parse_windows(const std::string& text)
+std::vector<ScheduleRow> parse_schedule(const std::string& text, size_t rows, const std::string& where)
+{
+    std::vector<ScheduleRow> schedule;
+    for (const auto& row : rows_of(text, 5, rows, where)) {
+        std::string at = line_of(where, row);
+        ScheduleRow entry{whole(row.words[0], "band", at), whole(row.words[1], "fine", at),
+                          parse_number(row.words[2], at), parse_number(row.words[3], at),
+                          whole(row.words[4], "periods", at)};
+        if (entry.settle < 0 || !(entry.duration > 0) || entry.periods < 1)
+            throw MeasureError(at + ": a negative settling time, an empty window or no periods");
+        schedule.push_back(entry);
+    }
+    return schedule;
+}
+
+std::vector<Segment> parse_windows(const std::string& text, size_t rows, const std::string& where)
 {
     std::vector<Segment> segments;
-    for (const auto& row : numbers(text, 5, "schedule")) {
-        Segment segment{whole(row[0], "band"), whole(row[1], "fine"), row[2], row[3], whole(row[4], "periods")};
+    for (const auto& row : rows_of(text, 5, rows, where)) {
+        std::string at = line_of(where, row);
+        Segment segment{whole(row.words[0], "band", at), whole(row.words[1], "fine", at),
+                        parse_number(row.words[2], at), parse_number(row.words[3], at),
+                        whole(row.words[4], "periods", at)};
         if (!(segment.until > segment.from) || segment.periods < 1)
-            throw MeasureError("a schedule row has an empty window");
+            throw MeasureError(at + ": an empty window");
+        if (!segments.empty() && segment.from < segments.back().until)
+            throw MeasureError(at + ": the window starts before the one above ends");
         segments.push_back(segment);
     }
     return segments;
 }
 
-std::vector<CodePoint> parse_points(const std::string& text)
+std::vector<CodePoint> parse_points(const std::string& text, size_t rows, const std::string& where)
 {
     std::vector<CodePoint> points;
-    for (const auto& row : numbers(text, 3, "point list")) {
-        if (!(row[2] > 0))
-            throw MeasureError("a frequency is not positive");
-        points.push_back({whole(row[0], "band"), whole(row[1], "fine"), row[2]});
+    for (const auto& row : rows_of(text, 3, rows, where)) {
+        std::string at = line_of(where, row);
+        CodePoint point{whole(row.words[0], "band", at), whole(row.words[1], "fine", at),
+                        parse_number(row.words[2], at)};
+        if (!(point.f_ghz > 0))
+            throw MeasureError(at + ": the frequency is not positive");
+        if (!seven_decimals(row.words[2]))
+            throw MeasureError(at + ": '" + row.words[2] + "' is not a frequency with 7 decimals, so the row was cut");
+        points.push_back(point);
     }
     return points;
 }
 
-std::vector<CodePoint> segment_frequencies(const std::vector<double>& out_edges,
-                                           const std::vector<Segment>& segments)
+std::string format_points(const std::vector<CodePoint>& points)
 {
+    std::string text;
+    for (const auto& point : points)
+        text += std::to_string(point.band) + " " + std::to_string(point.fine) + " " + printed("%.7f", point.f_ghz) +
+                "\n";
+    return text;
+}
+
+std::string coarse_schedule()
+{
+    std::string text;
+    for (int band : {0, 32, 63}) {
+        std::string duration = printed("%.4e", (0.75 + 1.9 * band / 63) * 1e-9);
+        for (int fine : {8, 56})
+            text += std::to_string(band) + " " + std::to_string(fine) + " 2e-10 " + duration + " 2\n";
+    }
+    return text;
+}
+
+std::string fine_schedule(int band, double estimate, double target_ghz)
+{
+    if (band < 0 || band > 63 || !std::isfinite(estimate) || !(target_ghz > 0))
+        throw MeasureError("the fine schedule needs a band of 0 to 63, an estimate and a target");
+    int low = std::clamp(static_cast<int>(estimate + 0.5) - 6, 2, 50);
+    std::string duration = printed("%.4e", 17.5e-9 / target_ghz);
+    std::string text;
+    int codes[] = {low, low, low + 6, low + 12, low + 12};
+    for (int i = 0; i < 5; ++i)
+        text += std::to_string(band) + " " + std::to_string(codes[i]) + (i == 0 ? " 0 " : " 3e-10 ") + duration +
+                " 16\n";
+    return text;
+}
+
+std::string windows_text(const std::vector<ScheduleRow>& schedule, double start)
+{
+    std::string text;
+    for (const auto& row : schedule) {
+        char line[128];
+        std::snprintf(line, sizeof line, "%d %d %.6e %.6e %d\n", row.band, row.fine, start + row.settle,
+                      start + row.settle + row.duration, row.periods);
+        text += line;
+        start += row.settle + row.duration;
+    }
+    return text;
+}
+
+std::string tuning_sources(const std::vector<Segment>& windows, const std::vector<int>& props, double vdd, double edge)
+{
+    if (windows.empty())
+        throw MeasureError("a tuning run needs at least one window");
+    check_count(props.size(), windows.size(), "prop codes for the tuning windows");
+    if (!(vdd > 0) || !(edge > 0))
+        throw MeasureError("the supply voltage and the code edge must be positive");
+    for (size_t s = 0; s < windows.size(); ++s)
+        if (windows[s].band > 63 || windows[s].fine > 64 || props[s] < 0 || props[s] > 31)
+            throw MeasureError("window " + std::to_string(s + 1) + ": band, fine or prop code out of range");
+
+    // each code takes effect where the window before it ends
+    auto source = [&](const std::string& name, const std::string& node, auto level_of) {
+        std::string line = "V" + name + " " + node + " 0 pwl(";
+        int last = 0;
+        for (size_t s = 0; s < windows.size(); ++s) {
+            int level = level_of(s);
+            if (s == 0) {
+                line += "0 " + printed("%g", level * vdd);
+            } else if (level != last) {
+                double start = windows[s - 1].until;
+                char part[128];
+                std::snprintf(part, sizeof part, " %.6e %g %.6e %g", start - edge, last * vdd, start, level * vdd);
+                line += part;
+            }
+            last = level;
+        }
+        return line + ")\n";
+    };
+
+    std::string text = "* code sources of a loop tuning run, generated by looptune sources\n";
+    text += ".param t_stop=" + printed("%.6e", windows.back().until) + "\n";
+    for (int k = 0; k < 6; ++k)
+        text += source("band" + std::to_string(k), "BAND" + std::to_string(k),
+                       [&](size_t s) { return (windows[s].band >> k) & 1; });
+    for (int k = 0; k < 64; ++k)
+        text += source("fine" + std::to_string(k), "FINE" + std::to_string(k),
+                       [&](size_t s) { return k < windows[s].fine ? 1 : 0; });
+    for (int k = 0; k < 5; ++k)
+        text += source("prop" + std::to_string(k), "PROP" + std::to_string(k),
+                       [&](size_t s) { return (props[s] >> k) & 1; });
+    return text;
+}
+
+std::vector<CodePoint> segment_frequencies(const std::vector<double>& out_edges,
+                                           const std::vector<Segment>& segments, double run_end)
+{
+    if (segments.empty())
+        throw MeasureError("no tuning windows");
+    double end = segments.back().until;
+    if (std::fabs(run_end - end) > 1e-9 * end)
+        throw MeasureError("the run ends at " + std::to_string(run_end * 1e9) + " ns, not where the last window does (" +
+                           std::to_string(end * 1e9) + " ns)");
+
     std::vector<CodePoint> points;
     for (const auto& segment : segments) {
-        auto first = std::lower_bound(out_edges.begin(), out_edges.end(), segment.from);
-        auto last = std::upper_bound(out_edges.begin(), out_edges.end(), segment.until);
-        if (last - first <= segment.periods)
-            throw MeasureError("fewer than " + std::to_string(segment.periods) + " output periods of band " +
-                               std::to_string(segment.band) + ", fine " + std::to_string(segment.fine) +
-                               " between " + std::to_string(segment.from * 1e9) + " and " +
-                               std::to_string(segment.until * 1e9) + " ns");
-        --last;
-        points.push_back({segment.band, segment.fine, (last - first) / (*last - *first) * 1e-9});
+        std::string name = "the output at band " + std::to_string(segment.band) + ", fine " +
+                           std::to_string(segment.fine);
+        std::vector<double> inside;
+        for (double t : out_edges)
+            if (t >= segment.from && t <= segment.until)
+                inside.push_back(t);
+        if (inside.size() <= static_cast<size_t>(segment.periods))
+            throw MeasureError("fewer than " + std::to_string(segment.periods) + " periods of " + name + " between " +
+                               std::to_string(segment.from * 1e9) + " and " + std::to_string(segment.until * 1e9) +
+                               " ns");
+        // A missing edge only lengthens a spacing, so the shortest one stands for the period even in
+        // a window of three periods.
+        double period = inside[1] - inside[0];
+        for (size_t i = 2; i < inside.size(); ++i)
+            period = std::min(period, inside[i] - inside[i - 1]);
+        auto edges = window_edges(out_edges, segment.from, segment.until, period, name);
+        points.push_back({segment.band, segment.fine,
+                          (edges.size() - 1) / (edges.back() - edges.front()) * 1e-9});
     }
     return points;
 }
@@ -189,10 +326,14 @@ double retiming_latency(const std::vector<double>& clock_edges, const std::vecto
 {
     if (fb_edges.empty())
         throw MeasureError("FB has no edge");
-    auto after = std::lower_bound(clock_edges.begin(), clock_edges.end(), fb_edges.front());
+    double fb = fb_edges.front();
+    auto after = std::lower_bound(clock_edges.begin(), clock_edges.end(), fb);
     if (after == clock_edges.begin())
         throw MeasureError("no clock edge comes before the first FB edge");
-    return fb_edges.front() - *(after - 1);
+    double period = median_spacing(clock_edges, "the DCO clock");
+    window_edges(clock_edges, std::max(fb - 4 * period, clock_edges.front()), fb + period, period,
+                 "the DCO clock around the first FB edge");
+    return fb - *(after - 1);
 }
 
 }  // namespace meas
