@@ -366,10 +366,11 @@ others of this round come with the circuit repairs.
    * - 42
      - Measurements were awk inside bash, about 140 uses over six benches.
      - serious
-     - A C++ measurement library in meas/ with one short program a bench and tests. The loop and dco
-       benches use it; the divider, detector, offset and phases benches move next.
-     - make test: the measurement tests with known answers, both orders and damaged inputs.
-     - loop and dco: yes. Other benches: no
+     - A C++ measurement library in meas/ with one short program a bench and tests. Every bench script
+       writes its decks, runs ngspice and calls its program, and benches/ holds no awk, perl or python.
+     - make test: the measurement tests with known answers, both orders and damaged inputs; every bench's
+       figures equal on sound input at tt, ss and ff.
+     - yes
    * - 43
      - The loop measurement printed figures for missing edges (no FB edge gave 3997 ps, no REF edge a
        ratio of 16.5) and read a row cut inside its last field.
@@ -468,10 +469,25 @@ timing through the flow) come with the flow script.
        sign change keeps the boost and the doubling rearms every 4th equal decision.
      - Model bench relock rows with 3 C and 1 C printed; RTL harness wake_boost; logic bench wake cases.
      - yes
+   * - 55
+     - The measurement programs printed figures from damaged input: a missing PH0 crossing gave lock_ratio
+       15.9688 and a spur of -34 dBc, a missing clock crossing a divider latency of 267 ps against 17, a
+       missing FB crossing a wake error of 895 ps against -92, a cut row moved the tuned band from 16 to 15,
+       a missing noise table wrote a parameter file with no DCO noise, a short transistor curve compared as
+       if whole, and the netlist merge passed garbage.
+     - serious
+     - Each reading window must hold the edges that its span and period call for, with no gap over 1.5
+       periods, tables must match their schedules or stated counts, a file must end with its line end,
+       every number keeps the form it was written in, both step curves hold the whole run, and netmerge
+       parses every line it merges.
+     - make test: one test for each program and damage, beside the sound case's figure; the table in
+       meas/README.md.
+     - yes
    * - 56
      - Sign-off could fail at random: the detector self-test piped echo into grep -q under pipefail.
      - serious
-     - Here-strings in the self-test, and no pipe into grep -q anywhere in benches/ or tools/.
+     - No pipe into grep -q anywhere in benches/ or tools/. The self-test itself has since moved out of
+       the bench into the measurement tests.
      - Clean-clone CI.
      - yes
    * - 57

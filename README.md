@@ -344,8 +344,8 @@ ff by 0.9 minutes (listed as model_bench_cpu), and the loop bench within its 50.
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block; leaf cells and the including levels dco, divider, detector and pll_core |
 | rtl/ | pll_ctrl in SystemVerilog and its d_cosim wrapper |
-| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop, model, logic) and their decks; benches/logic holds the ngspice view of the logic, the reset test, the logic bench's script, parameter files and listed misses |
-| meas/ | the C++ measurement library, with one program a bench in meas/tools |
+| benches/ | the sign-off benches (dco, divider, detector, offset, phases, loop, model, logic) and their decks, whose scripts write decks, run ngspice and call their measurement programs; benches/logic holds the ngspice view of the logic, the reset test, the logic bench's script, parameter files and listed misses |
+| meas/ | the C++ measurement library, with the programs of the benches in meas/tools; meas/README.md lists each program, its figures and the damaged input it refuses |
 | model/ | the event-driven loop model around the Verilated pll_ctrl, and its program sistel_model |
 | tests/ | measurement and model tests, the RTL loop harness, and test inputs in tests/cases |
 | tools/ | the progress and verdict script of make loop |

@@ -133,3 +133,9 @@ unless a transistor run is named.
 | Relock after 10 C of drift took 207 and 264 cycles at tt and ff, over 200, and still 192 and 250 with the wake started at a boost of 8 once each ratio had its own wake error | Started at boost 1 the doubling tops out about 50 cycles after the wake, by when the phase has run out 1.8 to 2.3 ns at ff. At boost 8 the first comparisons after a wake see the preset's own error (up to 152 ps early at N = 12 at ff), whose sign is often against the drift, so the first sign change halved the boost again | WAKE_BOOST 7 (128 times), and for the first two decisions after a wake a sign change keeps the boost and the doubling comes every 4th equal decision from the start: 165, 135 and 156 cycles at worst at tt, ss and ff (model bench relock, ten seeds, each ratio's own wake error), with peaks of 180 to 540 ps and at most 133 cycles at 3 C |
 | Over ten seeds the model's tracking records showed phase errors of 3 to 12 ps at tt and 23 to 69 ps at ss growing within a few ms of lock, the gain calibration's estimate collapsed to zero on some seeds, and some acquisition transfer records read 10 to 25 dB above the input (seed 2 at tt, beta 8: -13 to -20 ps on every third comparison with the word near 41.33) | The model placed each CKD4 and FB edge at the noiseless edge time plus the accumulated timing error of the ring's white and flicker FM, which grows without bound (15.6 ns after 4.3 ms). Every code change re-timed that edge as if the new code had held since its noiseless time, an instant step of the error times the frequency change, about 20 ps for one fine LSB, with the wrong sign; the word's fraction of 1/3 put the slow code on every third reference cycle | The ring's timing error is carried as a lag in cycles, each step taken at the frequency of its own interval, so a code change moves only the edges still to come. A model test toggles the fine code under white FM and checks that the CKD4 intervals keep their own independent steps (1.081 ps rms and a lag-1 correlation of -0.134 before the repair). The estimate's spread over seeds fell from 78 to 80 % to 2.4 to 4.1 %, and every bandwidth rose: the acquisition gear now reads 27 to 33 MHz at lock (listed as gear_bandwidth) |
 | The model's step trailed the transistors' by about a cycle at ss in the loop bench (settling within 5 ps at cycle 27 against 17, clean-clone run on db48ca5) | Two fitting errors. The model took ln f as a line through the fine run's two codes, 12 apart, while the tuning took the period as one, so at the tuned code the model's ring ran 87 ppm above the one the tuning had aimed at; and the prop windows followed changes that switched units off (12 fine units and the prop bank's largest), whose floating plates moved the ring by up to 55 ppm in 4 ns, so the prop LSB read 26 ppm below 16 and 18 above | The model's fine curve is the period, and the fine run reads three codes 6 apart; it starts at prop 0 and changes codes only by adding load, and each side of prop 16 keeps its own slope. The ss run then read 18.9 and 21.1 ppm on the two sides and the middle code 30 ppm above the period's line, and settled at 17 against 16 cycles (loop bench, signoff sim at ss). At tt the model now settles 5 cycles early (listed in signoff/pending) |
+
+## Measurements
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Damaged copies of the tt sign-off tables gave figures with exit 0: lock_ratio 15.9688 and a spur of -34 dBc for one missing PH0 crossing (16.000053 and -73.16 dBc sound), a divider latency of 267 ps for one missing clock crossing (17.4), a wake error of 895 ps for a missing FB crossing (-92), band 15 for a cut row (16), a parameter file without DCO noise for an empty noise table, and the same step figures from a transistor curve short of 24 of its 60 rows | Each program took the edges it found in a window as the whole set, read whatever rows a file held, and accepted a number cut short; the noise and step inputs had no stated length | Every reading window must hold the edges its span and period call for, with no gap over 1.5 periods; tables must match their schedule or the count the caller states; a file must end with its line end; numbers keep their written form; netmerge parses every line. Each damage has its test in make test, and the divider, detector, offset and phases benches moved from awk into programs of their own with the same checks (figures equal at tt, ss and ff on sound input) |
