@@ -118,8 +118,17 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
     return found;
 }
 
-std::vector<Step> parse_schedule(const std::string& text)
+namespace {
+
+// The DCO bench's own plans are timed: every time keeps the writer's form and each code holds from
+// the end of the one above, so a lost row leaves a gap. The model bench's schedules are read plainly.
+std::vector<Step> schedule_steps(const std::string& text, bool timed)
 {
+    if (timed && !text.empty() && text.back() != '\n')
+        throw MeasureError("the schedule's last line has no line end, so it was cut");
+    auto time = [&](const std::string& word, const std::string& where) {
+        return timed ? time_field(word, where) : parse_number(word, where);
+    };
     std::vector<Step> steps;
     each_row(text, "schedule", [&](const std::vector<std::string>& words, const std::string& where) {
         if (words.size() != 8)
@@ -129,16 +138,21 @@ std::vector<Step> parse_schedule(const std::string& text)
         step.band = integer(words[1], where);
         step.fine = integer(words[2], where);
         step.prop = integer(words[3], where);
-        step.start = parse_number(words[4], where);
-        step.settle = parse_number(words[5], where);
+        step.start = time(words[4], where);
+        step.settle = time(words[5], where);
         step.periods = integer(words[6], where);
-        step.end = parse_number(words[7], where);
+        step.end = time(words[7], where);
         if (step.band < 0 || step.band >= bands || step.fine < 0 || step.fine > 64 || step.prop < 0 || step.prop > 31)
             throw MeasureError(where + ": code out of range");
         if (!(step.end > step.start) || step.settle < 0 || step.periods < 0)
             throw MeasureError(where + ": empty step");
-        if (!steps.empty() && step.start < steps.back().end * (1 - 1e-12))
+
+        if (timed && steps.empty() && step.start != 0)
+            throw MeasureError(where + " starts at " + words[4] + " s, not 0: the rows above it are missing");
+        if (!steps.empty() && step.start < steps.back().end * (timed ? 1 : 1 - 1e-12))
             throw MeasureError(where + " starts before the step above ends");
+        if (timed && !steps.empty() && step.start != steps.back().end)
+            throw MeasureError(where + " starts at " + words[4] + " s, after the step above ends: a row is missing");
         steps.push_back(step);
     });
     if (steps.empty())
@@ -146,40 +160,16 @@ std::vector<Step> parse_schedule(const std::string& text)
     return steps;
 }
 
+}  // namespace
+
+std::vector<Step> parse_schedule(const std::string& text)
+{
+    return schedule_steps(text, false);
+}
+
 std::vector<Step> parse_timed_schedule(const std::string& text)
 {
-    if (!text.empty() && text.back() != '\n')
-        throw MeasureError("the schedule's last line has no line end, so it was cut");
-    std::vector<Step> steps;
-    each_row(text, "schedule", [&](const std::vector<std::string>& words, const std::string& where) {
-        if (words.size() != 8)
-            throw MeasureError(where + " has " + std::to_string(words.size()) + " fields, not 8");
-        Step step;
-        step.name = words[0];
-        step.band = integer(words[1], where);
-        step.fine = integer(words[2], where);
-        step.prop = integer(words[3], where);
-        step.start = time_field(words[4], where);
-        step.settle = time_field(words[5], where);
-        step.periods = integer(words[6], where);
-        step.end = time_field(words[7], where);
-        if (step.band < 0 || step.band >= bands || step.fine < 0 || step.fine > 64 || step.prop < 0 || step.prop > 31)
-            throw MeasureError(where + ": code out of range");
-        if (!(step.end > step.start) || step.settle < 0 || step.periods < 0)
-            throw MeasureError(where + ": empty step");
-
-        // each code holds from the end of the one above, so a lost row leaves a gap
-        if (steps.empty() && step.start != 0)
-            throw MeasureError(where + " starts at " + words[4] + " s, not 0: the rows above it are missing");
-        if (!steps.empty() && step.start < steps.back().end)
-            throw MeasureError(where + " starts before the step above ends");
-        if (!steps.empty() && step.start != steps.back().end)
-            throw MeasureError(where + " starts at " + words[4] + " s, after the step above ends: a row is missing");
-        steps.push_back(step);
-    });
-    if (steps.empty())
-        throw MeasureError("the schedule has no steps");
-    return steps;
+    return schedule_steps(text, true);
 }
 
 std::vector<Step> read_schedule(const std::string& path)

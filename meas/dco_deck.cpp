@@ -53,16 +53,6 @@ std::string lower(std::string text)
     return text;
 }
 
-std::vector<std::string> lines_of(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line))
-        lines.push_back(line);
-    return lines;
-}
-
 }  // namespace
 
 double PeriodModel::period(int band, int fine) const

@@ -246,16 +246,6 @@ std::vector<double> linear_edges(const std::vector<double>& time, const std::vec
     return edges;
 }
 
-std::vector<std::string> lines_of(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line))
-        lines.push_back(line);
-    return lines;
-}
-
 std::string lower(std::string text)
 {
     for (auto& c : text)

@@ -238,6 +238,16 @@ double window_mean(const std::vector<double>& time, const std::vector<double>& v
     return area / (to - from);
 }
 
+std::vector<std::string> lines_of(const std::string& text)
+{
+    std::vector<std::string> lines;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line))
+        lines.push_back(line);
+    return lines;
+}
+
 std::vector<std::string> words_of(const std::string& line)
 {
     std::istringstream stream(line);

@@ -38,6 +38,9 @@ std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::s
 // A count of rows, readings or edges that must equal what the schedule or the caller states
 void check_count(size_t got, size_t want, const std::string& what);
 
+// Lines of a text, without their line ends
+std::vector<std::string> lines_of(const std::string& text);
+
 // Whitespace-separated words of one line
 std::vector<std::string> words_of(const std::string& line);
 
