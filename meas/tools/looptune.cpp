@@ -194,17 +194,21 @@ int main(int argc, char** argv)
             auto table = meas::read_table(files[0]);
             auto clock_edges = meas::rising_edges(table.columns[0], table.column(clock), vdd / 2);
             auto fb_edges = meas::rising_edges(table.columns[0], table.column(fb), vdd / 2);
-            std::printf("divider_latency_ps = %.3f\n", meas::retiming_latency(clock_edges, fb_edges) * 1e12);
+            double divider_latency = meas::retiming_latency(clock_edges, fb_edges);
 
             // CKD4 from its DCO edge, over every CKD4 edge from `from` to the last DCO edge, after which
-            // an edge's period is unknown
+            // an edge's period is unknown. Both are read before either is printed, so a refused table
+            // prints no figure.
+            meas::Latency latency{};
             if (!ckd4.empty()) {
                 if (!(from >= table.columns[0].front()) || clock_edges.empty() || !(from < clock_edges.back()))
                     throw meas::MeasureError("the CKD4 latency needs the time from which the divider runs (--from), "
                                              "before the last DCO edge");
-                auto latency = meas::read_latency(table, clock, fb, ckd4, vdd, from, clock_edges.back());
-                std::printf("ckd4_latency_ps = %.3f\nckd4_edges = %d\n", latency.ckd4_ps, latency.ckd4_edges);
+                latency = meas::read_latency(table, clock, fb, ckd4, vdd, from, clock_edges.back());
             }
+            std::printf("divider_latency_ps = %.3f\n", divider_latency * 1e12);
+            if (!ckd4.empty())
+                std::printf("ckd4_latency_ps = %.3f\nckd4_edges = %d\n", latency.ckd4_ps, latency.ckd4_edges);
         }
     } catch (const std::exception& error) {
         std::cerr << "looptune " << verb << ": " << error.what() << "\n";
