@@ -315,28 +315,31 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 ## Run time
 
-Measured on this machine (8 cores) in the clean-clone run of `.ci/run` that gave the results above, on
-commit c0ae649 with an empty HOME: 45 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every
-item that failed is listed in signoff/pending). The commits after it change comments, docs, plots and
-recorded tables only. `signoff run` puts every bench at every corner into one pool of single-core runs
-in the order of the rows, so the loop and model benches start first, and the three loop corners set the
+Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit 642285c with an empty
+HOME: 51 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every item that failed is listed in
+signoff/pending). Every bench figure of that run equals the one of the earlier run on c0ae649 that gave
+the results above, at every corner, with the measurements moved into the programs of meas/; only the
+CPU minutes differ. `signoff run` puts every bench at every corner into one pool of single-core runs in
+the order of the rows, so the loop and model benches start first, and the three loop corners set the
 end. Every bench runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every
-core busy than on a partly idle machine.
+core busy than on a partly idle machine, and the same bench reads up to half as much again from one
+run to the next (offset 6.3 and 9.4 minutes at tt).
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 33.3 / 32.1 / 34.9 | 33.3 / 32.1 / 34.9 |
-| model | 50 | 19.8 / 19.4 / 21.0 | 19.8 / 19.4 / 20.9 |
-| dco | 60 | 11.9 / 14.5 / 14.4 | 11.94 / 14.47 / 14.32 |
-| divider | 25 | 6.9 / 6.2 / 7.8 | 6.9 / 6.2 / 7.8 |
-| detector | 30 | 5.6 / 5.3 / 6.6 | 5.6 / 5.3 / 6.6 |
-| offset | 30 | 6.5 / 6.6 / 6.3 | 6.3 / 6.3 / 6.1 |
-| phases | 30 | 7.8 / 9.2 / 10.4 | 7.8 / 9.2 / 10.5 |
-| logic | 12 | 2.7 | 2.71, the model part |
-| Whole `.ci/run` | | 45 | |
+| loop | 110 | 35.8 / 35.2 / 37.7 | 35.7 / 35.2 / 37.6 |
+| model | 50 | 18.8 / 18.0 / 19.3 | 18.7 / 17.9 / 19.2 |
+| dco | 60 | 11.6 / 13.9 / 15.1 | 11.53 / 13.82 / 14.99 |
+| divider | 25 | 6.4 / 6.1 / 9.3 | 6.4 / 6.1 / 9.2 |
+| detector | 30 | 6.4 / 6.1 / 9.8 | 6.3 / 6.0 / 9.8 |
+| offset | 30 | 9.7 / 9.4 / 9.3 | 9.4 / 9.1 / 9.0 |
+| phases | 30 | 11.0 / 10.5 / 11.4 | 11.0 / 10.4 / 11.4 |
+| logic | 12 | 3.3 | 3.27, the model part |
+| Whole `.ci/run` | | 51 | |
 
-Every bench finished in under half its time-out. The model bench is over its CPU budget of 20 minutes at
-ff by 0.9 minutes (listed as model_bench_cpu), and the loop bench within its 50.
+Every bench finished in under half its time-out. The model bench kept within its CPU budget of 20
+minutes in this run (19.2 at ff) after 20.9 at ff in the run before, so it stays listed as
+model_bench_cpu until it holds with room; the loop bench is within its 50.
 
 ## Layout of the repository
 
