@@ -315,31 +315,33 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 ## Run time
 
-Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit 642285c with an empty
-HOME: 51 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every item that failed is listed in
+Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit d81555a with an empty
+HOME: 54 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every item that failed is listed in
 signoff/pending). Every bench figure of that run equals the one of the earlier run on c0ae649 that gave
 the results above, at every corner, with the measurements moved into the programs of meas/; only the
-CPU minutes differ. `signoff run` puts every bench at every corner into one pool of single-core runs in
-the order of the rows, so the loop and model benches start first, and the three loop corners set the
-end. Every bench runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every
-core busy than on a partly idle machine, and the same bench reads up to half as much again from one
-run to the next (offset 6.3 and 9.4 minutes at tt).
+CPU minutes differ. A run on 642285c, whose benches and programs differ from d81555a's only in the
+input checks of two parsers and the order of two printed lines, took 51 minutes with the same figures.
+`signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
+rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
+runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
+partly idle machine, and the same bench reads up to a fifth more from one sign-off run to the next
+(loop at tt 35.7 and 40.6 minutes on 642285c and d81555a).
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 35.8 / 35.2 / 37.7 | 35.7 / 35.2 / 37.6 |
-| model | 50 | 18.8 / 18.0 / 19.3 | 18.7 / 17.9 / 19.2 |
-| dco | 60 | 11.6 / 13.9 / 15.1 | 11.53 / 13.82 / 14.99 |
-| divider | 25 | 6.4 / 6.1 / 9.3 | 6.4 / 6.1 / 9.2 |
-| detector | 30 | 6.4 / 6.1 / 9.8 | 6.3 / 6.0 / 9.8 |
-| offset | 30 | 9.7 / 9.4 / 9.3 | 9.4 / 9.1 / 9.0 |
-| phases | 30 | 11.0 / 10.5 / 11.4 | 11.0 / 10.4 / 11.4 |
-| logic | 12 | 3.3 | 3.27, the model part |
-| Whole `.ci/run` | | 51 | |
+| loop | 110 | 40.6 / 39.5 / 41.6 | 40.6 / 39.5 / 41.6 |
+| model | 50 | 22.6 / 21.1 / 23.4 | 22.6 / 21.1 / 23.4 |
+| dco | 60 | 13.1 / 15.3 / 18.7 | 13.04 / 15.24 / 18.58 |
+| divider | 25 | 8.3 / 8.2 / 9.5 | 8.3 / 8.2 / 9.6 |
+| detector | 30 | 6.8 / 6.3 / 9.6 | 6.8 / 6.3 / 9.6 |
+| offset | 30 | 9.4 / 8.9 / 9.4 | 9.1 / 8.6 / 9.2 |
+| phases | 30 | 10.6 / 9.9 / 10.9 | 10.6 / 9.9 / 10.9 |
+| logic | 12 | 2.9 | 2.91, the model part |
+| Whole `.ci/run` | | 54 | |
 
-Every bench finished in under half its time-out. The model bench kept within its CPU budget of 20
-minutes in this run (19.2 at ff) after 20.9 at ff in the run before, so it stays listed as
-model_bench_cpu until it holds with room; the loop bench is within its 50.
+Every bench finished in under half its time-out. The model bench is over its CPU budget of 20 minutes
+at every corner in this run (21.1 to 23.4) and was within it on 642285c (17.9 to 19.2), so it stays
+listed as model_bench_cpu; the loop bench is within its 50.
 
 ## Layout of the repository
 
