@@ -23,13 +23,6 @@ constexpr double ramp = 10e-12;
 const char* const table_wake = "1e-10";
 const char* const points_wake = "1.3e-9";
 
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 // A value as it reads back from its printed text, so that a plan computes with what its files hold
 double rounded(const char* pattern, double value)
 {

@@ -8,13 +8,6 @@
 
 namespace meas {
 
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 namespace {
 
 std::string fixed4(double value) { return format("%.4f", value); }
@@ -482,19 +475,8 @@ double cpu_minutes(const std::vector<std::string>& logs)
     if (logs.empty())
         throw MeasureError("no run logs");
     double seconds = 0;
-    for (const auto& path : logs) {
-        std::istringstream lines(read_text(path));
-        std::string line;
-        int found = 0;
-        while (std::getline(lines, line)) {
-            if (line.rfind("Total analysis time", 0) != 0)
-                continue;
-            auto words = words_of(line);
-            seconds += parse_number(words.back(), path + ": analysis time");
-            ++found;
-        }
-        check_count(found, 1, path + ": 'Total analysis time' lines");
-    }
+    for (const auto& path : logs)
+        seconds += analysis_seconds(read_text(path), path);
     return seconds / 60;
 }
 

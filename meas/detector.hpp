@@ -167,7 +167,5 @@ OffsetFigures offset_figures(const std::string& text, int seeds, const std::stri
 // The supply current printed by a draw run
 std::string draw_current(const std::string& text, const std::string& where);
 
-// printf into a string
-std::string format(const char* pattern, double value);
 
 }  // namespace meas

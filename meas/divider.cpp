@@ -13,16 +13,6 @@ namespace meas {
 
 namespace {
 
-std::string format(const char* pattern, ...)
-{
-    char buffer[512];
-    va_list list;
-    va_start(list, pattern);
-    std::vsnprintf(buffer, sizeof buffer, pattern, list);
-    va_end(list);
-    return buffer;
-}
-
 std::string ns(double t)
 {
     return format("%.4f ns", t * 1e9);
@@ -342,14 +332,6 @@ size_t check_divider_log(const std::string& text, const DividerRun& run, const s
         throw MeasureError(where + ": the run stopped at " + ns(end) + ", before its end at " + ns(run.t_stop));
     auto rows = stated(text, "No. of Data Rows :", where);
     return static_cast<size_t>(parse_whole(rows, 1, 100000000, where + " data rows"));
-}
-
-double analysis_seconds(const std::string& text, const std::string& where)
-{
-    double seconds = parse_number(stated(text, "Total analysis time", where), where + " analysis time");
-    if (seconds < 0)
-        throw MeasureError(where + ": a negative analysis time");
-    return seconds;
 }
 
 DividerCounts count_divider(const Table& wave, const DividerRun& run, double vdd)

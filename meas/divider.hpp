@@ -78,8 +78,6 @@ std::string format_counts(const DividerCounts& counts);
 DividerCounts parse_counts(const std::string& text, const std::string& where);
 DividerCounts read_counts(const std::string& path);
 
-// Analysis time that ngspice states in its log, s
-double analysis_seconds(const std::string& text, const std::string& where);
 
 struct DividerFigures {
     int count_errors = 0;

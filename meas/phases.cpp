@@ -18,13 +18,6 @@ std::string ns(double t)
     return text;
 }
 
-std::string format(const char* pattern, double value)
-{
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
-
 // A value as the bench's deck and figures carry it, printed and read back
 double rounded(const char* pattern, double value)
 {

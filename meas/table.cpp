@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <cstdarg>
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 
@@ -236,6 +238,49 @@ double window_mean(const std::vector<double>& time, const std::vector<double>& v
     }
     area += 0.5 * (v0 + at(to)) * (to - t0);
     return area / (to - from);
+}
+
+std::string format(const char* pattern, ...)
+{
+    va_list list;
+    va_start(list, pattern);
+    va_list again;
+    va_copy(again, list);
+    int size = std::vsnprintf(nullptr, 0, pattern, list);
+    va_end(list);
+    std::string text(size > 0 ? size : 0, '\0');
+    if (size > 0)
+        std::vsnprintf(&text[0], size + 1, pattern, again);
+    va_end(again);
+    return text;
+}
+
+std::string analysis_time_text(const std::string& log, const std::string& where)
+{
+    const std::string key = "Total analysis time";
+    std::string found;
+    int count = 0;
+    for (const auto& line : lines_of(log)) {
+        if (line.rfind(key, 0) != 0)
+            continue;
+        auto equals = line.find('=');
+        auto words = words_of(equals == std::string::npos ? std::string() : line.substr(equals + 1));
+        if (words.size() != 1)
+            throw MeasureError(where + ": '" + line + "' states no single analysis time");
+        found = words[0];
+        ++count;
+    }
+    if (count != 1)
+        throw MeasureError(where + ": " + std::to_string(count) + " lines of '" + key + "' where one is called for");
+    return found;
+}
+
+double analysis_seconds(const std::string& log, const std::string& where)
+{
+    double seconds = parse_number(analysis_time_text(log, where), where + " analysis time");
+    if (seconds < 0)
+        throw MeasureError(where + ": a negative analysis time");
+    return seconds;
 }
 
 std::vector<std::string> lines_of(const std::string& text)

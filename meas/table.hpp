@@ -38,6 +38,14 @@ std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::s
 // A count of rows, readings or edges that must equal what the schedule or the caller states
 void check_count(size_t got, size_t want, const std::string& what);
 
+// printf into a string
+std::string format(const char* pattern, ...) __attribute__((format(printf, 1, 2)));
+
+// The analysis time that an ngspice log states on its one "Total analysis time" line, as written
+// and in seconds
+std::string analysis_time_text(const std::string& log, const std::string& where);
+double analysis_seconds(const std::string& log, const std::string& where);
+
 // Lines of a text, without their line ends
 std::vector<std::string> lines_of(const std::string& text);
 

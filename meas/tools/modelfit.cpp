@@ -454,26 +454,6 @@ double children_seconds(const std::string& path)
     return seconds;
 }
 
-// "Total analysis time" as the ngspice log states it
-std::string analysis_time(const std::string& path)
-{
-    std::istringstream lines(read_text(path));
-    std::string line, found;
-    const std::string label = "Total analysis time";
-    while (std::getline(lines, line))
-        if (line.rfind(label, 0) == 0) {
-            auto equals = line.find('=');
-            if (equals != std::string::npos) {
-                auto words = words_of(line.substr(equals + 1));
-                if (words.size() == 1)
-                    found = words[0];
-            }
-        }
-    if (found.empty())
-        throw MeasureError(path + " states no analysis time");
-    return found;
-}
-
 // The bench's CPU: one row ("run seconds") for each of its runs, the runs of a part together and the
 // parts in the order and count that the bench states (PART=COUNT). An ngspice run's row must be its
 // log's own analysis time; whatever the shell's children spent beyond the rows is listed as other.
@@ -497,7 +477,8 @@ int cpu(const std::string& path, const std::string& times, const std::vector<std
         const std::string& run = row.words[0];
         double seconds = parse_number(row.words[1], where);
         if (run.size() > 4 && run.substr(run.size() - 4) == ".log") {
-            std::string stated = analysis_time(folder + "/" + run);
+            std::string log = folder + "/" + run;
+            std::string stated = analysis_time_text(read_text(log), log);
             if (stated != row.words[1])
                 throw MeasureError(where + ": " + row.words[1] + " s where " + run + " states " + stated + " s");
         } else {

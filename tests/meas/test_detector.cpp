@@ -431,9 +431,9 @@ void test_cpu()
     auto second = write("cpu_b.log", "Total analysis time (seconds) = 89.5\n");
     expect_near(cpu_minutes({first, second}), 2.0, 1e-12, "cpu: 30.5 s and 89.5 s make 2 minutes");
     auto none = write("cpu_none.log", "Circuit: case\nend of run\n");
-    expect_throw([&] { cpu_minutes({first, none}); }, "0 found where 1", "cpu: a log without its time fails");
+    expect_throw([&] { cpu_minutes({first, none}); }, "0 lines of 'Total analysis time'", "cpu: a log without its time fails");
     auto twice = write("cpu_twice.log", "Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n");
-    expect_throw([&] { cpu_minutes({twice}); }, "2 found where 1", "cpu: a log with two times fails");
+    expect_throw([&] { cpu_minutes({twice}); }, "2 lines of 'Total analysis time'", "cpu: a log with two times fails");
     auto word = write("cpu_word.log", "Total analysis time (seconds) = many\n");
     expect_throw([&] { cpu_minutes({word}); }, "is not a number", "cpu: a word in place of the time fails");
     auto cut = write("cpu_cut.log", "Total analysis time (seconds) = 30");

@@ -45,6 +45,24 @@ void test_rows()
     expect_throw([] { check_count(4, 3, "readings"); }, "4 found where 3", "a long count fails");
 }
 
+void test_log_and_format()
+{
+    std::string log = "Note: something\nTotal analysis time (seconds) = 12.25\nend of run\n";
+    expect_near(analysis_seconds(log, "run.log"), 12.25, 0, "the analysis time of a log");
+    expect(analysis_time_text(log, "run.log") == "12.25", "the analysis time as written");
+    expect_throw([] { analysis_seconds("end of run\n", "run.log"); }, "run.log: 0 lines of 'Total analysis time'",
+                 "a log without its time fails");
+    expect_throw([&] { analysis_seconds(log + log, "run.log"); }, "2 lines of", "a log with two times fails");
+    expect_throw([] { analysis_seconds("Total analysis time (seconds) = 1x\n", "run.log"); }, "is not a number",
+                 "a word in place of the time fails");
+    expect_throw([] { analysis_seconds("Total analysis time (seconds) =\n", "run.log"); }, "no single analysis time",
+                 "a line without its time fails");
+    expect_throw([] { analysis_seconds("Total analysis time (seconds) = -1\n", "run.log"); }, "negative",
+                 "a negative time fails");
+    expect(format("%.2f ps, %d edges", 1.005e3, 7) == "1005.00 ps, 7 edges", "format");
+    expect(format("%s", std::string(600, 'a').c_str()).size() == 600, "format keeps a long text whole");
+}
+
 void test_windows()
 {
     std::vector<double> edges;
@@ -83,5 +101,6 @@ int main(int argc, char** argv)
     test_read_text(argv[1]);
     test_rows();
     test_windows();
+    test_log_and_format();
     return report("test_table");
 }
