@@ -138,4 +138,4 @@ unless a transistor run is named.
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Damaged copies of the tt sign-off tables gave figures with exit 0: lock_ratio 15.9688 and a spur of -34 dBc for one missing PH0 crossing (16.000053 and -73.16 dBc sound), a divider latency of 267 ps for one missing clock crossing (17.4), a wake error of 895 ps for a missing FB crossing (-92), band 15 for a cut row (16), a parameter file without DCO noise for an empty noise table, and the same step figures from a transistor curve short of 24 of its 60 rows | Each program took the edges it found in a window as the whole set, read whatever rows a file held, and accepted a number cut short; the noise and step inputs had no stated length | Every reading window must hold the edges its span and period call for, with no gap over 1.5 periods; tables must match their schedule or the count the caller states; a file must end with its line end; numbers keep their written form; netmerge parses every line. Each damage has its test in make test, and the divider, detector, offset and phases benches moved from awk into programs of their own with the same checks (figures equal at tt, ss and ff on sound input) |
+| Damaged copies of the transistor tables of a sign-off run at tt (commit e786ba2) gave figures with exit 0: lock_ratio 15.9688 and a spur of -34 dBc for one missing PH0 crossing (16.000053 and -73.16 dBc sound), a divider latency of 267 ps for one missing clock crossing (17.4), a wake error of 895 ps for a missing FB crossing (-92), band 15 for a cut row (16), a parameter file without DCO noise for an empty noise table, and the same step figures from a transistor curve short of 24 of its 60 rows | Each program took the edges it found in a window as the whole set, read whatever rows a file held, and accepted a number cut short; the noise and step inputs had no stated length | Every reading window must hold the edges its span and period call for, with no gap over 1.5 periods; tables must match their schedule or the count the caller states; a file must end with its line end; numbers keep their written form; netmerge parses every line. Each damage has its test in make test, and the divider, detector, offset and phases benches moved from awk into programs of their own with the same checks. Every bench figure at tt, ss and ff stayed equal on sound input (clean-clone sign-off runs on 642285c and d81555a against the one on c0ae649) |
