@@ -15,12 +15,15 @@ detectormeas=$root/build/meas/detectormeas
 idle_magnitudes="0.5 1 2 5 10 20 50 200 1000 2000 3000 3900 3950 3960 3975 3990"
 wake_errors="-1000 -10 10 50 3950"
 wake_first="-50 50"
+sequences=$root/benches/detector_sequences.txt
 comparisons=3
 # Every detector node is driven in standby, so its state is settled well within five REF cycles.
 # Ten cycles gave the same decisions at ff, with decision times within 0.01 ps.
 standby_cycles=5
 period=4000
 fb_width=1100
+# LATE is read this long after FB, or 30 ps before the next comparison starts where that one
+# expects the other sign and comes sooner
 sample_delay=2000
 # Standby is entered after a REF edge has set UP with FB stopped. PFD_RST falls this long after
 # the last REF edge of standby: in REF high, and once in REF low.
@@ -109,10 +112,11 @@ main() {
     cd "$dir"
     prepare_run_folder
 
-    # case list: sources, REF edges to skip, and the nominal error and expected LATE of each comparison
+    # case list: sources, REF edges to skip, and the nominal error and expected LATE of each comparison,
+    # the sequences last
     "$detectormeas" cases --idle "$idle_magnitudes" --wake-errors "$wake_errors" --wake-first "$wake_first" \
         --comparisons "$comparisons" --period "$period" --sample "$sample_delay" --standby-cycles "$standby_cycles" \
-        --release-high "$release_high" --release-low "$release_low" > cases.txt
+        --release-high "$release_high" --release-low "$release_low" --sequences "$sequences" --width "$fb_width" > cases.txt
     mapfile -t names < <(cut -d '|' -f 1 cases.txt)
     echo "# ${#names[@]} cases" >&2
 

@@ -194,6 +194,56 @@ std::vector<DetectorCase> detector_cases(const CaseSettings& settings)
     return cases;
 }
 
+std::vector<DetectorCase> sequence_cases(const std::string& text, const CaseSettings& settings, double fb_width,
+                                         const std::string& where)
+{
+    const double p = settings.period, d = settings.sample_delay;
+    if (!text.empty() && text.back() != '\n')
+        throw MeasureError(where + ": the last line has no line end, so the file was cut");
+    std::vector<DetectorCase> cases;
+    std::istringstream lines(text);
+    std::string line;
+    size_t number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        auto words = words_of(line);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        std::string at = where + " line " + std::to_string(number);
+        if (words.size() < 3)
+            throw MeasureError(at + ": a name and at least two errors are called for");
+        DetectorCase item;
+        item.name = "seq_" + words[0];
+        for (const auto& other : cases)
+            if (other.name == item.name)
+                throw MeasureError(at + ": sequence " + words[0] + " is listed twice");
+        std::vector<double> errors;
+        for (size_t k = 1; k < words.size(); ++k) {
+            std::string error = plain(parse_number(words[k], at + " error"));
+            double e = parse_number(error, at + " error");
+            if (!(std::fabs(e) < p))
+                throw MeasureError(at + ": error " + error + " ps is not within a period");
+            errors.push_back(e);
+            item.errors.push_back(error);
+            item.expected.push_back(e > 0 ? 1 : 0);
+        }
+        double first = 1000 + (errors[0] < 0 ? -errors[0] : 0);
+        item.ref_first = rounded4(first);
+        for (size_t k = 0; k < errors.size(); ++k) {
+            item.fb_edges.push_back(rounded4(first + k * p + errors[k]));
+            if (k > 0 && item.fb_edges[k] - item.fb_edges[k - 1] - fb_width < 100)
+                throw MeasureError(at + ": FB is low for less than 100 ps before comparison " + std::to_string(k + 1));
+        }
+        double last = first + (errors.size() - 1) * p;
+        item.stop = rounded4(std::max(last, item.fb_edges.back() + d) + 100);
+        item.late_start = 1 - item.expected[0];
+        cases.push_back(item);
+    }
+    if (cases.empty())
+        throw MeasureError(where + " holds no sequence");
+    return cases;
+}
+
 std::string case_line(const DetectorCase& item)
 {
     std::vector<std::string> edges, expected;
@@ -337,6 +387,8 @@ std::vector<Comparison> judge_run(const Table& table, double vhalf, const Placem
         double f = run.fb_rises[k];
         double first = std::min(r, f);
         double point = f + sample_delay;
+        if (k + 1 < count && placement.expected.size() == count && placement.expected[k + 1] != placement.expected[k])
+            point = std::min(point, std::min(run.ref_rises[placement.skip + k + 1], run.fb_rises[k + 1]) - 30);
         if (point > run.time.back())
             throw MeasureError(where + ": the run ends before the sample of comparison " + std::to_string(k + 1) +
                                " at " + at_ps(point));
@@ -442,6 +494,8 @@ DetectorFigures detector_figures(const std::vector<ComparisonRow>& rows, double 
             ++figures.wrong_signs;
             if (row.name.rfind("wake", 0) == 0)
                 ++figures.wake_wrong;
+            if (row.name.rfind("seq_", 0) == 0)
+                ++figures.sequence_wrong;
         }
         if (!wrong && row.decision > figures.decision)
             figures.decision = row.decision;

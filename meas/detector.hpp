@@ -37,6 +37,11 @@ struct CaseSettings {
 // Every case of the detector bench: both signs of each idle magnitude, then the wake cases
 std::vector<DetectorCase> detector_cases(const CaseSettings& settings);
 
+// Cases from a sequences file, one a line: a name and the errors of its comparisons in order, from
+// idle. FB must stay low at least 100 ps between its pulses of fb_width.
+std::vector<DetectorCase> sequence_cases(const std::string& text, const CaseSettings& settings, double fb_width,
+                                         const std::string& where);
+
 // One schedule line (name|ref_first|release|late_start|stop|fb edges|skip|errors|expected), and back
 std::string case_line(const DetectorCase& item);
 std::vector<DetectorCase> parse_cases(const std::string& text, const std::string& where);
@@ -66,6 +71,7 @@ struct Placement {
     int skip = 0;
     std::vector<double> fb_edges;
     double stop = 0;
+    std::vector<int> expected;  // LATE of each comparison, or empty
 };
 
 struct Comparison {
@@ -81,7 +87,8 @@ double half_supply(double vdd);
 // Comparisons of one run (time, REF, FB, LATE). Every REF edge up to the last comparison and every
 // FB edge must be there, each within a quarter period of its place, and the run must reach both
 // the sample of the last comparison and its stop time. LATE must sit within a fifth of the supply
-// of a rail at each sample, or it was never read.
+// of a rail at each sample, or it was never read. LATE is read sample_delay after FB, or 30 ps before
+// the next comparison's first edge where that one expects the other sign and comes sooner.
 std::vector<Comparison> judge_run(const Table& table, double vhalf, const Placement& placement, double sample_delay,
                                   const std::string& where);
 
@@ -114,6 +121,7 @@ std::vector<ComparisonRow> parse_comparisons(const std::string& text, const std:
 struct DetectorFigures {
     int wrong_signs = 0;  // wrong decisions from 10 to 3950 ps
     int wake_wrong = 0;
+    int sequence_wrong = 0;
     double dead_zone = 0;
     double blind_zone = 0;
     double decision = 0;  // slowest right decision

@@ -15,6 +15,7 @@ using meas::MeasureError;
 const char* usage =
     "usage: detectormeas cases --idle LIST --wake-errors LIST --wake-first LIST --comparisons N --period PS\n"
     "                          --sample PS --standby-cycles N --release-high PS --release-low PS\n"
+    "                          [--sequences FILE --width PS]\n"
     "       detectormeas deck CASES NAME --ref-delay PS --fb-delay PS --entry PS --width PS --period PS\n"
     "                         --max-step STEP [--mismatch V]\n"
     "       detectormeas retry-step STEP\n"
@@ -49,7 +50,7 @@ int run(const std::string& verb, int argc, char** argv)
         {"--period", 1},      {"--sample", 1},      {"--standby-cycles", 1}, {"--release-high", 1},
         {"--release-low", 1}, {"--ref-delay", 1},   {"--fb-delay", 1},       {"--entry", 1},
         {"--width", 1},       {"--max-step", 1},    {"--mismatch", 1},       {"--vdd", 1},
-        {"--ref-source", 1},  {"--fb-source", 1},   {"--pin-tolerance", 1},
+        {"--ref-source", 1},  {"--fb-source", 1},   {"--pin-tolerance", 1},  {"--sequences", 1},
     };
     auto arguments = meas::parse_arguments(argc, argv, 2, counts);
 
@@ -65,7 +66,13 @@ int run(const std::string& verb, int argc, char** argv)
         settings.standby_cycles = whole(arguments, "--standby-cycles");
         settings.release_high = arguments.text("--release-high");
         settings.release_low = arguments.text("--release-low");
-        for (const auto& item : meas::detector_cases(settings))
+        auto cases = meas::detector_cases(settings);
+        if (arguments.has("--sequences")) {
+            const auto& path = arguments.text("--sequences");
+            auto more = meas::sequence_cases(meas::read_text(path), settings, arguments.number("--width"), path);
+            cases.insert(cases.end(), more.begin(), more.end());
+        }
+        for (const auto& item : cases)
             std::printf("%s\n", meas::case_line(item).c_str());
         return 0;
     }
@@ -117,6 +124,7 @@ int run(const std::string& verb, int argc, char** argv)
         placement.skip = item.skip;
         placement.fb_edges = item.fb_edges;
         placement.stop = item.stop;
+        placement.expected = item.expected;
         auto comparisons = meas::judge_run(meas::read_table(path), meas::half_supply(arguments.number("--vdd")),
                                            placement, arguments.number("--sample"), path);
         for (size_t k = 0; k < comparisons.size(); ++k)
@@ -136,6 +144,7 @@ int run(const std::string& verb, int argc, char** argv)
                 std::fprintf(stderr, "# wrong: %s\n", row.line.c_str());
         std::printf("wrong_signs = %d\n", figures.wrong_signs);
         std::printf("wake_wrong = %d\n", figures.wake_wrong);
+        std::printf("sequence_wrong = %d\n", figures.sequence_wrong);
         std::printf("dead_zone_ps = %g\n", figures.dead_zone);
         std::printf("blind_zone_ps = %g\n", figures.blind_zone);
         std::printf("decision_ps = %.1f\n", figures.decision);

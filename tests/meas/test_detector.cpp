@@ -157,6 +157,47 @@ void test_judge()
     expect_throw([&] { judge_text("late.txt", sound, skipped); }, "REF edges", "late: one REF edge skipped too many fails");
 }
 
+// A late comparison followed by an early one whose FB edge comes before the first one's sample
+void test_judge_sequence()
+{
+    Wave wave;
+    wave.ref_rises = {1000, 5000};
+    wave.fb_rises = {3500, 4963};
+    wave.late_steps = {1080, 5043};
+    wave.stop = 8000;
+    Placement placement;
+    placement.ref_first = 1000;
+    placement.fb_edges = {3500, 4963};
+    placement.stop = 8000;
+    placement.expected = {1, 0};
+    auto text = wave_text(wave);
+    auto read = judge_text("sequence_late.txt", text, placement);
+    expect(read[0].late == 1 && read[1].late == 0, "sequence: each comparison read before the next one starts");
+    expect_near(read[0].decision, 80, 1, "sequence: decision of the late comparison");
+    placement.expected = {};
+    expect(judge_text("sequence_late.txt", text, placement)[0].late == 0,
+           "sequence: without the expected signs the first sample follows the next comparison");
+
+    // the other polarity, an early comparison then a late one, with a sample 4.5 ns after FB
+    Wave early;
+    early.ref_rises = {1100, 5100};
+    early.fb_rises = {1000, 5137};
+    early.late_start = 1;
+    early.late_steps = {1080, 5180};
+    early.stop = 10000;
+    Placement other;
+    other.ref_first = 1100;
+    other.fb_edges = {1000, 5137};
+    other.stop = 10000;
+    other.expected = {0, 1};
+    auto path = write("sequence_early.txt", wave_text(early));
+    auto both = judge_run(read_table(path), 0.35, other, 4500, path);
+    expect(both[0].late == 0 && both[1].late == 1, "sequence: early then late, each read before the next");
+    other.expected = {0, 0};
+    expect(judge_run(read_table(path), 0.35, other, 4500, path)[0].late == 1,
+           "sequence: with no change of sign expected the sample stays 4.5 ns after FB");
+}
+
 void test_judge_damage()
 {
     // edges removed: mid-run, at the first comparison and at the last
@@ -307,6 +348,44 @@ void test_cases()
                  "schedule: a case listed twice fails");
 }
 
+void test_sequences()
+{
+    auto settings = bench_settings();
+    auto cases = sequence_cases("# large then small\nafter_plus_2500 37 37 2500 -37 -37 -37\nfirst_minus_3000 -3000 +37 37 37\n",
+                                settings, 1100, "sequences");
+    expect(cases.size() == 2, "sequences: two cases");
+    expect(case_line(cases[0]) == "seq_after_plus_2500|1000.0000||0|23063.0000|1037.0000 5037.0000 11500.0000 12963.0000 "
+                                  "16963.0000 20963.0000|0|37 37 2500 -37 -37 -37|1 1 1 0 0 0",
+           "sequences: FB 2500 ps late, then 37 ps early");
+    expect(case_line(cases[1]) == "seq_first_minus_3000|4000.0000||1|18137.0000|1000.0000 8037.0000 12037.0000 "
+                                  "16037.0000|0|-3000 37 37 37|0 1 1 1",
+           "sequences: FB 3000 ps early first, then 37 ps late");
+
+    auto bench = sequence_cases(read_text("benches/detector_sequences.txt"), settings, 1100, "bench");
+    size_t changes = 0;
+    for (const auto& item : bench)
+        for (size_t k = 1; k < item.expected.size(); ++k)
+            changes += item.expected[k] != item.expected[k - 1];
+    expect(bench.size() >= 5 && changes == bench.size(), "sequences: the bench's each change sign once");
+
+    expect_throw([&] { sequence_cases("a 37 2800 -37\n", settings, 1100, "sequences"); }, "less than 100 ps",
+                 "sequences: FB low for 63 ps fails");
+    expect_throw([&] { sequence_cases("a -37 -2900\n", settings, 1100, "sequences"); }, "less than 100 ps",
+                 "sequences: FB low for 37 ps the other way fails");
+    expect_throw([&] { sequence_cases("a 37\n", settings, 1100, "sequences"); }, "at least two errors",
+                 "sequences: one error fails");
+    expect_throw([&] { sequence_cases("a 37 late\n", settings, 1100, "sequences"); }, "is not a number",
+                 "sequences: a word in place of an error fails");
+    expect_throw([&] { sequence_cases("a 37 -4000\n", settings, 1100, "sequences"); }, "within a period",
+                 "sequences: an error of a whole period fails");
+    expect_throw([&] { sequence_cases("a 37 -37\na 37 -37\n", settings, 1100, "sequences"); }, "listed twice",
+                 "sequences: a name listed twice fails");
+    expect_throw([&] { sequence_cases("a 37 -37", settings, 1100, "sequences"); }, "cut",
+                 "sequences: no last line end fails");
+    expect_throw([&] { sequence_cases("# none\n", settings, 1100, "sequences"); }, "no sequence",
+                 "sequences: a file without a sequence fails");
+}
+
 void test_deck()
 {
     DetectorCase calibration;
@@ -373,6 +452,9 @@ void test_figures()
     auto other = figures_of("e 1000 1 1000 1 1 80\nf -200 0 -200.15 0 1 120\nwake_x -50 0 -50.05 1 1 4050\n");
     expect(other.decision == 120, "figures: slowest decision, other order");
     expect_near(other.pin_error_worst, 0.15, 1e-9, "figures: worst pin error, other order");
+    auto sequence = figures_of("e 1000 1 1000 1 1 80\nseq_a -2500 0 -2500 0 1 60\nseq_b 37 1 37 0 0 -1\n");
+    expect(sequence.sequence_wrong == 1 && sequence.wrong_signs == 1 && sequence.wake_wrong == 0,
+           "figures: a wrong decision after a large error of the other sign");
     auto glitch = figures_of("a 20 1 20 1 3 80\nb -20 0 -20 0 1 60\n");
     expect(glitch.glitches == 1 && glitch.blind_zone == 3980 && glitch.dead_zone == 20,
            "figures: a LATE that crossed three times is a glitch");
@@ -467,6 +549,10 @@ void test_command()
     expect(command_output(run + "cases --idle 1 --wake-errors 10 --wake-first 50 --comparisons 3 --period 4000 "
                                 "--sample 2000 --standby-cycles 5 2>/dev/null") == "failed",
            "command: cases without their release times fail");
+    expect(command_output(run + "cases --idle 1 --wake-errors 10 --wake-first 50 --comparisons 3 --period 4000 "
+                                "--sample 2000 --standby-cycles 5 --release-high 300 --release-low 2500 "
+                                "--sequences benches/detector_sequences.txt 2>/dev/null") == "failed",
+           "command: sequences without the FB width fail");
 }
 
 }  // namespace
@@ -481,9 +567,11 @@ int main(int argc, char** argv)
     program = folder + "/detectormeas";
     try {
         test_judge();
+        test_judge_sequence();
         test_judge_damage();
         test_delays();
         test_cases();
+        test_sequences();
         test_deck();
         test_figures();
         test_recorded();
