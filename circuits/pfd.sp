@@ -16,8 +16,8 @@ Nrefkn REFENB REFEN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 
 Nrefhp REFEN REFENB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: holds the enable high through REF high, loses to the reset
 
 * REF delay taps
-Nrefip REFI REFB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
-Nrefin REFI REFB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
+Nrefip REFI REFB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks five gates
+Nrefin REFI REFB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks five gates
 Nrefdbp REFDB REFI VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
 Nrefdbn REFDB REFI VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
 Nrefdp REFD REFDB VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
@@ -39,8 +39,8 @@ Nfbkn FBENB FBEN VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 f
 Nfbhp FBEN FBENB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: matches the REF receiver
 
 * FB delay taps
-Nfbip FBI FBB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
-Nfbin FBI FBB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks four gates
+Nfbip FBI FBB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks five gates
+Nfbin FBI FBB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: clocks five gates
 Nfbdbp FBDB FBI VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
 Nfbdbn FBDB FBI VSS VSS nmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
 Nfbdp FBD FBDB VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: delay tap
@@ -53,16 +53,32 @@ Nfbwn2 FBS FBD VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ slow 
 * MP3 keeps P charging into REF high, so a REF edge soon after a reset still finds P high.
 * REFD must switch it off before DN falls at a REF edge that ends DN, or P recharges with REF
 * high and fires a false UP. The margin is about 15 ps at tt.
-Nmp2 PU DN VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: opens the precharge only with DN low
-Nmp1 P REFI PU VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: must lose to the FB window stack
-Nmp3 P REFD PU VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: keeps precharging two stages into REF high
+* The precharge is also off while UP is high, so the FB window stack never fights it when REF has
+* already fallen at the FB edge that ends UP.
+Nmpo PO UP VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: no precharge while UP is high
+Nmp2 PU DN PO VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: opens the precharge only with DN low
+Nmp1 P REFI PU VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: P high before a REF edge 50 ps after a reset
+Nmp3 P REFD PU VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: keeps precharging two stages into REF high
+
+* UP half: keeper of P
+* While UP is high only this keeper holds P. It is off when FB rises with REF low, so the window stack
+* ends a long UP without a fight. With REF high it stays on and loses to the stack, and it pulls up a P
+* that a reset just before a REF edge left part-way. The input-gated devices sit at VDD, so that their
+* middle node never lifts a low P. The output-gated pair leaks little into a low P with REF high, where
+* a rise to about 0.3 V at ss lets REF pull UPB down.
+Nkp1 PK FBI VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: holds P while FB is low
+Nkp3 PK REFB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while REF is high
+Nkp4 PL UPB PK VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while UP is high, little leakage
+Nkp2 P UPB PL VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while UP is high, little leakage
 
 * UP half: FB window ends UP, DN blocks it
 * FB stays high for a whole prescaler period, so a plain FB-and-UP stack would also end the UP
 * pulse that a REF edge 50 ps later starts. FBW lets the stack conduct only in the first 18 ps.
-Nmnfw P FBW PA VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: three-stack beats the precharge by 2 to 1
-Nmn1 PA FBI PB VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: three-stack beats the precharge by 2 to 1
-Nmn2 PB UP VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: three-stack beats the precharge by 2 to 1
+* FBI sits next to P, so that when FB falls the stack's middle nodes, charged in the last window,
+* cannot share onto a P that DN has emptied.
+Nmnfw PA FBW PB VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: empties P within the window
+Nmn1 P FBI PA VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: empties P within the window
+Nmn2 PB UP VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: empties P within the window
 Nmn3 P DN VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: stretches the reset pulse to about 28 ps for the arbiter
 
 * UP half: evaluation and output
@@ -74,14 +90,21 @@ Nupp UP UPB VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: 
 Nupn UP UPB VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: drives 1 fF wire and the arbiter
 
 * DN half: precharge of R
-Nmp8 RU UP VDD VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: opens the precharge only with UP low
-Nmp7 R FBI RU VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: must lose to the REF window stack
-Nmp9 R FBD RU VDD pmos_lvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ 1 fin: keeps precharging two stages into FB high
+Nmro RO DN VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: no precharge while DN is high
+Nmp8 RU UP RO VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: opens the precharge only with UP low
+Nmp7 R FBI RU VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: R high before an FB edge 50 ps after a reset
+Nmp9 R FBD RU VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: keeps precharging two stages into FB high
+
+* DN half: keeper of R, a mirror of the keeper of P
+Nkr1 RK REFI VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: holds R while REF is low
+Nkr3 RK FBB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while FB is high
+Nkr4 RL DNB RK VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while DN is high, little leakage
+Nkr2 R DNB RL VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while DN is high, little leakage
 
 * DN half: REF window ends DN, UP blocks it, a mirror of the UP half
-Nmnrw R REFW RA VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: three-stack beats the precharge by 2 to 1
-Nmn7 RA REFI RB VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: three-stack beats the precharge by 2 to 1
-Nmn8 RB DN VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: three-stack beats the precharge by 2 to 1
+Nmnrw RA REFW RB VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: empties R within the window
+Nmn7 R REFI RA VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: empties R within the window
+Nmn8 RB DN VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: empties R within the window
 Nmn9 R UP VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: stretches the reset pulse to about 28 ps for the arbiter
 
 * DN half: evaluation and output
@@ -125,5 +148,11 @@ Cw29 FBX VSS {cw*cap_scale}
 Cw30 FBGU VSS {cw*cap_scale}
 Cw31 FBEN VSS {cw*cap_scale}
 Cw32 FBENB VSS {cw*cap_scale}
+Cw33 PO VSS {cw*cap_scale}
+Cw34 RO VSS {cw*cap_scale}
+Cw35 PK VSS {cw*cap_scale}
+Cw36 RK VSS {cw*cap_scale}
+Cw37 PL VSS {cw*cap_scale}
+Cw38 RL VSS {cw*cap_scale}
 
 .ends pfd
