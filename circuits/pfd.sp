@@ -63,11 +63,13 @@ Nmp3 P REFD PU VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: k
 * UP half: keeper of P
 * While UP is high only this keeper holds P. It is off when FB rises with REF low, so the window stack
 * ends a long UP without a fight. With REF high it stays on and loses to the stack, and it pulls up a P
-* that a reset just before a REF edge left part-way. The input-gated devices sit at VDD, so that their
-* middle node never lifts a low P. The output-gated pair leaks little into a low P with REF high, where
-* a rise to about 0.3 V at ss lets REF pull UPB down.
+* that a reset just before a REF edge left part-way. It is off while DN is high, so that MN3 can end UP
+* after a near-zero comparison. The input-gated devices sit at VDD, so that their middle node never
+* lifts a low P. The output-gated pair leaks little into a low P with REF high, where a rise to about
+* 0.3 V at ss lets REF pull UPB down.
 Nkp1 PK FBI VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: holds P while FB is low
-Nkp3 PK REFB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while REF is high
+Nkp5 PX DN VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while REF is high with DN low
+Nkp3 PK REFB PX VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while REF is high with DN low
 Nkp4 PL UPB PK VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while UP is high, little leakage
 Nkp2 P UPB PL VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while UP is high, little leakage
 
@@ -97,7 +99,8 @@ Nmp9 R FBD RU VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: ke
 
 * DN half: keeper of R, a mirror of the keeper of P
 Nkr1 RK REFI VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: holds R while REF is low
-Nkr3 RK FBB VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while FB is high
+Nkr5 RX UP VDD VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while FB is high with UP low
+Nkr3 RK FBB RX VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ weak rvt: and while FB is high with UP low
 Nkr4 RL DNB RK VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while DN is high, little leakage
 Nkr2 R DNB RL VDD pmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ rvt two-stack: only while DN is high, little leakage
 
@@ -154,5 +157,7 @@ Cw35 PK VSS {cw*cap_scale}
 Cw36 RK VSS {cw*cap_scale}
 Cw37 PL VSS {cw*cap_scale}
 Cw38 RL VSS {cw*cap_scale}
+Cw39 PX VSS {cw*cap_scale}
+Cw40 RX VSS {cw*cap_scale}
 
 .ends pfd
