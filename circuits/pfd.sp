@@ -52,7 +52,7 @@ Nfbwn2 FBS FBD VSS VSS nmos_rvt l=20n nfin=1 delvtrand={agauss(0,mis,1)} $ slow 
 * UP half: precharge of P
 * MP3 keeps P charging into REF high, so a REF edge soon after a reset still finds P high.
 * REFD must switch it off before DN falls at a REF edge that ends DN, or P recharges with REF
-* high and fires a false UP. The margin is about 15 ps at tt.
+* high and fires a false UP.
 * The precharge is also off while UP is high, so the FB window stack never fights it when REF has
 * already fallen at the FB edge that ends UP.
 Nmpo PO UP VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: no precharge while UP is high

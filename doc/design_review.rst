@@ -546,3 +546,10 @@ timing through the flow) come with the flow script.
      - RTL harness: the hop in tracking at N = 12 with the 12th equal decision next, which fails on the
        logic before the repair.
      - yes (no logic bench case yet)
+   * - 65
+     - A small error after a large one of the other sign read the held sign, because a late reset fought
+       a live precharge.
+     - blocker
+     - Precharge off while the node's own output is high, and keepers.
+     - Detector bench sequence cases.
+     - yes

@@ -57,9 +57,9 @@ source column says otherwise.
 | output_high, band 0 at fine 8 | at least 4.5 GHz | 6.748 | 4.805 | 9.070 | dco |
 | band_overlap, narrowest adjacent pair | at least 20 % | 65.3 | 64.2 | 65.9 | dco |
 | divider_counts, N = 12 to 18 at 1.05 f | 0 wrong | 0 | 0 | 0 | divider |
-| detector_sign, 10 to 3950 ps both ways, from idle and from standby | 0 wrong | 0 | 0 | 0 | detector |
-| detector_dead_zone | at most 10 ps | 2 | 0.5 | 2 | detector |
-| detector_blind_zone | at most 50 ps | 25 | 25 | 10 | detector |
+| detector_sign, 10 to 3950 ps both ways, from idle, from standby and after large errors of the other sign | 0 wrong | 0 | 0 | 0 | detector, `signoff sim` on aa2da78 |
+| detector_dead_zone | at most 10 ps | 1 | 0.5 | 2 | detector, `signoff sim` on aa2da78 |
+| detector_blind_zone | at most 50 ps | 40 | 50 | 40 | detector, `signoff sim` on aa2da78 |
 | phase_offset, worst of 20 seeds | at most 5 ps | 3.12 | 3.36 | 2.56 | offset |
 | quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
 | duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
@@ -254,7 +254,7 @@ The benches print more figures than the rows hold. These come from the same run,
 | Highest frequency the band search visits | 4.89 GHz | 4.33 GHz | 5.74 GHz | dco |
 | Highest frequency counted right (the sweep's top) | at least 8.31 GHz | at least 8.31 GHz | at least 8.31 GHz | divider |
 | DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
-| Arbiter's worst decision time | 69 ps | 107 ps | 50 ps | detector |
+| Arbiter's worst decision time | 74 ps | 112 ps | 53 ps | detector, `signoff sim` on aa2da78 |
 
 The dco bench reads every band at fine 8 and at fine 56 from the ring nodes, one ngspice run at a time,
 on a netlist whose identical parallel instances are merged into one device with their fins summed. That
