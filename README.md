@@ -92,8 +92,9 @@ codes 6 apart in that band after the ring has settled, the lowest first with pro
 with prop 31, in an order where each change adds load to the ring; the fine code for the target comes
 from the parabola of the period through the three codes. A
 probe then finds the first FB edge after the release and the retimer's latency, and the model bench's
-detector runs give the detector's offset. The step run starts from the tuned word with REF 20 ps behind
-the first FB edge, in the acquisition gear with its boost free, for 60 reference cycles. lock,
+detector runs give the detector's offset. The step run starts from the tuned word with REF's first edge
+20 ps after the first FB edge and none before it, in the acquisition gear with its boost free, for 60
+reference cycles. lock,
 lock_ratio, power and the spur are read over the last 32 cycles, and the phase-error curve is written as
 phase_error.csv. Every run with the ring on transistors takes a 2 ps maximum step.
 

@@ -140,7 +140,7 @@ Verilated flops with an asynchronous reset respond only to an edge. The shim the
 
 ## Presets and reset
 
-With PRE_ENABLE high the sequencer is bypassed, and a bench ties the PRE_ nets to 0 or VDD. While RST_N is low, DIV_RST is high, DCO_EN and BUF_EN are high, PFD_RST is low, and the band, divider and fine outputs follow the presets directly, so the DCO sees the preset codes before CKD4 runs (prop sits at 16, and the fine code is the integer part of the word). DIV_RST falls with RST_N, so the bench times the release against REF. The first CKD4 edge takes the presets as its current state, so the outputs do not move at the switch-over and the first comparison is acted on. The loop stays in the preset gear, and band hops, re-searches, standby and the gain calibration are off.
+With PRE_ENABLE high the sequencer is bypassed, and a bench ties the PRE_ nets to 0 or VDD. While RST_N is low, DIV_RST is high, DCO_EN and BUF_EN are high, PFD_RST is low, and the band, divider and fine outputs follow the presets directly, so the DCO sees the preset codes before CKD4 runs (prop sits at 16, and the fine code is the integer part of the word). DIV_RST falls with RST_N, so the bench times the release against REF. PFD_RST stays low, so the detector is never cleared. With REF already running, the first FB edge is compared with the REF edge before it, and an FB edge that comes early reads as late by nearly a period, which the loop slews before it locks. The first CKD4 edge takes the presets as its current state, so the outputs do not move at the switch-over and the first comparison is acted on. The loop stays in the preset gear, and band hops, re-searches, standby and the gain calibration are off.
 
 With PRE_ENABLE low, DCO_EN and BUF_EN stay low and DIV_RST and PFD_RST high until the sequencer starts after RST_N rises. Band 32, fine 32 and prop 16 are driven meanwhile.
 
