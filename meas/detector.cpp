@@ -201,15 +201,9 @@ std::vector<DetectorCase> sequence_cases(const std::string& text, const CaseSett
     if (!text.empty() && text.back() != '\n')
         throw MeasureError(where + ": the last line has no line end, so the file was cut");
     std::vector<DetectorCase> cases;
-    std::istringstream lines(text);
-    std::string line;
-    size_t number = 0;
-    while (std::getline(lines, line)) {
-        ++number;
-        auto words = words_of(line);
-        if (words.empty() || words[0][0] == '#')
-            continue;
-        std::string at = where + " line " + std::to_string(number);
+    for (const auto& row : content_rows(text)) {
+        const auto& words = row.words;
+        std::string at = where + " line " + std::to_string(row.line);
         if (words.size() < 3)
             throw MeasureError(at + ": a name and at least two errors are called for");
         DetectorCase item;

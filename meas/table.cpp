@@ -116,7 +116,7 @@ std::string read_text(const std::string& path)
     return whole;
 }
 
-std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::string& where)
+std::vector<Row> content_rows(const std::string& text)
 {
     std::istringstream lines(text);
     std::string line;
@@ -125,12 +125,20 @@ std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::s
     while (std::getline(lines, line)) {
         ++number;
         auto words = words_of(line);
-        if (words.empty() || words[0][0] == '#')
-            continue;
-        if (words.size() != fields)
-            throw MeasureError(where + " line " + std::to_string(number) + " has " + std::to_string(words.size()) +
-                               " fields for " + std::to_string(fields) + ": '" + line + "'");
-        rows.push_back({number, words});
+        if (!words.empty() && words[0][0] != '#')
+            rows.push_back({number, words, line});
+    }
+    return rows;
+}
+
+std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::string& where)
+{
+    auto rows = content_rows(text);
+    for (const auto& row : rows) {
+        if (row.words.size() != fields)
+            throw MeasureError(where + " line " + std::to_string(row.line) + " has " +
+                               std::to_string(row.words.size()) + " fields for " + std::to_string(fields) + ": '" +
+                               row.text + "'");
     }
     return rows;
 }

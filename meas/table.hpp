@@ -30,7 +30,11 @@ std::string read_text(const std::string& path);
 struct Row {
     size_t line;
     std::vector<std::string> words;
+    std::string text;
 };
+
+// Rows that hold any words, blank lines and lines that start with # left out
+std::vector<Row> content_rows(const std::string& text);
 
 // Every row must hold exactly `fields` words; the error names `where` and the line
 std::vector<Row> parse_rows(const std::string& text, size_t fields, const std::string& where);

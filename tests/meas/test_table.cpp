@@ -40,6 +40,11 @@ void test_rows()
     expect_throw([] { parse_rows("3 1.5\n4\n", 2, "tuning"); }, "tuning line 2 has 1 fields for 2",
                  "a row a field short fails");
     expect_throw([] { parse_rows("3 1.5 7\n", 2, "tuning"); }, "has 3 fields for 2", "a row a field over fails");
+    auto any = content_rows("# name errors\na  1 2\n\nb 3\n");
+    expect(any.size() == 2 && any[0].line == 2 && any[0].words.size() == 3 && any[0].text == "a  1 2" &&
+               any[1].line == 4 && any[1].words.size() == 2,
+           "content rows: any word count, with line numbers and the line as written");
+    expect_throw([] { parse_rows("3   1.5 7\n", 2, "tuning"); }, "'3   1.5 7'", "a row's error quotes it as written");
     check_count(3, 3, "readings");
     expect_throw([] { check_count(2, 3, "readings"); }, "readings: 2 found where 3", "a short count fails");
     expect_throw([] { check_count(4, 3, "readings"); }, "4 found where 3", "a long count fails");
