@@ -57,25 +57,25 @@ source column says otherwise.
 | output_high, band 0 at fine 8 | at least 4.5 GHz | 6.748 | 4.805 | 9.070 | dco |
 | band_overlap, narrowest adjacent pair | at least 20 % | 65.3 | 64.2 | 65.9 | dco |
 | divider_counts, N = 12 to 18 at 1.05 f | 0 wrong | 0 | 0 | 0 | divider |
-| detector_sign, 10 to 3950 ps both ways, from idle, from standby and after large errors of the other sign | 0 wrong | 0 | 0 | 0 | detector, `signoff sim` on aa2da78 |
-| detector_dead_zone | at most 10 ps | 1 | 0.5 | 2 | detector, `signoff sim` on aa2da78 |
-| detector_blind_zone | at most 50 ps | 40 | 50 | 40 | detector, `signoff sim` on aa2da78 |
-| phase_offset, worst of 20 seeds | at most 5 ps | 3.12 | 3.36 | 2.56 | offset |
+| detector_sign, 10 to 3950 ps both ways, from idle, from standby and after large errors of the other sign | 0 wrong | 0 | 0 | 0 | detector |
+| detector_dead_zone | at most 10 ps | 1 | 0.5 | 2 | detector |
+| detector_blind_zone | at most 50 ps | 40 | 50 | 40 | detector |
+| phase_offset, worst of 20 seeds | at most 5 ps | 2.58 | 3.54 | 2.07 | offset |
 | quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
 | duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
 | duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
-| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.93 | 2.08 | 2.92 | loop: step run, every block on transistors |
-| lock_ratio, same window | 15.99 to 16.01 | 16.00005 | 15.99984 | 16.00029 | loop, step run |
+| lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.92 | 2.09 | 2.92 | loop: step run, every block on transistors |
+| lock_ratio, same window | 15.99 to 16.01 | 15.99994 | 15.99987 | 16.00027 | loop, step run |
 | power, locked core, same window | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, step run |
-| reference_spur (stretch), same window | at most -35 dBc | -73.2 | -64.9 | -76.5 | loop, step run |
+| reference_spur (stretch), same window | at most -35 dBc | -81.0 | -64.9 | -81.3 | loop, step run |
 | model_agreement, settling within 5 ps, model against transistors | at most 20 % | 20.83 | 6.25 | 3.85 | loop: step run and the model fitted from the bench's own runs (missed at tt, listed) |
-| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 19.23 | 16.42 | 7.93 | loop, as above |
-| relock_heating, worst of N = 12, 16, 18 and ten seeds, from the standby release | at most 200 cycles | 165 | 125 | 117 | model |
-| relock_cooling, same | at most 200 cycles | 155 | 135 | 156 | model |
-| jitter, 10 kHz to 100 MHz with dither, spectrum averaged over ten seeds (estimate from the ISF and .noise) | at most 4 ps | 1.425 | 1.929 | 1.238 | model |
-| jitter_stretch | at most 3 ps | 1.425 | 1.929 | 1.238 | model |
-| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over ten seeds | 3 to 5 MHz | 3.793 MHz | 4.079 MHz | 3.010 MHz | model (beta 3 from the calibration) |
-| gear_bandwidth, widest gear at lock | at most 25 MHz | 31.528 MHz | 32.932 MHz | 26.673 MHz | model (the acquisition gear; missed, listed) |
+| model_agreement_curves (the project's row), largest difference cycle by cycle | at most 20 % of the step | 19.25 | 12.39 | 13.50 | loop, as above |
+| relock_heating, worst of N = 12, 16, 18 and ten seeds, from the standby release | at most 200 cycles | 156 | 125 | 134 | model |
+| relock_cooling, same | at most 200 cycles | 142 | 137 | 156 | model |
+| jitter, 10 kHz to 100 MHz with dither, spectrum averaged over ten seeds (estimate from the ISF and .noise) | at most 4 ps | 1.425 | 1.927 | 1.238 | model |
+| jitter_stretch | at most 3 ps | 1.425 | 1.927 | 1.238 | model |
+| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over ten seeds | 3 to 5 MHz | 3.787 MHz | 4.101 MHz | 3.009 MHz | model (beta 3 from the calibration) |
+| gear_bandwidth, widest gear at lock | at most 25 MHz | 31.574 MHz | 32.810 MHz | 27.093 MHz | model (the acquisition gear; missed, listed) |
 | cold_start (stretch, no limit), N = 16, band-step calibration included, worst of ten seeds | | 7.672 us | 7.696 us | 7.672 us | model |
 | model_false_lol (the project's row), 100,000 noisy cycles a seed, ten seeds | 0 | 0 | 0 | 0 | model |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | logic (Icarus) |
@@ -110,12 +110,12 @@ gain or a cycle of latency that settles at the same time.
 | Band and tuned fine code (transistors) | 16, 24.1155 | 3, 30.6678 | 37, 25.5861 |
 | Cycle from which the error stays within 5 ps / 10 ps (transistors) | 24 / 18 | 16 / 13 | 26 / 19 |
 | Cycle from which the error stays within 5 ps (model) | 19 | 17 | 27 |
-| Largest difference of the curves, and its cycle | 3.85 ps, cycle 21 | 3.28 ps, cycle 33 | 1.59 ps, cycle 43 |
-| CPU seconds a reference cycle (transistors) | 26.43 | 24.12 | 27.70 |
-| CPU minutes of the bench, tuning and detector runs included | 33.3 | 32.1 | 34.9 |
+| Largest difference of the curves, and its cycle | 3.85 ps, cycle 21 | 2.48 ps, cycle 42 | 2.70 ps, cycle 47 |
+| CPU seconds a reference cycle (transistors) | 23.92 | 22.96 | 25.95 |
+| CPU minutes of the bench, tuning and detector runs included | 31.0 | 31.1 | 33.1 |
 
-The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 29
-to 31 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
+The step run holds 60 cycles, the least that the plan allows. With the merged netlist the bench took 31
+to 33 CPU minutes a corner in the sign-off run, so 80 cycles would fit its budget of 50, but the step
 has not been lengthened without a sign-off run that shows it (listed in signoff/pending).
 
 A 3 ps step would cost about a quarter less, but over the first 20 cycles its curve parts from the 2 ps
@@ -190,18 +190,18 @@ a hop's excursion are the worst of the seeds.
 
 | Model bench (the model fitted at the corner) | tt | ss | ff |
 |---|---|---|---|
-| Jitter, least and greatest of the seeds' own figures | 1.400 / 1.459 ps | 1.899 / 1.943 ps | 1.211 / 1.269 ps |
-| Jitter by source alone (three seeds): DCO white, DCO flicker, reference, dither | 1.244, 0.331, 0.312, 0.289 ps | 1.791, 0.461, 0.396, 0.371 ps | 0.953, 0.244, 0.201, 0.167 ps |
-| Tracking gear at N = 12 / 16 / 18, at the calibration's beta (4, 3, 3) | 7.283 / 3.793 / 4.035 MHz | 7.182 / 4.079 / 4.368 MHz | 5.608 / 3.010 / 2.845 MHz |
-| Tracking gear at BETA_MAX (5) / acquisition gear at lock, N = 16 | 10.747 / 31.528 MHz | 11.796 / 32.932 MHz | 7.763 / 26.673 MHz |
+| Jitter, least and greatest of the seeds' own figures | 1.399 / 1.459 ps | 1.896 / 1.942 ps | 1.212 / 1.265 ps |
+| Jitter by source alone (three seeds): DCO white, DCO flicker, reference, dither | 1.242, 0.331, 0.312, 0.289 ps | 1.786, 0.445, 0.384, 0.352 ps | 0.954, 0.244, 0.200, 0.167 ps |
+| Tracking gear at N = 12 / 16 / 18, at the calibration's beta (4, 3, 3) | 7.294 / 3.787 / 4.010 MHz | 7.333 / 4.101 / 4.632 MHz | 5.696 / 3.009 / 4.982 MHz |
+| Tracking gear at BETA_MAX (5) / acquisition gear at lock, N = 16 | 10.933 / 31.574 MHz | 11.927 / 32.810 MHz | 7.791 / 27.093 MHz |
 | First comparison after a wake, ring fast / slow, N = 12 (transistors, DIV_P 6) | -100.22 / -18.44 ps | -27.53 / 19.04 ps | -151.98 / -47.06 ps |
 | Same, N = 16 (DIV_P 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
-| Same, N = 18 (DIV_P 12) | -27.60 / 59.97 ps | 44.01 / 98.19 ps | -76.63 / 32.24 ps |
-| Relock after 3 C / 1 C, heating and cooling | 133, 103 / 83, 56 | 92, 115 / 38, 63 | 128, 102 / 97, 51 |
-| Band hop in lock with the ring's own step written: excursion, largest signed sum | 5.72 ps, 158 | 7.02 ps, 112 | 9.20 ps, 256 (loss of lock on one seed, listed) |
-| Band hop with BAND_STEP as the logic measured it | 5.32 ps, 160 | 7.94 ps, 118 | 7.99 ps, 254 (the same) |
-| Largest aligned signed sum of 256 in 100,000 cycles of tracking, ten seeds | 158 | 150 | 214 |
-| CPU minutes of the bench / of the model's runs (over the budget of 20 at ff, listed) | 19.8 / 6.13 | 19.4 / 6.43 | 20.9 / 6.17 |
+| Same, N = 18 (DIV_P 12) | -27.60 / 59.97 ps | 44.00 / 98.19 ps | -76.63 / 32.24 ps |
+| Relock after 3 C / 1 C, heating and cooling | 108, 102 / 77, 63 | 91, 115 / 38, 54 | 132, 111 / 98, 72 |
+| Band hop in lock with the ring's own step written: excursion, largest signed sum | 5.61 ps, 162 | 6.43 ps, 118 | 10.79 ps, 256 (loss of lock on one seed, listed) |
+| Band hop with BAND_STEP as the logic measured it | 5.80 ps, 162 | 5.64 ps, 114 | 10.81 ps, 256 (the same) |
+| Largest aligned signed sum of 256 in 100,000 cycles of tracking, ten seeds | 160 | 148 | 216 |
+| CPU minutes of the bench / of the model's runs | 18.0 / 5.02 | 17.5 / 5.48 | 19.3 / 5.30 |
 
 Relock starts from the worst held code that the standby rule allows, locked in tracking with every
 noise on, enters standby through the logic's own sequence, applies the drift to the table's temperature
@@ -209,7 +209,7 @@ fit and wakes with the ratio's own wake error. It counts the reference cycles fr
 until 256 comparisons in a row lie within 10 ps. The first comparisons after a wake see the preset's own
 error, up to 152 ps at N = 12 at ff, whose sign is often against the drift, so the wake starts at a boost
 of 128 and keeps it through the first two sign changes, with the boost doubling every 4th equal
-decision from the start. The worst case is then 165 cycles at tt, where a boost of 8 without that rule
+decision from the start. The worst case is then 156 cycles at tt, where a boost of 8 without that rule
 gave 192, 136 and 250 cycles at tt, ss and ff.
 
 The gain calibration holds beta 3 at N = 16 at every corner, which gives 3.8, 4.1 and 3.0 MHz. The prop
@@ -222,7 +222,7 @@ read 11.7 and 11.0 MHz at tt and ff, but the RTL harness's cases were set for 8 
 retuned.
 
 The jitter figure of merit at the worst corner for jitter, ss, is -237.0 dB, from the model's
-1.929 ps and the core's 0.5318 mW in the loop bench's step run (the logic's power is not included).
+1.927 ps and the core's 0.5320 mW in the loop bench's step run (the logic's power is not included).
 
 ![Phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -235,7 +235,7 @@ Registers set from model runs with every noise on:
 | WAKE_BOOST | 7 (128 times) | the model's relock runs (`sistel_model relock --wake-boost`, ten seeds, each ratio's own wake error): 3 gave 192, 136 and 250 cycles at tt, ss and ff, and 5 with the two-decision rule 165, 145 and 195 |
 | BETA, BETA_MIN, BETA_MAX | 3, 2, 5 | `make gains` (five seeds at N = 16): beta 3 gives 3.87, 4.45 and 3.20 MHz, beta 1 lost tracking at ff, beta 5 stays within 12 MHz |
 | CAL_TARGET, deadband | 432, 121 (units of 2^-12) | the same runs: estimates of 0.112, 0.119 and 0.092 at beta 3, 0.046 to 0.063 at beta 2 and 0.143 to 0.178 at beta 4, so the deadband (0.076 to 0.135) holds beta 3 alone |
-| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 158, 150 and 214 in 100,000 cycles a seed at tt, ss and ff, with no false loss of lock (row model_false_lol) |
+| LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 160, 148 and 216 in 100,000 cycles a seed at tt, ss and ff, with no false loss of lock (row model_false_lol) |
 | HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 7.696 us |
 | HOP_REST | 512 | the model's hop runs before the repair of the model's noise timing; since it, a hop at ff raises loss of lock on one seed in ten with 512 and with 1023 alike (listed) |
 
@@ -255,7 +255,7 @@ The benches print more figures than the rows hold. These come from the same run,
 | Highest frequency the band search visits | 4.89 GHz | 4.33 GHz | 5.74 GHz | dco |
 | Highest frequency counted right (the sweep's top) | at least 8.31 GHz | at least 8.31 GHz | at least 8.31 GHz | divider |
 | DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
-| Arbiter's worst decision time | 74 ps | 112 ps | 53 ps | detector, `signoff sim` on aa2da78 |
+| Arbiter's worst decision time | 74 ps | 112 ps | 53 ps | detector |
 
 The dco bench reads every band at fine 8 and at fine 56 from the ring nodes, one ngspice run at a time,
 on a netlist whose identical parallel instances are merged into one device with their fins summed. That
@@ -303,7 +303,7 @@ of 10,000 cycles asked in every state (during a search, a ratio's search, a wake
 calibration pair it waits for lock) and at every cycle around a hop, each followed by a 10 C wake,
 wakes at N = 12, 16 and 18 with each ratio's own wake error, cal_fail on an unreachable target and a
 valid ratio written after it, refused and valid ratio writes, and the gain calibration from BETA_MIN and
-BETA_MAX and with its chip off. The sign-off run gave 2 failures in 2.71 CPU minutes,
+BETA_MAX and with its chip off. The sign-off run gave 2 failures in 2.40 CPU minutes,
 both listed: step_band63_word15 at tt ends in band 62 after the calibration pair, and drift_hop_up at ff
 raises one loss of lock, which the model's hop run at ff shows as well (signoff/pending). The cases,
 their limits and the hooks they use are in model/README.md.
@@ -316,32 +316,30 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 ## Run time
 
-Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit d81555a with an empty
-HOME: 54 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every item that failed is listed in
-signoff/pending). Every bench figure of that run equals the one of the earlier run on c0ae649 that gave
-the results above, at every corner, with the measurements moved into the programs of meas/; only the
-CPU minutes differ. A run on 642285c, whose benches and programs differ from d81555a's only in the
-input checks of two parsers and the order of two printed lines, took 51 minutes with the same figures.
+Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit 1687b3c with an empty
+HOME: 43 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every item that failed is listed in
+signoff/pending). Every figure of the results above comes from that run. The dco, divider and phases
+figures equal those of the earlier runs on d81555a and c0ae649, since none of their blocks changed.
 `signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
 rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
 runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
 partly idle machine, and the same bench reads up to a fifth more from one sign-off run to the next
-(loop at tt 35.7 and 40.6 minutes on 642285c and d81555a).
+(loop at tt 35.7 and 40.6 minutes on 642285c and d81555a, 31.0 on 1687b3c).
 
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
-| loop | 110 | 40.6 / 39.5 / 41.6 | 40.6 / 39.5 / 41.6 |
-| model | 50 | 22.6 / 21.1 / 23.4 | 22.6 / 21.1 / 23.4 |
-| dco | 60 | 13.1 / 15.3 / 18.7 | 13.04 / 15.24 / 18.58 |
-| divider | 25 | 8.3 / 8.2 / 9.5 | 8.3 / 8.2 / 9.6 |
-| detector | 30 | 6.8 / 6.3 / 9.6 | 6.8 / 6.3 / 9.6 |
-| offset | 30 | 9.4 / 8.9 / 9.4 | 9.1 / 8.6 / 9.2 |
-| phases | 30 | 10.6 / 9.9 / 10.9 | 10.6 / 9.9 / 10.9 |
-| logic | 12 | 2.9 | 2.91, the model part |
-| Whole `.ci/run` | | 54 | |
+| loop | 110 | 31.0 / 31.1 / 33.1 | 31.0 / 31.1 / 33.1 |
+| model | 50 | 18.0 / 17.5 / 19.3 | 18.0 / 17.5 / 19.3 |
+| dco | 60 | 11.1 / 13.3 / 12.9 | 11.10 / 13.30 / 12.90 |
+| divider | 25 | 5.9 / 5.8 / 7.6 | 5.9 / 5.9 / 7.6 |
+| detector | 30 | 8.4 / 7.3 / 10.9 | 8.4 / 7.3 / 10.9 |
+| offset | 30 | 7.8 / 7.8 / 7.2 | 7.6 / 7.6 / 7.0 |
+| phases | 30 | 8.0 / 7.3 / 7.7 | 8.0 / 7.4 / 7.7 |
+| logic | 12 | 2.4 | 2.40, the model part |
+| Whole `.ci/run` | | 43 | |
 
-Every bench finished in under half its time-out. The model bench is over its CPU budget of 20 minutes
-at every corner in this run (21.1 to 23.4) and was within it on 642285c (17.9 to 19.2), so it stays
+Every bench finished in under half its time-out. The model bench was within its CPU budget of 20
+minutes at every corner in this run (17.5 to 19.3) and over it on d81555a (21.1 to 23.4), so it stays
 listed as model_bench_cpu; the loop bench is within its 50.
 
 ## Layout of the repository
