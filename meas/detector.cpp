@@ -213,8 +213,8 @@ std::vector<DetectorCase> sequence_cases(const std::string& text, const CaseSett
                 throw MeasureError(at + ": sequence " + words[0] + " is listed twice");
         std::vector<double> errors;
         for (size_t k = 1; k < words.size(); ++k) {
-            std::string error = plain(parse_number(words[k], at + " error"));
-            double e = parse_number(error, at + " error");
+            double e = parse_number(words[k], at + " error");
+            std::string error = plain(e);
             if (!(std::fabs(e) < p))
                 throw MeasureError(at + ": error " + error + " ps is not within a period");
             errors.push_back(e);

@@ -196,6 +196,16 @@ void test_judge_sequence()
     other.expected = {0, 0};
     expect(judge_run(read_table(path), 0.35, other, 4500, path)[0].late == 1,
            "sequence: with no change of sign expected the sample stays 4.5 ns after FB");
+
+    // damaged sequence runs: the next comparison's FB edge missing, and the run cut before it
+    Wave missing = wave;
+    missing.fb_rises = {3500};
+    placement.expected = {1, 0};
+    expect_throw([&] { judge_text("sequence_missing.txt", wave_text(missing), placement); }, "FB edges",
+                 "sequence: the next comparison's FB edge missing fails");
+    std::string cut = text.substr(0, text.find(" 4.9000000000e-09"));
+    expect_throw([&] { judge_text("sequence_cut.txt", cut, placement); }, "short of its end",
+                 "sequence: a run cut before the next comparison fails");
 }
 
 void test_judge_damage()
