@@ -68,7 +68,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | A second `.option seed` in a deck after the sign-off header is ignored | Only the header's seed counts | The offset bench writes its own copy of the header for each seed |
 | The detector bench took 9.5 CPU minutes at ff run alone (10.4 in a CI run) | Its 13 standby runs each held 40 ns of standby at a 2 ps step | Five REF cycles of standby, since every detector node is driven in standby; the decisions were the same and the decision times within 0.01 ps |
 | After a large error the next small errors of the other sign read the held sign: -37, -37, -1500, then +37 three times, and +37, +37, +2500, then -37 three times, read 3 wrong each at tt, and four of five such sequences read 3 wrong at ff (sequence cases by hand on the old pfd, 1 ps step) | The edge that ends a held DN (or UP) came after its partner had fallen, so the precharge of R (or P) ran again through the input-gated devices while the window stack pulled it down, and the reset was too short to clear the output | Each precharge path has a series device gated by the node's own output, and rvt keepers hold P and R while UP or DN is high. Keepers gated from UPB and DNB alone refilled R at ff before DNB had risen. A keeper input device next to P lifted a low P to 0.34 V as FB fell. A keeper on only with the other input low left R part-way after a REF edge 50 ps before an FB edge at ss. The keepers now also hold with their own input high while the other output is low, the precharge devices have 2 fins, and the fast input sits next to P and R in the window stacks, since the stacks' middle nodes lifted an emptied P to 0.24 V as FB fell. The clean-clone sign-off run on 1687b3c, sequences included, reads 0 wrong at tt, ss and ff, with a dead zone of 1, 0.5 and 2 ps and a blind zone of 40, 50 and 40 ps (25, 25 and 10 before). The blind zone grew because P and R now precharge only after the held output has fallen, and at ss it sits on its limit. Wider precharge devices (4 fins on the output-gated pair, or 3 on all eight) left it at 50 ps at ss, and a wider PMOS ending UP and DN (2 or 3 fins) read 7 wrong at ss (detector bench with its idle magnitudes cut to 20, 3950, 3960 and 3975 ps, signoff sim). By hand, the nine sequences read 0 wrong at ss at -40 C and ff at 125 C |
-| The offset bench stopped at its mismatch draws on the pfd with keepers (seed 2 at ff, and the first draw at tt): the operating point at rest failed, also with rshunt from 1e8 to 1e11, longer iteration limits or nodesets at VDD on the new nodes, and for seed 1 at ff it settled at 43 uA where the idle detector draws 10 nA | An operating point alone leaves the dynamic nodes to the solver, and with the keepers' stacks added it no longer found the idle state | The draw runs 20 ps of transient from the idle state that the detector bench sets and reads the current at its end (seeds 1 and 2 at ff: 10.32 and 10.27 nA, seed 1 repeating exactly) |
+| The offset bench stopped at its mismatch draws on the pfd with keepers (seed 2 at ff, and the first draw at tt): the operating point at rest failed, also with rshunt from 1e8 to 1e11, longer iteration limits or nodesets at VDD on the new nodes, and for seed 1 at ff it settled at 43 uA where the idle detector draws 10 nA (offset bench through signoff sim, and scratch runs of its draw deck) | An operating point alone leaves the dynamic nodes to the solver, and with the keepers' stacks added it no longer found the idle state | The draw runs 20 ps of transient from the idle state that the detector bench sets and reads the current at its end (seeds 1 and 2 at ff: 10.32 and 10.27 nA, seed 1 repeating exactly, in scratch runs of the draw deck on transistors; the offset bench then ran at tt, ss and ff in the clean-clone sign-off run on 1687b3c) |
 
 ## Logic and its ngspice view
 
