@@ -8,6 +8,7 @@ phasesmeas=$root/build/meas/phasesmeas
 
 # run settings
 seeds=${PHASES_SEEDS:-20}
+kept=$root/benches/phases_seeds.txt
 mismatch=15m
 # The ring starts 0.12 ns in, and one cycle after 0.25 ns its spacings are within 0.05 ps of their
 # values at 3 ns.
@@ -119,10 +120,12 @@ for target in $targets_ghz; do
     index=$(( index + 1 ))
 done
 
-# seeded runs, one at a time
+# seeded runs one at a time, the numbered seeds and then the kept ones
+run_seeds=$("$phasesmeas" seeds "$seeds" "$kept")
+echo "phases: seeds $run_seeds at bands ${band_of[0]} and ${band_of[1]}" >&2
 pending=()
 for index in 0 1; do
-    for seed in $(seq 1 "$seeds"); do
+    for seed in $run_seeds; do
         pending+=("$index $seed")
     done
 done
@@ -135,7 +138,7 @@ for item in "${pending[@]}"; do
 done
 
 # worst over seeds and frequencies, the spread of the spacing errors and the nominal runs' figures
-"$phasesmeas" summary . --seeds "$seeds" --bands "${band_of[0]}" "${band_of[1]}"
+"$phasesmeas" summary . --seeds "$seeds" --kept "$kept" --bands "${band_of[0]}" "${band_of[1]}"
 
 # user and system time of every run, ngspice and measurement alike
 times > times.txt

@@ -390,19 +390,52 @@ SeedSummary summarize(const std::vector<FigureFile>& runs)
     return summary;
 }
 
-std::string bench_summary(const std::string& folder, int seeds, const std::array<int, 2>& bands)
+std::vector<int> kept_seeds(const std::string& text, const std::string& where)
 {
-    if (seeds < 1)
-        throw MeasureError("the summary needs at least one seed");
+    std::vector<int> seeds;
+    for (const auto& row : content_rows(text)) {
+        std::string line = where + " line " + std::to_string(row.line);
+        const std::string& word = row.words[0];
+        if (word.find_first_not_of("0123456789") != std::string::npos || word.size() > 9 || std::stoi(word) < 1)
+            throw MeasureError(line + ": '" + word + "' is not a seed (a whole number from 1)");
+        if (row.words.size() < 2)
+            throw MeasureError(line + ": seed " + word + " has no reason beside it");
+        int seed = std::stoi(word);
+        if (std::find(seeds.begin(), seeds.end(), seed) != seeds.end())
+            throw MeasureError(line + ": seed " + word + " is kept twice");
+        seeds.push_back(seed);
+    }
+    return seeds;
+}
+
+std::vector<int> run_seeds(int count, const std::vector<int>& kept)
+{
+    if (count < 1)
+        throw MeasureError("the bench needs at least one seed");
+    std::vector<int> seeds;
+    for (int seed = 1; seed <= count; ++seed)
+        seeds.push_back(seed);
+    for (int seed : kept)
+        if (seed > count)
+            seeds.push_back(seed);
+    return seeds;
+}
+
+std::string bench_summary(const std::string& folder, int count, const std::vector<int>& kept,
+                          const std::array<int, 2>& bands)
+{
+    auto seeds = run_seeds(count, kept);
     auto figures_of = [&](const std::string& run) { return read_figures(folder + "/" + run + "/figures.txt"); };
 
     // every seed at both frequencies
     std::array<std::vector<FigureFile>, 2> runs;
     std::vector<FigureFile> all;
+    std::vector<int> seed_of;
     for (int index = 0; index < 2; ++index)
-        for (int seed = 1; seed <= seeds; ++seed) {
+        for (int seed : seeds) {
             runs[index].push_back(figures_of("mismatch_" + std::to_string(index) + "_" + std::to_string(seed)));
             all.push_back(runs[index].back());
+            seed_of.push_back(seed);
         }
 
     // a seed repeats and two seeds differ
@@ -410,14 +443,22 @@ std::string bench_summary(const std::string& folder, int seeds, const std::array
     const std::string& again = figures_of("mismatch_1_1_repeat").text("spacing_fall0_ps");
     if (same != again)
         throw MeasureError("seed 1 gave spacing_fall0_ps " + same + " and then " + again);
-    if (seeds >= 2 && runs[1][1].text("spacing_fall0_ps") == same)
-        throw MeasureError("seeds 1 and 2 draw the same mismatch");
+    if (seeds.size() >= 2 && runs[1][1].text("spacing_fall0_ps") == same)
+        throw MeasureError("seeds 1 and " + std::to_string(seeds[1]) + " draw the same mismatch");
 
     // An unsettled ring would bias every spacing, so a period that still moves fails the run.
     auto overall = summarize(all);
     double drift = rounded("%.4f", overall.drift_pct);
     if (drift > 0.5)
         throw MeasureError("the period still moves by " + format("%.4f", drift) + " % in the window");
+
+    // the seed of each worst figure, the first where seeds tie
+    auto worst_seed = [&](const std::string& name, double worst) {
+        for (size_t i = 0; i < all.size(); ++i)
+            if (all[i].value(name) == worst)
+                return seed_of[i];
+        throw MeasureError("no seed gave the worst " + name);
+    };
 
     std::string text;
     auto line = [&](const std::string& name, const std::string& value) { text += name + " = " + value + "\n"; };
@@ -437,7 +478,15 @@ std::string bench_summary(const std::string& folder, int seeds, const std::array
     line("quadrature_error_ps", format("%.4f", overall.quadrature));
     line("duty_min_pct", format("%.4f", overall.duty_min));
     line("duty_max_pct", format("%.4f", overall.duty_max));
-    line("seeds", std::to_string(seeds));
+    line("quadrature_seed", std::to_string(worst_seed("quadrature_error_ps", overall.quadrature)));
+    line("duty_min_seed", std::to_string(worst_seed("duty_min_pct", overall.duty_min)));
+    line("duty_max_seed", std::to_string(worst_seed("duty_max_pct", overall.duty_max)));
+
+    // the seeds that ran: how many, the last of the numbered run from 1, and each kept seed beyond it
+    line("seeds", std::to_string(seeds.size()));
+    line("numbered_seeds", std::to_string(count));
+    for (size_t i = count; i < seeds.size(); ++i)
+        line("kept_seed", std::to_string(seeds[i]));
     return text;
 }
 

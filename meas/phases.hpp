@@ -92,9 +92,16 @@ struct SeedSummary {
 
 SeedSummary summarize(const std::vector<FigureFile>& runs);
 
+// Seeds kept from the seeds file (one a row: the seed, then why it is kept), in the file's order
+std::vector<int> kept_seeds(const std::string& text, const std::string& where);
+
+// Seeds 1 to count, then every kept seed above count
+std::vector<int> run_seeds(int count, const std::vector<int>& kept);
+
 // The bench's closing figures from the run folder (nominal_BAND, mismatch_INDEX_SEED and the repeat
-// of seed 1 at index 1)
-std::string bench_summary(const std::string& folder, int seeds, const std::array<int, 2>& bands);
+// of seed 1 at index 1), over seeds 1 to count and the kept seeds
+std::string bench_summary(const std::string& folder, int count, const std::vector<int>& kept,
+                          const std::array<int, 2>& bands);
 
 // CPU minutes from the output of the shell's times
 double cpu_minutes(const std::string& times_text, const std::string& where);

@@ -6,6 +6,7 @@
 #include <iostream>
 #include <map>
 #include <string>
+#include <vector>
 
 namespace {
 
@@ -15,7 +16,8 @@ int usage()
                  "       phasesmeas window SETTLE PERIOD CYCLES\n"
                  "       phasesmeas band TARGET_GHZ TOP_BAND [BAND FIGURES]...\n"
                  "       phasesmeas band-bits NETLIST\n"
-                 "       phasesmeas summary FOLDER --seeds N --bands LOW HIGH\n"
+                 "       phasesmeas seeds COUNT SEEDS_FILE\n"
+                 "       phasesmeas summary FOLDER --seeds COUNT --kept SEEDS_FILE --bands LOW HIGH\n"
                  "       phasesmeas cpu TIMES\n";
     return 2;
 }
@@ -101,14 +103,33 @@ int bits(int argc, char** argv)
     return 0;
 }
 
+std::vector<int> kept(const std::string& path)
+{
+    return meas::kept_seeds(meas::read_text(path), path);
+}
+
+// every seed a run takes at each frequency, on one line
+int seeds(int argc, char** argv)
+{
+    auto arguments = parse(argc, argv, {});
+    if (arguments.positional.size() != 2)
+        return usage();
+    auto list = meas::run_seeds(integer(arguments.positional[0], "seed count"), kept(arguments.positional[1]));
+    std::string line;
+    for (int seed : list)
+        line += (line.empty() ? "" : " ") + std::to_string(seed);
+    std::cout << line << "\n";
+    return 0;
+}
+
 int summary(int argc, char** argv)
 {
-    auto arguments = parse(argc, argv, {{"--seeds", 1}, {"--bands", 2}});
+    auto arguments = parse(argc, argv, {{"--seeds", 1}, {"--kept", 1}, {"--bands", 2}});
     if (arguments.positional.size() != 1)
         return usage();
-    int seeds = integer(arguments.text("--seeds"), "--seeds");
+    int count = integer(arguments.text("--seeds"), "--seeds");
     const auto& bands = arguments.values("--bands");
-    std::cout << meas::bench_summary(arguments.positional[0], seeds,
+    std::cout << meas::bench_summary(arguments.positional[0], count, kept(arguments.text("--kept")),
                                      {integer(bands[0], "--bands"), integer(bands[1], "--bands")});
     return 0;
 }
@@ -131,8 +152,8 @@ int main(int argc, char** argv)
         return usage();
     std::string verb = argv[1];
     static const std::map<std::string, int (*)(int, char**)> verbs = {
-        {"measure", measure}, {"window", window}, {"band", band},
-        {"band-bits", bits},  {"summary", summary}, {"cpu", cpu}};
+        {"measure", measure}, {"window", window},   {"band", band}, {"band-bits", bits},
+        {"seeds", seeds},     {"summary", summary}, {"cpu", cpu}};
     auto found = verbs.find(verb);
     if (found == verbs.end())
         return usage();

@@ -504,8 +504,15 @@ std::string summary_folder(const std::string& folder, const std::string& name)
         put("mismatch_1_" + std::to_string(seed), seed_figures(2 - 0.5 * seed, 47 + seed, 50.3 + 0.1 * seed, -0.3, seed));
     }
     put("mismatch_1_1_repeat", seed_figures(1.5, 48, 50.4, -0.3, 1));
+
+    // kept seed 7: the lowest duty at 3 GHz, and nothing else worst
+    put("mismatch_0_7", seed_figures(3.5, 46.9, 50.1, 0.1, 2));
+    put("mismatch_1_7", seed_figures(1, 48.5, 50.2, -0.3, 1.5));
     return root;
 }
+
+const std::vector<int> no_kept;
+const std::vector<int> kept_seven = {7};
 
 std::string line_of(const std::string& text, const std::string& name)
 {
@@ -516,10 +523,33 @@ std::string line_of(const std::string& text, const std::string& name)
     return text.substr(at, text.find("\n", at) - at);
 }
 
+void test_seeds(const std::string& folder)
+{
+    auto text = "# comment\n25   lowest duty at ss\n\n7 second lowest\n";
+    expect(kept_seeds(text, "seeds") == std::vector<int>({25, 7}), "seeds: kept in the file's order");
+    expect(kept_seeds("# none\n", "seeds").empty(), "seeds: a file of comments keeps none");
+    expect(run_seeds(3, {25, 7}) == std::vector<int>({1, 2, 3, 25, 7}), "seeds: numbered seeds, then the kept ones");
+    expect(run_seeds(30, {25, 31}) == std::vector<int>({1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18,
+                                                        19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30, 31}),
+           "seeds: a kept seed among the numbered ones runs once");
+    expect_throw([] { kept_seeds("25\n", "seeds"); }, "seeds line 1: seed 25 has no reason", "seeds: a bare seed fails");
+    expect_throw([] { kept_seeds("25 low\n# again\n25 low again\n", "seeds"); }, "seeds line 3: seed 25 is kept twice",
+                 "seeds: a seed kept twice fails");
+    expect_throw([] { kept_seeds("0 zero\n", "seeds"); }, "'0' is not a seed", "seeds: seed 0 fails");
+    expect_throw([] { kept_seeds("2.5 half\n", "seeds"); }, "'2.5' is not a seed", "seeds: a fraction fails");
+    expect_throw([] { kept_seeds("-3 negative\n", "seeds"); }, "'-3' is not a seed", "seeds: a negative seed fails");
+    expect_throw([] { run_seeds(0, {25}); }, "at least one seed", "seeds: no numbered seed fails");
+
+    auto file = read_text("benches/phases_seeds.txt");
+    expect(!kept_seeds(file, "benches/phases_seeds.txt").empty(), "seeds: the bench's file keeps a seed");
+    expect_throw([&] { read_text(write_file(folder, "phases_seeds_cut.txt", "25 low")); }, "has no line end",
+                 "seeds: a cut seeds file fails");
+}
+
 void test_bench_summary(const std::string& folder)
 {
     auto root = summary_folder(folder, "phases_summary");
-    auto text = "\n" + bench_summary(root, 3, {20, 9});
+    auto text = "\n" + bench_summary(root, 3, no_kept, {20, 9});
     expect(line_of(text, "low_band") == "20" && line_of(text, "high_band") == "9", "bench summary: bands");
     expect(line_of(text, "low_f_ghz") == "3.0000" && line_of(text, "high_f_ghz") == "4.5000",
            "bench summary: frequencies from the nominal periods");
@@ -536,7 +566,26 @@ void test_bench_summary(const std::string& folder)
     expect(line_of(text, "quadrature_error_ps") == "6.0000" && line_of(text, "duty_min_pct") == "47.7000" &&
                line_of(text, "duty_max_pct") == "50.6000",
            "bench summary: worst over both frequencies");
-    expect(line_of(text, "seeds") == "3", "bench summary: seeds");
+    expect(line_of(text, "seeds") == "3" && line_of(text, "numbered_seeds") == "3" && line_of(text, "kept_seed") == "absent",
+           "bench summary: seeds 1 to 3 and none kept");
+    expect(line_of(text, "quadrature_seed") == "3" && line_of(text, "duty_min_seed") == "3" &&
+               line_of(text, "duty_max_seed") == "3",
+           "bench summary: the seed of each worst figure");
+
+    // the kept seed joins both frequencies, and the worst over seeds
+    auto with_kept = "\n" + bench_summary(root, 3, kept_seven, {20, 9});
+    expect(line_of(with_kept, "low_duty_min_pct") == "46.9000" && line_of(with_kept, "duty_min_pct") == "46.9000",
+           "bench summary: the kept seed's lowest duty");
+    expect(line_of(with_kept, "high_duty_min_pct") == "48.0000" && line_of(with_kept, "quadrature_error_ps") == "6.0000" &&
+               line_of(with_kept, "duty_max_pct") == "50.6000",
+           "bench summary: the kept seed worsens nothing else");
+    expect(line_of(with_kept, "duty_min_seed") == "7" && line_of(with_kept, "quadrature_seed") == "3",
+           "bench summary: the kept seed named as the lowest duty's");
+    expect(line_of(with_kept, "seeds") == "4" && line_of(with_kept, "numbered_seeds") == "3" &&
+               line_of(with_kept, "kept_seed") == "7",
+           "bench summary: the seeds that ran");
+    expect(line_of("\n" + bench_summary(root, 2, {3}, {20, 9}), "seeds") == "3",
+           "bench summary: seed 3 kept beside seeds 1 and 2");
 
     auto damaged = [&](const std::string& name, const std::string& run, const std::string& body, const std::string& message,
                        const std::string& what) {
@@ -545,9 +594,10 @@ void test_bench_summary(const std::string& folder)
             std::system(("rm -rf '" + broken + "/" + run + "'").c_str());
         else
             write_file(broken, run + "/figures.txt", body);
-        expect_throw([&] { bench_summary(broken, 3, {20, 9}); }, message, what);
+        expect_throw([&] { bench_summary(broken, 3, kept_seven, {20, 9}); }, message, what);
     };
     damaged("phases_no_seed", "mismatch_0_2", "remove", "mismatch_0_2/figures.txt", "bench summary: a missing seed fails");
+    damaged("phases_no_kept", "mismatch_1_7", "remove", "mismatch_1_7/figures.txt", "bench summary: a missing kept seed fails");
     damaged("phases_no_repeat", "mismatch_1_1_repeat", "remove", "cannot read", "bench summary: a missing repeat fails");
     damaged("phases_no_nominal", "nominal_9", "remove", "nominal_9", "bench summary: a missing nominal run fails");
     damaged("phases_cut_seed", "mismatch_1_3", format_figures(seed_figures(1, 48, 50, 0, 1)).substr(0, 100),
@@ -560,8 +610,9 @@ void test_bench_summary(const std::string& folder)
             "still moves by 0.5001 %", "bench summary: a drift over 0.5 % fails");
     auto settled = summary_folder(folder, "phases_drift_edge");
     write_file(settled, "mismatch_0_3/figures.txt", format_figures(seed_figures(1, 48, 50, 0.5, 1)));
-    expect(line_of("\n" + bench_summary(settled, 3, {20, 9}), "seeds") == "3", "bench summary: a drift of 0.5 % passes");
-    expect_throw([&] { bench_summary(root, 4, {20, 9}); }, "mismatch_0_4", "bench summary: a seed short of the count fails");
+    expect(line_of("\n" + bench_summary(settled, 3, no_kept, {20, 9}), "seeds") == "3", "bench summary: a drift of 0.5 % passes");
+    expect_throw([&] { bench_summary(root, 4, no_kept, {20, 9}); }, "mismatch_0_4", "bench summary: a seed short of the count fails");
+    expect_throw([&] { bench_summary(root, 3, {8}, {20, 9}); }, "mismatch_0_8", "bench summary: a kept seed without its runs fails");
 }
 
 void test_cpu()
@@ -650,9 +701,19 @@ void test_command(const std::string& folder)
            "command: a netlist without the dco fails");
 
     auto root = summary_folder(folder, "phases_command_summary");
-    auto summary = run("summary " + root + " --seeds 3 --bands 20 9");
+    std::string none = write_file(folder, "phases_kept_none.txt", "# no seed kept\n");
+    std::string seven = write_file(folder, "phases_kept_seven.txt", "7 lowest duty\n");
+    auto summary = run("summary " + root + " --seeds 3 --kept " + none + " --bands 20 9");
     expect(line_of("\n" + summary, "quadrature_error_ps") == "6.0000", "command: summary");
-    expect(run("summary " + root + " --seeds 4 --bands 20 9") == "failed", "command: a missing seed fails");
+    auto kept = run("summary " + root + " --seeds 3 --kept " + seven + " --bands 20 9");
+    expect(line_of("\n" + kept, "duty_min_pct") == "46.9000" && line_of("\n" + kept, "kept_seed") == "7",
+           "command: summary with a kept seed");
+    expect(run("summary " + root + " --seeds 4 --kept " + none + " --bands 20 9") == "failed", "command: a missing seed fails");
+    expect(run("summary " + root + " --seeds 3 --bands 20 9") == "failed", "command: a summary without its seeds file fails");
+    expect(run("seeds 3 " + seven) == "1 2 3 7\n", "command: seeds");
+    expect(run("seeds 3 " + write_file(folder, "phases_kept_bare.txt", "7\n")) == "failed",
+           "command: a kept seed without its reason fails");
+    expect(run("seeds 3 /nonexistent/seeds.txt") == "failed", "command: a missing seeds file fails");
 
     expect(run("cpu " + write_file(folder, "phases_times.txt", "0m0.010s 0m0.002s\n12m30.600s 0m29.400s\n")) ==
                "cpu_minutes = 13.0\n",
@@ -678,6 +739,7 @@ int main(int argc, char** argv)
         test_damaged_files(argv[1]);
         test_figures(argv[1]);
         test_summarize(argv[1]);
+        test_seeds(argv[1]);
         test_bench_summary(argv[1]);
         test_command(argv[1]);
     } else {

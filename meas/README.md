@@ -34,7 +34,7 @@ it to show the gap, so every reading window ends well before the run does.
 | dividermeas | divider | Decks of the count, wake and sweep runs; FB edges numbered by CKDCO edge against the expected count in each reset segment; DIV_TC setup and hold at CKD4; count_errors, wake_count_errors, f_max_ghz, tc_setup_ps, tc_hold_ps; CPU minutes | A run short of t_stop or with an ngspice error line; a row count unlike the log's; a missing CKDCO edge in any clock span or CKD4 edge in any segment; DIV_RST edges off their schedule; no DIV_TC transition between CKD4 edges; a counts file missing, cut, short, out of order or with a word for a count |
 | detectormeas | detector | Case schedule and decks, with the sequence cases of benches/detector_sequences.txt; pin delays; each comparison's pin error, LATE, crossings and decision time; wrong_signs, wake_wrong, sequence_wrong, dead and blind zones, decision time, glitches; CPU minutes | A sequence whose FB would stay low under 100 ps between pulses, or with an error of a period or more; a REF or FB edge missing or misplaced; a run short of its stop time or of a sample; LATE between the levels at its sample; a comparison table off its schedule (missing, extra or out-of-order row); a pin error beyond 0.2 ps; a log without one analysis-time line |
 | offsetmeas | offset | One comparison's deck and decision; the flip-point search step by step; the draw check; offset and hysteresis | A decision run with a missing or misplaced edge, a short run or LATE between the levels; a decision log row the search did not ask for; no flip within 80 ps; a seed that draws differently twice or two seeds that draw alike; flip lines short of a seed or out of order |
-| phasesmeas | phases | Period, drift, rising and falling spacing errors, quadrature and duty of the four phases; run windows; the band search; worst and spread over seeds; CPU minutes | A phase with an edge gap over 1.5 periods or no edge within 1.5 periods of a window's end; the four phases' edges out of order; a table whose first or last row misses the window or with a gap over the maximum step; a missing seed, repeat or nominal run; a repeat that differs; drift over 0.5 % |
+| phasesmeas | phases | Period, drift, rising and falling spacing errors, quadrature and duty of the four phases; run windows; the band search; the seeds to run, 1 to the count and the kept seeds of benches/phases_seeds.txt; worst and spread over seeds, with the seed of each worst figure and the seeds that ran; CPU minutes | A phase with an edge gap over 1.5 periods or no edge within 1.5 periods of a window's end; the four phases' edges out of order; a table whose first or last row misses the window or with a gap over the maximum step; a kept seed without its reason, kept twice or not a whole number from 1; a missing seed, kept seed, repeat or nominal run; a repeat that differs; drift over 0.5 % |
 | loopmeas | loop | Lock error, lock ratio, power, spur and settling of the closed-loop run, and its phase-error curve | A REF edge count other than the stated cycles; a REF interval off by 1 %; a REF edge without exactly one FB edge; a PH0 edge missing in the lock window or beside it; a run short of its end |
 | looptune | loop | Deck times, tuning schedules, windows and code sources; ring frequency a window; tuned band and fine code; preset word; the model's DCO lines; divider latency; CPU figures | A list whose rows differ from the stated count; a frequency without its 7 decimals; a ring edge missing in a window; a run that does not end with its last window; a figure missing or given twice; a clock edge missing before FB |
 | stepcompare | loop | Settling times of the transistor and model step curves, and their largest cycle-by-cycle difference | A curve without exactly the run's cycles; rows out of order; a number with other decimals than its column's first row |
