@@ -14,70 +14,73 @@ Xfine VDD VSS R0 R1 R2 R3 R4 R5 R6 R7
 Xprop VDD VSS R0 R1 R2 R3 R4 R5 R6 R7 PROP0 PROP1 PROP2 PROP3 PROP4 prop_bank mis={mis}
 
 * phase taps
-* Every node drives the same two-inverter tap, so the ring sees the same load on all eight nodes
+* Every node drives the same first tap inverter, so the ring sees the same load on all eight nodes
 * whatever each tap output drives. Quadrature comes from stage 0 and stage 2, true and complement.
+* The ring nodes cross about 30 mV below mid-supply, which a tap with equal edges reads as a duty near
+* 48.5 %. We weaken the pull-down of the second inverter instead of skewing the first, so the ring's
+* load stays as it was. The divider tap keeps equal edges.
 Nt0n1 T0 R0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: light load on the ring node
 Nt0n2 T0 R0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ two halves average the offsets
 Nt0p1 T0 R0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins: threshold near mid swing
 Nt0p2 T0 R0 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ two halves average the offsets
-Nu0n1 TAP0 T0 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: drives a buffer or the divider input
-Nu0n2 TAP0 T0 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ two halves average the offsets
-Nu0p1 TAP0 T0 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: as the nmos
+Nu0n1 TAP0 T0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ 2 fins against 3: late fall centres the duty
+Nu0n2 TAP0 T0 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ two halves average the offsets
+Nu0p1 TAP0 T0 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins: drives a buffer input
 Nu0p2 TAP0 T0 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ two halves average the offsets
 Nt1n1 T1 R1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt1n2 T1 R1 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt1p1 T1 R1 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt1p2 T1 R1 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu1n1 CKDCO T1 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu1n2 CKDCO T1 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu1n1 CKDCO T1 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ 3 fins as the pmos: divider clock
+Nu1n2 CKDCO T1 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ two halves average the offsets
 Nu1p1 CKDCO T1 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu1p2 CKDCO T1 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt2n1 T2 R2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt2n2 T2 R2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt2p1 T2 R2 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt2p2 T2 R2 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu2n1 TAP90 T2 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu2n2 TAP90 T2 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu2n1 TAP90 T2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu2n2 TAP90 T2 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu2p1 TAP90 T2 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu2p2 TAP90 T2 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt3n1 T3 R3 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt3n2 T3 R3 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt3p1 T3 R3 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt3p2 T3 R3 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu3n1 SPARE3 T3 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu3n2 SPARE3 T3 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu3n1 SPARE3 T3 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu3n2 SPARE3 T3 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu3p1 SPARE3 T3 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu3p2 SPARE3 T3 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt4n1 T4 R4 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt4n2 T4 R4 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt4p1 T4 R4 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt4p2 T4 R4 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu4n1 TAP180 T4 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu4n2 TAP180 T4 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu4n1 TAP180 T4 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu4n2 TAP180 T4 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu4p1 TAP180 T4 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu4p2 TAP180 T4 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt5n1 T5 R5 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt5n2 T5 R5 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt5p1 T5 R5 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt5p2 T5 R5 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu5n1 SPARE5 T5 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu5n2 SPARE5 T5 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu5n1 SPARE5 T5 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu5n2 SPARE5 T5 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu5p1 SPARE5 T5 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu5p2 SPARE5 T5 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt6n1 T6 R6 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt6n2 T6 R6 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt6p1 T6 R6 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt6p2 T6 R6 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu6n1 TAP270 T6 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu6n2 TAP270 T6 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu6n1 TAP270 T6 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu6n2 TAP270 T6 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu6p1 TAP270 T6 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu6p2 TAP270 T6 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt7n1 T7 R7 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt7n2 T7 R7 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt7p1 T7 R7 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nt7p2 T7 R7 VDD VDD pmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu7n1 SPARE7 T7 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
-Nu7n2 SPARE7 T7 VSS VSS nmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu7n1 SPARE7 T7 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
+Nu7n2 SPARE7 T7 VSS VSS nmos_lvt l=20n nfin=2 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu7p1 SPARE7 T7 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 Nu7p2 SPARE7 T7 VDD VDD pmos_lvt l=20n nfin=3 delvtrand={agauss(0,mis,1)} $ as tap 0
 
