@@ -553,3 +553,10 @@ timing through the flow) come with the flow script.
      - Precharge off while the node's own output is high, and keepers.
      - Detector bench sequence cases.
      - yes
+   * - 66
+     - Ring nodes cross 30 mV below mid-supply, so taps with equal edges gave 48.6 % duty at ss and
+       46.8 % on one seed.
+     - serious
+     - A weaker pull-down in each phase tap's second inverter.
+     - Phases bench with seed 25 kept.
+     - yes

@@ -49,21 +49,27 @@ estimated wire capacitor. Rows that are not met or not built yet are listed in `
 The table holds every row of the specification at the three corners: tt (0.7 V, 25 C), ss (0.665 V,
 125 C, capacitors at 1.1 times their value) and ff (0.735 V, -40 C, 0.9 times). Every figure of it comes
 from the clean-clone sign-off run of `make check` recorded under Run time, on transistors unless the
-source column says otherwise.
+source column says otherwise. The dco and phases rows come instead from `signoff sim
+signoff/sistel.toml dco` and `... phases` at each corner on commit 150515c, because the phase taps
+changed after that run. The phases bench runs seeds 1 to 20 and seed 25, which it keeps as the worst
+duty sample seen at ss (benches/phases_seeds.txt). At ss the dco bench stopped once on a time step
+and repeated that run at a 2 ps step, as it is built to, but signoff then reports the dco rows as not
+measured, because the notice of the repeat quotes ngspice's "Timestep too small" line. The ss dco
+figures here are the bench's own printout of that run.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
 | output_low, highest band at fine 56 | at most 3.0 GHz | 1.840 | 1.172 | 2.840 | dco |
-| output_high, band 0 at fine 8 | at least 4.5 GHz | 6.748 | 4.805 | 9.070 | dco |
+| output_high, band 0 at fine 8 | at least 4.5 GHz | 6.747 | 4.804 | 9.068 | dco |
 | band_overlap, narrowest adjacent pair | at least 20 % | 65.3 | 64.2 | 65.9 | dco |
 | divider_counts, N = 12 to 18 at 1.05 f | 0 wrong | 0 | 0 | 0 | divider |
 | detector_sign, 10 to 3950 ps both ways, from idle, from standby and after large errors of the other sign | 0 wrong | 0 | 0 | 0 | detector |
 | detector_dead_zone | at most 10 ps | 1 | 0.5 | 2 | detector |
 | detector_blind_zone | at most 50 ps | 40 | 50 | 40 | detector |
 | phase_offset, worst of 20 seeds | at most 5 ps | 2.58 | 3.54 | 2.07 | offset |
-| quadrature, worst of 20 seeds at 3.0 and 4.5 GHz | at most 3 ps | 4.23 | 4.71 | 3.95 | phases (missed, listed) |
-| duty_low, worst of 20 seeds | at least 47 % | 47.93 | 47.27 | 48.30 | phases |
-| duty_high, worst of 20 seeds | at most 53 % | 50.40 | 50.17 | 50.50 | phases |
+| quadrature, worst of seeds 1 to 20 and 25 at 3.0 and 4.5 GHz | at most 3 ps | 4.47 | 4.72 | 4.19 | phases (missed, listed) |
+| duty_low, same seeds | at least 47 % | 48.22 | 47.85 | 48.47 | phases |
+| duty_high, same seeds | at most 53 % | 51.32 | 51.39 | 51.20 | phases |
 | lock, largest phase error over the last 32 of 60 cycles | at most 10 ps | 2.92 | 2.09 | 2.92 | loop: step run, every block on transistors |
 | lock_ratio, same window | 15.99 to 16.01 | 15.99994 | 15.99987 | 16.00027 | loop, step run |
 | power, locked core, same window | at most 20 mW | 0.701 | 0.532 | 0.970 | loop, step run |
@@ -239,19 +245,19 @@ Registers set from model runs with every noise on:
 | HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 7.696 us |
 | HOP_REST | 512 | the model's hop runs before the repair of the model's noise timing; since it, a hop at ff raises loss of lock on one seed in ten with 512 and with 1023 alike (listed) |
 
-The benches print more figures than the rows hold. These come from the same run, on transistors.
+The benches print more figures than the rows hold. These come from the same runs as the rows, on transistors.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Standby current over running current | 0.047 % | 0.46 % | 0.028 % | dco |
-| DCO_EN rising to the first full-swing TAP0 edge | 175 ps | 218 ps | 141 ps | dco |
+| Standby current over running current | 0.0475 % | 0.46 % | 0.029 % | dco |
+| DCO_EN rising to the first full-swing TAP0 edge | 174 ps | 217 ps | 140 ps | dco |
 | Frozen-code drift at 4 GHz, +10 C / -10 C | -1.07 / +1.13 % | -0.64 / +0.69 % | -1.34 / +1.42 % | dco |
 | Band step in fine LSB from the frequency ratio, least and greatest | 16.9 / 18.4 | 17.1 / 18.8 | 16.6 / 18.0 | dco |
 | Band step in fine LSB in the period domain, as a hop sees it, least and greatest | 16.7 / 17.5 | 16.8 / 17.8 | 16.3 / 17.3 | dco |
-| Fine LSB, greatest share of f | 0.220 % | 0.249 % | 0.186 % | dco |
+| Fine LSB, greatest share of f | 0.220 % | 0.249 % | 0.185 % | dco |
 | Fine span, fewest band steps | 3.48 | 3.41 | 3.56 | dco |
 | Prop LSB at the code nearest 4 GHz | 14.5 ppm | 21.7 ppm | 9.4 ppm | dco |
-| Core power at 3.0 / 4.5 GHz | 0.63 / 0.73 mW | 0.47 / 0.56 mW | 0.89 / 1.01 mW | dco |
+| Core power at 3.0 / 4.5 GHz | 0.63 / 0.73 mW | 0.47 / 0.56 mW | 0.89 / 1.00 mW | dco |
 | Highest frequency the band search visits | 4.89 GHz | 4.33 GHz | 5.74 GHz | dco |
 | Highest frequency counted right (the sweep's top) | at least 8.31 GHz | at least 8.31 GHz | at least 8.31 GHz | divider |
 | DIV_TC setup / hold against the sampling CKD4 edge | 419 / 452 ps | 409 / 462 ps | 426 / 445 ps | divider |
@@ -318,8 +324,9 @@ the typical, slow and fast corners and holds each figure to the specification. O
 
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit 1687b3c with an empty
 HOME: 43 minutes from start to verdict, SIGNOFF OPEN with exit 0 (every item that failed is listed in
-signoff/pending). Every figure of the results above comes from that run. The dco, divider and phases
-figures equal those of the earlier runs on d81555a and c0ae649, since none of their blocks changed.
+signoff/pending). Every figure of the results above comes from that run except the dco and phases
+figures, which were run again on 150515c. The divider figures equal those of the earlier runs on
+d81555a and c0ae649, since none of its blocks changed.
 `signoff run` puts every bench at every corner into one pool of single-core runs in the order of the
 rows, so the loop and model benches start first, and the three loop corners set the end. Every bench
 runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with every core busy than on a
