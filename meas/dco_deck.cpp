@@ -108,10 +108,11 @@ Plan plan_codes(const std::vector<PlanCode>& codes, const PeriodModel& model, do
         fine = code.fine;
     }
 
-    // T/125 of the fastest code read, at most 4 ps
+    // T/125 of the fastest code read, at most 3 ps. At 4 ps a band change in the slow bands at ss
+    // stopped the run on too small a time step, and a run that ngspice stops voids the bench.
     double step = fastest / 125 * 1e12;
-    if (step > 4)
-        step = 4;
+    if (step > 3)
+        step = 3;
     plan.step_ps = format("%.2f", step);
     return plan;
 }

@@ -865,7 +865,7 @@ void test_plan()
     expect(format_schedule(held.steps).rfind("hold 63 8 16 0.000000e+00 0 0 5.000000e-10\n", 0) == 0,
            "plan: a held code is written with settle and periods 0");
     auto slow = plan_codes({{"table", 63, 56, 16, 1, 0.0}}, model, 1e-10);
-    expect(slow.step_ps == "4.00", "plan: the step is at most 4 ps");
+    expect(slow.step_ps == "3.00", "plan: the step is at most 3 ps");
 
     expect(plain_number(35) == "35" && plain_number(-30) == "-30", "plan: whole numbers as integers");
     expect(plain_number(1e-10 + 0.4e-9) == "5e-10" && plain_number(1.3e-9 + 0.4e-9) == "1.7e-09",
@@ -914,7 +914,7 @@ void test_against_tt()
         steps += run.step_ps + " ";
     }
     expect(names == "t0 t4 t8 t12 t16 t20 t24 t28 t32 t36 t40 t44 t48 t52 t56 t60 ", "tt: runs of four bands");
-    expect(steps == "1.18 1.38 1.57 1.76 1.95 2.15 2.34 2.53 2.72 2.92 3.11 3.30 3.50 3.69 3.88 4.00 ",
+    expect(steps == "1.18 1.38 1.57 1.76 1.95 2.15 2.34 2.53 2.72 2.92 3.00 3.00 3.00 3.00 3.00 3.00 ",
            "tt: the table runs' steps");
     expect(format_schedule(table[0].steps) == read_text("tests/cases/dco_table_t0_tt.txt"),
            "tt: the first table run's schedule as the awk planner wrote it");
@@ -942,7 +942,7 @@ void test_against_tt()
     std::string hot_names;
     for (const auto& run : hot_table)
         hot_names += run.name + " " + run.step_ps + " ";
-    expect(hot_names == "t0 1.18 t16 1.95 t32 2.72 t48 3.50 ", "hot: runs of 16 bands");
+    expect(hot_names == "t0 1.18 t16 1.95 t32 2.72 t48 3.00 ", "hot: runs of 16 bands");
     expect(hot_table.size() == 4 && format_schedule(hot_table[1].steps) == read_text("tests/cases/dco_table_t16_hot.txt"),
            "hot: the second table run's schedule as the awk planner wrote it");
 }
