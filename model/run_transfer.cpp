@@ -316,19 +316,23 @@ Gear run_gear(const Params& params, const DcoTable& table, const std::string& na
     } catch (const ModelError& error) {
         cross_reading = error.what();
     }
-    std::string half_reading = "none";
-    if (seeds >= 2) {
-        std::vector<std::vector<std::complex<double>>> half(gains.begin(), gains.begin() + seeds / 2);
+    // the reading of the first seeds alone, beside that of all
+    auto first_seeds = [&](int count) {
+        std::vector<std::vector<std::complex<double>>> first(gains.begin(), gains.begin() + count);
         try {
-            half_reading = format("%.3f MHz", first_fall(gear.frequencies_hz, mean_power_gain(half), 0.5) * 1e-6);
+            return format("%.3f MHz", first_fall(gear.frequencies_hz, mean_power_gain(first), 0.5) * 1e-6);
         } catch (const ModelError& error) {
-            half_reading = error.what();
+            return std::string(error.what());
         }
-    }
-    note("transfer: %s at N = %d: from the halves' cross product, which the noise does not bias, -3 dB at %s; "
-         "from seeds 1 to %d alone, %s",
-         name.c_str(), ratio, cross_reading.c_str(), seeds / 2, half_reading.c_str());
-    note("transfer: %s at N = %d, %d seeds of %ld reference cycles: -3 dB at %.3f MHz from |H|^2 averaged; "
+    };
+    std::string part_readings = seeds >= 2 ? format("from seeds 1 to %d alone, %s", seeds / 2,
+                                                    first_seeds(seeds / 2).c_str())
+                                           : "no half";
+    if (seeds > default_seeds && seeds / 2 != default_seeds)
+        part_readings += format(", from seeds 1 to %d, %s", default_seeds, first_seeds(default_seeds).c_str());
+    note("transfer: %s at N = %d: from the halves' cross product, which the noise does not bias, -3 dB at %s; %s",
+         name.c_str(), ratio, cross_reading.c_str(), part_readings.c_str());
+    note("transfer: %s at N = %d, seeds 1 to %d of %ld reference cycles: -3 dB at %.3f MHz from |H|^2 averaged; "
          "the seeds' own readings %s; %.1f CPU s",
          name.c_str(), ratio, seeds, record_cycles, gear.bandwidth_mhz,
          gear.seed_bandwidths_mhz.empty()
@@ -400,17 +404,17 @@ int TrackingBeta::beta(const Params& params, const DcoTable& table, int ratio)
 }
 
 void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table,
-                  TrackingBeta& tracking_beta, int seeds)
+                  TrackingBeta& tracking_beta, int seeds, int row_seeds)
 {
     double start_cpu = cpu_seconds();
     note("transfer: every noise on, reference phase tones at once (%d an octave, %.0f to %.0f MHz for the tracking "
          "gear at its calibrated beta, %.0f to %.0f MHz for the acquisition gear and the tracking gear at BETA_MAX, "
          "each tone's bin chosen so that no product of two or three tones falls on another) carrying %.0f %% of "
          "the detector's rms phase error, output phase at each CKD4 edge by lock-in; |H|^2 averaged over seeds 1 "
-         "to %d and read at -3 dB; tracking records with %s, and a record in which beta moves by more than one "
-         "step fails",
+         "to %d (1 to %d for the tracking gear at N = 16, the rows' record) and read at -3 dB; tracking records "
+         "with %s, and a record in which beta moves by more than one step fails",
          tones_per_octave, tracking_tones.low_hz * 1e-6, tracking_tones.high_hz * 1e-6, wide_tones.low_hz * 1e-6,
-         wide_tones.high_hz * 1e-6, tone_share * 100.0, seeds, tracking_beta.describe().c_str());
+         wide_tones.high_hz * 1e-6, tone_share * 100.0, seeds, row_seeds, tracking_beta.describe().c_str());
 
     // The widest gear first: beta can never pass BETA_MAX, so the tracking gear at BETA_MAX bounds
     // every calibrated beta and the row does not wait for the calibrated records.
@@ -428,12 +432,12 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
 
     // calibrated tracking gears, each on its own so that one failed record leaves the others
     std::string failures;
-    auto calibrated = [&](int ratio, long record_cycles) {
+    auto calibrated = [&](int ratio, long record_cycles, int gear_seeds) {
         Gear gear;
         try {
             int beta = tracking_beta.beta(params, table, ratio);
             gear = run_gear(params, table, "tracking", Setup::calibrated, ratio, beta, tracking_beta.calibration(),
-                            record_cycles, seeds);
+                            record_cycles, gear_seeds);
         } catch (const ModelError& error) {
             note("transfer: tracking gear at N = %d: %s", ratio, error.what());
             failures += format("%sN = %d: %s", failures.empty() ? "" : "; ", ratio, error.what());
@@ -443,7 +447,7 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
         }
         return gear;
     };
-    Gear tracking = calibrated(16, tracking_record_cycles);
+    Gear tracking = calibrated(16, tracking_record_cycles, row_seeds);
     if (!tracking.power.empty()) {
         figure("tracking_bw_mhz", tracking.bandwidth_mhz, 3);
         if (!tracking.seed_bandwidths_mhz.empty()) {
@@ -452,10 +456,10 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
         }
         figure("tracking_bw_seed_misses", tracking.seed_misses, 0);
     }
-    Gear n12 = calibrated(12, side_record_cycles);
+    Gear n12 = calibrated(12, side_record_cycles, seeds);
     if (!n12.power.empty())
         figure("tracking_bw_n12_mhz", n12.bandwidth_mhz, 3);
-    Gear n18 = calibrated(18, side_record_cycles);
+    Gear n18 = calibrated(18, side_record_cycles, seeds);
     if (!n18.power.empty())
         figure("tracking_bw_n18_mhz", n18.bandwidth_mhz, 3);
 
@@ -474,9 +478,10 @@ void run_transfer(const Params& params, const DcoTable& table, const std::string
     }
     std::ofstream file(transfer_table);
     file << "# Jitter transfer from reference phase to output phase, |H| as the root of |H|^2 averaged over seeds 1 to "
-         << seeds << ", from the loop model: tracking and acquisition at N = 16, the tracking gear at BETA_MAX with "
-                     "the calibration off, and at N = 12 and 18; then the seeds' least and greatest |H| of the "
-                     "tracking gear at N = 16\n";
+         << seeds << " (1 to " << row_seeds
+         << " for the tracking gear at N = 16), from the loop model: tracking and acquisition at N = 16, the "
+            "tracking gear at BETA_MAX with the calibration off, and at N = 12 and 18; then the seeds' least and "
+            "greatest |H| of the tracking gear at N = 16\n";
     file << "frequency_hz tracking acquisition tracking_beta_max tracking_n12 tracking_n18 tracking_seed_least "
             "tracking_seed_greatest\n";
     // rows on the union of the gears' tones, nan where a gear has none

@@ -25,6 +25,11 @@ struct StepOptions {
 // over them, an event the worst of them.
 constexpr int default_seeds = 10;
 
+// The tracking gear at N = 16 holds the bandwidth rows. One seed's reading there ranges over about
+// 2 to 3.4 MHz at ff, so ten seeds leave the average as uncertain as the row's margin, and the
+// row's record takes forty.
+constexpr int default_row_seeds = 40;
+
 // The wake errors come from the parameter file at each ratio, unless override_wake gives one pair for
 // every ratio.
 struct RelockOptions {
@@ -71,7 +76,7 @@ void run_cold(const Params& params, const DcoTable& table, int seeds);
 void run_jitter(const Params& params, const DcoTable& table, const std::string& psd_table, TrackingBeta& beta,
                 const JitterOptions& options);
 void run_transfer(const Params& params, const DcoTable& table, const std::string& transfer_table,
-                  TrackingBeta& beta, int seeds);
+                  TrackingBeta& beta, int seeds, int row_seeds);
 void run_gains(const Params& params, const DcoTable& table, const GainsOptions& options, const std::string& gains_table);
 void run_hop(const Params& params, const DcoTable& table, int seeds);
 void run_lol(const Params& params, const DcoTable& table, long cycles, int seeds);

@@ -21,28 +21,30 @@ const char* usage =
     "usage: sistel_model COMMAND --params FILE [options]\n"
     "  relock   [--wake-phase-early PS --wake-phase-late PS] [--seeds K] [--wake-boost B]\n"
     "  jitter   [--table FILE] [--seeds K] [--source-seeds K] [--beta B]   PSD by source, dBc/Hz against offset\n"
-    "  transfer [--table FILE] [--seeds K] [--beta B]   |H| by gear against frequency\n"
+    "  transfer [--table FILE] [--seeds K] [--row-seeds K] [--beta B]   |H| by gear against frequency\n"
     "  gains    [--table FILE] [--ratio N] [--seeds K] [--windows W]\n"
     "                                 tracking bandwidth and the gain calibration's estimate at each fixed beta\n"
     "  cold     [--seeds K]\n"
     "  hop      [--seeds K]\n"
     "  lol      [--cycles C] [--seeds K]\n"
     "  step     --band B --word W --phase-ps E --cycles C --noise on|off [--curve FILE] [--seed S]\n"
-    "  all      [--out DIR] [--seeds K] [--source-seeds K] [--beta B] [--wake-phase-early PS --wake-phase-late PS]\n"
+    "  all      [--out DIR] [--seeds K] [--row-seeds K] [--source-seeds K] [--beta B]\n"
+    "           [--wake-phase-early PS --wake-phase-late PS]\n"
     "                                 every run but step, tables into DIR\n"
-    "  Seeds are 1 to K (10); --beta B holds beta at B with the gain calibration off in the tracking records\n"
-    "  instead of the calibration's own beta.\n";
+    "  Seeds are 1 to K, with K from --seeds (10), or from --row-seeds (40) for the tracking gear at N = 16;\n"
+    "  --beta B holds beta at B with the gain calibration off in the tracking records instead of the\n"
+    "  calibration's own beta.\n";
 
 const std::map<std::string, std::set<std::string>> allowed = {
     {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds", "--wake-boost"}},
     {"jitter", {"--table", "--seeds", "--source-seeds", "--beta"}},
-    {"transfer", {"--table", "--seeds", "--beta"}},
+    {"transfer", {"--table", "--seeds", "--row-seeds", "--beta"}},
     {"gains", {"--table", "--ratio", "--seeds", "--windows"}},
     {"cold", {"--seeds"}},
     {"hop", {"--seeds"}},
     {"lol", {"--cycles", "--seeds"}},
     {"step", {"--band", "--word", "--phase-ps", "--cycles", "--noise", "--curve", "--seed"}},
-    {"all", {"--out", "--seeds", "--source-seeds", "--beta", "--wake-phase-early", "--wake-phase-late"}},
+    {"all", {"--out", "--seeds", "--row-seeds", "--source-seeds", "--beta", "--wake-phase-early", "--wake-phase-late"}},
 };
 
 double number(const std::map<std::string, std::string>& options, const std::string& name)
@@ -180,7 +182,8 @@ int run(int argc, char** argv)
         run_jitter(params, table, text(options, "--table", ""), beta, jitter_options(options));
     } else if (command == "transfer") {
         TrackingBeta beta = tracking_beta(options);
-        run_transfer(params, table, text(options, "--table", ""), beta, count(options, "--seeds", default_seeds));
+        run_transfer(params, table, text(options, "--table", ""), beta, count(options, "--seeds", default_seeds),
+                     count(options, "--row-seeds", default_row_seeds));
     } else if (command == "gains") {
         GainsOptions gains;
         if (options.count("--ratio"))
@@ -205,6 +208,7 @@ int run(int argc, char** argv)
         std::string out = text(options, "--out", "");
         std::string folder = out.empty() ? "" : out + "/";
         int seeds = count(options, "--seeds", default_seeds);
+        int row_seeds = count(options, "--row-seeds", default_row_seeds);
         TrackingBeta beta = tracking_beta(options);
         RelockOptions relock = relock_options(params, options);
         JitterOptions jitter = jitter_options(options);
@@ -222,7 +226,9 @@ int run(int argc, char** argv)
         };
         attempt("relock", [&] { run_relock(params, table, relock); });
         attempt("jitter", [&] { run_jitter(params, table, out.empty() ? "" : folder + "jitter_psd.txt", beta, jitter); });
-        attempt("transfer", [&] { run_transfer(params, table, out.empty() ? "" : folder + "transfer.txt", beta, seeds); });
+        attempt("transfer", [&] {
+            run_transfer(params, table, out.empty() ? "" : folder + "transfer.txt", beta, seeds, row_seeds);
+        });
         attempt("cold", [&] { run_cold(params, table, seeds); });
         attempt("hop", [&] { run_hop(params, table, seeds); });
         attempt("lol", [&] { run_lol(params, table, 100000, seeds); });
