@@ -56,10 +56,17 @@ Logic::~Logic()
     top_->final();
 }
 
+// an evaluation also takes a pending fall of CKD4
+void Logic::evaluate()
+{
+    top_->eval();
+    ckd4_fall_pending_ = false;
+}
+
 void Logic::release()
 {
     top_->rst_n = 1;
-    top_->eval();
+    evaluate();
 }
 
 void Logic::reference_edge(bool rising)
@@ -70,23 +77,28 @@ void Logic::reference_edge(bool rising)
         top_->reg_we = 1;
     }
     top_->clk_ref = rising;
-    top_->eval();
+    evaluate();
     if (rising && write_pending_) {
         top_->reg_we = 0;
-        top_->eval();
+        evaluate();
         write_pending_ = false;
     }
 }
 
+// Every evaluation reruns all of the logic's input paths, so a CKD4 edge is evaluated once. DIV_TC
+// and LATE go in with the rising edge, since only CKD4 flops sample them, and the falling edge is
+// left to the next evaluation, since no logic acts on it (test_loop checks that the loop is the
+// same). Two CKD4 edges in a row still need an evaluation for the fall between them.
 void Logic::ckd4_edge(bool div_tc, bool late)
 {
+    if (ckd4_fall_pending_)
+        evaluate();
     top_->div_tc = div_tc;
     top_->late = late;
-    top_->eval();
     top_->clk_ckd4 = 1;
-    top_->eval();
+    evaluate();
     top_->clk_ckd4 = 0;
-    top_->eval();
+    ckd4_fall_pending_ = true;
 }
 
 Controls Logic::controls() const
@@ -106,7 +118,7 @@ Controls Logic::controls() const
 void Logic::set_standby(bool standby)
 {
     top_->standby = standby;
-    top_->eval();
+    evaluate();
 }
 
 // applied on the next rising REF edge
@@ -120,7 +132,7 @@ void Logic::write_register(int address, int value)
 int Logic::read_register(int address)
 {
     top_->reg_addr = address;
-    top_->eval();
+    evaluate();
     return top_->reg_rdata;
 }
 

@@ -75,11 +75,14 @@ public:
     int window_sum() const;
 
 private:
+    void evaluate();
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vpll_model> top_;
     bool write_pending_ = false;
     int write_address_ = 0;
     int write_value_ = 0;
+    bool ckd4_fall_pending_ = false;
 };
 
 }  // namespace model

@@ -1,10 +1,11 @@
-// Event loop around a proportional test controller, the divider's counts, the detector, the
-// reference, and the program on its step run
+// Event loop around a proportional test controller and around the logic, the divider's counts, the
+// detector, the reference, and the program on its step run
 #include "check.hpp"
 
 #include "../../model/controller.hpp"
 #include "../../model/dco_table.hpp"
 #include "../../model/detector.hpp"
+#include "../../model/logic.hpp"
 #include "../../model/loop.hpp"
 #include "../../model/params.hpp"
 #include "../../model/reference.hpp"
@@ -277,6 +278,60 @@ std::string read_file(const std::string& path)
     return text.str();
 }
 
+// The logic leaves each CKD4 edge's fall to its next evaluation. This controller takes it at once,
+// through a register read just after the edge.
+class FallAtOnce : public Controller {
+public:
+    explicit FallAtOnce(Logic& logic) : logic_(logic) {}
+    void release() override { logic_.release(); }
+    void reference_edge(bool rising) override { logic_.reference_edge(rising); }
+    void ckd4_edge(bool div_tc, bool late) override
+    {
+        logic_.ckd4_edge(div_tc, late);
+        logic_.read_register(register_ratio);
+    }
+    Controls controls() const override { return logic_.controls(); }
+
+private:
+    Logic& logic_;
+};
+
+struct LogicRun {
+    std::vector<Comparison> comparisons;
+    bool lock = false;
+    int band = 0;
+    double word = 0.0;
+};
+
+// from reset at N = 16 with every noise on; no register is written, so the reads leave the address at 0
+LogicRun logic_run(const Params& params, bool fall_at_once)
+{
+    DcoTable table(params);
+    Logic logic{Presets()};
+    FallAtOnce at_once(logic);
+    LoopOptions options;
+    options.noise = NoiseSwitches::all();
+    Loop loop(params, table, fall_at_once ? static_cast<Controller&>(at_once) : logic, options);
+    loop.release();
+    loop.run_cycles(6000);
+    return {loop.comparisons(), logic.lock(), logic.band(), logic.word()};
+}
+
+void test_ckd4_fall(const std::string& cases)
+{
+    Params params = read_params(cases + "/model_plausible_tt.txt");
+    LogicRun left = logic_run(params, false);
+    LogicRun at_once = logic_run(params, true);
+    expect(left.lock && left.comparisons.size() > 5000, "logic: lock from reset within 6000 cycles");
+    bool same = left.comparisons.size() == at_once.comparisons.size() && left.lock == at_once.lock &&
+                left.band == at_once.band && left.word == at_once.word;
+    for (size_t i = 0; same && i < left.comparisons.size(); ++i)
+        same = left.comparisons[i].time == at_once.comparisons[i].time &&
+               left.comparisons[i].phase_ps == at_once.comparisons[i].phase_ps &&
+               left.comparisons[i].late == at_once.comparisons[i].late;
+    expect(same, "logic: the CKD4 fall left to the next evaluation gives the loop of the fall taken at once");
+}
+
 int shell(const std::string& command)
 {
     int status = std::system(command.c_str());
@@ -326,6 +381,7 @@ int main(int argc, char** argv)
         test_code_change_under_noise(params);
         test_detector(params);
         test_reference(params);
+        test_ckd4_fall(cases);
         test_program(cases, build);
     });
 }

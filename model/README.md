@@ -31,19 +31,19 @@ The fit is used over fine 0 to 64 in every band, so codes beyond a band's measur
 |---|---|---|
 | `relock [--wake-phase-early E --wake-phase-late L] [--seeds K]` | N = 12, 16 and 18, 10, 3 and 1 C of heating and of cooling | `relock_heating_cycles`, `relock_cooling_cycles`, and the same ending in `_3c` and `_1c` |
 | `jitter [--table FILE] [--seeds K] [--source-seeds K] [--beta B]` | N = 16 in tracking, every source alone (seeds 1 to 3) and all together | `jitter_rms_ps` with `jitter_rms_seed_least_ps` and `_greatest_ps`, `jitter_dco_white_ps`, `jitter_dco_flicker_ps`, `jitter_reference_ps`, `jitter_detector_ps`, `jitter_divider_ps`, `jitter_dither_ps` |
-| `transfer [--table FILE] [--seeds K] [--beta B]` | jitter transfer: the tracking gear at N = 16, 12 and 18, the tracking gear at BETA_MAX and the acquisition gear at N = 16 | `tracking_bw_mhz` with `tracking_bw_seed_least_mhz`, `_greatest_mhz` and `tracking_bw_seed_misses`, `tracking_bw_n12_mhz`, `tracking_bw_n18_mhz`, `acquisition_bw_mhz`, `tracking_bw_beta_max_mhz`, `beta_max`, `max_gear_bw_mhz` |
+| `transfer [--table FILE] [--seeds K] [--row-seeds K] [--beta B]` | jitter transfer: the tracking gear at N = 16, 12 and 18, the tracking gear at BETA_MAX and the acquisition gear at N = 16 | `tracking_bw_mhz` with `tracking_bw_seed_least_mhz`, `_greatest_mhz` and `tracking_bw_seed_misses`, `tracking_bw_n12_mhz`, `tracking_bw_n18_mhz`, `acquisition_bw_mhz`, `tracking_bw_beta_max_mhz`, `beta_max`, `max_gear_bw_mhz` |
 | `cold [--seeds K]` | reset to lock at N = 16 | `cold_lock_us` |
 | `hop [--seeds K]` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, `hop_settled`, and the same with `_reset_step` |
 | `lol [--cycles C] [--seeds K]` | tracking at the register defaults, C cycles a seed (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
 | `gains [--table FILE] [--ratio N] [--seeds K] [--windows W]` | the tracking gear at each fixed beta 1 to 15 at N (16), the gain calibration's stepping off and its chip on (2 LSB, 1 at beta 14 and none at 15, so that beta and chip stay within the prop bank), seeds 1 to K (3): \|H\|^2 averaged over the seeds over 2^19 reference cycles a seed, and the calibration's estimate read from CAL_ESTIMATE over W windows a seed (4) after the first | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz`, `gains_cal_target_register` |
 | `step --band B --word W --phase-ps E --cycles C --noise on\|off [--curve FILE] [--seed S]` | the loop bench's start in preset mode | `settle_cycles_5ps` |
-| `all [--out DIR] [--seeds K] [--source-seeds K] [--beta B] [--wake-phase-early E --wake-phase-late L]` | every run but step and gains, with the tables in DIR | all of the above |
+| `all [--out DIR] [--seeds K] [--row-seeds K] [--source-seeds K] [--beta B] [--wake-phase-early E --wake-phase-late L]` | every run but step and gains, with the tables in DIR | all of the above |
 
-Each command also takes `--params FILE`, and ends with `model_cpu_seconds` (the process's CPU time), `model_reference_cycles` (the reference cycles that every plant of the run ran) and `model_cpu_us_per_cycle`, their ratio, which includes the spectra and lock-ins. The tables are plain text: `jitter_psd.txt` gives the output phase noise in dBc/Hz by source against offset from 10 kHz to 100 MHz, with the free-running ring for comparison, and `transfer.txt` gives |H| of each gear at each tone (the root of |H|^2 averaged over the seeds, `NaN` where a gear has no tone), and the seeds' least and greatest |H| of the tracking gear at N = 16. The step curve is CSV with the header `cycle,phase_error_ps` and one row a comparison, the first being comparison 0.
+Each command also takes `--params FILE`, and ends with `model_cpu_seconds` (the process's CPU time), `model_reference_cycles` (the reference cycles that every plant of the run ran) and `model_cpu_us_per_cycle`, their ratio, which includes the spectra and lock-ins. The tables are plain text: `jitter_psd.txt` gives the output phase noise in dBc/Hz by source against offset from 10 kHz to 100 MHz, with the free-running ring for comparison, and `transfer.txt` gives |H| of each gear at each tone (the root of |H|^2 averaged over the gear's seeds, `NaN` where a gear has no tone), and the seeds' least and greatest |H| of the tracking gear at N = 16. The step curve is CSV with the header `cycle,phase_error_ps` and one row a comparison, the first being comparison 0.
 
 ### Seeds
 
-A figure from a run with noise takes seeds 1 to 10 (`--seeds` sets another count, for studies): the jitter integrates the phase-noise spectrum averaged over the seeds, the bandwidths read |H|^2 averaged over them, and an event (relock, cold start, a hop's excursion and signed sum) is the worst of them. False LOL counts the assertions over all seeds. The seeds' own jitter and bandwidth figures are printed beside the averaged ones, since one seed's figure is no property of the loop.
+A figure from a run with noise takes seeds 1 to 10 (`--seeds` sets another count, for studies), except the tracking gear at N = 16, which holds the bandwidth rows and takes seeds 1 to 40 (`--row-seeds`): the jitter integrates the phase-noise spectrum averaged over the seeds, the bandwidths read |H|^2 averaged over them, and an event (relock, cold start, a hop's excursion and signed sum) is the worst of them. False LOL counts the assertions over all seeds. The seeds' own jitter and bandwidth figures are printed beside the averaged ones, since one seed's figure is no property of the loop.
 
 The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. `--beta B` holds beta at B with the calibration off instead, for studies at a fixed beta. BETA_MAX is read from BETA[11:8].
 
@@ -59,12 +59,12 @@ The jitter is an estimate from the model bench's noise figures (the ISF and .noi
 
 Reference phase tones, four an octave, go in at once and together carry a quarter of the detector's own rms phase error (measured over 8192 cycles just before them). Each tone's bin is chosen near its target so that no product of two or three tones (sums, differences and harmonics, folded about half the reference rate) falls on another tone, since the bang-bang detector makes such products: on a plain octave grid each tone's second harmonic lands on the tone an octave up, and whole cycles keep only different bins apart. The output phase at every CKD4 edge is read by lock-in as the loop runs (one complex product a sample and tone), and |H|^2 is averaged over the seeds and read at -3 dB, interpolated in log-log between the tones either side of its first fall below 0.5.
 
-| Gear | Tones | Settling from lock | Record |
-|---|---|---|---|
-| tracking at N = 16, the calibration's beta (`tracking_bw_mhz`, a row) | 1 to 16 MHz, 17 | 2^18 cycles | 2^21 cycles (8.4 ms) |
-| tracking at N = 12 and 18, the calibration's beta at each (printed) | 1 to 16 MHz, 17 | 2^18 cycles | 2^19 cycles |
-| tracking at N = 16, beta at BETA_MAX, calibration off | 2 to 64 MHz, 21 | 2^16 cycles | 2^19 cycles |
-| acquisition at N = 16, held at lock by the preset mode with preset_track low | 2 to 64 MHz, 21 | 4000 cycles | 2^19 cycles |
+| Gear | Tones | Settling from lock | Record | Seeds |
+|---|---|---|---|---|
+| tracking at N = 16, the calibration's beta (`tracking_bw_mhz`, a row) | 1 to 16 MHz, 17 | 2^18 cycles | 2^21 cycles (8.4 ms) | 1 to 40 |
+| tracking at N = 12 and 18, the calibration's beta at each (printed) | 1 to 16 MHz, 17 | 2^18 cycles | 2^19 cycles | 1 to 10 |
+| tracking at N = 16, beta at BETA_MAX, calibration off | 2 to 64 MHz, 21 | 2^16 cycles | 2^19 cycles | 1 to 10 |
+| acquisition at N = 16, held at lock by the preset mode with preset_track low | 2 to 64 MHz, 21 | 4000 cycles | 2^19 cycles | 1 to 10 |
 
 `max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, its detector phase error before the tones, its largest phase error and band moves in the record, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
 
@@ -139,6 +139,6 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 | test_averaging | the mean of |H|^2 over records against its known value (not the mean of H nor of |H|), the PSD average of two white records of known level (0.791 ps rms, not the mean rms nor the worst) and the seeds' spread, the -3 dB readout on a first-order corner and its failures, the lock-in on the edge grid at N = 18 against the lock-in on times, the tones' bins free of products and the products' test on known cases, the beta check passing a record within one step and failing one that moves by two (on a trace and on a loop record with BETA written from 4 to 6), and the wake's REF edge before the first comparison |
 | test_hooks | the band step given to a linear and a quadratic band against their closed forms, the phase jump both ways against a loop that holds still, and the aim at two temperatures |
 | test_logic_bench | the logic bench program fails on a missing listing, parameter file or corner and on a garbled listing |
-| test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, and the program's step run, its sparse-table run and four runs that must fail |
+| test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, the logic from reset to lock with every CKD4 fall evaluated at once against the same with the fall left to the next evaluation (every comparison equal), and the program's step run, its sparse-table run and four runs that must fail |
 
 tests/cases/model_plausible_tt.txt and model_sparse_tt.txt hold plausible tt figures for development, not measurements.
