@@ -74,7 +74,7 @@ source column says otherwise.
 | relock_cooling, same | at most 200 cycles | 142 | 137 | 156 | model |
 | jitter, 10 kHz to 100 MHz with dither, spectrum averaged over ten seeds (estimate from the ISF and .noise) | at most 4 ps | 1.425 | 1.927 | 1.238 | model |
 | jitter_stretch | at most 3 ps | 1.425 | 1.927 | 1.238 | model |
-| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over ten seeds | 3 to 5 MHz | 3.787 MHz | 4.101 MHz | 3.009 MHz | model (beta 3 from the calibration) |
+| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over forty seeds | 3 to 5 MHz | 3.791 MHz | 4.236 MHz | 2.931 MHz | model (beta 3 from the calibration), model bench runs on 200974e (see Run time); missed at ff, listed |
 | gear_bandwidth, widest gear at lock | at most 25 MHz | 31.574 MHz | 32.810 MHz | 27.093 MHz | model (the acquisition gear; missed, listed) |
 | cold_start (stretch, no limit), N = 16, band-step calibration included, worst of ten seeds | | 7.672 us | 7.696 us | 7.672 us | model |
 | model_false_lol (the project's row), 100,000 noisy cycles a seed, ten seeds | 0 | 0 | 0 | 0 | model |
@@ -182,17 +182,21 @@ estimates from the impulse sensitivity and .noise, since ngspice's devices are s
 The detector's and divider's own jitter are not simulated yet and are taken as zero, and the reference
 is an assumed 0.2 ps rms white source (listed).
 
-Every figure from a noisy run uses seeds 1 to 10. The jitter integrates the phase-noise spectrum
-averaged over the seeds (records of 2^20 CKD4 edges, 1 ms after lock), and the bandwidths are the -3 dB
-points of |H|^2 averaged over the seeds on four tones an octave, with beta held by the calibration
-through each record (a record in which beta moves by more than one step fails). Relock, cold start and
-a hop's excursion are the worst of the seeds.
+Every figure from a noisy run uses seeds 1 to 10, except the tracking gear at N = 16, which holds the
+bandwidth rows and averages seeds 1 to 40, since one seed's reading there spans up to 1.4 MHz. The
+jitter integrates the phase-noise spectrum averaged over the seeds (records of 2^20 CKD4 edges, 1 ms
+after lock), and the bandwidths are the -3 dB points of |H|^2 averaged over the seeds on four tones an
+octave, with beta held by the calibration through each record (a record in which beta moves by more than
+one step fails). Relock, cold start and a hop's excursion are the worst of the seeds. The table below
+comes from runs of the model bench alone on 200974e (see Run time), whose figures equal those of the
+clean-clone run on 1687b3c except the tracking gear at N = 16 and the CPU minutes.
 
 | Model bench (the model fitted at the corner) | tt | ss | ff |
 |---|---|---|---|
 | Jitter, least and greatest of the seeds' own figures | 1.399 / 1.459 ps | 1.896 / 1.942 ps | 1.212 / 1.265 ps |
 | Jitter by source alone (three seeds): DCO white, DCO flicker, reference, dither | 1.242, 0.331, 0.312, 0.289 ps | 1.786, 0.445, 0.384, 0.352 ps | 0.954, 0.244, 0.200, 0.167 ps |
-| Tracking gear at N = 12 / 16 / 18, at the calibration's beta (4, 3, 3) | 7.294 / 3.787 / 4.010 MHz | 7.333 / 4.101 / 4.632 MHz | 5.696 / 3.009 / 4.982 MHz |
+| Tracking gear at N = 12 / 16 / 18, at the calibration's beta (4, 3, 3); N = 16 over forty seeds | 7.294 / 3.791 / 4.010 MHz | 7.333 / 4.236 / 4.632 MHz | 5.696 / 2.931 / 4.982 MHz |
+| Tracking gear at N = 16, least and greatest of the seeds' own readings / seeds 1 to 10 alone | 3.14 / 4.40 / 3.787 MHz | 3.23 / 4.62 / 4.101 MHz | 1.97 / 3.36 / 3.009 MHz |
 | Tracking gear at BETA_MAX (5) / acquisition gear at lock, N = 16 | 10.933 / 31.574 MHz | 11.927 / 32.810 MHz | 7.791 / 27.093 MHz |
 | First comparison after a wake, ring fast / slow, N = 12 (transistors, DIV_P 6) | -100.22 / -18.44 ps | -27.53 / 19.04 ps | -151.98 / -47.06 ps |
 | Same, N = 16 (DIV_P 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
@@ -201,7 +205,7 @@ a hop's excursion are the worst of the seeds.
 | Band hop in lock with the ring's own step written: excursion, largest signed sum | 5.61 ps, 162 | 6.43 ps, 118 | 10.79 ps, 256 (loss of lock on one seed, listed) |
 | Band hop with BAND_STEP as the logic measured it | 5.80 ps, 162 | 5.64 ps, 114 | 10.81 ps, 256 (the same) |
 | Largest aligned signed sum of 256 in 100,000 cycles of tracking, ten seeds | 160 | 148 | 216 |
-| CPU minutes of the bench / of the model's runs | 18.0 / 5.02 | 17.5 / 5.48 | 19.3 / 5.30 |
+| CPU minutes of the bench / of the model's runs | 16.6 / 7.19 | 16.6 / 7.84 | 17.5 / 7.55 |
 
 Relock starts from the worst held code that the standby rule allows, locked in tracking with every
 noise on, enters standby through the logic's own sequence, applies the drift to the table's temperature
@@ -212,14 +216,15 @@ of 128 and keeps it through the first two sign changes, with the boost doubling 
 decision from the start. The worst case is then 156 cycles at tt, where a boost of 8 without that rule
 gave 192, 136 and 250 cycles at tt, ss and ff.
 
-The gain calibration holds beta 3 at N = 16 at every corner, which gives 3.8, 4.1 and 3.0 MHz. The prop
+The gain calibration holds beta 3 at N = 16 at every corner, which gives 3.79, 4.24 and 2.93 MHz over
+forty seeds, so the row is missed at ff (listed). Seeds 1 to 10 alone read 3.01 MHz there. The prop
 bank's LSB (14.5, 21.7 and 9.4 ppm at tt, ss and ff) is twice to three times the 7.5 ppm it was sized
-for, so one step of beta moves the bandwidth by 2.5 to 4.5 MHz and only beta 3 holds 3 to 5 MHz at
-every corner. At N = 12 the calibration settles at beta 4 and the tracking gear reads 5.6 to 7.3 MHz,
-which the rows (at N = 16) do not cover. The acquisition gear's prop step of 8 LSB was sized for the
-same 7.5 ppm and reads 27 to 33 MHz at lock, over the 25 MHz limit (listed). In a trial with 4 LSB it
-read 11.7 and 11.0 MHz at tt and ff, but the RTL harness's cases were set for 8 LSB and have not been
-retuned.
+for, so one step of beta moves the bandwidth by 2.5 to 4.5 MHz, and in the gains runs only beta 3 fell
+within 3 to 5 MHz at every corner. At N = 12 the calibration settles at beta 4 and the tracking gear
+reads 5.6 to 7.3 MHz, which the rows (at N = 16) do not cover. The acquisition gear's prop step of 8 LSB
+was sized for the same 7.5 ppm and reads 27 to 33 MHz at lock, over the 25 MHz limit (listed). In a
+trial with 4 LSB it read 11.7 and 11.0 MHz at tt and ff, but the RTL harness's cases were set for 8 LSB
+and have not been retuned.
 
 The jitter figure of merit at the worst corner for jitter, ss, is -237.0 dB, from the model's
 1.927 ps and the core's 0.5320 mW in the loop bench's step run (the logic's power is not included).
@@ -326,10 +331,16 @@ runs one ngspice at a time. CPU time per time point is 20 to 40 % higher with ev
 partly idle machine, and the same bench reads up to a fifth more from one sign-off run to the next
 (loop at tt 35.7 and 40.6 minutes on 642285c and d81555a, 31.0 on 1687b3c).
 
+The model row comes instead from `signoff sim signoff/sistel.toml model --corner C` on 200974e, two
+corners at once on a machine shared with other work. Its tracking row averages forty seeds, and its
+model evaluates the logic once a CKD4 edge, which took `sistel_model all` at ff from 676 to 449 CPU
+seconds on the same figures. In the clean-clone run on 1687b3c, with ten seeds and the slower model, the
+bench took 18.0, 17.5 and 19.3 CPU minutes.
+
 | Bench | Time-out | Wall minutes tt / ss / ff | CPU minutes tt / ss / ff, as printed |
 |---|---|---|---|
 | loop | 110 | 31.0 / 31.1 / 33.1 | 31.0 / 31.1 / 33.1 |
-| model | 50 | 18.0 / 17.5 / 19.3 | 18.0 / 17.5 / 19.3 |
+| model | 50 | 16.6 / 16.6 / 17.5 | 16.6 / 16.6 / 17.5 |
 | dco | 60 | 11.1 / 13.3 / 12.9 | 11.10 / 13.30 / 12.90 |
 | divider | 25 | 5.9 / 5.8 / 7.6 | 5.9 / 5.9 / 7.6 |
 | detector | 30 | 8.4 / 7.3 / 10.9 | 8.4 / 7.3 / 10.9 |
@@ -339,8 +350,9 @@ partly idle machine, and the same bench reads up to a fifth more from one sign-o
 | Whole `.ci/run` | | 43 | |
 
 Every bench finished in under half its time-out. The model bench was within its CPU budget of 20
-minutes at every corner in this run (17.5 to 19.3) and over it on d81555a (21.1 to 23.4), so it stays
-listed as model_bench_cpu; the loop bench is within its 50.
+minutes at every corner in its runs on 200974e (16.6 to 17.5) and in the clean-clone run (17.5 to
+19.3), and over it on d81555a (21.1 to 23.4), so it stays listed as model_bench_cpu; the loop bench is
+within its 50.
 
 ## Layout of the repository
 

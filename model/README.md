@@ -68,7 +68,9 @@ Reference phase tones, four an octave, go in at once and together carry a quarte
 
 `max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, its detector phase error before the tones, its largest phase error and band moves in the record, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
 
-The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record, and each run's notes give the reading of seeds 1 to 5 alone beside that of all ten.
+The record lengths follow from the CPU budget (the model's part of the model bench takes 7 to 8 CPU minutes a corner, about 3 us a reference cycle) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record and four times the seeds.
+
+On the ff parameter file one seed's reading of the row's gear ranges from 1.97 to 3.36 MHz. Seeds 1 to 10 read 3.009 MHz, seeds 1 to 20 2.916 MHz and seeds 1 to 40 2.931 MHz, and the halves' cross product of all 40 reads 2.907 MHz, so ten seeds can put the average on the wrong side of the row's 3 MHz. The notes give the reading of the first half of a gear's seeds alone beside that of all of them, and for the row's gear also that of seeds 1 to 10. Thirty more seeds of the row's record cost about 4 CPU minutes a corner.
 
 ### Hop
 
