@@ -62,10 +62,10 @@ $(RTL_COSIM_MODEL): $(RTL_COSIM_LIB)
 	  '.model pll_ctrl_cosim d_cosim simulation="$(RTL_COSIM_LIB)" delay=$(RTL_COSIM_DELAY)' > $@
 
 # Loop harness. Its ideal DCO walks 0.5 ps a cycle, several times the ring's noise, so its loop
-# holds lock at a larger beta, and the logic is built with calibration defaults for it (beta 4 to
-# start, up to 11, and the target and deadband that its own gains table gives at beta 6). The
+# holds lock at a larger beta, and the logic is built with calibration defaults for it (beta 8, or
+# 4 LSB, to start, up to 22, and the target and deadband that its own gains table gives at 6 LSB). The
 # widths of -G values are unsized on the command line, which the lint run of the same RTL covers.
-RTL_HARNESS_PARAMS := -Wno-WIDTHTRUNC -GBETA_DEFAULT=4 -GBETA_MAX_DEFAULT=11 -GCAL_TARGET_DEFAULT=590 -GCAL_DEADBAND_DEFAULT=130
+RTL_HARNESS_PARAMS := -Wno-WIDTHTRUNC -GBETA_DEFAULT=8 -GBETA_MAX_DEFAULT=22 -GCAL_TARGET_DEFAULT=590 -GCAL_DEADBAND_DEFAULT=130
 
 $(RTL_HARNESS): $(RTL_CORE) $(RTL_ROOT)/tests/rtl/loop_harness.cpp
 	@mkdir -p $(RTL_BUILD)

@@ -5,11 +5,11 @@
 module ctrl_regs #(
   parameter logic [3:0]  WAKE_BOOST_DEFAULT = 4'd7,
   parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512,
-  parameter logic [3:0]  BETA_DEFAULT = 4'd3,
-  parameter logic [3:0]  BETA_MIN_DEFAULT = 4'd2,
-  parameter logic [3:0]  BETA_MAX_DEFAULT = 4'd5,
-  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd432,
-  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd121
+  parameter logic [4:0]  BETA_DEFAULT = 5'd6,
+  parameter logic [4:0]  BETA_MIN_DEFAULT = 5'd4,
+  parameter logic [4:0]  BETA_MAX_DEFAULT = 5'd10,
+  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd473,
+  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd63
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -28,14 +28,14 @@ module ctrl_regs #(
   input  logic [15:0] step_value,
   input  logic        cal_toggle,
   input  logic [11:0] cal_estimate,
-  input  logic [3:0]  cal_beta,
+  input  logic [4:0]  cal_beta,
   output logic        step_ack,
   output logic        ratio_pending,
 
   output logic [4:0]  ratio,
-  output logic [3:0]  beta,
-  output logic [3:0]  beta_min,
-  output logic [3:0]  beta_max,
+  output logic [4:0]  beta,
+  output logic [4:0]  beta_min,
+  output logic [4:0]  beta_max,
   output logic [11:0] cal_target,
   output logic [7:0]  cal_deadband,
   output logic [7:0]  cal_hysteresis,
@@ -123,9 +123,9 @@ module ctrl_regs #(
               ratio <= wdata[4:0];
           end
           ADDR_BETA: begin
-            beta     <= wdata[3:0];
-            beta_min <= wdata[7:4];
-            beta_max <= wdata[11:8];
+            beta     <= wdata[4:0];
+            beta_min <= wdata[9:5];
+            beta_max <= wdata[14:10];
           end
           ADDR_CAL:       cal_target     <= wdata[11:0];
           ADDR_HANDOVER: begin
@@ -176,11 +176,14 @@ module ctrl_regs #(
 
   // The calibration's estimate and beta change once a window in the clk_ckd4 domain and
   // hold still long before the synchronised toggle announces them, so they are taken here
-  // as they stand.
+  // as they stand. Beta and the estimate share one read, so the estimate keeps 11 bits and
+  // reads 2047 from there up, a loop gain far beyond any beta that the bounds allow.
+  localparam logic [11:0] CAL_READ_MAX = 12'd2047;
+
   logic        cal_seen;
   logic [7:0]  cal_windows;
-  logic [11:0] cal_estimate_held;
-  logic [3:0]  cal_beta_held;
+  logic [10:0] cal_estimate_held;
+  logic [4:0]  cal_beta_held;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -192,7 +195,7 @@ module ctrl_regs #(
       cal_seen <= cal_toggle;
       if (cal_toggle != cal_seen) begin
         cal_windows       <= cal_windows + 8'd1;
-        cal_estimate_held <= cal_estimate;
+        cal_estimate_held <= (cal_estimate > CAL_READ_MAX) ? 11'(CAL_READ_MAX) : cal_estimate[10:0];
         cal_beta_held     <= cal_beta;
       end
     end
@@ -201,7 +204,7 @@ module ctrl_regs #(
   always_comb begin
     case (addr)
       ADDR_RATIO:     rdata = {11'd0, ratio};
-      ADDR_BETA:      rdata = {4'd0, beta_max, beta_min, beta};
+      ADDR_BETA:      rdata = {1'b0, beta_max, beta_min, beta};
       ADDR_CAL:       rdata = {4'd0, cal_target};
       ADDR_HANDOVER:  rdata = {4'd0, boost_limit, handover_limit};
       ADDR_LOL:       rdata = {4'd0, lol_windows, lol_limit};

@@ -3,17 +3,17 @@
 // with the decisions one and two comparisons later. LATE is sampled about 2 ns after FB, so the
 // chip's step lands just before the next FB at N = 16 and 18 and just after it at N = 12, and in
 // the loop model the correlation moves between those two lags as the loop state drifts while
-// their sum holds. Over a window of 2^n decisions the sum times beta over A is the loop gain,
-// and beta steps by one when it leaves the deadband about the target, a step back needing the
-// hysteresis beyond it as well.
+// their sum holds. Over a window of 2^n decisions the sum times the step (beta half LSB) over A
+// is the loop gain, and beta steps by one half LSB when it leaves the deadband about the target,
+// a step back needing the hysteresis beyond it as well.
 
 module gain_cal (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              load,
-  input  logic [3:0]        beta_init,
-  input  logic [3:0]        beta_min,
-  input  logic [3:0]        beta_max,
+  input  logic [4:0]        beta_init,
+  input  logic [4:0]        beta_min,
+  input  logic [4:0]        beta_max,
   input  logic              enable,
   input  logic              decide,
   input  logic              decision,
@@ -22,10 +22,10 @@ module gain_cal (
   input  logic [11:0]       target,
   input  logic [7:0]        deadband,
   input  logic [7:0]        hysteresis,
-  output logic [3:0]        beta,
+  output logic [4:0]        beta,
   output logic signed [2:0] dither,
   output logic [11:0]       estimate,
-  output logic [3:0]        estimate_beta,
+  output logic [4:0]        estimate_beta,
   output logic              estimate_toggle
 );
 
@@ -41,10 +41,13 @@ module gain_cal (
   typedef enum logic [1:0] {NONE, UP, DOWN} move_t;
 
   // Bounds and window length only follow the registers, so they are registered here. A
-  // chip of A LSB on top of beta must stay within the bank, so beta stays at or below 15 - A.
-  logic [3:0]             lower;
-  logic [3:0]             upper;
-  logic [3:0]             start;
+  // chip of A LSB on top of a step of up to (beta + 1)/2 LSB must stay within the bank, so
+  // beta stays at or below 30 - 2A.
+  localparam logic [4:0]  BETA_TOP = 5'd30;
+
+  logic [4:0]             lower;
+  logic [4:0]             upper;
+  logic [4:0]             start;
   logic [4:0]             shift;
   logic [WINDOW_MAX-1:0]  window_top;
   logic signed [14:0]     band_low;
@@ -52,16 +55,18 @@ module gain_cal (
   logic signed [14:0]     band_low_wide;
   logic signed [14:0]     band_high_wide;
 
-  logic [3:0] min_raised;
-  logic [3:0] max_held;
-  logic [3:0] min_held;
+  logic [4:0] min_raised;
+  logic [4:0] max_held;
+  logic [4:0] min_held;
   logic [4:0] log2_held;
+  logic [4:0] bank_top;
 
   always_comb begin
-    min_raised = (beta_min == 4'd0) ? 4'd1 : beta_min;
-    max_held   = (beta_max > 4'd15 - 4'(amplitude)) ? 4'd15 - 4'(amplitude) : beta_max;
-    if (max_held == 4'd0)
-      max_held = 4'd1;
+    bank_top   = BETA_TOP - {2'b00, amplitude, 1'b0};
+    min_raised = (beta_min == 5'd0) ? 5'd1 : beta_min;
+    max_held   = (beta_max > bank_top) ? bank_top : beta_max;
+    if (max_held == 5'd0)
+      max_held = 5'd1;
     min_held = (min_raised > max_held) ? max_held : min_raised;
     if (window_log2 < 5'(WINDOW_MIN))
       log2_held = 5'(WINDOW_MIN);
@@ -73,9 +78,9 @@ module gain_cal (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lower          <= 4'd1;
-      upper          <= 4'd1;
-      start          <= 4'd1;
+      lower          <= 5'd1;
+      upper          <= 5'd1;
+      start          <= 5'd1;
       shift          <= '0;
       window_top     <= '0;
       band_low       <= '0;
@@ -87,7 +92,7 @@ module gain_cal (
       upper          <= max_held;
       start          <= (beta_init > max_held) ? max_held
                       : (beta_init < min_held) ? min_held : beta_init;
-      shift          <= log2_held - 5'(WINDOW_MIN);
+      shift          <= log2_held - 5'(WINDOW_MIN - 1);
       window_top     <= WINDOW_MAX'((25'(1) << log2_held) - 25'(1));
       band_low       <= $signed(15'(target)) - $signed(15'(deadband));
       band_high      <= $signed(15'(target)) + $signed(15'(deadband));
@@ -157,13 +162,14 @@ module gain_cal (
   end
 
   // Window-rate stages, one clock each: beta times the sum, the scale to 2^-12, the
-  // division by A and the compare. The next decision is at least three edges away, so at
-  // most one decision of the next window runs before beta moves.
+  // division by A and the compare. Beta counts half LSB, so the scale shifts one bit further
+  // than the window alone. The next decision is at least three edges away, so at most one
+  // decision of the next window runs before beta moves.
   logic                       scale_stage;
   logic                       divide_stage;
   logic                       compare_stage;
-  logic signed [SUM_BITS+4:0] product;
-  logic signed [SUM_BITS+4:0] shifted;
+  logic signed [SUM_BITS+5:0] product;
+  logic signed [SUM_BITS+5:0] shifted;
   logic [13:0]                scaled;
   logic [11:0]                third;
 
@@ -173,7 +179,7 @@ module gain_cal (
   move_t      last_move;
   logic       below;
   logic       above;
-  logic [3:0] beta_next;
+  logic [4:0] beta_next;
 
   assign below = $signed({3'b000, estimate}) < ((last_move == DOWN) ? band_low_wide : band_low);
   assign above = $signed({3'b000, estimate}) > ((last_move == UP) ? band_high_wide : band_high);
@@ -182,9 +188,9 @@ module gain_cal (
     beta_next = beta;
     if (compare_stage && amplitude != 2'd0) begin
       if (below && beta < upper)
-        beta_next = beta + 4'd1;
+        beta_next = beta + 5'd1;
       else if (above && beta > lower)
-        beta_next = beta - 4'd1;
+        beta_next = beta - 5'd1;
     end
   end
 
@@ -209,7 +215,7 @@ module gain_cal (
       if (scale_stage) begin
         if (shifted < 0)
           scaled <= '0;
-        else if (shifted > $signed((SUM_BITS + 5)'(SCALED_MAX)))
+        else if (shifted > $signed((SUM_BITS + 6)'(SCALED_MAX)))
           scaled <= SCALED_MAX;
         else
           scaled <= shifted[13:0];
@@ -234,7 +240,7 @@ module gain_cal (
   // beta, loaded at each search and held while the calibration is off
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      beta      <= 4'd1;
+      beta      <= 5'd1;
       last_move <= NONE;
     end else if (load) begin
       beta      <= start;

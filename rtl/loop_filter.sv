@@ -1,12 +1,12 @@
 // Bang-bang PI filter with an acquisition and a tracking gear. Each decision steps the prop
 // bank about its idle code and the integral word against the sign of LATE, so a late
-// feedback edge speeds the DCO up. In acquisition both steps are boosted together (doubled
-// on the 12th equal decision and every 4th after, up to 256 times, halved at each sign
-// change), and the part of a prop step beyond the bank's range goes to the fine word as an
-// offset. Band hops and re-centring shift the word by the band step. A restart, and
-// standby while it lasts, sets the boost that the next acquisition starts from. After a
-// wake the boost holds through the first two sign changes and doubles every 4th equal
-// decision from the start.
+// feedback edge speeds the DCO up. The tracking gear's prop step is beta half LSB. In
+// acquisition both steps are boosted together (doubled on the 12th equal decision and every
+// 4th after, up to 256 times, halved at each sign change), and the part of a prop step beyond
+// the bank's range goes to the fine word as an offset. Band hops and re-centring shift the
+// word by the band step. A restart, and standby while it lasts, sets the boost that the next
+// acquisition starts from. After a wake the boost holds through the first two sign changes
+// and doubles every 4th equal decision from the start.
 
 module loop_filter #(
   parameter int WORD_BITS = 22,
@@ -23,7 +23,7 @@ module loop_filter #(
   input  logic                          adjust_up,
   input  logic [WORD_BITS-1:0]          band_step,
   input  logic                          track,
-  input  logic [3:0]                    beta,
+  input  logic [4:0]                    beta,
   input  logic signed [2:0]             dither,
   input  logic [15:0]                   prop_ratio,
   input  logic                          decide,
@@ -73,7 +73,7 @@ module loop_filter #(
       limit_ratio_early <= '0;
     end else begin
       acq_ratio         <= 20'(ACQ_PROP) * 20'(prop_ratio);
-      track_ratio       <= 20'(beta) * 20'(prop_ratio);
+      track_ratio       <= 20'((21'(beta) * 21'(prop_ratio)) >> 1);
       limit_ratio_late  <= 20'(prop_ratio) << 4;
       limit_ratio_early <= (20'(prop_ratio) << 4) - 20'(prop_ratio);
     end
@@ -114,6 +114,17 @@ module loop_filter #(
 
   assign chip = track ? {{2{dither[2]}}, dither} : 5'd0;
 
+  // The half LSB of an odd beta goes on the decisions where a coin from a sequence of its own
+  // (x^17 + x^14 + 1) is set, so the mean step is exactly beta/2 LSB. A plain alternation would
+  // line up with alternating decisions and offset the prop code, and a bit of the chip's
+  // sequence would correlate with the chip.
+  logic [16:0] coin_sequence;
+  logic        coin;
+  logic [4:0]  track_step;
+
+  assign coin       = coin_sequence[16];
+  assign track_step = {1'b0, beta[4:1]} + {4'd0, beta[0] & coin};
+
   // proportional step and its excess
   logic [11:0] step;
   logic [11:0] limit;
@@ -123,7 +134,7 @@ module loop_filter #(
   logic [4:0]  prop_next;
 
   always_comb begin
-    step          = 12'(track ? beta : ACQ_PROP) << boost_next;
+    step          = track ? 12'(track_step) : 12'(ACQ_PROP) << boost_next;
     limit         = late ? 12'd16 : 12'd15;
     excess_scaled = 28'(base_ratio) << boost_next;
     limit_scaled  = 28'(late ? limit_ratio_late : limit_ratio_early);
@@ -210,6 +221,13 @@ module loop_filter #(
       boost <= restart_boost;
     else if (decide && !adjust)
       boost <= boost_next;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      coin_sequence <= '1;
+    else if (decide)
+      coin_sequence <= {coin_sequence[15:0], coin_sequence[16] ^ coin_sequence[13]};
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

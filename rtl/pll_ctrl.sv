@@ -14,18 +14,18 @@ module pll_ctrl #(
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614,
   // decisions after a hop in lock without a loss-of-lock strike (loop model hop runs)
   parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512,
-  // Gain calibration reset values, estimates in units of 2^-12. In the loop model's gains runs
-  // at N = 16 (chips of 2 LSB, five seeds, the model bench's parameter files) beta 3 gives 3.87,
-  // 4.45 and 3.20 MHz at tt, ss and ff with estimates of 0.112, 0.119 and 0.092, beta 2 gives
-  // 0.059, 0.063 and 0.046 and beta 4 gives 0.169, 0.178 and 0.143 (6.6, 8.1 and 5.2 MHz). The
-  // deadband, 0.076 to 0.135, holds beta 3 alone at every corner. Beta 1 lost tracking at ff,
-  // and beta 5 keeps the tracking gear at 12 MHz or less. The RTL harness's ideal DCO, which
-  // walks far more, builds the logic with its own values.
-  parameter logic [3:0]  BETA_DEFAULT = 4'd3,
-  parameter logic [3:0]  BETA_MIN_DEFAULT = 4'd2,
-  parameter logic [3:0]  BETA_MAX_DEFAULT = 4'd5,
-  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd432,
-  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd121
+  // Gain calibration reset values, beta in half prop LSB and estimates in units of 2^-12. In the
+  // loop model's gains runs at N = 16 (chips of 2 LSB, five seeds, the model bench's parameter
+  // files) beta 5, 6 and 7 give estimates of 348, 461 and 572 at tt and 370, 484 and 610 at ss,
+  // and beta 6, 7 and 8 give 376, 478 and 585 at ff. The deadband, 410 to 536, holds beta 6
+  // (3 LSB) at tt and ss and beta 7 at ff, which those runs read as 3.8, 4.4 and 3.8 MHz. The
+  // loop left tracking at beta 2 at ff, and beta 10 keeps the tracking gear at 13 MHz or less.
+  // The RTL harness's ideal DCO, which walks far more, builds the logic with its own values.
+  parameter logic [4:0]  BETA_DEFAULT = 5'd6,
+  parameter logic [4:0]  BETA_MIN_DEFAULT = 5'd4,
+  parameter logic [4:0]  BETA_MAX_DEFAULT = 5'd10,
+  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd473,
+  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd63
 ) (
   input  logic        clk_ref,
   input  logic        clk_ckd4,
@@ -137,16 +137,16 @@ module pll_ctrl #(
 
   // registers
   logic [4:0]  ratio;
-  logic [3:0]  beta_init;
-  logic [3:0]  beta_min;
-  logic [3:0]  beta_max;
+  logic [4:0]  beta_init;
+  logic [4:0]  beta_min;
+  logic [4:0]  beta_max;
   logic [11:0] cal_target;
   logic [7:0]  cal_deadband;
   logic [7:0]  cal_hysteresis;
   logic [1:0]  dither_amplitude;
   logic [4:0]  cal_window;
   logic [11:0] cal_estimate;
-  logic [3:0]  cal_beta;
+  logic [4:0]  cal_beta;
   logic [8:0]  handover_limit;
   logic [2:0]  boost_limit;
   logic [8:0]  lol_limit;
@@ -429,7 +429,7 @@ module pll_ctrl #(
 
   assign track = preset_enable ? preset_track : tracking;
 
-  logic [3:0]        beta;
+  logic [4:0]        beta;
   logic signed [2:0] dither;
 
   gain_cal u_gain_cal (

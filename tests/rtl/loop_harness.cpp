@@ -195,6 +195,18 @@ class Logic {
     top_->eval();
   }
 
+  // one write on clk_ref, after enough clk_ref edges for its reset to have released
+  void write_register(int address, int value) {
+    for (int i = 0; i < 3; ++i)
+      ref_edge();
+    top_->reg_addr = address;
+    top_->reg_wdata = value;
+    top_->reg_we = 1;
+    ref_edge();
+    top_->reg_we = 0;
+    top_->eval();
+  }
+
   void edge(bool div_tc, bool late) {
     top_->div_tc = div_tc;
     top_->late = late;
@@ -244,6 +256,13 @@ class Logic {
   long unlocked_freezes() const { return unlocked_freezes_; }
 
  private:
+  void ref_edge() {
+    top_->clk_ref = 1;
+    top_->eval();
+    top_->clk_ref = 0;
+    top_->eval();
+  }
+
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vpll_ctrl> top_;
   long thermometer_errors_ = 0;
@@ -725,6 +744,53 @@ void check_tracking() {
                 prop_late, prop_early, total, boost));
 }
 
+// Beta 7 is 3.5 prop LSB: every tracking step is 3 or 4 LSB, and the extra LSB comes on about
+// half of the late and half of the early decisions, both when the decisions alternate and when
+// they all go one way. An alternation that followed the decisions would move the mean code
+// off 16 when they alternate.
+void check_half_step() {
+  constexpr int kBeta = 7;
+  constexpr int kDecisions = 8192;
+  Logic logic;
+  logic.preset(16, 32.0, true, true);
+  logic.release();
+  logic.write_register(kRegBeta, kBeta | (4 << 5) | (22 << 10));
+  logic.reference_cycle(false);
+  logic.reference_cycle(false);
+
+  long wrong = 0;
+  long late_whole[2] = {0, 0};
+  long early_whole[2] = {0, 0};
+  double alternate_sum = 0.0;
+  for (int k = 0; k < kDecisions; ++k) {
+    bool late = k % 2 == 0;
+    logic.reference_cycle(late);
+    int step = late ? 16 - logic.prop() : logic.prop() - 16;
+    wrong += step != 3 && step != 4;
+    (late ? late_whole : early_whole)[step == 4] += 1;
+    alternate_sum += logic.prop();
+  }
+  double alternate_mean = alternate_sum / kDecisions;
+  double late_share = static_cast<double>(late_whole[1]) / (late_whole[0] + late_whole[1]);
+  double early_share = static_cast<double>(early_whole[1]) / (early_whole[0] + early_whole[1]);
+
+  double step_sum = 0.0;
+  for (int k = 0; k < kDecisions; ++k) {
+    logic.reference_cycle(true);
+    int step = 16 - logic.prop();
+    wrong += step != 3 && step != 4;
+    step_sum += step;
+  }
+  double mean_step = step_sum / kDecisions;
+  report(logic.beta() == kBeta && wrong == 0 && std::fabs(late_share - 0.5) < 0.03 &&
+             std::fabs(early_share - 0.5) < 0.03 && std::fabs(alternate_mean - 16.0) < 0.03 &&
+             std::fabs(mean_step - 3.5) < 0.03,
+         "tracking_half_step",
+         format("beta %d, %ld steps off 3 and 4 LSB; alternating decisions: 4 LSB on %.3f of the late "
+                "and %.3f of the early ones, mean code %.3f; late decisions: mean step %.3f LSB",
+                logic.beta(), wrong, late_share, early_share, alternate_mean, mean_step));
+}
+
 // closed loop from presets
 
 struct Start {
@@ -1179,7 +1245,7 @@ bool next_cal_window(Loop& loop, CalWindow& window) {
     loop.run_cycles(256);
     if ((loop.read_register(kRegControl) >> 8) != seen) {
       int read = loop.read_register(kRegCalEstimate);
-      window = {read & 4095, read >> 12};
+      window = {read & 2047, read >> 11};
       return true;
     }
   }
@@ -1193,20 +1259,20 @@ void start_cal(Loop& loop, int start, int amplitude, bool stepping, int beta_min
   loop.run_cycles(3);
   int bounds = loop.read_register(kRegBeta);
   if (beta_min < 0)
-    beta_min = (bounds >> 4) & 15;
+    beta_min = (bounds >> 5) & 31;
   if (beta_max < 0)
-    beta_max = (bounds >> 8) & 15;
-  loop.write_register(kRegBeta, start | (beta_min << 4) | (beta_max << 8));
+    beta_max = (bounds >> 10) & 31;
+  loop.write_register(kRegBeta, start | (beta_min << 5) | (beta_max << 10));
   loop.write_register(kRegControl, (stepping ? 1 : 0) | (amplitude << 1) | (kCalWindowLog2 << 3));
 }
 
-// The chip on the prop code: every tracking code is 16 -/+ beta plus A times the chip that
+// The chip on the prop code: every tracking code is 16 -/+ beta/2 plus A times the chip that
 // went with the decision, both chip signs come about equally often, and the calibration's
 // estimate is positive, so a chip that raises the code slows the ring and reads as late.
 void check_dither() {
   for (int amplitude : {2, 3}) {
     Loop loop(sequencer_options(16, 1.0, 41));
-    start_cal(loop, 4, amplitude, false);
+    start_cal(loop, 8, amplitude, false);
     bool locked = wait_lock(loop, 6000);
     int beta = loop.logic().beta();
     long wrong = 0;
@@ -1217,7 +1283,7 @@ void check_dither() {
       loop.run_cycles(1);
       int chip = loop.top().rootp->pll_ctrl__DOT__u_gain_cal__DOT__chips & 1;
       int rest = loop.logic().prop() - 16 - (chip ? amplitude : -amplitude);
-      wrong += rest != beta && rest != -beta;
+      wrong += rest != beta / 2 && rest != -beta / 2;
       up += chip;
       ++samples;
       codes.insert(loop.logic().prop());
@@ -1228,14 +1294,14 @@ void check_dither() {
     report(locked && wrong == 0 && codes.size() == 4 && share > 0.45 && share < 0.55 && estimated &&
                window.estimate > 0,
            format("gain_cal_dither_%d", amplitude),
-           format("beta %d, %ld of %ld prop codes off 16 -/+ beta +/- %d, %zu codes, chip up %.3f, "
+           format("beta %d, %ld of %ld prop codes off 16 -/+ beta/2 +/- %d, %zu codes, chip up %.3f, "
                   "estimate %d",
                   beta, wrong, samples, amplitude, codes.size(), share, window.estimate));
   }
 
   // amplitude 0: no chip, and beta held from below the deadband
   Loop loop(sequencer_options(16, 1.0, 41));
-  start_cal(loop, 2, 0, true, 2, 12);
+  start_cal(loop, 4, 0, true, 4, 24);
   bool locked = wait_lock(loop, 6000);
   bool plain = true;
   for (long k = 0; k < 1024; ++k) {
@@ -1245,7 +1311,7 @@ void check_dither() {
   CalWindow first{};
   CalWindow second{};
   bool windows = next_cal_window(loop, first) && next_cal_window(loop, second);
-  report(locked && plain && windows && loop.logic().beta() == 2 && second.beta == 2 && second.estimate == 0,
+  report(locked && plain && windows && loop.logic().beta() == 4 && second.beta == 4 && second.estimate == 0,
          "gain_cal_no_dither",
          format("prop codes %s, beta %d after two windows, estimate %d", plain ? "16 -/+ 2" : "off 16 -/+ 2",
                 loop.logic().beta(), second.estimate));
@@ -1253,9 +1319,9 @@ void check_dither() {
 
 // From BETA_MIN and BETA_MAX beta must move one way only, then hold one value for three
 // windows whose estimates lie within the deadband. The harness's DCO walks 0.5 ps a cycle. Its
-// estimates at fixed beta (--gain-table, four windows each) step by about 130 a beta near 6 and
-// scatter by up to 15 % from window to window, so the target sits at beta 6 and the deadband
-// spans two steps.
+// estimates at fixed beta (--gain-table, four windows each) step by about 65 a half LSB near
+// beta 12 (6 LSB) and scatter by up to 15 % from window to window, so the target sits near
+// beta 12 and the deadband spans four steps.
 constexpr int kHarnessTarget = 590;
 constexpr int kHarnessDeadband = 130;
 
@@ -1265,13 +1331,13 @@ void check_gain_cal() {
     loop.release();
     loop.run_cycles(3);
     int bounds = loop.read_register(kRegBeta);
-    int beta_min = (bounds >> 4) & 15;
-    int beta_max = (bounds >> 8) & 15;
+    int beta_min = (bounds >> 5) & 31;
+    int beta_max = (bounds >> 10) & 31;
     int hysteresis = loop.read_register(kRegCalBand) >> 8;
     int low = kHarnessTarget - kHarnessDeadband;
     int high = kHarnessTarget + kHarnessDeadband;
     int start = from_max ? beta_max : beta_min;
-    loop.write_register(kRegBeta, start | (beta_min << 4) | (beta_max << 8));
+    loop.write_register(kRegBeta, start | (beta_min << 5) | (beta_max << 10));
     loop.write_register(kRegControl, 1 | (2 << 1) | (kCalWindowLog2 << 3));
     loop.write_register(kRegCalTarget, kHarnessTarget);
     loop.write_register(kRegCalBand, kHarnessDeadband | (hysteresis << 8));
@@ -1312,9 +1378,9 @@ void check_gain_cal() {
 
 // estimates at fixed beta with the stepping off, which set kHarnessTarget
 void print_gain_table() {
-  for (int beta = 1; beta <= 13; ++beta) {
+  for (int beta = 2; beta <= 26; ++beta) {
     Loop loop(sequencer_options(16, 1.0, 41));
-    start_cal(loop, beta, 2, false, 1, 15);
+    start_cal(loop, beta, 2, false, 1, 31);
     wait_lock(loop, 6000);
     std::string line;
     CalWindow window{};
@@ -1553,7 +1619,7 @@ HopReplay run_hop_in_tracking(long force_from) {
   Loop loop(sequencer_options(12, 1.0, 91));
   start_sequencer(loop, 12);
   loop.run_until_true(3000, [&] { return loop.logic().state() == kStateLoop; });
-  // beta held at 4, its reset value
+  // beta held at 8 (4 LSB), its reset value
   loop.write_register(kRegControl, 0);
   // the ring moved in steps, since one large step overshoots into the end before lock
   int searched = loop.top().band;
@@ -1927,6 +1993,7 @@ int main(int argc, char** argv) {
     check_first_decision();
     check_boost();
     check_tracking();
+    check_half_step();
     check_lock();
     check_settling();
     check_cold_start();
