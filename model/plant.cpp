@@ -127,22 +127,22 @@ void Plant::set_calibration(bool on)
     write_register(register_control, (control & ~1) | (on ? 1 : 0));
 }
 
-// BETA[3:0] is beta; the bits above (the bounds of the reworked calibration) are kept
+// BETA[4:0] is beta in half prop LSB; the bounds above it are kept
 void Plant::write_beta(int beta)
 {
-    if (beta < 1 || beta > 15)
-        throw ModelError(format("beta %d is outside 1 to 15", beta));
+    if (beta < 1 || beta > 30)
+        throw ModelError(format("beta %d is outside 1 to 30", beta));
     int value = logic.read_register(register_beta);
-    write_register(register_beta, (value & ~0xF) | beta);
+    write_register(register_beta, (value & ~0x1F) | beta);
 }
 
 BetaBounds Plant::beta_bounds()
 {
     int value = logic.read_register(register_beta);
-    int least = (value >> 4) & 0xF;
-    int greatest = (value >> 8) & 0xF;
+    int least = (value >> 5) & 0x1F;
+    int greatest = (value >> 10) & 0x1F;
     if (least < 1 || greatest < least)
-        throw ModelError(format("BETA reads 0x%03x, with no valid BETA_MIN and BETA_MAX", value));
+        throw ModelError(format("BETA reads 0x%04x, with no valid BETA_MIN and BETA_MAX", value));
     return {least, greatest};
 }
 
