@@ -11,7 +11,7 @@
 
 namespace model {
 
-// BETA_MIN and BETA_MAX as the logic holds them in BETA[7:4] and BETA[11:8]
+// BETA_MIN and BETA_MAX as the logic holds them in BETA[9:5] and BETA[14:10], in half prop LSB
 struct BetaBounds {
     int least;
     int greatest;

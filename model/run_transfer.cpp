@@ -355,8 +355,8 @@ void note_curve(const Gear& gear)
 
 TrackingBeta::TrackingBeta(int fixed_beta) : fixed_(fixed_beta)
 {
-    if (fixed_beta < 0 || fixed_beta > 15)
-        throw ModelError("a fixed beta must be 1 to 15");
+    if (fixed_beta < 0 || fixed_beta > 30)
+        throw ModelError("a fixed beta must be 1 to 30");
 }
 
 std::string TrackingBeta::describe() const
@@ -512,7 +512,9 @@ namespace model {
 
 // The tracking gear at fixed beta with the gain calibration's stepping off and its dither on:
 // bandwidth from |H|^2 averaged over the seeds, and the calibration's estimate of each window
-// as read from its register. The target that gives the nominal bandwidth is read from it.
+// as read from its register. The target that gives the nominal bandwidth is read from it. Beta
+// counts half prop LSB and steps by one from 1 LSB, until two betas in a row read above the
+// highest tone or the chip leaves no room in the bank.
 void run_gains(const Params& params, const DcoTable& table, const GainsOptions& options, const std::string& gains_table)
 {
     constexpr long gains_record_cycles = 1 << 19;
@@ -520,6 +522,8 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
     constexpr double estimate_unit = 1.0 / 4096.0;
     constexpr int dither_lsb = 2;
     constexpr long poll_cycles = 1024;
+    constexpr int first_beta = 2;
+    constexpr int last_beta = 30;
 
     LoopOptions options_noisy;
     options_noisy.noise = NoiseSwitches::all();
@@ -535,9 +539,10 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
     };
     std::vector<Row> rows;
     long window_cycles = 0;
-    for (int beta = 1; beta <= 15; ++beta) {
-        // beta plus the chip must stay within the prop bank
-        int amplitude = std::min(dither_lsb, 15 - beta);
+    int beyond = 0;
+    for (int beta = first_beta; beta <= last_beta && beyond < 2; ++beta) {
+        // the step, up to (beta + 1)/2 LSB, plus the chip must stay within the prop bank
+        int amplitude = std::min(dither_lsb, (last_beta - beta) / 2);
         std::vector<double> power;
         std::vector<double> frequencies;
         std::vector<double> estimates;
@@ -551,7 +556,7 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
             int window_log2 = (control >> 3) & 31;
             window_cycles = 1L << window_log2;
             plant.write_register(register_control, (control & 0xf8) | (amplitude << 1));
-            plant.write_register(register_beta, beta | (1 << 4) | (15 << 8));
+            plant.write_register(register_beta, beta | (1 << 5) | (31 << 10));
             plant.require(plant.wait_lock(8000), "lock from reset");
             plant.loop.run_cycles(settle_cycles);
             plant.require(plant.logic.tracking() && plant.logic.beta() == beta, "tracking at the written beta");
@@ -570,7 +575,7 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
                     plant.require(((count - seen) & 255) == 1, "one window at a time");
                     seen = count;
                     if (++taken > 0)
-                        estimates.push_back((plant.logic.read_register(register_cal_estimate) & 4095) * estimate_unit);
+                        estimates.push_back((plant.logic.read_register(register_cal_estimate) & 2047) * estimate_unit);
                 }
                 if (taken < options.windows)
                     note("gains: beta %d, seed %d: %d of %d windows, the loop left tracking", beta, seed,
@@ -607,15 +612,17 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
             square += (value - mean) * (value - mean);
         double spread = estimates.size() > 1 ? std::sqrt(square / (estimates.size() - 1)) : 0.0;
         rows.push_back({beta, amplitude, bandwidth, mean, spread, static_cast<long>(estimates.size())});
-        note("gains: beta %2d  chip %d LSB  bandwidth %7.3f MHz  estimate %.4f (%4.0f) spread %.4f (%.1f %%) over %zu "
-             "windows",
-             beta, amplitude, bandwidth, mean, mean / estimate_unit, spread, mean > 0.0 ? 100.0 * spread / mean : 0.0,
-             estimates.size());
+        beyond = std::isinf(bandwidth) ? beyond + 1 : 0;
+        note("gains: beta %2d (%4.1f LSB)  chip %d LSB  bandwidth %7.3f MHz  estimate %.4f (%4.0f) spread %.4f (%.1f %%) "
+             "over %zu windows",
+             beta, 0.5 * beta, amplitude, bandwidth, mean, mean / estimate_unit, spread,
+             mean > 0.0 ? 100.0 * spread / mean : 0.0, estimates.size());
     }
     note("gains: N = %d, every noise on, the calibration's stepping off and chips of %d LSB (fewer where beta "
-         "leaves less room in the bank), beta 1 to 15, %d seeds, |H|^2 over %ld reference cycles a seed, "
+         "leaves less room in the bank), beta %d to %d half LSB, %d seeds, |H|^2 over %ld reference cycles a seed, "
          "the estimate over %d windows of %ld decisions a seed",
-         options.ratio, dither_lsb, options.seeds, gains_record_cycles, options.windows, window_cycles);
+         options.ratio, dither_lsb, rows.front().beta, rows.back().beta, options.seeds, gains_record_cycles,
+         options.windows, window_cycles);
 
     // the nominal bandwidth between two betas with the dither on, and the estimate there
     double target = -1.0;
@@ -631,7 +638,8 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
         }
     }
     if (target < 0.0)
-        throw ModelError("gains: no beta from 1 to 15 brings the tracking gear to 4 MHz");
+        throw ModelError(format("gains: no beta from %d to %d brings the tracking gear to 4 MHz", rows.front().beta,
+                                rows.back().beta));
     figure("gains_cal_target_for_4mhz", target, 4);
     figure("gains_cal_target_register", std::round(target / estimate_unit), 0);
 
@@ -640,7 +648,9 @@ void run_gains(const Params& params, const DcoTable& table, const GainsOptions& 
     std::ofstream file(gains_table);
     file << "# Tracking gear at fixed beta with the gain calibration's stepping off and its dither on, N = "
          << options.ratio << ", " << options.seeds << " seeds, from the loop model\n";
-    file << "# bandwidth 0 below the lowest tone (1 MHz), inf above the highest (16 MHz)\n";
+    file << "# made by sistel_model gains --ratio " << options.ratio << " --seeds " << options.seeds << " --windows "
+         << options.windows << " (make gains) on the parameters from the " << params.source << "\n";
+    file << "# beta in half prop LSB; bandwidth 0 below the lowest tone (1 MHz), inf above the highest (16 MHz)\n";
     file << "beta chip_lsb bandwidth_mhz estimate estimate_spread windows\n";
     for (const Row& row : rows) {
         char line[128];

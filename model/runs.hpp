@@ -58,7 +58,7 @@ struct JitterOptions {
     int source_seeds = 3;
 };
 
-// fixed beta 1 to 15 at one ratio: |H|^2 averaged over the seeds, the estimate over the windows
+// fixed beta from 1 LSB upward by half LSB at one ratio: |H|^2 averaged over the seeds, the estimate over the windows
 struct GainsOptions {
     int ratio = 16;
     int seeds = 3;

@@ -9,6 +9,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <fstream>
 #include <functional>
@@ -829,7 +830,7 @@ CalSetting cal_setting(Plant& plant)
     int beta = plant.logic.read_register(register_beta);
     int control = plant.logic.read_register(register_control);
     int band = plant.logic.read_register(register_cal_band);
-    return {(beta >> 4) & 15, (beta >> 8) & 15, plant.logic.read_register(register_cal_target) & 4095, band & 255,
+    return {(beta >> 5) & 31, (beta >> 10) & 31, plant.logic.read_register(register_cal_target) & 4095, band & 255,
             band >> 8, (control >> 1) & 3, (control >> 3) & 31};
 }
 
@@ -846,7 +847,7 @@ bool next_window(Plant& plant, long limit, CalWindow& window)
         plant.loop.run_cycles(gain_poll_cycles);
         if ((plant.logic.read_register(register_control) >> 8) != seen) {
             int read = plant.logic.read_register(register_cal_estimate);
-            window = {read & 4095, read >> 12};
+            window = {read & 2047, read >> 11};
             return true;
         }
     }
@@ -860,7 +861,7 @@ std::unique_ptr<Plant> gain_plant(const Corner& corner, bool from_max, CalSettin
     plant->start_sequencer();
     setting = cal_setting(*plant);
     start = from_max ? setting.beta_max : setting.beta_min;
-    plant->write_register(register_beta, start | (setting.beta_min << 4) | (setting.beta_max << 8));
+    plant->write_register(register_beta, start | (setting.beta_min << 5) | (setting.beta_max << 10));
     plant->require(plant->wait_state(state_loop, search_limit), "the band search");
     plant->require(wait_lock(*plant, lock_limit) >= 0, "lock");
     return plant;
@@ -920,7 +921,7 @@ Outcome gain_still_case(const Corner& corner)
     plant->start_sequencer();
     CalSetting setting = cal_setting(*plant);
     int start = setting.beta_min;
-    plant->write_register(register_beta, start | (setting.beta_min << 4) | (setting.beta_max << 8));
+    plant->write_register(register_beta, start | (setting.beta_min << 5) | (setting.beta_max << 10));
     int control = plant->logic.read_register(register_control);
     plant->write_register(register_control, control & ~6);
     plant->require(plant->wait_state(state_loop, search_limit), "the band search");
@@ -939,10 +940,11 @@ Outcome gain_still_case(const Corner& corner)
     for (long k = 0; k < settle_cycles; ++k) {
         plant->loop.run_cycles(1);
         int prop = plant->logic.controls().prop;
-        plain = plain && (prop == 16 - start || prop == 16 + start);
+        int step = std::abs(prop - 16);
+        plain = plain && (step == start / 2 || step == (start + 1) / 2);
     }
     Outcome outcome("beta", plant->logic.beta(), format("%d", start), still);
-    outcome.need(plain, "a prop code off 16 +- beta");
+    outcome.need(plain, "a prop code off 16 +- beta/2");
     outcome.need(estimate_zero, "an estimate with no chip");
     outcome.need(locked(*plant), "lock fell");
     return outcome;

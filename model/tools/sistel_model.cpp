@@ -30,8 +30,8 @@ const char* usage =
     "  step     --band B --word W --phase-ps E --cycles C --noise on|off [--curve FILE] [--seed S]\n"
     "  all      [--out DIR] [--seeds K] [--source-seeds K] [--beta B] [--wake-phase-early PS --wake-phase-late PS]\n"
     "                                 every run but step, tables into DIR\n"
-    "  Seeds are 1 to K (10); --beta B holds beta at B with the gain calibration off in the tracking records\n"
-    "  instead of the calibration's own beta.\n";
+    "  Seeds are 1 to K (10); --beta B holds beta at B half prop LSB with the gain calibration off in the\n"
+    "  tracking records instead of the calibration's own beta.\n";
 
 const std::map<std::string, std::set<std::string>> allowed = {
     {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds", "--wake-boost"}},
@@ -109,8 +109,8 @@ TrackingBeta tracking_beta(const std::map<std::string, std::string>& options)
     if (!options.count("--beta"))
         return TrackingBeta();
     long beta = whole(options, "--beta");
-    if (beta < 1 || beta > 15)
-        throw ModelError("--beta must be 1 to 15");
+    if (beta < 1 || beta > 30)
+        throw ModelError("--beta must be 1 to 30");
     return TrackingBeta(static_cast<int>(beta));
 }
 

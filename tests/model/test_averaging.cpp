@@ -186,8 +186,8 @@ void test_beta_record(const Params& params)
     expect_throw([&] { whole.check("loop record seed 3"); }, "seed 3: beta moved by more than one step",
                  "beta record: a loop record in which BETA goes from 4 to 2 fails");
     BetaBounds bounds = plant.beta_bounds();
-    expect(bounds.greatest >= bounds.least && bounds.least >= 1 && bounds.greatest <= 15,
-           "beta bounds: within 1 to 15");
+    expect(bounds.greatest >= bounds.least && bounds.least >= 1 && bounds.greatest <= 30,
+           "beta bounds: within 1 to 30");
 }
 
 // the wake's REF edge and the first comparison after it

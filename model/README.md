@@ -35,7 +35,7 @@ The fit is used over fine 0 to 64 in every band, so codes beyond a band's measur
 | `cold [--seeds K]` | reset to lock at N = 16 | `cold_lock_us` |
 | `hop [--seeds K]` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, `hop_settled`, and the same with `_reset_step` |
 | `lol [--cycles C] [--seeds K]` | tracking at the register defaults, C cycles a seed (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
-| `gains [--table FILE] [--ratio N] [--seeds K] [--windows W]` | the tracking gear at each fixed beta 1 to 15 at N (16), the gain calibration's stepping off and its chip on (2 LSB, 1 at beta 14 and none at 15, so that beta and chip stay within the prop bank), seeds 1 to K (3): \|H\|^2 averaged over the seeds over 2^19 reference cycles a seed, and the calibration's estimate read from CAL_ESTIMATE over W windows a seed (4) after the first | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz`, `gains_cal_target_register` |
+| `gains [--table FILE] [--ratio N] [--seeds K] [--windows W]` | the tracking gear at fixed beta at N (16), from beta 2 (1 LSB) upward by one half LSB until two betas in a row read above the highest tone, the gain calibration's stepping off and its chip on (2 LSB, fewer from beta 27, so that the step and the chip stay within the prop bank), seeds 1 to K (3): \|H\|^2 averaged over the seeds over 2^19 reference cycles a seed, and the calibration's estimate read from CAL_ESTIMATE over W windows a seed (4) after the first | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz`, `gains_cal_target_register` |
 | `step --band B --word W --phase-ps E --cycles C --noise on\|off [--curve FILE] [--seed S]` | the loop bench's start in preset mode | `settle_cycles_5ps` |
 | `all [--out DIR] [--seeds K] [--source-seeds K] [--beta B] [--wake-phase-early E --wake-phase-late L]` | every run but step and gains, with the tables in DIR | all of the above |
 
@@ -45,7 +45,7 @@ Each command also takes `--params FILE`, and ends with `model_cpu_seconds` (the 
 
 A figure from a run with noise takes seeds 1 to 10 (`--seeds` sets another count, for studies): the jitter integrates the phase-noise spectrum averaged over the seeds, the bandwidths read |H|^2 averaged over them, and an event (relock, cold start, a hop's excursion and signed sum) is the worst of them. False LOL counts the assertions over all seeds. The seeds' own jitter and bandwidth figures are printed beside the averaged ones, since one seed's figure is no property of the loop.
 
-The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. `--beta B` holds beta at B with the calibration off instead, for studies at a fixed beta. BETA_MAX is read from BETA[11:8].
+The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. `--beta B` holds beta at B with the calibration off instead, for studies at a fixed beta. Beta is given and printed in the logic's units of half a prop LSB (7 is 3.5 LSB), and BETA_MAX is read from BETA[14:10].
 
 ### Relock
 
@@ -101,7 +101,7 @@ Four hooks serve the bench. `Loop::jump_phase` moves every REF edge from the nex
 | `standby_nN_acquisition_hop_WAY_K`, `standby_nN_lock_hop_WAY_K` | standby asked K cycles (-8 to 3, and 16, 64 and 256 in lock) from a hop down or up, in acquisition (the ring aimed a band below or above as the loop closes) or in lock (drift as above); in an end band both go the one way left | as above |
 | `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, then the ratio's late or early wake error from the parameter file | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
 | `gain_cal_from_min`, `_from_max` | BETA written with BETA_MIN or BETA_MAX before the search, the other registers at reset | beta, read from CAL_ESTIMATE after each window, moves one way only and then holds one value through three windows whose estimates lie within CAL_TARGET +/- the deadband, within BETA_MAX - BETA_MIN + 5 windows, with lock held |
-| `gain_cal_no_dither` | BETA_MIN written, chip amplitude 0 | beta held and the estimate 0 through two windows, then every prop code 16 -/+ beta for 2048 cycles |
+| `gain_cal_no_dither` | BETA_MIN written, chip amplitude 0 | beta held and the estimate 0 through two windows, then every prop code 16 -/+ beta/2 for 2048 cycles |
 | `cal_fail_too_fast`, `_too_slow` | the target 3 % beyond the fastest or slowest code | cal_fail and no lock |
 | `ratio_invalid_11`, `_19`, `_0`, `_31` | written in lock | RATIO reads 16, RATIO_ERROR, the divider, band and word kept, lock held, no search |
 | `ratio_change_lock`, `_standby`, `_search` | 11 then 12 in lock, 18 in standby, 12 during the first count of the search | lock falls (in lock) and returns with the new N on the divider and in STATUS2, RATIO reads it, RATIO_PENDING and RATIO_ERROR clear (RATIO_ERROR set by 11 first, RATIO_PENDING set in standby), 256 comparisons within 10 ps |
