@@ -8,8 +8,8 @@ module ctrl_regs #(
   parameter logic [4:0]  BETA_DEFAULT = 5'd6,
   parameter logic [4:0]  BETA_MIN_DEFAULT = 5'd4,
   parameter logic [4:0]  BETA_MAX_DEFAULT = 5'd10,
-  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd473,
-  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd63
+  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd468,
+  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd68
 ) (
   input  logic        clk,
   input  logic        rst_n,

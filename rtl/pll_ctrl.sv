@@ -17,15 +17,17 @@ module pll_ctrl #(
   // Gain calibration reset values, beta in half prop LSB and estimates in units of 2^-12. In the
   // loop model's gains runs at N = 16 (chips of 2 LSB, five seeds, the model bench's parameter
   // files) beta 5, 6 and 7 give estimates of 348, 461 and 572 at tt and 370, 484 and 610 at ss,
-  // and beta 6, 7 and 8 give 376, 478 and 585 at ff. The deadband, 410 to 536, holds beta 6
-  // (3 LSB) at tt and ss and beta 7 at ff, which those runs read as 3.8, 4.4 and 3.8 MHz. The
-  // loop left tracking at beta 2 at ff, and beta 10 keeps the tracking gear at 13 MHz or less.
+  // and beta 6, 7 and 8 give 376, 478 and 585 at ff. The deadband, 400 to 536, holds beta 6
+  // (3 LSB) at tt and ss and beta 7 at ff, which those runs read as 3.8, 4.4 and 3.8 MHz. Its
+  // lower edge sits 61 below tt's 461, because tt's windows scatter further in long records
+  // than here, and an edge at 410 let tt step to beta 7 in 5 of 40 transfer records. The loop left
+  // tracking at beta 2 at ff, and beta 10 keeps the tracking gear at 13 MHz or less.
   // The RTL harness's ideal DCO, which walks far more, builds the logic with its own values.
   parameter logic [4:0]  BETA_DEFAULT = 5'd6,
   parameter logic [4:0]  BETA_MIN_DEFAULT = 5'd4,
   parameter logic [4:0]  BETA_MAX_DEFAULT = 5'd10,
-  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd473,
-  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd63
+  parameter logic [11:0] CAL_TARGET_DEFAULT = 12'd468,
+  parameter logic [7:0]  CAL_DEADBAND_DEFAULT = 8'd68
 ) (
   input  logic        clk_ref,
   input  logic        clk_ckd4,
