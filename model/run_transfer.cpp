@@ -36,7 +36,7 @@ constexpr Band wide_tones = {2e6, 64e6};
 constexpr long tracking_record_cycles = 1L << 21;
 constexpr long side_record_cycles = 1L << 19;
 // Settling from lock to the tones. The tracking gear's phase error grows over about a millisecond after
-// lock (at tt with beta 4, from 1.1 ps rms to 3 to 12 ps, driven by the DCO's flicker FM), and records
+// lock (at tt with beta at 4 LSB, from 1.1 ps rms to 3 to 12 ps, driven by the DCO's flicker FM), and records
 // that start at once read its bandwidth 10 to 30 % high.
 constexpr long tracking_settle_cycles = 1L << 18;
 constexpr long wide_settle_cycles = 1L << 16;

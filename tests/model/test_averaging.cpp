@@ -169,22 +169,23 @@ void test_beta_trace()
                  "beta trace: a move by two fails, naming the record, its seed and the betas");
 }
 
-// beta written from 4 to 2 in the middle of a record with the calibration off, so beta moves by two
+// beta written from 6 to 8 (half LSB, within the reset bounds) in the middle of a record with the
+// calibration off, so beta moves by two steps
 void test_beta_record(const Params& params)
 {
     DcoTable table(params);
     Plant plant(params, table, 16, 3);
-    plant.start_tracking(4, false, 256);
+    plant.start_tracking(6, false, 256);
     BetaTrace before = plant.run_tracing_beta(plant.loop.now() + 512 * params.ref_period_ps);
     before.check("loop record seed 3, beta held");
-    expect(before.path() == "4", "beta record: beta held at 4 with the calibration off");
-    plant.write_beta(2);
+    expect(before.path() == "6", "beta record: beta held at 6 with the calibration off");
+    plant.write_beta(8);
     BetaTrace trace = plant.run_tracing_beta(plant.loop.now() + 512 * params.ref_period_ps);
     BetaTrace whole;
-    for (int beta : {4, trace.least(), trace.greatest()})
+    for (int beta : {6, trace.least(), trace.greatest()})
         whole.sample(beta);
     expect_throw([&] { whole.check("loop record seed 3"); }, "seed 3: beta moved by more than one step",
-                 "beta record: a loop record in which BETA goes from 4 to 2 fails");
+                 "beta record: a loop record in which BETA goes from 6 to 8 fails");
     BetaBounds bounds = plant.beta_bounds();
     expect(bounds.greatest >= bounds.least && bounds.least >= 1 && bounds.greatest <= 30,
            "beta bounds: within 1 to 30");

@@ -53,7 +53,7 @@ The run locks from reset, holds the fine word just inside the re-centring thresh
 
 ### Jitter
 
-The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. Before the lag was carried in phase, the tracking gear's phase error grew within milliseconds of lock (at tt with beta 4, from 1.1 ps rms to 3 to 12 ps). That growth was the model's fault, not the loop's, and the settling is kept so that a record starts from a loop in its steady state. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
+The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. Before the lag was carried in phase, the tracking gear's phase error grew within milliseconds of lock (at tt with beta at 4 LSB, from 1.1 ps rms to 3 to 12 ps). That growth was the model's fault, not the loop's, and the settling is kept so that a record starts from a loop in its steady state. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
 
 ### Transfer
 
@@ -68,7 +68,7 @@ Reference phase tones, four an octave, go in at once and together carry a quarte
 
 `max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, its detector phase error before the tones, its largest phase error and band moves in the record, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
 
-The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record, and each run's notes give the reading of seeds 1 to 5 alone beside that of all ten.
+The record lengths follow from the CPU budget (the model's part of the model bench is aimed at 6 to 7 CPU minutes a corner) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 LSB with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record, and each run's notes give the reading of seeds 1 to 5 alone beside that of all ten.
 
 ### Hop
 
@@ -136,7 +136,7 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 | test_params | a good file, a damaged line, an unknown key, a missing key, repeats, ranges and a cut last line |
 | test_dco | the table fit on a table of known closed forms, a free-running ring's phase across code, temperature and scale changes, the white FM variance against c T at two intervals, and S_y of the flicker processes and of the ring's edges against h / f |
 | test_spectrum | FFT, Welch on a sine and on white noise of known level, band integration and lock-in of two tones |
-| test_averaging | the mean of |H|^2 over records against its known value (not the mean of H nor of |H|), the PSD average of two white records of known level (0.791 ps rms, not the mean rms nor the worst) and the seeds' spread, the -3 dB readout on a first-order corner and its failures, the lock-in on the edge grid at N = 18 against the lock-in on times, the tones' bins free of products and the products' test on known cases, the beta check passing a record within one step and failing one that moves by two (on a trace and on a loop record with BETA written from 4 to 6), and the wake's REF edge before the first comparison |
+| test_averaging | the mean of |H|^2 over records against its known value (not the mean of H nor of |H|), the PSD average of two white records of known level (0.791 ps rms, not the mean rms nor the worst) and the seeds' spread, the -3 dB readout on a first-order corner and its failures, the lock-in on the edge grid at N = 18 against the lock-in on times, the tones' bins free of products and the products' test on known cases, the beta check passing a record within one step and failing one that moves by two (on a trace and on a loop record with BETA written from 6 to 8 half LSB), and the wake's REF edge before the first comparison |
 | test_hooks | the band step given to a linear and a quadratic band against their closed forms, the phase jump both ways against a loop that holds still, and the aim at two temperatures |
 | test_logic_bench | the logic bench program fails on a missing listing, parameter file or corner and on a garbled listing |
 | test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, and the program's step run, its sparse-table run and four runs that must fail |
