@@ -6,7 +6,7 @@ pll_ctrl is the PLL's control logic in SystemVerilog (`rtl/`). It has two clock 
 
 After reset the sequencer turns the ring on (DCO_EN, BUF_EN), releases DIV_RST eight reference cycles later and runs the band search. The search is a binary search on BAND from 32. For each trial band we count CKD4 edges over 32 reference cycles with S held at 0 and compare the count with 8N. A count above 8N means the DCO is too fast, so the bit is kept. After the six steps we measure the two bands either side of the boundary and keep the one whose count is closer to 8N. cal_fail is set when that count misses 8N by more than the spacing of the pair (one band). The search takes about 380 reference cycles.
 
-The loop then closes in the acquisition gear at a boost of 1 with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking, the gain calibration adds a pseudo-random chip of plus or minus A prop LSB to the prop code at every decision (prop = 16 -/+ beta +/- A) and correlates each chip with the decisions one and two comparisons later. Over a window of 2^n decisions that correlation times beta over A is the loop gain, which we call the estimate. Beta steps by one when a window's estimate leaves the deadband about CAL_TARGET, within BETA_MIN to BETA_MAX and never beyond 15 - A, and a step back against the last step needs the estimate to pass the deadband by the hysteresis as well. With A at 0 or CONTROL bit 0 low, beta holds. Beta is loaded from BETA, clamped into the bounds, at every band search.
+The loop then closes in the acquisition gear at a boost of 1 with the integral word at 32.0 and prop at its idle code 16. It closes through the wake step described below with the ring left running. DIV_RST is set for one reference cycle and released on a REF edge together with the loop, so the first FB edge lands near the next REF edge and its comparison is acted on. The lock monitor judges windows of 256 decisions. We call a window settled when its signed sum stays within the handover limit and the boost never exceeded its limit during it. Acquisition hands over to tracking after a settled window, except that after a band search the handover waits for the band-step calibration below. Lock asserts after one more window within the loss-of-lock limit. A window beyond that limit while lock is up is a strike, and two strikes in a row drop lock, raise LOL and return the loop to acquisition. LOL falls when lock asserts again. In tracking the prop step is beta half prop LSB. An even beta steps the prop code by beta/2 at every decision, and an odd one adds its extra half LSB as a whole LSB on the decisions where a pseudo-random coin is set. The coin comes from a sequence of its own, so the mean step is exactly beta/2 whatever the decisions do (a plain alternation would line up with alternating decisions and offset the prop code). For example, beta 7 steps by 3 or 4 LSB, 3.5 on average. The gain calibration adds a pseudo-random chip of plus or minus A prop LSB to the prop code at every decision (prop = 16 -/+ step +/- A) and correlates each chip with the decisions one and two comparisons later. Over a window of 2^n decisions that correlation times beta/2 over A is the loop gain, which we call the estimate. Beta steps by one, half an LSB, when a window's estimate leaves the deadband about CAL_TARGET, within BETA_MIN to BETA_MAX and never beyond 30 - 2A, and a step back against the last step needs the estimate to pass the deadband by the hysteresis as well. With A at 0 or CONTROL bit 0 low, beta holds. Beta is loaded from BETA, clamped into the bounds, at every band search.
 
 When the fine word reaches either end (integer part 0 or 63) in acquisition or tracking, BAND moves by one with the loop closed and the word shifts by BAND_STEP on the same CKD4 edge. The hop check reads the registered word on the edge after a decision, so at M = 3 the hop and its gear change land two edges before the next decision. The filter keeps a registered scale factor for each gear and selects it by the gear, so the decision after a hop is already formed in the acquisition gear. A prop excess that comes out negative is taken as zero. The band output is delayed by one edge so that it changes together with the fine bank. Every band move restarts the lock monitor's window. A hop in the opposite direction within 256 decisions, or a hop beyond band 0 or 63, asks the sequencer for a band re-search. A re-search that returns the band the loop asked from (such as the end band it could not leave), or the band that the previous search returned, sets cal_fail, and no re-search starts after that.
 
@@ -58,10 +58,10 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | Address | Name | Bits | Reset | Meaning |
 |---|---|---|---|---|
 | 0x0 | RATIO | 4:0 | 16 | N, 12 to 18. M is 4 from N = 16 and 3 below, and S = N - 4M. A write of any other value is refused. Reads the last valid value, which may still be pending |
-| 0x1 | BETA | 3:0 | 3 | Tracking proportional step in prop LSB, loaded into the calibration at every band search and clamped into the bounds |
-| | | 7:4 | 2 | BETA_MIN, the lowest beta the calibration steps to (0 reads as 1). At beta 1 the loop left tracking at ff on 4 of 5 seeds of the gains runs |
-| | | 11:8 | 5 | BETA_MAX, the highest. Beta also stays at or below 15 - A, so that beta and the chip stay within the prop bank. At 5 the tracking gear reads 11.2, 12.0 and 7.8 MHz at tt, ss and ff in the loop model's gains runs at N = 16 (five seeds), and beta 6 passes 16 MHz at tt and ss |
-| 0x2 | CAL_TARGET | 11:0 | 432 | Estimate that the calibration holds, in units of 2^-12. In the loop model's gains runs at N = 16 (five seeds, chips of 2 LSB) beta 3 gives 3.87, 4.45 and 3.20 MHz at tt, ss and ff with estimates of 0.112, 0.119 and 0.092, while beta 2 reads 0.046 to 0.063 and beta 4 reads 0.143 to 0.178. The target and CAL_BAND put the deadband between those (0.076 to 0.135) |
+| 0x1 | BETA | 4:0 | 6 | Tracking proportional step in half prop LSB (6 is 3 LSB), loaded into the calibration at every band search and clamped into the bounds |
+| | | 9:5 | 4 | BETA_MIN, the lowest beta the calibration steps to (0 reads as 1). At beta 2 (1 LSB) the loop left tracking at ff on 4 of 5 seeds of the gains runs |
+| | | 14:10 | 10 | BETA_MAX, the highest. Beta also stays at or below 30 - 2A, so that the step and the chip stay within the prop bank. At 10 (5 LSB) the tracking gear reads 11.1, 12.6 and 7.8 MHz at tt, ss and ff in the loop model's gains runs at N = 16 (five seeds), and beta 11 passes 16 MHz at ss and beta 12 at tt |
+| 0x2 | CAL_TARGET | 11:0 | 468 | Estimate that the calibration holds, in units of 2^-12. The loop model's gains runs at N = 16 (`make gains`, five seeds, chips of 2 LSB, tables in doc/runs/model) give the estimates below. The target and CAL_BAND put the deadband at 400 to 536, which holds beta 6 at tt and ss and beta 7 at ff |
 | 0x3 | HANDOVER | 8:0 | 32 | Largest signed sum for the handover to tracking |
 | | | 11:9 | 2 | Largest boost during that window, as a shift (2 is 4 times) |
 | 0x4 | LOL | 8:0 | 248 | Signed sum beyond which a tracking window is a strike |
@@ -82,10 +82,18 @@ Fine LSB figures are in units of 2^-8 fine LSB.
 | | | 3 | 0 | STEP_SKIPPED, no calibration hop keeps the word inside, so BAND_STEP was kept |
 | | | 8:4 | 16 | The ratio in effect on the divider (the presets' ratio in preset mode) |
 | 0xD | HOP_REST | 9:0 | 512 | Decisions after a hop in lock for which no window counts as a strike. The reset value comes from the loop model's hop runs at tt, ss and ff (sign-off parameter files). Their slowest settling within 10 ps is 276 comparisons (ss, cooling), which the first two windows after the hop hold. Their signed sums peak at 166 against LOL's 248, and with a rest of 0 they raise no loss of lock either |
-| 0xE | CAL_BAND | 7:0 | 121 | Deadband half-width about CAL_TARGET, in units of 2^-12. Near beta 3 one step moves the estimate by 0.05 to 0.06 (model, N = 16), and the estimate of one window of 2^19 decisions scatters by 1 to 7 % |
-| | | 15:8 | 48 | Hysteresis, in units of 2^-12, which a step against the last step needs beyond the deadband |
-| 0xF | CAL_ESTIMATE | 11:0 | 0 | Read only: the last window's estimate, in units of 2^-12, saturating at 0 and 4095 |
-| | | 15:12 | 0 | Read only: beta after that window's step |
+| 0xE | CAL_BAND | 7:0 | 68 | Deadband half-width about CAL_TARGET, in units of 2^-12. The deadband is wider than the largest step near the target (126, ss from beta 6 to 7), and the held estimates lie 52 to 84 inside its edges. A window of 2^19 decisions scatters by 2.4 to 3.1 % in the gains runs but further in long records: with the lower edge at 410, tt stepped to beta 7 in 5 of 40 transfer records, so the edge sits at 400, still 24 above ff's estimate at beta 6 |
+| | | 15:8 | 48 | Hysteresis, in units of 2^-12, which a step against the last step needs beyond the deadband, three to four times a window's scatter at the target |
+| 0xF | CAL_ESTIMATE | 10:0 | 0 | Read only: the last window's estimate, in units of 2^-12, saturating at 0 and 2047 |
+| | | 15:11 | 0 | Read only: beta after that window's step |
+
+| Gains run at N = 16 (model) | Beta 5 (2.5 LSB) | 6 (3 LSB) | 7 (3.5 LSB) | 8 (4 LSB) |
+|---|---|---|---|---|
+| tt, estimate and bandwidth | 348, 3.1 MHz | 461, 3.8 MHz | 572, 5.3 MHz | 698, 6.5 MHz |
+| ss | 370, 2.7 MHz | 484, 4.4 MHz | 610, 6.2 MHz | 728, 8.1 MHz |
+| ff | 278, 1.6 MHz | 376, 2.0 MHz | 478, 3.8 MHz | 585, 5.2 MHz |
+
+The bandwidths of these five-seed runs are coarse, and the calibrated rows take 40 seeds of longer records.
 
 A boost limit of 0 gives the handover rule as first planned (SISTEL architecture, Loop dynamics), with the boost held at 1, and 1 strike gives a loss of lock on a single window. Both failed in the RTL harness with 0.5 ps of DCO walk per reference cycle, so the defaults differ. Runs of 12 equal decisions appear in 99 % of acquisition windows at lock, so the boost doubles in almost every window. The tracking gear also wanders by about 10 ps for a few hundred cycles now and then, which fills a whole window with one sign. A frequency error fills every window, so two strikes still catch it, in about 520 cycles after a 1 % step.
 
