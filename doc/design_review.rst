@@ -553,3 +553,9 @@ timing through the flow) come with the flow script.
      - Precharge off while the node's own output is high, and keepers.
      - Detector bench sequence cases.
      - yes
+   * - 66
+     - Whole steps of beta cannot centre ff: beta 3 gives 2.93 MHz, beta 4 5.02 MHz.
+     - serious
+     - Beta in half prop LSB, an independent pseudo-random coin placing the odd half.
+     - Model transfer rows, 40 seeds; RTL harness.
+     - yes

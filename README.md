@@ -37,7 +37,7 @@ DCO_EN and the divider reset release on one REF edge, the divider's preset DIV_P
 ratio as N - 6, sets its first count in whole DCO periods, PFD_RST releases before the first
 comparison, and the acquisition gear starts at the boost that WAKE_BOOST holds. In tracking a
 background calibration correlates a small pseudo-random chip on the prop code with the decisions and
-steps the proportional gain (beta) to hold the loop gain. The
+steps the proportional gain (beta, in half prop LSB) to hold the loop gain. The
 logic's registers and sequences are described in benches/logic/README.md.
 
 ## Results
@@ -74,7 +74,7 @@ source column says otherwise.
 | relock_cooling, same | at most 200 cycles | 142 | 137 | 156 | model |
 | jitter, 10 kHz to 100 MHz with dither, spectrum averaged over ten seeds (estimate from the ISF and .noise) | at most 4 ps | 1.425 | 1.927 | 1.238 | model |
 | jitter_stretch | at most 3 ps | 1.425 | 1.927 | 1.238 | model |
-| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over ten seeds | 3 to 5 MHz | 3.787 MHz | 4.101 MHz | 3.009 MHz | model (beta 3 from the calibration) |
+| tracking_bandwidth_low / _high, N = 16, \|H\|^2 averaged over 40 seeds | 3 to 5 MHz | 3.791 MHz | 4.236 MHz | 3.790 MHz | model, `sistel_model transfer --seeds 40` on doc/runs/model at af4878f (beta 3, 3 and 3.5 LSB from the calibration) |
 | gear_bandwidth, widest gear at lock | at most 25 MHz | 31.574 MHz | 32.810 MHz | 27.093 MHz | model (the acquisition gear; missed, listed) |
 | cold_start (stretch, no limit), N = 16, band-step calibration included, worst of ten seeds | | 7.672 us | 7.696 us | 7.672 us | model |
 | model_false_lol (the project's row), 100,000 noisy cycles a seed, ten seeds | 0 | 0 | 0 | 0 | model |
@@ -182,18 +182,19 @@ estimates from the impulse sensitivity and .noise, since ngspice's devices are s
 The detector's and divider's own jitter are not simulated yet and are taken as zero, and the reference
 is an assumed 0.2 ps rms white source (listed).
 
-Every figure from a noisy run uses seeds 1 to 10. The jitter integrates the phase-noise spectrum
-averaged over the seeds (records of 2^20 CKD4 edges, 1 ms after lock), and the bandwidths are the -3 dB
-points of |H|^2 averaged over the seeds on four tones an octave, with beta held by the calibration
-through each record (a record in which beta moves by more than one step fails). Relock, cold start and
-a hop's excursion are the worst of the seeds.
+Every figure from a noisy run uses seeds 1 to 10, except the tracking gear's, which take seeds 1 to 40.
+The jitter integrates the phase-noise spectrum averaged over the seeds (records of 2^20 CKD4 edges, 1 ms
+after lock), and the bandwidths are the -3 dB points of |H|^2 averaged over the seeds on four tones an
+octave, with beta held by the calibration through each record (a record in which beta moves by more than
+one step fails). Relock, cold start and a hop's excursion are the worst of the seeds.
 
 | Model bench (the model fitted at the corner) | tt | ss | ff |
 |---|---|---|---|
 | Jitter, least and greatest of the seeds' own figures | 1.399 / 1.459 ps | 1.896 / 1.942 ps | 1.212 / 1.265 ps |
 | Jitter by source alone (three seeds): DCO white, DCO flicker, reference, dither | 1.242, 0.331, 0.312, 0.289 ps | 1.786, 0.445, 0.384, 0.352 ps | 0.954, 0.244, 0.200, 0.167 ps |
-| Tracking gear at N = 12 / 16 / 18, at the calibration's beta (4, 3, 3) | 7.294 / 3.787 / 4.010 MHz | 7.333 / 4.101 / 4.632 MHz | 5.696 / 3.009 / 4.982 MHz |
-| Tracking gear at BETA_MAX (5) / acquisition gear at lock, N = 16 | 10.933 / 31.574 MHz | 11.927 / 32.810 MHz | 7.791 / 27.093 MHz |
+| Tracking gear at N = 12 / 16 / 18, at the calibration's beta, 40 seeds (transfer run at af4878f) | 7.253 / 3.791 / 4.224 MHz | 7.274 / 4.236 / 4.555 MHz | 6.415 / 3.790 / 3.774 MHz |
+| The calibration's beta at N = 12 / 16 / 18, in half LSB (same run) | 8 / 6 / 6 | 8 / 6 / 6 | 9 / 7 / 7 |
+| Tracking gear at BETA_MAX (10, or 5 LSB) / acquisition gear at lock, N = 16, 40 seeds (same run) | 11.549 / 31.557 MHz | 11.940 / 32.952 MHz | 7.808 / 26.978 MHz |
 | First comparison after a wake, ring fast / slow, N = 12 (transistors, DIV_P 6) | -100.22 / -18.44 ps | -27.53 / 19.04 ps | -151.98 / -47.06 ps |
 | Same, N = 16 (DIV_P 10) | -47.08 / 38.72 ps | 26.40 / 78.17 ps | -94.46 / 13.28 ps |
 | Same, N = 18 (DIV_P 12) | -27.60 / 59.97 ps | 44.00 / 98.19 ps | -76.63 / 32.24 ps |
@@ -212,14 +213,19 @@ of 128 and keeps it through the first two sign changes, with the boost doubling 
 decision from the start. The worst case is then 156 cycles at tt, where a boost of 8 without that rule
 gave 192, 136 and 250 cycles at tt, ss and ff.
 
-The gain calibration holds beta 3 at N = 16 at every corner, which gives 3.8, 4.1 and 3.0 MHz. The prop
-bank's LSB (14.5, 21.7 and 9.4 ppm at tt, ss and ff) is twice to three times the 7.5 ppm it was sized
-for, so one step of beta moves the bandwidth by 2.5 to 4.5 MHz and only beta 3 holds 3 to 5 MHz at
-every corner. At N = 12 the calibration settles at beta 4 and the tracking gear reads 5.6 to 7.3 MHz,
-which the rows (at N = 16) do not cover. The acquisition gear's prop step of 8 LSB was sized for the
-same 7.5 ppm and reads 27 to 33 MHz at lock, over the 25 MHz limit (listed). In a trial with 4 LSB it
-read 11.7 and 11.0 MHz at tt and ff, but the RTL harness's cases were set for 8 LSB and have not been
-retuned.
+Beta counts half prop LSB, because the prop bank's LSB (14.5, 21.7 and 9.4 ppm at tt, ss and ff) is two
+to three times the 7.5 ppm it was sized for, and a whole LSB of beta moves the bandwidth by 2 to 4 MHz
+near 4 MHz. With whole steps the calibration held 3 LSB at every corner, which left ff at 2.931 MHz (40
+seeds), while 4 LSB read 5.02 MHz there. An odd beta adds its extra half LSB on the decisions where a
+pseudo-random coin of its own sequence is set, so its mean step is exactly beta/2 LSB. The calibration
+now holds beta 6 (3 LSB) at tt and ss and beta 7 (3.5 LSB) at ff, and the tracking gear reads 3.79, 4.24
+and 3.79 MHz at N = 16 over 40 seeds (`sistel_model transfer --seeds 40` on the parameter files in
+doc/runs/model, commit af4878f), with single seeds from 2.99 to 4.62 MHz. No record at N = 16 moved
+beta. At N = 18 it reads 3.8 to 4.6 MHz. At N = 12 the calibration settles at beta 8 or 9 and the
+tracking gear reads 6.4 to 7.3 MHz, which the rows (at N = 16) do not cover and which misses the plan's
+3 to 5 MHz at that ratio (listed). The acquisition gear's prop step of 8 LSB was sized for the same 7.5
+ppm and reads 27 to 33 MHz at lock, over the 25 MHz limit (listed). In a trial with 4 LSB it read 11.7
+and 11.0 MHz at tt and ff, but the RTL harness's cases were set for 8 LSB and have not been retuned.
 
 The jitter figure of merit at the worst corner for jitter, ss, is -237.0 dB, from the model's
 1.927 ps and the core's 0.5320 mW in the loop bench's step run (the logic's power is not included).
@@ -233,8 +239,8 @@ Registers set from model runs with every noise on:
 | Register | Reset value | Run that set it |
 |---|---|---|
 | WAKE_BOOST | 7 (128 times) | the model's relock runs (`sistel_model relock --wake-boost`, ten seeds, each ratio's own wake error): 3 gave 192, 136 and 250 cycles at tt, ss and ff, and 5 with the two-decision rule 165, 145 and 195 |
-| BETA, BETA_MIN, BETA_MAX | 3, 2, 5 | `make gains` (five seeds at N = 16): beta 3 gives 3.87, 4.45 and 3.20 MHz, beta 1 lost tracking at ff, beta 5 stays within 12 MHz |
-| CAL_TARGET, deadband | 432, 121 (units of 2^-12) | the same runs: estimates of 0.112, 0.119 and 0.092 at beta 3, 0.046 to 0.063 at beta 2 and 0.143 to 0.178 at beta 4, so the deadband (0.076 to 0.135) holds beta 3 alone |
+| BETA, BETA_MIN, BETA_MAX | 6, 4, 10 (half prop LSB) | `make gains` (five seeds at N = 16, beta in half-LSB steps, tables in doc/runs/model): beta 6 gives 3.8 and 4.4 MHz at tt and ss, beta 7 3.8 MHz at ff, beta 2 lost tracking at ff, beta 10 stays within 13 MHz |
+| CAL_TARGET, deadband, hysteresis | 468, 68, 48 (units of 2^-12) | the same runs: estimates of 461, 484 and 478 at the held betas, 348 to 376 one step below and 572 to 610 one step above, so the deadband (400 to 536) holds one beta a corner; with 410 as its lower edge tt stepped up in 5 of the 40 transfer records |
 | LOL | 248, 2 strikes | kept: the lol runs' largest aligned signed sum is 160, 148 and 216 in 100,000 cycles a seed at tt, ss and ff, with no false loss of lock (row model_false_lol) |
 | HANDOVER | 32, boost 4 | kept: the cold runs hand over and lock at every corner within 7.696 us |
 | HOP_REST | 512 | the model's hop runs before the repair of the model's noise timing; since it, a hop at ff raises loss of lock on one seed in ten with 512 and with 1023 alike (listed) |

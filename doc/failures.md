@@ -135,6 +135,7 @@ unless a transistor run is named.
 | Relock after 10 C of drift took 207 and 264 cycles at tt and ff, over 200, and still 192 and 250 with the wake started at a boost of 8 once each ratio had its own wake error | Started at boost 1 the doubling tops out about 50 cycles after the wake, by when the phase has run out 1.8 to 2.3 ns at ff. At boost 8 the first comparisons after a wake see the preset's own error (up to 152 ps early at N = 12 at ff), whose sign is often against the drift, so the first sign change halved the boost again | WAKE_BOOST 7 (128 times), and for the first two decisions after a wake a sign change keeps the boost and the doubling comes every 4th equal decision from the start: 165, 135 and 156 cycles at worst at tt, ss and ff (model bench relock, ten seeds, each ratio's own wake error), with peaks of 180 to 540 ps and at most 133 cycles at 3 C |
 | Over ten seeds the model's tracking records showed phase errors of 3 to 12 ps at tt and 23 to 69 ps at ss growing within a few ms of lock, the gain calibration's estimate collapsed to zero on some seeds, and some acquisition transfer records read 10 to 25 dB above the input (seed 2 at tt, beta 8: -13 to -20 ps on every third comparison with the word near 41.33) | The model placed each CKD4 and FB edge at the noiseless edge time plus the accumulated timing error of the ring's white and flicker FM, which grows without bound (15.6 ns after 4.3 ms). Every code change re-timed that edge as if the new code had held since its noiseless time, an instant step of the error times the frequency change, about 20 ps for one fine LSB, with the wrong sign; the word's fraction of 1/3 put the slow code on every third reference cycle | The ring's timing error is carried as a lag in cycles, each step taken at the frequency of its own interval, so a code change moves only the edges still to come. A model test toggles the fine code under white FM and checks that the CKD4 intervals keep their own independent steps (1.081 ps rms and a lag-1 correlation of -0.134 before the repair). The estimate's spread over seeds fell from 78 to 80 % to 2.4 to 4.1 %, and every bandwidth rose: the acquisition gear now reads 27 to 33 MHz at lock (listed as gear_bandwidth) |
 | The model's step trailed the transistors' by about a cycle at ss in the loop bench (settling within 5 ps at cycle 27 against 17, clean-clone run on db48ca5) | Two fitting errors. The model took ln f as a line through the fine run's two codes, 12 apart, while the tuning took the period as one, so at the tuned code the model's ring ran 87 ppm above the one the tuning had aimed at; and the prop windows followed changes that switched units off (12 fine units and the prop bank's largest), whose floating plates moved the ring by up to 55 ppm in 4 ns, so the prop LSB read 26 ppm below 16 and 18 above | The model's fine curve is the period, and the fine run reads three codes 6 apart; it starts at prop 0 and changes codes only by adding load, and each side of prop 16 keeps its own slope. The ss run then read 18.9 and 21.1 ppm on the two sides and the middle code 30 ppm above the period's line, and settled at 17 against 16 cycles (loop bench, signoff sim at ss). At tt the model now settles 5 cycles early (listed in signoff/pending) |
+| The tracking gear read 2.931 MHz at ff over 40 seeds (3.009 over ten), under the rows' 3 MHz, while a beta of 4 LSB read 5.024 MHz there (ten seeds) | The prop LSB at ff (9.4 ppm at the code nearest 4 GHz) is the smallest of the corners, so the calibration's beta of 3 LSB, held at every corner, gave ff the least loop gain, and a whole LSB of beta moved the bandwidth by about 2 MHz, so no beta centred ff | Beta counts half prop LSB, and an odd beta adds its extra half LSB on the decisions that a pseudo-random coin of its own sequence picks. CAL_TARGET 468 and a deadband of 68 hold beta 6 (3 LSB) at tt and ss and 7 at ff, which read 3.791, 4.236 and 3.790 MHz over 40 seeds (`sistel_model transfer --seeds 40` on doc/runs/model at af4878f). A first deadband from 410 let tt step to beta 7 in 5 of 40 records |
 
 ## Measurements
 
