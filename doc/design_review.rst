@@ -560,3 +560,9 @@ timing through the flow) come with the flow script.
      - A weaker pull-down in each phase tap's second inverter.
      - Phases bench with seed 25 kept.
      - yes
+   * - 67
+     - Whole steps of beta cannot centre ff: beta 3 gives 2.93 MHz, beta 4 5.02 MHz.
+     - serious
+     - Beta in half prop LSB, an independent pseudo-random coin placing the odd half.
+     - Model transfer rows, 40 seeds; RTL harness.
+     - yes

@@ -32,8 +32,8 @@ const char* usage =
     "           [--wake-phase-early PS --wake-phase-late PS]\n"
     "                                 every run but step, tables into DIR\n"
     "  Seeds are 1 to K, with K from --seeds (10), or from --row-seeds (40) for the tracking gear at N = 16;\n"
-    "  --beta B holds beta at B with the gain calibration off in the tracking records instead of the\n"
-    "  calibration's own beta.\n";
+    "  --beta B holds beta at B half prop LSB with the gain calibration off in the tracking records instead\n"
+    "  of the calibration's own beta.\n";
 
 const std::map<std::string, std::set<std::string>> allowed = {
     {"relock", {"--wake-phase-early", "--wake-phase-late", "--seeds", "--wake-boost"}},
@@ -111,8 +111,8 @@ TrackingBeta tracking_beta(const std::map<std::string, std::string>& options)
     if (!options.count("--beta"))
         return TrackingBeta();
     long beta = whole(options, "--beta");
-    if (beta < 1 || beta > 15)
-        throw ModelError("--beta must be 1 to 15");
+    if (beta < 1 || beta > 30)
+        throw ModelError("--beta must be 1 to 30");
     return TrackingBeta(static_cast<int>(beta));
 }
 

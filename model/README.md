@@ -35,7 +35,7 @@ The fit is used over fine 0 to 64 in every band, so codes beyond a band's measur
 | `cold [--seeds K]` | reset to lock at N = 16 | `cold_lock_us` |
 | `hop [--seeds K]` | a band hop under a temperature ramp in lock, both ways | `hop_excursion_ps`, `hop_signed_sum`, `hop_lol`, `hop_settled`, and the same with `_reset_step` |
 | `lol [--cycles C] [--seeds K]` | tracking at the register defaults, C cycles a seed (100,000) | `false_lol`, `lol_max_signed_sum`, `lol_max_aligned_sum`, `lol_equal_share` |
-| `gains [--table FILE] [--ratio N] [--seeds K] [--windows W]` | the tracking gear at each fixed beta 1 to 15 at N (16), the gain calibration's stepping off and its chip on (2 LSB, 1 at beta 14 and none at 15, so that beta and chip stay within the prop bank), seeds 1 to K (3): \|H\|^2 averaged over the seeds over 2^19 reference cycles a seed, and the calibration's estimate read from CAL_ESTIMATE over W windows a seed (4) after the first | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz`, `gains_cal_target_register` |
+| `gains [--table FILE] [--ratio N] [--seeds K] [--windows W]` | the tracking gear at fixed beta at N (16), from beta 2 (1 LSB) upward by one half LSB until two betas in a row read above the highest tone, the gain calibration's stepping off and its chip on (2 LSB, fewer from beta 27, so that the step and the chip stay within the prop bank), seeds 1 to K (3): \|H\|^2 averaged over the seeds over 2^19 reference cycles a seed, and the calibration's estimate read from CAL_ESTIMATE over W windows a seed (4) after the first | `gains_beta_for_4mhz`, `gains_cal_target_for_4mhz`, `gains_cal_target_register` |
 | `step --band B --word W --phase-ps E --cycles C --noise on\|off [--curve FILE] [--seed S]` | the loop bench's start in preset mode | `settle_cycles_5ps` |
 | `all [--out DIR] [--seeds K] [--row-seeds K] [--source-seeds K] [--beta B] [--wake-phase-early E --wake-phase-late L]` | every run but step and gains, with the tables in DIR | all of the above |
 
@@ -45,7 +45,7 @@ Each command also takes `--params FILE`, and ends with `model_cpu_seconds` (the 
 
 A figure from a run with noise takes seeds 1 to 10 (`--seeds` sets another count, for studies), except the tracking gear at N = 16, which holds the bandwidth rows and takes seeds 1 to 40 (`--row-seeds`): the jitter integrates the phase-noise spectrum averaged over the seeds, the bandwidths read |H|^2 averaged over them, and an event (relock, cold start, a hop's excursion and signed sum) is the worst of them. False LOL counts the assertions over all seeds. The seeds' own jitter and bandwidth figures are printed beside the averaged ones, since one seed's figure is no property of the loop.
 
-The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. `--beta B` holds beta at B with the calibration off instead, for studies at a fixed beta. BETA_MAX is read from BETA[11:8].
+The tracking records (jitter and transfer) run at the gain calibration's own beta: one run at each ratio from reset with the calibration on (seed 1, 2^21 reference cycles from lock, four windows of the calibration's 2^19 decisions) finds it as the median beta of its second half, and each seed's record then starts from that beta written to BETA before the search, with the calibration on. Beta is sampled every 16 reference cycles through the record, and a record of the total jitter or of a transfer in which beta moves by more than one step stops the run with an error that names the record, its seed and the betas. `--beta B` holds beta at B with the calibration off instead, for studies at a fixed beta. Beta is given and printed in the logic's units of half a prop LSB (7 is 3.5 LSB), and BETA_MAX is read from BETA[14:10].
 
 ### Relock
 
@@ -53,7 +53,7 @@ The run locks from reset, holds the fine word just inside the re-centring thresh
 
 ### Jitter
 
-The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. Before the lag was carried in phase, the tracking gear's phase error grew within milliseconds of lock (at tt with beta 4, from 1.1 ps rms to 3 to 12 ps). That growth was the model's fault, not the loop's, and the settling is kept so that a record starts from a loop in its steady state. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
+The jitter is an estimate from the model bench's noise figures (the ISF and .noise runs behind `dco_white_fm_ps2_per_ns` and `dco_flicker_fm`), not a transient noise simulation. Each seed locks, settles for 2^18 reference cycles (1 ms) and records the time error of the DCO edge at each CKD4 edge against an ideal N x f_ref clock, a 1 GHz grid at N = 16, for 2^20 edges (1.05 ms). Its Welch PSD (Hann, 2^17 points, 15 half-overlapped segments) is averaged bin by bin over the seeds and integrated from 10 kHz to 100 MHz; the seeds' own integrals give the least and greatest beside it. Before the lag was carried in phase, the tracking gear's phase error grew within milliseconds of lock (at tt with beta at 4 LSB, from 1.1 ps rms to 3 to 12 ps). That growth was the model's fault, not the loop's, and the settling is kept so that a record starts from a loop in its steady state. Each source alone takes seeds 1 to 3 (`--source-seeds`) to keep the bench's CPU time, and says so; "dither" is the run with every noise off, so the bang-bang and delta-sigma limit cycles alone. The sources do not add in squares, because the bang-bang gain and the gain calibration move with the total noise.
 
 ### Transfer
 
@@ -68,7 +68,7 @@ Reference phase tones, four an octave, go in at once and together carry a quarte
 
 `max_gear_bw_mhz` is the wider of the acquisition gear and the tracking gear at BETA_MAX, so that the row holds for every beta the calibration can reach. HANDOVER at 0 does not hold the acquisition gear, because a window with no boost and a signed sum of zero still hands over now and then. The notes on stderr give each seed's reading and betas, its detector phase error before the tones, its largest phase error and band moves in the record, and the averaged curve with the seeds' least and greatest |H|^2 at each tone and a reading that the noise cannot bias: the mean over seeds of Re(H over the record's first half times the conjugate of H over its second), whose noises are apart (the tones sit at whole cycles of each half). Its difference from the mean |H|^2 is the bias that the noise adds.
 
-The record lengths follow from the CPU budget (the model's part of the model bench takes 7 to 8 CPU minutes a corner, about 3 us a reference cycle) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record and four times the seeds.
+The record lengths follow from the CPU budget (the model's part of the model bench takes 7 to 8 CPU minutes a corner, about 3 us a reference cycle) and from the scatter of the tracking gear's reading. The scatter figures below were made before the ring's timing error was carried as a phase lag, when code changes re-timed edges by the accumulated noise, and overstate it. These model runs used the tt parameter file recorded with the model bench's tables, beta held at 4 LSB with the calibration off. One seed's reading ranged from 1.1 to 4.7 MHz. Ten seeds of 2^20 cycles read 2.40 and 3.09 MHz on seeds 1 to 10 and 11 to 20, ten seeds of 2^21 cycles 2.86 and 2.73 MHz (these two with 2048 cycles of settling), and records started at lock rather than after 2^18 cycles read 3.21 and 3.88 MHz. The noise's own bias is small beside that scatter (the unbiased reading lies within 1 to 3 % of the plain one), so the scatter is the loop's: its gain moves with its wandering phase error, and only more seeds or longer records narrow it. The row's gear therefore takes the longest record and four times the seeds.
 
 On the ff parameter file one seed's reading of the row's gear ranges from 1.97 to 3.36 MHz. Seeds 1 to 10 read 3.009 MHz, seeds 1 to 20 2.916 MHz and seeds 1 to 40 2.931 MHz, and the halves' cross product of all 40 reads 2.907 MHz, so ten seeds can put the average on the wrong side of the row's 3 MHz. The notes give the reading of the first half of a gear's seeds alone beside that of all of them, and for the row's gear also that of seeds 1 to 10. Thirty more seeds of the row's record cost about 4 CPU minutes a corner.
 
@@ -103,7 +103,7 @@ Four hooks serve the bench. `Loop::jump_phase` moves every REF edge from the nex
 | `standby_nN_acquisition_hop_WAY_K`, `standby_nN_lock_hop_WAY_K` | standby asked K cycles (-8 to 3, and 16, 64 and 256 in lock) from a hop down or up, in acquisition (the ring aimed a band below or above as the loop closes) or in lock (drift as above); in an end band both go the one way left | as above |
 | `wake_late_nN`, `wake_early_nN` | 10 C of heating or cooling in standby, then the ratio's late or early wake error from the parameter file | 256 comparisons within 10 ps within 4000, lock, no cal_fail |
 | `gain_cal_from_min`, `_from_max` | BETA written with BETA_MIN or BETA_MAX before the search, the other registers at reset | beta, read from CAL_ESTIMATE after each window, moves one way only and then holds one value through three windows whose estimates lie within CAL_TARGET +/- the deadband, within BETA_MAX - BETA_MIN + 5 windows, with lock held |
-| `gain_cal_no_dither` | BETA_MIN written, chip amplitude 0 | beta held and the estimate 0 through two windows, then every prop code 16 -/+ beta for 2048 cycles |
+| `gain_cal_no_dither` | BETA_MIN written, chip amplitude 0 | beta held and the estimate 0 through two windows, then every prop code 16 -/+ beta/2 for 2048 cycles |
 | `cal_fail_too_fast`, `_too_slow` | the target 3 % beyond the fastest or slowest code | cal_fail and no lock |
 | `ratio_invalid_11`, `_19`, `_0`, `_31` | written in lock | RATIO reads 16, RATIO_ERROR, the divider, band and word kept, lock held, no search |
 | `ratio_change_lock`, `_standby`, `_search` | 11 then 12 in lock, 18 in standby, 12 during the first count of the search | lock falls (in lock) and returns with the new N on the divider and in STATUS2, RATIO reads it, RATIO_PENDING and RATIO_ERROR clear (RATIO_ERROR set by 11 first, RATIO_PENDING set in standby), 256 comparisons within 10 ps |
@@ -138,7 +138,7 @@ One file a corner, `#` to the end of a line is a comment, and every other line i
 | test_params | a good file, a damaged line, an unknown key, a missing key, repeats, ranges and a cut last line |
 | test_dco | the table fit on a table of known closed forms, a free-running ring's phase across code, temperature and scale changes, the white FM variance against c T at two intervals, and S_y of the flicker processes and of the ring's edges against h / f |
 | test_spectrum | FFT, Welch on a sine and on white noise of known level, band integration and lock-in of two tones |
-| test_averaging | the mean of |H|^2 over records against its known value (not the mean of H nor of |H|), the PSD average of two white records of known level (0.791 ps rms, not the mean rms nor the worst) and the seeds' spread, the -3 dB readout on a first-order corner and its failures, the lock-in on the edge grid at N = 18 against the lock-in on times, the tones' bins free of products and the products' test on known cases, the beta check passing a record within one step and failing one that moves by two (on a trace and on a loop record with BETA written from 4 to 6), and the wake's REF edge before the first comparison |
+| test_averaging | the mean of |H|^2 over records against its known value (not the mean of H nor of |H|), the PSD average of two white records of known level (0.791 ps rms, not the mean rms nor the worst) and the seeds' spread, the -3 dB readout on a first-order corner and its failures, the lock-in on the edge grid at N = 18 against the lock-in on times, the tones' bins free of products and the products' test on known cases, the beta check passing a record within one step and failing one that moves by two (on a trace and on a loop record with BETA written from 6 to 8 half LSB), and the wake's REF edge before the first comparison |
 | test_hooks | the band step given to a linear and a quadratic band against their closed forms, the phase jump both ways against a loop that holds still, and the aim at two temperatures |
 | test_logic_bench | the logic bench program fails on a missing listing, parameter file or corner and on a garbled listing |
 | test_loop | a proportional loop with no latency against its recurrence and its closed form, the divider's count at N = 12, 13, 16, 17 and 18, the detector's offset, sign, window and jitter, the reference's jitter and tones, the logic from reset to lock with every CKD4 fall evaluated at once against the same with the fall left to the next evaluation (every comparison equal), and the program's step run, its sparse-table run and four runs that must fail |
