@@ -35,6 +35,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | Band steps up to 0.2 LSB high at run boundaries (15/16 and 31/32 at ss) | trap lengthens a period by about 6 (step / T)^2, which differs by up to 290 ppm between the last code of one run and the first of the next | Every reading is brought to T/125 with the measured coefficient |
 | The standby share differed by 25 % between equivalent netlists | The 80 ps window read the start-up transient and, through its interpolated ends, the step-to-step ringing of the supply current | 1.3 ns of standby, averaged over the last 0.8 ns on whole steps |
 | Duty 46.81 % at ss on seed 25 (PH270 at 4.5 GHz, phases bench over seeds 1 to 60), with every phase at 48.6 % without mismatch, so 20 seeds passed or failed by chance | The ring nodes cross about 30 mV below mid-supply at every corner, and the taps, built with equal edges, read them at mid-supply as 48.5 % high. TAP270 read 46.89 % where PH270 read 46.91 %, so the buffers were not the cause | The bench runs seed 25 beside seeds 1 to 20 (benches/phases_seeds.txt). The second inverter of the phase and spare taps has 2+2 fins of pull-down against 3+3 of pull-up, and the first inverter, which loads the ring, is unchanged. In the phases bench on 150515c the phases read 49.5 and 49.9 % at ss at 3.0 and 4.5 GHz without mismatch, and over the seeds 47.85 to 51.39 % at ss, 48.22 to 51.32 % at tt and 48.47 to 51.20 % at ff. Trials on the bench's deck at band 0 (4.5 GHz) at ss without mismatch, PH0: first inverter 3+3 against 1+1 at the same ring fins, 53.2 %; second inverter 3+3 against 4+4, 49.5 %; 2+2 against 4+4, 50.8 % |
+| The dco bench's table run of bands 48 to 63 at ss stopped on "Timestep too small" at a band change (band 58 to 59, 36.95 ns) on the phase taps with centred duty, and sign-off voided the bench although the bench's repeat at 2 ps read every figure | Any ngspice error voids a run in sign-off, and the run's step of 4 ps (the cap over T/125 in the slow bands) met the band code's 10 ps edge badly; the same deck at 3 ps reaches its end | The table and point runs' maximum step is at most 3 ps, which affects bands 40 to 63 at tt and 32 to 63 at ss (signoff sim of the dco bench at tt and ss on b07fafa) |
 
 ## Divider
 
