@@ -29,7 +29,7 @@ netlist=${SIGNOFF_NETLIST:?}
 # near their level: they settle within 1 ns up to 25 C, but with a time constant of 2.8 ns at
 # 125 C, so a run above 75 C starts at band 63, where every band plate is held, and opens them
 # while the ring runs.
-# Each run takes T/125 of its fastest code, and trap lengthens a period by about 6 (h/T)^2, 400 ppm
+# Each run takes T/125 of its fastest code (at most 3 ps), and trap lengthens a period by about 6 (h/T)^2, 400 ppm
 # at T/125 but less for slower codes of the run. dcomeas brings every reading to T/125, so that
 # adjacent bands read in different runs compare. dcomeas plan times the schedules by these rules.
 ring="v(xcore.xdco.r0),v(xcore.xdco.r1),v(xcore.xdco.r2),v(xcore.xdco.r3)"

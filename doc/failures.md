@@ -123,6 +123,7 @@ section come from the RTL loop harness, a model of the loop around the Verilated
 | With eight benches running, a transistor reference cycle of the loop cost 36 to 45 CPU s at 2 ps, against 28 to 36 s with the machine partly idle, and an 80-cycle step run with its tuning would have taken about 60 CPU minutes at ff | The eight ngspice runs share the processor's caches and memory bandwidth | The step run holds 60 cycles (settled within 10 ps by cycle 18 in the 20-cycle runs), and the tuning is two short runs and a probe that stops 4.5 ns after the release |
 | The loop measurement printed 3997 ps for a missing FB edge and a ratio of 16.5 for a missing REF edge, and read a row cut inside its last field as a shorter number | Each REF edge took the nearest FB edge, whichever cycle it belonged to, the ratio's window was counted in REF edges, and any number was accepted | Every REF edge needs exactly one FB edge within half a reference period, REF must keep one period within 1 %, and every value must be written as wrdata writes it, with the file's last line ended |
 | The loop bench's fine tuning run stopped with "timestep too small" at ss in the sign-off run, on the edge that takes prop from 16 to 0 | A 20 ps code edge met one of the ring's edges; with 60 ps edges the same run passed at ss, but then the tt run stopped on another edge | Code edges of 60 ps, and a run that stops so is repeated once with 20 ps edges at the same 2 ps step. A repeat at a 1.5 ps step also passed, but it moved the ring by 170 ppm against the loop run's 2 ps, which the model comparison would see |
+| The step curves of the model and the transistors parted by 20.96 % of the step at tt, over the 20 % of model_agreement_curves, where they had parted by 19.25 % (clean-clone runs on 09a6d11 and 1687b3c) | The model's noiseless step at tt settled at cycle 27 against 19 before, while the transistors' settled at 24 both times. Every model build from c370b27 on reads 19 cycles on the earlier run's parameter file and 27 on the new one, which differs by about 70 ppm in the fitted ring after the phase taps' duty repair, so the model's step sits near a limit-cycle boundary | Not mended; listed in signoff/pending with the suspect named there |
 
 ## Loop model
 
