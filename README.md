@@ -330,8 +330,9 @@ the typical, slow and fast corners and holds each figure to the specification. O
 Measured on this machine (8 cores) in the clean-clone run of `.ci/run` on commit 09a6d11 with an empty
 HOME: 50 minutes from start to verdict. That run's verdict was SIGNOFF FAIL on two open items only: the
 step curves' difference at tt (model_agreement_curves, 20.96 %) was not yet listed, and the row of
-model_agreement, met there for the first time, was still listed. Both are mended in signoff/pending, and
-a second clean-clone run on the next commit checks it. Every figure of the results above comes from the
+model_agreement, met there for the first time, was still listed. Both are mended in signoff/pending. A
+second clean-clone run on 7d825bc gave every figure equal, SIGNOFF OPEN with exit 0, in 56 minutes, with
+the model bench at 26.6, 25.8 and 28.3 wall minutes against its time-out of 60. Every figure of the results above comes from the
 run on 09a6d11. `signoff run` puts every bench at every corner into one pool of single-core runs in the
 order of the rows, so the loop and model benches start first, and the three loop corners and the
 phases bench at ff set the end. Every bench runs one ngspice at a time. CPU time per time point is 20 to
@@ -353,7 +354,7 @@ averages its tracking row over forty seeds and evaluates the logic once a CKD4 e
 | Whole `.ci/run` | | 50 | |
 
 Every bench finished in under half its time-out. The model bench ran at 25.0 wall minutes at ff, which
-was half of its earlier time-out of 50, so its time-out is now 60. It is over its CPU budget of 20
+was half of its earlier time-out of 50, so its time-out is now 60 (28.3 minutes at ff on 7d825bc). It is over its CPU budget of 20
 minutes at every corner (22.4 to 24.9) and stays listed as model_bench_cpu; the loop bench is within its
 50.
 
