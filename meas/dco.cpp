@@ -20,9 +20,7 @@ bool blank_or_comment(const std::vector<std::string>& words)
 
 int integer(const std::string& word, const std::string& where)
 {
-    if (!std::regex_match(word, std::regex("-?[0-9]+")))
-        throw MeasureError(where + ": '" + word + "' is not a whole number");
-    return std::stoi(word);
+    return parse_integer(word, where);
 }
 
 // A time as the plans write it (-d.dddddde-dd) or a bare 0, so that a field cut short fails

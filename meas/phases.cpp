@@ -396,11 +396,11 @@ std::vector<int> kept_seeds(const std::string& text, const std::string& where)
     for (const auto& row : content_rows(text)) {
         std::string line = where + " line " + std::to_string(row.line);
         const std::string& word = row.words[0];
-        if (word.find_first_not_of("0123456789") != std::string::npos || word.size() > 9 || std::stoi(word) < 1)
+        int seed = parse_integer(word, line);
+        if (seed < 1)
             throw MeasureError(line + ": '" + word + "' is not a seed (a whole number from 1)");
         if (row.words.size() < 2)
             throw MeasureError(line + ": seed " + word + " has no reason beside it");
-        int seed = std::stoi(word);
         if (std::find(seeds.begin(), seeds.end(), seed) != seeds.end())
             throw MeasureError(line + ": seed " + word + " is kept twice");
         seeds.push_back(seed);

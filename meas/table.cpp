@@ -6,6 +6,7 @@
 #include <cstdarg>
 #include <cstdio>
 #include <fstream>
+#include <regex>
 #include <sstream>
 
 namespace meas {
@@ -194,6 +195,13 @@ double parse_number(const std::string& word, const std::string& where)
     if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
         throw MeasureError(where + ": '" + word + "' is not a number");
     return value;
+}
+
+int parse_integer(const std::string& word, const std::string& where)
+{
+    if (!std::regex_match(word, std::regex("-?[0-9]{1,9}")))
+        throw MeasureError(where + ": '" + word + "' is not a whole number");
+    return std::stoi(word);
 }
 
 Table read_table(const std::string& path)

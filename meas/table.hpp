@@ -58,6 +58,9 @@ std::vector<std::string> words_of(const std::string& line);
 
 // A finite number written alone, or an error that names where it stands
 double parse_number(const std::string& word, const std::string& where);
+
+// a whole number written with digits only, with an optional minus sign
+int parse_integer(const std::string& word, const std::string& where);
 Table parse_table(const std::string& text);
 
 // Rising crossings of a threshold, linearly interpolated

@@ -25,9 +25,9 @@ struct StepOptions {
 // over them, an event the worst of them.
 constexpr int default_seeds = 10;
 
-// The tracking gear at N = 16 holds the bandwidth rows. One seed's reading there ranges over about
-// 2 to 3.4 MHz at ff, so ten seeds leave the average as uncertain as the row's margin, and the
-// row's record takes forty.
+// The tracking gear at N = 16 holds the bandwidth rows. One seed's reading there spans about 1.5 MHz,
+// so ten seeds leave the average about as uncertain as the row's margin, and the row's record takes
+// forty.
 constexpr int default_row_seeds = 40;
 
 // The wake errors come from the parameter file at each ratio, unless override_wake gives one pair for

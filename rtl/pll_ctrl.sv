@@ -14,14 +14,12 @@ module pll_ctrl #(
   parameter logic [15:0] PROP_RATIO_DEFAULT = 16'd614,
   // decisions after a hop in lock without a loss-of-lock strike (loop model hop runs)
   parameter logic [9:0]  HOP_REST_DEFAULT = 10'd512,
-  // Gain calibration reset values, beta in half prop LSB and estimates in units of 2^-12. In the
-  // loop model's gains runs at N = 16 (chips of 2 LSB, five seeds, the model bench's parameter
-  // files) beta 5, 6 and 7 give estimates of 348, 461 and 572 at tt and 370, 484 and 610 at ss,
-  // and beta 6, 7 and 8 give 376, 478 and 585 at ff. The deadband, 400 to 536, holds beta 6
-  // (3 LSB) at tt and ss and beta 7 at ff, which those runs read as 3.8, 4.4 and 3.8 MHz. Its
-  // lower edge sits 61 below tt's 461, because tt's windows scatter further in long records
-  // than here, and an edge at 410 let tt step to beta 7 in 5 of 40 transfer records. The loop left
-  // tracking at beta 2 at ff, and beta 10 keeps the tracking gear at 13 MHz or less.
+  // Gain calibration reset values, beta in half prop LSB and estimates in units of 2^-12, from
+  // the loop model's gains tables at N = 16 (doc/runs/model). The deadband, 400 to 536, holds
+  // beta 6 (3 LSB) at tt and ss and beta 7 at ff, with one step either side outside it. Its lower
+  // edge sits well below tt's estimate at beta 6, because tt's windows scatter further in long
+  // records than in the gains runs, and an edge at 410 let tt step to beta 7 in 5 of 40 transfer
+  // records. Beta 10 keeps the tracking gear at 13 MHz or less.
   // The RTL harness's ideal DCO, which walks far more, builds the logic with its own values.
   parameter logic [4:0]  BETA_DEFAULT = 5'd6,
   parameter logic [4:0]  BETA_MIN_DEFAULT = 5'd4,

@@ -536,7 +536,7 @@ void test_seeds(const std::string& folder)
     expect_throw([] { kept_seeds("25 low\n# again\n25 low again\n", "seeds"); }, "seeds line 3: seed 25 is kept twice",
                  "seeds: a seed kept twice fails");
     expect_throw([] { kept_seeds("0 zero\n", "seeds"); }, "'0' is not a seed", "seeds: seed 0 fails");
-    expect_throw([] { kept_seeds("2.5 half\n", "seeds"); }, "'2.5' is not a seed", "seeds: a fraction fails");
+    expect_throw([] { kept_seeds("2.5 half\n", "seeds"); }, "seeds line 1: '2.5' is not a whole number", "seeds: a fraction fails");
     expect_throw([] { kept_seeds("-3 negative\n", "seeds"); }, "'-3' is not a seed", "seeds: a negative seed fails");
     expect_throw([] { run_seeds(0, {25}); }, "at least one seed", "seeds: no numbered seed fails");
 

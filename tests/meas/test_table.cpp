@@ -26,6 +26,10 @@ void test_read_text(const std::string& folder)
                  "a file whose last line has no line end is cut");
     expect_throw([&] { read_text(write_file(folder, "empty.txt", "")); }, "empty.txt is empty", "an empty file fails");
     expect_throw([&] { read_text(folder + "/absent.txt"); }, "cannot read", "a missing file fails");
+    expect(parse_integer("-12", "w") == -12 && parse_integer("25", "w") == 25, "whole numbers read");
+    expect_throw([] { parse_integer("2.5", "w"); }, "'2.5' is not a whole number", "a fraction is not a whole number");
+    expect_throw([] { parse_integer("1e3", "w"); }, "not a whole number", "an exponent is not a whole number");
+    expect_throw([] { parse_integer("12345678901", "w"); }, "not a whole number", "a number beyond int fails");
 
     std::string table = "time v(a)\n0.000000e+00 1.000000e+00\n1.000000e-09 2.000000e+00\n2.000000e-09 3.000000e+00\n";
     expect(read_table(write_file(folder, "table.txt", table)).columns[1].back() == 3, "a table reads");
